@@ -1,0 +1,43 @@
+* tias_analog: every analog block of Tias wired as in the Tias architecture,
+* section 1 (block diagram and sign chain) and section 2 (ports). A level, not a
+* cell: decks .include it after the cells' netlist; it is never listed as a cell.
+*
+* Inputs from the logic (CMOS, through kit buffers in the decks): b0..b2 band code,
+* fallback (mode 1), preset, pump_en, pfd_en, trim0..3. Outputs to the logic:
+* ph_ok, lim_hi, lim_lo, cm_hi, cm_lo and fb (the divided clock).
+.subckt tias_analog ref_in out_p out_n b0 b1 b2 fallback preset pump_en pfd_en
++ trim0 trim1 trim2 trim3 ph_ok lim_hi lim_lo cm_hi cm_lo fb vdd vss
+* bias: 20 uA into each block's ibias, the rppd ladder's taps
+xbias ib_vco ib_ctl ib_pump ib_cmw ib_lim ib_div2 ib_out vicp vwl vwh thh_p thh_n thl_p thl_n vps vns vdd vss bias
+* reference path
+xref ref_in ref vdd vss refbuf
+xpfd ref fb pfd_en up upb dn dnb ph_ok vdd vss pfd
+* differential pump with its window and tuning-limit comparators; up sources into vn
+xpump up upb dn dnb vp vn trim0 trim1 trim2 trim3 pump_en cm_up cm_dn ib_pump vicp vdd vss pump
+xcmw vp vn up dn cm_up cm_dn cm_hi cm_lo diffmode ib_cmw vwl vwh vdd vss cmwin
+xlim vp vn lim_hi lim_lo ib_lim thh_p thh_n thl_p thl_n vdd vss tunelim
+xflt vp vn preset fallback vps vns vss filter
+* differential mode enables the control buffer and the window: the inverse of fallback
+xmode diffmode fallback vdd vss sg13g2_inv_1
+* oscillator: vp drives the varactors directly, ctlbuf makes the centre tap follow vn
+xctl vn ct diffmode ib_ctl vdd vss ctlbuf
+xvco tank_p tank_n ct ib_vco vdd vss vco
+xcoil tank_p tank_n ct vss coil
+xvarp tank_p vp vss varactor
+xvarn tank_n vp vss varactor
+xbank tank_p tank_n b0 b1 b2 vss bank
+* feedback divider and output buffer, both AC-coupled from the tank inside their cells
+xd2 tank_p tank_n d2p d2n ib_div2 vdd vss div2
+xd15 d2p d2n fb vdd vss div15
+xob tank_p tank_n out_p out_n ib_out vdd vss outbuf
+* wire estimates between blocks (before layout): control pair from pump to filter,
+* varactors, buffer and comparators, about 300 um each; tank taps to div2 and outbuf
+cwvp vp vss 20f $ wire estimate
+cwvn vn vss 20f $ wire estimate
+cwref ref vss 5f $ wire estimate
+cwfb fb vss 5f $ wire estimate
+cwup up vss 3f $ wire estimate
+cwdn dn vss 3f $ wire estimate
+cwupb upb vss 3f $ wire estimate
+cwdnb dnb vss 3f $ wire estimate
+.ends tias_analog

@@ -1,0 +1,56 @@
+# Tias blocks: files, ports and conventions
+
+This is the project's table of blocks, after the Tias architecture (sections 1, 2
+and 4). Each block is one hand-written SPICE subcircuit in `cells/NAME.spice`,
+with the reason for each size in a comment beside the device. The levels above
+the blocks (`levels/tias_analog.spice`, `levels/tias.spice`) are .include'd in
+decks and never listed as cells.
+
+## Conventions
+
+- Devices: the kit's `sg13_lv_nmos` and `sg13_lv_pmos` (1.2 V), `rppd` and
+  `rhigh` resistors, `cap_cmim` capacitors; kit standard cells (`sg13g2_*`) in
+  the PFD and as the logic's output buffers. No `m=` on a subcircuit of the
+  project's own: the instance is repeated. Junction areas: the kit's MOS
+  subcircuit computes AS/AD/PS/PD from W and NG (pre_layout); estimated wire
+  loads are plain capacitors named `cw*` with the comment `wire estimate`.
+- Supplies: `vdd` (1.2 V +- 5 %) and `vss` on every block. NMOS bulks on vss,
+  PMOS bulks on vdd unless the comment says otherwise (the varactor's well).
+- Bias currents: every `ibias` port *receives* 20 uA that the bias block sources
+  from vdd through a PMOS mirror. The block sinks it into its own diode-connected
+  NMOS to vss and mirrors it. Block benches may feed that 20 uA from a source
+  while designing; the oscillator, loop and sign-off benches use the bias block.
+- Logic levels: CMOS 0 / vdd. Signals from the logic (band code, mode, preset,
+  pump enable, trim, PFD enable) reach the analog blocks through kit buffers.
+- Sign chain (architecture section 1): vd = vp - vn. The PMOS varactor sees
+  V_GB = vn - vp = -vd: capacitance rises and frequency falls as vd rises.
+  up (ref leads) sources into vn and sinks from vp, so vd falls and frequency
+  rises. Bank code b counts switched-in LSBs: frequency falls as b rises.
+- Voltage plan at tt (architecture section 4): vcm = (vp + vn)/2 = 0.50 V,
+  usable vd 0.12 to 0.66 V, thresholds vd = 0.19 and 0.61 V, search preset
+  vd = 0.40 V (vp 0.70, vn 0.30). The coil's centre tap follows vn.
+
+## Ports
+
+| cell | ports | notes |
+|---|---|---|
+| coil | a b ct vss | pi model, L = 1.0 nH x coil_l differential, Q = 10 at 6 GHz; outside any drawn block |
+| vco | tank_p tank_n ct ibias vdd vss | PMOS cross-coupled core, PMOS tail, decoupling at ct |
+| varactor | g vp vss | one side: PMOS in its own n-well, S/D/well on a node that vp reaches through R_ct, C_f to vss there |
+| bank | tank_p tank_n b0 b1 b2 vss | 3-bit binary cap_cmim with NMOS switches, b0 the LSB |
+| ctlbuf | vn ct en ibias vdd vss | two-stage Miller buffer; second stage is the NMOS whose drain is ct; en low holds ct at vss |
+| pfd | ref fb en up upb dn dnb ph_ok vdd vss | kit flip-flops, AND reset with delay; en low holds both flops reset; lock sampler |
+| pump | up upb dn dnb vp vn trim0 trim1 trim2 trim3 en cm_up cm_dn ibias vicp vdd vss | Icp = 80 uA = vicp / R; en low: no current |
+| cmwin | vp vn up dn cm_up cm_dn cm_hi cm_lo en ibias vwl vwh vdd vss | common-mode window, offset current only while up or dn |
+| tunelim | vp vn lim_hi lim_lo ibias thh_p thh_n thl_p thl_n vdd vss | lim_hi when vd > thh_p - thh_n, lim_lo when vd < thl_p - thl_n |
+| filter | vp vn preset fallback vps vns vss | per node R + C1 to vss, C2 to vss; preset ties vp to vps and vn to vns; fallback holds vn at vss |
+| div2 | in_p in_n out_p out_n ibias vdd vss | CML master-slave divide-by-2, AC-coupled from the tank inside the cell |
+| div15 | in_p in_n fb vdd vss | CML-to-CMOS converter, then TSPC divide-by-15 (/3 then /5), retimed |
+| outbuf | in_p in_n out_p out_n ibias vdd vss | two-stage CML buffer, AC-coupled from the tank inside the cell, 100 ohm rppd loads |
+| refbuf | ref_in ref vdd vss | CMOS receiver of the 50-ohm-driven reference |
+| bias | ib_vco ib_ctl ib_pump ib_cmw ib_lim ib_div2 ib_out vicp vwl vwh thh_p thh_n thl_p thl_n vps vns vdd vss | constant-gm core with start-up, 20 uA out of each ib_*; rppd ladder on vdd for the rest |
+| adcload | a b vss | the ADC clock input: 150 fF a side + 50 fF wire, 2 kohm differential |
+
+Ladder taps at vdd = 1.2 V (all proportional to vdd): vps 0.70, vns 0.30,
+vwh 0.52, vwl 0.48, thh_p 0.805, thh_n 0.195 (threshold 0.61 V), thl_p 0.595,
+thl_n 0.405 (threshold 0.19 V), vicp 0.24 (Icp = vicp / 3.0 kohm of rppd).
