@@ -59,10 +59,15 @@ def env(name):
     return value
 
 
-HEADER = pathlib.Path(env("SIGNOFF_HEADER"))
-NETLIST = pathlib.Path(env("SIGNOFF_NETLIST"))
-WORK = pathlib.Path(env("SIGNOFF_DIR"))
-VDD = float(env("SIGNOFF_VDD"))
+HEADER = NETLIST = WORK = VDD = FILTER_NODES = None
+
+
+def setup():
+    global HEADER, NETLIST, WORK, VDD
+    HEADER = pathlib.Path(env("SIGNOFF_HEADER"))
+    NETLIST = pathlib.Path(env("SIGNOFF_NETLIST"))
+    WORK = pathlib.Path(env("SIGNOFF_DIR"))
+    VDD = float(env("SIGNOFF_VDD"))
 
 
 def ngspice(name, text):
@@ -137,7 +142,9 @@ def tank_frequency(path, start):
 
 def choose_band():
     target, found, cpu = N * F_REF, {}, 0.0
-    for band in range(8):
+    # TIAS_LOOP_BAND=b (design runs by hand only) measures just that band
+    bands = [int(os.environ["TIAS_LOOP_BAND"])] if os.environ.get("TIAS_LOOP_BAND") else range(8)
+    for band in bands:
         out = WORK / f"band{band}.txt"
         cpu += ngspice(f"band{band}", osc_deck(band, VD_PRESET, 8e-9, out.name))
         found[band] = tank_frequency(out, 4e-9)
@@ -157,7 +164,10 @@ def loop_deck(band, vd, ref_delay, t_en, tstop, out, closed):
               "trim0": 0, "trim1": 0, "trim2": 0, "trim3": 1}          # trim code 8: nominal
     logic = "".join(f"vl_{name} l_{name} 0 dc {level * VDD}\nxlb_{name} {name} l_{name} vdd 0 sg13g2_buf_1\n"
                     for name, level in levels.items())
-    for name in ("pump_en", "pfd_en"):
+    # the pump is powered from the start (the sequence powers it before it closes the
+    # loop); the PFD's enable closes the loop: held in reset until t_en
+    logic += f"vl_pump_en l_pump_en 0 dc {VDD}\nxlb_pump_en pump_en l_pump_en vdd 0 sg13g2_buf_1\n"
+    for name in ("pfd_en",):
         if closed:
             logic += f"vl_{name} l_{name} 0 pwl(0 0 {t_en:.6g} 0 {t_en + 50e-12:.6g} {VDD})\n"
         else:
@@ -185,14 +195,15 @@ ccl cm_lo 0 2f
 * preset voltages: the filter at the lock point; a kick starts the tank
 .ic v(xip.vp)={vp:.5f} v(xip.vn)={vn:.5f} {filter_ic(vp, vn)}
 .ic v(xip.tank_p)={vn + 0.1:.4f} v(xip.tank_n)={vn - 0.1:.4f}
-.options method=trap
+.options method=trap klu
 .tran {STEP:.4g} {tstop:.6g} 0 {STEP:.4g}
 .control
-save v(xip.ref) v(xip.fb) v(out_p) v(out_n) v(xip.vp) v(xip.vn) v(xip.tank_p) v(xip.tank_n) i(vdd)
+save v(xip.ref) v(fb) v(out_p) v(out_n) v(xip.vp) v(xip.vn) v(xip.tank_p) v(xip.tank_n) i(vdd)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {out} v(xip.ref) v(xip.fb) v(out_p)-v(out_n) v(xip.vp)-v(xip.vn) v(xip.tank_p)-v(xip.tank_n) i(vdd)
+wrdata {out} v(xip.ref) v(fb) v(out_p)-v(out_n) v(xip.vp)-v(xip.vn) v(xip.tank_p)-v(xip.tank_n) i(vdd)
+rusage totiter accept rejected time
 .endc
 .end
 """
@@ -218,33 +229,34 @@ def filter_nodes():
     return found
 
 
-NAMES = ["v(xip.ref)", "v(xip.fb)", "v(out_p)-v(out_n)", "v(xip.vp)-v(xip.vn)", "v(xip.tank_p)-v(xip.tank_n)", "i(vdd)"]
+NAMES = ["v(xip.ref)", "v(fb)", "v(out_p)-v(out_n)", "v(xip.vp)-v(xip.vn)", "v(xip.tank_p)-v(xip.tank_n)", "i(vdd)"]
 
 
 def edges_of(data):
     half = VDD / 2
-    return m.crossings(data["time"], data["v(xip.ref)"], half), m.crossings(data["time"], data["v(xip.fb)"], half)
+    return m.crossings(data["time"], data["v(xip.ref)"], half), m.crossings(data["time"], data["v(fb)"], half)
 
 
 def open_loop(band, vd, index):
     out = WORK / f"open{index}.txt"
-    tstop = 60e-9
+    tstop = 40e-9
     cpu = ngspice(f"open{index}", loop_deck(band, vd, 1e-9, 0, tstop, out.name, closed=False))
     data = m.read_wrdata(out, NAMES)
     t = data["time"]
     tank = m.crossings(t, data["v(xip.tank_p)-v(xip.tank_n)"], 0.0)
-    tank = tank[tank > 25e-9]
+    tank = tank[tank > 15e-9]
     if len(tank) < 20:
         raise BenchError(f"open{index}: the tank did not oscillate")
     ref, fb = edges_of(data)
-    fb = fb[fb > 25e-9]
+    fb = fb[fb > 15e-9]
     if len(fb) < 4:
-        raise BenchError(f"open{index}: the divider gave {len(fb)} feedback edges after 25 ns")
-    return m.frequency(tank), ref[ref > 25e-9], fb, cpu
+        raise BenchError(f"open{index}: the divider gave {len(fb)} feedback edges after 15 ns")
+    return m.frequency(tank), ref[ref > 15e-9], fb, cpu
 
 
 def main():
     global FILTER_NODES
+    setup()
     FILTER_NODES = filter_nodes()
     WORK.mkdir(parents=True, exist_ok=True)
     cpu = {}
@@ -257,7 +269,7 @@ def main():
     for index in range(3):
         f, ref, fb, cpu[f"open{index}"] = open_loop(band, vd, index)
         error = f - target
-        if abs(error) < 0.5e6:
+        if abs(error) < 5e6:      # 0.08 %: the loop takes the rest as a small frequency step
             break
         vd -= error / slope
     else:
@@ -267,7 +279,7 @@ def main():
     # is a fixed delay d, so the PFD sees edges at delay + d + k T.
     d = (ref[0] - 1e-9) % T_REF
     period_fb = 1 / m.frequency(fb)
-    k = int(np.ceil((45e-9 - fb[0]) / period_fb))
+    k = int(np.ceil((30e-9 - fb[0]) / period_fb))
     wanted = fb[0] + k * period_fb - PHASE0            # first reference edge that the PFD acts on
     ref_delay = (wanted - d) % T_REF
     t_en = wanted - 1e-9                               # PFD and pump enabled 1 ns before it

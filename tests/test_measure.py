@@ -77,13 +77,18 @@ def test_mean_power_of_a_square_current():
 
 def test_correction_sign():
     t = np.linspace(0, 20e-9, 2001)
-    falling = 0.4 - 1e6 * np.clip(t - 5e-9, 0, None)
+    ripple = 0.005 * np.sin(2 * np.pi * 12e9 * t)           # the tank's 2f on the pair: averages out
+    falling = 0.4 - 1e6 * np.clip(t - 5e-9, 0, None) + ripple
     ok, change = m.correction_sign_ok(t, falling, 5e-9, 5e-9, +100e-12, -1)
-    assert ok == 1 and change < 0
+    assert ok == 1 and change == pytest.approx(-2.5e-3, rel=0.05)
     assert m.correction_sign_ok(t, falling, 5e-9, 5e-9, -100e-12, -1)[0] == 0   # error of the other sign
     assert m.correction_sign_ok(t, falling, 5e-9, 5e-9, +100e-12, +1)[0] == 0   # gain of the other sign
+    rising = 0.4 + 1e6 * np.clip(t - 5e-9, 0, None)
+    assert m.correction_sign_ok(t, rising, 5e-9, 5e-9, -100e-12, -1)[0] == 1
     with pytest.raises(m.MeasureError):
         m.correction_sign_ok(t, np.full_like(t, 0.4), 5e-9, 5e-9, 100e-12, -1)
+    with pytest.raises(m.MeasureError):
+        m.correction_sign_ok(t, falling, 2e-9, 5e-9, 100e-12, -1)          # no whole cycle before
 
 
 def test_garbled_and_missing_input_fail(tmp_path):

@@ -127,19 +127,24 @@ def mean_power(t, current, volts, start, stop):
     return float(volts * np.mean(np.interp(grid, t, current)))
 
 
-def correction_sign_ok(t, vd, t_start, period, offset0, dfdvd):
-    """1 when vd's change over the first enabled reference cycle reduces the initial phase error.
+def correction_sign_ok(t, vd, t_edge, period, offset0, dfdvd):
+    """1 when the first correction, at the reference edge t_edge, moves vd the way that reduces the phase error.
 
-    offset0 > 0: the reference leads, so the oscillator must speed up; with df/dvd of
-    sign dfdvd, vd must then move by the sign of offset0 * dfdvd (Tias architecture,
-    section 1: the PMOS varactor makes df/dvd negative, so vd must fall).
+    The change is the mean of vd over the reference cycle after t_edge less its mean
+    over the cycle before (means over whole cycles, so the tank's ripple on the
+    control pair averages out). offset0 > 0: the reference leads, so the oscillator
+    must speed up; with df/dvd of sign dfdvd, vd must then move by the sign of
+    offset0 * dfdvd (Tias architecture, section 1: the PMOS varactor makes df/dvd
+    negative, so vd must fall). Returns (flag, change).
     """
     t, vd = _series(t, vd)
     if offset0 == 0 or dfdvd == 0:
         raise MeasureError("the initial phase error and df/dvd need a sign")
-    if not (t[0] <= t_start and t_start + period <= t[-1]):
-        raise MeasureError("the first enabled cycle lies outside the run")
-    change = float(np.interp(t_start + period, t, vd) - np.interp(t_start, t, vd))
+    if not (t[0] <= t_edge - period and t_edge + period <= t[-1]):
+        raise MeasureError("the cycles around the first correction lie outside the run")
+    before = np.mean(np.interp(np.linspace(t_edge - period, t_edge, 2001), t, vd))
+    after = np.mean(np.interp(np.linspace(t_edge, t_edge + period, 2001), t, vd))
+    change = float(after - before)
     if change == 0:
         raise MeasureError("vd did not move in the first enabled cycle")
     return int(np.sign(change) == np.sign(offset0) * np.sign(dfdvd)), change

@@ -1,0 +1,175 @@
+* pump: Tias differential charge pump (Tias architecture, sections 1, 2, 4 and 6; design
+* review R1, R5). Icp = vicp / R_ref = 0.24 V / 3.0 kohm = 80 uA, R_ref an rppd of the
+* filter's kind and width (w = 2 um), so Icp x R_filter tracks vdd alone.
+* Sign chain: up sources into vn and sinks from vp; dn sources into vp and sinks from vn.
+* Switching scheme: every current path (four pump, four window) is a current source whose
+* far side (its source terminal) is switched to its supply by a minimum-length switch. The
+* switches' channel charge and gate feed-through land on the sources' internal nodes, not on
+* vp/vn, and nothing runs while the pump is idle, so the static current is only the
+* reference and bias branches. Current steering to a buffered dummy node was rejected: four
+* always-on 80 uA sources exceed the 0.3 mA budget. up and dn each use one PMOS source and
+* one NMOS sink, so the up total (P into vn + N from vp) and the dn total (P into vp + N
+* from vn) have the same make-up.
+* Cross-tracking cascodes on the two up devices make each up device copy the |VDS| of its
+* dn twin (see the section below): up/dn mismatch over vd 0.12..0.66 V, vcm 0.48..0.52 V
+* stays within -2.8 .. 0 % at tt, slow and fast (pump_dev bench).
+* Trim: four binary PMOS legs (1.2, 2.4, 4.8, 9.6 um against the 62.4 um up PMOS source at
+* code 8) in parallel with the up PMOS source; code 8 = nominal; measured 0.79 % of the up
+* total a step, code 0 -7.9 %, code 8 -1.3 %, code 15 +4.0 % at vd 0.40 V, tt.
+* Sizes: from sweeps of ID against VDS run with tools/devsim at tt, slow, fast (the gm/ID
+* tables in tools/tables give the same VGS): this kit's NMOS output conductance is poor
+* (about 0.25 /V even at L = 4 um), PMOS about 0.03 /V at L = 1..2 um.
+.subckt pump up upb dn dnb vp vn trim0 trim1 trim2 trim3 en cm_up cm_dn ibias vicp vdd vss
+
+* ---- bias from ibias (20 uA in) for the reference op-amp tail
+* W = 4 um, L = 1 um: diode for the 20 uA from the bias block, VGS about 0.33 V
+xnb ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
+* W = 2 um, L = 1 um: half of the diode, 10 uA into the PMOS tail diode
+xnb2 pbt ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
+* W = 4 um, L = 1 um: PMOS diode for the op-amp tail, 10 uA
+xpbt pbt pbt vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+* W = 4 um, L = 1 um: op-amp tail, 10 uA (1:1 with xpbt)
+xpt nt pbt vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+
+* ---- reference op-amp: PMOS pair (input 0.24 V is too low for an NMOS pair)
+* W = 4 um, L = 0.5 um: 5 uA each, moderate inversion so VSG about 0.5 V keeps the
+* output device xo2 in saturation while the output sits at vr + VGS(xmr), about 0.55 V
+xo1 na vicp nt vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xo2 no vr nt vdd sg13_lv_pmos w=4u l=0.5u ng=1
+* W = 2 um, L = 2 um: NMOS mirror load, long for output resistance (gain about 40)
+xo3 na na vss vss sg13_lv_nmos w=2u l=2u ng=1
+xo4 no na vss vss sg13_lv_nmos w=2u l=2u ng=1
+* 0.55 pF (19 x 19 um MIM): dominant pole of the reference loop at the op-amp output
+xcc no vss cap_cmim w=19u l=19u
+* W = 40 um, L = 0.5 um: reference NMOS carrying Icp = 80 uA, weak-moderate inversion
+* (VGS about 0.3 V) to leave the op-amp output room
+xmr vbp no vr vss sg13_lv_nmos w=40u l=0.5u ng=8
+* R_ref = 3.0 kohm: rppd w = 2 um (the filter's width), l = 22.95 um
+* (34 ohm of heads + 129.2 ohm/um at tt, from a devsim run)
+xrr vr vss vss rppd w=2u l=22.95u
+
+* ---- PMOS reference diode: every PMOS source mirrors it (1.2 um fingers, L = 0.5 um; L = 1 um
+* sources had 1 pF of Cgs each and their switching kicked vbp by 37 mV, devsim run)
+* W = 57.6 um (48 x 1.2 um), L = 0.5 um: 80 uA at VSG about 0.48 V (gm/ID about 14); 4 %
+* narrower than the 60 um dn source to make up the reference op-amp's -3.5 % offset (vr 0.232 V)
+xp0 vbp vbp sp0 vdd sg13_lv_pmos w=57.6u l=0.5u ng=48
+* replica of the PMOS far-side switch, always on: at gm/ID 14 an unmatched 5 mV switch drop
+* would cost 7 % of the current (seen in a devsim run)
+xsp0 sp0 vss vdd vdd sg13_lv_pmos w=19.2u l=0.13u ng=8
+* 3.0 pF (45 x 45 um MIM) vbp to vdd: holds vbp against the sources' gate kicks
+xcbp vbp vdd cap_cmim w=45u l=45u
+* W = 15 um (1/4 of the 60 um sources): 20 uA into the NMOS bias diode
+xp1 nbn vbp sp1 vdd sg13_lv_pmos w=15u l=0.5u ng=12
+* replica switch for xp1, 1/4 of a pump switch
+xsp1 sp1 vss vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
+* W = 5 um, L = 1 um: NMOS diode at 20 uA (1/4 of the 20 um sinks), VGS = VDS about 0.36 V
+xnd nbn nbn snr vss sg13_lv_nmos w=5u l=1u ng=2
+* replica of the NMOS far-side switch, always on, 1/4 of a pump switch (W = 2 um)
+xsnr snr vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* 3.0 pF (45 x 45 um MIM) vbn to vss
+xcbn nbn vss cap_cmim w=45u l=45u
+
+* ---- enable: en low pulls vbp to vdd, vbn and the op-amp output to vss: no current
+* minimum inverter for enb
+xie1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xie2 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* W = 4 um: pulls vbp to vdd while en is low (fights nothing once xmr is off)
+xpen vbp en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* W = 2 um: holds the op-amp output (xmr gate) at vss while en is low
+xnen1 no enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* W = 2 um: holds vbn at vss while en is low
+xnen2 nbn enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* ---- up: PMOS source into vn (switch gate upb), NMOS sink from vp (switch gate up)
+* switch W = 19.2 um (8 x 2.4 um), L = 0.13 um: about 60 ohm, 5 mV at 80 uA
+xsu spu upb vdd vdd sg13_lv_pmos w=19.2u l=0.13u ng=8
+* up PMOS source, main part: 52.8 um (44 x 1.2 um), L = 0.5 um; with code 8 (the 9.6 um leg)
+* 62.4 um, 4 % above the dn source: its cascode costs it a little VDS
+xpu pcu vbp spu vdd sg13_lv_pmos w=52.8u l=0.5u ng=44
+* trim legs: unit 1.2 um (1.6 uA), each behind its own static series switch
+xts0 st0 trim0b spu vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xtl0 pcu vbp st0 vdd sg13_lv_pmos w=1.2u l=0.5u ng=1
+xts1 st1 trim1b spu vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xtl1 pcu vbp st1 vdd sg13_lv_pmos w=2.4u l=0.5u ng=2
+xts2 st2 trim2b spu vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xtl2 pcu vbp st2 vdd sg13_lv_pmos w=4.8u l=0.5u ng=4
+xts3 st3 trim3b spu vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xtl3 pcu vbp st3 vdd sg13_lv_pmos w=9.6u l=0.5u ng=8
+* trim inverters (static), minimum size
+xit0p trim0b trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xit0n trim0b trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xit1p trim1b trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xit1n trim1b trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xit2p trim2b trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xit2n trim2b trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xit3p trim3b trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xit3n trim3b trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* switch W = 8 um (2 x 4 um), L = 0.13 um: about 60 ohm, 5 mV at 80 uA
+xsnu snu up vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+* up NMOS sink from vp: W = 20 um (8 x 2.5 um), L = 1 um, equal to the dn sink (its cascode
+* gives it the dn sink's VDS)
+xnu ncu nbn snu vss sg13_lv_nmos w=20u l=1u ng=8
+
+* tail-balance capacitors on the NMOS sinks' switched nodes: after each pulse the floating
+* source nodes of all the sources bleed their charge into vp/vn; the PMOS sources' tails
+* exceeded the NMOS ones by about 11 fC a node a cycle in lock (devsim run,
+* doc/failures/pump-cm-tail.md), more than the window's 6.4 fC a cycle can correct. 61 fF
+* (6.4 x 6.4 um MIM; a 73 fF trial moved the common-mode charge by -13 fC) on each NMOS
+* switched node evens the tails: -4.0 .. +1.7 fC a cycle over the corners.
+xctu snu vss cap_cmim w=6.4u l=6.4u
+xctd snd vss cap_cmim w=6.4u l=6.4u
+* ---- dn: PMOS source into vp (switch gate dnb), NMOS sink from vn (switch gate dn)
+xsd spd dnb vdd vdd sg13_lv_pmos w=19.2u l=0.13u ng=8
+* dn PMOS source: 60 um (50 x 1.2 um), L = 0.5 um: 80 uA
+xpd vp vbp spd vdd sg13_lv_pmos w=60u l=0.5u ng=50
+xsnd snd dn vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+* dn NMOS sink from vn: W = 20 um (8 x 2.5 um), L = 1 um: 4 x xnd, 80 uA; at vn = 0.15 V it
+* keeps about 88 % at tt (weak-moderate inversion, VGS about 0.36 V)
+xndn vn nbn snd vss sg13_lv_nmos w=20u l=1u ng=8
+
+* ---- cross-tracking cascodes (the up/dn match over vd)
+* This kit's NMOS output conductance (about 0.25 /V) would let the up total (N from vp, P into
+* vn, both at the larger |VDS|) run 12 % away from the dn total across vd 0.12..0.66 V (devsim
+* run, see doc/failures/pump-vds-mismatch.md). Each up device therefore gets a cascode whose
+* gate follows the OTHER node, so its main device sees the |VDS| of its dn twin:
+*   NMOS cascodes' gate vcgn = vn + VSG(PMOS follower): the up sink's main drain sits near vn,
+*   as the dn sink's does; PMOS cascodes' gate vcgp = vp - VGS(NMOS follower): the up source's
+*   main drain sits near vp, as the dn source's does.
+* The dn devices have no cascode: a dummy cascode on the same gate sits in triode and cost
+* the dn sink 35 mV of its 0.15 V compliance (devsim run), so it was removed.
+* PMOS follower on vn, bulk on its source (own n-well, no body effect): W = 20 um,
+* L = 0.5 um, 5 uA, VSG about 0.39 V, equal to the NMOS cascode's VGS, so the up sink's main
+* drain lands within about 10 mV of vn
+xfn vcgn vn vss vcgn sg13_lv_pmos w=20u l=0.5u ng=4
+* 5 uA source for it: 1/16 of the 60 um sources (W = 3.75 um, L = 0.5 um)
+xfnb vcgn vbp vdd vdd sg13_lv_pmos w=3.75u l=0.5u ng=3
+* NMOS follower on vp: W = 1 um, L = 1 um, 5 uA: VGS about 0.45 V (with body effect), near the
+* PMOS cascode's VSG, so the up source's main drain lands near vp
+xfp vdd vp vcgp vss sg13_lv_nmos w=1u l=1u ng=1
+* 5 uA sink for it: 1/4 of xnd (W = 1.25 um, L = 1 um)
+xfpb vcgp nbn vss vss sg13_lv_nmos w=1.25u l=1u ng=1
+* 0.3 pF (14 x 14 um MIM) on each cascode gate: holds it through the cascodes' switching kicks
+* (tau about 3 ns with the followers' 1/gm, far above the loop's 4 MHz)
+xcgn vcgn vss cap_cmim w=14u l=14u
+xcgp vcgp vss cap_cmim w=14u l=14u
+* NMOS cascode of the up sink: W = 12 um, L = 0.5 um (VGS about 0.39 V at 80 uA); VDS = vd,
+* so it saturates for vd above about 0.1 V
+xncu vp vcgn ncu vss sg13_lv_nmos w=12u l=0.5u ng=2
+* PMOS cascode of the up source: W = 24 um, L = 0.5 um (VSG about 0.5 V at 80 uA); small, for a
+* small internal node (96 um gave a slow up edge and a long charge tail into vn)
+xpcu vn vcgp pcu vdd sg13_lv_pmos w=24u l=0.5u ng=10
+
+* ---- window offset current I_off = 16 uA = 0.2 Icp, into or out of both nodes
+xicu cm_upb cm_up vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xicn cm_upb cm_up vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* switch W = 4.8 um: 32 uA through about 300 ohm
+xscu spc cm_upb vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
+* W = 12 um (10 x 1.2 um) = 0.2 x 60 um: 16 uA each into vp and vn
+xpcp vp vbp spc vdd sg13_lv_pmos w=12u l=0.5u ng=10
+xpcn vn vbp spc vdd sg13_lv_pmos w=12u l=0.5u ng=10
+* switch W = 2 um: 32 uA through about 250 ohm
+xscd snc cm_dn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* W = 4 um (2 x 2 um), L = 1 um = 0.2 x 20 um: 16 uA each out of vp and vn
+xncp vp nbn snc vss sg13_lv_nmos w=4u l=1u ng=2
+xncn vn nbn snc vss sg13_lv_nmos w=4u l=1u ng=2
+.ends pump

@@ -1,0 +1,88 @@
+* tunelim: Tias tuning-limit comparators (Tias architecture, sections 1, 2, 3 and 4; design
+* review R7). lim_hi when vd = vp - vn > thh_p - thh_n (0.61 V), lim_lo when vd < thl_p - thl_n
+* (0.19 V), about 10 mV of hysteresis each. The thresholds come as ladder pairs that sit where
+* vp and vn sit at the trip in differential mode (vcm 0.50 V), so each input is compared
+* through a follower of the same type as its threshold's follower:
+*   X = (F(vp) + F(th_n))/2 and Y = (F(vn) + F(th_p))/2 by equal rhigh resistors; the
+*   followers' offsets cancel pairwise, X - Y = (vd - th_p + th_n)/2.
+* lim_hi (trips at vp 0.805 V; 0.61 V in fallback): NMOS followers on vp and thh_p, PMOS
+*   followers on vn and thh_n with bulk on vdd: in fallback (vp 0.61 against thh_p 0.805, vn 0
+*   against thh_n 0.195) their body effect cancels the NMOS followers' (with bulk on source
+*   the fallback trip was 27 mV early, devsim run; with bulk on vdd 0.5 mV).
+* lim_lo (trips at vp 0.595 V; 0.19 V in fallback, where an NMOS follower is cut off): PMOS
+*   followers (bulk on source) on all four inputs; vp <= 0.62 V there leaves the PMOS
+*   follower's current source about 0.15 V at vdd 1.14 V.
+* Comparators as in cmwin (NMOS pair, mirror, second stage balanced at zero input), with
+* hysteresis: while the comparator's output is high a 0.2 uA sink on its mirror's diode side
+* holds it (offset 0.2 uA / 40 uS = 5 mV in X - Y, 10 mV in vd).
+.subckt tunelim vp vn lim_hi lim_lo ibias thh_p thh_n thl_p thl_n vdd vss
+* ---- bias: 20 uA diode (W = 8 um, L = 1 um); 5 uA legs W = 2 um; PMOS diode at 5 uA
+xnb ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=2
+xnb1 pb ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
+xpb pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+* ======== lim_hi
+* NMOS followers W = 4 um, L = 0.5 um at 5 uA (sinks W = 2 um, L = 1 um)
+xa1 vdd vp a1 vss sg13_lv_nmos w=4u l=0.5u ng=1
+xa1b a1 ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
+xa2 vdd thh_p a2 vss sg13_lv_nmos w=4u l=0.5u ng=1
+xa2b a2 ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
+* PMOS followers W = 8 um, L = 0.5 um, bulk on vdd, 5 uA (sources W = 4 um, L = 1 um)
+xa3 vss vn a3 vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xa3b a3 pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xa4 vss thh_n a4 vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xa4b a4 pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+* X = (F(vp) + F(thh_n))/2, Y = (F(vn) + F(thh_p))/2: rhigh w = 1 um, l = 100 um (~140 kohm)
+xra1 a1 xa vss rhigh w=1u l=100u
+xra4 a4 xa vss rhigh w=1u l=100u
+xra3 a3 ya vss rhigh w=1u l=100u
+xra2 a2 ya vss rhigh w=1u l=100u
+* comparator: + xa, - ya; tail 4 uA (W = 1.6 um); pair W = 4 um, L = 0.5 um; loads 2 um/0.5 um
+xat at ibias vss vss sg13_lv_nmos w=1.6u l=1u ng=1
+xac1 ad xa at vss sg13_lv_nmos w=4u l=0.5u ng=1
+xac2 ao ya at vss sg13_lv_nmos w=4u l=0.5u ng=1
+xac3 ad ad vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xac4 ao ad vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+* second stage, balanced at zero input: 2 uA PMOS (= load) into a 2 uA sink; ao2 = NOT comp
+xac5 ao2 ao vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xac6 ao2 ibias vss vss sg13_lv_nmos w=0.8u l=1u ng=1
+* inverter (L = 0.26 um, low crossover current): ah = comp_hi
+xai1 ah ao2 vdd vdd sg13_lv_pmos w=0.5u l=0.26u ng=1
+xai2 ah ao2 vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1
+* hysteresis: W = 0.5 um, L = 8 um on the 20 uA diode: about 0.2 uA, switched by ah
+xah1 ahs ibias vss vss sg13_lv_nmos w=0.5u l=8u ng=1
+xah2 ad ah ahs vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* output buffer
+xao1 ahb ah vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xao2 ahb ah vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xao3 lim_hi ahb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xao4 lim_hi ahb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* ======== lim_lo: all PMOS followers, bulk on source, W = 8 um, L = 0.5 um, 5 uA
+xb1 vss vp b1 b1 sg13_lv_pmos w=8u l=0.5u ng=2
+xb1b b1 pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xb2 vss thl_p b2 b2 sg13_lv_pmos w=8u l=0.5u ng=2
+xb2b b2 pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xb3 vss vn b3 b3 sg13_lv_pmos w=8u l=0.5u ng=2
+xb3b b3 pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xb4 vss thl_n b4 b4 sg13_lv_pmos w=8u l=0.5u ng=2
+xb4b b4 pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xrb1 b1 xb vss rhigh w=1u l=100u
+xrb4 b4 xb vss rhigh w=1u l=100u
+xrb3 b3 yb vss rhigh w=1u l=100u
+xrb2 b2 yb vss rhigh w=1u l=100u
+* comparator: + yb, - xb (high when vd < threshold)
+xbt bt ibias vss vss sg13_lv_nmos w=1.6u l=1u ng=1
+xbc1 bd yb bt vss sg13_lv_nmos w=4u l=0.5u ng=1
+xbc2 bo xb bt vss sg13_lv_nmos w=4u l=0.5u ng=1
+xbc3 bd bd vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xbc4 bo bd vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xbc5 bo2 bo vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xbc6 bo2 ibias vss vss sg13_lv_nmos w=0.8u l=1u ng=1
+xbi1 bh bo2 vdd vdd sg13_lv_pmos w=0.5u l=0.26u ng=1
+xbi2 bh bo2 vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1
+xbh1 bhs ibias vss vss sg13_lv_nmos w=0.5u l=8u ng=1
+xbh2 bd bh bhs vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbo1 bhb bh vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xbo2 bhb bh vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbo3 lim_lo bhb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xbo4 lim_lo bhb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends tunelim
