@@ -9,14 +9,19 @@ with real edges from a 50 ohm source; the output drives the ADC's clock input
 analog blocks: sources appear only as the supply, the reference generator and the
 logic's register levels ahead of the kit buffers.
 
-Runs, each a plain transient of the same deck:
-1. band: the oscillator group alone, at vd = 0.40 V (search preset) for every band,
-   picks the band whose frequency at mid-tuning is nearest N x f_ref.
-2. open loop (pump and PFD held off by their enables), from the filter preset to a
-   guessed lock point: the tank frequency and the feedback edges. A second open-loop
-   run corrects vd by the measured gain; the runs are bounded by count (3).
-3. closed loop: the reference placed to lead the feedback by 100 ps, the PFD and the
-   pump enabled just before a reference edge; runs CYCLES reference cycles.
+Runs:
+1. band: the oscillator group alone, with its real loads and the control pair fed
+   through the filter's 6.8 kohm, at vd = 0.40 V (the search preset) in every band
+   (8 ns each): the band nearest N x f_ref at mid-tuning, and its gain df/dvd.
+2. settle: the same group in that band for 100 ns at the vd that the gain predicts;
+   its frequency over the last 30 ns (after the control pair and tail settle from the
+   tank's start) corrects vd to the lock point.
+3. closed: the whole loop from that vd (filter preset by .ic), the PFD held in reset
+   by its enable. At T_OPEN the run stops; the deck measures where the feedback and
+   reference edges fall, moves the reference source's delay so that its edge at the
+   PFD leads a feedback edge by 100 ps, sets the PFD's enable 1 ns before that edge,
+   and resumes for CYCLES reference cycles. The feedback edges before T_OPEN also
+   give the open-loop frequency error, printed as open_ferr_mhz.
 
 Prints phase_err_ps (magnitude of the mean ref-to-fb edge offset over the last ten
 reference cycles), phase_pp_ps, count_err (output cycles over those ten cycles less
@@ -44,7 +49,8 @@ T_REF = 1 / F_REF
 PHASE0 = 100e-12        # initial phase error: the reference leads the feedback by 100 ps
 VCM = 0.50              # control common mode (Tias architecture, section 4)
 VD_PRESET = 0.40        # search preset
-CYCLES = int(os.environ.get("TIAS_LOOP_CYCLES", "120"))
+CYCLES = int(os.environ.get("TIAS_LOOP_CYCLES", "60"))   # design runs by hand may set fewer
+T_OPEN = 60e-9          # open-loop time before the loop closes: the tank and control pair settle
 STEP = 1 / (N * F_REF) / 50          # 50 time steps a 6 GHz cycle (signoff notes)
 
 
@@ -156,32 +162,36 @@ def choose_band():
     return band, found, slope, cpu
 
 
-# ---------------------------------------------------------------- 2. and 3. the whole loop
+def settle(band, vd, slope):
+    """vd at which the settled oscillator group runs at N x f_ref (one 100 ns run)."""
+    out = WORK / "settle.txt"
+    cpu = ngspice("settle", osc_deck(band, vd, 100e-9, out.name))
+    f = tank_frequency(out, 70e-9)
+    return vd + (N * F_REF - f) / slope, f, cpu
 
-def loop_deck(band, vd, ref_delay, t_en, tstop, out, closed):
+
+# ---------------------------------------------------------------- 3. the whole loop
+
+def loop_deck(band, vd, tstop, out):
+    """The whole loop; the .control block places the reference and closes the loop at T_OPEN."""
     bits = [(band >> k) & 1 for k in range(3)]
     levels = {"b0": bits[0], "b1": bits[1], "b2": bits[2], "fallback": 0, "preset": 0,
-              "trim0": 0, "trim1": 0, "trim2": 0, "trim3": 1}          # trim code 8: nominal
+              "trim0": 0, "trim1": 0, "trim2": 0, "trim3": 1,          # trim code 8: nominal
+              "pump_en": 1}        # the sequence powers the pump before it closes the loop
     logic = "".join(f"vl_{name} l_{name} 0 dc {level * VDD}\nxlb_{name} {name} l_{name} vdd 0 sg13g2_buf_1\n"
                     for name, level in levels.items())
-    # the pump is powered from the start (the sequence powers it before it closes the
-    # loop); the PFD's enable closes the loop: held in reset until t_en
-    logic += f"vl_pump_en l_pump_en 0 dc {VDD}\nxlb_pump_en pump_en l_pump_en vdd 0 sg13g2_buf_1\n"
-    for name in ("pfd_en",):
-        if closed:
-            logic += f"vl_{name} l_{name} 0 pwl(0 0 {t_en:.6g} 0 {t_en + 50e-12:.6g} {VDD})\n"
-        else:
-            logic += f"vl_{name} l_{name} 0 dc 0\n"
-        logic += f"xlb_{name} {name} l_{name} vdd 0 sg13g2_buf_1\n"
+    # the PFD's enable closes the loop; its time is set at T_OPEN (alter below)
+    logic += f"vl_pfd_en l_pfd_en 0 pwl(0 0 {tstop:.6g} 0)\nxlb_pfd_en pfd_en l_pfd_en vdd 0 sg13g2_buf_1\n"
     vp, vn = VCM + vd / 2, VCM - vd / 2
-    return f"""* loop bench: whole loop on transistors, band {band}, vd {vd:.4f}, {'closed' if closed else 'open'}
+    half, t0, t1 = VDD / 2, T_OPEN - 2 * T_REF, T_OPEN - 2 * T_REF
+    return f"""* loop bench: whole loop on transistors, band {band}, vd {vd:.4f}
 {includes()}
 .include "{ROOT / 'levels/tias_analog.spice'}"
 vdd vdd 0 dc {{vdd}}
 * the logic's register outputs through kit buffers
 {logic}
-* reference: 200 MHz, 60 ps edges, 50 ohm source
-vrs rs 0 pulse(0 {{vdd}} {ref_delay:.6g} 60p 60p {T_REF / 2 - 60e-12:.6g} {T_REF:.6g})
+* reference: 200 MHz, 60 ps edges, 50 ohm source; its delay is moved at T_OPEN
+vrs rs 0 pulse(0 {{vdd}} 1n 60p 60p {T_REF / 2 - 60e-12:.6g} {T_REF:.6g})
 rrs rs ref_in 50
 xip ref_in out_p out_n b0 b1 b2 fallback preset pump_en pfd_en trim0 trim1 trim2 trim3
 + ph_ok lim_hi lim_lo cm_hi cm_lo fb vdd 0 tias_analog
@@ -196,17 +206,37 @@ ccl cm_lo 0 2f
 .ic v(xip.vp)={vp:.5f} v(xip.vn)={vn:.5f} {filter_ic(vp, vn)}
 .ic v(xip.tank_p)={vn + 0.1:.4f} v(xip.tank_n)={vn - 0.1:.4f}
 .options method=trap klu
-.tran {STEP:.4g} {tstop:.6g} 0 {STEP:.4g}
 .control
-save v(xip.ref) v(fb) v(out_p) v(out_n) v(xip.vp) v(xip.vn) v(xip.tank_p) v(xip.tank_n) i(vdd)
-run
+save v(xip.ref) v(fb) v(out_p) v(out_n) v(xip.vp) v(xip.vn) v(xip.tank_p) v(xip.tank_n) i(vdd) {c1_saves()}
+stop when time > {T_OPEN:.6g}
+tran {STEP:.4g} {tstop:.6g} 0 {STEP:.4g}
+* two feedback edges and a reference edge (at the PFD) in the last two cycles
+meas tran tfa when v(fb)={half} rise=1 from={t0:.6g}
+meas tran tfb when v(fb)={half} rise=2 from={t0:.6g}
+meas tran tra when v(xip.ref)={half} rise=1 from={t1:.6g}
+* aim: the feedback edge two periods after tfb, less the initial phase error
+let aim = tfb + 2 * (tfb - tfa) - {PHASE0:.6g}
+let shift = aim - tra
+let tdn = 1e-9 + shift - {T_REF:.6g} * floor(shift / {T_REF:.6g})
+let ten = aim - 1e-9
+let ten2 = ten + 50e-12
+alter @vrs[pulse] = [ 0 {VDD} $&tdn 60p 60p {T_REF / 2 - 60e-12:.6g} {T_REF:.6g} ]
+alter @vl_pfd_en[pwl] = [ 0 0 $&ten 0 $&ten2 {VDD} ]
+echo "aim = $&aim"
+echo "t_enable = $&ten"
+delete all
+resume
 set wr_singlescale
 set wr_vecnames
-wrdata {out} v(xip.ref) v(fb) v(out_p)-v(out_n) v(xip.vp)-v(xip.vn) v(xip.tank_p)-v(xip.tank_n) i(vdd)
+wrdata {out} {' '.join(NAMES)}
 rusage totiter accept rejected time
 .endc
 .end
 """
+
+
+def c1_saves():
+    return " ".join(f"v(xip.xflt.{n})" for side in ("vp", "vn") for n in FILTER_NODES[side])
 
 
 def filter_ic(vp, vn):
@@ -229,7 +259,8 @@ def filter_nodes():
     return found
 
 
-NAMES = ["v(xip.ref)", "v(fb)", "v(out_p)-v(out_n)", "v(xip.vp)-v(xip.vn)", "v(xip.tank_p)-v(xip.tank_n)", "i(vdd)"]
+NAMES = ["v(xip.ref)", "v(fb)", "v(out_p)-v(out_n)", "v(xip.vp)-v(xip.vn)", "v(xip.tank_p)-v(xip.tank_n)",
+         "i(vdd)", "v(xip.xflt.c1p)-v(xip.xflt.c1n)"]
 
 
 def edges_of(data):
@@ -237,58 +268,30 @@ def edges_of(data):
     return m.crossings(data["time"], data["v(xip.ref)"], half), m.crossings(data["time"], data["v(fb)"], half)
 
 
-def open_loop(band, vd, index):
-    out = WORK / f"open{index}.txt"
-    tstop = 40e-9
-    cpu = ngspice(f"open{index}", loop_deck(band, vd, 1e-9, 0, tstop, out.name, closed=False))
-    data = m.read_wrdata(out, NAMES)
-    t = data["time"]
-    tank = m.crossings(t, data["v(xip.tank_p)-v(xip.tank_n)"], 0.0)
-    tank = tank[tank > 15e-9]
-    if len(tank) < 20:
-        raise BenchError(f"open{index}: the tank did not oscillate")
-    ref, fb = edges_of(data)
-    fb = fb[fb > 15e-9]
-    if len(fb) < 4:
-        raise BenchError(f"open{index}: the divider gave {len(fb)} feedback edges after 15 ns")
-    return m.frequency(tank), ref[ref > 15e-9], fb, cpu
-
-
 def main():
     global FILTER_NODES
     setup()
     FILTER_NODES = filter_nodes()
+    if FILTER_NODES != {"vp": ["c1p"], "vn": ["c1n"]}:
+        raise BenchError(f"the filter's C1 nodes are {FILTER_NODES}; the bench reads c1p and c1n")
     WORK.mkdir(parents=True, exist_ok=True)
     cpu = {}
     band, table, slope, cpu["band"] = choose_band()
     if slope >= 0:
         raise BenchError(f"df/dvd is {slope / 1e6:.0f} MHz/V in band {band}: the sign chain needs it negative")
     target = N * F_REF
-    vd = VD_PRESET + (target - table[band]) / slope
-    # open loop: bounded by count, each correcting vd by the band's measured gain
-    for index in range(3):
-        f, ref, fb, cpu[f"open{index}"] = open_loop(band, vd, index)
-        error = f - target
-        if abs(error) < 5e6:      # 0.08 %: the loop takes the rest as a small frequency step
-            break
-        vd -= error / slope
-    else:
-        raise BenchError(f"open loop: the tank is {error / 1e6:.2f} MHz off after three corrections")
-    # place the reference: its edge at the PFD input 100 ps ahead of a feedback edge.
-    # In the open-loop run the source's delay was 1 ns; the rest (source edge, refbuf)
-    # is a fixed delay d, so the PFD sees edges at delay + d + k T.
-    d = (ref[0] - 1e-9) % T_REF
-    period_fb = 1 / m.frequency(fb)
-    k = int(np.ceil((30e-9 - fb[0]) / period_fb))
-    wanted = fb[0] + k * period_fb - PHASE0            # first reference edge that the PFD acts on
-    ref_delay = (wanted - d) % T_REF
-    t_en = wanted - 1e-9                               # PFD and pump enabled 1 ns before it
-    tstop = wanted + CYCLES * T_REF
+    vd0 = VD_PRESET + (target - table[band]) / slope
+    vd, f_settle, cpu["settle"] = settle(band, vd0, slope)
+    tstop = T_OPEN + 2 * T_REF + CYCLES * T_REF
     out = WORK / "closed.txt"
-    cpu["closed"] = ngspice("closed", loop_deck(band, vd, ref_delay, t_en, tstop, out.name, closed=True))
+    cpu["closed"] = ngspice("closed", loop_deck(band, vd, tstop, out.name))
+    log = (WORK / "closed.log").read_text()
+    t_en = float(re.search(r"(?m)^t_enable = (\S+)", log)[1])
     data = m.read_wrdata(out, NAMES)
     t = data["time"]
     ref, fb = edges_of(data)
+    open_fb = fb[(fb > T_OPEN - 30e-9) & (fb < T_OPEN)]
+    open_ferr = N * m.frequency(open_fb) - target
     ref = ref[ref > t_en]
     ref_t, offsets = m.pair_offsets(ref[:-1], fb, T_REF)
     offset0 = offsets[0]
@@ -296,7 +299,10 @@ def main():
     start, stop = ref_t[-11], ref_t[-1]
     out_edges = m.crossings(t, data["v(out_p)-v(out_n)"], 0.0)
     count = m.count_edges(out_edges, start, stop)
-    ok, change = m.correction_sign_ok(t, data["v(xip.vp)-v(xip.vn)"], ref_t[0], T_REF, offset0, np.sign(slope))
+    # the first correction: change of C1's differential voltage, which integrates the
+    # pump's net charge (the control nodes themselves carry the tank's 2f ripple)
+    ok, change = m.correction_sign_ok(t, data["v(xip.xflt.c1p)-v(xip.xflt.c1n)"], ref_t[0], T_REF, offset0,
+                                      np.sign(slope))
     power = m.mean_power(t, -data["i(vdd)"], VDD, start, stop)
     vd_end = float(np.mean(np.interp(np.linspace(start, stop, 200), t, data["v(xip.vp)-v(xip.vn)"])))
     print(f"phase_err_ps = {abs(mean) * 1e12:.3f}")
@@ -306,7 +312,9 @@ def main():
     print(f"correction_ok = {ok}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"initial_phase_ps = {offset0 * 1e12:.2f}")
-    print(f"first_dvd_mv = {change * 1e3:.4f}")
+    print(f"first_dvc1_uv = {change * 1e6:.3f}")
+    print(f"open_ferr_mhz = {open_ferr / 1e6:.3f}")
+    print(f"settle_f_ghz = {f_settle / 1e9:.5f}")
     print(f"lock_band = {band}")
     print(f"vd_preset_v = {vd:.4f}")
     print(f"vd_lock_v = {vd_end:.4f}")

@@ -237,6 +237,6 @@ meas tran qpk max ivp from=96n to=101n
 meas tran iavg avg i(vdd) from=51n to=101n
 let ia = -iavg*1e6
 echo "i_vdd_avg_lock_ua = $&ia"
-wrdata /tmp/pump/tr.txt v(vp) v(vn) i(vap) i(van) v(xp.vbp) v(xp.nbn)
+wrdata tr.txt v(vp) v(vn) i(vap) i(van) v(xp.vbp) v(xp.nbn)
 .endc
 .end

@@ -13,9 +13,17 @@
 * Cross-tracking cascodes on the two up devices make each up device copy the |VDS| of its
 * dn twin (see the section below): up/dn mismatch over vd 0.12..0.66 V, vcm 0.48..0.52 V
 * stays within -2.8 .. 0 % at tt, slow and fast (pump_dev bench).
-* Trim: four binary PMOS legs (1.2, 2.4, 4.8, 9.6 um against the 62.4 um up PMOS source at
-* code 8) in parallel with the up PMOS source; code 8 = nominal; measured 0.79 % of the up
-* total a step, code 0 -7.9 %, code 8 -1.3 %, code 15 +4.0 % at vd 0.40 V, tt.
+* In lock (overlapping up/dn pulses of about 0.5 ns from the PFD) most of each pulse's charge
+* is the tail of the far-side switched nodes, and the up path's tails were larger: -3.6 fC of
+* net differential charge a cycle at tt (-24 ps static phase). The NMOS tail-balance capacitors
+* are now split unequally (50 fF on the up sink's switched node, 73 fF on the dn sink's), which
+* evens the up and dn tails at every corner: -0.04 fC (tt), +0.11 fC (slow) a cycle with the real
+* PFD (pump_lock bench); see doc/failures/pump-lock-charge.md.
+* Trim: four binary PMOS legs (1.5, 3, 6, 12 um against the 62.4 um up PMOS source at code 8)
+* in parallel with the up PMOS source; code 8 = nominal; a step is about 1 % of the up total,
+* so codes 0..15 span about -8 .. +7 % around code 8 (pump_trim bench).
+* en gates the two switch rails only: the reference runs while en is low, so the currents are
+* right as soon as en rises and no bias line slews (pump_en bench).
 * Sizes: from sweeps of ID against VDS run with tools/devsim at tt, slow, fast (the gm/ID
 * tables in tools/tables give the same VGS): this kit's NMOS output conductance is poor
 * (about 0.25 /V even at L = 4 um), PMOS about 0.03 /V at L = 1..2 um.
@@ -58,43 +66,49 @@ xp0 vbp vbp sp0 vdd sg13_lv_pmos w=57.6u l=0.5u ng=48
 xsp0 sp0 vss vdd vdd sg13_lv_pmos w=19.2u l=0.13u ng=8
 * 3.0 pF (45 x 45 um MIM) vbp to vdd: holds vbp against the sources' gate kicks
 xcbp vbp vdd cap_cmim w=45u l=45u
-* W = 15 um (1/4 of the 60 um sources): 20 uA into the NMOS bias diode
-xp1 nbn vbp sp1 vdd sg13_lv_pmos w=15u l=0.5u ng=12
-* replica switch for xp1, 1/4 of a pump switch
-xsp1 sp1 vss vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-* W = 5 um, L = 1 um: NMOS diode at 20 uA (1/4 of the 20 um sinks), VGS = VDS about 0.36 V
-xnd nbn nbn snr vss sg13_lv_nmos w=5u l=1u ng=2
-* replica of the NMOS far-side switch, always on, 1/4 of a pump switch (W = 2 um)
-xsnr snr vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* W = 30 um (1/2 of the 60 um sources): 40 uA into the NMOS bias diode, for a faster vbn
+* (the sinks' source steps kick vbn by about 5 mV at en's rise with a switch held on)
+xp1 nbn vbp sp1 vdd sg13_lv_pmos w=30u l=0.5u ng=24
+* replica switch for xp1, 1/2 of a pump switch
+xsp1 sp1 vss vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=4
+* W = 10 um, L = 1 um: NMOS diode at 40 uA (1/2 of the 20 um sinks), VGS = VDS about 0.36 V
+xnd nbn nbn snr vss sg13_lv_nmos w=10u l=1u ng=4
+* replica of the NMOS far-side switch, always on, 1/2 of a pump switch (W = 4 um)
+xsnr snr vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * 3.0 pF (45 x 45 um MIM) vbn to vss
 xcbn nbn vss cap_cmim w=45u l=45u
 
-* ---- enable: en low pulls vbp to vdd, vbn and the op-amp output to vss: no current
-* minimum inverter for enb
-xie1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xie2 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* W = 4 um: pulls vbp to vdd while en is low (fights nothing once xmr is off)
-xpen vbp en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-* W = 2 um: holds the op-amp output (xmr gate) at vss while en is low
-xnen1 no enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-* W = 2 um: holds vbn at vss while en is low
-xnen2 nbn enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* ---- enable: en gates the switch rails, not the reference. The reference op-amp, the diodes
+* and their 3 pF holding capacitors run whatever en is, so when en rises the currents are
+* already right (the first cut pulled vbp to vdd and vbn to vss while en was low, and at en's
+* rise the 10 uA op-amp took about 40 ns to slew its output and the bias lines to recover,
+* dumping charge into vp/vn: doc/failures/pump-enable-start.md). en low opens the two rails
+* that every far-side switch hangs on, so no source can conduct: no current into vp/vn.
+* inverter for enb: W = 4/2 um, drives the 240 um rail switch's gate (about 0.4 pF) in about 1 ns
+xie1 enb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xie2 enb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* PMOS rail switch vdd -> vdds: W = 240 um (40 x 6 um), L = 0.13 um: about 5 ohm, under 1 mV at
+* the 192 uA of up, dn and window together; its drain junctions decouple the rail
+xenp vdds enb vdd vdd sg13_lv_pmos w=240u l=0.13u ng=40
+* NMOS rail switch vsss -> vss: W = 100 um (20 x 5 um): about 5 ohm
+xenn vsss en vss vss sg13_lv_nmos w=100u l=0.13u ng=20
 
 * ---- up: PMOS source into vn (switch gate upb), NMOS sink from vp (switch gate up)
 * switch W = 19.2 um (8 x 2.4 um), L = 0.13 um: about 60 ohm, 5 mV at 80 uA
-xsu spu upb vdd vdd sg13_lv_pmos w=19.2u l=0.13u ng=8
-* up PMOS source, main part: 52.8 um (44 x 1.2 um), L = 0.5 um; with code 8 (the 9.6 um leg)
+xsu spu upb vdds vdd sg13_lv_pmos w=19.2u l=0.13u ng=8
+* up PMOS source, main part: 50.4 um (42 x 1.2 um), L = 0.5 um; with code 8 (the 12 um leg)
 * 62.4 um, 4 % above the dn source: its cascode costs it a little VDS
-xpu pcu vbp spu vdd sg13_lv_pmos w=52.8u l=0.5u ng=44
-* trim legs: unit 1.2 um (1.6 uA), each behind its own static series switch
+xpu pcu vbp spu vdd sg13_lv_pmos w=50.4u l=0.5u ng=42
+* trim legs: unit 1.5 um (2 uA, about 1 % of the up total), each behind its own static series
+* switch sized with its leg
 xts0 st0 trim0b spu vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xtl0 pcu vbp st0 vdd sg13_lv_pmos w=1.2u l=0.5u ng=1
-xts1 st1 trim1b spu vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xtl1 pcu vbp st1 vdd sg13_lv_pmos w=2.4u l=0.5u ng=2
-xts2 st2 trim2b spu vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xtl2 pcu vbp st2 vdd sg13_lv_pmos w=4.8u l=0.5u ng=4
-xts3 st3 trim3b spu vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xtl3 pcu vbp st3 vdd sg13_lv_pmos w=9.6u l=0.5u ng=8
+xtl0 pcu vbp st0 vdd sg13_lv_pmos w=1.5u l=0.5u ng=1
+xts1 st1 trim1b spu vdd sg13_lv_pmos w=1.25u l=0.13u ng=1
+xtl1 pcu vbp st1 vdd sg13_lv_pmos w=3u l=0.5u ng=2
+xts2 st2 trim2b spu vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
+xtl2 pcu vbp st2 vdd sg13_lv_pmos w=6u l=0.5u ng=4
+xts3 st3 trim3b spu vdd sg13_lv_pmos w=5u l=0.13u ng=2
+xtl3 pcu vbp st3 vdd sg13_lv_pmos w=12u l=0.5u ng=8
 * trim inverters (static), minimum size
 xit0p trim0b trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xit0n trim0b trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -105,7 +119,7 @@ xit2n trim2b trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xit3p trim3b trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xit3n trim3b trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * switch W = 8 um (2 x 4 um), L = 0.13 um: about 60 ohm, 5 mV at 80 uA
-xsnu snu up vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xsnu snu up vsss vss sg13_lv_nmos w=8u l=0.13u ng=2
 * up NMOS sink from vp: W = 20 um (8 x 2.5 um), L = 1 um, equal to the dn sink (its cascode
 * gives it the dn sink's VDS)
 xnu ncu nbn snu vss sg13_lv_nmos w=20u l=1u ng=8
@@ -114,15 +128,19 @@ xnu ncu nbn snu vss sg13_lv_nmos w=20u l=1u ng=8
 * source nodes of all the sources bleed their charge into vp/vn; the PMOS sources' tails
 * exceeded the NMOS ones by about 11 fC a node a cycle in lock (devsim run,
 * doc/failures/pump-cm-tail.md), more than the window's 6.4 fC a cycle can correct. 61 fF
-* (6.4 x 6.4 um MIM; a 73 fF trial moved the common-mode charge by -13 fC) on each NMOS
-* switched node evens the tails: -4.0 .. +1.7 fC a cycle over the corners.
-xctu snu vss cap_cmim w=6.4u l=6.4u
-xctd snd vss cap_cmim w=6.4u l=6.4u
+* (6.4 x 6.4 um MIM) on each NMOS switched node evened the common-mode tails. Split unequally
+* for the differential balance: 10.5 fF off the up sink's node and 10.5 fF onto the dn sink's
+* (0.16 fC of differential charge a cycle a fF, pump runs with ideal pulses at tt/slow/fast)
+* moves the differential charge by +3.5 fC and leaves the common-mode charge as it was.
+* 50 fF: 5.77 x 5.77 um MIM
+xctu snu vss cap_cmim w=5.77u l=5.77u
+* 73 fF: 6.97 x 6.97 um MIM
+xctd snd vss cap_cmim w=6.97u l=6.97u
 * ---- dn: PMOS source into vp (switch gate dnb), NMOS sink from vn (switch gate dn)
-xsd spd dnb vdd vdd sg13_lv_pmos w=19.2u l=0.13u ng=8
+xsd spd dnb vdds vdd sg13_lv_pmos w=19.2u l=0.13u ng=8
 * dn PMOS source: 60 um (50 x 1.2 um), L = 0.5 um: 80 uA
 xpd vp vbp spd vdd sg13_lv_pmos w=60u l=0.5u ng=50
-xsnd snd dn vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xsnd snd dn vsss vss sg13_lv_nmos w=8u l=0.13u ng=2
 * dn NMOS sink from vn: W = 20 um (8 x 2.5 um), L = 1 um: 4 x xnd, 80 uA; at vn = 0.15 V it
 * keeps about 88 % at tt (weak-moderate inversion, VGS about 0.36 V)
 xndn vn nbn snd vss sg13_lv_nmos w=20u l=1u ng=8
@@ -146,7 +164,7 @@ xfnb vcgn vbp vdd vdd sg13_lv_pmos w=3.75u l=0.5u ng=3
 * NMOS follower on vp: W = 1 um, L = 1 um, 5 uA: VGS about 0.45 V (with body effect), near the
 * PMOS cascode's VSG, so the up source's main drain lands near vp
 xfp vdd vp vcgp vss sg13_lv_nmos w=1u l=1u ng=1
-* 5 uA sink for it: 1/4 of xnd (W = 1.25 um, L = 1 um)
+* 5 uA sink for it: 1/8 of xnd (W = 1.25 um, L = 1 um)
 xfpb vcgp nbn vss vss sg13_lv_nmos w=1.25u l=1u ng=1
 * 0.3 pF (14 x 14 um MIM) on each cascode gate: holds it through the cascodes' switching kicks
 * (tau about 3 ns with the followers' 1/gm, far above the loop's 4 MHz)
@@ -163,12 +181,12 @@ xpcu vn vcgp pcu vdd sg13_lv_pmos w=24u l=0.5u ng=10
 xicu cm_upb cm_up vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xicn cm_upb cm_up vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * switch W = 4.8 um: 32 uA through about 300 ohm
-xscu spc cm_upb vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
+xscu spc cm_upb vdds vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
 * W = 12 um (10 x 1.2 um) = 0.2 x 60 um: 16 uA each into vp and vn
 xpcp vp vbp spc vdd sg13_lv_pmos w=12u l=0.5u ng=10
 xpcn vn vbp spc vdd sg13_lv_pmos w=12u l=0.5u ng=10
 * switch W = 2 um: 32 uA through about 250 ohm
-xscd snc cm_dn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xscd snc cm_dn vsss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * W = 4 um (2 x 2 um), L = 1 um = 0.2 x 20 um: 16 uA each out of vp and vn
 xncp vp nbn snc vss sg13_lv_nmos w=4u l=1u ng=2
 xncn vn nbn snc vss sg13_lv_nmos w=4u l=1u ng=2
