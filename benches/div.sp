@@ -1,6 +1,7 @@
 Tias divider bench: div2 then div15, fed like the tank
 * cells: div2 div15
-* The tank stand-in: a sine pair of 0.5 V peak a side around 0.35 V through 100 ohm a side.
+* The tank stand-in: a sine pair of 0.33 V peak a side around 0.35 V through 100 ohm a side
+* (the tank's smallest swing, about 0.36 V a side at the slow corner in the whole loop).
 * fb is loaded like the PFD's fb input (flip-flop clock pin plus the lock sampler): 12 fF.
 * Each input frequency is a separate transient (alterparam + reset): 5 ns warm-up from the
 * DC point (any start-up state of the counters), then 4 fb periods are timed.
@@ -12,8 +13,8 @@ Tias divider bench: div2 then div15, fed like the tank
 vdd2 vdd2 0 dc {vdd}
 vdd15 vdd15 0 dc {vdd}
 ib vdd2 ib dc 20u
-vsp sp 0 dc 0.35 ac 1 sin(0.35 0.5 {fin} 0 0 0)
-vsn sn 0 dc 0.35 sin(0.35 0.5 {fin} 0 0 180)
+vsp sp 0 dc 0.35 ac 1 sin(0.35 0.33 {fin} 0 0 0)
+vsn sn 0 dc 0.35 sin(0.35 0.33 {fin} 0 0 180)
 rsp sp tp 100
 rsn sn tn 100
 xd tp tn op on ib vdd2 0 div2

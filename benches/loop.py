@@ -49,9 +49,9 @@ T_REF = 1 / F_REF
 PHASE0 = 100e-12        # initial phase error: the reference leads the feedback by 100 ps
 VCM = 0.50              # control common mode (Tias architecture, section 4)
 VD_PRESET = 0.40        # search preset
-CYCLES = int(os.environ.get("TIAS_LOOP_CYCLES", "60"))   # design runs by hand may set fewer
-T_OPEN = 60e-9          # open-loop time before the loop closes: the tank and control pair settle
-STEP = 1 / (N * F_REF) / 50          # 50 time steps a 6 GHz cycle (signoff notes)
+CYCLES = int(os.environ.get("TIAS_LOOP_CYCLES", "80"))   # design runs by hand may set fewer
+T_OPEN = 70e-9          # open-loop time before the loop closes: the tank and control pair settle
+STEP = 1 / (N * F_REF) / 40          # 40 time steps a 6 GHz cycle: every run of this bench uses the same
 
 
 class BenchError(RuntimeError):

@@ -10,10 +10,12 @@
 * current is mirrored from the 20 uA at rest and rises with the tank swing (about 1.5 mA
 * in all at tt with 0.5 V a side).
 .subckt div2 in_p in_n out_p out_n ibias vdd vss
-* --- bias: the 20 uA into ibias sinks into the diode xmb; its voltage (about 0.55 V)
-* is the clock common mode. 2 um / 0.13 um: the clock devices' 2 um finger and length,
-* ratio 6 a device at rest (2.4 um, 7 % less current, lost 6.9 GHz at the slow corner)
-xmb ibias ibias vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* --- bias: the 20 uA into ibias sinks into the diode xmb; its voltage is the clock
+* common mode. 1 um / 0.13 um: ratio 12 to a 12 um clock device at rest. With the first
+* cut's 2 um diode (ratio 6) the divider stopped in the whole loop at the slow corner,
+* where the tank gives only about 0.36 V a side (doc/failures/div2-slow-drive.md); 1 um
+* lifts the clock common mode about 60 mV and divides from 0.33 V a side at slow.
+xmb ibias ibias vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * decoupling of the clock common mode: 150 fF keeps the tank's 2f common mode off it
 xccm ibias vss cap_cmim w=10u l=10u
 * --- input AC coupling: 8 x 8 um cap_cmim = 96 fF, about 5x the clock gate's 18 fF,

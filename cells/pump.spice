@@ -2,28 +2,27 @@
 * review R1, R5). Icp = vicp / R_ref = 0.24 V / 3.0 kohm = 80 uA, R_ref an rppd of the
 * filter's kind and width (w = 2 um), so Icp x R_filter tracks vdd alone.
 * Sign chain: up sources into vn and sinks from vp; dn sources into vp and sinks from vn.
-* Switching scheme: every current path (four pump, four window) is a current source whose
-* far side (its source terminal) is switched to its supply by a minimum-length switch. The
-* switches' channel charge and gate feed-through land on the sources' internal nodes, not on
-* vp/vn, and nothing runs while the pump is idle, so the static current is only the
-* reference and bias branches. Current steering to a buffered dummy node was rejected: four
-* always-on 80 uA sources exceed the 0.3 mA budget. up and dn each use one PMOS source and
-* one NMOS sink, so the up total (P into vn + N from vp) and the dn total (P into vp + N
-* from vn) have the same make-up.
+* Switching scheme: current steering. The four pump currents run all the time; up and dn only
+* steer each one, at the output side, between its output (vp or vn) and a dummy node (dmp,
+* dmn) held at that output's voltage by a unity-gain buffer. No internal node of a pump path
+* moves while it is steered away, so each pulse's charge does not depend on how long the pump
+* was idle before it. The first cut switched each source's far side (source terminal) instead:
+* the switched nodes and the up path's cascode nodes drifted for as long as the switch was
+* off, and the first pulse pair after the loop's 60 ns start-up idle carried +15..17 fC (net
+* dn) more than a periodic pair (pump_idle bench; doc/failures/pump-idle-charge.md).
+* The up-P and dn-N currents both steer at vn's level and share dmn, the up-N and dn-P currents
+* share dmp: while up and dn are both low (or both high) their currents into a dummy cancel,
+* so each buffer carries only the up/dn mismatch and the pulse-width difference.
+* up and dn each use one PMOS source and one NMOS sink, so the up total (P into vn + N from
+* vp) and the dn total (P into vp + N from vn) have the same make-up.
 * Cross-tracking cascodes on the two up devices make each up device copy the |VDS| of its
-* dn twin (see the section below): up/dn mismatch over vd 0.12..0.66 V, vcm 0.48..0.52 V
-* stays within -2.8 .. 0 % at tt, slow and fast (pump_dev bench).
-* In lock (overlapping up/dn pulses of about 0.5 ns from the PFD) most of each pulse's charge
-* is the tail of the far-side switched nodes, and the up path's tails were larger: -3.6 fC of
-* net differential charge a cycle at tt (-24 ps static phase). The NMOS tail-balance capacitors
-* are now split unequally (50 fF on the up sink's switched node, 73 fF on the dn sink's), which
-* evens the up and dn tails at every corner: -0.04 fC (tt), +0.11 fC (slow) a cycle with the real
-* PFD (pump_lock bench); see doc/failures/pump-lock-charge.md.
+* dn twin (see the section below; doc/failures/pump-vds-mismatch.md).
 * Trim: four binary PMOS legs (1.5, 3, 6, 12 um against the 62.4 um up PMOS source at code 8)
 * in parallel with the up PMOS source; code 8 = nominal; a step is about 1 % of the up total,
 * so codes 0..15 span about -8 .. +7 % around code 8 (pump_trim bench).
-* en gates the two switch rails only: the reference runs while en is low, so the currents are
-* right as soon as en rises and no bias line slews (pump_en bench).
+* en gates the two rails that feed the four pump currents and the window: the reference runs
+* while en is low, so the currents are right as soon as en rises and no bias line slews; the
+* currents start steered into the dummies (up and dn are low while the PFD is reset).
 * Sizes: from sweeps of ID against VDS run with tools/devsim at tt, slow, fast (the gm/ID
 * tables in tools/tables give the same VGS): this kit's NMOS output conductance is poor
 * (about 0.25 /V even at L = 4 um), PMOS about 0.03 /V at L = 1..2 um.
@@ -61,7 +60,7 @@ xrr vr vss vss rppd w=2u l=22.95u
 * W = 57.6 um (48 x 1.2 um), L = 0.5 um: 80 uA at VSG about 0.48 V (gm/ID about 14); 4 %
 * narrower than the 60 um dn source to make up the reference op-amp's -3.5 % offset (vr 0.232 V)
 xp0 vbp vbp sp0 vdd sg13_lv_pmos w=57.6u l=0.5u ng=48
-* replica of the PMOS far-side switch, always on: at gm/ID 14 an unmatched 5 mV switch drop
+* replica of the PMOS series device (always on): at gm/ID 14 an unmatched 5 mV drop
 * would cost 7 % of the current (seen in a devsim run)
 xsp0 sp0 vss vdd vdd sg13_lv_pmos w=19.2u l=0.13u ng=8
 * 3.0 pF (45 x 45 um MIM) vbp to vdd: holds vbp against the sources' gate kicks
@@ -69,33 +68,34 @@ xcbp vbp vdd cap_cmim w=45u l=45u
 * W = 30 um (1/2 of the 60 um sources): 40 uA into the NMOS bias diode, for a faster vbn
 * (the sinks' source steps kick vbn by about 5 mV at en's rise with a switch held on)
 xp1 nbn vbp sp1 vdd sg13_lv_pmos w=30u l=0.5u ng=24
-* replica switch for xp1, 1/2 of a pump switch
+* replica series device for xp1, 1/2 of a pump one
 xsp1 sp1 vss vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=4
 * W = 10 um, L = 1 um: NMOS diode at 40 uA (1/2 of the 20 um sinks), VGS = VDS about 0.36 V
 xnd nbn nbn snr vss sg13_lv_nmos w=10u l=1u ng=4
-* replica of the NMOS far-side switch, always on, 1/2 of a pump switch (W = 4 um)
+* replica of the NMOS series device, always on, 1/2 of a pump one (W = 4 um)
 xsnr snr vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * 3.0 pF (45 x 45 um MIM) vbn to vss
 xcbn nbn vss cap_cmim w=45u l=45u
 
-* ---- enable: en gates the switch rails, not the reference. The reference op-amp, the diodes
+* ---- enable: en gates the pump rails, not the reference. The reference op-amp, the diodes
 * and their 3 pF holding capacitors run whatever en is, so when en rises the currents are
 * already right (the first cut pulled vbp to vdd and vbn to vss while en was low, and at en's
 * rise the 10 uA op-amp took about 40 ns to slew its output and the bias lines to recover,
 * dumping charge into vp/vn: doc/failures/pump-enable-start.md). en low opens the two rails
-* that every far-side switch hangs on, so no source can conduct: no current into vp/vn.
+* that every source's series device hangs on, so no source can conduct: no current into vp/vn.
 * inverter for enb: W = 4/2 um, drives the 240 um rail switch's gate (about 0.4 pF) in about 1 ns
 xie1 enb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xie2 enb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * PMOS rail switch vdd -> vdds: W = 240 um (40 x 6 um), L = 0.13 um: about 5 ohm, under 1 mV at
-* the 192 uA of up, dn and window together; its drain junctions decouple the rail
+* the 192 uA of the sources and window together; its drain junctions decouple the rail
 xenp vdds enb vdd vdd sg13_lv_pmos w=240u l=0.13u ng=40
 * NMOS rail switch vsss -> vss: W = 100 um (20 x 5 um): about 5 ohm
 xenn vsss en vss vss sg13_lv_nmos w=100u l=0.13u ng=20
 
-* ---- up: PMOS source into vn (switch gate upb), NMOS sink from vp (switch gate up)
-* switch W = 19.2 um (8 x 2.4 um), L = 0.13 um: about 60 ohm, 5 mV at 80 uA
-xsu spu upb vdds vdd sg13_lv_pmos w=19.2u l=0.13u ng=8
+* ---- up: PMOS source into vn, NMOS sink from vp (both always on, steered below)
+* series device W = 19.2 um (8 x 2.4 um), L = 0.13 um, held on (gate at vss): about 60 ohm,
+* 5 mV at 80 uA; kept so the source sees the drop its reference diode's replica (xsp0) copies
+xsu spu vss vdds vdd sg13_lv_pmos w=19.2u l=0.13u ng=8
 * up PMOS source, main part: 50.4 um (42 x 1.2 um), L = 0.5 um; with code 8 (the 12 um leg)
 * 62.4 um, 4 % above the dn source: its cascode costs it a little VDS
 xpu pcu vbp spu vdd sg13_lv_pmos w=50.4u l=0.5u ng=42
@@ -118,32 +118,21 @@ xit2p trim2b trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xit2n trim2b trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xit3p trim3b trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xit3n trim3b trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* switch W = 8 um (2 x 4 um), L = 0.13 um: about 60 ohm, 5 mV at 80 uA
-xsnu snu up vsss vss sg13_lv_nmos w=8u l=0.13u ng=2
+* series device W = 8 um (2 x 4 um), L = 0.13 um, held on (gate at vdd): about 60 ohm, 5 mV at
+* 80 uA, copied by the replica xsnr in the NMOS reference diode
+xsnu snu vdd vsss vss sg13_lv_nmos w=8u l=0.13u ng=2
 * up NMOS sink from vp: W = 20 um (8 x 2.5 um), L = 1 um, equal to the dn sink (its cascode
 * gives it the dn sink's VDS)
 xnu ncu nbn snu vss sg13_lv_nmos w=20u l=1u ng=8
 
-* tail-balance capacitors on the NMOS sinks' switched nodes: after each pulse the floating
-* source nodes of all the sources bleed their charge into vp/vn; the PMOS sources' tails
-* exceeded the NMOS ones by about 11 fC a node a cycle in lock (devsim run,
-* doc/failures/pump-cm-tail.md), more than the window's 6.4 fC a cycle can correct. 61 fF
-* (6.4 x 6.4 um MIM) on each NMOS switched node evened the common-mode tails. Split unequally
-* for the differential balance: 10.5 fF off the up sink's node and 10.5 fF onto the dn sink's
-* (0.16 fC of differential charge a cycle a fF, pump runs with ideal pulses at tt/slow/fast)
-* moves the differential charge by +3.5 fC and leaves the common-mode charge as it was.
-* 50 fF: 5.77 x 5.77 um MIM
-xctu snu vss cap_cmim w=5.77u l=5.77u
-* 73 fF: 6.97 x 6.97 um MIM
-xctd snd vss cap_cmim w=6.97u l=6.97u
-* ---- dn: PMOS source into vp (switch gate dnb), NMOS sink from vn (switch gate dn)
-xsd spd dnb vdds vdd sg13_lv_pmos w=19.2u l=0.13u ng=8
-* dn PMOS source: 60 um (50 x 1.2 um), L = 0.5 um: 80 uA
-xpd vp vbp spd vdd sg13_lv_pmos w=60u l=0.5u ng=50
-xsnd snd dn vsss vss sg13_lv_nmos w=8u l=0.13u ng=2
+* ---- dn: PMOS source into vp, NMOS sink from vn (series devices held on, as for up)
+xsd spd vss vdds vdd sg13_lv_pmos w=19.2u l=0.13u ng=8
+* dn PMOS source: 60 um (50 x 1.2 um), L = 0.5 um: 80 uA, drain ydp steered below
+xpd ydp vbp spd vdd sg13_lv_pmos w=60u l=0.5u ng=50
+xsnd snd vdd vsss vss sg13_lv_nmos w=8u l=0.13u ng=2
 * dn NMOS sink from vn: W = 20 um (8 x 2.5 um), L = 1 um: 4 x xnd, 80 uA; at vn = 0.15 V it
 * keeps about 88 % at tt (weak-moderate inversion, VGS about 0.36 V)
-xndn vn nbn snd vss sg13_lv_nmos w=20u l=1u ng=8
+xndn ydn nbn snd vss sg13_lv_nmos w=20u l=1u ng=8
 
 * ---- cross-tracking cascodes (the up/dn match over vd)
 * This kit's NMOS output conductance (about 0.25 /V) would let the up total (N from vp, P into
@@ -170,12 +159,12 @@ xfpb vcgp nbn vss vss sg13_lv_nmos w=1.25u l=1u ng=1
 * (tau about 3 ns with the followers' 1/gm, far above the loop's 4 MHz)
 xcgn vcgn vss cap_cmim w=14u l=14u
 xcgp vcgp vss cap_cmim w=14u l=14u
-* NMOS cascode of the up sink: W = 12 um, L = 0.5 um (VGS about 0.39 V at 80 uA); VDS = vd,
+* NMOS cascode of the up sink (drain yun, steered below): W = 12 um, L = 0.5 um (VGS about 0.39 V at 80 uA); VDS = vd,
 * so it saturates for vd above about 0.1 V
-xncu vp vcgn ncu vss sg13_lv_nmos w=12u l=0.5u ng=2
-* PMOS cascode of the up source: W = 24 um, L = 0.5 um (VSG about 0.5 V at 80 uA); small, for a
+xncu yun vcgn ncu vss sg13_lv_nmos w=12u l=0.5u ng=2
+* PMOS cascode of the up source (drain yup, steered below): W = 24 um, L = 0.5 um (VSG about 0.5 V at 80 uA); small, for a
 * small internal node (96 um gave a slow up edge and a long charge tail into vn)
-xpcu vn vcgp pcu vdd sg13_lv_pmos w=24u l=0.5u ng=10
+xpcu yup vcgp pcu vdd sg13_lv_pmos w=24u l=0.5u ng=10
 
 * ---- window offset current I_off = 16 uA = 0.2 Icp, into or out of both nodes
 xicu cm_upb cm_up vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -190,4 +179,44 @@ xscd snc cm_dn vsss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * W = 4 um (2 x 2 um), L = 1 um = 0.2 x 20 um: 16 uA each out of vp and vn
 xncp vp nbn snc vss sg13_lv_nmos w=4u l=1u ng=2
 xncn vn nbn snc vss sg13_lv_nmos w=4u l=1u ng=2
+* ---- steering: each path's drain node goes to its output while its pulse is high and to the
+* dummy at the output's voltage while low, so the drain node never floats
+* vn level (0.15..0.46 V): NMOS switches, W = 2 um, L = 0.13 um: VGS >= 0.74 V, about 0.5 kohm,
+* 40 mV at 80 uA (the up cascode keeps over 0.2 V of VDS); small, for small gate feed-through
+xsa1 yup up vn vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsb1 yup upb dmn vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsa2 ydn dn vn vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsb2 ydn dnb dmn vss sg13_lv_nmos w=2u l=0.13u ng=1
+* vp level (0.40..0.94 V): transmission gates (NMOS 2 um for the low end, PMOS 2 um for the high)
+xsa3n yun up vp vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsa3p yun upb vp vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xsb3n yun upb dmp vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsb3p yun up dmp vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xsa4n ydp dn vp vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsa4p ydp dnb vp vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xsb4n ydp dnb dmp vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsb4p ydp dn dmp vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* ---- dummy buffers: 5-transistor unity-gain followers; each carries only the difference of
+* the two currents steered into its dummy (a few uA of mismatch, 80 uA for the pulse-width
+* difference while one pulse is high alone, taken by the 1 pF on the dummy)
+* dmn follows vn (0.15..0.46 V): PMOS pair. Tail W = 12 um, L = 0.5 um (0.2 x 60 um): 16 uA
+xant tdn vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=10
+* pair W = 4 um, L = 0.5 um (8 uA each, as the reference op-amp's pair); vn on the diode side
+xan1 dan vn tdn vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xan2 dmn dmn tdn vdd sg13_lv_pmos w=4u l=0.5u ng=1
+* NMOS mirror W = 4 um, L = 1 um: VGS about 0.38 V at 8 uA, so dmn down to about 0.15 V
+xan3 dan dan vss vss sg13_lv_nmos w=4u l=1u ng=1
+xan4 dmn dan vss vss sg13_lv_nmos w=4u l=1u ng=1
+* 1.0 pF (26 x 26 um MIM): dominant pole (about 20 MHz) and the store for pulse-width charge
+xcdn dmn vss cap_cmim w=26u l=26u
+* dmp follows vp (0.40..0.94 V): NMOS pair. Tail W = 4 um, L = 1 um (0.4 x xnd): 16 uA
+xapt tdp nbn vss vss sg13_lv_nmos w=4u l=1u ng=2
+* pair W = 8 um, L = 0.5 um: weak inversion (VGS about 0.3 V) for the low end of vp
+xap1 dap vp tdp vss sg13_lv_nmos w=8u l=0.5u ng=2
+xap2 dmp dmp tdp vss sg13_lv_nmos w=8u l=0.5u ng=2
+* PMOS mirror W = 4 um, L = 1 um: VSG about 0.45 V at 8 uA
+xap3 dap dap vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xap4 dmp dap vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+* 1.0 pF (26 x 26 um MIM), as on dmn
+xcdp dmp vss cap_cmim w=26u l=26u
 .ends pump

@@ -69,8 +69,10 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
      - misses range rows at the crossing
      - NMOS follower on vp, PMOS on vn; references through an equal follower
        pair; vcm 0.50 +- 0.02 V.
-     - cmwin built so; its development bench ran (doc/cmwin.md names the run).
-       A cmwin sign-off bench at every corner and the crossing runs: open.
+     - cmwin built so; its development deck (benches/cmwin.sp) ran at tt, slow,
+       fast and the slow-cold crossing: trip points within 1.74 mV of the
+       ladder's window over vd 0.12 to 0.66 V (schematic). A sign-off row at
+       every corner: open.
    * - R7
      - Fallback: vn an open integrator, lim flags persist, wrong bank steps;
        switching back crushes the tail.

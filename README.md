@@ -23,7 +23,9 @@ ref_in --50R-- REFBUF --ref--> PFD --up/dn--> PUMP (differential, CM window) --v
 
 ## Results
 
-RESULTS_TABLE
+<!-- results:begin -->
+(no sign-off run recorded yet)
+<!-- results:end -->
 
 ## Set-up and the two commands
 
