@@ -13,6 +13,13 @@
 * The up-P and dn-N currents both steer at vn's level and share dmn, the up-N and dn-P currents
 * share dmp: while up and dn are both low (or both high) their currents into a dummy cancel,
 * so each buffer carries only the up/dn mismatch and the pulse-width difference.
+* pump_idle bench (real PFD reset 60 ns, then enabled 1 ns before a ref edge): the first pair
+* is within 0.65 fC of the periodic pair at +100 ps and within 0.3 fC of 0 at 0 ps; periodic
+* balance at zero offset +0.15 (tt), -0.17 (slow), +0.27 fC (fast) a cycle.
+* Steering switches at the vn level 2 um wide: 6 um ones improved the DC match at the
+* compliance corner (slow: 9.5 -> 6.1 %) but moved the periodic balance by about +1 fC
+* (tt +1.06, slow +1.26 fC), outside 0.8 fC; left at 2 um (pump_dev: up/dn mismatch 3.7 % (tt),
+* 4.5 % (slow), 2.7 % (fast) over the usable span, 9.5 % at slow's vn 0.15 / vp 0.94 point).
 * up and dn each use one PMOS source and one NMOS sink, so the up total (P into vn + N from
 * vp) and the dn total (P into vp + N from vn) have the same make-up.
 * Cross-tracking cascodes on the two up devices make each up device copy the |VDS| of its

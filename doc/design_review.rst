@@ -27,8 +27,11 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
      - Sign chain of the Tias architecture, section 1: up sources into vn and
        sinks from vp; lim_hi steps b up, lim_lo down; a high count steps b up.
      - Loop bench ``correction_ok`` (rows lock_tt_sign, lock_sign) and the lock
-       rows: covered at tt. Osc bench ``dfdvd_sign`` (row osc_dfdvd_negative):
-       covered. cocotb case for each drift direction: open (logic not built).
+       rows: the test exists and runs at every corner; the loop locks with the
+       right sign, but the first pulse after a long idle still reads the wrong
+       sign (doc/failures/loop-first-pulse.md), so those rows are listed while
+       unmet. Osc bench ``dfdvd_sign`` (row osc_dfdvd_negative): covered.
+       cocotb case for each drift direction: open (logic not built).
    * - R2
      - Lock sampler inside the PFD's own reset pulse: sampling up OR dn at
        ref + 300 ps reads 1 at any phase; lock is never declared.
@@ -93,7 +96,9 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
      - threatens the lock rows' run
      - Measure the loop's CPU time a corner in the first loop and record it;
        split runs if over 30 minutes; CI aims at 30 minutes on 8 cores.
-     - Loop bench prints ``cpu_closed_s``; recorded in the README: covered at tt.
+     - Loop bench prints ``cpu_band_s``, ``cpu_settle_s``, ``cpu_closed_s``;
+       recorded in doc/loop.md (25 to 26 minutes a corner, under the 30 that
+       would call for the split runs): covered.
    * - R10
      - Near a band's edge at the fast corner the bandwidth fell below 2.5 MHz.
      - misses loop_bandwidth
@@ -128,7 +133,12 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
        and R_ct-C_f at 40 MHz: 5 degrees at 3.5 MHz crossover).
      - can miss phase_margin
      - Both paths aimed at 100 MHz or more; the model is to take ctlbuf's
-       measured response, R_ct and C_f.
+       measured response, R_ct and C_f. Confirmed by the loop runs: the two
+       varactor cells put 2 x 3 pF of C_f behind 2 x 450 ohm on vp, so vp sees
+       about 8.4 pF against 3.4 pF on vn; a behavioural-oscillator run with that
+       load cut to 0.6 pF undershot 41 ps instead of 47 ps. A shared C_f on one
+       node of both varactors (a differential virtual ground at f0) would let it
+       shrink: open.
      - ctlbuf bench ugbw at every corner (row ctlbuf_ugbw); model with both
        lags: open.
    * - S3
@@ -144,5 +154,6 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
      - can block lock
      - The dividers must divide by 30 up to 6.9 GHz at every corner and the
        crossing.
-     - Divider bench at 5.5, 6.0, 6.5 and 6.9 GHz at every corner (row
-       div_ratio): covered.
+     - Divider bench at 5.5, 6.0, 6.5, 6.9 and 7.3 GHz at every corner, driven
+       with the tank's smallest swing, 0.33 V a side (row div_ratio): covered;
+       the slow-cold crossing ran once by hand, ratio 30 at every frequency.

@@ -54,3 +54,10 @@ is steered away. pump_idle with 2 um steering switches (q1, q20, q after the ski
 
 Cost: the pump's supply current rises from 168 uA to 338 uA at tt (all four sources and the two
 followers run while idle).
+
+Left weak: the steering switches' drop costs DC match at the compliance corners (pump_dev,
+up/dn mismatch over the usable span 3.7 % tt, 4.5 % slow, 2.7 % fast against -2.0 % tt before;
+at slow's vn 0.15 V / vp 0.94 V point 9.5 %, the dn sink at 51 uA). Widening the vn-level
+switches to 6 um brought slow back to 1.4 % (6.1 % at the corner point) but moved the
+periodic balance to +1.06 fC (tt) and +1.26 fC (slow); that needs a re-balance not yet done.
+pump_lock at tt with the steering pump: q_diff_0 -0.36 fC, static phase -2.5 ps.
