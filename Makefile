@@ -22,6 +22,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 	@set -e; for c in $(CONFIGS); do \
 	  signoff run $$c | tee build/signoff-$$(basename $$c .toml).txt; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "make: $$c did not pass"; exit 1; }; \

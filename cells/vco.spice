@@ -13,12 +13,14 @@ xmnd ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
 xmnm pr ibias vss vss sg13_lv_nmos w=20u l=1u ng=5
 * PMOS reference diode: W = 20 um, L = 0.5 um, 100 uA (5 uA/um, |V_GS| about 0.62 V)
 xmpr pr pr vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
-* low-pass from the reference to the tail's gate pg: rhigh 10 kohm and 1 pF MIM to vdd (with
-* the tail's own 4.8 pF of gate capacitance, a corner near 3 MHz). The tank's 2f at the tail
-* couples to the gate through C_gd; without the resistor the reference diode rectified that
-* ripple and the tail current crept down 3 % over 15 ns (doc failures, vco-tail-ripple).
-* It also keeps the reference's noise off the tail.
-xrf pr pg vss rhigh w=0.5u l=3.5u
+* low-pass from the reference to the tail's gate pg: rhigh about 2 kohm (1 x 1.4 um) and 1 pF
+* MIM to vdd (with the tail's own 4.8 pF of gate capacitance, a corner near 14 MHz, a time
+* constant near 12 ns). The tank's 2f at the tail couples to the gate through C_gd; without
+* the resistor the reference diode rectified that ripple and the tail current crept down
+* 3 % over 15 ns (doc failures, vco-tail-ripple). The first cut's 10 kohm (58 ns) left the
+* tail, and so the frequency, drifting 9 MHz for 100 ns after the tank started, longer than
+* the loop bench's open-loop settle (doc failures, vco-tail-settling).
+xrf pr pg vss rhigh w=1u l=1.4u
 xcf pg vdd cap_cmim w=25.8u l=25.8u
 * tail: x36 of the reference; L = 0.5 um for output resistance; W = 720 um keeps the density
 * at 5 uA/um so V_DSsat is about 0.2 V, within the 0.27-0.5 V that the tail gets at tt

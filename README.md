@@ -27,6 +27,22 @@ ref_in --50R-- REFBUF --ref--> PFD --up/dn--> PUMP (differential, CM window) --v
 (no sign-off run recorded yet)
 <!-- results:end -->
 
+What is built: every analog block as a first-cut transistor subcircuit (cells/),
+the whole loop locking on transistors at each corner (loop bench), the oscillator's
+tuning over bands, corners and temperatures (osc bench, plot below), the PFD's lock
+sampler, the control buffer and the dividers (their benches), the sizing tables, and
+a behavioural-oscillator development deck (benches/dev/). Not built yet, and listed
+in `signoff/pending`: the loop model and its rows (bandwidth, phase margin, jitter,
+temperature ramp, fallback, agreement), the pump and cmrr benches (spur, CMRR), the
+logic and its flow, the drawn pump, the four planted faults, the crossing runs and
+the datasheet. No jitter or phase-noise figure is given yet; when it is, it will be
+an estimate.
+
+![Tuning curves at tt](doc/plots/tuning_tt.png)
+
+Tuning curves: osc bench at tt (schematic), bands 0 to 7 at 27 C (solid), -40 C
+(dotted) and 125 C (dashed); the vertical lines are the tuning thresholds.
+
 ## Set-up and the two commands
 
 The machine needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`,
@@ -39,6 +55,11 @@ the pending list, `signoff/pending`, which CI prints.
     make test     # the tests: pytest, then `signoff run` whole on signoff/tias.toml
 
 `bash .ci/run` does both set-up and `make test` on a fresh machine.
+`python3 tools/results.py` rewrites the table above from the last `signoff run`.
+
+Time: the transistor loop takes 25 to 26 minutes of one core a corner (doc/loop.md,
+design review R9); sign-off runs its benches side by side, so CI's wall time on 8
+cores is CI_WALL.
 
 ## Layout
 
