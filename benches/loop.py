@@ -163,11 +163,25 @@ def choose_band():
 
 
 def settle(band, vd, slope):
-    """vd at which the settled oscillator group runs at N x f_ref (one 100 ns run)."""
-    out = WORK / "settle.txt"
-    cpu = ngspice("settle", osc_deck(band, vd, 100e-9, out.name))
-    f = tank_frequency(out, 70e-9)
-    return vd + (N * F_REF - f) / slope, f, cpu
+    """vd at which the settled oscillator group runs at N x f_ref.
+
+    80 ns runs (the tail and control pair settle in about 50 ns), frequency over the
+    last 25 ns; the first correction uses the band's gain near the preset, the second
+    the secant through the two runs, since the gain changes along the band. Bounded
+    by count: at most two runs.
+    """
+    target, cpu, points = N * F_REF, 0.0, []
+    for index in range(2):
+        out = WORK / f"settle{index}.txt"
+        cpu += ngspice(f"settle{index}", osc_deck(band, vd, 80e-9, out.name))
+        f = tank_frequency(out, 55e-9)
+        points.append((vd, f))
+        if abs(f - target) < 0.3e6:
+            break
+        if index == 1 and points[1][0] != points[0][0]:
+            slope = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
+        vd = vd + (target - f) / slope
+    return vd, f, cpu
 
 
 # ---------------------------------------------------------------- 3. the whole loop

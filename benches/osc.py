@@ -133,10 +133,10 @@ def deck(header, netlist, band, vds, temp, prefix):
     # start-up kick: a 5 mA, 60 ps current pulse (about 0.4 V) across the tank (an .ic on the tank would
     # force current through the coil in the operating point and upset the slow nodes)
     lines += ["ikick tank_n tank_p dc 0 pulse(0 5m 10p 10p 10p 60p 1)",
-              # rshunt: 1 Tohm from each node to ground (1 pA a volt) lets the operating
-              # point converge at the slow-cold crossing (band 0, -40 C, vn 0.44 V),
-              # where gmin and source stepping both failed
-              ".options method=trap rshunt=1e12", ".control", "set wr_singlescale", "set wr_vecnames",
+              # rshunt: 10 Gohm from each node to ground (100 pA a volt) lets the operating
+              # point converge in every band and corner (band 0 at tt and at the slow
+              # corner's -40 C failed without it, and with 1 Tohm at tt)
+              ".options method=trap rshunt=1e10", ".control", "set wr_singlescale", "set wr_vecnames",
               "save v(tank_p) v(tank_n) v(ct) i(vddo)"]
     for k, vd in enumerate(vds):
         lines += [f"alter vpsrc dc = {VCM + vd / 2:.4f}", f"alter vnsrc dc = {VCM - vd / 2:.4f}",

@@ -34,12 +34,8 @@ COMB = [
 ]
 
 
-def devsim():
-    loader = importlib.machinery.SourceFileLoader("devsim", str(ROOT / "tools/devsim"))
-    spec = importlib.util.spec_from_loader("devsim", loader)
-    mod = importlib.util.module_from_spec(spec)
-    loader.exec_module(mod)
-    return mod
+# the kit header as tools/devsim builds it, loaded once in tools/gmid.py
+from gmid import devsim  # noqa: E402
 
 
 def pwl(v, edges):
