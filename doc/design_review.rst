@@ -27,10 +27,9 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
      - Sign chain of the Tias architecture, section 1: up sources into vn and
        sinks from vp; lim_hi steps b up, lim_lo down; a high count steps b up.
      - Loop bench ``correction_ok`` (rows lock_tt_sign, lock_sign) and the lock
-       rows: the test exists and runs at every corner; the loop locks with the
-       right sign, but the first pulse after a long idle still reads the wrong
-       sign (doc/failures/loop-first-pulse.md), so those rows are listed while
-       unmet. Osc bench ``dfdvd_sign`` (row osc_dfdvd_negative): covered.
+       rows: covered at every corner (the first correction read the wrong sign
+       until the pump steered its currents, doc/failures/loop-first-pulse.md).
+       Osc bench ``dfdvd_sign`` (row osc_dfdvd_negative): covered.
        cocotb case for each drift direction: open (logic not built).
    * - R2
      - Lock sampler inside the PFD's own reset pulse: sampling up OR dn at

@@ -51,7 +51,7 @@ def main():
     ap.add_argument("--run", default="build/signoff/tias")
     ap.add_argument("--readme", default="README.md")
     a = ap.parse_args()
-    run = ROOT / a.run
+    run = pathlib.Path(a.run) if pathlib.Path(a.run).is_absolute() else ROOT / a.run
     values, report = run / "spec/values.csv", run / "report.json"
     for path in (values, report):
         if not path.is_file():
@@ -78,7 +78,8 @@ def main():
 
         def margin(record):
             v = float(record["value"])
-            return min([v - row["min"]] * ("min" in row) + [row["max"] - v] * ("max" in row) or [0])
+            sides = ([v - row["min"]] if "min" in row else []) + ([row["max"] - v] if "max" in row else [])
+            return min(sides or [0])
         worst = min(got, key=margin)
         met = all(margin(r) >= 0 for r in got)
         status = ("stretch, " if row.get("stretch") else "") + ("met" if met else "unmet")

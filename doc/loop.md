@@ -14,9 +14,9 @@ register levels ahead of the kit buffers.
    div15, outbuf, adcload; the control pair through 6.8 kohm) at vd = 0.40 V in each
    of the 8 bands, 8 ns each: the band nearest 6.0 GHz, and df/dvd from a second
    point 50 mV higher (negative, as the sign chain needs).
-2. Settle: the same group for 100 ns at the predicted vd; the frequency of its last
-   30 ns (after the control pair and the tail settle from the tank's start) sets vd
-   at the lock point.
+2. Settle: the same group for 80 ns at the predicted vd, the frequency of its last
+   25 ns (after the control pair and the tail settle from the tank's start); a second
+   run and the secant through the two set vd at the lock point.
 3. Closed: the whole loop from that vd (the filter's C1 and C2 preset by .ic), the
    PFD held in reset. At 70 ns the run stops; the deck measures the feedback and
    reference edges, moves the reference's delay so that its edge at the PFD leads a
@@ -46,18 +46,28 @@ the specification are not needed. The PFD's lock sampler (248 of its 358 transis
 kit flip-flops) takes close to half the time: a run without it took 23 s against 42 s
 for 10 ns.
 
-## What the runs showed (design runs by hand, schematic)
+## Recorded attempts at the lock rows (schematic)
 
-| corner | phase_err_ps | phase_pp_ps | count_err | correction_ok | power_mw |
-|---|---|---|---|---|---|
-| tt | 44.0 | 6.5 | 0 | 0 | 12.77 |
-| fast | 25.6 | 0.96 | 0 | 0 | 14.01 |
+| run | change before it | tt: err / pp / count / sign | slow | fast |
+|---|---|---|---|---|
+| 1, by hand, band 4 given | first loop; pump enable and loop closing together | 38.7 / 7.2 / 0 / 0 | - | - |
+| 2, by hand, band 4 | pump powered from the start; 60 cycles | 80.9 / 9.9 / 0 / 0 | - | - |
+| 3, by hand, band 4 | balanced pump (tail capacitors); one run, reference placed mid-run | 54.2 / 8.8 / 0 / 0 | - | - |
+| 4, by hand | 70 ns open phase, 80 cycles, 40 steps a cycle | 44.0 / 6.5 / 0 / 0 (band 4) | no fb (div2) | 25.6 / 0.96 / 0 / 0 |
+| 5, `signoff run` in the work tree | steering pump, div2 bias | 91.3 / 16.4 / - / 1 (band 3) | 58.2 / 14.7 / 0 / 1 | 21.8 / 3.0 / 0 / 1 |
+| 6, CI on a clean clone | VCO tail filter 12 ns | 77.0 / 15.5 / -1 / 1 | 46.4 / 14.8 / 0 / 1 | 14.2 / 1.2 / 0 / 1 |
+| 7, CI on a clean clone | secant settle of the lock point | 71.0 / 13.2 / -1 / 1 | 48.2 / 15.1 / 0 / 1 | 18.3 / 2.9 / 0 / 1 |
 
-The loop locks from +97.6 ps; the phase error undershoots to about -70 ps at tt after
-35 cycles and relaxes with the filter zero's time constant (about 50 cycles), so the
-last ten cycles still carry the tail. The first correction has the wrong sign: the
-pump's first pulse pair after a long idle (the PFD held in reset while the oscillator
-settles) moves vd up although up dominates; from the second cycle on, the pump moves
-vd the right way. The cause is the far-side switched sources, whose internal nodes
-leak while idle (doc/failures/loop-first-pulse.md). The sign-off run's figures are in
-the README.
+Figures: phase_err_ps / phase_pp_ps / count_err / correction_ok. Power at tt 13.56 mW
+(run 7). CPU in run 7 (one core each, three corners side by side with the other
+benches): band 53-56 s, settle 89-92 s, closed 1339-1482 s: 25 to 27 minutes a corner.
+
+What is left: at tt (band 3) the whole loop runs 6 to 9 MHz faster in its open phase
+than the oscillator group alone at the same vd (open_ferr_mhz 7.0 in run 7, 9.3 in
+run 6), so the loop closes on a frequency step as well as the 100 ps phase step, and
+the phase error (undershoot to about -70 ps, then the filter zero's slow tail, about
+50 cycles) has not settled in 80 cycles. The difference between the two decks is not
+found yet (candidates: the pump's dummy-node followers, cmwin and tunelim on the
+control pair, supply coupling from the PFD). Second, vp carries the two varactors'
+6 pF of C_f behind 450 ohm, against about 1 pF on vn (design review S2): the pair's
+dynamics are lopsided. Both are open in signoff/pending.

@@ -14,7 +14,7 @@ that the first pulse dumps depends on the idle time. The pump's tail-balance
 capacitors (50 and 73 fF) match the up and dn charges only in periodic lock, where
 the internal nodes start each pulse from the same place.
 
-Fix: a pump whose pulse charge does not depend on the idle time before it (current
-steering to a held dummy node, or keepers on the switched nodes); handed on as a
-pump task with a bench (the first, second and twentieth pulses after 60 ns and 5 ns
-of idle). Until it lands, lock_tt_sign and lock_sign stay unmet and listed.
+Fix: the pump now steers always-on currents between its outputs and dummy nodes
+held at the outputs' voltages (doc/failures/pump-idle-charge.md); its pump_idle
+bench shows the first pulse pair after 60 ns of idle within 0.65 fC of the periodic
+one at every corner. In the next sign-off run correction_ok was 1 at tt, slow and fast.
