@@ -108,7 +108,7 @@ the pending list, `signoff/pending`, which CI prints.
 `bash .ci/run` does both set-up and `make test` on a fresh machine.
 `python3 tools/results.py` rewrites the table above from the last `signoff run`.
 
-Time: the transistor loop takes 25 to 26 minutes of one core a corner (doc/loop.md,
+Time: the transistor loop takes 25 to 27 minutes of one core a corner (doc/loop.md,
 design review R9); sign-off runs its benches side by side, so CI's wall time on 8
 cores was about 30 minutes (the clean-clone run above: 00:11 to 00:41).
 

@@ -1,5 +1,9 @@
 # Tias oscillator group: design note
 
+Figures on this page come from design runs by hand (tools/devsim, schematic netlists),
+made before two later changes: div2's bias diode (1 um) and the tail filter's 2 kohm.
+The sign-off figures of the osc and ctlbuf benches are in the README's table.
+
 Cells: `coil`, `vco`, `varactor` (two instances, one a side), `bank`, `ctlbuf`.
 Benches: `benches/osc.py` (command bench, sign-off bench `osc`) and `benches/ctlbuf.sp`
 (plain deck, design decision D1). Plan: Tias architecture, sections 2, 4, 5, 6; design
