@@ -1,40 +1,48 @@
 #!/usr/bin/env python3
-"""Oscillator bench (sign-off bench `osc`): tuning curves of the 8 bands at one corner.
+"""Oscillator bench (sign-off bench `osc`): the 8 bands' tuning curves at one corner, read settled.
 
-The deck is the oscillator group as it sits in Tias: vco (core), coil, two varactors,
-bank, ctlbuf (centre-tap buffer), bias, with its real loads: div2 + div15, outbuf +
-adcload. Models, .temp and .param vdd/coil_l come from $SIGNOFF_HEADER, the cells
-from $SIGNOFF_NETLIST. The filter nodes are modelled by bench sources through the
-filter's 6.8 kohm: vp = vcm + vd/2, vn = vcm - vd/2, vcm = 0.50 V (Tias architecture,
-section 4). The band code and ctlbuf's enable reach the cells through kit buffers.
+The deck is the oscillator group as it sits in Tias: vco (core), coil, varactor, bank,
+ctlbuf (centre-tap buffer) and bias, with the tank's real loads: div2 and outbuf with
+adcload. Models, .temp and .param vdd/coil_l come from $SIGNOFF_HEADER, the cells from
+$SIGNOFF_NETLIST. Each filter node is a bench source behind R_SRC with the filter's C2 at
+the node (its impedance at the tank's 2f). The band code and ctlbuf's enable are bench
+sources behind 1 kohm (static CMOS levels).
 
-For each band b = 0..7 and each temperature (the corner's, and -40, 27, 125 C; .temp
-is overridden after the header) one ngspice run steps through the vd points, each a
-transient from its own operating point with an .ic kick on the tank; the frequency
-is the mean of the zero crossings of tank_p - tank_n over the last WINDOW of each run.
+One ngspice transient a band and temperature (the corner's and -40, 27, 125 C): the first
+vd point from the operating point and a current kick, settled for T_FIRST; then vd steps
+to each next point (T_EDGE edges) and settles for T_STEP. The frequency of each point is
+the mean period of the zero crossings of tank_p - tank_n over the last WINDOW of its time.
+div15 (div2's own load) is replaced by its input capacitance in these runs; a 60 ns run of
+the whole group with div15 at one point (band 3, vd 0.40 V, corner temperature) checks
+the stepped reading, stand-in included (settle_err_mhz).
 
 Prints (name = number):
-  f_low_ghz        lowest frequency between the thresholds (vd 0.19..0.61 V), all bands,
-                   at the corner's temperature
-  f_high_ghz       highest
-  overlap_min      min over adjacent bands of their overlap between thresholds over the
-                   step between their centres (corner temperature)
-  overlap_min_all  the same, min over the three temperatures as well
-  dfdvd_sign       -1 when the frequency falls as vd rises in every band at every
-                   temperature between the thresholds, else +1
-  dfdvd_sign_full  the same over the whole usable span vd 0.12..0.66 V
-  kvco_mhz_per_v   mean |df/dvd| between the thresholds, worst (lowest) band, corner temperature
-  kvco_max_mhz_per_v  highest band's mean between the thresholds
-  span_steps_min   min over bands and the three temperatures of (band span between the
-                   thresholds) / (step between neighbouring band centres)
-  span_steps_min_m40, span_steps_min_27, span_steps_min_125
-  osc_power_mw     vco + ctlbuf supply power and their two 20 uA bias currents, vd = 0.40 V
-                   band 3, corner temperature
-  amp_diff_v, ct_v  differential tank amplitude (peak) and centre-tap voltage there
-Writes $SIGNOFF_DIR/osc_table.csv; --plot FILE draws the tuning curves.
+  f_low_ghz, f_high_ghz   lowest / highest frequency between the thresholds (vd 0.19..0.61 V),
+                          all bands, corner temperature
+  overlap_min             min over adjacent bands of their overlap between the thresholds over
+                          the step between their centres (corner temperature); overlap_min_all
+                          the same over the three temperatures
+  dfdvd_sign              -1 when f falls as vd rises between the thresholds in every band and
+                          temperature, else +1; dfdvd_sign_full the same over vd 0.12..0.66 V
+  gain_min_ratio          min over bands and temperatures of (least -df/dvd between neighbouring
+                          points over 0.12..0.66 V) / (the band's mean gain between the thresholds)
+  kvco_spread             largest over smallest |df/dvd| between neighbouring points inside the
+                          thresholds, every band and temperature
+  kvco_mhz_per_v, kvco_max_mhz_per_v   lowest / highest band mean gain between the thresholds
+                          (corner temperature); kvco_local_min/max_mhz_per_v the local extremes
+  step_min_mhz, step_max_mhz, span_steps_min (and _m40, _27, _125): band span between the
+                          thresholds over the step between neighbouring band centres
+  swing_min_b0_v..b7_v    each band's smallest differential tank swing (peak), over vd and the
+                          three temperatures; swing_min_v the least of them
+  settle_err_mhz          |stepped reading - 60 ns whole-group run| at band 3, vd 0.40 V
+  osc_power_mw, amp_diff_v, ct_v, i_osc_ma  at band 3, vd 0.40 V, corner temperature
+Writes $SIGNOFF_DIR/osc_table.csv; --plot FILE draws the tuning curves; --table CSV --plot FILE
+draws them from a run's table without simulating (doc/plots/tuning_tt.png comes from the tt
+sign-off run's table that way).
 Exits non-zero when a run fails or a figure can't be measured.
 
-Importable: sweep(header, netlist, workdir, band, vds, temp) -> [(vd, f_hz)].
+Importable: deck(header, netlist, band, vds, temp, prefix), sweep(header, netlist, workdir,
+band, vds, temp) -> [(vd, f_hz)], sweep_full (adds swing, ct and supply current).
 """
 
 import argparse
@@ -45,6 +53,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -53,13 +62,18 @@ sys.path.insert(0, str(ROOT))
 from tias import measure as m  # noqa: E402
 
 VCM = 0.50
-THR_LO, THR_HI = 0.19, 0.61          # tuning thresholds (Tias architecture, section 4)
-VDS = [0.12, 0.19, 0.40, 0.61, 0.66]
+THR_LO, THR_HI = 0.19, 0.61          # tuning thresholds
+VDS = [0.12, 0.15, 0.19, 0.25, 0.32, 0.40, 0.48, 0.55, 0.61, 0.66]
 TEMPS = [-40, 27, 125]
-TSTOP = 5.5e-9                       # per vd point: kick, start-up and settling (3.5 ns), then WINDOW
-WINDOW = 2.0e-9                      # frequency from the zero crossings in the last 2 ns (12 cycles)
+T_FIRST = float(os.environ.get("TIAS_OSC_TFIRST", "25e-9"))   # first point: start-up and settling
+T_STEP = float(os.environ.get("TIAS_OSC_TSTEP", "15e-9"))     # each further point
+WINDOW = 1.5e-9                      # frequency from the zero crossings in the last 1.5 ns (9 cycles)
+T_EDGE = 0.2e-9                      # vd steps with 200 ps edges
+T_REF = 60e-9                        # the settling check's run
 STEP = 3e-12                         # 1/50 of a 6.5 GHz period or finer
-R_FILTER = "6.8k"                    # the filter's R: the control nodes' source resistance
+R_SRC = "100"                        # control-node source resistance
+C_NODE = "2.4p"                      # the filter's C2 at each control node
+CHECK = (3, 0.40)                    # settling check: band, vd
 JOBS = int(os.environ.get("TIAS_OSC_JOBS", "2"))
 
 
@@ -70,11 +84,11 @@ class BenchError(RuntimeError):
 def _run(workdir, name, text):
     """Run one deck with ngspice -b in workdir, log to a file; raise BenchError on failure."""
     workdir = pathlib.Path(workdir)
-    deck = workdir / f"{name}.sp"
-    deck.write_text(text)
+    deck_path = workdir / f"{name}.sp"
+    deck_path.write_text(text)
     log = workdir / f"{name}.log"
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT,
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT,
                               env=os.environ | {"SPICE_USERINIT_DIR": os.environ.get("SPICE_USERINIT_DIR", str(workdir))})
     text = log.read_text(errors="replace")
     bad = [ln for ln in text.split("\n")
@@ -88,11 +102,30 @@ def _subckts(netlist):
     return set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M))
 
 
-def deck(header, netlist, band, vds, temp, prefix):
-    """One ngspice deck: the oscillator group in band `band`, a transient per vd in vds."""
+def point_ends(n, t_first=None, t_step=None):
+    """End time of each point's window in a stepped run of n points."""
+    t_first = T_FIRST if t_first is None else t_first
+    t_step = T_STEP if t_step is None else t_step
+    return [t_first + k * t_step for k in range(n)]
+
+
+def _pwl(values, ends):
+    pts = [(0.0, values[0])]
+    for k in range(1, len(values)):
+        t0 = ends[k - 1]
+        pts += [(t0, values[k - 1]), (t0 + T_EDGE, values[k])]
+    return "pwl(" + " ".join(f"{t:.6g} {v:.4f}" for t, v in pts) + ")"
+
+
+def deck(header, netlist, band, vds, temp, prefix, tstop=None, full_loads=False):
+    """One ngspice deck: the oscillator group in band `band`, vd stepped through vds in one
+    transient. Writes {prefix}_all.txt (and {prefix}_0.txt for a single point)."""
     have = _subckts(netlist)
     bits = [(band >> k) & 1 for k in range(3)]
     notes = []
+    ends = point_ends(len(vds))
+    if tstop is not None:
+        ends = [tstop]
     lines = [f"* osc bench: oscillator group, band {band}, temp {temp}",
              f'.include "{header}"', f'.include "{netlist}"', f".temp {temp}",
              "vdd vdd 0 dc {vdd}",
@@ -104,24 +137,26 @@ def deck(header, netlist, band, vds, temp, prefix):
     else:
         notes.append("bias: ideal 20 uA sources")
         lines += ["ibv vdd ib_vco dc 20u", "ibc vdd ib_ctl dc 20u", "ibd vdd ib_div2 dc 20u", "ibo vdd ib_out dc 20u"]
-    vd0 = vds[0]
-    lines += [f"vpsrc vp_s 0 dc {VCM + vd0 / 2:.4f}", f"vnsrc vn_s 0 dc {VCM - vd0 / 2:.4f}",
-              f"rps vp_s vp {R_FILTER}", f"rns vn_s vn {R_FILTER}"]
+    vp = [VCM + vd / 2 for vd in vds]
+    vn = [VCM - vd / 2 for vd in vds]
+    lines += [f"vpsrc vp_s 0 {_pwl(vp, ends)}", f"vnsrc vn_s 0 {_pwl(vn, ends)}",
+              f"rps vp_s vp {R_SRC}", f"rns vn_s vn {R_SRC}",
+              f"cps vp 0 {C_NODE}", f"cns vn 0 {C_NODE}"]
     for k, bit in enumerate(bits):
-        lines += [f"vb{k} bl{k} 0 dc {{{bit}*vdd}}", f"xbb{k} b{k} bl{k} vdd 0 sg13g2_buf_1"]
-    lines += ["ven enl 0 dc {vdd}", "xben en enl vdd 0 sg13g2_buf_1",
+        lines += [f"vb{k} bl{k} 0 dc {{{bit}*vdd}}", f"rbb{k} bl{k} b{k} 1k"]
+    lines += ["ven enl 0 dc {vdd}", "ren enl en 1k",
               "xctl vn ct en ib_ctl vddo 0 ctlbuf",
               "xvco tank_p tank_n ct ib_vco vddo 0 vco",
               "xcoil tank_p tank_n ct 0 coil",
-              "xvarp tank_p vp 0 varactor", "xvarn tank_n vp 0 varactor",
-              "xbank tank_p tank_n b0 b1 b2 0 bank"]
+              "xvar tank_p tank_n vp 0 varactor",
+              "xbank tank_p tank_n b0 b1 b2 vdd 0 bank"]
     if "div2" in have:
         lines.append("xd2 tank_p tank_n d2p d2n ib_div2 vdd 0 div2")
-        if "div15" in have:
+        if "div15" in have and full_loads:
             lines.append("xd15 d2p d2n fb vdd 0 div15")
         else:
-            notes.append("div15: 20 fF a side stand-in")
-            lines += ["cd15p d2p 0 20f", "cd15n d2n 0 20f"]
+            notes.append("div15: its input capacitance, 10 fF a side")
+            lines += ["cd15p d2p 0 10f", "cd15n d2n 0 10f"]
     else:
         notes.append("div2: 30 fF a side stand-in")
         lines += ["cd2p tank_p 0 30f", "cd2n tank_n 0 30f"]
@@ -130,34 +165,37 @@ def deck(header, netlist, band, vds, temp, prefix):
     else:
         notes.append("outbuf: 30 fF a side stand-in")
         lines += ["cobp tank_p 0 30f", "cobn tank_n 0 30f"]
-    # start-up kick: a 5 mA, 60 ps current pulse (about 0.4 V) across the tank (an .ic on the tank would
-    # force current through the coil in the operating point and upset the slow nodes)
+    tend = ends[-1]
+    # start-up kick: a 5 mA, 60 ps current pulse across the tank
     lines += ["ikick tank_n tank_p dc 0 pulse(0 5m 10p 10p 10p 60p 1)",
-              # rshunt: 10 Gohm from each node to ground (100 pA a volt) lets the operating
-              # point converge in every band and corner (band 0 at tt and at the slow
-              # corner's -40 C failed without it, and with 1 Tohm at tt)
+              # rshunt: 10 Gohm from each node to ground lets the operating point converge
               ".options method=trap rshunt=1e10", ".control", "set wr_singlescale", "set wr_vecnames",
-              "save v(tank_p) v(tank_n) v(ct) i(vddo)"]
-    for k, vd in enumerate(vds):
-        lines += [f"alter vpsrc dc = {VCM + vd / 2:.4f}", f"alter vnsrc dc = {VCM - vd / 2:.4f}",
-                  f"tran {STEP:.4g} {TSTOP:.4g} {TSTOP - WINDOW:.4g} {STEP:.4g}",
-                  "let dif = v(tank_p)-v(tank_n)", "let vct = v(ct)", "let iosc = -i(vddo)",
-                  f"wrdata {prefix}_{k}.txt dif vct iosc", "destroy all"]
+              "save v(tank_p) v(tank_n) v(ct) i(vddo)",
+              f"tran {STEP:.4g} {tend:.6g} 0 {STEP:.4g}",
+              "let dif = v(tank_p)-v(tank_n)", "let vct = v(ct)", "let iosc = -i(vddo)",
+              f"wrdata {prefix}_all.txt dif vct iosc"]
+    if len(vds) == 1:
+        lines.append(f"wrdata {prefix}_0.txt dif vct iosc")
     lines += [".endc", ".end", ""]
     return "\n".join(lines), notes
 
 
-def _measure(path):
-    data = m.read_wrdata(path, ["dif", "vct", "iosc"])
+def _window(data, t_end, width=None):
+    width = WINDOW if width is None else width
     t, v = data["time"], data["dif"]
-    t0 = t[-1] - WINDOW * 0.98
-    sel = t >= t0
+    sel = (t >= t_end - width) & (t <= t_end + 1e-15)
     edges = m.crossings(t[sel], v[sel], 0.0)
-    if len(edges) < 8:
-        raise BenchError(f"{path.name}: the tank did not oscillate ({len(edges)} cycles in the window)")
+    if len(edges) < 5:
+        raise BenchError(f"the tank did not oscillate ({len(edges)} cycles in the window ending {t_end * 1e9:.2f} ns)")
     f = m.frequency(edges)
     amp = 0.5 * (np.max(v[sel]) - np.min(v[sel]))
     return f, amp, float(np.mean(data["vct"][sel])), float(np.mean(data["iosc"][sel]))
+
+
+def _measure(path, t_end=None):
+    """(f, amp, ct, i) over the window that ends at t_end (default: the file's end)."""
+    data = m.read_wrdata(path, ["dif", "vct", "iosc"])
+    return _window(data, data["time"][-1] if t_end is None else t_end)
 
 
 def sweep_full(header, netlist, workdir, band, vds, temp):
@@ -165,20 +203,28 @@ def sweep_full(header, netlist, workdir, band, vds, temp):
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     tag = f"osc_b{band}_t{int(round(temp))}".replace("-", "m")
-    text, _ = deck(header, netlist, band, list(vds), temp, tag)
-    for k in range(len(vds)):
-        (workdir / f"{tag}_{k}.txt").unlink(missing_ok=True)
+    order = sorted(vds, reverse=True)      # from the lowest vn up: the core's headroom shrinks step by step
+    text, _ = deck(header, netlist, band, order, temp, tag)
+    (workdir / f"{tag}_all.txt").unlink(missing_ok=True)
     _run(workdir, tag, text)
-    out = []
-    for k, vd in enumerate(vds):
-        f, amp, ct, i = _measure(workdir / f"{tag}_{k}.txt")
-        out.append((vd, f, amp, ct, i))
-    return out
+    data = m.read_wrdata(workdir / f"{tag}_all.txt", ["dif", "vct", "iosc"])
+    got = {vd: _window(data, t_end) for vd, t_end in zip(order, point_ends(len(order)))}
+    return [(vd,) + got[vd] for vd in vds]
 
 
 def sweep(header, netlist, workdir, band, vds, temp):
     """[(vd, f_hz)] for one band at one temperature (for the loop bench and the model)."""
     return [(r[0], r[1]) for r in sweep_full(header, netlist, workdir, band, vds, temp)]
+
+
+def settle_check(header, netlist, workdir, temp):
+    """Frequency of a T_REF run of the whole group (div15 included) at the CHECK point."""
+    band, vd = CHECK
+    tag = f"osc_ref_b{band}_t{int(round(temp))}".replace("-", "m")
+    text, _ = deck(header, netlist, band, [vd], temp, tag, tstop=T_REF, full_loads=True)
+    (pathlib.Path(workdir) / f"{tag}_all.txt").unlink(missing_ok=True)
+    _run(workdir, tag, text)
+    return _measure(pathlib.Path(workdir) / f"{tag}_all.txt")[0]
 
 
 def _f_at(rows, vd):
@@ -188,14 +234,18 @@ def _f_at(rows, vd):
     raise BenchError(f"no point at vd = {vd}")
 
 
+def local_gains(rows, lo, hi):
+    """-df/dvd between neighbouring points with both ends inside [lo, hi] (Hz/V)."""
+    pts = sorted((r[0], r[1]) for r in rows if lo - 1e-9 <= r[0] <= hi + 1e-9)
+    return [-(f1 - f0) / (v1 - v0) for (v0, f0), (v1, f1) in zip(pts, pts[1:])]
+
+
 def figures(table, temp_corner):
     """table[(temp, band)] = rows of sweep_full. Returns a dict of figures."""
     fig = {}
-    spans = {}
-    overlaps = {}
-    kv = {}
-    sign = -1
-    sign_full = -1
+    spans, overlaps, kv = {}, {}, {}
+    sign, sign_full = -1, -1
+    ratios, local = [], []
     for temp in sorted({t for t, _ in table}):
         hi = [_f_at(table[(temp, b)], THR_LO) for b in range(8)]     # band top: vd at the low threshold
         lo = [_f_at(table[(temp, b)], THR_HI) for b in range(8)]
@@ -206,17 +256,20 @@ def figures(table, temp_corner):
         overlaps[temp] = min((hi[b + 1] - lo[b]) / steps[b] for b in range(7))
         sp = []
         for b in range(8):
-            local = [steps[k] for k in (b - 1, b) if 0 <= k < 7]
-            sp.append((hi[b] - lo[b]) / np.mean(local))
+            near = [steps[k] for k in (b - 1, b) if 0 <= k < 7]
+            sp.append((hi[b] - lo[b]) / np.mean(near))
         spans[temp] = min(sp)
         kv[temp] = [(hi[b] - lo[b]) / (THR_HI - THR_LO) for b in range(8)]
         for b in range(8):
-            rows = sorted(table[(temp, b)])
-            f = [r[1] for r in rows if THR_LO - 1e-9 <= r[0] <= THR_HI + 1e-9]
-            if any(np.diff(f) >= 0):
+            rows = table[(temp, b)]
+            inner = local_gains(rows, THR_LO, THR_HI)
+            full = local_gains(rows, min(VDS), max(VDS))
+            if min(inner) <= 0:
                 sign = 1
-            if any(np.diff([r[1] for r in rows]) >= 0):
+            if min(full) <= 0:
                 sign_full = 1
+            ratios.append(min(full) / kv[temp][b])
+            local += inner
         if temp == temp_corner:
             inrange = [r[1] for b in range(8) for r in table[(temp, b)] if THR_LO - 1e-9 <= r[0] <= THR_HI + 1e-9]
             fig["f_low_ghz"] = min(inrange) / 1e9
@@ -229,10 +282,19 @@ def figures(table, temp_corner):
     fig["overlap_min_all"] = min(overlaps.values())
     fig["dfdvd_sign"] = sign
     fig["dfdvd_sign_full"] = sign_full
+    fig["gain_min_ratio"] = min(ratios)
+    if min(local) <= 0:
+        raise BenchError("a local gain between the thresholds is zero or reversed: kvco_spread has no meaning")
+    fig["kvco_spread"] = max(local) / min(local)
+    fig["kvco_local_min_mhz_per_v"] = min(local) / 1e6
+    fig["kvco_local_max_mhz_per_v"] = max(local) / 1e6
     fig["span_steps_min"] = min(spans[t] for t in TEMPS if t in spans)
     for t in TEMPS:
         if t in spans:
             fig[f"span_steps_min_{'m40' if t < 0 else t}"] = spans[t]
+    for b in range(8):
+        fig[f"swing_min_b{b}_v"] = min(r[2] for (t, bb), rows in table.items() if bb == b for r in rows)
+    fig["swing_min_v"] = min(fig[f"swing_min_b{b}_v"] for b in range(8))
     return fig
 
 
@@ -256,7 +318,8 @@ def plot(table, temp_corner, path, corner):
     ax.set_ylabel("tank frequency (GHz)")
     others = ", ".join(f"{'dotted' if t == -40 else 'dash-dot' if t == 27 else 'dashed'} {t} C"
                        for t in sorted({t for t, _ in table}) if t != temp_corner)
-    ax.set_title(f"Tias oscillator tuning, {corner}: solid {temp_corner} C, {others}", fontsize=8)
+    ax.set_title(f"Tias oscillator tuning, {corner} (osc bench): solid {temp_corner} C" + (f", {others}" if others else ""),
+                 fontsize=8)
     ax.legend(fontsize=6, ncol=4)
     ax.grid(alpha=0.3)
     fig.tight_layout()
@@ -267,7 +330,20 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--plot")
     ap.add_argument("--temps", help="comma list; default: corner temperature and -40, 27, 125 C")
+    ap.add_argument("--table", help="draw --plot from a run's osc_table.csv (with --corner-temp), no simulation")
+    ap.add_argument("--corner-temp", type=int, default=27)
+    ap.add_argument("--corner", default="tt")
     a = ap.parse_args()
+    if a.table:
+        table = {}
+        with open(a.table) as fh:
+            for row in csv.DictReader(fh):
+                key = (int(row["temp_c"]), int(row["band"]))
+                table.setdefault(key, []).append((float(row["vd_v"]), float(row["f_ghz"]) * 1e9, float(row["amp_diff_v"]),
+                                                  float(row["ct_v"]), float(row["i_osc_ma"]) * 1e-3))
+        if a.plot:
+            plot(table, a.corner_temp, a.plot, a.corner)
+        return 0
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -284,11 +360,14 @@ def main():
         print(f"note: stand-in, {n}")
     jobs = [(temp, b) for temp in temps for b in range(8)]
     table = {}
+    cpu0 = os.times()
     try:
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(JOBS, 2))) as pool:
+            ref = pool.submit(settle_check, header, netlist, work, temp_corner)
             fut = {pool.submit(sweep_full, header, netlist, work, b, VDS, temp): (temp, b) for temp, b in jobs}
             for f in concurrent.futures.as_completed(fut):
                 table[fut[f]] = f.result()
+            f_ref = ref.result()
         with open(work / "osc_table.csv", "w", newline="") as fh:
             w = csv.writer(fh)
             w.writerow(["temp_c", "band", "vd_v", "f_ghz", "amp_diff_v", "ct_v", "i_osc_ma"])
@@ -296,7 +375,9 @@ def main():
                 for vd, f, amp, ct, i in table[(temp, b)]:
                     w.writerow([temp, b, f"{vd:.3f}", f"{f / 1e9:.5f}", f"{amp:.4f}", f"{ct:.4f}", f"{i * 1e3:.4f}"])
         fig = figures(table, temp_corner)
-        mid = [r for r in table[(temp_corner, 3)] if abs(r[0] - 0.40) < 1e-9][0]
+        mid = [r for r in table[(temp_corner, CHECK[0])] if abs(r[0] - CHECK[1]) < 1e-9][0]
+        fig["settle_err_mhz"] = abs(mid[1] - f_ref) / 1e6
+        fig["f_ref_ghz"] = f_ref / 1e9
         fig["osc_power_mw"] = vdd * (mid[4] + 40e-6) * 1e3
         fig["amp_diff_v"] = mid[2]
         fig["ct_v"] = mid[3]
@@ -304,9 +385,13 @@ def main():
     except (BenchError, m.MeasureError) as e:
         print(f"note: bench failed: {e}", file=sys.stderr)
         return 1
-    order = ["f_low_ghz", "f_high_ghz", "overlap_min", "overlap_min_all", "dfdvd_sign", "dfdvd_sign_full", "kvco_mhz_per_v",
-             "kvco_max_mhz_per_v", "step_min_mhz", "step_max_mhz", "span_steps_min", "span_steps_min_m40",
-             "span_steps_min_27", "span_steps_min_125", "osc_power_mw", "amp_diff_v", "ct_v", "i_osc_ma"]
+    cpu1 = os.times()
+    fig["cpu_min"] = ((cpu1.children_user - cpu0.children_user) + (cpu1.children_system - cpu0.children_system)) / 60
+    order = ["f_low_ghz", "f_high_ghz", "overlap_min", "overlap_min_all", "dfdvd_sign", "dfdvd_sign_full",
+             "gain_min_ratio", "kvco_spread", "kvco_mhz_per_v", "kvco_max_mhz_per_v", "kvco_local_min_mhz_per_v",
+             "kvco_local_max_mhz_per_v", "step_min_mhz", "step_max_mhz", "span_steps_min", "span_steps_min_m40",
+             "span_steps_min_27", "span_steps_min_125"] + [f"swing_min_b{b}_v" for b in range(8)] + [
+             "swing_min_v", "settle_err_mhz", "f_ref_ghz", "osc_power_mw", "amp_diff_v", "ct_v", "i_osc_ma", "cpu_min"]
     for k in order:
         if k in fig:
             print(f"{k} = {fig[k]:.6g}")

@@ -1,47 +1,76 @@
-* vco: the oscillator core (Tias architecture, sections 2, 4, 5). PMOS cross-coupled pair
-* on a PMOS tail; the tank (coil, varactors, bank) is outside this cell. The core's current
-* flows vdd -> tail -> pair -> coil -> ct -> the centre-tap buffer's output NMOS -> vss.
-* Bias: the 20 uA entering ibias is sunk by the NMOS diode mnd, mirrored x5 by mnm into
-* the PMOS reference diode mpr (100 uA), which the tail mirrors x36: 3.6 mA at the DC operating
-* point, about 3.9 mA while oscillating at tt (the tail's V_DS swings at 2f). 4.0 mA would put
-* the tank deeper into the voltage limit (0.78 V differential peak at 3.9 mA; the ideal
-* current-limited swing at 4 mA, 0.96 V, would take the tank nodes 0.2 V below vss at vn = 0.15 V).
+* vco: PMOS cross-coupled core on a regulated tail, with its own V/R reference
 .subckt vco tank_p tank_n ct ibias vdd vss
-* NMOS diode for the 20 uA of ibias: W = 4 um, L = 1 um (long for matching; about 5 uA/um)
+* ---- bias for the two amplifiers, from the 20 uA into ibias
+* diode for ibias
 xmnd ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
-* mirror x5: 100 uA into the PMOS reference
-xmnm pr ibias vss vss sg13_lv_nmos w=20u l=1u ng=5
-* PMOS reference diode: W = 20 um, L = 0.5 um, 100 uA (5 uA/um, |V_GS| about 0.62 V)
-xmpr pr pr vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
-* low-pass from the reference to the tail's gate pg: rhigh about 2 kohm (1 x 1.4 um) and 1 pF
-* MIM to vdd (with the tail's own 4.8 pF of gate capacitance, a corner near 14 MHz, a time
-* constant near 12 ns). The tank's 2f at the tail couples to the gate through C_gd; without
-* the resistor the reference diode rectified that ripple and the tail current crept down
-* 3 % over 15 ns (doc failures, vco-tail-ripple). The first cut's 10 kohm (58 ns) left the
-* tail, and so the frequency, drifting 9 MHz for 100 ns after the tank started, longer than
-* the loop bench's open-loop settle (doc failures, vco-tail-settling).
-xrf pr pg vss rhigh w=1u l=1.4u
-xcf pg vdd cap_cmim w=25.8u l=25.8u
-* tail: x36 of the reference; L = 0.5 um for output resistance; W = 720 um keeps the density
-* at 5 uA/um so V_DSsat is about 0.2 V, within the 0.27-0.5 V that the tail gets at tt
-* (vdd - centre tap - pair V_GS, vn 0.46..0.15 V)
-xmt tail pg vdd vdd sg13_lv_pmos w=720u l=0.5u ng=72
-* cross-coupled pair: W = 192 um (32 fingers of 6 um), L = 0.26 um; 1.8 mA each at balance,
-* about 9 uA/um, gm 13.2 mS each at tt (operating point; gm/ID 7.4), 2.5x the 5.3 mS that the
-* tank's 377 ohm needs; wider would add tank capacitance (about 2.5 fF/um a side). Bulk on the tail (own n-well): no body effect, |VT| lower by about 60 mV,
-* which keeps the tail's headroom at the slow-cold crossing (architecture section 4).
+* x2: 40 uA into the PMOS diode
+xmn1 pd ibias vss vss sg13_lv_nmos w=8u l=1u ng=2
+* PMOS diode, 40 uA (2.5 uA/um, L = 1 um for matching with xpt1, xf1, xf2)
+xpd pd pd vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+* 0.34 pF: holds pd against the folding nodes' swing
+xcpd pd vdd cap_cmim w=15u l=15u
+* ---- V/R reference: I_ref = vx / R_ref, vx = vdd / 5 (rppd divider), R_ref an rppd
+* divider top and bottom, rppd 1 um wide: about 10.5 k and 2.6 k, 92 uA at 1.2 V
+xrd1 vdd vx vss rppd w=1u l=40u
+xrd2 vx vss vss rppd w=1u l=9.8u
+* A1 tail, 20 uA
+xpt1 t1 pd vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+* A1 input pair: PMOS, because vx is 0.23 V; 10 uA each
+xa1a na vx t1 vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xa1b no s t1 vdd sg13_lv_pmos w=4u l=0.5u ng=1
+* A1 mirror load, L = 2 um for gain
+xa1c na na vss vss sg13_lv_nmos w=2u l=2u ng=1
+xa1d no na vss vss sg13_lv_nmos w=2u l=2u ng=1
+* A1 compensation, 0.2 pF: the reference settles in about 10 ns
+xca1 no vss cap_cmim w=11.5u l=11.5u
+* reference NMOS: its drain is the replica's node r, so the replica sinks I_ref through it
+xmn r no s vss sg13_lv_nmos w=20u l=0.5u ng=4
+* R_ref: rppd 2 um wide, about 4.8 kohm: I_ref about 48 uA at tt
+xrr s vss vss rppd w=2u l=38.4u
+* ---- A2: holds the replica's drain r at the tail's drain (tf), output pg (the tail's gate)
+* folded cascode: its NMOS pair takes inputs up to 0.05 V below vdd (r and tf sit at 0.7 to 1.1 V)
+* A2 tail, 80 uA
+xn2t t2 ibias vss vss sg13_lv_nmos w=16u l=1u ng=4
+* input pair, 40 uA each, weak inversion for gm (about 1 mS each)
+xa2a fa r t2 vss sg13_lv_nmos w=64u l=0.5u ng=16
+xa2b fb tf t2 vss sg13_lv_nmos w=64u l=0.5u ng=16
+* folding current sources, 80 uA each (x2 of xpd)
+xf1 fa pd vdd vdd sg13_lv_pmos w=32u l=1u ng=2
+xf2 fb pd vdd vdd sg13_lv_pmos w=32u l=1u ng=2
+* cascode gate: a PMOS diode at 10 uA, pc about 0.4 V, so the folding sources keep about 0.3 V
+xn2c pc ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
+xpc pc pc vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+* cascodes, 40 uA each
+xc1 oa pc fa vdd sg13_lv_pmos w=32u l=0.5u ng=2
+xc2 pg pc fb vdd sg13_lv_pmos w=32u l=0.5u ng=2
+* NMOS mirror, L = 1 um: short, to keep its pole well above the loop's unity gain
+xm3 oa oa vss vss sg13_lv_nmos w=16u l=1u ng=4
+xm4 pg oa vss vss sg13_lv_nmos w=16u l=1u ng=4
+* tail-node low-pass into A2, about 1 kohm and 1.8 pF: keeps the tank's 2f off A2's input;
+* a small R, so the current of xrp shifts tf by little
+xrf tail tf vss rppd w=1u l=3.6u
+xcft tf vss cap_cmim w=35u l=35u
+* ---- replica and tail: equal L and finger width, ratio 66, at the same drain voltage
+* replica, I_ref
+xmr r pg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
+* tail, 66 x I_ref (3.2 mA at tt); wide enough to carry it at 0.06 V of V_DS (slow, vn 0.46 V)
+xmt tail pg vdd vdd sg13_lv_pmos w=1056u l=0.5u ng=132
+* 1.35 pF on pg: with the tail's gate, the loop's dominant pole; shorts the tank's 2f on pg
+xcpg pg vdd cap_cmim w=30u l=30u
+* 5 kohm from r to tf: sets the loop's gain at r (unity gain 29 to 53 MHz, 58 to 71 deg)
+xrp r tf vss rppd w=1u l=19u
+* ---- cross-coupled pair: L = 0.26 um; bulk on the tail (own n-well), no body effect
 xm1 tank_p tank_n tail tail sg13_lv_pmos w=192u l=0.26u ng=32
 xm2 tank_n tank_p tail tail sg13_lv_pmos w=192u l=0.26u ng=32
-* decoupling at ct: 2 pF (two 1 pF MIM, 25.8 x 25.8 um) shorts the tank's 2f common mode;
-* it is also the load capacitance of the centre-tap buffer's output stage
+* decoupling at ct, 2 pF: shorts the tank's 2f common mode; the centre-tap buffer's load
 xcd1 ct vss cap_cmim w=25.8u l=25.8u
 xcd2 ct vss cap_cmim w=25.8u l=25.8u
-* fixed tank capacitance, 66 fF a side (MIM 6.63 x 6.63 um): centres the band plan on 6.0 GHz at
-* vd = 0.40 V between bands 3 and 4 at tt with the real div2 and outbuf loads (a small share
-* of the tank, so its +-10 % moves the frequency by only +-0.2 %)
-xcfp tank_p vss cap_cmim w=6.63u l=6.63u
-xcfn tank_n vss cap_cmim w=6.63u l=6.63u
-* wire estimate: tank nodes to the pair and bank, 5 fF each
-cwp tank_p vss 5f
-cwn tank_n vss 5f
+* fixed tank capacitance, 84 fF a side: centres the bands on 6.0 GHz (vd 0.40 V, bands 3 and 4)
+xcfp tank_p vss cap_cmim w=7.5u l=7.5u
+xcfn tank_n vss cap_cmim w=7.5u l=7.5u
+cwp tank_p vss 5f $ wire estimate
+cwn tank_n vss 5f $ wire estimate
+cwt tail vss 10f $ wire estimate
+cwg pg vss 5f $ wire estimate
+cwr r vss 2f $ wire estimate
 .ends vco

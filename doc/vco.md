@@ -1,92 +1,179 @@
 # Tias oscillator group: design note
 
-Figures on this page come from design runs by hand (tools/devsim, schematic netlists),
-made before two later changes: div2's bias diode (1 um) and the tail filter's 2 kohm.
-The sign-off figures of the osc and ctlbuf benches are in the README's table.
+Every figure here is from the schematic netlists (no block is drawn) and names its run:
+`signoff sim signoff/tias.toml BENCH --corner C` (sign-off runs by hand, 2026-12-22) or a
+design run with tools/devsim. The README's table comes from the lead's `signoff run`.
 
-Cells: `coil`, `vco`, `varactor` (two instances, one a side), `bank`, `ctlbuf`.
-Benches: `benches/osc.py` (command bench, sign-off bench `osc`) and `benches/ctlbuf.sp`
-(plain deck, design decision D1). Plan: Tias architecture, sections 2, 4, 5, 6; design
-review R4, R11 and D1.
+Cells: `coil`, `vco`, `varactor` (both sides in one cell), `bank`; `ctlbuf` is another
+block's. Benches: `benches/osc.py` (sign-off bench `osc`), `benches/vco.py` (sign-off bench
+`vco`). Plan: Tias architecture, sections 2, 4, 5, 6; design review L4 to L7, L12, L14,
+V1, V2.
 
-## Ports (as in the project's block table)
+## Ports
 
 | cell | ports |
 |---|---|
 | coil | a b ct vss |
 | vco | tank_p tank_n ct ibias vdd vss |
-| varactor | g vp vss |
-| bank | tank_p tank_n b0 b1 b2 vss |
-| ctlbuf | vn ct en ibias vdd vss |
+| varactor | g_p g_n vp vss |
+| bank | tank_p tank_n b0 b1 b2 vdd vss |
 
 Connection in every deck: `xvco tank_p tank_n ct ib_vco vdd 0 vco`,
-`xcoil tank_p tank_n ct 0 coil`, `xvarp tank_p vp 0 varactor`, `xvarn tank_n vp 0 varactor`,
-`xbank tank_p tank_n b0 b1 b2 0 bank`, `xctl vn ct en ib_ctl vdd 0 ctlbuf`.
+`xcoil tank_p tank_n ct 0 coil`, `xvar tank_p tank_n vp 0 varactor`,
+`xbank tank_p tank_n b0 b1 b2 vdd 0 bank`, `xctl vn ct en ib_ctl vdd 0 ctlbuf`.
 
-## Choices
+## The core (vco)
 
-- Coil: 0.5 nH x coil_l a half, 1.885 ohm x coil_l in series (Q = 10 at 6 GHz, kept at
-  every corner), 20 fF + 300 ohm to vss at each end (assumed values; the kit has no coil).
-- Core current: 3.6 mA at the operating point, about 3.9-4.1 mA while oscillating at tt
-  (the tail's V_DS swings at 2f). The tank is voltage-limited: 0.75-0.82 V differential
-  peak at tt. At the full 4 mA the current-limited swing (0.96 V) would push the tank nodes
-  0.2 V below vss at vn = 0.15 V and squeeze the tail at the slow-cold crossing.
-- The core's current follows the bias block's constant-gm output: 2.5 mA (slow, -40 C) to
-  6.6 mA (fast, 125 C) measured in the osc bench. The amplitude follows it (0.48 to 1.0 V).
-- Tail gate filtered (10 kohm rhigh, 1 pF): see doc/failures/vco-tail-ripple.md.
-- Varactor: PMOS 66 um / 0.26 um plus 14 um / 0.5 um a side, S/D/well on w; R_ct = rppd
-  (about 450 ohm), C_f = 3 pF MIM, corner about 115 MHz, near ctlbuf's closed-loop bandwidth.
-  The quasi-static PSP model shows no channel resistance; the lengths are kept short for Q
-  (hand estimate Q about 9 at 0.26 um, 2.5 at 0.5 um in inversion): unverified.
-- Bank: LSB unit = 65 fF MIM a side + 20 um / 0.13 um NMOS differential switch; bits are
-  repeated units (1, 2, 4). Switch nodes held at vss by 21 kohm rhigh (no vdd port, so an
-  off switch sees the swing at its source: about 0.25 V peak, below VT).
-- Fixed 66 fF MIM a side in vco centres the plan on 6.0 GHz (vd = 0.40 V, between bands
-  3 and 4) with the real div2 and outbuf loads.
-- ctlbuf: PMOS pair 80/1 um at 80 uA each, NMOS mirror 24/2 um, output NMOS 720/0.5 um
-  (drain = ct), Miller 0.6 pF + 100 ohm; en low cuts the stage-1 bias and pulls o1 to vdd
-  (ct about 12 mV above vss with the core's current). 220 uA from vdd plus its 20 uA ibias.
+- Pair: PMOS 192 um / 0.26 um a side, bulk on the common source (own n-well).
+- Regulated tail: the tail (1056 um / 0.5 um) and a replica (16 um / 0.5 um, ratio 66) share
+  the gate pg. A folded-cascode amplifier (A2, NMOS inputs so that it works up to 0.05 V
+  below vdd) holds the replica's drain at the tail's drain (through a 1 kohm, 1.8 pF
+  low-pass) and drives pg; the replica sinks I_ref. The tail may then run in triode: it
+  carries 3 mA at 0.06 V of V_DS. A 5 kohm from the replica's drain to the low-passed tail
+  node sets the loop gain there: unity gain 29 to 53 MHz, phase margin 58 to 71 deg
+  (operating-point .ac with A2's output current shorted and a current injected at pg;
+  tt, fast and slow-cold, design runs).
+- Reference: V/R inside the cell, vx = vdd / 5 from an rppd divider held across an rppd
+  R_ref (about 4.8 kohm) by a PMOS-input amplifier (A1) and an NMOS whose drain is the
+  replica's: I_ref about 48 uA at tt, so the core's current follows vdd / R_rppd and not the
+  constant-gm bias (the bias block's 20 uA only biases A1 and A2).
+- 84 fF of MIM a side centre the bands on 6.0 GHz at vd 0.40 V (bands 3 and 4).
+- The cell draws about 0.45 mA besides the core's current (divider 92 uA, A1 and its bias,
+  A2 80 uA plus 2 x 80 uA of folding current).
+
+Failure notes: vco-tail-headroom, vco-core-spread, vco-regulation-loop, vco-start-headroom.
+
+## Varactor and bank
+
+- Varactor: both sides' PMOS (66 um / 0.26 um and 14 um / 0.5 um a side) share one
+  source/drain/well node w; vp reaches w through R_ct (rppd, about 1 kohm); C_f = 1 pF MIM
+  at w. w is a virtual ground at f0, so C_f filters only the tank's 2f common mode
+  (varactor-shared-node).
+- Bank: as before (65 fF MIM units, 20 um / 0.13 um NMOS switch per unit), but the switch
+  nodes' 21 kohm rhigh go to the inverted bit (an inverter per bit inside the cell): off
+  switches sit with their nodes at vdd and V_GS = -vdd (bank-off-switch).
+
+## The benches
+
+`benches/osc.py`: the group with its real loads (bias, ctlbuf, div2, outbuf and adcload;
+div15 by 10 fF a side in the sweeps), the control nodes from bench sources behind 100 ohm
+with the filter's C2 (2.4 pF) at each node, band code and enable from sources behind
+1 kohm. One transient a band and temperature, vd stepped from 0.66 V down to 0.12 V
+(so the core's headroom shrinks step by step): the first point settles 25 ns, each next
+15 ns, then a 1.5 ns window. Grid: 0.12, 0.15, 0.19, 0.25, 0.32, 0.40, 0.48, 0.55, 0.61,
+0.66 V. A 60 ns run of the whole group with div15 at band 3, vd 0.40 V checks the stepped
+reading (settle_err_mhz). The model bench (model/characterise.py) uses the same deck and
+sweep.
+
+`benches/vco.py`: the group in band 3, core current (the coil's centre-tap current) at vn
+0.15, 0.30, 0.46 V with vd 0.40 V while oscillating, at the corner and at tt, slow and fast
+(model lines built from signoff/tias.limits.toml); gm margin = (gm / 2) / G_tank where G_tank
+is the group's differential conductance at resonance plus the pair's gm / 2 (operating
+point, no oscillation), least over the three vn points; tank Q = (w0 / 2 G_tank) dB/dw;
+the loads on vp and vn at 1 MHz.
+
+## Figures
+
+vco bench, `signoff sim signoff/tias.toml vco --corner C` (core current in mA while
+oscillating, band 3, vd 0.40 V):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| core_ma at vn 0.15 / 0.30 / 0.46 | 3.173 / 3.189 / 3.187 | 2.699 / 2.780 / 2.712 | 3.717 / 3.697 / 3.739 |
+| tail_var_pct (row osc_tail_var, at most 5) | 0.49 | 2.99 | 1.13 |
+| core_ma_ratio (row osc_core_ratio, at most 1.5) | 1.385 | 1.385 | 1.385 |
+| core_ma_max (row osc_core_max, at most 4.0) | 3.19 | 2.78 | 3.74 |
+| gm_margin (least over vn) | 1.92 | 1.50 | 2.33 |
+| tank_q | 8.16 | 7.92 | 8.23 |
+| vp_load_pf / vn_load_pf at 1 MHz | 1.43 / 0.54 | 1.53 / 0.60 | 1.38 / 0.50 |
+
+The crossings (doc/crossings.md, same bench by hand): gm margin 1.94 at slow-cold.
+
+osc bench: tt and slow from `signoff sim signoff/tias.toml osc --corner C` (by hand,
+started 03:42 and 04:41); fast from a design run of the same bench (tools/devsim --prepare
+DIR --corner fast, then `TIAS_OSC_JOBS=1 python3 benches/osc.py`, 04:15): the sign-off run
+at fast did not fit before the session's end. The corner's temperature, with span, overlap,
+signs and gains also over -40, 27 and 125 C. Other blocks' cells (ctlbuf's input low-pass)
+changed between these runs: a design run at tt at 05:10 read 6.0218 GHz where the 03:42
+run read 6.0379 at the settling check's point.
+
+| figure | tt | slow | fast (design run) |
+|---|---|---|---|
+| f_low_ghz / f_high_ghz | 5.494 / 6.580 | 5.333 / 6.530 | 5.564 / 6.480 |
+| overlap_min / overlap_min_all | 1.070 / 0.910 | 0.877 / 0.877 | 1.359 / 0.973 |
+| dfdvd_sign / dfdvd_sign_full | -1 / -1 | -1 / -1 | -1 / -1 |
+| gain_min_ratio (row osc_gain_min, at least 0.33) | 0.340 | 0.004 (band 7, -40 C) | 0.323 (band 7, 125 C) |
+| kvco_spread (row osc_kvco_spread, at most 1.9) | 3.34 | 3.07 | 3.66 |
+| local gain, least / largest (MHz/V) | 250 / 833 | 293 / 898 | 210 / 768 |
+| band mean gain, least / largest (MHz/V) | 530 / 699 | 550 / 695 | 494 / 667 |
+| step_min_mhz / step_max_mhz | 95.7 / 132.9 | 109.5 / 147.8 | 80.0 / 111.9 |
+| span_steps_min (-40 / 27 / 125 C), row osc_span_steps at least 1.6 | 2.17 / 2.13 / 1.98 | 1.89 / 1.92 / 1.94 | 2.41 / 2.29 / 2.01 |
+| swing_min_b0..b7_v (differential peak, all three temperatures) | 0.706 0.674 0.642 0.623 0.603 0.595 0.573 0.552 | 0.683 0.638 0.589 0.548 0.502 0.476 0.448 0.416 | 0.754 0.745 0.734 0.725 0.699 0.682 0.661 0.645 |
+| settle_err_mhz (row osc_settle, at most 1) | 2.43 | 1.87 | 0.23 |
+| f_ref_ghz (60 ns run, band 3, vd 0.40 V) | 6.0379 | 5.9362 | 6.0163 |
+| osc_power_mw (vco + ctlbuf, band 3, vd 0.40 V) | 4.58 | 3.89 | 5.48 |
+| cpu_min (one core) | lost (the slow run replaced the folder) | 34.2 | 33.5 |
+
+The plot (doc/plots/tuning_tt.png) is redrawn with `--table` from the table of a design run
+at tt, 27 C only (`python3 benches/osc.py --temps 27`, 05:10; 12 minutes of one core): the
+sign-off run's table at tt was lost when the slow run replaced the folder. That run:
+f_low 5.478, f_high 6.554 GHz, overlap 1.081, gain_min_ratio 0.49, kvco_spread 2.01 at
+27 C alone, settle_err 2.53 MHz.
+
+## Rows not met, and the attempts
+
+Every attempt below is a design run (tools/devsim or the same bench with its cells edited
+in a copy), band by band as named, with a shorter settle (first point 20 ns, 8 ns a step)
+than the sign-off bench's; the figures compare the variants with each other.
+
+osc_gain_min and osc_dfdvd_full (L5). The PMOS varactor's C(V_GB) is U-shaped (inversion
+below VT, accumulation above flat band); at ss, 1.14 V, -40 C |VT| is about 0.1 V higher,
+so at vd 0.12 to 0.15 V the swing (about 0.29 V a side) reaches neither end and the curve
+is flat there. Least gain over 0.12 to 0.15 V, band 7, slow-cold:
+1. as built (66 um / 0.26 um and 14 um / 0.5 um a side): -3 to 13 MHz/V (ratio about 0.0);
+2. more of the long device (54 um / 0.26 um, 28 um / 0.5 um): 17 MHz/V (0.02), and 860 MHz/V
+   band mean at tt, band 0 (too steep);
+3. a third device at L = 1 um (54 / 0.26, 14 / 0.5, 10 / 1.0 um): 46 MHz/V (0.05), band
+   mean 981 MHz/V at tt, band 0;
+4. a wider pair (264 um, no fixed MIM): 34 MHz/V (0.06), bands 4 % lower;
+5. the pair at L = 0.4 um: the curve reverses (-285 MHz/V).
+The vco's regulation, which fixed the reversal that the review saw at slow (the core
+current had fallen with vn), did not move this end. Not met at slow (0.004, band 7, -40 C) and, just,
+at fast, 125 C, band 7 (0.323: the high-vd end, 130 MHz/V over 0.61 to 0.66 V).
+
+osc_kvco_spread (V2). The local gain inside the thresholds runs from about 210 to 830
+MHz/V: the C(vd) step is S-shaped and moves by about 0.15 V in vd between -40 and 125 C
+(at fast the steepest segment is 0.40 to 0.48 V at -40 C and 0.25 to 0.32 V at 125 C).
+One band at one temperature keeps 1.7 to 1.9 (attempts 1 to 3 above: 1.73, 1.74, 1.71 at
+tt band 0; 1.92, 1.87, 1.80 at slow-cold band 7); over every band and temperature the
+sign-off runs give 3.34 (tt) and 3.66 (fast, design run). Mixing devices of different L
+moves the curve but does not flatten it over 0.6 V of temperature shift; a varactor with
+a flatter C(V) (an accumulation-mode NMOS in n-well, or a switched bank with finer steps)
+is the next step, not tried.
+
+osc_settle (L4). The stepped reading of band 3, vd 0.40 V against a 60 ns run of the whole
+group: first bench settings (first point 14 ns, 5 ns a step): 3.7 MHz off (tt, design run);
+after the regulation loop's fix (vco-regulation-loop) a step settles within 0.5 MHz in
+15 ns (tt and slow, design runs, ascending step); sign-off settings (25 ns, 15 ns a step,
+descending): 2.43 MHz at tt, 0.23 at fast (design run), 1.87 at slow. Longer steps
+cost CPU that the bench no longer has (below).
+
+gm margin (V1, recorded run, no row): 1.94 at slow-cold (doc/crossings.md), 1.50 at slow,
+1.92 at tt, 2.33 at fast. The core's current is capped by the 4.0 mA at fast and its
+V/R spread (1.385) leaves 2.6 to 2.8 mA at slow; a wider pair adds capacitance that the
+band plan cannot spare (attempt 4 above moved the bands down 4 %). Not met; no further
+attempt.
+
+CPU: the osc bench took 33.5 minutes of one core at fast (design run; cpu_min), against
+the 10 minutes asked: 24 transients of about 160 ns at 3 ps steps. Each step must settle
+for about 15 ns (the centre-tap buffer's loop and the core's regulation loop), so 10 points
+a band do not fit in 10 minutes.
 
 ## How to run
 
 ```
-eval "$(tools/devsim --prepare /tmp/X --corner tt --cells 'coil vco varactor bank ctlbuf bias div2 div15 outbuf adcload')"
-python3 benches/osc.py --plot doc/plots/tuning_tt.png      # about 5 min wall, 10 min CPU
-tools/devsim benches/ctlbuf.sp --corner tt --dir /tmp/X/cb
+signoff sim signoff/tias.toml osc --corner tt     # about 34 min of one core (cpu_min)
+signoff sim signoff/tias.toml vco --corner tt     # about 3 min
+python3 benches/osc.py --table build/signoff/tias.sim.osc/spec/osc/tt/osc_table.csv \
+    --plot doc/plots/tuning_tt.png --corner tt --corner-temp 27     # redraws the plot
 ```
-
-`benches/osc.py` also exports `sweep(header, netlist, workdir, band, vds, temp)`
-returning [(vd, f_hz)], and `sweep_full` (adds differential amplitude, ct and the group's
-supply current). Each vd point is its own transient (5.5 ns: 5 mA, 60 ps kick, 3.5 ns
-settling, frequency from the zero crossings over the last 2 ns); the filter nodes are
-sources behind 6.8 kohm. The settled frequency is within about 1-3 MHz (the centre-tap
-loop's settling; largest at vd = 0.12-0.19 V).
-
-## Measured (schematic, stand-in-free: real bias, div2 + div15, outbuf + adcload)
-
-osc bench (corner temperature; span and overlap also over -40/27/125 C):
-
-| figure | tt | slow | fast |
-|---|---|---|---|
-| f_low_ghz | 5.560 | 5.412 | 5.660 |
-| f_high_ghz | 6.604 | 6.587 | 6.583 |
-| overlap_min (corner T / all T) | 0.88 / 0.81 | 1.11 / 0.77 | 1.14 / 0.74 |
-| dfdvd_sign (thresholds / 0.12-0.66 V) | -1 / -1 | -1 / +1 | -1 / -1 |
-| kvco_mhz_per_v (worst band / best) | 456 / 649 | 532 / 777 | 474 / 635 |
-| span_steps_min (-40 / 27 / 125 C) | 1.97 / 1.89 / 1.85 | 1.80 / 1.93 / 2.14 | 2.13 / 1.92 / 1.76 |
-| osc_power_mw | 5.00 | 4.92 | 5.33 |
-
-(slow and fast rows were measured with Ca = 0.75 pF in ctlbuf, tt with the final 0.6 pF;
-the difference at tt was under 2 MHz.) At the slow-cold crossing (ss, 1.14 V, -40 C, inside
-the slow run) bands 6 and 7 rise 11-18 MHz from vd = 0.12 to 0.19 V: vn = 0.44 V is near
-the 0.46 V ceiling and the core's current is only 2.5 mA there (amplitude 0.46-0.48 V).
-
-ctlbuf bench (Ca = 0.6 pF):
-
-| figure | tt | slow | fast | slow -40 C |
-|---|---|---|---|---|
-| ct_err_max_mv | 1.9 | 3.8 | 1.1 | 0.6 |
-| loop_gain_db (min of vn 0.15/0.30/0.46) | 46.1 | 34.4 | 55.5 | 44.9 |
-| ugbw_mhz (min) | 75.6 | 40.6 | 110.4 | 60.7 |
-| pm_deg (min) | 58.8 | 66.2 | 55.1 | 60.6 |
-| off_ct_mv | 11.5 | 21.7 | 7.7 | 5.7 |

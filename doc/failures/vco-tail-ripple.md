@@ -16,3 +16,7 @@ Fix: a low-pass between the reference and the tail's gate (rhigh 10 kohm, 1 pF
 MIM from the gate to vdd, with the tail's own gate capacitance a corner near
 3 MHz). The diode no longer sees the ripple; after the fix the frequency settles
 within 1 MHz in 6 ns. It also filters the reference's noise out of the tail.
+
+Later the tail filter went with the regulated tail (vco-tail-headroom.md): the tail's gate is
+now driven by the regulation amplifier, and the regulation loop's settling is in
+vco-regulation-loop.md.

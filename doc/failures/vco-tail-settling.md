@@ -13,3 +13,7 @@ ripple sets once the tank swings.
 Fix: 2 kohm (rhigh 1 x 1.4 um): a 14 MHz corner, about 12 ns; the 12 GHz ripple is
 still attenuated about a thousand times. The same VCO-only deck is flat within
 0.3 MHz from 50 ns on.
+
+Later the tail filter went with the regulated tail (vco-tail-headroom.md): the tail's gate is
+now driven by the regulation amplifier, and the regulation loop's settling is in
+vco-regulation-loop.md.
