@@ -6,8 +6,9 @@ ctlbuf bench: centre-tap buffer with the oscillator group as its load (design de
 * Figures: ct_err_max_mv (max |ct - vn| over vn 0.15..0.46 V, .dc), loop_gain_db (DC loop
 * gain, lowest of vn = 0.15, 0.30, 0.46 V), ugbw_mhz and pm_deg (the buffer loop's
 * unity-gain frequency and phase margin, lowest of the three), off_ct_mv (ct with en low).
-* The loop gain comes from the closed-loop response H = ct/vn of the unity-gain
-* follower: ct = A (vn - ct) gives A = H / (1 - H), with every load in place.
+* The loop gain comes from the closed-loop response H = ct/g1 of the unity-gain
+* follower (g1: the input pair's gate, behind the cell's input low-pass):
+* ct = A (g1 - ct) gives A = H / (1 - H), with every load in place.
 vdd vdd 0 dc {vdd}
 xbias ib_vco ib_ctl ib_pump ib_cmw ib_lim ib_div2 ib_out vicp vwl vwh thh_p thh_n thl_p thl_n vps vns vdd 0 bias
 vnsrc vn_s 0 dc 0.30 ac 1
@@ -21,9 +22,8 @@ vb2 b2 0 dc 0
 xctl vn ct en ib_ctl vdd 0 ctlbuf
 xvco tank_p tank_n ct ib_vco vdd 0 vco
 xcoil tank_p tank_n ct 0 coil
-xvarp tank_p vp 0 varactor
-xvarn tank_n vp 0 varactor
-xbank tank_p tank_n b0 b1 b2 0 bank
+xvar tank_p tank_n vp 0 varactor
+xbank tank_p tank_n b0 b1 b2 vdd 0 bank
 .control
 dc vnsrc 0.15 0.46 0.005
 let e = abs(v(ct) - v(vn))
@@ -31,7 +31,7 @@ let em = vecmax(e) * 1000
 echo "ct_err_max_mv = $&em"
 alter vnsrc dc = 0.15
 ac dec 20 1 10g
-let h = v(ct) / v(vn)
+let h = v(ct) / v(xctl.g1)
 let a = h / (1 - h)
 let adb = db(a)
 let aph = 180 / pi * cph(a)
@@ -43,7 +43,7 @@ let uu = ugbw / 1e6
 echo "note: vn = 0.15 V: loop gain $&g0 dB, ugbw $&uu MHz, pm $&pm deg"
 alter vnsrc dc = 0.30
 ac dec 20 1 10g
-let h = v(ct) / v(vn)
+let h = v(ct) / v(xctl.g1)
 let a = h / (1 - h)
 let adb = db(a)
 let aph = 180 / pi * cph(a)
@@ -55,7 +55,7 @@ let uu = ugbw / 1e6
 echo "note: vn = 0.30 V: loop gain $&g0 dB, ugbw $&uu MHz, pm $&pm deg"
 alter vnsrc dc = 0.46
 ac dec 20 1 10g
-let h = v(ct) / v(vn)
+let h = v(ct) / v(xctl.g1)
 let a = h / (1 - h)
 let adb = db(a)
 let aph = 180 / pi * cph(a)

@@ -1,7 +1,6 @@
-* adcload: the ADC's clock input, the load of the output buffer in every bench.
-* Architecture section 2: 150 fF a side plus 50 fF of wire, 2 kohm differential.
-* It is a model of the next stage, not part of the IP, and it is never drawn.
+* adcload: the ADC's clock input, outbuf's load in every bench (a model of the next stage, never drawn).
 .subckt adcload a b vss
+* 150 fF a side plus 50 fF of wire, 2 kohm differential.
 * 200 fF a side (150 fF input + 50 fF wire): cap_cmim 11.55 x 11.55 um at 1.5 fF/um2
 xca a vss cap_cmim w=11.55u l=11.55u
 xcb b vss cap_cmim w=11.55u l=11.55u

@@ -9,7 +9,7 @@ refbuf bench: reference receiver from a 50 ohm source at 200 MHz
 * Every source starts at its mean value, so the AC coupling starts settled.
 * Delay: from the source's rising mid-level crossing to ref rising at vdd/2.
 * Measured over cycles 12..19 (55 to 95 ns).
-* Run: tools/devsim benches/refbuf.sp --corner tt|slow|fast --dir /tmp/pfd/rb1
+* Run: tools/devsim benches/dev/refbuf.sp --corner tt (or slow, fast) --dir DIR
 
 .param fref=200meg
 .param tper={1/fref}

@@ -1,0 +1,258 @@
+#!/usr/bin/env python3
+"""Control common-mode rejection bench (sign-off bench `cmrr`): the technique's own figure.
+
+The deck is the oscillator group as it sits in Tias, with its real loads: vco, coil, the
+varactor, bank, ctlbuf, bias, div2 + div15, outbuf + adcload. Models, .temp, the corner's
+.params and, for a mismatch sample, the seed come from $SIGNOFF_HEADER (the bench sets
+no seed); the cells from $SIGNOFF_NETLIST. The control pair reaches the oscillator as in
+the loop: each node is a bench source behind the filter's R (rppd, 6.8 kohm) with the
+filter's C2 (2.4 pF MIM) and 20 fF of wire at the node, so the nodes have the filter's
+impedance at 2f. Band code and ctlbuf's enable reach the cells through kit buffers.
+
+Centre of tuning: vd = 0.40 V, vcm = 0.50 V (Tias architecture, section 4), in the band
+nearest 6.0 GHz there. A first run finds that band from bands 3 and 4; the second, one
+ngspice run (one mismatch sample), holds four settled points, each a transient from its
+own operating point:
+  vd 0.40 -+ 0.02 V at vcm 0.50 V (differential), vcm 0.50 -+ 0.03 V at vd 0.40 V (common mode).
+Each frequency is the mean of the zero crossings of tank_p - tank_n over the last WINDOW of
+a TSTOP run; the four runs start alike, so their common start-up drift cancels in the
+differences.
+
+Prints (name = number):
+  cmrr_db          20 log10 (|df/dvd| / |df/dvcm|) at DC, no trim
+  kdm_mhz_per_v    df/dvd (negative: the frequency falls as vd rises)
+  kcm_mhz_per_v    df/dvcm
+  f_centre_ghz     mean frequency of the four points; band: the band used
+  cmrr_1mhz_db     the same ratio at 1 MHz: the frequency's response to the pair, from the
+                   two control paths' small-signal transfer at 1 MHz (AC at the operating
+                   point: vp to the varactors' common node, vn to the centre tap) with the
+                   frequency's DC sensitivities to those two nodes, solved from the four
+                   points and the paths' DC transfer
+  vp_ripple_mv     2f ripple on the control node vp: the tone at twice the oscillator's
+                   frequency, peak to peak, the larger of the two common-mode points
+  vn_ripple_mv     the same on vn
+Exits non-zero when a simulation fails or a figure can't be measured.
+"""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from tias import measure as m  # noqa: E402
+
+VD0, VCM0 = 0.40, 0.50
+DVD, DVCM = 0.02, 0.03
+F_TARGET = 6.0e9
+TSTOP = float(os.environ.get("TIAS_CMRR_TSTOP", "40e-9"))
+WINDOW = float(os.environ.get("TIAS_CMRR_WINDOW", "12e-9"))
+STEP = 2.5e-12                       # 1/65 of a 6.2 GHz period
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set")
+    return value
+
+
+def run(workdir, name, text):
+    deck = workdir / f"{name}.sp"
+    deck.write_text(text)
+    log = workdir / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT,
+                              env=os.environ | {"SPICE_USERINIT_DIR": os.environ.get("SPICE_USERINIT_DIR", str(workdir))})
+    text = log.read_text(errors="replace")
+    bad = [ln for ln in text.split("\n")
+           if re.match(r"\s*(Error|ERROR|Fatal)\b|.*[Tt]imestep too small|.*simulation\(s\) aborted", ln)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
+    return text
+
+
+def subckt_body(netlist, name):
+    text = pathlib.Path(netlist).read_text(errors="replace")
+    found = re.search(rf"^\s*\.subckt\s+{name}\s+(.*?)$(.*?)^\s*\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise BenchError(f"no subcircuit {name} in {netlist}")
+    return found.group(1).split(), found.group(2)
+
+
+def varactor_node(netlist):
+    """The varactors' common node: the far end of the resistor from the cell's vp port."""
+    ports, body = subckt_body(netlist, "varactor")
+    if "vp" not in [p.lower() for p in ports]:
+        raise BenchError(f"varactor has no vp port: {ports}")
+    for line in body.split("\n"):
+        words = line.split()
+        if words and words[0].lower().startswith("xr") and "rppd" in [w.lower() for w in words] + [""]:
+            a, b = words[1].lower(), words[2].lower()
+            if "vp" in (a, b):
+                return b if a == "vp" else a
+    for line in body.split("\n"):
+        words = line.split()
+        if len(words) > 3 and words[0].lower().startswith("xr") and "vp" in (words[1].lower(), words[2].lower()):
+            return words[2].lower() if words[1].lower() == "vp" else words[1].lower()
+    raise BenchError("can't find the resistor from vp inside the varactor cell")
+
+
+def group(header, netlist, band, ob_supply="vdd"):
+    """The oscillator group with its loads and the control-pair sources (one band); outbuf on
+    the supply node ob_supply (a bench may give it its own source, for its power)."""
+    bits = [(band >> k) & 1 for k in range(3)]
+    lines = [f"* cmrr bench: oscillator group, band {band}",
+             f'.include "{header}"', f'.include "{netlist}"',
+             "vdd vdd 0 dc {vdd}",
+             "xbias ib_vco ib_ctl ib_pump ib_cmw ib_lim ib_div2 ib_out vicp vwl vwh "
+             "thh_p thh_n thl_p thl_n vps vns vdd 0 bias",
+             # control pair: bench sources behind the filter's R, the filter's C2 and wire at each node
+             f"vpsrc vp_s 0 dc {VCM0 + VD0 / 2:.4f} ac 0",
+             f"vnsrc vn_s 0 dc {VCM0 - VD0 / 2:.4f} ac 0",
+             "xrp vp_s vp 0 rppd w=2u l=52.37u", "xrn vn_s vn 0 rppd w=2u l=52.37u",
+             "xc2p vp 0 cap_cmim w=40u l=40u", "xc2n vn 0 cap_cmim w=40u l=40u",
+             "cwp vp 0 20f", "cwn vn 0 20f"]
+    for k, bit in enumerate(bits):
+        lines += [f"vb{k} bl{k} 0 dc {{{bit}*vdd}}", f"xbb{k} b{k} bl{k} vdd 0 sg13g2_buf_1"]
+    lines += ["ven enl 0 dc {vdd}", "xben en enl vdd 0 sg13g2_buf_1",
+              "xctl vn ct en ib_ctl vdd 0 ctlbuf",
+              "xvco tank_p tank_n ct ib_vco vdd 0 vco",
+              "xcoil tank_p tank_n ct 0 coil",
+              "xvar tank_p tank_n vp 0 varactor",
+              "xbank tank_p tank_n b0 b1 b2 vdd 0 bank",
+              "xd2 tank_p tank_n d2p d2n ib_div2 vdd 0 div2",
+              "xd15 d2p d2n fb vdd 0 div15",
+              "cfb fb 0 12f",
+              f"xob tank_p tank_n out_p out_n ib_out {ob_supply} 0 outbuf",
+              "xld out_p out_n 0 adcload",
+              # start-up kick across the tank, as in the osc bench
+              "ikick tank_n tank_p dc 0 pulse(0 5m 10p 10p 10p 60p 1)",
+              ".options method=trap rshunt=1e10"]
+    return lines
+
+
+def tran_lines(points, tag, tstop, window):
+    out = []
+    for k, (vcm, vd) in enumerate(points):
+        out += [f"alter vpsrc dc = {vcm + vd / 2:.5f}", f"alter vnsrc dc = {vcm - vd / 2:.5f}",
+                f"tran {STEP:.4g} {tstop:.4g} {tstop - window:.4g} {STEP:.4g}",
+                "let dif = v(tank_p)-v(tank_n)", "let vpn = v(vp)", "let vnn = v(vn)",
+                f"wrdata {tag}_{k}.txt dif vpn vnn", "destroy all"]
+    return out
+
+
+def measure_point(path, window, least=20):
+    data = m.read_wrdata(path, ["dif", "vpn", "vnn"])
+    t = data["time"]
+    sel = t >= t[-1] - window * 0.98
+    edges = m.crossings(t[sel], data["dif"][sel], 0.0)
+    if len(edges) < least:
+        raise BenchError(f"{path.name}: the tank did not oscillate ({len(edges)} cycles in the window)")
+    f = m.frequency(edges)
+    # the 2f tone on each control node, peak to peak (a slow settling of the node reads zero)
+    start, stop = edges[0], edges[-1]
+    rip_p = 2 * m.tone_amplitude(t, data["vpn"], 2 * f, start, stop)
+    rip_n = 2 * m.tone_amplitude(t, data["vnn"], 2 * f, start, stop)
+    return f, rip_p, rip_n
+
+
+def pick_band(header, netlist, work):
+    """Band nearest F_TARGET at the centre point, from short runs of bands 3 and 4."""
+    freqs = {}
+    for band in (3, 4):
+        tag = f"pick_b{band}"
+        lines = group(header, netlist, band) + [".control", "set wr_singlescale", "set wr_vecnames",
+                                                "save v(tank_p) v(tank_n) v(vp) v(vn)"]
+        lines += tran_lines([(VCM0, VD0)], tag, 8e-9, 3e-9) + [".endc", ".end", ""]
+        run(work, tag, "\n".join(lines))
+        freqs[band] = measure_point(work / f"{tag}_0.txt", 3e-9, least=10)[0]
+    step = freqs[3] - freqs[4]
+    if step <= 0:
+        raise BenchError(f"band 4 is not below band 3: {freqs}")
+    guess = {b: freqs[3] - (b - 3) * step for b in range(8)}
+    band = min(guess, key=lambda b: abs(guess[b] - F_TARGET))
+    print(f"note: band 3 {freqs[3] / 1e9:.4f} GHz, band 4 {freqs[4] / 1e9:.4f} GHz at the centre point; band {band} used")
+    return band
+
+
+def ac_lines(wnode):
+    """Small-signal transfer of the pair to the varactors' node and the centre tap, at 1 Hz and 1 MHz."""
+    out = [f"alter vpsrc dc = {VCM0 + VD0 / 2:.5f}", f"alter vnsrc dc = {VCM0 - VD0 / 2:.5f}"]
+    for mode, (ap, an) in (("dm", (0.5, -0.5)), ("cm", (1.0, 1.0))):
+        out += [f"alter vpsrc acmag = {abs(ap)}", f"alter vpsrc acphase = {0 if ap > 0 else 180}",
+                f"alter vnsrc acmag = {abs(an)}", f"alter vnsrc acphase = {0 if an > 0 else 180}"]
+        for tag, freq in (("dc", "1"), ("1m", "1e6")):
+            out += [f"ac lin 1 {freq} {freq}",
+                    f"let wr = real(v(xvar.{wnode}))", f"let wi = imag(v(xvar.{wnode}))",
+                    "let cr = real(v(ct))", "let ci = imag(v(ct))",
+                    f'echo "acx {mode} {tag} $&wr $&wi $&cr $&ci"', "destroy all"]
+    return out
+
+
+def main():
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    work = pathlib.Path(env("SIGNOFF_DIR"))
+    work.mkdir(parents=True, exist_ok=True)
+    wnode = varactor_node(netlist)
+    band = pick_band(header, netlist, work)
+    points = [(VCM0, VD0 - DVD), (VCM0, VD0 + DVD), (VCM0 - DVCM, VD0), (VCM0 + DVCM, VD0)]
+    lines = group(header, netlist, band) + [".control", "set wr_singlescale", "set wr_vecnames",
+                                            f"save v(tank_p) v(tank_n) v(vp) v(vn) v(ct) v(xvar.{wnode})"]
+    lines += tran_lines(points, "pt", TSTOP, WINDOW)
+    lines += ac_lines(wnode) + [".endc", ".end", ""]
+    log = run(work, "cmrr", "\n".join(lines))
+    res = [measure_point(work / f"pt_{k}.txt", WINDOW) for k in range(len(points))]
+    f = [r[0] for r in res]
+    kdm = (f[1] - f[0]) / (2 * DVD)
+    kcm = (f[3] - f[2]) / (2 * DVCM)
+    if kdm >= 0:
+        raise BenchError(f"df/dvd is not negative ({kdm / 1e6:.1f} MHz/V): the sign chain is broken")
+    if kcm == 0:
+        raise BenchError("the common-mode points gave the same frequency to the last digit")
+    cmrr = 20 * math.log10(abs(kdm) / abs(kcm))
+
+    ac = {}
+    for line in log.split("\n"):
+        w = line.split()
+        if len(w) == 7 and w[0] == "acx":
+            ac[(w[1], w[2])] = (complex(float(w[3]), float(w[4])), complex(float(w[5]), float(w[6])))
+    if len(ac) != 4:
+        raise BenchError(f"the AC transfers were not all printed: {sorted(ac)}")
+    # f = kv (w - ct) + kc ct, solved at DC from the two sensitivities and the paths' DC transfer
+    (wd, cd), (wc, cc) = ac[("dm", "dc")], ac[("cm", "dc")]
+    a = np.array([[(wd - cd).real, cd.real], [(wc - cc).real, cc.real]])
+    kv, kc = np.linalg.solve(a, np.array([kdm, kcm]))
+    (wd1, cd1), (wc1, cc1) = ac[("dm", "1m")], ac[("cm", "1m")]
+    fdm = kv * (wd1 - cd1) + kc * cd1
+    fcm = kv * (wc1 - cc1) + kc * cc1
+    cmrr_1m = 20 * math.log10(abs(fdm) / abs(fcm))
+
+    print(f"note: frequencies {[round(x / 1e9, 6) for x in f]} GHz (vd -+, vcm -+); "
+          f"kv {kv / 1e6:.1f} MHz/V (varactor control), kc {kc / 1e6:.2f} MHz/V (centre tap)")
+    print(f"band = {band}")
+    print(f"f_centre_ghz = {np.mean(f) / 1e9:.6f}")
+    print(f"kdm_mhz_per_v = {kdm / 1e6:.4f}")
+    print(f"kcm_mhz_per_v = {kcm / 1e6:.5f}")
+    print(f"cmrr_db = {cmrr:.3f}")
+    print(f"cmrr_1mhz_db = {cmrr_1m:.3f}")
+    print(f"vp_ripple_mv = {max(res[2][1], res[3][1]) * 1e3:.4f}")
+    print(f"vn_ripple_mv = {max(res[2][2], res[3][2]) * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, m.MeasureError, np.linalg.LinAlgError, OSError) as err:
+        print(f"cmrr bench: {err}", file=sys.stderr)
+        sys.exit(1)

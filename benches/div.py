@@ -1,0 +1,154 @@
+#!/usr/bin/env python3
+"""Divider bench (sign-off bench `div`): div2 then div15 divide by 30 from 5.5 to 7.3 GHz,
+driven at 0.7 of the smallest tank swing that the oscillator makes at the corner.
+
+Models, .temp and the corner's .params come from $SIGNOFF_HEADER, the cells from
+$SIGNOFF_NETLIST. Two ngspice runs:
+
+1. The oscillator group with its real loads (vco, coil, varactor, bank, ctlbuf, bias, div2 +
+   div15, outbuf + adcload; the deck of the cmrr bench) at vcm = 0.50 V, in bands SWING_BANDS
+   at the ends of the usable span, vd = 0.12 and 0.66 V: each point a transient from its own
+   operating point; the swing is the peak of tank_p - tank_n over the last 2 ns of it. The
+   smallest is the corner's smallest tank swing.
+2. div2 + div15 alone, driven like the tank: a sine pair of 0.7 of that swing (differential
+   peak) around 0.35 V, through 100 ohm a side; fb loaded like the PFD's input (12 fF). For
+   each input frequency a transient from the operating point: 5 ns of start-up (any state
+   of the counters) and the first fb edge after it, then five fb periods; every one must be
+   30 input periods within 0.1 %.
+
+Prints (name = number):
+  tank_swing_min_mv  smallest differential peak of the tank (run 1)
+  div_drive_mv       differential peak that drives div2 (0.7 of it)
+  fb_ratio_5p5 .. fb_ratio_7p3   input frequency over fb frequency (0 when fb has too few edges)
+  div_ok             1 when every period at every frequency, 7.3 GHz included, is 30 within 0.1 %
+  div2_power_mw, div15_power_mw  at 6.0 GHz;  div_cin_ff  div2's input capacitance a side at 6 GHz
+Exits non-zero when a simulation fails or a figure can't be measured.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from tias import measure as m  # noqa: E402
+import cmrr  # noqa: E402  (the oscillator group's deck)
+
+VCM = 0.50
+SWING_VDS = [0.12, 0.66]
+SWING_BANDS = [int(b) for b in os.environ.get("TIAS_DIV_BANDS", "0 7").split()]
+SWING_TSTOP, SWING_WINDOW = 14e-9, 2e-9
+FREQS = [("5p5", 5.5e9), ("6p0", 6.0e9), ("6p5", 6.5e9), ("6p9", 6.9e9), ("7p3", 7.3e9)]
+STEP = 2.5e-12
+WARMUP = 5e-9
+PERIODS = 5
+
+
+def tank_swing(header, netlist, work, vdd):
+    lines = cmrr.group(header, netlist, 0) + [".control", "set wr_singlescale", "set wr_vecnames",
+                                              "save v(tank_p) v(tank_n)"]
+    pts = []
+    for band in SWING_BANDS:
+        for vd in SWING_VDS:
+            k = len(pts)
+            pts.append((band, vd))
+            lines += [f"alter vb{j} dc = {((band >> j) & 1) * vdd}" for j in range(3)]
+            lines += [f"alter vpsrc dc = {VCM + vd / 2:.4f}", f"alter vnsrc dc = {VCM - vd / 2:.4f}",
+                      f"tran {STEP:.4g} {SWING_TSTOP:.4g} {SWING_TSTOP - SWING_WINDOW:.4g} {STEP:.4g}",
+                      "let dif = v(tank_p)-v(tank_n)", f"wrdata sw_{k}.txt dif", "destroy all"]
+    lines += [".endc", ".end", ""]
+    cmrr.run(work, "swing", "\n".join(lines))
+    amps = []
+    for k, (band, vd) in enumerate(pts):
+        data = m.read_wrdata(work / f"sw_{k}.txt", ["dif"])
+        t, v = data["time"], data["dif"]
+        sel = t >= t[-1] - SWING_WINDOW * 0.98
+        if len(m.crossings(t[sel], v[sel], 0.0)) < 8:
+            raise cmrr.BenchError(f"band {band}, vd {vd}: the tank did not oscillate")
+        amp = 0.5 * (np.max(v[sel]) - np.min(v[sel]))
+        amps.append(amp)
+        print(f"note: band {band}, vd {vd:.2f} V: tank swing {amp * 1e3:.1f} mV differential peak")
+    return min(amps)
+
+
+def divider(header, netlist, work, amp_side, vdd):
+    lines = ["* div bench: div2 + div15 from a tank-like source", f'.include "{header}"', f'.include "{netlist}"',
+             ".param fin=6.0g",
+             "vdd2 vdd2 0 dc {vdd}", "vdd15 vdd15 0 dc {vdd}",
+             "xbias ib_vco ib_ctl ib_pump ib_cmw ib_lim ib_div2 ib_out vicp vwl vwh thh_p thh_n thl_p thl_n vps vns vdd2 0 bias",
+             f"vsp sp 0 dc 0.35 ac 1 sin(0.35 {amp_side:.5f} {{fin}} 0 0 0)",
+             f"vsn sn 0 dc 0.35 sin(0.35 {amp_side:.5f} {{fin}} 0 0 180)",
+             "rsp sp tp 100", "rsn sn tn 100",
+             "xd tp tn op on ib_div2 vdd2 0 div2", "xe op on fb vdd15 0 div15",
+             "* fb load: the PFD's flip-flop clock pin and the lock sampler",
+             "cl fb 0 12f",
+             # rshunt: 10 Gohm from each node, as in the oscillator decks: the bias's operating
+             # point at the slow-cold crossing did not converge without it
+             ".options method=trap rshunt=1e10", ".control", "set wr_singlescale", "set wr_vecnames",
+             "ac lin 1 6e9 6e9",
+             "let cin = imag(-i(vsp)/v(tp))/(2*pi*6e9)*1e15",
+             'echo "div_cin_ff = $&cin"', "destroy all"]
+    for tag, f in FREQS:
+        tstop = WARMUP + (PERIODS + 3) * 30 / f
+        lines += [f"alterparam fin = {f:.6g}", "reset",
+                  f"tran {STEP:.4g} {tstop:.4g} 0 {STEP:.4g}",
+                  "let i2 = -i(vdd2)", "let i15 = -i(vdd15)",
+                  f"wrdata dv_{tag}.txt v(fb) i2 i15", "destroy all"]
+    lines += [".endc", ".end", ""]
+    log = cmrr.run(work, "div", "\n".join(lines))
+    cin = re.search(r"^div_cin_ff = (\S+)", log, re.M)
+    if not cin:
+        raise cmrr.BenchError("div_cin_ff was not printed")
+    figs = {"div_cin_ff": float(cin.group(1))}
+    ok = 1
+    for tag, f in FREQS:
+        data = m.read_wrdata(work / f"dv_{tag}.txt", ["v(fb)", "i2", "i15"])
+        t = data["time"]
+        sel = t >= WARMUP
+        edges = m.crossings(t[sel], data["v(fb)"][sel], vdd / 2)
+        # the first edge after the warm-up still ends a start-up count: periods from the second
+        if len(edges) < PERIODS + 2:
+            ratio, good = 0.0, False
+        else:
+            per = np.diff(edges[1:PERIODS + 2]) * f
+            ratio = float(np.mean(per))
+            good = bool(np.all(np.abs(per - 30) <= 0.03))
+        ok = ok if good else 0
+        figs[f"fb_ratio_{tag}"] = ratio
+        if tag == "6p0":
+            figs["div2_power_mw"] = float(np.mean(data["i2"][sel])) * vdd * 1e3
+            figs["div15_power_mw"] = float(np.mean(data["i15"][sel])) * vdd * 1e3
+    figs["div_ok"] = ok
+    return figs
+
+
+def main():
+    header, netlist = cmrr.env("SIGNOFF_HEADER"), cmrr.env("SIGNOFF_NETLIST")
+    work = pathlib.Path(cmrr.env("SIGNOFF_DIR"))
+    work.mkdir(parents=True, exist_ok=True)
+    vdd = float(cmrr.env("SIGNOFF_VDD"))
+    if os.environ.get("TIAS_DIV_DRIVE_MV"):          # design runs only: a given drive, no oscillator run
+        swing = float(os.environ["TIAS_DIV_DRIVE_MV"]) / 0.7e3
+        print("note: drive given by TIAS_DIV_DRIVE_MV (design run, not a sign-off figure)")
+    else:
+        swing = tank_swing(header, netlist, work, vdd)
+    drive = 0.7 * swing
+    if not os.environ.get("TIAS_DIV_DRIVE_MV"):
+        print(f"tank_swing_min_mv = {swing * 1e3:.2f}")
+    print(f"div_drive_mv = {drive * 1e3:.2f}")
+    for name, value in divider(header, netlist, work, drive / 2, vdd).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (cmrr.BenchError, m.MeasureError, OSError, ValueError) as err:
+        print(f"div bench: {err}", file=sys.stderr)
+        sys.exit(1)

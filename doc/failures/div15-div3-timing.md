@@ -14,6 +14,6 @@ also loaded the clock.
 **Fix.** A third inverter in the converter chain; the ab inverter 1 um / 1.5 um; the
 precharge PMOS of the /3 flops 1 um (it has a whole half period); the clocked NMOS stack
 1.5 um. Then /30 holds from 5.5 to 7.3 GHz at tt, slow, fast and the slow-cold crossing
-(benches/div.sp). The margin is small: a 1.7 kohm converter tail (0.03 mA less) lost
+(the divider bench, now benches/div.py). The margin is small: a 1.7 kohm converter tail (0.03 mA less) lost
 7.3 GHz at the slow corner and at the crossing, and a 20 % weaker div2 bias on top of it
 lost 6.9 GHz at the slow corner.

@@ -18,4 +18,4 @@ clock no longer steered the current.
 rest the clock devices mirror that current; with the tank swing they carry more (1.51 mA
 in all at tt with 0.5 V a side, 1.19 mA at slow, 1.74 mA at fast). With that, div2 divided
 correctly at tt, slow, fast and the slow-cold crossing from 5.5 to 7.3 GHz
-(benches/div.sp).
+(the divider bench, now benches/div.py).
