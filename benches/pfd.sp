@@ -1,16 +1,22 @@
-pfd bench: in-lock pulses, gain and lock sampler at 200 MHz
-* cells: pfd pump
-* Tias architecture, sections 2 and 6; design review finding R2.
-* ref and fb come from 50 ohm sources with 50 ps edges through two kit buffers
-* each (as the reference receiver and the divider's output stage would drive
-* them). The outputs drive the real pump (see below). One transient per phase
-* error: 0, +150, -150, +600, -600 ps
-* (fb lagging = ref leading = positive), 10 cycles each, en low for the first
-* 3 ns. ph_ok is read just before the 10th ref rising edge (where the logic,
-* clocked by ref, samples it); widths are measured in the 8th cycle.
-* Run: tools/devsim benches/pfd.sp --corner tt|slow|fast --dir /tmp/pfd/run1
+pfd bench: the PFD driven by the real refbuf and div15, into the real pump
+* cells: pfd pump refbuf div15
+* ref: refbuf from a 50 ohm source (0.6 V pp sine, 200 MHz, delayed by refsh); fb: div15
+* fed as div2 drives it (3 GHz, vdd - 0.25 V +- 0.25 V a side, 660 ohm a side). The
+* outputs drive the real pump (enabled, trim 8, outputs held at vp 0.70 V, vn 0.30 V by
+* sources that also measure its charge) with the window's gates (4 fF) on up and dn.
+* One transient a case. A first run (probe) gives the phase phi0 at the PFD's pins; each case
+* then moves ref by phi0 - e (refbuf's delay does not depend on its start), so that the pins
+* see the phase error e: 0, +-25, +-150, +-600 ps (fb lagging = positive). Figures:
+*   width_diff_zero_ps: up width - dn width - phase at the pins, case 0 (and _abs_: magnitude);
+*   offset_ps_<case>: up width - dn width - phase at each case (the PFD's static offset);
+*   overlap_ps: in-lock overlap of up and dn (later rise to earlier fall), case 0;
+*   ph_ok_<case>: ph_ok just before the ref edge that ends the measured cycle;
+*   gain_small_ua, gain_large_ua: charge into vn a cycle over phase, from +-25 and +-150 ps;
+*   dz_gain_ratio: their ratio (1 = no dead zone);
+*   plus edge times, skews, input capacitance, current and the quiet state with en low.
+* Run: tools/devsim benches/pfd.sp --corner tt|slow|fast --dir /tmp/NAME/pfd_tt
 
-.param fbdel=0
+.param refsh=1.848n
 .param tper=5n
 
 vdd vdd 0 dc {vdd}
@@ -18,18 +24,20 @@ vdd vdd 0 dc {vdd}
 vpfd vddp 0 dc {vdd}
 vss vss 0 dc 0
 
-* ref: 200 MHz, 50 ps edges, 50 ohm source, then two kit buffers
-vrs rs 0 pulse(0 {vdd} 1n 50p 50p {tper/2-50p} {tper})
-rrs rs rs1 50
-xbr1 rb1 rs1 vdd vss sg13g2_buf_1
-xbr2 refd rb1 vdd vss sg13g2_buf_1
-* ammeter into the PFD's ref pin (input charge)
+* ref: 0.6 V pp sine from 50 ohm into the reference buffer (own supply)
+vsm sm 0 sin(0 0.3 {1/tper} {refsh})
+rsm sm inm 50
+vdr vddr 0 dc {vdd}
+xrb inm refd vddr vss refbuf
+* ammeter into the PFD's ref pin
 vmr refd ref dc 0
-* fb: the same, delayed by the phase error fbdel
-vfs fs 0 pulse(0 {vdd} {1n+fbdel+tper} 50p 50p {tper/2-50p} {tper})
-rfs fs fs1 50
-xbf1 fb1 fs1 vdd vss sg13g2_buf_1
-xbf2 fbd fb1 vdd vss sg13g2_buf_1
+* fb: div15 (own supply) from a 3 GHz pair with div2's load resistance
+vdp dp 0 sin({vdd-0.25} 0.25 {15/tper} 0 0 0)
+vdn dm 0 sin({vdd-0.25} 0.25 {15/tper} 0 0 180)
+rdp dp d2p 660
+rdn dm d2n 660
+vd15 vdd15 0 dc {vdd}
+xd15 d2p d2n fbd vdd15 vss div15
 vmf fbd fb dc 0
 
 * en: low until 3 ns (PFD held off), then high through a kit buffer
@@ -38,10 +46,8 @@ xben en ens vdd vss sg13g2_buf_1
 
 xpfd ref fb en up upb dn dnb ph_ok vddp vss pfd
 
-* next stage: the real pump (its switch gates: upb and dnb a 19.2 um PMOS, up and
-* dn an 8 um NMOS), biased as in the loop: 20 uA into ibias, vicp = 0.2 vdd, trim
-* code 8, enabled, outputs held at the search preset (vp 0.70 V, vn 0.30 V);
-* the window's gates on up and dn (about 4 fF each); wire estimates are in the cell
+* next stage: the real pump, biased as in the loop (20 uA into ibias, vicp = 0.2 vdd),
+* trim code 8, enabled, differential mode; the window's gates on up and dn
 iib vdd ibias dc 20u
 vicps vicp 0 dc {0.2*vdd}
 vpen pen 0 dc {vdd}
@@ -53,68 +59,87 @@ vcmu cm_up 0 dc 0
 vcmd cm_dn 0 dc 0
 vvp vp 0 dc 0.7
 vvn vn 0 dc 0.3
-xpump up upb dn dnb vp vn trim0 trim1 trim2 trim3 pen cm_up cm_dn ibias vicp vdd vss pump
+xpump up upb dn dnb vp vn trim0 trim1 trim2 trim3 pen vss cm_up cm_dn ibias vicp vdd vss pump
 cup up 0 4f
 cdn dn 0 4f
 cok ph_ok 0 2f
 
 .options method=trap
-.tran 2p 51n 0 10p
+.tran 2p 24n 0 5p
 
 .control
 set noaskquit
-let half = 0
-* case names and phase errors (ps)
-set names = ( 0 p150 m150 p600 m600 )
-let dels = vector(5)
-let dels[0] = 0
-let dels[1] = 150
-let dels[2] = -150
-let dels[3] = 600
-let dels[4] = -600
+* every vector that lives across runs is made before the first run
+let phi0 = 0
+let errs = vector(7)
+let errs[0] = 0
+let errs[1] = 25
+let errs[2] = -25
+let errs[3] = 150
+let errs[4] = -150
+let errs[5] = 600
+let errs[6] = -600
+let qs = vector(7)
 let k = 0
+* probe: the phase at the pins with ref's start at 1.848 ns
+run
+let half = 0.5 * v(vdd)[0]
+meas tran t_r when v(ref)=$&half rise=1 td=15n
+let tfs = t_r - 2.5n
+meas tran t_f when v(fb)=$&half rise=1 td=$&tfs
+let phi0 = t_f - t_r
+let x = phi0 * 1e12
+echo "phase_probe_ps = $&x"
+set names = ( 0 p25 m25 p150 m150 p600 m600 )
 foreach nm $names
-  let dd = dels[k] * 1e-12
-  alterparam fbdel = $&dd
+  let rs = 1.848e-9 + phi0 - errs[k]*1e-12
+  alterparam refsh = $&rs
   reset
   run
   let half = 0.5 * v(vdd)[0]
-  meas tran phase_meas trig v(ref) val=$&half rise=1 td=34n targ v(fb) val=$&half rise=1 td=34n
-  meas tran okv find v(ph_ok) at=50.8n
-  meas tran upw trig v(up) val=$&half rise=1 td=34n targ v(up) val=$&half fall=1 td=34n
-  meas tran dnw trig v(dn) val=$&half rise=1 td=34n targ v(dn) val=$&half fall=1 td=34n
-  let okbit = okv gt half
-  let phps = phase_meas * 1e12
+  let lo = 0.2 * v(vdd)[0]
+  let hi = 0.8 * v(vdd)[0]
+  meas tran t_r when v(ref)=$&half rise=1 td=15n
+  let tfs = t_r - 2.5n
+  meas tran t_f when v(fb)=$&half rise=1 td=$&tfs
+  let phase = t_f - t_r
+  let phps = phase * 1e12
   echo "phase_in_ps_$nm = $&phps"
-  echo "ph_ok_$nm = $&okbit"
+  let t0 = t_r
+  if t_f lt t_r
+    let t0 = t_f
+  end
+  let tw = t0 - 0.2n
+  meas tran upw trig v(up) val=$&half rise=1 td=$&tw targ v(up) val=$&half fall=1 td=$&tw
+  meas tran dnw trig v(dn) val=$&half rise=1 td=$&tw targ v(dn) val=$&half fall=1 td=$&tw
   let upps = upw * 1e12
   let dnps = dnw * 1e12
   echo "up_width_ps_$nm = $&upps"
   echo "dn_width_ps_$nm = $&dnps"
+  let wdk = upps - dnps - phps
+  echo "offset_ps_$nm = $&wdk"
+  * ph_ok where the logic reads it: just before the next ref edge
+  let tok = t_r + 4.9n
+  meas tran okv find v(ph_ok) at=$&tok
+  let okbit = okv gt half
+  echo "ph_ok_$nm = $&okbit"
+  * charge into vn over the cycle that holds the pulses
+  let tq1 = t0 - 1n
+  let tq2 = t0 + 4n
+  meas tran qvn integ i(vvn) from=$&tq1 to=$&tq2
+  let qs[k] = qvn
   if k = 0
+    let wd = upps - dnps - phps
+    echo "width_diff_zero_ps = $&wd"
+    let wd = abs(wd)
+    echo "width_diff_zero_abs_ps = $&wd"
     echo "up_width_lock_ps = $&upps"
     echo "dn_width_lock_ps = $&dnps"
-    meas tran ipfd avg i(vpfd) from=31n to=46n
-    let pfd_ua = -ipfd * 1e6
-    echo "pfd_current_ua = $&pfd_ua"
-    * skew of the complementary outputs: up rising against upb falling
-    meas tran skew_up trig v(up) val=$&half rise=1 td=34n targ v(upb) val=$&half fall=1 td=34n
-    meas tran skew_dn trig v(dn) val=$&half rise=1 td=34n targ v(dnb) val=$&half fall=1 td=34n
-    meas tran skew_upf trig v(up) val=$&half fall=1 td=34n targ v(upb) val=$&half rise=1 td=34n
-    meas tran skew_dnf trig v(dn) val=$&half fall=1 td=34n targ v(dnb) val=$&half rise=1 td=34n
-    let sku = skew_up * 1e12
-    let skd = skew_dn * 1e12
-    let skuf = skew_upf * 1e12
-    let skdf = skew_dnf * 1e12
-    echo "skew_up_upb_rise_ps = $&sku"
-    echo "skew_dn_dnb_rise_ps = $&skd"
-    echo "skew_up_upb_fall_ps = $&skuf"
-    echo "skew_dn_dnb_fall_ps = $&skdf"
     * overlap: from the later rising edge of up and dn to the earlier falling one
-    meas tran t_upr when v(up)=$&half rise=1 td=34n
-    meas tran t_dnr when v(dn)=$&half rise=1 td=34n
-    meas tran t_upf when v(up)=$&half fall=1 td=34n
-    meas tran t_dnf when v(dn)=$&half fall=1 td=34n
+    meas tran t_upr when v(up)=$&half rise=1 td=$&tw
+    meas tran t_dnr when v(dn)=$&half rise=1 td=$&tw
+    meas tran t_upf when v(up)=$&half fall=1 td=$&tw
+    meas tran t_dnf when v(dn)=$&half fall=1 td=$&tw
     let t_on = t_upr
     if t_dnr gt t_upr
       let t_on = t_dnr
@@ -124,27 +149,70 @@ foreach nm $names
       let t_off = t_dnf
     end
     let ovlps = (t_off - t_on) * 1e12
-    echo "overlap_lock_ps = $&ovlps"
-    * input capacitance: charge into the pin over a rising edge (36 ns) / vdd
-    meas tran qref integ i(vmr) from=35.9n to=36.6n
-    meas tran qfb integ i(vmf) from=35.9n to=36.6n
+    echo "overlap_ps = $&ovlps"
+    let d1 = (t_upr - t_r) * 1e12
+    let d2 = (t_dnr - t_f) * 1e12
+    echo "ref_to_up_ps = $&d1"
+    echo "fb_to_dn_ps = $&d2"
+    * input edges at the pins, 20 to 80 %
+    meas tran rr trig v(ref) val=$&lo rise=1 td=15n targ v(ref) val=$&hi rise=1 td=15n
+    meas tran rf trig v(fb) val=$&lo rise=1 td=$&tfs targ v(fb) val=$&hi rise=1 td=$&tfs
+    let a = rr * 1e12
+    let b = rf * 1e12
+    echo "ref_rise_ps = $&a"
+    echo "fb_rise_ps = $&b"
+    * output edges, 20 to 80 %
+    meas tran upr trig v(up) val=$&lo rise=1 td=$&tw targ v(up) val=$&hi rise=1 td=$&tw
+    meas tran upf trig v(up) val=$&hi fall=1 td=$&tw targ v(up) val=$&lo fall=1 td=$&tw
+    let a = upr * 1e12
+    let b = upf * 1e12
+    echo "up_rise_ps = $&a"
+    echo "up_fall_ps = $&b"
+    meas tran ipfd avg i(vpfd) from=10n to=15n
+    let pfd_ua = -ipfd * 1e6
+    echo "pfd_current_ua = $&pfd_ua"
+    * skew of the complementary outputs
+    meas tran skew_up trig v(up) val=$&half rise=1 td=$&tw targ v(upb) val=$&half fall=1 td=$&tw
+    meas tran skew_dn trig v(dn) val=$&half rise=1 td=$&tw targ v(dnb) val=$&half fall=1 td=$&tw
+    meas tran skew_upf trig v(up) val=$&half fall=1 td=$&tw targ v(upb) val=$&half rise=1 td=$&tw
+    meas tran skew_dnf trig v(dn) val=$&half fall=1 td=$&tw targ v(dnb) val=$&half rise=1 td=$&tw
+    let sku = skew_up * 1e12
+    let skd = skew_dn * 1e12
+    let skuf = skew_upf * 1e12
+    let skdf = skew_dnf * 1e12
+    echo "skew_up_upb_rise_ps = $&sku"
+    echo "skew_dn_dnb_rise_ps = $&skd"
+    echo "skew_up_upb_fall_ps = $&skuf"
+    echo "skew_dn_dnb_fall_ps = $&skdf"
+    * input capacitance: charge into the pin over its rising edge / vdd
+    let tc1 = t_r - 0.15n
+    let tc2 = t_r + 0.25n
+    meas tran qref integ i(vmr) from=$&tc1 to=$&tc2
+    let tc1 = t_f - 0.15n
+    let tc2 = t_f + 0.25n
+    meas tran qfb integ i(vmf) from=$&tc1 to=$&tc2
     let cref = qref / v(vdd)[0] * 1e15
     let cfb = qfb / v(vdd)[0] * 1e15
     echo "cin_ref_ff = $&cref"
     echo "cin_fb_ff = $&cfb"
-    * en low: up and dn must stay low before 3 ns
+    * en low: up, dn and ph_ok must stay low before 3 ns
     meas tran upmax_off max v(up) from=0.1n to=2.9n
     meas tran dnmax_off max v(dn) from=0.1n to=2.9n
     meas tran okmax_off max v(ph_ok) from=0.1n to=2.9n
     let offok = (upmax_off lt half) * (dnmax_off lt half) * (okmax_off lt half)
     echo "en_low_quiet = $&offok"
   end
-  if k = 1
-    let wd = upps - dnps
-    echo "width_diff_p150_ps = $&wd"
-  end
   let k = k + 1
 end
+* gain: charge into vn a cycle over phase error (the pump's up sources into vn)
+let gs = (qs[1] - qs[2]) / 50e-12 * 1e6
+let gl = (qs[3] - qs[4]) / 300e-12 * 1e6
+let gr = gs / gl
+let q0 = qs[0] * 1e15
+echo "charge_zero_fc = $&q0"
+echo "gain_small_ua = $&gs"
+echo "gain_large_ua = $&gl"
+echo "dz_gain_ratio = $&gr"
 quit
 .endc
 .end
