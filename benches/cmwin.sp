@@ -1,6 +1,6 @@
-cmwin: sensed against true vcm and window trip points (dev bench)
+cmwin: sensed against true vcm and window trip points
 * cells: cmwin
-* vp = vcm + vd/2, vn = vcm - vd/2; vwh/vwl ladder stand-ins 0.52/0.48 x vdd/1.2 through 10 kohm
+* vp = vcm + vd/2, vn = vcm - vd/2 (vcm 0.46, 0.50, 0.54 V x vdd/1.2); vwh/vwl ladder stand-ins 0.52/0.48 x vdd/1.2 through 10 kohm
 * (ladder tap impedance); up held high so cm_up/cm_dn show the decisions; 10 fF loads.
 vdd vdd 0 dc {vdd}
 iib vdd ibias dc 20u
@@ -35,6 +35,7 @@ let vcl[0] = 0.46
 let vcl[1] = 0.50
 let vcl[2] = 0.54
 let errmax = 0
+let serrmax = 0
 let vnorm = 1
 let errs = 0
 let k = 0
@@ -47,21 +48,26 @@ let e = 0
 let f = 0
 let g = 0
 * sensed against true vcm (sensed minus the mean of the two sensed references, which
-* should equal vcm - 0.50)
+* should equal vcm less the window's centre, 0.50 V x vdd/1.2)
+op
+let vnorm = v(vdd)/1.2
 while k < 5
   let j = 0
   while j < 3
     let a = vdl[k]
-    let b = vcl[j]
+    let b = vcl[j]*vnorm
     alter vvd dc = a
     alter vcm dc = b
     op
-    let c = (v(x1.vs) - (v(x1.vh) + v(x1.vl))/2 - (b - 0.5))*1e3
+    let c = (v(x1.vs) - (v(x1.vh) + v(x1.vl))/2 - (b - 0.5*vnorm))*1e3
     let d = v(cm_hi)
     let e = v(cm_lo)
     let f = v(cm_dn)
     let g = v(cm_up)
     echo "vd $&a vcm $&b sense_err_mv $&c cm_hi $&d cm_lo $&e cm_dn $&f cm_up $&g"
+    if abs(c) > serrmax
+      let serrmax = abs(c)
+    end
     let j = j + 1
   end
   let k = k + 1
@@ -87,6 +93,7 @@ while k < 5
   end
   let k = k + 1
 end
+echo "sense_err_max_mv = $&serrmax"
 echo "trip_err_max_mv = $&errmax"
 op
 let iq = -i(vdd)*1e6

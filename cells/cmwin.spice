@@ -1,19 +1,9 @@
-* cmwin: Tias common-mode window (Tias architecture, sections 1, 2, 4 and 6; design review R6).
-* Sense: an NMOS source follower on vp and a PMOS source follower on vn (so each input stays
-* in range at every corner, review R6), summed by two equal rhigh resistors:
-*   vs = (vp - VGSn + vn + VSGp)/2 = vcm + (VSGp - VGSn)/2.
-* Each window reference (vwh 0.52 V, vwl 0.48 V from the ladder) drives an equal NMOS + PMOS
-* follower pair summed the same way, so the follower offsets cancel (to the NMOS body effect,
-* measured in the cmwin bench). The resistors' current (s2 - s1)/2R flows out of both
-* followers of a pair alike; with equal gm in the NMOS and PMOS follower its effect on vs
-* cancels to first order.
-* Comparators: NMOS pair, PMOS mirror load, 4 uA tail (about 10 ns into the first inverter),
-* then two inverters. cm_hi when vs > vs(vwh), cm_lo when vs < vs(vwl).
-* Outputs: cm_hi = comp_hi AND en, cm_lo = comp_lo AND en, cm_dn = cm_hi AND (up OR dn),
-* cm_up = cm_lo AND (up OR dn): the pump's offset current flows only while it is active.
-* en low: the bias mirror is shorted (all followers and comparators off, no current) and
-* every output is 0 (fallback mode).
+* cmwin: common-mode window of the control pair; offset current only while the pump is active.
 .subckt cmwin vp vn up dn cm_up cm_dn cm_hi cm_lo en ibias vwl vwh vdd vss
+* vs = (F(vp) + F(vn))/2 from an NMOS follower on vp and a PMOS one on vn; each reference (vwh, vwl)
+* goes through an equal follower pair, so the followers' offsets cancel.
+* cm_hi when vs > vs(vwh), cm_lo when vs < vs(vwl); cm_dn = cm_hi AND (up OR dn), cm_up = cm_lo AND
+* (up OR dn); en low: every follower and comparator off, every output 0. About 56 uA from vdd at tt.
 * ---- enable inverter (minimum)
 xie1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xie2 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -26,16 +16,13 @@ xnb ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=2
 xnb1 pb ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
 * W = 4 um, L = 1 um: PMOS diode at 5 uA
 xpb pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-* ---- signal followers: NMOS on vp (W = 4 um, L = 0.5 um; 5 uA; weak inversion so its gm,
-* about 100 uS, is near the PMOS follower's), PMOS on vn (W = 8 um, L = 0.5 um, bulk on vdd:
-* its body effect runs opposite to the NMOS follower's as vd spreads vp and vn apart, so the
-* two partly cancel in vs; a bulk on the source left 16 mV of vd-dependent error, devsim run)
+* ---- signal followers, 5 uA each: NMOS on vp, weak inversion so its gm (about 100 uS) is near the
+* PMOS follower's; PMOS on vn, bulk on vdd: its body effect cancels the NMOS follower's as vd grows
 xfsn vdd vp s1 vss sg13_lv_nmos w=4u l=0.5u ng=1
 xbsn s1 ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
 xfsp vss vn s2 vdd sg13_lv_pmos w=8u l=0.5u ng=2
 xbsp s2 pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-* summing resistors: rhigh w = 1 um, l = 100 um, about 140 kohm each (devsim run: rhigh
-* about 1.4 kohm/um at w = 1 um): at most 2 uA through them, under half the follower current
+* summing resistors: rhigh, about 140 kohm each: at most 2 uA, under half the follower current
 xrs1 s1 vs vss rhigh w=1u l=100u
 xrs2 s2 vs vss rhigh w=1u l=100u
 * ---- reference pair for vwh: identical followers and resistors
@@ -60,12 +47,11 @@ xh1 dh1 vs th vss sg13_lv_nmos w=4u l=0.5u ng=1
 xh2 oh vh th vss sg13_lv_nmos w=4u l=0.5u ng=1
 xh3 dh1 dh1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 xh4 oh dh1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-* W = 1 um: holds the second stage's output high while en is low (no floating inverter input)
-* second stage: PMOS equal to the load (2 uA at balance) into a 2 uA NMOS sink: balanced at
-* zero input, so no systematic offset (the first cut's inverter threshold against the mirror's
-* 0.75 V balance point pulled both trips 14 mV toward the centre, devsim run); oh2 = NOT comp_hi
+* second stage: PMOS equal to the load (2 uA at balance) into a 2 uA sink, balanced at zero input
+* (no systematic offset); oh2 = NOT comp_hi
 xh5 oh2 oh vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 xh6 oh2 ibias vss vss sg13_lv_nmos w=0.8u l=1u ng=1
+* holds oh2 high while en is low (no floating inverter input)
 xhoff oh2 en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * ---- comparator lo: + vl, - vs
 xtl tl ibias vss vss sg13_lv_nmos w=1.6u l=1u ng=1
@@ -113,4 +99,10 @@ xp1 xp lnb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xp2 cm_up nud xp vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xp3 cm_up lnb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xp4 cm_up nud vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* ---- wire estimates (before layout): sense and reference nodes, comparator outputs
+cwvs vs vss 5f $ wire estimate
+cwvh vh vss 5f $ wire estimate
+cwvl vl vss 5f $ wire estimate
+cwoh oh vss 2f $ wire estimate
+cwol ol vss 2f $ wire estimate
 .ends cmwin

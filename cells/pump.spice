@@ -1,113 +1,62 @@
-* pump: Tias differential charge pump (Tias architecture, sections 1, 2, 4 and 6; design
-* review R1, R5). Icp = vicp / R_ref = 0.24 V / 3.0 kohm = 80 uA, R_ref an rppd of the
-* filter's kind and width (w = 2 um), so Icp x R_filter tracks vdd alone.
-* Sign chain: up sources into vn and sinks from vp; dn sources into vp and sinks from vn.
-* Switching scheme: current steering. The four pump currents run all the time; up and dn only
-* steer each one, at the output side, between its output (vp or vn) and a dummy node (dmp,
-* dmn) held at that output's voltage by a unity-gain buffer. No internal node of a pump path
-* moves while it is steered away, so each pulse's charge does not depend on how long the pump
-* was idle before it. The first cut switched each source's far side (source terminal) instead:
-* the switched nodes and the up path's cascode nodes drifted for as long as the switch was
-* off, and the first pulse pair after the loop's 60 ns start-up idle carried +15..17 fC (net
-* dn) more than a periodic pair (pump_idle bench; doc/failures/pump-idle-charge.md).
-* The up-P and dn-N currents both steer at vn's level and share dmn, the up-N and dn-P currents
-* share dmp: while up and dn are both low (or both high) their currents into a dummy cancel,
-* so each buffer carries only the up/dn mismatch and the pulse-width difference.
-* pump_idle bench (real PFD reset 60 ns, then enabled 1 ns before a ref edge): the first pair
-* is within 0.65 fC of the periodic pair at +100 ps and within 0.3 fC of 0 at 0 ps; periodic
-* balance at zero offset +0.15 (tt), -0.17 (slow), +0.27 fC (fast) a cycle.
-* Steering switches at the vn level 2 um wide: 6 um ones improved the DC match at the
-* compliance corner (slow: 9.5 -> 6.1 %) but moved the periodic balance by about +1 fC
-* (tt +1.06, slow +1.26 fC), outside 0.8 fC; left at 2 um (pump_dev: up/dn mismatch 3.7 % (tt),
-* 4.5 % (slow), 2.7 % (fast) over the usable span, 9.5 % at slow's vn 0.15 / vp 0.94 point).
-* up and dn each use one PMOS source and one NMOS sink, so the up total (P into vn + N from
-* vp) and the dn total (P into vp + N from vn) have the same make-up.
-* Cross-tracking cascodes on the two up devices make each up device copy the |VDS| of its
-* dn twin (see the section below; doc/failures/pump-vds-mismatch.md).
-* Trim: four binary PMOS legs (1.5, 3, 6, 12 um against the 62.4 um up PMOS source at code 8)
-* in parallel with the up PMOS source; code 8 = nominal; a step is about 1 % of the up total,
-* so codes 0..15 span about -8 .. +7 % around code 8 (pump_trim bench).
-* en gates the two rails that feed the four pump currents and the window: the reference runs
-* while en is low, so the currents are right as soon as en rises and no bias line slews; the
-* currents start steered into the dummies (up and dn are low while the PFD is reset).
-* Sizes: from sweeps of ID against VDS run with tools/devsim at tt, slow, fast (the gm/ID
-* tables in tools/tables give the same VGS): this kit's NMOS output conductance is poor
-* (about 0.25 /V even at L = 4 um), PMOS about 0.03 /V at L = 1..2 um.
-.subckt pump up upb dn dnb vp vn trim0 trim1 trim2 trim3 en cm_up cm_dn ibias vicp vdd vss
-
-* ---- bias from ibias (20 uA in) for the reference op-amp tail
-* W = 4 um, L = 1 um: diode for the 20 uA from the bias block, VGS about 0.33 V
+* pump: differential charge pump, Icp = vicp / R_ref = 80 uA, current-steered, 4-bit up trim.
+.subckt pump up upb dn dnb vp vn trim0 trim1 trim2 trim3 en fallback cm_up cm_dn ibias vicp vdd vss
+* up sources into vn and sinks from vp; dn sources into vp and sinks from vn.
+* ---- reference op-amp bias from ibias (20 uA in)
+* diode for the 20 uA in, VGS about 0.33 V
 xnb ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
-* W = 2 um, L = 1 um: half of the diode, 10 uA into the PMOS tail diode
+* half of xnb: 10 uA into xpbt
 xnb2 pbt ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
-* W = 4 um, L = 1 um: PMOS diode for the op-amp tail, 10 uA
+* PMOS diode, 10 uA
 xpbt pbt pbt vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-* W = 4 um, L = 1 um: op-amp tail, 10 uA (1:1 with xpbt)
+* op-amp tail, 10 uA (1:1 with xpbt)
 xpt nt pbt vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-
-* ---- reference op-amp: PMOS pair (input 0.24 V is too low for an NMOS pair)
-* W = 4 um, L = 0.5 um: 5 uA each, moderate inversion so VSG about 0.5 V keeps the
-* output device xo2 in saturation while the output sits at vr + VGS(xmr), about 0.55 V
+* ---- reference op-amp: PMOS pair (its 0.24 V input is too low for NMOS)
+* 5 uA each; VSG about 0.5 V keeps xo2 saturated with its output at about 0.55 V
 xo1 na vicp nt vdd sg13_lv_pmos w=4u l=0.5u ng=1
 xo2 no vr nt vdd sg13_lv_pmos w=4u l=0.5u ng=1
-* W = 2 um, L = 2 um: NMOS mirror load, long for output resistance (gain about 40)
+* NMOS mirror load, long for output resistance (gain about 40)
 xo3 na na vss vss sg13_lv_nmos w=2u l=2u ng=1
 xo4 no na vss vss sg13_lv_nmos w=2u l=2u ng=1
-* 0.55 pF (19 x 19 um MIM): dominant pole of the reference loop at the op-amp output
+* 0.55 pF: dominant pole of the reference loop
 xcc no vss cap_cmim w=19u l=19u
-* W = 40 um, L = 0.5 um: reference NMOS carrying Icp = 80 uA, weak-moderate inversion
-* (VGS about 0.3 V) to leave the op-amp output room
+* reference NMOS carrying Icp = 80 uA, VGS about 0.3 V, leaves the op-amp output room
 xmr vbp no vr vss sg13_lv_nmos w=40u l=0.5u ng=8
-* R_ref = 3.0 kohm: rppd w = 2 um (the filter's width), l = 22.95 um
-* (34 ohm of heads + 129.2 ohm/um at tt, from a devsim run)
+* R_ref 3.0 kohm: rppd of the filter's width (2 um), so Icp x R tracks vdd alone
 xrr vr vss vss rppd w=2u l=22.95u
-
-* ---- PMOS reference diode: every PMOS source mirrors it (1.2 um fingers, L = 0.5 um; L = 1 um
-* sources had 1 pF of Cgs each and their switching kicked vbp by 37 mV, devsim run)
-* W = 57.6 um (48 x 1.2 um), L = 0.5 um: 80 uA at VSG about 0.48 V (gm/ID about 14); 4 %
-* narrower than the 60 um dn source to make up the reference op-amp's -3.5 % offset (vr 0.232 V)
+* ---- PMOS reference diode, mirrored by every PMOS source (1.2 um fingers, L = 0.5 um)
+* 80 uA at VSG about 0.48 V; 4 % narrower than the 60 um dn source, for the op-amp's -3.5 % offset
 xp0 vbp vbp sp0 vdd sg13_lv_pmos w=57.6u l=0.5u ng=48
-* replica of the PMOS series device (always on): at gm/ID 14 an unmatched 5 mV drop
-* would cost 7 % of the current (seen in a devsim run)
+* replica of the sources' series device (always on): copies their 5 mV drop
 xsp0 sp0 vss vdd vdd sg13_lv_pmos w=19.2u l=0.13u ng=8
-* 3.0 pF (45 x 45 um MIM) vbp to vdd: holds vbp against the sources' gate kicks
+* 3.0 pF vbp to vdd: holds vbp against the sources' gate kicks
 xcbp vbp vdd cap_cmim w=45u l=45u
-* W = 30 um (1/2 of the 60 um sources): 40 uA into the NMOS bias diode, for a faster vbn
-* (the sinks' source steps kick vbn by about 5 mV at en's rise with a switch held on)
+* half of a 60 um source: 40 uA into the NMOS diode, for a fast vbn
 xp1 nbn vbp sp1 vdd sg13_lv_pmos w=30u l=0.5u ng=24
-* replica series device for xp1, 1/2 of a pump one
+* replica series device for xp1, half of a pump one
 xsp1 sp1 vss vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=4
-* W = 10 um, L = 1 um: NMOS diode at 40 uA (1/2 of the 20 um sinks), VGS = VDS about 0.36 V
+* NMOS diode at 40 uA, half of the 20 um sinks; VGS about 0.36 V
 xnd nbn nbn snr vss sg13_lv_nmos w=10u l=1u ng=4
-* replica of the NMOS series device, always on, 1/2 of a pump one (W = 4 um)
+* replica of the sinks' series device, half of a pump one
 xsnr snr vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-* 3.0 pF (45 x 45 um MIM) vbn to vss
+* 3.0 pF vbn to vss
 xcbn nbn vss cap_cmim w=45u l=45u
-
-* ---- enable: en gates the pump rails, not the reference. The reference op-amp, the diodes
-* and their 3 pF holding capacitors run whatever en is, so when en rises the currents are
-* already right (the first cut pulled vbp to vdd and vbn to vss while en was low, and at en's
-* rise the 10 uA op-amp took about 40 ns to slew its output and the bias lines to recover,
-* dumping charge into vp/vn: doc/failures/pump-enable-start.md). en low opens the two rails
-* that every source's series device hangs on, so no source can conduct: no current into vp/vn.
-* inverter for enb: W = 4/2 um, drives the 240 um rail switch's gate (about 0.4 pF) in about 1 ns
+* ---- enable: en opens the two rails of the pump currents and the window; the reference runs always
+* enb; drives xenp's gate (about 0.4 pF) in about 1 ns
 xie1 enb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xie2 enb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-* PMOS rail switch vdd -> vdds: W = 240 um (40 x 6 um), L = 0.13 um: about 5 ohm, under 1 mV at
-* the 192 uA of the sources and window together; its drain junctions decouple the rail
+* PMOS rail switch: about 5 ohm, under 1 mV at the 192 uA of sources and window
 xenp vdds enb vdd vdd sg13_lv_pmos w=240u l=0.13u ng=40
-* NMOS rail switch vsss -> vss: W = 100 um (20 x 5 um): about 5 ohm
+* NMOS rail switch: about 5 ohm
 xenn vsss en vss vss sg13_lv_nmos w=100u l=0.13u ng=20
-
+* ---- fallback: fbb = NOT fallback
+xif1 fbb fallback vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xif2 fbb fallback vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * ---- up: PMOS source into vn, NMOS sink from vp (both always on, steered below)
-* series device W = 19.2 um (8 x 2.4 um), L = 0.13 um, held on (gate at vss): about 60 ohm,
-* 5 mV at 80 uA; kept so the source sees the drop its reference diode's replica (xsp0) copies
+* series device held on: about 60 ohm, the 5 mV that xsp0 copies
 xsu spu vss vdds vdd sg13_lv_pmos w=19.2u l=0.13u ng=8
-* up PMOS source, main part: 50.4 um (42 x 1.2 um), L = 0.5 um; with code 8 (the 12 um leg)
-* 62.4 um, 4 % above the dn source: its cascode costs it a little VDS
+* up PMOS source, main part: with code 8 (12 um leg) 62.4 um, 4 % above the dn source for its cascode's drop
 xpu pcu vbp spu vdd sg13_lv_pmos w=50.4u l=0.5u ng=42
-* trim legs: unit 1.5 um (2 uA, about 1 % of the up total), each behind its own static series
-* switch sized with its leg
+* trim legs: unit 1.5 um, about 1 % of the up total (codes 0 to 15: -7.8 to +6.6 % at tt), each behind its own switch
 xts0 st0 trim0b spu vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xtl0 pcu vbp st0 vdd sg13_lv_pmos w=1.5u l=0.5u ng=1
 xts1 st1 trim1b spu vdd sg13_lv_pmos w=1.25u l=0.13u ng=1
@@ -125,76 +74,62 @@ xit2p trim2b trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xit2n trim2b trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xit3p trim3b trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xit3n trim3b trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* series device W = 8 um (2 x 4 um), L = 0.13 um, held on (gate at vdd): about 60 ohm, 5 mV at
-* 80 uA, copied by the replica xsnr in the NMOS reference diode
+* series device held on: about 60 ohm, the 5 mV that xsnr copies
 xsnu snu vdd vsss vss sg13_lv_nmos w=8u l=0.13u ng=2
-* up NMOS sink from vp: W = 20 um (8 x 2.5 um), L = 1 um, equal to the dn sink (its cascode
-* gives it the dn sink's VDS)
+* up NMOS sink from vp: equal to the dn sink (its cascode gives it the dn sink's VDS)
 xnu ncu nbn snu vss sg13_lv_nmos w=20u l=1u ng=8
-
 * ---- dn: PMOS source into vp, NMOS sink from vn (series devices held on, as for up)
 xsd spd vss vdds vdd sg13_lv_pmos w=19.2u l=0.13u ng=8
-* dn PMOS source: 60 um (50 x 1.2 um), L = 0.5 um: 80 uA, drain ydp steered below
+* dn PMOS source: 80 uA
 xpd ydp vbp spd vdd sg13_lv_pmos w=60u l=0.5u ng=50
 xsnd snd vdd vsss vss sg13_lv_nmos w=8u l=0.13u ng=2
-* dn NMOS sink from vn: W = 20 um (8 x 2.5 um), L = 1 um: 4 x xnd, 80 uA; at vn = 0.15 V it
-* keeps about 88 % at tt (weak-moderate inversion, VGS about 0.36 V)
+* dn NMOS sink from vn: 80 uA, 4 x xnd
 xndn ydn nbn snd vss sg13_lv_nmos w=20u l=1u ng=8
-
-* ---- cross-tracking cascodes (the up/dn match over vd)
-* This kit's NMOS output conductance (about 0.25 /V) would let the up total (N from vp, P into
-* vn, both at the larger |VDS|) run 12 % away from the dn total across vd 0.12..0.66 V (devsim
-* run, see doc/failures/pump-vds-mismatch.md). Each up device therefore gets a cascode whose
-* gate follows the OTHER node, so its main device sees the |VDS| of its dn twin:
-*   NMOS cascodes' gate vcgn = vn + VSG(PMOS follower): the up sink's main drain sits near vn,
-*   as the dn sink's does; PMOS cascodes' gate vcgp = vp - VGS(NMOS follower): the up source's
-*   main drain sits near vp, as the dn source's does.
-* The dn devices have no cascode: a dummy cascode on the same gate sits in triode and cost
-* the dn sink 35 mV of its 0.15 V compliance (devsim run), so it was removed.
-* PMOS follower on vn, bulk on its source (own n-well, no body effect): W = 20 um,
-* L = 0.5 um, 5 uA, VSG about 0.39 V, equal to the NMOS cascode's VGS, so the up sink's main
-* drain lands within about 10 mV of vn
-xfn vcgn vn vss vcgn sg13_lv_pmos w=20u l=0.5u ng=4
-* 5 uA source for it: 1/16 of the 60 um sources (W = 3.75 um, L = 0.5 um)
+* ---- cross-tracking cascodes: each up device copies the |VDS| of its dn twin
+* PMOS follower on vn, bulk on source: vcgn = vn + VSG (about 0.39 V, the NMOS cascode's VGS)
+xfn vcgn vn fnd vcgn sg13_lv_pmos w=20u l=0.5u ng=4
+* on in differential mode; off in fallback, so xfpu can lift vcgn
+xfns fnd fbb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* 5 uA source for xfn: 1/16 of a 60 um source
 xfnb vcgn vbp vdd vdd sg13_lv_pmos w=3.75u l=0.5u ng=3
-* NMOS follower on vp: W = 1 um, L = 1 um, 5 uA: VGS about 0.45 V (with body effect), near the
-* PMOS cascode's VSG, so the up source's main drain lands near vp
+* fallback: vcgn to vdd, the up sink's cascode becomes a switch (vn at vss leaves it no VDS)
+xfpu vcgn fbb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* NMOS follower on vp: vcgp = vp - VGS (about 0.45 V with body effect, the PMOS cascode's VSG); a
+* wider one (lower VGS) took VSD from the up source's main device at vd 0.66 V, slow corner
 xfp vdd vp vcgp vss sg13_lv_nmos w=1u l=1u ng=1
-* 5 uA sink for it: 1/8 of xnd (W = 1.25 um, L = 1 um)
+* 5 uA sink for xfp: 1/8 of xnd
 xfpb vcgp nbn vss vss sg13_lv_nmos w=1.25u l=1u ng=1
-* 0.3 pF (14 x 14 um MIM) on each cascode gate: holds it through the cascodes' switching kicks
-* (tau about 3 ns with the followers' 1/gm, far above the loop's 4 MHz)
+* 0.3 pF on each cascode gate: holds it through the cascodes' switching kicks
 xcgn vcgn vss cap_cmim w=14u l=14u
 xcgp vcgp vss cap_cmim w=14u l=14u
-* NMOS cascode of the up sink (drain yun, steered below): W = 12 um, L = 0.5 um (VGS about 0.39 V at 80 uA); VDS = vd,
-* so it saturates for vd above about 0.1 V
+* NMOS cascode of the up sink: VGS about 0.39 V at 80 uA, saturated for vd above about 0.1 V
 xncu yun vcgn ncu vss sg13_lv_nmos w=12u l=0.5u ng=2
-* PMOS cascode of the up source (drain yup, steered below): W = 24 um, L = 0.5 um (VSG about 0.5 V at 80 uA); small, for a
-* small internal node (96 um gave a slow up edge and a long charge tail into vn)
+* PMOS cascode of the up source: VSG about 0.5 V; small, for a small internal node and a fast up edge
 xpcu yup vcgp pcu vdd sg13_lv_pmos w=24u l=0.5u ng=10
-
-* ---- window offset current I_off = 16 uA = 0.2 Icp, into or out of both nodes
+* ---- window offset current I_off = 16 uA = 0.2 Icp, into or out of both nodes; each device has its
+* own switch, so no off switch leaves a path from vp to vn through a shared node
 xicu cm_upb cm_up vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xicn cm_upb cm_up vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* switch W = 4.8 um: 32 uA through about 300 ohm
-xscu spc cm_upb vdds vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-* W = 12 um (10 x 1.2 um) = 0.2 x 60 um: 16 uA each into vp and vn
-xpcp vp vbp spc vdd sg13_lv_pmos w=12u l=0.5u ng=10
-xpcn vn vbp spc vdd sg13_lv_pmos w=12u l=0.5u ng=10
-* switch W = 2 um: 32 uA through about 250 ohm
-xscd snc cm_dn vsss vss sg13_lv_nmos w=2u l=0.13u ng=1
-* W = 4 um (2 x 2 um), L = 1 um = 0.2 x 20 um: 16 uA each out of vp and vn
-xncp vp nbn snc vss sg13_lv_nmos w=4u l=1u ng=2
-xncn vn nbn snc vss sg13_lv_nmos w=4u l=1u ng=2
-* ---- steering: each path's drain node goes to its output while its pulse is high and to the
-* dummy at the output's voltage while low, so the drain node never floats
-* vn level (0.15..0.46 V): NMOS switches, W = 2 um, L = 0.13 um: VGS >= 0.74 V, about 0.5 kohm,
-* 40 mV at 80 uA (the up cascode keeps over 0.2 V of VDS); small, for small gate feed-through
-xsa1 yup up vn vss sg13_lv_nmos w=2u l=0.13u ng=1
-xsb1 yup upb dmn vss sg13_lv_nmos w=2u l=0.13u ng=1
-xsa2 ydn dn vn vss sg13_lv_nmos w=2u l=0.13u ng=1
-xsb2 ydn dnb dmn vss sg13_lv_nmos w=2u l=0.13u ng=1
-* vp level (0.40..0.94 V): transmission gates (NMOS 2 um for the low end, PMOS 2 um for the high)
+* switches: 16 uA through about 300 ohm
+xscup spcp cm_upb vdds vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xscun spcn cm_upb vdds vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+* 0.2 x 60 um: 16 uA each into vp and vn
+xpcp vp vbp spcp vdd sg13_lv_pmos w=12u l=0.5u ng=10
+xpcn vn vbp spcn vdd sg13_lv_pmos w=12u l=0.5u ng=10
+* switches: 16 uA through about 250 ohm
+xscdp sncp cm_dn vsss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xscdn sncn cm_dn vsss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* 0.2 x 20 um: 16 uA each out of vp and vn
+xncp vp nbn sncp vss sg13_lv_nmos w=4u l=1u ng=2
+xncn vn nbn sncn vss sg13_lv_nmos w=4u l=1u ng=2
+* ---- steering: each drain node goes to its output while its pulse is high, else to the dummy
+* vn level (0.15 to 0.46 V): NMOS, about 35 mV at 80 uA with vn at 0.44 V, so the up source's cascode
+* keeps its VSD at vd 0.12 V
+xsa1 yup up vn vss sg13_lv_nmos w=4u l=0.13u ng=2
+xsb1 yup upb dmn vss sg13_lv_nmos w=4u l=0.13u ng=2
+xsa2 ydn dn vn vss sg13_lv_nmos w=4u l=0.13u ng=2
+xsb2 ydn dnb dmn vss sg13_lv_nmos w=4u l=0.13u ng=2
+* vp level (0.15 V in fallback to 0.94 V): transmission gates, NMOS for the low end, PMOS for the high
 xsa3n yun up vp vss sg13_lv_nmos w=2u l=0.13u ng=1
 xsa3p yun upb vp vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xsb3n yun upb dmp vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -203,27 +138,73 @@ xsa4n ydp dn vp vss sg13_lv_nmos w=2u l=0.13u ng=1
 xsa4p ydp dnb vp vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xsb4n ydp dnb dmp vss sg13_lv_nmos w=2u l=0.13u ng=1
 xsb4p ydp dn dmp vdd sg13_lv_pmos w=2u l=0.13u ng=1
-* ---- dummy buffers: 5-transistor unity-gain followers; each carries only the difference of
-* the two currents steered into its dummy (a few uA of mismatch, 80 uA for the pulse-width
-* difference while one pulse is high alone, taken by the 1 pF on the dummy)
-* dmn follows vn (0.15..0.46 V): PMOS pair. Tail W = 12 um, L = 0.5 um (0.2 x 60 um): 16 uA
+* ---- dummy buffers: two-stage unity-gain amplifiers; each dummy carries the mismatch of the two
+* currents steered into it (up to about 20 uA), so the output stage, not the pair, must take it
+* dmn follows vn (0.15 to 0.46 V). Stage 1: PMOS pair, 16 uA tail (0.2 x 60 um)
 xant tdn vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=10
-* pair W = 4 um, L = 0.5 um (8 uA each, as the reference op-amp's pair); vn on the diode side
-xan1 dan vn tdn vdd sg13_lv_pmos w=4u l=0.5u ng=1
-xan2 dmn dmn tdn vdd sg13_lv_pmos w=4u l=0.5u ng=1
-* NMOS mirror W = 4 um, L = 1 um: VGS about 0.38 V at 8 uA, so dmn down to about 0.15 V
+* pair: 8 uA each; dmn on the mirror's diode side, so the loop closes through the inverting stage 2
+xan1 dan dmn tdn vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xan2 xn vn tdn vdd sg13_lv_pmos w=4u l=0.5u ng=1
+* NMOS mirror load: VGS about 0.38 V at 8 uA
 xan3 dan dan vss vss sg13_lv_nmos w=4u l=1u ng=1
-xan4 dmn dan vss vss sg13_lv_nmos w=4u l=1u ng=1
-* 1.0 pF (26 x 26 um MIM): dominant pole (about 20 MHz) and the store for pulse-width charge
+xan4 xn dan vss vss sg13_lv_nmos w=4u l=1u ng=1
+* stage 2: 40 uA at xan3's current density, so xn sits at dan's level (no systematic offset)
+xan5 dmn xn vss vss sg13_lv_nmos w=20u l=1u ng=4
+* its load: 40 uA (half of a 60 um source); sources up to 40 uA into dmn
+xan6 dmn vbp vdd vdd sg13_lv_pmos w=30u l=0.5u ng=24
+* 1 pF Miller capacitor: unity gain near 25 MHz, below the second pole (gm of xan5 over 1 pF)
+xccn dmn xn cap_cmim w=26u l=26u
+* 1.0 pF on dmn: the second pole's load and the store for pulse-width charge
 xcdn dmn vss cap_cmim w=26u l=26u
-* dmp follows vp (0.40..0.94 V): NMOS pair. Tail W = 4 um, L = 1 um (0.4 x xnd): 16 uA
-xapt tdp nbn vss vss sg13_lv_nmos w=4u l=1u ng=2
-* pair W = 8 um, L = 0.5 um: weak inversion (VGS about 0.3 V) for the low end of vp
-xap1 dap vp tdp vss sg13_lv_nmos w=8u l=0.5u ng=2
-xap2 dmp dmp tdp vss sg13_lv_nmos w=8u l=0.5u ng=2
-* PMOS mirror W = 4 um, L = 1 um: VSG about 0.45 V at 8 uA
+* dmp follows vp: in differential mode (vp 0.40 to 0.94 V) amplifier A, NMOS pair; in fallback
+* (vp 0.15 to 0.65 V) amplifier B, PMOS pair; the mode bit turns the other one off
+* A, NMOS pair tail: 16 uA (0.4 x xnd), behind its mode switch
+xapt tdp nbn tdps vss sg13_lv_nmos w=4u l=1u ng=2
+xaps tdps fbb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* A pair: 8 uA each, weak inversion (VGS about 0.3 V); dmp on the mirror's diode side
+xap1 dap dmp tdp vss sg13_lv_nmos w=8u l=0.5u ng=2
+xap2 xp vp tdp vss sg13_lv_nmos w=8u l=0.5u ng=2
+* A mirror load: VSG about 0.45 V at 8 uA
 xap3 dap dap vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-xap4 dmp dap vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-* 1.0 pF (26 x 26 um MIM), as on dmn
+xap4 xp dap vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+* A stage 2: PMOS at xap3's current density (40 uA), so xp sits at dap's level
+xap5 dmp xp vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+* its load: 40 uA sink (as xnd), behind its mode switch; sinks up to 40 uA from dmp
+xap6 dmp nbn sap6 vss sg13_lv_nmos w=10u l=1u ng=4
+xap6s sap6 fbb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+* in fallback: xp to vdd, A's stage 2 off
+xapo xp fbb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* 1 pF Miller capacitor
+xccp dmp xp cap_cmim w=26u l=26u
+* B, PMOS pair tail: 16 uA (0.2 x 60 um), behind its mode switch
+xaqt tdq vbp tdqs vdd sg13_lv_pmos w=12u l=0.5u ng=10
+xaqs tdqs fbb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* B pair: 8 uA each, wide for weak inversion (VSG about 0.35 V) to reach vp 0.65 V at 1.14 V
+xaq1 daq dmp tdq vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xaq2 xq vp tdq vdd sg13_lv_pmos w=16u l=0.5u ng=4
+* B mirror load, as xan3/xan4
+xaq3 daq daq vss vss sg13_lv_nmos w=4u l=1u ng=1
+xaq4 xq daq vss vss sg13_lv_nmos w=4u l=1u ng=1
+* B stage 2: NMOS at xaq3's current density (40 uA)
+xaq5 dmp xq vss vss sg13_lv_nmos w=20u l=1u ng=4
+* its load: 40 uA (half of a 60 um source), behind its mode switch
+xaq6 dmp vbp saq6 vdd sg13_lv_pmos w=30u l=0.5u ng=24
+xaq6s saq6 fbb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+* in differential mode: xq to vss, B's stage 2 off
+xaqo xq fbb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* 1 pF Miller capacitor
+xccq dmp xq cap_cmim w=26u l=26u
+* 1.0 pF on dmp, as on dmn
 xcdp dmp vss cap_cmim w=26u l=26u
+* ---- wire estimates (before layout): steered drain nodes, dummies, cascode gates, bias lines
+cwyup yup vss 5f $ wire estimate
+cwydn ydn vss 5f $ wire estimate
+cwyun yun vss 5f $ wire estimate
+cwydp ydp vss 5f $ wire estimate
+cwdmn dmn vss 10f $ wire estimate
+cwdmp dmp vss 10f $ wire estimate
+cwvbp vbp vss 20f $ wire estimate
+cwnbn nbn vss 20f $ wire estimate
+cwcgn vcgn vss 3f $ wire estimate
+cwcgp vcgp vss 3f $ wire estimate
 .ends pump

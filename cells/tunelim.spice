@@ -1,21 +1,9 @@
-* tunelim: Tias tuning-limit comparators (Tias architecture, sections 1, 2, 3 and 4; design
-* review R7). lim_hi when vd = vp - vn > thh_p - thh_n (0.61 V), lim_lo when vd < thl_p - thl_n
-* (0.19 V), about 10 mV of hysteresis each. The thresholds come as ladder pairs that sit where
-* vp and vn sit at the trip in differential mode (vcm 0.50 V), so each input is compared
-* through a follower of the same type as its threshold's follower:
-*   X = (F(vp) + F(th_n))/2 and Y = (F(vn) + F(th_p))/2 by equal rhigh resistors; the
-*   followers' offsets cancel pairwise, X - Y = (vd - th_p + th_n)/2.
-* lim_hi (trips at vp 0.805 V; 0.61 V in fallback): NMOS followers on vp and thh_p, PMOS
-*   followers on vn and thh_n with bulk on vdd: in fallback (vp 0.61 against thh_p 0.805, vn 0
-*   against thh_n 0.195) their body effect cancels the NMOS followers' (with bulk on source
-*   the fallback trip was 27 mV early, devsim run; with bulk on vdd 0.5 mV).
-* lim_lo (trips at vp 0.595 V; 0.19 V in fallback, where an NMOS follower is cut off): PMOS
-*   followers (bulk on source) on all four inputs; vp <= 0.62 V there leaves the PMOS
-*   follower's current source about 0.15 V at vdd 1.14 V.
-* Comparators as in cmwin (NMOS pair, mirror, second stage balanced at zero input), with
-* hysteresis: while the comparator's output is high a 0.2 uA sink on its mirror's diode side
-* holds it (offset 0.2 uA / 40 uS = 5 mV in X - Y, 10 mV in vd).
+* tunelim: tuning-limit comparators on vd = vp - vn, about 10 mV of hysteresis each.
 .subckt tunelim vp vn lim_hi lim_lo ibias thh_p thh_n thl_p thl_n vdd vss
+* lim_hi when vd > thh_p - thh_n (0.61 V), lim_lo when vd < thl_p - thl_n (0.19 V). Each input goes
+* through a follower of its threshold's follower's type: X = (F(vp) + F(th_n))/2, Y = (F(vn) + F(th_p))/2,
+* so X - Y = (vd - th_p + th_n)/2. Hysteresis: a 0.2 uA sink on the mirror's diode side while the
+* output is high (5 mV in X - Y, 10 mV in vd).
 * ---- bias: 20 uA diode (W = 8 um, L = 1 um); 5 uA legs W = 2 um; PMOS diode at 5 uA
 xnb ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=2
 xnb1 pb ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
@@ -26,7 +14,8 @@ xa1 vdd vp a1 vss sg13_lv_nmos w=4u l=0.5u ng=1
 xa1b a1 ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
 xa2 vdd thh_p a2 vss sg13_lv_nmos w=4u l=0.5u ng=1
 xa2b a2 ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
-* PMOS followers W = 8 um, L = 0.5 um, bulk on vdd, 5 uA (sources W = 4 um, L = 1 um)
+* PMOS followers W = 8 um, L = 0.5 um, 5 uA (sources W = 4 um, L = 1 um); bulk on vdd: in fallback
+* (vn at vss) their body effect cancels the NMOS followers' (vp 0.61 against thh_p 0.805 V)
 xa3 vss vn a3 vdd sg13_lv_pmos w=8u l=0.5u ng=2
 xa3b a3 pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xa4 vss thh_n a4 vdd sg13_lv_pmos w=8u l=0.5u ng=2
@@ -56,7 +45,8 @@ xao1 ahb ah vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xao2 ahb ah vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xao3 lim_hi ahb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xao4 lim_hi ahb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* ======== lim_lo: all PMOS followers, bulk on source, W = 8 um, L = 0.5 um, 5 uA
+* ======== lim_lo: all PMOS followers, bulk on source, W = 8 um, L = 0.5 um, 5 uA (an NMOS follower
+* on vp = 0.19 V in fallback would be cut off)
 xb1 vss vp b1 b1 sg13_lv_pmos w=8u l=0.5u ng=2
 xb1b b1 pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xb2 vss thl_p b2 b2 sg13_lv_pmos w=8u l=0.5u ng=2
@@ -85,4 +75,11 @@ xbo1 bhb bh vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xbo2 bhb bh vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xbo3 lim_lo bhb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xbo4 lim_lo bhb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* ---- wire estimates (before layout): summing nodes and comparator outputs
+cwxa xa vss 5f $ wire estimate
+cwya ya vss 5f $ wire estimate
+cwxb xb vss 5f $ wire estimate
+cwyb yb vss 5f $ wire estimate
+cwao ao vss 2f $ wire estimate
+cwbo bo vss 2f $ wire estimate
 .ends tunelim

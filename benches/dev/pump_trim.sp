@@ -21,7 +21,7 @@ vup up 0 dc {vdd}
 vupb upb 0 dc 0
 vdn dn 0 dc 0
 vdnb dnb 0 dc {vdd}
-xp up upb dn dnb vpp vnp trim0 trim1 trim2 trim3 en cm_up cm_dn ibias vicp vdd 0 pump
+xp up upb dn dnb vpp vnp trim0 trim1 trim2 trim3 en 0 cm_up cm_dn ibias vicp vdd 0 pump
 vap vpp vp dc 0
 van vnp vn dc 0
 vvp vp 0 dc 0.70

@@ -27,7 +27,7 @@ rup upx up 50
 rupb upbx upb 50
 rdn dnx dn 50
 rdnb dnbx dnb 50
-xp up upb dn dnb vpp vnp trim0 trim1 trim2 trim3 en cm_up cm_dn ibias vicp vdd 0 pump
+xp up upb dn dnb vpp vnp trim0 trim1 trim2 trim3 en 0 cm_up cm_dn ibias vicp vdd 0 pump
 * ammeters pump -> node
 vap vpp vp dc 0
 van vnp vn dc 0
@@ -41,7 +41,7 @@ rfn vnf vn {rf}
 .param rf=1m
 * filter and the other loads: varactors behind R_ct (0.4 pF), ctlbuf input (20 fF), cmwin and
 * tunelim inputs (20 fF each)
-xf vp vn 0 0 vps vns 0 filter
+xf vp vn 0 0 vps vns 0 vdd 0 filter
 vvps vps 0 dc 0.7
 vvns vns 0 dc 0.3
 cldp vp 0 0.44p

@@ -40,11 +40,11 @@ vcmu cm_up 0 dc 0
 vcmd cm_dn 0 dc 0
 * the pump's own enable is high throughout (the loop powers the pump before it closes)
 vpen pen 0 dc {vdd}
-xp up upb dn dnb vpp vnp trim0 trim1 trim2 trim3 pen cm_up cm_dn ibias vicp vdd 0 pump
+xp up upb dn dnb vpp vnp trim0 trim1 trim2 trim3 pen 0 cm_up cm_dn ibias vicp vdd 0 pump
 * ammeters pump -> node
 vap vpp vp dc 0
 van vnp vn dc 0
-xf vp vn 0 0 vps vns 0 filter
+xf vp vn 0 0 vps vns 0 vdd 0 filter
 vvps vps 0 dc 0.66
 vvns vns 0 dc 0.34
 * varactors behind R_ct, ctlbuf input, cmwin and tunelim inputs

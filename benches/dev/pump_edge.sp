@@ -28,10 +28,10 @@ rup upx up 50
 rupb upbx upb 50
 rdn dnx dn 50
 rdnb dnbx dnb 50
-xp up upb dn dnb vpp vnp trim0 trim1 trim2 trim3 en cm_up cm_dn ibias vicp vdd 0 pump
+xp up upb dn dnb vpp vnp trim0 trim1 trim2 trim3 en 0 cm_up cm_dn ibias vicp vdd 0 pump
 vap vpp vp dc 0
 van vnp vn dc 0
-xf vp vn 0 0 vps vns 0 filter
+xf vp vn 0 0 vps vns 0 vdd 0 filter
 vvps vps 0 dc 0.7
 vvns vns 0 dc 0.3
 cldp vp 0 0.44p

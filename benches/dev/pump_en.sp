@@ -25,7 +25,7 @@ vup up 0 dc {vdd*upon}
 vupb upb 0 dc {vdd*(1-upon)}
 vdn dn 0 dc {vdd*dnon}
 vdnb dnb 0 dc {vdd*(1-dnon)}
-xp up upb dn dnb vpp vnp trim0 trim1 trim2 trim3 en cm_up cm_dn ibias vicp vdd 0 pump
+xp up upb dn dnb vpp vnp trim0 trim1 trim2 trim3 en 0 cm_up cm_dn ibias vicp vdd 0 pump
 vap vpp vp dc 0
 van vnp vn dc 0
 * held through 10 ohm and 1 pF (a held node with no resistance made trap integration ring

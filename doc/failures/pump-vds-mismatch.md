@@ -15,3 +15,6 @@ VSG of a PMOS follower; PMOS cascode gate = vp - VGS of an NMOS follower), so ea
 copies the |VDS| of its dn twin. Result: -2.8 .. 0 % over the usable vd span at tt, slow and
 fast. A dummy cascode on the dn devices was tried for symmetry and removed: in triode it ate
 35 mV of the dn sink's 0.15 V compliance.
+
+The up PMOS cascode is 24 um: a 96 um one gave a slow up edge and a long charge tail into vn
+(a larger internal node to charge at each pulse).
