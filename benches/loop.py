@@ -6,31 +6,41 @@ cells in $SIGNOFF_NETLIST, models and corner from $SIGNOFF_HEADER). The logic's
 outputs are preset codes through kit buffers; the reference is a 200 MHz pulse
 with real edges from a 50 ohm source; the output drives the ADC's clock input
 (adcload). No ideal source, switch, delay or amplifier stands in or between the
-analog blocks: sources appear only as the supply, the reference generator and the
-logic's register levels ahead of the kit buffers.
+analog blocks of the closed loop: sources appear only as the supply, the reference
+generator and the logic's register levels ahead of the kit buffers.
 
 Runs:
-1. band: the oscillator group alone, with its real loads and the control pair fed
-   through the filter's 6.8 kohm, at vd = 0.40 V (the search preset) in every band
-   (8 ns each): the band nearest N x f_ref at mid-tuning, and its gain df/dvd.
-2. settle: the same group in that band for 100 ns at the vd that the gain predicts;
-   its frequency over the last 30 ns (after the control pair and tail settle from the
-   tank's start) corrects vd to the lock point.
-3. closed: the whole loop from that vd (filter preset by .ic), the PFD held in reset
-   by its enable. At T_OPEN the run stops; the deck measures where the feedback and
-   reference edges fall, moves the reference source's delay so that its edge at the
-   PFD leads a feedback edge by 100 ps, sets the PFD's enable 1 ns before that edge,
-   and resumes for CYCLES reference cycles. The feedback edges before T_OPEN also
-   give the open-loop frequency error, printed as open_ferr_mhz.
+1. band: the open loop (below) at vd = 0.40 V, the search preset, 8 ns a band,
+   from band 4 towards N x f_ref until the frequency crosses it: the nearest band,
+   and its gain df/dvd from a second point 50 mV higher.
+2. predict: the open loop for T_OPEN from the same preset state as the closed run,
+   its frequency over the last OPEN_WINDOW; secant steps of vd until it is within
+   0.3 MHz of N x f_ref (at most PREDICT_RUNS runs). The open loop is the level
+   itself, with the PFD's instance replaced by what it drives while its enable is
+   low (up and dn low, upb and dnb high, through kit buffers): the real filter,
+   pump, window, limits, buffer and wires on the control pair (design review L1).
+3. closed: the whole loop from that vd (filter preset by .ic), the PFD held in
+   reset by its enable, in one ngspice driven through its pipe. At T_OPEN the run
+   stops; the bench reads where the feedback and reference edges fall, moves the
+   reference source's delay so that its edge at the PFD leads a feedback edge by
+   100 ps, sets the PFD's enable 1 ns before that edge, and resumes. From
+   CYCLES_MIN reference cycles after the enable it stops every CHECK_EVERY cycles
+   and ends when settled: the mean phase error of the last ten cycles within
+   SETTLE_PS of the ten before (design review L2), or at CYCLES_MAX cycles.
 
-Prints phase_err_ps (magnitude of the mean ref-to-fb edge offset over the last ten
-reference cycles), phase_pp_ps, count_err (output cycles over those ten cycles less
-10 N), correction_ok (1 when vd's change over the first enabled cycle reduces the
-initial phase error), power_mw (mean supply power over the last ten cycles), and
-notes: the band, vd at lock, the CPU seconds of each run. Exits non-zero when a
-simulation fails or a figure can't be measured.
+Prints the locked figures phase_err_ps (magnitude of the mean ref-to-fb edge offset
+over the last ten reference cycles), phase_pp_ps, count_err (whole output periods
+between the output edges nearest the ends of those ten cycles, less 10 N),
+correction_ok (1 when C1's change over the first enabled cycle, net of its drift
+over the cycles before, has the sign that reduces the initial error) and power_mw;
+the project's own figures open_ferr_mhz (the whole deck's frequency error in its
+open phase, from its own feedback edges), settle_drift_ps and vp_2f_mv (the tank's
+2f on vp in lock, peak amplitude); and notes: the band, vd, cycles_run, the CPU
+seconds of each run. Exits non-zero when a simulation fails or a figure can't be
+measured.
 """
 
+import argparse
 import os
 import pathlib
 import re
@@ -49,9 +59,19 @@ T_REF = 1 / F_REF
 PHASE0 = 100e-12        # initial phase error: the reference leads the feedback by 100 ps
 VCM = 0.50              # control common mode (Tias architecture, section 4)
 VD_PRESET = 0.40        # search preset
-CYCLES = int(os.environ.get("TIAS_LOOP_CYCLES", "80"))   # design runs by hand may set fewer
-T_OPEN = 70e-9          # open-loop time before the loop closes: the tank and control pair settle
-STEP = 1 / (N * F_REF) / 40          # 40 time steps a 6 GHz cycle: every run of this bench uses the same
+T_OPEN = 60e-9          # open-loop time before the loop closes: the tank and control pair settle
+OPEN_WINDOW = 25e-9     # the open phase's frequency is read over its last 25 ns
+STARTS = 3              # at most this many starts of the whole loop to meet OPEN_TOL at closing
+OPEN_TOL = 0.5e6        # the whole loop's open-phase frequency error accepted at closing
+CYCLES_MIN = 30         # reference cycles after the enable before the first settling check
+CHECK_EVERY = 5         # cycles between settling checks
+CYCLES_MAX = 100        # cap: the run ends here, settled or not
+SETTLE_PS = 5.0         # settled: mean of the last ten cycles within 5 ps of the ten before
+# design runs by hand only: TIAS_LOOP_CYCLES=n runs exactly n cycles; TIAS_LOOP_STEPS sets the
+# time steps a 6 GHz cycle (40, the bench's, agrees with 50 within 1 ps: doc/loop.md)
+CYCLES_FIXED = int(os.environ.get("TIAS_LOOP_CYCLES", "0"))
+STEPS = int(os.environ.get("TIAS_LOOP_STEPS", "40"))
+STEP = 1 / (N * F_REF) / STEPS
 
 
 class BenchError(RuntimeError):
@@ -65,7 +85,7 @@ def env(name):
     return value
 
 
-HEADER = NETLIST = WORK = VDD = FILTER_NODES = None
+HEADER = NETLIST = WORK = VDD = None
 
 
 def setup():
@@ -86,7 +106,7 @@ def ngspice(name, text):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=WORK, stdout=out, stderr=subprocess.STDOUT)
     after = os.times()
     text = log.read_text(errors="replace")
-    bad = [line for line in text.split("\n") if re.match(r"\s*(Error|ERROR|Fatal)\b|.*[Tt]imestep too small|.*simulation\(s\) aborted", line)]
+    bad = [line for line in text.split("\n") if BAD.match(line)]
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
     return (after.children_user - before.children_user) + (after.children_system - before.children_system)
@@ -96,111 +116,132 @@ def includes():
     return f'.include "{HEADER}"\n.include "{NETLIST}"\n'
 
 
-# ---------------------------------------------------------------- 1. band choice
+class Pipe:
+    """One ngspice driven through its pipe (ngspice -p): commands in, its output to a log.
 
-def osc_deck(band, vd, tstop, out):
-    """The oscillator group with its real loads, control pair from the filter's impedance."""
-    bits = [(band >> k) & 1 for k in range(3)]
-    return f"""* loop bench: oscillator group, band {band}, vd {vd}
-{includes()}
-vdd vdd 0 dc {{vdd}}
-xbias ib_vco ib_ctl ib_pump ib_cmw ib_lim ib_div2 ib_out vicp vwl vwh thh_p thh_n thl_p thl_n vps vns vdd 0 bias
-vpsrc vps_s 0 dc {VCM + vd / 2}
-vnsrc vns_s 0 dc {VCM - vd / 2}
-rps vps_s vp 6.8k
-rns vns_s vn 6.8k
-{''.join(f'vb{k} bl{k} 0 dc {bit * VDD}{chr(10)}xbb{k} b{k} bl{k} vdd 0 sg13g2_buf_1{chr(10)}' for k, bit in enumerate(bits))}
-ven enl 0 dc {VDD}
-xben en enl vdd 0 sg13g2_buf_1
-xctl vn ct en ib_ctl vdd 0 ctlbuf
-xvco tank_p tank_n ct ib_vco vdd 0 vco
-xcoil tank_p tank_n ct 0 coil
-xvarp tank_p vp 0 varactor
-xvarn tank_n vp 0 varactor
-xbank tank_p tank_n b0 b1 b2 0 bank
-xd2 tank_p tank_n d2p d2n ib_div2 vdd 0 div2
-xd15 d2p d2n fb vdd 0 div15
-xob tank_p tank_n out_p out_n ib_out vdd 0 outbuf
-xld out_p out_n 0 adcload
-.ic v(tank_p)={VCM - vd / 2 + 0.1} v(tank_n)={VCM - vd / 2 - 0.1}
-.options method=trap
-.tran {STEP:.4g} {tstop:.4g} 0 {STEP:.4g}
-.control
-save v(tank_p) v(tank_n)
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {out} v(tank_p)-v(tank_n)
-.endc
-.end
-"""
-
-
-def tank_frequency(path, start):
-    data = m.read_wrdata(path, ["v(tank_p)-v(tank_n)"])
-    t, v = data["time"], data["v(tank_p)-v(tank_n)"]
-    edges = m.crossings(t, v, 0.0)
-    edges = edges[edges > start]
-    if len(edges) < 10:
-        raise BenchError(f"{path.name}: the tank did not oscillate ({len(edges)} cycles after {start * 1e9:.1f} ns)")
-    return m.frequency(edges)
-
-
-def choose_band():
-    target, found, cpu = N * F_REF, {}, 0.0
-    # TIAS_LOOP_BAND=b (design runs by hand only) measures just that band
-    bands = [int(os.environ["TIAS_LOOP_BAND"])] if os.environ.get("TIAS_LOOP_BAND") else range(8)
-    for band in bands:
-        out = WORK / f"band{band}.txt"
-        cpu += ngspice(f"band{band}", osc_deck(band, VD_PRESET, 8e-9, out.name))
-        found[band] = tank_frequency(out, 4e-9)
-    band = min(found, key=lambda b: abs(found[b] - target))
-    # gain near the preset, from a second point in that band
-    out = WORK / "band_slope.txt"
-    cpu += ngspice("band_slope", osc_deck(band, VD_PRESET + 0.05, 8e-9, out.name))
-    slope = (tank_frequency(out, 4e-9) - found[band]) / 0.05
-    return band, found, slope, cpu
-
-
-def settle(band, vd, slope):
-    """vd at which the settled oscillator group runs at N x f_ref.
-
-    80 ns runs (the tail and control pair settle in about 50 ns), frequency over the
-    last 25 ns; the first correction uses the band's gain near the preset, the second
-    the secant through the two runs, since the gain changes along the band. Bounded
-    by count: at most two runs.
+    Each batch of commands ends with an echoed marker, so the bench reads exactly
+    that batch's output; an error line, a crash or an early end raises BenchError.
     """
-    target, cpu, points = N * F_REF, 0.0, []
-    for index in range(2):
-        out = WORK / f"settle{index}.txt"
-        cpu += ngspice(f"settle{index}", osc_deck(band, vd, 80e-9, out.name))
-        f = tank_frequency(out, 55e-9)
-        points.append((vd, f))
-        if abs(f - target) < 0.3e6:
-            break
-        if index == 1 and points[1][0] != points[0][0]:
-            slope = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
-        vd = vd + (target - f) / slope
-    return vd, f, cpu
+    MARK = "@@loop-bench-batch-done"
+
+    def __init__(self, name, text):
+        deck = WORK / f"{name}.sp"
+        deck.write_text(text)
+        self.name = name
+        self.log = open(WORK / f"{name}.log", "w")
+        self.before = os.times()
+        self.proc = subprocess.Popen(["ngspice", "-p", deck.name], cwd=WORK, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+    def do(self, *commands):
+        self.proc.stdin.write("".join(f"{c}\n" for c in commands) + f"echo {self.MARK}\n")
+        self.proc.stdin.flush()
+        lines = []
+        while True:
+            line = self.proc.stdout.readline()
+            if not line:
+                self.proc.wait()
+                raise BenchError(f"ngspice ended during {commands} in {self.name} (exit {self.proc.returncode}); "
+                                 f"see {self.log.name}")
+            self.log.write(line)
+            if line.strip() == self.MARK:
+                break
+            lines.append(line)
+        bad = [line.strip() for line in lines if BAD.match(line)]
+        if bad:
+            raise BenchError(f"ngspice failed in {self.name}: {bad[:2]}; see {self.log.name}")
+        return "".join(lines)
+
+    def close(self):
+        """Quit; return the CPU seconds of the run."""
+        out, _ = self.proc.communicate("quit\n")
+        self.log.write(out)
+        self.log.close()
+        if self.proc.returncode != 0:
+            raise BenchError(f"ngspice exited {self.proc.returncode} in {self.name}; see {self.log.name}")
+        after = os.times()
+        return (after.children_user - self.before.children_user) + (after.children_system - self.before.children_system)
+
+    def kill(self):
+        if self.proc.poll() is None:
+            self.proc.kill()
+            self.proc.wait()
 
 
-# ---------------------------------------------------------------- 3. the whole loop
+BAD = re.compile(r"\s*(Error|ERROR|Fatal)\b|.*[Tt]imestep too small|.*simulation\(s\) aborted")
 
-def loop_deck(band, vd, tstop, out):
-    """The whole loop; the .control block places the reference and closes the loop at T_OPEN."""
+
+# ---------------------------------------------------------------- the decks
+
+def statements(text):
+    """SPICE lines with their '+' continuations joined."""
+    out = []
+    for line in text.split("\n"):
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+GROUP_DROPS = {"pfd", "pump", "cmwin", "tunelim", "refbuf"}
+
+
+def group_level(vd):
+    """The oscillator group for the first guesses: the level without the blocks ahead of the filter.
+
+    Read from levels/tias_analog.spice at each run, so it follows whatever the cells
+    and the level are: the PFD, pump, window, limits and reference buffer are left
+    out, and the pump's DC output is a source on each control node through 6.8 kohm;
+    the filter cell, the control buffer, varactors, bank, dividers, output buffer,
+    bias and wires stay.
+    """
+    lines, dropped = [], set()
+    for line in statements((ROOT / "levels/tias_analog.spice").read_text()):
+        words = [w for w in line.split() if "=" not in w]
+        if words and re.match(r"(?i)\.subckt$", words[0]) and words[1].lower() == "tias_analog":
+            line = line.replace(words[1], "tias_group", 1)
+        elif words and words[0].lower().startswith("x") and words[-1].lower() in GROUP_DROPS:
+            dropped.add(words[-1].lower())
+            continue
+        elif words and re.match(r"(?i)\.ends", words[0]):
+            line = (f"* the pump's DC output: a source on each control node through 6.8 kohm\n"
+                    f"vgrp_p grp_p vss dc {VCM + vd / 2:.5f}\nrgrp_p grp_p vp 6.8k\n"
+                    f"vgrp_n grp_n vss dc {VCM - vd / 2:.5f}\nrgrp_n grp_n vn 6.8k\n.ends tias_group")
+        lines.append(line)
+    if dropped != GROUP_DROPS:
+        raise BenchError(f"levels/tias_analog.spice lacks {sorted(GROUP_DROPS - dropped)}")
+    # wire estimates left on nets that no block reaches any more (the PFD's outputs, ref) go too
+    used = {w.lower() for line in lines if line[:1].lower() == "x" for w in line.split()[1:-1] if "=" not in w}
+    used |= {"vp", "vn"}
+    lines = [line for line in lines if not (line[:1].lower() == "c" and line.split()[1].lower() not in used)]
+    return "\n".join(lines) + "\n"
+
+
+def deck(level, band, vd, title):
+    """The whole loop (level tias_analog) or the oscillator group (tias_group) from the lock point's preset."""
     bits = [(band >> k) & 1 for k in range(3)]
     levels = {"b0": bits[0], "b1": bits[1], "b2": bits[2], "fallback": 0, "preset": 0,
               "trim0": 0, "trim1": 0, "trim2": 0, "trim3": 1,          # trim code 8: nominal
               "pump_en": 1}        # the sequence powers the pump before it closes the loop
     logic = "".join(f"vl_{name} l_{name} 0 dc {level * VDD}\nxlb_{name} {name} l_{name} vdd 0 sg13g2_buf_1\n"
                     for name, level in levels.items())
-    # the PFD's enable closes the loop; its time is set at T_OPEN (alter below)
-    logic += f"vl_pfd_en l_pfd_en 0 pwl(0 0 {tstop:.6g} 0)\nxlb_pfd_en pfd_en l_pfd_en vdd 0 sg13g2_buf_1\n"
+    # the PFD's enable closes the loop; its time is set at T_OPEN (alter in closed())
+    logic += "vl_pfd_en l_pfd_en 0 pwl(0 0 1 0)\nxlb_pfd_en pfd_en l_pfd_en vdd 0 sg13g2_buf_1\n"
     vp, vn = VCM + vd / 2, VCM - vd / 2
-    half, t0, t1 = VDD / 2, T_OPEN - 2 * T_REF, T_OPEN - 2 * T_REF
-    return f"""* loop bench: whole loop on transistors, band {band}, vd {vd:.4f}
+    if level == "tias_group":
+        inner, flags, solver = group_level(vd), "", "method=trap"
+    else:
+        inner = f'.include "{ROOT / "levels/tias_analog.spice"}"\n'
+        flags = "* the logic's input pins on the flags: a kit flip-flop input each\n" + "".join(
+            f"c{k} {k} 0 2f\n" for k in ("ph_ok", "lim_hi", "lim_lo", "cm_hi", "cm_lo"))
+        # 1 Tohm from every node to ground (rshunt): the whole deck's operating point with the
+        # presets held failed gmin and source stepping at the fast corner without it; 1 pA at
+        # 1 V against the pump's 80 uA moves no figure
+        solver = "method=trap klu rshunt=1e12"
+    return f"""* loop bench: {title}, band {band}, vd {vd:.4f}
 {includes()}
-.include "{ROOT / 'levels/tias_analog.spice'}"
+{inner}
 vdd vdd 0 dc {{vdd}}
 * the logic's register outputs through kit buffers
 {logic}
@@ -208,135 +249,318 @@ vdd vdd 0 dc {{vdd}}
 vrs rs 0 pulse(0 {{vdd}} 1n 60p 60p {T_REF / 2 - 60e-12:.6g} {T_REF:.6g})
 rrs rs ref_in 50
 xip ref_in out_p out_n b0 b1 b2 fallback preset pump_en pfd_en trim0 trim1 trim2 trim3
-+ ph_ok lim_hi lim_lo cm_hi cm_lo fb vdd 0 tias_analog
++ ph_ok lim_hi lim_lo cm_hi cm_lo fb vdd 0 {level}
 xld out_p out_n 0 adcload
-* the logic's input pins on the flags: a kit flip-flop input each
-cph ph_ok 0 2f
-chi lim_hi 0 2f
-clo lim_lo 0 2f
-cch cm_hi 0 2f
-ccl cm_lo 0 2f
+{flags}
 * preset voltages: the filter at the lock point; a kick starts the tank
-.ic v(xip.vp)={vp:.5f} v(xip.vn)={vn:.5f} {filter_ic(vp, vn)}
+.ic v(xip.vp)={vp:.5f} v(xip.vn)={vn:.5f} v(xip.xflt.c1p)={vp:.5f} v(xip.xflt.c1n)={vn:.5f}
 .ic v(xip.tank_p)={vn + 0.1:.4f} v(xip.tank_n)={vn - 0.1:.4f}
-.options method=trap klu
-.control
-save v(xip.ref) v(fb) v(out_p) v(out_n) v(xip.vp) v(xip.vn) v(xip.tank_p) v(xip.tank_n) i(vdd) {c1_saves()}
-stop when time > {T_OPEN:.6g}
-tran {STEP:.4g} {tstop:.6g} 0 {STEP:.4g}
-* two feedback edges and a reference edge (at the PFD) in the last two cycles
-meas tran tfa when v(fb)={half} rise=1 from={t0:.6g}
-meas tran tfb when v(fb)={half} rise=2 from={t0:.6g}
-meas tran tra when v(xip.ref)={half} rise=1 from={t1:.6g}
-* aim: the feedback edge two periods after tfb, less the initial phase error
-let aim = tfb + 2 * (tfb - tfa) - {PHASE0:.6g}
-let shift = aim - tra
-let tdn = 1e-9 + shift - {T_REF:.6g} * floor(shift / {T_REF:.6g})
-let ten = aim - 1e-9
-let ten2 = ten + 50e-12
-alter @vrs[pulse] = [ 0 {VDD} $&tdn 60p 60p {T_REF / 2 - 60e-12:.6g} {T_REF:.6g} ]
-alter @vl_pfd_en[pwl] = [ 0 0 $&ten 0 $&ten2 {VDD} ]
-echo "aim = $&aim"
-echo "t_enable = $&ten"
-delete all
-resume
-set wr_singlescale
-set wr_vecnames
-wrdata {out} {' '.join(NAMES)}
-rusage totiter accept rejected time
-.endc
+.options {solver}
 .end
 """
 
 
-def c1_saves():
-    return " ".join(f"v(xip.xflt.{n})" for side in ("vp", "vn") for n in FILTER_NODES[side])
+def vectors(names):
+    """The node voltages and currents that expressions such as v(a)-v(b) read, for `save`."""
+    return " ".join(dict.fromkeys(re.findall(r"[vi]\([^)]*\)", " ".join(names))))
 
 
-def filter_ic(vp, vn):
-    """Initial voltages of the filter's inner nodes (C1 behind R), the same as the node's."""
-    nodes = FILTER_NODES
-    return " ".join([f"v(xip.xflt.{n})={vp:.5f}" for n in nodes["vp"]] + [f"v(xip.xflt.{n})={vn:.5f}" for n in nodes["vn"]])
+def batch(name, text, tstop, saves, out):
+    """Run a deck in batch: tran to tstop, write the vectors saves; return CPU seconds."""
+    text = text.replace("\n.end\n", f"""
+.control
+save {vectors(saves)}
+tran {STEP:.4g} {tstop:.6g} 0 {STEP:.4g}
+set wr_singlescale
+set wr_vecnames
+wrdata {out} {' '.join(saves)}
+.endc
+.end
+""")
+    deck = WORK / f"{name}.sp"
+    deck.write_text(text)
+    log = WORK / f"{name}.log"
+    before = os.times()
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=WORK, stdout=stream, stderr=subprocess.STDOUT)
+    after = os.times()
+    bad = [line for line in log.read_text(errors="replace").split("\n") if BAD.match(line)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
+    return (after.children_user - before.children_user) + (after.children_system - before.children_system)
+
+
+# ---------------------------------------------------------------- 1. band, 2. first guess of the lock point
+
+TANK = "v(xip.tank_p)-v(xip.tank_n)"
+
+
+def group_run(name, band, vd, tstop, start):
+    """The oscillator group's tank frequency after start."""
+    out = WORK / f"{name}.txt"
+    cpu = batch(name, deck("tias_group", band, vd, "oscillator group"), tstop, [TANK], out.name)
+    data = m.read_wrdata(out, [TANK])
+    edges = m.crossings(data["time"], data[TANK], 0.0)
+    edges = edges[edges > start]
+    if len(edges) < 10:
+        raise BenchError(f"{name}: the tank did not oscillate ({len(edges)} cycles after {start * 1e9:.1f} ns)")
+    return m.frequency(edges), cpu
+
+
+def choose_band():
+    """From band 4, step towards N x f_ref (frequency falls as the code rises) until it is crossed.
+
+    8 ns a band at vd = 0.40 V (the frequency after 4 ns, unsettled: a choice of band
+    only), and df/dvd from a second point 50 mV higher in the chosen band.
+    """
+    target, found, cpu = N * F_REF, {}, 0.0
+    band = int(os.environ.get("TIAS_LOOP_BAND", "4"))          # design runs may start elsewhere
+    for _ in range(8):                                         # bounded by the eight bands
+        found[band], seconds = group_run(f"band{band}", band, VD_PRESET, 8e-9, 4e-9)
+        cpu += seconds
+        step = 1 if found[band] > target else -1
+        if band + step not in range(8) or band + step in found:
+            break
+        band += step
+    band = min(found, key=lambda b: abs(found[b] - target))
+    high, seconds = group_run("band_slope", band, VD_PRESET + 0.05, 8e-9, 4e-9)
+    slope = (high - found[band]) / 0.05
+    return band, found, slope, cpu + seconds
+
+
+def first_guess(band, vd, slope):
+    """vd at which the settled oscillator group runs at N x f_ref: runs of T_OPEN, frequency over
+    the last OPEN_WINDOW, one secant step (at most two runs)."""
+    target, cpu, points = N * F_REF, 0.0, []
+    for index in range(2):
+        f, seconds = group_run(f"group{index}", band, vd, T_OPEN, T_OPEN - OPEN_WINDOW)
+        cpu += seconds
+        points.append((vd, f))
+        if abs(f - target) < 0.3e6:
+            break
+        if index == 1 and points[1][0] != points[0][0]:
+            slope = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
+        vd = vd + (target - f) / slope
+    if slope >= 0:
+        raise BenchError(f"df/dvd is {slope / 1e6:.0f} MHz/V in band {band}: the sign chain needs it negative")
+    return vd, slope, cpu
+
+
+# ---------------------------------------------------------------- 3. the whole loop
+
+NAMES = ["v(xip.ref)", "v(fb)", "v(out_p)-v(out_n)", "v(xip.vp)-v(xip.vn)", "v(xip.vp)",
+         "i(vdd)", "v(xip.xflt.c1p)-v(xip.xflt.c1n)"]
+
+
+def edges_so_far(pipe, file="edges.txt"):
+    pipe.do(f"wrdata {file} v(xip.ref) v(fb)")
+    data = m.read_wrdata(WORK / file, ["v(xip.ref)", "v(fb)"])
+    half = VDD / 2
+    return m.crossings(data["time"], data["v(xip.ref)"], half), m.crossings(data["time"], data["v(fb)"], half), data["time"][-1]
+
+
+def open_frequency(fb, t_end):
+    """N times the feedback's frequency over the open phase's last OPEN_WINDOW."""
+    edges = fb[(fb > t_end - OPEN_WINDOW) & (fb <= t_end)]
+    if len(edges) < 3:
+        raise BenchError(f"only {len(edges)} feedback edges in the open phase's last {OPEN_WINDOW * 1e9:.0f} ns")
+    return N * m.frequency(edges)
+
+
+def open_phase(band, vd, slope):
+    """Start the whole loop and run its open phase until it runs within OPEN_TOL of N x f_ref at T_OPEN.
+
+    Each start is the whole deck with the PFD held in reset; when its frequency over the
+    last OPEN_WINDOW misses, the start ends and the next one takes vd by a secant step
+    (design review L1), at most STARTS starts. Returns the running pipe of the last.
+    """
+    target, points, cpu = N * F_REF, [], 0.0
+    tstop = T_OPEN + (CYCLES_MAX + 4) * T_REF
+    for index in range(STARTS):
+        pipe = Pipe(f"closed{index}", deck("tias_analog", band, vd, "whole loop on transistors"))
+        try:
+            pipe.do("set wr_singlescale", "set wr_vecnames", f"save {vectors(NAMES)}",
+                    f"stop when time > {T_OPEN:.6g}", f"tran {STEP:.4g} {tstop:.6g} 0 {STEP:.4g}")
+            ref, fb, now = edges_so_far(pipe)
+            f = open_frequency(fb, now)
+        except BaseException:
+            pipe.kill()
+            raise
+        points.append((vd, f))
+        early = open_frequency(fb, now - OPEN_WINDOW)
+        print(f"start {index}: vd {vd:.4f} V, open-phase error {(f - target) / 1e6:.3f} MHz "
+              f"({(early - target) / 1e6:.3f} MHz in the window before)", file=sys.stderr, flush=True)
+        if abs(f - target) <= OPEN_TOL or index == STARTS - 1:
+            return pipe, (ref, fb, now), f, vd, len(points), cpu
+        cpu += pipe.close()
+        if len(points) >= 2 and points[-1][0] != points[-2][0]:
+            slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+        if slope >= 0:
+            raise BenchError(f"df/dvd is {slope / 1e6:.0f} MHz/V near vd {vd:.3f}: the sign chain needs it negative")
+        vd = vd + (target - f) / slope
+    raise BenchError("no start")      # not reached: the last start returns
+
+
+def closed(band, vd, slope):
+    """The whole loop: open phase, closing at T_OPEN, then until settled or the cap."""
+    pipe, (ref, fb, now), open_f, vd, starts, cpu = open_phase(band, vd, slope)
+    try:
+        # aim: the feedback edge two periods after the last one, less the initial phase error
+        period = np.mean(np.diff(fb[-4:]))
+        aim = fb[-1] + 2 * period - PHASE0
+        shift = aim - ref[-1]
+        delay = 1e-9 + shift - T_REF * np.floor(shift / T_REF)
+        t_en = aim - 1e-9
+        pipe.do(f"alter @vrs[pulse] = [ 0 {VDD} {delay:.6e} 60p 60p {T_REF / 2 - 60e-12:.6g} {T_REF:.6g} ]",
+                f"alter @vl_pfd_en[pwl] = [ 0 0 {t_en:.6e} 0 {t_en + 50e-12:.6e} {VDD} ]")
+        # settling checks: stop just after the n-th reference edge's feedback edge
+        n = CYCLES_FIXED or CYCLES_MIN
+        while True:
+            pipe.do("delete all", f"stop when time > {aim + (n - 0.25) * T_REF:.6e}", "resume")
+            ref, fb, now = edges_so_far(pipe)
+            ref = ref[(ref > t_en) & (ref < now - T_REF / 2)]
+            ref_t, offsets = m.pair_offsets(ref, fb, T_REF)
+            if len(offsets) != n:
+                raise BenchError(f"{len(offsets)} reference cycles after the enable at the check after {n}")
+            drift = m.settle_drift(offsets)
+            print(f"check: {n} cycles, mean of the last ten {np.mean(offsets[-10:]) * 1e12:.2f} ps, "
+                  f"drift {drift * 1e12:.2f} ps", file=sys.stderr, flush=True)
+            if CYCLES_FIXED or abs(drift) <= SETTLE_PS * 1e-12 or n >= CYCLES_MAX:
+                break
+            n += CHECK_EVERY
+        pipe.do("delete all", f"wrdata closed.txt {' '.join(NAMES)}", "rusage time totiter accept rejected")
+        cpu += pipe.close()
+    finally:
+        pipe.kill()
+    return open_f, vd, starts, t_en, ref_t, offsets, drift, cpu
+
+
+def preset_taken(t, vd_wave, vd):
+    """The run must start from the preset: vd over 1 to 3 ns within 20 mV of the set vd.
+
+    When gmin and source stepping fail, ngspice's last way to an operating point (the
+    transient op) can settle without the .ic values (doc/failures/loop-op-preset.md).
+    """
+    start = float(np.mean(np.interp(np.linspace(1e-9, 3e-9, 501), t, vd_wave)))
+    if abs(start - vd) > 0.02:
+        raise BenchError(f"the whole loop started at vd {start:.4f} V, not the preset {vd:.4f} V: "
+                         "its operating point did not take the .ic values")
+    return start
 
 
 def filter_nodes():
-    """The filter's inner nodes on each side, read from its subcircuit: nodes named c1p*/c1n* hold C1."""
+    """C1's nodes, read from the filter subcircuit: the bench presets and reads c1p and c1n."""
     text = NETLIST.read_text()
     body = re.search(r"(?ims)^\.subckt\s+filter\b(.*?)^\.ends", text)
     if not body:
         raise BenchError("$SIGNOFF_NETLIST holds no filter subcircuit")
-    names = set(re.findall(r"\b(c1p\w*|c1n\w*)\b", body[1], re.I))
-    found = {"vp": sorted(n for n in names if n.lower().startswith("c1p")),
-             "vn": sorted(n for n in names if n.lower().startswith("c1n"))}
-    if not found["vp"] or not found["vn"]:
-        raise BenchError("the filter subcircuit names no C1 node c1p*/c1n*, so the preset can't be placed")
-    return found
+    names = {n.lower() for n in re.findall(r"\b(c1[pn]\w*)\b", body[1], re.I)}
+    if names != {"c1p", "c1n"}:
+        raise BenchError(f"the filter's C1 nodes are {sorted(names)}; the bench presets and reads c1p and c1n")
 
 
-NAMES = ["v(xip.ref)", "v(fb)", "v(out_p)-v(out_n)", "v(xip.vp)-v(xip.vn)", "v(xip.tank_p)-v(xip.tank_n)",
-         "i(vdd)", "v(xip.xflt.c1p)-v(xip.xflt.c1n)"]
+def model_agreement(band, vd, ferr0, offsets):
+    """The model (model/) from the same state at closing, against the measured phase errors.
+
+    Returns (step_err_pct, the model's offsets, CPU seconds of its block runs), or None
+    when the project has no model package yet (the row then has no figure and stays
+    pending). Any other failure is the bench's: it raises.
+    """
+    try:
+        from model import agreement, characterise
+    except ImportError as error:
+        print(f"note: no model to compare with ({error})", file=sys.stderr)
+        return None
+    before = os.times()
+    params = characterise.measure_loop_inputs(HEADER, NETLIST, WORK / "model", band)
+    # the model's Plant() starts in band 3 before set_lock_state() moves it to the lock band,
+    # and the loop inputs hold the lock band alone: band 3's empty slot takes the lock band's
+    # row for that start only (the comparison runs in the lock band)
+    for rows in params["tuning"]["f_hz"].values():
+        if rows[3] is None:
+            rows[3] = rows[band]
+    after = os.times()
+    seconds = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    pct, model_offsets = agreement.step_error_pct(params, band, vd, F_REF, float(offsets[0]), ferr0,
+                                                  [float(x) for x in offsets])
+    return pct, model_offsets, seconds
 
 
-def edges_of(data):
-    half = VDD / 2
-    return m.crossings(data["time"], data["v(xip.ref)"], half), m.crossings(data["time"], data["v(fb)"], half)
+def plot(measured, modelled, pct, corner):
+    """doc/plots/lock_transient_<corner>.png: the transistor loop's phase error and the model's (by hand)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=90)
+    ax.plot(np.arange(len(measured)), np.asarray(measured) * 1e12, "o-", ms=3, label="transistors (loop bench)")
+    ax.plot(np.arange(len(modelled)), np.asarray(modelled, float) * 1e12, "s--", ms=3, label="model, same start")
+    ax.set_xlabel("reference cycle after the enable")
+    ax.set_ylabel("t_fb - t_ref (ps)")
+    ax.set_title(f"Phase step at {corner}, schematic: largest difference {pct:.1f} % of the largest error", fontsize=9)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    out = ROOT / "doc" / "plots" / f"lock_transient_{corner}.png"
+    fig.savefig(out)
+    print(f"note: drew {out}", file=sys.stderr)
 
 
 def main():
-    global FILTER_NODES
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--plot", action="store_true", help="draw doc/plots/lock_transient_<corner>.png (by hand)")
+    args = parser.parse_args()
     setup()
-    FILTER_NODES = filter_nodes()
-    if FILTER_NODES != {"vp": ["c1p"], "vn": ["c1n"]}:
-        raise BenchError(f"the filter's C1 nodes are {FILTER_NODES}; the bench reads c1p and c1n")
+    filter_nodes()
     WORK.mkdir(parents=True, exist_ok=True)
+    (WORK / "loop_figures.txt").unlink(missing_ok=True)
     cpu = {}
     band, table, slope, cpu["band"] = choose_band()
     if slope >= 0:
         raise BenchError(f"df/dvd is {slope / 1e6:.0f} MHz/V in band {band}: the sign chain needs it negative")
     target = N * F_REF
     vd0 = VD_PRESET + (target - table[band]) / slope
-    vd, f_settle, cpu["settle"] = settle(band, vd0, slope)
-    tstop = T_OPEN + 2 * T_REF + CYCLES * T_REF
-    out = WORK / "closed.txt"
-    cpu["closed"] = ngspice("closed", loop_deck(band, vd, tstop, out.name))
-    log = (WORK / "closed.log").read_text()
-    t_en = float(re.search(r"(?m)^t_enable = (\S+)", log)[1])
-    data = m.read_wrdata(out, NAMES)
+    vd, slope, cpu["guess"] = first_guess(band, vd0, slope)
+    open_f, vd, starts, t_en, ref_t, offsets, drift, cpu["loop"] = closed(band, vd, slope)
+    data = m.read_wrdata(WORK / "closed.txt", NAMES)
     t = data["time"]
-    ref, fb = edges_of(data)
-    open_fb = fb[(fb > T_OPEN - 30e-9) & (fb < T_OPEN)]
-    open_ferr = N * m.frequency(open_fb) - target
-    ref = ref[ref > t_en]
-    ref_t, offsets = m.pair_offsets(ref[:-1], fb, T_REF)
+    preset_taken(t, data["v(xip.vp)-v(xip.vn)"], vd)
     offset0 = offsets[0]
     mean, pp = m.last_cycles(ref_t, offsets, 10)
     start, stop = ref_t[-11], ref_t[-1]
     out_edges = m.crossings(t, data["v(out_p)-v(out_n)"], 0.0)
-    count = m.count_edges(out_edges, start, stop)
-    # the first correction: change of C1's differential voltage, which integrates the
-    # pump's net charge (the control nodes themselves carry the tank's 2f ripple)
+    count = m.count_periods(out_edges, start, stop)
+    f_out = count / (out_edges[m.nearest_edge(out_edges, stop)] - out_edges[m.nearest_edge(out_edges, start)])
+    ripple = m.tone_amplitude(t, data["v(xip.vp)"], 2 * f_out, start, stop)
+    # the first correction: change of C1's differential voltage (it integrates the pump's
+    # net charge) over the first enabled cycle, net of its drift over the four cycles before
     ok, change = m.correction_sign_ok(t, data["v(xip.xflt.c1p)-v(xip.xflt.c1n)"], ref_t[0], T_REF, offset0,
-                                      np.sign(slope))
+                                      np.sign(slope), before=4)
     power = m.mean_power(t, -data["i(vdd)"], VDD, start, stop)
-    vd_end = float(np.mean(np.interp(np.linspace(start, stop, 200), t, data["v(xip.vp)-v(xip.vn)"])))
-    print(f"phase_err_ps = {abs(mean) * 1e12:.3f}")
-    print(f"phase_err_signed_ps = {mean * 1e12:.3f}")
-    print(f"phase_pp_ps = {pp * 1e12:.3f}")
-    print(f"count_err = {count - 10 * N}")
-    print(f"correction_ok = {ok}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"initial_phase_ps = {offset0 * 1e12:.2f}")
-    print(f"first_dvc1_uv = {change * 1e6:.3f}")
-    print(f"open_ferr_mhz = {open_ferr / 1e6:.3f}")
-    print(f"settle_f_ghz = {f_settle / 1e9:.5f}")
-    print(f"lock_band = {band}")
-    print(f"vd_preset_v = {vd:.4f}")
-    print(f"vd_lock_v = {vd_end:.4f}")
-    print(f"kvco_mhz_per_v = {slope / 1e6:.1f}")
-    print(f"cycles_run = {len(ref_t)}")
-    for name, seconds in cpu.items():
-        print(f"cpu_{name}_s = {seconds:.1f}")
+    vd_end = float(np.mean(np.interp(np.linspace(start, stop, 2000), t, data["v(xip.vp)-v(xip.vn)"])))
+    cpu["total"] = sum(cpu.values())
+    figures = {"phase_err_ps": f"{abs(mean) * 1e12:.3f}", "phase_err_signed_ps": f"{mean * 1e12:.3f}",
+               "phase_pp_ps": f"{pp * 1e12:.3f}", "count_err": f"{count - 10 * N}", "correction_ok": f"{ok}",
+               "power_mw": f"{power * 1e3:.3f}", "open_ferr_mhz": f"{(open_f - target) / 1e6:.3f}",
+               "settle_drift_ps": f"{abs(drift) * 1e12:.3f}", "cycles_run": f"{len(ref_t)}",
+               "vp_2f_mv": f"{ripple * 1e3:.3f}", "initial_phase_ps": f"{offset0 * 1e12:.2f}",
+               "first_dc1_uv": f"{change * 1e6:.3f}", "starts": f"{starts}", "lock_band": f"{band}",
+               "vd_preset_v": f"{vd:.4f}", "vd_lock_v": f"{vd_end:.4f}", "kvco_mhz_per_v": f"{slope / 1e6:.1f}",
+               "steps_per_cycle": f"{STEPS}"}
+    figures |= {f"cpu_{name}_s": f"{seconds:.1f}" for name, seconds in cpu.items()}
+    text = "".join(f"{name} = {value}\n" for name, value in figures.items())
+    print(text, end="", flush=True)
     np.savetxt(WORK / "phase.csv", np.column_stack([ref_t, offsets]), delimiter=",", header="t_ref_s,offset_s")
+    agreement = model_agreement(band, vd, open_f - target, offsets)
+    if agreement:
+        pct, model_offsets, seconds = agreement
+        more = f"step_err_pct = {pct:.2f}\ncpu_model_s = {seconds:.1f}\n"
+        print(more, end="")
+        text += more
+        if args.plot:
+            plot(offsets, model_offsets, pct, WORK.name if os.environ.get("SIGNOFF_CORNER") is None
+                 else os.environ["SIGNOFF_CORNER"])
+    # written last, only when every figure is measured: `make loop` reads it as the bench's own success
+    (WORK / "loop_figures.txt").write_text(text)
 
 
 if __name__ == "__main__":

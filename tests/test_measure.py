@@ -75,20 +75,85 @@ def test_mean_power_of_a_square_current():
         m.mean_power(t, i, 1.2, 0.0, 11e-9)
 
 
+def test_count_periods_with_edges_either_side_of_both_ends():
+    """Design review L3: an end 1 ps after or before an edge must not lose or gain a period."""
+    period = 1 / 6e9
+    start, stop = 10e-9, 10e-9 + 300 * period
+    for first in (-1e-12, +1e-12):                 # the edge nearest the start: 1 ps before it, or after it
+        for last in (-1e-12, +1e-12):              # the edge nearest the stop: before, or after
+            edges = start + first + np.arange(-20, 321) * period
+            edges[edges > stop - 2 * period] += last - first   # move only the edges at the stop's end
+            assert m.count_periods(edges, start, stop) == 300, (first, last)
+    edges = start + np.arange(-20, 321) * period
+    assert m.count_periods(edges, start, start + 150 * period) == 150            # half the window: half the count
+    assert m.count_periods(edges, start, stop - 1.4e-12) == 300
+    assert m.count_edges(edges - 1e-12, start, stop) == 300                       # the old count's two reads
+    assert m.count_edges(edges + 1e-12, start, stop + 2e-12) == 301
+    with pytest.raises(m.MeasureError):
+        m.count_periods(edges, stop, start)                                       # empty window
+    with pytest.raises(m.MeasureError):
+        m.count_periods(edges, start, stop + 50 * period)                         # beyond the last edge
+    with pytest.raises(m.MeasureError):
+        m.count_periods(np.delete(edges, 20), start, stop)                        # the start's edge is missing
+
+
+def test_settle_drift_in_both_orders():
+    offsets = [9.0] * 3 + [1.0, 3.0, 2.0, 2.0, 1.0, 3.0, 2.0, 2.0, 3.0, 1.0] + [8.0, 6.0, 7.0, 7.0, 8.0, 6.0, 7.0, 7.0, 8.0, 6.0]
+    assert m.settle_drift(offsets) == pytest.approx(7.0 - 2.0)
+    reverse = offsets[:3] + offsets[13:] + offsets[3:13]
+    assert m.settle_drift(reverse) == pytest.approx(2.0 - 7.0)
+    assert m.settle_drift([5.0] * 20) == 0.0
+    with pytest.raises(m.MeasureError):
+        m.settle_drift([1.0] * 19)
+
+
+def test_tone_amplitude_at_2f():
+    f0 = 6e9
+    t = np.linspace(0, 60e-9, 600001)
+    v = 0.4 + 0.009 * np.sin(2 * np.pi * 2 * f0 * t + 0.7) + 0.02 * np.sin(2 * np.pi * f0 * t)
+    assert m.tone_amplitude(t, v, 2 * f0, 10e-9, 60e-9) == pytest.approx(0.009, rel=1e-3)
+    assert m.tone_amplitude(t, v, f0, 10e-9, 60e-9) == pytest.approx(0.02, rel=1e-3)
+    assert m.tone_amplitude(t, 0.4 + 0 * t, 2 * f0, 10e-9, 60e-9) == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(m.MeasureError):
+        m.tone_amplitude(t, v, 2 * f0, 10e-9, 61e-9)
+
+
 def test_correction_sign():
-    t = np.linspace(0, 20e-9, 2001)
+    t = np.linspace(0, 40e-9, 8001)
+    period, t_edge = 5e-9, 25e-9
     ripple = 0.005 * np.sin(2 * np.pi * 12e9 * t)           # the tank's 2f on the pair: averages out
-    falling = 0.4 - 1e6 * np.clip(t - 5e-9, 0, None) + ripple
-    ok, change = m.correction_sign_ok(t, falling, 5e-9, 5e-9, +100e-12, -1)
+    step = np.clip(t - t_edge, 0, None)
+    falling = 0.4 - 1e6 * step + ripple
+    ok, change = m.correction_sign_ok(t, falling, t_edge, period, +100e-12, -1)
     assert ok == 1 and change == pytest.approx(-2.5e-3, rel=0.05)
-    assert m.correction_sign_ok(t, falling, 5e-9, 5e-9, -100e-12, -1)[0] == 0   # error of the other sign
-    assert m.correction_sign_ok(t, falling, 5e-9, 5e-9, +100e-12, +1)[0] == 0   # gain of the other sign
-    rising = 0.4 + 1e6 * np.clip(t - 5e-9, 0, None)
-    assert m.correction_sign_ok(t, rising, 5e-9, 5e-9, -100e-12, -1)[0] == 1
+    assert m.correction_sign_ok(t, falling, t_edge, period, -100e-12, -1)[0] == 0   # error of the other sign
+    assert m.correction_sign_ok(t, falling, t_edge, period, +100e-12, +1)[0] == 0   # gain of the other sign
+    rising = 0.4 + 1e6 * step
+    assert m.correction_sign_ok(t, rising, t_edge, period, -100e-12, -1)[0] == 1
     with pytest.raises(m.MeasureError):
-        m.correction_sign_ok(t, np.full_like(t, 0.4), 5e-9, 5e-9, 100e-12, -1)
-    with pytest.raises(m.MeasureError):
-        m.correction_sign_ok(t, falling, 2e-9, 5e-9, 100e-12, -1)          # no whole cycle before
+        m.correction_sign_ok(t, falling, 7e-9, period, 100e-12, -1)          # no whole cycles before
+
+
+def test_correction_net_of_drift():
+    """Design review L13: C1 drifting -11 uV a cycle before the enable is no correction."""
+    t = np.linspace(0, 40e-9, 8001)
+    period, t_edge = 5e-9, 25e-9
+    ripple = 0.005 * np.sin(2 * np.pi * 12e9 * t)
+    drift = -11e-6 / period * t                              # the same drift before and after the enable
+    for sign in (+1, -1):
+        ok, change = m.correction_sign_ok(t, 0.4 + sign * drift + ripple, t_edge, period, +100e-12, -1, before=4)
+        assert ok == 0 and abs(change) < 1e-9                # drift alone reads 0, either way
+    weak = 0.4 + drift - 1e6 * np.clip(t - t_edge, 0, None)   # correction -2.5 mV over the cycle's mean
+    ok, change = m.correction_sign_ok(t, weak, t_edge, period, +100e-12, -1, before=4)
+    assert ok == 1 and change == pytest.approx(-2.5e-3, rel=0.05)
+    # a wrong-signed correction (+50 uV) smaller than a right-signed drift (-110 uV a cycle): reads 0
+    wrong = 0.4 + 10 * drift + 2e4 * np.clip(t - t_edge, 0, None)
+    ok, change = m.correction_sign_ok(t, wrong, t_edge, period, +100e-12, -1, before=4)
+    assert ok == 0 and change == pytest.approx(+50e-6, rel=0.05)
+    # the other order: a right-signed correction (-50 uV) against a wrong-signed drift (+110 uV): reads 1
+    right = 0.4 - 10 * drift - 2e4 * np.clip(t - t_edge, 0, None)
+    ok, change = m.correction_sign_ok(t, right, t_edge, period, +100e-12, -1, before=4)
+    assert ok == 1 and change == pytest.approx(-50e-6, rel=0.05)
 
 
 def test_garbled_and_missing_input_fail(tmp_path):
@@ -98,6 +163,14 @@ def test_garbled_and_missing_input_fail(tmp_path):
         m.crossings([0, 1], [0, float("nan")], 0.5)
     with pytest.raises(m.MeasureError):
         m.crossings([0, 1, 2], [0, 1], 0.5)
+    with pytest.raises(m.MeasureError):
+        m.count_periods([1e-9], 0.5e-9, 2e-9)                 # one edge: no period
+    with pytest.raises(m.MeasureError):
+        m.count_periods([2e-9, 1e-9, 3e-9], 1e-9, 3e-9)       # edges out of order
+    with pytest.raises(m.MeasureError):
+        m.tone_amplitude([0, 1e-9], [0, float("inf")], 1e9, 0, 1e-9)
+    with pytest.raises(m.MeasureError):
+        m.settle_drift([float("nan")] * 0)
     with pytest.raises(m.MeasureError):
         m.read_wrdata(tmp_path / "absent.txt", ["v(a)"])
     bad = tmp_path / "bad.txt"

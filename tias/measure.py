@@ -118,6 +118,37 @@ def count_edges(edges, start, stop):
     return int(np.count_nonzero((edges >= start) & (edges < stop)))
 
 
+def nearest_edge(edges, when):
+    """Index of the edge nearest to when; it must lie within half the local period.
+
+    edges are same-direction edge times, rising; the period is their median
+    spacing. An end of a window that falls between two edges takes the nearer one;
+    an end with no edge that near (a missing edge, or a window beyond the
+    waveform) raises MeasureError.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 2 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("need at least two rising edge times in order")
+    k = int(np.argmin(np.abs(edges - when)))
+    period = float(np.median(np.diff(edges)))
+    if abs(edges[k] - when) >= period / 2:
+        raise MeasureError(f"no edge within half a period of {when * 1e9:.4f} ns")
+    return k
+
+
+def count_periods(edges, start, stop):
+    """Whole periods between the edges nearest to start and to stop (design review L3).
+
+    A window's ends fall between edges; counting the edges inside it reads one
+    less or one more when an end lies a little after or before an edge. Counting
+    the periods between the edges nearest each end gives the same whole number
+    either way.
+    """
+    if not stop > start:
+        raise MeasureError(f"window [{start}, {stop}] is empty")
+    return nearest_edge(edges, stop) - nearest_edge(edges, start)
+
+
 def mean_power(t, current, volts, start, stop):
     """Mean of volts * current over [start, stop], current drawn from the supply (positive)."""
     t, current = _series(t, current)
@@ -127,24 +158,71 @@ def mean_power(t, current, volts, start, stop):
     return float(volts * np.mean(np.interp(grid, t, current)))
 
 
-def correction_sign_ok(t, vd, t_edge, period, offset0, dfdvd):
-    """1 when the first correction, at the reference edge t_edge, moves vd the way that reduces the phase error.
+def cycle_means(t, v, starts, period, points=2001):
+    """Mean of v over each whole cycle [s, s + period] for s in starts."""
+    t, v = _series(t, v)
+    starts = np.atleast_1d(np.asarray(starts, dtype=float))
+    if not (t[0] <= starts.min() and starts.max() + period <= t[-1]):
+        raise MeasureError("a cycle to average lies outside the run")
+    return np.array([np.mean(np.interp(np.linspace(s, s + period, points), t, v)) for s in starts])
 
-    The change is the mean of vd over the reference cycle after t_edge less its mean
-    over the cycle before (means over whole cycles, so the tank's ripple on the
-    control pair averages out). offset0 > 0: the reference leads, so the oscillator
-    must speed up; with df/dvd of sign dfdvd, vd must then move by the sign of
-    offset0 * dfdvd (Tias architecture, section 1: the PMOS varactor makes df/dvd
-    negative, so vd must fall). Returns (flag, change).
+
+def correction_sign_ok(t, vc1, t_edge, period, offset0, dfdvd, before=2):
+    """1 when the first correction, at the reference edge t_edge, moves vc1 the way that reduces the phase error.
+
+    vc1 is C1's differential voltage (it integrates the pump's net charge). The
+    change is the mean over the reference cycle after t_edge less the mean over
+    the cycle before (whole cycles, so the tank's 2f ripple averages out), less
+    the drift that vc1 already had: the mean change a cycle over the `before`
+    cycles ahead of that (design review L13). offset0 > 0: the reference leads, so
+    the oscillator must speed up; with df/dvd of sign dfdvd, vd must then move by
+    the sign of offset0 * dfdvd (Tias architecture, section 1). The correction
+    counts only when it stands out of the drift's own unevenness before the
+    enable (the largest departure of those cycles from a straight line, and at
+    least 1 nV): drift alone reads 0. Returns (flag, correction in volts).
     """
-    t, vd = _series(t, vd)
+    t, vc1 = _series(t, vc1)
     if offset0 == 0 or dfdvd == 0:
         raise MeasureError("the initial phase error and df/dvd need a sign")
-    if not (t[0] <= t_edge - period and t_edge + period <= t[-1]):
-        raise MeasureError("the cycles around the first correction lie outside the run")
-    before = np.mean(np.interp(np.linspace(t_edge - period, t_edge, 2001), t, vd))
-    after = np.mean(np.interp(np.linspace(t_edge, t_edge + period, 2001), t, vd))
-    change = float(after - before)
-    if change == 0:
-        raise MeasureError("vd did not move in the first enabled cycle")
-    return int(np.sign(change) == np.sign(offset0) * np.sign(dfdvd)), change
+    if before < 2 or int(before) != before:
+        raise MeasureError("the drift needs at least two whole cycles before the enable")
+    starts = t_edge + period * np.arange(-before - 1, 1)      # before+1 cycles ahead, then the first corrected
+    means = cycle_means(t, vc1, starts, period)
+    ahead, after = means[:-1], means[-1]
+    k = np.arange(len(ahead))
+    slope, intercept = np.polyfit(k, ahead, 1)
+    uneven = float(np.max(np.abs(ahead - (slope * k + intercept))))
+    correction = float(after - ahead[-1] - slope)
+    if abs(correction) <= max(2 * uneven, 1e-9):
+        return 0, correction
+    return int(np.sign(correction) == np.sign(offset0) * np.sign(dfdvd)), correction
+
+
+def settle_drift(offsets, count=10):
+    """Mean of the last count offsets less the mean of the count before (design review L2)."""
+    offsets = np.asarray(offsets, dtype=float)
+    if len(offsets) < 2 * count:
+        raise MeasureError(f"only {len(offsets)} paired cycles, {2 * count} needed")
+    return float(np.mean(offsets[-count:]) - np.mean(offsets[-2 * count:-count]))
+
+
+def tone_amplitude(t, v, f, start, stop, points_per_cycle=40):
+    """Amplitude (peak) of v's component at frequency f over [start, stop].
+
+    The window is cut to a whole number of cycles of f, v resampled on a uniform
+    grid, and projected on cos and sin: a DC level or a tone at another multiple
+    of the window's fundamental reads zero.
+    """
+    t, v = _series(t, v)
+    if not f > 0:
+        raise MeasureError(f"frequency {f} is not positive")
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"window [{start}, {stop}] lies outside the run [{t[0]}, {t[-1]}]")
+    cycles = int(np.floor((stop - start) * f))
+    if cycles < 1:
+        raise MeasureError("the window holds no whole cycle of the tone")
+    n = cycles * points_per_cycle
+    grid = start + np.arange(n) / (points_per_cycle * f)
+    x = np.interp(grid, t, v)
+    phase = 2 * np.pi * f * (grid - start)
+    return float(2 * abs(np.mean(x * np.exp(-1j * phase))))

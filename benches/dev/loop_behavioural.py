@@ -43,10 +43,10 @@ rrs rs ref_in 50
 xbias ib_vco ib_ctl ib_pump ib_cmw ib_lim ib_div2 ib_out vicp vwl vwh thh_p thh_n thl_p thl_n vps vns vdd 0 bias
 xref ref_in ref vdd 0 refbuf
 xpfd ref fb pfd_en up upb dn dnb ph_ok vdd 0 pfd
-xpump up upb dn dnb vp vn trim0 trim1 trim2 trim3 pump_en cm_up cm_dn ib_pump vicp vdd 0 pump
+xpump up upb dn dnb vp vn trim0 trim1 trim2 trim3 pump_en fallback cm_up cm_dn ib_pump vicp vdd 0 pump
 xcmw vp vn up dn cm_up cm_dn cm_hi cm_lo diffmode ib_cmw vwl vwh vdd 0 cmwin
 xlim vp vn lim_hi lim_lo ib_lim thh_p thh_n thl_p thl_n vdd 0 tunelim
-xflt vp vn preset fallback vps vns 0 filter
+xflt vp vn preset fallback vps vns thl_n vdd 0 filter
 xmode diffmode fallback vdd 0 sg13g2_inv_1
 xosc vp vn fb vdd 0 behav_oscdiv f0={f0:.6g} kv={kv:.6g} vd0={vd:.5f}
 * the other bias outputs into diode loads as their blocks present them

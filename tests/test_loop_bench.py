@@ -1,0 +1,79 @@
+"""Known-answer tests of the loop bench's deck helpers (benches/loop.py), no simulation."""
+
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import loop  # noqa: E402
+
+LEVEL = """* a level in the shape of tias_analog
+.subckt tias_analog ref_in out_p fb vdd vss
+xbias ib vps vns vdd vss bias
+xref ref_in ref vdd vss refbuf
+xpfd ref fb en up upb dn dnb ph_ok vdd vss pfd
+xpump up upb dn dnb vp vn
++ ib vdd vss pump
+xcmw vp vn up dn vdd vss cmwin
+xlim vp vn vdd vss tunelim
+xflt vp vn vps vns vss filter
+xvco tank_p tank_n ct ib vdd vss vco
+xd15 tank_p tank_n fb vdd vss div15
+cwvp vp vss 20f $ wire estimate
+cwup up vss 3f $ wire estimate
+cwref ref vss 5f $ wire estimate
+cwfb fb vss 5f $ wire estimate
+.ends tias_analog
+"""
+
+
+@pytest.fixture
+def level(tmp_path, monkeypatch):
+    (tmp_path / "levels").mkdir()
+    path = tmp_path / "levels" / "tias_analog.spice"
+    path.write_text(LEVEL)
+    monkeypatch.setattr(loop, "ROOT", tmp_path)
+    return path
+
+
+def test_statements_join_continuations():
+    assert loop.statements("xa 1 2\n+ 3 sub\nr1 a b 1k") == ["xa 1 2 3 sub", "r1 a b 1k"]
+
+
+def test_vectors_for_save():
+    assert loop.vectors(["v(a)-v(b)", "i(vdd)", "v(a)", "v(x.c1p)-v(x.c1n)"]) == "v(a) v(b) i(vdd) v(x.c1p) v(x.c1n)"
+
+
+def test_group_level_keeps_the_filter_and_drops_the_blocks_ahead(level):
+    text = loop.group_level(0.40)
+    names = [line.split()[0] for line in text.split("\n") if line and not line.startswith("*")]
+    assert ".subckt" in names and "xflt" in names and "xvco" in names and "xbias" in names
+    for gone in ("xref", "xpfd", "xpump", "xcmw", "xlim", "cwup", "cwref"):   # wires left on no block go too
+        assert gone not in names
+    assert "cwvp" in names and "cwfb" in names
+    assert "vgrp_p grp_p vss dc 0.70000" in text and "vgrp_n grp_n vss dc 0.30000" in text
+    assert text.rstrip().endswith(".ends tias_group") and ".subckt tias_group" in text
+
+
+def test_group_level_vd_of_the_other_sign(level):
+    text = loop.group_level(-0.10)
+    assert "vgrp_p grp_p vss dc 0.45000" in text and "vgrp_n grp_n vss dc 0.55000" in text
+
+
+def test_group_level_refuses_a_level_without_a_block(level):
+    level.write_text(LEVEL.replace("xref ref_in ref vdd vss refbuf\n", ""))
+    with pytest.raises(loop.BenchError):
+        loop.group_level(0.40)
+
+
+def test_preset_taken_refuses_a_start_off_the_preset():
+    import numpy as np
+    t = np.linspace(0, 10e-9, 2001)
+    ripple = 0.005 * np.sin(2 * np.pi * 12e9 * t)
+    assert loop.preset_taken(t, 0.418 + ripple, 0.418) == pytest.approx(0.418, abs=1e-3)
+    assert loop.preset_taken(t, 0.430 + ripple, 0.418) == pytest.approx(0.430, abs=1e-3)   # 12 mV: taken
+    with pytest.raises(loop.BenchError):
+        loop.preset_taken(t, 0.194 + ripple, 0.418)              # the fast corner's false start (vd 0.19 V)
+    with pytest.raises(loop.BenchError):
+        loop.preset_taken(t, 0.450 + ripple, 0.418)              # 32 mV high

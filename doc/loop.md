@@ -5,46 +5,106 @@ block as transistors (levels/tias_analog.spice over the cells), at one corner. T
 logic's outputs are preset codes through kit buffers (band, mode, preset, trim code
 8, pump enable high; the PFD's enable closes the loop); the reference is a 200 MHz
 pulse with 60 ps edges through 50 ohm into refbuf; out_p/out_n drive adcload. The
-only sources in the deck are the supply, the reference generator and the logic's
-register levels ahead of the kit buffers.
+only sources in the closed deck are the supply, the reference generator and the
+logic's register levels ahead of the kit buffers.
 
 ## Runs at each corner
 
-1. Band: the oscillator group alone (vco, coil, varactors, bank, ctlbuf, bias, div2,
-   div15, outbuf, adcload; the control pair through 6.8 kohm) at vd = 0.40 V in each
-   of the 8 bands, 8 ns each: the band nearest 6.0 GHz, and df/dvd from a second
-   point 50 mV higher (negative, as the sign chain needs).
-2. Settle: the same group for 80 ns at the predicted vd, the frequency of its last
-   25 ns (after the control pair and the tail settle from the tank's start); a second
-   run and the secant through the two set vd at the lock point.
-3. Closed: the whole loop from that vd (the filter's C1 and C2 preset by .ic), the
-   PFD held in reset. At 70 ns the run stops; the deck measures the feedback and
-   reference edges, moves the reference's delay so that its edge at the PFD leads a
-   feedback edge by 100 ps, sets the PFD's enable 1 ns before it, and resumes for
-   80 reference cycles. Step: 40 a 6 GHz cycle (4.17 ps), trapezoidal, KLU.
+1. Band: the oscillator group at vd = 0.40 V, 8 ns a band, from band 4 towards
+   6.0 GHz until the frequency crosses it; df/dvd from a second point 50 mV higher
+   (negative, as the sign chain needs). The group deck is the level itself without
+   the PFD, pump, window, limits and reference buffer: the filter cell, wires and
+   every block after it stay, and the pump's DC output is a source through 6.8 kohm
+   on each control node. It is read from the level at each run, so it follows the
+   cells' ports.
+2. First guess: the group deck for 60 ns (the closed run's open phase) at the vd that
+   the gain predicts, frequency over its last 25 ns, one secant step.
+3. Closed: the whole loop from that vd (the filter's C1 and C2 preset by .ic), the PFD
+   held in reset, in one ngspice driven through its pipe (`ngspice -p`). At 60 ns it
+   stops; the bench reads the whole deck's own frequency over the last 25 ns of this
+   open phase (open_ferr_mhz). Off by more than 0.5 MHz, that start ends and the whole
+   loop starts again at a secant step of vd (at most three starts; design review L1).
+   The bench also refuses a run whose vd over 1 to 3 ns is more than 20 mV from the preset
+   (doc/failures/loop-op-preset.md). Otherwise the bench moves the reference's delay so that its edge at the PFD leads a
+   feedback edge by 100 ps, sets the PFD's enable 1 ns before it and resumes.
+4. Settling rule (design review L2): from 30 reference cycles after the enable, the run
+   stops every 5 cycles; it ends when the mean phase error of the last ten cycles is
+   within 5 ps of the mean of the ten before (settle_drift_ps), or at 100 cycles, the
+   cap. Step: 40 a 6 GHz cycle (4.17 ps), trapezoidal; KLU in the closed deck.
 
-Figures (definitions in the locked limits): phase_err_ps is the magnitude of the mean
+Figures (the locked rows' definitions): phase_err_ps is the magnitude of the mean
 t_fb - t_ref over the last ten reference cycles; phase_pp_ps its peak-to-peak;
-count_err the output's cycles (zero crossings of out_p - out_n) in those ten cycles
-less 300; correction_ok compares the change of the filter's C1 differential voltage
-over the first corrected cycle with the cycle before (C1 integrates the pump's net
-charge; the control nodes carry the tank's 2f ripple); power_mw the mean supply power
-over the last ten cycles.
+count_err the whole output periods (rising zero crossings of out_p - out_n) between the
+output edges nearest the two ends of those ten cycles, less 300 (design review L3: a
+count of the edges inside the window read -1 when an end fell a few ps after an edge);
+correction_ok compares the change of C1's differential voltage over the first
+corrected cycle with the cycle before, less C1's drift a cycle over the four cycles
+before that (design review L13), and reads 1 only when the sign reduces the initial
+error and the correction stands out of the drift's own unevenness; power_mw the mean
+supply power over the last ten cycles. The project's own: open_ferr_mhz (row
+loop_open_ferr, within +-1 MHz), settle_drift_ps (row loop_settle_drift, at most 5 ps),
+vp_2f_mv (design review R11: amplitude of the tank's 2f on vp over the last ten
+cycles, the component at twice the output frequency measured there), and the notes
+cycles_run, starts, band, vd, the gain and the CPU seconds (cpu_band_s, cpu_guess_s,
+cpu_loop_s, cpu_total_s; cpu_model_s for the model's block runs). When the model
+package is there, the bench measures the model's loop inputs at the corner
+(model.characterise.measure_loop_inputs), runs the model from the measured state at
+closing (band, vd, open-phase frequency error, first phase error) for as many cycles
+as were measured and prints step_err_pct (row model_agreement); run by hand with
+`--plot` it draws doc/plots/lock_transient_<corner>.png.
+
+The tests of the measures are in tests/test_measure.py: output edges 1 ps either side
+of both window ends in all four orders, C1's drift alone reading 0 (either sign), a
+wrong-signed correction smaller than a right-signed drift reading 0 and the reverse 1,
+the settling drift in both orders, the 2f amplitude beside a tone at f and a DC level,
+and missing or garbled inputs.
+
+Three corners at once need one `--out` folder each (`signoff sim signoff/tias.toml loop
+--corner C --out build/signoff/tias.sim.loop.C`): signoff sim empties its folder first.
+`make loop` runs the bench at tt through `signoff sim`; it fails only when the bench
+fails (a simulation error, a crash, a figure it can't measure: the bench then writes
+no loop_figures.txt) or signoff sim can't run; a missed row is printed as unmet.
 
 ## CPU time (design review R9)
 
-Recorded from design runs of this bench by hand (tools/devsim --prepare, schematic,
-one core each, 8-core machine with other runs beside them):
+Recorded by the bench itself (cpu_*_s: its ngspice runs' user and system time), one
+core each, on the 8-core machine shared with other runs:
 
-| corner | band runs | settle | closed (70 ns + 80 cycles) | total |
-|---|---|---|---|---|
-| tt (band 4 given, one band run) | 13 s | 56 s | 1430 s | 25 min |
-| fast (all 8 bands) | 57 s | 57 s | 1461 s | 26 min |
+| run | corner | band | first guess | whole loop | total | cycles |
+|---|---|---|---|---|---|---|
+| 8 (design run, schematic) | tt | 31 s | 105 s | 879 s | 1015 s (16.9 min) | 40 |
+| 8 | slow | 34 s | 101 s | 941 s | 1075 s (17.9 min) | 45 |
+| 8 | fast | 32 s | 110 s | 996 s | 1139 s (19.0 min) | 45 |
+| 10 (signoff sim, three at once) | tt | 48 s | 113 s | 845 s | 1005 s, and 149 s of the model's runs | 40 |
+| 10 | slow | 40 s | 109 s | 906 s | 1055 s, and 156 s | 45 |
+| 10 | fast | 46 s | 114 s | 980 s | 1140 s, and 141 s | 45 |
+| 11 (final) | tt | 55 s | 124 s | 970 s | 1149 s, and 148 s | 40 |
+| 11 | slow | 55 s | 140 s | 981 s | 1175 s, and 139 s | 45 |
 
 Under 30 minutes a corner, so the whole transistor loop serves and the split runs of
-the specification are not needed. The PFD's lock sampler (248 of its 358 transistors,
-kit flip-flops) takes close to half the time: a run without it took 23 s against 42 s
-for 10 ns.
+the specification are not needed. Against 21 to 27 minutes before: the settling rule
+ends the run after 40 to 45 cycles instead of 80, the open phase is 60 ns instead of
+70, the band search stops at the crossing, and the lock point's check is the whole
+deck's own open phase instead of separate settle runs. The 15-minute aim is not
+reached: the PFD's lock sampler of kit flip-flops is still about half of the whole
+deck's time (a run without it took 23 s against 42 s for 10 ns), and the whole deck
+costs about 3.4 s of CPU a ns here.
+
+Time step. The bench runs at 40 steps a 6 GHz cycle (4.17 ps); the project's rule is 50
+for frequency unless 40 is shown to agree. Shown once at tt (design runs with tools/devsim
+--prepare and the bench by hand, the same netlist snapshot of the work-tree cells of 04:13,
+both held at 40 cycles after the enable; TIAS_LOOP_STEPS=50 TIAS_LOOP_CYCLES=40 for the
+second):
+
+| steps a cycle | phase_err_ps | phase_pp_ps | count_err | correction_ok | settle_drift_ps | open_ferr_mhz | CPU |
+|---|---|---|---|---|---|---|---|
+| 40 (run 8) | 24.060 | 0.872 | 0 | 1 | 4.398 | 0.152 | 1015 s |
+| 50 | 24.735 | 0.696 | 0 | 1 | 4.784 | 0.021 | 1321 s (and 134 s of the model's runs) |
+
+The figures agree within 1 ps (0.68 ps on the phase error, 0.18 ps on its peak-to-peak)
+at 30 % less CPU, so the bench keeps 40. The oscillator itself runs about 3 MHz slower at
+50 steps at the same vd (the lock point moved from vd 0.4210 to 0.4252 V): trapezoidal
+integration's frequency error, which the bench's own prediction at the same step absorbs.
 
 ## Recorded attempts at the lock rows (schematic)
 
@@ -57,17 +117,36 @@ for 10 ns.
 | 5, `signoff run` in the work tree | steering pump, div2 bias | 91.3 / 16.4 / - / 1 (band 3) | 58.2 / 14.7 / 0 / 1 | 21.8 / 3.0 / 0 / 1 |
 | 6, CI on a clean clone | VCO tail filter 12 ns | 77.0 / 15.5 / -1 / 1 | 46.4 / 14.8 / 0 / 1 | 14.2 / 1.2 / 0 / 1 |
 | 7, CI on a clean clone | secant settle of the lock point | 71.0 / 13.2 / -1 / 1 | 48.2 / 15.1 / 0 / 1 | 18.3 / 2.9 / 0 / 1 |
+| 8, design run (tools/devsim --prepare, the bench by hand), work-tree cells of 04:13 | lock point from the group with the filter and checked on the whole deck's open phase (L1); settling rule (L2); count of whole periods (L3); correction net of drift (L13); the blocks of that time (varactor with a shared C_f node, filter, pump, PFD, regulated VCO current) | 24.1 / 0.87 / 0 / 1 (band 3) | 38.7 / 1.52 / 0 / 1 (band 2) | 26.9 / 1.62 / 0 / 1 (band 3) |
+| 9, `signoff sim ... loop --corner C --out build/signoff/tias.sim.loop.C`, slow and fast, work tree of 04:38 | the model comparison (step_err_pct) added | - | no figure: the bench exited 1 in the model comparison (doc/failures/loop-model-band.md) | 24.5 / 1.58 / 0 / 1 (band 3) |
+| 10, the same command at tt, slow and fast at once, work tree of 05:05 | band 3's slot filled for the model's start | 21.5 / 0.81 / 0 / 1 (band 3) | 33.5 / 0.44 / 0 / 1 (band 2) | 24.6 / 1.63 / 0 / 1 (band 3) |
+| 11 (final), the same command, `--out build/signoff/tias.sim.loop.final-C`, work tree of 05:28 (pfd, div2 and vco changed since run 10) | none in the bench | 21.6 / 0.71 / 0 / 1 (band 3) | 33.2 / 1.01 / 0 / 1 (band 2) | no valid figure: the run started away from its preset (doc/failures/loop-op-preset.md); stopped at 30 cycles with the mean of the last ten at +581 ps |
 
-Figures: phase_err_ps / phase_pp_ps / count_err / correction_ok. Power at tt 13.56 mW
-(run 7). CPU in run 7 (one core each, three corners side by side with the other
-benches): band 53-56 s, settle 89-92 s, closed 1339-1482 s: 25 to 27 minutes a corner.
+Figures: phase_err_ps / phase_pp_ps / count_err / correction_ok.
 
-What is left: at tt (band 3) the whole loop runs 6 to 9 MHz faster in its open phase
-than the oscillator group alone at the same vd (open_ferr_mhz 7.0 in run 7, 9.3 in
-run 6), so the loop closes on a frequency step as well as the 100 ps phase step, and
-the phase error (undershoot to about -70 ps, then the filter zero's slow tail, about
-50 cycles) has not settled in 80 cycles. The difference between the two decks is not
-found yet (candidates: the pump's dummy-node followers, cmwin and tunelim on the
-control pair, supply coupling from the PFD). Second, vp carries the two varactors'
-6 pF of C_f behind 450 ohm, against about 1 pF on vn (design review S2): the pair's
-dynamics are lopsided. Both are open in signoff/pending.
+Run 8 in full (tt / slow / fast): open_ferr_mhz 0.152 / 0.093 / 0.268; settle_drift_ps
+4.40 / 4.98 / 2.08 after 40 / 45 / 45 cycles; vp_2f_mv 0.49 / 0.14 / 0.99; the signed
+phase error -24.1 / -38.7 / -26.9 ps; power 17.4 / 16.1 / 19.9 mW; one start each. The
+loop pulls the 100 ps step in without overshoot past its final value (zero crossed
+after about 16 cycles) and settles on a static offset with the feedback ahead of the
+reference: about -24 ps at tt, the PFD's unequal input edges of design review L15 and
+the pump's balance (L16).
+
+Run 9 at fast: open_ferr_mhz 0.240, settle_drift_ps 1.74 after 45 cycles, vp_2f_mv 0.99,
+step_err_pct 9.01; CPU 1244 s and 136 s of the model's block runs.
+
+Run 10 in full (tt / slow / fast): open_ferr_mhz -0.038 / 0.052 / 0.249; settle_drift_ps
+4.35 / 4.68 / 1.80 after 40 / 45 / 45 cycles; vp_2f_mv 0.49 / 0.14 / 0.99; power 17.5 /
+16.2 / 20.0 mW; step_err_pct 12.41 / 27.87 / 8.97 (model_agreement unmet at slow);
+CPU of the loop bench 1005 / 1055 / 1140 s, and 149 / 156 / 141 s of the model's block
+runs (cpu_model_s). One start each.
+
+Run 11 in full (tt / slow): open_ferr_mhz -0.023 / 0.005; settle_drift_ps 4.42 / 4.49
+after 40 / 45 cycles; vp_2f_mv 0.48 / 0.14; power 17.6 / 16.3 mW; step_err_pct 12.27 /
+27.86; CPU of the loop bench 1149 / 1175 s, and 148 / 139 s of the model's block runs.
+At fast the whole loop's operating point did not take the preset (vd 0.19 V instead of
+0.418 V at the start): its three starts ran +135, -111 and -68 MHz off N f_ref at vd
+0.418, 0.626 and 0.532 V, the third closed with that error, and the run was stopped
+(its figures would not describe a closing from the preset). The bench now refuses such a
+start; no run was made after that change. The fast corner's last valid figures are run
+10's, on the cells of 05:05.
