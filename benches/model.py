@@ -1,0 +1,264 @@
+#!/usr/bin/env python3
+"""Model bench (sign-off bench `model`): the Tias loop model at one corner.
+
+Measures its own inputs at the corner from the transistor cells through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST (model.characterise.measure: every band's tuning at -40, 27, 125 C, the
+pump's currents, the PFD's overlap and window, the comparators' trip points, the control
+network's .ac response), writes them to $SIGNOFF_DIR/model_params.json, and runs the model:
+
+  bw_mhz, pm_deg      differential mode (binding): the linearised loop (model.linear) at the
+                      lock points of 196, 200 and 204 MHz at the corner's temperature and over
+                      the whole span between the measured thresholds, every band, at -40, 27
+                      and 125 C; pm_deg the least margin, bw_mhz the bandwidth nearest its
+                      limits (the least of bw_min/2.5 and 6/bw_max), bw_min_mhz, bw_max_mhz
+  bw_fallback_mhz, pm_fallback_deg, bw_fallback_min_mhz, bw_fallback_max_mhz
+                      the same in fallback mode (printed, not binding)
+  fallback_locked     1 when the plant (model.plant) in fallback mode locks at 196, 200 and
+                      204 MHz: from the fallback preset, closed at the worst phase (half a
+                      period), the phase error inside the lock window for the last 64 of
+                      FALLBACK_CYCLES cycles; diff_locked the same in differential mode
+  jitter_fs           at tt, when model.noise is there: its estimate, 10 kHz to 100 MHz,
+                      shaped by the loop at the 200 MHz lock point (an estimate)
+  ramp_searches, ramp_relock_us
+                      the logic's closed-loop runner (benches/logic/run.py --case ramp) with
+                      this corner's parameter set
+  cpu_*_s             CPU seconds of each part (ngspice children and this process)
+
+With --lock (bench `model_lock`, the short bench that the circuit fault aims at) only the
+lock points' linear loop: pm_deg, bw_mhz, bw_min_mhz, bw_max_mhz (see main_lock).
+
+Every figure is from the model, fed by schematic simulations of this corner. Exits non-zero
+when a simulation fails or a figure can't be measured.
+"""
+
+import json
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import characterise, linear, params as mparams  # noqa: E402
+from model.plant import Plant  # noqa: E402
+
+JOBS = int(os.environ.get("TIAS_MODEL_JOBS", "1"))
+FALLBACK_CYCLES = 8000            # 40 us at 200 MHz
+BW_MIN, BW_MAX = 2.5e6, 6.0e6     # the loop_bandwidth row's limits, to pick the nearest
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set: run this bench through signoff (or tools/devsim --prepare)")
+    return value
+
+
+def cpu_now():
+    t = os.times()
+    return t.user + t.system + t.children_user + t.children_system
+
+
+def nearest_limit(bw_min, bw_max):
+    """The bandwidth of least margin against 2.5 to 6 MHz (ratio to its limit)."""
+    return bw_min if bw_min / BW_MIN <= BW_MAX / bw_max else bw_max
+
+
+def lock_run(p, f_ref, mode, temp, cycles=FALLBACK_CYCLES, hold=64):
+    """Close the plant at the lock point of f_ref; (locked, cycles to lock, last phase error)."""
+    lv = p["levels"]
+    pl = Plant(p, f_ref_hz=f_ref, temp_c=temp)
+    band, vd = mparams.lock_point(pl.tuning, pl.n * f_ref, temp, mode == 1, lv["vd_lo_v"], lv["vd_hi_v"])
+    if vd is None:
+        return 0, None, None, band
+    for _ in range(20):
+        pl.step(band, mode, True, False, 8)
+    pl.cycles_left = pl.n / 2                      # the worst closing phase: half a period
+    run_ok, first = 0, None
+    flags = []
+    for k in range(cycles):
+        fl = pl.step(band, mode, False, True, 8)
+        ok = fl.ph_ok
+        flags.append(ok)
+        run_ok = run_ok + 1 if ok else 0
+        if run_ok == 32 and first is None:
+            first = k - 31
+    locked = int(len(flags) >= hold and all(flags[-hold:]))
+    return locked, first, pl.phase_err_s, band
+
+
+def ramp(params_path, work):
+    """The logic's runner; (searches, relock_us) or a reason it was not run."""
+    runner = ROOT / "benches" / "logic" / "run.py"
+    if not runner.is_file():
+        return None, "the logic's closed-loop runner benches/logic/run.py is not there"
+    cmd = [sys.executable, "-m", "benches.logic.run", "--case", "ramp", "--params", str(params_path),
+           "--build", str(pathlib.Path(work) / "logic_ramp")]
+    with open(pathlib.Path(work) / "ramp.log", "w") as log:
+        done = subprocess.run(cmd, cwd=ROOT, stdout=subprocess.PIPE, stderr=log, text=True)
+    (pathlib.Path(work) / "ramp.out").write_text(done.stdout)
+    if done.returncode != 0:
+        raise BenchError(f"the ramp runner failed (exit {done.returncode}); see {work}/ramp.log")
+    figs = {}
+    for name in ("ramp_searches", "ramp_relock_us"):
+        mt = re.search(rf"(?m)^{name} = (\S+)\s*$", done.stdout)
+        if not mt:
+            raise BenchError(f"the ramp runner printed no {name}")
+        try:
+            figs[name] = float(mt[1])
+        except ValueError:
+            raise BenchError(f"the ramp runner printed {name} = {mt[1]!r}, not a number") from None
+    return figs, None
+
+
+def jitter(header, netlist, work, p, loop):
+    try:
+        from model import noise
+    except ImportError as e:
+        return None, f"model.noise is not importable ({e})"
+    if not (hasattr(noise, "measure") and hasattr(noise, "jitter_fs")):
+        return None, "model.noise has no measure() and jitter_fs() yet"
+    temp = float(p["temp_c"])
+    pt = loop.lock_points(temp, 0, refs=(200e6,))[0]
+    if pt["vd"] is None:
+        raise BenchError("no 200 MHz lock point for the jitter estimate")
+    g = linear.open_loop(p, pt["band"], pt["vd"], 200e6, temp, 0)
+    sources = noise.measure(header, netlist, work, p, JOBS)
+    total, by = noise.jitter_fs(sources, g, 1e4, 1e8)
+    if hasattr(noise, "plot"):
+        noise.plot(sources, g, str(pathlib.Path(work) / "phase_noise.png"))
+    return (total, by), None
+
+
+def main_lock():
+    """--lock (bench `model_lock`): the linear loop at the lock points only, from the short
+    characterisation (model.characterise.measure_lock_inputs): pm_deg, bw_mhz (nearest its
+    limits), bw_min_mhz, bw_max_mhz at 196, 200 and 204 MHz, the corner's temperature."""
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    work = pathlib.Path(env("SIGNOFF_DIR"))
+    temp = float(env("SIGNOFF_TEMP"))
+    work.mkdir(parents=True, exist_ok=True)
+    c0 = cpu_now()
+    p = characterise.measure_lock_inputs(header, netlist, work, JOBS)
+    (work / "model_lock_params.json").write_text(json.dumps(p, indent=1) + "\n")
+    rows = linear.Loop(p).lock_points(temp, 0)
+    for r in rows:
+        if r["vd"] is None or r["bw_hz"] is None or r["pm_deg"] is None:
+            raise BenchError(f"no lock point or no figure for {r['f_ref_hz'] / 1e6:.0f} MHz in band {r['band']}")
+        print(f"note: lock {r['f_ref_hz'] / 1e6:.0f} MHz band {r['band']} vd {r['vd']:.3f} V "
+              f"Kvco {r['kvco_hz_per_v'] / 1e6:.0f} MHz/V bw {r['bw_hz'] / 1e6:.3f} MHz pm {r['pm_deg']:.2f} deg")
+    bw_min, bw_max, pm_min = linear.worst(rows)
+    print(f"pm_deg = {pm_min:.6g}")
+    print(f"bw_mhz = {nearest_limit(bw_min, bw_max) / 1e6:.6g}")
+    print(f"bw_min_mhz = {bw_min / 1e6:.6g}")
+    print(f"bw_max_mhz = {bw_max / 1e6:.6g}")
+    print(f"cpu_total_s = {cpu_now() - c0:.1f}")
+    return 0
+
+
+def main():
+    if "--lock" in sys.argv[1:]:
+        return main_lock()
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    work = pathlib.Path(env("SIGNOFF_DIR"))
+    corner = env("SIGNOFF_CORNER")
+    temp = float(env("SIGNOFF_TEMP"))
+    work.mkdir(parents=True, exist_ok=True)
+    cpu = {}
+    c0 = cpu_now()
+    p = characterise.measure(header, netlist, work, corner, JOBS)
+    path = work / "model_params.json"
+    mparams.save(p, path)
+    cpu["characterise"] = cpu_now() - c0
+    for key, seconds in p["runs"]["cpu_s"].items():
+        print(f"cpu_{key}_s = {seconds:.1f}")
+    net = p["network"]
+    print(f"note: network fit R {net['r_p']:.0f}/{net['r_n']:.0f} ohm, C1 {net['c1_p'] * 1e12:.2f}/{net['c1_n'] * 1e12:.2f} pF, "
+          f"C2 {net['c2_p'] * 1e12:.2f}/{net['c2_n'] * 1e12:.2f} pF, R_ct {net['r_ct']:.0f} ohm, C_f {net['c_f'] * 1e12:.2f} pF, "
+          f"ctlbuf {net['f_ctl_hz'] / 1e6:.1f} MHz; fit within {net['fit_err_db']:.2f} dB, {net['fit_err_deg']:.1f} deg (0.1-30 MHz)")
+
+    c1 = cpu_now()
+    loop = linear.Loop(p)
+    figs = {}
+    for mode, tag in ((0, ""), (1, "_fallback")):
+        lock = loop.lock_points(temp, mode)
+        for r in lock:
+            if r["vd"] is None:
+                raise BenchError(f"mode {mode}: no lock point for {r['f_ref_hz'] / 1e6:.0f} MHz in band {r['band']}")
+            print(f"note: mode {mode} lock {r['f_ref_hz'] / 1e6:.0f} MHz band {r['band']} vd {r['vd']:.3f} V "
+                  f"Kvco {r['kvco_hz_per_v'] / 1e6:.0f} MHz/V bw {r['bw_hz'] / 1e6:.3f} MHz pm {r['pm_deg']:.2f} deg")
+        span = loop.span(mode)
+        rows = lock + span
+        bw_min, bw_max, pm_min = linear.worst(rows)
+        if bw_min is None:
+            bad = [r for r in rows if r["bw_hz"] is None or r["pm_deg"] is None][:3]
+            raise BenchError(f"mode {mode}: bandwidth or margin not found at {bad}")
+        lo = min(rows, key=lambda r: r["bw_hz"])
+        hi = max(rows, key=lambda r: r["bw_hz"])
+        pm = min(rows, key=lambda r: r["pm_deg"])
+        for what, r in (("bw_min", lo), ("bw_max", hi), ("pm_min", pm)):
+            print(f"note: mode {mode} {what} at band {r['band']} vd {r['vd']:.3f} V {r['temp_c']:g} C "
+                  f"Kvco {r['kvco_hz_per_v'] / 1e6:.0f} MHz/V: bw {r['bw_hz'] / 1e6:.3f} MHz pm {r['pm_deg']:.2f} deg")
+        figs[f"bw{tag}_mhz"] = nearest_limit(bw_min, bw_max) / 1e6
+        figs[f"bw{tag}_min_mhz"] = bw_min / 1e6
+        figs[f"bw{tag}_max_mhz"] = bw_max / 1e6
+        figs[f"pm{tag}_deg"] = pm_min
+        figs[f"bw{tag}_lock_min_mhz"] = min(r["bw_hz"] for r in lock) / 1e6
+        figs[f"bw{tag}_lock_max_mhz"] = max(r["bw_hz"] for r in lock) / 1e6
+        figs[f"pm{tag}_lock_deg"] = min(r["pm_deg"] for r in lock)
+    cpu["linear"] = cpu_now() - c1
+
+    c2 = cpu_now()
+    for mode, name in ((1, "fallback_locked"), (0, "diff_locked")):
+        all_ok = 1
+        for f_ref in (196e6, 200e6, 204e6):
+            ok, first, err, band = lock_run(p, f_ref, mode, temp)
+            all_ok &= ok
+            when = f"{first / f_ref * 1e6:.2f} us" if first is not None else "never"
+            print(f"note: mode {mode} closed at {f_ref / 1e6:.0f} MHz band {band}: locked {ok}, "
+                  f"32 ph_ok from {when}, last phase error {0 if err is None else err * 1e12:.2f} ps")
+        figs[name] = all_ok
+    cpu["plant"] = cpu_now() - c2
+
+    if corner == "tt" and os.environ.get("TIAS_MODEL_NOISE", "1") != "0":
+        c3 = cpu_now()
+        res, why = jitter(header, netlist, work, p, loop)
+        if res is None:
+            print(f"note: jitter not estimated: {why}")
+        else:
+            total, by = res
+            figs["jitter_fs"] = total
+            for k, v in by.items():
+                print(f"note: jitter estimate from {k}: {v:.1f} fs")
+        cpu["noise"] = cpu_now() - c3
+
+    if os.environ.get("TIAS_MODEL_RAMP", "1") != "0":
+        c4 = cpu_now()
+        res, why = ramp(path, work)
+        if res is None:
+            print(f"note: ramp not run: {why}")
+        else:
+            figs.update(res)
+        cpu["ramp"] = cpu_now() - c4
+
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    for k, v in cpu.items():
+        print(f"cpu_{k}_s = {v:.1f}")
+    print(f"cpu_total_s = {sum(cpu.values()):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, characterise.BenchError, mparams.ParamError, characterise.m.MeasureError,
+            characterise.osc.BenchError) as e:
+        print(f"model bench failed: {e}", file=sys.stderr)
+        sys.exit(1)

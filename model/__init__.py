@@ -1,0 +1,1 @@
+"""Tias loop model: sampled plant, linear loop, characterisation, agreement (model); noise (model.noise)."""

@@ -1,0 +1,819 @@
+"""Measure a Tias model parameter set from block simulations at one corner.
+
+    measure(header, netlist, workdir, corner_name, jobs=1) -> dict
+    measure_loop_inputs(header, netlist, workdir, band) -> dict   (what the agreement needs)
+    python3 -m model.characterise --corner tt --out FILE          (prepares its own header
+                                                                   and netlist from cells/)
+
+Every run is ngspice on the transistor cells through the header and netlist that sign-off
+gives (or tools/devsim's, for the command line). The blocks are wired by the level's own
+lines (levels/tias_analog.spice, inlined at the top of each deck, so its internal nodes can
+be driven and probed); no value of a circuit is typed here. Runs:
+
+  tuning      benches/osc.py's sweep(): each band's f(vd) at -40, 27, 125 C, vcm 0.50 V,
+              on the grid VD_GRID (the oscillator group with its real loads)
+  fallback    the same deck with ctlbuf off and vn at vss: f against vp in the lock bands
+              at the corner's temperature (the fallback tuning)
+  cm          the same deck at vcm 0.50 -/+ CM_STEP in the 6 GHz band: the common-mode gain
+  dc          bias and pump (its en, trim and fallback pins driven), vp and vn held by
+              sources: each side's up and dn current over vd (vcm 0.50), in fallback (vn at
+              vss) over vp, the window's I_off, the trim step; the filter's fallback switch
+              (its conductance); the ladder's thresholds, window levels and presets
+  comp        tunelim and cmwin with vd and vcm ramped up and down: trip points, hysteresis
+  pfd         the PFD (kit-buffered 50 ohm clocks, the real pump on its outputs) with the
+              phase swept by 50 ps a cycle over +-0.6 ns: the reset overlap (t_overlap) and the lock
+              sampler's window (ph_ok)
+  network     .ac of the control network (every block on vp and vn as the level wires it:
+              pump, filter, varactors, ctlbuf with the oscillator core, cmwin, tunelim):
+              1 A into vp, then into vn; v(vp), v(w) (the varactors' node), v(vn), v(ct).
+              Fitted (5 kHz to 50 MHz, log magnitude and phase) by the circuit the plant
+              uses: per node R + C1, C2 (measured loads in it), R_ct and C_f to w, ctlbuf's
+              second-order response (f_ctl, Q_ctl).
+
+Keys of the parameter set:
+  corner, vdd, temp_c, n_div, about, runs (what made each key, and CPU seconds)
+  tuning: temps_c, vd_v, vcm_v, f_hz{temp: [8 bands][points]} (a band not measured: null)
+  tuning_fallback: temp_c, vp_v, f_hz{band: [points]}
+  cm_gain_hz_per_v
+  pump: vd_v, i_up_vn_a, i_up_vp_a, i_dn_vp_a, i_dn_vn_a (magnitudes, A), i_off_a,
+        trim_step (fraction of the up current a trim code), fallback{vp_v, i_up_vp_a, i_dn_vp_a,
+        i_up_vn_a, i_dn_vn_a}
+  pfd: t_overlap_s, window_s, window_lo_s, window_hi_s
+  network: r_p, c1_p, c2_p, r_ct, c_f, r_n, c1_n, c2_n (ohm, F), f_ctl_hz, q_ctl, g_fallback (S),
+           fit_err_db, fit_err_deg, ac{f_hz, zpp, hwp, znn, hcn: [re, im] lists}
+  levels: vd_hi_v, vd_lo_v, hyst_v, vcm_hi_v, vcm_lo_v, vps_v, vns_v, vpf_v (the fallback
+          preset's level, where the filter has that port), ladder (the taps at DC)
+"""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import threading
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+sys.path.append(str(ROOT / "benches"))
+import osc  # noqa: E402  (benches/osc.py: the oscillator bench's sweep)
+from tias import measure as m  # noqa: E402
+from model.params import N_DIV, save  # noqa: E402
+
+VD_GRID = [0.12, 0.19, 0.30, 0.45, 0.61, 0.66]      # both thresholds and the usable span's ends
+TEMPS = [-40, 27, 125]
+VP_FALLBACK = [0.15, 0.25, 0.40, 0.55, 0.70]        # vp in fallback (vd = vp)
+CM_STEP = 0.02
+PUMP_VD = [-0.1, 0.0, 0.12, 0.19, 0.30, 0.40, 0.50, 0.61, 0.66, 0.80, 1.0]
+PUMP_VP_FALLBACK = [0.0, 0.10, 0.19, 0.30, 0.45, 0.61, 0.70, 0.85]
+LEVEL = ROOT / "levels" / "tias_analog.spice"
+_VCM_LOCK = threading.Lock()
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- netlist reading
+
+def _logical_lines(text):
+    out = []
+    for raw in text.split("\n"):
+        line = raw.rstrip()
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def subckt_ports(netlist, cell):
+    for line in _logical_lines(pathlib.Path(netlist).read_text(errors="replace")):
+        w = line.split()
+        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1].lower() == cell.lower():
+            return [p.lower() for p in w[2:] if "=" not in p]
+    raise BenchError(f"the netlist has no subcircuit {cell}")
+
+
+def subckt_body(netlist, cell):
+    lines, inside = [], False
+    for line in _logical_lines(pathlib.Path(netlist).read_text(errors="replace")):
+        w = line.split()
+        if w and w[0].lower() == ".subckt" and len(w) > 1 and w[1].lower() == cell.lower():
+            inside = True
+            continue
+        if inside and w and w[0].lower() == ".ends":
+            return lines
+        if inside:
+            lines.append(line)
+    raise BenchError(f"the netlist has no subcircuit {cell}")
+
+
+def instance(netlist, name, cell, nodes):
+    """An instance line with nodes given by port name; every port must be named."""
+    ports = subckt_ports(netlist, cell)
+    missing = [p for p in ports if p not in nodes]
+    if missing:
+        raise BenchError(f"{cell}: no node given for port(s) {missing}")
+    return f"{name} {' '.join(nodes[p] for p in ports)} {cell}"
+
+
+def level_lines(netlist, keep=None, drop=(), rebuild=None):
+    """The level's instance lines (tias_analog), to sit at a deck's top: its internal nodes
+    become the deck's. keep: instance names to keep (None = all); rebuild: {instance:
+    {port: node}} rebuilds those instances by port name against the cell's current ports
+    (nodes of ports not named keep the level's node of that port name)."""
+    body = subckt_body(LEVEL, "tias_analog")
+    out = []
+    for line in body:
+        w = line.split()
+        if not w or w[0].startswith("*"):
+            continue
+        name = w[0].lower()
+        if keep is not None and name not in keep:
+            continue
+        if name in drop:
+            continue
+        if rebuild and name in rebuild:
+            cell = [x for x in w[1:] if "=" not in x][-1]
+            ports = subckt_ports(netlist, cell)
+            given = [x for x in w[1:] if "=" not in x][:-1]
+            # the level's own node for each port where the counts agree, else the port's name
+            nodes = dict(zip(ports, given)) if len(given) == len(ports) else {p: p for p in ports}
+            nodes.update(rebuild[name])
+            out.append(instance(netlist, w[0], cell, nodes))
+            continue
+        if name.startswith("x"):
+            cell = [x for x in w[1:] if "=" not in x and x != "$"][-1]
+            try:
+                ports = subckt_ports(netlist, cell)
+            except BenchError:
+                ports = None                        # a kit standard cell
+            n_nodes = len([x for x in w[1:] if "=" not in x]) - 1
+            if ports is not None and n_nodes != len(ports):
+                raise BenchError(f"the level's {w[0]} has {n_nodes} nodes, cell {cell} {len(ports)} ports")
+        out.append(line.split("$")[0].rstrip())
+    return out
+
+
+def filter_port_node(netlist, port):
+    """The level's node on the filter's port `port` (None if the filter has no such port)."""
+    ports = subckt_ports(netlist, "filter")
+    if port not in ports:
+        return None
+    for line in subckt_body(LEVEL, "tias_analog"):
+        w = line.split()
+        if w and w[0].lower() == "xflt":
+            given = [x for x in w[1:] if "=" not in x][:-1]
+            if len(given) == len(ports):
+                return given[ports.index(port)].lower()
+    return None
+
+
+def varactor_node(netlist):
+    """The varactors' common node inside the varactor cell (the PMOS devices' drain)."""
+    for line in subckt_body(netlist, "varactor"):
+        w = line.split()
+        if w and w[0].lower().startswith("x") and any("pmos" in x.lower() for x in w):
+            return w[1].lower()
+    raise BenchError("the varactor cell has no PMOS device")
+
+
+def varactor_instances():
+    return [line.split()[0].lower() for line in subckt_body(LEVEL, "tias_analog")
+            if line.split() and line.split()[-1].lower() == "varactor"]
+
+
+# ---------------------------------------------------------------- running ngspice
+
+def run(workdir, name, text):
+    """Run one deck in workdir; return (its standard output, CPU seconds). BenchError on any
+    failure. Standard error goes to a file of its own (NAME.err), so ngspice's notes never
+    split an echoed value."""
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / f"{name}.sp").write_text(text)
+    log, err = workdir / f"{name}.log", workdir / f"{name}.err"
+    before = os.times()
+    with open(log, "w") as out, open(err, "w") as errs:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out, stderr=errs,
+                              env=os.environ | {"SPICE_USERINIT_DIR": os.environ.get("SPICE_USERINIT_DIR", str(workdir))})
+    after = os.times()
+    text = log.read_text(errors="replace")
+    both = text + "\n" + err.read_text(errors="replace")
+    bad = [ln for ln in both.split("\n")
+           if re.match(r"\s*(Error|ERROR|Fatal)\b|.*[Tt]imestep too small|.*simulation\(s\) aborted|.*no such vector", ln)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log} and {err}")
+    return text, (after.children_user - before.children_user) + (after.children_system - before.children_system)
+
+
+def tagged(text, tag):
+    """Values echoed as 'TAG key = number' lines."""
+    out = {}
+    for mt in re.finditer(rf"(?m)^{tag} (\S+) = (\S+)\s*$", text):
+        try:
+            out[mt[1]] = float(mt[2])
+        except ValueError:
+            raise BenchError(f"{tag} {mt[1]}: not a number: {mt[2]!r}") from None
+    return out
+
+
+def head(header, netlist, title):
+    return f"* {title}\n.include \"{header}\"\n.include \"{netlist}\"\n"
+
+
+def _vdd():
+    return float(os.environ.get("SIGNOFF_VDD", "nan"))
+
+
+# ---------------------------------------------------------------- tuning
+
+def _osc_run(header, netlist, workdir, band, vds, temp, tag, vcm, fallback=False):
+    """Frequencies from benches/osc.py's deck (its stepped run) at vcm; with fallback the
+    control buffer is off (centre tap at vss) and vn is held at vss, vp = vd."""
+    with _VCM_LOCK:
+        saved = osc.VCM
+        osc.VCM = 0.0 if fallback else vcm
+        try:
+            text, _ = osc.deck(header, netlist, band, [2 * v for v in vds] if fallback else list(vds), temp, tag)
+        finally:
+            osc.VCM = saved
+    if fallback:
+        swaps = (("ven enl 0 dc {vdd}", "ven enl 0 dc 0"),)
+        lines = text.split("\n")
+        vn = [k for k, ln in enumerate(lines) if ln.startswith("vnsrc vn_s 0 ")]
+        if len(vn) != 1:
+            raise BenchError("benches/osc.py's deck no longer drives vn as 'vnsrc vn_s 0 ...'")
+        lines[vn[0]] = "vnsrc vn_s 0 dc 0"
+        text = "\n".join(lines)
+        for a, b in swaps:
+            if a not in text:
+                raise BenchError(f"benches/osc.py's deck no longer holds {a!r}")
+            text = text.replace(a, b)
+    workdir = pathlib.Path(workdir)
+    (workdir / f"{tag}_all.txt").unlink(missing_ok=True)
+    osc._run(workdir, tag, text)
+    data = m.read_wrdata(workdir / f"{tag}_all.txt", ["dif", "vct", "iosc"])
+    return [float(osc._window(data, t_end)[0]) for t_end in osc.point_ends(len(vds))]
+
+
+def measure_fallback_tuning(header, netlist, workdir, band, temp):
+    """f against vp in fallback (ctlbuf off, vn at vss), one stepped run."""
+    tag = f"mfb_b{band}_t{int(round(temp))}".replace("-", "m")
+    return _osc_run(header, netlist, workdir, band, VP_FALLBACK, temp, tag, 0.0, fallback=True)
+
+
+def measure_cm_gain(header, netlist, workdir, band, temp, vd=0.40):
+    """df/dvcm at vd: two runs at vcm 0.50 -/+ CM_STEP."""
+    f = []
+    for k, vcm in enumerate((0.50 - CM_STEP, 0.50 + CM_STEP)):
+        tag = f"mcm_b{band}_{k}_t{int(round(temp))}".replace("-", "m")
+        f += _osc_run(header, netlist, workdir, band, [vd], temp, tag, vcm)
+    return (f[1] - f[0]) / (2 * CM_STEP)
+
+
+def measure_tuning(header, netlist, workdir, jobs, temps=TEMPS, bands=range(8)):
+    table = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        fut = {pool.submit(osc.sweep, header, netlist, workdir, b, VD_GRID, t): (t, b) for t in temps for b in bands}
+        for f in concurrent.futures.as_completed(fut):
+            table[fut[f]] = [row[1] for row in f.result()]
+    f_hz = {f"{float(t):g}": [table[(t, b)] if (t, b) in table else None for b in range(8)] for t in temps}
+    return {"temps_c": [float(t) for t in temps], "vd_v": VD_GRID, "vcm_v": osc.VCM, "f_hz": f_hz}
+
+
+def lock_bands(tuning, temp):
+    """Bands a search lands in for 196, 200, 204 MHz at temp (the nearest centre)."""
+    rows = tuning["f_hz"][f"{float(temp):g}"]
+    vd = tuning["vd_v"]
+    i_lo, i_hi = vd.index(0.19), vd.index(0.61)
+    out = set()
+    for f_ref in (196e6, 200e6, 204e6):
+        target = N_DIV * f_ref
+        best = min((b for b in range(8) if rows[b]), key=lambda b: abs((rows[b][i_lo] + rows[b][i_hi]) / 2 - target))
+        out.add(best)
+    return sorted(out)
+
+
+# ---------------------------------------------------------------- dc: pump, levels, fallback switch
+
+def _levels_src(name, node, level):
+    return f"v{name} {node} 0 dc {level}"
+
+
+def dc_deck(header, netlist, vdd):
+    pump_nodes = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "vp": "vpp", "vn": "vnp",
+                  "trim0": "t0", "trim1": "t1", "trim2": "t2", "trim3": "t3", "en": "pen",
+                  "fallback": "fbm", "mode": "fbm", "cm_up": "cmu", "cm_dn": "cmd", "ibias": "ib_pump",
+                  "vicp": "vicp", "vdd": "vdd", "vss": "0"}
+    ports = subckt_ports(netlist, "pump")
+    lines = [head(header, netlist, "model characterisation: pump currents and ladder levels at DC"),
+             "vdd vdd 0 dc {vdd}", "vvss vss 0 dc 0"]
+    lines += level_lines(netlist, keep={"xbias"})
+    lines.append(instance(netlist, "xpump", "pump", {p: pump_nodes.get(p, "__missing__") for p in ports}))
+    # the filter's fallback switch: the level's filter, its pair on nodes of its own, fallback
+    # high, preset low, only vn driven
+    lines += level_lines(netlist, keep={"xflt"}, rebuild={"xflt": {"vp": "fsp", "vn": "fsn", "preset": "0",
+                                                                      "fallback": "vdd", "vss": "0"}})
+    lines += ["ifs 0 fsn dc 100u", "rfsp fsp 0 1g"]
+    for n in ("up", "upb", "dn", "dnb", "t0", "t1", "t2", "t3", "pen", "fbm", "cmu", "cmd"):
+        lines.append(f"v{n} {n} 0 dc 0")
+    lines += ["vap vpp vp dc 0", "van vnp vn dc 0", "vvp vp 0 dc 0.7", "vvn vn 0 dc 0.3",
+              ".options rshunt=1e10", ".control", "set noaskquit"]
+    hi = f"{vdd:.4f}"
+
+    def state(up, dn, cmu=0, cmd=0, trim=8, fb=0):
+        s = [f"alter vup dc = {hi if up else 0}", f"alter vupb dc = {0 if up else hi}",
+             f"alter vdn dc = {hi if dn else 0}", f"alter vdnb dc = {0 if dn else hi}",
+             f"alter vcmu dc = {hi if cmu else 0}", f"alter vcmd dc = {hi if cmd else 0}",
+             f"alter vfbm dc = {hi if fb else 0}", f"alter vpen dc = {hi}"]
+        s += [f"alter vt{k} dc = {hi if (trim >> k) & 1 else 0}" for k in range(4)]
+        return s
+
+    def meas(tag):
+        return ["op", "let ipp = i(vap)", "let inn = i(van)",
+                f"echo \"DC {tag}_p = $&ipp\"", f"echo \"DC {tag}_n = $&inn\""]
+
+    ctl = []
+    for k, vd in enumerate(PUMP_VD):
+        ctl += [f"alter vvp dc = {0.5 + vd / 2:.4f}", f"alter vvn dc = {0.5 - vd / 2:.4f}"]
+        for name, st in (("off", state(0, 0)), ("up", state(1, 0)), ("dn", state(0, 1))):
+            ctl += st + meas(f"d{k}_{name}")
+    ctl += ["alter vvp dc = 0.7", "alter vvn dc = 0.3"]
+    for name, st in (("cmu", state(1, 0, cmu=1)), ("cmd", state(1, 0, cmd=1)), ("t15", state(1, 0, trim=15)),
+                     ("t0", state(1, 0, trim=0)), ("t8", state(1, 0, trim=8))):
+        ctl += st + meas(f"x_{name}")
+    for k, vp in enumerate(PUMP_VP_FALLBACK):
+        ctl += [f"alter vvp dc = {vp:.4f}", "alter vvn dc = 0"]
+        for name, st in (("off", state(0, 0, fb=1)), ("up", state(1, 0, fb=1)), ("dn", state(0, 1, fb=1))):
+            ctl += st + meas(f"f{k}_{name}")
+    ctl += ["let vl = v(fsn)", "echo \"DC vfs = $&vl\""]
+    for n in ("thh_p", "thh_n", "thl_p", "thl_n", "vwl", "vwh", "vps", "vns"):
+        ctl += [f"let q = v({n})", f"echo \"DC lv_{n} = $&q\""]
+    vpf = filter_port_node(netlist, "vpf")
+    if vpf:
+        ctl += [f"let q = v({vpf})", "echo \"DC lv_vpf = $&q\""]
+    lines += ctl + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_dc(header, netlist, workdir, vdd):
+    text, cpu = run(workdir, "m_dc", dc_deck(header, netlist, vdd))
+    v = tagged(text, "DC")
+
+    def get(key):
+        if key not in v:
+            raise BenchError(f"dc run: no value {key}")
+        return v[key]
+
+    pump = {"vd_v": PUMP_VD, "i_up_vn_a": [], "i_up_vp_a": [], "i_dn_vp_a": [], "i_dn_vn_a": []}
+    for k in range(len(PUMP_VD)):
+        off_p, off_n = get(f"d{k}_off_p"), get(f"d{k}_off_n")
+        pump["i_up_vn_a"].append(get(f"d{k}_up_n") - off_n)          # up sources into vn
+        pump["i_up_vp_a"].append(-(get(f"d{k}_up_p") - off_p))       # and sinks from vp
+        pump["i_dn_vp_a"].append(get(f"d{k}_dn_p") - off_p)          # dn sources into vp
+        pump["i_dn_vn_a"].append(-(get(f"d{k}_dn_n") - off_n))       # and sinks from vn
+    t8 = get("x_t8_n") - get("x_t8_p")
+    pump["trim_step"] = ((get("x_t15_n") - get("x_t15_p")) - (get("x_t0_n") - get("x_t0_p"))) / 15 / t8
+    # the window: cm_up adds I_off into both nodes, cm_dn takes it out of both
+    i_off_up = ((get("x_cmu_p") - get("x_t8_p")) + (get("x_cmu_n") - get("x_t8_n"))) / 2
+    i_off_dn = -((get("x_cmd_p") - get("x_t8_p")) + (get("x_cmd_n") - get("x_t8_n"))) / 2
+    pump["i_off_a"] = (i_off_up + i_off_dn) / 2
+    fb = {"vp_v": PUMP_VP_FALLBACK, "i_up_vp_a": [], "i_dn_vp_a": [], "i_up_vn_a": [], "i_dn_vn_a": []}
+    for k in range(len(PUMP_VP_FALLBACK)):
+        off_p, off_n = get(f"f{k}_off_p"), get(f"f{k}_off_n")
+        fb["i_up_vp_a"].append(-(get(f"f{k}_up_p") - off_p))
+        fb["i_dn_vp_a"].append(get(f"f{k}_dn_p") - off_p)
+        fb["i_up_vn_a"].append(get(f"f{k}_up_n") - off_n)
+        fb["i_dn_vn_a"].append(-(get(f"f{k}_dn_n") - off_n))
+    pump["fallback"] = fb
+    vfs = get("vfs")
+    if vfs <= 0:
+        raise BenchError(f"the filter's fallback switch reads {vfs} V at 100 uA")
+    g_fb = 100e-6 / vfs
+    lv = {k[3:]: get(k) for k in v if k.startswith("lv_")}
+    levels = {"vd_hi_v": lv["thh_p"] - lv["thh_n"], "vd_lo_v": lv["thl_p"] - lv["thl_n"],
+              "vcm_hi_v": lv["vwh"], "vcm_lo_v": lv["vwl"], "vps_v": lv["vps"], "vns_v": lv["vns"]}
+    if "vpf" in lv:
+        levels["vpf_v"] = lv["vpf"]                 # the fallback preset's level for vp
+    for key in ("i_up_vn_a", "i_up_vp_a", "i_dn_vp_a", "i_dn_vn_a"):
+        if min(pump[key][2:9]) <= 0:
+            raise BenchError(f"pump {key} is not positive over the usable span: {pump[key]}")
+    return pump, g_fb, levels, cpu
+
+
+# ---------------------------------------------------------------- comparators: trips and hysteresis
+
+def comp_deck(header, netlist, vdd):
+    t_ramp = 5e-6
+    lines = [head(header, netlist, "model characterisation: tunelim and cmwin trip points"),
+             "vdd vdd 0 dc {vdd}", "vvss vss 0 dc 0"]
+    lines += level_lines(netlist, keep={"xbias", "xlim", "xcmw", "xmode"})
+    # vd ramps 0.05 -> 0.75 -> 0.05 V at vcm 0.50, then vcm 0.40 -> 0.60 -> 0.40 at vd 0.40
+    t = [0, t_ramp, 2 * t_ramp, 3 * t_ramp, 4 * t_ramp]
+    vd = [0.05, 0.75, 0.05, 0.40, 0.40]
+    vc = [0.50, 0.50, 0.50, 0.50, 0.50]
+    t += [5 * t_ramp, 6 * t_ramp]
+    vd += [0.40, 0.40]
+    vc += [0.60, 0.40]
+    vc[3] = 0.40
+    vc[4] = 0.40
+    pw_p = " ".join(f"{a:.4g} {c + d / 2:.4f}" for a, c, d in zip(t, vc, vd))
+    pw_n = " ".join(f"{a:.4g} {c - d / 2:.4f}" for a, c, d in zip(t, vc, vd))
+    lines += [f"vvp vp 0 pwl({pw_p})", f"vvn vn 0 pwl({pw_n})", "vfbk fallback 0 dc 0",
+              "vup up 0 dc 0", "vdn dn 0 dc 0"]
+    for n in ("lim_hi", "lim_lo", "cm_hi", "cm_lo", "cm_up", "cm_dn"):
+        lines.append(f"c_{n} {n} 0 2f")
+    lines += [".options method=trap rshunt=1e10", ".control", "set noaskquit",
+              f"tran 2n {6 * t_ramp:.4g} 0 2n", "set wr_singlescale", "set wr_vecnames",
+              "wrdata m_comp.txt v(vp)-v(vn) (v(vp)+v(vn))/2 v(lim_hi) v(lim_lo) v(cm_hi) v(cm_lo)",
+              ".endc", ".end", ""]
+    return "\n".join(lines), t_ramp
+
+
+def measure_comp(header, netlist, workdir, vdd):
+    text, t_ramp = comp_deck(header, netlist, vdd)
+    _, cpu = run(workdir, "m_comp", text)
+    names = ["v(vp)-v(vn)", "(v(vp)+v(vn))/2", "v(lim_hi)", "v(lim_lo)", "v(cm_hi)", "v(cm_lo)"]
+    d = m.read_wrdata(pathlib.Path(workdir) / "m_comp.txt", names)
+    t = d["time"]
+
+    def trip(sig, x, t0, t1, rising):
+        sel = (t >= t0) & (t <= t1)
+        e = m.crossings(t[sel], d[sig][sel], vdd / 2, rising=rising)
+        if len(e) != 1:
+            raise BenchError(f"comparator {sig}: {len(e)} trips between {t0} and {t1} s")
+        return float(np.interp(e[0], t, d[x]))
+
+    vd_, vc_ = names[0], names[1]
+    hi_up = trip("v(lim_hi)", vd_, 0, t_ramp, True)
+    hi_dn = trip("v(lim_hi)", vd_, t_ramp, 2 * t_ramp, False)
+    lo_dn = trip("v(lim_lo)", vd_, t_ramp, 2 * t_ramp, True)
+    lo_up = trip("v(lim_lo)", vd_, 0, t_ramp, False)
+    cmh = trip("v(cm_hi)", vc_, 4 * t_ramp, 5 * t_ramp, True)
+    cml = trip("v(cm_lo)", vc_, 5 * t_ramp, 6 * t_ramp, True)
+    return {"vd_hi_v": hi_up, "vd_lo_v": lo_dn, "hyst_v": ((hi_up - hi_dn) + (lo_up - lo_dn)) / 2,
+            "vcm_hi_v": cmh, "vcm_lo_v": cml}, cpu
+
+
+# ---------------------------------------------------------------- pfd: overlap and lock window
+
+F_FIT_MAX = 5e7                     # the network fit: up to ten times the loop's crossover
+PFD_STEP = 50e-12
+PFD_CYCLES = 24
+
+
+def pfd_deck(header, netlist, vdd):
+    tper = 5e-9
+    t0 = 1e-9 + 2 * tper                              # first fb edge: 2 periods in
+    off0 = -PFD_STEP * PFD_CYCLES / 2
+    tstop = t0 + (PFD_CYCLES + 1) * tper
+    pump_nodes = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "vp": "vp", "vn": "vn",
+                  "trim0": "0", "trim1": "0", "trim2": "0", "trim3": "vdd", "en": "vdd", "fallback": "0",
+                  "mode": "0", "cm_up": "0", "cm_dn": "0", "ibias": "ib_pump", "vicp": "vicp", "vdd": "vdd", "vss": "0"}
+    ports = subckt_ports(netlist, "pump")
+    lines = [head(header, netlist, "model characterisation: PFD overlap and lock window"),
+             "vdd vdd 0 dc {vdd}", "vvss vss 0 dc 0"]
+    lines += level_lines(netlist, keep={"xbias"})
+    lines.append(instance(netlist, "xpump", "pump", {p: pump_nodes.get(p, "__missing__") for p in ports}))
+    lines.append(instance(netlist, "xpfd", "pfd", {"ref": "ref", "fb": "fb", "en": "en", "up": "up", "upb": "upb",
+                                                  "dn": "dn", "dnb": "dnb", "ph_ok": "ph_ok", "vdd": "vdd", "vss": "0"}))
+    lines += [f"vrs rs 0 pulse(0 {{vdd}} 1n 50p 50p {tper / 2 - 50e-12:.6g} {tper:.6g})",
+              "rrs rs rs1 50", "xbr1 rb1 rs1 vdd 0 sg13g2_buf_1", "xbr2 ref rb1 vdd 0 sg13g2_buf_1",
+              f"vfs fs 0 pulse(0 {{vdd}} {t0 + off0:.6g} 50p 50p {tper / 2 - 50e-12:.6g} {tper + PFD_STEP:.6g})",
+              "rfs fs fs1 50", "xbf1 fb1 fs1 vdd 0 sg13g2_buf_1", "xbf2 fb fb1 vdd 0 sg13g2_buf_1",
+              "ven ens 0 pwl(0 0 3n 0 3.05n {vdd})", "xben en ens vdd 0 sg13g2_buf_1",
+              "vvp vp 0 dc 0.7", "vvn vn 0 dc 0.3", "cup up 0 4f", "cdn dn 0 4f", "cok ph_ok 0 2f",
+              ".options method=trap", ".control", "set noaskquit",
+              f"tran 10p {tstop:.6g} 0 10p", "set wr_singlescale", "set wr_vecnames",
+              "wrdata m_pfd.txt v(ref) v(fb) v(up) v(dn) v(ph_ok)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_pfd(header, netlist, workdir, vdd):
+    _, cpu = run(workdir, "m_pfd", pfd_deck(header, netlist, vdd))
+    names = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(ph_ok)"]
+    d = m.read_wrdata(pathlib.Path(workdir) / "m_pfd.txt", names)
+    t, half = d["time"], vdd / 2
+    ref = m.crossings(t, d["v(ref)"], half)
+    fb = m.crossings(t, d["v(fb)"], half)
+    up_r, up_f = m.crossings(t, d["v(up)"], half), m.crossings(t, d["v(up)"], half, rising=False)
+    dn_r, dn_f = m.crossings(t, d["v(dn)"], half), m.crossings(t, d["v(dn)"], half, rising=False)
+    tper = 5e-9
+    rows = []
+    for r in ref:
+        if r < 4e-9:
+            continue
+        f = fb[np.argmin(np.abs(fb - r))] if len(fb) else None
+        if f is None or abs(f - r) > 0.8e-9:
+            continue
+        off = f - r
+        first = min(r, f)
+        ur = up_r[(up_r >= first - 0.2e-9) & (up_r < first + 1.5e-9)]
+        dr = dn_r[(dn_r >= first - 0.2e-9) & (dn_r < first + 1.5e-9)]
+        if len(ur) == 0 or len(dr) == 0:
+            continue
+        uf = up_f[up_f > ur[0]]
+        df = dn_f[dn_f > dr[0]]
+        if len(uf) == 0 or len(df) == 0:
+            continue
+        w_up, w_dn = uf[0] - ur[0], df[0] - dr[0]
+        sample = r + 0.75 * tper                       # ph_ok is registered on ref's falling edge
+        if sample > t[-1]:
+            continue
+        ok = float(np.interp(sample, t, d["v(ph_ok)"])) > half
+        rows.append((off, w_up, w_dn, ok))
+    if len(rows) < PFD_CYCLES // 2:
+        raise BenchError(f"pfd run: only {len(rows)} cycles could be read")
+    rows = np.array(rows, dtype=float)
+    off, w_up, w_dn, ok = rows.T
+    # the overlap: up's width less the phase error where ref leads, dn's where fb leads
+    lead = off > 60e-12
+    lag = off < -60e-12
+    if lead.sum() < 3 or lag.sum() < 3:
+        raise BenchError("pfd run: too few cycles either side of zero phase error")
+    t_ov = 0.5 * (np.mean(w_up[lead] - off[lead]) + np.mean(w_dn[lag] + off[lag]))
+    okk = off[ok > 0.5]
+    if len(okk) == 0:
+        raise BenchError("pfd run: ph_ok never high over the phase sweep")
+    # window edges: halfway between the last ph_ok cycle and the first one without, each side
+    s = np.argsort(off)
+    off_s, ok_s = off[s], ok[s] > 0.5
+    inside = np.nonzero(ok_s)[0]
+    i0, i1 = inside[0], inside[-1]
+    if i0 == 0 or i1 == len(off_s) - 1 or not np.all(ok_s[i0:i1 + 1]):
+        raise BenchError(f"pfd run: the ph_ok window is not one interval inside the sweep: {list(zip(off_s, ok_s))}")
+    w_lo = 0.5 * (off_s[i0] + off_s[i0 - 1])
+    w_hi = 0.5 * (off_s[i1] + off_s[i1 + 1])
+    return {"t_overlap_s": float(t_ov), "window_lo_s": float(w_lo), "window_hi_s": float(w_hi),
+            "window_s": float(min(-w_lo, w_hi))}, cpu
+
+
+# ---------------------------------------------------------------- control network .ac
+
+def ac_deck(header, netlist, vdd, band=3, vd=0.40, vcm=0.50):
+    bits = [(band >> k) & 1 for k in range(3)]
+    keep = {"xbias", "xpump", "xcmw", "xlim", "xflt", "xmode", "xctl", "xvco", "xcoil", "xbank"} | set(varactor_instances())
+    keep |= {ln.split()[0].lower() for ln in subckt_body(LEVEL, "tias_analog") if ln.split() and ln.split()[0].lower().startswith("cw")}
+    rebuild = {"xpump": {"en": "pump_en", "ibias": "ib_pump", "fallback": "fallback", "mode": "fallback"}}
+    lines = [head(header, netlist, "model characterisation: control network .ac"),
+             "vdd vdd 0 dc {vdd}", "vvss vss 0 dc 0"]
+    lines += level_lines(netlist, keep=keep, rebuild=rebuild)
+    for k, bit in enumerate(bits):
+        lines.append(f"vb{k} b{k} 0 dc {bit * vdd:.4f}")
+    lines += ["vfallback fallback 0 dc 0", "vpreset preset 0 dc 0", f"vpump_en pump_en 0 dc {vdd:.4f}",
+              "vt0 trim0 0 dc 0", "vt1 trim1 0 dc 0", "vt2 trim2 0 dc 0", f"vt3 trim3 0 dc {vdd:.4f}",
+              "vup up 0 dc 0", f"vupb upb 0 dc {vdd:.4f}", "vdn dn 0 dc 0", f"vdnb dnb 0 dc {vdd:.4f}",
+              # the pair's DC level (no effect above 1 kHz: 10 Mohm against the filter's 40 pF)
+              f"vsp sp 0 dc {vcm + vd / 2:.4f}", f"vsn sn 0 dc {vcm - vd / 2:.4f}",
+              "rsp sp vp 10meg", "rsn sn vn 10meg",
+              "iacp 0 vp dc 0 ac 1", "iacn 0 vn dc 0 ac 0"]
+    for n in ("lim_hi", "lim_lo", "cm_hi", "cm_lo"):
+        lines.append(f"c_{n} {n} 0 2f")
+    w = f"{varactor_instances()[0]}.{varactor_node(netlist)}"
+    lines += [".options rshunt=1e10", ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+              "ac dec 10 1k 2g",
+              f"wrdata m_ac_p.txt real(v(vp)) imag(v(vp)) real(v({w})) imag(v({w})) real(v(vn)) imag(v(vn)) real(v(ct)) imag(v(ct))",
+              "alter iacp ac = 0", "alter iacn ac = 1", "ac dec 10 1k 2g",
+              f"wrdata m_ac_n.txt real(v(vp)) imag(v(vp)) real(v({w})) imag(v({w})) real(v(vn)) imag(v(vn)) real(v(ct)) imag(v(ct))",
+              ".endc", ".end", ""]
+    return "\n".join(lines), w
+
+
+def _read_ac(path, w):
+    names = [f"{p}(v({n}))" for n in ("vp", w, "vn", "ct") for p in ("real", "imag")]
+    d = m.read_wrdata(path, names)
+    f = d["time"]
+    z = {n: d[f"real(v({n}))"] + 1j * d[f"imag(v({n}))"] for n in ("vp", w, "vn", "ct")}
+    return f, z
+
+
+def network_model(theta, s):
+    """Responses of the plant's control network: Zpp = vp/i_p, Hwp = w/i_p, Znn = vn/i_n,
+    Hcn = ct/vn (second order); theta = (Rp, C1p, C2p, Rct, Cf, Rn, C1n, C2n, f_ctl, Q)."""
+    rp, c1p, c2p, rct, cf, rn, c1n, c2n, fctl, q = theta
+    y_cf = 1 / (rct + 1 / (s * cf))
+    ypp = s * c2p + 1 / (rp + 1 / (s * c1p)) + y_cf
+    zpp = 1 / ypp
+    hwp = zpp * (1 / (s * cf)) / (rct + 1 / (s * cf))
+    znn = 1 / (s * c2n + 1 / (rn + 1 / (s * c1n)))
+    w0 = 2 * math.pi * fctl
+    hcn = 1 / (1 + s / (w0 * q) + (s / w0) ** 2)
+    return zpp, hwp, znn, hcn
+
+
+def fit_network(f, zpp, hwp, znn, hcn):
+    """Least-squares fit (log magnitude and phase) of the plant's network to the .ac data."""
+    from scipy.optimize import least_squares
+    s = 2j * math.pi * f
+    sel = (f >= 5e3) & (f <= F_FIT_MAX)
+    lo = np.argmin(np.abs(f - 1e4))
+    c_tot_p = float(1 / np.abs(2 * math.pi * f[lo] * zpp[lo]))
+    c_tot_n = float(1 / np.abs(2 * math.pi * f[lo] * znn[lo]))
+    mid = (f > 2e5) & (f < 3e7)
+    r_p0 = float(np.min(np.abs(zpp[mid]))) if mid.any() else 5e3
+    r_n0 = float(np.min(np.abs(znn[mid]))) if mid.any() else 5e3
+    x0 = np.log([r_p0, 0.9 * c_tot_p, 0.06 * c_tot_p, 500.0, 0.04 * c_tot_p,
+                 r_n0, 0.9 * c_tot_n, 0.06 * c_tot_n, 60e6, 0.7])
+    meas = [zpp[sel], hwp[sel], znn[sel], hcn[sel]]
+
+    def resid(x):
+        mod = network_model(np.exp(x), s[sel])
+        out = []
+        for a, b in zip(mod, meas):
+            r = np.log(a / b)
+            out += [r.real, r.imag]
+        return np.concatenate(out)
+
+    sol = least_squares(resid, x0, method="lm", max_nfev=4000)
+    theta = np.exp(sol.x)
+    r = resid(sol.x)
+    n = int(sel.sum())
+    mags = np.concatenate([r[0:n], r[2 * n:3 * n], r[4 * n:5 * n], r[6 * n:7 * n]])
+    phs = np.concatenate([r[n:2 * n], r[3 * n:4 * n], r[5 * n:6 * n], r[7 * n:8 * n]])
+    # the error that matters to the loop: 100 kHz to 30 MHz
+    band = (f[sel] >= 1e5) & (f[sel] <= 3e7)
+    bb = np.tile(band, 4)
+    return theta, float(np.max(np.abs(mags[bb])) * 20 / math.log(10)), float(np.degrees(np.max(np.abs(phs[bb]))))
+
+
+def measure_network(header, netlist, workdir, vdd, band, vd=0.40):
+    text, w = ac_deck(header, netlist, vdd, band, vd)
+    _, cpu = run(workdir, "m_ac", text)
+    f, zp = _read_ac(pathlib.Path(workdir) / "m_ac_p.txt", w)
+    _, zn = _read_ac(pathlib.Path(workdir) / "m_ac_n.txt", w)
+    zpp, hwp = zp["vp"], zp[w]
+    znn, hcn = zn["vn"], zn["ct"] / zn["vn"]
+    theta, err_db, err_deg = fit_network(f, zpp, hwp, znn, hcn)
+    keys = ["r_p", "c1_p", "c2_p", "r_ct", "c_f", "r_n", "c1_n", "c2_n", "f_ctl_hz", "q_ctl"]
+    net = {k: float(v) for k, v in zip(keys, theta)}
+    net["fit_err_db"] = err_db
+    net["fit_err_deg"] = err_deg
+    sel = (f >= 1e4) & (f <= 1e9)
+    net["ac"] = {"f_hz": f[sel].tolist(),
+                 "zpp": [[float(z.real), float(z.imag)] for z in zpp[sel]],
+                 "hwp": [[float(z.real), float(z.imag)] for z in hwp[sel]],
+                 "znn": [[float(z.real), float(z.imag)] for z in znn[sel]],
+                 "hcn": [[float(z.real), float(z.imag)] for z in hcn[sel]]}
+    return net, cpu
+
+
+# ---------------------------------------------------------------- the whole set
+
+def measure(header, netlist, workdir, corner_name, jobs=1):
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    vdd = _vdd()
+    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not (math.isfinite(vdd) and math.isfinite(temp)):
+        raise BenchError("SIGNOFF_VDD and SIGNOFF_TEMP must be set (sign-off sets them; tools/devsim --prepare prints them)")
+    cpu = {}
+    # the short runs first, so that a failure shows before the long sweep
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        f_dc = pool.submit(measure_dc, header, netlist, workdir, vdd)
+        f_comp = pool.submit(measure_comp, header, netlist, workdir, vdd)
+        f_pfd = pool.submit(measure_pfd, header, netlist, workdir, vdd)
+        pump, g_fb, ladder, cpu["dc"] = f_dc.result()
+        comp, cpu["comp"] = f_comp.result()
+        pfd, cpu["pfd"] = f_pfd.result()
+    t0 = os.times()
+    tuning = measure_tuning(header, netlist, workdir, jobs)
+    t1 = os.times()
+    cpu["tuning"] = (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
+    bands = lock_bands(tuning, temp)
+    mid = bands[len(bands) // 2]
+    p = {"about": f"Tias model parameters at corner {corner_name}, measured by model.characterise.measure "
+                  "from transistor block simulations (schematic)",
+         "corner": corner_name, "vdd": vdd, "temp_c": temp, "n_div": N_DIV, "tuning": tuning}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        f_ac = pool.submit(measure_network, header, netlist, workdir, vdd, mid)
+        t2 = os.times()
+        # fallback runs higher in frequency at a given vd: its lock bands reach one code higher
+        fb_bands = sorted(set(bands) | {min(7, max(bands) + 1)})
+        fb_fut = {b: pool.submit(measure_fallback_tuning, header, netlist, workdir, b, temp) for b in fb_bands}
+        cm_fut = pool.submit(measure_cm_gain, header, netlist, workdir, mid, temp)
+        net, cpu["network"] = f_ac.result()
+        fb_rows = {str(b): fu.result() for b, fu in fb_fut.items()}
+        cm_gain = cm_fut.result()
+        t3 = os.times()
+    cpu["fallback_and_cm"] = max(0.0, (t3.children_user - t2.children_user) + (t3.children_system - t2.children_system)
+                                 - cpu["network"])
+    net["g_fallback"] = g_fb
+    p["tuning_fallback"] = {"temp_c": temp, "vp_v": VP_FALLBACK, "f_hz": fb_rows}
+    p["cm_gain_hz_per_v"] = cm_gain
+    p["pump"] = pump
+    p["pfd"] = pfd
+    p["network"] = net
+    levels = dict(comp)
+    levels["vps_v"], levels["vns_v"] = ladder["vps_v"], ladder["vns_v"]
+    if "vpf_v" in ladder:
+        levels["vpf_v"] = ladder["vpf_v"]
+    levels["ladder"] = ladder
+    p["levels"] = levels
+    p["runs"] = {"tuning": "benches/osc.py sweep(), every band at -40, 27, 125 C",
+                 "tuning_fallback": "osc deck, ctlbuf off, vn at vss, lock bands, corner temperature",
+                 "cm_gain_hz_per_v": f"osc deck, band {mid}, vd 0.40 V, vcm 0.48 and 0.52 V",
+                 "pump": "m_dc: bias + pump, .op with vp, vn held", "pfd": "m_pfd: PFD + pump, phase swept",
+                 "network": "m_ac: the level's control network, .ac, fitted",
+                 "levels": "m_comp: tunelim and cmwin, vd and vcm ramped (trip points); m_dc: ladder",
+                 "cpu_s": cpu}
+    return p
+
+
+def measure_loop_inputs(header, netlist, workdir, band, jobs=1):
+    """What the agreement needs: the lock band's tuning at the corner's temperature, the
+    pump's currents, the PFD's overlap and window, the control network; the other bands
+    are null and the common-mode gain and fallback tables are left out (zero CM gain)."""
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    vdd = _vdd()
+    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not (math.isfinite(vdd) and math.isfinite(temp)):
+        raise BenchError("SIGNOFF_VDD and SIGNOFF_TEMP must be set")
+    cpu = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        f_t = pool.submit(measure_tuning, header, netlist, workdir, 1, [temp], [band])
+        f_dc = pool.submit(measure_dc, header, netlist, workdir, vdd)
+        f_pfd = pool.submit(measure_pfd, header, netlist, workdir, vdd)
+        f_ac = pool.submit(measure_network, header, netlist, workdir, vdd, band)
+        tuning = f_t.result()
+        pump, g_fb, ladder, cpu["dc"] = f_dc.result()
+        pfd, cpu["pfd"] = f_pfd.result()
+        net, cpu["network"] = f_ac.result()
+    net["g_fallback"] = g_fb
+    levels = {"vd_hi_v": ladder["vd_hi_v"], "vd_lo_v": ladder["vd_lo_v"], "hyst_v": 0.0,
+              "vcm_hi_v": ladder["vcm_hi_v"], "vcm_lo_v": ladder["vcm_lo_v"],
+              "vps_v": ladder["vps_v"], "vns_v": ladder["vns_v"]}
+    return {"about": "Tias model loop inputs (lock band only), measured by model.characterise.measure_loop_inputs",
+            "corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd, "temp_c": temp, "n_div": N_DIV,
+            "tuning": tuning, "cm_gain_hz_per_v": 0.0, "pump": pump, "pfd": pfd, "network": net,
+            "levels": levels, "runs": {"cpu_s": cpu}}
+
+
+def measure_lock_inputs(header, netlist, workdir, jobs=1):
+    """The lock points' loop at the corner's temperature, for the short bench: every band at
+    vd 0.40 V, the bands that 196, 200 and 204 MHz land in swept over VD_GRID, the pump's
+    currents and the ladder (m_dc), the control network (m_ac). No PFD, comparator,
+    fallback or common-mode run: the linear loop needs none of them."""
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    vdd = _vdd()
+    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not (math.isfinite(vdd) and math.isfinite(temp)):
+        raise BenchError("SIGNOFF_VDD and SIGNOFF_TEMP must be set")
+    cpu = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        f_dc = pool.submit(measure_dc, header, netlist, workdir, vdd)
+        coarse = {b: pool.submit(osc.sweep, header, netlist, workdir / "coarse", b, [0.40], temp) for b in range(8)}
+        f40 = {b: fu.result()[0][1] for b, fu in coarse.items()}
+        bands = sorted({min(f40, key=lambda b: abs(f40[b] - N_DIV * f_ref)) for f_ref in (196e6, 200e6, 204e6)})
+        f_ac = pool.submit(measure_network, header, netlist, workdir, vdd, bands[len(bands) // 2])
+        sweeps = {b: pool.submit(osc.sweep, header, netlist, workdir, b, VD_GRID, temp) for b in bands}
+        rows = {b: [r[1] for r in fu.result()] for b, fu in sweeps.items()}
+        pump, g_fb, ladder, cpu["dc"] = f_dc.result()
+        net, cpu["network"] = f_ac.result()
+    net["g_fallback"] = g_fb
+    tuning = {"temps_c": [temp], "vd_v": VD_GRID, "vcm_v": osc.VCM,
+              "f_hz": {f"{temp:g}": [rows.get(b) for b in range(8)]}}
+    levels = {"vd_hi_v": ladder["vd_hi_v"], "vd_lo_v": ladder["vd_lo_v"], "hyst_v": 0.0,
+              "vcm_hi_v": ladder["vcm_hi_v"], "vcm_lo_v": ladder["vcm_lo_v"],
+              "vps_v": ladder["vps_v"], "vns_v": ladder["vns_v"]}
+    return {"about": "Tias lock-point loop inputs, measured by model.characterise.measure_lock_inputs",
+            "corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd, "temp_c": temp, "n_div": N_DIV,
+            "tuning": tuning, "cm_gain_hz_per_v": 0.0, "pump": pump, "network": net, "levels": levels,
+            "runs": {"cpu_s": cpu, "bands": bands}}
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--dir", help="work folder (default /tmp/tias-model-CORNER)")
+    ap.add_argument("--jobs", type=int, default=2)
+    a = ap.parse_args()
+    work = pathlib.Path(a.dir or f"/tmp/tias-model-{a.corner}").resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    env = subprocess.run([str(ROOT / "tools/devsim"), "--prepare", str(work), "--corner", a.corner],
+                         capture_output=True, text=True, check=True).stdout
+    for k, v in re.findall(r"export (\w+)=([^;]*);", env):
+        os.environ[k] = v
+    p = measure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], work, a.corner, a.jobs)
+    p["about"] += (f"; generated by `python3 -m model.characterise --corner {a.corner} --out {a.out}` "
+                   "(do not edit by hand)")
+    save(p, a.out)
+    print(f"wrote {a.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, m.MeasureError, osc.BenchError) as e:
+        print(f"characterise failed: {e}", file=sys.stderr)
+        sys.exit(1)
