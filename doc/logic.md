@@ -1,0 +1,166 @@
+# The logic (rtl/) and its closed-loop bench
+
+Synthesisable SystemVerilog, clocked by the reference (204 MHz at most, 4.90 ns), one
+module a file:
+
+| file | module | what |
+|---|---|---|
+| rtl/tias_logic.sv | tias_logic | top: the blocks below, wired |
+| rtl/tias_rstsync.sv | tias_rstsync | reset asserted at once, released two ref edges after rst_n rises |
+| rtl/tias_sync.sv | tias_sync | two-flop synchroniser (ph_ok, lim_hi, lim_lo, cm_hi, cm_lo, and fb/8) |
+| rtl/tias_fbdiv.sv | tias_fbdiv | fb divided by 8 in fb's own clock domain (3-bit counter, its top bit) |
+| rtl/tias_seq.sv | tias_seq | sequencer; owns the band code b; automatic search trigger |
+| rtl/tias_search.sv | tias_search | band search (count of fb/8 over 8192 ref cycles) |
+| rtl/tias_lockdet.sv | tias_lockdet | lock detector |
+| rtl/tias_drift.sv | tias_drift | drift tracking on lim_hi / lim_lo |
+| rtl/tias_regs.sv | tias_regs | register port |
+
+Ports: inputs ref_clk, rst_n (active low, asynchronous), fb, ph_ok, lim_hi, lim_lo, cm_hi,
+cm_lo, addr[2:0], wdata[7:0], we; outputs rdata[7:0], b[2:0], mode (1 = fallback), preset,
+pump_en, pfd_en, trim[3:0], lock, lol. Reset values: b = 4, trim = 8 (nominal), every
+other output 0.
+
+## Behaviour
+
+- Sequence: reset, then 410 ref cycles of bias settling (2.0 us at 204 MHz, more below),
+  then preset with the pump and PFD off (512 cycles for the filter to reach the preset),
+  the search, then pump_en for 16 cycles with the PFD still in reset, then pfd_en (the loop
+  closes) and run. preset is high only during the preset and the search; pump_en and
+  pfd_en are low there.
+- Search: for each trial code, 128 cycles for the band switch to settle, then the fb/8
+  rising edges (synchronised) counted over 8192 ref cycles in an 11-bit counter that stops
+  at 2047; expected 1024 at N x f_ref. Binary over b in three steps (a count above 1024
+  means the oscillator runs fast; frequency falls as b rises, so the trial bit is kept),
+  then a fourth count at the neighbour of the last trial code towards the target (the inner
+  neighbour at code 7). The end code is the nearer of the two to 1024 (the last binary code
+  on a tie). The search fails when the end code is more than half the measured step
+  between the two counts, plus one count, from 1024: then search_fail (STATUS, sticky) is
+  set and the code is kept. 4 x (128 + 8192) + 512 = 33,792 cycles (166 us at 204 MHz).
+- No automatic search follows a failed one: the trigger needs search_fail clear, and only
+  reset, a write of 1 to STATUS bit 2, or a CTRL start clears it.
+- Lock detector (runs with the loop closed): lock after 32 consecutive synchronised ph_ok;
+  once locked (armed), a live unlock after 4 misses in the last 16 cycles; for 512 cycles
+  after a bank step (drift or a BAND write) lock is held and misses are not counted. A live
+  unlock sets the sticky lol (STATUS bit 1, and the lol pin), cleared only by writing 1 or by
+  a mode change. lol does not enter the search trigger (design review R3).
+- Drift: lim_hi held 256 consecutive cycles steps b up by one (lim_lo: down), never past
+  0 or 7; then 4096 cycles without counting. Off in manual band mode.
+- Automatic search: after 10,000 consecutive cycles with the loop closed and lock low
+  (live), with automatic band and no search_fail.
+- Mode change (CTRL bit 0 written with a new value): mode follows, lol is cleared, the lock
+  detector starts over (disarmed), and no search starts. The analog blocks do the rest of
+  fallback (ctlbuf off with the centre tap at vss, vn held at vss, cmwin off; in a search
+  the filter's preset takes vp to the vd = 0.40 V level).
+
+Register map (8-bit, written on the ref edge with we; rdata follows addr):
+
+| addr | name | bits |
+|---|---|---|
+| 0 | CTRL | [0] mode (1 fallback), [1] start (write 1: search now; reads 0), [2] manual band |
+| 1 | BAND | [2:0] b; a write sets b (ignored during a search) |
+| 2 | TRIM | [3:0] pump trim, 8 nominal |
+| 3 | STATUS | [0] lock, [1] lol (sticky, write 1 to clear), [2] search_fail (sticky, write 1 to clear), [3] searching, [4] loop closed, [5] armed |
+| 4 | COUNT | last count less 1024, signed, saturating at -128 (0x80) and +127 (0x7f) |
+| 5 | COUNT_HI | [2:0] last count, bits 10:8 |
+| 6 | COUNT_LO | last count, bits 7:0 |
+| 7 | FLAGS | [0] ph_ok, [1] lim_hi, [2] lim_lo, [3] cm_hi, [4] cm_lo (synchronised) |
+
+The last count is the end code's once a search ends (each trial's while it runs).
+
+## Lint
+
+`verilator --lint-only -Wall` and yosys `read_slang` (built in) with `hierarchy -check;
+proc; check -assert`: no warning (tests/test_logic.py runs both). Yosys `synth` gives
+about 1160 generic cells and 186 flip-flops.
+
+## The closed-loop bench (sign-off bench `logic`, no corners)
+
+`python3 benches/logic.py` first runs the reset test, then builds the RTL in Icarus 13 (cocotb 2.x runner,
+benches/logic/run.py) and runs every case of benches/logic/cases.py, closed around
+model.plant.Plant with the typical parameter set tests/cases/model_params_tt.json
+(benches/logic/closed.py): one Plant.step a reference cycle with the logic's outputs read
+at the reference edge (the plant's pump_en is pump_en AND pfd_en: the PFD is held in reset
+until pfd_en, as the pfd cell's en does); the feedback's rising edges are driven at the
+times the plant returns (1 ps resolution; each pulse ends at the next mid-period or
+reference edge), the analog flags at mid-period, register accesses on the falling edge
+(benches/logic/tias_tb.sv wraps the RTL so that the flags and the outputs are one vector
+each, read and written once a cycle). Each case resets the logic and
+checks itself; a failing case stays in and is listed. The reset test
+(benches/logic/reset_tb.sv, Icarus): reset asserted with every other input unknown, the
+outputs and rdata at every address checked in reset and over 2000 cycles after it with
+the feedback running; reset_unknowns counts unknown output bits, unknown register
+addresses and wrong reset values.
+
+Cases (each one a cocotb test):
+
+| case | checks |
+|---|---|
+| startup_200 | reset values; preset not before 2 us; pump and PFD off while preset; search lands on the band whose preset frequency is nearest N x 200 MHz (within 0.2 %); pump on, PFD 16 cycles later; lock within 6000 cycles, inside the lock window; STATUS 0x31; one search; no lol |
+| search_196, search_204 | the same at 196 and 204 MHz |
+| search_cannot_land | references 4 % above the top band and 4 % below the bottom one: search_fail, end code 0 and 7 kept, no lol; above: no search in 11,500 cycles, search_fail kept; a CTRL start searches again and fails again |
+| drift_up, drift_down | reference ramped 1 kHz a cycle until lim_lo (lim_hi) comes, then held: one step of b down (up) at least 256 cycles after the flag; relock (phase error in the window 32 cycles) within 10,000 cycles; no second step within 4096 cycles; locked; no search |
+| lol_sticky_no_search | design review R3: a 2 ns reference phase step sets lol; relock; 12,000 cycles later no search, lol still set; writing 0 leaves it, writing 1 clears it |
+| mode_change | differential to fallback and back, each after a phase step that set lol: mode pin follows, lol cleared, relock within 9000 cycles, no search after 10,500 cycles |
+| fallback_search | design review V4: mode set during the bias settle, so the first search runs in fallback: the plant's vd at the preset is 0.40 V and vn 0 V (within 10 mV); lands on the fallback tables' nearest band; locks |
+| registers | design review R8: every register read after lock (COUNT_HI:COUNT_LO within 2 of 1024 x f_band/(N f_ref), COUNT = count - 1024); read-only registers unchanged by writes; TRIM 0..15 written, read and on the pins; CTRL manual, BAND written in manual mode, start reads 0; STATUS read-only bits unchanged by writes; COUNT saturation low (oscillator stopped: 0x80, count 0, search_fail, cleared by writing 1) and high (reference 20 % below the slowest band: 0x7f) |
+| reset_mid_search | reset 15,000 cycles into the search: reset values at once; the whole sequence again (2 us settle, a full search, lock) |
+| loss_of_fb | oscillator stopped in lock: lock falls within 24 cycles, lol set; an automatic search 10,000 to 10,040 cycles later; it fails (COUNT 0x80); no retry in 10,500 cycles |
+
+## The ramp runner (for the model bench)
+
+`python3 -m benches.logic.run --case ramp --params FILE [--build DIR] [--ends -40,125]
+[--f-ref HZ]` (benches/logic/ramp.py) prints ramp_searches and ramp_relock_us: for each
+start temperature (-40 and 125 C), reset, search and lock at 200 MHz, then Plant.temp_c
+moved every reference cycle to the other end and back, 2 ms in all. ramp_searches counts
+the searches started during the ramps; ramp_relock_us is the worst time from a drift step
+until the phase error stays inside the lock sampler's window (pfd.window_s of the
+parameter set) for 32 cycles. The model bench calls it with the corner's parameters.
+
+## The logic fault
+
+tests/faults/logic_sticky_lol_search.patch (a deliberate test bug): the sequencer's search
+trigger is fed `lock && !lol`, so a transient unlock that the loop recovers from still
+starts a search 10,000 cycles later. The logic bench must fail it (row logic_bench).
+
+## Results
+
+Sign-off run: `signoff sim signoff/tias.toml logic` (no corners; RTL in Icarus 13 closed
+around the model's plant with tests/cases/model_params_tt.json as generated by the model's
+characterisation at tt, schematic blocks; 4 min 18 s wall on one core):
+
+| figure | value | row |
+|---|---|---|
+| failures | 0 | logic_bench, met |
+| cases | 12 | logic_cases, met (at least 8) |
+| reset_unknowns | 0 | logic_reset, met |
+
+Figures the cases logged in that run (its cocotb log, build/signoff/tias.sim.logic/.../
+cases/sim_cases.log; the figures of `python3 -m benches.logic.run --case all` with the same
+parameter set were the same; model, not transistors):
+
+| case | figure |
+|---|---|
+| startup_200 | band 3 (preset frequencies at 27 C, bands 0 to 7: 6428, 6291, 6156, 6029, 5906, 5801, 5701, 5609 MHz); lock 56 cycles after the PFD's enable |
+| search_196, search_204 | band 4, lock after 87 cycles; band 2, lock after 35 cycles |
+| search_cannot_land | end codes 0 (reference 4 % above band 0) and 7 (4 % below band 7), search_fail set, no retry |
+| drift_up, drift_down | b 3 to 2 and 3 to 4, each 259 cycles after the flag first came (256 plus the synchroniser); relock 0.466 us and 0.503 us |
+| mode_change | relock 130 cycles after the change to fallback, 84 after the change back |
+| fallback_search | preset vd 0.400 V with vn at 0 V; band 4 from the fallback tables; lock after 133 cycles |
+| registers | count 1029 at band 3 (COUNT +5); 0 with the oscillator stopped (COUNT 0x80); 1229 with the reference 20 % below the slowest band (COUNT 0x7f) |
+| loss_of_fb | automatic search 10,007 cycles after fb stopped; it fails; no retry |
+
+The logic fault (tests/faults/logic_sticky_lol_search.patch) applied to a copy of the
+project: lol_sticky_no_search fails ("a search followed a transient unlock"), drift_up and
+mode_change still pass (run by hand with `--case lol_sticky_no_search,mode_change,drift_up`;
+the sign-off run of the fault reruns the whole bench).
+
+Ramp (for the model bench's rows ramp_no_search and ramp_relock): `python3 -m
+benches.logic.run --case ramp --params tests/cases/model_params_tt.json` printed
+ramp_searches = 0 and ramp_relock_us = 0.475: the search at -40 C landed on band 4, which
+stepped down to 3 as the temperature rose (lim_lo, the frequency falling with temperature)
+and stayed there on the way back; the search at 125 C landed on band 3, no step; no search
+during either ramp; 6 min 26 s of one core (model, not transistors).
+
+Not done: the logic's outputs do not yet reach the transistor loop deck through d_cosim
+(the loop bench still drives preset codes through kit buffers); the logic has not been
+simulated at gate level (the flow's netlist).
