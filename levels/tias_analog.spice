@@ -13,19 +13,19 @@ xbias ib_vco ib_ctl ib_pump ib_cmw ib_lim ib_div2 ib_out vicp vwl vwh thh_p thh_
 xref ref_in ref vdd vss refbuf
 xpfd ref fb pfd_en up upb dn dnb ph_ok vdd vss pfd
 * differential pump with its window and tuning-limit comparators; up sources into vn
-xpump up upb dn dnb vp vn trim0 trim1 trim2 trim3 pump_en cm_up cm_dn ib_pump vicp vdd vss pump
+xpump up upb dn dnb vp vn trim0 trim1 trim2 trim3 pump_en fallback cm_up cm_dn ib_pump vicp vdd vss pump
 xcmw vp vn up dn cm_up cm_dn cm_hi cm_lo diffmode ib_cmw vwl vwh vdd vss cmwin
 xlim vp vn lim_hi lim_lo ib_lim thh_p thh_n thl_p thl_n vdd vss tunelim
-xflt vp vn preset fallback vps vns vss filter
+* the filter's preset level in fallback (vpf): the ladder's thl_n tap, 0.3375 vdd (vd = 0.40 V)
+xflt vp vn preset fallback vps vns thl_n vdd vss filter
 * differential mode enables the control buffer and the window: the inverse of fallback
 xmode diffmode fallback vdd vss sg13g2_inv_1
 * oscillator: vp drives the varactors directly, ctlbuf makes the centre tap follow vn
 xctl vn ct diffmode ib_ctl vdd vss ctlbuf
 xvco tank_p tank_n ct ib_vco vdd vss vco
 xcoil tank_p tank_n ct vss coil
-xvarp tank_p vp vss varactor
-xvarn tank_n vp vss varactor
-xbank tank_p tank_n b0 b1 b2 vss bank
+xvar tank_p tank_n vp vss varactor
+xbank tank_p tank_n b0 b1 b2 vdd vss bank
 * feedback divider and output buffer, both AC-coupled from the tank inside their cells
 xd2 tank_p tank_n d2p d2n ib_div2 vdd vss div2
 xd15 d2p d2n fb vdd vss div15
