@@ -218,8 +218,11 @@ def group_level(vd):
     return "\n".join(lines) + "\n"
 
 
-def deck(level, band, vd, title):
-    """The whole loop (level tias_analog) or the oscillator group (tias_group) from the lock point's preset."""
+def deck(level, band, vd, title, shunt=False):
+    """The whole loop (level tias_analog) or the oscillator group (tias_group) from the lock point's preset.
+
+    shunt adds 1 Tohm from every node to ground (rshunt) as an aid to the operating point: 1 pA
+    at 1 V against the pump's 80 uA moves no figure."""
     bits = [(band >> k) & 1 for k in range(3)]
     levels = {"b0": bits[0], "b1": bits[1], "b2": bits[2], "fallback": 0, "preset": 0,
               "trim0": 0, "trim1": 0, "trim2": 0, "trim3": 1,          # trim code 8: nominal
@@ -235,10 +238,7 @@ def deck(level, band, vd, title):
         inner = f'.include "{ROOT / "levels/tias_analog.spice"}"\n'
         flags = "* the logic's input pins on the flags: a kit flip-flop input each\n" + "".join(
             f"c{k} {k} 0 2f\n" for k in ("ph_ok", "lim_hi", "lim_lo", "cm_hi", "cm_lo"))
-        # 1 Tohm from every node to ground (rshunt): the whole deck's operating point with the
-        # presets held failed gmin and source stepping at the fast corner without it; 1 pA at
-        # 1 V against the pump's 80 uA moves no figure
-        solver = "method=trap klu rshunt=1e12"
+        solver = "method=trap klu" + (" rshunt=1e12" if shunt else "")
     return f"""* loop bench: {title}, band {band}, vd {vd:.4f}
 {includes()}
 {inner}
@@ -367,6 +367,26 @@ def open_frequency(fb, t_end):
     return N * m.frequency(edges)
 
 
+def start_whole(name, band, vd, tstop, shunt):
+    """The whole loop started and run to T_OPEN; None (the run ended) when it missed the preset."""
+    pipe = Pipe(name, deck("tias_analog", band, vd, "whole loop on transistors", shunt))
+    try:
+        pipe.do("set wr_singlescale", "set wr_vecnames", f"save {vectors(NAMES)}",
+                f"stop when time > {T_OPEN:.6g}", f"tran {STEP:.4g} {tstop:.6g} 0 {STEP:.4g}")
+        pipe.do("wrdata start.txt v(xip.vp)-v(xip.vn)")
+        data = m.read_wrdata(WORK / "start.txt", ["v(xip.vp)-v(xip.vn)"])
+        try:
+            preset_taken(data["time"], data["v(xip.vp)-v(xip.vn)"], vd)
+        except BenchError as error:
+            print(f"{name}: {error}", file=sys.stderr, flush=True)
+            pipe.kill()
+            return None
+    except BaseException:
+        pipe.kill()
+        raise
+    return pipe
+
+
 def open_phase(band, vd, slope):
     """Start the whole loop and run its open phase until it runs within OPEN_TOL of N x f_ref at T_OPEN.
 
@@ -376,11 +396,17 @@ def open_phase(band, vd, slope):
     """
     target, points, cpu = N * F_REF, [], 0.0
     tstop = T_OPEN + (CYCLES_MAX + 4) * T_REF
+    shunt = False
     for index in range(STARTS):
-        pipe = Pipe(f"closed{index}", deck("tias_analog", band, vd, "whole loop on transistors"))
+        pipe = start_whole(f"closed{index}", band, vd, tstop, shunt)
+        if pipe is None:
+            # the operating point missed the preset without the shunt (fast corner); with it from
+            # here on (at tt the shunted operating point stalls in source stepping instead)
+            shunt = True
+            pipe = start_whole(f"closed{index}s", band, vd, tstop, shunt)
+            if pipe is None:
+                raise BenchError("the whole loop's operating point did not take the preset, with or without rshunt")
         try:
-            pipe.do("set wr_singlescale", "set wr_vecnames", f"save {vectors(NAMES)}",
-                    f"stop when time > {T_OPEN:.6g}", f"tran {STEP:.4g} {tstop:.6g} 0 {STEP:.4g}")
             ref, fb, now = edges_so_far(pipe)
             f = open_frequency(fb, now)
         except BaseException:

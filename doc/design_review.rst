@@ -4,7 +4,8 @@ Tias design review
 The plan (the Tias architecture) was reviewed before design work by reviewers who
 had no part in it, given only the requirements and the plan; they worked
 concrete cases by hand and recomputed the budgets. A second reading of the plan
-found four more cases (S1-S4). This table keeps each finding with its failing
+found four more cases (S1-S4). The first loop on transistors was then read as a
+review (L1-L17), and the changes it brought were reviewed once more (V1-V4). This table keeps each finding with its failing
 case, severity, the fix, and the test or run that covers it. A finding whose test
 or run does not exist yet is **open** here and stands in ``signoff/pending``.
 
@@ -15,30 +16,31 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
    :header-rows: 1
    :widths: 5 32 10 25 28
 
-   * - #
-     - Failing case
-     - Severity
-     - Fix
-     - Test or run, status
    * - R1
      - Loop sign inverted: up sourced into vp, vd rose, the PMOS varactor's
        capacitance rose and frequency fell: positive feedback, vd to the rail.
      - blocks lock
      - Sign chain of the Tias architecture, section 1: up sources into vn and
        sinks from vp; lim_hi steps b up, lim_lo down; a high count steps b up.
-     - Loop bench ``correction_ok`` (rows lock_tt_sign, lock_sign) and the lock
-       rows: covered at every corner (the first correction read the wrong sign
-       until the pump steered its currents, doc/failures/loop-first-pulse.md).
-       Osc bench ``dfdvd_sign`` (row osc_dfdvd_negative): covered.
-       cocotb case for each drift direction: open (logic not built).
+     - Loop bench correction_ok (rows lock_tt_sign, lock_sign) and the lock rows at
+       every corner; correction_ok is now net of C1's drift (L13). Osc bench
+       dfdvd_sign and dfdvd_sign_full (rows osc_dfdvd_negative,
+       osc_dfdvd_full). Logic bench cases drift_up and drift_down check each
+       step's sign: covered.
    * - R2
      - Lock sampler inside the PFD's own reset pulse: sampling up OR dn at
        ref + 300 ps reads 1 at any phase; lock is never declared.
      - blocks the lock flag
      - Sample up at ref + T_rep + W and dn at fb + T_rep + W, T_rep a replica of
        the in-lock pulse from the same kit cells, W = 300 ps.
-     - PFD bench at every corner: ph_ok 1 at 0 and +-150 ps, 0 at +-600 ps
-       (rows pfd_ok_*, pfd_off_*): covered.
+     - PFD bench at every corner, driven by the real refbuf and div15: ph_ok 1 at 0
+       and +-150 ps, 0 at +-600 ps (rows pfd_ok_*, pfd_off_*): covered. The
+       sampler as built compares the two input edges directly (a delay of W
+       and a flip-flop on each side) instead of sampling up and dn after a
+       replica of the in-lock pulse: the same function, with no replica to
+       drift from the PFD's new overlap (doc/failures/pfd-sampler-cost.md).
+       This departs from the architecture's words and has not had a review
+       of its own.
    * - R3
      - Sticky loss-of-lock starts searches after each bank step; a failed
        search repeats forever.
@@ -46,8 +48,11 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
      - Sticky bit in STATUS only; automatic search after 10,000 live unlocked
        cycles and no search_fail; lock detector blanked 512 cycles after a bank
        step; a mode change clears lol.
-     - Model rows ramp_no_search, ramp_relock; cocotb cases: open (model and
-       logic not built).
+     - Logic bench cases drift_up, drift_down, search_cannot_land (no retry),
+       mode_change, lol_sticky_no_search (rows logic_bench, logic_cases) and
+       the fault logic_sticky_lol_search; model bench rows ramp_no_search
+       and ramp_relock (the RTL in Icarus under cocotb around the model at
+       each corner): covered.
    * - R4
      - Band step wider than the tuning between the thresholds: the bank
        ping-pongs; bands leave gaps at the slow-cold crossing.
@@ -63,70 +68,79 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
      - misses loop_bandwidth, phase_margin
      - Icp = V/R, V from the rppd ladder on vdd, R an rppd matched to the
        filter's: Icp x R tracks vdd alone.
-     - Pump built so. Model rows loop_bandwidth, phase_margin at 196, 200,
-       204 MHz at every corner: open (model not built).
+     - Pump built so. Model bench rows loop_bandwidth and phase_margin at the lock
+       points of 196, 200 and 204 MHz at every corner, and the project's row
+       model_lock_pm: covered (the two locked rows are unmet over the span
+       between the thresholds, S3 and V2).
    * - R6
      - The window's PMOS follower on vp runs out of headroom at the slow-cold
        crossing; the window runs away.
      - misses range rows at the crossing
      - NMOS follower on vp, PMOS on vn; references through an equal follower
        pair; vcm 0.50 +- 0.02 V.
-     - cmwin built so; its development deck (benches/cmwin.sp) ran at tt, slow,
-       fast and the slow-cold crossing: trip points within 1.74 mV of the
-       ladder's window over vd 0.12 to 0.66 V (schematic). A sign-off row at
-       every corner: open.
+     - cmwin bench at every corner (row cmwin_trip: trip points against the
+       ladder's window over vd 0.12 to 0.66 V) and the window's pull in the
+       pump_window bench (row pump_window_pull); crossings recorded in
+       doc/crossings.md: covered.
    * - R7
      - Fallback: vn an open integrator, lim flags persist, wrong bank steps;
        switching back crushes the tail.
      - misses fallback_lock
      - In fallback vn held at vss through the filter's switch, cmwin off; a
        mode change clears lol and starts no search.
-     - Filter's fallback switch and ctlbuf power-down built. Model row
-       fallback_lock and the cocotb mode-change case: open.
+     - Filter holds vn at vss in fallback, ctlbuf powers down; model bench row
+       fallback_lock from the pump's measured fallback currents; logic bench
+       case mode_change both ways: covered.
    * - R8
      - COUNT cannot hold the expected count of 256 in 8 bits; the search goes
        the wrong way.
      - can break the search
      - 11-bit counter, expected 1024; COUNT reads count - expected, saturating
        signed, plus COUNT_HI.
-     - Logic bench register case: open (logic not built).
+     - Logic bench case registers: every register read and written, COUNT
+       saturating both ways: covered.
    * - R9
      - CPU time of the transistor loop had no margin against the CI budget.
      - threatens the lock rows' run
      - Measure the loop's CPU time a corner in the first loop and record it;
        split runs if over 30 minutes; CI aims at 30 minutes on 8 cores.
-     - Loop bench prints ``cpu_band_s``, ``cpu_settle_s``, ``cpu_closed_s``;
-       recorded in doc/loop.md (25 to 26 minutes a corner, under the 30 that
-       would call for the split runs): covered.
+     - Loop bench prints cpu_*_s (17 to 20 minutes of one core a corner,
+       doc/loop.md); CI prints its wall and CPU time; split runs not needed:
+       covered. The 15-minute aim of a later plan is not reached.
    * - R10
      - Near a band's edge at the fast corner the bandwidth fell below 2.5 MHz.
      - misses loop_bandwidth
      - R4's flatter gain and R5's Icp x R.
-     - Model bandwidth row at each lock point: open.
+     - Model bench bandwidth at each lock point and over the span (bw_min_mhz):
+       covered; unmet over the span (S3, V2).
    * - R11
      - The tank's 2f common mode couples through the varactors onto vp.
      - degrades spur, window, CMRR above DC
      - vp reaches the varactors through R_ct with C_f to ground (a low-pass
        matched to ctlbuf's bandwidth).
-     - Varactor cell built so. 2f ripple on vp in the loop bench and the cmrr
-       bench at DC and 1 MHz: open.
+     - Varactor cell built so (one shared node, R_ct about 1 kohm, C_f 1 pF). Loop
+       bench prints vp_2f_mv; cmrr bench prints cmrr_1mhz_db and
+       vp_ripple_mv: covered. Open in signoff/pending: the ratio at 1 MHz is
+       under 40 dB (the paths' lags differ).
    * - D1
      - A source follower after the op-amp cannot carry the core's 4 mA at the
        centre tap within the slow-cold headroom.
      - decision
      - The buffer's second stage is the NMOS whose drain is the centre tap,
        Miller-compensated, as in the paper's circuit.
-     - ctlbuf bench at every corner: centre tap against vn over the usable
-       span, loop gain, unity-gain bandwidth (rows ctlbuf_*): covered. cmrr
-       row under mismatch: open.
+     - ctlbuf bench at every corner (rows ctlbuf_tracking, ctlbuf_ugbw, ctlbuf_pm)
+       and at the crossings; cmrr row under mismatch at every corner:
+       covered (cmrr unmet at slow and fast, pending).
    * - S1
      - Closing the loop at a bad phase after a search can drive vn above its
        ceiling (slow, -40 C, 1.14 V) and stop the oscillator; up then stays high.
      - can block lock
      - The PFD is held in reset by its enable until the loop closes (built in
        the PFD). A ceiling on the pump's source into vn: open.
-     - A closing-transient run at the slow-cold crossing from a 0.9-cycle phase
-       error: open.
+     - Open: no ceiling on the pump's source into vn (with up held high at the
+       slow-cold crossing vn reaches 0.53 V against 0.46 V; a clamp would
+       leak at the span's top, doc/pump.md); no closing run from a 0.9-cycle
+       phase error. In signoff/pending.
    * - S2
      - The phase-margin figure leaves out the lag of both control paths (ctlbuf
        and R_ct-C_f at 40 MHz: 5 degrees at 3.5 MHz crossover).
@@ -138,21 +152,184 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
        load cut to 0.6 pF undershot 41 ps instead of 47 ps. A shared C_f on one
        node of both varactors (a differential virtual ground at f0) would let it
        shrink: open.
-     - ctlbuf bench ugbw at every corner (row ctlbuf_ugbw); model with both
-       lags: open.
+     - ctlbuf bench ugbw at every corner (63 MHz at slow, 89 tt, 124 fast); the
+       model takes both control paths' measured .ac response (model bench,
+       tests/test_model.py's lag test): covered. The 100 MHz aim is not
+       reached: open in signoff/pending.
    * - S3
      - Bandwidth and margin checked only where a search lands, not across the
        whole span between the thresholds where the loop can stay.
      - can miss loop_bandwidth
      - The model is to linearise the loop across the span between the
        thresholds for every band and temperature and print the worst.
-     - Model rows: open.
+     - Model bench linearises the loop over the span between the thresholds for
+       every band and temperature (bw_min_mhz, bw_max_mhz, pm_deg): covered;
+       the locked rows are unmet there (band 7's ends, V2).
    * - S4
      - A search trial above 6.3 GHz can make the /3 stage miss edges; the count
        reads low and the search walks away from lock.
      - can block lock
      - The dividers must divide by 30 up to 6.9 GHz at every corner and the
        crossing.
-     - Divider bench at 5.5, 6.0, 6.5, 6.9 and 7.3 GHz at every corner, driven
-       with the tank's smallest swing, 0.33 V a side (row div_ratio): covered;
-       the slow-cold crossing ran once by hand, ratio 30 at every frequency.
+     - Divider bench (command bench div) at 5.5, 6.0, 6.5, 6.9 and 7.3 GHz at every
+       corner, driven at 0.7 of the corner's own smallest tank swing (row
+       div_ratio): covered; crossings in doc/crossings.md (fails with ss
+       devices and bcs passives at 125 C, 1.14 V: pending crossings-div2).
+   * - L1
+     - The loop bench predicted the lock point without the filter's C2 and wires;
+       the loop closed on a 7 MHz frequency step.
+     - blocks the lock rows
+     - Lock point from the oscillator group with the real filter cell on the pair,
+       checked on the whole deck's own open phase (restart at a secant step
+       if more than 0.5 MHz off); RC at ctlbuf's input (2 kohm, 0.5 pF).
+     - Loop bench open_ferr_mhz, row loop_open_ferr (within +-1 MHz) at every
+       corner; lock rows: covered.
+   * - L2
+     - Nothing checked that the run had settled; a row could pass by chance.
+     - a pass by chance
+     - Run until the mean of the last ten cycles is within 5 ps of the ten before,
+       checked every 5 cycles from cycle 30, capped at 100 cycles (ngspice
+       pipe mode).
+     - Loop bench settle_drift_ps and cycles_run; row loop_settle_drift at every
+       corner: covered.
+   * - L3
+     - count_err = -1 was the window's ends falling between output edges.
+     - false figure
+     - Whole output periods between the output edges nearest each end of the
+       window.
+     - tests/test_measure.py: edges 1 ps either side of both ends, in all four
+       orders: covered.
+   * - L4
+     - The osc bench read frequency 3.5 to 5.5 ns into each run; settled runs
+       differ by 10 to 18 MHz.
+     - misses the model's gain
+     - One transient a band and temperature, vd stepped from a settled first point;
+       a 60 ns check run a corner.
+     - Osc bench settle_err_mhz, row osc_settle: covered, unmet at tt and slow (15
+       ns a step; pending).
+   * - L5
+     - At slow and -40 C the top bands' df/dvd reversed below vd = 0.17 V.
+     - can block lock at slow-cold
+     - Varactor and voltage plan keep df/dvd negative over vd 0.12 to 0.66 V with
+       at least a third of the band's mean gain.
+     - Osc bench rows osc_dfdvd_full (met) and osc_gain_min (>= 0.33): covered;
+       osc_gain_min unmet at slow and fast (band 7 at -40 C flat over vd
+       0.12 to 0.15 V; pending).
+   * - L6
+     - The VCO tail left saturation over most of the vn span; core current fell up
+       to 39 %; it followed the constant-gm bias 2.5 to 6.6 mA.
+     - can block lock at slow-cold; misses cmrr
+     - Core current regulated by a replica at the tail's own V_DS against a V/R
+       reference built in the cell.
+     - vco bench rows osc_tail_var (<= 5 %), osc_core_ratio (<= 1.5), osc_core_max
+       at every corner: covered; crossings in doc/crossings.md (5.0 to 10.9
+       % at three crossings, gm margin 1.94 at slow-cold: pending crossings-
+       vco).
+   * - L7
+     - Two varactor cells put 2 x 3 pF of C_f on vp; PM 46.5 to 49 deg.
+     - misses phase_margin
+     - One C_f of 1 pF on the varactors' shared node; C2 0.5 pF on vp and 1.0 pF on
+       vn so both nodes carry about 1.6 pF; filter re-derived (R 4.5 kohm,
+       C1 50 pF) for PM >= 60 deg with both lags.
+     - vco bench prints the nodes' loads; benches/dev/ctlnet.py (.ac of the control
+       network on transistors, doc/filter.md); model rows loop_bandwidth and
+       phase_margin: covered (met at the lock points, unmet over the span:
+       V2).
+   * - L8
+     - Fallback starved the up sink (vn at vss left its cascode no V_DS): 290 to
+       550 ps of static offset.
+     - misses fallback_lock
+     - In fallback the up sink's cascode becomes a switch.
+     - Pump bench fallback charge a pulse pair at vp 0.19, 0.30, 0.45, 0.61 V, row
+       pump_fallback_phase at every corner; model row fallback_lock:
+       covered.
+   * - L9
+     - div2 was tested at 0.33 V a side; the slow-cold tank gives 0.23 V.
+     - can block lock at slow-cold
+     - div2 resized (1 kohm loads, 20 um clock devices); the div bench drives 0.7
+       of the corner's smallest swing, measured in the bench.
+     - div bench, row div_ratio at every corner; crossings: covered (no division
+       with ss devices and bcs passives: pending crossings-div2).
+   * - L10
+     - ctlbuf's output device was in triode at fast-hot; ct - vn -11 to -13 mV.
+     - misses tracking at the crossing
+     - Output NMOS 720/0.36 um, saturated at the vn floor with the largest core
+       current; Miller 0.43 pF with 600 ohm.
+     - ctlbuf bench rows at every corner and the crossings (tracking 0.3 to 3.8
+       mV): covered.
+   * - L11
+     - The output buffer's tails were in triode at slow; 0.2 V differential into
+       the ADC.
+     - degrades the output
+     - Tails with headroom (stage 2 at 6.5 mA).
+     - outbuf bench row outbuf_swing (>= 300 mV) at every corner: covered; 243 mV
+       at the slow-cold crossing (pending crossings-outbuf).
+   * - L12
+     - Off bank switches conducted at fast-hot.
+     - degrades tank Q and jitter
+     - Off switches' nodes pulled to vdd from the inverted bit.
+     - vco bench prints tank_q at every corner (7.9 to 8.2) and at the crossings:
+       covered.
+   * - L13
+     - correction_ok could read 1 from C1's drift alone.
+     - a pass by chance
+     - The drift of the cycles before the enable is subtracted.
+     - tests/test_measure.py: drift alone reads 0 in both signs; a wrong-signed
+       correction smaller than the drift reads 0: covered.
+   * - L14
+     - Missing wire estimates, doubled ones, wrong figures in comments, row
+       osc_span_steps at 1.43.
+     - degrades the estimates
+     - Wire estimates on every cell; comments true; osc_span_steps at 1.6.
+     - Every cell re-read and edited with its wire estimates and comments (the
+       cells as committed); row osc_span_steps >= 1.6: covered. vp and vn
+       still carry a wire estimate in both the filter cell and the level.
+   * - L15
+     - Unequal PFD input edges: up 24.6 ps wider than dn at zero error.
+     - lock_phase margin; spur
+     - Both inputs through equal buffers in the PFD.
+     - pfd bench with the real refbuf and div15 edges, row pfd_width_diff (<= 5
+       ps): covered, unmet (9.6 / 12.9 / 6.7 ps: div15's output edge;
+       pending).
+   * - L16
+     - The pump's dummy followers sat 25 mV off; -12 ps at the lock point's low vn.
+     - lock_phase margin; spur
+     - Two-stage dummy followers.
+     - Pump bench row pump_dummy_tracking (<= 5 mV) at every corner; static phase
+       over vd 0.12 to 0.66 V printed: covered (stretch row
+       static_phase_stretch 25.5 ps at slow).
+   * - L17
+     - PFD reset overlap 490 to 500 ps.
+     - spur and in-band noise
+     - Reset through one a21oi and a buffer: 176 ps at tt, 251 at slow, 131 at
+       fast.
+     - pfd bench overlap_ps and dz_gain_ratio at every corner; pump bench spur with
+       window events (row ref_spur); jitter estimate weights the pump's
+       noise by the overlap: covered.
+   * - V1
+     - The stack does not close by saturation alone at slow-cold.
+     - blocks the L6 rows
+     - Core current regulated (replica at the tail's V_DS, amplifier).
+     - vco bench rows osc_tail_var and osc_core_ratio; gm margin at slow-cold
+       recorded (1.94 against 2; pending crossings-vco): covered in part.
+   * - V2
+     - The loop was centred on 450 MHz/V against 532 to 777 measured.
+     - misses loop_bandwidth
+     - Filter centred on 600 MHz/V; gain spread to be bounded to 1.9.
+     - Osc bench row osc_kvco_spread (<= 1.9): covered, unmet (3.1 to 3.7;
+       pending); model rows over the span unmet for the same cause.
+   * - V3
+     - Fallback's dmp follower did not reach vp 0.19 V; the up cascode needed vp
+       0.21 to 0.36 V.
+     - can hold off the lock flag in fallback
+     - dmp follower with a PMOS pair in fallback; up cascode bypassed.
+     - Pump bench fallback charge at vp 0.19 to 0.61 V (row pump_fallback_phase) at
+       every corner; model row fallback_lock: covered.
+   * - V4
+     - A fallback search counted at vd 0.70 V; vn's preset switch dragged the
+       ladder.
+     - degrades fallback; moves Icp
+     - In fallback the preset takes vp to the 0.40 V tap and vn's preset switch
+       stays off.
+     - filter bench rows filter_fb_vns and filter_fb_preset at every corner; logic
+       bench case fallback_search: covered.

@@ -3,7 +3,7 @@
 This is the project's table of blocks, after the Tias architecture (sections 1, 2
 and 4). Each block is one hand-written SPICE subcircuit in `cells/NAME.spice`,
 with the reason for each size in a comment beside the device. The levels above
-the blocks (`levels/tias_analog.spice`, `levels/tias.spice`) are .include'd in
+the blocks (`levels/tias_analog.spice`) are .include'd in
 decks and never listed as cells.
 
 ## Conventions
@@ -35,15 +35,15 @@ decks and never listed as cells.
 | cell | ports | notes |
 |---|---|---|
 | coil | a b ct vss | pi model, L = 1.0 nH x coil_l differential, Q = 10 at 6 GHz; outside any drawn block |
-| vco | tank_p tank_n ct ibias vdd vss | PMOS cross-coupled core, PMOS tail, decoupling at ct |
-| varactor | g vp vss | one side: PMOS in its own n-well, S/D/well on a node that vp reaches through R_ct, C_f to vss there |
-| bank | tank_p tank_n b0 b1 b2 vss | 3-bit binary cap_cmim with NMOS switches, b0 the LSB |
+| vco | tank_p tank_n ct ibias vdd vss | PMOS cross-coupled core; its PMOS tail regulated by a replica at the tail's own V_DS against a V/R reference built in the cell (vdd/5 over rppd); decoupling at ct; ibias biases the amplifiers only |
+| varactor | g_p g_n vp vss | both sides: PMOS in their own n-well, gates on the tank, source/drain/well on one shared node w that vp reaches through R_ct (about 1 kohm), one C_f of 1 pF to vss there |
+| bank | tank_p tank_n b0 b1 b2 vdd vss | 3-bit binary cap_cmim with NMOS switches, b0 the LSB; an off switch's nodes pulled to vdd from the inverted bit |
 | ctlbuf | vn ct en ibias vdd vss | two-stage Miller buffer; second stage is the NMOS whose drain is ct; en low holds ct at vss |
-| pfd | ref fb en up upb dn dnb ph_ok vdd vss | kit flip-flops, AND reset with delay; en low holds both flops reset; lock sampler |
-| pump | up upb dn dnb vp vn trim0 trim1 trim2 trim3 en cm_up cm_dn ibias vicp vdd vss | Icp = 80 uA = vicp / R; en low: no current |
+| pfd | ref fb en up upb dn dnb ph_ok vdd vss | both inputs through equal buffers; kit flip-flops, a21oi reset, about 176 ps overlap at tt; en low holds both flops reset; lock sampler comparing the two input edges against W (ph_ok) |
+| pump | up upb dn dnb vp vn trim0 trim1 trim2 trim3 en fallback cm_up cm_dn ibias vicp vdd vss | Icp = 80 uA = vicp / R; current steering into dummies held by two-stage followers; en low: no current; fallback bypasses the up sink's cascode and switches dmp's follower to a PMOS pair |
 | cmwin | vp vn up dn cm_up cm_dn cm_hi cm_lo en ibias vwl vwh vdd vss | common-mode window, offset current only while up or dn |
 | tunelim | vp vn lim_hi lim_lo ibias thh_p thh_n thl_p thl_n vdd vss | lim_hi when vd > thh_p - thh_n, lim_lo when vd < thl_p - thl_n |
-| filter | vp vn preset fallback vps vns vss | per node R + C1 to vss, C2 to vss; preset ties vp to vps and vn to vns; fallback holds vn at vss |
+| filter | vp vn preset fallback vps vns vpf vdd vss | per node R 4.5 kohm + C1 50 pF to vss, C2 to vss (0.5 pF on vp, 1.0 pF on vn, so both nodes carry equal loads); preset ties vp to vps and vn to vns in differential mode; in fallback vn is held at vss, preset takes vp to vpf (the 0.40 V tap) and vn's preset switch stays off; vdd feeds the two kit gates that decode it |
 | div2 | in_p in_n out_p out_n ibias vdd vss | CML master-slave divide-by-2, AC-coupled from the tank inside the cell |
 | div15 | in_p in_n fb vdd vss | CML-to-CMOS converter, then TSPC divide-by-15 (/3 then /5), retimed |
 | outbuf | in_p in_n out_p out_n ibias vdd vss | two-stage CML buffer, AC-coupled from the tank inside the cell, 100 ohm rppd loads |
@@ -53,4 +53,4 @@ decks and never listed as cells.
 
 Ladder taps at vdd = 1.2 V (all proportional to vdd): vps 0.70, vns 0.30,
 vwh 0.52, vwl 0.48, thh_p 0.805, thh_n 0.195 (threshold 0.61 V), thl_p 0.595,
-thl_n 0.405 (threshold 0.19 V), vicp 0.24 (Icp = vicp / 3.0 kohm of rppd).
+thl_n 0.405 (threshold 0.19 V; also the filter's fallback preset vpf), vicp 0.24 (Icp = vicp / 3.0 kohm of rppd).

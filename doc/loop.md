@@ -121,6 +121,8 @@ integration's frequency error, which the bench's own prediction at the same step
 | 9, `signoff sim ... loop --corner C --out build/signoff/tias.sim.loop.C`, slow and fast, work tree of 04:38 | the model comparison (step_err_pct) added | - | no figure: the bench exited 1 in the model comparison (doc/failures/loop-model-band.md) | 24.5 / 1.58 / 0 / 1 (band 3) |
 | 10, the same command at tt, slow and fast at once, work tree of 05:05 | band 3's slot filled for the model's start | 21.5 / 0.81 / 0 / 1 (band 3) | 33.5 / 0.44 / 0 / 1 (band 2) | 24.6 / 1.63 / 0 / 1 (band 3) |
 | 11 (final), the same command, `--out build/signoff/tias.sim.loop.final-C`, work tree of 05:28 (pfd, div2 and vco changed since run 10) | none in the bench | 21.6 / 0.71 / 0 / 1 (band 3) | 33.2 / 1.01 / 0 / 1 (band 2) | no valid figure: the run started away from its preset (doc/failures/loop-op-preset.md); stopped at 30 cycles with the mean of the last ten at +581 ps |
+| 12, the clean-clone CI run (.ci/run) | rshunt=1e12 on the whole deck | no figure: the operating point stalled in source stepping for over 35 minutes | 33.2 / 1.01 / 0 / 1 (band 2) | 24.5 / 1.66 / 0 / 1 (band 3) |
+| 13, `signoff sim ... --out build/signoff/tias.sim.loop.fix-C` at tt and fast | the whole loop started without the shunt, again with it only when the preset was missed | 21.6 / 0.71 / 0 / 1 (band 3), started without the shunt | (slow not rerun) | 24.5 / 1.66 / 0 / 1 (band 3), preset missed without the shunt, taken with it |
 
 Figures: phase_err_ps / phase_pp_ps / count_err / correction_ok.
 

@@ -2,7 +2,7 @@
 
 Every figure here is from the schematic netlists (no block is drawn) and names its run:
 `signoff sim signoff/tias.toml BENCH --corner C` (sign-off runs by hand, 2026-12-22) or a
-design run with tools/devsim. The README's table comes from the lead's `signoff run`.
+design run with tools/devsim. The README's table comes from the sign-off run of CI.
 
 Cells: `coil`, `vco`, `varactor` (both sides in one cell), `bank`; `ctlbuf` is another
 block's. Benches: `benches/osc.py` (sign-off bench `osc`), `benches/vco.py` (sign-off bench

@@ -17,3 +17,11 @@ Fix in the bench: it now refuses a run whose vd over 1 to 3 ns is more than 20 m
 preset (a BenchError, so the figures are not used); a test holds that case. Not fixed:
 why the operating point fails at fast with these cells; the pump's singular nodes are
 the first place to look. No loop run was made after this change (the session's end).
+
+Second fix (the same day): `.options rshunt=1e12` (1 Tohm from every node to ground) let
+the fast corner's operating point converge on the preset (an op-only deck of the whole
+loop at fast, and the clean-clone CI run: fast 24.5 / 1.66 / 0 / 1, slow 33.2 / 1.01 /
+0 / 1), but at tt the shunted operating point then stalled in source stepping for over
+35 minutes in the same CI run. So the bench starts the whole loop without the shunt,
+checks the preset at T_OPEN, and only when the preset was missed starts again with the
+shunt (function start_whole in the bench; doc/loop.md, run 13).
