@@ -38,7 +38,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -46,6 +45,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from tias import measure as m  # noqa: E402
+from tias import spice  # noqa: E402
 
 VD0, VCM0 = 0.40, 0.50
 DVD, DVCM = 0.02, 0.03
@@ -67,18 +67,7 @@ def env(name):
 
 
 def run(workdir, name, text):
-    deck = workdir / f"{name}.sp"
-    deck.write_text(text)
-    log = workdir / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT,
-                              env=os.environ | {"SPICE_USERINIT_DIR": os.environ.get("SPICE_USERINIT_DIR", str(workdir))})
-    text = log.read_text(errors="replace")
-    bad = [ln for ln in text.split("\n")
-           if re.match(r"\s*(Error|ERROR|Fatal)\b|.*[Tt]imestep too small|.*simulation\(s\) aborted", ln)]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
-    return text
+    return spice.run(workdir, name, text, BenchError)
 
 
 def subckt_body(netlist, name):

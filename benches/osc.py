@@ -51,7 +51,6 @@ import csv
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import time
 
@@ -60,6 +59,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from tias import measure as m  # noqa: E402
+from tias import spice  # noqa: E402
 
 VCM = 0.50
 THR_LO, THR_HI = 0.19, 0.61          # tuning thresholds
@@ -82,19 +82,7 @@ class BenchError(RuntimeError):
 
 
 def _run(workdir, name, text):
-    """Run one deck with ngspice -b in workdir, log to a file; raise BenchError on failure."""
-    workdir = pathlib.Path(workdir)
-    deck_path = workdir / f"{name}.sp"
-    deck_path.write_text(text)
-    log = workdir / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT,
-                              env=os.environ | {"SPICE_USERINIT_DIR": os.environ.get("SPICE_USERINIT_DIR", str(workdir))})
-    text = log.read_text(errors="replace")
-    bad = [ln for ln in text.split("\n")
-           if re.match(r"\s*(Error|ERROR|Fatal)\b|.*[Tt]imestep too small|.*simulation\(s\) aborted", ln)]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
+    return spice.run(workdir, name, text, BenchError)
 
 
 def _subckts(netlist):

@@ -30,7 +30,6 @@ Exits non-zero when a run fails or a figure can't be measured.
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import tomllib
 
@@ -39,6 +38,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from tias import measure as m  # noqa: E402
+from tias import spice  # noqa: E402
 
 VD = 0.40
 VNS = [0.15, 0.30, 0.46]
@@ -51,18 +51,7 @@ class BenchError(RuntimeError):
 
 
 def run(workdir, name, text):
-    workdir = pathlib.Path(workdir)
-    (workdir / f"{name}.sp").write_text(text)
-    log = workdir / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out, stderr=subprocess.STDOUT,
-                              env=os.environ | {"SPICE_USERINIT_DIR": os.environ.get("SPICE_USERINIT_DIR", str(workdir))})
-    text = log.read_text(errors="replace")
-    bad = [ln for ln in text.split("\n")
-           if re.match(r"\s*(Error|ERROR|Fatal)\b|.*[Tt]imestep too small|.*simulation\(s\) aborted", ln)]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
-    return text
+    return spice.run(workdir, name, text, BenchError)
 
 
 def corner_header(c, path):

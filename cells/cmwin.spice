@@ -99,10 +99,4 @@ xp1 xp lnb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xp2 cm_up nud xp vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xp3 cm_up lnb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xp4 cm_up nud vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* ---- wire estimates (before layout): sense and reference nodes, comparator outputs
-cwvs vs vss 5f $ wire estimate
-cwvh vh vss 5f $ wire estimate
-cwvl vl vss 5f $ wire estimate
-cwoh oh vss 2f $ wire estimate
-cwol ol vss 2f $ wire estimate
 .ends cmwin

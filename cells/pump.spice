@@ -196,15 +196,4 @@ xaqo xq fbb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xccq dmp xq cap_cmim w=26u l=26u
 * 1.0 pF on dmp, as on dmn
 xcdp dmp vss cap_cmim w=26u l=26u
-* ---- wire estimates (before layout): steered drain nodes, dummies, cascode gates, bias lines
-cwyup yup vss 5f $ wire estimate
-cwydn ydn vss 5f $ wire estimate
-cwyun yun vss 5f $ wire estimate
-cwydp ydp vss 5f $ wire estimate
-cwdmn dmn vss 10f $ wire estimate
-cwdmp dmp vss 10f $ wire estimate
-cwvbp vbp vss 20f $ wire estimate
-cwnbn nbn vss 20f $ wire estimate
-cwcgn vcgn vss 3f $ wire estimate
-cwcgp vcgp vss 3f $ wire estimate
 .ends pump

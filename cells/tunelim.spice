@@ -75,11 +75,4 @@ xbo1 bhb bh vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xbo2 bhb bh vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xbo3 lim_lo bhb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xbo4 lim_lo bhb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* ---- wire estimates (before layout): summing nodes and comparator outputs
-cwxa xa vss 5f $ wire estimate
-cwya ya vss 5f $ wire estimate
-cwxb xb vss 5f $ wire estimate
-cwyb yb vss 5f $ wire estimate
-cwao ao vss 2f $ wire estimate
-cwbo bo vss 2f $ wire estimate
 .ends tunelim

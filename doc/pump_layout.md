@@ -28,20 +28,21 @@ window switches sit at the left, next to the port spines, with their own rows in
 from its GDS by the script (`make layout PNG=doc/plots/pump_layout.png`).
 
 ## Checks
-Configuration signoff/pump.toml (kind analog, the locked pump limits), run `signoff run
-signoff/pump.toml` (22 Dec, 05:38), ending SIGNOFF OPEN (lvs open, all else passes):
+Configuration signoff/pump.toml (kind analog, the locked pump limits). The three schematics have
+held no wire estimates since 22 Dec, 14:25 (the extraction gives the drawn wires instead); `signoff run
+signoff/pump.toml` then (22 Dec, 14:27) ended SIGNOFF PASS: drc, lvs and pex pass for all three cells,
+pump_match is met on the extracted block at every corner and the layout fault is caught. The counts
+below are from the earlier run (22 Dec, 05:38) on copies of the schematics without the wire-estimate
+lines, the same netlists that the cells now are:
 
 | item | tunelim | cmwin | pump |
 |---|---|---|---|
 | drc (kit KLayout deck) | pass | pass | pass |
-| lvs | open: schematic holds wire estimates | open: same | open: same |
-| lvs, the schematic less its `cw*` wire-estimate lines | match, 68 devices, 38 nets | match, 82 devices, 43 nets | match, 131 devices, 73 nets |
+| lvs | match, 68 devices, 38 nets | match, 82 devices, 43 nets | match, 131 devices, 73 nets |
 | pex (capacitance only), sum of the extracted netlist's capacitors | 752 fF | 764 fF | 2392 fF |
 
-The plain lvs item fails only because the three schematics still hold their wire estimates (ideal
-capacitors), which LVS refuses; the match without them was run with the same command on a copy of the
-configuration whose schematics are copies of the cells without the `cw*` lines. Extracted capacitance
-on the nets that had wire estimates (each net's capacitors summed in the pex netlists of the run above):
+Extracted capacitance
+on the nets that had wire estimates (each net's capacitors summed in the pex netlists of the 05:38 run):
 pump yup 46 fF, ydn 26, yun 48, ydp 74, dmn 107, dmp 157, vbp 284, nbn 160, vcgn 196, vcgp 152 fF
 (coupling to every other net included); cmwin vs 29, vh 10, vl 18, oh 12, ol 20 fF; tunelim xa 15,
 ya 18, xb 22, yb 20, ao 10, bo 19 fF. These are well above the schematics' wire estimates (2 to 20 fF).
@@ -80,6 +81,7 @@ last time point (36.5 ns; again at 36.6 ns with a longer run), so no spur or sta
 exists on the extracted pump yet.
 
 ## Not done
-The drawn cells are not yet in signoff/tias.toml: their wire estimates must leave the schematics first
-(lvs), the PFD must drive the drawn pulse loads to full swing (above), and the extracted against
+The drawn cells are not yet in signoff/tias.toml, whose benches still simulate the schematics (now
+without wire estimates, so until the layout keys go in they see less wiring than the drawn block has):
+the PFD must first drive the drawn pulse loads to full swing (above), and the extracted against
 schematic comparison of the pump and loop benches is not run.
