@@ -284,6 +284,11 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
      - Every cell re-read and edited with its wire estimates and comments (the
        cells as committed); row osc_span_steps >= 1.6: covered. vp and vn
        still carry a wire estimate in both the filter cell and the level.
+       The drawn cells pump, cmwin and tunelim have held none since their
+       layout passed LVS (its extraction gives their wires), but the Tias
+       benches still simulate those schematics, so until the drawn block is
+       back in the loop these three cells run without wire loads: open
+       (signoff/pending, layout-pump).
    * - L15
      - Unequal PFD input edges: up 24.6 ps wider than dn at zero error.
      - lock_phase margin; spur
