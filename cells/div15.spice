@@ -93,9 +93,14 @@ xipbp pb p vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1  $ off the fast path
 xipbn pb p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xiqbp qb q vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
 xiqbn qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* --- output: fb = NOT r, one rising edge every 15 clocks, retimed by the /5 clock edge
-xifbp fb r vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1  $ drives the PFD's flip-flop clock and lock sampler, about 15 fF
-xifbn fb r vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* --- output: fb = NOT r, one rising edge every 15 clocks, retimed by the /5 clock edge; three
+* inverters, the last two as refbuf's last two, so fb's edges match ref's at the PFD at every corner
+xifap fa r vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1  $ light on r (a TSPC output): fan-out 2 to the next
+xifan fa r vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xifcp fc fa vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1  $ refbuf's third inverter
+xifcn fc fa vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xifbp fb fc vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2  $ refbuf's output inverter: the PFD's fb pin, the logic's clock and the route
+xifbn fb fc vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 * wire estimate: the /3 clock net, the converter's output, the /5 clock (fb's route is the level's)
 cw1 ck vss 2f
 cw2 y1 vss 1f

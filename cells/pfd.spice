@@ -31,21 +31,24 @@ xau au qnu vdd vss sg13g2_inv_1
 xgu xu au rsd vdd vss sg13g2_nand2_2
 xad ad qnd vdd vss sg13g2_inv_1
 xgd xd ad rsd vdd vss sg13g2_nand2_2
-* up: an always-on transmission gate (the inv_1's devices, standing in for its delay), inv_2
+* up: an always-on transmission gate (the inv_1's devices, standing in for an inverter's delay),
+* an inv_1, then a buf_8 for the drawn pump's switch gates and wires (about 45 fF)
 xtun xu vdd qtu vss sg13_lv_nmos w=0.74u l=0.13u ng=1
 xtup xu vss qtu vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
-xou up qtu vdd vss sg13g2_inv_2
-* upb: inv_1, then a driver: NMOS as inv_2's, PMOS 2.8 um (inv_2: 2.24 um) for upb's rise
+xpu pu qtu vdd vss sg13g2_inv_1
+xou up pu vdd vss sg13g2_buf_8
+* upb: two inv_1 and the same buf_8 (the pump loads upb as it loads up)
 xiu qbu xu vdd vss sg13g2_inv_1
-xoubp upb qbu vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=2
-xoubn upb qbu vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2
+xpbu pbu qbu vdd vss sg13g2_inv_1
+xoub upb pbu vdd vss sg13g2_buf_8
 * dn, dnb: as up, upb
 xtdn xd vdd qtd vss sg13_lv_nmos w=0.74u l=0.13u ng=1
 xtdp xd vss qtd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
-xod dn qtd vdd vss sg13g2_inv_2
+xpd pd qtd vdd vss sg13g2_inv_1
+xod dn pd vdd vss sg13g2_buf_8
 xid qbd xd vdd vss sg13g2_inv_1
-xodbp dnb qbd vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=2
-xodbn dnb qbd vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2
+xpbd pbd qbd vdd vss sg13g2_inv_1
+xodb dnb pbd vdd vss sg13g2_buf_8
 * weak cross-coupled inv_1 pairs: pull each complementary pair's edges together
 xlu1 upb up vdd vss sg13g2_inv_1
 xlu2 up upb vdd vss sg13g2_inv_1
