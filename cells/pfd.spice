@@ -2,7 +2,7 @@
 .subckt pfd ref fb en up upb dn dnb ph_ok vdd vss
 
 * ---- input buffers: ref and fb each through the same two inverters (equal edges inside)
-* first inverter: 2.8 fF of input for the divider's weak output; strong NMOS, weak PMOS for a
+* first inverter: 2.8 fF of input; strong NMOS, weak PMOS for a
 * low trip point on the rising edge that the PFD uses, where a slow edge is taken early
 xir1n rb ref vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xir1p rb ref vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1

@@ -1,8 +1,8 @@
 pfd load bench: the pfd bench with the drawn pump's input capacitance on the PFD's outputs
 * cells: pfd pump refbuf div15
 * As benches/pfd.sp (real refbuf and div15, the schematic pump, the window's gates), plus cpin
-* on each of up, upb, dn and dnb: the drawn pump's extracted pulse inputs (32 to 35 fF,
-* doc/pump_layout.md). Cases: phase error 0, +150, -150 ps (fb lagging = positive). Prints the
+* on each of up, upb, dn and dnb: the drawn pump's pulse inputs (32 to 35 fF in its
+* extraction). Cases: phase error 0, +150, -150 ps (fb lagging = positive). Prints the
 * in-lock swing (up and dn peaks, upb and dnb troughs), the four outputs' edges (20 to 80 %),
 * up against dn and upb against dnb, the width difference and the offsets.
 * Run: tools/devsim benches/dev/pfd_load.sp --corner tt|slow|fast --dir DIR

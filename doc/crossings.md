@@ -72,6 +72,12 @@ and `--corner slow` (ss, 125 C, 1.14 V) with `s/res_wcs/res_bcs/; s/cap_wcs/cap_
 | refbuf duty_pct, 0.6 V pp / 0.4 V pp / 1.2 V pp / square | 50.7 / 50.8 / 50.5 / 50.0 | 51.7 / 52.0 / 51.0 / 50.0 | 51.0 / 51.3 / 50.5 / 50.0 | 51.4 / 51.6 / 50.8 / 50.0 |
 | refbuf rise_ps (0.6 V pp), power_uw | 65.9, 27.6 | 51.2, 56.3 | 41.2, 59.5 | 74.3, 37.6 |
 
+div15 with fb through refbuf's last two inverters (22 Dec, 19:13 to 19:33, the same commands,
+schematic): div_ok 1 / 1 / 1 / **0** (slow-cold / fast-hot, 1.14 V / ff, wcs / ss, bcs), fb_ratio 30
+at every frequency in the first three, and in the fourth as before only 7.3 GHz divides (div2,
+crossings-div2); div15 power_mw 0.581 / 0.670 / 0.816 / 0.205 against 0.57 / 0.66 / 0.81 / 0.21
+above.
+
 Misses: outbuf at slow-cold, 243 mV against the 300 mV row: its tails mirror the
 constant-gm bias, which gives 2.6 times less at slow-cold than at fast-hot (outbuf's power
 5.3 against 13.9 mW); listed in signoff/pending (crossings-outbuf). div2 with ss devices and

@@ -10,11 +10,18 @@ flip-flop's clock inverter takes a slow edge later than a fast one.
 
 **Fix.** Both inputs go through the same two inverters inside the cell (first one
 1 um NMOS, 0.3 um PMOS: 2.8 fF of input, a low trip point for the rising edge). fb now
-rises in 35 ps (tt). What is left, 9.6 ps at tt, 12.9 at slow and 6.7 at fast (`signoff sim
-signoff/tias.toml pfd --corner C`, row pfd_width_diff, pending), is fb's edge still being
-about twice as slow as ref's (35 against 19 ps at tt, 48 against 26 at slow): in the same deck with fb sharpened by an inverter pair of refbuf's output
-size the width difference was 3.2 ps (/tmp/pfdh/s1). Tried (tt, dev deck without the pump): the first
-inverter's PMOS at 0.75, 0.5, 0.3 and 0.15 um against a 0.5 or 1 um NMOS, a tiny second
-stage, a four-inverter skewed chain (10.2 to 8.9 ps), and an equal RC low-pass (7.8 kohm
-rppd, 6 fF MIM) before each first inverter (10.1 ps): no better. The rest of the cure is a stronger
-output stage in div15 (not this cell).
+rises in 35 ps (tt). What was left, 9.7 ps at tt (`signoff sim signoff/tias.toml pfd --corner tt`, 22 Dec 17:45,
+schematic), 12.9 at slow and 6.7 at fast, was fb's edge still being about twice as slow as
+ref's (35 against 19 ps at tt, 48 against 26 at slow): in the same deck with fb sharpened by an
+inverter pair of refbuf's output size the width difference was 3.2 ps (/tmp/pfdh/s1). Tried
+(tt, dev deck without the pump): the first inverter's PMOS at 0.75, 0.5, 0.3 and 0.15 um against
+a 0.5 or 1 um NMOS, a tiny second stage, a four-inverter skewed chain (10.2 to 8.9 ps), and an
+equal RC low-pass (7.8 kohm rppd, 6 fF MIM) before each first inverter (10.1 ps): no better.
+
+**Fix in div15.** fb = NOT r now goes through three inverters (0.5/0.75 um, then refbuf's third
+and output inverters, 1/1.5 um and 3/4.5 um), so the PFD's two pins see edges from the same
+output stage: fb rises in 17.8 ps against ref's 19.1 at tt (24.2 against 25.7 slow, 13.6 against
+14.9 fast). Row pfd_width_diff, `signoff sim signoff/tias.toml pfd --corner C` (22 Dec, 18:30 to
+18:40, schematic, with the PFD's buf_8 output stage of doc/failures/pfd-output-drive.md):
+1.36 ps at tt, 1.70 at slow, 0.90 at fast (limit 5). div15 draws 0.704 mW at tt against 0.697
+before (`signoff sim signoff/tias.toml div --corner tt`), and div_ratio stays met.
