@@ -52,8 +52,8 @@ xenn vsss en vss vss sg13_lv_nmos w=100u l=0.13u ng=20
 xif1 fbb fallback vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xif2 fbb fallback vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * ---- up: PMOS source into vn, NMOS sink from vp (both always on, steered below)
-* series device held on: about 60 ohm, the 5 mV that xsp0 copies
-xsu spu vss vdds vdd sg13_lv_pmos w=19.2u l=0.13u ng=8
+* series device: on (gate at vss, about 60 ohm, the 5 mV that xsp0 copies) until vn reaches its ceiling
+xsu spu ceil vdds vdd sg13_lv_pmos w=19.2u l=0.13u ng=8
 * up PMOS source, main part: with code 8 (12 um leg) 62.4 um, 4 % above the dn source for its cascode's drop
 xpu pcu vbp spu vdd sg13_lv_pmos w=50.4u l=0.5u ng=42
 * trim legs: unit 1.5 um, about 1 % of the up total (codes 0 to 15: -7.8 to +6.6 % at tt), each behind its own switch
@@ -111,8 +111,11 @@ xpcu yup vcgp pcu vdd sg13_lv_pmos w=24u l=0.5u ng=10
 xicu cm_upb cm_up vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xicn cm_upb cm_up vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * switches: 16 uA through about 300 ohm
-xscup spcp cm_upb vdds vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
-xscun spcn cm_upb vdds vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xscup spcp cm_upb scp vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xscun spcn cm_upb scn vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+* series switches: vn's opens at the ceiling; vp's, held on, keeps the two paths equal
+xsccp scp vss vdds vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xsccn scn ceil vdds vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
 * 0.2 x 60 um: 16 uA each into vp and vn
 xpcp vp vbp spcp vdd sg13_lv_pmos w=12u l=0.5u ng=10
 xpcn vn vbp spcn vdd sg13_lv_pmos w=12u l=0.5u ng=10
@@ -138,6 +141,36 @@ xsa4n ydp dn vp vss sg13_lv_nmos w=2u l=0.13u ng=1
 xsa4p ydp dnb vp vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xsb4n ydp dnb dmp vss sg13_lv_nmos w=2u l=0.13u ng=1
 xsb4p ydp dn dmp vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* ---- ceiling on vn: at vn above 0.395 vdd (0.45 V at 1.14 V: above the pump_match row's 0.44 V, under the
+* oscillator's 0.46 V at the slow-cold crossing)
+* ceil stops every source into vn (the up source at xsu, the window's at xsccn); vn is sensed on a gate
+* reference: rhigh divider of ten 20 um segments (the resistor row's height), about 4 uA; 0.3 pF holds
+* it against the comparator's kicks
+xrc1 vdd rc1 vss rhigh w=1u l=20.2u
+xrc2 rc1 rc2 vss rhigh w=1u l=20.2u
+xrc3 rc2 rc3 vss rhigh w=1u l=20.2u
+xrc4 rc3 rc4 vss rhigh w=1u l=20.2u
+xrc5 rc4 rc5 vss rhigh w=1u l=20.2u
+xrc6 rc5 vcref vss rhigh w=1u l=20.2u
+xrc7 vcref rc6 vss rhigh w=1u l=19.8u
+xrc8 rc6 rc7 vss rhigh w=1u l=19.8u
+xrc9 rc7 rc8 vss rhigh w=1u l=19.8u
+xrc10 rc8 vss vss rhigh w=1u l=19.8u
+xccr vcref vss cap_cmim w=14u l=14u
+* comparator: PMOS pair (vn and vcref near 0.45 V), 20 uA tail (1/4 of a 60 um source)
+xcet cet vbp vdd vdd sg13_lv_pmos w=15u l=0.5u ng=12
+* pair wide for weak inversion: its gm sets the hysteresis below
+xce1 ced vn cet vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xce2 ceo vcref cet vdd sg13_lv_pmos w=8u l=0.5u ng=2
+* NMOS mirror load, small for a fast ceo: ceo rises when vn is above vcref
+xce3 ced ced vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+xce4 ceo ced vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+* second stage: NMOS at the mirror's current density against a 10 uA load; ceb = NOT ceil
+xce5 ceb ceo vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+xce6 ceb vbp vdd vdd sg13_lv_pmos w=7.5u l=0.5u ng=6
+* inverter: drives xsu's gate (about 30 fF) in well under 1 ns
+xci1 ceil ceb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xci2 ceil ceb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * ---- dummy buffers: two-stage unity-gain amplifiers; each dummy carries the mismatch of the two
 * currents steered into it (up to about 20 uA), so the output stage, not the pair, must take it
 * dmn follows vn (0.15 to 0.46 V). Stage 1: PMOS pair, 16 uA tail (0.2 x 60 um)

@@ -46,16 +46,17 @@ PLACE = {
     "pump": [
         ("n", "tap xscdp xscdn xncp xncn xicn tap xie2 xif2 xfns tap dn xnu/2 xndn/2 xndn/2 xnu/2 dn tap "
               "dn xnd xfpb xfp dn tap xsnu xsnd xsnr tap dn xo3 xo4 dn tap xmr tap xnb xnb2 tap "
-              "xit0n xit1n xit2n xit3n tap xenn tap"),
+              "xit0n xit1n xit2n xit3n tap xenn tap dn xce3 xce4 dn xce5 xci2 tap"),
         ("n", "tap xsa1 xsb1 xsa2 xsb2 tap xsa3n xsb3n xsa4n xsb4n tap xncu tap dn xan3 xan4 dn xan5 tap "
               "dn xap1/2 xap2/2 xap2/2 xap1/2 dn xapt xaps tap xap6 xap6s tap dn xaq3 xaq4 dn xaq5 xaqo tap"),
-        ("p", "tap xscup xscun xpcp xpcn tap dp xpu/2 tap xpd/2 tap xp0/2 tap xp0/2 tap xpd/2 tap xpu/2 dp tap "
+        ("p", "tap xsccp xscup xscun xsccn xpcp xpcn tap dp xpu/2 tap xpd/2 tap xp0/2 tap xp0/2 tap xpd/2 tap xpu/2 dp tap "
               "xpcu tap xtl0 xtl1 xtl2 xtl3 tap xts0 xts1 xts2 xts3 tap xsu xsd tap xsp0 xsp1 tap xp1 tap"),
         ("p", "tap xsa3p xsb3p xsa4p xsb4p tap xicu xie1 xif1 xfpu xfnb tap xpbt xpt dp xo1 xo2 dp tap "
               "xit0p xit1p xit2p xit3p tap dp xan1 xan2 dp tap xant tap xan6 tap xap3 xap4 xap5 xapo tap "
-              "xaqt xaqs tap dp xaq1/2 xaq2/2 xaq2/2 xaq1/2 dp tap xaq6 tap xaq6s tap xenp tap | xfn tap"),
-        ("r", "xrr"),
-        ("c", "xcbp xcbn xcc xcgn xcgp"),
+              "xaqt xaqs tap dp xaq1/2 xaq2/2 xaq2/2 xaq1/2 dp tap xaq6 tap xaq6s tap xenp tap "
+              "dp xce1/2 xce2/2 xce2/2 xce1/2 dp xcet xce6 xci1 tap | xfn tap"),
+        ("r", "xrr xrc1 xrc2 xrc3 xrc4 xrc5 xrc6 xrc7 xrc8 xrc9 xrc10"),
+        ("c", "xcbp xcbn xcc xcgn xcgp xccr"),
         ("c", "xccn xcdn xccp xccq xcdp"),
     ],
 }
