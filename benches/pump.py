@@ -31,6 +31,11 @@ source, so one run holds several phase offsets (and trim codes), each cycle meas
    vp a pulse pair at zero offset at vp 0.19, 0.30, 0.45 and 0.61 V, and its equivalent
    static phase (charge over the charge a picosecond of offset moves, measured at vp 0.45 V).
 
+6. Ceiling on vn (review S1): up held high and dn low (as when fb has stopped), from the search
+   preset (vp 0.70, vn 0.30 V x vdd/1.2) for 1.2 us, at the corner's temperature and at -40 C
+   (at the slow corner, the slow-cold crossing): vn's held level (its mean over the last 200 ns)
+   and its highest value on the way (the ceiling's comparator toggles while C1 charges).
+
 Prints (name = number): kvco_mhz_per_v, vd_lock_v, band_lock, trim_code, static_phase_ps
 (the largest |static phase| of vd_lock, 0.12 and 0.66 V; the stretch row's figure),
 static_phase_lock_ps, static_phase_012_ps, static_phase_066_ps, q_per_ps_fc, spur_dbc (the
@@ -38,11 +43,17 @@ largest harmonic), spur_k1_dbc..spur_k5_dbc, window_events (cycles of the spur r
 cm_dn or cm_up high), window_pull_fc (the common-mode charge a cycle into each node in the
 balance run at vd_lock, window quiet, less that of the spur run: the window's pull toward the
 centre, positive when right), vcm_start_v, q_fb_019_fc .. q_fb_061_fc, fallback_phase_ps (largest |equivalent
-static phase| of the four), cpu_s. Exits non-zero when a run fails or a figure can't be
+static phase| of the four), vn_ceil_v and vn_ceil_peak_v (6., corner temperature),
+vn_ceil_cold_v and vn_ceil_cold_peak_v (6., -40 C), vn_ceil_ratio (the larger held level over
+vdd; row pump_vn_ceiling), cpu_s. Exits non-zero when a run fails or a figure can't be
 measured.
 
 With --window it runs only the window's pull at vd 0.40 V (trim code 8, zero offset; five
 cycles centred, six with vcm 30 mV above the window) and prints window_pull_fc and cpu_s.
+
+With --kit-drive (development runs only; no sign-off bench passes it) the PFD's four outputs
+reach the pump and the window through kit buffers (sg13g2_buf_4): the drawn block's inputs
+with the PFD's drive taken out of the figures.
 """
 
 import math
@@ -73,6 +84,10 @@ OFFS = 15e-12             # the phase offsets of the balance runs
 FALLBACK_VP = [0.19, 0.30, 0.45, 0.61]
 SPUR_CYCLES, SPUR_SKIP = 12, 3
 HARMONICS = 5
+# each run ends 0.5 ns after its last cycle, 3.3 ps off the STEP grid: a run that ends on the grid
+# can end in a step of about 1e-23 s (the sum of the steps a few ulps short of the end), which the
+# extracted pump's netlist fails to converge in ("timestep too small" at the last time point)
+END_PAD = 0.5e-9 + 3.3e-12
 
 
 DUMMY_VD = [0.12, 0.19, 0.30, 0.40, 0.50, 0.61, 0.66]   # differential mode, the window's centre
@@ -214,6 +229,22 @@ def pwl_levels(changes, t_stop):
     return " ".join(f"{t:.6g} {v:.4g}" for t, v in pts)
 
 
+KIT_DRIVE = "--kit-drive" in sys.argv[1:]
+PFD_OUTS = ("up", "upb", "dn", "dnb")
+
+
+def kit_drive(lines):
+    """--kit-drive: the PFD's outputs renamed pfd_*, each into a kit buffer that drives the old net."""
+    out = []
+    for ln in lines:
+        w = ln.split()
+        if w and w[0].lower() == "xpfd":
+            w = [("pfd_" + n) if n in PFD_OUTS else n for n in w]
+            ln = " ".join(w)
+        out.append(ln)
+    return out + [f"xkd_{n} {n} pfd_{n} vdd 0 sg13g2_buf_4" for n in PFD_OUTS]
+
+
 def loop_deck(header, netlist, vdd, vp0, vn0, offsets, codes, fallback, out):
     """PFD, pump, window, limits, filter, bias; one phase offset and trim code a cycle."""
     n = len(offsets)
@@ -240,7 +271,8 @@ def loop_deck(header, netlist, vdd, vp0, vn0, offsets, codes, fallback, out):
     for bit in range(4):
         lines += [f"vl_trim{bit} l_trim{bit} 0 pwl({trims[bit]})", f"xlb_trim{bit} trim{bit} l_trim{bit} vdd 0 sg13g2_buf_1"]
     lines += ["* bias, PFD, pump, window, limits, filter, mode inverter, varactor and wire estimates,",
-              "* as the Tias level wires them"] + level_lines(netlist) + [
+              "* as the Tias level wires them"] + (kit_drive(level_lines(netlist)) if KIT_DRIVE
+                                                    else level_lines(netlist)) + [
         "* ammeters: pump to the control nodes",
         "vap vpp vp dc 0", "van vnp vn dc 0",
         "* the bias outputs of the blocks not in this bench, into diode loads",
@@ -255,12 +287,55 @@ def loop_deck(header, netlist, vdd, vp0, vn0, offsets, codes, fallback, out):
         ".options method=trap",
         ".control", "set wr_singlescale", "set wr_vecnames",
         "save i(vap) i(van) v(vp) v(vn) v(cm_dn) v(cm_up)",
-        f"tran 1p {t_stop + 0.5e-9:.6g} 0 {STEP:.3g}",
+        f"tran 1p {t_stop + END_PAD:.6g} 0 {STEP:.3g}",
         "let iap = i(vap)", "let ian = i(van)", "let vpp = v(vp)", "let vnn = v(vn)",
         "let cmd = v(cm_dn)", "let cmu = v(cm_up)",
         f"wrdata {out} iap ian vpp vnn cmd cmu",
         ".endc", ".end", ""]
     return "\n".join(lines), t_stop
+
+
+STUCK_T, STUCK_AVG = 1.2e-6, 200e-9
+
+
+def stuck_deck(header, netlist, vdd, temp, out):
+    """Up held high, dn low: the pump, window, limits, filter and bias from the search preset."""
+    lines = [f"* pump bench: up held high (ceiling on vn), temp {temp}",
+             f'.include "{header}"', f'.include "{netlist}"', f".temp {temp}",
+             "vdd vdd 0 dc {vdd}",
+             f"vup up 0 dc {vdd}", "vupb upb 0 dc 0", "vdn dn 0 dc 0", f"vdnb dnb 0 dc {vdd}"]
+    levels = {"pump_en": vdd, "preset": 0.0, "fallback": 0.0, "trim0": 0.0, "trim1": 0.0, "trim2": 0.0,
+              "trim3": vdd}
+    for name, v in levels.items():
+        lines += [f"vl_{name} l_{name} 0 dc {v:.4f}", f"xlb_{name} {name} l_{name} vdd 0 sg13g2_buf_1"]
+    # the level's lines less the PFD and the wire estimates on its inputs (no PFD: they would float)
+    lines += [ln for ln in level_lines(netlist)
+              if ln.split()[0].lower() not in ("xpfd", "cwref", "cwfb")] + [
+        "vap vpp vp dc 0", "van vnp vn dc 0",
+        "xdv1 ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u", "xdv2 ib_ctl ib_ctl 0 0 sg13_lv_nmos w=2u l=1u",
+        "xdv3 ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u", "xdv4 ib_out ib_out 0 0 sg13_lv_nmos w=2u l=1u",
+        f"vtk tk 0 dc {0.30 * vdd / 1.2:.4f}", "cctl vn 0 60f",
+        "c1 lim_hi 0 2f", "c2 lim_lo 0 2f", "c3 cm_hi 0 2f", "c4 cm_lo 0 2f",
+        f".ic v(vp)={0.70 * vdd / 1.2:.5f} v(vn)={0.30 * vdd / 1.2:.5f}",
+        ".options method=trap",
+        ".control", "set wr_singlescale", "set wr_vecnames", "save v(vn)",
+        f"tran 10p {STUCK_T + 3.3e-12:.6g} 0 1n",
+        "let vnn = v(vn)", f"wrdata {out} vnn", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ceiling(work, header, netlist, vdd, temp):
+    """(held level, highest value) of vn with up held high, V."""
+    name = f"stuck_t{int(round(temp))}".replace("-", "m")
+    (pathlib.Path(work) / f"{name}.txt").unlink(missing_ok=True)
+    _, cpu = ngspice(work, name, stuck_deck(header, netlist, vdd, temp, f"{name}.txt"))
+    d = m.read_wrdata(pathlib.Path(work) / f"{name}.txt", ["vnn"])
+    t, v = d["time"], d["vnn"]
+    if t[-1] < STUCK_T - 1e-12:
+        raise BenchError(f"{name}: the run ended at {t[-1]:.4g} s")
+    grid = np.linspace(STUCK_T - STUCK_AVG, STUCK_T, 2001)
+    held = float(np.trapezoid(np.interp(grid, t, v), grid) / STUCK_AVG)
+    return held, float(np.max(v)), cpu
 
 
 class Runner:
@@ -487,6 +562,14 @@ def main():
             ph.append(-q0 / slope_fb)
             fig[f"fb_phase_{int(round(vp * 100)):03d}_ps"] = -q0 / slope_fb * 1e12
         fig["fallback_phase_ps"] = max(abs(p) for p in ph) * 1e12
+
+        # ---- 6. ceiling on vn, up held high
+        for tag, tc in (("", temp), ("_cold", -40.0)):
+            held, peak, cpu = ceiling(work, header, netlist, vdd, tc)
+            r.cpu += cpu
+            fig[f"vn_ceil{tag}_v"] = held
+            fig[f"vn_ceil{tag}_peak_v"] = peak
+        fig["vn_ceil_ratio"] = max(fig["vn_ceil_v"], fig["vn_ceil_cold_v"]) / vdd
         fig["cpu_s"] = r.cpu
         fig["wall_s"] = time.time() - wall
     except (BenchError, osc.BenchError, m.MeasureError) as e:
