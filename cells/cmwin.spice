@@ -83,20 +83,21 @@ xnl3 lnb lc xl vss sg13_lv_nmos w=1u l=0.13u ng=1
 xnl4 xl en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xol1 cm_lo lnb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xol2 cm_lo lnb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* nud = NOR(up, dn) = NOT (up OR dn)
-xu1 xu up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xu2 nud dn xu vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xu3 nud up vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xu4 nud dn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* cm_dn = NOR(hnb, nud) = cm_hi AND (up OR dn); PMOS 2 um for the series pair, drives the
-* pump's 2 um switch gate
-xd1 xd hnb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xd2 cm_dn nud xd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xd3 cm_dn hnb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd4 cm_dn nud vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* cm_up = NOR(lnb, nud) = cm_lo AND (up OR dn)
-xp1 xp lnb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xp2 cm_up nud xp vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xp3 cm_up lnb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xp4 cm_up nud vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* nud = NOR(up, dn) = NOT (up OR dn); NMOS 2 um: nud (about 25 fF drawn) falls within the
+* in-lock pulse of about 150 ps
+xu1 xu up vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xu2 nud dn xu vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xu3 nud up vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xu4 nud dn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* cm_dn = NOR(hnb, nud) = cm_hi AND (up OR dn); PMOS 6 um for the series pair: cm_dn (about 20 fF
+* drawn, and the pump's switch gates) rises within the pulse
+xd1 xd hnb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xd2 cm_dn nud xd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xd3 cm_dn hnb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xd4 cm_dn nud vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* cm_up = NOR(lnb, nud) = cm_lo AND (up OR dn), as cm_dn
+xp1 xp lnb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xp2 cm_up nud xp vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xp3 cm_up lnb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xp4 cm_up nud vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends cmwin
