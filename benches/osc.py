@@ -9,12 +9,17 @@ the node (its impedance at the tank's 2f). The band code and ctlbuf's enable are
 sources behind 1 kohm (static CMOS levels).
 
 One ngspice transient a band and temperature (the corner's and -40, 27, 125 C): the first
-vd point from the operating point and a current kick, settled for T_FIRST; then vd steps
-to each next point (T_EDGE edges) and settles for T_STEP. The frequency of each point is
-the mean period of the zero crossings of tank_p - tank_n over the last WINDOW of its time.
-div15 (div2's own load) is replaced by its input capacitance in these runs; a 60 ns run of
-the whole group with div15 at one point (band 3, vd 0.40 V, corner temperature) checks
-the stepped reading, stand-in included (settle_err_mhz).
+vd point from the operating point and a current kick, settled for T_FIRST (20 ns); then vd
+steps (T_EDGE edges) to each next point, and each settles for 19 ns after a 0.08 V step,
+4 ns less per e-fold of a smaller step (15 ns after 0.03 V), so every point is read within
+about 0.7 MHz of its settled value. The frequency of each point is the mean period of the
+zero crossings of tank_p - tank_n over the last WINDOW of its time; trapezoidal steps of at
+most 6 ps (the readings sit about 0.3 % below the step-size limit, the same in every run).
+In these runs div15 (div2's own load) is replaced by its input capacitance and the bias
+cell by DC sources of its own output currents (an operating point of the group with the
+cell, at each temperature); a 60 ns run of the whole group, div15 and bias cell in it, at
+one point (band 3, vd 0.40 V, corner temperature) checks the stepped reading, stand-ins
+included (settle_err_mhz).
 
 Prints (name = number):
   f_low_ghz, f_high_ghz   lowest / highest frequency between the thresholds (vd 0.19..0.61 V),
@@ -52,6 +57,7 @@ import os
 import pathlib
 import re
 import sys
+import threading
 import time
 
 import numpy as np
@@ -65,16 +71,23 @@ VCM = 0.50
 THR_LO, THR_HI = 0.19, 0.61          # tuning thresholds
 VDS = [0.12, 0.15, 0.19, 0.25, 0.32, 0.40, 0.48, 0.55, 0.61, 0.66]
 TEMPS = [-40, 27, 125]
-T_FIRST = float(os.environ.get("TIAS_OSC_TFIRST", "25e-9"))   # first point: start-up and settling
-T_STEP = float(os.environ.get("TIAS_OSC_TSTEP", "15e-9"))     # each further point
+# Settling: a vd step of D_REF moves vn, and so ct, by D_REF / 2; the frequency then rings
+# with the centre-tap buffer's loop (80 to 90 MHz, Q near 1) and settles last with the core's
+# V/R reference (A1), disturbed through the replica's drain: 19 ns brings a 0.08 V step within
+# 0.7 MHz at tt, slow and fast. A smaller step settles the same error sooner: T_LOG per e-fold.
+T_FIRST = float(os.environ.get("TIAS_OSC_TFIRST", "20e-9"))   # first point: start-up and settling
+T_STEP = float(os.environ.get("TIAS_OSC_TSTEP", "19e-9"))     # a point after a step of D_REF
+D_REF = 0.08
+T_LOG = 4e-9
 WINDOW = 1.5e-9                      # frequency from the zero crossings in the last 1.5 ns (9 cycles)
 T_EDGE = 0.2e-9                      # vd steps with 200 ps edges
 T_REF = 60e-9                        # the settling check's run
-STEP = 3e-12                         # 1/50 of a 6.5 GHz period or finer
+STEP = 6e-12                         # max step: 1/28 of a 6 GHz period (trap reads about 0.3 % low)
 R_SRC = "100"                        # control-node source resistance
 C_NODE = "2.4p"                      # the filter's C2 at each control node
 CHECK = (3, 0.40)                    # settling check: band, vd
 JOBS = int(os.environ.get("TIAS_OSC_JOBS", "2"))
+BIAS_OUT = ("ib_vco", "ib_ctl", "ib_div2", "ib_out")   # the bias outputs that the group uses
 
 
 class BenchError(RuntimeError):
@@ -90,11 +103,19 @@ def _subckts(netlist):
     return set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M))
 
 
-def point_ends(n, t_first=None, t_step=None):
-    """End time of each point's window in a stepped run of n points."""
+def point_ends(vds, t_first=None, t_step=None):
+    """End time of each point's window in a stepped run through vds (a list of vd, or a
+    count for equal steps of D_REF): the first point T_FIRST, each next one T_STEP after a step
+    of D_REF, T_LOG less (more) per e-fold of a smaller (larger) step."""
     t_first = T_FIRST if t_first is None else t_first
     t_step = T_STEP if t_step is None else t_step
-    return [t_first + k * t_step for k in range(n)]
+    if isinstance(vds, int):
+        vds = [k * D_REF for k in range(vds)]
+    ends = [t_first]
+    for a, b in zip(vds, vds[1:]):
+        d = max(abs(b - a), 1e-3)
+        ends.append(ends[-1] + t_step + T_LOG * float(np.log(d / D_REF)))
+    return ends
 
 
 def _pwl(values, ends):
@@ -105,13 +126,16 @@ def _pwl(values, ends):
     return "pwl(" + " ".join(f"{t:.6g} {v:.4f}" for t, v in pts) + ")"
 
 
-def deck(header, netlist, band, vds, temp, prefix, tstop=None, full_loads=False):
+def deck(header, netlist, band, vds, temp, prefix, tstop=None, full_loads=False, bias=None, op=False):
     """One ngspice deck: the oscillator group in band `band`, vd stepped through vds in one
-    transient. Writes {prefix}_all.txt (and {prefix}_0.txt for a single point)."""
+    transient. Writes {prefix}_all.txt (and {prefix}_0.txt for a single point).
+    bias: None, the bias cell; a dict {output: A}, its outputs' currents as DC sources (the
+    cell's own currents at this corner and temperature, from bias_currents). op: the
+    operating point only, printing the bias cell's output currents."""
     have = _subckts(netlist)
     bits = [(band >> k) & 1 for k in range(3)]
     notes = []
-    ends = point_ends(len(vds))
+    ends = point_ends(list(vds))
     if tstop is not None:
         ends = [tstop]
     lines = [f"* osc bench: oscillator group, band {band}, temp {temp}",
@@ -119,9 +143,14 @@ def deck(header, netlist, band, vds, temp, prefix, tstop=None, full_loads=False)
              "vdd vdd 0 dc {vdd}",
              "* the oscillator group (vco, ctlbuf) on its own supply source, for its power",
              "vddo vddo 0 dc {vdd}"]
-    if "bias" in have:
-        lines.append("xbias ib_vco ib_ctl ib_pump ib_cmw ib_lim ib_div2 ib_out vicp vwl vwh "
-                     "thh_p thh_n thl_p thl_n vps vns vdd 0 bias")
+    if bias is not None:
+        lines += [f"ib{k} vdd {node} dc {bias[node]:.6e}" for k, node in enumerate(BIAS_OUT)]
+    elif "bias" in have:
+        outs = {node: (f"{node}_m" if op else node) for node in BIAS_OUT}
+        lines.append(f"xbias {outs['ib_vco']} {outs['ib_ctl']} ib_pump ib_cmw ib_lim {outs['ib_div2']} {outs['ib_out']} "
+                     "vicp vwl vwh thh_p thh_n thl_p thl_n vps vns vdd 0 bias")
+        if op:
+            lines += [f"vm{k} {node}_m {node} dc 0" for k, node in enumerate(BIAS_OUT)]
     else:
         notes.append("bias: ideal 20 uA sources")
         lines += ["ibv vdd ib_vco dc 20u", "ibc vdd ib_ctl dc 20u", "ibd vdd ib_div2 dc 20u", "ibo vdd ib_out dc 20u"]
@@ -157,7 +186,13 @@ def deck(header, netlist, band, vds, temp, prefix, tstop=None, full_loads=False)
     # start-up kick: a 5 mA, 60 ps current pulse across the tank
     lines += ["ikick tank_n tank_p dc 0 pulse(0 5m 10p 10p 10p 60p 1)",
               # rshunt: 10 Gohm from each node to ground lets the operating point converge
-              ".options method=trap rshunt=1e10", ".control", "set wr_singlescale", "set wr_vecnames",
+              ".options method=trap rshunt=1e10", ".control"]
+    if op:
+        if "bias" not in have or bias is not None:
+            raise BenchError("the bias currents' operating point needs the bias cell")
+        lines += ["op"] + [f"print i(vm{k})" for k in range(len(BIAS_OUT))] + [".endc", ".end", ""]
+        return "\n".join(lines), notes
+    lines += ["set wr_singlescale", "set wr_vecnames",
               "save v(tank_p) v(tank_n) v(ct) i(vddo)",
               f"tran {STEP:.4g} {tend:.6g} 0 {STEP:.4g}",
               "let dif = v(tank_p)-v(tank_n)", "let vct = v(ct)", "let iosc = -i(vddo)",
@@ -186,17 +221,47 @@ def _measure(path, t_end=None):
     return _window(data, data["time"][-1] if t_end is None else t_end)
 
 
+_BIAS = {}
+_BIAS_LOCK = threading.Lock()
+
+
+def bias_currents(header, netlist, workdir, temp):
+    """{output: A}: the bias cell's output currents into the group (operating point, this
+    corner and temperature), for the sweeps' DC sources; one .op run, kept for the process."""
+    key = (str(header), str(netlist), int(round(temp)))
+    with _BIAS_LOCK:
+        if key in _BIAS:
+            return _BIAS[key]
+        tag = f"osc_bias_t{int(round(temp))}".replace("-", "m")
+        text, _ = deck(header, netlist, 0, [VDS[-1]], temp, tag, tstop=1e-9, op=True)
+        log = _run(pathlib.Path(workdir), tag, text)
+        got = {}
+        for k, node in enumerate(BIAS_OUT):
+            mt = re.search(rf"(?mi)^i\(vm{k}\)\s*=\s*(\S+)\s*$", log)
+            if not mt:
+                raise BenchError(f"{tag}: no current printed for the bias output {node}")
+            try:
+                got[node] = float(mt[1])
+            except ValueError:
+                raise BenchError(f"{tag}: bias output {node}: not a number: {mt[1]!r}") from None
+            if not 1e-6 < got[node] < 1e-4:
+                raise BenchError(f"{tag}: bias output {node} carries {got[node]:.3e} A, not a bias current")
+        _BIAS[key] = got
+        return got
+
+
 def sweep_full(header, netlist, workdir, band, vds, temp):
     """[(vd, f_hz, amp_diff_v, ct_v, i_osc_a)] for one band at one temperature."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     tag = f"osc_b{band}_t{int(round(temp))}".replace("-", "m")
     order = sorted(vds, reverse=True)      # from the lowest vn up: the core's headroom shrinks step by step
-    text, _ = deck(header, netlist, band, order, temp, tag)
+    bias = bias_currents(header, netlist, workdir, temp) if "bias" in _subckts(netlist) else None
+    text, _ = deck(header, netlist, band, order, temp, tag, bias=bias)
     (workdir / f"{tag}_all.txt").unlink(missing_ok=True)
     _run(workdir, tag, text)
     data = m.read_wrdata(workdir / f"{tag}_all.txt", ["dif", "vct", "iosc"])
-    got = {vd: _window(data, t_end) for vd, t_end in zip(order, point_ends(len(order)))}
+    got = {vd: _window(data, t_end) for vd, t_end in zip(order, point_ends(order))}
     return [(vd,) + got[vd] for vd in vds]
 
 

@@ -237,11 +237,13 @@ def _vdd():
 def _osc_run(header, netlist, workdir, band, vds, temp, tag, vcm, fallback=False):
     """Frequencies from benches/osc.py's deck (its stepped run) at vcm; with fallback the
     control buffer is off (centre tap at vss) and vn is held at vss, vp = vd."""
+    bias = osc.bias_currents(header, netlist, workdir, temp) if "bias" in osc._subckts(netlist) else None
+    steps = [2 * v for v in vds] if fallback else list(vds)
     with _VCM_LOCK:
         saved = osc.VCM
         osc.VCM = 0.0 if fallback else vcm
         try:
-            text, _ = osc.deck(header, netlist, band, [2 * v for v in vds] if fallback else list(vds), temp, tag)
+            text, _ = osc.deck(header, netlist, band, steps, temp, tag, bias=bias)
         finally:
             osc.VCM = saved
     if fallback:
@@ -260,7 +262,7 @@ def _osc_run(header, netlist, workdir, band, vds, temp, tag, vcm, fallback=False
     (workdir / f"{tag}_all.txt").unlink(missing_ok=True)
     osc._run(workdir, tag, text)
     data = m.read_wrdata(workdir / f"{tag}_all.txt", ["dif", "vct", "iosc"])
-    return [float(osc._window(data, t_end)[0]) for t_end in osc.point_ends(len(vds))]
+    return [float(osc._window(data, t_end)[0]) for t_end in osc.point_ends(steps)]
 
 
 def measure_fallback_tuning(header, netlist, workdir, band, temp):
