@@ -55,15 +55,44 @@ Failure notes: vco-tail-headroom, vco-core-spread, vco-regulation-loop, vco-star
 
 ## The benches
 
-`benches/osc.py`: the group with its real loads (bias, ctlbuf, div2, outbuf and adcload;
-div15 by 10 fF a side in the sweeps), the control nodes from bench sources behind 100 ohm
-with the filter's C2 (2.4 pF) at each node, band code and enable from sources behind
-1 kohm. One transient a band and temperature, vd stepped from 0.66 V down to 0.12 V
-(so the core's headroom shrinks step by step): the first point settles 25 ns, each next
-15 ns, then a 1.5 ns window. Grid: 0.12, 0.15, 0.19, 0.25, 0.32, 0.40, 0.48, 0.55, 0.61,
-0.66 V. A 60 ns run of the whole group with div15 at band 3, vd 0.40 V checks the stepped
-reading (settle_err_mhz). The model bench (model/characterise.py) uses the same deck and
-sweep.
+`benches/osc.py`: the group with its real loads (ctlbuf, div2, outbuf and adcload; div15 by
+10 fF a side in the sweeps), the control nodes from bench sources behind 100 ohm with the
+filter's C2 (2.4 pF) at each node, band code and enable from sources behind 1 kohm. In the
+sweeps the bias cell is replaced by DC sources of its own output currents into the group
+(ib_vco, ib_ctl, ib_div2, ib_out), read from an operating point of the group with the cell
+at each temperature (the cell carries no signal; its devices were a quarter of the CPU).
+One transient a band and temperature, vd stepped from 0.66 V down to 0.12 V (so the
+core's headroom shrinks step by step): the first point settles 20 ns, each next one 19 ns
+after a 0.08 V step and 4 ns less per e-fold of a smaller step (15.1 ns after 0.03 V), then
+a 1.5 ns window. Trapezoidal steps of at most 6 ps. Grid: 0.12, 0.15, 0.19, 0.25, 0.32,
+0.40, 0.48, 0.55, 0.61, 0.66 V. A 60 ns run of the whole group (div15 and the bias cell in
+it, same step) at band 3, vd 0.40 V checks the stepped reading (settle_err_mhz). The model
+bench (model/characterise.py) and the pump bench use the same deck and sweep.
+
+Why a point needs 19 ns (design runs, `benches/dev/osc_settle.py` with a trace of
+frequency, ct and the core's current after each step, band 3, vd 0.32 -> 0.40 -> 0.48 ->
+0.40 V, 30 ns a point): a vd step moves vn, so ct, by half the step. ct follows through the
+centre-tap buffer's loop, which rings (18 % overshoot, 11 to 14 ns period, 3 to 4 ns decay:
+its 87.5 MHz, Q 0.93 at tt). Then a slower tail of 1 to 2 MHz remains for 15 to 20 ns: the
+step of the tank's level disturbs the core's V/R reference (its amplifier A1's output
+moves about 2 mV and recovers over about 15 ns, through the replica's drain) and the bank's
+off switches' nodes (21 kohm to the inverted bit, 0.3 pF: a 26 mV kick recovering with
+about 9 ns). Frequency error of the reading against the settled value after a 0.08 V step
+(MHz, at 12 / 15 / 18 / 19 ns):
+
+| after the step | tt | slow | fast |
+|---|---|---|---|
+| plain step (the bench) | 4.6 / 2.3 / -0.1 / -0.3 | -2.1 / 1.4 / 1.0 / 0.6 (descending: 1.3 / -1.8 / -1.1 / -0.7) | 4.9 / -0.8 / -0.7 / -0.3 |
+
+Step size against accuracy (tt, band 3, vd 0.40 V, a 30 ns run from the operating point):
+1.5 ps 6.02495 GHz, 3 ps 6.0216, 6 ps 6.00795, 8 ps 5.99413 (bias as DC sources), 10 ps
+5.97812; the error goes as the step squared (trapezoidal warping) to 1.5-6 ps, so the
+limit is about 6.0261 GHz: the 3 ps readings of the earlier bench sat 4.6 MHz low, the 6 ps
+readings sit 18 MHz (0.30 %) low, by the same fraction within 0.02 % over the bands, so
+band steps, spans, overlaps and gain ratios move by under 1 %. CPU for the 30 ns: 28.8 s at
+1.5 ps, 7.4 s at 6 ps and again 7.4 s at 10 ps (the truncation error then sets the step
+near 9.5 ps with more iterations): 6 ps is the cheapest. The settling check compares runs
+at the same step.
 
 `benches/vco.py`: the group in band 3, core current (the coil's centre-tap current) at vn
 0.15, 0.30, 0.46 V with vd 0.40 V while oscillating, at the corner and at tt, slow and fast
@@ -89,36 +118,31 @@ oscillating, band 3, vd 0.40 V):
 
 The crossings (doc/crossings.md, same bench by hand): gm margin 1.94 at slow-cold.
 
-osc bench: tt and slow from `signoff sim signoff/tias.toml osc --corner C` (by hand,
-started 03:42 and 04:41); fast from a design run of the same bench (tools/devsim --prepare
-DIR --corner fast, then `TIAS_OSC_JOBS=1 python3 benches/osc.py`, 04:15): the sign-off run
-at fast did not fit before the session's end. The corner's temperature, with span, overlap,
-signs and gains also over -40, 27 and 125 C. Other blocks' cells (ctlbuf's input low-pass)
-changed between these runs: a design run at tt at 05:10 read 6.0218 GHz where the 03:42
-run read 6.0379 at the settling check's point.
+osc bench: `signoff sim signoff/tias.toml osc --corner C` at tt, slow and fast (by hand,
+22 Dec, started 18:04, 18:36 and 18:53 UTC, one at a time; schematic), the bench as in "The
+benches" (6 ps steps, 19 ns after a 0.08 V step). The corner's temperature, with span,
+overlap, signs and gains also over -40, 27 and 125 C. Frequencies are trapezoidal readings
+at 6 ps, about 0.3 % below the step-size limit (18 MHz at 6 GHz); the earlier 3 ps runs
+sat 0.08 % low.
 
-| figure | tt | slow | fast (design run) |
+| figure | tt | slow | fast |
 |---|---|---|---|
-| f_low_ghz / f_high_ghz | 5.494 / 6.580 | 5.333 / 6.530 | 5.564 / 6.480 |
-| overlap_min / overlap_min_all | 1.070 / 0.910 | 0.877 / 0.877 | 1.359 / 0.973 |
+| f_low_ghz / f_high_ghz | 5.462 / 6.531 | 5.318 / 6.504 | 5.547 / 6.464 |
+| overlap_min / overlap_min_all | 1.092 / 0.947 | 0.875 / 0.875 | 1.358 / 0.977 |
 | dfdvd_sign / dfdvd_sign_full | -1 / -1 | -1 / -1 | -1 / -1 |
-| gain_min_ratio (row osc_gain_min, at least 0.33) | 0.340 | 0.004 (band 7, -40 C) | 0.323 (band 7, 125 C) |
-| kvco_spread (row osc_kvco_spread, at most 1.9) | 3.34 | 3.07 | 3.66 |
-| local gain, least / largest (MHz/V) | 250 / 833 | 293 / 898 | 210 / 768 |
-| band mean gain, least / largest (MHz/V) | 530 / 699 | 550 / 695 | 494 / 667 |
-| step_min_mhz / step_max_mhz | 95.7 / 132.9 | 109.5 / 147.8 | 80.0 / 111.9 |
-| span_steps_min (-40 / 27 / 125 C), row osc_span_steps at least 1.6 | 2.17 / 2.13 / 1.98 | 1.89 / 1.92 / 1.94 | 2.41 / 2.29 / 2.01 |
-| swing_min_b0..b7_v (differential peak, all three temperatures) | 0.706 0.674 0.642 0.623 0.603 0.595 0.573 0.552 | 0.683 0.638 0.589 0.548 0.502 0.476 0.448 0.416 | 0.754 0.745 0.734 0.725 0.699 0.682 0.661 0.645 |
-| settle_err_mhz (row osc_settle, at most 1) | 2.43 | 1.87 | 0.23 |
-| f_ref_ghz (60 ns run, band 3, vd 0.40 V) | 6.0379 | 5.9362 | 6.0163 |
-| osc_power_mw (vco + ctlbuf, band 3, vd 0.40 V) | 4.58 | 3.89 | 5.48 |
-| cpu_min (one core) | lost (the slow run replaced the folder) | 34.2 | 33.5 |
+| gain_min_ratio (row osc_gain_min, at least 0.33) | 0.355 | 0.036 | 0.368 |
+| kvco_spread (row osc_kvco_spread, at most 1.9) | 3.21 | 3.11 | 3.63 |
+| local gain, least / largest (MHz/V) | 250 / 802 | 288 / 896 | 211 / 768 |
+| band mean gain, least / largest (MHz/V) | 531 / 677 | 548 / 680 | 491 / 667 |
+| step_min_mhz / step_max_mhz | 95.7 / 128.6 | 109.5 / 145.6 | 79.6 / 111.3 |
+| span_steps_min (-40 / 27 / 125 C), row osc_span_steps at least 1.6 | 2.18 / 2.16 / 2.01 | 1.88 / 1.90 / 1.93 | 2.41 / 2.29 / 2.02 |
+| swing_min_b0..b7_v | 0.706 0.674 0.640 0.614 0.587 0.575 0.562 0.543 | 0.686 0.642 0.593 0.550 0.499 0.469 0.441 0.410 | 0.744 0.732 0.719 0.714 0.696 0.680 0.660 0.644 |
+| settle_err_mhz (row osc_settle, at most 1) | 0.11 | 0.68 | 0.28 |
+| f_ref_ghz (60 ns run, band 3, vd 0.40 V) | 6.0083 | 5.9224 | 5.9995 |
+| osc_power_mw | 4.56 | 3.86 | 5.48 |
+| cpu_min (one core) | 14.9 | 14.1 | 13.9 |
 
-The plot (doc/plots/tuning_tt.png) is redrawn with `--table` from the table of a design run
-at tt, 27 C only (`python3 benches/osc.py --temps 27`, 05:10; 12 minutes of one core): the
-sign-off run's table at tt was lost when the slow run replaced the folder. That run:
-f_low 5.478, f_high 6.554 GHz, overlap 1.081, gain_min_ratio 0.49, kvco_spread 2.01 at
-27 C alone, settle_err 2.53 MHz.
+The plot (doc/plots/tuning_tt.png) is drawn with `--table` from the tt run's table.
 
 ## Rows not met, and the attempts
 
@@ -155,8 +179,13 @@ osc_settle (L4). The stepped reading of band 3, vd 0.40 V against a 60 ns run of
 group: first bench settings (first point 14 ns, 5 ns a step): 3.7 MHz off (tt, design run);
 after the regulation loop's fix (vco-regulation-loop) a step settles within 0.5 MHz in
 15 ns (tt and slow, design runs, ascending step); sign-off settings (25 ns, 15 ns a step,
-descending): 2.43 MHz at tt, 0.23 at fast (design run), 1.87 at slow. Longer steps
-cost CPU that the bench no longer has (below).
+descending, 3 ps): 2.43 MHz at tt, 0.23 at fast (design run), 1.87 at slow, and 2.53 /
+1.79 / 0.51 in the clean-clone CI run. Four ways of driving the step faster (feed-forward
+into ct, derivative damping of ct through vn, a two-part vn step, both) are recorded in
+doc/failures/osc-bench-settling.md: none beat the plain step at the 1 MHz level, because
+the last 1 to 2 MHz is the core's V/R reference and the bank's off-switch nodes, not the
+buffer. Now 19 ns after a 0.08 V step (4 ns less per e-fold of a smaller step): 0.11 MHz
+at tt, 0.68 at slow, 0.28 at fast (sign-off runs above). Met.
 
 gm margin (V1, recorded run, no row): 1.94 at slow-cold (doc/crossings.md), 1.50 at slow,
 1.92 at tt, 2.33 at fast. The core's current is capped by the 4.0 mA at fast and its
@@ -164,15 +193,21 @@ V/R spread (1.385) leaves 2.6 to 2.8 mA at slow; a wider pair adds capacitance t
 band plan cannot spare (attempt 4 above moved the bands down 4 %). Not met; no further
 attempt.
 
-CPU: the osc bench took 33.5 minutes of one core at fast (design run; cpu_min), against
-the 10 minutes asked: 24 transients of about 160 ns at 3 ps steps. Each step must settle
-for about 15 ns (the centre-tap buffer's loop and the core's regulation loop), so 10 points
-a band do not fit in 10 minutes.
+CPU (cpu_min, one core, the sign-off runs above): 14.9 at tt, 14.1 at slow, 13.9 at fast,
+against 30 to 34 before and the 10 minutes asked. Where it goes: 24 transients of 179 ns
+(20 ns and nine settled points) at about 0.17 s of CPU a nanosecond, plus the 60 ns check.
+Cut: the step 3 -> 6 ps (x 0.57 a nanosecond), the bias cell's devices out of the sweeps
+(x 0.76), 15 ns -> 19 ns a 0.08 V step but 4 ns less per e-fold of a smaller one, first
+point 25 -> 20 ns. What is left: the settling of the group itself (above) and the real
+loads, div2 and outbuf, about 45 % of a nanosecond's CPU (design runs: a 30 fF stand-in for
+div2 moved band 3 by +15 MHz, for outbuf by -9 MHz, so neither is a stand-in). A faster
+V/R reference in the core (A1's 0.2 pF) and a smaller time constant at the bank's off
+nodes would shorten the step; both are other cells' owners' to weigh.
 
 ## How to run
 
 ```
-signoff sim signoff/tias.toml osc --corner tt     # about 34 min of one core (cpu_min)
+signoff sim signoff/tias.toml osc --corner tt     # about 15 min of one core (cpu_min)
 signoff sim signoff/tias.toml vco --corner tt     # about 3 min
 python3 benches/osc.py --table build/signoff/tias.sim.osc/spec/osc/tt/osc_table.csv \
     --plot doc/plots/tuning_tt.png --corner tt --corner-temp 27     # redraws the plot
