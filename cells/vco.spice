@@ -23,8 +23,11 @@ xa1c na na vss vss sg13_lv_nmos w=2u l=2u ng=1
 xa1d no na vss vss sg13_lv_nmos w=2u l=2u ng=1
 * A1 compensation, 0.2 pF: the reference settles in about 10 ns
 xca1 no vss cap_cmim w=11.5u l=11.5u
-* reference NMOS: its drain is the replica's node r, so the replica sinks I_ref through it
-xmn r no s vss sg13_lv_nmos w=20u l=0.5u ng=4
+* reference NMOS: the replica sinks I_ref through it and its cascode
+xmn rc no s vss sg13_lv_nmos w=40u l=1u ng=8
+* cascode, gate on A1's tail (vx + a PMOS V_SG, about 0.84 V): r's swing with the centre tap
+* stays off xmn's drain, so A1's low gain no longer lets I_ref follow r (0.04 % per 60 mV)
+xmnc r t1 rc vss sg13_lv_nmos w=40u l=0.5u ng=8
 * R_ref: rppd 2 um wide, about 4.8 kohm: I_ref about 48 uA at tt
 xrr s vss vss rppd w=2u l=38.4u
 * ---- A2: holds the replica's drain r at the tail's drain (tf), output pg (the tail's gate)
@@ -45,7 +48,9 @@ xc1 oa pc fa vdd sg13_lv_pmos w=32u l=0.5u ng=2
 xc2 pg pc fb vdd sg13_lv_pmos w=32u l=0.5u ng=2
 * NMOS mirror, L = 1 um: short, to keep its pole well above the loop's unity gain
 xm3 oa oa vss vss sg13_lv_nmos w=16u l=1u ng=4
-xm4 pg oa vss vss sg13_lv_nmos w=16u l=1u ng=4
+* 15.2 um against 16: its drain (pg) sits 0.25 to 0.3 V above oa; evens the two currents, so A2's
+* systematic offset falls from 6 to 7 mV to 2.4 to 5 mV
+xm4 pg oa vss vss sg13_lv_nmos w=15.2u l=1u ng=4
 * tail-node low-pass into A2, about 1 kohm and 1.8 pF: keeps the tank's 2f off A2's input;
 * a small R, so the current of xrp shifts tf by little
 xrf tail tf vss rppd w=1u l=3.6u
@@ -59,6 +64,10 @@ xmt tail pg vdd vdd sg13_lv_pmos w=1056u l=0.5u ng=132
 xcpg pg vdd cap_cmim w=30u l=30u
 * 5 kohm from r to tf: sets the loop's gain at r (unity gain 29 to 53 MHz, 58 to 71 deg)
 xrp r tf vss rppd w=1u l=19u
+* tail decoupling, 4 pF: the tail's 2f swing off the tail device, whose drain capacitance and
+* conductance move with its V_DS and so with the centre tap's level
+xct1 tail vss cap_cmim w=36.5u l=36.5u
+xct2 tail vss cap_cmim w=36.5u l=36.5u
 * ---- cross-coupled pair: L = 0.26 um; bulk on the tail (own n-well), no body effect
 xm1 tank_p tank_n tail tail sg13_lv_pmos w=192u l=0.26u ng=32
 xm2 tank_n tank_p tail tail sg13_lv_pmos w=192u l=0.26u ng=32
