@@ -14,9 +14,10 @@ nearest 6.0 GHz there. A first run finds that band from bands 3 and 4; the secon
 ngspice run (one mismatch sample), holds four settled points, each a transient from its
 own operating point:
   vd 0.40 -+ 0.02 V at vcm 0.50 V (differential), vcm 0.50 -+ 0.03 V at vd 0.40 V (common mode).
-Each frequency is the mean of the zero crossings of tank_p - tank_n over the last WINDOW of
-a TSTOP run; the four runs start alike, so their common start-up drift cancels in the
-differences.
+Each frequency is the mean of the zero crossings of tank_p - tank_n over the last window of
+its run: 8 ns of 28 for the common-mode points, 4 ns of 16 for the differential ones (their
+difference is about 70 times larger), 5 ps steps; the runs of a pair start alike, so their
+common start-up drift cancels in the difference.
 
 Prints (name = number):
   cmrr_db          20 log10 (|df/dvd| / |df/dvcm|) at DC, no trim
@@ -31,6 +32,7 @@ Prints (name = number):
   vp_ripple_mv     2f ripple on the control node vp: the tone at twice the oscillator's
                    frequency, peak to peak, the larger of the two common-mode points
   vn_ripple_mv     the same on vn
+  cpu_min          CPU minutes of the bench and its ngspice runs
 Exits non-zero when a simulation fails or a figure can't be measured.
 """
 
@@ -38,6 +40,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import sys
 
 import numpy as np
@@ -50,9 +53,14 @@ from tias import spice  # noqa: E402
 VD0, VCM0 = 0.40, 0.50
 DVD, DVCM = 0.02, 0.03
 F_TARGET = 6.0e9
-TSTOP = float(os.environ.get("TIAS_CMRR_TSTOP", "40e-9"))
-WINDOW = float(os.environ.get("TIAS_CMRR_WINDOW", "12e-9"))
-STEP = 2.5e-12                       # 1/65 of a 6.2 GHz period
+# run lengths: the common-mode points settle 28 ns and are read over the last 8 ns; the
+# differential points, whose difference is 70 times larger, 16 ns and the last 4 ns
+TSTOP = float(os.environ.get("TIAS_CMRR_TSTOP", "28e-9"))
+WINDOW = float(os.environ.get("TIAS_CMRR_WINDOW", "8e-9"))
+TSTOP_DM = float(os.environ.get("TIAS_CMRR_TSTOP_DM", "16e-9"))
+WINDOW_DM = float(os.environ.get("TIAS_CMRR_WINDOW_DM", "4e-9"))
+STEP = float(os.environ.get("TIAS_CMRR_STEP", "5e-12"))     # 1/33 of a 6.0 GHz period
+PICK_TSTOP, PICK_WINDOW = 6e-9, 2.5e-9
 
 
 class BenchError(RuntimeError):
@@ -131,10 +139,13 @@ def group(header, netlist, band, ob_supply="vdd"):
 
 
 def tran_lines(points, tag, tstop, window):
+    """One transient a point; tstop and window a number or a list (one a point)."""
     out = []
     for k, (vcm, vd) in enumerate(points):
+        tstop_k = tstop[k] if isinstance(tstop, list) else tstop
+        window_k = window[k] if isinstance(window, list) else window
         out += [f"alter vpsrc dc = {vcm + vd / 2:.5f}", f"alter vnsrc dc = {vcm - vd / 2:.5f}",
-                f"tran {STEP:.4g} {tstop:.4g} {tstop - window:.4g} {STEP:.4g}",
+                f"tran {STEP:.4g} {tstop_k:.4g} {tstop_k - window_k:.4g} {STEP:.4g}",
                 "let dif = v(tank_p)-v(tank_n)", "let vpn = v(vp)", "let vnn = v(vn)",
                 f"wrdata {tag}_{k}.txt dif vpn vnn", "destroy all"]
     return out
@@ -162,9 +173,9 @@ def pick_band(header, netlist, work):
         tag = f"pick_b{band}"
         lines = group(header, netlist, band) + [".control", "set wr_singlescale", "set wr_vecnames",
                                                 "save v(tank_p) v(tank_n) v(vp) v(vn)"]
-        lines += tran_lines([(VCM0, VD0)], tag, 8e-9, 3e-9) + [".endc", ".end", ""]
+        lines += tran_lines([(VCM0, VD0)], tag, PICK_TSTOP, PICK_WINDOW) + [".endc", ".end", ""]
         run(work, tag, "\n".join(lines))
-        freqs[band] = measure_point(work / f"{tag}_0.txt", 3e-9, least=10)[0]
+        freqs[band] = measure_point(work / f"{tag}_0.txt", PICK_WINDOW, least=10)[0]
     step = freqs[3] - freqs[4]
     if step <= 0:
         raise BenchError(f"band 4 is not below band 3: {freqs}")
@@ -197,10 +208,11 @@ def main():
     points = [(VCM0, VD0 - DVD), (VCM0, VD0 + DVD), (VCM0 - DVCM, VD0), (VCM0 + DVCM, VD0)]
     lines = group(header, netlist, band) + [".control", "set wr_singlescale", "set wr_vecnames",
                                             f"save v(tank_p) v(tank_n) v(vp) v(vn) v(ct) v(xvar.{wnode})"]
-    lines += tran_lines(points, "pt", TSTOP, WINDOW)
+    tstops, windows = [TSTOP_DM, TSTOP_DM, TSTOP, TSTOP], [WINDOW_DM, WINDOW_DM, WINDOW, WINDOW]
+    lines += tran_lines(points, "pt", tstops, windows)
     lines += ac_lines(wnode) + [".endc", ".end", ""]
     log = run(work, "cmrr", "\n".join(lines))
-    res = [measure_point(work / f"pt_{k}.txt", WINDOW) for k in range(len(points))]
+    res = [measure_point(work / f"pt_{k}.txt", windows[k]) for k in range(len(points))]
     f = [r[0] for r in res]
     kdm = (f[1] - f[0]) / (2 * DVD)
     kcm = (f[3] - f[2]) / (2 * DVCM)
@@ -236,6 +248,9 @@ def main():
     print(f"cmrr_1mhz_db = {cmrr_1m:.3f}")
     print(f"vp_ripple_mv = {max(res[2][1], res[3][1]) * 1e3:.4f}")
     print(f"vn_ripple_mv = {max(res[2][2], res[3][2]) * 1e3:.4f}")
+    cpu = sum(getattr(resource.getrusage(who), f) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+              for f in ("ru_utime", "ru_stime"))
+    print(f"cpu_min = {cpu / 60:.2f}")
     return 0
 
 
