@@ -70,6 +70,13 @@ SETTLE_PS = 5.0         # settled: mean of the last ten cycles within 5 ps of th
 # design runs by hand only: TIAS_LOOP_CYCLES=n runs exactly n cycles; TIAS_LOOP_STEPS sets the
 # time steps a 6 GHz cycle (40, the bench's, agrees with 50 within 1 ps: doc/loop.md)
 CYCLES_FIXED = int(os.environ.get("TIAS_LOOP_CYCLES", "0"))
+# design runs by hand only: TIAS_LOOP_PHASE0_CYCLES=x places the reference x of a reference cycle
+# ahead of the feedback at closing instead of 100 ps (review S1: 0.9), TIAS_LOOP_CYCLES_MAX a cap
+if os.environ.get("TIAS_LOOP_PHASE0_CYCLES"):
+    PHASE0 = float(os.environ["TIAS_LOOP_PHASE0_CYCLES"]) * T_REF
+    if not 0 < PHASE0 < T_REF:
+        raise SystemExit("TIAS_LOOP_PHASE0_CYCLES must lie between 0 and 1")
+CYCLES_MAX = int(os.environ.get("TIAS_LOOP_CYCLES_MAX", str(CYCLES_MAX)))
 STEPS = int(os.environ.get("TIAS_LOOP_STEPS", "40"))
 STEP = 1 / (N * F_REF) / STEPS
 
@@ -185,6 +192,8 @@ def statements(text):
 
 
 GROUP_DROPS = {"pfd", "pump", "cmwin", "tunelim", "refbuf"}
+FLAGS = ("ph_ok", "lim_hi", "lim_lo", "cm_hi", "cm_lo")      # the left-out blocks' outputs to the logic
+FRONT_NETS = set()          # the whole loop's nets on the blocks that the group leaves out (group_level)
 
 
 def group_level(vd):
@@ -197,12 +206,14 @@ def group_level(vd):
     bias and wires stay.
     """
     lines, dropped = [], set()
+    FRONT_NETS.clear()
     for line in statements((ROOT / "levels/tias_analog.spice").read_text()):
         words = [w for w in line.split() if "=" not in w]
         if words and re.match(r"(?i)\.subckt$", words[0]) and words[1].lower() == "tias_analog":
             line = line.replace(words[1], "tias_group", 1)
         elif words and words[0].lower().startswith("x") and words[-1].lower() in GROUP_DROPS:
             dropped.add(words[-1].lower())
+            FRONT_NETS.update(f"xip.{w.lower()}" for w in words[1:-1])
             continue
         elif words and re.match(r"(?i)\.ends", words[0]):
             line = (f"* the pump's DC output: a source on each control node through 6.8 kohm\n"
@@ -218,11 +229,13 @@ def group_level(vd):
     return "\n".join(lines) + "\n"
 
 
-def deck(level, band, vd, title, shunt=False):
+def deck(level, band, vd, title, start=None, shunt=False):
     """The whole loop (level tias_analog) or the oscillator group (tias_group) from the lock point's preset.
 
-    shunt adds 1 Tohm from every node to ground (rshunt) as an aid to the operating point: 1 pA
-    at 1 V against the pump's 80 uA moves no figure."""
+    start: node voltages (start_state(): the group's operating point), the whole loop's first
+    guess of its operating point (.nodeset); the preset's .ic holds the filter. shunt adds 1 Tohm
+    from every node to ground (1 pA at 1 V against the pump's 65 to 80 uA) for the operating
+    point, with gmin stepping alone (no source stepping: with the shunt it stalled at tt)."""
     bits = [(band >> k) & 1 for k in range(3)]
     levels = {"b0": bits[0], "b1": bits[1], "b2": bits[2], "fallback": 0, "preset": 0,
               "trim0": 0, "trim1": 0, "trim2": 0, "trim3": 1,          # trim code 8: nominal
@@ -237,8 +250,15 @@ def deck(level, band, vd, title, shunt=False):
     else:
         inner = f'.include "{ROOT / "levels/tias_analog.spice"}"\n'
         flags = "* the logic's input pins on the flags: a kit flip-flop input each\n" + "".join(
-            f"c{k} {k} 0 2f\n" for k in ("ph_ok", "lim_hi", "lim_lo", "cm_hi", "cm_lo"))
-        solver = "method=trap klu" + (" rshunt=1e12" if shunt else "")
+            f"c{k} {k} 0 2f\n" for k in FLAGS)
+        solver = "method=trap klu" + (" rshunt=1e12 srcsteps=0" if shunt else "")
+    preset = {"xip.vp", "xip.vn", "xip.xflt.c1p", "xip.xflt.c1n", "xip.tank_p", "xip.tank_n"}
+    state = "".join(f".nodeset v({name})={value:.6g}\n" for name, value in (start or {}).items() if name not in preset)
+    load = "xld out_p out_n 0 adcload"
+    presets = (("* first guess of the operating point: the group's\n" + state if state else "")
+               + "* preset voltages: the filter at the lock point; a kick starts the tank\n"
+               + f".ic v(xip.vp)={vp:.5f} v(xip.vn)={vn:.5f} v(xip.xflt.c1p)={vp:.5f} v(xip.xflt.c1n)={vn:.5f}\n"
+               + f".ic v(xip.tank_p)={vn + 0.1:.4f} v(xip.tank_n)={vn - 0.1:.4f}\n")
     return f"""* loop bench: {title}, band {band}, vd {vd:.4f}
 {includes()}
 {inner}
@@ -250,12 +270,9 @@ vrs rs 0 pulse(0 {{vdd}} 1n 60p 60p {T_REF / 2 - 60e-12:.6g} {T_REF:.6g})
 rrs rs ref_in 50
 xip ref_in out_p out_n b0 b1 b2 fallback preset pump_en pfd_en trim0 trim1 trim2 trim3
 + ph_ok lim_hi lim_lo cm_hi cm_lo fb vdd 0 {level}
-xld out_p out_n 0 adcload
+{load}
 {flags}
-* preset voltages: the filter at the lock point; a kick starts the tank
-.ic v(xip.vp)={vp:.5f} v(xip.vn)={vn:.5f} v(xip.xflt.c1p)={vp:.5f} v(xip.xflt.c1n)={vn:.5f}
-.ic v(xip.tank_p)={vn + 0.1:.4f} v(xip.tank_n)={vn - 0.1:.4f}
-.options {solver}
+{presets}.options {solver}
 .end
 """
 
@@ -265,11 +282,13 @@ def vectors(names):
     return " ".join(dict.fromkeys(re.findall(r"[vi]\([^)]*\)", " ".join(names))))
 
 
-def batch(name, text, tstop, saves, out):
-    """Run a deck in batch: tran to tstop, write the vectors saves; return CPU seconds."""
+def batch(name, text, tstop, saves, out, op=None):
+    """Run a deck in batch: tran to tstop, write the vectors saves; return CPU seconds. With op, the
+    operating point's node voltages are printed to that file first."""
+    first = f"op\nprint all > {op}\n" if op else ""
     text = text.replace("\n.end\n", f"""
 .control
-save {vectors(saves)}
+{first}save {vectors(saves)}
 tran {STEP:.4g} {tstop:.6g} 0 {STEP:.4g}
 set wr_singlescale
 set wr_vecnames
@@ -295,10 +314,10 @@ wrdata {out} {' '.join(saves)}
 TANK = "v(xip.tank_p)-v(xip.tank_n)"
 
 
-def group_run(name, band, vd, tstop, start):
-    """The oscillator group's tank frequency after start."""
+def group_run(name, band, vd, tstop, start, op=None):
+    """The oscillator group's tank frequency after start (and its operating point printed to op)."""
     out = WORK / f"{name}.txt"
-    cpu = batch(name, deck("tias_group", band, vd, "oscillator group"), tstop, [TANK], out.name)
+    cpu = batch(name, deck("tias_group", band, vd, "oscillator group"), tstop, [TANK], out.name, op)
     data = m.read_wrdata(out, [TANK])
     edges = m.crossings(data["time"], data[TANK], 0.0)
     edges = edges[edges > start]
@@ -333,7 +352,7 @@ def first_guess(band, vd, slope):
     the last OPEN_WINDOW, one secant step (at most two runs)."""
     target, cpu, points = N * F_REF, 0.0, []
     for index in range(2):
-        f, seconds = group_run(f"group{index}", band, vd, T_OPEN, T_OPEN - OPEN_WINDOW)
+        f, seconds = group_run(f"group{index}", band, vd, T_OPEN, T_OPEN - OPEN_WINDOW, "group_op.txt")
         cpu += seconds
         points.append((vd, f))
         if abs(f - target) < 0.3e6:
@@ -346,9 +365,81 @@ def first_guess(band, vd, slope):
     return vd, slope, cpu
 
 
+RESISTORS = {"rppd", "rsil", "rhigh"}      # the kit's resistors (subcircuits of one OSDI device)
+
+
+def resistor_nodes():
+    """The whole loop's nets that only the kit's resistors touch (a ladder's inner taps): KLU
+    holds no diagonal entry for them, so they take no .ic."""
+    cells = {}
+    for text in (NETLIST.read_text(), (ROOT / "levels/tias_analog.spice").read_text()):
+        name = None
+        for line in statements(text):
+            words = [w for w in line.split() if "=" not in w]
+            if not words or words[0].startswith("*"):
+                continue
+            head = words[0].lower()
+            if head == ".subckt":
+                name = words[1].lower()
+                cells[name] = ([w.lower() for w in words[2:]], [])
+            elif head.startswith(".ends"):
+                name = None
+            elif name and head[0] in "xcrlmdvie":
+                nodes = [w.lower() for w in (words[1:-1] if head[0] == "x" else words[1:3])]
+                kind = words[-1].lower() if head[0] == "x" else head[0]
+                cells[name][1].append((head, nodes, kind))
+    found = set()
+
+    def walk(cell, prefix):
+        ports, elements = cells[cell]
+        touched = {}
+        for _, nodes, kind in elements:
+            for node in nodes:
+                touched.setdefault(node, set()).add(kind in RESISTORS)
+        found.update(prefix + n for n, kinds in touched.items() if kinds == {True} and n not in ports and n != "0")
+        for inst, _, kind in elements:
+            if inst[0] == "x" and kind in cells:
+                walk(kind, f"{prefix}{inst}.")
+
+    walk("tias_analog", "xip.")
+    if "adcload" in cells:
+        walk("adcload", "xld.")
+    return found
+
+
+def read_op(path):
+    """Node voltages printed by `print all` after an operating point: {node: volts}, the nodes
+    inside devices (names with '#') and branch currents left out."""
+    if not path.is_file():
+        raise BenchError(f"no operating point in {path}")
+    out = {}
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if len(words) != 3 or words[1] != "=" or "#" in words[0]:
+            continue
+        try:
+            out[words[0].lower()] = float(words[2])
+        except ValueError:
+            raise BenchError(f"{path}: not a number in {line!r}") from None
+    if not {"xip.vp", "xip.vn"} <= set(out):
+        raise BenchError(f"{path} lacks the control pair: not an operating point of the level")
+    return out
+
+
+def start_state(group):
+    """The whole loop's first guess of its operating point: the group's (group_op.txt), every node
+    it shares with the whole loop less the nets of the blocks it leaves out (it leaves their bias
+    lines and pins unloaded or open), nets held by sources, and those that only kit resistors
+    touch (KLU holds no diagonal entry for them)."""
+    skip = resistor_nodes()
+    return {n: v for n, v in read_op(group).items()
+            if not (n in FRONT_NETS or n in FLAGS or n in skip or n in ("vdd", "rs", "ref_in")
+                    or n.startswith(("l_", "xip.grp_")))}
+
+
 # ---------------------------------------------------------------- 3. the whole loop
 
-NAMES = ["v(xip.ref)", "v(fb)", "v(out_p)-v(out_n)", "v(xip.vp)-v(xip.vn)", "v(xip.vp)",
+NAMES = ["v(xip.ref)", "v(fb)", "v(out_p)-v(out_n)", "v(xip.vp)-v(xip.vn)", "v(xip.vp)", "v(xip.vn)",
          "i(vdd)", "v(xip.xflt.c1p)-v(xip.xflt.c1n)"]
 
 
@@ -367,20 +458,32 @@ def open_frequency(fb, t_end):
     return N * m.frequency(edges)
 
 
-def start_whole(name, band, vd, tstop, shunt):
-    """The whole loop started and run to T_OPEN; None (the run ended) when it missed the preset."""
-    pipe = Pipe(name, deck("tias_analog", band, vd, "whole loop on transistors", shunt))
+def start_whole(name, band, vd, tstop, state):
+    """The whole loop started from its operating point and run to T_OPEN.
+
+    The operating point is sought from the group's node voltages (state) by Newton, gmin and
+    source stepping; where that fails (an ngspice error before the first time step: the slow
+    corner at -40 C), once more with the shunt and gmin stepping alone, which ends in either
+    case. A start away from the preset is an error, never a retry."""
+    for shunt in (False, True):
+        pipe = Pipe(name + ("s" if shunt else ""), deck("tias_analog", band, vd, "whole loop on transistors", state, shunt))
+        try:
+            pipe.do("set wr_singlescale", "set wr_vecnames", f"save {vectors(NAMES)}",
+                    f"stop when time > {T_OPEN:.6g}", f"tran {STEP:.4g} {tstop:.6g} 0 {STEP:.4g}")
+        except BenchError as error:
+            pipe.kill()
+            if shunt or "operating point could not be simulated" not in str(error) and "op failed" not in str(error):
+                raise
+            print(f"{name}: no operating point without the shunt ({error}); with it", file=sys.stderr, flush=True)
+            continue
+        except BaseException:
+            pipe.kill()
+            raise
+        break
     try:
-        pipe.do("set wr_singlescale", "set wr_vecnames", f"save {vectors(NAMES)}",
-                f"stop when time > {T_OPEN:.6g}", f"tran {STEP:.4g} {tstop:.6g} 0 {STEP:.4g}")
         pipe.do("wrdata start.txt v(xip.vp)-v(xip.vn)")
         data = m.read_wrdata(WORK / "start.txt", ["v(xip.vp)-v(xip.vn)"])
-        try:
-            preset_taken(data["time"], data["v(xip.vp)-v(xip.vn)"], vd)
-        except BenchError as error:
-            print(f"{name}: {error}", file=sys.stderr, flush=True)
-            pipe.kill()
-            return None
+        preset_taken(data["time"], data["v(xip.vp)-v(xip.vn)"], vd)
     except BaseException:
         pipe.kill()
         raise
@@ -396,16 +499,9 @@ def open_phase(band, vd, slope):
     """
     target, points, cpu = N * F_REF, [], 0.0
     tstop = T_OPEN + (CYCLES_MAX + 4) * T_REF
-    shunt = False
+    state = start_state(WORK / "group_op.txt")
     for index in range(STARTS):
-        pipe = start_whole(f"closed{index}", band, vd, tstop, shunt)
-        if pipe is None:
-            # the operating point missed the preset without the shunt (fast corner); with it from
-            # here on (at tt the shunted operating point stalls in source stepping instead)
-            shunt = True
-            pipe = start_whole(f"closed{index}s", band, vd, tstop, shunt)
-            if pipe is None:
-                raise BenchError("the whole loop's operating point did not take the preset, with or without rshunt")
+        pipe = start_whole(f"closed{index}", band, vd, tstop, state)
         try:
             ref, fb, now = edges_so_far(pipe)
             f = open_frequency(fb, now)
@@ -436,7 +532,8 @@ def closed(band, vd, slope):
         aim = fb[-1] + 2 * period - PHASE0
         shift = aim - ref[-1]
         delay = 1e-9 + shift - T_REF * np.floor(shift / T_REF)
-        t_en = aim - 1e-9
+        # the enable 1 ns ahead of that reference edge, and after the feedback edge before it
+        t_en = aim - min(1e-9, (T_REF - PHASE0) / 2)
         pipe.do(f"alter @vrs[pulse] = [ 0 {VDD} {delay:.6e} 60p 60p {T_REF / 2 - 60e-12:.6g} {T_REF:.6g} ]",
                 f"alter @vl_pfd_en[pwl] = [ 0 0 {t_en:.6e} 0 {t_en + 50e-12:.6e} {VDD} ]")
         # settling checks: stop just after the n-th reference edge's feedback edge
@@ -446,6 +543,7 @@ def closed(band, vd, slope):
             ref, fb, now = edges_so_far(pipe)
             ref = ref[(ref > t_en) & (ref < now - T_REF / 2)]
             ref_t, offsets = m.pair_offsets(ref, fb, T_REF)
+            offsets = unwrap(offsets)
             if len(offsets) != n:
                 raise BenchError(f"{len(offsets)} reference cycles after the enable at the check after {n}")
             drift = m.settle_drift(offsets)
@@ -459,6 +557,13 @@ def closed(band, vd, slope):
     finally:
         pipe.kill()
     return open_f, vd, starts, t_en, ref_t, offsets, drift, cpu
+
+
+def unwrap(offsets):
+    """The phase errors as the PFD sees them: each reference edge's nearest feedback edge, less a
+    whole reference period wherever the error passes half a period, counted from the last
+    (settled) cycle back. A closing from less than half a period reads as paired."""
+    return np.unwrap(np.asarray(offsets, float)[::-1], period=T_REF)[::-1]
 
 
 def preset_taken(t, vd_wave, vd):
@@ -562,6 +667,8 @@ def main():
     ok, change = m.correction_sign_ok(t, data["v(xip.xflt.c1p)-v(xip.xflt.c1n)"], ref_t[0], T_REF, offset0,
                                       np.sign(slope), before=4)
     power = m.mean_power(t, -data["i(vdd)"], VDD, start, stop)
+    closing = t >= t_en
+    vn_peak = float(np.max(data["v(xip.vn)"][closing]))
     vd_end = float(np.mean(np.interp(np.linspace(start, stop, 2000), t, data["v(xip.vp)-v(xip.vn)"])))
     cpu["total"] = sum(cpu.values())
     figures = {"phase_err_ps": f"{abs(mean) * 1e12:.3f}", "phase_err_signed_ps": f"{mean * 1e12:.3f}",
@@ -571,6 +678,7 @@ def main():
                "vp_2f_mv": f"{ripple * 1e3:.3f}", "initial_phase_ps": f"{offset0 * 1e12:.2f}",
                "first_dc1_uv": f"{change * 1e6:.3f}", "starts": f"{starts}", "lock_band": f"{band}",
                "vd_preset_v": f"{vd:.4f}", "vd_lock_v": f"{vd_end:.4f}", "kvco_mhz_per_v": f"{slope / 1e6:.1f}",
+               "vn_peak_v": f"{vn_peak:.4f}",
                "steps_per_cycle": f"{STEPS}"}
     figures |= {f"cpu_{name}_s": f"{seconds:.1f}" for name, seconds in cpu.items()}
     text = "".join(f"{name} = {value}\n" for name, value in figures.items())

@@ -77,3 +77,33 @@ def test_preset_taken_refuses_a_start_off_the_preset():
         loop.preset_taken(t, 0.194 + ripple, 0.418)              # the fast corner's false start (vd 0.19 V)
     with pytest.raises(loop.BenchError):
         loop.preset_taken(t, 0.450 + ripple, 0.418)              # 32 mV high
+
+
+def test_unwrap_counts_from_the_settled_end():
+    t = loop.T_REF
+    near = [x * 1e-9 for x in (-0.5, -1.2, -2.4, 2.3, 0.6, 0.02)]     # a 0.9-cycle closing, paired nearest
+    assert [round(x * 1e9, 3) for x in loop.unwrap(near)] == [4.5, 3.8, 2.6, 2.3, 0.6, 0.02]
+    small = [100e-12, 40e-12, -20e-12]
+    assert list(loop.unwrap(small)) == pytest.approx(small)
+    assert t == pytest.approx(5e-9)
+
+
+def test_start_state_leaves_out_the_front_sources_and_resistor_taps(level, tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias ib vps vns vdd vss\nxr1 vdd ltop vss rppd w=1u l=2u\nxr2 ltop vps vss rppd w=1u l=2u\n"
+                       "xm1 ib ib vss vss sg13_lv_nmos w=1u l=1u\n.ends bias\n")
+    monkeypatch.setattr(loop, "NETLIST", netlist)
+    loop.group_level(0.40)                                   # names the front's nets
+    op = tmp_path / "group_op.txt"
+    op.write_text("vdd = 1.2\nl_b0 = 1.2\nxip.vp = 0.7\nxip.vn = 0.3\nxip.ib = 0.5\nxip.xbias.ltop = 1.0\n"
+                  "xip.xvco.tail = 0.2\nxip.grp_p = 0.7\nvdd#branch = -1e-3\nn.xip.xm1.nsg13#noi = 0\nph_ok = 0\n")
+    state = loop.start_state(op)
+    assert state == {"xip.xvco.tail": 0.2}                 # vp, vn: the preset's .ic; ib: the pump's bias line
+    op.write_text("xip.vp = 0.7\nxip.vn = nan-ish\n")
+    with pytest.raises(loop.BenchError):
+        loop.start_state(op)
+    op.write_text("xip.xvco.tail = 0.2\n")
+    with pytest.raises(loop.BenchError):
+        loop.start_state(op)
+    with pytest.raises(loop.BenchError):
+        loop.start_state(tmp_path / "missing.txt")
