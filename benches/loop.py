@@ -532,8 +532,11 @@ def closed(band, vd, slope):
         aim = fb[-1] + 2 * period - PHASE0
         shift = aim - ref[-1]
         delay = 1e-9 + shift - T_REF * np.floor(shift / T_REF)
-        # the enable 1 ns ahead of that reference edge, and after the feedback edge before it
-        t_en = aim - min(1e-9, (T_REF - PHASE0) / 2)
+        # the enable 1 ns ahead of that reference edge; for a closing from more than half a cycle,
+        # a fifth of the gap ahead of it, so that the PFD's reset is released after the feedback
+        # edge before it has passed the PFD's input stages (at slow, -40 C: a 0.25 ns gap let the
+        # PFD take that edge first)
+        t_en = aim - (1e-9 if PHASE0 < T_REF / 2 else (T_REF - PHASE0) / 5)
         pipe.do(f"alter @vrs[pulse] = [ 0 {VDD} {delay:.6e} 60p 60p {T_REF / 2 - 60e-12:.6g} {T_REF:.6g} ]",
                 f"alter @vl_pfd_en[pwl] = [ 0 0 {t_en:.6e} 0 {t_en + 50e-12:.6e} {VDD} ]")
         # settling checks: stop just after the n-th reference edge's feedback edge
@@ -590,10 +593,53 @@ def filter_nodes():
         raise BenchError(f"the filter's C1 nodes are {sorted(names)}; the bench presets and reads c1p and c1n")
 
 
-def model_agreement(band, vd, ferr0, offsets):
+def pfd_inputs():
+    """The PFD's first-stage outputs on its ref and fb inputs, as whole-loop vectors: the devices
+    whose gate is the port that the level wires to ref (fb), their drains, read from the level and
+    the pfd subcircuit."""
+    inst = ports = None
+    for line in statements((ROOT / "levels/tias_analog.spice").read_text()):
+        words = [w for w in line.split() if "=" not in w]
+        if words and words[0].lower().startswith("x") and words[-1].lower() == "pfd":
+            inst, ports = words[0].lower(), [w.lower() for w in words[1:-1]]
+    body = re.search(r"(?ims)^\.subckt\s+pfd\b(.*?)^\.ends", NETLIST.read_text())
+    if inst is None or not body:
+        raise BenchError("no pfd instance in the level or no pfd subcircuit in $SIGNOFF_NETLIST")
+    lines = statements(body[1])
+    cell_ports = [w.lower() for w in lines[0].split() if "=" not in w]
+    out = []
+    for net in ("ref", "fb"):
+        port = cell_ports[ports.index(net)]
+        drains = {ln.split()[1].lower() for ln in lines[1:]
+                  if len(ln.split()) > 5 and ln.split()[2].lower() == port and "nmos" in ln.lower()}
+        if len(drains) != 1:
+            raise BenchError(f"the pfd's {port} input drives {sorted(drains)}: one first stage expected")
+        out.append(f"v(xip.{inst}.{drains.pop()})")
+    return out
+
+
+def pfd_skew(t, data, probes, t_end):
+    """How much later the PFD's first stage answers fb's rising edge than ref's, over the open
+    phase's last OPEN_WINDOW (the loop open: the same edges, no pulses): the PFD's own view of
+    the phase error less the one at its pins (model.agreement, pfd.skew_s)."""
+    half = VDD / 2
+    delays = []
+    for pin, stage in zip(("v(xip.ref)", "v(fb)"), probes):
+        rise = m.crossings(t, data[pin], half)
+        fall = m.crossings(t, data[stage], half, rising=False)
+        rise = rise[(rise > t_end - OPEN_WINDOW) & (rise < t_end - 1e-9)]
+        d = [fall[fall > r][0] - r for r in rise if np.any(fall > r)]
+        if len(d) < 3 or max(d) > T_REF / 4:
+            raise BenchError(f"the PFD's first stage on {pin} does not answer its edges in the open phase")
+        delays.append(float(np.mean(d)))
+    return delays[1] - delays[0]
+
+
+def model_agreement(band, vd, ferr0, offsets, skew=0.0):
     """The model (model/) from the same state at closing, against the measured phase errors.
 
-    Returns (step_err_pct, the model's offsets, CPU seconds of its block runs), or None
+    Returns (step_err_pct, the model's offsets, CPU seconds of its block runs, the figure without
+    the PFD's input skew), or None
     when the project has no model package yet (the row then has no figure and stays
     pending). Any other failure is the bench's: it raises.
     """
@@ -604,6 +650,7 @@ def model_agreement(band, vd, ferr0, offsets):
         return None
     before = os.times()
     params = characterise.measure_loop_inputs(HEADER, NETLIST, WORK / "model", band)
+    params["pfd"]["skew_s"] = skew
     # the model's Plant() starts in band 3 before set_lock_state() moves it to the lock band,
     # and the loop inputs hold the lock band alone: band 3's empty slot takes the lock band's
     # row for that start only (the comparison runs in the lock band)
@@ -614,7 +661,9 @@ def model_agreement(band, vd, ferr0, offsets):
     seconds = (after.children_user - before.children_user) + (after.children_system - before.children_system)
     pct, model_offsets = agreement.step_error_pct(params, band, vd, F_REF, float(offsets[0]), ferr0,
                                                   [float(x) for x in offsets])
-    return pct, model_offsets, seconds
+    params["pfd"]["skew_s"] = 0.0
+    pct0, _ = agreement.step_error_pct(params, band, vd, F_REF, float(offsets[0]), ferr0, [float(x) for x in offsets])
+    return pct, model_offsets, seconds, pct0
 
 
 def plot(measured, modelled, pct, corner):
@@ -642,6 +691,8 @@ def main():
     args = parser.parse_args()
     setup()
     filter_nodes()
+    probes = pfd_inputs()
+    NAMES.extend(probes)
     WORK.mkdir(parents=True, exist_ok=True)
     (WORK / "loop_figures.txt").unlink(missing_ok=True)
     cpu = {}
@@ -666,6 +717,7 @@ def main():
     # net charge) over the first enabled cycle, net of its drift over the four cycles before
     ok, change = m.correction_sign_ok(t, data["v(xip.xflt.c1p)-v(xip.xflt.c1n)"], ref_t[0], T_REF, offset0,
                                       np.sign(slope), before=4)
+    skew = pfd_skew(t, data, probes, t_en)
     power = m.mean_power(t, -data["i(vdd)"], VDD, start, stop)
     closing = t >= t_en
     vn_peak = float(np.max(data["v(xip.vn)"][closing]))
@@ -678,16 +730,16 @@ def main():
                "vp_2f_mv": f"{ripple * 1e3:.3f}", "initial_phase_ps": f"{offset0 * 1e12:.2f}",
                "first_dc1_uv": f"{change * 1e6:.3f}", "starts": f"{starts}", "lock_band": f"{band}",
                "vd_preset_v": f"{vd:.4f}", "vd_lock_v": f"{vd_end:.4f}", "kvco_mhz_per_v": f"{slope / 1e6:.1f}",
-               "vn_peak_v": f"{vn_peak:.4f}",
+               "vn_peak_v": f"{vn_peak:.4f}", "pfd_skew_ps": f"{skew * 1e12:.2f}",
                "steps_per_cycle": f"{STEPS}"}
     figures |= {f"cpu_{name}_s": f"{seconds:.1f}" for name, seconds in cpu.items()}
     text = "".join(f"{name} = {value}\n" for name, value in figures.items())
     print(text, end="", flush=True)
     np.savetxt(WORK / "phase.csv", np.column_stack([ref_t, offsets]), delimiter=",", header="t_ref_s,offset_s")
-    agreement = model_agreement(band, vd, open_f - target, offsets)
+    agreement = model_agreement(band, vd, open_f - target, offsets, skew)
     if agreement:
-        pct, model_offsets, seconds = agreement
-        more = f"step_err_pct = {pct:.2f}\ncpu_model_s = {seconds:.1f}\n"
+        pct, model_offsets, seconds, pct0 = agreement
+        more = f"step_err_pct = {pct:.2f}\nstep_err_noskew_pct = {pct0:.2f}\ncpu_model_s = {seconds:.1f}\n"
         print(more, end="")
         text += more
         if args.plot:

@@ -11,6 +11,12 @@ cycles as were measured and returns the largest cycle-by-cycle difference of the
 (t_fb - t_ref) over the largest measured |error|, in percent, and the model's errors. A cycle
 in which the model gives no single feedback edge counts as a difference of the whole
 measured error there plus the reference period.
+
+The PFD reacts to its inputs' edges through its own input stages, and the real edges differ
+(refbuf's against div15's): pfd.skew_s, where given, is how much later the PFD takes the
+feedback edge than the reference edge, against their crossings of vdd/2 at its pins (where
+the errors are measured). The plant runs on the PFD's view, t_fb - t_ref + skew_s; its
+errors are reported at the pins.
 """
 
 import math
@@ -27,6 +33,8 @@ class AgreementError(ValueError):
 
 def model_offsets(params, band, vd, f_ref_hz, phase0_s, ferr0_hz, cycles, temp_c=None):
     p = check(params)
+    skew = float(p["pfd"].get("skew_s", 0.0))
+    phase0_s = phase0_s + skew
     pl = Plant(p, f_ref_hz=f_ref_hz, temp_c=float(p["temp_c"] if temp_c is None else temp_c))
     pl.set_lock_state(band, vd)
     pl.f_trim_hz = (pl.n * f_ref_hz + ferr0_hz) - pl.f_vco_hz
@@ -52,7 +60,7 @@ def model_offsets(params, band, vd, f_ref_hz, phase0_s, ferr0_hz, cycles, temp_c
             continue
         j = int(np.argmin(np.abs(edges - k * t_ref)))
         d = float(edges[j] - k * t_ref)
-        out.append(d if abs(d) < t_ref / 2 else math.nan)
+        out.append(d - skew if abs(d) < t_ref / 2 else math.nan)
     return out
 
 
