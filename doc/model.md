@@ -129,13 +129,19 @@ parameter files, .ac output, tagged values and runner output, which must fail.
 
 ## Cost and what was not run
 
-The model bench costs about 32 minutes of one core a corner (slow: 1525 s characterisation,
-of which 1213 s the 24 tuning sweeps, 386 s the logic's ramp, 13 s the plant and the linear
-loop), against the 10 minutes aimed at; the tuning sweeps (benches/osc.py's settled,
-stepped runs, 8 bands x 3 temperatures) are most of it. The short bench `model_lock` costs
-about 4 to 5 minutes (227 to 288 s). At tt the jitter estimate (model/noise.py) was not
-reached in the recorded run (it was stopped to free a core), and at fast the ramp was left
-out (TIAS_MODEL_RAMP=0) for time.
+The model bench at tt, `signoff sim signoff/tias.toml model --corner tt` (by hand, 22 Dec,
+19:08 UTC, schematic), with the cheaper oscillator sweep of the osc bench (6 ps steps, the
+bias cell's currents as DC sources, each point settled by its step's size: doc/vco.md, "The
+benches"): 1361 s of CPU (22.7 minutes of one core): characterisation 779 s (tuning 549,
+fallback and common mode 108, PFD 78, comparators 27, dc 12, .ac 4), noise 251 s, the
+logic's ramp runner 319 s, plant 9 s, linear 2 s. Before, the characterisation alone took
+1525 to 1573 s (tuning 1213 to 1250). Still over the 15 minutes asked: the tuning sweeps
+(24 transients of 119 ns) are set by the oscillator group's own settling, and the ramp
+runner (the logic's cocotb bench, not a model run) and the noise estimate are 570 s
+together. Figures of that run: bw_mhz 1.316 (least over the span, band 7), pm_deg 47.14,
+lock points bw 4.11 to 4.16 MHz and pm 63.5 deg, fallback_locked 1, diff_locked 1,
+jitter_fs 348.0 (estimate), ramp_searches 0, ramp_relock_us 0.565. The slow and fast
+corners were not run with this bench after the change.
 
 The circuit fault (tests/faults/filter_c1_one_plate.patch: all but one of vp's C1 plates on
 a mistyped node) was run by hand at tt on a patched copy: model_lock.pm_deg 37.2 deg
