@@ -32,16 +32,26 @@ Connection in every deck: `xvco tank_p tank_n ct ib_vco vdd 0 vco`,
   carries 3 mA at 0.06 V of V_DS. A 5 kohm from the replica's drain to the low-passed tail
   node sets the loop gain there: unity gain 29 to 53 MHz, phase margin 58 to 71 deg
   (operating-point .ac with A2's output current shorted and a current injected at pg;
-  tt, fast and slow-cold, design runs).
+  tt, fast and slow-cold, design runs made before the tail capacitor and the A2 mirror's
+  change, not rerun since).
 - Reference: V/R inside the cell, vx = vdd / 5 from an rppd divider held across an rppd
-  R_ref (about 4.8 kohm) by a PMOS-input amplifier (A1) and an NMOS whose drain is the
-  replica's: I_ref about 48 uA at tt, so the core's current follows vdd / R_rppd and not the
-  constant-gm bias (the bias block's 20 uA only biases A1 and A2).
+  R_ref (about 4.8 kohm) by a PMOS-input amplifier (A1) and an NMOS (40 um / 1 um) under a
+  cascode whose drain is the replica's node: I_ref about 47 uA at tt, so the core's current
+  follows vdd / R_rppd and not the constant-gm bias (the bias block's 20 uA only biases A1
+  and A2). The cascode's gate is A1's tail node (about 0.84 V): A1 has about 25 dB of gain,
+  and without the cascode I_ref followed the replica's node, so the centre tap's level, by
+  0.04 % over 60 mV.
+- Tail capacitor, 4 pF MIM to vss: takes the tank's 2f swing off the tail device, whose
+  drain capacitance and conductance move with its V_DS (and so with the centre tap's level).
+- A2's mirror output device is 15.2 um against the diode's 16 um: its drain sits about 0.3 V
+  above the diode's, and the narrower device evens the currents, so A2's systematic offset
+  (the replica's V_DS against the tail's) falls from 6 to 7 mV to 2.4 to 5 mV.
 - 84 fF of MIM a side centre the bands on 6.0 GHz at vd 0.40 V (bands 3 and 4).
 - The cell draws about 0.45 mA besides the core's current (divider 92 uA, A1 and its bias,
   A2 80 uA plus 2 x 80 uA of folding current).
 
-Failure notes: vco-tail-headroom, vco-core-spread, vco-regulation-loop, vco-start-headroom.
+Failure notes: vco-tail-headroom, vco-core-spread, vco-regulation-loop, vco-start-headroom,
+cmrr-centre-tap-level.
 
 ## Varactor and bank
 
@@ -74,20 +84,42 @@ the loads on vp and vn at 1 MHz.
 
 ## Figures
 
-vco bench, `signoff sim signoff/tias.toml vco --corner C` (core current in mA while
-oscillating, band 3, vd 0.40 V):
+vco bench, `signoff sim signoff/tias.toml vco --corner C` (by hand, 2026-12-22, 19:36 to
+19:42 UTC, schematic, the cells with the tail capacitor and the cascoded reference; core
+current in mA while oscillating, band 3, vd 0.40 V):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| core_ma at vn 0.15 / 0.30 / 0.46 | 3.173 / 3.189 / 3.187 | 2.699 / 2.780 / 2.712 | 3.717 / 3.697 / 3.739 |
-| tail_var_pct (row osc_tail_var, at most 5) | 0.49 | 2.99 | 1.13 |
-| core_ma_ratio (row osc_core_ratio, at most 1.5) | 1.385 | 1.385 | 1.385 |
-| core_ma_max (row osc_core_max, at most 4.0) | 3.19 | 2.78 | 3.74 |
-| gm_margin (least over vn) | 1.92 | 1.50 | 2.33 |
-| tank_q | 8.16 | 7.92 | 8.23 |
+| core_ma at vn 0.15 / 0.30 / 0.46 | 3.145 / 3.198 / 3.209 | 2.708 / 2.716 / 2.660 | 3.745 / 3.731 / 3.724 |
+| tail_var_pct (row osc_tail_var, at most 5) | 2.03 | 2.10 | 0.55 |
+| core_ma_ratio (row osc_core_ratio, at most 1.5) | 1.408 | 1.408 | 1.408 |
+| core_ma_max (row osc_core_max, at most 4.0) | 3.21 | 2.72 | 3.74 |
+| gm_margin (least over vn) | 1.92 | 1.49 | 2.33 |
+| tank_q | 8.19 | 7.95 | 8.25 |
 | vp_load_pf / vn_load_pf at 1 MHz | 1.43 / 0.54 | 1.53 / 0.60 | 1.38 / 0.50 |
+| CPU minutes (one core, the run's user time) | 2.8 | 2.7 | 2.6 |
 
-The crossings (doc/crossings.md, same bench by hand): gm margin 1.94 at slow-cold.
+Before these cells (same bench): tail_var_pct 0.49 / 2.99 / 1.13, core_ma_ratio 1.385,
+gm_margin 1.92 / 1.50 / 2.33. The crossings (doc/crossings.md, same bench by hand): gm
+margin 1.91 at slow-cold.
+
+cmrr bench, `signoff sim signoff/tias.toml cmrr --corner tt,slow,fast -j 2` (by hand,
+2026-12-22, 19:13 to 19:29 UTC, schematic, 10 fixed-seed mismatch samples a corner; the
+bench's 28 ns / 8 ns common-mode and 16 ns / 4 ns differential runs at 5 ps):
+
+| figure (over the 10 samples) | tt | slow | fast |
+|---|---|---|---|
+| cmrr_db (row cmrr, at least 40) | 45.0 to 48.7 | 49.5 to 55.3 | 44.9 to 50.2 |
+| kcm_mhz_per_v | -4.22 to -2.78 | -2.53 to -1.31 | -4.02 to -2.23 |
+| kdm_mhz_per_v | -761 to -744 | -779 to -758 | -725 to -707 |
+| cmrr_1mhz_db (review R11 asks 40) | 37.4 to 38.1 | 36.0 to 36.5 | 39.1 to 40.1 |
+| vp_ripple_mv / vn_ripple_mv | 0.061-0.067 / 0.042-0.044 | 0.010-0.017 / 0.018-0.019 | 0.167-0.183 / 0.075-0.077 |
+| cpu_min a sample (sum over the 10) | 0.97 to 1.08 (10.3) | 0.96 to 1.19 (10.6) | 1.01 to 1.16 (10.8) |
+
+The same cells with the bench's former 40 ns runs at 2.5 ps (design runs, nominal): 46.8
+(tt), 50.4 (slow), 46.0 (fast) dB, 3.0 to 3.3 CPU-min each. The steps that got there are in
+doc/failures/cmrr-centre-tap-level.md. cmrr_stretch (at least 50) is still missed at tt and
+fast.
 
 osc bench: tt and slow from `signoff sim signoff/tias.toml osc --corner C` (by hand,
 started 03:42 and 04:41); fast from a design run of the same bench (tools/devsim --prepare
@@ -158,11 +190,14 @@ after the regulation loop's fix (vco-regulation-loop) a step settles within 0.5 
 descending): 2.43 MHz at tt, 0.23 at fast (design run), 1.87 at slow. Longer steps
 cost CPU that the bench no longer has (below).
 
-gm margin (V1, recorded run, no row): 1.94 at slow-cold (doc/crossings.md), 1.50 at slow,
-1.92 at tt, 2.33 at fast. The core's current is capped by the 4.0 mA at fast and its
-V/R spread (1.385) leaves 2.6 to 2.8 mA at slow; a wider pair adds capacitance that the
-band plan cannot spare (attempt 4 above moved the bands down 4 %). Not met; no further
-attempt.
+gm margin (V1, recorded run, no row): 1.91 at slow-cold (doc/crossings.md; 1.94 before the
+tail capacitor and the reference's cascode), 1.49 at slow, 1.92 at tt, 2.33 at fast. The
+core's current is capped by the 4.0 mA at fast and its V/R spread (1.408) leaves 2.7 mA at
+slow; a wider pair adds capacitance that the band plan cannot spare (attempt 4 above moved
+the bands down 4 %). A further attempt (design run of the vco bench at slow-cold, ss, 1.14 V,
+wcs, -40 C, TIAS_VCO_OWN_ONLY=1): I_ref 6 % higher (R_ref 36.2 um long against 38.4) gave
+gm_margin 1.938 against 1.915 and 2.83 to 2.90 mA: the margin grows by a fifth of the
+current's step, so 2 would need about 25 % more current, past the 4.0 mA at fast. Not met.
 
 CPU: the osc bench took 33.5 minutes of one core at fast (design run; cpu_min), against
 the 10 minutes asked: 24 transients of about 160 ns at 3 ps steps. Each step must settle
@@ -174,6 +209,7 @@ a band do not fit in 10 minutes.
 ```
 signoff sim signoff/tias.toml osc --corner tt     # about 34 min of one core (cpu_min)
 signoff sim signoff/tias.toml vco --corner tt     # about 3 min
+signoff sim signoff/tias.toml cmrr --corner tt -j 2  # 10 samples, about 10.5 min of one core
 python3 benches/osc.py --table build/signoff/tias.sim.osc/spec/osc/tt/osc_table.csv \
     --plot doc/plots/tuning_tt.png --corner tt --corner-temp 27     # redraws the plot
 ```
