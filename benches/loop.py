@@ -532,11 +532,13 @@ def closed(band, vd, slope):
         aim = fb[-1] + 2 * period - PHASE0
         shift = aim - ref[-1]
         delay = 1e-9 + shift - T_REF * np.floor(shift / T_REF)
-        # the enable 1 ns ahead of that reference edge; for a closing from more than half a cycle,
-        # a fifth of the gap ahead of it, so that the PFD's reset is released after the feedback
-        # edge before it has passed the PFD's input stages (at slow, -40 C: a 0.25 ns gap let the
-        # PFD take that edge first)
-        t_en = aim - (1e-9 if PHASE0 < T_REF / 2 else (T_REF - PHASE0) / 5)
+        # the enable 1 ns ahead of that reference edge. For a closing from more than half a cycle
+        # the feedback edge before it is near: the enable then comes a tenth of that gap after the
+        # reference edge at the pins, so that the PFD's reset is released after the earlier
+        # feedback edge has passed its input stages and before the reference edge has (at slow,
+        # -40 C, an enable 0.25 ns after that feedback edge let the PFD take it first:
+        # doc/failures/loop-s1-enable.md)
+        t_en = aim - 1e-9 if PHASE0 < T_REF / 2 else aim + (T_REF - PHASE0) / 10
         pipe.do(f"alter @vrs[pulse] = [ 0 {VDD} {delay:.6e} 60p 60p {T_REF / 2 - 60e-12:.6g} {T_REF:.6g} ]",
                 f"alter @vl_pfd_en[pwl] = [ 0 0 {t_en:.6e} 0 {t_en + 50e-12:.6e} {VDD} ]")
         # settling checks: stop just after the n-th reference edge's feedback edge
@@ -544,7 +546,7 @@ def closed(band, vd, slope):
         while True:
             pipe.do("delete all", f"stop when time > {aim + (n - 0.25) * T_REF:.6e}", "resume")
             ref, fb, now = edges_so_far(pipe)
-            ref = ref[(ref > t_en) & (ref < now - T_REF / 2)]
+            ref = ref[(ref > aim - T_REF / 4) & (ref < now - T_REF / 2)]
             ref_t, offsets = m.pair_offsets(ref, fb, T_REF)
             offsets = unwrap(offsets)
             if len(offsets) != n:

@@ -117,6 +117,43 @@ bench's kvco_spread). The filter can't hold both rows over such a spread; the fi
 varactor's C(vd) at the band ends (an oscillator finding, not the model's).
 <!-- figures:end -->
 
+## Agreement with the transistor loop (row model_agreement)
+
+The loop bench (doc/loop.md) runs the plant from the transistor loop's state at closing (band,
+vd, open-phase frequency error, first phase error) for as many cycles as it measured and prints
+step_err_pct: the largest cycle-by-cycle difference of t_fb - t_ref over the largest measured
+error. Its inputs come from `model.characterise.measure_loop_inputs` at the corner (the lock
+band's tuning at the corner's temperature, the pump's DC currents, the PFD's overlap, the
+fitted network), and, since 22 Dec evening, the PFD's input skew that the loop bench measures
+in the whole loop's own open phase (below).
+
+Why slow departed (28.5 % in the clean-clone CI run; 28.45 % again in a loop bench run of 22 Dec
+17:39, `signoff sim signoff/tias.toml loop --corner slow`, band 2, vd 0.5094 V, schematic): the
+transistor loop crosses zero after 16.4 cycles and settles near -34 ps; the model from the same
+start crossed after 27.5 and stood at -13 ps after 45 cycles. The whole loop's own cycles fit
+f = f0 + K vd with K = -645 MHz/V and 0.3 MHz rms (from its feedback periods and vp - vn), so
+the oscillator's side agrees; C1's differential voltage over the first ten cycles grows about
+25 % faster per ps of measured error than the pump's DC currents give: the PFD acts on more
+error than the pins show. Attempts, each run offline on that run's measured phase errors and
+the model's inputs measured in the same run (schematic, slow corner, band 2):
+
+| attempt | what changed in the model | step_err_pct at slow | model's error after 45 cycles |
+|---|---|---|---|
+| 0 | none (the bench as it was) | 28.45 | -13.1 ps (measured -33.3) |
+| 1 | common-mode gain at the lock point, measured (osc deck, band 2, vd 0.5094 V, vcm 0.48 / 0.52 V: +1.3 MHz/V) instead of 0 | 28.4 (no change: the term is near zero) | -13.1 ps |
+| 2 | the PFD and pump's net charge a cycle against the phase error, measured with the PFD's characterisation deck at the lock pair (vp 0.7547, vn 0.2453 V): 70 to 72 uA a side within 50 ps of zero against 61 to 66 uA DC; each cycle's charge taken from that curve | 28.8 | -20 ps, still falling |
+| 3 | the oscillator's gain at vd 0.5094 V 6 % higher (-618 MHz/V from the model's tuning table against -645 to -656 MHz/V from the whole loop and the bench's group runs) | 26.4 | -13.1 ps |
+| 4 | the PFD's input skew: the feedback edge taken later than the reference edge by the PFD's input stages (the real div15 edge is slower than refbuf's: the PFD bench's width_diff_zero at slow, 12.9 ps, given by hand) | 16.6 | -27.9 ps |
+
+Attempts 1 and 2 were left out of the model (no gain in agreement; attempt 2 added a run of 75 s
+of CPU). Attempt 4 is the model now: model/agreement.py runs the plant on the PFD's view of the
+phase error, t_fb - t_ref + skew_s, and reports its errors at the pins. The skew is measured in
+the loop bench's own open phase (before the loop closes, the PFD held in reset): the PFD's
+first-stage answer to fb's rising edge less its answer to ref's (pfd_skew_ps). A design run at
+tt of 22 Dec 19:14 (the whole loop's open phase, 28 ns, schematic) read +7.9 ps there (the PFD
+bench: 9.6 ps at tt). The bench prints step_err_noskew_pct beside step_err_pct, the same
+comparison without the skew.
+
 ## Tests
 
 tests/test_model.py: the linear loop against the closed form of a continuous type-2 loop

@@ -25,3 +25,8 @@ loop at fast, and the clean-clone CI run: fast 24.5 / 1.66 / 0 / 1, slow 33.2 / 
 35 minutes in the same CI run. So the bench starts the whole loop without the shunt,
 checks the preset at T_OPEN, and only when the preset was missed starts again with the
 shunt (function start_whole in the bench; doc/loop.md, run 13).
+
+Third fix (22 Dec evening): the first retry on a missed preset is gone. The whole loop's
+operating point now starts from the group's node voltages, and the shunt is used only where
+ngspice finds no operating point at all, with gmin stepping alone
+(doc/failures/loop-op-slowcold.md).
