@@ -107,3 +107,22 @@ def test_start_state_leaves_out_the_front_sources_and_resistor_taps(level, tmp_p
         loop.start_state(op)
     with pytest.raises(loop.BenchError):
         loop.start_state(tmp_path / "missing.txt")
+
+
+def test_pfd_inputs_and_skew(level, tmp_path, monkeypatch):
+    import numpy as np
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pfd r f en up upb dn dnb ok vdd vss\nxa ra r vss vss sg13_lv_nmos w=1u l=0.13u\n"
+                       "xb ra r vdd vdd sg13_lv_pmos w=1u l=0.13u\nxc fa f vss vss sg13_lv_nmos w=1u l=0.13u\n.ends pfd\n")
+    monkeypatch.setattr(loop, "NETLIST", netlist)
+    monkeypatch.setattr(loop, "VDD", 1.2)
+    probes = loop.pfd_inputs()
+    assert probes == ["v(xip.xpfd.ra)", "v(xip.xpfd.fa)"]
+    t = np.arange(0, 60e-9, 2e-12)
+    sq = lambda t0: 1.2 * (((t - t0) % 5e-9) < 2.5e-9)           # rising edges at t0 + k 5 ns
+    data = {"v(xip.ref)": sq(1e-9), "v(fb)": sq(1.1e-9),
+            probes[0]: 1.2 - sq(1e-9 + 60e-12), probes[1]: 1.2 - sq(1.1e-9 + 75e-12)}
+    assert loop.pfd_skew(t, data, probes, 58e-9) == pytest.approx(15e-12, abs=3e-12)
+    data[probes[1]] = np.zeros_like(t)                          # no answer: an error, not a zero
+    with pytest.raises(loop.BenchError):
+        loop.pfd_skew(t, data, probes, 58e-9)

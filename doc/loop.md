@@ -27,6 +27,12 @@ logic's register levels ahead of the kit buffers.
    The bench also refuses a run whose vd over 1 to 3 ns is more than 20 mV from the preset
    (doc/failures/loop-op-preset.md). Otherwise the bench moves the reference's delay so that its edge at the PFD leads a
    feedback edge by 100 ps, sets the PFD's enable 1 ns before it and resumes.
+   The operating point: the oscillator group's last first-guess run prints its own (`op`,
+   `print all`), and the whole loop starts from it (.nodeset on every node the two share, less
+   the nets of the blocks the group leaves out and those only the kit's resistors touch). Where
+   ngspice still finds none (an error before the first time step: slow at -40 C), the bench
+   starts once more with 1 Tohm on every node and gmin stepping alone (srcsteps=0: no stall);
+   a missed preset is an error, never a retry (doc/failures/loop-op-slowcold.md).
 4. Settling rule (design review L2): from 30 reference cycles after the enable, the run
    stops every 5 cycles; it ends when the mean phase error of the last ten cycles is
    within 5 ps of the mean of the ten before (settle_drift_ps), or at 100 cycles, the
@@ -51,7 +57,17 @@ package is there, the bench measures the model's loop inputs at the corner
 (model.characterise.measure_loop_inputs), runs the model from the measured state at
 closing (band, vd, open-phase frequency error, first phase error) for as many cycles
 as were measured and prints step_err_pct (row model_agreement); run by hand with
-`--plot` it draws doc/plots/lock_transient_<corner>.png.
+`--plot` it draws doc/plots/lock_transient_<corner>.png. The model runs on the PFD's own view
+of the phase error: pfd_skew_ps, how much later the PFD's first stage answers fb's rising edge
+than ref's, read in the whole loop's open phase (the loop open, its last 25 ns), is added to the
+pins' error (doc/model.md, agreement); step_err_noskew_pct is the comparison without it.
+vn_peak_v is vn's highest value from the enable on (design review S1: the ceiling 0.46 V).
+
+By hand only: TIAS_LOOP_PHASE0_CYCLES=x closes the loop from the reference x of a cycle ahead
+of the feedback (S1: 0.9), TIAS_LOOP_CYCLES_MAX moves the cap, TIAS_LOOP_CYCLES fixes the
+cycles, TIAS_LOOP_STEPS the steps a cycle, TIAS_LOOP_BAND the band search's start. The phase
+errors are each reference edge's nearest feedback edge, unwrapped from the settled end by
+whole periods, so a closing from more than half a cycle reads as the PFD sees it.
 
 The tests of the measures are in tests/test_measure.py: output edges 1 ps either side
 of both window ends in all four orders, C1's drift alone reading 0 (either sign), a
