@@ -575,7 +575,7 @@ def main():
     except (BenchError, osc.BenchError, m.MeasureError) as e:
         print(f"note: pump bench failed: {e}", file=sys.stderr)
         return 1
-    print(f"note: lock point band {band}, vd {vd_lock:.4f} V; trim code {code}; schematic cells of the netlist")
+    print(f"note: lock point band {band}, vd {vd_lock:.4f} V; trim code {code}; cells as the netlist gives them (schematic or extracted)")
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")
     return 0

@@ -22,66 +22,73 @@ placement is written by hand in the script.
   a Metal4 jumper near its terminals, or by a spine at the left. Every port has a spine at the left
   with its label on Metal4 in the top cell.
 
-Sizes (from the script; areas are signoff's figures): tunelim 128.1 x 170.8 um (21,885 um2), cmwin
-111.2 x 185.5 um (20,626 um2), pump 290.4 x 246.1 um (71,471 um2). The window's logic and the pump's
+Sizes (from the script; areas are signoff's figures, 22 Dec 19:27): tunelim 128.1 x 170.8 um (21,885 um2),
+cmwin 111.2 x 186.5 um (20,737 um2), pump 294.8 x 266.5 um (78,573 um2; the ceiling's comparator in the
+rows, its divider as ten 20 um rhigh segments in the resistor row, so the row keeps its height). The window's logic and the pump's
 window switches sit at the left, next to the port spines, with their own rows in cmwin. The plot doc/plots/pump_layout.png is the pump, made
 from its GDS by the script (`make layout PNG=doc/plots/pump_layout.png`).
 
 ## Checks
-Configuration signoff/pump.toml (kind analog, the locked pump limits). The three schematics have
-held no wire estimates since 22 Dec, 14:25 (the extraction gives the drawn wires instead); `signoff run
-signoff/pump.toml` then (22 Dec, 14:27) ended SIGNOFF PASS: drc, lvs and pex pass for all three cells,
-pump_match is met on the extracted block at every corner and the layout fault is caught. The counts
-below are from the earlier run (22 Dec, 05:38) on copies of the schematics without the wire-estimate
-lines, the same netlists that the cells now are:
+Configuration signoff/pump.toml (kind analog, the locked pump limits). `signoff run signoff/pump.toml`
+(22 Dec, 19:27, with the vn ceiling in the pump and the window's logic resized in cmwin) ended SIGNOFF
+PASS in about a minute: lock, drc, lvs, pex, spec and faults pass.
 
 | item | tunelim | cmwin | pump |
 |---|---|---|---|
 | drc (kit KLayout deck) | pass | pass | pass |
-| lvs | match, 68 devices, 38 nets | match, 82 devices, 43 nets | match, 131 devices, 73 nets |
-| pex (capacitance only), sum of the extracted netlist's capacitors | 752 fF | 764 fF | 2392 fF |
+| lvs (netgen's counts, after merges) | 57 devices, 11 ports | 68 devices, 14 ports | 135 devices, 18 ports |
+| pex (capacitance only), wiring | 752.3 fF | 769.7 fF | 2845 fF |
 
 Extracted capacitance
-on the nets that had wire estimates (each net's capacitors summed in the pex netlists of the 05:38 run):
+on the nets that had wire estimates (each net's capacitors summed in the pex netlists of the 05:38 run,
+before the ceiling and the cmwin resize):
 pump yup 46 fF, ydn 26, yun 48, ydp 74, dmn 107, dmp 157, vbp 284, nbn 160, vcgn 196, vcgp 152 fF
 (coupling to every other net included); cmwin vs 29, vh 10, vl 18, oh 12, ol 20 fF; tunelim xa 15,
 ya 18, xb 22, yb 20, ao 10, bo 19 fF. These are well above the schematics' wire estimates (2 to 20 fF).
 The pump's pulse inputs carry up 34, upb 35, dn 35, dnb 32 fF, and cmwin's logic nodes 21 to 29 fF
-(nud, hnb, lnb); a good part is the coupling between a device's gate and drain stubs, which run side by
-side on Metal2 to the channel (up to yun 12 fF in xsa3n).
+(nud 21, cm_dn 19, cm_up 19, hnb 27, lnb 29 fF in the 19:2x extraction); a good part is the coupling
+between a device's gate and drain stubs, which run side by side on Metal2 to the channel (up to yun
+12 fF in xsa3n).
 
 ## pump_match on the extracted pump
 Bench benches/pump_match.sp (DC: two copies of the pump, up held on in one and dn in the other, vp and
-vn at 0.50 V +- vd/2, vd 0.12 to 0.66 V, trim code 8, window off):
+vn at 0.50 V +- vd/2, vd 0.12 to 0.66 V, trim code 8, window off), `signoff run signoff/pump.toml`,
+22 Dec 19:27 (extracted):
 
-| corner | mismatch_pct (extracted) | run |
-|---|---|---|
-| tt | 0.772 % | `signoff sim signoff/pump.toml pump --corner tt` |
-| slow | 0.726 % | `signoff sim signoff/pump.toml pump --corner slow` |
-| fast | 0.893 % | `signoff sim signoff/pump.toml pump --corner fast` |
+| corner | mismatch_pct (extracted) |
+|---|---|
+| tt | 0.772 % |
+| slow | 0.726 % |
+| fast | 0.893 % |
 
-Limit 5 %. The schematic gives the same 0.772 % at tt (`--schematic`): the figure is DC, and a
-capacitance-only extraction does not move it.
+Limit 5 %. The schematic gives the same figures (`tools/devsim benches/pump_match.sp`, 18:0x): the
+figure is DC, and a capacitance-only extraction does not move it. The vn ceiling does not act there
+(vn at most 0.44 V at 1.14 V against its 0.45 V trip).
 
 ## Fault
 tests/faults/layout_dn_source_via.patch (a deliberate test bug) leaves out the via from the dn
-source's output to its track; `signoff run signoff/pump.toml` catches it by pump_match, 69.5 to
-69.8 % at the three corners.
+source's output to its track; `signoff run signoff/pump.toml` (19:27) catches it by pump_match, 69.5 to
+69.8 % at the three corners. The patch applies unchanged to the script with the ceiling.
 
-## The window in the Tias pump bench, extracted
-A copy of signoff/tias.toml with the three cells' layout keys and schematics less their wire
-estimates (`signoff sim COPY pump_window --corner tt`, 05:34): window_pull_fc = -0.13 fC, against
-6.52 fC on the schematic (`signoff sim signoff/tias.toml pump_window --corner tt --schematic`, 05:27;
-row pump_window_pull at least 2 fC). A probe run of the same deck (12 ns, up, dn and the window's
-nodes saved) shows why: the PFD's up and dn pulses in lock reach only 0.66 and 0.59 V with the drawn
-loads, so nud never falls and cm_dn never rises, although cm_hi is high (1.20 V); the window's static
-trip points on the extracted cmwin are met (`signoff sim COPY cmwin --corner tt`, 05:33, on the
-placement before the logic got its own rows: trip_err_max_mv 3.25). The same copy's pump bench stops in its trim transient with a time step too small at its
-last time point (36.5 ns; again at 36.6 ns with a longer run), so no spur or static phase figure
-exists on the extracted pump yet.
+## The drawn block in the Tias benches
+signoff/tias.toml gives pump, cmwin and tunelim their layout key (22 Dec), so the loop, pump, model
+and cmrr benches simulate the extraction. What was run (tt unless said; figures in doc/pump.md,
+section "Extracted against schematic"):
+
+- The pump bench's "time step too small" at the last point of its trim run was the run ending on its
+  10 ps step grid (a last step of 1.25e-23 s that the extracted matrix could not converge in), not a
+  floating node, a 0-area device or a model parameter: the runs now end 3.3 ps off the grid
+  (doc/failures/pump-extracted-end-step.md). The extracted netlist's floating nets are the resistor
+  bodies, which signoff ties to ground through 1e15 ohm; the 0-area devices are dummies with every
+  terminal on a rail.
+- With the PFD as it is the in-lock up and dn pulses reach 0.59 and 0.56 V under the drawn loads:
+  pump_window -0.15 fC (`signoff sim signoff/tias.toml pump_window --corner tt`, 19:31), and the pump
+  bench stops at its spur run at tt, slow and fast (no window event; trim at code 15).
+- With kit buffers on the PFD's outputs (benches/dev/pump_kitdrive.py) the window's logic was still
+  too slow for the drawn nud and cm_dn (0.89 fC); resized (doc/failures/cmwin-drawn-logic.md) it
+  gives 10.36 fC.
 
 ## Not done
-The drawn cells are not yet in signoff/tias.toml, whose benches still simulate the schematics (now
-without wire estimates, so until the layout keys go in they see less wiring than the drawn block has):
-the PFD must first drive the drawn pulse loads to full swing (above), and the extracted against
-schematic comparison of the pump and loop benches is not run.
+The PFD must drive the drawn pulse loads to full swing (another task resizes its output stage); until
+then the pump and pump_window benches miss or cannot measure their rows on the extracted block. The
+loop and model benches were not run on the extracted block.
