@@ -143,6 +143,17 @@ lock points bw 4.11 to 4.16 MHz and pm 63.5 deg, fallback_locked 1, diff_locked 
 jitter_fs 348.0 (estimate), ramp_searches 0, ramp_relock_us 0.565. The slow and fast
 corners were not run with this bench after the change.
 
+Before and after at tt, the same cells: the bench as it stood before the change, run from a
+copy of that commit (19:34 UTC, the ramp left out with TIAS_MODEL_RAMP=0): 1556 s of CPU
+without the ramp (tuning 1053, fallback and common mode 162, noise 215) against 1042 s
+without the ramp after. bw_mhz 1.277 -> 1.316, pm_deg 46.39 -> 47.14 (both at band 7, vd
+0.613 V, 125 C: Kvco 190 -> 199 MHz/V), lock points bw 3.87-4.03 -> 4.11-4.16 MHz, pm
+63.37 -> 63.52 deg, Kvco 705-737 -> 746-759 MHz/V at vd 0.408-0.432 -> 0.395-0.419 V,
+fallback_locked 1 and 1, jitter_fs 342.9 -> 348.0. The 3 to 6 % in Kvco and bandwidth come
+from the tuning table: the earlier 15 ns points read the 0.11 to 0.16 V steps of this grid
+2 to 5 MHz short of settled (doc/vco.md, "The benches"), and the 6 ps steps read every
+frequency 0.3 % low, which moves the lock points 13 mV down the curve.
+
 The circuit fault (tests/faults/filter_c1_one_plate.patch: all but one of vp's C1 plates on
 a mistyped node) was run by hand at tt on a patched copy: model_lock.pm_deg 37.2 deg
 against 55 (the clean cells give 63.3 to 63.6 deg at the same lock points in the model
