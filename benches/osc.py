@@ -46,8 +46,9 @@ draws them from a run's table without simulating (doc/plots/tuning_tt.png comes 
 sign-off run's table that way).
 Exits non-zero when a run fails or a figure can't be measured.
 
-Importable: deck(header, netlist, band, vds, temp, prefix), sweep(header, netlist, workdir,
-band, vds, temp) -> [(vd, f_hz)], sweep_full (adds swing, ct and supply current).
+Importable: deck(header, netlist, band, vds, temp, prefix, bias=None), sweep(header, netlist,
+workdir, band, vds, temp) -> [(vd, f_hz)], sweep_full (adds swing, ct and supply current),
+point_ends(vds) (each point's reading time), bias_currents(header, netlist, workdir, temp).
 """
 
 import argparse
