@@ -11,7 +11,9 @@ schematic runs.
 Bench: `benches/vco.py` (the shortest that holds vco, varactor, bank and coil: the
 oscillator group in band 3 with its loads, core current while oscillating at vn 0.15,
 0.30, 0.46 V with vd 0.40 V; gm margin, tank Q and the control nodes' loads at the
-operating point). Run on 2026-12-22 with the cells of that day, schematic, each case as
+operating point). Run on 2026-12-22, 19:33 to 19:43 UTC, with the cells of that time
+(the core with its tail capacitor, the reference's cascode and A2's mirror at 15.2 um),
+schematic, each case as
 
     eval "$(tools/devsim --prepare DIR --cells 'coil vco varactor bank ctlbuf bias div2 outbuf adcload' ARGS)"
     # passives against transistors: then sed on DIR/header.spice as given below
@@ -19,18 +21,22 @@ operating point). Run on 2026-12-22 with the cells of that day, schematic, each 
 
 | case | ARGS (and header edit) | core mA at vn 0.15 / 0.30 / 0.46 | tail_var_pct | gm_margin | tank_q | vp / vn load pF |
 |---|---|---|---|---|---|---|
-| slow-cold | `--corner slow --temp -40` | 2.617 / 2.705 / 2.762 | 5.51 | 1.94 | 8.08 | 1.37 / 0.59 |
-| fast-hot, low supply | `--corner fast --temp 125 --vdd 1.14` | 3.539 / 3.534 / 3.919 | 10.9 | 1.74 | 8.14 | 1.43 / 0.51 |
-| wcs passives, ff devices | `--corner fast`, `sed -i 's/res_bcs/res_wcs/; s/cap_bcs/cap_wcs/'` | 3.056 / 3.058 / 3.064 | 0.28 | 2.01 | 8.06 | 1.58 / 0.59 |
-| bcs passives, ss devices | `--corner slow`, `sed -i 's/res_wcs/res_bcs/; s/cap_wcs/cap_bcs/'` | 3.365 / 3.374 / 3.212 | 5.03 | 1.69 | 8.14 | 1.33 / 0.53 |
+| slow-cold | `--corner slow --temp -40` | 2.742 / 2.709 / 2.705 | 1.35 | 1.91 | 8.12 | 1.36 / 0.59 |
+| fast-hot, low supply | `--corner fast --temp 125 --vdd 1.14` | 3.439 / 3.432 / 3.813 | 11.1 | 1.74 | 8.16 | 1.43 / 0.51 |
+| wcs passives, ff devices | `--corner fast`, `sed -i 's/res_bcs/res_wcs/; s/cap_bcs/cap_wcs/'` | 3.043 / 3.039 / 3.030 | 0.45 | 2.01 | 8.09 | 1.58 / 0.59 |
+| bcs passives, ss devices | `--corner slow`, `sed -i 's/res_wcs/res_bcs/; s/cap_wcs/cap_bcs/'` | 3.347 / 3.359 / 3.110 | 8.00 | 1.65 | 8.18 | 1.33 / 0.53 |
+
+Before these cells (same bench and cases, earlier that day): tail_var_pct 5.51, 10.9, 0.28,
+5.03; gm_margin 1.94, 1.74, 2.01, 1.69.
 
 The core oscillates in every case. Misses against the corners' rows and the review's ask:
-the core current's spread over vn passes 5 % at three of the four crossings, every time at
-vn 0.46 V, where the tail has 0.03 to 0.2 V (10.9 % at fast-hot, low supply: the
-regulation amplifier's 7 mV systematic offset is a large part of a small V_DS); the gm
-margin is 1.94 at slow-cold against the 2 that the review asks (doc/vco.md lists the
-attempts). The slow corner's own osc run holds the slow-cold tuning (ss, 1.14 V, wcs,
--40 C is one of its three temperatures).
+the core current's spread over vn passes 5 % at two of the four crossings, at vn 0.46 V,
+where the tail has a few tens of mV: at fast-hot, low supply it rises (A2's systematic
+offset is a large part of a small V_DS), with bcs passives and ss devices it falls (the
+tail cannot carry the 3.36 mA that the V/R reference asks). The gm margin is 1.91 at
+slow-cold against the 2 that the review asks (doc/vco.md lists the attempts). Attempts on
+the spread: doc/failures/vco-crossing-tail-var.md. The slow corner's own osc run holds the
+slow-cold tuning (ss, 1.14 V, wcs, -40 C is one of its three temperatures).
 
 ## Control buffer, dividers, output buffer, reference buffer
 

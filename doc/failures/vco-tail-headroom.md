@@ -14,4 +14,5 @@ voltage: a folded-cascode amplifier holds the replica's drain at the tail's (low
 drain and drives both gates. The tail may then work in triode; 1056 um carries 3 mA at
 0.06 V. Bench vco (sign-off runs by hand, oscillating group, vn 0.15 to 0.46 V): the core
 current moves 0.5 % at tt, 3.0 % at slow and 1.1 % at fast (row osc_tail_var, at most 5 %);
-at the crossings it moves 5.0 to 10.9 % (doc/crossings.md), always at vn 0.46 V.
+at the crossings it moved 5.0 to 10.9 % (doc/crossings.md), always at vn 0.46 V; with the later
+cells 0.45 to 11.1 % (doc/failures/vco-crossing-tail-var.md).
