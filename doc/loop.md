@@ -96,6 +96,9 @@ core each, on the 8-core machine shared with other runs:
 | 10 | fast | 46 s | 114 s | 980 s | 1140 s, and 141 s | 45 |
 | 11 (final) | tt | 55 s | 124 s | 970 s | 1149 s, and 148 s | 40 |
 | 11 | slow | 55 s | 140 s | 981 s | 1175 s, and 139 s | 45 |
+| 14, 22 Dec 17:39, `signoff sim ... --corner slow`, work tree of that time | slow | 38 s | 114 s | 819 s | 970 s (16.2 min), and 146 s | 45 |
+| 15, 22 Dec 19:16, the same command, start from the group's operating point | slow | 39 s | 105 s | 789 s | 933 s (15.6 min), and 141 s | 45 |
+| 15, 22 Dec 19:38, the same at tt | tt | 51 s | 113 s | 709 s | 873 s (14.5 min), and 121 s | 40 |
 
 Under 30 minutes a corner, so the whole transistor loop serves and the split runs of
 the specification are not needed. Against 21 to 27 minutes before: the settling rule
@@ -105,6 +108,17 @@ deck's own open phase instead of separate settle runs. The 15-minute aim is not
 reached: the PFD's lock sampler of kit flip-flops is still about half of the whole
 deck's time (a run without it took 23 s against 42 s for 10 ns), and the whole deck
 costs about 3.4 s of CPU a ns here.
+
+Run 15 (the machine less loaded than in run 11): 14.5 min at tt and 15.6 at slow for the loop's
+own runs, 16.5 and 17.9 with the model's (2.0 to 2.4 min: its PFD characterisation 75 s, the
+lock band's tuning sweep about 50 s, dc 11 s, .ac 3 s at slow). Two corners on two cores take
+about 36 min, inside CI's 120. What was looked at for the 15-minute aim and not done: the lock
+sampler is in the pfd cell (not this bench's to change; leaving it out of the deck would change
+the PFD's input loads and so the static offset the rows read); a shorter open phase (the
+open-phase frequency still moves 0.8 to 1.5 MHz between its 10-35 ns and 35-60 ns windows, so
+60 ns stays); fewer cycles (the settling rule decides); the model's PFD and tuning runs are
+model/characterise.py's. The start from the group's operating point costs one `op` of the
+group (about 1 s) and, at slow -40 C only, a failed first operating point (about 10 s).
 
 Time step. The bench runs at 40 steps a 6 GHz cycle (4.17 ps); the project's rule is 50
 for frequency unless 40 is shown to agree. Shown once at tt (design runs with tools/devsim
@@ -140,7 +154,16 @@ integration's frequency error, which the bench's own prediction at the same step
 | 12, the clean-clone CI run (.ci/run) | rshunt=1e12 on the whole deck | no figure: the operating point stalled in source stepping for over 35 minutes | 33.2 / 1.01 / 0 / 1 (band 2) | 24.5 / 1.66 / 0 / 1 (band 3) |
 | 13, `signoff sim ... --out build/signoff/tias.sim.loop.fix-C` at tt and fast | the whole loop started without the shunt, again with it only when the preset was missed | 21.6 / 0.71 / 0 / 1 (band 3), started without the shunt | (slow not rerun) | 24.5 / 1.66 / 0 / 1 (band 3), preset missed without the shunt, taken with it |
 
+| 14, `signoff sim signoff/tias.toml loop --corner slow --out build/signoff/tias.sim.loop.slow-base`, work tree of 17:39 | none (the bench as it was) | - | 33.7 / 0.78 / 0 / 1 (band 2); the model comparison failed: scipy missing on this machine | - |
+| 15, `signoff sim signoff/tias.toml loop --corner C --out build/signoff/tias.sim.loop.C`, slow 19:16, tt 19:38 | start from the group's operating point; the PFD's input skew in the model | 22.4 / 0.65 / 0 / 1 (band 3) | 33.7 / 0.78 / 0 / 1 (band 2) | not run (time) |
+
 Figures: phase_err_ps / phase_pp_ps / count_err / correction_ok.
+
+Run 15 in full (tt / slow): open_ferr_mhz -0.023 / 0.005; settle_drift_ps 4.58 / 4.51 after
+40 / 45 cycles; vp_2f_mv 0.49 / 0.15; power 17.6 / 16.3 mW; vn_peak_v 0.3045 / 0.2566;
+pfd_skew_ps 7.86 / 10.89; step_err_pct 5.53 / 18.38 (model_agreement met at both;
+step_err_noskew_pct 12.76 / 28.45, the figures of the model as it was); kvco -752 / -656
+MHz/V; one start each, both without the shunt.
 
 Run 8 in full (tt / slow / fast): open_ferr_mhz 0.152 / 0.093 / 0.268; settle_drift_ps
 4.40 / 4.98 / 2.08 after 40 / 45 / 45 cycles; vp_2f_mv 0.49 / 0.14 / 0.99; the signed

@@ -154,6 +154,16 @@ tt of 22 Dec 19:14 (the whole loop's open phase, 28 ns, schematic) read +7.9 ps 
 bench: 9.6 ps at tt). The bench prints step_err_noskew_pct beside step_err_pct, the same
 comparison without the skew.
 
+Figures with it (loop bench, `signoff sim signoff/tias.toml loop --corner C --out
+build/signoff/tias.sim.loop.C`, 22 Dec, schematic; doc/loop.md run 15): slow 18.38 %
+(pfd_skew_ps 10.89; 28.45 % without it), tt 5.53 % (7.86 ps; 12.76 % without). Fast was not
+rerun (time); its last figure, 9.6 % in the clean-clone CI run, is without the skew (the PFD
+bench reads 6.7 ps there). Left in the model: at slow it still closes about four cycles later
+than the transistors and stands at -28 ps where they stand at -34 ps; part of the rest is
+the pump's charge near zero error (attempt 2: 70 to 72 uA a side against the DC currents) and
+the PFD's own up/dn asymmetry with equal drivers (its characterisation deck: up wider by 3 ps
+at zero error, dn by 2 ps with fb ahead), neither in the model.
+
 ## Tests
 
 tests/test_model.py: the linear loop against the closed form of a continuous type-2 loop
