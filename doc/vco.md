@@ -205,7 +205,33 @@ tt band 0; 1.92, 1.87, 1.80 at slow-cold band 7); over every band and temperatur
 sign-off runs give 3.34 (tt) and 3.66 (fast, design run). Mixing devices of different L
 moves the curve but does not flatten it over 0.6 V of temperature shift; a varactor with
 a flatter C(V) (an accumulation-mode NMOS in n-well, or a switched bank with finer steps)
-is the next step, not tried.
+was the next step.
+
+Attempt 6, both rows: staggered gate offsets (the candidate cells benches/dev/varactor_staggered.spice
+and benches/dev/bank_staggered.spice, not in cells/; first sizes in
+doc/failures/varactor-staggered-offsets.md). Why: a C(V_GB) sweep of single lv PMOS devices
+(benches/dev/varactor_cv.sp) moves the step's midpoint only 0.02 to 0.03 V from L = 0.26 to
+1 um (0.396, 0.377, 0.367 V at tt, 27 C), so mixing lengths cannot stagger the steps; a
+swing-averaged model of the C(V) sweeps gave at best 3.0 for any mix of lv PMOS and
+sg13_hv_pmos without offsets, and 1.6 to 1.9 with three staggered segments. The candidate:
+three lv PMOS segments at L = 0.26 um on the shared node w (A, 20 um a side, gates on the
+tank; L, 45 um, and H, 34 um, gates AC-coupled through MIM with their DC at vn - 0.25 V and
+vn + 0.25 V from 25 uA through rhigh, the current from a reference inside the cell, so the
+cell gains a vdd port), and the bank's unit cut from 65 to 44 fF to keep bands 3 and 4 on
+6.0 GHz. Osc bench design runs (benches/dev/varactor_sweep.py --bench osc in a copy with the
+candidate cells, 2026-12-22 18:52 to 20:05, schematic): kvco_spread 1.737 tt, 2.058 slow,
+1.815 fast; gain_min_ratio 0.381 tt, 0.299 slow (band 0, -40 C, vd 0.12 to 0.15 V), 0.529
+fast; f_low / f_high 5.615 / 6.353 GHz at tt, 5.463 / 6.286 slow, 5.694 / 6.323 fast;
+span_steps at least 2.23; band step 56 to 94 MHz. Not taken into the cells, because it
+breaks two other rows: cmrr at tt 13.6 dB (cmrr bench, design run 20:00, one sample: kdm
+-512.5, kcm +107.0 MHz/V) and osc_settle 5.47 MHz tt, 5.77 slow (the AC-coupled gates settle
+with 8 to 12 ns). Cause of both cmrr and the slow corner's least gain: at vd 0.40 V the low
+segment's gate sits near 0.05 V with a 0.28 V swing, so its NMOS sink leaves saturation and
+conducts backwards on each trough, and the gate's DC follows the tank's level (the cell alone
+driven by a 6 GHz sine, tt: dC/dvcm -50 fF/V against dC/dvd 254 fF/V; 42.5 dB with the
+sinks cut to 1 uA). Next: the low segment's offset from a source that the swing cannot reach
+(the sink behind an RC, or a floating current on the well side), and a smaller R_g for the
+settling.
 
 osc_settle (L4). The stepped reading of band 3, vd 0.40 V against a 60 ns run of the whole
 group: first bench settings (first point 14 ns, 5 ns a step): 3.7 MHz off (tt, design run);
