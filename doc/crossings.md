@@ -180,3 +180,37 @@ Missed or near a row there, listed and not mended:
 - tunelim (development deck, no row): the vcm points of its deck are fixed at 0.48, 0.50,
   0.52 V while the thresholds scale with vdd; the worst trip errors are 9.8 mV (slow-cold,
   lim_lo releasing at vcm 0.52 V) and -11.8 mV (fast-hot, lim_lo in fallback).
+
+## The whole loop closing from a 0.9-cycle phase error at the slow-cold crossing (design review S1)
+
+Bench: the loop bench by hand (benches/loop.py, schematic, the cells of 22 Dec evening), with
+the reference placed 0.9 of a reference cycle (4.5 ns) ahead of a feedback edge at closing:
+
+    eval "$(tools/devsim --prepare build/s1b --corner slow --temp -40)"
+    TIAS_LOOP_PHASE0_CYCLES=0.9 python3 benches/loop.py
+
+Two runs (18:52 with the enable 0.25 ns before that reference edge, 20:00 with it 50 ps after;
+doc/failures/loop-s1-enable.md) gave the same closing: the PFD took the feedback edge 0.5 ns
+ahead of the reference first (its first event a feedback edge, as with the logic's enable
+registered on a reference edge), so the loop closed from the feedback leading by 0.1 cycle
+(initial_phase_ps -500.6), with dn pulses first. Band 3, vd 0.5293 V, one start (the operating
+point with the shunt: doc/failures/loop-op-slowcold.md).
+
+| figure | value |
+|---|---|
+| phase_err_ps (signed) | 60.09 (+60.09: the feedback lagging) |
+| phase_pp_ps | 6.85 |
+| count_err | 0 |
+| correction_ok | 1 |
+| settle_drift_ps, cycles_run | 1.27, 60 |
+| open_ferr_mhz | 0.208 |
+| vn_peak_v (from the enable on) | 0.2436 (vn preset 0.2354 V; ceiling 0.46) |
+| vp_2f_mv, power_mw | 0.28, 11.3 |
+| step_err_pct (model, with the PFD's input skew 12.7 ps) | 9.90 |
+| CPU | band 26 s, first guess 104 s, whole loop 916 s, model 149 s |
+
+The loop closes and settles, count and sign rows hold, and vn stays 0.22 V under the ceiling;
+the phase error, +60 ps, is over the 50 ps of the lock rows (those rows bind at the corners,
+not at this crossing). What S1 asks is not yet shown: a closing that starts with up held for
+0.9 of a cycle (the case in which vn rose to 0.53 V with up held, doc/pump.md) was not
+obtained in these two runs.

@@ -159,6 +159,10 @@ integration's frequency error, which the bench's own prediction at the same step
 
 Figures: phase_err_ps / phase_pp_ps / count_err / correction_ok.
 
+The 0.9-cycle closing at the slow-cold crossing (design review S1) is recorded in
+doc/crossings.md: two runs by hand closed from the feedback leading by 0.1 cycle instead (the
+PFD took that edge first), locked at +60.1 ps with vn's peak 0.2436 V.
+
 Run 15 in full (tt / slow): open_ferr_mhz -0.023 / 0.005; settle_drift_ps 4.58 / 4.51 after
 40 / 45 cycles; vp_2f_mv 0.49 / 0.15; power 17.6 / 16.3 mW; vn_peak_v 0.3045 / 0.2566;
 pfd_skew_ps 7.86 / 10.89; step_err_pct 5.53 / 18.38 (model_agreement met at both;

@@ -17,3 +17,11 @@ stages pass an edge more than 0.25 ns later than the enable releases its reset, 
 then released after the feedback edge 0.5 ns ahead has passed and before the reference edge
 has. The run's initial_phase_ps shows which edge the PFD took (+4500 ps when it is the
 reference; the phase errors are unwrapped from the settled end).
+
+Second run (22 Dec 20:00, the same command, build/s1b, the enable 50 ps after the reference edge):
+the same closing to the picosecond (initial_phase_ps -500.62, vn_peak_v 0.2436): the PFD
+missed that reference edge and took the next feedback edge first, as it did the earlier one.
+With either placement the PFD's first event is a feedback edge. Not mended: a closing that
+starts with up held for 0.9 of a cycle needs the enable between the two edges' arrivals inside
+the PFD, which two placements 0.3 ns apart did not find; the next step is to probe the
+flip-flops' clock and reset nets in such a run (not made: the session's end).
