@@ -121,7 +121,9 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
      - Varactor cell built so (one shared node, R_ct about 1 kohm, C_f 1 pF). Loop
        bench prints vp_2f_mv; cmrr bench prints cmrr_1mhz_db and
        vp_ripple_mv: covered. Open in signoff/pending: the ratio at 1 MHz is
-       under 40 dB (the paths' lags differ).
+       under 40 dB at tt and slow (37.4 to 38.1 dB tt, 36.0 to 36.5 slow, 39.1
+       to 40.1 fast over 10 samples; cmrr bench, sign-off runs by hand
+       2026-12-22): the paths' lags differ.
    * - D1
      - A source follower after the op-amp cannot carry the core's 4 mA at the
        centre tap within the slow-cold headroom.
@@ -130,17 +132,25 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
        Miller-compensated, as in the paper's circuit.
      - ctlbuf bench at every corner (rows ctlbuf_tracking, ctlbuf_ugbw, ctlbuf_pm)
        and at the crossings; cmrr row under mismatch at every corner:
-       covered (cmrr unmet at slow and fast, pending).
+       covered and met (the core's tail capacitor and cascoded reference took
+       the centre-tap sensitivity from +23 MHz/V at slow to under 3 in
+       magnitude; doc/failures/cmrr-centre-tap-level.md).
    * - S1
      - Closing the loop at a bad phase after a search can drive vn above its
        ceiling (slow, -40 C, 1.14 V) and stop the oscillator; up then stays high.
      - can block lock
      - The PFD is held in reset by its enable until the loop closes (built in
-       the PFD). A ceiling on the pump's source into vn: open.
-     - Open: no ceiling on the pump's source into vn (with up held high at the
-       slow-cold crossing vn reaches 0.53 V against 0.46 V; a clamp would
-       leak at the span's top, doc/pump.md); no closing run from a 0.9-cycle
-       phase error. In signoff/pending.
+       the PFD). A ceiling on the pump's source into vn: a comparator on vn
+       against 0.395 vdd stops the up source and the window's source into vn.
+     - Pump bench step 6, row pump_vn_ceiling at every corner: covered; with
+       up held high at the slow-cold crossing vn holds at 0.451 V (was 0.53;
+       schematic, benches/dev/pump_stuck_up.sp) but peaks up to 0.504 V for a
+       few ns while C1 charges (doc/failures/pump-vn-ceiling.md). The
+       0.9-cycle closing at the slow-cold crossing was run twice by hand
+       (doc/crossings.md): the PFD took the feedback edge first both times
+       and the loop closed from 0.1 cycle with dn first (vn peak 0.244 V); a
+       closing that starts with up held is not yet shown. Open in
+       signoff/pending.
    * - S2
      - The phase-margin figure leaves out the lag of both control paths (ctlbuf
        and R_ct-C_f at 40 MHz: 5 degrees at 3.5 MHz crossover).
@@ -205,16 +215,20 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
      - misses the model's gain
      - One transient a band and temperature, vd stepped from a settled first point;
        a 60 ns check run a corner.
-     - Osc bench settle_err_mhz, row osc_settle: covered, unmet at tt and slow (15
-       ns a step; pending).
+     - Osc bench settle_err_mhz, row osc_settle: covered and met (0.82 MHz tt,
+       0.34 slow: signoff sim osc by hand on the final cells, 2026-12-22; each
+       step settles by its size, the bias cell's currents as DC sources in the
+       sweeps, doc/failures/osc-bench-settling.md).
    * - L5
      - At slow and -40 C the top bands' df/dvd reversed below vd = 0.17 V.
      - can block lock at slow-cold
      - Varactor and voltage plan keep df/dvd negative over vd 0.12 to 0.66 V with
        at least a third of the band's mean gain.
      - Osc bench rows osc_dfdvd_full (met) and osc_gain_min (>= 0.33): covered;
-       osc_gain_min unmet at slow and fast (band 7 at -40 C flat over vd
-       0.12 to 0.15 V; pending).
+       osc_gain_min unmet at slow (band 7 at -40 C flat over vd 0.12 to 0.15
+       V; pending). Six attempts in doc/vco.md; the sixth, staggered gate
+       offsets (candidate cells in benches/dev), reaches 0.30 at slow and
+       breaks cmrr, so it is not in the cells.
    * - L6
      - The VCO tail left saturation over most of the vn span; core current fell up
        to 39 %; it followed the constant-gm bias 2.5 to 6.6 mA.
@@ -222,9 +236,10 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
      - Core current regulated by a replica at the tail's own V_DS against a V/R
        reference built in the cell.
      - vco bench rows osc_tail_var (<= 5 %), osc_core_ratio (<= 1.5), osc_core_max
-       at every corner: covered; crossings in doc/crossings.md (5.0 to 10.9
-       % at three crossings, gm margin 1.94 at slow-cold: pending crossings-
-       vco).
+       at every corner: covered; crossings in doc/crossings.md (1.35 % at
+       slow-cold, 11.1 % at fast-hot low supply, 8.0 % with ss devices and bcs
+       passives; gm margin 1.91 at slow-cold: pending crossings-vco; three
+       attempts in doc/failures/vco-crossing-tail-var.md).
    * - L7
      - Two varactor cells put 2 x 3 pF of C_f on vp; PM 46.5 to 49 deg.
      - misses phase_margin
@@ -288,14 +303,17 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
        layout passed LVS (its extraction gives their wires), but the Tias
        benches still simulate those schematics, so until the drawn block is
        back in the loop these three cells run without wire loads: open
-       (signoff/pending, layout-pump).
+       (signoff/pending, layout-pump: the pump benches meet their rows on the
+       extraction at tt, the whole loop's operating point on it failed at
+       fast).
    * - L15
      - Unequal PFD input edges: up 24.6 ps wider than dn at zero error.
      - lock_phase margin; spur
      - Both inputs through equal buffers in the PFD.
      - pfd bench with the real refbuf and div15 edges, row pfd_width_diff (<= 5
-       ps): covered, unmet (9.6 / 12.9 / 6.7 ps: div15's output edge;
-       pending).
+       ps): covered and met (1.36 / 1.70 / 0.90 ps at tt / slow / fast,
+       sign-off runs by hand 2026-12-22; div15's fb through refbuf's last two
+       inverters).
    * - L16
      - The pump's dummy followers sat 25 mV off; -12 ps at the lock point's low vn.
      - lock_phase margin; spur

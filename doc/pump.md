@@ -1,9 +1,10 @@
 # Pump, window and tuning limits
 
 Cells: `cells/pump.spice`, `cells/cmwin.spice`, `cells/tunelim.spice`, drawn by
-tools/layout_pump.py (doc/pump_layout.md). Since 22 Dec the Tias configuration gives the three cells
-their layout key, so every Tias bench simulates their extraction (capacitance only); each figure
-below says whether it is from the schematic or the extraction.
+tools/layout_pump.py (doc/pump_layout.md). The Tias configuration still simulates the three
+schematics (without wire loads): with the drawn block the whole loop's operating point failed at
+fast (section "Extracted against schematic"). Each figure below says whether it is from the
+schematic or the extraction.
 
 ## Pump
 
@@ -102,9 +103,9 @@ static phase +0.04 / +13.3 / -6.0 ps, dummy_err_max_mv 1.68, fallback_phase_ps 1
 
 ## Extracted against schematic
 
-Since 22 Dec the Tias configuration carries the layout key of pump, cmwin and tunelim, so `signoff
-sim signoff/tias.toml pump|pump_window` simulates their extraction (capacitance only; every other
-block is its schematic). The extracted runs below hold the vn ceiling and the resized window logic
+With the layout key of pump, cmwin and tunelim in the Tias configuration (a working copy, 22 Dec),
+`signoff sim signoff/tias.toml pump|pump_window` simulates their extraction (capacitance only; every
+other block is its schematic). The extracted runs below hold the vn ceiling and the resized window logic
 (doc/failures/cmwin-drawn-logic.md), 22 Dec 19:33 to 20:03; "kit drive" is the same netlist through
 `benches/dev/pump_kitdrive.py` (PFD outputs through sg13g2_buf_4), development only.
 
@@ -134,6 +135,19 @@ the present PFD. The PFD's output stage is being resized for these loads (anothe
 kit-drive column is what the drawn block gives with full-swing pulses. The lock phase error from
 the loop bench on the extracted block was not run.
 
+With the PFD's buf_8 output stage (doc/failures/pfd-output-drive.md) the extracted block meets
+every pump row at tt (`signoff sim signoff/tias.toml pump --corner tt` and `pump_window`, 22 Dec
+20:25 to 20:40, extracted pump, cmwin and tunelim): window_pull_fc 10.45 (pump_window), trim code
+10, static phase 1.88 ps at vd_lock, 8.22 at 0.12 V and 2.00 at 0.66 V (stretch row 15 ps), spur
+-53.2 dBc with 9 window events, dummy_err_max_mv 1.68, fallback_phase_ps 30.2, vn_ceil_ratio 0.3955;
+slow and fast were started and stopped unfinished. The whole loop did not start on the drawn
+block: at fast (`signoff sim signoff/tias.toml loop --corner fast`, 20:34) its operating point hit a
+singular matrix at an extracted resistor's internal node (n.xip.xpump.x546.nr1#i1) and came up at
+vd 0.25 V instead of the preset 0.44 V; a copy of that deck with rshunt failed its operating point
+outright, and the same deck with the schematic cells took the preset. So the layout keys are out of
+the Tias configuration again, and the loop bench on the drawn block is open (signoff/pending,
+layout-pump).
+
 ## Window (`benches/cmwin.sp`, sign-off bench `cmwin`)
 
 An NMOS follower on vp and a PMOS one on vn summed by two rhigh resistors; each window reference
@@ -155,7 +169,7 @@ Two comparators on vd through follower pairs, 10 mV of hysteresis; trip errors i
 - The vn ceiling (design review S1) holds vn at 0.451 V at the slow-cold crossing but peaks at up to
   0.506 V for a few ns at a time while C1 charges (doc/failures/pump-vn-ceiling.md, five attempts);
   no closing run of the whole loop from a 0.9-cycle phase error at the slow-cold crossing exists.
-- The extracted block in the Tias benches needs full-swing pulses from the PFD (above); with them,
-  the figures in the kit-drive column. The cmwin bench on the extracted window was not rerun after
+- The extracted block in the Tias benches: the pump benches meet their rows at tt with the PFD's
+  new output stage (above), but the whole loop's operating point fails on it at fast. The cmwin bench on the extracted window was not rerun after
   the logic resize (its trip points are DC and do not depend on the logic).
 - In fallback the trim does not act (it trims the up source into vn, which vn at vss ignores).

@@ -71,9 +71,9 @@ source's output to its track; `signoff run signoff/pump.toml` (19:27) catches it
 69.8 % at the three corners. The patch applies unchanged to the script with the ceiling.
 
 ## The drawn block in the Tias benches
-signoff/tias.toml gives pump, cmwin and tunelim their layout key (22 Dec), so the loop, pump, model
-and cmrr benches simulate the extraction. What was run (tt unless said; figures in doc/pump.md,
-section "Extracted against schematic"):
+With pump, cmwin and tunelim given their layout key in signoff/tias.toml (a working copy, 22 Dec),
+the loop, pump and model benches simulate the extraction. What was run (tt unless said; figures in
+doc/pump.md, section "Extracted against schematic"):
 
 - The pump bench's "time step too small" at the last point of its trim run was the run ending on its
   10 ps step grid (a last step of 1.25e-23 s that the extracted matrix could not converge in), not a
@@ -88,7 +88,11 @@ section "Extracted against schematic"):
   too slow for the drawn nud and cm_dn (0.89 fC); resized (doc/failures/cmwin-drawn-logic.md) it
   gives 10.36 fC.
 
+- With the PFD's buf_8 output stage the pump and pump_window benches meet every row at tt on the
+  extraction (doc/pump.md).
+
 ## Not done
-The PFD must drive the drawn pulse loads to full swing (another task resizes its output stage); until
-then the pump and pump_window benches miss or cannot measure their rows on the extracted block. The
-loop and model benches were not run on the extracted block.
+The whole loop's operating point on the extraction failed at fast (a singular matrix at an
+extracted resistor's internal node, vd 0.25 V against the preset 0.44 V; doc/pump.md), so the
+layout keys are not in signoff/tias.toml and the Tias benches simulate the schematics. The model
+bench was not run on the extraction.
