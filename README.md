@@ -31,27 +31,27 @@ fed by that run's block simulations; jitter is an estimate.
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
-| osc_range_low | <= 5.85 GHz | 5.563 GHz | fast | bench osc, schematic | met |
-| osc_range_high | >= 6.15 GHz | 6.482 GHz | fast | bench osc, schematic | met |
-| band_overlap | >= 0.3333 step | 0.8795 step | slow | bench osc, schematic | met |
-| loop_bandwidth | >= 2.5 and <= 6 MHz | 0.8234 MHz | slow | bench model, schematic | unmet (pending: unmet (model bench): 3.3-4.2 MHz at the lock points of 196-204 MHz at every corner, but over the span between the thresholds (S3) down to 1.28 MHz (tt: band 7, 125 C, 191 MHz/V), 0.81 MHz (slow: band 7, -40 C, 105 MHz/V), 1.08 MHz (fast: band 7, 125 C, 123 MHz/V): the oscillator's gain spread at the band ends (doc/model.md)) |
-| phase_margin | >= 55 deg | 36.12 deg | fast | bench model, schematic | unmet (pending: unmet (model bench): 59.9-64.2 deg at the lock points at every corner, both control paths' lags in it; least over the span between the thresholds 46.5 deg (tt), 40.2 deg (slow), 36.1 deg (fast) at the same low-gain band ends (doc/model.md)) |
-| jitter | <= 1500 fs | 342.9 fs | tt | bench model, schematic | met |
+| osc_range_low | <= 5.85 GHz | 5.525 GHz | fast | bench osc, schematic | met |
+| osc_range_high | >= 6.15 GHz | 6.474 GHz | fast | bench osc, schematic | met |
+| band_overlap | >= 0.3333 step | 0.9199 step | slow | bench osc, schematic | met |
+| loop_bandwidth | >= 2.5 and <= 6 MHz | 0.6258 MHz | slow | bench model, schematic | unmet (pending: unmet (model bench, clean-clone CI run 2026-12-22 21:12): 3.35-4.35 MHz at the lock points of 196-204 MHz at every corner, but over the span between the thresholds (S3) down to 1.34 MHz (tt), 0.63 MHz (slow: band 7, -40 C, vd 0.18 V, 69 MHz/V), 1.12 MHz (fast: band 7, 125 C, vd 0.645 V, 130 MHz/V): the oscillator's gain spread at the band ends (osc_kvco_spread; doc/model.md)) |
+| phase_margin | >= 55 deg | 33.34 deg | slow | bench model, schematic | unmet (pending: unmet (model bench, clean-clone CI run 2026-12-22 21:12): 60.9-64.1 deg at the lock points at every corner, both control paths' lags in it; least over the span between the thresholds 47.6 deg (tt), 33.3 deg (slow), 37.0 deg (fast) at the same low-gain band ends (doc/model.md)) |
+| jitter | <= 1500 fs | 333.3 fs | tt | bench model, schematic | met |
 | ramp_no_search | >= 0 and <= 0 searches | 0 searches | tt | bench model, schematic | met |
 | ramp_relock | >= 0 and <= 2 us | 0 us | fast | bench model, schematic | met |
 | fallback_lock | >= 1 flag | 1 flag | tt | bench model, schematic | met |
-| ref_spur | <= -42 dBc | -54.28 dBc | slow | bench pump, schematic | met |
-| cmrr | >= 40 dB | 29.47 dB | slow sample 9 | bench cmrr, schematic | unmet (pending: unmet at slow (29.5 to 31.3 dB over the 10 samples) and fast (37.6 to 38.8 dB); met at tt (46.8 to 52.9 dB), clean-clone CI run: the tank's centre-tap level moves the frequency in the oscillator core (+23 MHz/V at slow, -8 at fast), not the control buffer (doc/failures/cmrr-centre-tap-level.md)) |
-| power | <= 36 mW | 17.62 mW | tt | bench loop, schematic | met |
-| lock_tt_phase | <= 50 ps | 22.37 ps | tt | bench loop, schematic | met |
-| lock_tt_settled | <= 10 ps | 0.646 ps | tt | bench loop, schematic | met |
+| ref_spur | <= -42 dBc | -51.79 dBc | slow | bench pump, schematic | met |
+| cmrr | >= 40 dB | 44.78 dB | tt sample 3 | bench cmrr, schematic | met |
+| power | <= 36 mW | 17.7 mW | tt | bench loop, schematic | met |
+| lock_tt_phase | <= 50 ps | 14.42 ps | tt | bench loop, schematic | met |
+| lock_tt_settled | <= 10 ps | 1.155 ps | tt | bench loop, schematic | met |
 | lock_tt_count | >= 0 and <= 0 cycles | 0 cycles | tt | bench loop, schematic | met |
 | lock_tt_sign | >= 1 flag | 1 flag | tt | bench loop, schematic | met |
-| lock_phase | <= 50 ps | 33.66 ps | slow | bench loop, schematic | met |
-| lock_settled | <= 10 ps | 1.592 ps | fast | bench loop, schematic | met |
+| lock_phase | <= 50 ps | 18.45 ps | fast | bench loop, schematic | met |
+| lock_settled | <= 10 ps | 1.595 ps | slow | bench loop, schematic | met |
 | lock_count | >= 0 and <= 0 cycles | 0 cycles | tt | bench loop, schematic | met |
 | lock_sign | >= 1 flag | 1 flag | tt | bench loop, schematic | met |
-| model_agreement | >= 0 and <= 20 % | 28.45 % | slow | bench loop, schematic | unmet (pending: unmet at slow, 27.9 % against 20 (loop bench, clean-clone CI run, band 2); met at fast (9.0 %) and tt (12.3 %, design run): the model's phase-step response at slow departs from the transistor loop's (doc/model.md)) |
+| model_agreement | >= 0 and <= 20 % | 4.05 % | fast | bench loop, schematic | met |
 | logic_bench | >= 0 and <= 0 failures | 0 failures | tt | bench logic, configured | met |
 | logic_cases | >= 8 cases | 12 cases | tt | bench logic, configured | met |
 | logic_reset | >= 0 and <= 0 outputs | 0 outputs | tt | bench logic, configured | met |
@@ -61,54 +61,58 @@ fed by that run's block simulations; jitter is an estimate.
 | slack_hold_slow | >= 0 ns | 0.2624 ns | tt | bench flow, configured | met |
 | slack_setup_fast | >= 0 ns | 2.152 ns | tt | bench flow, configured | met |
 | slack_hold_fast | >= 0 ns | 0.109 ns | tt | bench flow, configured | met |
-| static_phase_stretch | <= 15 ps | 25.52 ps | slow | bench pump, schematic | stretch, unmet |
-| cmrr_stretch | >= 50 dB | 29.47 dB | slow sample 9 | bench cmrr, schematic | stretch, unmet |
-| loop_open_ferr | >= -1 and <= 1 MHz | 0.246 MHz | fast | bench loop, schematic | met |
-| loop_settle_drift | <= 5 ps | 4.58 ps | tt | bench loop, schematic | met |
+| static_phase_stretch | <= 15 ps | 5.83 ps | slow | bench pump, schematic | stretch, met |
+| cmrr_stretch | >= 50 dB | 44.78 dB | tt sample 3 | bench cmrr, schematic | stretch, unmet |
+| loop_open_ferr | >= -1 and <= 1 MHz | -0.227 MHz | tt | bench loop, schematic | met |
+| loop_settle_drift | <= 5 ps | 2.055 ps | fast | bench loop, schematic | met |
 | osc_dfdvd_negative | <= -1 sign | -1 sign | tt | bench osc, schematic | met |
-| osc_span_steps | >= 1.6 steps | 1.886 steps | slow | bench osc, schematic | met |
+| osc_span_steps | >= 1.6 steps | 1.921 steps | slow | bench osc, schematic | met |
 | osc_dfdvd_full | <= -1 sign | -1 sign | tt | bench osc, schematic | met |
-| osc_gain_min | >= 0.33 ratio | 0.0101 ratio | slow | bench osc, schematic | unmet (pending: unmet at slow (0.010 in the clean-clone CI run: band 7 at -40 C is flat over vd 0.12 to 0.15 V, the varactor's C(V) bottom as |VT| rises); met at tt (0.338) and fast (0.334); five varactor and pair attempts in doc/vco.md) |
-| osc_kvco_spread | <= 1.9 ratio | 3.619 ratio | fast | bench osc, schematic | unmet (pending: unmet: 3.26 at tt, 3.08 at slow, 3.62 at fast (clean-clone CI run) against 1.9: the MOS varactor's S-shaped C(vd) moves about 0.15 V from -40 to 125 C; attempts in doc/vco.md) |
-| osc_settle | <= 1 MHz | 2.527 MHz | tt | bench osc, schematic | unmet (pending: unmet: 2.53 MHz at tt and 1.79 at slow against 1 (0.51 at fast), clean-clone CI run, 15 ns a step; longer steps do not fit the CPU time (doc/vco.md)) |
-| osc_tail_var | <= 5 % | 1.981 % | tt | bench vco, schematic | met |
-| osc_core_ratio | <= 1.5 ratio | 1.388 ratio | tt | bench vco, schematic | met |
-| osc_core_max | <= 4 mA | 3.767 mA | fast | bench vco, schematic | met |
+| osc_gain_min | >= 0.33 ratio | 0.01445 ratio | slow | bench osc, schematic | unmet (pending: unmet at slow (0.014, band 7 at -40 C flat over vd 0.12 to 0.15 V, the varactor's C(V) bottom as |VT| rises) and just at tt (0.320); met at fast (0.332): clean-clone CI run 2026-12-22 21:12; six attempts in doc/vco.md, the sixth (staggered gate offsets, candidate cells in benches/dev) reaching 0.38 / 0.30 / 0.53 but breaking cmrr (13.6 dB at tt) through its low segment's sinks) |
+| osc_kvco_spread | <= 1.9 ratio | 3.718 ratio | fast | bench osc, schematic | unmet (pending: unmet: 3.12 at tt, 3.04 at slow, 3.72 at fast (clean-clone CI run 2026-12-22 21:12) against 1.9: the MOS varactor's S-shaped C(vd) moves about 0.15 V from -40 to 125 C; six attempts in doc/vco.md, the sixth (staggered gate offsets) reaching 1.74 / 2.06 / 1.82 but breaking cmrr at tt) |
+| osc_settle | <= 1 MHz | 0.8205 MHz | tt | bench osc, schematic | met |
+| osc_tail_var | <= 5 % | 2.104 % | slow | bench vco, schematic | met |
+| osc_core_ratio | <= 1.5 ratio | 1.408 ratio | tt | bench vco, schematic | met |
+| osc_core_max | <= 4 mA | 3.745 mA | fast | bench vco, schematic | met |
 | pfd_ok_zero | >= 1 flag | 1 flag | tt | bench pfd, schematic | met |
 | pfd_ok_p150 | >= 1 flag | 1 flag | tt | bench pfd, schematic | met |
 | pfd_ok_m150 | >= 1 flag | 1 flag | tt | bench pfd, schematic | met |
 | pfd_off_p600 | <= 0 flag | 0 flag | tt | bench pfd, schematic | met |
 | pfd_off_m600 | <= 0 flag | 0 flag | tt | bench pfd, schematic | met |
-| pfd_width_diff | <= 5 ps | 13.09 ps | slow | bench pfd, schematic | unmet (pending: unmet: 9.6 ps at tt, 12.9 at slow, 6.7 at fast against 5: div15's fb output still rises in 27 to 48 ps against ref's 15 to 26 ps, and the PFD's equal input buffers leave that much; a sharper div15 output stage is the cure (doc/failures/pfd-input-edges.md)) |
+| pfd_width_diff | <= 5 ps | 1.698 ps | slow | bench pfd, schematic | met |
 | filter_fb_vns | <= 5 mV | 0.2478 mV | slow | bench filter, schematic | met |
 | filter_fb_preset | <= 10 mV | 0.0029 mV | slow | bench filter, schematic | met |
-| ctlbuf_tracking | <= 5 mV | 2.516 mV | fast | bench ctlbuf, schematic | met |
-| ctlbuf_ugbw | >= 40 MHz | 62.71 MHz | slow | bench ctlbuf, schematic | met |
-| ctlbuf_pm | >= 45 deg | 50.08 deg | fast | bench ctlbuf, schematic | met |
+| ctlbuf_tracking | <= 5 mV | 2.5 mV | fast | bench ctlbuf, schematic | met |
+| ctlbuf_ugbw | >= 40 MHz | 64.31 MHz | slow | bench ctlbuf, schematic | met |
+| ctlbuf_pm | >= 45 deg | 46.67 deg | fast | bench ctlbuf, schematic | met |
 | div_ratio | >= 1 flag | 1 flag | tt | bench div, schematic | met |
-| outbuf_swing | >= 300 mV | 348.7 mV | slow | bench outbuf, schematic | met |
-| pump_window_pull | >= 2 fC | 6.169 fC | fast | bench pump_window, schematic | met |
+| outbuf_swing | >= 300 mV | 329.5 mV | slow | bench outbuf, schematic | met |
+| pump_window_pull | >= 2 fC | 6.78 fC | fast | bench pump_window, schematic | met |
 | pump_dummy_tracking | <= 5 mV | 2.937 mV | slow | bench pump, schematic | met |
-| pump_fallback_phase | <= 100 ps | 36.49 ps | slow | bench pump, schematic | met |
+| pump_fallback_phase | <= 100 ps | 46.54 ps | slow | bench pump, schematic | met |
+| pump_vn_ceiling | <= 0.4035 ratio | 0.3959 ratio | slow | bench pump, schematic | met |
 | cmwin_trip | <= 5 mV | 1.262 mV | fast | bench cmwin, schematic | met |
-| model_lock_pm | >= 55 deg | 59.88 deg | fast | bench model_lock, schematic | met |
+| model_lock_pm | >= 55 deg | 60.93 deg | fast | bench model_lock, schematic | met |
 <!-- results:end -->
 
-That run (the CI script on a clean clone, 2026-12-22, 14:29 to 15:35) ended SIGNOFF OPEN:
-every failing row is on the pending list, and the three planted faults were caught. The
-loop bench started the whole loop without the shunt at tt and slow and needed it only at
-fast. signoff/pump.toml in the same run ended SIGNOFF PASS (drc, lvs and pex of the three
-drawn cells, pump_match on the extracted block, the layout fault caught).
+That run (the CI script on a clean clone, 2026-12-22, 21:12 to 21:55) ended SIGNOFF OPEN:
+56 of 60 rows met, every failing row on the pending list (the oscillator's gain spread and
+least gain, and the loop bandwidth and phase margin over the span that they set), and the
+three planted faults caught. The transistor loop locked at tt, slow and fast on its first
+start, and the model's phase-step response agreed with it within 4.1 to 8.5 %. signoff/pump.toml
+in the same run ended SIGNOFF PASS (drc, lvs and pex of the three drawn cells, pump_match on
+the extracted block, the layout fault caught).
 
 What is built: every analog block as a transistor subcircuit (cells/), repaired after
 the review of the first loop: the oscillator's core current regulated by a replica at
 the tail's own V_DS against a V/R reference, one varactor cell for both sides on a
 shared C_f node, bank switches held off from the inverted bit, a control buffer with an
 input low-pass and a saturated output device, div2 dividing from 0.7 of the smallest
-tank swing, output-buffer tails with headroom, a PFD with equal input buffers and a
-176 ps reset overlap, a filter re-centred on the measured gain (R 4.5 kohm, C1 50 pF a
-node) with its fallback preset, and a pump with a fallback bypass and two-stage dummy
-followers. Benches (signoff/tias.toml): the whole transistor loop at each corner (loop,
+tank swing, output-buffer tails with headroom, a core whose tail capacitor and cascoded
+reference keep the centre tap's level off the frequency (cmrr), a PFD with equal input
+buffers, buf_8 outputs and div15's fb edge matched to the reference's, a filter re-centred on the measured gain (R 4.5 kohm, C1 50 pF a
+node) with its fallback preset, and a pump with a fallback bypass, two-stage dummy
+followers and a ceiling on its source into vn. Benches (signoff/tias.toml): the whole transistor loop at each corner (loop,
 run until settled, with the model's step response beside it), the oscillator's tuning
 (osc) and core current (vco), the cmrr bench under fixed-seed mismatch, the pump with
 the spur, static phase and fallback charge (pump, pump_window), the window (cmwin), the
@@ -121,7 +125,8 @@ its Icarus reset test and its stock OpenROAD flow (flow); three planted faults (
 polarity in the pump, a filter plate in the model's row, sticky loss of lock in the
 logic). The drawn pump (tools/layout_pump.py, `make layout`) is judged alone in
 signoff/pump.toml (DRC, LVS and extraction pass, pump_match met on the extracted block;
-SIGNOFF PASS), and is not yet put back into the loop. Every jitter and phase-noise figure
+SIGNOFF PASS); its pump benches meet their rows on the extraction at tt, but the whole
+loop's operating point failed on it at fast, so it is not yet put back into the loop. Every jitter and phase-noise figure
 is an estimate (model/noise.py, doc/noise.md). doc/datasheet.md is generated from the
 same run (tools/datasheet.py). Still open, and listed in `signoff/pending` with
 reasons: the rows unmet above, the crossings that miss, the review's S1 and S2, the
@@ -129,7 +134,7 @@ drawn pump's return to the loop.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-Tuning curves: osc bench at tt (schematic, a design run of the bench at 27 C), bands 0
+Tuning curves: osc bench at tt, 27 C (schematic, the clean-clone CI run above), bands 0
 to 7; the vertical lines are the tuning thresholds.
 
 ## Set-up and the two commands
@@ -152,11 +157,12 @@ and CPU time. `make layout` draws the pump block into build/gds/.
 `python3 tools/results.py` rewrites the table above, and `python3 tools/datasheet.py`
 the datasheet, from the last `signoff run signoff/tias.toml`.
 
-Time: the transistor loop takes 16 to 20 minutes of one core a corner, the osc bench
-about 30 and the model bench 28 to 33 (doc/loop.md, doc/vco.md, doc/model.md). The
-clean-clone CI run above took 3923 s (65 minutes) of wall time on 8 cores and 24567 s of
-CPU time (user and system of every process). On a 2-core machine that is over 200
-minutes, beyond CI's 120: the osc, model and cmrr benches must get cheaper.
+Time (CPU of one core a corner, the clean-clone CI run above): the transistor loop 17 to
+22 minutes with the model's runs, the osc bench 14, the cmrr bench 10 (ten samples), the
+model bench about 23 (doc/loop.md, doc/vco.md, doc/model.md). That run took 2530 s (42
+minutes) of wall time on 8 cores and 16234 s of CPU time (user and system of every process).
+On a 2-core machine that is at least 135 minutes, still beyond CI's 120: the loop and model
+benches must get cheaper.
 
 ## Layout
 

@@ -75,27 +75,27 @@ the same corners, where the bench prints one.
 
 | row | limit | differential | fallback | where | from | status |
 |---|---|---|---|---|---|---|
-| osc_range_low | <= 5.85 GHz | 5.563 GHz | - | fast | bench osc, schematic | met |
-| osc_range_high | >= 6.15 GHz | 6.482 GHz | - | fast | bench osc, schematic | met |
-| band_overlap | >= 0.3333 step | 0.8795 step | - | slow | bench osc, schematic | met |
-| loop_bandwidth | >= 2.5 and <= 6 MHz | 0.8234 MHz | 0.519 | slow | bench model, model | unmet: unmet (model bench): 3.3-4.2 MHz at the lock points of 196-204 MHz at every corner, but over the span between the thresholds (S3) down to 1.28 MHz (tt: band 7, 125 C, 191 MHz/V), 0.81 MHz (slow: band 7, -40 C, 105 MHz/V), 1.08 MHz (fast: band 7, 125 C, 123 MHz/V): the oscillator's gain spread at the band ends (doc/model.md) |
-| phase_margin | >= 55 deg | 36.12 deg | 27.33 | fast | bench model, model | unmet: unmet (model bench): 59.9-64.2 deg at the lock points at every corner, both control paths' lags in it; least over the span between the thresholds 46.5 deg (tt), 40.2 deg (slow), 36.1 deg (fast) at the same low-gain band ends (doc/model.md) |
-| jitter | <= 1500 fs | 342.9 fs (estimate) | - | tt | bench model, model | met |
+| osc_range_low | <= 5.85 GHz | 5.525 GHz | - | fast | bench osc, schematic | met |
+| osc_range_high | >= 6.15 GHz | 6.474 GHz | - | fast | bench osc, schematic | met |
+| band_overlap | >= 0.3333 step | 0.9199 step | - | slow | bench osc, schematic | met |
+| loop_bandwidth | >= 2.5 and <= 6 MHz | 0.6258 MHz | 0.4043 | slow | bench model, model | unmet: unmet (model bench, clean-clone CI run 2026-12-22 21:12): 3.35-4.35 MHz at the lock points of 196-204 MHz at every corner, but over the span between the thresholds (S3) down to 1.34 MHz (tt), 0.63 MHz (slow: band 7, -40 C, vd 0.18 V, 69 MHz/V), 1.12 MHz (fast: band 7, 125 C, vd 0.645 V, 130 MHz/V): the oscillator's gain spread at the band ends (osc_kvco_spread; doc/model.md) |
+| phase_margin | >= 55 deg | 33.34 deg | 23.18 | slow | bench model, model | unmet: unmet (model bench, clean-clone CI run 2026-12-22 21:12): 60.9-64.1 deg at the lock points at every corner, both control paths' lags in it; least over the span between the thresholds 47.6 deg (tt), 33.3 deg (slow), 37.0 deg (fast) at the same low-gain band ends (doc/model.md) |
+| jitter | <= 1500 fs | 333.3 fs (estimate) | - | tt | bench model, model | met |
 | ramp_no_search | >= 0 and <= 0 searches | 0 searches | - | tt | bench model, model | met |
 | ramp_relock | >= 0 and <= 2 us | 0 us | - | fast | bench model, model | met |
 | fallback_lock | >= 1 flag | 1 flag | 1 | tt | bench model, model | met |
-| ref_spur | <= -42 dBc | -54.28 dBc | - | slow | bench pump, schematic | met |
-| cmrr | >= 40 dB | 29.47 dB | - | slow sample 9 | bench cmrr, schematic | unmet: unmet at slow (29.5 to 31.3 dB over the 10 samples) and fast (37.6 to 38.8 dB); met at tt (46.8 to 52.9 dB), clean-clone CI run: the tank's centre-tap level moves the frequency in the oscillator core (+23 MHz/V at slow, -8 at fast), not the control buffer (doc/failures/cmrr-centre-tap-level.md) |
-| power | <= 36 mW | 17.62 mW | - | tt | bench loop, schematic | met |
-| lock_tt_phase | <= 50 ps | 22.37 ps | - | tt | bench loop, schematic | met |
-| lock_tt_settled | <= 10 ps | 0.646 ps | - | tt | bench loop, schematic | met |
+| ref_spur | <= -42 dBc | -51.79 dBc | - | slow | bench pump, schematic | met |
+| cmrr | >= 40 dB | 44.78 dB | - | tt sample 3 | bench cmrr, schematic | met |
+| power | <= 36 mW | 17.7 mW | - | tt | bench loop, schematic | met |
+| lock_tt_phase | <= 50 ps | 14.42 ps | - | tt | bench loop, schematic | met |
+| lock_tt_settled | <= 10 ps | 1.155 ps | - | tt | bench loop, schematic | met |
 | lock_tt_count | >= 0 and <= 0 cycles | 0 cycles | - | tt | bench loop, schematic | met |
 | lock_tt_sign | >= 1 flag | 1 flag | - | tt | bench loop, schematic | met |
-| lock_phase | <= 50 ps | 33.66 ps | - | slow | bench loop, schematic | met |
-| lock_settled | <= 10 ps | 1.592 ps | - | fast | bench loop, schematic | met |
+| lock_phase | <= 50 ps | 18.45 ps | - | fast | bench loop, schematic | met |
+| lock_settled | <= 10 ps | 1.595 ps | - | slow | bench loop, schematic | met |
 | lock_count | >= 0 and <= 0 cycles | 0 cycles | - | tt | bench loop, schematic | met |
 | lock_sign | >= 1 flag | 1 flag | - | tt | bench loop, schematic | met |
-| model_agreement | >= 0 and <= 20 % | 28.45 % | - | slow | bench loop, schematic | unmet: unmet at slow, 27.9 % against 20 (loop bench, clean-clone CI run, band 2); met at fast (9.0 %) and tt (12.3 %, design run): the model's phase-step response at slow departs from the transistor loop's (doc/model.md) |
+| model_agreement | >= 0 and <= 20 % | 4.05 % | - | fast | bench loop, schematic | met |
 | logic_bench | >= 0 and <= 0 failures | 0 failures | - | tt | bench logic, model | met |
 | logic_cases | >= 8 cases | 12 cases | - | tt | bench logic, model | met |
 | logic_reset | >= 0 and <= 0 outputs | 0 outputs | - | tt | bench logic, model | met |
@@ -105,56 +105,53 @@ the same corners, where the bench prints one.
 | slack_hold_slow | >= 0 ns | 0.2624 ns | - | tt | bench flow, flow | met |
 | slack_setup_fast | >= 0 ns | 2.152 ns | - | tt | bench flow, flow | met |
 | slack_hold_fast | >= 0 ns | 0.109 ns | - | tt | bench flow, flow | met |
-| static_phase_stretch | <= 15 ps | 25.52 ps | - | slow | bench pump, schematic | stretch, unmet |
-| cmrr_stretch | >= 50 dB | 29.47 dB | - | slow sample 9 | bench cmrr, schematic | stretch, unmet |
-| loop_open_ferr | >= -1 and <= 1 MHz | 0.246 MHz | - | fast | bench loop, schematic | met |
-| loop_settle_drift | <= 5 ps | 4.58 ps | - | tt | bench loop, schematic | met |
+| static_phase_stretch | <= 15 ps | 5.83 ps | - | slow | bench pump, schematic | stretch, met |
+| cmrr_stretch | >= 50 dB | 44.78 dB | - | tt sample 3 | bench cmrr, schematic | stretch, unmet |
+| loop_open_ferr | >= -1 and <= 1 MHz | -0.227 MHz | - | tt | bench loop, schematic | met |
+| loop_settle_drift | <= 5 ps | 2.055 ps | - | fast | bench loop, schematic | met |
 | osc_dfdvd_negative | <= -1 sign | -1 sign | - | tt | bench osc, schematic | met |
-| osc_span_steps | >= 1.6 steps | 1.886 steps | - | slow | bench osc, schematic | met |
+| osc_span_steps | >= 1.6 steps | 1.921 steps | - | slow | bench osc, schematic | met |
 | osc_dfdvd_full | <= -1 sign | -1 sign | - | tt | bench osc, schematic | met |
-| osc_gain_min | >= 0.33 ratio | 0.0101 ratio | - | slow | bench osc, schematic | unmet: unmet at slow (0.010 in the clean-clone CI run: band 7 at -40 C is flat over vd 0.12 to 0.15 V, the varactor's C(V) bottom as |VT| rises); met at tt (0.338) and fast (0.334); five varactor and pair attempts in doc/vco.md |
-| osc_kvco_spread | <= 1.9 ratio | 3.619 ratio | - | fast | bench osc, schematic | unmet: unmet: 3.26 at tt, 3.08 at slow, 3.62 at fast (clean-clone CI run) against 1.9: the MOS varactor's S-shaped C(vd) moves about 0.15 V from -40 to 125 C; attempts in doc/vco.md |
-| osc_settle | <= 1 MHz | 2.527 MHz | - | tt | bench osc, schematic | unmet: unmet: 2.53 MHz at tt and 1.79 at slow against 1 (0.51 at fast), clean-clone CI run, 15 ns a step; longer steps do not fit the CPU time (doc/vco.md) |
-| osc_tail_var | <= 5 % | 1.981 % | - | tt | bench vco, schematic | met |
-| osc_core_ratio | <= 1.5 ratio | 1.388 ratio | - | tt | bench vco, schematic | met |
-| osc_core_max | <= 4 mA | 3.767 mA | - | fast | bench vco, schematic | met |
+| osc_gain_min | >= 0.33 ratio | 0.01445 ratio | - | slow | bench osc, schematic | unmet: unmet at slow (0.014, band 7 at -40 C flat over vd 0.12 to 0.15 V, the varactor's C(V) bottom as |VT| rises) and just at tt (0.320); met at fast (0.332): clean-clone CI run 2026-12-22 21:12; six attempts in doc/vco.md, the sixth (staggered gate offsets, candidate cells in benches/dev) reaching 0.38 / 0.30 / 0.53 but breaking cmrr (13.6 dB at tt) through its low segment's sinks |
+| osc_kvco_spread | <= 1.9 ratio | 3.718 ratio | - | fast | bench osc, schematic | unmet: unmet: 3.12 at tt, 3.04 at slow, 3.72 at fast (clean-clone CI run 2026-12-22 21:12) against 1.9: the MOS varactor's S-shaped C(vd) moves about 0.15 V from -40 to 125 C; six attempts in doc/vco.md, the sixth (staggered gate offsets) reaching 1.74 / 2.06 / 1.82 but breaking cmrr at tt |
+| osc_settle | <= 1 MHz | 0.8205 MHz | - | tt | bench osc, schematic | met |
+| osc_tail_var | <= 5 % | 2.104 % | - | slow | bench vco, schematic | met |
+| osc_core_ratio | <= 1.5 ratio | 1.408 ratio | - | tt | bench vco, schematic | met |
+| osc_core_max | <= 4 mA | 3.745 mA | - | fast | bench vco, schematic | met |
 | pfd_ok_zero | >= 1 flag | 1 flag | - | tt | bench pfd, schematic | met |
 | pfd_ok_p150 | >= 1 flag | 1 flag | - | tt | bench pfd, schematic | met |
 | pfd_ok_m150 | >= 1 flag | 1 flag | - | tt | bench pfd, schematic | met |
 | pfd_off_p600 | <= 0 flag | 0 flag | - | tt | bench pfd, schematic | met |
 | pfd_off_m600 | <= 0 flag | 0 flag | - | tt | bench pfd, schematic | met |
-| pfd_width_diff | <= 5 ps | 13.09 ps | - | slow | bench pfd, schematic | unmet: unmet: 9.6 ps at tt, 12.9 at slow, 6.7 at fast against 5: div15's fb output still rises in 27 to 48 ps against ref's 15 to 26 ps, and the PFD's equal input buffers leave that much; a sharper div15 output stage is the cure (doc/failures/pfd-input-edges.md) |
+| pfd_width_diff | <= 5 ps | 1.698 ps | - | slow | bench pfd, schematic | met |
 | filter_fb_vns | <= 5 mV | 0.2478 mV | - | slow | bench filter, schematic | met |
 | filter_fb_preset | <= 10 mV | 0.0029 mV | - | slow | bench filter, schematic | met |
-| ctlbuf_tracking | <= 5 mV | 2.516 mV | - | fast | bench ctlbuf, schematic | met |
-| ctlbuf_ugbw | >= 40 MHz | 62.71 MHz | - | slow | bench ctlbuf, schematic | met |
-| ctlbuf_pm | >= 45 deg | 50.08 deg | - | fast | bench ctlbuf, schematic | met |
+| ctlbuf_tracking | <= 5 mV | 2.5 mV | - | fast | bench ctlbuf, schematic | met |
+| ctlbuf_ugbw | >= 40 MHz | 64.31 MHz | - | slow | bench ctlbuf, schematic | met |
+| ctlbuf_pm | >= 45 deg | 46.67 deg | - | fast | bench ctlbuf, schematic | met |
 | div_ratio | >= 1 flag | 1 flag | - | tt | bench div, schematic | met |
-| outbuf_swing | >= 300 mV | 348.7 mV | - | slow | bench outbuf, schematic | met |
-| pump_window_pull | >= 2 fC | 6.169 fC | - | fast | bench pump_window, schematic | met |
+| outbuf_swing | >= 300 mV | 329.5 mV | - | slow | bench outbuf, schematic | met |
+| pump_window_pull | >= 2 fC | 6.78 fC | - | fast | bench pump_window, schematic | met |
 | pump_dummy_tracking | <= 5 mV | 2.937 mV | - | slow | bench pump, schematic | met |
-| pump_fallback_phase | <= 100 ps | 36.49 ps | - | slow | bench pump, schematic | met |
+| pump_fallback_phase | <= 100 ps | 46.54 ps | - | slow | bench pump, schematic | met |
+| pump_vn_ceiling | <= 0.4035 ratio | 0.3959 ratio | - | slow | bench pump, schematic | met |
 | cmwin_trip | <= 5 mV | 1.262 mV | - | fast | bench cmwin, schematic | met |
-| model_lock_pm | >= 55 deg | 59.88 deg | - | fast | bench model_lock, schematic | met |
+| model_lock_pm | >= 55 deg | 60.93 deg | - | fast | bench model_lock, schematic | met |
 
 ## Not built or not met
 
 signoff/pending at the time of this run lists these parts and rows:
 
-- `tias:spec:loop_bandwidth`: unmet (model bench): 3.3-4.2 MHz at the lock points of 196-204 MHz at every corner, but over the span between the thresholds (S3) down to 1.28 MHz (tt: band 7, 125 C, 191 MHz/V), 0.81 MHz (slow: band 7, -40 C, 105 MHz/V), 1.08 MHz (fast: band 7, 125 C, 123 MHz/V): the oscillator's gain spread at the band ends (doc/model.md)
-- `tias:spec:phase_margin`: unmet (model bench): 59.9-64.2 deg at the lock points at every corner, both control paths' lags in it; least over the span between the thresholds 46.5 deg (tt), 40.2 deg (slow), 36.1 deg (fast) at the same low-gain band ends (doc/model.md)
-- `tias:spec:cmrr`: unmet at slow (29.5 to 31.3 dB over the 10 samples) and fast (37.6 to 38.8 dB); met at tt (46.8 to 52.9 dB), clean-clone CI run: the tank's centre-tap level moves the frequency in the oscillator core (+23 MHz/V at slow, -8 at fast), not the control buffer (doc/failures/cmrr-centre-tap-level.md)
-- `tias:spec:model_agreement`: unmet at slow, 27.9 % against 20 (loop bench, clean-clone CI run, band 2); met at fast (9.0 %) and tt (12.3 %, design run): the model's phase-step response at slow departs from the transistor loop's (doc/model.md)
-- `layout-pump`: drawn (tools/layout_pump.py): DRC, LVS and extraction pass in signoff/pump.toml and pump_match is met on the extracted block; not yet put back in the loop: signoff/tias.toml still simulates the schematic pump, cmwin and tunelim (now without their wire estimates, which the extraction replaces), because with the drawn loads the PFD's up and dn pulses in lock reach only 0.6 V and the window's pull is lost (pump_window -0.13 fC against 6.52 on the schematic, doc/pump_layout.md): the PFD's output drive is to be sized for the drawn inputs first; the extracted against schematic table is not written
-- `review-R11`: the 2f ripple on vp is printed by the loop bench (vp_2f_mv) and the cmrr bench; the ratio at 1 MHz is under 40 dB at every corner (36.6 dB tt, 28.0 slow, 36.6 fast: cmrr bench), so the control paths still part above DC
-- `review-S1`: no ceiling on the pump's source into vn: with up held high at the slow-cold crossing vn rises to 0.53 V against the 0.46 V ceiling (doc/pump.md); no closing run from a 0.9-cycle phase error at the slow-cold crossing exists yet
+- `tias:spec:loop_bandwidth`: unmet (model bench, clean-clone CI run 2026-12-22 21:12): 3.35-4.35 MHz at the lock points of 196-204 MHz at every corner, but over the span between the thresholds (S3) down to 1.34 MHz (tt), 0.63 MHz (slow: band 7, -40 C, vd 0.18 V, 69 MHz/V), 1.12 MHz (fast: band 7, 125 C, vd 0.645 V, 130 MHz/V): the oscillator's gain spread at the band ends (osc_kvco_spread; doc/model.md)
+- `tias:spec:phase_margin`: unmet (model bench, clean-clone CI run 2026-12-22 21:12): 60.9-64.1 deg at the lock points at every corner, both control paths' lags in it; least over the span between the thresholds 47.6 deg (tt), 33.3 deg (slow), 37.0 deg (fast) at the same low-gain band ends (doc/model.md)
+- `layout-pump`: drawn (tools/layout_pump.py): DRC, LVS and extraction pass in signoff/pump.toml, pump_match met on the extracted block; with the layout keys in this configuration the pump and pump_window benches met every row at tt on the extracted block (window pull 10.45 fC, spur -53.2 dBc, static phase 8.2 ps: design run 2026-12-22 20:40, doc/pump.md), but the whole loop's operating point at fast hit a singular matrix at an extracted resistor's internal node (n.xip.xpump.x546.nr1#i1) and came up at vd 0.25 V instead of the preset 0.44 V (with or without rshunt), so the loop bench could not start: the Tias benches still simulate the schematic pump, cmwin and tunelim, without wire loads
+- `review-R11`: the 2f ripple on vp is printed by the loop bench (vp_2f_mv) and the cmrr bench; the ratio at 1 MHz is under 40 dB at tt and slow (37.4 to 38.1 dB tt, 36.0 to 36.5 slow, 39.1 to 40.1 fast over 10 samples: cmrr bench, sign-off runs by hand 2026-12-22), so the control paths still part above DC
+- `review-S1`: the ceiling is built (a comparator in the pump stops every source into vn above 0.395 vdd; row pump_vn_ceiling): with up held high vn holds at 0.451 V at the slow-cold crossing (schematic), but peaks at up to 0.504 V for a few ns while C1 charges (doc/failures/pump-vn-ceiling.md); the 0.9-cycle closing at the slow-cold crossing was run twice by hand (doc/crossings.md): the PFD took the feedback edge first both times and the loop closed from 0.1 cycle with dn first (locked at +60.1 ps, vn peak 0.244 V); a closing that starts with up held is not yet shown
 - `review-S2`: the control buffer's bandwidth is 63 MHz at the slow corner, not the 100 MHz the second review asks; the model takes both control paths' measured lags (.ac fit: ctlbuf closed loop 87.5 MHz tt, 67.7 MHz slow; R_ct 1.0 kohm with C_f 1.4 pF) and holds 63-64 deg at the lock points with them
-- `tias:spec:pfd_width_diff`: unmet: 9.6 ps at tt, 12.9 at slow, 6.7 at fast against 5: div15's fb output still rises in 27 to 48 ps against ref's 15 to 26 ps, and the PFD's equal input buffers leave that much; a sharper div15 output stage is the cure (doc/failures/pfd-input-edges.md)
 - `crossings-outbuf`: at the slow-cold crossing outbuf gives 243 mV against 300 (its tails follow the constant-gm bias: 5.3 mW there, 13.9 at fast-hot); a supply-independent tail reference is not built
-- `tias:spec:osc_gain_min`: unmet at slow (0.010 in the clean-clone CI run: band 7 at -40 C is flat over vd 0.12 to 0.15 V, the varactor's C(V) bottom as |VT| rises); met at tt (0.338) and fast (0.334); five varactor and pair attempts in doc/vco.md
-- `tias:spec:osc_kvco_spread`: unmet: 3.26 at tt, 3.08 at slow, 3.62 at fast (clean-clone CI run) against 1.9: the MOS varactor's S-shaped C(vd) moves about 0.15 V from -40 to 125 C; attempts in doc/vco.md
-- `tias:spec:osc_settle`: unmet: 2.53 MHz at tt and 1.79 at slow against 1 (0.51 at fast), clean-clone CI run, 15 ns a step; longer steps do not fit the CPU time (doc/vco.md)
-- `crossings-vco`: at the crossings the core current moves 5.0 to 10.9 % over vn (at vn 0.46 V; 10.9 at fast-hot, low supply) and the gm margin is 1.94 at slow-cold against 2 (doc/crossings.md, doc/vco.md)
+- `tias:spec:osc_gain_min`: unmet at slow (0.014, band 7 at -40 C flat over vd 0.12 to 0.15 V, the varactor's C(V) bottom as |VT| rises) and just at tt (0.320); met at fast (0.332): clean-clone CI run 2026-12-22 21:12; six attempts in doc/vco.md, the sixth (staggered gate offsets, candidate cells in benches/dev) reaching 0.38 / 0.30 / 0.53 but breaking cmrr (13.6 dB at tt) through its low segment's sinks
+- `tias:spec:osc_kvco_spread`: unmet: 3.12 at tt, 3.04 at slow, 3.72 at fast (clean-clone CI run 2026-12-22 21:12) against 1.9: the MOS varactor's S-shaped C(vd) moves about 0.15 V from -40 to 125 C; six attempts in doc/vco.md, the sixth (staggered gate offsets) reaching 1.74 / 2.06 / 1.82 but breaking cmrr at tt
+- `crossings-vco`: at the crossings the core current moves 0.45 to 11.1 % over vn (11.1 at fast-hot, low supply, 8.0 with bcs passives and ss devices, at vn 0.46 V) and the gm margin is 1.91 at slow-cold against 2 (doc/crossings.md, doc/failures/vco-crossing-tail-var.md, doc/vco.md)
 - `crossings-div2`: with ss devices and bcs passives (125 C, 1.14 V) div2 stays balanced from 0.7 of the smallest tank swing (433 mV) at 5.5 to 6.9 GHz, no fb; it divides at the other three crossings (doc/crossings.md)
 
 ## Plots
