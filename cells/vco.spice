@@ -48,8 +48,8 @@ xc1 oa pc fa vdd sg13_lv_pmos w=32u l=0.5u ng=2
 xc2 pg pc fb vdd sg13_lv_pmos w=32u l=0.5u ng=2
 * NMOS mirror, L = 1 um: short, to keep its pole well above the loop's unity gain
 xm3 oa oa vss vss sg13_lv_nmos w=16u l=1u ng=4
-* 15.2 um against 16: its drain (pg) sits 0.25 to 0.3 V above oa; evens the two currents, so A2's
-* systematic offset falls from 6 to 7 mV to 2.4 to 5 mV
+* 15.2 um: its drain (pg) sits 0.25 to 0.3 V above oa; the width evens the two currents, so A2's
+* systematic offset is 2.4 to 5 mV
 xm4 pg oa vss vss sg13_lv_nmos w=15.2u l=1u ng=4
 * tail-node low-pass into A2, about 1 kohm and 1.8 pF: keeps the tank's 2f off A2's input;
 * a small R, so the current of xrp shifts tf by little
