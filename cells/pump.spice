@@ -159,7 +159,7 @@ xrc10 rc8 vss vss rhigh w=1u l=19.8u
 xccr vcref vss cap_cmim w=14u l=14u
 * comparator: PMOS pair (vn and vcref near 0.45 V), 20 uA tail (1/4 of a 60 um source)
 xcet cet vbp vdd vdd sg13_lv_pmos w=15u l=0.5u ng=12
-* pair wide for weak inversion: its gm sets the hysteresis below
+* pair 8 um / 0.5 um at 10 uA a side: near weak inversion, for gain at the trip (no hysteresis)
 xce1 ced vn cet vdd sg13_lv_pmos w=8u l=0.5u ng=2
 xce2 ceo vcref cet vdd sg13_lv_pmos w=8u l=0.5u ng=2
 * NMOS mirror load, small for a fast ceo: ceo rises when vn is above vcref
