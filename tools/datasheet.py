@@ -21,7 +21,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-from results import bound, pending, rows  # noqa: E402  (the README table's readers)
+from results import bound, pending, rows, span, summary  # noqa: E402  (the README table's readers)
 CORNERS = ["tt", "slow", "fast"]
 
 DIAGRAM = """\
@@ -47,14 +47,25 @@ PINS = [
     ("lol", "logic", "out", "loss-of-lock flag, sticky until written 1 in STATUS or a mode change"),
 ]
 
-# Rows shown in the results table: (row name, what the datasheet calls it, fallback figure
-# printed by the same bench at the same corner, or None where rows bind in differential
-# mode only and fallback has no figure of its own).
+# The fallback column: for a row, the figure that a bench prints in fallback mode at the same
+# corners (rows bind in differential mode only; these gate nothing). Each names its bench:
+# bandwidth, margin and lock from the model bench's linear loop and plant in fallback, the jitter
+# estimate with the loop in fallback, the spur from the pump bench's fallback steady state, and the
+# power of the whole transistor loop with the control buffer off.
 FALLBACK = {
     "loop_bandwidth": "model.bw_fallback_mhz",
     "phase_margin": "model.pm_fallback_deg",
     "fallback_lock": "model.fallback_locked",
+    "jitter": "model.jitter_fallback_fs",
+    "ref_spur": "pump.spur_fallback_dbc",
+    "power": "loop.power_fallback_mw",
 }
+
+
+# Figures of the model bench that come straight from its transistor sweep of the oscillator group,
+# not from the loop model.
+SWEEP = {"f_low_ghz", "f_high_ghz", "overlap_min", "dfdvd_sign", "dfdvd_sign_full", "gain_min_ratio",
+         "kvco_spread", "span_steps_min", "settle_err_mhz"}
 
 
 def fail(message):
@@ -169,44 +180,45 @@ def main():
             "- A mode change clears loss of lock and starts no search. CTRL[1] starts a band search;",
             "  CTRL[2] selects manual band (BAND written directly).", "",
             "## Results", "",
-            "Worst figure over the corners where the row binds (tt: tt, 1.2 V, 27 C; slow: ss, 1.14 V,",
-            "125 C; fast: ff, 1.26 V, -40 C). Fallback: the same figure in fallback mode, worst over",
-            "the same corners, where the bench prints one.", "",
-            "| row | limit | differential | fallback | where | from | status |", "|---|---|---|---|---|---|---|"]
+            "Differential: sign-off's worst figure (least margin to either limit) over the corners",
+            "where the row binds (tt: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C; fast: ff, 1.26 V,",
+            "-40 C) and the range over those corners and samples, least to greatest. Fallback: the",
+            "range of the same figure in fallback mode over the same corners, where a bench prints",
+            "one (it gates nothing).", "",
+            "| row | limit | differential, worst | differential, range | fallback, range | where | from | status |",
+            "|---|---|---|---|---|---|---|---|"]
     for row in spec_rows + own_rows:
         name, bench = row["name"], row["figure"].split(".")[0]
         got = measured.get(name, {})
-        source = "model" if bench in ("model", "logic") else ("flow" if bench == "flow" else "schematic")
+        figure = row["figure"].split(".")[1]
+        if bench == "model" and figure in SWEEP:
+            source = "schematic (the model bench's oscillator sweep)"
+        else:
+            source = "model" if bench in ("model", "logic") else ("flow" if bench == "flow" else "schematic")
         note = " (estimate)" if name == "jitter" else ""
         if not got:
             reason = waits.get(f"tias:spec:{name}", "no figure in this run")
-            out.append(f"| {name} | {bound(row)} | - | - | - | bench {bench} | not measured: {reason} |")
+            out.append(f"| {name} | {bound(row)} | - | - | - | - | bench {bench} | not measured: {reason} |")
             continue
-
-        def margin(record):
-            v = float(record["value"])
-            sides = ([v - row["min"]] if "min" in row else []) + ([row["max"] - v] if "max" in row else [])
-            return min(sides or [0])
-        worst = min(got.values(), key=margin)
-        met = all(margin(r) >= 0 for r in got.values())
+        worst, least, greatest, met = summary(row, list(got.values()))
+        unit = row.get("unit", "")
         fallback = "-"
         if name in FALLBACK:
             fbench, fname = FALLBACK[name].split(".")
             fvals = [figures.get(fbench, {}).get(c, {}).get(fname) for c in got]
             fvals = [v for v in fvals if v is not None]
             if fvals:
-                fallback = f"{(min(fvals) if 'min' in row else max(fvals)):.4g}"
+                fallback = f"{span(min(fvals), max(fvals), unit)}{note} (bench {fbench}, {len(fvals)} corner{'s' if len(fvals) > 1 else ''})"
         status = ("stretch, " if row.get("stretch") else "") + ("met" if met else "unmet")
         if not met and f"tias:spec:{name}" in waits:
             status += ": " + waits[f"tias:spec:{name}"]
-        unit = row.get("unit", "")
-        out.append(f"| {name} | {bound(row)} | {float(worst['value']):.4g} {unit}{note} | {fallback} | "
-                   f"{worst['where']} | bench {bench}, {source} | {status} |")
+        out.append(f"| {name} | {bound(row)} | {float(worst['value']):.4g} {unit}{note} | "
+                   f"{span(least, greatest, unit)}{note} | {fallback} | {worst['where']} | bench {bench}, {source} | {status} |")
     open_parts = [k for k in waits if ":" not in k]
     out += ["", "## Not built or not met", "",
             "signoff/pending at the time of this run lists these parts and rows:", ""]
     out += [f"- `{k}`: {v}" for k, v in waits.items()] or ["- nothing"]
-    plots = [("doc/plots/tuning_tt.png", "Tuning curves at tt (osc bench, schematic)"),
+    plots = [("doc/plots/tuning_tt.png", "Tuning curves at tt (the model bench's oscillator sweep, schematic)"),
              ("doc/plots/lock_transient_tt.png", "Lock transient at tt: transistor loop (schematic) and model"),
              ("doc/plots/phase_noise_tt.png", "Phase noise by source at tt (an estimate, model with schematic inputs)"),
              ("doc/plots/pump_layout.png", "The pump's layout")]
