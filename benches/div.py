@@ -22,6 +22,7 @@ Prints (name = number):
   fb_ratio_5p5 .. fb_ratio_7p3   input frequency over fb frequency (0 when fb has too few edges)
   div_ok             1 when every period at every frequency, 7.3 GHz included, is 30 within 0.1 %
   div2_power_mw, div15_power_mw  at 6.0 GHz;  div_cin_ff  div2's input capacitance a side at 6 GHz
+  cpu_s              CPU seconds of the bench and its ngspice runs (tias.cpu), printed on a failure too
 Exits non-zero when a simulation fails or a figure can't be measured.
 """
 
@@ -36,6 +37,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+from tias import cpu  # noqa: E402
 from tias import measure as m  # noqa: E402
 import cmrr  # noqa: E402  (the oscillator group's deck)
 
@@ -45,6 +47,7 @@ SWING_BANDS = [int(b) for b in os.environ.get("TIAS_DIV_BANDS", "0 7").split()]
 SWING_TSTOP, SWING_WINDOW = 14e-9, 2e-9
 FREQS = [("5p5", 5.5e9), ("6p0", 6.0e9), ("6p5", 6.5e9), ("6p9", 6.9e9), ("7p3", 7.3e9)]
 STEP = 2.5e-12
+SWING_STEP = float(os.environ.get("TIAS_DIV_SWING_STEP", "2.5e-12"))
 WARMUP = 5e-9
 PERIODS = 5
 
@@ -59,7 +62,7 @@ def tank_swing(header, netlist, work, vdd):
             pts.append((band, vd))
             lines += [f"alter vb{j} dc = {((band >> j) & 1) * vdd}" for j in range(3)]
             lines += [f"alter vpsrc dc = {VCM + vd / 2:.4f}", f"alter vnsrc dc = {VCM - vd / 2:.4f}",
-                      f"tran {STEP:.4g} {SWING_TSTOP:.4g} {SWING_TSTOP - SWING_WINDOW:.4g} {STEP:.4g}",
+                      f"tran {SWING_STEP:.4g} {SWING_TSTOP:.4g} {SWING_TSTOP - SWING_WINDOW:.4g} {SWING_STEP:.4g}",
                       "let dif = v(tank_p)-v(tank_n)", f"wrdata sw_{k}.txt dif", "destroy all"]
     lines += [".endc", ".end", ""]
     cmrr.run(work, "swing", "\n".join(lines))
@@ -148,7 +151,9 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        code = main()
     except (cmrr.BenchError, m.MeasureError, OSError, ValueError) as err:
         print(f"div bench: {err}", file=sys.stderr)
-        sys.exit(1)
+        code = 1
+    cpu.report()
+    sys.exit(code)

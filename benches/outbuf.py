@@ -14,6 +14,7 @@ Prints (name = number):
   rise_ps           20-80 % rise of the differential output there
   tail_vds_mv       lowest drain voltage of either tail over those 2 ns, at every point
   outbuf_power_mw   outbuf's supply power at that point
+  cpu_s              CPU seconds of the bench and its ngspice runs (tias.cpu), printed on a failure too
 Exits non-zero when a simulation fails or a figure can't be measured.
 """
 
@@ -26,6 +27,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+from tias import cpu  # noqa: E402
 from tias import measure as m  # noqa: E402
 import cmrr  # noqa: E402  (the oscillator group's deck)
 
@@ -33,7 +35,7 @@ VCM = 0.50
 SWING_VDS = [0.12, 0.66]
 SWING_BANDS = [0, 7]
 TSTOP, WINDOW = 14e-9, 2e-9
-STEP = 2.5e-12
+STEP = float(os.environ.get("TIAS_OUTBUF_STEP", "2.5e-12"))
 NAMES = ["dif", "ob", "t1", "t2", "iob"]
 
 
@@ -92,7 +94,9 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        code = main()
     except (cmrr.BenchError, m.MeasureError, OSError, ValueError) as err:
         print(f"outbuf bench: {err}", file=sys.stderr)
-        sys.exit(1)
+        code = 1
+    cpu.report()
+    sys.exit(code)

@@ -24,6 +24,7 @@ Prints (name = number):
                              (operating point, no oscillation)
   tank_q                     the tank's Q there, (w0 / 2 G_tank) dB/dw, at vn 0.30 V
   vp_load_pf, vn_load_pf     the capacitance that the group puts on vp and vn at 1 MHz (vn 0.30 V)
+  cpu_s              CPU seconds of the bench and its ngspice runs (tias.cpu), printed on a failure too
 Exits non-zero when a run fails or a figure can't be measured.
 """
 
@@ -37,6 +38,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from tias import cpu  # noqa: E402
 from tias import measure as m  # noqa: E402
 from tias import spice  # noqa: E402
 
@@ -207,4 +209,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    code = main()
+    cpu.report()
+    sys.exit(code)
