@@ -15,9 +15,10 @@ ngspice run (one mismatch sample), holds four settled points, each a transient f
 own operating point:
   vd 0.40 -+ 0.02 V at vcm 0.50 V (differential), vcm 0.50 -+ 0.03 V at vd 0.40 V (common mode).
 Each frequency is the mean of the zero crossings of tank_p - tank_n over the last window of
-its run: 8 ns of 28 for the common-mode points, 4 ns of 16 for the differential ones (their
-difference is about 70 times larger), 5 ps steps; the runs of a pair start alike, so their
-common start-up drift cancels in the difference.
+its run: 8 ns of 28 for the common-mode points, 4 ns of 12 for the differential ones (their
+difference is about 160 times larger, and df/dvd read over 8 to 12 ns is within 0.4 % of its
+reading over 12 to 16 ns), 5 ps steps; the runs of a pair start alike, so their common
+start-up drift cancels in the difference.
 
 Prints (name = number):
   cmrr_db          20 log10 (|df/dvd| / |df/dvcm|) at DC, no trim
@@ -32,7 +33,7 @@ Prints (name = number):
   vp_ripple_mv     2f ripple on the control node vp: the tone at twice the oscillator's
                    frequency, peak to peak, the larger of the two common-mode points
   vn_ripple_mv     the same on vn
-  cpu_min          CPU minutes of the bench and its ngspice runs
+  cpu_s            CPU seconds of the bench and its ngspice runs (tias.cpu), also on a failure
 Exits non-zero when a simulation fails or a figure can't be measured.
 """
 
@@ -40,13 +41,13 @@ import math
 import os
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from tias import cpu  # noqa: E402
 from tias import measure as m  # noqa: E402
 from tias import spice  # noqa: E402
 
@@ -54,10 +55,11 @@ VD0, VCM0 = 0.40, 0.50
 DVD, DVCM = 0.02, 0.03
 F_TARGET = 6.0e9
 # run lengths: the common-mode points settle 28 ns and are read over the last 8 ns; the
-# differential points, whose difference is 70 times larger, 16 ns and the last 4 ns
+# differential points, whose difference is about 160 times larger and settles sooner, 12 ns
+# and the last 4 ns
 TSTOP = float(os.environ.get("TIAS_CMRR_TSTOP", "28e-9"))
 WINDOW = float(os.environ.get("TIAS_CMRR_WINDOW", "8e-9"))
-TSTOP_DM = float(os.environ.get("TIAS_CMRR_TSTOP_DM", "16e-9"))
+TSTOP_DM = float(os.environ.get("TIAS_CMRR_TSTOP_DM", "12e-9"))
 WINDOW_DM = float(os.environ.get("TIAS_CMRR_WINDOW_DM", "4e-9"))
 STEP = float(os.environ.get("TIAS_CMRR_STEP", "5e-12"))     # 1/33 of a 6.0 GHz period
 PICK_TSTOP, PICK_WINDOW = 6e-9, 2.5e-9
@@ -248,15 +250,14 @@ def main():
     print(f"cmrr_1mhz_db = {cmrr_1m:.3f}")
     print(f"vp_ripple_mv = {max(res[2][1], res[3][1]) * 1e3:.4f}")
     print(f"vn_ripple_mv = {max(res[2][2], res[3][2]) * 1e3:.4f}")
-    cpu = sum(getattr(resource.getrusage(who), f) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
-              for f in ("ru_utime", "ru_stime"))
-    print(f"cpu_min = {cpu / 60:.2f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        code = main()
     except (BenchError, m.MeasureError, np.linalg.LinAlgError, OSError) as err:
         print(f"cmrr bench: {err}", file=sys.stderr)
-        sys.exit(1)
+        code = 1
+    cpu.report()
+    sys.exit(code)
