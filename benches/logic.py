@@ -5,7 +5,8 @@ tests/cases/model_params_tt.json, every case of benches/logic/cases.py; then the
 reset test (benches/logic/reset_tb.sv).
 
 Prints failures (cases that failed), cases (cases run) and reset_unknowns (output bits,
-or register addresses read back, unknown in or after reset, plus wrong reset values).
+or register addresses read back, unknown in or after reset, plus wrong reset values), then
+cpu_s (CPU seconds of the bench and its simulators, tias.cpu; on a failure too).
 Exits non-zero when the simulator, the build or a result file fails.
 """
 
@@ -16,6 +17,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches.logic.run import RunError, run_cases, run_reset  # noqa: E402
+from tias import cpu  # noqa: E402
 
 
 def main():
@@ -33,4 +35,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    code = main()
+    cpu.report()
+    sys.exit(code)

@@ -7,7 +7,8 @@ the routed design with its extracted parasitics at each Liberty corner, one corn
 a time (flow/sta.tcl, with flow/constraint.sdc: 4.90 ns, 5 % derate). Prints
 route_violations (the detailed router's DRC count plus the antenna check's net violations),
 derate_pct (the smallest derate measured on a register-to-register path, late and early, at
-both corners) and setup_slack_{slow,fast}_ns, hold_slack_{slow,fast}_ns. Exits non-zero on a
+both corners), setup_slack_{slow,fast}_ns, hold_slack_{slow,fast}_ns and cpu_s (CPU seconds of
+the script and the flow's tools, tias.cpu; on a failure too). Exits non-zero on a
 flow error, a missing report or an unparsed line: no figure defaults to zero.
 """
 
@@ -20,6 +21,9 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from tias import cpu  # noqa: E402
+
 PLATFORM = "ihp-sg13g2"
 DESIGN = "tias_logic"
 LIBS = {
@@ -144,4 +148,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    code = main()
+    cpu.report()
+    sys.exit(code)
