@@ -5,11 +5,13 @@ driven at 0.7 of the smallest tank swing that the oscillator makes at the corner
 Models, .temp and the corner's .params come from $SIGNOFF_HEADER, the cells from
 $SIGNOFF_NETLIST. Two ngspice runs:
 
-1. The oscillator group with its real loads (vco, coil, varactor, bank, ctlbuf, bias, div2 +
-   div15, outbuf + adcload; the deck of the cmrr bench) at vcm = 0.50 V, in bands SWING_BANDS
-   at the ends of the usable span, vd = 0.12 and 0.66 V: each point a transient from its own
-   operating point; the swing is the peak of tank_p - tank_n over the last 2 ns of it. The
-   smallest is the corner's smallest tank swing.
+1. The outbuf bench's run (benches/outbuf.py): the oscillator group with its real loads (vco,
+   coil, varactor, bank, ctlbuf, bias, div2 + div15, outbuf on its own supply source +
+   adcload; the deck of the cmrr bench) at vcm = 0.50 V, in bands SWING_BANDS at the ends of
+   the usable span, vd = 0.12 and 0.66 V: each point a transient from its own operating
+   point; the swing is the peak of tank_p - tank_n over the last 2 ns of it. The smallest is
+   the corner's smallest tank swing. The same run gives the outbuf bench's figures, printed
+   here too, so that one bench can hold both blocks' rows with one oscillator run a corner.
 2. div2 + div15 alone, driven like the tank: a sine pair of 0.7 of that swing (differential
    peak) around 0.35 V, through 100 ohm a side; fb loaded like the PFD's input (12 fF). For
    each input frequency a transient from the operating point: 5 ns of start-up (any state
@@ -18,6 +20,8 @@ $SIGNOFF_NETLIST. Two ngspice runs:
 
 Prints (name = number):
   tank_swing_min_mv  smallest differential peak of the tank (run 1)
+  swing_mv, tank_swing_mv, rise_ps, tail_vds_mv, outbuf_power_mw   the outbuf bench's figures,
+                     from run 1 (benches/outbuf.py)
   div_drive_mv       differential peak that drives div2 (0.7 of it)
   fb_ratio_5p5 .. fb_ratio_7p3   input frequency over fb frequency (0 when fb has too few edges)
   div_ok             1 when every period at every frequency, 7.3 GHz included, is 30 within 0.1 %
@@ -40,43 +44,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 from tias import cpu  # noqa: E402
 from tias import measure as m  # noqa: E402
 import cmrr  # noqa: E402  (the oscillator group's deck)
+import outbuf  # noqa: E402  (its run at the smallest-swing points)
 
-VCM = 0.50
-SWING_VDS = [0.12, 0.66]
 SWING_BANDS = [int(b) for b in os.environ.get("TIAS_DIV_BANDS", "0 7").split()]
-SWING_TSTOP, SWING_WINDOW = 14e-9, 2e-9
 FREQS = [("5p5", 5.5e9), ("6p0", 6.0e9), ("6p5", 6.5e9), ("6p9", 6.9e9), ("7p3", 7.3e9)]
 STEP = 2.5e-12
-SWING_STEP = float(os.environ.get("TIAS_DIV_SWING_STEP", "2.5e-12"))
 WARMUP = 5e-9
 PERIODS = 5
-
-
-def tank_swing(header, netlist, work, vdd):
-    lines = cmrr.group(header, netlist, 0) + [".control", "set wr_singlescale", "set wr_vecnames",
-                                              "save v(tank_p) v(tank_n)"]
-    pts = []
-    for band in SWING_BANDS:
-        for vd in SWING_VDS:
-            k = len(pts)
-            pts.append((band, vd))
-            lines += [f"alter vb{j} dc = {((band >> j) & 1) * vdd}" for j in range(3)]
-            lines += [f"alter vpsrc dc = {VCM + vd / 2:.4f}", f"alter vnsrc dc = {VCM - vd / 2:.4f}",
-                      f"tran {SWING_STEP:.4g} {SWING_TSTOP:.4g} {SWING_TSTOP - SWING_WINDOW:.4g} {SWING_STEP:.4g}",
-                      "let dif = v(tank_p)-v(tank_n)", f"wrdata sw_{k}.txt dif", "destroy all"]
-    lines += [".endc", ".end", ""]
-    cmrr.run(work, "swing", "\n".join(lines))
-    amps = []
-    for k, (band, vd) in enumerate(pts):
-        data = m.read_wrdata(work / f"sw_{k}.txt", ["dif"])
-        t, v = data["time"], data["dif"]
-        sel = t >= t[-1] - SWING_WINDOW * 0.98
-        if len(m.crossings(t[sel], v[sel], 0.0)) < 8:
-            raise cmrr.BenchError(f"band {band}, vd {vd}: the tank did not oscillate")
-        amp = 0.5 * (np.max(v[sel]) - np.min(v[sel]))
-        amps.append(amp)
-        print(f"note: band {band}, vd {vd:.2f} V: tank swing {amp * 1e3:.1f} mV differential peak")
-    return min(amps)
 
 
 def divider(header, netlist, work, amp_side, vdd):
@@ -139,10 +113,11 @@ def main():
         swing = float(os.environ["TIAS_DIV_DRIVE_MV"]) / 0.7e3
         print("note: drive given by TIAS_DIV_DRIVE_MV (design run, not a sign-off figure)")
     else:
-        swing = tank_swing(header, netlist, work, vdd)
-    drive = 0.7 * swing
-    if not os.environ.get("TIAS_DIV_DRIVE_MV"):
+        rows = outbuf.point_rows(work, outbuf.swing_run(header, netlist, work, vdd, SWING_BANDS), vdd)
+        swing = min(r["tank"] for r in rows)
         print(f"tank_swing_min_mv = {swing * 1e3:.2f}")
+        outbuf.print_figures(rows)
+    drive = 0.7 * swing
     print(f"div_drive_mv = {drive * 1e3:.2f}")
     for name, value in divider(header, netlist, work, drive / 2, vdd).items():
         print(f"{name} = {value:.6g}")

@@ -35,20 +35,17 @@ VCM = 0.50
 SWING_VDS = [0.12, 0.66]
 SWING_BANDS = [0, 7]
 TSTOP, WINDOW = 14e-9, 2e-9
-STEP = float(os.environ.get("TIAS_OUTBUF_STEP", "2.5e-12"))
+STEP = 2.5e-12
 NAMES = ["dif", "ob", "t1", "t2", "iob"]
 
 
-def main():
-    header, netlist = cmrr.env("SIGNOFF_HEADER"), cmrr.env("SIGNOFF_NETLIST")
-    work = pathlib.Path(cmrr.env("SIGNOFF_DIR"))
-    work.mkdir(parents=True, exist_ok=True)
-    vdd = float(cmrr.env("SIGNOFF_VDD"))
+def swing_run(header, netlist, work, vdd, bands=SWING_BANDS):
+    """One ngspice run of the group, a transient at each point (band, vd); returns the points."""
     lines = cmrr.group(header, netlist, 0, ob_supply="vddob")
     lines += ["vddob vddob 0 dc {vdd}", ".control", "set wr_singlescale", "set wr_vecnames",
               "save v(tank_p) v(tank_n) v(out_p) v(out_n) v(xob.t1) v(xob.t2) i(vddob)"]
     pts = []
-    for band in SWING_BANDS:
+    for band in bands:
         for vd in SWING_VDS:
             k = len(pts)
             pts.append((band, vd))
@@ -60,6 +57,11 @@ def main():
                       f"wrdata ob_{k}.txt {' '.join(NAMES)}", "destroy all"]
     lines += [".endc", ".end", ""]
     cmrr.run(work, "outbuf", "\n".join(lines))
+    return pts
+
+
+def point_rows(work, pts, vdd):
+    """Tank and output swing, rise, tails and outbuf's power at each point, from its last WINDOW."""
     rows = []
     for k, (band, vd) in enumerate(pts):
         d = m.read_wrdata(work / f"ob_{k}.txt", NAMES)
@@ -83,12 +85,24 @@ def main():
                      "power": float(np.mean(d["iob"][sel])) * vdd})
         print(f"note: band {band}, vd {vd:.2f} V: tank {tank * 1e3:.1f} mV, output {0.5 * (hi - lo) * 1e3:.1f} mV "
               f"(differential peaks), tails at {rows[-1]['tail'] * 1e3:.0f} mV or more")
+    return rows
+
+
+def print_figures(rows):
     low = min(rows, key=lambda r: r["swing"])
     print(f"swing_mv = {low['swing'] * 1e3:.2f}")
     print(f"tank_swing_mv = {low['tank'] * 1e3:.2f}")
     print(f"rise_ps = {low['rise'] * 1e12:.2f}")
     print(f"tail_vds_mv = {min(r['tail'] for r in rows) * 1e3:.1f}")
     print(f"outbuf_power_mw = {low['power'] * 1e3:.3f}")
+
+
+def main():
+    header, netlist = cmrr.env("SIGNOFF_HEADER"), cmrr.env("SIGNOFF_NETLIST")
+    work = pathlib.Path(cmrr.env("SIGNOFF_DIR"))
+    work.mkdir(parents=True, exist_ok=True)
+    vdd = float(cmrr.env("SIGNOFF_VDD"))
+    print_figures(point_rows(work, swing_run(header, netlist, work, vdd), vdd))
     return 0
 
 
