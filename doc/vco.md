@@ -132,9 +132,27 @@ Before these cells (same bench): tail_var_pct 0.49 / 2.99 / 1.13, core_ma_ratio 
 gm_margin 1.92 / 1.50 / 2.33. The crossings (doc/crossings.md, same bench by hand): gm
 margin 1.91 at slow-cold.
 
+CPU of the vco bench (see CI cost): 129 s at tt (`signoff sim signoff/tias.toml vco --corner tt
+-j 1`, 2026-12-23 00:40 UTC, schematic; cpu_s printed since): three 105 ns core-current
+transients at 3 ps, about 42 s each (the corner's own, and slow's and fast's for
+core_ma_ratio), and 1.5 s of operating points and .ac. Each of CI's three corners runs all
+three transients, so six of its nine are repeats of another corner's own run. Two cuts were
+tried at tt and not taken (2026-12-23, schematic, design runs of the same bench):
+- a 6 ps step (00:51 and 01:01 UTC): core_ma 3.118 / 3.180 / 3.147 mA against 3.145 / 3.198 /
+  3.209 at 3 ps, core_ma_ratio 1.386 against 1.408: a move of 2 % that would ease the row
+  (72 s in place of 129 s);
+- each vn point its own transient from its operating point (in place of vn stepped upwards):
+  at vn 0.46 V the current settles far slower from the operating point (slow corner: 3.56,
+  3.50, 3.38, 3.26 mA read at 12, 20, 30 and 40 ns, against 2.66 mA stepped), so the stepped
+  run is also the cheaper one.
+Computing the other corners' currents at tt alone (core_ma_ratio read at tt, the row then
+judged at tt) would take the bench to about 215 s over CI's three corners from 387 s; that
+needs the row's corners in signoff/tias.toml.
+
 cmrr bench, `signoff sim signoff/tias.toml cmrr --corner tt,slow,fast -j 2` (by hand,
 2026-12-22, 19:13 to 19:29 UTC, schematic, 10 fixed-seed mismatch samples a corner; the
-bench's 28 ns / 8 ns common-mode and 16 ns / 4 ns differential runs at 5 ps):
+bench's former 28 ns / 8 ns common-mode and 16 ns / 4 ns differential runs at 5 ps; its
+differential runs are now 12 ns / 4 ns, below):
 
 | figure (over the 10 samples) | tt | slow | fast |
 |---|---|---|---|
@@ -143,12 +161,43 @@ bench's 28 ns / 8 ns common-mode and 16 ns / 4 ns differential runs at 5 ps):
 | kdm_mhz_per_v | -761 to -744 | -779 to -758 | -725 to -707 |
 | cmrr_1mhz_db (review R11 asks 40) | 37.4 to 38.1 | 36.0 to 36.5 | 39.1 to 40.1 |
 | vp_ripple_mv / vn_ripple_mv | 0.061-0.067 / 0.042-0.044 | 0.010-0.017 / 0.018-0.019 | 0.167-0.183 / 0.075-0.077 |
-| cpu_min a sample (sum over the 10) | 0.97 to 1.08 (10.3) | 0.96 to 1.19 (10.6) | 1.01 to 1.16 (10.8) |
+| cpu_min a sample (sum over the 10; the bench now prints cpu_s) | 0.97 to 1.08 (10.3) | 0.96 to 1.19 (10.6) | 1.01 to 1.16 (10.8) |
 
 The same cells with the bench's former 40 ns runs at 2.5 ps (design runs, nominal): 46.8
 (tt), 50.4 (slow), 46.0 (fast) dB, 3.0 to 3.3 CPU-min each. The steps that got there are in
 doc/failures/cmrr-centre-tap-level.md. cmrr_stretch (at least 50) is still missed at tt and
 fast.
+
+CPU of the cmrr bench (CI runs it 30 times: 10 samples at each of 3 corners; see CI cost).
+A sample's run at tt takes 60 s of one core (`signoff sim signoff/tias.toml cmrr --corner tt
+--samples 2 -j 1`, 2026-12-23 00:42 UTC, schematic: 60.3 and 60.7 s): the two band-pick
+runs 8 s, the two differential points 10 s each, the two common-mode points 16.5 s each,
+about 0.6 s of CPU a nanosecond of the group at 5 ps. Design runs with the four points run
+28 ns and read over sliding windows (`TIAS_CMRR_WINDOW=24e-9 TIAS_CMRR_WINDOW_DM=24e-9`,
+samples 1 to 3 at tt, 2026-12-23 00:47 UTC, read with benches/dev/cmrr_windows.py):
+
+- df/dvd read over 8 to 12 ns is within 0.04 to 0.33 % of its reading over 12 to 16 ns
+  (0.03 dB of cmrr_db), over 7 to 10 ns within 0.35 to 0.94 %. The differential points now
+  run 12 ns and are read over their last 4 ns.
+- df/dvcm is not settled to better than about 0.3 dB of cmrr_db at 28 ns: read over 20 to
+  26, 19 to 27 or 22 to 28 ns in place of 20 to 28 ns, cmrr_db moves by -0.20 to +0.31 dB
+  (sample 3: 44.93 dB over 20 to 28 ns, 45.61 over 24 to 28), and over 18 to 24 ns by up to
+  +0.43 dB. The common-mode points keep 28 ns and 8 ns.
+- A 6 ps step in place of 5 ps (all else as now, `TIAS_CMRR_STEP=6e-12`, 00:59 UTC) moves
+  cmrr_db by +0.02, +0.98 and +1.61 dB on samples 1 to 3: not taken.
+
+Before and after, `signoff sim signoff/tias.toml cmrr --corner tt --samples N -j 1`
+(schematic; before: 00:42 UTC, 16 ns differential runs; after: 00:56 UTC, 12 ns):
+
+| tt | cmrr_db before / after | kdm_mhz_per_v before / after | kcm_mhz_per_v | cmrr_1mhz_db | cpu_s before / after |
+|---|---|---|---|---|---|
+| sample 1 | 47.725 / 47.722 | -753.43 / -753.16 | -3.0959 (both) | 37.694 / 37.694 | 60.3 / 58.2 |
+| sample 2 | 47.011 / 47.052 | -759.79 / -763.34 | -3.3896 (both) | 37.980 / 37.981 | 60.7 / 58.7 |
+| sample 3 | 44.93 (over 20 to 28 ns of the 28 ns design run) / 44.847 | -756.85 (12 to 16 ns) / -759.35 | -4.346 | 37.460 | - / 60.0 |
+
+cmrr_db agrees within 0.05 dB; the common-mode points, unchanged, give the same kcm to the
+last digit. The cut is small, 2 s a sample (about 60 s over CI's 30 runs): the common-mode
+points, 57 % of the run, set the bench's cost, and their settling sets cmrr_db's accuracy.
 
 osc bench: `signoff sim signoff/tias.toml osc --corner C` at tt, slow and fast (by hand,
 22 Dec, started 18:04, 18:36 and 18:53 UTC, one at a time; schematic), the bench as in "The
@@ -270,7 +319,7 @@ nodes would shorten the step; both are other cells' owners' to weigh.
 ```
 signoff sim signoff/tias.toml osc --corner tt     # about 15 min of one core (cpu_min)
 signoff sim signoff/tias.toml vco --corner tt     # about 3 min
-signoff sim signoff/tias.toml cmrr --corner tt -j 2  # 10 samples, about 10.5 min of one core
+signoff sim signoff/tias.toml cmrr --corner tt -j 2  # 10 samples, about 10 min of one core
 python3 benches/osc.py --table build/signoff/tias.sim.osc/spec/osc/tt/osc_table.csv \
     --plot doc/plots/tuning_tt.png --corner tt --corner-temp 27     # redraws the plot
 ```
