@@ -64,7 +64,8 @@ each). The osc, model, loop and pump benches (other changes under way) are not h
   52.9 -> 29.9) read the swings 0.1 to 0.35 % higher (slow: swing_mv 329.47 -> 330.20, the tank
   371.96 -> 373.28 mV), and 5 ps is 31 to 36 steps a cycle, under the 50 that the project keeps
   for the oscillator; the vco bench at 6 ps or with each vn point from its own operating point
-  (Tias oscillator group: design note, "CPU of the vco bench").
+  (Tias oscillator group: design note, "CPU of the vco bench"); the cmrr bench with 10 fF a
+  side in place of div15 (half its CPU, but cmrr_db moved by up to 1.27 dB).
 
 With the outbuf bench dropped, these benches come to about 5,460 CPU-s (91 min) of CI; with the
 vco change below, 5,290 (88 min). That leaves the osc/model, loop and pump benches about 110

@@ -185,6 +185,14 @@ samples 1 to 3 at tt, 2026-12-23 00:47 UTC, read with benches/dev/cmrr_windows.p
   +0.43 dB. The common-mode points keep 28 ns and 8 ns.
 - A 6 ps step in place of 5 ps (all else as now, `TIAS_CMRR_STEP=6e-12`, 00:59 UTC) moves
   cmrr_db by +0.02, +0.98 and +1.61 dB on samples 1 to 3: not taken.
+- div15 is half of the run's CPU: with 10 fF a side on div2's outputs in its place (as the
+  osc and vco benches have it; a design run with the deck edited in a copy, 01:33 UTC) a
+  sample takes 28 to 30 s in place of 58 to 60, f_centre_ghz moves by under 0.3 MHz, but
+  cmrr_db moves by -0.40, +1.27 and +0.26 dB (kcm -3.25, -2.93, -4.22 MHz/V): not taken.
+- df/dvcm read over 5 ns windows of the 28 ns runs is still moving at their end (sample 1:
+  -0.91, -2.75, -3.13, -3.26 MHz/V over 15 to 20, 18 to 23, 20 to 25, 23 to 28 ns; sample 3:
+  -2.01, -4.22, -4.54, -4.02): cmrr_db as read carries about 0.5 dB of the common-mode points'
+  settling, in either direction. Longer common-mode runs, not shorter, would firm it up.
 
 Before and after, `signoff sim signoff/tias.toml cmrr --corner tt --samples N -j 1`
 (schematic; before: 00:42 UTC, 16 ns differential runs; after: 00:56 UTC, 12 ns):
