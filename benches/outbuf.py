@@ -14,6 +14,7 @@ Prints (name = number):
   rise_ps           20-80 % rise of the differential output there
   tail_vds_mv       lowest drain voltage of either tail over those 2 ns, at every point
   outbuf_power_mw   outbuf's supply power at that point
+  cpu_s              CPU seconds of the bench and its ngspice runs (tias.cpu), printed on a failure too
 Exits non-zero when a simulation fails or a figure can't be measured.
 """
 
@@ -26,6 +27,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+from tias import cpu  # noqa: E402
 from tias import measure as m  # noqa: E402
 import cmrr  # noqa: E402  (the oscillator group's deck)
 
@@ -37,16 +39,13 @@ STEP = 2.5e-12
 NAMES = ["dif", "ob", "t1", "t2", "iob"]
 
 
-def main():
-    header, netlist = cmrr.env("SIGNOFF_HEADER"), cmrr.env("SIGNOFF_NETLIST")
-    work = pathlib.Path(cmrr.env("SIGNOFF_DIR"))
-    work.mkdir(parents=True, exist_ok=True)
-    vdd = float(cmrr.env("SIGNOFF_VDD"))
+def swing_run(header, netlist, work, vdd, bands=SWING_BANDS):
+    """One ngspice run of the group, a transient at each point (band, vd); returns the points."""
     lines = cmrr.group(header, netlist, 0, ob_supply="vddob")
     lines += ["vddob vddob 0 dc {vdd}", ".control", "set wr_singlescale", "set wr_vecnames",
               "save v(tank_p) v(tank_n) v(out_p) v(out_n) v(xob.t1) v(xob.t2) i(vddob)"]
     pts = []
-    for band in SWING_BANDS:
+    for band in bands:
         for vd in SWING_VDS:
             k = len(pts)
             pts.append((band, vd))
@@ -58,6 +57,11 @@ def main():
                       f"wrdata ob_{k}.txt {' '.join(NAMES)}", "destroy all"]
     lines += [".endc", ".end", ""]
     cmrr.run(work, "outbuf", "\n".join(lines))
+    return pts
+
+
+def point_rows(work, pts, vdd):
+    """Tank and output swing, rise, tails and outbuf's power at each point, from its last WINDOW."""
     rows = []
     for k, (band, vd) in enumerate(pts):
         d = m.read_wrdata(work / f"ob_{k}.txt", NAMES)
@@ -81,18 +85,32 @@ def main():
                      "power": float(np.mean(d["iob"][sel])) * vdd})
         print(f"note: band {band}, vd {vd:.2f} V: tank {tank * 1e3:.1f} mV, output {0.5 * (hi - lo) * 1e3:.1f} mV "
               f"(differential peaks), tails at {rows[-1]['tail'] * 1e3:.0f} mV or more")
+    return rows
+
+
+def print_figures(rows):
     low = min(rows, key=lambda r: r["swing"])
     print(f"swing_mv = {low['swing'] * 1e3:.2f}")
     print(f"tank_swing_mv = {low['tank'] * 1e3:.2f}")
     print(f"rise_ps = {low['rise'] * 1e12:.2f}")
     print(f"tail_vds_mv = {min(r['tail'] for r in rows) * 1e3:.1f}")
     print(f"outbuf_power_mw = {low['power'] * 1e3:.3f}")
+
+
+def main():
+    header, netlist = cmrr.env("SIGNOFF_HEADER"), cmrr.env("SIGNOFF_NETLIST")
+    work = pathlib.Path(cmrr.env("SIGNOFF_DIR"))
+    work.mkdir(parents=True, exist_ok=True)
+    vdd = float(cmrr.env("SIGNOFF_VDD"))
+    print_figures(point_rows(work, swing_run(header, netlist, work, vdd), vdd))
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        code = main()
     except (cmrr.BenchError, m.MeasureError, OSError, ValueError) as err:
         print(f"outbuf bench: {err}", file=sys.stderr)
-        sys.exit(1)
+        code = 1
+    cpu.report()
+    sys.exit(code)
