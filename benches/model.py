@@ -93,8 +93,13 @@ def lock_run(p, f_ref, mode, temp, cycles=FALLBACK_CYCLES, hold=64):
     return locked, first, pl.phase_err_s, band
 
 
+RAMP_FIGURES = ("ramp_steps_min", "ramp_searches", "ramp_relock_us")
+
+
 def ramp(params_path, work):
-    """The logic's runner; (searches, relock_us) or a reason it was not run."""
+    """The logic's runner; ({figure: value}, None) or (None, a reason it was not run).
+    Its note lines are printed here. ramp_relock_us is absent when no ramp made a drift step
+    (the row then has no figure); a runner failure or a line not understood is a BenchError."""
     runner = ROOT / "benches" / "logic" / "run.py"
     if not runner.is_file():
         return None, "the logic's closed-loop runner benches/logic/run.py is not there"
@@ -105,16 +110,33 @@ def ramp(params_path, work):
     (pathlib.Path(work) / "ramp.out").write_text(done.stdout)
     if done.returncode != 0:
         raise BenchError(f"the ramp runner failed (exit {done.returncode}); see {work}/ramp.log")
+    return parse_ramp(done.stdout), None
+
+
+def parse_ramp(text):
+    """The ramp runner's figures from its output; its note lines printed. BenchError on a line
+    that is neither a comment, a note nor one of its figures, on a figure twice or not a
+    number, and when ramp_steps_min or ramp_searches is missing or a step has no relock."""
     figs = {}
-    for name in ("ramp_searches", "ramp_relock_us"):
-        mt = re.search(rf"(?m)^{name} = (\S+)\s*$", done.stdout)
-        if not mt:
-            raise BenchError(f"the ramp runner printed no {name}")
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("# "):
+            continue
+        if line.startswith("note:"):
+            print(line)
+            continue
+        mt = re.fullmatch(r"(\w+) = (\S+)\s*", line)
+        if not mt or mt[1] not in RAMP_FIGURES or mt[1] in figs:
+            raise BenchError(f"the ramp runner printed a line not understood: {line!r}")
         try:
-            figs[name] = float(mt[1])
+            figs[mt[1]] = float(mt[2])
         except ValueError:
-            raise BenchError(f"the ramp runner printed {name} = {mt[1]!r}, not a number") from None
-    return figs, None
+            raise BenchError(f"the ramp runner printed {mt[1]} = {mt[2]!r}, not a number") from None
+    for name in ("ramp_steps_min", "ramp_searches"):
+        if name not in figs:
+            raise BenchError(f"the ramp runner printed no {name}")
+    if figs["ramp_steps_min"] > 0 and "ramp_relock_us" not in figs:
+        raise BenchError("the ramp runner counted drift steps but printed no ramp_relock_us")
+    return figs
 
 
 def jitter(header, netlist, work, p, loop):

@@ -1,19 +1,19 @@
 """Build the logic's RTL in Icarus and run cocotb cases closed around the model's plant.
 
     python3 -m benches.logic.run --case all  [--params FILE] [--build DIR]
-    python3 -m benches.logic.run --case ramp --params FILE [--build DIR] [--ends -40,125] [--f-ref HZ]
+    python3 -m benches.logic.run --case ramp --params FILE [--build DIR] [--starts NAMES] [--ramp-s S]
     python3 -m benches.logic.run --case reset
 
 all: every case of benches/logic/cases.py; prints `failures`, `cases` and each case's
-result and figures. ramp: the temperature ramp of benches/logic/ramp.py; prints
-`ramp_searches` and `ramp_relock_us`. reset: the Icarus reset test (benches/logic/reset_tb.sv);
+result and figures. ramp: the temperature ramps of benches/logic/ramp.py on the verilated
+logic (benches/logic/lean.py, no cocotb); prints `note:` lines with each start's drift steps,
+`ramp_steps_min`, `ramp_searches` and, when some ramp made a step, `ramp_relock_us`. reset: the Icarus reset test (benches/logic/reset_tb.sv);
 prints `reset_unknowns`. A case name (or several, comma-separated) runs those cases only.
 Exits non-zero when the build or the simulator fails, a result is missing, or (ramp,
 reset) a figure can't be read.
 """
 
 import argparse
-import json
 import os
 import pathlib
 import re
@@ -115,29 +115,57 @@ def run_cases(build, params, testcase=None):
     return len(failed)
 
 
-def run_ramp(build, params, ends=None, f_ref_hz=None):
-    out = pathlib.Path(build).resolve() / "ramp.json"
-    if out.exists():
-        out.unlink()
-    extra = {"TIAS_RAMP_OUT": str(out)}
-    if ends:
-        extra["TIAS_RAMP_ENDS"] = ends
-    if f_ref_hz:
-        extra["TIAS_RAMP_FREF_HZ"] = str(f_ref_hz)
-    xml, log = cocotb_run("benches.logic.ramp", build, params, extra=extra)
-    res = read_results(xml)
-    if not out.is_file():
-        msg = "; ".join(m for _, ok, m in res if not ok)
-        raise RunError(f"the ramp wrote no figures ({msg or 'see ' + str(log)})")
-    figs = json.loads(out.read_text())
-    for k in ("ramp_searches", "ramp_relock_us"):
-        if k not in figs or figs[k] is None:
-            raise RunError(f"the ramp did not measure {k}")
+def ramp_starts(params, names=None):
+    """Every start of benches/logic/ramp.py, or those named (comma-separated)."""
+    from benches.logic import ramp
+    starts = ramp.lock_starts()
+    for side in ("hi", "lo"):
+        st, vd0, past = ramp.threshold_start(params, side)
+        print(f"# {st.name}: band {st.band} at {st.f_ref_hz / 1e6:g} MHz, lock vd {vd0:.3f} V at {st.t0:g} C, "
+              + (f"{past * 1e3:.0f} mV past the threshold at the far end (tuning tables)" if past
+                 else "no crossing of the threshold in the tuning tables"))
+        starts.append(st)
+    if names:
+        want = names.split(",")             # a name, or its beginning (near_hi, lock200)
+        unknown = [w for w in want if not any(s.name.startswith(w) for s in starts)]
+        if unknown:
+            raise RunError(f"unknown ramp start {', '.join(unknown)}")
+        starts = [s for s in starts if any(s.name.startswith(w) for w in want)]
+    return starts
+
+
+def run_ramp(build, params_path, names=None, ramp_s=None):
+    """The ramps on the verilated logic (benches/logic/lean.py); prints each start's steps,
+    ramp_steps_min, ramp_searches and, when some ramp stepped, ramp_relock_us."""
+    from benches.logic import lean, ramp
+    from benches.logic.closed import LogicError
+    from model.params import ParamError, load
+    try:
+        params = load(params_path)
+    except ParamError as e:
+        raise RunError(str(e)) from None
+    starts = ramp_starts(params, names)
+    try:
+        lib = lean.build(pathlib.Path(build).resolve(), sources())
+    except lean.BuildError as e:
+        raise RunError(str(e)) from None
+    results = []
+    for st in starts:
+        rtl = lean.Rtl(lib)
+        try:
+            loop = lean.Loop(rtl, params, f_ref_hz=st.f_ref_hz, temp_c=st.t0)
+            results.append(lean.drive(ramp.run_start(loop, st, ramp_s or ramp.RAMP_S)))
+        except LogicError as e:
+            raise RunError(f"ramp {st.name}: {e}") from None
+        finally:
+            rtl.close()
+    lines, figs = ramp.summary(results)
+    for line in lines:
+        print(line)
     for k, v in figs.items():
-        if k not in ("ramp_searches", "ramp_relock_us"):
-            print(f"# {k} = {v}")
-    print(f"ramp_searches = {figs['ramp_searches']}")
-    print(f"ramp_relock_us = {figs['ramp_relock_us']:.4g}")
+        print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
+    if "ramp_relock_us" not in figs:
+        print("note: no ramp made a drift step: ramp_relock_us not measured")
     return 0
 
 
@@ -168,8 +196,8 @@ def main(argv=None):
     ap.add_argument("--case", default="all", help="all, ramp, reset, or case names (comma-separated)")
     ap.add_argument("--params", default=str(DEFAULT_PARAMS))
     ap.add_argument("--build", default=str(ROOT / "build/logic"))
-    ap.add_argument("--ends", default=None, help="ramp: start temperatures, e.g. -40,125 (both, the default)")
-    ap.add_argument("--f-ref", type=float, default=None, help="ramp: reference in Hz (200e6 unless set)")
+    ap.add_argument("--starts", default=None, help="ramp: start names, comma-separated (all unless set)")
+    ap.add_argument("--ramp-s", type=float, default=None, help="ramp: length there and back (2e-3 unless set)")
     a = ap.parse_args(argv)
     try:
         if a.case == "reset":
@@ -177,7 +205,7 @@ def main(argv=None):
         elif a.case == "ramp":
             if not pathlib.Path(a.params).is_file():
                 raise RunError(f"no parameter file {a.params}")
-            run_ramp(pathlib.Path(a.build) / "ramp", a.params, a.ends, a.f_ref)
+            run_ramp(pathlib.Path(a.build) / "ramp", a.params, a.starts, a.ramp_s)
         else:
             if not pathlib.Path(a.params).is_file():
                 raise RunError(f"no parameter file {a.params}")
