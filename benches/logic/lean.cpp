@@ -15,12 +15,20 @@ void* tl_new() {
     h->top = new Vtias_logic{&h->ctx};
     Vtias_logic* t = h->top;
     t->ref_clk = 0;
-    t->rst_n = 0;
+    t->rst_n = 1;
     t->fb = 0;
     t->ph_ok = t->lim_hi = t->lim_lo = t->cm_hi = t->cm_lo = 0;
     t->addr = 0;
     t->wdata = 0;
     t->we = 0;
+    t->eval();
+    // rst_n falls, and one ref pulse in reset: the flops behind the synchronised reset start
+    // from it (an event simulator sees their reset fall from X at time 0)
+    t->rst_n = 0;
+    t->eval();
+    t->ref_clk = 1;
+    t->eval();
+    t->ref_clk = 0;
     t->eval();
     return h;
 }

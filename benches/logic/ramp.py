@@ -107,6 +107,20 @@ class Relock:
         return max((s["relock"] for s in self.steps), default=None)
 
 
+async def settled(loop, limit, blank=512, hold=256):
+    """Run until, past the lock detector's blanking after a band change, lock is up and the
+    phase error has stayed inside the window for hold cycles; False after limit cycles."""
+    pl = loop.plant
+    run = 0
+    for k in range(int(limit)):
+        await loop.run(1)
+        inside = len(loop.flags.fb_edges) == 1 and pl.window_lo < pl.phase_err_s < pl.window_hi
+        run = run + 1 if inside else 0
+        if k >= blank and run >= hold and loop.now()["lock"]:
+            return True
+    return False
+
+
 async def run_start(loop, start, ramp_s=RAMP_S):
     """One start on a loop made at start.f_ref_hz and start.t0; its counts and steps."""
     pl = loop.plant
@@ -120,11 +134,11 @@ async def run_start(loop, start, ramp_s=RAMP_S):
     searched = loop.now()["b"]
     if start.band is not None:
         await loop.write(BAND, start.band)
-        if loop.now()["b"] != start.band:
+        if loop.now()["b"] != start.band and await loop.run_until(lambda l: l.now()["b"] == start.band, 8) is None:
             raise LogicError(f"{start.name}: the band register write did not take ({loop.now()['b']})")
-        if await loop.run_until(lambda l: l.now()["lock"] and l.now()["b"] == start.band, LOCK_LIMIT) is None:
-            raise LogicError(f"{start.name}: no lock in band {start.band} after the write "
-                             f"(band {loop.now()['b']}, vd {pl.vd:.3f} V)")
+        if not await settled(loop, LOCK_LIMIT) or loop.now()["b"] != start.band:
+            raise LogicError(f"{start.name}: not settled in band {start.band} after the write "
+                             f"(band {loop.now()['b']}, vd {pl.vd:.3f} V, lock {loop.now()['lock']})")
     band0, vd0 = loop.now()["b"], pl.vd
     searches0, steps0, c0 = loop.searches, len(loop.bank_steps), loop.cycle
     t1 = T_HI if start.t0 == T_LO else T_LO

@@ -147,18 +147,23 @@ def run_ramp(build, params_path, names=None, ramp_s=None):
     starts = ramp_starts(params, names)
     try:
         lib = lean.build(pathlib.Path(build).resolve(), sources())
-    except lean.BuildError as e:
+        worst, n = lean.check_plant(lib, params)
+    except (lean.BuildError, LogicError) as e:
         raise RunError(str(e)) from None
+    print(f"# compiled plant against model.plant.Plant: {n} cycles, flags alike, feedback edges "
+          f"within {worst:.2g} s")
     results = []
     for st in starts:
         rtl = lean.Rtl(lib)
+        plant = lean.FastPlant(lib, params, f_ref_hz=st.f_ref_hz, temp_c=st.t0)
         try:
-            loop = lean.Loop(rtl, params, f_ref_hz=st.f_ref_hz, temp_c=st.t0)
+            loop = lean.Loop(rtl, params, plant=plant)
             results.append(lean.drive(ramp.run_start(loop, st, ramp_s or ramp.RAMP_S)))
         except LogicError as e:
             raise RunError(f"ramp {st.name}: {e}") from None
         finally:
             rtl.close()
+            plant.close()
     lines, figs = ramp.summary(results)
     for line in lines:
         print(line)
