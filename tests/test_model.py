@@ -281,7 +281,7 @@ def test_bench_fails_without_environment(tmp_path):
     assert "bw_mhz" not in done.stdout
 
 
-def test_ramp_output_garbled(tmp_path, monkeypatch):
+def test_ramp_output_garbled(tmp_path, monkeypatch, capsys):
     import importlib.util
     spec = importlib.util.spec_from_file_location("model_bench2", ROOT / "benches" / "model.py")
     bench = importlib.util.module_from_spec(spec)
@@ -291,20 +291,29 @@ def test_ramp_output_garbled(tmp_path, monkeypatch):
         def __init__(self, out, rc=0):
             self.stdout, self.returncode = out, rc
 
-    monkeypatch.setattr(bench.subprocess, "run", lambda *a, **k: Done("ramp_searches = 0\n"))
+    good = "# a comment\nnote: ramp a: 1 drift steps\nramp_steps_min = 1\nramp_searches = 0\nramp_relock_us = 1.25\n"
+    bad = ["ramp_searches = 0\n",                                             # no ramp_steps_min
+           "ramp_steps_min = 1\nramp_searches = 0\n",                          # steps without relock
+           "ramp_steps_min = 1\nramp_searches = 0\nramp_relock_us = x1.2\n",   # not a number
+           good + "Traceback (most recent call last):\n",                     # a line not understood
+           good + "ramp_searches = 0\n",                                      # a figure twice
+           good.replace("ramp_steps_min", "ramp_step_min")]                   # a name not known
+    for out in bad:
+        monkeypatch.setattr(bench.subprocess, "run", lambda *a, **k: Done(out))
+        with pytest.raises(bench.BenchError):
+            bench.ramp(tmp_path / "p.json", tmp_path)
+    monkeypatch.setattr(bench.subprocess, "run", lambda *a, **k: Done(good, 1))      # the runner failed
     with pytest.raises(bench.BenchError):
         bench.ramp(tmp_path / "p.json", tmp_path)
-    monkeypatch.setattr(bench.subprocess, "run", lambda *a, **k: Done("ramp_searches = 0\nramp_relock_us = 1.2\n", 1))
-    with pytest.raises(bench.BenchError):
-        bench.ramp(tmp_path / "p.json", tmp_path)
-    monkeypatch.setattr(bench.subprocess, "run",
-                        lambda *a, **k: Done("ramp_searches = 0\nramp_relock_us = x1.2\n"))
-    with pytest.raises(bench.BenchError):
-        bench.ramp(tmp_path / "p.json", tmp_path)
-    monkeypatch.setattr(bench.subprocess, "run",
-                        lambda *a, **k: Done("ramp_searches = 1\nramp_relock_us = 1.25\n"))
+    monkeypatch.setattr(bench.subprocess, "run", lambda *a, **k: Done(good))
     figs, why = bench.ramp(tmp_path / "p.json", tmp_path)
-    assert figs == {"ramp_searches": 1.0, "ramp_relock_us": 1.25}
+    assert figs == {"ramp_steps_min": 1.0, "ramp_searches": 0.0, "ramp_relock_us": 1.25}
+    assert "note: ramp a: 1 drift steps" in capsys.readouterr().out
+    # no ramp stepped: no relock figure, and no failure (the rows without a figure fail in sign-off)
+    monkeypatch.setattr(bench.subprocess, "run",
+                        lambda *a, **k: Done("ramp_steps_min = 0\nramp_searches = 0\nnote: no ramp made a drift step\n"))
+    figs, why = bench.ramp(tmp_path / "p.json", tmp_path)
+    assert figs == {"ramp_steps_min": 0.0, "ramp_searches": 0.0}
 
 
 # ---------------------------------------------------------------- agreement
