@@ -108,13 +108,48 @@ Cases (each one a cocotb test):
 
 ## The ramp runner (for the model bench)
 
-`python3 -m benches.logic.run --case ramp --params FILE [--build DIR] [--ends -40,125]
-[--f-ref HZ]` (benches/logic/ramp.py) prints ramp_searches and ramp_relock_us: for each
-start temperature (-40 and 125 C), reset, search and lock at 200 MHz, then Plant.temp_c
-moved every reference cycle to the other end and back, 2 ms in all. ramp_searches counts
-the searches started during the ramps; ramp_relock_us is the worst time from a drift step
-until the phase error stays inside the lock sampler's window (pfd.window_s of the
-parameter set) for 32 cycles. The model bench calls it with the corner's parameters.
+`python3 -m benches.logic.run --case ramp --params FILE [--build DIR] [--starts NAMES]
+[--ramp-s S]` (benches/logic/ramp.py on the lean runner benches/logic/lean.py) runs the
+temperature ramp of the specification from starts where drift steps must come (design
+review, the review of the loop at every corner, K3):
+
+- lock points: 196, 200 and 204 MHz, each from -40 C and from 125 C (lock196_from-40C ...
+  lock204_from125C): reset at that end of the range, band search, lock, then Plant.temp_c
+  moved every reference cycle in a straight line to the other end and back, 2 ms in all;
+- near_hi and near_lo: reset, search and lock at one end, then a write of the BAND register,
+  and the ramp once the loop has settled in that band (past the lock detector's 512-cycle
+  blanking, phase error inside the window for 256 cycles, lock up). The band, the end and a
+  reference of 196 to 204 MHz (nearest 200 MHz, to 1 kHz) are taken from the parameter set's
+  tuning tables so that the lock vd sits 40 mV inside the upper (lower) threshold and the
+  ramp's first leg carries it across; the runner prints the placement (`# near_hi_...`).
+
+For each ramp it prints a `note:` line (reference, start, searched and written band, vd at
+the ramp's start, drift steps, searches) and one per drift step (time into the ramp, band
+from and to, relock time: from the step until the phase error has stayed inside the lock
+sampler's window for 32 cycles; a step not relocked by the ramp's end counts the time to the
+end and says so). Then `ramp_steps_min` (the fewest steps of any start; row ramp_steps, at
+least 1), `ramp_searches` (searches started during the ramps, all starts) and
+`ramp_relock_us` (the longest relock of any step). A ramp without a step gives no relock
+figure; when no ramp stepped, ramp_relock_us is not printed at all, so the row ramp_relock
+has no figure and fails rather than reading 0. The runner exits non-zero when the build, a
+search or a lock before a ramp fails.
+
+The lean runner: Verilator builds rtl/ (top tias_logic, from the sources, into the run's
+folder) with benches/logic/lean.cpp into a shared library that Python drives through ctypes,
+one call a reference cycle: ref rises, the feedback's edges of that period follow it (their
+times rounded to 1 ps against the reference edge as the cocotb driver rounds them, an edge
+that rounds onto the next reference edge carried into the next period), ref falls with the
+flags and the register port set, the outputs are read before the next edge. The RTL has no
+clock but ref and fb and no delays, so only the order of edges reaches it. The plant is
+model.plant.Plant's step compiled (benches/logic/lean_plant.cpp, differential mode only),
+fed with a Plant's own data (the network's modal form, the tuning tables and their
+temperature weights from its Tuning each step, the pump tables, levels); every run first
+steps both side by side for 6000 cycles (search preset, the loop closed in one band, then the
+next, the temperature moving from -40 to 125 C) and fails unless every flag is alike and
+every feedback edge within 1 fs. benches/dev/ramp_crosscheck.py runs one start three ways
+(cocotb and Icarus with model.plant.Plant, lean with model.plant.Plant, lean with the
+compiled plant) and compares every change of the logic's outputs, the bank steps, lock
+rises and falls and relock times.
 
 ## The logic fault
 
@@ -154,12 +189,14 @@ project: lol_sticky_no_search fails ("a search followed a transient unlock"), dr
 mode_change still pass (run by hand with `--case lol_sticky_no_search,mode_change,drift_up`;
 the sign-off run of the fault reruns the whole bench).
 
-Ramp (for the model bench's rows ramp_no_search and ramp_relock): `python3 -m
-benches.logic.run --case ramp --params tests/cases/model_params_tt.json` printed
-ramp_searches = 0 and ramp_relock_us = 0.475: the search at -40 C landed on band 4, which
-stepped down to 3 as the temperature rose (lim_lo, the frequency falling with temperature)
-and stayed there on the way back; the search at 125 C landed on band 3, no step; no search
-during either ramp; 6 min 26 s of one core (model, not transistors).
+Ramp (for the model bench's rows ramp_no_search, ramp_relock and ramp_steps): `python3 -m
+benches.logic.run --case ramp --params tests/cases/model_params_tt.json` (23 Dec 01:31 UTC,
+model, not transistors) printed ramp_steps_min = 1, ramp_searches = 0 and ramp_relock_us =
+0.611: every one of the eight starts made one drift step (the lock points from -40 C down a
+band as the temperature rose, from 125 C up a band as it fell; near the upper threshold band
+2 to 3 after 97 us, near the lower band 4 to 3 after 170 us), each relocked in 0.549 to
+0.611 us; 69 s of one core. The slow and fast corners, and the cost before and after, are in
+doc/model.md ("The temperature ramp").
 
 Not done: the logic's outputs do not yet reach the transistor loop deck through d_cosim
 (the loop bench still drives preset codes through kit buffers); the logic has not been

@@ -117,6 +117,57 @@ bench's kvco_spread). The filter can't hold both rows over such a spread; the fi
 varactor's C(vd) at the band ends (an oscillator finding, not the model's).
 <!-- figures:end -->
 
+## The temperature ramp (rows ramp_no_search, ramp_relock, ramp_steps)
+
+The bench runs the logic's ramp runner (`python3 -m benches.logic.run --case ramp`, doc/logic.md,
+"The ramp runner") with the corner's parameter set: eight starts, the lock points of 196,
+200 and 204 MHz searched at -40 C and at 125 C, and one start near each threshold (a band
+register write that puts the lock vd 40 mV inside it, the ramp carrying it across), each
+followed by the specification's ramp, -40 to 125 C and back (or 125 to -40 and back) in 2 ms.
+It prints the runner's `note:` lines and ramp_steps_min (the fewest drift steps of any start:
+row ramp_steps, at least 1, so that ramp_relock measures steps, design review K3),
+ramp_searches (all starts: row ramp_no_search) and ramp_relock_us (the longest relock of any
+step: row ramp_relock). Without any step it prints no ramp_relock_us, and ramp_relock has no
+figure; a runner failure or a line of its output that the bench does not understand fails the
+bench.
+
+Runs (model; the RTL verilated, the plant's step compiled and checked against
+model.plant.Plant in each run): tt with tests/cases/model_params_tt.json (the runner by hand,
+23 Dec 01:31 UTC) and with the model_params.json of a later tt run of the model bench
+(copied 23 Dec 01:06 UTC; the runner by hand, 01:30 UTC); slow and fast in model bench runs
+by hand (`TIAS_MODEL_NOISE=0 signoff sim signoff/tias.toml model --corner C`, schematic,
+23 Dec, slow 00:58-01:12, fast 01:12-01:29 UTC).
+Each cell: drift steps (band from>to at the time into the ramp, relock).
+
+| start | tt (tests/cases) | tt (newer run) | slow | fast |
+|---|---|---|---|---|
+| 196 MHz from -40 C | 5>4 at 640 us, 0.551 us | 5>4 at 741 us, 0.556 us | 5>4 at 545 us, 0.612 us | none (band 4, vd 0.447 V) |
+| 196 MHz from 125 C | 3>4 at 494 us, 0.602 us | 3>4 at 495 us, 0.582 us | 3>4 at 392 us, 0.602 us | none (band 3, vd 0.422 V) |
+| 200 MHz from -40 C | 4>3 at 598 us, 0.560 us | 4>3 at 686 us, 0.560 us | 4>3 at 641 us, 0.620 us | none (band 3, vd 0.424 V) |
+| 200 MHz from 125 C | 2>3 at 526 us, 0.580 us | 2>3 at 549 us, 0.560 us | none (band 3, vd 0.313 V) | none (band 2, vd 0.376 V) |
+| 204 MHz from -40 C | 3>2 at 657 us, 0.549 us | 3>2 at 692 us, 0.554 us | 3>2 at 794 us, 0.603 us | 2>1 at 967 us, 0.520 us |
+| 204 MHz from 125 C | 1>2 at 475 us, 0.574 us | 1>2 at 536 us, 0.554 us | none (band 2, vd 0.339 V) | none (band 1, vd 0.353 V) |
+| near the upper threshold | 198.195 MHz, band 2 from 125 C: 2>3 at 97 us, 0.611 us | 198.099 MHz: 2>3 at 113 us, 0.586 us | 199.142 MHz: 2>3 at 132 us, 0.593 us | 199.816 MHz, band 1: 1>2 at 88 us, 0.561 us |
+| near the lower threshold | 201.917 MHz, band 4 from -40 C: 4>3 at 170 us, 0.565 us | 198.528 MHz, band 5: 5>4 at 166 us, 0.559 us; 4>3 at 952 us, 0.559 us | 197.99 MHz, band 5: 5>4 at 90 us, 4>3 at 999 us, 3>4 at 1808 us (0.621, 0.611, 0.586 us) | 200.692 MHz, band 4: 4>3 at 237 us, 3>2 at 958 us (0.523, 0.523 us) |
+| ramp_steps_min / ramp_searches / ramp_relock_us | 1 / 0 / 0.611 | 1 / 0 / 0.586 | 0 / 0 / 0.621 | 0 / 0 / 0.561 |
+
+Every step relocked, in 0.52 to 0.62 us, and no ramp started a search. ramp_steps is met at
+tt and missed at slow and fast (signoff/pending): at those lock points the band's drift over
+the range keeps vd inside the thresholds, so the lock-point starts alone would leave
+ramp_relock measuring nothing at fast, as before (the design review's K3); the threshold
+starts step at every corner.
+
+Cost of the ramp (CPU of one core): before, the cocotb runner (RTL in Icarus, Python a
+reference cycle, model.plant.Plant) took 255 s at tt for its two starts (200 MHz from each
+end; `python3 -m benches.logic.run --case ramp`, tt, 23 Dec 00:40 UTC, the commit before this
+change); after, the lean runner took 69 s at tt for the eight starts (Verilator build about
+9 s, the plant check about 1 s) and cpu_ramp_s 66.1 (slow) and 68.2 s (fast) in the bench
+runs above. On one start of 2 ms (near the lower threshold, tt, benches/dev/ramp_crosscheck.py,
+00:54 UTC): cocotb and Icarus 138.8 s, the verilated logic with model.plant.Plant 89.5 s,
+with the compiled plant 8.0 s; the three agreed on every change of the logic's outputs over
+the 438,619 cycles (search, lock, the band write 3>4, the drift step 4>3, relock after 114
+cycles).
+
 ## Agreement with the transistor loop (row model_agreement)
 
 The loop bench (doc/loop.md) runs the plant from the transistor loop's state at closing (band,
