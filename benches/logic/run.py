@@ -1,4 +1,4 @@
-"""Build the logic's RTL in Icarus and run cocotb cases closed around the model's plant.
+"""The logic's RTL closed around the model's plant: cocotb cases in Icarus, the ramps verilated.
 
     python3 -m benches.logic.run --case all  [--params FILE] [--build DIR]
     python3 -m benches.logic.run --case ramp --params FILE [--build DIR] [--starts NAMES] [--ramp-s S]

@@ -166,7 +166,8 @@ runs above. On one start of 2 ms (near the lower threshold, tt, benches/dev/ramp
 00:54 UTC): cocotb and Icarus 138.8 s, the verilated logic with model.plant.Plant 89.5 s,
 with the compiled plant 8.0 s; the three agreed on every change of the logic's outputs over
 the 438,619 cycles (search, lock, the band write 3>4, the drift step 4>3, relock after 114
-cycles).
+cycles). The same three-way run on the start near the upper threshold with the fast corner's
+parameter set (0.2 ms ramp, 01:36 UTC) agreed as well.
 
 ## Agreement with the transistor loop (row model_agreement)
 
