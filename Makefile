@@ -56,8 +56,14 @@ loop:
 	  echo "make loop: the loop ran and every figure was measured; the rows above say which limits are met"; \
 	fi
 
+# The oscillator is swept once a corner, by the model bench: `make osc` runs that bench at tt
+# (its rows may be missed; the target fails only when the bench left no table) and redraws
+# doc/plots/tuning_tt.png from its osc_table.csv.
+MODEL_OUT := build/signoff/tias.sim.model
 osc:
-	signoff sim signoff/tias.toml osc --corner tt
+	-signoff sim signoff/tias.toml model --corner tt --out $(MODEL_OUT)
+	$(PYTHON) benches/osc.py --table $(MODEL_OUT)/spec/model/tt/osc_table.csv \
+	  --plot doc/plots/tuning_tt.png --corner tt --corner-temp 27
 
 clean:
 	rm -rf build spec

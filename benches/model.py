@@ -4,7 +4,15 @@
 Measures its own inputs at the corner from the transistor cells through $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST (model.characterise.measure: every band's tuning at -40, 27, 125 C, the
 pump's currents, the PFD's overlap and window, the comparators' trip points, the control
-network's .ac response), writes them to $SIGNOFF_DIR/model_params.json, and runs the model:
+network's .ac response), writes them to $SIGNOFF_DIR/model_params.json, and runs the model.
+
+The tuning is the corner's one oscillator sweep (benches/osc.py's sweep_all: the osc grid,
+vd 0.12 to 0.66 V, every band at -40, 27, 125 C, and the 60 ns settling check). From it the
+bench prints benches/osc.py's figures, with that file's definitions (f_low_ghz, f_high_ghz,
+overlap_min, dfdvd_sign, dfdvd_sign_full, gain_min_ratio, kvco_spread, span_steps_min and
+its per-temperature forms, kvco_*, step_*, swing_min_*, settle_err_mhz, osc_power_mw, ...),
+and writes its table to $SIGNOFF_DIR/osc_table.csv (benches/osc.py --table draws it).
+The model's figures:
 
   bw_mhz, pm_deg      differential mode (binding): the linearised loop (model.linear) at the
                       lock points of 196, 200 and 204 MHz at the corner's temperature and over
@@ -19,10 +27,14 @@ network's .ac response), writes them to $SIGNOFF_DIR/model_params.json, and runs
                       FALLBACK_CYCLES cycles; diff_locked the same in differential mode
   jitter_fs           at tt, when model.noise is there: its estimate, 10 kHz to 100 MHz,
                       shaped by the loop at the 200 MHz lock point (an estimate)
+  jitter_fallback_fs  at tt, the same sources in fallback mode less ctlbuf's (off in
+                      fallback), shaped by the fallback loop at its 200 MHz lock point with
+                      the fallback tuning's gain (an estimate; no run of its own)
   ramp_searches, ramp_relock_us
                       the logic's closed-loop runner (benches/logic/run.py --case ramp) with
                       this corner's parameter set
-  cpu_*_s             CPU seconds of each part (ngspice children and this process)
+  cpu_*_s             CPU seconds of each part (ngspice children and this process);
+                      cpu_s the whole bench's (tias.cpu)
 
 With --lock (bench `model_lock`, the short bench that the circuit fault aims at) only the
 lock points' linear loop: pm_deg, bw_mhz, bw_min_mhz, bw_max_mhz (see main_lock).
@@ -43,10 +55,14 @@ sys.path.insert(0, str(ROOT))
 
 from model import characterise, linear, params as mparams  # noqa: E402
 from model.plant import Plant  # noqa: E402
+from tias import cpu as tias_cpu  # noqa: E402
+
+osc = characterise.osc                # benches/osc.py: the oscillator sweep's figures
 
 JOBS = int(os.environ.get("TIAS_MODEL_JOBS", "1"))
 FALLBACK_CYCLES = 8000            # 40 us at 200 MHz
 BW_MIN, BW_MAX = 2.5e6, 6.0e6     # the loop_bandwidth row's limits, to pick the nearest
+FALLBACK_ABSENT = ("ctlbuf",)     # noise sources of blocks that fallback turns off
 
 
 class BenchError(RuntimeError):
@@ -60,9 +76,7 @@ def env(name):
     return value
 
 
-def cpu_now():
-    t = os.times()
-    return t.user + t.system + t.children_user + t.children_system
+cpu_now = tias_cpu.seconds
 
 
 def nearest_limit(bw_min, bw_max):
@@ -133,7 +147,30 @@ def jitter(header, netlist, work, p, loop):
     total, by = noise.jitter_fs(sources, g, 1e4, 1e8)
     if hasattr(noise, "plot"):
         noise.plot(sources, g, str(pathlib.Path(work) / "phase_noise.png"))
-    return (total, by), None
+    return (total, by, fallback_jitter(p, loop, sources, noise)), None
+
+
+def fallback_sources(sources, kvco_hz_per_v, absent=FALLBACK_ABSENT):
+    """The noise sources in fallback mode: the differential mode's, less those of the blocks
+    that fallback turns off (ctlbuf), with the fallback tuning's gain at its lock point."""
+    missing = [k for k in absent if k not in sources.get("items", {})]
+    if missing:
+        raise BenchError(f"the noise sources have no {missing}: the fallback estimate would keep them")
+    out = dict(sources)
+    out["items"] = {k: v for k, v in sources["items"].items() if k not in absent}
+    out["kvco_hz_per_v"] = abs(float(kvco_hz_per_v))
+    return out
+
+
+def fallback_jitter(p, loop, sources, noise):
+    """(jitter_fs, by source, lock point) in fallback at the 200 MHz lock point (an estimate)."""
+    temp = float(p["temp_c"])
+    pt = loop.lock_points(temp, 1, refs=(200e6,))[0]
+    if pt["vd"] is None:
+        raise BenchError("no 200 MHz fallback lock point for the fallback jitter estimate")
+    g = linear.open_loop(p, pt["band"], pt["vd"], 200e6, temp, 1)
+    total, by = noise.jitter_fs(fallback_sources(sources, pt["kvco_hz_per_v"]), g, 1e4, 1e8)
+    return total, by, pt
 
 
 def main_lock():
@@ -159,6 +196,7 @@ def main_lock():
     print(f"bw_min_mhz = {bw_min / 1e6:.6g}")
     print(f"bw_max_mhz = {bw_max / 1e6:.6g}")
     print(f"cpu_total_s = {cpu_now() - c0:.1f}")
+    tias_cpu.report()
     return 0
 
 
@@ -178,6 +216,11 @@ def main():
     cpu["characterise"] = cpu_now() - c0
     for key, seconds in p["runs"]["cpu_s"].items():
         print(f"cpu_{key}_s = {seconds:.1f}")
+    c_osc = cpu_now()
+    table = characterise.osc_table(p["tuning"])
+    osc.write_table(table, work / "osc_table.csv")
+    osc.print_figures(osc.bench_figures(table, int(round(temp)), p["tuning"]["settle_check"]["f_hz"], float(p["vdd"])))
+    cpu["osc_figures"] = cpu_now() - c_osc
     net = p["network"]
     print(f"note: network fit R {net['r_p']:.0f}/{net['r_n']:.0f} ohm, C1 {net['c1_p'] * 1e12:.2f}/{net['c1_n'] * 1e12:.2f} pF, "
           f"C2 {net['c2_p'] * 1e12:.2f}/{net['c2_n'] * 1e12:.2f} pF, R_ct {net['r_ct']:.0f} ohm, C_f {net['c_f'] * 1e12:.2f} pF, "
@@ -232,10 +275,13 @@ def main():
         if res is None:
             print(f"note: jitter not estimated: {why}")
         else:
-            total, by = res
+            total, by, (total_fb, by_fb, pt_fb) = res
             figs["jitter_fs"] = total
+            figs["jitter_fallback_fs"] = total_fb
             for k, v in by.items():
                 print(f"note: jitter estimate from {k}: {v:.1f} fs")
+            print(f"note: fallback jitter estimate at band {pt_fb['band']} vd {pt_fb['vd']:.3f} V, Kvco "
+                  f"{pt_fb['kvco_hz_per_v'] / 1e6:.0f} MHz/V: " + ", ".join(f"{k} {v:.1f} fs" for k, v in by_fb.items()))
         cpu["noise"] = cpu_now() - c3
 
     if os.environ.get("TIAS_MODEL_RAMP", "1") != "0":
@@ -252,6 +298,7 @@ def main():
     for k, v in cpu.items():
         print(f"cpu_{k}_s = {v:.1f}")
     print(f"cpu_total_s = {sum(cpu.values()):.1f}")
+    tias_cpu.report()
     return 0
 
 

@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Oscillator bench (sign-off bench `osc`): the 8 bands' tuning curves at one corner, read settled.
+"""The oscillator group's tuning sweep: its deck, its stepped runs and its figures, read settled.
+
+The model bench (benches/model.py, through model.characterise) runs this sweep once a corner
+and prints the figures below; the file also runs by hand as a bench of its own (the same
+sweep and figures, under signoff's environment) and redraws the plot from a table.
 
 The deck is the oscillator group as it sits in Tias: vco (core), coil, varactor, bank,
 ctlbuf (centre-tap buffer) and bias, with the tank's real loads: div2 and outbuf with
@@ -43,17 +47,20 @@ Prints (name = number):
   osc_power_mw, amp_diff_v, ct_v, i_osc_ma  at band 3, vd 0.40 V, corner temperature
 Writes $SIGNOFF_DIR/osc_table.csv; --plot FILE draws the tuning curves; --table CSV --plot FILE
 draws them from a run's table without simulating (doc/plots/tuning_tt.png comes from the tt
-sign-off run's table that way).
+model bench's osc_table.csv that way).
 Exits non-zero when a run fails or a figure can't be measured.
 
 Importable: deck(header, netlist, band, vds, temp, prefix, bias=None), sweep(header, netlist,
 workdir, band, vds, temp) -> [(vd, f_hz)], sweep_full (adds swing, ct and supply current),
-point_ends(vds) (each point's reading time), bias_currents(header, netlist, workdir, temp).
+sweep_all (every band at each temperature and the settling check), figures and bench_figures
+(the figures above from a table), write_table / read_table (osc_table.csv), point_ends(vds)
+(each point's reading time), bias_currents(header, netlist, workdir, temp).
 """
 
 import argparse
 import concurrent.futures
 import csv
+import math
 import os
 import pathlib
 import re
@@ -65,6 +72,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from tias import cpu  # noqa: E402
 from tias import measure as m  # noqa: E402
 from tias import spice  # noqa: E402
 
@@ -352,6 +360,87 @@ def figures(table, temp_corner):
     return fig
 
 
+TABLE_COLUMNS = ["temp_c", "band", "vd_v", "f_ghz", "amp_diff_v", "ct_v", "i_osc_ma"]
+ORDER = ["f_low_ghz", "f_high_ghz", "overlap_min", "overlap_min_all", "dfdvd_sign", "dfdvd_sign_full",
+         "gain_min_ratio", "kvco_spread", "kvco_mhz_per_v", "kvco_max_mhz_per_v", "kvco_local_min_mhz_per_v",
+         "kvco_local_max_mhz_per_v", "step_min_mhz", "step_max_mhz", "span_steps_min", "span_steps_min_m40",
+         "span_steps_min_27", "span_steps_min_125"] + [f"swing_min_b{b}_v" for b in range(8)] + [
+         "swing_min_v", "settle_err_mhz", "f_ref_ghz", "osc_power_mw", "amp_diff_v", "ct_v", "i_osc_ma"]
+
+
+def sweep_temps(temp_corner):
+    """The sweep's temperatures: -40, 27, 125 C and the corner's own."""
+    return sorted(set(TEMPS) | {int(round(temp_corner))})
+
+
+def sweep_all(header, netlist, workdir, temps, temp_check, jobs=JOBS):
+    """Every band at each of temps (sweep_full on VDS) and the settling check at temp_check,
+    on `jobs` ngspice runs at once. Returns (table[(temp, band)] = rows, f_ref_hz)."""
+    table = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(jobs, 2))) as pool:
+        ref = pool.submit(settle_check, header, netlist, workdir, temp_check)
+        fut = {pool.submit(sweep_full, header, netlist, workdir, b, VDS, temp): (temp, b)
+               for temp in temps for b in range(8)}
+        for f in concurrent.futures.as_completed(fut):
+            table[fut[f]] = f.result()
+        return table, ref.result()
+
+
+def bench_figures(table, temp_corner, f_ref, vdd):
+    """figures() and the settling check's and the centre point's figures (CHECK: band 3,
+    vd 0.40 V, corner temperature): settle_err_mhz, f_ref_ghz, osc_power_mw (the group and
+    its 40 uA of bias), amp_diff_v, ct_v, i_osc_ma."""
+    fig = figures(table, temp_corner)
+    mid = [r for r in table[(temp_corner, CHECK[0])] if abs(r[0] - CHECK[1]) < 1e-9]
+    if len(mid) != 1:
+        raise BenchError(f"the table has no point at band {CHECK[0]}, vd {CHECK[1]} V, {temp_corner} C")
+    mid = mid[0]
+    if not (math.isfinite(f_ref) and f_ref > 0):
+        raise BenchError(f"the settling check read no frequency ({f_ref})")
+    fig["settle_err_mhz"] = abs(mid[1] - f_ref) / 1e6
+    fig["f_ref_ghz"] = f_ref / 1e9
+    fig["osc_power_mw"] = vdd * (mid[4] + 40e-6) * 1e3
+    fig["amp_diff_v"] = mid[2]
+    fig["ct_v"] = mid[3]
+    fig["i_osc_ma"] = mid[4] * 1e3
+    return fig
+
+
+def print_figures(fig):
+    for k in ORDER:
+        if k in fig:
+            print(f"{k} = {fig[k]:.6g}")
+
+
+def write_table(table, path):
+    with open(path, "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(TABLE_COLUMNS)
+        for (temp, b) in sorted(table):
+            for vd, f, amp, ct, i in table[(temp, b)]:
+                w.writerow([temp, b, f"{vd:.3f}", f"{f / 1e9:.5f}", f"{amp:.4f}", f"{ct:.4f}", f"{i * 1e3:.4f}"])
+
+
+def read_table(path):
+    """table[(temp, band)] = [(vd, f_hz, amp, ct, i_a)] from an osc_table.csv."""
+    table = {}
+    with open(path) as fh:
+        rd = csv.DictReader(fh)
+        if rd.fieldnames != TABLE_COLUMNS:
+            raise BenchError(f"{path}: columns {rd.fieldnames}, not {TABLE_COLUMNS}")
+        for row in rd:
+            try:
+                key = (int(row["temp_c"]), int(row["band"]))
+                table.setdefault(key, []).append((float(row["vd_v"]), float(row["f_ghz"]) * 1e9,
+                                                  float(row["amp_diff_v"]), float(row["ct_v"]),
+                                                  float(row["i_osc_ma"]) * 1e-3))
+            except (TypeError, ValueError):
+                raise BenchError(f"{path}: a row that is not numbers: {row}") from None
+    if not table:
+        raise BenchError(f"{path}: no rows")
+    return table
+
+
 def plot(table, temp_corner, path, corner):
     import matplotlib
     matplotlib.use("Agg")
@@ -372,7 +461,7 @@ def plot(table, temp_corner, path, corner):
     ax.set_ylabel("tank frequency (GHz)")
     others = ", ".join(f"{'dotted' if t == -40 else 'dash-dot' if t == 27 else 'dashed'} {t} C"
                        for t in sorted({t for t, _ in table}) if t != temp_corner)
-    ax.set_title(f"Tias oscillator tuning, {corner} (osc bench): solid {temp_corner} C" + (f", {others}" if others else ""),
+    ax.set_title(f"Tias oscillator tuning, {corner} (model bench's sweep): solid {temp_corner} C" + (f", {others}" if others else ""),
                  fontsize=8)
     ax.legend(fontsize=6, ncol=4)
     ax.grid(alpha=0.3)
@@ -389,12 +478,11 @@ def main():
     ap.add_argument("--corner", default="tt")
     a = ap.parse_args()
     if a.table:
-        table = {}
-        with open(a.table) as fh:
-            for row in csv.DictReader(fh):
-                key = (int(row["temp_c"]), int(row["band"]))
-                table.setdefault(key, []).append((float(row["vd_v"]), float(row["f_ghz"]) * 1e9, float(row["amp_diff_v"]),
-                                                  float(row["ct_v"]), float(row["i_osc_ma"]) * 1e-3))
+        try:
+            table = read_table(a.table)
+        except BenchError as e:
+            print(f"note: {e}", file=sys.stderr)
+            return 1
         if a.plot:
             plot(table, a.corner_temp, a.plot, a.corner)
         return 0
@@ -408,51 +496,22 @@ def main():
         print(f"note: {e} is not set", file=sys.stderr)
         return 2
     temp_corner = int(round(temp_corner))
-    temps = [int(t) for t in a.temps.split(",")] if a.temps else sorted(set(TEMPS) | {temp_corner})
+    temps = [int(t) for t in a.temps.split(",")] if a.temps else sweep_temps(temp_corner)
     _, notes = deck(header, netlist, 0, VDS, temp_corner, "probe")
     for n in notes:
         print(f"note: stand-in, {n}")
-    jobs = [(temp, b) for temp in temps for b in range(8)]
-    table = {}
-    cpu0 = os.times()
     try:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(JOBS, 2))) as pool:
-            ref = pool.submit(settle_check, header, netlist, work, temp_corner)
-            fut = {pool.submit(sweep_full, header, netlist, work, b, VDS, temp): (temp, b) for temp, b in jobs}
-            for f in concurrent.futures.as_completed(fut):
-                table[fut[f]] = f.result()
-            f_ref = ref.result()
-        with open(work / "osc_table.csv", "w", newline="") as fh:
-            w = csv.writer(fh)
-            w.writerow(["temp_c", "band", "vd_v", "f_ghz", "amp_diff_v", "ct_v", "i_osc_ma"])
-            for (temp, b) in sorted(table):
-                for vd, f, amp, ct, i in table[(temp, b)]:
-                    w.writerow([temp, b, f"{vd:.3f}", f"{f / 1e9:.5f}", f"{amp:.4f}", f"{ct:.4f}", f"{i * 1e3:.4f}"])
-        fig = figures(table, temp_corner)
-        mid = [r for r in table[(temp_corner, CHECK[0])] if abs(r[0] - CHECK[1]) < 1e-9][0]
-        fig["settle_err_mhz"] = abs(mid[1] - f_ref) / 1e6
-        fig["f_ref_ghz"] = f_ref / 1e9
-        fig["osc_power_mw"] = vdd * (mid[4] + 40e-6) * 1e3
-        fig["amp_diff_v"] = mid[2]
-        fig["ct_v"] = mid[3]
-        fig["i_osc_ma"] = mid[4] * 1e3
+        table, f_ref = sweep_all(header, netlist, work, temps, temp_corner)
+        write_table(table, work / "osc_table.csv")
+        fig = bench_figures(table, temp_corner, f_ref, vdd)
     except (BenchError, m.MeasureError) as e:
         print(f"note: bench failed: {e}", file=sys.stderr)
         return 1
-    cpu1 = os.times()
-    fig["cpu_min"] = ((cpu1.children_user - cpu0.children_user) + (cpu1.children_system - cpu0.children_system)) / 60
-    order = ["f_low_ghz", "f_high_ghz", "overlap_min", "overlap_min_all", "dfdvd_sign", "dfdvd_sign_full",
-             "gain_min_ratio", "kvco_spread", "kvco_mhz_per_v", "kvco_max_mhz_per_v", "kvco_local_min_mhz_per_v",
-             "kvco_local_max_mhz_per_v", "step_min_mhz", "step_max_mhz", "span_steps_min", "span_steps_min_m40",
-             "span_steps_min_27", "span_steps_min_125"] + [f"swing_min_b{b}_v" for b in range(8)] + [
-             "swing_min_v", "settle_err_mhz", "f_ref_ghz", "osc_power_mw", "amp_diff_v", "ct_v", "i_osc_ma", "cpu_min"]
-    for k in order:
-        if k in fig:
-            print(f"{k} = {fig[k]:.6g}")
+    print_figures(fig)
     if a.plot:
         plot(table, temp_corner, a.plot, os.environ.get("SIGNOFF_CORNER", ""))
+    cpu.report()
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -10,8 +10,10 @@ gives (or tools/devsim's, for the command line). The blocks are wired by the lev
 lines (levels/tias_analog.spice, inlined at the top of each deck, so its internal nodes can
 be driven and probed); no value of a circuit is typed here. Runs:
 
-  tuning      benches/osc.py's sweep(): each band's f(vd) at -40, 27, 125 C, vcm 0.50 V,
-              on the grid VD_GRID (the oscillator group with its real loads)
+  tuning      benches/osc.py's sweep_all(): each band's f(vd) at -40, 27, 125 C, vcm 0.50 V,
+              on the osc grid VD_GRID (the oscillator group with its real loads), and the
+              settling check (a 60 ns run of the whole group, band 3, vd 0.40 V): the model
+              bench's one oscillator sweep a corner, from which it also prints the osc figures
   fallback    the same deck with ctlbuf off and vn at vss: f against vp in the lock bands
               at the corner's temperature (the fallback tuning)
   cm          the same deck at vcm 0.50 -/+ CM_STEP in the 6 GHz band: the common-mode gain
@@ -32,7 +34,9 @@ be driven and probed); no value of a circuit is typed here. Runs:
 
 Keys of the parameter set:
   corner, vdd, temp_c, n_div, about, runs (what made each key, and CPU seconds)
-  tuning: temps_c, vd_v, vcm_v, f_hz{temp: [8 bands][points]} (a band not measured: null)
+  tuning: temps_c, vd_v, vcm_v, f_hz{temp: [8 bands][points]} (a band not measured: null);
+          from measure() also amp_diff_v, ct_v, i_osc_a (same shape: each point's swing,
+          centre tap, group current) and settle_check{band, vd_v, temp_c, f_hz, run}
   tuning_fallback: temp_c, vp_v, f_hz{band: [points]}
   cm_gain_hz_per_v
   pump: vd_v, i_up_vn_a, i_up_vp_a, i_dn_vp_a, i_dn_vn_a (magnitudes, A), i_off_a,
@@ -63,9 +67,10 @@ if str(ROOT) not in sys.path:
 sys.path.append(str(ROOT / "benches"))
 import osc  # noqa: E402  (benches/osc.py: the oscillator bench's sweep)
 from tias import measure as m  # noqa: E402
-from model.params import N_DIV, save  # noqa: E402
+from model.params import N_DIV, save, _tkey  # noqa: E402
 
-VD_GRID = [0.12, 0.19, 0.30, 0.45, 0.61, 0.66]      # both thresholds and the usable span's ends
+VD_GRID = list(osc.VDS)                             # the oscillator sweep's grid (benches/osc.py)
+VD_GRID_SHORT = [0.12, 0.19, 0.30, 0.45, 0.61, 0.66]    # the short benches': thresholds and the span's ends
 TEMPS = [-40, 27, 125]
 VP_FALLBACK = [0.15, 0.25, 0.40, 0.55, 0.70]        # vp in fallback (vd = vp)
 CM_STEP = 0.02
@@ -280,14 +285,53 @@ def measure_cm_gain(header, netlist, workdir, band, temp, vd=0.40):
     return (f[1] - f[0]) / (2 * CM_STEP)
 
 
-def measure_tuning(header, netlist, workdir, jobs, temps=TEMPS, bands=range(8)):
+def measure_tuning(header, netlist, workdir, jobs, temps=TEMPS, bands=range(8), vds=None):
+    """f(vd) of the bands at temps on vds (default VD_GRID_SHORT): the short benches' table."""
+    vds = list(VD_GRID_SHORT if vds is None else vds)
     table = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        fut = {pool.submit(osc.sweep, header, netlist, workdir, b, VD_GRID, t): (t, b) for t in temps for b in bands}
+        fut = {pool.submit(osc.sweep, header, netlist, workdir, b, vds, t): (t, b) for t in temps for b in bands}
         for f in concurrent.futures.as_completed(fut):
             table[fut[f]] = [row[1] for row in f.result()]
-    f_hz = {f"{float(t):g}": [table[(t, b)] if (t, b) in table else None for b in range(8)] for t in temps}
-    return {"temps_c": [float(t) for t in temps], "vd_v": VD_GRID, "vcm_v": osc.VCM, "f_hz": f_hz}
+    f_hz = {_tkey(t): [table[(t, b)] if (t, b) in table else None for b in range(8)] for t in temps}
+    return {"temps_c": [float(t) for t in temps], "vd_v": vds, "vcm_v": osc.VCM, "f_hz": f_hz}
+
+
+def measure_tuning_full(header, netlist, workdir, temp_corner, jobs):
+    """The oscillator sweep of the model bench: benches/osc.py's sweep_all, every band at
+    -40, 27, 125 C (and the corner's temperature) on VD_GRID, and its settling check at the
+    corner's temperature. The table keeps each point's swing, centre tap and supply current
+    beside f, so that the osc figures come from it (osc_table)."""
+    temps = osc.sweep_temps(temp_corner)
+    table, f_ref = osc.sweep_all(header, netlist, workdir, temps, int(round(temp_corner)), jobs)
+    out = {"temps_c": [float(t) for t in temps], "vd_v": list(VD_GRID), "vcm_v": osc.VCM}
+    for key, col in (("f_hz", 1), ("amp_diff_v", 2), ("ct_v", 3), ("i_osc_a", 4)):
+        out[key] = {_tkey(t): [[float(r[col]) for r in table[(t, b)]] for b in range(8)] for t in temps}
+    band, vd = osc.CHECK
+    out["settle_check"] = {"band": band, "vd_v": vd, "temp_c": float(int(round(temp_corner))), "f_hz": float(f_ref),
+                           "run": f"{osc.T_REF * 1e9:.0f} ns of the whole group (div15 and the bias cell in it)"}
+    return out
+
+
+def osc_table(tuning):
+    """table[(temp, band)] = [(vd, f_hz, amp_diff_v, ct_v, i_osc_a)] from a full tuning set
+    (measure_tuning_full), the form benches/osc.py's figures read. BenchError when a column
+    is missing or its lengths disagree."""
+    vd = tuning.get("vd_v")
+    need = ("f_hz", "amp_diff_v", "ct_v", "i_osc_a")
+    if not vd or any(k not in tuning for k in need):
+        raise BenchError(f"the tuning set lacks {[k for k in need if k not in tuning] or 'vd_v'}: not a full sweep")
+    table = {}
+    for temp in tuning["temps_c"]:
+        cols = [tuning[k].get(_tkey(temp)) for k in need]
+        if any(c is None or len(c) != 8 for c in cols):
+            raise BenchError(f"the tuning set has no 8 bands at {temp} C")
+        for band in range(8):
+            rows = [c[band] for c in cols]
+            if any(r is None or len(r) != len(vd) for r in rows):
+                raise BenchError(f"the tuning set's band {band} at {temp} C has not {len(vd)} points")
+            table[(int(round(temp)), band)] = [(float(v),) + tuple(float(r[k]) for r in rows) for k, v in enumerate(vd)]
+    return table
 
 
 def lock_bands(tuning, temp):
@@ -685,7 +729,7 @@ def measure(header, netlist, workdir, corner_name, jobs=1):
         comp, cpu["comp"] = f_comp.result()
         pfd, cpu["pfd"] = f_pfd.result()
     t0 = os.times()
-    tuning = measure_tuning(header, netlist, workdir, jobs)
+    tuning = measure_tuning_full(header, netlist, workdir, temp, jobs)
     t1 = os.times()
     cpu["tuning"] = (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
     bands = lock_bands(tuning, temp)
@@ -718,7 +762,8 @@ def measure(header, netlist, workdir, corner_name, jobs=1):
         levels["vpf_v"] = ladder["vpf_v"]
     levels["ladder"] = ladder
     p["levels"] = levels
-    p["runs"] = {"tuning": "benches/osc.py sweep(), every band at -40, 27, 125 C",
+    p["runs"] = {"tuning": "benches/osc.py sweep_all(): every band at -40, 27, 125 C on the osc grid, "
+                           "and the settling check (band 3, vd 0.40 V, corner temperature)",
                  "tuning_fallback": "osc deck, ctlbuf off, vn at vss, lock bands, corner temperature",
                  "cm_gain_hz_per_v": f"osc deck, band {mid}, vd 0.40 V, vcm 0.48 and 0.52 V",
                  "pump": "m_dc: bias + pump, .op with vp, vn held", "pfd": "m_pfd: PFD + pump, phase swept",
@@ -760,7 +805,7 @@ def measure_loop_inputs(header, netlist, workdir, band, jobs=1):
 
 def measure_lock_inputs(header, netlist, workdir, jobs=1):
     """The lock points' loop at the corner's temperature, for the short bench: every band at
-    vd 0.40 V, the bands that 196, 200 and 204 MHz land in swept over VD_GRID, the pump's
+    vd 0.40 V, the bands that 196, 200 and 204 MHz land in swept over VD_GRID_SHORT, the pump's
     currents and the ladder (m_dc), the control network (m_ac). No PFD, comparator,
     fallback or common-mode run: the linear loop needs none of them."""
     workdir = pathlib.Path(workdir)
@@ -776,12 +821,12 @@ def measure_lock_inputs(header, netlist, workdir, jobs=1):
         f40 = {b: fu.result()[0][1] for b, fu in coarse.items()}
         bands = sorted({min(f40, key=lambda b: abs(f40[b] - N_DIV * f_ref)) for f_ref in (196e6, 200e6, 204e6)})
         f_ac = pool.submit(measure_network, header, netlist, workdir, vdd, bands[len(bands) // 2])
-        sweeps = {b: pool.submit(osc.sweep, header, netlist, workdir, b, VD_GRID, temp) for b in bands}
+        sweeps = {b: pool.submit(osc.sweep, header, netlist, workdir, b, VD_GRID_SHORT, temp) for b in bands}
         rows = {b: [r[1] for r in fu.result()] for b, fu in sweeps.items()}
         pump, g_fb, ladder, cpu["dc"] = f_dc.result()
         net, cpu["network"] = f_ac.result()
     net["g_fallback"] = g_fb
-    tuning = {"temps_c": [temp], "vd_v": VD_GRID, "vcm_v": osc.VCM,
+    tuning = {"temps_c": [temp], "vd_v": VD_GRID_SHORT, "vcm_v": osc.VCM,
               "f_hz": {f"{temp:g}": [rows.get(b) for b in range(8)]}}
     levels = {"vd_hi_v": ladder["vd_hi_v"], "vd_lo_v": ladder["vd_lo_v"], "hyst_v": 0.0,
               "vcm_hi_v": ladder["vcm_hi_v"], "vcm_lo_v": ladder["vcm_lo_v"],

@@ -352,3 +352,97 @@ def test_flat_noise_over_a_known_band():
     big = lambda f: np.full(np.shape(f), 1000.0 + 0j)  # noqa: E731
     shaped, _ = noise.jitter_fs(flat, big, 1e4, 1e8)
     assert shaped == pytest.approx(math.sqrt(s0 * (1e8 - 1e4)) / (2 * math.pi * f0) * 1e15 / 1001, rel=1e-3)
+
+
+# ---------------------------------------------------------------- the model bench's oscillator sweep
+
+def _full_sweep(monkeypatch, tmp_path, temp_corner=27):
+    """measure_tuning_full on a stand-in for benches/osc.py's sweep_all: straight lines."""
+    osc = characterise.osc
+
+    def fake_sweep_all(header, netlist, workdir, temps, temp_check, jobs):
+        table = {(t, b): [(vd, 6.0e9 + 100e6 * (3.5 - b) - 500e6 * (vd - 0.40) + 1e6 * t, 0.6, 0.3, 3e-3)
+                          for vd in osc.VDS] for t in temps for b in range(8)}
+        return table, 6.0e9 + 50e6 + 1e6 * temp_check + 0.3e6
+
+    monkeypatch.setattr(osc, "sweep_all", fake_sweep_all)
+    return characterise.measure_tuning_full("h", "n", tmp_path, temp_corner, 1)
+
+
+def test_full_sweep_keeps_the_osc_grid_and_table(monkeypatch, tmp_path):
+    tuning = _full_sweep(monkeypatch, tmp_path)
+    assert tuning["vd_v"] == characterise.osc.VDS and tuning["temps_c"] == [-40.0, 27.0, 125.0]
+    table = characterise.osc_table(tuning)
+    fig = characterise.osc.bench_figures(table, 27, tuning["settle_check"]["f_hz"], 1.2)
+    assert fig["settle_err_mhz"] == pytest.approx(0.3)
+    assert fig["kvco_spread"] == pytest.approx(1.0) and fig["dfdvd_sign"] == -1
+    p = synthetic()
+    p["tuning"] = tuning
+    mparams.check(p)                                      # the finer grid drives the model
+    loop = linear.Loop(p)
+    for r in loop.lock_points(27.0, 0):
+        assert r["kvco_hz_per_v"] == pytest.approx(-500e6, rel=1e-3)
+    assert len(loop.span(0)) == 3 * 8 * 22
+    # a corner temperature off the three: its own table, and the figures at it
+    tuning = _full_sweep(monkeypatch, tmp_path, temp_corner=85)
+    assert tuning["temps_c"] == [-40.0, 27.0, 85.0, 125.0]
+    fig = characterise.osc.bench_figures(characterise.osc_table(tuning), 85, tuning["settle_check"]["f_hz"], 1.2)
+    assert fig["settle_err_mhz"] == pytest.approx(0.3)
+
+
+def test_osc_table_refuses_a_short_or_missing_column(monkeypatch, tmp_path):
+    tuning = _full_sweep(monkeypatch, tmp_path)
+    bad = json.loads(json.dumps(tuning))
+    del bad["amp_diff_v"]
+    with pytest.raises(characterise.BenchError):
+        characterise.osc_table(bad)
+    bad = json.loads(json.dumps(tuning))
+    bad["ct_v"]["125"][7] = bad["ct_v"]["125"][7][:-1]
+    with pytest.raises(characterise.BenchError):
+        characterise.osc_table(bad)
+    bad = json.loads(json.dumps(tuning))
+    bad["f_hz"]["-40"] = bad["f_hz"]["-40"][:7]
+    with pytest.raises(characterise.BenchError):
+        characterise.osc_table(bad)
+    with pytest.raises(characterise.BenchError):
+        characterise.osc_table(synthetic()["tuning"])        # a short table has no swing or current
+
+
+def _bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench3", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def test_fallback_noise_leaves_ctlbuf_out():
+    from model import noise
+    bench = _bench()
+    flat = {"kind": "ctrl", "f": [1e3, 1e9], "s": [1e-16, 1e-16]}
+    sources = {"f0_hz": 6e9, "kvco_hz_per_v": 700e6,
+               "items": {"ctlbuf": dict(flat), "filter_r": dict(flat),
+                         "vco": {"kind": "vco", "f": [1e3, 1e9], "s": [1e-14, 1e-14]}}}
+    fb = bench.fallback_sources(sources, -350e6)
+    assert sorted(fb["items"]) == ["filter_r", "vco"] and fb["kvco_hz_per_v"] == 350e6
+    assert sorted(sources["items"]) == ["ctlbuf", "filter_r", "vco"]           # the differential set is kept
+    zero = lambda f: np.zeros_like(np.asarray(f, float), dtype=complex)  # noqa: E731
+    _, by = noise.jitter_fs(sources, zero)
+    _, by_fb = noise.jitter_fs(fb, zero)
+    assert by_fb["filter_r"] == pytest.approx(by["filter_r"] / 2, rel=1e-6)   # half the gain
+    assert by_fb["vco"] == pytest.approx(by["vco"], rel=1e-9)
+    del sources["items"]["ctlbuf"]
+    with pytest.raises(bench.BenchError):
+        bench.fallback_sources(sources, 350e6)                 # nothing to leave out: a renamed source
+
+
+def test_fallback_jitter_on_the_synthetic_loop():
+    from model import noise
+    bench = _bench()
+    p = synthetic()
+    loop = linear.Loop(p)
+    flat = {"kind": "ctrl", "f": [1e3, 1e9], "s": [1e-16, 1e-16]}
+    sources = {"f0_hz": 6e9, "kvco_hz_per_v": 550e6, "items": {"ctlbuf": dict(flat), "filter_r": dict(flat)}}
+    total, by, pt = bench.fallback_jitter(p, loop, sources, noise)
+    assert pt["mode"] == 1 and pt["vd"] is not None and sorted(by) == ["filter_r"]
+    assert total == pytest.approx(by["filter_r"]) and total > 0

@@ -1,4 +1,4 @@
-"""The osc bench's step schedule, its bias stand-in and the parse of the bias currents."""
+"""The oscillator sweep (benches/osc.py): step schedule, bias stand-in, bias currents, figures, table."""
 import pathlib
 import sys
 
@@ -53,3 +53,75 @@ def test_bias_currents_refuse_a_missing_or_odd_value(tmp_path, monkeypatch):
     assert got == {"ib_vco": 2.0e-05, "ib_ctl": 2.1e-05, "ib_div2": 1.9e-05, "ib_out": 2.0e-05}
     assert osc.bias_currents("h.spice", net, tmp_path, 27) is got
     osc._BIAS.clear()
+
+
+def _lines(k=-500e6, step=100e6, temps=(-40, 27, 125)):
+    """A table of straight tuning lines: band b centred on 6 GHz + step (3.5 - b), slope k."""
+    return {(t, b): [(vd, 6.0e9 + step * (3.5 - b) + k * (vd - 0.40), 0.6 - 0.01 * b, 0.3, 3e-3) for vd in osc.VDS]
+            for t in temps for b in range(8)}
+
+
+def test_figures_known_lines():
+    fig = osc.bench_figures(_lines(), 27, 6.0e9 + 50e6 + 0.4e6, 1.2)
+    span = 500e6 * (osc.THR_HI - osc.THR_LO)
+    assert fig["dfdvd_sign"] == -1 and fig["dfdvd_sign_full"] == -1
+    assert fig["kvco_spread"] == pytest.approx(1.0)
+    assert fig["gain_min_ratio"] == pytest.approx(1.0)
+    assert fig["kvco_mhz_per_v"] == pytest.approx(500.0)
+    assert fig["span_steps_min"] == pytest.approx(span / 100e6)
+    assert fig["overlap_min"] == pytest.approx((span - 100e6) / 100e6)
+    assert fig["f_low_ghz"] == pytest.approx((6.0e9 - 350e6 - 0.21 * 500e6) / 1e9)
+    assert fig["f_high_ghz"] == pytest.approx((6.0e9 + 350e6 + 0.21 * 500e6) / 1e9)
+    assert fig["settle_err_mhz"] == pytest.approx(0.4)
+    assert fig["swing_min_v"] == pytest.approx(0.53)
+    assert fig["osc_power_mw"] == pytest.approx(1.2 * (3e-3 + 40e-6) * 1e3)
+
+
+@pytest.mark.parametrize("temp", [-40, 125])
+def test_figures_pick_the_worst_band_and_temperature(temp):
+    """A flat stretch in one band at one temperature (either end of the list) sets the ratios."""
+    table = _lines()
+    rows = table[(temp, 7)]
+    # between 0.32 and 0.40 V the gain halves: every point at or above 0.40 V 20 MHz higher
+    table[(temp, 7)] = [(vd, f + (20e6 if vd >= 0.40 - 1e-9 else 0.0), a, c, i) for vd, f, a, c, i in rows]
+    fig = osc.figures(table, 27)
+    assert fig["kvco_spread"] == pytest.approx(500 / 250)
+    assert fig["kvco_local_min_mhz_per_v"] == pytest.approx(250)
+    assert fig["dfdvd_sign"] == -1
+
+
+def test_figures_reversed_gain_and_missing_point():
+    table = _lines()
+    rows = table[(27, 2)]
+    table[(27, 2)] = [(vd, f + (60e6 if vd >= 0.55 - 1e-9 else 0.0), a, c, i) for vd, f, a, c, i in rows]
+    with pytest.raises(osc.BenchError):
+        osc.figures(table, 27)                     # a reversed local gain: the spread has no meaning
+    table = _lines()
+    table[(27, 3)] = [r for r in table[(27, 3)] if abs(r[0] - 0.40) > 1e-9]
+    with pytest.raises(osc.BenchError):
+        osc.bench_figures(table, 27, 6.0e9, 1.2)   # no centre point for the settling check
+    with pytest.raises(osc.BenchError):
+        osc.bench_figures(_lines(), 27, float("nan"), 1.2)
+
+
+def test_table_round_trip_and_garbled(tmp_path):
+    table = _lines(temps=(27,))
+    path = tmp_path / "osc_table.csv"
+    osc.write_table(table, path)
+    back = osc.read_table(path)
+    assert sorted(back) == sorted(table)
+    for key in table:
+        for a, b in zip(table[key], back[key]):
+            assert a == pytest.approx(b, rel=1e-4, abs=1e-4)
+    bad = tmp_path / "bad.csv"
+    bad.write_text(path.read_text().replace("0.40", "x.40", 1))
+    with pytest.raises(osc.BenchError):
+        osc.read_table(bad)
+    bad.write_text("temp_c,band,vd_v,f_ghz\n27,0,0.12,6.1\n")
+    with pytest.raises(osc.BenchError):
+        osc.read_table(bad)
+    bad.write_text(",".join(osc.TABLE_COLUMNS) + "\n")
+    with pytest.raises(osc.BenchError):
+        osc.read_table(bad)
+    with pytest.raises(FileNotFoundError):
+        osc.read_table(tmp_path / "none.csv")
