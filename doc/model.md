@@ -14,7 +14,7 @@ its inner nodes can be driven and probed); no circuit value is typed in the mode
 
 | key | run | what |
 |---|---|---|
-| tuning | benches/osc.py `sweep()` (the oscillator group with its real loads), every band at -40, 27 and 125 C, vd 0.12, 0.19, 0.30, 0.45, 0.61, 0.66 V at vcm 0.50 V | f(vd, T) of each band |
+| tuning | benches/osc.py `sweep_all()` (the oscillator group with its real loads; since 23 Dec 2026 the corner's one oscillator sweep, review K7), every band at -40, 27 and 125 C on the osc grid, vd 0.12, 0.15, 0.19, 0.25, 0.32, 0.40, 0.48, 0.55, 0.61, 0.66 V at vcm 0.50 V, and the 60 ns check of the whole group at band 3, vd 0.40 V | f(vd, T) of each band, with each point's swing, centre tap and group current; the osc figures |
 | tuning_fallback | the osc deck with ctlbuf off and vn at vss, vp 0.15 to 0.70 V, the lock bands at the corner's temperature | f(vp) in fallback |
 | cm_gain_hz_per_v | the osc deck at vd 0.40 V, vcm 0.48 and 0.52 V, the 6 GHz band | df/dvcm |
 | pump | m_dc: bias and pump, .op with vp and vn held, up or dn held high, over vd -0.1 to 1.0 V at vcm 0.50 V, and in fallback over vp 0 to 0.85 V with vn at vss; cm_up / cm_dn for I_off; trim codes 0, 8, 15 | each side's up and dn current, I_off, the trim step |
@@ -22,6 +22,17 @@ its inner nodes can be driven and probed); no circuit value is typed in the mode
 | levels | m_dc: the ladder's taps; m_comp: tunelim and cmwin with vd ramped 0.05-0.75-0.05 V and vcm 0.40-0.60-0.40 V (5 us ramps) | thresholds and hysteresis as the comparators trip, the window's levels, the presets |
 | pfd | m_pfd: the PFD (kit-buffered 50 ohm clocks, the real pump on its outputs), the phase swept by 50 ps a cycle over +-0.6 ns | the reset overlap t_overlap (up's width less the phase error), the lock sampler's window (ph_ok) |
 | network | m_ac: .ac of the control network as the level wires it (pump with up and dn low, filter, varactor, ctlbuf with the oscillator core, cmwin, tunelim; the pair's DC through 10 Mohm), 1 A into vp, then into vn | v(vp), v(w), v(vn), v(ct), fitted 5 kHz to 50 MHz |
+
+The oscillator's figures come from the same sweep (23 Dec 2026, design review K7: before,
+the bench `osc` swept the tuning a second time): the bench prints benches/osc.py's figures
+with that file's definitions (f_low_ghz, f_high_ghz, overlap_min, dfdvd_sign,
+dfdvd_sign_full, gain_min_ratio, kvco_spread, span_steps_min and its per-temperature forms,
+kvco_*, step_*, swing_min_*, settle_err_mhz, osc_power_mw) and writes osc_table.csv into
+its run folder, from which `benches/osc.py --table` draws the tuning plot. The rows
+osc_range_low, osc_range_high, band_overlap and the own rows osc_* read them (`model.*`);
+their figures are in doc/vco.md. The tuning table (p["tuning"]) is on that grid; the short
+benches (model_lock's measure_lock_inputs, the loop bench's measure_loop_inputs) keep the
+six-point grid 0.12, 0.19, 0.30, 0.45, 0.61, 0.66 V (VD_GRID_SHORT).
 
 The fit is the circuit that the plant uses: per node R in series with C1, C2 at the node
 (the loads of every block on it included), R_ct from vp to the varactors' node w with C_f
@@ -200,6 +211,65 @@ fallback_locked 1 and 1, jitter_fs 342.9 -> 348.0. The 3 to 6 % in Kvco and band
 from the tuning table: the earlier 15 ns points read the 0.11 to 0.16 V steps of this grid
 2 to 5 MHz short of settled (doc/vco.md, "The benches"), and the 6 ps steps read every
 frequency 0.3 % low, which moves the lock points 13 mV down the curve.
+
+Since the oscillator sweep moved into this bench (23 Dec 2026, commit 2a9c0f0, schematic,
+`signoff sim signoff/tias.toml model --corner C` by hand; the same cells throughout). CPU
+in seconds of one core (cpu_s, the whole bench, tias.cpu; the parts are its cpu_*_s):
+
+| run | tt | slow | fast |
+|---|---|---|---|
+| cpu_s (whole bench) | 1520 | 1228 | 1328 |
+| characterisation: tuning, fallback and cm, PFD, comparators, dc, .ac | 754, 92, 87, 23, 24, 4 | 782, 67, 78, 17, 15, 5 | 817, 92, 76, 18, 19, 5 |
+| noise (tt), ramp runner, plant, linear | 258, 264, 9, 2 | -, 255, 8, 1 | -, 286, 11, 2 |
+| run (UTC, 23 Dec) | 00:59-01:29 | 01:06-01:30 | 01:34-01:56 |
+
+The bench `osc` no longer runs: the merged bench at tt costs 1520 s against 2067 s for
+the two benches before on the same cells (the model bench 1279 s and the bench `osc` 788
+s, both run at 00:41 UTC). The sweep itself costs 245 s more than the model's former
+six-point sweep (754 against 509 s): its grid keeps the points that the own rows read near
+both thresholds (0.15, 0.25, 0.55 V); a coarser grid would change kvco_spread and
+gain_min_ratio, which are defined between neighbouring points of this grid. Where the rest
+goes: the logic's ramp runner (264 s at tt) and the noise estimate (258 s, tt only) are
+other parts' to cut; the PFD run 87 s, fallback and common mode 92 s (four fallback bands
+of 116 ns and two 20 ns runs), comparators and dc 47 s. A trial of ngspice's KLU solver on
+one sweep (band 3, 27 C, tt; `.options klu`) read the same frequencies within 2 kHz and
+took 35.2 s of CPU against 33.7 s with the default solver: not taken. Against the aim of
+about 20 minutes a corner: 25.3 (tt), 20.5 (slow), 22.1 (fast); without the ramp runner and
+the noise estimate, 16.6, 16.2 and 17.3.
+
+Model figures of these runs (bench model; the linear loop on the ten-point tuning table):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| bw_mhz (nearest its limits) / pm_deg (least), lock points and span | 1.293 / 46.692 | 0.826 / 40.662 | 1.140 / 37.417 |
+| bw at the lock points, least / most (MHz) | 3.97 / 4.08 | 3.45 / 3.88 | 3.99 / 4.20 |
+| pm at the lock points (deg) | 63.4 | 64.1 | 61.6 |
+| bw over lock points and span, most (MHz) | 4.38 | 4.81 | 4.41 |
+| fallback at the lock points: least bw (MHz) / least pm (deg) | 2.09 / 56.99 | 1.86 / 58.86 | 2.12 / 52.49 |
+| fallback over lock points and span: least bw (MHz) / least pm (deg) | 0.87 / 36.17 | 0.52 / 28.77 | 0.80 / 28.40 |
+| fallback_locked / diff_locked | 1 / 1 | 1 / 1 | 1 / 1 |
+| jitter_fs / jitter_fallback_fs (estimates, tt only) | 341 / 329 | - / - | - / - |
+| ramp_searches / ramp_relock_us | 0 / 0.565 | 0 / 0.62 | 0 / 0 |
+
+Before the change, at tt on the same cells (00:41 run, the six-point table): bw_mhz 1.341,
+pm_deg 47.61, lock points bw 3.78 to 3.86 MHz and pm 63.28 deg, fallback_locked 1, jitter_fs
+333.3 (estimate). The finer table moves the model's gain to the local slope between
+closer points: bw_mhz 1.341 -> 1.293 and pm_deg 47.61 -> 46.69 (least over the span), lock
+points 3.78-3.86 -> 3.97-4.08 MHz, jitter_fs 333.3 -> 341.0 (the lock point's Kvco). The
+bench `model_lock` keeps its six-point grid: `signoff sim signoff/tias.toml model_lock
+--corner tt` (23 Dec 01:40-01:43) gives pm_deg 63.278 and bw 3.781 to 3.859 MHz, the
+figures of the six-point table above, in 133 s of CPU. At fast the ramp made no drift
+step, so ramp_relock_us reads 0 from no relock (design review K3; the ramp runner is another
+part's).
+
+Fallback's settling, a design run (not taken into the bench): the fallback tuning of band 3
+at tt (model.characterise's measure_fallback_tuning on the tt run's header and cells,
+23 Dec 01:50), its points read at the bench's schedule, at half of it and at 30 ns a point
+(40 ns the first): the half schedule reads within 0.17 MHz of the long one after each step,
+the bench's within 0.03 MHz; the first point (20 ns from the operating point) 0.56 MHz
+below the long run in both. With ctlbuf off and vn held, a vp step does not move the centre
+tap, so fallback settles sooner than the differential sweep; the half schedule would save
+about 7 s of CPU a band (28 s a corner).
 
 The circuit fault (tests/faults/filter_c1_one_plate.patch: all but one of vp's C1 plates on
 a mistyped node) was run by hand at tt on a patched copy: model_lock.pm_deg 37.2 deg

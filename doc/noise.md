@@ -123,6 +123,37 @@ band) below about 500 kHz; the filter resistors and ctlbuf from there to about 1
 bandwidth); ctlbuf alone above that: its output noise on the centre tap stays broad up to
 100 MHz, a few dB above the oscillator's own noise there.
 
+## Fallback mode (jitter_fallback_fs, an estimate)
+
+The model bench prints at tt, beside jitter_fs, `jitter_fallback_fs`: the datasheet's
+fallback column (review K6). No run of its own: it takes the sources that `measure()` made
+for jitter_fs (the differential lock point at 200 MHz) and
+- leaves out ctlbuf's source (item `ctlbuf`): in fallback ctlbuf is off (the centre tap at
+  vss), so its output noise is absent;
+- converts the control-voltage sources with the fallback tuning's gain at the fallback
+  lock point of 200 MHz (model.linear's lock point in mode 1, the fallback table);
+- shapes every source with the fallback loop gain G(f) (`model.linear.open_loop` in mode 1:
+  the vp side alone, the fallback pump currents, H_ctn = 0).
+Kept as measured in differential mode (not remeasured in fallback): the oscillator's own
+noise and ISF (in fallback its core runs with the centre tap at vss); the filter resistors
+of both nodes (vn is held at vss in fallback, so its side's resistor reaches the varactor
+less: this leans high); the core's tail through the centre tap (leans high: ct is held);
+the edge paths; and the pump's noise referred through 2 Icp (in fallback one side pumps
+through Icp, so with uncorrelated sides its referred noise could be up to 1.4 times the
+figure used: this leans low, on a source of 94 fs). Code: `benches/model.py`
+(`fallback_sources`, `fallback_jitter`); tests in tests/test_model.py.
+
+Figures (ESTIMATES; model bench, `signoff sim signoff/tias.toml model --corner tt`, by hand,
+23 Dec 2026, 00:59-01:29 UTC, schematic): jitter_fs 341 fs (differential, band 3 at its
+200 MHz lock point), jitter_fallback_fs **329 fs rms** (10 kHz to 100 MHz), at the fallback
+lock point band 3, vd 0.452 V, Kvco -702 MHz/V, against 1500 fs. By source in fallback
+(fs): filter_r 250, vco 137, pump 94, varactor_r 84, div15 67, pfd 59, refbuf 37,
+vco_tail_ct 37, div2 26, pump_idle 5; ctlbuf's 187 fs of the differential estimate is
+absent. The fallback loop is narrower (2.09 to 2.16 MHz at the lock points against 3.97 to
+4.08 MHz, same run), so the filter resistors' and the oscillator's noise are held less and
+rise; the reference-side sources (pump, edges) fall with the narrower band. No cost: about
+0.1 s of CPU on the sources already measured.
+
 ## Tests
 
 `tests/test_noise.py`: a flat source and a 1/f^2 source integrated over a known band

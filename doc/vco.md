@@ -5,8 +5,9 @@ Every figure here is from the schematic netlists (no block is drawn) and names i
 design run with tools/devsim. The README's table comes from the sign-off run of CI.
 
 Cells: `coil`, `vco`, `varactor` (both sides in one cell), `bank`; `ctlbuf` is another
-block's. Benches: `benches/osc.py` (sign-off bench `osc`), `benches/vco.py` (sign-off bench
-`vco`). Plan: Tias architecture, sections 2, 4, 5, 6; design review L4 to L7, L12, L14,
+block's. Benches: `benches/osc.py` (the oscillator sweep: its deck, stepped runs and
+figures; since 23 Dec 2026 run once a corner by the sign-off bench `model`, which prints its
+figures), `benches/vco.py` (sign-off bench `vco`). Plan: Tias architecture, sections 2, 4, 5, 6; design review L4 to L7, L12, L14,
 V1, V2.
 
 ## Ports
@@ -76,8 +77,18 @@ core's headroom shrinks step by step): the first point settles 20 ns, each next 
 after a 0.08 V step and 4 ns less per e-fold of a smaller step (15.1 ns after 0.03 V), then
 a 1.5 ns window. Trapezoidal steps of at most 6 ps. Grid: 0.12, 0.15, 0.19, 0.25, 0.32,
 0.40, 0.48, 0.55, 0.61, 0.66 V. A 60 ns run of the whole group (div15 and the bias cell in
-it, same step) at band 3, vd 0.40 V checks the stepped reading (settle_err_mhz). The model
-bench (model/characterise.py) and the pump bench use the same deck and sweep.
+it, same step) at band 3, vd 0.40 V checks the stepped reading (settle_err_mhz). The pump,
+vco, cmrr, div and outbuf benches use the same deck.
+
+The sweep moved (23 Dec 2026, design review K7: the tuning was swept twice a corner, by the
+bench `osc` and again by the model bench on a coarser grid): the sign-off bench `model`
+(benches/model.py, through model.characterise's measure()) now runs `osc.sweep_all` once a
+corner on this grid (every band at -40, 27 and 125 C, and the 60 ns check at the corner's
+temperature), feeds the model's tuning table from it, prints the figures below with
+benches/osc.py's definitions, and writes osc_table.csv into its run folder. The bench `osc`
+is no longer in signoff/tias.toml; the rows osc_range_low, osc_range_high, band_overlap and
+the own rows osc_* read `model.*`. `python3 benches/osc.py` still runs the same sweep by
+hand under signoff's environment.
 
 Why a point needs 19 ns (design runs, `benches/dev/osc_settle.py` with a trace of
 frequency, ct and the core's current after each step, band 3, vd 0.32 -> 0.40 -> 0.48 ->
@@ -176,6 +187,34 @@ sat 0.08 % low.
 
 The plot (doc/plots/tuning_tt.png) is drawn with `--table` from the tt run's table.
 
+Since the sweep moved, from the model bench: `signoff sim signoff/tias.toml model --corner C`
+(by hand, 23 Dec 2026, schematic, the cells of commit 2a9c0f0; tt 00:59-01:29 UTC, slow
+01:06-01:30, fast 01:34-01:56). At tt the bench `osc` ran on the same cells before the
+change (`signoff sim signoff/tias.toml osc --corner tt`, 00:41-00:56 UTC): its osc_table.csv
+and every figure are identical to the model bench's (the same decks, the same readings).
+
+| figure (model bench) | tt | slow | fast |
+|---|---|---|---|
+| f_low_ghz / f_high_ghz (rows osc_range_low, osc_range_high) | 5.456 / 6.537 | 5.319 / 6.510 | 5.525 / 6.474 |
+| overlap_min (row band_overlap) / overlap_min_all | 1.210 / 1.087 | 0.920 / 0.920 | 1.517 / 1.151 |
+| dfdvd_sign / dfdvd_sign_full | -1 / -1 | -1 / -1 | -1 / -1 |
+| gain_min_ratio (row osc_gain_min, at least 0.33) | 0.320 | 0.014 | 0.332 |
+| kvco_spread (row osc_kvco_spread, at most 1.9) | 3.12 | 3.04 | 3.72 |
+| local gain, least / largest (MHz/V) | 251 / 783 | 290 / 882 | 199 / 741 |
+| band mean gain, least / largest (MHz/V) | 589 / 677 | 570 / 689 | 553 / 663 |
+| step_min_mhz / step_max_mhz | 104.4 / 126.3 | 112.5 / 145.1 | 87.9 / 108.0 |
+| span_steps_min (-40 / 27 / 125 C), row osc_span_steps at least 1.6 | 2.23 / 2.22 / 2.14 | 1.92 / 1.94 / 1.96 | 2.53 / 2.46 / 2.17 |
+| swing_min_b0..b7_v | 0.705 0.675 0.641 0.612 0.575 0.548 0.518 0.496 | 0.682 0.640 0.595 0.555 0.504 0.464 0.421 0.382 | 0.740 0.719 0.694 0.675 0.647 0.632 0.615 0.603 |
+| settle_err_mhz (row osc_settle, at most 1) | 0.82 | 0.34 | 0.09 |
+| f_ref_ghz (60 ns run, band 3, vd 0.40 V) | 6.0291 | 5.9345 | 6.0195 |
+| osc_power_mw | 4.52 | 3.82 | 5.47 |
+| cpu_tuning_s (the sweep, its bias points and the check) | 754 | 782 | 817 |
+
+Rows from these runs: osc_range_low, osc_range_high, band_overlap, osc_dfdvd_negative,
+osc_dfdvd_full, osc_span_steps and osc_settle met at every corner; osc_gain_min missed at tt
+(0.320) and slow (0.014), met at fast (0.332); osc_kvco_spread missed at every corner (3.04
+to 3.72 against 1.9). The causes and attempts are below.
+
 ## Rows not met, and the attempts
 
 Every attempt below is a design run (tools/devsim or the same bench with its cells edited
@@ -254,7 +293,7 @@ wcs, -40 C, TIAS_VCO_OWN_ONLY=1): I_ref 6 % higher (R_ref 36.2 um long against 3
 gm_margin 1.938 against 1.915 and 2.83 to 2.90 mA: the margin grows by a fifth of the
 current's step, so 2 would need about 25 % more current, past the 4.0 mA at fast. Not met.
 
-CPU (cpu_min, one core, the sign-off runs above): 14.9 at tt, 14.1 at slow, 13.9 at fast,
+CPU (cpu_min, one core, the 22 Dec sign-off runs above): 14.9 at tt, 14.1 at slow, 13.9 at fast,
 against 30 to 34 before and the 10 minutes asked. Where it goes: 24 transients of 179 ns
 (20 ns and nine settled points) at about 0.17 s of CPU a nanosecond, plus the 60 ns check.
 Cut: the step 3 -> 6 ps (x 0.57 a nanosecond), the bias cell's devices out of the sweeps
@@ -263,14 +302,18 @@ point 25 -> 20 ns. What is left: the settling of the group itself (above) and th
 loads, div2 and outbuf, about 45 % of a nanosecond's CPU (design runs: a 30 fF stand-in for
 div2 moved band 3 by +15 MHz, for outbuf by -9 MHz, so neither is a stand-in). A faster
 V/R reference in the core (A1's 0.2 pF) and a smaller time constant at the bank's off
-nodes would shorten the step; both are other cells' owners' to weigh.
+nodes would shorten the step; both are other cells' owners' to weigh. Since the sweep moved into the model bench it is
+its cpu_tuning_s (the 24 sweeps, the bias operating points and the 60 ns check): 754 s at
+tt (23 Dec 00:59 run), against 788 s for the bench `osc` and 509 s for the model's own
+coarser sweep before (00:41 runs, same cells); doc/model.md, "Cost", has the bench's whole.
 
 ## How to run
 
 ```
-signoff sim signoff/tias.toml osc --corner tt     # about 15 min of one core (cpu_min)
+signoff sim signoff/tias.toml model --corner tt   # the oscillator sweep and the model: about 25 min of one core at tt
 signoff sim signoff/tias.toml vco --corner tt     # about 3 min
 signoff sim signoff/tias.toml cmrr --corner tt -j 2  # 10 samples, about 10.5 min of one core
-python3 benches/osc.py --table build/signoff/tias.sim.osc/spec/osc/tt/osc_table.csv \
+python3 benches/osc.py --table build/signoff/tias.sim.model/spec/model/tt/osc_table.csv \
     --plot doc/plots/tuning_tt.png --corner tt --corner-temp 27     # redraws the plot
+make osc      # the model bench at tt into build/signoff/tias.sim.model, then the plot as above
 ```
