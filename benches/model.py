@@ -30,9 +30,12 @@ The model's figures:
   jitter_fallback_fs  at tt, the same sources in fallback mode less ctlbuf's (off in
                       fallback), shaped by the fallback loop at its 200 MHz lock point with
                       the fallback tuning's gain (an estimate; no run of its own)
-  ramp_searches, ramp_relock_us
-                      the logic's closed-loop runner (benches/logic/run.py --case ramp) with
-                      this corner's parameter set
+  ramp_steps_min, ramp_searches, ramp_relock_us
+                      the logic's closed-loop ramp runner (benches/logic/run.py --case ramp:
+                      the verilated RTL around the plant) with this corner's parameter set:
+                      the least drift steps over the ramp starts, the searches over all of
+                      them, the worst relock over every step (not printed when no ramp
+                      stepped)
   cpu_*_s             CPU seconds of each part (ngspice children and this process);
                       cpu_s the whole bench's (tias.cpu)
 
