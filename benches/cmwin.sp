@@ -47,6 +47,7 @@ let d = 0
 let e = 0
 let f = 0
 let g = 0
+let ok = 1
 * sensed against true vcm (sensed minus the mean of the two sensed references, which
 * should equal vcm less the window's centre, 0.50 V x vdd/1.2)
 op
@@ -80,8 +81,15 @@ while k < 5
   let a = vdl[k]
   alter vvd dc = a
   dc vcm 0.40 0.60 0.0005
+  let thi = 0
+  let tlo = 0
   meas dc thi when v(cm_hi)=0.6 rise=1
   meas dc tlo when v(cm_lo)=0.6 fall=1
+* a trip that the sweep did not find voids the figure
+  if thi <= 0.40 or tlo <= 0.40
+    let ok = 0
+    echo "cmwin: vd $&a: a trip point is missing (thi $&thi tlo $&tlo)"
+  end
   let c = (thi - 0.52*vnorm)*1e3
   let d = (tlo - 0.48*vnorm)*1e3
   echo "vd $&a trip_hi_err_mv $&c trip_lo_err_mv $&d"
@@ -94,7 +102,9 @@ while k < 5
   let k = k + 1
 end
 echo "sense_err_max_mv = $&serrmax"
-echo "trip_err_max_mv = $&errmax"
+if ok > 0
+  echo "trip_err_max_mv = $&errmax"
+end
 op
 let iq = -i(vdd)*1e6
 echo "i_vdd_ua = $&iq"
