@@ -30,22 +30,30 @@ source, so one run holds several phase offsets (and trim codes), each cycle meas
 5. Fallback (fallback pin high: vn held at vss by the filter, window off): net charge into
    vp a pulse pair at zero offset at vp 0.19, 0.30, 0.45 and 0.61 V, and its equivalent
    static phase (charge over the charge a picosecond of offset moves, measured at vp 0.45 V).
+   Then the spur in fallback: vp at vd_lock (vn at vss), the feedback edge at the offset of
+   zero charge there (the four points' static phases interpolated), trim code 8, 12 cycles,
+   the last 9 analysed as in 3. (vd = vp - vn, the same Kvco: the oscillator sees vd in both
+   modes).
 
 6. Ceiling on vn (review S1): up held high and dn low (as when fb has stopped), from the search
    preset (vp 0.70, vn 0.30 V x vdd/1.2) for 1.2 us, at the corner's temperature and at -40 C
    (at the slow corner, the slow-cold crossing): vn's held level (its mean over the last 200 ns)
    and its highest value on the way (the ceiling's comparator toggles while C1 charges).
 
-Prints (name = number): kvco_mhz_per_v, vd_lock_v, band_lock, trim_code, static_phase_ps
+0. Loads: when the netlist's pump is an extraction (its subcircuit holds capacitors), the
+   capacitance on each side's inner nodes (LOAD_NODES), coupling included.
+
+Prints (name = number): load_dmn_ff .. load_vcgp_ff (0., extraction only), kvco_mhz_per_v, vd_lock_v, band_lock, trim_code, static_phase_ps
 (the largest |static phase| of vd_lock, 0.12 and 0.66 V; the stretch row's figure),
 static_phase_lock_ps, static_phase_012_ps, static_phase_066_ps, q_per_ps_fc, spur_dbc (the
 largest harmonic), spur_k1_dbc..spur_k5_dbc, window_events (cycles of the spur run with
 cm_dn or cm_up high), window_pull_fc (the common-mode charge a cycle into each node in the
 balance run at vd_lock, window quiet, less that of the spur run: the window's pull toward the
 centre, positive when right), vcm_start_v, q_fb_019_fc .. q_fb_061_fc, fallback_phase_ps (largest |equivalent
-static phase| of the four), vn_ceil_v and vn_ceil_peak_v (6., corner temperature),
+static phase| of the four), spur_fallback_dbc (the largest harmonic in fallback; printed, no
+row), spur_fb_k1_dbc..spur_fb_k5_dbc, fb_offset_lock_ps, vp_fb_drift_mv, vn_ceil_v and vn_ceil_peak_v (6., corner temperature),
 vn_ceil_cold_v and vn_ceil_cold_peak_v (6., -40 C), vn_ceil_ratio (the larger held level over
-vdd; row pump_vn_ceiling), cpu_s. Exits non-zero when a run fails or a figure can't be
+vdd; row pump_vn_ceiling), cpu_s (tias.cpu: the bench and its ngspice runs). Exits non-zero when a run fails or a figure can't be
 measured.
 
 With --window it runs only the window's pull at vd 0.40 V (trim code 8, zero offset; five
@@ -69,6 +77,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+import tias.cpu  # noqa: E402
 from tias import measure as m  # noqa: E402
 import osc  # noqa: E402
 
@@ -88,6 +97,47 @@ HARMONICS = 5
 # can end in a step of about 1e-23 s (the sum of the steps a few ulps short of the end), which the
 # extracted pump's netlist fails to converge in ("timestep too small" at the last time point)
 END_PAD = 0.5e-9 + 3.3e-12
+
+
+# the pump's inner nodes of its two sides (vn side, vp side): the dummies, the up source's and dn
+# sink's drains (vn side) against the up sink's and dn source's (vp side), the cascodes' gates
+LOAD_NODES = ("dmn", "dmp", "yup", "yun", "ydn", "ydp", "vcgn", "vcgp")
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(text):
+    """A SPICE number (1.5e-15, 5f, 2.2p, 1meg) in SI units; raise on anything else."""
+    got = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
+    if not got:
+        raise BenchError(f"not a number: {text!r}")
+    return float(got.group(1)) * SUFFIX.get(got.group(2) or "", 1.0)
+
+
+def pump_loads(netlist_text, nodes=LOAD_NODES):
+    """Capacitance (F) that the pump subcircuit's own capacitors put on each of `nodes` (a coupling
+    capacitor counts on both its nets), or None when the subcircuit has no capacitor (the schematic).
+    Raise when there is no pump subcircuit or a capacitor line can't be read."""
+    text = re.sub(r"\n\+", " ", netlist_text)
+    body = None
+    for part in re.split(r"(?im)^\s*\.subckt\s+", text)[1:]:
+        if part.split(None, 1)[0].lower() == "pump":
+            body = re.split(r"(?im)^\s*\.ends\b", part, maxsplit=1)[0]
+            break
+    if body is None:
+        raise BenchError("no pump subcircuit in the netlist")
+    loads, count = dict.fromkeys(nodes, 0.0), 0
+    for ln in body.split("\n")[1:]:
+        w = ln.split()
+        if not w or not w[0][0] in "cC":
+            continue
+        if len(w) < 4:
+            raise BenchError(f"pump: a capacitor line can't be read: {ln.strip()!r}")
+        value = spice_number(w[3])
+        count += 1
+        for n in {w[1].lower(), w[2].lower()}:
+            if n in loads:
+                loads[n] += value
+    return loads if count else None
 
 
 DUMMY_VD = [0.12, 0.19, 0.30, 0.40, 0.50, 0.61, 0.66]   # differential mode, the window's centre
@@ -328,27 +378,25 @@ def ceiling(work, header, netlist, vdd, temp):
     """(held level, highest value) of vn with up held high, V."""
     name = f"stuck_t{int(round(temp))}".replace("-", "m")
     (pathlib.Path(work) / f"{name}.txt").unlink(missing_ok=True)
-    _, cpu = ngspice(work, name, stuck_deck(header, netlist, vdd, temp, f"{name}.txt"))
+    ngspice(work, name, stuck_deck(header, netlist, vdd, temp, f"{name}.txt"))
     d = m.read_wrdata(pathlib.Path(work) / f"{name}.txt", ["vnn"])
     t, v = d["time"], d["vnn"]
     if t[-1] < STUCK_T - 1e-12:
         raise BenchError(f"{name}: the run ended at {t[-1]:.4g} s")
     grid = np.linspace(STUCK_T - STUCK_AVG, STUCK_T, 2001)
     held = float(np.trapezoid(np.interp(grid, t, v), grid) / STUCK_AVG)
-    return held, float(np.max(v)), cpu
+    return held, float(np.max(v))
 
 
 class Runner:
     def __init__(self, header, netlist, work, vdd):
         self.header, self.netlist, self.work, self.vdd = header, netlist, pathlib.Path(work), vdd
-        self.cpu = 0.0
 
     def run(self, name, vp0, vn0, offsets, codes, fallback=False):
         out = f"{name}.txt"
         (self.work / out).unlink(missing_ok=True)
         text, _ = loop_deck(self.header, self.netlist, self.vdd, vp0, vn0, offsets, codes, fallback, out)
-        _, cpu = ngspice(self.work, name, text)
-        self.cpu += cpu
+        ngspice(self.work, name, text)
         d = m.read_wrdata(self.work / out, ["iap", "ian", "vpp", "vnn", "cmd", "cmu"])
         keep = np.concatenate([[True], np.diff(d["time"]) > 0])     # a breakpoint's repeated time point
         return {k: v[keep] for k, v in d.items()}
@@ -433,6 +481,44 @@ def oscillator_gain(header, netlist, work, temp):
     return vd, kv, band
 
 
+def trim_and_balance(r, vcm0, vd_lock, fig):
+    """Step 2: the trim code nearest zero net charge at vd_lock, and the static phase (s) with it at
+    vd_lock, 0.12 and 0.66 V; figures into fig. Returns (code, {tag: static phase}, the common-mode
+    charge a cycle of the quiet balance run at vd_lock)."""
+    vp0, vn0 = vcm0 + vd_lock / 2, vcm0 - vd_lock / 2
+    # cycle 0 settles; 1-2 at -OFFS, 3-4 at +OFFS (code 8); 5 settles after the code change, 6 at +OFFS (code 12)
+    offs = [-OFFS, -OFFS, -OFFS, OFFS, OFFS, OFFS, OFFS]
+    codes = [8, 8, 8, 8, 8, 12, 12]
+    d = r.run("trim", vp0, vn0, offs, codes)
+    q_m = diff_charge(d, [1, 2])
+    q_p = diff_charge(d, [3, 4])
+    q_p12 = diff_charge(d, [6])
+    slope = (q_p - q_m) / (2 * OFFS)              # C a second of offset (negative: ref leads -> up)
+    if slope >= 0:
+        raise BenchError(f"net charge does not fall as the reference leads ({q_m:.3g}, {q_p:.3g} C)")
+    q0_8 = (q_m + q_p) / 2
+    per_code = (q_p12 - q_p) / 4                  # trim legs add to the up source: charge falls with code
+    if per_code >= 0:
+        raise BenchError(f"trim code 12 does not add up charge ({q_p:.3g} -> {q_p12:.3g} C)")
+    code = int(min(15, max(0, round(8 - q0_8 / per_code))))
+    fig["trim_code"] = code
+    fig["q_per_ps_fc"] = slope * 1e-12 * 1e15
+    fig["q_diff_code8_fc"] = q0_8 * 1e15
+    sp = {}
+    for tag, vd in (("lock", vd_lock), ("012", 0.12), ("066", 0.66)):
+        d = r.run(f"bal_{tag}", vcm0 + vd / 2, vcm0 - vd / 2, [-OFFS] * 3 + [OFFS] * 2, [code] * 5)
+        qm, qp = diff_charge(d, [1, 2]), diff_charge(d, [3, 4])
+        s = (qp - qm) / (2 * OFFS)
+        if s >= 0:
+            raise BenchError(f"vd {vd}: net charge does not fall as the reference leads")
+        sp[tag] = -((qm + qp) / 2) / s
+        fig[f"static_phase_{tag}_ps"] = sp[tag] * 1e12
+        if tag == "lock":
+            q_cm_quiet = float(np.mean([sum(cycle_charge(d, k)) / 2 for k in (1, 2, 3, 4)]))
+    fig["static_phase_ps"] = max(abs(v) for v in sp.values()) * 1e12
+    return code, sp, q_cm_quiet
+
+
 def window_only(header, netlist, work, vdd):
     """The short form (--window): the window's pull at vd 0.40 V, for the planted fault."""
     r = Runner(header, netlist, work, vdd)
@@ -443,7 +529,7 @@ def window_only(header, netlist, work, vdd):
     vcm = WINDOW_HI * vdd / 1.2 + 0.03
     d = r.run("win_high", vcm + vd / 2, vcm - vd / 2, [0.0] * 6, [8] * 6)
     q_win = float(np.mean([sum(cycle_charge(d, k)) / 2 for k in (2, 3, 4, 5)]))
-    return {"window_pull_fc": (q_quiet - q_win) * 1e15, "cpu_s": r.cpu}
+    return {"window_pull_fc": (q_quiet - q_win) * 1e15}
 
 
 def main():
@@ -456,6 +542,7 @@ def main():
             return 1
         for k, v in fig.items():
             print(f"{k} = {v:.6g}")
+        tias.cpu.report()
         return 0
     try:
         header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
@@ -463,14 +550,17 @@ def main():
         vdd, temp = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP"))
         fig = {}
         wall = time.time()
+        # ---- 0. the drawn loads on each side's inner nodes, when the pump is an extraction
+        loads = pump_loads(pathlib.Path(netlist).read_text(errors="replace"))
+        if loads is None:
+            print("note: the pump is its schematic: no extracted loads to print")
+        else:
+            for node, c in loads.items():
+                fig[f"load_{node}_ff"] = c * 1e15
         # ---- 1. oscillator gain at the lock point
-        before = os.times()
         vd_lock, kvco, band = oscillator_gain(header, netlist, work, int(round(temp)))
-        after = os.times()
         r = Runner(header, netlist, work, vdd)
-        r.cpu += (after.children_user - before.children_user) + (after.children_system - before.children_system)
-        log, cpu = ngspice(work, "dummies", dummy_deck(header, netlist, VCM * vdd / 1.2))
-        r.cpu += cpu
+        log, _ = ngspice(work, "dummies", dummy_deck(header, netlist, VCM * vdd / 1.2))
         err_diff, err_fb = dummy_errors(log)
         fig["dummy_err_diff_mv"] = err_diff
         fig["dummy_err_fb_mv"] = max(abs(v) for vp, v in err_fb.items() if vp <= 0.61 + 1e-9)
@@ -482,37 +572,7 @@ def main():
 
         # ---- 2. balance and trim at the lock point; then the span's ends
         vcm0 = VCM * vdd / 1.2
-        vp0, vn0 = vcm0 + vd_lock / 2, vcm0 - vd_lock / 2
-        # cycle 0 settles; 1-2 at -OFFS, 3-4 at +OFFS (code 8); 5 settles after the code change, 6 at +OFFS (code 12)
-        offs = [-OFFS, -OFFS, -OFFS, OFFS, OFFS, OFFS, OFFS]
-        codes = [8, 8, 8, 8, 8, 12, 12]
-        d = r.run("trim", vp0, vn0, offs, codes)
-        q_m = diff_charge(d, [1, 2])
-        q_p = diff_charge(d, [3, 4])
-        q_p12 = diff_charge(d, [6])
-        slope = (q_p - q_m) / (2 * OFFS)              # C a second of offset (negative: ref leads -> up)
-        if slope >= 0:
-            raise BenchError(f"net charge does not fall as the reference leads ({q_m:.3g}, {q_p:.3g} C)")
-        q0_8 = (q_m + q_p) / 2
-        per_code = (q_p12 - q_p) / 4                  # trim legs add to the up source: charge falls with code
-        if per_code >= 0:
-            raise BenchError(f"trim code 12 does not add up charge ({q_p:.3g} -> {q_p12:.3g} C)")
-        code = int(min(15, max(0, round(8 - q0_8 / per_code))))
-        fig["trim_code"] = code
-        fig["q_per_ps_fc"] = slope * 1e-12 * 1e15
-        fig["q_diff_code8_fc"] = q0_8 * 1e15
-        sp = {}
-        for tag, vd in (("lock", vd_lock), ("012", 0.12), ("066", 0.66)):
-            d = r.run(f"bal_{tag}", vcm0 + vd / 2, vcm0 - vd / 2, [-OFFS] * 3 + [OFFS] * 2, [code] * 5)
-            qm, qp = diff_charge(d, [1, 2]), diff_charge(d, [3, 4])
-            s = (qp - qm) / (2 * OFFS)
-            if s >= 0:
-                raise BenchError(f"vd {vd}: net charge does not fall as the reference leads")
-            sp[tag] = -((qm + qp) / 2) / s
-            fig[f"static_phase_{tag}_ps"] = sp[tag] * 1e12
-            if tag == "lock":
-                q_cm_quiet = float(np.mean([sum(cycle_charge(d, k)) / 2 for k in (1, 2, 3, 4)]))
-        fig["static_phase_ps"] = max(abs(v) for v in sp.values()) * 1e12
+        code, sp, q_cm_quiet = trim_and_balance(r, vcm0, vd_lock, fig)
 
         # ---- 3. spur in lock with window events
         vcm_start = WINDOW_HI * vdd / 1.2 + 0.03
@@ -563,14 +623,28 @@ def main():
             fig[f"fb_phase_{int(round(vp * 100)):03d}_ps"] = -q0 / slope_fb * 1e12
         fig["fallback_phase_ps"] = max(abs(p) for p in ph) * 1e12
 
+        # ---- 5b. spur in fallback: vp at the lock point's vd (vn at vss), the offset of zero charge
+        # there (the four points' static phases, interpolated), window off; vd = vp - vn as in 3.
+        order = sorted(zip([0.45] + [v for v in FALLBACK_VP if v != 0.45], ph))
+        off_fb = float(np.interp(vd_lock, [v for v, _ in order], [p for _, p in order]))
+        fig["fb_offset_lock_ps"] = off_fb * 1e12
+        d = r.run("spur_fb", vd_lock, 0.0, [off_fb] * SPUR_CYCLES, [8] * SPUR_CYCLES, fallback=True)
+        t = d["time"]
+        if t[-1] < t1 - 1e-12:
+            raise BenchError("the fallback spur run ended early")
+        spurs, amps = spur_components(t, d["vpp"] - d["vnn"], t0, t1, kvco, T_REF, HARMONICS)
+        for k, (sdb, amp) in enumerate(zip(spurs, amps), 1):
+            fig[f"spur_fb_k{k}_dbc"] = sdb
+        fig["spur_fallback_dbc"] = max(spurs)
+        sel = t >= t0
+        fig["vp_fb_drift_mv"] = float(d["vpp"][sel][-1] - d["vpp"][sel][0]) * 1e3
+
         # ---- 6. ceiling on vn, up held high
         for tag, tc in (("", temp), ("_cold", -40.0)):
-            held, peak, cpu = ceiling(work, header, netlist, vdd, tc)
-            r.cpu += cpu
+            held, peak = ceiling(work, header, netlist, vdd, tc)
             fig[f"vn_ceil{tag}_v"] = held
             fig[f"vn_ceil{tag}_peak_v"] = peak
         fig["vn_ceil_ratio"] = max(fig["vn_ceil_v"], fig["vn_ceil_cold_v"]) / vdd
-        fig["cpu_s"] = r.cpu
         fig["wall_s"] = time.time() - wall
     except (BenchError, osc.BenchError, m.MeasureError) as e:
         print(f"note: pump bench failed: {e}", file=sys.stderr)
@@ -578,6 +652,7 @@ def main():
     print(f"note: lock point band {band}, vd {vd_lock:.4f} V; trim code {code}; cells as the netlist gives them (schematic or extracted)")
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")
+    tias.cpu.report()
     return 0
 
 

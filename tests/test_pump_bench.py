@@ -90,3 +90,46 @@ def test_cycle_charge_refuses_a_short_run():
     d = pulses(0, 80e-6, n=2)
     with pytest.raises(pump.BenchError):
         pump.cycle_charge(d, 3)
+
+
+NETLIST = """* two subcircuits; only the pump's capacitors count
+.subckt other a b vss
+Cx dmn vss 1p
+.ends other
+.subckt pump up dn vp vn vdd vss
+X0 dmn vbp vdd vdd sg13_lv_pmos w=1u l=0.5u
+Cw0 dmn vss 10f
+Cw1 dmn dmp 2.5e-15
+Cw2 YDP
++ vss 4f
+Cw3 ydp ydn 1e-15
+.ends pump
+"""
+
+
+def test_pump_loads_sum_each_node_with_coupling():
+    loads = pump.pump_loads(NETLIST)
+    assert loads["dmn"] == pytest.approx(12.5e-15)          # not the other subcircuit's 1 pF
+    assert loads["dmp"] == pytest.approx(2.5e-15)            # a coupling capacitor counts on both nets
+    assert loads["ydp"] == pytest.approx(5e-15)              # continuation line, upper case
+    assert loads["ydn"] == pytest.approx(1e-15)
+    assert loads["yup"] == 0.0
+
+
+def test_pump_loads_schematic_and_garbled():
+    assert pump.pump_loads(".subckt pump vp vn\nX0 vp vn vss vss sg13_lv_nmos w=1u l=1u\n.ends pump\n") is None
+    with pytest.raises(pump.BenchError):
+        pump.pump_loads(".subckt other a b\nC1 a b 1f\n.ends\n")            # no pump subcircuit
+    with pytest.raises(pump.BenchError):
+        pump.pump_loads(".subckt pump vp vn\nC1 vp vn one\n.ends pump\n")   # value not a number
+    with pytest.raises(pump.BenchError):
+        pump.pump_loads(".subckt pump vp vn\nC1 vp\n.ends pump\n")          # short line
+
+
+def test_spice_number():
+    assert pump.spice_number("5f") == pytest.approx(5e-15)
+    assert pump.spice_number("2.2P") == pytest.approx(2.2e-12)
+    assert pump.spice_number("1meg") == pytest.approx(1e6)
+    assert pump.spice_number("3.5e-15") == pytest.approx(3.5e-15)
+    with pytest.raises(pump.BenchError):
+        pump.spice_number("x5")
