@@ -43,7 +43,8 @@ source, so one run holds several phase offsets (and trim codes), each cycle meas
 0. Loads: when the netlist's pump is an extraction (its subcircuit holds capacitors), the
    capacitance on each side's inner nodes (LOAD_NODES), coupling included.
 
-Prints (name = number): load_dmn_ff .. load_vcgp_ff (0., extraction only), kvco_mhz_per_v, vd_lock_v, band_lock, trim_code, static_phase_ps
+Prints (name = number): load_dmn_ff .. load_vcgp_ff (0., extraction only), kvco_mhz_per_v,
+vd_lock_v, band_lock, trim_code, trim_code_exact (zero charge, before rounding), static_phase_ps
 (the largest |static phase| of vd_lock, 0.12 and 0.66 V; the stretch row's figure),
 static_phase_lock_ps, static_phase_012_ps, static_phase_066_ps, q_per_ps_fc, spur_dbc (the
 largest harmonic), spur_k1_dbc..spur_k5_dbc, window_events (cycles of the spur run with
@@ -481,9 +482,9 @@ def oscillator_gain(header, netlist, work, temp):
     return vd, kv, band
 
 
-def trim_and_balance(r, vcm0, vd_lock, fig):
-    """Step 2: the trim code nearest zero net charge at vd_lock, and the static phase (s) with it at
-    vd_lock, 0.12 and 0.66 V; figures into fig. Returns (code, {tag: static phase}, the common-mode
+def trim_and_balance(r, vcm0, vd_lock, fig, code=None):
+    """Step 2: the trim code nearest zero net charge at vd_lock (or the code given), and the static
+    phase (s) with it at vd_lock, 0.12 and 0.66 V; figures into fig. Returns (code, {tag: static phase}, the common-mode
     charge a cycle of the quiet balance run at vd_lock)."""
     vp0, vn0 = vcm0 + vd_lock / 2, vcm0 - vd_lock / 2
     # cycle 0 settles; 1-2 at -OFFS, 3-4 at +OFFS (code 8); 5 settles after the code change, 6 at +OFFS (code 12)
@@ -500,8 +501,10 @@ def trim_and_balance(r, vcm0, vd_lock, fig):
     per_code = (q_p12 - q_p) / 4                  # trim legs add to the up source: charge falls with code
     if per_code >= 0:
         raise BenchError(f"trim code 12 does not add up charge ({q_p:.3g} -> {q_p12:.3g} C)")
-    code = int(min(15, max(0, round(8 - q0_8 / per_code))))
+    if code is None:
+        code = int(min(15, max(0, round(8 - q0_8 / per_code))))
     fig["trim_code"] = code
+    fig["trim_code_exact"] = 8 - q0_8 / per_code
     fig["q_per_ps_fc"] = slope * 1e-12 * 1e15
     fig["q_diff_code8_fc"] = q0_8 * 1e15
     sp = {}

@@ -4,7 +4,7 @@ load difference taken out, to see what that difference costs in static phase.
 
 Usage (on a `signoff sim ... pump` run's files, the pump extracted):
   python3 benches/dev/pump_load_balance.py --header H --netlist N --dir D --vdd 1.2 --vd-lock 0.428 \
-      [--balance dmn:dmp,ydn:ydp,yup:yun] [--add dmn=50f]
+      [--balance dmn:dmp,ydn:ydp,yup:yun] [--add dmn=50f] [--code 10]
 --balance adds to the lighter node of each pair the difference of the pair's extracted loads (as
 pump.pump_loads reads them); --add puts a capacitor on a named pump node. Both go inside the pump
 subcircuit as capacitors to vss. Prints the loads, the trim code and the static phases.
@@ -40,6 +40,7 @@ def main():
     ap.add_argument("--vd-lock", type=float, required=True)
     ap.add_argument("--balance", default="")
     ap.add_argument("--add", default="")
+    ap.add_argument("--code", type=int, default=None, help="trim code to use (default: the bench's choice)")
     a = ap.parse_args()
     work = pathlib.Path(a.dir)
     work.mkdir(parents=True, exist_ok=True)
@@ -63,7 +64,7 @@ def main():
     os.environ.setdefault("SPICE_USERINIT_DIR", str(work))
     fig = {}
     r = pump.Runner(a.header, str(net), work, a.vdd)
-    pump.trim_and_balance(r, pump.VCM * a.vdd / 1.2, a.vd_lock, fig)
+    pump.trim_and_balance(r, pump.VCM * a.vdd / 1.2, a.vd_lock, fig, a.code)
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")
     tias.cpu.report()

@@ -45,8 +45,15 @@ It measures the oscillator's gain at the lock point (the osc bench's sweep in ba
 vd 0.30/0.40/0.50 V), the net charge a cycle at +-15 ps, chooses the trim code nearest zero
 charge, gives the static phase at vd_lock, 0.12 and 0.66 V with that code, the spur in lock with
 the window injecting in every cycle (vcm started 30 mV above the window), the dummies' DC
-error, and fallback's charge a pulse pair at vp 0.19, 0.30, 0.45 and 0.61 V. The bench's
-docstring gives every figure. About 5 minutes of one core a corner. `--window` (bench
+error, fallback's charge a pulse pair at vp 0.19, 0.30, 0.45 and 0.61 V, and the spur in
+fallback (below). When the netlist's pump is an extraction it first prints the drawn load on each
+side's inner nodes (load_dmn_ff .. load_vcgp_ff: the pump subcircuit's capacitors on the net,
+coupling included), read from the netlist that it simulates; on the schematic (which has no
+capacitors) it prints a note instead. It does not read build/signoff/pump/netlists/pump.spice: a
+figure must come from the netlist under simulation, not from another configuration's run that may
+be stale. The bench's docstring gives every figure; it ends with `cpu_s` (the bench and its ngspice
+runs). About 5 minutes of one core a corner on the schematic, 14 minutes on the extracted block
+(824 s at tt, below). `--window` (bench
 `pump_window`) runs only the window's pull, for the planted fault. `--kit-drive` (development only, through
 benches/dev/pump_kitdrive.py on a signoff sim run's netlist) puts kit buffers (sg13g2_buf_4)
 between the PFD's four outputs and the pump and window. Each run ends 3.3 ps off the 10 ps step
@@ -77,11 +84,22 @@ Spur: spur_k = 20 log10(Kvco V_k / (2 k f_ref)) from the component V_k of vd at 
 (k = 1..5), over nine cycles in lock, trend removed; vd is taken at the filter nodes, before
 the varactors' R_ct-C_f and ctlbuf, which only lower the ripple that reaches the tank.
 
+Spur in fallback (spur_fallback_dbc, printed, no row; for the datasheet's fallback column): the
+bench already held fallback's charge at four values of vp with the feedback edge at zero offset;
+their equivalent static phases, interpolated at vp = vd_lock, place the feedback edge where the
+charge a cycle is near zero. One more run in fallback (vn held at vss by the filter, window off,
+trim code 8, which does not act in fallback) holds that offset for 12 cycles from vp = vd_lock;
+the last 9 are analysed exactly as the differential spur (vd = vp - vn at the filter nodes,
+trend removed, the same Kvco, since the oscillator sees vd in both modes). It costs one run as long
+as the differential spur run (about 140 s of one core on the extracted block at tt). The bench
+also prints the offset used (fb_offset_lock_ps) and vp's drift over the 9 cycles (vp_fb_drift_mv),
+which shows how near the steady state the run is.
+
 Figures, `signoff sim signoff/tias.toml pump --corner C` (schematic; the cells as they stood
 at 05:17 to 05:37 on 2026-12-22, other blocks included):
 
 | figure | tt | slow | fast |
-|---|---|---|---|
+|---|---|---|---|---|
 | lock point: band, vd_lock (V), Kvco (MHz/V) | 3, 0.428, 669 | 3, 0.316, 780 | 3, 0.428, 621 |
 | spur_dbc (row ref_spur, <= -42) | -54.4 | -54.3 | -54.9 |
 | trim code | 10 | 12 | 10 |
@@ -148,28 +166,130 @@ outright, and the same deck with the schematic cells took the preset. So the lay
 the Tias configuration again, and the loop bench on the drawn block is open (signoff/pending,
 layout-pump).
 
-## Window (`benches/cmwin.sp`, sign-off bench `cmwin`)
+The pump bench on the drawn block again, with the bench's new figures (loads, fallback spur):
+`signoff sim` of a temporary copy of the Tias configuration with the layout keys of pump, cmwin
+and tunelim (build/tias_drawn.toml, not kept), 23 Dec; extracted pump, cmwin and tunelim, every
+other block its schematic:
+
+| figure | extracted, tt (00:47 to 01:01) | extracted, slow (01:13 to 01:27) | extracted, fast (01:45 to 02:00) |
+|---|---|---|---|
+| lock point: band, vd_lock (V), Kvco (MHz/V) | 3, 0.441, 724 | 3, 0.312, 743 | 3, 0.428, 679 |
+| trim code (exact, where printed) | 10 | 10 | 10 (9.90) |
+| static phase at vd_lock / 0.12 / 0.66 V (ps) | +1.88 / +8.22 / +2.00 | +1.36 / +20.71 / +1.66 | +2.66 / +0.55 / +2.58 |
+| spur_dbc (row ref_spur, <= -42), window events | -53.2, 9 | -54.4, 9 | -53.6, 9 |
+| spur_fallback_dbc (printed, no row) | -60.0 | -55.8 | -65.3 |
+| fallback: offset at vd_lock (ps), vp drift over 9 cycles (mV) | -29.0, -0.18 | -18.0, -0.19 | -19.5, -0.01 |
+| dummy_err_max_mv (row <= 5) | 1.68 | 2.94 | 1.41 |
+| fallback_phase_ps (row <= 100) | 30.2 | 27.1 | 21.9 |
+| window_pull_fc (spur run) | 10.69 | 11.81 | 10.17 |
+| vn_ceil_ratio (row <= 0.4035) | 0.3955 | 0.3959 | 0.3953 |
+| cpu_s | 824 | 793 | 881 |
+
+Every pump row is met at the three corners except the stretch row at slow (20.7 ps against 15;
+the schematic gave 25.5 ps). The fast run is the first pump bench run on the extraction at fast
+that finished. The runs at tt and slow were made before the bench printed trim_code_exact.
+
+### Side-to-side loads of the drawn pump (design review K8)
+
+Loads printed by the bench (the pump subcircuit's capacitors on each net, coupling included; the
+extraction of 23 Dec 00:43): vn side dmn 110.6, yup 48.8, ydn 26.3, vcgn 237.3 fF; vp side dmp
+159.8, yun 61.5, ydp 79.9, vcgp 167.5 fF. The largest single parts: dmn to dmp 53.9 fF (their
+tracks run side by side; it loads both alike), ydp to yup 13.6 fF (the common-centroid sources'
+drains), yun to up and upb 14.0 fF each (the transmission gates' gate and drain stubs).
+
+To see what the difference costs, `benches/dev/pump_load_balance.py` reruns the bench's step 2
+(trim run and the three balance runs, the same function) on the same netlist with the difference of
+each pair added as a capacitor to vss on the lighter node (dmn +49.1, ydn +53.6, yup +12.7, vcgp
++69.8 fF), at the bench's vd_lock and, for a like comparison, the same trim code (the bench's own
+choice at tt; forced to 10 at slow and fast, where the balanced netlist's exact code is 9.50 and
+9.94):
+
+| static phase (ps), extracted | vd_lock | vd 0.12 V | vd 0.66 V |
+|---|---|---|---|
+| tt, as drawn (bench run above) | +1.88 | +8.22 | +2.00 |
+| tt, loads balanced (01:03 to 01:07) | +2.61 | +7.12 | +3.76 |
+| difference | +0.73 | -1.10 | +1.76 |
+| slow, as drawn (bench run above) | +1.36 | +20.71 | +1.66 |
+| slow, loads balanced, code 10 (01:33 to 01:38) | +1.79 | +18.53 | +3.53 |
+| difference | +0.43 | -2.18 | +1.87 |
+| slow, the drain nodes alone balanced (ydn +53.6, yup +12.7 fF), code 10 (01:39 to 01:44) | +1.81 | +18.57 | +3.53 |
+| fast, as drawn (bench run above) | +2.66 | +0.55 | +2.58 |
+| fast, loads balanced, code 10 (02:01 to 02:07) | +3.68 | +0.26 | +4.41 |
+| difference | +1.02 | -0.29 | +1.84 |
+
+The same script with nothing added gave the bench's figures to the last digit (tt, 01:08 to 01:13).
+At the lock point, where the trim acts and the loop sits, the difference moves the static phase by
+0.4 to 1.0 ps; at the span's ends by up to 1.8 ps at tt and fast and 2.2 ps at slow (vd 0.12 V),
+the two ends in opposite directions: balancing helps the 0.12 V end by 0.3 to 2.2 ps and costs the
+0.66 V end 1.8 to 1.9 ps. Over the span the worst static phase (the stretch row's figure) goes
+from 8.2 to 7.1 ps at tt, 20.7 to 18.5 ps at slow, and 2.7 to 4.4 ps at fast. What the layout can and cannot do about it: doc/pump_layout.md.
+
+## Window (`benches/cmwin.sp`, bench `cmwin` of both configurations)
 
 An NMOS follower on vp and a PMOS one on vn summed by two rhigh resistors; each window reference
 through an equal follower pair; comparators with a balanced second stage. Row cmwin_trip: the trip
 points in vcm within 5 mV of 0.48 and 0.52 V (x vdd/1.2) over vd 0.12 to 0.66 V (the sensed
 against the true common mode where it decides). sense_err_max_mv, also printed, is the sensed
 against the true vcm at 0.46, 0.50, 0.54 V: about 6 mV at +-40 mV from the centre, a gain error
-of the followers that the reference pairs share.
+of the followers that the reference pairs share. A trip point that the sweep does not find voids
+trip_err_max_mv (it is then not printed, and the row fails).
 
-## Tuning limits (`benches/tunelim.sp`, development deck)
+The same deck is bench `cmwin` of the pump configuration, where it runs on the extracted window
+(row cmwin_trip there, the same limit). `signoff run signoff/pump.toml`, 23 Dec 00:43 to 00:45:
 
-Two comparators on vd through follower pairs, 10 mV of hysteresis; trip errors in both modes.
+| corner | trip_err_max_mv, extracted | sense_err_max_mv, extracted |
+|---|---|---|
+| tt | 3.25 | 7.65 |
+| slow | 4.24 | 8.62 |
+| fast | 2.76 | 7.29 |
+
+The schematic gives 0.75 mV at tt (`tools/devsim benches/cmwin.sp`, 23 Dec 00:43). The worst trip
+is the lower one at vd 0.61 to 0.66 V; on the extraction 0.8 mV of the row's 5 mV is left at
+slow.
+
+## Tuning limits (`benches/tunelim.sp`, bench `tunelim` of the pump configuration)
+
+Two comparators on vd through follower pairs, with hysteresis; the cell's comment says about 10 mV.
+The deck ramps vd from 0 to 0.8 V and back at 1.6 mV/us, in differential mode at vcm 0.48, 0.50
+and 0.52 V x vdd/1.2 and in fallback (vn at vss, vp = vd), with the thresholds' taps at the bias
+ladder's ratios of vdd (thh_p 161/240, thh_n 39/240, thl_p 119/240, thl_n 81/240) through 10 kohm.
+It prints, for each mode, the asserting edges' error against the taps' difference (lim_hi rising
+with vd against 122/240 vdd, lim_lo rising as vd falls against 38/240 vdd) and the hysteresis (the
+releasing edge's distance), then trip_err_max_mv (the largest |error|), hyst_min_mv and
+hyst_max_mv. A missing edge voids trip_err_max_mv.
+
+Row tunelim_trip (pump configuration): trip_err_max_mv at most 10 mV. Why 10 mV: the thresholds
+bound the span that a band covers; the row osc_span_steps (each band at least 1.6 band steps
+between the thresholds) is met with 1.92 steps at slow (clean-clone CI run, 22 Dec 21:12), a
+margin of 0.32 steps (about 35 MHz of the
+110 MHz step). 10 mV at each threshold at the largest gain measured between them (960 MHz/V,
+doc/model.md) is 9.6 MHz, 0.09 steps, so both thresholds at once take at most 0.17 steps, about
+half that margin. The hysteresis is printed, with no row.
+
+`signoff run signoff/pump.toml`, 23 Dec 00:43 to 00:45, extracted tunelim:
+
+| corner | trip_err_max_mv (worst: fallback's lim_lo) | differential modes, worst | hysteresis (mV), least to greatest |
+|---|---|---|---|
+| tt | 7.02 | 2.14 | 12.1 to 15.2 |
+| slow | 9.69 | 3.29 | 13.7 to 17.5 |
+| fast | 6.24 | 1.15 | 10.8 to 13.5 |
+
+The schematic at tt (`tools/devsim benches/tunelim.sp`, 23 Dec 00:42): 6.39 mV (fallback's lim_lo),
+hysteresis 10.5 to 14.7 mV. The largest error is always lim_lo in fallback, asserting early (vd
+below the threshold): its four PMOS followers sit at very different drain voltages when vn is at
+vss. The row is met at slow with 0.3 mV to spare. The model bench measures 19 to 21 mV of
+hysteresis with its 5 us ramps (doc/model.md); this deck's slow ramp gives the static figure.
 
 ## Not done
 
-- The stretch row: static phase 25.5 ps at slow (vd 0.12 V), against 15. The up source's
+- The stretch row: static phase 25.5 ps at slow (vd 0.12 V; 20.7 ps on the extraction), against 15. The up source's
   cascode has little VSD at the bottom of the span (doc/failures/pump-span-static-phase.md);
   wider vn-level switches took it from 44 to 25.5 ps; the trim acts at the lock point only.
 - The vn ceiling (design review S1) holds vn at 0.451 V at the slow-cold crossing but peaks at up to
   0.506 V for a few ns at a time while C1 charges (doc/failures/pump-vn-ceiling.md, five attempts);
   no closing run of the whole loop from a 0.9-cycle phase error at the slow-cold crossing exists.
-- The extracted block in the Tias benches: the pump benches meet their rows at tt with the PFD's
-  new output stage (above), but the whole loop's operating point fails on it at fast. The cmwin bench on the extracted window was not rerun after
-  the logic resize (its trip points are DC and do not depend on the logic).
+- The extracted block in the Tias benches: the pump bench meets its rows at tt and slow (all but
+  the stretch row at slow) on the extraction, but the whole loop's operating point fails on it at
+  fast, so the layout keys are not in the Tias configuration. The pump bench was not run on the
+  extraction at fast.
 - In fallback the trim does not act (it trims the up source into vn, which vn at vss ignores).

@@ -29,21 +29,31 @@ window switches sit at the left, next to the port spines, with their own rows in
 from its GDS by the script (`make layout PNG=doc/plots/pump_layout.png`).
 
 ## Checks
-Configuration signoff/pump.toml (kind analog, the locked pump limits). `signoff run signoff/pump.toml`
-(22 Dec, 19:27, with the vn ceiling in the pump and the window's logic resized in cmwin) ended SIGNOFF
-PASS in about a minute: lock, drc, lvs, pex, spec and faults pass.
+Configuration signoff/pump.toml (kind analog, the locked pump limits, and two rows of its own). It
+has a bench for each drawn cell, each on its extraction: pump (benches/pump_match.sp, the locked row
+pump_match), cmwin (benches/cmwin.sp, the same deck as the Tias configuration's bench cmwin; row
+cmwin_trip, at most 5 mV as in the Tias configuration) and tunelim (benches/tunelim.sp; row
+tunelim_trip, the thresholds within 10 mV of the ladder taps' difference, hysteresis printed; the
+reason for 10 mV is in doc/pump.md, section "Tuning limits"). `signoff run signoff/pump.toml` (23 Dec
+00:43 to 00:45, the layout as of 22 Dec 19:27) ended SIGNOFF PASS in 1.5 minutes (150 s of CPU, on
+several cores): lvs, pex, drc, spec (4 of 4, corners tt, slow, fast) and faults pass; no note of
+cells that no bench measured. The same run at 02:07, with every change of this round in place
+(the layout unchanged), gave SIGNOFF PASS with the same figures.
 
 | item | tunelim | cmwin | pump |
 |---|---|---|---|
 | drc (kit KLayout deck) | pass | pass | pass |
 | lvs (netgen's counts, after merges) | 57 devices, 11 ports | 68 devices, 14 ports | 135 devices, 18 ports |
 | pex (capacitance only), wiring | 752.3 fF | 769.7 fF | 2845 fF |
+| row on the extraction, worst corner (tt / slow / fast) | tunelim_trip 9.69 mV at slow (7.02 / 9.69 / 6.24; at most 10) | cmwin_trip 4.24 mV at slow (3.25 / 4.24 / 2.76; at most 5) | pump_match 0.893 % at fast (0.773 / 0.726 / 0.893; at most 5) |
 
 Extracted capacitance
 on the nets that had wire estimates (each net's capacitors summed in the pex netlists of the 05:38 run,
 before the ceiling and the cmwin resize):
 pump yup 46 fF, ydn 26, yun 48, ydp 74, dmn 107, dmp 157, vbp 284, nbn 160, vcgn 196, vcgp 152 fF
-(coupling to every other net included); cmwin vs 29, vh 10, vl 18, oh 12, ol 20 fF; tunelim xa 15,
+(coupling to every other net included; the extraction of 23 Dec 00:43, with the ceiling, gives yup
+48.8, ydn 26.3, yun 61.5, ydp 79.9, dmn 110.6, dmp 159.8, vcgn 237.3, vcgp 167.5 fF, as the pump bench
+now prints them); cmwin vs 29, vh 10, vl 18, oh 12, ol 20 fF; tunelim xa 15,
 ya 18, xb 22, yb 20, ao 10, bo 19 fF. These are well above the schematics' wire estimates (2 to 20 fF).
 The pump's pulse inputs carry up 34, upb 35, dn 35, dnb 32 fF, and cmwin's logic nodes 21 to 29 fF
 (nud 21, cm_dn 19, cm_up 19, hnb 27, lnb 29 fF in the 19:2x extraction); a good part is the coupling
@@ -60,6 +70,8 @@ vn at 0.50 V +- vd/2, vd 0.12 to 0.66 V, trim code 8, window off), `signoff run 
 | tt | 0.772 % |
 | slow | 0.726 % |
 | fast | 0.893 % |
+
+The run of 23 Dec 00:43 gives the same (0.773, 0.726, 0.893 %).
 
 Limit 5 %. The schematic gives the same figures (`tools/devsim benches/pump_match.sp`, 18:0x): the
 figure is DC, and a capacitance-only extraction does not move it. The vn ceiling does not act there
@@ -89,10 +101,36 @@ doc/pump.md, section "Extracted against schematic"):
   gives 10.36 fC.
 
 - With the PFD's buf_8 output stage the pump and pump_window benches meet every row at tt on the
-  extraction (doc/pump.md).
+  extraction (doc/pump.md); on 23 Dec the pump bench, with its loads and fallback spur, met every
+  row at tt and every row but the stretch row at slow (20.7 ps against 15) on the extraction.
+
+## The two sides (design review K8)
+The review asks for the pump's two sides drawn as mirror images, since the extraction loads them
+unequally (dmn 107 against dmp 157 fF, ydp 74 against ydn 26 fF). What that costs was measured
+before drawing anything (doc/pump.md, section "Side-to-side loads of the drawn pump"): the pump
+bench's trim and static-phase runs on the extracted block, as drawn and with each pair's difference
+added to the lighter node, at the same trim code. At the lock point the difference moves the static
+phase by 0.7 ps (tt), 0.4 ps (slow) and 1.0 ps (fast); at the span's ends by 1.1 and 1.8 ps at tt,
+0.3 and 1.8 ps at fast, and by 2.2 ps (vd 0.12 V) and 1.9 ps (vd 0.66 V) at slow, the two ends in
+opposite directions (balancing would take 2.2 ps off the 0.12 V end at slow and add 1.9 ps at
+0.66 V). So the difference is over 2 ps at one point only: slow, vd 0.12 V. Balancing only the switch nodes (ydn +53.6,
+yup +12.7 fF) gives the same figures within 0.04 ps (slow, 01:39 to 01:44), so dmn against dmp
+and vcgn against vcgp do not matter; the drain nodes between the current sources and the switches
+do.
+
+The sides were not redrawn. They are not mirror images in the circuit: the vp side steers through
+transmission gates (vp runs to 0.94 V, and down to 0.15 V in fallback), so yun and ydp reach PMOS
+switches in the fourth row as well as NMOS ones in the second, while the vn side's switches are
+NMOS alone; and dmp's follower is two amplifiers (one for each mode) where dmn's is one. A mirror
+drawing needs a mirror circuit, which the schematic does not have. What the layout could still do
+is equalise the drain nodes' wiring (ydn up to ydp, yup up to yun, or ydp down); by the runs above
+that moves the worst static phase over the span (the stretch row's figure) from 20.7 to 18.5 ps at
+slow, still over the row's 15 ps, from 8.2 to 7.1 ps at tt, and from 2.7 to 4.4 ps at fast. It is open
+(signoff/pending, pump-sides).
 
 ## Not done
-The whole loop's operating point on the extraction failed at fast (a singular matrix at an
-extracted resistor's internal node, vd 0.25 V against the preset 0.44 V; doc/pump.md), so the
-layout keys are not in signoff/tias.toml and the Tias benches simulate the schematics. The model
-bench was not run on the extraction.
+- The two sides are not mirror images (above).
+- The whole loop's operating point on the extraction failed at fast (a singular matrix at an
+  extracted resistor's internal node, vd 0.25 V against the preset 0.44 V; doc/pump.md), so the
+  layout keys are not in signoff/tias.toml and the Tias benches simulate the schematics. The model
+  bench was not run on the extraction; the pump bench was run on it at tt and slow (23 Dec).
