@@ -185,6 +185,14 @@ other block its schematic:
 | vn_ceil_ratio (row <= 0.4035) | 0.3955 | 0.3959 | 0.3953 |
 | cpu_s | 824 | 793 | 881 |
 
+The same bench on the schematic at tt (`signoff sim signoff/tias.toml pump --corner tt`, 23 Dec
+02:09 to 02:15; no loads printed, as the schematic pump has no capacitors): trim code 8 (exact
+7.85), static phase -0.40 / +2.26 / -0.63 ps, spur -52.1 dBc (9 window events), spur_fallback_dbc
+-62.7 (offset -8.0 ps, vp drift -0.02 mV), dummy_err_max_mv 1.68, fallback_phase_ps 21.8,
+window_pull_fc 7.34, vn_ceil_ratio 0.3956, cpu_s 349 (331 s at 22 Dec 18:07, before the fallback
+spur run; that figure counted the ngspice runs only). `pump_window` at tt on the schematic (02:08):
+window_pull_fc 7.26 fC, cpu_s 58.7.
+
 Every pump row is met at the three corners except the stretch row at slow (20.7 ps against 15;
 the schematic gave 25.5 ps). The fast run is the first pump bench run on the extraction at fast
 that finished. The runs at tt and slow were made before the bench printed trim_code_exact.
