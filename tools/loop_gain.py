@@ -159,13 +159,19 @@ MEASURES = {
 }
 
 
-def search(params, tuning):
+SEARCHES = {"one Icp, fixed thresholds": ((0.0,), (0.0,)),
+            "one Icp, moving thresholds": ((0.0, -0.3, -0.6, -0.8), (0.0,)),
+            "scaled Icp, fixed thresholds": ((0.0,), (0.0, 1.0, 1.5, 2.0)),
+            "both": ((0.0, -0.3, -0.6, -0.8), (0.0, 1.0, 1.5, 2.0))}
+
+
+def search(params, tuning, slopes=(0.0, -0.3, -0.6, -0.8), exps=(0.0, 1.0, 1.5, 2.0)):
     """Least spread on a grid of (lo, hi at 27 C, slope, e) with span_steps >= SPAN_MIN."""
     best = None
-    for lo in np.arange(0.20, 0.381, 0.02):
-        for hi in np.arange(0.50, 0.641, 0.02):
-            for slope in (0.0, -0.3, -0.6, -0.8):
-                for e in (0.0, 1.0, 1.5, 2.0):
+    for lo in np.arange(0.14, 0.381, 0.02):
+        for hi in np.arange(0.40, 0.641, 0.02):
+            for slope in slopes:
+                for e in exps:
                     m = {"lo": float(lo), "hi": float(hi), "slope_mv_per_k": slope, "e": e}
                     try:
                         r = evaluate(params, m, tuning)
@@ -184,7 +190,19 @@ def main():
     ap.add_argument("--measures", default=",".join(MEASURES))
     ap.add_argument("--search", action="store_true")
     ap.add_argument("--bw", action="store_true", help="bandwidth and margin at the least and largest gain")
+    ap.add_argument("--custom", action="append", default=[],
+                    help="LO,HI,SLOPE_MV_PER_K,E: a further measure (thresholds at 27 C, their slope, Icp exponent)")
     a = ap.parse_args()
+    for text in a.custom:
+        try:
+            lo, hi, slope, e = (float(x) for x in text.split(","))
+        except ValueError:
+            print(f"loop_gain: --custom {text!r}: need LO,HI,SLOPE,E", file=sys.stderr)
+            return 1
+        name = f"c{lo:g}/{hi:g}/{slope:g}/{e:g}"
+        MEASURES[name] = {"lo": lo, "hi": hi, "slope_mv_per_k": slope, "e": e,
+                          "about": f"thresholds {lo:g} / {hi:g} V at 27 C, {slope:g} mV/K, Icp x (f0/fb)^{e:g}"}
+        a.measures += "," + name
     try:
         params = load(a.params)
         if a.osc_table:
@@ -203,13 +221,13 @@ def main():
                 line += (f"  bw {fmt(r['bw_min_mhz'], '{:.2f}')} / {fmt(r['bw_max_mhz'], '{:.2f}')} MHz, "
                          f"pm {fmt(r['pm_min_deg'], '{:.1f}')} / {fmt(r['pm_max_deg'], '{:.1f}')} deg")
             print(line + f"   [{m['about']}]")
-        if a.search:
-            best = search(params, tuning)
+        for name, (slopes, exps) in (SEARCHES.items() if a.search else ()):
+            best = search(params, tuning, slopes, exps)
             if best is None:
-                print("search: no grid point keeps span_steps >= 1.6")
+                print(f"search ({name}): no grid point keeps span_steps >= 1.6")
             else:
                 r, m = best
-                print(f"search     spread {r['spread']:.2f} at lo {m['lo']:.2f} hi {m['hi']:.2f} V (27 C), "
+                print(f"search ({name}): spread {r['spread']:.2f} at lo {m['lo']:.2f} hi {m['hi']:.2f} V (27 C), "
                       f"{m['slope_mv_per_k']} mV/K, e {m['e']}; span_steps {r['span_steps_min']:.2f}")
     except (ParamError, GainError, KeyError) as e:
         print(f"loop_gain: {e}", file=sys.stderr)

@@ -1,0 +1,78 @@
+# Tias loop gain over the span between the thresholds
+
+Tias architecture, section 11 (design review K1): the loop gain Icp x |K| is to stay within 1.9
+(largest over least) wherever the loop can sit: every band, -40 to 125 C, vd between the
+thresholds that hold at that temperature, at each corner. `tools/loop_gain.py` works it out from
+a model parameter set: |df/dvd| from the set's tuning tables (monotone cubic through the measured
+points, 2 mV grid), the pump's mean current at vd from its pump tables, the band's Icp factor
+(f0/fb)^e (f0 = 6.0 GHz, fb the band's centre at 27 C); span_steps is the least band span between
+the thresholds over the step to its neighbours (at least 1.6 asked). Bandwidth and phase margin at
+the least and the largest gain come from model/linear.py's `Loop` with the pump's currents scaled
+by that band's factor. Gains below are |K| at 80 uA (MHz/V). Model figures, schematic.
+
+Runs. Today's design: the model bench's parameter sets of this session (`signoff sim
+signoff/tias.toml model`, schematic, saved 2026-12-23 01:33 tt, 01:39 slow, 01:57 fast UTC;
+tuning grid 0.12 ... 0.66 V, ten points). Candidate (varactor attempt 7, doc/vco.md, with the
+44 fF bank unit): the same sets with their tuning tables replaced by the osc bench's tables from
+design runs (`benches/dev/varactor_sweep.py --bench osc` in a copy with the candidate cells,
+2026-12-23, tt 01:33-01:50, slow 01:50-02:07, fast 01:52-02:08 UTC, schematic).
+
+```
+python3 tools/loop_gain.py --params P.json [--osc-table osc_table.csv] --bw --search \
+    --custom 0.22,0.50,-0.6,1.5
+```
+
+## Largest over least gain, and span_steps
+
+| measures | today tt | today slow | today fast | cand. tt | cand. slow | cand. fast |
+|---|---|---|---|---|---|---|
+| the circuit's thresholds (0.186/0.613, 0.179/0.582, 0.196/0.645 V), one Icp | 4.23 (2.17) | 8.11 (1.80) | 5.83 (2.20) | 3.17 (2.99) | 1.86 (2.84) | 3.39 (2.96) |
+| the circuit's thresholds, Icp x (f0/fb)^1.5 | 4.23 | 8.08 | 5.25 | 2.79 | 1.68 | 3.04 |
+| re-centred 0.28 / 0.58 V, one Icp | 3.27 (1.56) | 3.29 (1.47) | 3.89 (1.51) | 2.59 (2.16) | 1.86 (2.12) | 3.00 (2.07) |
+| 0.28 / 0.58 V moving -0.6 mV/K, one Icp | 2.29 (1.62) | 2.40 (1.45) | 2.63 (1.71) | 2.31 (2.24) | 1.82 (2.15) | 2.43 (2.08) |
+| 0.28 / 0.58 V moving -0.6 mV/K, Icp x (f0/fb)^1.5 | 2.29 (1.62) | 2.40 (1.45) | 2.36 (1.71) | 2.03 (2.24) | 1.61 (2.15) | 2.18 (2.08) |
+| 0.20 / 0.44 V, one Icp | 1.92 (1.19) | 4.24 (0.97) | 1.80 (1.42) | 1.46 (1.78) | 1.61 (1.65) | 1.47 (1.82) |
+| 0.22 / 0.46 V moving -0.6 mV/K, one Icp | 1.71 (1.22) | 2.35 (1.06) | 1.63 (1.39) | 1.56 (1.76) | 1.44 (1.70) | 1.45 (1.82) |
+| 0.22 / 0.50 V moving -0.6 mV/K, Icp x (f0/fb)^1.5 | 2.03 (1.44) | 2.37 (1.27) | 1.61 (1.62) | 1.41 (2.05) | 1.38 (1.99) | 1.47 (2.11) |
+
+(span_steps in brackets.) Bandwidth and margin at the least / largest gain:
+
+| measures | today tt | today slow | today fast | cand. tt | cand. slow | cand. fast |
+|---|---|---|---|---|---|---|
+| the circuit's thresholds, one Icp: least gain (MHz/V), bw (MHz), pm (deg) | 180, 1.29, 46.7 | 91, 0.83, 40.7 | 147, 1.14, 37.4 | 223, 1.50, 50.4 | 348, 2.25, 61.4 | 197, 1.37, 42.3 |
+| the same: largest gain, bw, pm | 762, 4.38, 63.5 | 736, 4.81, 63.6 | 856, 4.41, 62.3 | 709, 4.04, 63.6 | 647, 4.14, 64.2 | 668, 3.48, 60.6 |
+| 0.22 / 0.50 V, -0.6 mV/K, (f0/fb)^1.5: least gain, bw, pm | 416, 2.45, 59.8 | 351, 2.25, 61.7 | 525, 2.83, 57.8 | 475, 2.75, 61.1 | 437, 2.76, 63.4 | 437, 2.43, 55.4 |
+| the same: largest gain, bw, pm | 846, 4.90, 63.4 | 832, 5.54, 62.8 | 848, 4.39, 62.0 | 668, 3.81, 63.4 | 601, 3.83, 64.3 | 641, 3.36, 60.2 |
+
+The least gain sits at band 7 in almost every row: at the upper threshold at 125 C (today) or at
+the upper end of the span (the candidate). The search over thresholds (0.14 to 0.38 V and 0.40 to
+0.64 V at 27 C, 0 to -0.8 mV/K, e 0 to 2, span_steps >= 1.6) gives for today's design at best
+1.86 / 2.28 / 1.58 (tt / slow / fast), and for the candidate 1.21 / 1.23 / 1.22, one Icp alone
+1.41 / 1.50 / 1.45, each corner at its own best thresholds.
+
+## Reading
+
+- Today's varactor: no measure brings the slow corner under 1.9 with 1.6 band steps inside the
+  span (2.28 at best); this is the review's finding K1 again, on this session's tables.
+- The candidate: its C(vd) is flat lower than the plan's re-centring assumed. Between the circuit's
+  thresholds it already gives 1.86 at slow (today 8.11), but its gain falls above about 0.50 V
+  (tt and fast), so 0.28 / 0.58 V is the wrong span for it: its span is about 0.20-0.22 to
+  0.44-0.50 V. There, one Icp and fixed thresholds give 1.46 / 1.61 / 1.47, and the thresholds moving
+  -0.6 mV/K with Icp x (f0/fb)^1.5 give 1.41 / 1.38 / 1.47, with at least 1.99 band steps inside
+  (its bank step is 57 to 90 MHz, the 44 fF unit).
+- Phase margin at the least gain stays under 60 deg at fast in every measure (55.4 to 57.0 deg with
+  the candidate in its own span, 42 to 49 deg in the others): the filter is centred on 600 MHz/V
+  and the candidate's fast gains lie at 437 to 668 MHz/V, lower than today's; the loop's centre is
+  to follow the gain that is built (not done here).
+
+## What is left
+
+1. Thresholds: re-centre on the varactor that is built (for the candidate about 0.22 / 0.50 V at
+   27 C, not 0.28 / 0.58 V); the ladder's taps, the search preset and the presets move with them,
+   and the voltage plan's vn ceiling is checked at vd 0.22 V (vn 0.39 V at vcm 0.50 V).
+2. Thresholds that follow the varactor (-0.6 mV/K): worth 0.05 to 0.2 of spread with the candidate,
+   0.6 to 0.9 with today's varactor; a replica of the varactor's device in tunelim.
+3. Band-scaled Icp: worth 0.05 to 0.4 once the span is right (e = 1.5 to 2); with the circuit's
+   thresholds it does nothing at tt and slow (the least and largest gain are both band 7).
+4. These tables come from design runs of a candidate that is not in cells/ (doc/vco.md, attempt 7);
+   the analysis is to be run again on the model bench's sets once a varactor is taken.
