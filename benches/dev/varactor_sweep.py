@@ -2,8 +2,9 @@
 """Design runs of the oscillator group with the candidate staggered varactor, whose cell has a
 supply port (`xvar tank_p tank_n vp vdd 0 varactor`).
 
-Run it in a copy of the project whose cells/varactor.spice and cells/bank.spice are
-benches/dev/varactor_staggered.spice and benches/dev/bank_staggered.spice.
+Run it in a copy of the project whose cells/varactor.spice and cells/bank.spice are a candidate
+(benches/dev/varactor_staggered.spice or benches/dev/varactor_floating.spice) and
+benches/dev/bank_staggered.spice.
 
 Usage:
   python3 benches/dev/varactor_sweep.py --corner C --runs "b:T b:T ..." [--dir DIR] [--jobs 2]
