@@ -233,6 +233,65 @@ sinks cut to 1 uA). Next: the low segment's offset from a source that the swing 
 (the sink behind an RC, or a floating current on the well side), and a smaller R_g for the
 settling.
 
+Attempt 7, both rows: staggered segments whose offsets ride on the centre tap (the candidate cell
+benches/dev/varactor_floating.spice with the sixth attempt's bank, benches/dev/bank_staggered.spice;
+not in cells/; the steps that led to it in doc/failures/varactor-floating-offsets.md). Why: the
+sixth attempt's low segment needs its gates 0.20 to 0.25 V below the tank's level, and at vd 0.40 V
+(vn 0.30 V) that is 0.05 to 0.10 V with a 0.21 V swing on it, so no current sink can hold it there.
+The candidate: three lv PMOS segments on the shared node w (A, 26 um a side, gates on the tank;
+L, 70 um, and H, 55 um, gates AC-coupled through MIM of 3 x their largest C), whose gates take their
+DC through R_q (5.4 and 6.9 kohm, no DC current) from two quiet nodes, vq = centre tap - 0.20 V and
+vh = centre tap + 0.25 V. Both come from one 25 uA string (vdd, vh, R_h, vqs, R_s, vq, a pull-down in
+triode); a PMOS pair holds vqs at the tank's DC level (sensed through 40 kohm from each side) by
+driving the pull-down, and 3.75 pF from vq to vh makes vh follow vq. The cell gains a vdd port
+(`xvar tank_p tank_n vp vdd 0 varactor`) and draws about 75 uA.
+
+Design runs (2026-12-23, schematic, benches/dev/varactor_sweep.py --bench osc|cmrr|vco in a copy of
+the project with the candidate cells; one cmrr sample, nominal; times UTC):
+
+| figure | tt | slow | fast | today's cells (sign-off runs above) |
+|---|---|---|---|---|
+| run (osc / cmrr / vco) | 01:33-01:50 / 01:33 / 01:36 | 01:50-02:07 / 01:34 / 01:39 | 01:52-02:08 / 01:35 / 01:42 | |
+| kvco_spread (row at most 1.9) | 2.32 | 1.82 | 2.73 | 3.21 / 3.11 / 3.63 |
+| gain_min_ratio (row at least 0.33) | 0.470 | 0.520 | 0.488 | 0.355 / 0.036 / 0.368 |
+| local gain least / largest, MHz/V | 299 / 695 | 436 / 795 | 210 / 572 | |
+| f_low_ghz / f_high_ghz | 5.605 / 6.344 | 5.470 / 6.307 | 5.664 / 6.294 | |
+| overlap_min / overlap_min_all | 1.98 / 1.83 | 1.77 / 1.77 | 2.01 / 1.79 | |
+| step_min / step_max, MHz | 66.6 / 77.1 | 74.9 / 90.0 | 57.0 / 65.5 | |
+| span_steps_min | 2.95 | 2.91 | 2.88 | |
+| settle_err_mhz (row at most 1) | 0.52 | 2.93 | 0.04 | 0.11 / 0.68 / 0.28 |
+| swing_min_v | 0.539 | 0.454 | 0.619 | |
+| cmrr_db, one sample, nominal (row at least 40 on 10 samples, below) | 42.6 | 41.3 | 43.0 | 10 samples: 45.0-48.7 / 49.5-55.3 / 44.9-50.2 |
+| kdm / kcm, MHz/V | -594.2 / -4.42 | -651.7 / -5.60 | -502.4 / -3.55 | |
+| cmrr_1mhz_db | 37.2 | 35.9 | 38.8 | |
+| vp_ripple_mv / vn_ripple_mv (2f) | 0.097 / 0.033 | 0.042 / 0.015 | 0.161 / 0.056 | |
+| gm_margin (vco bench) | 1.881 | 1.478 | 2.267 | 1.92 / 1.49 / 2.33 |
+| tank_q / vp_load_pf | 8.04 / 1.68 | 7.91 / 1.76 | 8.04 / 1.63 | |
+| osc cpu_min | 16.2 | 16.4 | 16.2 | 14.9 / 14.1 / 13.9 |
+
+cmrr bench on 10 fixed-seed mismatch samples (`signoff sim signoff/tias.toml cmrr --corner C -j 1`
+in the same copy, its cmrr.py's varactor line given the vdd port; schematic, not a sign-off; tt and
+slow 02:09-02:21, fast 02:21-02:33): cmrr_db 40.80 to 44.02 at tt (met, 0.8 dB of margin), 39.93 to
+42.87 at slow (missed at sample 5), 36.54 to 44.61 at fast (missed on 3 samples); kdm -620.6 to -534.1 / -676.5 to -603.0 /
+-530.0 to -434.3 MHz/V and kcm -4.93 to -3.91 / -6.34 to -4.86 / -6.47 to -3.12 MHz/V (tt / slow / fast), against
+kdm -761 to -744 / -779 to -758 / -725 to -707 and kcm -4.22 to -2.78 / -2.53 to -1.31 / -4.02 to
+-2.23 with today's cells. About half of the loss is the ratio's denominator: the flatter
+C(vd) has 20 % less gain at vd 0.40 V, where today's varactor is steepest, so the core's own
+common-mode gain weighs more; the rest is the cell's own dC/dvcm.
+
+The cell alone (benches/dev/varactor_cell.py, gates driven by 6 GHz, 0.28 V a side, design runs
+01:25 to 02:17): dC/dvcm against dC/dvd at vd 0.40 V, 49 to 53.5 dB at tt, 45.5 to 49 dB at slow
+(125 C), 48 to 55.6 dB at fast (-40 C); loss 247 to 278 uS a side at tt, 27 C (today's cell 2 to
+5 uS; the tank's own is about 7 mS a side), which costs the 2 % of gm margin above. C after a vd step
+of 0.08 V (benches/dev/varactor_step.py, band-free): within 1.7 % at 19 ns at tt, but -2.7 % at
+18 ns and +3 % at 28 ns at slow (the level loop overshoots), which is the slow corner's 2.93 MHz.
+
+Not taken into cells/: cmrr misses 40 dB on 10 samples at slow (39.93) and fast (36.54, three
+samples under 40) and keeps 0.8 dB of margin at tt, osc_settle fails at slow (2.93 MHz), kvco_spread is still over 1.9 at
+tt and fast between the circuit's thresholds (the candidate's flat region lies at about 0.20 to
+0.50 V; with thresholds there the loop-gain analysis gives 1.41 to 1.61, doc/loop_gain.md), and the
+cell needs a vdd port and the 44 fF bank unit, which change every deck that places them.
+
 osc_settle (L4). The stepped reading of band 3, vd 0.40 V against a 60 ns run of the whole
 group: first bench settings (first point 14 ns, 5 ns a step): 3.7 MHz off (tt, design run);
 after the regulation loop's fix (vco-regulation-loop) a step settles within 0.5 MHz in

@@ -39,4 +39,10 @@ then the osc, cmrr and vco bench scripts with the candidate (doc/vco.md, attempt
    / 2.73 between the circuit's thresholds). Cause: its flat region is about 0.20 to 0.50 V, below
    the thresholds. Fix: thresholds re-centred on it (doc/loop_gain.md: 1.41 to 1.61 there), or the
    high segment's offset raised.
-8. Open, outside the cell: a vdd port (every deck that places the varactor) and the 44 fF bank unit.
+8. Seen (open): cmrr bench on 10 samples 40.80 to 44.02 dB at tt, 39.93 to 42.87 dB at slow
+   and 36.54 to 44.61 dB at fast (3 samples under 40), against 45.0 to 55.3 dB with today's cells. Cause: kdm at vd 0.40 V is
+   about 20 % lower (the flatter C(vd)), so the core's own common-mode gain weighs more, and the
+   cell adds about -1 to -2 MHz/V of its own (its dC/dvcm, 45 to 56 dB in the cell alone). Fix:
+   the cell's own dC/dvcm brought below 60 dB of dC/dvd (its paths not yet separated: the level
+   loop's tracking, the sensing), or the core's common-mode gain lowered (not this cell's).
+9. Open, outside the cell: a vdd port (every deck that places the varactor) and the 44 fF bank unit.
