@@ -74,5 +74,6 @@ the upper end of the span (the candidate). The search over thresholds (0.14 to 0
    0.6 to 0.9 with today's varactor; a replica of the varactor's device in tunelim.
 3. Band-scaled Icp: worth 0.05 to 0.4 once the span is right (e = 1.5 to 2); with the circuit's
    thresholds it does nothing at tt and slow (the least and largest gain are both band 7).
-4. These tables come from design runs of a candidate that is not in cells/ (doc/vco.md, attempt 7);
-   the analysis is to be run again on the model bench's sets once a varactor is taken.
+4. These tables come from design runs of a candidate that is not in cells/ (doc/vco.md, attempt 7:
+   its cmrr misses 40 dB at slow and fast on 10 samples and its settling misses at slow); the
+   analysis is to be run again on the model bench's sets once a varactor is taken.

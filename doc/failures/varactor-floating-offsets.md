@@ -29,7 +29,10 @@ then the osc, cmrr and vco bench scripts with the candidate (doc/vco.md, attempt
    Cause: the level loop (pair 40 uA, Miller 0.32 pF with 1 kohm) rings as it follows the tank's
    level, and R_q with C_c and the gate adds 5 ns. Fix to try: more pair current or a smaller
    Miller capacitor with the pull-down's pole checked at slow, and a feed-forward of the sensed
-   level into vq (a capacitor from cts), so the loop corrects only what is left.
+   level into vq (a capacitor from cts), so the loop corrects only what is left. Cell alone at slow, 125 C (design runs 02:36): the pair
+   at 80 uA gives -0.2 % at 18 ns, +1.2 % at 20 ns but +2.4 % at 26 ns; a Miller capacitor of
+   0.64 pF with 2 kohm, -9.8 % at 18 ns. A slower part of 1 to 2 % remains after 25 ns in every
+   variant, not yet traced.
 6. Seen (open): loss 247 to 278 uS a side (tt, 27 C) against 2 to 5 uS for today's cell; the vco
    bench's gm margin 1.88 / 1.48 / 2.27 against 1.92 / 1.49 / 2.33. Cause: R_q from the swinging
    gates to the quiet nodes; for a given time constant the loss grows with C_c (C_c at 3 x the
