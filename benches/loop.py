@@ -36,8 +36,9 @@ over the cycles before, has the sign that reduces the initial error) and power_m
 the project's own figures open_ferr_mhz (the whole deck's frequency error in its
 open phase, from its own feedback edges), settle_drift_ps and vp_2f_mv (the tank's
 2f on vp in lock, peak amplitude); and notes: the band, vd, cycles_run, the CPU
-seconds of each run. Exits non-zero when a simulation fails or a figure can't be
-measured.
+seconds of each run, power_fallback_mw (power_mw plus what fallback adds at the whole deck's
+operating point: fallback_power()) and cpu_s. Exits non-zero when a simulation fails or a
+figure can't be measured.
 """
 
 import argparse
@@ -51,6 +52,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from tias import cpu as cpu_time  # noqa: E402
 from tias import measure as m  # noqa: E402
 
 N = 30
@@ -64,11 +66,11 @@ OPEN_WINDOW = 25e-9     # the open phase's frequency is read over its last 25 ns
 STARTS = 3              # at most this many starts of the whole loop to meet OPEN_TOL at closing
 OPEN_TOL = 0.5e6        # the whole loop's open-phase frequency error accepted at closing
 CYCLES_MIN = 30         # reference cycles after the enable before the first settling check
-CHECK_EVERY = 5         # cycles between settling checks
+CHECK_EVERY = 5         # cycles between settling checks (a check every cycle ended runs 3 cycles sooner at no less CPU)
 CYCLES_MAX = 100        # cap: the run ends here, settled or not
 SETTLE_PS = 5.0         # settled: mean of the last ten cycles within 5 ps of the ten before
 # design runs by hand only: TIAS_LOOP_CYCLES=n runs exactly n cycles; TIAS_LOOP_STEPS sets the
-# time steps a 6 GHz cycle (40, the bench's, agrees with 50 within 1 ps: doc/loop.md)
+# time steps a 6 GHz cycle (32, the bench's, agrees with 50 within 1 ps and 25 does not: doc/loop.md)
 CYCLES_FIXED = int(os.environ.get("TIAS_LOOP_CYCLES", "0"))
 # design runs by hand only: TIAS_LOOP_PHASE0_CYCLES=x places the reference x of a reference cycle
 # ahead of the feedback at closing instead of 100 ps (review S1: 0.9), TIAS_LOOP_CYCLES_MAX a cap
@@ -77,7 +79,7 @@ if os.environ.get("TIAS_LOOP_PHASE0_CYCLES"):
     if not 0 < PHASE0 < T_REF:
         raise SystemExit("TIAS_LOOP_PHASE0_CYCLES must lie between 0 and 1")
 CYCLES_MAX = int(os.environ.get("TIAS_LOOP_CYCLES_MAX", str(CYCLES_MAX)))
-STEPS = int(os.environ.get("TIAS_LOOP_STEPS", "40"))
+STEPS = int(os.environ.get("TIAS_LOOP_STEPS", "32"))
 STEP = 1 / (N * F_REF) / STEPS
 
 
@@ -229,21 +231,24 @@ def group_level(vd):
     return "\n".join(lines) + "\n"
 
 
-def deck(level, band, vd, title, start=None, shunt=False):
+def deck(level, band, vd, title, start=None, shunt=False, preset=0):
     """The whole loop (level tias_analog) or the oscillator group (tias_group) from the lock point's preset.
 
     start: node voltages (start_state(): the group's operating point), the whole loop's first
     guess of its operating point (.nodeset); the preset's .ic holds the filter. shunt adds 1 Tohm
     from every node to ground (1 pA at 1 V against the pump's 65 to 80 uA) for the operating
-    point, with gmin stepping alone (no source stepping: with the shunt it stalled at tt)."""
+    point, with gmin stepping alone (no source stepping: with the shunt it stalled at tt). preset:
+    the logic's preset level (1: the filter's preset switches hold the control pair)."""
     bits = [(band >> k) & 1 for k in range(3)]
-    levels = {"b0": bits[0], "b1": bits[1], "b2": bits[2], "fallback": 0, "preset": 0,
+    levels = {"b0": bits[0], "b1": bits[1], "b2": bits[2], "preset": preset,
               "trim0": 0, "trim1": 0, "trim2": 0, "trim3": 1,          # trim code 8: nominal
               "pump_en": 1}        # the sequence powers the pump before it closes the loop
     logic = "".join(f"vl_{name} l_{name} 0 dc {level * VDD}\nxlb_{name} {name} l_{name} vdd 0 sg13g2_buf_1\n"
                     for name, level in levels.items())
-    # the PFD's enable closes the loop; its time is set at T_OPEN (alter in closed())
+    # the PFD's enable closes the loop; its time is set at T_OPEN (alter in closed()); the mode
+    # level low (differential) but in fallback_power()'s second operating point
     logic += "vl_pfd_en l_pfd_en 0 pwl(0 0 1 0)\nxlb_pfd_en pfd_en l_pfd_en vdd 0 sg13g2_buf_1\n"
+    logic += "vl_fallback l_fallback 0 pwl(0 0 1 0)\nxlb_fallback fallback l_fallback vdd 0 sg13g2_buf_1\n"
     vp, vn = VCM + vd / 2, VCM - vd / 2
     if level == "tias_group":
         inner, flags, solver = group_level(vd), "", "method=trap"
@@ -334,13 +339,18 @@ def choose_band():
     """
     target, found, cpu = N * F_REF, {}, 0.0
     band = int(os.environ.get("TIAS_LOOP_BAND", "4"))          # design runs may start elsewhere
-    for _ in range(8):                                         # bounded by the eight bands
+    fixed = os.environ.get("TIAS_LOOP_LOCK_BAND")             # design runs by hand: this band, no search
+    for _ in range(0 if fixed else 8):                         # bounded by the eight bands
         found[band], seconds = group_run(f"band{band}", band, VD_PRESET, 8e-9, 4e-9)
         cpu += seconds
         step = 1 if found[band] > target else -1
         if band + step not in range(8) or band + step in found:
             break
         band += step
+    if fixed:
+        band = int(fixed)
+        found[band], seconds = group_run(f"band{band}", band, VD_PRESET, 8e-9, 4e-9)
+        cpu += seconds
     band = min(found, key=lambda b: abs(found[b] - target))
     high, seconds = group_run("band_slope", band, VD_PRESET + 0.05, 8e-9, 4e-9)
     slope = (high - found[band]) / 0.05
@@ -564,6 +574,52 @@ def closed(band, vd, slope):
     return open_f, vd, starts, t_en, ref_t, offsets, drift, cpu
 
 
+def fallback_power(band, vd, state):
+    """The supply power that fallback adds to differential mode: the whole deck's operating point
+    with the preset high in differential mode (the filter's switches hold vp and vn at the
+    ladder's vps and vns) and again with the mode level high (the control buffer and window off,
+    vn held at vss by the filter's fallback switch, vp at the fallback preset level); the PFD in
+    reset, the pump enabled. Returns (fallback less differential in W, CPU seconds). Where the run
+    fails, once more with the shunt (start_whole()); a second failure is the bench's."""
+    control = f"""
+.control
+set numdgt=8
+op
+echo @fallback-op differential
+print i(vdd)
+alter @vl_fallback[pwl] = [ 0 {VDD} 1 {VDD} ]
+op
+echo @fallback-op fallback
+print i(vdd)
+.endc
+.end
+"""
+    for shunt in (False, True):
+        text = deck("tias_analog", band, vd, "whole loop at its preset, both modes", state, shunt, preset=1)
+        try:
+            cpu = ngspice("fallback_op" + ("s" if shunt else ""), text.replace("\n.end\n", control))
+        except BenchError:
+            if shunt:
+                raise
+            continue
+        log = (WORK / ("fallback_op" + ("s" if shunt else "") + ".log")).read_text(errors="replace")
+        return fallback_delta(log), cpu
+    raise BenchError("no operating point")      # not reached
+
+
+def fallback_delta(log):
+    """Fallback's supply power less differential mode's, from fallback_power()'s echoed supply
+    currents (ngspice's i(vdd): negative when the deck draws current)."""
+    found = dict(re.findall(r"(?m)^@fallback-op (differential|fallback)\s*\n\s*i\(vdd\) = (\S+)\s*$", log))
+    try:
+        diff, fall = float(found["differential"]), float(found["fallback"])
+    except (KeyError, ValueError):
+        raise BenchError(f"fallback operating points: supply currents not read ({found})") from None
+    if not (diff < 0 and fall < 0):
+        raise BenchError(f"fallback operating points: the deck draws no current ({diff}, {fall} A)")
+    return (diff - fall) * VDD
+
+
 def unwrap(offsets):
     """The phase errors as the PFD sees them: each reference edge's nearest feedback edge, less a
     whole reference period wherever the error passes half a period, counted from the last
@@ -724,6 +780,7 @@ def main():
     closing = t >= t_en
     vn_peak = float(np.max(data["v(xip.vn)"][closing]))
     vd_end = float(np.mean(np.interp(np.linspace(start, stop, 2000), t, data["v(xip.vp)-v(xip.vn)"])))
+    delta, cpu["fallback"] = fallback_power(band, vd, start_state(WORK / "group_op.txt"))
     cpu["total"] = sum(cpu.values())
     figures = {"phase_err_ps": f"{abs(mean) * 1e12:.3f}", "phase_err_signed_ps": f"{mean * 1e12:.3f}",
                "phase_pp_ps": f"{pp * 1e12:.3f}", "count_err": f"{count - 10 * N}", "correction_ok": f"{ok}",
@@ -733,6 +790,7 @@ def main():
                "first_dc1_uv": f"{change * 1e6:.3f}", "starts": f"{starts}", "lock_band": f"{band}",
                "vd_preset_v": f"{vd:.4f}", "vd_lock_v": f"{vd_end:.4f}", "kvco_mhz_per_v": f"{slope / 1e6:.1f}",
                "vn_peak_v": f"{vn_peak:.4f}", "pfd_skew_ps": f"{skew * 1e12:.2f}",
+               "power_fallback_mw": f"{(power + delta) * 1e3:.3f}", "fallback_delta_mw": f"{delta * 1e3:.3f}",
                "steps_per_cycle": f"{STEPS}"}
     figures |= {f"cpu_{name}_s": f"{seconds:.1f}" for name, seconds in cpu.items()}
     text = "".join(f"{name} = {value}\n" for name, value in figures.items())
@@ -756,4 +814,6 @@ if __name__ == "__main__":
         main()
     except (BenchError, m.MeasureError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
+        cpu_time.report()
         sys.exit(1)
+    cpu_time.report()

@@ -126,3 +126,17 @@ def test_pfd_inputs_and_skew(level, tmp_path, monkeypatch):
     data[probes[1]] = np.zeros_like(t)                          # no answer: an error, not a zero
     with pytest.raises(loop.BenchError):
         loop.pfd_skew(t, data, probes, 58e-9)
+
+
+
+def test_fallback_delta(monkeypatch):
+    monkeypatch.setattr(loop, "VDD", 1.2)
+    log = ("No. of Data Rows : 1\n@fallback-op differential\ni(vdd) = -1.4500000e-02\n"
+           "@fallback-op fallback\ni(vdd) = -1.4000000e-02\n")
+    assert loop.fallback_delta(log) == pytest.approx(-0.6e-3)            # fallback draws 0.5 mA less
+    swapped = log.replace("differential", "x").replace("fallback\n", "differential\n").replace("x", "fallback")
+    assert loop.fallback_delta(swapped) == pytest.approx(0.6e-3)
+    for bad in (log.split("@fallback-op fallback")[0],                   # second operating point missing
+                log.replace("-1.4000000e-02", "nan-ish"), log.replace("-1.4500000e-02", "1.0e-03")):
+        with pytest.raises(loop.BenchError):
+            loop.fallback_delta(bad)
