@@ -36,7 +36,18 @@ logic's register levels ahead of the kit buffers.
 4. Settling rule (design review L2): from 30 reference cycles after the enable, the run
    stops every 5 cycles; it ends when the mean phase error of the last ten cycles is
    within 5 ps of the mean of the ten before (settle_drift_ps), or at 100 cycles, the
-   cap. Step: 40 a 6 GHz cycle (4.17 ps), trapezoidal; KLU in the closed deck.
+   cap. Step: 32 a 6 GHz cycle (5.21 ps), trapezoidal; KLU in the closed deck
+   (the step study below).
+5. Fallback's power: after the figures, one ngspice run of the whole deck (the same
+   .nodeset from the group's operating point) with the logic's preset level high, two
+   operating points: differential mode (the filter's preset switches hold vp and vn at the
+   ladder's vps and vns), then the mode level high (the control buffer and the window off,
+   vn held at vss by the filter's fallback switch, vp at the fallback preset level); the PFD
+   in reset and the pump enabled in both. Their supply power's difference (fallback_delta_mw)
+   added to power_mw is power_fallback_mw, printed for the datasheet's fallback column and
+   bound by no row. An estimate: the static difference between the modes (the buffer's and
+   the window's bias, the pump's fallback state) at the preset, with the oscillator and the
+   dividers as in differential lock; where the run fails it is made once more with the shunt.
 
 Figures (the locked rows' definitions): phase_err_ps is the magnitude of the mean
 t_fb - t_ref over the last ten reference cycles; phase_pp_ps its peak-to-peak;
@@ -52,7 +63,8 @@ loop_open_ferr, within +-1 MHz), settle_drift_ps (row loop_settle_drift, at most
 vp_2f_mv (design review R11: amplitude of the tank's 2f on vp over the last ten
 cycles, the component at twice the output frequency measured there), and the notes
 cycles_run, starts, band, vd, the gain and the CPU seconds (cpu_band_s, cpu_guess_s,
-cpu_loop_s, cpu_total_s; cpu_model_s for the model's block runs). When the model
+cpu_loop_s, cpu_fallback_s, cpu_total_s; cpu_model_s for the model's block runs; last,
+cpu_s, the bench's own and all its ngspice runs' CPU, tias.cpu). When the model
 package is there, the bench measures the model's loop inputs at the corner
 (model.characterise.measure_loop_inputs), runs the model from the measured state at
 closing (band, vd, open-phase frequency error, first phase error) for as many cycles
@@ -65,7 +77,8 @@ vn_peak_v is vn's highest value from the enable on (design review S1: the ceilin
 
 By hand only: TIAS_LOOP_PHASE0_CYCLES=x closes the loop from the reference x of a cycle ahead
 of the feedback (S1: 0.9), TIAS_LOOP_CYCLES_MAX moves the cap, TIAS_LOOP_CYCLES fixes the
-cycles, TIAS_LOOP_STEPS the steps a cycle, TIAS_LOOP_BAND the band search's start. The phase
+cycles, TIAS_LOOP_STEPS the steps a cycle, TIAS_LOOP_BAND the band search's start,
+TIAS_LOOP_LOCK_BAND a lock band without a search (to compare runs in one band). The phase
 errors are each reference edge's nearest feedback edge, unwrapped from the settled end by
 whole periods, so a closing from more than half a cycle reads as the PFD sees it.
 
@@ -99,6 +112,21 @@ core each, on the 8-core machine shared with other runs:
 | 14, 22 Dec 17:39, `signoff sim ... --corner slow`, work tree of that time | slow | 38 s | 114 s | 819 s | 970 s (16.2 min), and 146 s | 45 |
 | 15, 22 Dec 19:16, the same command, start from the group's operating point | slow | 39 s | 105 s | 789 s | 933 s (15.6 min), and 141 s | 45 |
 | 15, 22 Dec 19:38, the same at tt | tt | 51 s | 113 s | 709 s | 873 s (14.5 min), and 121 s | 40 |
+| 16, 23 Dec 01:05, `TIAS_LOOP_STEPS=40 signoff sim ... --corner tt`, 40 steps (before) | tt | 27 s | 101 s | 833 s | 961 s, and 128 s: 1089 s | 45 |
+| 16, 23 Dec 00:40, the same at 50 steps | tt | 31 s | 127 s | 1020 s | 1177 s, and 132 s: 1309 s | 45 |
+| 16, 23 Dec 01:15, the same at 50 steps (checks every cycle) | slow | 38 s | 124 s | 928 s | 1089 s, and 128 s: 1217 s | 41 |
+| 17, 23 Dec 02:29, `signoff sim ... --corner C --out build/signoff/tias.sim.loop.Cv`, the bench as committed (32 steps) | tt | 28 s | 99 s | 811 s | 972 s with 34 s of fallback's operating points, and 139 s: cpu_s 1112 s (18.5 min wall) | 45 |
+| 17, the same | slow | 32 s | 93 s | 756 s | 900 s with 20 s, and 141 s: cpu_s 1043 s (17.4 min) | 45 |
+| 17, 01:58, the same but checks every cycle (fastfinal) | fast | 34 s | 109 s | 750 s | 918 s with 24 s, and 159 s: cpu_s 1078 s (18.0 min) | 42 |
+| 17, 01:44, the same but checks every cycle (ttfinal) | tt | 27 s | 96 s | 760 s | 919 s with 36 s, and 140 s: cpu_s 1061 s | 42 |
+| 17, 01:40, slow, band held at 3, checks every cycle (slow32b3) | slow | 17 s | 95 s | 699 s | 827 s with 16 s, and 126 s: cpu_s 956 s | 42 |
+
+Run 16 and 17 (the step study below): the closed run's Newton iterations at tt, which do not
+depend on the machine's load, are 284,511 at 50 steps, 238,513 at 40, 204,147 at 32 and 173,564
+at 25: 32 steps is 14 % less than 40. The CPU seconds spread by about 10 % with the load of the
+other helpers' runs (the same 32-step tt run: 727 s at 00:55 and 811 s at 02:29), so the bench's
+total at tt reads 1089 s before and 1061 to 1112 s after with fallback's operating points (16 to
+36 s) added; at slow 956 to 1043 s after against 1074 s in run 15 at 40 steps.
 
 Under 30 minutes a corner, so the whole transistor loop serves and the split runs of
 the specification are not needed. Against 21 to 27 minutes before: the settling rule
@@ -120,21 +148,79 @@ open-phase frequency still moves 0.8 to 1.5 MHz between its 10-35 ns and 35-60 n
 model/characterise.py's. The start from the group's operating point costs one `op` of the
 group (about 1 s) and, at slow -40 C only, a failed first operating point (about 10 s).
 
-Time step. The bench runs at 40 steps a 6 GHz cycle (4.17 ps); the project's rule is 50
-for frequency unless 40 is shown to agree. Shown once at tt (design runs with tools/devsim
---prepare and the bench by hand, the same netlist snapshot of the work-tree cells of 04:13,
-both held at 40 cycles after the enable; TIAS_LOOP_STEPS=50 TIAS_LOOP_CYCLES=40 for the
-second):
+Time step (design review K7). The bench runs at 32 steps a 6 GHz cycle (5.21 ps): the fewest
+of 40, 32, 25 and 20 whose figures agree with a run at 50 within 1 ps. Runs of 23 Dec 2026,
+schematic, work tree of 00:40 (cells as at commit 3f265ed), `TIAS_LOOP_STEPS=S signoff sim
+signoff/tias.toml loop --corner C --out build/signoff/tias.sim.loop.CS`, two at once on the
+8-core machine shared with other runs; the settling checks every 5 cycles; at slow the band held
+at 3 for the 32-step run (TIAS_LOOP_LOCK_BAND=3): at 32 steps the band search picks band 2 there,
+whose frequency at the search's 8 ns lies 65 MHz above 6 GHz against band 3's 70 MHz below (at 50
+steps 77 above and 60 below), so without it the two runs would lock in different bands. CPU: the
+closed run (cpu_loop_s, less a 30 ns fallback trial that the 32 and 40-step tt runs and the
+50-step slow run carried after their figures, since replaced), the bench's total with the model's
+block runs, and wall time:
 
-| steps a cycle | phase_err_ps | phase_pp_ps | count_err | correction_ok | settle_drift_ps | open_ferr_mhz | CPU |
-|---|---|---|---|---|---|---|---|
-| 40 (run 8) | 24.060 | 0.872 | 0 | 1 | 4.398 | 0.152 | 1015 s |
-| 50 | 24.735 | 0.696 | 0 | 1 | 4.784 | 0.021 | 1321 s (and 134 s of the model's runs) |
+| corner, steps a cycle | phase_err_ps | phase_pp_ps | count_err | correction_ok | settle_drift_ps | step_err_pct | open_ferr_mhz | cycles | vd at lock | closed run | total | wall |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 50 (00:40) | 16.189 | 0.962 | 0 | 1 | 2.351 | 5.86 | 0.093 | 45 | 0.4628 V | 1020 s | 1309 s | 23.6 min |
+| tt, 40 (01:05) | 14.417 | 1.155 | 0 | 1 | 1.570 | 7.50 | -0.227 | 45 | 0.4575 V | 833 s | 1089 s | 22.8 min |
+| tt, 32 (00:55) | 17.023 | 0.623 | 0 | 1 | 2.542 | 5.85 | 0.087 | 45 | 0.4492 V | 727 s | 975 s | 19.7 min |
+| tt, 25 (00:40) | 18.698 | 0.716 | 0 | 1 | 2.644 | 5.03 | 0.114 | 45 | 0.4344 V | 601 s | 838 s | 15.2 min |
+| slow, 50 (01:15), band 3 | 17.972 | 1.090 | 0 | 1 | 4.964 | 9.37 | 0.079 | 41 | 0.3373 V | 928 s | 1217 s | 24.2 min |
+| slow, 32 (01:40), band 3 | 17.331 | 0.983 | 0 | 1 | 4.914 | 8.18 | 0.142 | 42 | 0.3228 V | 699 s | 956 s | 16.3 min |
 
-The figures agree within 1 ps (0.68 ps on the phase error, 0.18 ps on its peak-to-peak)
-at 30 % less CPU, so the bench keeps 40. The oscillator itself runs about 3 MHz slower at
-50 steps at the same vd (the lock point moved from vd 0.4210 to 0.4252 V): trapezoidal
-integration's frequency error, which the bench's own prediction at the same step absorbs.
+(The slow runs checked after every cycle, a trial since dropped: see below.) Against 50 steps,
+32 reads 0.83 ps more phase error at tt and 0.64 ps less at slow (0.60 and 0.76 ps at 40 and 41
+cycles, the same cycle in both), the peak-to-peak within 0.34 ps, count and sign the same,
+settle_drift within 0.2 ps, step_err_pct within 1.2 points, open_ferr within 0.07 MHz; cycle by
+cycle the last five cycles differ by at most 1.11 ps (tt) and 0.98 ps (slow; 2.76 ps at most
+during the pull-in). 25 steps reads 2.51 ps more phase error at tt (2.69 ps in the last cycles),
+so 25 fails and 20 (a larger error still: the lock point's vd moves with the step as
+trapezoidal integration's frequency error, 0.4628 V at 50 to 0.4344 V at 25) was not run. Most
+of the step's effect on the phase figures is that move of the lock point.
+
+The 40-step run reads 1.77 ps from 50: its open phase closed 0.32 MHz lower. The phase figures at
+40 to 45 cycles still carry the closing's slow tail (R C1 = 225 ns, 45 cycles), so they move with
+the open-phase frequency error at closing: the model from the 50-step tt run's state at closing
+(benches/dev/loop_ferr_sensitivity.py, model's loop inputs measured at tt, 01:41) gives a mean of
+the last ten at 45 cycles of -17.81 ps at +0.093 MHz, -15.57 ps at -0.227 MHz, -20.65 ps at +0.5
+MHz and -13.67 ps at -0.5 MHz: about 7 ps a MHz (a model estimate). Net of that, 40 steps reads
+about 0.5 ps from 50. The open phase's tolerance (0.5 MHz) thus moves the phase rows by up to
+about 3.5 ps, several times the 32-step error; the comparison above holds because the 32 and
+50-step runs closed within 0.006 MHz (tt) and 0.063 MHz (slow) of each other.
+
+The earlier study (run 8's cells, 04:13, 22 Dec; TIAS_LOOP_CYCLES=40): 40 steps read 24.060 /
+0.872 ps against 24.735 / 0.696 ps at 50, open_ferr 0.152 and 0.021 MHz, 1015 s against 1321 s.
+
+Other waste looked at (K7), from these runs:
+- Settling checks. A check after every cycle (benches/dev/loop_checks.py on the runs' phase.csv:
+  tt at 50 and 32 steps end at 42 cycles instead of 45, the figures within 0.2 ps of the 45-cycle
+  ones) was run at tt, slow and fast (ttfinal, slow32b3, fastfinal in the CPU table): at tt the closed run
+  took 194,017 Newton iterations for 42 cycles against 204,147 for 45 with checks every 5 (5 %
+  fewer), but 760 s of CPU against 727 s: within the spread of CPU a run shows with the machine's
+  load (the same 32-step tt run, 204,147 iterations both times, took 727 s and 811 s). Not
+  shown to save, so the checks stay every 5 cycles from 30 (runs 17 at tt and slow in the CPU table); a
+  first check earlier than 30 ends no run sooner (none settled before 41).
+- Prediction runs. Every run here took one start of the whole loop; the first guess two group
+  runs (the first 17 to 30 MHz off at 60 ns, from the 8 ns band runs' frequency, the second 1.2
+  to 3.2 MHz off; its secant step brings the whole loop's open phase within 0.08 to 0.24 MHz).
+  One group run alone would leave the secant on the 8 ns band runs' slope, and a missed start
+  costs a whole-loop start (about 150 s) against a group run (40 to 60 s): kept. Earlier runs
+  (the table of attempts) also took one start each, but for run 11 at fast (three: the preset
+  missed, since refused).
+- The model's block runs for the agreement (cpu_model_s, 122 to 159 s): at tt (the 25-step run's
+  model folder, wall time on one core) the lock band's tuning sweep 20 s, m_dc 22 s, m_pfd 92 s,
+  m_ac 6 s. The PFD run (24 cycles of a phase sweep over +-600 ps at a 10 ps step) is three
+  quarters of it; the agreement reads only its overlap (t_overlap_s), the sweep's length serves
+  the lock window that the model bench reads. A shorter PFD run for the agreement needs
+  measure_pfd and pfd_deck (model/characterise.py, outside this bench) to take a sweep length;
+  not made, so no before/after figure.
+
+Fallback's power (item 5 above) at the preset's operating points: differential 13.602 mA,
+fallback 13.931 mA at tt (fallback_delta_mw 0.395), 16 to 36 s of CPU a corner. A trial before it
+(the mode level set high in lock for 30 ns, PFD and pump on) read 18.205 mW against power_mw
+17.702 mW over its last 10 ns, 17.985 mW over the 10 ns before, still rising, for 67 to 96 s of
+CPU; dropped.
 
 ## Recorded attempts at the lock rows (schematic)
 
@@ -157,7 +243,16 @@ integration's frequency error, which the bench's own prediction at the same step
 | 14, `signoff sim signoff/tias.toml loop --corner slow --out build/signoff/tias.sim.loop.slow-base`, work tree of 17:39 | none (the bench as it was) | - | 33.7 / 0.78 / 0 / 1 (band 2); the model comparison failed: scipy missing on this machine | - |
 | 15, `signoff sim signoff/tias.toml loop --corner C --out build/signoff/tias.sim.loop.C`, slow 19:16, tt 19:38 | start from the group's operating point; the PFD's input skew in the model | 22.4 / 0.65 / 0 / 1 (band 3) | 33.7 / 0.78 / 0 / 1 (band 2) | not run (time) |
 
+| 17, the bench as committed (32 steps), 23 Dec, runs ttv / slowv / fastfinal (fast: checks every cycle) | 32 steps | 17.0 / 0.62 / 0 / 1 (band 3) | 20.8 / 1.56 / 0 / 1 (band 2) | 20.0 / 0.47 / 0 / 1 (band 3) |
+
 Figures: phase_err_ps / phase_pp_ps / count_err / correction_ok.
+
+Run 17 in full (tt / slow / fast): open_ferr_mhz 0.087 / 0.120 / 0.237; settle_drift_ps 2.54 /
+4.73 / 4.19 after 45 / 45 / 42 cycles; vp_2f_mv 0.15 / 0.04 / 0.32; power 17.70 / 16.36 / 20.15
+mW; power_fallback_mw 18.10 / 16.49 / 20.97 (fallback_delta_mw 0.395 / 0.125 / 0.818, an
+estimate: item 5 of the runs); vn_peak_v 0.290 / 0.254 / 0.304; pfd_skew_ps -0.05 / -0.11 /
+-0.05; step_err_pct 5.85 / 11.31 / 3.96; one start each. At slow the 32-step bench locks in
+band 2 (the 50-step run in band 3: the step study).
 
 The 0.9-cycle closing at the slow-cold crossing (design review S1) is recorded in
 doc/crossings.md: two runs by hand closed from the feedback leading by 0.1 cycle instead (the
