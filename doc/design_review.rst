@@ -5,7 +5,8 @@ The plan (the Tias architecture) was reviewed before design work by reviewers wh
 had no part in it, given only the requirements and the plan; they worked
 concrete cases by hand and recomputed the budgets. A second reading of the plan
 found four more cases (S1-S4). The first loop on transistors was then read as a
-review (L1-L17), and the changes it brought were reviewed once more (V1-V4). This table keeps each finding with its failing
+review (L1-L17), the changes it brought were reviewed once more (V1-V4), and the loop at
+every corner was read and measured again (K1-K8). This table keeps each finding with its failing
 case, severity, the fix, and the test or run that covers it. A finding whose test
 or run does not exist yet is **open** here and stands in ``signoff/pending``.
 
@@ -356,3 +357,89 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
        stays off.
      - filter bench rows filter_fb_vns and filter_fb_preset at every corner; logic
        bench case fallback_search: covered.
+   * - K1
+     - The loop gain is right at the lock points and wrong where the loop sits
+       after a temperature change: |K| between the circuit's thresholds spreads
+       3.9 / 11.8 / 6.0 (tt / slow / fast); bandwidth 0.63 MHz and margin 33 deg
+       at slow, band 7, -40 C.
+     - misses loop_bandwidth, phase_margin
+     - Tias architecture, section 11: staggered varactor segments with floating
+       offsets, thresholds re-centred on the widened step, thresholds that
+       follow the varactor and a band-scaled pump current where the analysis
+       shows that they help.
+     - doc/loop_gain.md (tools/loop_gain.py on the model bench's parameter sets
+       of 2026-12-23, with tests/test_loop_gain.py) works every measure at each
+       corner; model rows loop_bandwidth and phase_margin over the span and
+       own row osc_kvco_spread, at every corner: open (signoff/pending). The
+       seventh varactor attempt (floating offsets, benches/dev) reaches a
+       spread of 1.82 at slow but misses cmrr at slow and fast (36.5 dB least)
+       and the settling at slow (doc/vco.md, doc/failures/varactor-floating-offsets.md);
+       the own loop-gain spread row is not built yet.
+   * - K2
+     - The lock sampler reads levels and fb is high four fifths of each period:
+       ph_ok is 1 at e = +1.3 to +2.2 ns, and lock stays 1 when fb stops high.
+     - false lock; no recovery from a stopped oscillator
+     - The sampler's fb copy is high for at most two of the five /5 clocks; the
+       lock detector counts a miss when no fb/8 edge has come for 16 reference
+       cycles.
+     - K2_TEST
+   * - K3
+     - ramp_relock read 0 us at fast with no drift step in either ramp: a pass on
+       nothing.
+     - a pass on nothing
+     - A ramp with no step prints no relock figure; the ramps start at the lock
+       points of 196, 200 and 204 MHz from both ends of the range, and near
+       each threshold after a BAND write.
+     - Model bench (the lean ramp runner, benches/logic/lean.py, the verilated
+       RTL around the plant, checked against model.plant each run): own row
+       ramp_steps (at least one step for each start) with each step's relock
+       printed; tests in tests/test_logic.py (no step gives no relock figure,
+       a step never relocked counts to the ramp's end): covered. Unmet at slow
+       and fast, where some lock-point starts make no step (signoff/pending).
+   * - K4
+     - Start-up margin of the core 1.49 at slow, 1.92 at tt; only the slow-cold
+       crossing had a target.
+     - the oscillator may not start at a slow part
+     - gm margin at least 2 at every corner.
+     - vco bench prints gm_margin at every corner; the own row vco.gm_margin
+       >= 2 is not built yet (it comes with the core change of version 4):
+       open.
+   * - K5
+     - Benches that model what the product does not have: version 2's filter on
+       the control nodes in the osc, cmrr and ctlbuf benches; thresholds fixed at
+       0.19 / 0.61 V at every supply; ref and fb loaded with 5 fF.
+     - figures off the product
+     - The real filter cell on the control nodes; thresholds and window read
+       from the circuit at the corner; the logic's pin loads in the level.
+     - K5_TEST
+   * - K6
+     - The results tables showed sign-off's worst figure only, so a row with a
+       floor of 0 showed its best corner.
+     - docs understate
+     - The tables show the range over the corners and samples beside the worst.
+     - tools/results.py and tools/datasheet.py (tests/test_results.py: worst and
+       range in both orders); the datasheet's fallback column takes the model
+       bench's bandwidth, margin, lock and jitter estimate in fallback, the
+       pump bench's fallback spur and the loop bench's power with the control
+       buffer off: covered.
+   * - K7
+     - CI took 327 CPU-minutes: no landing on a CI machine of 2 cores.
+     - no landing on 2 cores
+     - The oscillator swept once a corner by the model bench; a cheaper ramp
+       runner; the loop's closed run at the fewest steps a cycle that agree
+       within 1 ps; each bench's CPU printed.
+     - K7_TEST
+   * - K8
+     - The drawn comparators were never simulated from their extraction; the
+       drawn pump's two sides carry unequal extracted loads.
+     - the drawn block not in the loop
+     - Benches of cmwin and tunelim on the extraction; the two sides drawn as
+       mirror images where the difference moves the static phase by more than
+       2 ps.
+     - signoff/pump.toml: benches cmwin and tunelim on the extraction (rows
+       cmwin_trip, tunelim_trip; SIGNOFF PASS, 2026-12-23): covered. The pump
+       bench prints each side's extracted loads; balancing them moves the
+       static phase by 0.4 to 1.8 ps at the lock point and up to 2.2 ps at vd
+       0.12 V at slow (doc/pump_layout.md); the sides are not mirror images,
+       as the circuit's two sides differ: open (signoff/pending, pump-sides).
+       The extracted block is not yet back in the loop (layout-pump).
