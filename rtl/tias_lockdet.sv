@@ -1,6 +1,8 @@
 // Lock detector on the synchronised ph_ok: lock after 32 consecutive ph_ok; once locked
 // (armed), a live unlock after 4 misses in the last 16 cycles; blanked for 512 cycles
-// after a bank step (lock held, misses not counted).
+// after a bank step (lock held, misses not counted). A cycle is a miss when ph_ok is low
+// or when no fb/8 rising edge has come for 16 cycles (one comes every 8 in lock), so a
+// stopped oscillator is a loss of lock whatever level the feedback stops at.
 module tias_lockdet (
     input  logic clk,
     input  logic rst_n,
@@ -8,6 +10,7 @@ module tias_lockdet (
     input  logic restart,      // a search or a mode change: start over, disarmed
     input  logic bank_step,    // b moved while the loop is closed
     input  logic ph_ok,
+    input  logic fb8_rise,     // one pulse per synchronised fb/8 rising edge
     output logic lock,
     output logic armed,        // a lock has been seen since the last restart
     output logic unlock        // one cycle: live loss of lock
@@ -18,13 +21,24 @@ module tias_lockdet (
   logic [4:0]  misses;
   logic [8:0]  blank;
   logic        blanked;
+  logic [4:0]  quiet;          // cycles since the last fb/8 rising edge, saturating at 16
+  logic        fb_lost;
+  logic        ok;             // ph_ok with the feedback alive
 
   assign blanked   = (blank != 9'd0);
-  assign miss_next = {miss, ~ph_ok};
+  assign fb_lost   = quiet[4];
+  assign ok        = ph_ok && !fb_lost;
+  assign miss_next = {miss, ~ok};
 
   always_comb begin
     misses = 5'd0;
     for (int i = 0; i < 16; i++) misses = misses + {4'd0, miss_next[i]};
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) quiet <= '0;
+    else if (fb8_rise) quiet <= '0;
+    else if (!fb_lost) quiet <= quiet + 5'd1;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -50,7 +64,7 @@ module tias_lockdet (
       end else if (blanked) begin
         blank <= blank - 9'd1;
       end else if (!lock) begin
-        if (!ph_ok) ok_run <= '0;
+        if (!ok) ok_run <= '0;
         else if (ok_run == 6'd31) begin
           ok_run <= '0;
           lock   <= 1'b1;

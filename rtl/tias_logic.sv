@@ -56,6 +56,7 @@ module tias_logic (
   tias_lockdet u_lockdet (
       .clk(ref_clk), .rst_n(rst_n_s), .enable(loop_closed),
       .restart(search_start || mode_change), .bank_step(bank_step), .ph_ok(flags[0]),
+      .fb8_rise(fb8_rise),
       .lock(lock), .armed(armed), .unlock(unlock));
 
   tias_drift u_drift (
