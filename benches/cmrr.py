@@ -128,7 +128,7 @@ def group(header, netlist, band, ob_supply="vdd"):
               "xvar tank_p tank_n vp 0 varactor",
               "xbank tank_p tank_n b0 b1 b2 vdd 0 bank",
               "xd2 tank_p tank_n d2p d2n ib_div2 vdd 0 div2",
-              "xd15 d2p d2n fb vdd 0 div15",
+              "xd15 d2p d2n fb fbs vdd 0 div15",
               "cfb fb 0 12f",
               f"xob tank_p tank_n out_p out_n ib_out {ob_supply} 0 outbuf",
               "xld out_p out_n 0 adcload",

@@ -84,7 +84,7 @@ def divider(header, netlist, work, amp_side, vdd):
              f"vsp sp 0 dc 0.35 ac 1 sin(0.35 {amp_side:.5f} {{fin}} 0 0 0)",
              f"vsn sn 0 dc 0.35 sin(0.35 {amp_side:.5f} {{fin}} 0 0 180)",
              "rsp sp tp 100", "rsn sn tn 100",
-             "xd tp tn op on ib_div2 vdd2 0 div2", "xe op on fb vdd15 0 div15",
+             "xd tp tn op on ib_div2 vdd2 0 div2", "xe op on fb fbs vdd15 0 div15",
              "* fb load: the PFD's flip-flop clock pin and the lock sampler",
              "cl fb 0 12f",
              # rshunt: 10 Gohm from each node, as in the oscillator decks: the bias's operating

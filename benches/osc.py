@@ -171,7 +171,7 @@ def deck(header, netlist, band, vds, temp, prefix, tstop=None, full_loads=False,
     if "div2" in have:
         lines.append("xd2 tank_p tank_n d2p d2n ib_div2 vdd 0 div2")
         if "div15" in have and full_loads:
-            lines.append("xd15 d2p d2n fb vdd 0 div15")
+            lines.append("xd15 d2p d2n fb fbs vdd 0 div15")
         else:
             notes.append("div15: its input capacitance, 10 fF a side")
             lines += ["cd15p d2p 0 10f", "cd15n d2n 0 10f"]

@@ -1,16 +1,25 @@
 pfd bench: the PFD driven by the real refbuf and div15, into the real pump
 * cells: pfd pump refbuf div15
-* ref: refbuf from a 50 ohm source (0.6 V pp sine, 200 MHz, delayed by refsh); fb: div15
-* fed as div2 drives it (3 GHz, vdd - 0.25 V +- 0.25 V a side, 660 ohm a side). The
+* ref: refbuf from a 50 ohm source (0.6 V pp sine, 200 MHz, delayed by refsh); fb and fbs:
+* div15 fed as div2 drives it (3 GHz, vdd - 0.25 V +- 0.25 V a side, 660 ohm a side; the
+* pair can be frozen at a peak from time tfz on, a stopped oscillator). The
+* fb and ref carry the level's loads (route estimates and the logic's pins). The
 * outputs drive the real pump (enabled, trim 8, outputs held at vp 0.70 V, vn 0.30 V by
 * sources that also measure its charge) with the window's gates (4 fF) on up and dn.
 * One transient a case. A first run (probe) gives the phase phi0 at the PFD's pins; each case
 * then moves ref by phi0 - e (refbuf's delay does not depend on its start), so that the pins
-* see the phase error e: 0, +-25, +-150, +-600 ps (fb lagging = positive). Figures:
+* see the phase error e: 0, +-25, +-150, +-600, +1500 ps (fb lagging = positive; at +1500 ps
+* fb is high at ref + W, the window that a level-reading sampler opens). Two more runs at
+* zero error freeze div15's input after the measured cycle, inside fb's high time where fbs
+* is high too (stop_hi) and inside fb's low time (stop_lo). Figures:
 *   width_diff_zero_ps: up width - dn width - phase at the pins, case 0 (and _abs_: magnitude);
 *   offset_ps_<case>: up width - dn width - phase at each case (the PFD's static offset);
 *   overlap_ps: in-lock overlap of up and dn (later rise to earlier fall), case 0;
 *   ph_ok_<case>: ph_ok just before the ref edge that ends the measured cycle;
+*   ph_ok_stop_hi, ph_ok_stop_lo: ph_ok three reference cycles after the freeze, with the
+*     levels fb and fbs stopped at (stop_fb_*, stop_fbs_*): what the lock detector must catch;
+*   fbs_high_ps: fbs's high time, sampler_skew_ps: sck's rise less fck's inside the PFD
+*     (fbs must rise first: the sampler's AND gate then rises with fb), case 0;
 *   gain_small_ua, gain_large_ua: charge into vn a cycle over phase, from +-25 and +-150 ps;
 *   dz_gain_ratio: their ratio (1 = no dead zone);
 *   plus edge times, skews, input capacitance, current and the quiet state with en low.
@@ -31,20 +40,32 @@ vdr vddr 0 dc {vdd}
 xrb inm refd vddr vss refbuf
 * ammeter into the PFD's ref pin
 vmr refd ref dc 0
-* fb: div15 (own supply) from a 3 GHz pair with div2's load resistance
-vdp dp 0 sin({vdd-0.25} 0.25 {15/tper} 0 0 0)
-vdn dm 0 sin({vdd-0.25} 0.25 {15/tper} 0 0 180)
+* fb: div15 (own supply) from a 3 GHz pair with div2's load resistance; the pair's phase
+* stops growing at tfz (a stimulus, outside the blocks)
+.param tfz=1
+bdp dp 0 v = {vdd-0.25} + 0.25*sin(2*pi*{15/tper}*min(time, {tfz}))
+bdn dm 0 v = {vdd-0.25} - 0.25*sin(2*pi*{15/tper}*min(time, {tfz}))
 rdp dp d2p 660
 rdn dm d2n 660
 vd15 vdd15 0 dc {vdd}
-xd15 d2p d2n fbd vdd15 vss div15
+xd15 d2p d2n fbd fbs vdd15 vss div15
 vmf fbd fb dc 0
+* loads as the level puts them: the routes between the blocks (5 fF each) and the logic's pins
+* on ref and fb (a clock-tree root buffer's input and the logic's input route), beside the
+* ammeters so that these measure the PFD's pins alone
+cwref refd 0 5f
+xlgr lgr refd vdd vss sg13g2_buf_8
+clgr refd 0 20f
+cwfb fbd 0 5f
+xlgf lgf fbd vdd vss sg13g2_buf_8
+clgf fbd 0 4.2f
+cwfbs fbs 0 5f
 
 * en: low until 3 ns (PFD held off), then high through a kit buffer
 ven ens 0 pwl(0 0 3n 0 3.05n {vdd})
 xben en ens vdd vss sg13g2_buf_1
 
-xpfd ref fb en up upb dn dnb ph_ok vddp vss pfd
+xpfd ref fb fbs en up upb dn dnb ph_ok vddp vss pfd
 
 * next stage: the real pump, biased as in the loop (20 uA into ibias, vicp = 0.2 vdd),
 * trim code 8, enabled, differential mode; the window's gates on up and dn
@@ -71,7 +92,7 @@ cok ph_ok 0 2f
 set noaskquit
 * every vector that lives across runs is made before the first run
 let phi0 = 0
-let errs = vector(7)
+let errs = vector(8)
 let errs[0] = 0
 let errs[1] = 25
 let errs[2] = -25
@@ -79,7 +100,17 @@ let errs[3] = 150
 let errs[4] = -150
 let errs[5] = 600
 let errs[6] = -600
-let qs = vector(7)
+let errs[7] = 1500
+let qs = vector(8)
+let tf0 = 0
+let tr0 = 0
+let tn = 0
+let tz = 0
+let tin = 5e-9 / 15
+let soff = vector(2)
+let soff[0] = 0.5e-9
+let soff[1] = -1.1e-9
+let js = 0
 let k = 0
 * probe: the phase at the pins with ref's start at 1.848 ns
 run
@@ -90,7 +121,7 @@ meas tran t_f when v(fb)=$&half rise=1 td=$&tfs
 let phi0 = t_f - t_r
 let x = phi0 * 1e12
 echo "phase_probe_ps = $&x"
-set names = ( 0 p25 m25 p150 m150 p600 m600 )
+set names = ( 0 p25 m25 p150 m150 p600 m600 p1500 )
 foreach nm $names
   let rs = 1.848e-9 + phi0 - errs[k]*1e-12
   alterparam refsh = $&rs
@@ -129,6 +160,16 @@ foreach nm $names
   meas tran qvn integ i(vvn) from=$&tq1 to=$&tq2
   let qs[k] = qvn
   if k = 0
+    let tf0 = t_f
+    let tr0 = t_r
+    * the sampler's short copy: its high time at div15's pin, its edge inside the PFD
+    meas tran fbsw trig v(fbs) val=$&half rise=1 td=$&tfs targ v(fbs) val=$&half fall=1 td=$&tfs
+    let a = fbsw * 1e12
+    echo "fbs_high_ps = $&a"
+    meas tran t_fck when v(xpfd.fck)=$&half rise=1 td=$&tfs
+    meas tran t_sck when v(xpfd.sck)=$&half rise=1 td=$&tfs
+    let a = (t_sck - t_fck) * 1e12
+    echo "sampler_skew_ps = $&a"
     let wd = upps - dnps - phps
     echo "width_diff_zero_ps = $&wd"
     let wd = abs(wd)
@@ -205,6 +246,33 @@ foreach nm $names
   let k = k + 1
 end
 * gain: charge into vn a cycle over phase error (the pump's up sources into vn)
+* stopped oscillator after lock: zero error, div15's input frozen at the peak of its sine
+* (one every 1/6 GHz) nearest 0.5 ns after the next fb edge (states 100 and 010, 2 ns: fb and
+* fbs high) or 1.1 ns before it (state 001, 1 ns: fb low), for a latency from div15's input
+* to fb of 0.2 to 1.0 ns; ph_ok, fb and fbs read three reference cycles later
+let rs = 1.848e-9 + phi0
+alterparam refsh = $&rs
+let tn = tf0 + 5e-9
+set snames = ( hi lo )
+foreach nm $snames
+  let tz = tn + soff[js]
+  let tz = (floor(2 * tz / tin) + 0.5) * tin / 2
+  alterparam tfz = $&tz
+  reset
+  tran 2p 42n 0 5p
+  let half = 0.5 * v(vdd)[0]
+  let tok = tr0 + 3 * 5e-9 + 4.9e-9
+  meas tran okv find v(ph_ok) at=$&tok
+  meas tran fbv find v(fb) at=$&tok
+  meas tran fbsv find v(fbs) at=$&tok
+  let okbit = okv gt half
+  let fbbit = fbv gt half
+  let fbsbit = fbsv gt half
+  echo "ph_ok_stop_$nm = $&okbit"
+  echo "stop_fb_$nm = $&fbbit"
+  echo "stop_fbs_$nm = $&fbsbit"
+  let js = js + 1
+end
 let gs = (qs[1] - qs[2]) / 50e-12 * 1e6
 let gl = (qs[3] - qs[4]) / 300e-12 * 1e6
 let gr = gs / gl

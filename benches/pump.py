@@ -263,7 +263,9 @@ def loop_deck(header, netlist, vdd, vp0, vn0, offsets, codes, fallback, out):
              "vdd vdd 0 dc {vdd}",
              # clocks: 50 ohm sources with 40 ps edges, through kit buffers (the refbuf and div15 stand-ins)
              f"vrs rs 0 pwl({pwl_clock(ref, vdd, t_stop)})", "rrs rs rsb 50", "xbr ref rsb vdd 0 sg13g2_buf_1",
-             f"vfs fs 0 pwl({pwl_clock(fb, vdd, t_stop)})", "rfs fs fsb 50", "xbf fb fsb vdd 0 sg13g2_buf_1"]
+             f"vfs fs 0 pwl({pwl_clock(fb, vdd, t_stop)})", "rfs fs fsb 50", "xbf fb fsb vdd 0 sg13g2_buf_1",
+             # the lock sampler's fbs input (div15's, not in this bench) held low: ph_ok is not read
+             "vfbs fbs 0 dc 0"]
     # logic levels through kit buffers, as the logic drives them
     levels = {"pfd_en": vdd, "pump_en": vdd, "preset": 0.0, "fallback": vdd if fallback else 0.0}
     for name, v in levels.items():
@@ -310,7 +312,7 @@ def stuck_deck(header, netlist, vdd, temp, out):
         lines += [f"vl_{name} l_{name} 0 dc {v:.4f}", f"xlb_{name} {name} l_{name} vdd 0 sg13g2_buf_1"]
     # the level's lines less the PFD and the wire estimates on its inputs (no PFD: they would float)
     lines += [ln for ln in level_lines(netlist)
-              if ln.split()[0].lower() not in ("xpfd", "cwref", "cwfb")] + [
+              if ln.split()[0].lower() not in ("xpfd", "cwref", "cwfb", "cwfbs")] + [
         "vap vpp vp dc 0", "van vnp vn dc 0",
         "xdv1 ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u", "xdv2 ib_ctl ib_ctl 0 0 sg13_lv_nmos w=2u l=1u",
         "xdv3 ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u", "xdv4 ib_out ib_out 0 0 sg13_lv_nmos w=2u l=1u",

@@ -1,5 +1,5 @@
 * div15: CML-to-CMOS converter, TSPC divide-by-3 and divide-by-5; fb about 200 MHz to the PFD.
-.subckt div15 in_p in_n fb vdd vss
+.subckt div15 in_p in_n fb fbs vdd vss
 * TSPC flop: stage 1 computes x while clk is low, stage 2 precharges y while clk is low and
 * evaluates y = not x at the rising edge, stage 3 gives q = not y.
 * --- CML-to-CMOS: NMOS pair DC-coupled to div2's outputs, PMOS mirror load, rppd tail
@@ -93,6 +93,28 @@ xipbp pb p vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1  $ off the fast path
 xipbn pb p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xiqbp qb q vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
 xiqbn qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* flop s: s' = NOT q AND (p OR r), high in states 100 and 010: from fb's rising edge for two
+* /5 clocks, the lock sampler's short copy of fb (fbs). Its input stage is an AOI21 on q, pb
+* and fa (= NOT r): x = NOT(q OR (pb AND fa)); the rest as the flops above
+xf5sp1 f5sn1 q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ stage 1: q's PMOS, then pb || fa, then the clock PMOS: three in series at most, as the NOR flops
+xf5sp1b f5sn1b pb f5sn1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xf5sp1c f5sn1b fa f5sn1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xf5sp2 f5sx ck5 f5sn1b vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xf5sn1 f5sx q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ pull-down: q alone, or pb and fa in series (doubled width for the stack)
+xf5sn1b f5sx pb f5sn1c vss sg13_lv_nmos w=1u l=0.13u ng=1
+xf5sn1c f5sn1c fa vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xf5sp3 f5sy ck5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ stage 2: precharge while clk is low
+xf5sn2 f5sy f5sx f5sn2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ stage 2 evaluate
+xf5sn3 f5sn2 ck5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xf5sp4 s f5sy vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ stage 3: q = not y while clk is high, held while low
+xf5sn4 s ck5 f5sn3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xf5sn5 f5sn3 f5sy vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* fbs = s through two inverters: light on s (a TSPC output), then enough for the PFD's sampler
+* input (about 3 fF) and its route
+xisap fsa s vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
+xisan fsa s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xisbp fbs fsa vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xisbn fbs fsa vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * --- output: fb = NOT r, one rising edge every 15 clocks, retimed by the /5 clock edge; three
 * inverters, the last two as refbuf's last two, so fb's edges match ref's at the PFD at every corner
 xifap fa r vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1  $ light on r (a TSPC output): fan-out 2 to the next

@@ -1,5 +1,5 @@
 * pfd: tri-state phase-frequency detector of kit flip-flops, with its lock sampler.
-.subckt pfd ref fb en up upb dn dnb ph_ok vdd vss
+.subckt pfd ref fb fbs en up upb dn dnb ph_ok vdd vss
 
 * ---- input buffers: ref and fb each through the same two inverters (equal edges inside)
 * first inverter: 2.8 fF of input; strong NMOS, weak PMOS for a
@@ -8,10 +8,15 @@ xir1n rb ref vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xir1p rb ref vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xif1n fbb fb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xif1p fbb fb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-* second inverter: the core flip-flop's clock, the sampler's delay gate and D pin, and the
-* ph_ok latch's gate (about 8 fF)
+* second inverter: the core flip-flop's clock, the sampler's delay gate and AND gate, and the
+* ph_ok latch's gate (about 10 fF)
 xir2 rck rb vdd vss sg13g2_inv_1
 xif2 fck fbb vdd vss sg13g2_inv_1
+* fbs (div15's copy of fb, high two of its five /5 clocks from fb's rising edge, and rising
+* ahead of fb): the same two inverters
+xis1n sbb fbs vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xis1p sbb fbs vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xis2 sck sbb vdd vss sg13g2_inv_1
 
 * ---- core: D tied high; the ref (fb) edge sets Q
 xfu qu qnu rck vdd rstb vdd vss sg13g2_dfrbp_1
@@ -59,9 +64,15 @@ xld2 dn dnb vdd vss sg13g2_inv_1
 * W: one delay gate a side
 xwr rw rck vdd vss sg13g2_dlygate4sd3_1
 xwf fw fck vdd vss sg13g2_dlygate4sd3_1
-* okr = 1 when fb has risen by ref + W; okf = 1 when ref has risen by fb + W
-xsr okr rw fck en vdd vss sg13g2_dfrbpq_1
-xsf okf fw rck en vdd vss sg13g2_dfrbpq_1
+* okr = 1 when fb has risen by ref + W and not more than two /5 clocks before: the D input is
+* fb AND fbs, which rises with fb (fbs is high first) and falls with fbs, so it is high two of
+* the five /5 clocks where fb alone is high four; okf = 1 when ref has risen by fb + W, its D
+* input through an equal AND gate, so both sides keep the same delay and the same load on
+* rck and fck
+xaf sfd fck sck vdd vss sg13g2_and2_1
+xar srd rck vdd vdd vss sg13g2_and2_1
+xsr okr rw sfd en vdd vss sg13g2_dfrbpq_1
+xsf okf fw srd en vdd vss sg13g2_dfrbpq_1
 xok okb okr okf vdd vss sg13g2_and2_1
 * ph_ok latch: transparent while ref is low, so ph_ok is steady across ref's rising edge
 xlt ph_ok okb rck en vdd vss sg13g2_dllrq_1
@@ -73,6 +84,7 @@ xdmp fdm fck vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1
 cwr rstb vss 2f $ wire estimate: reset net across both flip-flops and both output gates
 cwrc rck vss 2f $ wire estimate: buffered ref to four pins
 cwfc fck vss 2f $ wire estimate: buffered fb to four pins
+cwsc sck vss 1f $ wire estimate: buffered fbs to one pin
 cwu up vss 2f $ wire estimate: output to the pump's switches and the window's gates
 cwub upb vss 2f $ wire estimate
 cwd dn vss 2f $ wire estimate

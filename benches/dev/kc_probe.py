@@ -78,7 +78,7 @@ def deck(header, netlist, opts, points, tag):
     if "nobank" not in opts:
         lines += ["xbank tank_p tank_n b0 b1 b2 vdd 0 bank"]
     if "noloads" not in opts:
-        lines += ["xd2 tank_p tank_n d2p d2n ib_div2 vdd 0 div2", "xd15 d2p d2n fb vdd 0 div15", "cfb fb 0 12f",
+        lines += ["xd2 tank_p tank_n d2p d2n ib_div2 vdd 0 div2", "xd15 d2p d2n fb fbs vdd 0 div15", "cfb fb 0 12f",
                   "xob tank_p tank_n out_p out_n ib_out vdd 0 outbuf", "xld out_p out_n 0 adcload"]
     lines += ["ikick tank_n tank_p dc 0 pulse(0 5m 10p 10p 10p 60p 1)", ".options method=trap rshunt=1e10",
               ".control", "set wr_singlescale", "set wr_vecnames", "save v(tank_p) v(tank_n) i(vct)"]

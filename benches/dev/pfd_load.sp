@@ -25,13 +25,13 @@ vdn dm 0 sin({vdd-0.25} 0.25 {15/tper} 0 0 180)
 rdp dp d2p 660
 rdn dm d2n 660
 vd15 vdd15 0 dc {vdd}
-xd15 d2p d2n fbd vdd15 vss div15
+xd15 d2p d2n fbd fbs vdd15 vss div15
 vmf fbd fb dc 0
 
 ven ens 0 pwl(0 0 3n 0 3.05n {vdd})
 xben en ens vdd vss sg13g2_buf_1
 
-xpfd ref fb en up upb dn dnb ph_ok vddp vss pfd
+xpfd ref fb fbs en up upb dn dnb ph_ok vddp vss pfd
 
 iib vdd ibias dc 20u
 vicps vicp 0 dc {0.2*vdd}
