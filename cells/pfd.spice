@@ -71,8 +71,12 @@ xwf fw fck vdd vss sg13g2_dlygate4sd3_1
 * rck and fck
 xaf sfd fck sck vdd vss sg13g2_and2_1
 xar srd rck vdd vdd vss sg13g2_and2_1
-xsr okr rw sfd en vdd vss sg13g2_dfrbpq_1
-xsf okf fw srd en vdd vss sg13g2_dfrbpq_1
+* each sampling clock through an equal AND gate (second input tied high): the D inputs' AND
+* delay comes off both clocks too, so the window stays W a side
+xcr rwa rw vdd vdd vss sg13g2_and2_1
+xcf fwa fw vdd vdd vss sg13g2_and2_1
+xsr okr rwa sfd en vdd vss sg13g2_dfrbpq_1
+xsf okf fwa srd en vdd vss sg13g2_dfrbpq_1
 xok okb okr okf vdd vss sg13g2_and2_1
 * ph_ok latch: transparent while ref is low, so ph_ok is steady across ref's rising edge
 xlt ph_ok okb rck en vdd vss sg13g2_dllrq_1

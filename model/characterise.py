@@ -20,9 +20,11 @@ be driven and probed); no value of a circuit is typed here. Runs:
               vss) over vp, the window's I_off, the trim step; the filter's fallback switch
               (its conductance); the ladder's thresholds, window levels and presets
   comp        tunelim and cmwin with vd and vcm ramped up and down: trip points, hysteresis
-  pfd         the PFD (kit-buffered 50 ohm clocks, the real pump on its outputs) with the
-              phase swept by 50 ps a cycle over +-0.6 ns: the reset overlap (t_overlap) and the lock
-              sampler's window (ph_ok)
+  pfd         the level's refbuf, PFD and div15 with their loads (the real pump on the PFD's
+              outputs), the phase swept over the whole reference period (50 ps a cycle within
+              +-0.6 ns, 250 ps outside): the reset overlap (t_overlap), the lock sampler's ph_ok
+              and okf at each error, fb's and fbs's high time (their levels when the oscillator
+              stops)
   network     .ac of the control network (every block on vp and vn as the level wires it:
               pump, filter, varactors, ctlbuf with the oscillator core, cmwin, tunelim):
               1 A into vp, then into vn; v(vp), v(w) (the varactors' node), v(vn), v(ct).
@@ -38,7 +40,8 @@ Keys of the parameter set:
   pump: vd_v, i_up_vn_a, i_up_vp_a, i_dn_vp_a, i_dn_vn_a (magnitudes, A), i_off_a,
         trim_step (fraction of the up current a trim code), fallback{vp_v, i_up_vp_a, i_dn_vp_a,
         i_up_vn_a, i_dn_vn_a}
-  pfd: t_overlap_s, window_s, window_lo_s, window_hi_s
+  pfd: t_overlap_s, window_s, window_lo_s, window_hi_s, sampler{off_s, ph_ok, okf} (over the
+       period), fb_high_frac, fbs_high_frac (of the period, from fb's rising edge)
   network: r_p, c1_p, c2_p, r_ct, c_f, r_n, c1_n, c2_n (ohm, F), f_ctl_hz, q_ctl, g_fallback (S),
            fit_err_db, fit_err_deg, ac{f_hz, zpp, hwp, znn, hcn: [re, im] lists}
   levels: vd_hi_v, vd_lo_v, hyst_v, vcm_hi_v, vcm_lo_v, vps_v, vns_v, vpf_v (the fallback
@@ -464,97 +467,163 @@ def measure_comp(header, netlist, workdir, vdd):
             "vcm_hi_v": cmh, "vcm_lo_v": cml}, cpu
 
 
-# ---------------------------------------------------------------- pfd: overlap and lock window
+# ---------------------------------------------------------------- pfd: overlap and lock sampler
 
 F_FIT_MAX = 5e7                     # the network fit: up to ten times the loop's crossover
-PFD_STEP = 50e-12
-PFD_CYCLES = 24
+PFD_TPER = 5e-9
+PFD_FINE = 50e-12                   # phase step where the window's edges lie
+PFD_FINE_SPAN = 0.6e-9
+PFD_COARSE = 250e-12                # phase step over the rest of the period
+PFD_LEAD = 3                        # reference cycles before the sweep (refbuf settles)
+# the level's lines that this run takes: refbuf, the PFD, div15, the bias for the pump, and the
+# loads on ref, fb and fbs (routes and the logic's pins)
+PFD_LEVEL = {"xbias", "xref", "xpfd", "xd15", "cwref", "cwfb", "cwfbs", "xlgr", "clgr", "xlgf", "clgf"}
+PFD_SIGNALS = ["v(ref)", "v(fb)", "v(fbs)", "v(up)", "v(dn)", "v(ph_ok)", "v(xpfd.okf)"]
 
 
-def pfd_deck(header, netlist, vdd):
-    tper = 5e-9
-    t0 = 1e-9 + 2 * tper                              # first fb edge: 2 periods in
-    off0 = -PFD_STEP * PFD_CYCLES / 2
-    tstop = t0 + (PFD_CYCLES + 1) * tper
+def pfd_errors():
+    """The phase errors (t_fb - t_ref) of the sweep, in order: the whole period, coarse outside
+    +-PFD_FINE_SPAN and fine inside."""
+    half = PFD_TPER / 2 - PFD_COARSE
+    coarse = np.arange(PFD_FINE_SPAN + PFD_COARSE / 2 + 1e-15, half + 1e-15, PFD_COARSE)
+    fine = np.arange(-PFD_FINE_SPAN, PFD_FINE_SPAN + 1e-15, PFD_FINE)
+    return [float(x) for x in np.concatenate([-coarse[::-1], fine, coarse])]
+
+
+def pfd_deck(header, netlist, vdd, ref_edges=None, t_stop=None):
+    """The level's refbuf, PFD and div15 with their loads, the real pump on the PFD's outputs.
+    ref: a 50 ohm square source into refbuf, rising at ref_edges (None: every PFD_TPER from 1 ns);
+    div15 from a 3 GHz pair with div2's load resistance, so fb has a period of exactly PFD_TPER."""
     pump_nodes = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "vp": "vp", "vn": "vn",
                   "trim0": "0", "trim1": "0", "trim2": "0", "trim3": "vdd", "en": "vdd", "fallback": "0",
                   "mode": "0", "cm_up": "0", "cm_dn": "0", "ibias": "ib_pump", "vicp": "vicp", "vdd": "vdd", "vss": "0"}
     ports = subckt_ports(netlist, "pump")
-    lines = [head(header, netlist, "model characterisation: PFD overlap and lock window"),
+    lines = [head(header, netlist, "model characterisation: PFD overlap and lock sampler"),
              "vdd vdd 0 dc {vdd}", "vvss vss 0 dc 0"]
-    lines += level_lines(netlist, keep={"xbias"})
+    lv = level_lines(netlist, keep=PFD_LEVEL)
+    missing = PFD_LEVEL - {ln.split()[0].lower() for ln in lv if ln.split()}
+    if missing:
+        raise BenchError(f"pfd run: the level has no {sorted(missing)}")
+    lines += lv
     lines.append(instance(netlist, "xpump", "pump", {p: pump_nodes.get(p, "__missing__") for p in ports}))
-    lines.append(instance(netlist, "xpfd", "pfd", {"ref": "ref", "fb": "fb", "en": "en", "up": "up", "upb": "upb",
-                                                  "dn": "dn", "dnb": "dnb", "ph_ok": "ph_ok", "vdd": "vdd", "vss": "0"}))
-    lines += [f"vrs rs 0 pulse(0 {{vdd}} 1n 50p 50p {tper / 2 - 50e-12:.6g} {tper:.6g})",
-              "rrs rs rs1 50", "xbr1 rb1 rs1 vdd 0 sg13g2_buf_1", "xbr2 ref rb1 vdd 0 sg13g2_buf_1",
-              f"vfs fs 0 pulse(0 {{vdd}} {t0 + off0:.6g} 50p 50p {tper / 2 - 50e-12:.6g} {tper + PFD_STEP:.6g})",
-              "rfs fs fs1 50", "xbf1 fb1 fs1 vdd 0 sg13g2_buf_1", "xbf2 fb fb1 vdd 0 sg13g2_buf_1",
-              "ven ens 0 pwl(0 0 3n 0 3.05n {vdd})", "xben en ens vdd 0 sg13g2_buf_1",
+    edge = 60e-12
+    if ref_edges is None:
+        src = f"vrs rs 0 pulse(0 {{vdd}} 1n {edge:.3g} {edge:.3g} {PFD_TPER / 2 - edge:.6g} {PFD_TPER:.6g})"
+    else:
+        pts = ["0 0"]
+        for k, r in enumerate(ref_edges):
+            nxt = ref_edges[k + 1] if k + 1 < len(ref_edges) else r + PFD_TPER
+            fall = r + (nxt - r) / 2
+            pts += [f"{r:.6g} 0", f"{r + edge:.6g} {{vdd}}", f"{fall:.6g} {{vdd}}", f"{fall + edge:.6g} 0"]
+        src = "vrs rs 0 pwl(" + " ".join(pts) + ")"
+    fin = 15 / PFD_TPER
+    lines += [src, "rrs rs ref_in 50",
+              f"vdp dp 0 sin({{vdd-0.25}} 0.25 {fin:.6g} 0 0 0)", f"vdn dm 0 sin({{vdd-0.25}} 0.25 {fin:.6g} 0 0 180)",
+              "rdp dp d2p 660", "rdn dm d2n 660",
+              "ven ens 0 pwl(0 0 3n 0 3.05n {vdd})", "xben pfd_en ens vdd 0 sg13g2_buf_1",
+              "vicps vicp 0 dc {0.2*vdd}",
               "vvp vp 0 dc 0.7", "vvn vn 0 dc 0.3", "cup up 0 4f", "cdn dn 0 4f", "cok ph_ok 0 2f",
               ".options method=trap", ".control", "set noaskquit",
-              f"tran 10p {tstop:.6g} 0 10p", "set wr_singlescale", "set wr_vecnames",
-              "wrdata m_pfd.txt v(ref) v(fb) v(up) v(dn) v(ph_ok)", ".endc", ".end", ""]
+              f"tran 5p {t_stop or 25e-9:.6g} 0 10p", "set wr_singlescale", "set wr_vecnames",
+              "wrdata m_pfd.txt " + " ".join(PFD_SIGNALS), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def measure_pfd(header, netlist, workdir, vdd):
-    _, cpu = run(workdir, "m_pfd", pfd_deck(header, netlist, vdd))
-    names = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(ph_ok)"]
-    d = m.read_wrdata(pathlib.Path(workdir) / "m_pfd.txt", names)
-    t, half = d["time"], vdd / 2
-    ref = m.crossings(t, d["v(ref)"], half)
-    fb = m.crossings(t, d["v(fb)"], half)
-    up_r, up_f = m.crossings(t, d["v(up)"], half), m.crossings(t, d["v(up)"], half, rising=False)
-    dn_r, dn_f = m.crossings(t, d["v(dn)"], half), m.crossings(t, d["v(dn)"], half, rising=False)
-    tper = 5e-9
-    rows = []
-    for r in ref:
-        if r < 4e-9:
-            continue
-        f = fb[np.argmin(np.abs(fb - r))] if len(fb) else None
-        if f is None or abs(f - r) > 0.8e-9:
-            continue
+def pfd_table(t, sig, vdd):
+    """The PFD's figures from a sweep's waveforms (sig: PFD_SIGNALS by name): for each reference
+    edge the nearest feedback edge (error off = t_fb - t_ref within half a period), ph_ok and the
+    sampler's okf just before the next reference edge; the in-lock overlap from the fine part;
+    fb's and fbs's high time over the period, from fb's rising edge."""
+    half = vdd / 2
+    ref = m.crossings(t, sig["v(ref)"], half)
+    fb = m.crossings(t, sig["v(fb)"], half)
+    if len(ref) < 4 or len(fb) < 4:
+        raise BenchError(f"pfd run: {len(ref)} reference and {len(fb)} feedback edges")
+    up_r, up_f = m.crossings(t, sig["v(up)"], half), m.crossings(t, sig["v(up)"], half, rising=False)
+    dn_r, dn_f = m.crossings(t, sig["v(dn)"], half), m.crossings(t, sig["v(dn)"], half, rising=False)
+    tper = float(np.median(np.diff(fb)))
+    rows, widths = [], []
+    for r, r_next in zip(ref[1:-1], ref[2:]):
+        f = fb[np.argmin(np.abs(fb - r))]
         off = f - r
+        if abs(off) > tper / 2:
+            continue
+        sample = r_next - 0.1e-9
+        ok = float(np.interp(sample, t, sig["v(ph_ok)"])) > half
+        okf = float(np.interp(sample, t, sig["v(xpfd.okf)"])) > half
+        rows.append((off, ok, okf))
+        if abs(off) > PFD_FINE_SPAN + 1e-12:
+            continue
         first = min(r, f)
         ur = up_r[(up_r >= first - 0.2e-9) & (up_r < first + 1.5e-9)]
         dr = dn_r[(dn_r >= first - 0.2e-9) & (dn_r < first + 1.5e-9)]
-        if len(ur) == 0 or len(dr) == 0:
-            continue
-        uf = up_f[up_f > ur[0]]
-        df = dn_f[dn_f > dr[0]]
-        if len(uf) == 0 or len(df) == 0:
-            continue
-        w_up, w_dn = uf[0] - ur[0], df[0] - dr[0]
-        sample = r + 0.75 * tper                       # ph_ok is registered on ref's falling edge
-        if sample > t[-1]:
-            continue
-        ok = float(np.interp(sample, t, d["v(ph_ok)"])) > half
-        rows.append((off, w_up, w_dn, ok))
-    if len(rows) < PFD_CYCLES // 2:
-        raise BenchError(f"pfd run: only {len(rows)} cycles could be read")
-    rows = np.array(rows, dtype=float)
-    off, w_up, w_dn, ok = rows.T
-    # the overlap: up's width less the phase error where ref leads, dn's where fb leads
-    lead = off > 60e-12
-    lag = off < -60e-12
+        if len(ur) and len(dr):
+            uf, df = up_f[up_f > ur[0]], dn_f[dn_f > dr[0]]
+            if len(uf) and len(df):
+                widths.append((off, uf[0] - ur[0], df[0] - dr[0]))
+    if len(rows) < 8 or len(widths) < 6:
+        raise BenchError(f"pfd run: only {len(rows)} cycles ({len(widths)} with both pulses) could be read")
+    off, w_up, w_dn = np.array(widths).T
+    lead, lag = off > 60e-12, off < -60e-12
     if lead.sum() < 3 or lag.sum() < 3:
         raise BenchError("pfd run: too few cycles either side of zero phase error")
     t_ov = 0.5 * (np.mean(w_up[lead] - off[lead]) + np.mean(w_dn[lag] + off[lag]))
-    okk = off[ok > 0.5]
-    if len(okk) == 0:
-        raise BenchError("pfd run: ph_ok never high over the phase sweep")
-    # window edges: halfway between the last ph_ok cycle and the first one without, each side
-    s = np.argsort(off)
-    off_s, ok_s = off[s], ok[s] > 0.5
-    inside = np.nonzero(ok_s)[0]
-    i0, i1 = inside[0], inside[-1]
-    if i0 == 0 or i1 == len(off_s) - 1 or not np.all(ok_s[i0:i1 + 1]):
-        raise BenchError(f"pfd run: the ph_ok window is not one interval inside the sweep: {list(zip(off_s, ok_s))}")
+    rows.sort()
+    off_s = np.array([r[0] for r in rows])
+    ok_s = np.array([r[1] for r in rows])
+    okf_s = np.array([r[2] for r in rows])
+    # the window: the run of ph_ok around zero error; its edges halfway to the first cycle without
+    i = int(np.argmin(np.abs(off_s)))
+    if not ok_s[i]:
+        raise BenchError(f"pfd run: no ph_ok at the error nearest zero ({off_s[i] * 1e12:.0f} ps)")
+    i0, i1 = i, i
+    while i0 > 0 and ok_s[i0 - 1]:
+        i0 -= 1
+    while i1 < len(ok_s) - 1 and ok_s[i1 + 1]:
+        i1 += 1
+    if i0 == 0 or i1 == len(ok_s) - 1:
+        raise BenchError("pfd run: the ph_ok window around zero reaches the sweep's end")
     w_lo = 0.5 * (off_s[i0] + off_s[i0 - 1])
     w_hi = 0.5 * (off_s[i1] + off_s[i1 + 1])
+
+    def high_frac(name):
+        rise = m.crossings(t, sig[name], half)
+        fall = m.crossings(t, sig[name], half, rising=False)
+        spans = [fall[fall > r][0] - r for r in rise[1:] if np.any(fall > r) and fall[fall > r][0] < r + tper]
+        if len(spans) < 3:
+            raise BenchError(f"pfd run: {name} has too few whole pulses")
+        return float(np.mean(spans) / tper)
+
     return {"t_overlap_s": float(t_ov), "window_lo_s": float(w_lo), "window_hi_s": float(w_hi),
-            "window_s": float(min(-w_lo, w_hi))}, cpu
+            "window_s": float(min(-w_lo, w_hi)),
+            "sampler": {"off_s": off_s.tolist(), "ph_ok": [int(x) for x in ok_s], "okf": [int(x) for x in okf_s]},
+            "fb_high_frac": high_frac("v(fb)"), "fbs_high_frac": high_frac("v(fbs)")}
+
+
+def measure_pfd(header, netlist, workdir, vdd):
+    """A probe run gives the feedback's edges and refbuf's delay; the sweep then places each
+    reference edge so that the PFD's pins see the errors of pfd_errors(), over the whole period."""
+    wd = pathlib.Path(workdir)
+    _, cpu = run(wd, "m_pfd_probe", pfd_deck(header, netlist, vdd, t_stop=25e-9).replace("m_pfd.txt", "m_pfd_probe.txt"))
+    d = m.read_wrdata(wd / "m_pfd_probe.txt", PFD_SIGNALS)
+    t = d["time"]
+    ref = m.crossings(t, d["v(ref)"], vdd / 2)
+    fb = m.crossings(t, d["v(fb)"], vdd / 2)
+    ref, fb = ref[ref > 12e-9], fb[fb > 12e-9]
+    if len(ref) < 1 or len(fb) < 1:
+        raise BenchError("pfd probe: no reference or feedback edge after 12 ns")
+    k = round((ref[0] - 1e-9) / PFD_TPER)
+    d_ref = ref[0] - (1e-9 + k * PFD_TPER)             # source edge to the PFD's pin
+    f0 = fb[0]
+    while f0 - (PFD_LEAD - 1) * PFD_TPER - PFD_TPER / 2 - d_ref < 2e-9:
+        f0 += PFD_TPER
+    errs = pfd_errors()
+    seq = [errs[0]] * PFD_LEAD + errs
+    edges = [f0 + (j - PFD_LEAD + 1) * PFD_TPER - e - d_ref for j, e in enumerate(seq)]
+    t_stop = edges[-1] + d_ref + PFD_TPER + 1e-9
+    _, cpu2 = run(wd, "m_pfd", pfd_deck(header, netlist, vdd, ref_edges=edges, t_stop=t_stop))
+    d = m.read_wrdata(wd / "m_pfd.txt", PFD_SIGNALS)
+    return pfd_table(d["time"], d, vdd), cpu + cpu2
 
 
 # ---------------------------------------------------------------- control network .ac
@@ -721,7 +790,7 @@ def measure(header, netlist, workdir, corner_name, jobs=1):
     p["runs"] = {"tuning": "benches/osc.py sweep(), every band at -40, 27, 125 C",
                  "tuning_fallback": "osc deck, ctlbuf off, vn at vss, lock bands, corner temperature",
                  "cm_gain_hz_per_v": f"osc deck, band {mid}, vd 0.40 V, vcm 0.48 and 0.52 V",
-                 "pump": "m_dc: bias + pump, .op with vp, vn held", "pfd": "m_pfd: PFD + pump, phase swept",
+                 "pump": "m_dc: bias + pump, .op with vp, vn held", "pfd": "m_pfd_probe, m_pfd: refbuf, PFD, div15 + pump, phase swept over the period",
                  "network": "m_ac: the level's control network, .ac, fitted",
                  "levels": "m_comp: tunelim and cmwin, vd and vcm ramped (trip points); m_dc: ladder",
                  "cpu_s": cpu}

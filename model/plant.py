@@ -29,10 +29,15 @@ Each step follows the loop round once:
 
 Flags at the end of each step: lim_hi / lim_lo from vp - vn against the measured thresholds
 with hysteresis; cm_hi / cm_lo from (vp + vn)/2 against the window's levels (off in
-fallback); ph_ok when the pair of this period's reference edge (the feedback edge nearest
-it: in the first half of this period, or in the second half of the last one) has its
-t_fb - t_ref inside the lock sampler's measured window. phase_err_s is the error of the last
-feedback edge against its nearest reference edge.
+fallback); ph_ok from the pair of this period's reference edge (the feedback edge nearest
+it: in the first half of this period, or in the second half of the last one): the lock
+sampler's measured ph_ok at that t_fb - t_ref (its table over the whole period, else inside
+its measured window), and its okf, which the sampler keeps until the next feedback edge. With
+no pair (the oscillator stopped or far off), the sampler's fb side reads the level of div15's
+fbs copy (high from fb's rising edge for the measured fraction of the period) with the okf it
+kept. phase_err_s is the error of the last feedback edge against its nearest reference edge.
+stop_at(frac) stops the oscillator where the divider has run that fraction of its period since
+a feedback edge; fb_level() is fb's level there (high for its measured fraction).
 
 Modes: 0 differential; 1 fallback: vn held at vss through the filter's fallback switch
 (conductance g_fallback), the centre tap at vss (ctlbuf off), the window off, vd = vp,
@@ -156,6 +161,19 @@ class Plant:
         pfd = self.p["pfd"]
         self.window_lo = float(pfd.get("window_lo_s", -pfd["window_s"]))
         self.window_hi = float(pfd.get("window_hi_s", pfd["window_s"]))
+        sam = pfd.get("sampler")
+        if sam is not None:
+            self.sam_off = np.asarray(sam["off_s"], float)
+            self.sam_ok = np.asarray(sam["ph_ok"], bool)
+            self.sam_okf = np.asarray(sam["okf"], bool)
+            if not (len(self.sam_off) == len(self.sam_ok) == len(self.sam_okf) >= 2):
+                raise ValueError("pfd.sampler: off_s, ph_ok and okf must have one equal length, 2 or more")
+        else:
+            self.sam_off = None
+        self.fb_high_frac = pfd.get("fb_high_frac")
+        self.fbs_high_frac = pfd.get("fbs_high_frac")
+        self.okf = False                          # the sampler's okf, kept between feedback edges
+        self._to_stop = None                      # oscillator cycles left before a stop_at() stop
         self.modal = {m: _Modal(self.p["network"], m) for m in (0, 1)}
         self.mode = 0
         self.band = 3
@@ -292,12 +310,15 @@ class Plant:
             grad = kd * m.out[0] + self.k_cm * m.out[1]
             z_end, z_int = m.advance(self.z, u, h)
             cycles = 0.0 if self.stopped else max(0.0, f0 * h + float((grad @ (z_int - h * self.z)).real))
-            if cycles >= self.cycles_left:
-                # a feedback edge inside the piece: Newton on the integrated cycles
-                tc = min(h, self.cycles_left / max(f0, 1.0))
+            # the next event: a feedback edge, or a stop_at() stop that comes first
+            stopping = self._to_stop is not None and self._to_stop < self.cycles_left
+            target = self._to_stop if stopping else self.cycles_left
+            if cycles >= target:
+                # an event inside the piece: Newton on the integrated cycles
+                tc = min(h, max(0.0, target) / max(f0, 1.0))
                 for _ in range(8):
                     z_c, zi_c = m.advance(self.z, u, tc)
-                    miss = f0 * tc + float((grad @ (zi_c - tc * self.z)).real) - self.cycles_left
+                    miss = f0 * tc + float((grad @ (zi_c - tc * self.z)).real) - target
                     if abs(miss) < 1e-7:              # 1e-7 of a cycle: 0.02 fs
                         break
                     fc = f0 + float((grad @ (z_c - self.z)).real)
@@ -306,11 +327,18 @@ class Plant:
                     # within a femtosecond of the next reference edge: it falls in the next period
                     self.z = z_end
                     self.cycles_left -= cycles
+                    self._count_to_stop(cycles)
                     t = t_end
                     continue
                 self.z = z_c
                 t += tc
+                if stopping:
+                    self.cycles_left -= target
+                    self._to_stop = None
+                    self.stopped = True
+                    continue
                 fb_edges.append(float(t))
+                self._count_to_stop(self.cycles_left)
                 self.cycles_left = float(self.n)
                 if pump_en and not preset:
                     self.dn = True                # the feedback edge sets dn
@@ -319,6 +347,7 @@ class Plant:
                 continue
             self.z = z_end
             self.cycles_left -= cycles
+            self._count_to_stop(cycles)
             t = t_end
             if self.reset_at is not None and t >= self.reset_at - 1e-18:
                 self.up = self.dn = False
@@ -341,8 +370,52 @@ class Plant:
             self._late = self.phase_err_s if last > t_ref / 2 else None
         else:
             self._late = None
-        ph_ok = bool(pump_en) and pair is not None and self.window_lo < pair < self.window_hi
+        if not pump_en:
+            self.okf = False                      # the PFD held in reset clears the sampler
+            ph_ok = False
+        elif pair is not None:
+            ph_ok, self.okf = self._sampler(pair)
+        else:
+            ph_ok = self.okf and self.fbs_level()
         return Flags(bool(ph_ok), bool(self.lim_hi), bool(self.lim_lo), bool(self.cm_hi), bool(self.cm_lo), fb_edges)
+
+    # ------------------------------------------------------------ lock sampler and divider levels
+    def _sampler(self, err):
+        """(ph_ok, okf) at error err = t_fb - t_ref: the measured table's nearest point, else the
+        window (okf then as ph_ok)."""
+        if self.sam_off is None:
+            ok = self.window_lo < err < self.window_hi
+            return ok, ok
+        i = int(np.argmin(np.abs(self.sam_off - err)))
+        return bool(self.sam_ok[i]), bool(self.sam_okf[i])
+
+    def _elapsed(self):
+        """The fraction of the divider's period run since the last feedback edge."""
+        return (self.n - self.cycles_left) / self.n
+
+    def fb_level(self):
+        """fb's level now (high from its rising edge for the measured fraction of the period)."""
+        if self.fb_high_frac is None:
+            raise ValueError("pfd.fb_high_frac was not measured: fb's level is unknown")
+        return bool(self._elapsed() < float(self.fb_high_frac))
+
+    def fbs_level(self):
+        """The level of div15's fbs copy now; low where it was not measured (an edge-only sampler)."""
+        if self.fbs_high_frac is None:
+            return False
+        return bool(self._elapsed() < float(self.fbs_high_frac))
+
+    def stop_at(self, frac):
+        """Stop the oscillator when the divider has run frac of its period since a feedback edge
+        (in the coming steps; stopped is then set)."""
+        if not 0.0 <= frac < 1.0:
+            raise ValueError(f"stop_at: fraction {frac} outside [0, 1)")
+        left = self.cycles_left - self.n * (1.0 - frac)
+        self._to_stop = left if left > 0 else left + self.n
+
+    def _count_to_stop(self, cycles):
+        if self._to_stop is not None:
+            self._to_stop -= cycles
 
     def _hold_rails(self):
         x = self.x()

@@ -40,7 +40,12 @@ other output 0.
   reset, a write of 1 to STATUS bit 2, or a CTRL start clears it.
 - Lock detector (runs with the loop closed): lock after 32 consecutive synchronised ph_ok;
   once locked (armed), a live unlock after 4 misses in the last 16 cycles; for 512 cycles
-  after a bank step (drift or a BAND write) lock is held and misses are not counted. A live
+  after a bank step (drift or a BAND write) lock is held and misses are not counted. A cycle
+  is a miss when the synchronised ph_ok is low, or when no synchronised fb/8 rising edge has
+  come for 16 cycles (one comes every 8 in lock; a 5-bit count since the last one, saturating
+  at 16): a stopped oscillator is then a loss of lock whatever level fb stops at, even where
+  the PFD's lock sampler keeps ph_ok high (fb and its fbs copy stopped high: design review
+  K2). The same count keeps lock from being declared (it resets the run of 32). A live
   unlock sets the sticky lol (STATUS bit 1, and the lol pin), cleared only by writing 1 or by
   a mode change. lol does not enter the search trigger (design review R3).
 - Drift: lim_hi held 256 consecutive cycles steps b up by one (lim_lo: down), never past
@@ -104,7 +109,8 @@ Cases (each one a cocotb test):
 | fallback_search | design review V4: mode set during the bias settle, so the first search runs in fallback: the plant's vd at the preset is 0.40 V and vn 0 V (within 10 mV); lands on the fallback tables' nearest band; locks |
 | registers | design review R8: every register read after lock (COUNT_HI:COUNT_LO within 2 of 1024 x f_band/(N f_ref), COUNT = count - 1024); read-only registers unchanged by writes; TRIM 0..15 written, read and on the pins; CTRL manual, BAND written in manual mode, start reads 0; STATUS read-only bits unchanged by writes; COUNT saturation low (oscillator stopped: 0x80, count 0, search_fail, cleared by writing 1) and high (reference 20 % below the slowest band: 0x7f) |
 | reset_mid_search | reset 15,000 cycles into the search: reset values at once; the whole sequence again (2 us settle, a full search, lock) |
-| loss_of_fb | oscillator stopped in lock: lock falls within 24 cycles, lol set; an automatic search 10,000 to 10,040 cycles later; it fails (COUNT 0x80); no retry in 10,500 cycles |
+| loss_of_fb_high | oscillator stopped in lock inside fbs's high time (Plant.stop_at at half the measured fbs fraction), fb held high on the logic's pin (the plant's sampler then keeps ph_ok high, as the circuit does): lock falls within 24 cycles (16 with no fb/8 edge, the synchroniser and edge detector, 4 misses), lol set; an automatic search 10,000 to 10,040 cycles later; it fails (COUNT 0x80); no retry in 10,500 cycles |
+| loss_of_fb_low | the same stop inside fb's low time, fb held low: lock falls within 24 cycles, lol set |
 
 ## The ramp runner (for the model bench)
 

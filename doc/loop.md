@@ -156,12 +156,21 @@ integration's frequency error, which the bench's own prediction at the same step
 
 | 14, `signoff sim signoff/tias.toml loop --corner slow --out build/signoff/tias.sim.loop.slow-base`, work tree of 17:39 | none (the bench as it was) | - | 33.7 / 0.78 / 0 / 1 (band 2); the model comparison failed: scipy missing on this machine | - |
 | 15, `signoff sim signoff/tias.toml loop --corner C --out build/signoff/tias.sim.loop.C`, slow 19:16, tt 19:38 | start from the group's operating point; the PFD's input skew in the model | 22.4 / 0.65 / 0 / 1 (band 3) | 33.7 / 0.78 / 0 / 1 (band 2) | not run (time) |
+| 16, `signoff sim signoff/tias.toml loop --corner tt`, 23 Dec 01:39 to 02:13, work tree of branch s5-lock | the logic's pin loads on ref and fb in the level (a clock-root buf_8 and the logic's extracted input route each: design review K5), refbuf's output inverter 5.2/7.8 um for them, div15's fbs output and the lock sampler's AND on its fb side (K2; the sampler's clock-side AND gates, which touch neither the PFD's core nor its inputs, came after this run) | 15.5 / 0.63 / 0 / 1 (band 3) | not run | not run |
 
 Figures: phase_err_ps / phase_pp_ps / count_err / correction_ok.
 
 The 0.9-cycle closing at the slow-cold crossing (design review S1) is recorded in
 doc/crossings.md: two runs by hand closed from the feedback leading by 0.1 cycle instead (the
 PFD took that edge first), locked at +60.1 ps with vn's peak 0.2436 V.
+
+Run 16 in full (tt): open_ferr_mhz -0.209; settle_drift_ps 2.52 after 45 cycles; vp_2f_mv
+0.15; power 17.77 mW; vn_peak_v 0.2859; pfd_skew_ps -0.18 (ref's and fb's edges now equal at
+the PFD: 34.9 and 33.3 ps in the pfd bench at tt); step_err_pct 7.60 (model_agreement met;
+7.45 without the skew); kvco -733 MHz/V; vd 0.4574 V at lock; one start. Every loop row met
+at tt (lock_tt_*, lock_*, loop_open_ferr, loop_settle_drift, power, model_agreement). CPU:
+band 31.5 s, first guess 135 s, closed 973 s, 1140 s in all, and 327 s for the model's block
+runs (19 minutes of the bench, 24.5 with the model).
 
 Run 15 in full (tt / slow): open_ferr_mhz -0.023 / 0.005; settle_drift_ps 4.58 / 4.51 after
 40 / 45 cycles; vp_2f_mv 0.49 / 0.15; power 17.6 / 16.3 mW; vn_peak_v 0.3045 / 0.2566;

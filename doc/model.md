@@ -20,7 +20,7 @@ its inner nodes can be driven and probed); no circuit value is typed in the mode
 | pump | m_dc: bias and pump, .op with vp and vn held, up or dn held high, over vd -0.1 to 1.0 V at vcm 0.50 V, and in fallback over vp 0 to 0.85 V with vn at vss; cm_up / cm_dn for I_off; trim codes 0, 8, 15 | each side's up and dn current, I_off, the trim step |
 | network.g_fallback | m_dc: the filter's fallback switch carrying 100 uA | its conductance |
 | levels | m_dc: the ladder's taps; m_comp: tunelim and cmwin with vd ramped 0.05-0.75-0.05 V and vcm 0.40-0.60-0.40 V (5 us ramps) | thresholds and hysteresis as the comparators trip, the window's levels, the presets |
-| pfd | m_pfd: the PFD (kit-buffered 50 ohm clocks, the real pump on its outputs), the phase swept by 50 ps a cycle over +-0.6 ns | the reset overlap t_overlap (up's width less the phase error), the lock sampler's window (ph_ok) |
+| pfd | m_pfd_probe, m_pfd: the level's refbuf, PFD and div15 with their loads (route estimates, the logic's pins), the real pump on the PFD's outputs; a probe run for fb's edges and refbuf's delay, then each reference edge placed for its error: the whole reference period, 50 ps a cycle within +-0.6 ns and 250 ps outside | the reset overlap t_overlap (up's width less the phase error); the lock sampler's ph_ok and okf at each error (pfd.sampler) and its window; fb's and fbs's high time over the period (their levels when the oscillator stops) |
 | network | m_ac: .ac of the control network as the level wires it (pump with up and dn low, filter, varactor, ctlbuf with the oscillator core, cmwin, tunelim; the pair's DC through 10 Mohm), 1 A into vp, then into vn | v(vp), v(w), v(vn), v(ct), fitted 5 kHz to 50 MHz |
 
 The fit is the circuit that the plant uses: per node R in series with C1, C2 at the node
@@ -48,8 +48,11 @@ prints the fit's worst error over 0.1 to 30 MHz.
   the piece.
 - Flags: lim_hi and lim_lo from vp - vn against the measured trip points, with the
   measured hysteresis; cm_hi and cm_lo from (vp + vn)/2 against the window's trip points
-  (off in fallback); ph_ok when the feedback edge paired with this period's reference edge
-  lies inside the measured lock window.
+  (off in fallback); ph_ok from the feedback edge paired with this period's reference edge:
+  the lock sampler's measured ph_ok at that error (nearest point of its table over the whole
+  period), and its okf, which the sampler keeps; with no feedback edge (the oscillator
+  stopped or far off) ph_ok is the kept okf and the level of div15's fbs copy. An oscillator
+  stopped by Plant.stop_at holds fb and fbs at the measured levels for the divider's phase.
 - Fallback: vn held at vss through g_fallback, the centre tap at vss, the window off, the
   fallback tuning table and pump currents. Preset: vp = vps, vn = vns (fallback: vp at
   vps - vns, vn at vss).

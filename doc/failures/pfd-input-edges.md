@@ -25,3 +25,20 @@ output stage: fb rises in 17.8 ps against ref's 19.1 at tt (24.2 against 25.7 sl
 18:40, schematic, with the PFD's buf_8 output stage of doc/failures/pfd-output-drive.md):
 1.36 ps at tt, 1.70 at slow, 0.90 at fast (limit 5). div15 draws 0.704 mW at tt against 0.697
 before (`signoff sim signoff/tias.toml div --corner tt`), and div_ratio stays met.
+
+**Seen again with the logic's loads (design review K5).** The level gave ref and fb 5 fF
+each; the logic's real pins are one clock-tree root buffer (sg13g2_buf_8, 8.6 fF) on each of
+its two clock inputs, behind the logic's own input route (20.0 fF on ref_clk, 4.2 fF on fb:
+the flow's extraction, `signoff sim signoff/tias.toml flow`, 23 Dec 00:40). With those loads
+in the level and in the pfd bench, ref carried about 36 fF and fb about 21 fF, and ref rose in
+48.6 ps against fb's 33.3 at tt: pfd_width_diff read 3.81 ps at tt, 5.51 at slow (over the 5 ps
+row) and 2.39 at fast (design runs `signoff sim signoff/tias.toml pfd --corner tt,slow,fast`,
+23 Dec 01:05 to 01:20, schematic).
+
+**Fix.** refbuf's output inverter from 3/4.5 um to 5.2/7.8 um (ng=2) and its third inverter
+from 1/1.5 um to 1.7/2.6 um: the load per width of div15's fb inverter, with fan-out 3 as
+there. ref then rose in 34.9 ps against fb's 33.3 at tt (47.9 against 46.0 at slow), and
+pfd_width_diff read 1.75 ps at tt, 2.32 ps at slow and 1.26 ps at fast (fb 24.6 against ref
+25.9 ps) (`signoff sim signoff/tias.toml pfd --corner fast,tt,slow`, 23 Dec 01:51 to 02:25,
+schematic). The whole loop at tt with these loads: doc/loop.md, run 16 (pfd_skew_ps -0.18
+against 7.86 before).
