@@ -17,6 +17,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 PARAMS = load(os.environ.get("TIAS_LOGIC_PARAMS", ROOT / "tests/cases/model_params_tt.json"))
 N = int(PARAMS["n_div"])
 WINDOW_S = float(PARAMS["pfd"]["window_s"])
+FB_HIGH_FRAC = PARAMS["pfd"].get("fb_high_frac")
+FBS_HIGH_FRAC = PARAMS["pfd"].get("fbs_high_frac")
 
 # register map (rtl/tias_regs.sv)
 CTRL, BAND, TRIM, STATUS, COUNT, COUNT_HI, COUNT_LO, FLAGS = range(8)
@@ -26,6 +28,8 @@ SETTLE_S = 2e-6           # bias settle before the preset
 SEARCH_CYCLES = 512 + 4 * (128 + 8192)
 LOCK_LIMIT = 6000         # cycles from the loop's closing to lock
 AUTO = 10000              # live-unlocked cycles before an automatic search
+LOSS_LIMIT = 24           # fb stopped to lock low: 16 cycles with no fb/8 edge, its two flops
+                          # and edge detector, 4 misses
 RESET_OUT = {"b": 4, "mode": 0, "preset": 0, "pump_en": 0, "pfd_en": 0, "trim": 8, "lock": 0, "lol": 0}
 
 
@@ -364,21 +368,33 @@ async def reset_mid_search(dut):
     await wait_lock(loop, LOCK_LIMIT + 40)
 
 
-@cocotb.test()
-async def loss_of_fb(dut):
-    """The oscillator stops in lock: live unlock and lol at once, an automatic search after
-    10,000 unlocked cycles, which fails (count 0, COUNT -128); then no retry."""
-    loop = await start_and_lock(dut, 200e6, name="loss_of_fb")
-    loop.plant.stopped = True
+async def _loss_of_fb(dut, level, name, full):
+    """Lock, then the oscillator stops with fb held at level: lock falls (the sampler's ph_ok may
+    stay high with fb and fbs held high: the missing fb/8 edges are the misses) and lol is set."""
+    check(FB_HIGH_FRAC is not None and FBS_HIGH_FRAC is not None,
+          "the parameter set has no pfd.fb_high_frac / fbs_high_frac: fb's stopped level is unknown")
+    loop = await start_and_lock(dut, 200e6, name=name)
+    # where the divider stops: inside fbs's high time (fb high, the sampler's fb side high too),
+    # or inside fb's low time
+    frac = FBS_HIGH_FRAC / 2 if level else (FB_HIGH_FRAC + 1) / 2
+    loop.plant.stop_at(frac)
+    k0 = await loop.run_until(lambda l: l.plant.stopped, 4)
+    check(k0 is not None, "the oscillator did not stop")
+    check(int(loop.plant.fb_level()) == level and int(dut.fb.value) == level,
+          f"fb held at {int(dut.fb.value)}, not {level}")
     c0 = loop.cycle
     k = await loop.run_until(lambda l: not l.now()["lock"], 100)
-    check(k is not None and k <= 24, f"lock fell {k} cycles after fb stopped")
+    check(k is not None and k <= LOSS_LIMIT, f"lock fell {k} cycles after fb stopped {'high' if level else 'low'}")
+    figure(dut, f"{name}_lock_fell_cycles", k)
     await loop.run(2)
-    check(loop.now()["lol"] == 1, "lol not set by the loss of fb")
+    check(loop.now()["lol"] == 1, f"lol not set by the loss of fb (held {'high' if level else 'low'})")
+    check(int(dut.fb.value) == level, "fb moved while the oscillator was stopped")
+    if not full:
+        return
     k2 = await loop.run_until(lambda l: l.now()["preset"], AUTO + 200)
     check(k2 is not None, "no automatic search after 10,000 unlocked cycles")
     waited = loop.cycle - c0
-    figure(dut, "loss_of_fb_search_after_cycles", waited)
+    figure(dut, f"{name}_search_after_cycles", waited)
     check(AUTO <= waited <= AUTO + 40, f"automatic search {waited} cycles after the loss")
     k3 = await loop.run_until(lambda l: not l.now()["preset"], SEARCH_CYCLES + 200)
     check(k3 is not None, "the search did not end")
@@ -387,3 +403,17 @@ async def loss_of_fb(dut):
     check(await loop.read(COUNT) == 0x80, "COUNT not -128 with no fb")
     await loop.run(AUTO + 500)
     check(loop.searches == 2, f"{loop.searches - 2} retries after the failed search")
+
+
+@cocotb.test()
+async def loss_of_fb_high(dut):
+    """The oscillator stops in lock with fb (and the sampler's fbs) held high: live unlock and
+    lol, an automatic search after 10,000 unlocked cycles, which fails (count 0, COUNT -128);
+    then no retry."""
+    await _loss_of_fb(dut, 1, "loss_of_fb_high", full=True)
+
+
+@cocotb.test()
+async def loss_of_fb_low(dut):
+    """The oscillator stops in lock with fb held low: live unlock and lol."""
+    await _loss_of_fb(dut, 0, "loss_of_fb_low", full=False)

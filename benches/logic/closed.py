@@ -5,7 +5,8 @@ mode, preset, pump_en, pfd_en, trim) are read and the plant advances one period 
 (pump_en to the plant is pump_en AND pfd_en: with the PFD held in reset by pfd_en there is
 no charge and no ph_ok, as in the pfd cell). The feedback's rising edges are driven at the
 times the plant returns (1 ps resolution), the analog flags at mid-period (the logic
-synchronises them), and register accesses on the falling edge. The RTL sits in
+synchronises them), and register accesses on the falling edge. When the plant's oscillator
+has stopped, fb is held at the level the divider stopped at (Plant.fb_level). The RTL sits in
 benches/logic/tias_tb.sv, a wrapper that packs the flags and the outputs into vectors.
 """
 
@@ -133,12 +134,18 @@ class Loop:
         half = edge + int(round(t_ref_ps / 2))
         rises = self.carry + sorted(edge + int(round(t * 1e12)) for t in flags.fb_edges)
         self.carry = []
-        if self.fb_high:                         # a pulse from the last period ends at this edge
+        # a stopped oscillator: fb held at the divider's level (a high pulse is not ended)
+        held = int(pl.fb_level()) if pl.stopped else None
+        if self.fb_high and held != 1:           # a pulse from the last period ends at this edge
             self.h_fb.value = 0
             self.fb_high = False
             earliest = edge + 1
         else:
             earliest = edge
+        if held is not None and not rises and held != int(self.fb_high):
+            self.h_fb.value = held
+            self.fb_high = bool(held)
+            self.fb_rise_t = edge
         # events (time, kind): 0 fb falls, 1 fb rises, 2 mid-period
         ev = [(half, 2)]
         for i, r in enumerate(rises):
@@ -171,7 +178,7 @@ class Loop:
                 self.fb_high = False
             else:
                 self.h_ref.value = 0
-                if self.fb_high and self.fb_rise_t < now:
+                if self.fb_high and self.fb_rise_t < now and held != 1:
                     self.h_fb.value = 0
                     self.fb_high = False
                 fw = (int(bool(flags.ph_ok)) | int(bool(flags.lim_hi)) << 1 | int(bool(flags.lim_lo)) << 2

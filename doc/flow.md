@@ -51,6 +51,13 @@ corner is the band search's end decision (the last count against the previous on
 the target, tias_search's fail flag), 4.88 ns of arrival against 5.15 ns required. In that
 run detailed routing took 393 s and global routing 37 s; every other step under 10 s.
 
+With the lock detector's fb/8 watchdog (a 5-bit count, design review K2), the same run
+(`signoff sim signoff/tias.toml flow`, 23 Dec 00:40, branch s5-lock, NUM_CORES=1): route_violations
+0, derate_pct 5, setup slack 0.4258 ns slow and 2.1835 ns fast, hold slack 0.2671 ns slow and
+0.1089 ns fast; every flow row met. Its extraction gives the logic's loads on the analog level:
+ref_clk and fb each drive one clock-tree root buffer (sg13g2_buf_8) through 20.0 fF and 4.2 fF
+of the logic's input route (6_final.spef), now in levels/tias_analog.spice.
+
 A check by hand on that run's routed netlist (not a bench): the logic bench's reset test
 (benches/logic/reset_tb.sv) compiled in Icarus against build/flow/.../6_final.v and the
 kit's standard-cell Verilog models (zero delay; Icarus ignores their specify paths)

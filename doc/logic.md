@@ -155,6 +155,20 @@ parameter set were the same; model, not transistors):
 | registers | count 1029 at band 3 (COUNT +5); 0 with the oscillator stopped (COUNT 0x80); 1229 with the reference 20 % below the slowest band (COUNT 0x7f) |
 | loss_of_fb | automatic search 10,007 cycles after fb stopped; it fails; no retry |
 
+With the lock detector's fb/8 watchdog and the model's sampler over the whole period
+(tests/cases/model_params_tt.json's pfd key from model.characterise.measure_pfd at tt, 23 Dec
+02:14, schematic), `signoff sim signoff/tias.toml logic` (23 Dec 02:39, branch s5-lock; 156 s
+of simulation in the cases): failures 0, cases 13, reset_unknowns 0 (logic_bench, logic_cases,
+logic_reset met). loss_of_fb_high: fb held high, lock fell 19 cycles after the stop (the plant's
+sampler kept ph_ok high, as the circuit's does), lol set, the automatic search 10,019 cycles
+after the stop, failed, no retry; loss_of_fb_low: fb held low, lock fell after 7 cycles (ph_ok
+low), lol set. The other cases' figures moved a little with the new sampler table (lock 35
+cycles after the PFD's enable at 200 MHz, 134 at 196 MHz, 107 at 204 MHz; drift relock 0.541
+and 0.586 us; COUNT at band 3 1026). With the watchdog taken out of rtl/tias_lockdet.sv by hand
+(fb_lost tied low), loss_of_fb_high failed and loss_of_fb_low passed (`python3 -m
+benches.logic.run --case loss_of_fb_high,loss_of_fb_low`, 23 Dec 02:45): the high case is the
+one that guards the watchdog.
+
 The logic fault (tests/faults/logic_sticky_lol_search.patch) applied to a copy of the
 project: lol_sticky_no_search fails ("a search followed a transient unlock"), drift_up and
 mode_change still pass (run by hand with `--case lol_sticky_no_search,mode_change,drift_up`;
