@@ -2,9 +2,8 @@ pfd bench: the PFD driven by the real refbuf and div15, into the real pump
 * cells: pfd pump refbuf div15
 * ref: refbuf from a 50 ohm source (0.6 V pp sine, 200 MHz, delayed by refsh); fb and fbs:
 * div15 fed as div2 drives it (3 GHz, vdd - 0.25 V +- 0.25 V a side, 660 ohm a side; the
-* pair can be frozen at a peak from time tfz on, a stopped oscillator). The
-* fb and ref carry the level's loads (route estimates and the logic's pins). The
-* outputs drive the real pump (enabled, trim 8, outputs held at vp 0.70 V, vn 0.30 V by
+* pair can be frozen at a peak from time tfz on, a stopped oscillator). ref and fb carry the
+* level's loads (route estimates and the logic's pins). The outputs drive the real pump (enabled, trim 8, outputs held at vp 0.70 V, vn 0.30 V by
 * sources that also measure its charge) with the window's gates (4 fF) on up and dn.
 * One transient a case. A first run (probe) gives the phase phi0 at the PFD's pins; each case
 * then moves ref by phi0 - e (refbuf's delay does not depend on its start), so that the pins
