@@ -382,7 +382,17 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
      - The sampler's fb copy is high for at most two of the five /5 clocks; the
        lock detector counts a miss when no fb/8 edge has come for 16 reference
        cycles.
-     - K2_TEST
+     - div15 gives fbs (high two of five /5 clocks from fb's edge); the sampler's
+       fb-side input is fb AND fbs, the reference side and both sampling clocks
+       through equal AND gates; the lock detector (rtl/tias_lockdet.sv) counts
+       a miss every cycle after 16 with no fb/8 rising edge. pfd bench row
+       pfd_off_p1500 (ph_ok 0 at e = +1.5 ns with div15's fb, every corner),
+       ph_ok with fb stopped high and stopped low printed; the model's sampler
+       characterised over the whole period with div15's fb and fbs
+       (tests/test_pfd_sampler.py); logic bench cases loss_of_fb_high and
+       loss_of_fb_low (lock falls, lol set; the high case fails without the
+       missed-edge count): covered. In the circuit ph_ok still reads 1 with fb
+       and fbs stopped high; the lock detector is what catches it.
    * - K3
      - ramp_relock read 0 us at fast with no drift step in either ramp: a pass on
        nothing.
@@ -411,7 +421,14 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
      - figures off the product
      - The real filter cell on the control nodes; thresholds and window read
        from the circuit at the corner; the logic's pin loads in the level.
-     - K5_TEST
+     - The level carries the logic's pins on ref and fb (a clock-root buf_8 each
+       and the flow's extracted input route, 20.0 fF on ref and 4.2 fF on fb);
+       refbuf's output resized; pfd bench row pfd_width_diff and the lock rows
+       rerun with them (doc/loop.md, run 16; doc/failures/pfd-input-edges.md):
+       covered. The osc sweep, cmrr and ctlbuf benches still drive the control
+       nodes through version 2's values, and the model's oscillator sweep still
+       takes the thresholds at 0.19 / 0.61 V and vcm 0.50 V at every supply:
+       open (signoff/pending, review-K5).
    * - K6
      - The results tables showed sign-off's worst figure only, so a row with a
        floor of 0 showed its best corner.
