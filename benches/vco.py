@@ -17,6 +17,7 @@ Prints (name = number):
   core_ma_min, core_ma_max   least and largest core current over the three vn points (mA)
   tail_var_pct               (largest - least) / least over vn 0.15 to 0.46 V (%)
   core_ma_ratio              largest over least core current over tt, slow and fast, every vn point
+                             (printed by the tt run alone, which simulates the other two corners)
   core_ma_tt, core_ma_slow, core_ma_fast   at vn 0.30 V
   gm_margin                  least over the three vn points of (gm / 2) / G_tank: the pair's
                              small-signal differential conductance over the tank's loss at the
@@ -183,8 +184,10 @@ def main():
     try:
         own = core_currents(header, netlist, work, "core_own")
         per = {}
-        # TIAS_VCO_OWN_ONLY=1 (runs by hand at the crossings): this corner alone, no core_ma_ratio
-        for cname, c in ({} if os.environ.get("TIAS_VCO_OWN_ONLY") else corners).items():
+        # the ratio spans the three corners, so it is made once, in the tt run; TIAS_VCO_OWN_ONLY=1
+        # (runs by hand at the crossings): this corner alone, no core_ma_ratio
+        ratio_here = name == "tt" and not os.environ.get("TIAS_VCO_OWN_ONLY")
+        for cname, c in (corners if ratio_here else {}).items():
             if cname == name and abs(c["temp"] - temp) < 0.5 and abs(c["vdd"] - vdd) < 1e-6:
                 per[cname] = own
             else:
