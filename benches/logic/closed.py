@@ -32,6 +32,22 @@ def value(sig, name):
     return int(v.to_unsigned()) if hasattr(v, "to_unsigned") else int(v)
 
 
+def note_outputs(loop, o):
+    """Count, against the last cycle's outputs, a search starting, a bank step while the loop is
+    closed, and lock rising or falling; then keep o as the last outputs (closed and lean loops)."""
+    prev = loop.out
+    if prev:
+        if o["preset"] and not prev["preset"]:
+            loop.searches += 1
+        if o["b"] != prev["b"] and o["pfd_en"]:
+            loop.bank_steps.append((loop.cycle, prev["b"], o["b"]))
+        if o["lock"] and not prev["lock"]:
+            loop.lock_rises.append(loop.cycle)
+        if not o["lock"] and prev["lock"]:
+            loop.lock_falls.append(loop.cycle)
+    loop.out = o
+
+
 class Loop:
     """The logic closed around the plant. Counters and a short history are kept for checks.
 
@@ -112,17 +128,7 @@ class Loop:
 
     async def _cycle(self):
         o = self.cur if self.cur is not None else self.read_outputs()
-        prev = self.out
-        if prev:
-            if o["preset"] and not prev["preset"]:
-                self.searches += 1
-            if o["b"] != prev["b"] and o["pfd_en"]:
-                self.bank_steps.append((self.cycle, prev["b"], o["b"]))
-            if o["lock"] and not prev["lock"]:
-                self.lock_rises.append(self.cycle)
-            if not o["lock"] and prev["lock"]:
-                self.lock_falls.append(self.cycle)
-        self.out = o
+        note_outputs(self, o)
         pl = self.plant
         t_ref_ps = 1e12 / pl.f_ref_hz
         flags = pl.step(o["b"], o["mode"], bool(o["preset"]), bool(o["pump_en"] and o["pfd_en"]),

@@ -17,7 +17,7 @@ import subprocess
 
 import numpy as np
 
-from benches.logic.closed import FIELDS, LogicError
+from benches.logic.closed import FIELDS, LogicError, note_outputs
 from model.plant import Flags, Plant
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -145,17 +145,7 @@ class Loop:
 
     def _cycle(self):
         o = self.cur if self.cur is not None else decode(self.rtl.outputs())
-        prev = self.out
-        if prev:
-            if o["preset"] and not prev["preset"]:
-                self.searches += 1
-            if o["b"] != prev["b"] and o["pfd_en"]:
-                self.bank_steps.append((self.cycle, prev["b"], o["b"]))
-            if o["lock"] and not prev["lock"]:
-                self.lock_rises.append(self.cycle)
-            if not o["lock"] and prev["lock"]:
-                self.lock_falls.append(self.cycle)
-        self.out = o
+        note_outputs(self, o)
         pl = self.plant
         t_ref_ps = 1e12 / pl.f_ref_hz
         flags = pl.step(o["b"], o["mode"], bool(o["preset"]), bool(o["pump_en"] and o["pfd_en"]), o["trim"])
