@@ -517,19 +517,24 @@ F_FIT_MAX = 5e7                     # the network fit: up to ten times the loop'
 PFD_TPER = 5e-9
 PFD_FINE = 50e-12                   # phase step where the window's edges lie
 PFD_FINE_SPAN = 0.6e-9
-PFD_COARSE = 250e-12                # phase step over the rest of the period
-PFD_LEAD = 3                        # reference cycles before the sweep (refbuf settles)
+PFD_COARSE = 500e-12                # phase step over the rest of the period
+PFD_SHORT = 150e-12                 # the short form's phase step (overlap only)
+PFD_SHORT_SPAN = 0.6e-9
+PFD_LEAD = 2                        # reference cycles before the sweep (refbuf settles)
+PFD_STEP = 20e-12                   # the transient's largest step
+PFD_PROBE_STOP = 13e-9              # the probe run's length
 # the level's lines that this run takes: refbuf, the PFD, div15, the bias for the pump, and the
 # loads on ref, fb and fbs (routes and the logic's pins)
 PFD_LEVEL = {"xbias", "xref", "xpfd", "xd15", "cwref", "cwfb", "cwfbs", "xlgr", "clgr", "xlgf", "clgf"}
 PFD_SIGNALS = ["v(ref)", "v(fb)", "v(fbs)", "v(up)", "v(dn)", "v(ph_ok)", "v(xpfd.okf)"]
 
 
-def pfd_errors():
+def pfd_errors(whole=True):
     """The phase errors (t_fb - t_ref) of the sweep, in order: the whole period, coarse outside
-    +-PFD_FINE_SPAN and fine inside."""
-    half = PFD_TPER / 2 - PFD_COARSE
-    coarse = np.arange(PFD_FINE_SPAN + PFD_COARSE / 2 + 1e-15, half + 1e-15, PFD_COARSE)
+    +-PFD_FINE_SPAN and fine inside; with whole=False only +-PFD_SHORT_SPAN at PFD_SHORT."""
+    if not whole:
+        return [float(x) for x in np.arange(-PFD_SHORT_SPAN, PFD_SHORT_SPAN + 1e-15, PFD_SHORT)]
+    coarse = np.arange(PFD_FINE_SPAN + PFD_COARSE / 2 + 1e-15, PFD_TPER / 2 - 0.1e-9, PFD_COARSE)
     fine = np.arange(-PFD_FINE_SPAN, PFD_FINE_SPAN + 1e-15, PFD_FINE)
     return [float(x) for x in np.concatenate([-coarse[::-1], fine, coarse])]
 
@@ -567,8 +572,9 @@ def pfd_deck(header, netlist, vdd, ref_edges=None, t_stop=None):
               "ven ens 0 pwl(0 0 3n 0 3.05n {vdd})", "xben pfd_en ens vdd 0 sg13g2_buf_1",
               "vicps vicp 0 dc {0.2*vdd}",
               "vvp vp 0 dc 0.7", "vvn vn 0 dc 0.3", "cup up 0 4f", "cdn dn 0 4f", "cok ph_ok 0 2f",
-              ".options method=trap", ".control", "set noaskquit",
-              f"tran 5p {t_stop or 25e-9:.6g} 0 10p", "set wr_singlescale", "set wr_vecnames",
+              # gmin stepping is slow here (at tt it fails); source stepping finds the same operating point
+              ".options method=trap gminsteps=0", ".control", "set noaskquit",
+              f"tran {PFD_STEP / 2:.3g} {t_stop or 25e-9:.6g} 0 {PFD_STEP:.3g}", "set wr_singlescale", "set wr_vecnames",
               "wrdata m_pfd.txt " + " ".join(PFD_SIGNALS), ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -644,30 +650,39 @@ def pfd_table(t, sig, vdd):
             "fb_high_frac": high_frac("v(fb)"), "fbs_high_frac": high_frac("v(fbs)")}
 
 
-def measure_pfd(header, netlist, workdir, vdd):
-    """A probe run gives the feedback's edges and refbuf's delay; the sweep then places each
-    reference edge so that the PFD's pins see the errors of pfd_errors(), over the whole period."""
+def measure_pfd(header, netlist, workdir, vdd, whole=True):
+    """A short probe run gives the feedback's edges and refbuf's delay; the sweep then places each
+    reference edge so that the PFD's pins see the errors of pfd_errors(whole), over the whole
+    period. whole=False: only the overlap's errors near zero; the result then has no sampler
+    table and its window comes from that coarser grid (marked by its "form")."""
     wd = pathlib.Path(workdir)
-    _, cpu = run(wd, "m_pfd_probe", pfd_deck(header, netlist, vdd, t_stop=25e-9).replace("m_pfd.txt", "m_pfd_probe.txt"))
+    _, cpu = run(wd, "m_pfd_probe", pfd_deck(header, netlist, vdd, t_stop=PFD_PROBE_STOP).replace("m_pfd.txt", "m_pfd_probe.txt"))
     d = m.read_wrdata(wd / "m_pfd_probe.txt", PFD_SIGNALS)
     t = d["time"]
+    late = PFD_PROBE_STOP - PFD_TPER
     ref = m.crossings(t, d["v(ref)"], vdd / 2)
     fb = m.crossings(t, d["v(fb)"], vdd / 2)
-    ref, fb = ref[ref > 12e-9], fb[fb > 12e-9]
+    ref, fb = ref[ref > late], fb[fb > late]
     if len(ref) < 1 or len(fb) < 1:
-        raise BenchError("pfd probe: no reference or feedback edge after 12 ns")
+        raise BenchError(f"pfd probe: no reference or feedback edge after {late * 1e9:.0f} ns")
     k = round((ref[0] - 1e-9) / PFD_TPER)
     d_ref = ref[0] - (1e-9 + k * PFD_TPER)             # source edge to the PFD's pin
     f0 = fb[0]
     while f0 - (PFD_LEAD - 1) * PFD_TPER - PFD_TPER / 2 - d_ref < 2e-9:
         f0 += PFD_TPER
-    errs = pfd_errors()
-    seq = [errs[0]] * PFD_LEAD + errs
+    errs = pfd_errors(whole)
+    # lead cycles, the sweep, and a closing edge that ends the last cycle read
+    seq = [errs[0]] * PFD_LEAD + errs + [errs[-1]]
     edges = [f0 + (j - PFD_LEAD + 1) * PFD_TPER - e - d_ref for j, e in enumerate(seq)]
-    t_stop = edges[-1] + d_ref + PFD_TPER + 1e-9
+    t_stop = edges[-1] + d_ref + 0.5e-9
     _, cpu2 = run(wd, "m_pfd", pfd_deck(header, netlist, vdd, ref_edges=edges, t_stop=t_stop))
     d = m.read_wrdata(wd / "m_pfd.txt", PFD_SIGNALS)
-    return pfd_table(d["time"], d, vdd), cpu + cpu2
+    table = pfd_table(d["time"], d, vdd)
+    if not whole:
+        del table["sampler"]
+        table["form"] = (f"short: errors +-{PFD_SHORT_SPAN * 1e12:.0f} ps at {PFD_SHORT * 1e12:.0f} ps, "
+                         "no sampler table, window edges to half that step")
+    return table, cpu + cpu2
 
 
 # ---------------------------------------------------------------- control network .ac
@@ -844,7 +859,8 @@ def measure(header, netlist, workdir, corner_name, jobs=1):
 
 def measure_loop_inputs(header, netlist, workdir, band, jobs=1):
     """What the agreement needs: the lock band's tuning at the corner's temperature, the
-    pump's currents, the PFD's overlap and window, the control network; the other bands
+    pump's currents, the PFD's overlap and window (its short form: no sampler table), the
+    control network; the other bands
     are null and the common-mode gain and fallback tables are left out (zero CM gain)."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -856,7 +872,7 @@ def measure_loop_inputs(header, netlist, workdir, band, jobs=1):
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         f_t = pool.submit(measure_tuning, header, netlist, workdir, 1, [temp], [band])
         f_dc = pool.submit(measure_dc, header, netlist, workdir, vdd)
-        f_pfd = pool.submit(measure_pfd, header, netlist, workdir, vdd)
+        f_pfd = pool.submit(measure_pfd, header, netlist, workdir, vdd, False)
         f_ac = pool.submit(measure_network, header, netlist, workdir, vdd, band)
         tuning = f_t.result()
         pump, g_fb, ladder, cpu["dc"] = f_dc.result()

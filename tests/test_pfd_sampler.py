@@ -133,3 +133,19 @@ def test_plant_fb_level_unmeasured_fails():
         pl.fb_level()
     with pytest.raises(ValueError):
         pl.stop_at(1.2)
+
+
+def test_pfd_short_form_errors():
+    """The short form (the loop bench's) sweeps only near zero error: the overlap as the whole
+    sweep gives it, the window to half the short step."""
+    errs = characterise.pfd_errors(whole=False)
+    assert min(errs) >= -characterise.PFD_SHORT_SPAN - 1e-15 and max(errs) <= characterise.PFD_SHORT_SPAN + 1e-15
+    assert sum(e > 60e-12 for e in errs) >= 3 and sum(e < -60e-12 for e in errs) >= 3
+    t, sig = waveforms(errs + [errs[-1]])
+    p = characterise.pfd_table(t, sig, VDD)
+    assert p["t_overlap_s"] == pytest.approx(180e-12, abs=8e-12)
+    assert p["window_lo_s"] == pytest.approx(-260e-12, abs=characterise.PFD_SHORT / 2 + 1e-12)
+    assert p["window_hi_s"] == pytest.approx(240e-12, abs=characterise.PFD_SHORT / 2 + 1e-12)
+    t, sig = waveforms(errs, win=(-0.8e-9, 0.8e-9))           # window beyond the short sweep
+    with pytest.raises(characterise.BenchError):
+        characterise.pfd_table(t, sig, VDD)

@@ -20,7 +20,7 @@ its inner nodes can be driven and probed); no circuit value is typed in the mode
 | pump | m_dc: bias and pump, .op with vp and vn held, up or dn held high, over vd -0.1 to 1.0 V at vcm 0.50 V, and in fallback over vp 0 to 0.85 V with vn at vss; cm_up / cm_dn for I_off; trim codes 0, 8, 15 | each side's up and dn current, I_off, the trim step |
 | network.g_fallback | m_dc: the filter's fallback switch carrying 100 uA | its conductance |
 | levels | m_dc: the ladder's taps; m_comp: tunelim and cmwin with vd ramped 0.05-0.75-0.05 V and vcm 0.40-0.60-0.40 V (5 us ramps) | thresholds and hysteresis as the comparators trip, the window's levels, the presets |
-| pfd | m_pfd_probe, m_pfd: the level's refbuf, PFD and div15 with their loads (route estimates, the logic's pins), the real pump on the PFD's outputs; a probe run for fb's edges and refbuf's delay, then each reference edge placed for its error: the whole reference period, 50 ps a cycle within +-0.6 ns and 250 ps outside | the reset overlap t_overlap (up's width less the phase error); the lock sampler's ph_ok and okf at each error (pfd.sampler) and its window; fb's and fbs's high time over the period (their levels when the oscillator stops) |
+| pfd | m_pfd_probe, m_pfd: the level's refbuf, PFD and div15 with their loads (route estimates, the logic's pins), the real pump on the PFD's outputs; a probe run (13 ns) for fb's edges and refbuf's delay, then each reference edge placed for its error: the whole reference period, 50 ps a cycle within +-0.6 ns and 500 ps outside (two lead cycles, a closing edge; largest step 20 ps); the loop bench's short form (measure_pfd(..., whole=False), in measure_loop_inputs) sweeps +-0.6 ns at 150 ps only and has no sampler table (its "form" says so) | the reset overlap t_overlap (up's width less the phase error); the lock sampler's ph_ok and okf at each error (pfd.sampler) and its window; fb's and fbs's high time over the period (their levels when the oscillator stops) |
 | network | m_ac: .ac of the control network as the level wires it (pump with up and dn low, filter, varactor, ctlbuf with the oscillator core, cmwin, tunelim; the pair's DC through 10 Mohm), 1 A into vp, then into vn | v(vp), v(w), v(vn), v(ct), fitted 5 kHz to 50 MHz |
 
 The oscillator's figures come from the same sweep (23 Dec 2026, design review K7: before,
@@ -291,6 +291,50 @@ one sweep (band 3, 27 C, tt; `.options klu`) read the same frequencies within 2 
 took 35.2 s of CPU against 33.7 s with the default solver: not taken. Against the aim of
 about 20 minutes a corner: 25.3 (tt), 20.5 (slow), 22.1 (fast); without the ramp runner and
 the noise estimate, 16.6, 16.2 and 17.3.
+
+The PFD run (measure_pfd, design review K7, 23 Dec 2026). Since the lock sampler was rebuilt,
+the run simulates refbuf, the PFD, div15 (from a 3 GHz pair) and the pump over the whole
+reference period, and it runs in the model bench and in the loop bench's agreement
+(measure_loop_inputs) at every corner. Changes: the probe run 13 ns instead of 25 ns (fb's and
+ref's edges after 8 ns; refbuf's delay there is about 2 ps short of the 16 ns one, which
+shifts every error of the sweep by that much, and the errors are measured); two lead cycles
+instead of three; the coarse part at 500 ps instead of 250 ps (4 points a side instead of 7);
+a closing reference edge so that the sweep's last error is read, and the run stopped 0.5 ns
+after it instead of a period and 1 ns; the transient's largest step 20 ps instead of 10 ps;
+`.options gminsteps=0`: the operating point took 11 to 14 s of CPU a run in gmin stepping
+(at tt it fails there and source stepping follows; at slow and fast dynamic gmin stepping
+ends it); source stepping at once gives the same operating point (every node within 0.35 mV
+at tt and at slow, `op` of the probe deck by hand) in 2 to 3 s at tt, slow and fast. The loop bench takes the short form
+(whole=False): +-0.6 ns at 150 ps (the window's edges to +-75 ps, no sampler table, the
+result's "form" says so); the agreement's plant uses only t_overlap_s from it (and needs a
+finite window_s). Runs by hand (a driver calling model.characterise.measure_pfd on
+`tools/devsim --prepare` headers and cells, schematic, 23 Dec; the commit before the change
+run from a copy of it), CPU of the ngspice runs in seconds of one core:
+
+| run | CPU tt (s) | CPU slow (s) | t_overlap tt / slow (ps) | window lo, hi tt (ps) | window lo, hi slow (ps) |
+|---|---|---|---|---|---|
+| before (whole period; tt 02:52-02:57, slow 03:13-03:20 UTC) | 292 | 392 | 186.10 / 260.15 | -287.9, +307.1 | -388.1, +403.2 |
+| after, whole period (tt 03:08-03:11, slow 03:21-03:25) | 155 | 198 | 186.61 / 260.37 | -287.6, +306.0 | -386.7, +404.1 |
+| after, short form (loop bench; tt 03:25-03:27, slow 03:25-03:27) | 84 | 79 | 188.34 / 260.95 | -230.3, +215.5 | -378.3, +364.5 |
+
+fb_high_frac and fbs_high_frac move by less than 0.0004. The sampler table keeps its shape at
+both corners (ph_ok 1 from -262 to +281 ps at tt, -362 to +380 ps at slow, okf 1 from the
+window's lower edge to +1.83 ns, 0 elsewhere; 33 points against 39). The same runs took 353 s at tt when first
+made (02:14 UTC, the parameter set in tests/cases/model_params_tt.json). The largest step
+alone (20 ps, everything else as before, tt 02:53-02:56) gave t_overlap 186.95 ps and the
+window -288.2, +306.7 ps in 180 s; a single cycle's overlap then scatters by about +-1.5 ps
+(10 ps: +-0.2 ps), and the mean over the sweep's 22 cycles stays within 1 ps. The short
+form reads the overlap 2.2 ps (tt) and 0.8 ps (slow) above the whole sweep before the
+change: at tt its up pulses (fb lagging) read 2 to 5 ps wider less the error than the whole
+sweep's, the dn side within 1 ps; they come 50 to 100 ns earlier in its run, where refbuf's
+delay still moves by about 0.3 ps a ns against 0.1 later (a cause not pinned down). The agreement on
+that difference, model/agreement.py's step_error_pct with the loop bench's measured phase
+errors of its tt run (the lock work tree's build/signoff/tias.sim.loop, band 3, vd 0.4574 V,
+open frequency error -0.209 MHz, pfd_skew -0.18 ps) on the tt parameter set above with only
+its pfd key changed: step_err 10.438 % (the whole sweep before) against 10.426 % (the short
+form), 10.291 against 10.279 % without the skew. (That parameter set's tuning is the model
+bench's, not the loop bench's lock-band sweep, so the level differs from the loop bench's
+7.60 %; the comparison is of the PFD key alone.) The loop bench itself was not rerun.
 
 Model figures of these runs (bench model; the linear loop on the ten-point tuning table):
 
