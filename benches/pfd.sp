@@ -84,8 +84,10 @@ cup up 0 4f
 cdn dn 0 4f
 cok ph_ok 0 2f
 
-.options method=trap
-.tran 2p 24n 0 5p
+* gmin stepping is slow on this deck (at tt it fails); source stepping finds the same operating point
+.options method=trap gminsteps=0
+* the probe: ref's and fb's first edges after 15 ns
+.tran 5p 20n 0 10p
 
 .control
 set noaskquit
@@ -100,6 +102,17 @@ let errs[4] = -150
 let errs[5] = 600
 let errs[6] = -600
 let errs[7] = 1500
+* the largest step of each case's transient: 5 ps where the charge a cycle gives the gain
+* (+-25, +-150 ps), else 10 ps
+let fine = vector(8)
+let fine[0] = 0
+let fine[1] = 1
+let fine[2] = 1
+let fine[3] = 1
+let fine[4] = 1
+let fine[5] = 0
+let fine[6] = 0
+let fine[7] = 0
 let qs = vector(8)
 let tf0 = 0
 let tr0 = 0
@@ -125,7 +138,11 @@ foreach nm $names
   let rs = 1.848e-9 + phi0 - errs[k]*1e-12
   alterparam refsh = $&rs
   reset
-  run
+  if fine[k] = 1
+    tran 2p 24n 0 5p
+  else
+    tran 5p 24n 0 10p
+  end
   let half = 0.5 * v(vdd)[0]
   let lo = 0.2 * v(vdd)[0]
   let hi = 0.8 * v(vdd)[0]
@@ -258,7 +275,8 @@ foreach nm $snames
   let tz = (floor(2 * tz / tin) + 0.5) * tin / 2
   alterparam tfz = $&tz
   reset
-  tran 2p 42n 0 5p
+  let tst = tr0 + 3 * 5e-9 + 5.3e-9
+  tran 5p $&tst 0 10p
   let half = 0.5 * v(vdd)[0]
   let tok = tr0 + 3 * 5e-9 + 4.9e-9
   meas tran okv find v(ph_ok) at=$&tok

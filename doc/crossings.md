@@ -155,6 +155,29 @@ line (run in /tmp/pfdh/x/pfd_slowcold_rs); a plain `op` of the deck converged by
 stepping. Listed, not mended: the bench (and any deck with refbuf's input from a delayed
 source) needs that option at slow-cold; the sign-off corners converge without it.
 
+The bench's cost (design review K7, 23 Dec 2026): the deck goes to source stepping at once
+(`.options gminsteps=0`; gmin stepping took 11 to 14 s of CPU for each of its twelve
+operating points and ends on the same one), its probe runs 20 ns, the cases at 0, +-600 and
++1500 ps and the two stopped-oscillator runs take a largest step of 10 ps (5 ps before), the
++-25 and +-150 ps cases keep 5 ps (their charge a cycle gives gain_small, gain_large and
+dz_gain_ratio, which 10 ps moves from 1.047 to 0.93 at tt), and the stopped-oscillator runs
+end 0.4 ns after their reading instead of at 42 ns. Runs by hand (tools/devsim at the
+corner, schematic; CPU from /usr/bin/time, the first tt run through `signoff sim
+signoff/tias.toml pfd --corner tt`):
+
+| corner | CPU before (s) | CPU after (s) | ph_ok rows and stop flags | width_diff_zero_ps | overlap_ps | dz_gain_ratio | offset_ps -150 / +150 |
+|---|---|---|---|---|---|---|---|
+| tt (before 02:52-03:04, after 03:11-03:20 UTC) | 739 | 589 | identical (1 at 0, +-25, +-150; 0 at +-600, +1500; stop_hi 1, stop_lo 0) | 1.753 -> 1.667 | 188.4 -> 188.5 | 1.047 -> 1.050 | 0.14 / 2.92 -> 0.12 / 2.91 |
+| slow (before 03:11-03:25 UTC, after 03:26-03:33 UTC) | 878 | 435 | identical (the same as tt) | 2.318 -> 2.362 | 266.4 -> 266.4 | 1.054 -> 1.055 | 0.20 / 3.91 -> 0.20 / 3.91 |
+
+Largest steps tried at tt: 10 ps in every run (no gminsteps, 03:00-03:09 UTC): 514 s, flags
+identical, width_diff 1.667 ps, dz_gain_ratio 0.929; 20 ps in every run (03:00-03:07): 382
+s, flags identical, width_diff 1.312 ps (0.44 ps off), offsets at +-150 ps moved by 3 ps,
+dz_gain_ratio 1.446: not taken; the same with gminsteps=0 (03:05-03:08): 215 s and the same
+figures to the last digit, which is how much the operating points cost. The runs were made
+two or three at a time on the 8-core machine; their CPU figures scatter by about 20 % between
+such runs. The fast corner and the crossings were not run with the changed deck.
+
 ## Pump, window, tuning limits
 
 Run once each on 2026-12-22 (schematic, the cells as they stood then). Commands, with D a fresh

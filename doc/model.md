@@ -317,7 +317,12 @@ run from a copy of it), CPU of the ngspice runs in seconds of one core:
 | after, whole period (tt 03:08-03:11, slow 03:21-03:25) | 155 | 198 | 186.61 / 260.37 | -287.6, +306.0 | -386.7, +404.1 |
 | after, short form (loop bench; tt 03:25-03:27, slow 03:25-03:27) | 84 | 79 | 188.34 / 260.95 | -230.3, +215.5 | -378.3, +364.5 |
 
-fb_high_frac and fbs_high_frac move by less than 0.0004. The sampler table keeps its shape at
+At fast, after the change only (03:28-03:32 UTC; no run before it there): the whole period
+167 s, t_overlap 140.97 ps, window -191.1, +203.7 ps; the short form 91 s, t_overlap 142.53
+ps, window -231.4, +211.4 ps. The CPU figures come from runs made two or three at a time on
+the 8-core machine and scatter by about 20 % between such runs (an earlier short sweep,
++-0.4 ns at 100 ps at tt: 68 s with gmin stepping, 82 s without it). fb_high_frac and fbs_high_frac move by less than
+0.0004. The sampler table keeps its shape at
 both corners (ph_ok 1 from -262 to +281 ps at tt, -362 to +380 ps at slow, okf 1 from the
 window's lower edge to +1.83 ns, 0 elsewhere; 33 points against 39). The same runs took 353 s at tt when first
 made (02:14 UTC, the parameter set in tests/cases/model_params_tt.json). The largest step
