@@ -168,6 +168,7 @@ signoff/tias.toml pfd --corner tt`):
 | corner | CPU before (s) | CPU after (s) | ph_ok rows and stop flags | width_diff_zero_ps | overlap_ps | dz_gain_ratio | offset_ps -150 / +150 |
 |---|---|---|---|---|---|---|---|
 | tt (before 02:52-03:04, after 03:11-03:20 UTC) | 739 | 589 | identical (1 at 0, +-25, +-150; 0 at +-600, +1500; stop_hi 1, stop_lo 0) | 1.753 -> 1.667 | 188.4 -> 188.5 | 1.047 -> 1.050 | 0.14 / 2.92 -> 0.12 / 2.91 |
+| tt again, the committed deck through `signoff sim signoff/tias.toml pfd --corner tt` (03:34-03:40 UTC, one run beside it) | 739 | 328 | identical, every row met | 1.753 -> 1.667 | 188.4 -> 188.5 | 1.047 -> 1.050 | as above |
 | slow (before 03:11-03:25 UTC, after 03:26-03:33 UTC) | 878 | 435 | identical (the same as tt) | 2.318 -> 2.362 | 266.4 -> 266.4 | 1.054 -> 1.055 | 0.20 / 3.91 -> 0.20 / 3.91 |
 
 Largest steps tried at tt: 10 ps in every run (no gminsteps, 03:00-03:09 UTC): 514 s, flags
