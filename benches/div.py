@@ -14,9 +14,9 @@ $SIGNOFF_NETLIST. Two ngspice runs:
    here too, so that one bench can hold both blocks' rows with one oscillator run a corner.
 2. div2 + div15 alone, driven like the tank: a sine pair of 0.7 of that swing (differential
    peak) around 0.35 V, through 100 ohm a side; fb loaded like the PFD's input (12 fF). For
-   each input frequency a transient from the operating point: 5 ns of start-up (any state
-   of the counters) and the first fb edge after it, then five fb periods; every one must be
-   30 input periods within 0.1 %.
+   each input frequency a transient from the operating point: 15 ns of start-up (any state
+   of the counters, and the dividers' delay settling from the operating point) and the first
+   fb edge after it, then five fb periods; every one must be 30 input periods within 0.1 %.
 
 Prints (name = number):
   tank_swing_min_mv  smallest differential peak of the tank (run 1)
@@ -49,7 +49,7 @@ import outbuf  # noqa: E402  (its run at the smallest-swing points)
 SWING_BANDS = [int(b) for b in os.environ.get("TIAS_DIV_BANDS", "0 7").split()]
 FREQS = [("5p5", 5.5e9), ("6p0", 6.0e9), ("6p5", 6.5e9), ("6p9", 6.9e9), ("7p3", 7.3e9)]
 STEP = 2.5e-12
-WARMUP = 5e-9
+WARMUP = 15e-9
 PERIODS = 5
 
 

@@ -231,14 +231,15 @@ def group_level(vd):
     return "\n".join(lines) + "\n"
 
 
-def deck(level, band, vd, title, start=None, shunt=False, preset=0):
+def deck(level, band, vd, title, start=None, shunt=False, preset=0, klu=True):
     """The whole loop (level tias_analog) or the oscillator group (tias_group) from the lock point's preset.
 
     start: node voltages (start_state(): the group's operating point), the whole loop's first
     guess of its operating point (.nodeset); the preset's .ic holds the filter. shunt adds 1 Tohm
     from every node to ground (1 pA at 1 V against the pump's 65 to 80 uA) for the operating
     point, with gmin stepping alone (no source stepping: with the shunt it stalled at tt). preset:
-    the logic's preset level (1: the filter's preset switches hold the control pair)."""
+    the logic's preset level (1: the filter's preset switches hold the control pair). klu: KLU as
+    the linear solver (False: ngspice's own sparse solver, the last way to an operating point)."""
     bits = [(band >> k) & 1 for k in range(3)]
     levels = {"b0": bits[0], "b1": bits[1], "b2": bits[2], "preset": preset,
               "trim0": 0, "trim1": 0, "trim2": 0, "trim3": 1,          # trim code 8: nominal
@@ -256,7 +257,7 @@ def deck(level, band, vd, title, start=None, shunt=False, preset=0):
         inner = f'.include "{ROOT / "levels/tias_analog.spice"}"\n'
         flags = "* the logic's input pins on the flags: a kit flip-flop input each\n" + "".join(
             f"c{k} {k} 0 2f\n" for k in FLAGS)
-        solver = "method=trap klu" + (" rshunt=1e12 srcsteps=0" if shunt else "")
+        solver = "method=trap" + (" klu" if klu else "") + (" rshunt=1e12 srcsteps=0" if shunt else "")
     preset = {"xip.vp", "xip.vn", "xip.xflt.c1p", "xip.xflt.c1n", "xip.tank_p", "xip.tank_n"}
     state = "".join(f".nodeset v({name})={value:.6g}\n" for name, value in (start or {}).items() if name not in preset)
     load = "xld out_p out_n 0 adcload"
@@ -473,18 +474,23 @@ def start_whole(name, band, vd, tstop, state):
 
     The operating point is sought from the group's node voltages (state) by Newton, gmin and
     source stepping; where that fails (an ngspice error before the first time step: the slow
-    corner at -40 C), once more with the shunt and gmin stepping alone, which ends in either
-    case. A start away from the preset is an error, never a retry."""
-    for shunt in (False, True):
-        pipe = Pipe(name + ("s" if shunt else ""), deck("tias_analog", band, vd, "whole loop on transistors", state, shunt))
+    corner at -40 C), once more with the shunt and gmin stepping alone; where that fails too (the
+    fast corner with the logic's clock-root buffers in the level), once more without the shunt
+    on ngspice's own sparse solver in place of KLU. A start away from the preset is an error,
+    never a retry."""
+    tries = ((False, True, ""), (True, True, "s"), (False, False, "n"))
+    for k, (shunt, klu, tag) in enumerate(tries):
+        pipe = Pipe(name + tag, deck("tias_analog", band, vd, "whole loop on transistors", state, shunt, klu=klu))
         try:
             pipe.do("set wr_singlescale", "set wr_vecnames", f"save {vectors(NAMES)}",
                     f"stop when time > {T_OPEN:.6g}", f"tran {STEP:.4g} {tstop:.6g} 0 {STEP:.4g}")
         except BenchError as error:
             pipe.kill()
-            if shunt or "operating point could not be simulated" not in str(error) and "op failed" not in str(error):
+            last = k == len(tries) - 1
+            if last or "operating point could not be simulated" not in str(error) and "op failed" not in str(error):
                 raise
-            print(f"{name}: no operating point without the shunt ({error}); with it", file=sys.stderr, flush=True)
+            nxt = "with the shunt" if tries[k + 1][0] else "on the sparse solver"
+            print(f"{name}{tag}: no operating point ({error}); {nxt}", file=sys.stderr, flush=True)
             continue
         except BaseException:
             pipe.kill()
@@ -580,7 +586,8 @@ def fallback_power(band, vd, state):
     ladder's vps and vns) and again with the mode level high (the control buffer and window off,
     vn held at vss by the filter's fallback switch, vp at the fallback preset level); the PFD in
     reset, the pump enabled. Returns (fallback less differential in W, CPU seconds). Where the run
-    fails, once more with the shunt (start_whole()); a second failure is the bench's."""
+    fails, once more with the shunt and then on the sparse solver (start_whole()); a third failure
+    is the bench's."""
     control = f"""
 .control
 set numdgt=8
@@ -594,15 +601,16 @@ print i(vdd)
 .endc
 .end
 """
-    for shunt in (False, True):
-        text = deck("tias_analog", band, vd, "whole loop at its preset, both modes", state, shunt, preset=1)
+    tries = ((False, True, ""), (True, True, "s"), (False, False, "n"))
+    for k, (shunt, klu, tag) in enumerate(tries):
+        text = deck("tias_analog", band, vd, "whole loop at its preset, both modes", state, shunt, preset=1, klu=klu)
         try:
-            cpu = ngspice("fallback_op" + ("s" if shunt else ""), text.replace("\n.end\n", control))
+            cpu = ngspice("fallback_op" + tag, text.replace("\n.end\n", control))
         except BenchError:
-            if shunt:
+            if k == len(tries) - 1:
                 raise
             continue
-        log = (WORK / ("fallback_op" + ("s" if shunt else "") + ".log")).read_text(errors="replace")
+        log = (WORK / ("fallback_op" + tag + ".log")).read_text(errors="replace")
         return fallback_delta(log), cpu
     raise BenchError("no operating point")      # not reached
 

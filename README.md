@@ -113,19 +113,24 @@ reference keep the centre tap's level off the frequency (cmrr), a PFD with equal
 buffers, buf_8 outputs and div15's fb edge matched to the reference's, a filter re-centred on the measured gain (R 4.5 kohm, C1 50 pF a
 node) with its fallback preset, and a pump with a fallback bypass, two-stage dummy
 followers and a ceiling on its source into vn. Benches (signoff/tias.toml): the whole transistor loop at each corner (loop,
-run until settled, with the model's step response beside it), the oscillator's tuning
-(osc) and core current (vco), the cmrr bench under fixed-seed mismatch, the pump with
-the spur, static phase and fallback charge (pump, pump_window), the window (cmwin), the
-PFD with the real divider and reference edges (pfd), the filter in both modes, the
-control buffer, dividers and output buffer; the loop model (model/: a z-domain plant,
-the linear loop over the whole span between the thresholds, the noise and jitter
-estimate, characterised at each corner by the model bench from its own block runs);
-the logic (rtl/, SystemVerilog) with its cocotb bench closed around the model (logic),
-its Icarus reset test and its stock OpenROAD flow (flow); three planted faults (window
+run until settled at 32 time steps a 6 GHz cycle, with the model's step response beside it),
+the core current and start-up margin (vco), the cmrr bench under fixed-seed mismatch, the
+pump with the spur, static phase and fallback charge (pump, pump_window), the window (cmwin),
+the PFD and its lock sampler with the real divider and reference edges and the logic's pin
+loads (pfd), the filter in both modes, the control buffer, and the dividers with the output
+buffer into the ADC's input from one oscillator run (div); the loop model (model/: a z-domain
+plant, the linear loop over the whole span between the thresholds, the noise and jitter
+estimate), characterised at each corner by the model bench from its own block runs, which
+sweeps the oscillator group's tuning once a corner and prints the oscillator's rows from that
+sweep; the logic (rtl/, SystemVerilog: the lock detector counts a miss whenever the divided
+feedback stops) with its cocotb bench closed around the model (logic), its Icarus reset test
+and its stock OpenROAD flow (flow), and the temperature ramps of the model bench run on the
+verilated logic around a compiled copy of the plant that each run checks against the Python
+plant (benches/logic/lean.py); three planted faults (window
 polarity in the pump, a filter plate in the model's row, sticky loss of lock in the
 logic). The drawn pump (tools/layout_pump.py, `make layout`) is judged alone in
-signoff/pump.toml (DRC, LVS and extraction pass, pump_match met on the extracted block;
-SIGNOFF PASS); its pump benches meet their rows on the extraction at tt, but the whole
+signoff/pump.toml (DRC, LVS and extraction pass, pump_match met on the extracted block, the
+window's and the tuning limits' trip points measured on their extraction; SIGNOFF PASS); its pump benches meet their rows on the extraction at tt, but the whole
 loop's operating point failed on it at fast, so it is not yet put back into the loop. Every jitter and phase-noise figure
 is an estimate (model/noise.py, doc/noise.md). doc/datasheet.md is generated from the
 same run (tools/datasheet.py). Still open, and listed in `signoff/pending` with
