@@ -445,7 +445,17 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
      - The oscillator swept once a corner by the model bench; a cheaper ramp
        runner; the loop's closed run at the fewest steps a cycle that agree
        within 1 ps; each bench's CPU printed.
-     - K7_TEST
+     - The osc bench is gone: the model bench sweeps the oscillator group once a
+       corner and prints the oscillator's rows from that sweep (same figures to
+       the last digit at tt, 2026-12-23); the ramps on the lean runner (about 70
+       CPU-s a corner for eight starts, 255 s for two before); the loop's closed
+       run at 32 steps a 6 GHz cycle (within 0.83 ps of 50 at tt, 0.64 ps at
+       slow; 25 is 2.5 ps off: doc/loop.md); outbuf's row from the div bench's
+       run; the core-current ratio made once at tt; the PFD runs cheaper; every
+       command bench prints cpu_s and .ci/run prints each bench's CPU
+       (tools/cpu_report.py, tests/test_cpu_report.py). The budget is not met:
+       about 235 CPU-minutes in the clean-clone CI run of 2026-12-23 03:44 UTC
+       against 200 (doc/ci.md): open (signoff/pending, review-K7).
    * - K8
      - The drawn comparators were never simulated from their extraction; the
        drawn pump's two sides carry unequal extracted loads.
