@@ -85,3 +85,34 @@ CPU-min under the 200 (60 under the aim of 150).
   pass, nearly all on Metal2 (wire: Metal2 22.6 mm, Metal3 20.1 mm, Metal4 0.6 mm, Metal5 0.01
   mm), then four "stubborn tiles" passes of 22 s each for the last one. Spreading the routing
   onto Metal4 and Metal5 is a flow change that moves the layout and its slacks, not tried here.
+
+## The clean-clone CI run of 2026-12-23, 03:44 UTC
+
+`python3 tools/cpu_report.py` on that run's folders (8 cores; the loop bench at fast stopped after
+224 s when its operating point failed, so the loop's whole figure is about 900 s more; the pfd deck's
+wall time is before its cut, and runs beside seven others read high):
+
+```
+== /work/ci_clone/build/signoff/tias
+bench          kind  runs   seconds  by corner; fault reruns
+model          cpu      3    3976.8  fast 1241 (1), slow 1202 (1), tt 1534 (1)
+loop           cpu      3    2671.8  fast 224 (1), slow 1194 (1), tt 1254 (1)
+cmrr           cpu     30    1993.4  fast 650 (10), slow 671 (10), tt 673 (10)
+pfd            wall     3    1312.4  fast 465 (1), slow 414 (1), tt 433 (1)
+pump           cpu      3    1220.6  fast 402 (1), slow 410 (1), tt 409 (1)
+div            cpu      3     659.4  fast 218 (1), slow 220 (1), tt 222 (1)
+model_lock     cpu      3     360.2  fast 128 (1), slow 101 (1), tt 131 (1); fault filter_c1_one_plate: 371 s in 3 runs
+flow           cpu      1     310.7  tt 311 (1)
+vco            cpu      3     241.7  fast 50 (1), slow 48 (1), tt 144 (1)
+pump_window    cpu      3     226.7  fast 79 (1), slow 75 (1), tt 73 (1); fault cmwin_injection_swapped: 231 s in 3 runs
+logic          cpu      1     188.5  tt 188 (1); fault logic_sticky_lol_search: 172 s in 1 runs
+cmwin          wall     3       5.4  fast 2 (1), slow 2 (1), tt 2 (1)
+filter         wall     3       3.8  fast 1 (1), slow 1 (1), tt 1 (1)
+ctlbuf         wall     3       1.9  fast 1 (1), slow 1 (1), tt 1 (1)
+total: cpu_s 11850 s, wall time of deck benches 1324 s; fault reruns: cpu_s 773 s, wall 0 s
+all folders: cpu_s 12623 s (210.4 min) of command benches, fault reruns included; deck benches 1468 s of wall time (an upper bound of their CPU)
+```
+
+About 235 CPU-minutes with the loop at fast whole: over the budget of 200 (signoff/pending,
+review-K7). The largest are the model bench (66 CPU-min over three corners: its oscillator sweep
+13 to 14 a corner), the loop bench (about 60) and cmrr's thirty samples (33).
