@@ -162,12 +162,12 @@ and CPU time. `make layout` draws the pump block into build/gds/.
 `python3 tools/results.py` rewrites the table above, and `python3 tools/datasheet.py`
 the datasheet, from the last `signoff run signoff/tias.toml`.
 
-Time (CPU of one core a corner, the clean-clone CI run above): the transistor loop 17 to
-22 minutes with the model's runs, the osc bench 14, the cmrr bench 10 (ten samples), the
-model bench about 23 (doc/loop.md, doc/vco.md, doc/model.md). That run took 2530 s (42
-minutes) of wall time on 8 cores and 16234 s of CPU time (user and system of every process).
-On a 2-core machine that is at least 135 minutes, still beyond CI's 120: the loop and model
-benches must get cheaper.
+Time: the clean-clone CI run of 2026-12-23 (03:44 UTC, 8 cores, about 42 minutes of wall time)
+spent about 235 CPU-minutes (tools/cpu_report.py, doc/ci.md): the model bench 20 to 26 a corner
+(its oscillator sweep 13 to 14), the transistor loop about 20, the cmrr bench 11 (ten samples),
+the pump bench 7. That is over the budget of 200 CPU-minutes that lets a CI machine of 2 cores
+land within CI's 120 minutes (signoff/pending, review-K7). `.ci/run` prints each bench's CPU
+after `make test`.
 
 ## Layout
 
