@@ -55,7 +55,7 @@ each). The osc, model, loop and pump benches (other changes under way) are not h
   58 s). The div bench now takes its tank swing from the outbuf bench's run and prints the
   outbuf bench's figures too (benches/div.py, benches/outbuf.py's functions), so that the
   outbuf_swing row can read div and the outbuf bench can go: 173 CPU-s less in CI once
-  signoff/tias.toml makes that change (a request to the lead). Figures before and after (tt,
+  signoff/tias.toml makes that change (made: the outbuf_swing row reads div.swing_mv). Figures before and after (tt,
   schematic, 2026-12-23: div 00:44 and 01:23 UTC, outbuf 00:53 and, with its code split into
   functions, 01:26): every figure of both benches the same to the last digit (tank_swing_min_mv 556.71,
   div_ok 1; swing_mv 424.08, rise_ps 36.11, tail_vds_mv 268.8, outbuf_power_mw 9.566);
