@@ -48,6 +48,23 @@ def note_outputs(loop, o):
     loop.out = o
 
 
+def plant_cycle(loop, o):
+    """One reference cycle of the plant under the logic's outputs o: the flags, this edge, the
+    next, the half period's time (ps) and the feedback's rising edges due (with last cycle's carry)."""
+    note_outputs(loop, o)
+    pl = loop.plant
+    t_ref_ps = 1e12 / pl.f_ref_hz
+    flags = pl.step(o["b"], o["mode"], bool(o["preset"]), bool(o["pump_en"] and o["pfd_en"]), o["trim"])
+    loop.flags = flags
+    edge = int(round(loop.t_edge))
+    loop.t_edge += t_ref_ps
+    nxt = int(round(loop.t_edge))
+    half = edge + int(round(t_ref_ps / 2))
+    rises = loop.carry + sorted(edge + int(round(t * 1e12)) for t in flags.fb_edges)
+    loop.carry = []
+    return flags, edge, nxt, half, rises
+
+
 class Loop:
     """The logic closed around the plant. Counters and a short history are kept for checks.
 
@@ -128,18 +145,8 @@ class Loop:
 
     async def _cycle(self):
         o = self.cur if self.cur is not None else self.read_outputs()
-        note_outputs(self, o)
+        flags, edge, nxt, half, rises = plant_cycle(self, o)
         pl = self.plant
-        t_ref_ps = 1e12 / pl.f_ref_hz
-        flags = pl.step(o["b"], o["mode"], bool(o["preset"]), bool(o["pump_en"] and o["pfd_en"]),
-                        o["trim"])
-        self.flags = flags
-        edge = int(round(self.t_edge))
-        self.t_edge += t_ref_ps
-        nxt = int(round(self.t_edge))
-        half = edge + int(round(t_ref_ps / 2))
-        rises = self.carry + sorted(edge + int(round(t * 1e12)) for t in flags.fb_edges)
-        self.carry = []
         # a stopped oscillator: fb held at the divider's level (a high pulse is not ended)
         held = int(pl.fb_level()) if pl.stopped else None
         if self.fb_high and held != 1:           # a pulse from the last period ends at this edge

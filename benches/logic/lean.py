@@ -17,7 +17,7 @@ import subprocess
 
 import numpy as np
 
-from benches.logic.closed import FIELDS, LogicError, note_outputs
+from benches.logic.closed import FIELDS, LogicError, plant_cycle
 from model.plant import Flags, Plant
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -145,17 +145,7 @@ class Loop:
 
     def _cycle(self):
         o = self.cur if self.cur is not None else decode(self.rtl.outputs())
-        note_outputs(self, o)
-        pl = self.plant
-        t_ref_ps = 1e12 / pl.f_ref_hz
-        flags = pl.step(o["b"], o["mode"], bool(o["preset"]), bool(o["pump_en"] and o["pfd_en"]), o["trim"])
-        self.flags = flags
-        edge = int(round(self.t_edge))
-        self.t_edge += t_ref_ps
-        nxt = int(round(self.t_edge))
-        half = edge + int(round(t_ref_ps / 2))
-        rises = self.carry + sorted(edge + int(round(t * 1e12)) for t in flags.fb_edges)
-        self.carry = []
+        flags, edge, nxt, half, rises = plant_cycle(self, o)
         earliest = edge + 1 if self.fb_high else edge
         n_fb = 0
         high = False
