@@ -12,8 +12,6 @@ generated: edit this script, not the file. Exits non-zero when a file it needs i
 missing or unreadable.
 """
 import argparse
-import csv
-import json
 import pathlib
 import re
 import sys
@@ -21,7 +19,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-from results import bound, pending, rows, span, summary  # noqa: E402  (the README table's readers)
+from results import bound, load_run, pending, rows, span, summary  # noqa: E402  (the README table's readers)
 CORNERS = ["tt", "slow", "fast"]
 
 DIAGRAM = """\
@@ -124,20 +122,10 @@ def main():
     ap.add_argument("--run", default="build/signoff/tias")
     ap.add_argument("--out", default="doc/datasheet.md")
     a = ap.parse_args()
-    run = pathlib.Path(a.run) if pathlib.Path(a.run).is_absolute() else ROOT / a.run
-    values, report = run / "spec/values.csv", run / "report.json"
-    for path in (values, report):
-        if not path.is_file():
-            fail(f"{path} is missing: run `signoff run signoff/tias.toml` first")
-    verdict = json.loads(report.read_text()).get("verdict")
-    if not verdict:
-        fail(f"{report} holds no verdict")
+    run, verdict, records = load_run(a.run, fail)
     measured = {}
-    with open(values) as f:
-        for record in csv.DictReader(f):
-            if set(record) < {"row", "where", "value", "unit", "netlist"}:
-                fail(f"{values} has columns {list(record)}")
-            measured.setdefault(record["row"], {})[record["where"]] = record
+    for record in records:
+        measured.setdefault(record["row"], {})[record["where"]] = record
     figures = printed(run)
     waits = pending()
     found = ports()

@@ -71,25 +71,33 @@ def span(least, greatest, unit=""):
     return f"{least:.4g} to {greatest:.4g} {unit}".rstrip()
 
 
+def load_run(path, fail):
+    """A sign-off run's folder, its verdict and its spec/values.csv records; fail(why) otherwise."""
+    run = pathlib.Path(path) if pathlib.Path(path).is_absolute() else ROOT / path
+    values, report = run / "spec/values.csv", run / "report.json"
+    for p in (values, report):
+        if not p.is_file():
+            fail(f"{p} is missing: run `signoff run signoff/tias.toml` first")
+    verdict = json.loads(report.read_text()).get("verdict")
+    if not verdict:
+        fail(f"{report} holds no verdict")
+    with open(values) as f:
+        records = list(csv.DictReader(f))
+    for record in records:
+        if set(record) < {"row", "where", "value", "unit", "netlist"}:
+            fail(f"{values} has columns {list(record)}")
+    return run, verdict, records
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--run", default="build/signoff/tias")
     ap.add_argument("--readme", default="README.md")
     a = ap.parse_args()
-    run = pathlib.Path(a.run) if pathlib.Path(a.run).is_absolute() else ROOT / a.run
-    values, report = run / "spec/values.csv", run / "report.json"
-    for path in (values, report):
-        if not path.is_file():
-            sys.exit(f"results: {path} is missing: run `signoff run signoff/tias.toml` first")
-    verdict = json.loads(report.read_text()).get("verdict")
-    if not verdict:
-        sys.exit(f"results: {report} holds no verdict")
+    run, verdict, records = load_run(a.run, lambda why: sys.exit(f"results: {why}"))
     measured = {}
-    with open(values) as f:
-        for record in csv.DictReader(f):
-            if set(record) < {"row", "where", "value", "unit", "netlist"}:
-                sys.exit(f"results: {values} has columns {list(record)}")
-            measured.setdefault(record["row"], []).append(record)
+    for record in records:
+        measured.setdefault(record["row"], []).append(record)
     waits = pending()
     lines = ["| row | limit | worst figure | where | range over the corners | from | status |",
              "|---|---|---|---|---|---|---|"]
