@@ -1,10 +1,12 @@
 """The results tables' worst figure and range over the corners."""
-import sys
+import json
 import pathlib
+import sys
 
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tools"))
+import results  # noqa: E402
 from results import span, summary  # noqa: E402
 
 
@@ -36,3 +38,30 @@ def test_span_text_and_empty_rows():
         summary({"name": "x", "max": 1}, [])
     with pytest.raises(ValueError):
         summary({"name": "x", "max": 1}, [rec("tt", "garbled")])
+
+
+def _run_folder(tmp_path, header="row,where,value,unit,netlist", verdict="PASS"):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec/values.csv").write_text(f"{header}\npower,tt,12.5,mW,schematic\n")
+    (tmp_path / "report.json").write_text(json.dumps({"verdict": verdict} if verdict else {}))
+    return tmp_path
+
+
+def _fail(why):
+    raise RuntimeError(why)
+
+
+def test_load_run_reads_verdict_and_records(tmp_path):
+    run, verdict, records = results.load_run(str(_run_folder(tmp_path)), _fail)
+    assert run == tmp_path and verdict == "PASS"
+    assert records == [{"row": "power", "where": "tt", "value": "12.5", "unit": "mW", "netlist": "schematic"}]
+
+
+@pytest.mark.parametrize("broken", ["no values", "no verdict", "columns"])
+def test_load_run_fails_on_a_broken_folder(tmp_path, broken):
+    run = _run_folder(tmp_path, header="row,where,value" if broken == "columns" else
+                      "row,where,value,unit,netlist", verdict=None if broken == "no verdict" else "PASS")
+    if broken == "no values":
+        (run / "spec/values.csv").unlink()
+    with pytest.raises(RuntimeError):
+        results.load_run(str(run), _fail)

@@ -84,7 +84,7 @@ def load_run(path, fail):
     with open(values) as f:
         records = list(csv.DictReader(f))
     for record in records:
-        if set(record) < {"row", "where", "value", "unit", "netlist"}:
+        if not {"row", "where", "value", "unit", "netlist"} <= set(record):
             fail(f"{values} has columns {list(record)}")
     return run, verdict, records
 
