@@ -1,8 +1,10 @@
 ctlbuf bench: centre-tap buffer with the oscillator group as its load (design decision D1)
-* cells: ctlbuf vco coil varactor bank bias
+* cells: ctlbuf vco coil varactor bank bias filter
 * The buffer drives the coil's centre tap; its load is the oscillator core at its DC
 * operating point (the tail's 4 mA through the pair and coil into ct, the vco's ct
-* decoupling, the tank). The filter node vn is a bench source through the filter's 6.8 kohm.
+* decoupling, the tank). The control nodes vp and vn carry the filter cell as the Tias level
+* wires it (preset and fallback low through kit buffers) and the level's wire estimates; each
+* is set by a bench source through 1 Mohm in the pump's place (its outputs are current sources).
 * Figures: ct_err_max_mv (max |ct - vn| over vn 0.15..0.46 V, .dc), loop_gain_db (DC loop
 * gain, lowest of vn = 0.15, 0.30, 0.46 V), ugbw_mhz and pm_deg (the buffer loop's
 * unity-gain frequency and phase margin, lowest of the three), off_ct_mv (ct with en low).
@@ -12,9 +14,16 @@ ctlbuf bench: centre-tap buffer with the oscillator group as its load (design de
 vdd vdd 0 dc {vdd}
 xbias ib_vco ib_ctl ib_pump ib_cmw ib_lim ib_div2 ib_out vicp vwl vwh thh_p thh_n thl_p thl_n vps vns vdd 0 bias
 vnsrc vn_s 0 dc 0.30 ac 1
-rns vn_s vn 6.8k
+rns vn_s vn 1meg
 vpsrc vp_s 0 dc 0.70
-rps vp_s vp 6.8k
+rps vp_s vp 1meg
+xflt vp vn preset fallback vps vns thl_n vdd 0 filter
+cwvp vp 0 20f
+cwvn vn 0 20f
+vpre prel 0 dc 0
+xbpre preset prel vdd 0 sg13g2_buf_1
+vfbk fbkl 0 dc 0
+xbfbk fallback fbkl vdd 0 sg13g2_buf_1
 ven en 0 dc {vdd}
 vb0 b0 0 dc {vdd}
 vb1 b1 0 dc {vdd}

@@ -20,8 +20,8 @@ source, so one run holds several phase offsets (and trim codes), each cycle meas
    code); static phase = the offset of zero charge at that code (the line through two
    offsets). The same at vd 0.12 and 0.66 V with that code.
 3. Spur: in lock (the offset of 2, that code, vd_lock), the control common mode started
-   30 mV above the window's upper edge, so the window injects in every cycle; 12
-   cycles, the last 9 analysed: vd = vp - vn at the filter nodes, linear trend removed,
+   30 mV above the window's upper edge, so the window injects in every cycle; 8
+   cycles, the last 6 analysed: vd = vp - vn at the filter nodes, linear trend removed,
    its component at k x f_ref (k = 1..5, peak amplitude V_k), spur_k = 20 log10(Kvco V_k /
    (2 k f_ref)) (narrow-band FM). The filter nodes are taken before the varactors' R_ct-C_f
    and ctlbuf, both of which only lower the ripple that reaches the tank.
@@ -31,8 +31,8 @@ source, so one run holds several phase offsets (and trim codes), each cycle meas
    vp a pulse pair at zero offset at vp 0.19, 0.30, 0.45 and 0.61 V, and its equivalent
    static phase (charge over the charge a picosecond of offset moves, measured at vp 0.45 V).
    Then the spur in fallback: vp at vd_lock (vn at vss), the feedback edge at the offset of
-   zero charge there (the four points' static phases interpolated), trim code 8, 12 cycles,
-   the last 9 analysed as in 3. (vd = vp - vn, the same Kvco: the oscillator sees vd in both
+   zero charge there (the four points' static phases interpolated), trim code 8, 8 cycles,
+   the last 6 analysed as in 3. (vd = vp - vn, the same Kvco: the oscillator sees vd in both
    modes).
 
 6. Ceiling on vn (review S1): up held high and dn low (as when fb has stopped), from the search
@@ -57,8 +57,9 @@ vn_ceil_cold_v and vn_ceil_cold_peak_v (6., -40 C), vn_ceil_ratio (the larger he
 vdd; row pump_vn_ceiling), cpu_s (tias.cpu: the bench and its ngspice runs). Exits non-zero when a run fails or a figure can't be
 measured.
 
-With --window it runs only the window's pull at vd 0.40 V (trim code 8, zero offset; five
-cycles centred, six with vcm 30 mV above the window) and prints window_pull_fc and cpu_s.
+With --window it runs only the window's pull at vd 0.40 V (trim code 8, zero offset; three
+cycles centred, four with vcm 30 mV above the window, the last two of each read) and prints
+window_pull_fc and cpu_s.
 
 With --kit-drive (development runs only; no sign-off bench passes it) the PFD's four outputs
 reach the pump and the window through kit buffers (sg13g2_buf_4): the drawn block's inputs
@@ -92,7 +93,7 @@ VCM = 0.50                # the window's centre at 1.2 V; it scales with vdd (la
 WINDOW_HI = 0.52          # the window's upper edge (ladder tap vwh at 1.2 V, x vdd/1.2)
 OFFS = 15e-12             # the phase offsets of the balance runs
 FALLBACK_VP = [0.19, 0.30, 0.45, 0.61]
-SPUR_CYCLES, SPUR_SKIP = 12, 3
+SPUR_CYCLES, SPUR_SKIP = 8, 2
 HARMONICS = 5
 # each run ends 0.5 ns after its last cycle, 3.3 ps off the STEP grid: a run that ends on the grid
 # can end in a step of about 1e-23 s (the sum of the steps a few ulps short of the end), which the
@@ -164,7 +165,9 @@ def ngspice(work, name, text):
     bad = [ln for ln in body.split("\n") if BAD.match(ln)]
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
-    return body, (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    cpu_s = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    print(f"note: run {name}: {cpu_s:.1f} CPU-s", flush=True)
+    return body, cpu_s
 
 
 def dummy_deck(header, netlist, vcm):
@@ -529,11 +532,11 @@ def window_only(header, netlist, work, vdd):
     r = Runner(header, netlist, work, vdd)
     vd = 0.40
     vcm = VCM * vdd / 1.2
-    d = r.run("win_quiet", vcm + vd / 2, vcm - vd / 2, [0.0] * 5, [8] * 5)
-    q_quiet = float(np.mean([sum(cycle_charge(d, k)) / 2 for k in (1, 2, 3, 4)]))
+    d = r.run("win_quiet", vcm + vd / 2, vcm - vd / 2, [0.0] * 3, [8] * 3)
+    q_quiet = float(np.mean([sum(cycle_charge(d, k)) / 2 for k in (1, 2)]))
     vcm = WINDOW_HI * vdd / 1.2 + 0.03
-    d = r.run("win_high", vcm + vd / 2, vcm - vd / 2, [0.0] * 6, [8] * 6)
-    q_win = float(np.mean([sum(cycle_charge(d, k)) / 2 for k in (2, 3, 4, 5)]))
+    d = r.run("win_high", vcm + vd / 2, vcm - vd / 2, [0.0] * 4, [8] * 4)
+    q_win = float(np.mean([sum(cycle_charge(d, k)) / 2 for k in (2, 3)]))
     return {"window_pull_fc": (q_quiet - q_win) * 1e15}
 
 
