@@ -5,11 +5,17 @@ The deck is the oscillator group as it sits in Tias, with its real loads: vco, c
 varactor, bank, ctlbuf, bias, div2 + div15, outbuf + adcload. Models, .temp, the corner's
 .params and, for a mismatch sample, the seed come from $SIGNOFF_HEADER (the bench sets
 no seed); the cells from $SIGNOFF_NETLIST. The control pair reaches the oscillator as in
-the loop: each node is a bench source behind the filter's R (rppd, 6.8 kohm) with the
-filter's C2 (2.4 pF MIM) and 20 fF of wire at the node, so the nodes have the filter's
-impedance at 2f. Band code and ctlbuf's enable reach the cells through kit buffers.
+the loop: the nodes vp and vn carry the filter cell's own resistors and capacitors, read
+from its subcircuit in $SIGNOFF_NETLIST (R, C1 and C2 a node, kit rppd and MIM at the
+corner, its wire estimates), and the level's 20 fF of wire each, so they have the filter's
+impedance at 2f; the cell's switches and their gates, off in differential mode, are left
+out (with them each run cost about a quarter more). Each node is set by a bench source
+through RDRIVE in the pump's place (the pump's outputs are current sources), so it sits at
+the source at the operating point and C1 holds it through the run. The pump's, window's
+and limits' own capacitance on the pair is not in this deck. Band code and ctlbuf's enable
+reach the cells through kit buffers.
 
-Centre of tuning: vd = 0.40 V, vcm = 0.50 V (Tias architecture, section 4), in the band
+Centre of tuning: vd = 0.40 V, vcm = 0.50 V (the architecture's centre), in the band
 nearest 6.0 GHz there. A first run finds that band from bands 3 and 4; the second, one
 ngspice run (one mismatch sample), holds four settled points, each a transient from its
 own operating point:
@@ -29,7 +35,8 @@ Prints (name = number):
                    two control paths' small-signal transfer at 1 MHz (AC at the operating
                    point: vp to the varactors' common node, vn to the centre tap) with the
                    frequency's DC sensitivities to those two nodes, solved from the four
-                   points and the paths' DC transfer
+                   points and the paths' DC transfer; the response to each excitation is
+                   referred to the pair's difference and common mode at vp and vn
   vp_ripple_mv     2f ripple on the control node vp: the tone at twice the oscillator's
                    frequency, peak to peak, the larger of the two common-mode points
   vn_ripple_mv     the same on vn
@@ -63,6 +70,7 @@ TSTOP_DM = float(os.environ.get("TIAS_CMRR_TSTOP_DM", "12e-9"))
 WINDOW_DM = float(os.environ.get("TIAS_CMRR_WINDOW_DM", "4e-9"))
 STEP = float(os.environ.get("TIAS_CMRR_STEP", "5e-12"))     # 1/33 of a 6.0 GHz period
 PICK_TSTOP, PICK_WINDOW = 6e-9, 2.5e-9
+RDRIVE = 1e6                # the bench drive into each control node (the pump's place)
 
 
 class BenchError(RuntimeError):
@@ -106,6 +114,63 @@ def varactor_node(netlist):
     raise BenchError("can't find the resistor from vp inside the varactor cell")
 
 
+PASSIVE_MODELS = ("rppd", "cap_cmim")
+
+
+def filter_passives(netlist):
+    """The filter cell's resistors and capacitors as lines of the deck: its ports vp, vn and vss
+    kept (vss as 0), its inner nodes renamed flt_*. Its switches and their gates are left out
+    (off in differential mode). BenchError when a passive reaches another port, or a node of
+    the pair gets no resistor and no capacitor."""
+    ports, body = subckt_body(netlist, "filter")
+    ports = [p.lower() for p in ports if "=" not in p]
+    out, seen = [], {"vp": set(), "vn": set()}
+    for line in re.sub(r"\n\+", " ", body).split("\n"):
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        name = words[0].lower()
+        if name.startswith("x"):
+            model = [w for w in words[1:] if "=" not in w][-1].lower()
+            if model not in PASSIVE_MODELS:
+                continue
+            nodes = [w.lower() for w in words[1:] if "=" not in w][:-1]
+            if model == "rppd":
+                nodes = nodes[:2]          # its third pin is the substrate, vss
+        elif name[0] in "cr":
+            model, nodes = name[0], [w.lower() for w in words[1:3]]
+        else:
+            continue
+        mapped = []
+        for n in nodes:
+            if n in ("vp", "vn"):
+                seen[n].add(model[0])
+                mapped.append(n)
+            elif n == "vss":
+                mapped.append("0")
+            elif n in ports:
+                raise BenchError(f"filter: {words[0]} reaches the port {n}")
+            else:
+                mapped.append(f"flt_{n}")
+        rename = dict(zip(nodes, mapped))
+        text = " ".join([f"{words[0]}_flt"] + [rename.get(w, "0" if w == "vss" else w) for w in
+                                               (x.lower() for x in words[1:])])
+        out.append((text, {n for n in mapped if n != "0"}))
+    # only what hangs on the pair (the switch gates' wire estimates do not)
+    reach, grew = {"vp", "vn"}, True
+    while grew:
+        grew = False
+        for _, nodes in out:
+            if nodes & reach and not nodes <= reach:
+                reach |= nodes
+                grew = True
+    out = [text for text, nodes in out if nodes & reach]
+    for node, kinds in seen.items():
+        if not {"r", "c"} <= kinds:
+            raise BenchError(f"filter: no resistor and capacitor on {node} ({sorted(kinds)})")
+    return out
+
+
 def group(header, netlist, band, ob_supply="vdd"):
     """The oscillator group with its loads and the control-pair sources (one band); outbuf on
     the supply node ob_supply (a bench may give it its own source, for its power)."""
@@ -115,12 +180,14 @@ def group(header, netlist, band, ob_supply="vdd"):
              "vdd vdd 0 dc {vdd}",
              "xbias ib_vco ib_ctl ib_pump ib_cmw ib_lim ib_div2 ib_out vicp vwl vwh "
              "thh_p thh_n thl_p thl_n vps vns vdd 0 bias",
-             # control pair: bench sources behind the filter's R, the filter's C2 and wire at each node
+             # control pair: the filter cell's resistors and capacitors on vp and vn (its switches
+             # are off in differential mode) and the level's wire estimates; a bench source in the
+             # pump's place at each node, behind RDRIVE (the pump's outputs are current sources):
+             # the node sits at the source at the operating point and C1 holds it through the run
              f"vpsrc vp_s 0 dc {VCM0 + VD0 / 2:.4f} ac 0",
              f"vnsrc vn_s 0 dc {VCM0 - VD0 / 2:.4f} ac 0",
-             "xrp vp_s vp 0 rppd w=2u l=52.37u", "xrn vn_s vn 0 rppd w=2u l=52.37u",
-             "xc2p vp 0 cap_cmim w=40u l=40u", "xc2n vn 0 cap_cmim w=40u l=40u",
-             "cwp vp 0 20f", "cwn vn 0 20f"]
+             f"rdp vp_s vp {RDRIVE:g}", f"rdn vn_s vn {RDRIVE:g}"] + filter_passives(netlist) + [
+             "cwvp vp 0 20f", "cwvn vn 0 20f"]
     for k, bit in enumerate(bits):
         lines += [f"vb{k} bl{k} 0 dc {{{bit}*vdd}}", f"xbb{k} b{k} bl{k} vdd 0 sg13g2_buf_1"]
     lines += ["ven enl 0 dc {vdd}", "xben en enl vdd 0 sg13g2_buf_1",
@@ -187,6 +254,10 @@ def pick_band(header, netlist, work):
     return band
 
 
+AC_FILE = "ac.txt"     # the AC lines go to a file of their own: in the log, ngspice's notes on
+                       # stderr can cut a line in two
+
+
 def ac_lines(wnode):
     """Small-signal transfer of the pair to the varactors' node and the centre tap, at 1 Hz and 1 MHz."""
     out = [f"alter vpsrc dc = {VCM0 + VD0 / 2:.5f}", f"alter vnsrc dc = {VCM0 - VD0 / 2:.5f}"]
@@ -197,8 +268,48 @@ def ac_lines(wnode):
             out += [f"ac lin 1 {freq} {freq}",
                     f"let wr = real(v(xvar.{wnode}))", f"let wi = imag(v(xvar.{wnode}))",
                     "let cr = real(v(ct))", "let ci = imag(v(ct))",
-                    f'echo "acx {mode} {tag} $&wr $&wi $&cr $&ci"', "destroy all"]
+                    "let pr = real(v(vp))", "let pi_ = imag(v(vp))", "let nr = real(v(vn))", "let ni = imag(v(vn))",
+                    f'echo "acx {mode} {tag} $&wr $&wi $&cr $&ci $&pr $&pi_ $&nr $&ni" >> {AC_FILE}', "destroy all"]
     return out
+
+
+def parse_ac(text):
+    """{(mode, tag): (varactor node, centre tap, vp, vn)} as complex numbers, from the acx lines;
+    BenchError on any other line, a line not read, a transfer twice or one missing."""
+    ac = {}
+    for line in text.split("\n"):
+        w = line.split()
+        if not w:
+            continue
+        if len(w) != 11 or w[0] != "acx" or (w[1], w[2]) in ac:
+            raise BenchError(f"an AC line can't be read: {line!r}")
+        try:
+            v = [float(x) for x in w[3:]]
+        except ValueError:
+            raise BenchError(f"an AC line can't be read: {line!r}") from None
+        ac[(w[1], w[2])] = tuple(complex(v[k], v[k + 1]) for k in range(0, 8, 2))
+    if sorted(ac) != [("cm", "1m"), ("cm", "dc"), ("dm", "1m"), ("dm", "dc")]:
+        raise BenchError(f"the AC transfers were not all printed: {sorted(ac)}")
+    return ac
+
+
+def pair_map(pd, nd, pc, nc):
+    """Rows (vd, vcm) of the control pair under the dm and cm excitations, at the nodes."""
+    return np.array([[pd - nd, (pd + nd) / 2], [pc - nc, (pc + nc) / 2]])
+
+
+def ac_ratio(ac, kdm, kcm):
+    """(kv, kc, cmrr at 1 MHz in dB). The frequency f = kv (w - ct) + kc ct (w the varactors'
+    node, ct the centre tap) is solved at DC from the two sensitivities and the paths' DC
+    transfer; at 1 MHz its response to each excitation is referred to the pair's difference
+    and common mode at the nodes vp and vn (the bench drives them through the filter)."""
+    (wd, cd, pd, nd), (wc, cc, pc, nc) = ac[("dm", "dc")], ac[("cm", "dc")]
+    a = np.array([[(wd - cd).real, cd.real], [(wc - cc).real, cc.real]])
+    kv, kc = np.linalg.solve(a, pair_map(pd, nd, pc, nc).real @ np.array([kdm, kcm]))
+    (wd1, cd1, pd1, nd1), (wc1, cc1, pc1, nc1) = ac[("dm", "1m")], ac[("cm", "1m")]
+    f1 = np.array([kv * (wd1 - cd1) + kc * cd1, kv * (wc1 - cc1) + kc * cc1])
+    hdm, hcm = np.linalg.solve(pair_map(pd1, nd1, pc1, nc1), f1)
+    return kv, kc, 20 * math.log10(abs(hdm) / abs(hcm))
 
 
 def main():
@@ -213,7 +324,11 @@ def main():
     tstops, windows = [TSTOP_DM, TSTOP_DM, TSTOP, TSTOP], [WINDOW_DM, WINDOW_DM, WINDOW, WINDOW]
     lines += tran_lines(points, "pt", tstops, windows)
     lines += ac_lines(wnode) + [".endc", ".end", ""]
-    log = run(work, "cmrr", "\n".join(lines))
+    (work / AC_FILE).unlink(missing_ok=True)
+    run(work, "cmrr", "\n".join(lines))
+    if not (work / AC_FILE).is_file():
+        raise BenchError(f"no {AC_FILE}: the AC transfers were not written")
+    ac_text = (work / AC_FILE).read_text()
     res = [measure_point(work / f"pt_{k}.txt", windows[k]) for k in range(len(points))]
     f = [r[0] for r in res]
     kdm = (f[1] - f[0]) / (2 * DVD)
@@ -224,21 +339,7 @@ def main():
         raise BenchError("the common-mode points gave the same frequency to the last digit")
     cmrr = 20 * math.log10(abs(kdm) / abs(kcm))
 
-    ac = {}
-    for line in log.split("\n"):
-        w = line.split()
-        if len(w) == 7 and w[0] == "acx":
-            ac[(w[1], w[2])] = (complex(float(w[3]), float(w[4])), complex(float(w[5]), float(w[6])))
-    if len(ac) != 4:
-        raise BenchError(f"the AC transfers were not all printed: {sorted(ac)}")
-    # f = kv (w - ct) + kc ct, solved at DC from the two sensitivities and the paths' DC transfer
-    (wd, cd), (wc, cc) = ac[("dm", "dc")], ac[("cm", "dc")]
-    a = np.array([[(wd - cd).real, cd.real], [(wc - cc).real, cc.real]])
-    kv, kc = np.linalg.solve(a, np.array([kdm, kcm]))
-    (wd1, cd1), (wc1, cc1) = ac[("dm", "1m")], ac[("cm", "1m")]
-    fdm = kv * (wd1 - cd1) + kc * cd1
-    fcm = kv * (wc1 - cc1) + kc * cc1
-    cmrr_1m = 20 * math.log10(abs(fdm) / abs(fcm))
+    kv, kc, cmrr_1m = ac_ratio(parse_ac(ac_text), kdm, kcm)
 
     print(f"note: frequencies {[round(x / 1e9, 6) for x in f]} GHz (vd -+, vcm -+); "
           f"kv {kv / 1e6:.1f} MHz/V (varactor control), kc {kc / 1e6:.2f} MHz/V (centre tap)")
