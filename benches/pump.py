@@ -144,6 +144,9 @@ def pump_loads(netlist_text, nodes=LOAD_NODES):
 
 DUMMY_VD = [0.12, 0.19, 0.30, 0.40, 0.50, 0.61, 0.66]   # differential mode, the window's centre
 DUMMY_VP_FB = [0.15, 0.19, 0.30, 0.45, 0.61, 0.70]      # fallback, vn at vss
+# source stepping at once: gmin stepping took about 9 of a run's first 10 ps of CPU on these decks
+# (tt, 07:50), source stepping about 3, to the same operating point
+OPTIONS = ".options method=trap gminsteps=0"
 BAD = re.compile(r"\s*(Error|ERROR|Fatal)\b|.*[Tt]imestep too small|.*simulation\(s\) aborted")
 
 
@@ -185,7 +188,7 @@ def dummy_deck(header, netlist, vcm):
              [ln for ln in level_lines(netlist) if ln.lower().startswith("xpump ")][0],
              "vap vpp vp dc 0", "van vnp vn dc 0",
              "vvp vp 0 dc 0.7", "vvn vn 0 dc 0.3",
-             ".control"]
+             OPTIONS, ".control"]
     for vd in DUMMY_VD:
         lines += [f"alter vvp dc = {vcm + vd / 2:.4f}", f"alter vvn dc = {vcm - vd / 2:.4f}", "op",
                   "let en_ = (v(xpump.dmn) - v(vn)) * 1e3", "let ep_ = (v(xpump.dmp) - v(vp)) * 1e3",
@@ -340,7 +343,7 @@ def loop_deck(header, netlist, vdd, vp0, vn0, offsets, codes, fallback, out):
         "* logic inputs on the comparators' outputs", "c1 lim_hi 0 2f", "c2 lim_lo 0 2f", "c3 cm_hi 0 2f",
         "c4 cm_lo 0 2f", "c5 ph_ok 0 2f",
         f".ic v(vp)={vp0:.5f} v(vn)={vn0:.5f}",
-        ".options method=trap",
+        OPTIONS,
         ".control", "set wr_singlescale", "set wr_vecnames",
         "save i(vap) i(van) v(vp) v(vn) v(cm_dn) v(cm_up)",
         f"tran 1p {t_stop + END_PAD:.6g} 0 {STEP:.3g}",
@@ -373,7 +376,7 @@ def stuck_deck(header, netlist, vdd, temp, out):
         f"vtk tk 0 dc {0.30 * vdd / 1.2:.4f}", "cctl vn 0 60f",
         "c1 lim_hi 0 2f", "c2 lim_lo 0 2f", "c3 cm_hi 0 2f", "c4 cm_lo 0 2f",
         f".ic v(vp)={0.70 * vdd / 1.2:.5f} v(vn)={0.30 * vdd / 1.2:.5f}",
-        ".options method=trap",
+        OPTIONS,
         ".control", "set wr_singlescale", "set wr_vecnames", "save v(vn)",
         f"tran 10p {STUCK_T + 3.3e-12:.6g} 0 1n",
         "let vnn = v(vn)", f"wrdata {out} vnn", ".endc", ".end", ""]
