@@ -17,6 +17,7 @@ $SIGNOFF_NETLIST. Two ngspice runs:
    each input frequency a transient from the operating point: 15 ns of start-up (any state
    of the counters, and the dividers' delay settling from the operating point) and the first
    fb edge after it, then five fb periods; every one must be 30 input periods within 0.1 %.
+   Each at 50 steps an input cycle.
 
 Prints (name = number):
   tank_swing_min_mv  smallest differential peak of the tank (run 1)
@@ -48,7 +49,7 @@ import outbuf  # noqa: E402  (its run at the smallest-swing points)
 
 SWING_BANDS = [int(b) for b in os.environ.get("TIAS_DIV_BANDS", "0 7").split()]
 FREQS = [("5p5", 5.5e9), ("6p0", 6.0e9), ("6p5", 6.5e9), ("6p9", 6.9e9), ("7p3", 7.3e9)]
-STEP = 2.5e-12
+STEPS_A_CYCLE = 50          # of the input, the project's count for a frequency (2.74 ps at 7.3 GHz)
 WARMUP = 15e-9
 PERIODS = 5
 
@@ -72,8 +73,9 @@ def divider(header, netlist, work, amp_side, vdd):
              'echo "div_cin_ff = $&cin"', "destroy all"]
     for tag, f in FREQS:
         tstop = WARMUP + (PERIODS + 3) * 30 / f
+        step = 1 / (STEPS_A_CYCLE * f)
         lines += [f"alterparam fin = {f:.6g}", "reset",
-                  f"tran {STEP:.4g} {tstop:.4g} 0 {STEP:.4g}",
+                  f"tran {step:.4g} {tstop:.4g} 0 {step:.4g}",
                   "let i2 = -i(vdd2)", "let i15 = -i(vdd15)",
                   f"wrdata dv_{tag}.txt v(fb) i2 i15", "destroy all"]
     lines += [".endc", ".end", ""]
