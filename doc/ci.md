@@ -95,7 +95,7 @@ same moment, not by comparing CPU across the day. "Before" figures are the clean
 | pump_window (and the fault cmwin_injection_swapped's reruns) | 3 cycles centred and 4 above the window, the last two of each read, in place of 5 and 6 (the last four) | window_pull_fc 7.261 -> 7.209 fC (06:48); 7.20915 with source stepping (07:44) | 7 cycles in place of 11 (34 % fewer time points); side by side at tt (`tools/devsim --prepare`, 07:36 to 07:43, alternating): the old form 97.4 (beside a pytest run) and 81.3 CPU-s, the new 78.2 and 60.0; with source stepping 49.1 (07:44) |
 | cmrr | the control nodes carry the filter cell's own resistors and capacitors (design review K5), see below | 10 samples: 44.69 to 48.67 -> 43.27 to 47.45 dB at tt (06:31 to 06:48); slow 48.42 to 54.43 -> 44.89 to 52.73 dB (07:04 to 07:19; sample 1 run again by hand at 07:41: 51.24); fast 45.78 to 50.47 -> 44.73 to 47.68 dB (07:19 to 07:36) | the run lengths stay; one point's run side by side (tt, 8 ns, `tools/devsim --prepare`, 06:2x): version 2's network 10.7 and 10.5 CPU-s, the cell's passives 10.2 and 9.7, the whole cell 12.5, 12.2 and 12.9 |
 | ctlbuf (deck) | the filter cell as the level wires it on vp and vn, driven through 1 Mohm (K5) | tt pm_deg 48.48 -> 48.45, ugbw_mhz 89.45 -> 89.47, ct_err_max_mv 1.820 -> 1.820; slow 50.54 -> 50.44 deg, 64.31 -> 64.54 MHz; fast 46.67 -> 46.64 deg, 120.44 -> 120.42 MHz, 2.500 -> 2.499 mV (06:48) | 2.2 to 3.0 CPU-s a corner on the loaded machine (1.3 at tt at 01:12) |
-| div | its swing run uses the cmrr bench's group, so it has the filter's passives too; then each divider run at 50 steps an input cycle (2.74 ps at 7.3 GHz to 3.64 at 5.5), in place of 2.5 ps at every frequency | tank_swing_min_mv 556.71 -> 556.03, swing_mv 424.08 -> 423.84, rise_ps 36.11 -> 36.10, div_ok 1 (06:58); with the step: fb_ratio_5p5 .. 7p3 30.0001 -> 30.0000, div2_power_mw 1.78826 -> 1.78579, div15_power_mw 0.724058 -> 0.724173, div_ok 1 (08:07); at slow, side by side from the same prepared files (07:52 to 08:06): div_ok 1 both, fb_ratio_7p3 30.0110 (2.5 ps) and 30.0113, the other ratios the same to 0.0001, div2_power_mw 1.5269 and 1.52688 | 221.6 CPU-s at tt with the old step (222 in the CI run); the step: 20 % fewer time points (84,200 against 105,300 in the five runs at tt); at slow 405.4 -> 331.5 CPU-s for the whole bench, the divider run 334 -> 234 s of wall time (the swing run before it, the same in both, 102 and 99 s) |
+| div | its swing run uses the cmrr bench's group, so it has the filter's passives too; then each divider run at 50 steps an input cycle (2.74 ps at 7.3 GHz to 3.64 at 5.5), in place of 2.5 ps at every frequency | tank_swing_min_mv 556.71 -> 556.03, swing_mv 424.08 -> 423.84, rise_ps 36.11 -> 36.10, div_ok 1 (06:58); with the step: fb_ratio_5p5 .. 7p3 30.0000 to 30.0001 -> 30.0000, div2_power_mw 1.78826 -> 1.78579, div15_power_mw 0.724058 -> 0.724173, div_ok 1 (08:07); at slow, side by side from the same prepared files (07:52 to 08:06): div_ok 1 both, fb_ratio_7p3 30.0110 (2.5 ps) and 30.0113, the other ratios the same to 0.0001, div2_power_mw 1.5269 and 1.52688 | 221.6 CPU-s at tt with the old step (222 in the CI run); the step: 20 % fewer time points (84,200 against 105,300 in the five runs at tt); at slow 405.4 -> 331.5 CPU-s for the whole bench, the divider run 334 -> 234 s of wall time (the swing run before it, the same in both, 102 and 99 s) |
 
 The pump's cuts, from the CI run's own waveforms before any new run (build/signoff/tias/spec/pump*
 of the 03:44 run, read again with benches/pump.py's functions): the spur read over 6 cycles from
