@@ -38,6 +38,23 @@ slow-cold against the 2 that the review asks (doc/vco.md lists the attempts). At
 the spread: doc/failures/vco-crossing-tail-var.md. The slow corner's own osc run holds the
 slow-cold tuning (ss, 1.14 V, wcs, -40 C is one of its three temperatures).
 
+The same four cases again on 2026-12-23, 06:34 to 06:38 UTC, with the pair at 360 um / 0.13 um a
+side and no fixed MIM on the tank (doc/failures/vco-start-margin.md; the other cells as on 22 Dec),
+same bench, commands and header edits, schematic:
+
+| case | core mA at vn 0.15 / 0.30 / 0.46 | tail_var_pct | gm_margin | tank_q | vp / vn load pF | cpu_s |
+|---|---|---|---|---|---|---|
+| slow-cold | 2.679 / 2.691 / 2.687 | 0.45 | 3.11 | 7.04 | 1.36 / 0.59 | 58.4 |
+| fast-hot, low supply | 3.456 / 3.471 / 3.485 | 0.84 | 2.56 | 7.15 | 1.43 / 0.51 | 58.5 |
+| wcs passives, ff devices | 3.015 / 3.077 / 3.078 | 2.10 | 2.99 | 7.02 | 1.58 / 0.59 | 74.4 |
+| bcs passives, ss devices | 3.317 / 3.310 / 3.300 | 0.53 | 2.70 | 7.20 | 1.33 / 0.53 | 51.3 |
+
+The gm margin is 2 or more at every crossing (2.56 the least, fast-hot at 1.14 V), and the core
+current's spread over vn is under 5 % at all four: the shorter pair's |V_GS| is about 0.1 V lower,
+so the tail keeps about 0.1 V more at vn 0.46 V (slow-cold: 0.079 V against 0.031 V at the
+operating point, benches/dev/vco_gm.py by hand, 06:18 UTC). The tank's Q is 7.0 to 7.2 against 8.1 to 8.2
+before: the shorter pair's output conductance.
+
 ## Control buffer, dividers, output buffer, reference buffer
 
 Benches: `benches/ctlbuf.sp` (ctlbuf with the oscillator group as its load), `benches/div.py`
