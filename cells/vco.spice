@@ -69,11 +69,11 @@ xrp r tf vss rppd w=1u l=19u
 xct1 tail vss cap_cmim w=36.5u l=36.5u
 xct2 tail vss cap_cmim w=36.5u l=36.5u
 * ---- cross-coupled pair: bulk on the tail (own n-well), no body effect
-* L = 0.13 um: at 1.6 mA a side, 4.4 uA/um puts it nearer weak inversion, gm/Id 13.6 against 7.8 at
-* 192 / 0.26 um, for less gate capacitance a um; 360 um takes the fixed MIM's place in the tank, so
-* the bands stay put; gate area as 192 / 0.26 um (matching, flicker); 6 um fingers as before
-xm1 tank_p tank_n tail tail sg13_lv_pmos w=360u l=0.13u ng=60
-xm2 tank_n tank_p tail tail sg13_lv_pmos w=360u l=0.13u ng=60
+* L = 0.13 um: at 1.6 mA a side, 4.7 uA/um puts it nearer weak inversion, gm/Id 13.3 against 7.8 at
+* 192 / 0.26 um, for less gate capacitance a um; 336 um takes the fixed MIM's place in the tank while
+* oscillating, so the bands stay put; gate area near 192 / 0.26 um's (matching, flicker); 6 um fingers
+xm1 tank_p tank_n tail tail sg13_lv_pmos w=336u l=0.13u ng=56
+xm2 tank_n tank_p tail tail sg13_lv_pmos w=336u l=0.13u ng=56
 * decoupling at ct, 2 pF: shorts the tank's 2f common mode; the centre-tap buffer's load
 xcd1 ct vss cap_cmim w=25.8u l=25.8u
 xcd2 ct vss cap_cmim w=25.8u l=25.8u

@@ -33,14 +33,25 @@ of the three points; f0 the group's resonance there, 5.843 GHz as built):
 
 A shorter pair has less gate capacitance a um and runs nearer weak inversion at the same
 current; at equal f0 the fixed MIM's place is better spent on pair width. Its cost is the
-pair's output conductance (0.94 mS a device at slow against 0.24), which is part of G_tank:
-the tank's Q at resonance falls from 7.95 to 7.17 at slow.
+pair's output conductance (0.93 mS a device at slow against 0.24), which is part of G_tank:
+the tank's Q at resonance falls from 7.95 to 7.2 at slow.
 
-**Fix.** The pair at 360 um / 0.13 um a side (60 fingers of 6 um, as before), the 84 fF fixed
-MIM a side removed: the same gate area (46.8 against 49.9 um^2), f0 within 0.3 to 1.1 % of
-before at the corners (lower). The tail sits higher, |V_GS| 0.50 to 0.51 V against 0.61, so it also
-gains about 0.1 V of V_DS at vn 0.46 V. gm_margin 2.90 / 2.32 / 3.41 (tt / slow / fast) and
-2.56 to 3.11 at the four crossings; the crossings' core-current spread over vn falls to 0.45
-to 2.10 % (it was 11.1 % at fast-hot, 8.0 % with bcs passives and ss devices,
-doc/failures/vco-crossing-tail-var.md). Runs in doc/vco.md ("The core's start-up margin") and
-doc/crossings.md.
+**The width from the oscillating tank, not from f0 at the operating point.** The first pick,
+360 um / 0.13 um with no fixed MIM, kept the operating point's f0 within 0.3 to 1.1 % of before,
+but the oscillating band fell further: the model bench at slow (`signoff sim signoff/tias.toml
+model --corner slow`, 06:38 to 07:09 UTC) gave f_high_ghz 6.426 against 6.510, overlap_min 0.797
+against 0.920; one sweep of band 0 at fast, -40 C (osc.sweep_full by hand under tools/devsim,
+07:10 UTC) 6.272 GHz at vd 0.19 V, against 6.474 before, 2 % above the row's 6.15. The same sweep
+(07:11 to 07:15 UTC) with 312 um: 6.569 GHz, with 336 um: 6.415 GHz; band 3 at tt, 27 C, vd 0.40 V
+with 336 um 6.013 GHz against 6.030 with the cells before. The margin rises a little as the width
+falls (the tank's f0 rises): 2.338 at slow with 336 um against 2.324 with 360 um.
+
+**Fix.** The pair at 336 um / 0.13 um a side (56 fingers of 6 um, as before), the 84 fF fixed
+MIM a side removed: gate area 43.7 against 49.9 um^2, the bands where they were (above). The tail
+sits higher, |V_GS| about 0.51 V against 0.61 V, so it gains about 0.1 V of V_DS at vn 0.46 V.
+gm_margin 2.92 / 2.33 / 3.43 (tt / slow / fast) and 2.59 to 3.12 at the four crossings; the
+crossings' core-current spread over vn is 0.21 to 3.6 % (it was 11.1 % at fast-hot, 8.0 % with
+bcs passives and ss devices, doc/failures/vco-crossing-tail-var.md). The tank swings more while
+oscillating (band 0, fast, -40 C: 0.85 against 0.79 V) and each band's tuning gain is about a
+tenth lower (band 3 at tt, vd 0.32 to 0.48 V: 640 against 718 MHz/V). Runs in doc/vco.md ("The
+core's start-up margin") and doc/crossings.md.
