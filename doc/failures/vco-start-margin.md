@@ -47,11 +47,14 @@ with 336 um 6.013 GHz against 6.030 with the cells before. The margin rises a li
 falls (the tank's f0 rises): 2.338 at slow with 336 um against 2.324 with 360 um.
 
 **Fix.** The pair at 336 um / 0.13 um a side (56 fingers of 6 um, as before), the 84 fF fixed
-MIM a side removed: gate area 43.7 against 49.9 um^2, the bands where they were (above). The tail
-sits higher, |V_GS| about 0.51 V against 0.61 V, so it gains about 0.1 V of V_DS at vn 0.46 V.
+MIM a side removed: gate area 43.7 against 49.9 um^2, the bands where they were (above). The pair's
+common source sits lower, |V_GS| about 0.51 V against 0.61 V, so the tail gains about 0.1 V of
+V_DS at vn 0.46 V.
 gm_margin 2.92 / 2.33 / 3.43 (tt / slow / fast) and 2.59 to 3.12 at the four crossings; the
 crossings' core-current spread over vn is 0.21 to 3.6 % (it was 11.1 % at fast-hot, 8.0 % with
 bcs passives and ss devices, doc/failures/vco-crossing-tail-var.md). The tank swings more while
 oscillating (band 0, fast, -40 C: 0.85 against 0.79 V) and each band's tuning gain is about a
-tenth lower (band 3 at tt, vd 0.32 to 0.48 V: 640 against 718 MHz/V). Runs in doc/vco.md ("The
-core's start-up margin") and doc/crossings.md.
+tenth lower (band 3 at tt, vd 0.32 to 0.48 V: 640 against 718 MHz/V). The model bench at
+slow with these cells (07:32 to 08:00 UTC): f_low_ghz 5.406, f_high_ghz 6.573, overlap_min 0.801,
+span_steps_min 1.843, every range row met. Runs in doc/vco.md ("The core's start-up margin") and
+doc/crossings.md.
