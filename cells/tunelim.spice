@@ -1,11 +1,12 @@
-* tunelim: tuning-limit comparators on vd = vp - vn, 10 to 15 mV of hysteresis each.
+* tunelim: tuning-limit comparators on vd = vp - vn, 10 to 16 mV of hysteresis each.
 .subckt tunelim vp vn lim_hi lim_lo ibias thh_p thh_n thl_p thl_n vdd vss
 * lim_hi when vd > thh_p - thh_n (0.50 V), lim_lo when vd < thl_p - thl_n (0.22 V). Each input goes
 * through a follower of its threshold's follower's type: X = (F(vp) + F(th_n))/2, Y = (F(vn) + F(th_p))/2,
-* so X - Y = (vd - th_p + th_n)/2. Hysteresis: a sink of about 0.25 uA on the mirror's diode side while
-* the output is high, 10 to 15 mV in vd over the corners (static): above the reference ripple on vd in
-* lock (about 1.4 mV) and the ladder's share of supply noise, at most a quarter of the distance that a
-* drift step moves vd (a band step at the largest gain, 60 mV or more), so a step always releases it.
+* so X - Y = (vd - th_p + th_n)/2. Hysteresis: a sink of about 0.25 uA on the mirror's diode side
+* while the output is high, 10 to 16 mV in vd over the corners (static, schematic and drawn): above
+* the reference ripple on vd in lock (about 1.4 mV) and the ladder's share of supply noise, at most a
+* quarter of the distance that a drift step moves vd (a band step at the largest gain, 60 mV or
+* more), so a step always releases it.
 * ---- bias: 20 uA diode (W = 8 um, L = 1 um); 5 uA legs W = 2 um; PMOS diode at 5 uA
 xnb ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=2
 xnb1 pb ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
@@ -39,9 +40,9 @@ xac6 ao2 ibias vss vss sg13_lv_nmos w=0.8u l=1u ng=1
 * inverter (L = 0.26 um, low crossover current): ah = comp_hi
 xai1 ah ao2 vdd vdd sg13_lv_pmos w=0.5u l=0.26u ng=1
 xai2 ah ao2 vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1
-* hysteresis: W = 0.15 um, L = 3 um on the 20 uA diode (0.22 uA at tt), switched by ah; lim_hi's NMOS
+* hysteresis: W = 0.5 um, L = 10 um on the 20 uA diode (0.23 uA at tt), switched by ah; lim_hi's NMOS
 * followers pass less of vd (body effect), so its sink is smaller than lim_lo's
-xah1 ahs ibias vss vss sg13_lv_nmos w=0.15u l=3u ng=1
+xah1 ahs ibias vss vss sg13_lv_nmos w=0.5u l=10u ng=1
 xah2 ad ah ahs vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * output buffer
 xao1 ahb ah vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -72,8 +73,8 @@ xbc5 bo2 bo vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 xbc6 bo2 ibias vss vss sg13_lv_nmos w=0.8u l=1u ng=1
 xbi1 bh bo2 vdd vdd sg13_lv_pmos w=0.5u l=0.26u ng=1
 xbi2 bh bo2 vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1
-* hysteresis: W = 0.15 um, L = 2.2 um (0.28 uA at tt), switched by bh
-xbh1 bhs ibias vss vss sg13_lv_nmos w=0.15u l=2.2u ng=1
+* hysteresis: W = 0.5 um, L = 7.4 um (0.29 uA at tt), switched by bh
+xbh1 bhs ibias vss vss sg13_lv_nmos w=0.5u l=7.4u ng=1
 xbh2 bd bh bhs vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xbo1 bhb bh vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xbo2 bhb bh vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
