@@ -23,11 +23,17 @@ xa3 vss vn a3 vdd sg13_lv_pmos w=8u l=0.5u ng=2
 xa3b a3 pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xa4 vss thh_n a4 vdd sg13_lv_pmos w=8u l=0.5u ng=2
 xa4b a4 pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-* X = (F(vp) + F(thh_n))/2, Y = (F(vn) + F(thh_p))/2: rhigh w = 1 um, l = 100 um (~140 kohm)
-xra1 a1 xa vss rhigh w=1u l=100u
-xra4 a4 xa vss rhigh w=1u l=100u
-xra3 a3 ya vss rhigh w=1u l=100u
-xra2 a2 ya vss rhigh w=1u l=100u
+* X = (F(vp) + F(thh_n))/2, Y = (F(vn) + F(thh_p))/2: each arm two rhigh w = 1 um, l = 100 um in
+* series (~280 kohm): in fallback the two pairs carry unequal voltages (vn at vss), and the current
+* each pair draws through its followers shifts their VGS; long arms keep that current near 1 uA
+xra1 a1 xa1 vss rhigh w=1u l=100u
+xra1s xa1 xa vss rhigh w=1u l=100u
+xra4 a4 xa4 vss rhigh w=1u l=100u
+xra4s xa4 xa vss rhigh w=1u l=100u
+xra3 a3 ya3 vss rhigh w=1u l=100u
+xra3s ya3 ya vss rhigh w=1u l=100u
+xra2 a2 ya2 vss rhigh w=1u l=100u
+xra2s ya2 ya vss rhigh w=1u l=100u
 * comparator: + xa, - ya; tail 4 uA (W = 1.6 um); pair W = 4 um, L = 0.5 um; loads 2 um/0.5 um
 xat at ibias vss vss sg13_lv_nmos w=1.6u l=1u ng=1
 xac1 ad xa at vss sg13_lv_nmos w=4u l=0.5u ng=1
@@ -59,10 +65,15 @@ xb3 vss vn b3 b3 sg13_lv_pmos w=8u l=0.5u ng=2
 xb3b b3 pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xb4 vss thl_n b4 b4 sg13_lv_pmos w=8u l=0.5u ng=2
 xb4b b4 pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-xrb1 b1 xb vss rhigh w=1u l=100u
-xrb4 b4 xb vss rhigh w=1u l=100u
-xrb3 b3 yb vss rhigh w=1u l=100u
-xrb2 b2 yb vss rhigh w=1u l=100u
+* averaging arms as lim_hi's: two rhigh w = 1 um, l = 100 um in series each
+xrb1 b1 xb1 vss rhigh w=1u l=100u
+xrb1s xb1 xb vss rhigh w=1u l=100u
+xrb4 b4 xb4 vss rhigh w=1u l=100u
+xrb4s xb4 xb vss rhigh w=1u l=100u
+xrb3 b3 yb3 vss rhigh w=1u l=100u
+xrb3s yb3 yb vss rhigh w=1u l=100u
+xrb2 b2 yb2 vss rhigh w=1u l=100u
+xrb2s yb2 yb vss rhigh w=1u l=100u
 * comparator: + yb, - xb (high when vd < threshold)
 xbt bt ibias vss vss sg13_lv_nmos w=1.6u l=1u ng=1
 xbc1 bd yb bt vss sg13_lv_nmos w=4u l=0.5u ng=1

@@ -73,43 +73,41 @@ figure).
 
 ## Figures
 
-tunelim deck (`tools/devsim benches/tunelim.sp --corner C`, schematic, 23 Dec 07:09-07:10 UTC;
+tunelim deck (`tools/devsim benches/tunelim.sp --corner C`, schematic, 23 Dec 07:26-07:33 UTC;
 vd ramped at 1.6 mV/us against the taps' ratios, differential at vcm 0.48 / 0.50 / 0.52 V x vdd/1.2
-and fallback):
+and fallback), the cell as built (averaging arms of 280 kohm, doc/failures/tunelim-fallback-averaging.md):
 
-| corner | trip_err_max_mv (fallback's lim_lo) | differential modes, worst | fallback lim_hi | hysteresis (mV) | i_vdd (uA) |
+| corner | trip_err_max_mv | differential modes, worst | fallback lim_hi / lim_lo | hysteresis (mV) | i_vdd (uA) |
 |---|---|---|---|---|---|
-| tt | 6.13 | 1.61 | -2.22 | 11.2 to 12.3 | 68.4 |
-| slow | 8.65 | 3.31 | -4.47 | 12.9 to 14.2 | 67.2 |
-| fast | 5.63 | 0.89 | -0.36 | 9.9 to 10.9 | 71.5 |
+| tt | 2.26 | 1.10 | -1.12 / -2.26 | 11.2 to 12.2 | 68.5 |
+| slow | 4.51 | 2.78 | -3.47 / -4.51 | 12.9 to 14.1 | 67.3 |
+| fast | 1.49 | 0.98 | +0.76 / -1.49 | 10.0 to 11.0 | 71.6 |
 
-The largest error is fallback's lim_lo asserting early, as in version 3 (6.4 mV at tt then).
-Longer lim_lo followers (L = 1 um, W = 16 um, the same deck at slow, with the earlier narrow sinks)
-changed it by 0.02 mV (8.63 against 8.64 mV), so the followers' drain voltages are not its cause;
-the averaging resistors' currents, unequal in fallback (0.58 V across one pair, 0.14 V across the
-other, about 2 and 0.5 uA against the followers' 5 uA), are the candidate left, not tested.
+tt at -40 C and 125 C (`--temp`, 07:22-07:27): trip_err_max_mv 2.22 and 3.14. The largest error is
+fallback's lim_lo asserting early; with the version-3 arms of 140 kohm it was 6.1 / 8.6 / 5.6 mV
+(tt / slow / fast) and 9.1 mV at tt, 125 C (the failure note has the cause).
 
-The drawn cell (`make layout`, then `signoff run signoff/pump.toml -j 1`, 23 Dec 07:10-07:13 UTC,
-SIGNOFF PASS: DRC, LVS, pump_match 0.89 %, cmwin_trip 4.24 mV, tunelim_trip 9.31 mV, the layout
-fault; 152 CPU-s in all), the tunelim deck on the extraction:
+The drawn cell (`make layout`, then `signoff run signoff/pump.toml -j 1`, 23 Dec 07:27-07:31 UTC,
+SIGNOFF PASS: DRC, LVS, pump_match 0.89 %, cmwin_trip 4.24 mV, tunelim_trip 5.14 mV, the layout
+fault; 245 CPU-s in all), the tunelim deck on the extraction:
 
-| corner | trip_err_max_mv (fallback's lim_lo) | fallback lim_hi | hysteresis (mV) |
-|---|---|---|---|
-| tt | 6.87 | -4.93 | 11.8 to 13.7 |
-| slow | 9.31 | -7.62 | 13.6 to 15.6 |
-| fast | 6.01 | -2.34 | 10.3 to 12.4 |
+| corner | trip_err_max_mv (fallback's lim_lo) | fallback lim_hi | differential lim_lo at vcm 0.52 V | hysteresis (mV) |
+|---|---|---|---|---|
+| tt | 3.11 | -2.37 | 0.70 | 11.8 to 13.8 |
+| slow | 5.14 | -4.68 | 2.30 | 13.8 to 15.6 |
+| fast | 1.76 | -0.14 | 0.14 | 10.5 to 12.3 |
 
-Row tunelim_trip (at most 10 mV) is met with 0.7 mV to spare at slow (9.69 mV with the version-3
-taps, 23 Dec 00:43). No mode of the extracted runs needed the deck's rerun.
+Row tunelim_trip (at most 10 mV) is met with 4.9 mV to spare at slow (9.69 mV with the version-3
+taps and arms, 23 Dec 00:43). No mode of the extracted runs needed the deck's rerun.
 
 The model bench's own runs (model/characterise.py's measure_dc and measure_comp through
-`tools/devsim --prepare`, schematic, 23 Dec 07:15-07:17 UTC):
+`tools/devsim --prepare`, schematic, 23 Dec 07:34-07:35 UTC):
 
 | corner | ladder: vd_hi / vd_lo (V) | comparators, 5 us ramps: vd_hi / vd_lo (V) | hysteresis (mV, dynamic) | vps / vns / vpf (V) |
 |---|---|---|---|---|
-| tt (1.2 V, 27 C) | 0.5000 / 0.2200 | 0.5033 / 0.2174 | 18.3 | 0.680 / 0.320 / 0.360 |
-| slow (1.14 V, 125 C) | 0.4744 / 0.2088 | 0.4777 / 0.2116 | 19.9 | 0.645 / 0.304 / 0.342 |
-| fast (1.26 V, -40 C) | 0.5258 / 0.2313 | 0.5293 / 0.2281 | 17.0 | 0.715 / 0.336 / 0.378 |
+| tt (1.2 V, 27 C) | 0.5000 / 0.2200 | 0.5044 / 0.2161 | 20.2 | 0.680 / 0.320 / 0.360 |
+| slow (1.14 V, 125 C) | 0.4744 / 0.2088 | 0.4783 / 0.2107 | 21.5 | 0.645 / 0.304 / 0.342 |
+| fast (1.26 V, -40 C) | 0.5258 / 0.2313 | 0.5304 / 0.2272 | 19.0 | 0.715 / 0.336 / 0.378 |
 
 The window's trips in the same runs: 0.5211 / 0.4797 V (tt), 0.4939 / 0.4551 V (slow), 0.5481 /
 0.5046 V (fast). The thresholds follow vdd (the ladder's ratios), not temperature.
@@ -135,7 +133,7 @@ limiting, and the comparators' snap at a trip is ns against the ramp's 0.2 us st
 gear, rshunt and a steered hysteresis current were tried; none held at all three corners. The deck
 now runs trap at reltol 1e-4 and, when a run stops short of 1000 us, reruns that mode with 20 ns
 then 5 ns steps at most; a mode still short voids the figure as before. CPU: 13 to 16 s a corner
-without a rerun (tt, slow), 35 s at fast with one (was about 20 s). Sinks of W = 0.15 um (shorter L)
+without a rerun, up to 35 s with one (was about 20 s). Sinks of W = 0.15 um (shorter L)
 ran through more often but broke the drawn cell's DRC (contact to gate spacing at the narrow
 device), so the drawn W = 0.5 um stays.
 
