@@ -44,8 +44,8 @@ cells that no bench measured. The same run at 02:07, with every change of this r
 | item | tunelim | cmwin | pump |
 |---|---|---|---|
 | drc (kit KLayout deck) | pass | pass | pass |
-| lvs (netgen's counts, after merges) | 57 devices, 11 ports | 68 devices, 14 ports | 135 devices, 18 ports |
-| pex (capacitance only), wiring | 752.3 fF | 769.7 fF | 2845 fF |
+| lvs (netgen's counts, after merges) | 68 devices, 11 ports (23 Dec 07:27) | 68 devices, 14 ports | 135 devices, 18 ports |
+| pex (capacitance only), wiring | 954.9 fF (23 Dec 07:27) | 769.7 fF | 2845 fF |
 | row on the extraction, worst corner (tt / slow / fast) | tunelim_trip 5.14 mV at slow (3.11 / 5.14 / 1.76; at most 10; 23 Dec 07:27-07:31, the version-4 taps) | cmwin_trip 4.24 mV at slow (3.25 / 4.24 / 2.76; at most 5) | pump_match 0.893 % at fast (0.773 / 0.726 / 0.893; at most 5) |
 
 Extracted capacitance
