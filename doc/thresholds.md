@@ -130,7 +130,8 @@ With the new taps, trapezoidal steps of up to 0.2 us stopped the deck at some tr
 too small", trouble at ibias; fallback's lim_lo at tt, vcm 0.48 V at fast), and which trip stopped
 moved with every small change of the circuit or the step: the kit's OSDI models have no voltage
 limiting, and the comparators' snap at a trip is ns against the ramp's 0.2 us step. A 50 ns step,
-gear, rshunt and a steered hysteresis current were tried; none held at all three corners. The deck
+gear, rshunt and a steered hysteresis current were tried; none held at all three corners for
+every variant of the cell. The deck
 now runs trap at reltol 1e-4 and, when a run stops short of 1000 us, reruns that mode with 20 ns
 then 5 ns steps at most; a mode still short voids the figure as before. CPU: 13 to 16 s a corner
 without a rerun, up to 35 s with one (was about 20 s). Sinks of W = 0.15 um (shorter L)
@@ -142,7 +143,14 @@ device), so the drawn W = 0.5 um stays.
 - Thresholds that follow the varactor (-0.6 mV/K, a replica of its device in tunelim) and the
   band-scaled pump current (Icp x (f0/fb)^1.5 from the band bits in the bias): not built; the
   thresholds here are fixed ratios of vdd at every temperature.
-- The loop-gain spread with these thresholds and the varactor that is built: tools/loop_gain.py
-  needs the model bench's parameter sets from cells/ with the new varactor; not run here.
-- Not rerun: the loop bench, the model bench whole, cmrr, and the osc grid's 0.19 / 0.61 V points
-  (the model's tuning grid still holds them, and its lock_bands() reads the band centre there).
+- The loop-gain spread with these thresholds and the candidate varactor: tools/loop_gain.py needs
+  the model bench's parameter sets made from cells/ with that varactor; not run here. With today's
+  varactor (this session's model sets, doc/loop_gain.md; `tools/loop_gain.py --params P.json
+  --custom 0.22,0.50,0,0`, 23 Dec 07:20 UTC) fixed thresholds at 0.22 / 0.50 V and one Icp give a
+  spread of 1.99 / 2.74 / 2.38 (tt / slow / fast) but span_steps 1.49 / 1.25 / 1.62: with today's
+  varactor the row osc_span_steps (at least 1.6) would miss at tt and slow. These levels are for
+  the candidate, whose span_steps there are 1.76 to 2.11 (doc/loop_gain.md).
+- Not rerun: the loop bench, the model bench whole, cmrr. Still at the version-3 levels, outside
+  the files changed here: benches/osc.py's THR_LO / THR_HI (0.19 / 0.61 V, the osc rows' span),
+  model/characterise.py's lock_bands() and short grid (the band centre read at 0.19 / 0.61 V),
+  benches/loop.py's VD_PRESET (0.40 V) and the level's comment on vpf (0.3375 vdd).
