@@ -149,7 +149,7 @@ device), so the drawn W = 0.5 um stays.
   --custom 0.22,0.50,0,0`, 23 Dec 07:20 UTC) fixed thresholds at 0.22 / 0.50 V and one Icp give a
   spread of 1.99 / 2.74 / 2.38 (tt / slow / fast) but span_steps 1.49 / 1.25 / 1.62: with today's
   varactor the row osc_span_steps (at least 1.6) would miss at tt and slow. These levels are for
-  the candidate, whose span_steps there are 1.76 to 2.11 (doc/loop_gain.md).
+  the candidate, whose span_steps with thresholds near these are 1.65 to 2.11 (doc/loop_gain.md).
 - Not rerun: the loop bench, the model bench whole, cmrr. Still at the version-3 levels, outside
   the files changed here: benches/osc.py's THR_LO / THR_HI (0.19 / 0.61 V, the osc rows' span),
   model/characterise.py's lock_bands() and short grid (the band centre read at 0.19 / 0.61 V),
