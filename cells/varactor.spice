@@ -48,7 +48,7 @@ xmic vh pc sc vdd sg13_lv_pmos w=100u l=0.5u ng=20
 * R_h 2.65 kohm (vh - vqs about 0.28 V at fast, 0.25 V at tt); 6 um wide: rhigh's local sheet
 * variation falls with the square root of its area, so the offsets' ratio holds within about 1 %
 xrh vh vqs vss rhigh w=6u l=11.52u
-* R_s 1.9 kohm (vqs - vq about 0.22 V at fast, 0.20 V at tt), 6 um wide as R_h
+* R_s 1.9 kohm (vqs - vq about 0.21 V at fast, 0.19 V at tt), 6 um wide as R_h
 xrs vqs vq vss rhigh w=6u l=7.73u
 * R_x 70 kohm from vdd into vqs: its current falls as the level rises, so vq rises a little more
 * than vqs; this cancels in the segments' C the part of the level that the loop's finite gain leaves
