@@ -439,15 +439,17 @@ overlap_min 1.744, span_steps_min 2.876, step 75.0 to 90.0 MHz, gain_min_ratio 0
 cell in its osc design run), settle_err_mhz 1.372 (row at most 1; attempt 7 2.93, today's cells 0.68),
 swing_min_v 0.454, bw_mhz 2.115 (least over the span: band 7, vd 0.582 V, 125 C, 418 MHz/V; today's
 0.63 MHz) and pm_deg 60.39 at that point; at the lock points 3.14 to 3.63 MHz and 63.5 deg.
-vco bench at slow (`signoff sim signoff/tias.toml vco --corner slow`, 08:00 UTC, schematic): gm_margin 1.479
+The same at fast (08:03-08:28 UTC, cpu_s 2162, cpu_tuning_s 1595): f_low_ghz 5.665, f_high_ghz 6.294,
+overlap_min 2.009, span_steps_min 2.823, gain_min_ratio 0.504, kvco_spread 2.680 (214 to 574 MHz/V: the
+gain falls above vd 0.50 V), settle_err_mhz 0.392, swing_min_v 0.619, bw_mhz 1.380 and pm_deg 42.19 over
+the span. vco bench at slow (`signoff sim signoff/tias.toml vco --corner slow`, 08:00 UTC, schematic): gm_margin 1.479
 (today's cells 1.49, attempt 7 1.478), tank_q 7.91, vp_load_pf 1.756, tail_var_pct 1.40, cpu_s 98.
 
 Left open: osc_settle at slow (1.37 MHz: the C's slow part after 20 ns, +1.3 % of a step against
 +0.9 % for today's varactor, adds over the sweep's descending steps); kvco_spread over 1.9 until the
 thresholds move onto the cell's flat region (about 0.22 / 0.50 V, doc/loop_gain.md); the loss of
-about 270 uS a side (item 6 of the failure note, unchanged); the model bench at tt and fast and the
-osc figures there were not run with this cell (attempt 7's design runs above give the range rows
-there with the same segments and offsets).
+about 270 uS a side (item 6 of the failure note, unchanged); the model bench at tt was not run with
+this cell (attempt 7's design runs above give the range rows there with the same segments).
 
 osc_settle (L4). The stepped reading of band 3, vd 0.40 V against a 60 ns run of the whole
 group: first bench settings (first point 14 ns, 5 ns a step): 3.7 MHz off (tt, design run);
