@@ -6,19 +6,28 @@ $SIGNOFF_NETLIST (model.characterise.measure: every band's tuning at -40, 27, 12
 pump's currents, the PFD's overlap and window, the comparators' trip points, the control
 network's .ac response), writes them to $SIGNOFF_DIR/model_params.json, and runs the model.
 
-The tuning is the corner's one oscillator sweep (benches/osc.py's sweep_all: the osc grid,
-vd 0.12 to 0.66 V, every band at -40, 27, 125 C, and the 60 ns settling check). From it the
-bench prints benches/osc.py's figures, with that file's definitions (f_low_ghz, f_high_ghz,
-overlap_min, dfdvd_sign, dfdvd_sign_full, gain_min_ratio, kvco_spread, span_steps_min and
-its per-temperature forms, kvco_*, step_*, swing_min_*, settle_err_mhz, osc_power_mw, ...),
-and writes its table to $SIGNOFF_DIR/osc_table.csv (benches/osc.py --table draws it).
+First tunelim's and cmwin's trip points and the ladder's taps at -40, 27 and 125 C at the
+corner's supply (printed as notes, and vd_lo_*_v, vd_hi_*_v). The tuning is the corner's one
+oscillator sweep (benches/osc.py's sweep_all, the control pair through the filter cell:
+every band at -40, 27, 125 C, vd 0.12 to 0.66 V on each temperature's grid, which holds the
+trip points measured there, at vcm the centre of cmwin's trip points at the corner's
+temperature, and the 60 ns settling check). From it the bench prints benches/osc.py's
+figures, between the thresholds measured at each temperature, with that file's definitions
+(f_low_ghz, f_high_ghz, overlap_min, dfdvd_sign, dfdvd_sign_full, gain_min_ratio,
+kvco_spread, span_steps_min and its per-temperature forms, kvco_*, step_*, swing_min_*,
+settle_err_mhz, osc_power_mw, ...), and writes its table to $SIGNOFF_DIR/osc_table.csv
+(benches/osc.py --table draws it).
 The model's figures:
 
   bw_mhz, pm_deg      differential mode (binding): the linearised loop (model.linear) at the
                       lock points of 196, 200 and 204 MHz at the corner's temperature and over
-                      the whole span between the measured thresholds, every band, at -40, 27
-                      and 125 C; pm_deg the least margin, bw_mhz the bandwidth nearest its
-                      limits (the least of bw_min/2.5 and 6/bw_max), bw_min_mhz, bw_max_mhz
+                      the whole span between the thresholds measured at each temperature, every
+                      band, at -40, 27 and 125 C; pm_deg the least margin, bw_mhz the bandwidth
+                      nearest its limits (the least of bw_min/2.5 and 6/bw_max), bw_min_mhz,
+                      bw_max_mhz
+  loop_gain_spread    largest over least loop gain Icp x |K| over every band at -40, 27 and
+                      125 C, vd between the thresholds measured at each temperature, one Icp
+                      (model.loop_gain, the computation of tools/loop_gain.py)
   bw_fallback_mhz, pm_fallback_deg, bw_fallback_min_mhz, bw_fallback_max_mhz
                       the same in fallback mode (printed, not binding)
   fallback_locked     1 when the plant (model.plant) in fallback mode locks at 196, 200 and
@@ -56,7 +65,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import characterise, linear, params as mparams  # noqa: E402
+from model import characterise, linear, loop_gain, params as mparams  # noqa: E402
 from model.plant import Plant  # noqa: E402
 from tias import cpu as tias_cpu  # noqa: E402
 
@@ -198,6 +207,29 @@ def fallback_jitter(p, loop, sources, noise):
     return total, by, pt
 
 
+def print_levels(p):
+    """Notes of the thresholds, window and ladder measured at each temperature; returns
+    {temp: (vd_lo, vd_hi)} for the oscillator figures. A set without them is a BenchError."""
+    by = p["levels"].get("by_temp")
+    if not by:
+        raise BenchError("the parameter set has no thresholds measured at each temperature (levels.by_temp)")
+    thr = {}
+    for key, lv in sorted(by.items(), key=lambda kv: float(kv[0])):
+        t = int(round(float(key)))
+        thr[t] = mparams.span_at(p["levels"], t)
+        lad = lv["ladder"]
+        print(f"note: {t} C: tunelim trips at vd {lv['vd_lo_v']:.4f} (falling) and {lv['vd_hi_v']:.4f} V (rising), "
+              f"hysteresis {lv['hyst_v'] * 1e3:.1f} mV; cmwin at vcm {lv['vcm_lo_v']:.4f} / {lv['vcm_hi_v']:.4f} V; "
+              f"ladder: thresholds {lad['thl_p'] - lad['thl_n']:.4f} / {lad['thh_p'] - lad['thh_n']:.4f} V, "
+              f"window {lad['vwl']:.4f} / {lad['vwh']:.4f} V, presets vps {lad['vps']:.4f} vns {lad['vns']:.4f} V")
+        print(f"vd_lo_{'m40' if t < 0 else t}_v = {lv['vd_lo_v']:.6g}")
+        print(f"vd_hi_{'m40' if t < 0 else t}_v = {lv['vd_hi_v']:.6g}")
+    tu = p["tuning"]
+    print(f"note: sweep at vcm {tu['vcm_v']:.4f} V (cmwin's centre at the corner's temperature); grids: "
+          + "; ".join(f"{t:g} C {mparams.vd_grid(tu, t)}" for t in tu["temps_c"]))
+    return thr
+
+
 def main_lock():
     """--lock (bench `model_lock`): the linear loop at the lock points only, from the short
     characterisation (model.characterise.measure_lock_inputs): pm_deg, bw_mhz (nearest its
@@ -242,9 +274,10 @@ def main():
     for key, seconds in p["runs"]["cpu_s"].items():
         print(f"cpu_{key}_s = {seconds:.1f}")
     c_osc = cpu_now()
+    thr = print_levels(p)
     table = characterise.osc_table(p["tuning"])
     osc.write_table(table, work / "osc_table.csv")
-    osc.print_figures(osc.bench_figures(table, int(round(temp)), p["tuning"]["settle_check"]["f_hz"], float(p["vdd"])))
+    osc.print_figures(osc.bench_figures(table, int(round(temp)), p["tuning"]["settle_check"]["f_hz"], float(p["vdd"]), thr))
     cpu["osc_figures"] = cpu_now() - c_osc
     net = p["network"]
     print(f"note: network fit R {net['r_p']:.0f}/{net['r_n']:.0f} ohm, C1 {net['c1_p'] * 1e12:.2f}/{net['c1_n'] * 1e12:.2f} pF, "
@@ -280,6 +313,12 @@ def main():
         figs[f"bw{tag}_lock_min_mhz"] = min(r["bw_hz"] for r in lock) / 1e6
         figs[f"bw{tag}_lock_max_mhz"] = max(r["bw_hz"] for r in lock) / 1e6
         figs[f"pm{tag}_lock_deg"] = min(r["pm_deg"] for r in lock)
+    gain = loop_gain.spread(p, loop.tuning)
+    figs["loop_gain_spread"] = gain["spread"]
+    for what in ("min", "max"):
+        b, vd, t = gain[f"at_{what}"]
+        print(f"note: loop gain {what} at band {b} vd {vd:.3f} V {t:g} C: Icp x |K| / 80 uA "
+              f"{gain[f'g_{what}_mhz_per_v']:.0f} MHz/V")
     cpu["linear"] = cpu_now() - c1
 
     c2 = cpu_now()
@@ -331,6 +370,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (BenchError, characterise.BenchError, mparams.ParamError, characterise.m.MeasureError,
-            characterise.osc.BenchError) as e:
+            characterise.osc.BenchError, loop_gain.GainError) as e:
         print(f"model bench failed: {e}", file=sys.stderr)
         sys.exit(1)

@@ -8,9 +8,19 @@ sweep and figures, under signoff's environment) and redraws the plot from a tabl
 The deck is the oscillator group as it sits in Tias: vco (core), coil, varactor, bank,
 ctlbuf (centre-tap buffer) and bias, with the tank's real loads: div2 and outbuf with
 adcload. Models, .temp and .param vdd/coil_l come from $SIGNOFF_HEADER, the cells from
-$SIGNOFF_NETLIST. Each filter node is a bench source behind R_SRC with the filter's C2 at
-the node (its impedance at the tank's 2f). The band code and ctlbuf's enable are bench
-sources behind 1 kohm (static CMOS levels).
+$SIGNOFF_NETLIST. The control pair is driven through the real filter cell as the level wires
+it (its devices inlined, so the kit gives its R, C2 and switches at the corner): the bench's
+sources hold each side's C1 node (C1, 50 pF, is the filter's memory at these time scales),
+the switches' taps at the ladder's levels and preset low. A bench aid, a conductance of
+1/50 ohm from each control node to a copy of its source, is on for T_AID (5 ns) from each
+step's edge and exactly off before each point's reading, so that the nodes reach each level
+without the filter's R (C2 + the varactors) time constant (about 10 ns). The band code and
+ctlbuf's enable are bench sources behind 1 kohm (static CMOS levels).
+
+The grid (grid()): VDS_BASE with the thresholds in place of the base points within MERGE of
+them; the model bench takes each temperature's grid from tunelim's trip points measured at
+that temperature and the common mode from cmwin's trip points (model.characterise), and so
+does this file by hand; VDS is the grid around 0.19 / 0.61 V.
 
 One ngspice transient a band and temperature (the corner's and -40, 27, 125 C): the first
 vd point from the operating point and a current kick, settled for T_FIRST (20 ns); then vd
@@ -26,8 +36,10 @@ one point (band 3, vd 0.40 V, corner temperature) checks the stepped reading, st
 included (settle_err_mhz).
 
 Prints (name = number):
-  f_low_ghz, f_high_ghz   lowest / highest frequency between the thresholds (vd 0.19..0.61 V),
-                          all bands, corner temperature
+  (the thresholds: at each temperature the trip points given to figures(), by default
+  THR_LO / THR_HI)
+  f_low_ghz, f_high_ghz   lowest / highest frequency between the thresholds, all bands, corner
+                          temperature
   overlap_min             min over adjacent bands of their overlap between the thresholds over
                           the step between their centres (corner temperature); overlap_min_all
                           the same over the three temperatures
@@ -47,14 +59,16 @@ Prints (name = number):
   osc_power_mw, amp_diff_v, ct_v, i_osc_ma  at band 3, vd 0.40 V, corner temperature
 Writes $SIGNOFF_DIR/osc_table.csv; --plot FILE draws the tuning curves; --table CSV --plot FILE
 draws them from a run's table without simulating (doc/plots/tuning_tt.png comes from the tt
-model bench's osc_table.csv that way).
+model bench's osc_table.csv that way). By hand it measures the thresholds first (model.characterise's
+comparator run at each temperature).
 Exits non-zero when a run fails or a figure can't be measured.
 
-Importable: deck(header, netlist, band, vds, temp, prefix, bias=None), sweep(header, netlist,
-workdir, band, vds, temp) -> [(vd, f_hz)], sweep_full (adds swing, ct and supply current),
-sweep_all (every band at each temperature and the settling check), figures and bench_figures
-(the figures above from a table), write_table / read_table (osc_table.csv), point_ends(vds)
-(each point's reading time), bias_currents(header, netlist, workdir, temp).
+Importable: grid(lo, hi), deck(header, netlist, band, vds, temp, prefix, bias=None, vcm=None,
+fallback=False), sweep(header, netlist, workdir, band, vds, temp, vcm=None) -> [(vd, f_hz)],
+sweep_full (adds swing, ct and supply current), sweep_all (every band at each temperature on
+its grid, and the settling check), figures and bench_figures (the figures above from a table
+and the thresholds), write_table / read_table (osc_table.csv), point_ends(vds) (each point's
+reading time), bias_currents(header, netlist, workdir, temp) (and the ladder's taps).
 """
 
 import argparse
@@ -76,9 +90,12 @@ from tias import cpu  # noqa: E402
 from tias import measure as m  # noqa: E402
 from tias import spice  # noqa: E402
 
-VCM = 0.50
-THR_LO, THR_HI = 0.19, 0.61          # tuning thresholds
-VDS = [0.12, 0.15, 0.19, 0.25, 0.32, 0.40, 0.48, 0.55, 0.61, 0.66]
+VCM = 0.50                           # the short benches' common mode (the model bench measures the window's)
+FULL_LO, FULL_HI = 0.12, 0.66        # the grid's ends: the span of dfdvd_sign_full and gain_min_ratio
+VDS_BASE = [0.12, 0.15, 0.25, 0.32, 0.40, 0.48, 0.55, 0.66]   # the grid less the thresholds
+KEEP = (0.12, 0.40, 0.66)            # never dropped: the ends and the settling check's point
+MERGE = 0.025                        # a base point this near a threshold gives way to it
+THR_LO, THR_HI = 0.19, 0.61          # the by-hand grid's thresholds (VDS) when none are measured
 TEMPS = [-40, 27, 125]
 # Settling: a vd step of D_REF moves vn, and so ct, by D_REF / 2; the frequency then rings
 # with the centre-tap buffer's loop (80 to 90 MHz, Q near 1) and settles last with the core's
@@ -90,10 +107,9 @@ D_REF = 0.08
 T_LOG = 4e-9
 WINDOW = 1.5e-9                      # frequency from the zero crossings in the last 1.5 ns (9 cycles)
 T_EDGE = 0.2e-9                      # vd steps with 200 ps edges
+T_AID = float(os.environ.get("TIAS_OSC_TAID", "5e-9"))   # the settling aid's closed time a step
 T_REF = 60e-9                        # the settling check's run
 STEP = 6e-12                         # max step: 1/28 of a 6 GHz period (trap reads about 0.3 % low)
-R_SRC = "100"                        # control-node source resistance
-C_NODE = "2.4p"                      # the filter's C2 at each control node
 CHECK = (3, 0.40)                    # settling check: band, vd
 JOBS = int(os.environ.get("TIAS_OSC_JOBS", "2"))
 BIAS_OUT = ("ib_vco", "ib_ctl", "ib_div2", "ib_out")   # the bias outputs that the group uses
@@ -101,6 +117,20 @@ BIAS_OUT = ("ib_vco", "ib_ctl", "ib_div2", "ib_out")   # the bias outputs that t
 
 class BenchError(RuntimeError):
     pass
+
+
+def grid(lo, hi):
+    """The sweep's vd points at one temperature: VDS_BASE with the thresholds lo and hi (the
+    trip points measured at that temperature, to 0.1 mV) in place of the base points within
+    MERGE of them (the ends and 0.40 V stay)."""
+    lo, hi = round(float(lo), 4), round(float(hi), 4)
+    if not lo < hi:
+        raise BenchError(f"thresholds {lo} / {hi} V: the lower is not below the upper")
+    keep = [v for v in VDS_BASE if v in KEEP or min(abs(v - lo), abs(v - hi)) >= MERGE]
+    return sorted(set(keep) | {lo, hi})
+
+
+VDS = grid(THR_LO, THR_HI)          # 0.12, 0.15, 0.19, 0.25, 0.32, 0.40, 0.48, 0.55, 0.61, 0.66
 
 
 def _run(workdir, name, text):
@@ -127,6 +157,20 @@ def point_ends(vds, t_first=None, t_step=None):
     return ends
 
 
+def aid_lines(vp, vn, ends):
+    """The settling aid: a bench conductance (1/50 ohm while on, ramped on and off in T_EDGE)
+    from each control node to a copy of its C1 source, on for T_AID from the start and from each
+    step's edge and off (exactly zero) long before each point's reading, so that the nodes reach
+    each level without waiting out the filter's R C2 time constant."""
+    pts = ["0 1", f"{T_AID:.6g} 1", f"{T_AID + T_EDGE:.6g} 0"]
+    for t0 in ends[:-1]:                    # on with each step's edge (the same breakpoints)
+        pts += [f"{t0:.6g} 0", f"{t0 + T_EDGE:.6g} 1", f"{t0 + T_AID:.6g} 1", f"{t0 + T_AID + T_EDGE:.6g} 0"]
+    return [f"vpaid vpa 0 {_pwl(vp, ends)}", f"vnaid vna 0 {_pwl(vn, ends)}",
+            "vaid aidc 0 pwl(" + " ".join(pts) + ")",
+            "baidp vp vpa i = v(aidc) * (v(vp) - v(vpa)) / 50",
+            "baidn vn vna i = v(aidc) * (v(vn) - v(vna)) / 50"]
+
+
 def _pwl(values, ends):
     pts = [(0.0, values[0])]
     for k in range(1, len(values)):
@@ -135,14 +179,62 @@ def _pwl(values, ends):
     return "pwl(" + " ".join(f"{t:.6g} {v:.4f}" for t, v in pts) + ")"
 
 
-def deck(header, netlist, band, vds, temp, prefix, tstop=None, full_loads=False, bias=None, op=False):
+FILTER_PORTS = {"vp": "vp", "vn": "vn", "preset": "preset", "fallback": "fallback", "vps": "vps", "vns": "vns",
+                "vpf": "thl_n", "vdd": "vdd", "vss": "0"}   # as the level wires the filter
+LADDER = ("vps", "vns", "thl_n")     # the ladder's taps on the filter's switches
+
+
+def filter_lines(netlist):
+    """The filter cell's devices, inlined (instance names and inner nodes prefixed flt_) on the
+    level's nodes, and (the vp side's C1 node, the vn side's): the bench holds each C1 node at
+    its control voltage (C1, 50 pF, is the filter's memory; the cell's R, C2, switches and their
+    loads stay on the control node as built)."""
+    from model import characterise as ch          # the netlist reader (imported late: it imports this file)
+    ports = ch.subckt_ports(netlist, "filter")
+    missing = [q for q in ports if q not in FILTER_PORTS]
+    if missing:
+        raise BenchError(f"the filter cell has ports {missing} that the sweep does not know")
+    body = [ln.split("$")[0].rstrip() for ln in ch.subckt_body(netlist, "filter")]
+    out, c1 = [], {}
+    for line in body:
+        w = line.split()
+        if not w or w[0].startswith("*"):
+            continue
+        if w[0][0].lower() == "x":
+            n_nodes = len([x for x in w[1:] if "=" not in x]) - 1
+        elif w[0][0].lower() in "rc":
+            n_nodes = 2
+        else:
+            raise BenchError(f"filter: a device the sweep can't inline: {line!r}")
+
+        def node(x):
+            x = x.lower()
+            return FILTER_PORTS[x] if x in ports else ("0" if x == "0" else f"flt_{x}")
+        nodes = [node(x) for x in w[1:1 + n_nodes]]
+        out.append(" ".join([w[0][0] + "flt_" + w[0][1:]] + nodes + w[1 + n_nodes:]))
+        model = " ".join(w[1 + n_nodes:]).lower()
+        if "rppd" in model or "rhigh" in model or "rsil" in model or w[0][0].lower() == "r":
+            for a, b in (nodes[:2], nodes[1::-1]):
+                if a in ("vp", "vn") and b.startswith("flt_"):
+                    c1[a] = b
+    if set(c1) != {"vp", "vn"}:
+        raise BenchError(f"filter: no resistor from each control node to a C1 node ({c1})")
+    return out, c1["vp"], c1["vn"]
+
+
+def deck(header, netlist, band, vds, temp, prefix, tstop=None, full_loads=False, bias=None, op=False,
+         vcm=None, fallback=False):
     """One ngspice deck: the oscillator group in band `band`, vd stepped through vds in one
-    transient. Writes {prefix}_all.txt (and {prefix}_0.txt for a single point).
-    bias: None, the bias cell; a dict {output: A}, its outputs' currents as DC sources (the
-    cell's own currents at this corner and temperature, from bias_currents). op: the
-    operating point only, printing the bias cell's output currents."""
+    transient, at common mode vcm (default VCM). Writes {prefix}_all.txt (and {prefix}_0.txt
+    for a single point). The control pair: the filter cell as the level wires it, the bench's
+    sources on its C1 nodes. bias: None, the bias cell; a dict {output: A} (and the ladder's
+    taps in V), its outputs' currents as DC sources and its taps as DC sources (the cell's own
+    values at this corner and temperature, from bias_currents). op: the operating point only,
+    printing the bias cell's output currents and taps. fallback: ctlbuf off, the filter's
+    fallback switch on (vn held at vss), vp = vd."""
     have = _subckts(netlist)
     bits = [(band >> k) & 1 for k in range(3)]
+    vcm = VCM if vcm is None else vcm
     notes = []
     ends = point_ends(list(vds))
     if tstop is not None:
@@ -154,6 +246,7 @@ def deck(header, netlist, band, vds, temp, prefix, tstop=None, full_loads=False,
              "vddo vddo 0 dc {vdd}"]
     if bias is not None:
         lines += [f"ib{k} vdd {node} dc {bias[node]:.6e}" for k, node in enumerate(BIAS_OUT)]
+        lines += [f"vlad{k} {node} 0 dc {bias[node]:.5f}" for k, node in enumerate(LADDER)]
     elif "bias" in have:
         outs = {node: (f"{node}_m" if op else node) for node in BIAS_OUT}
         lines.append(f"xbias {outs['ib_vco']} {outs['ib_ctl']} ib_pump ib_cmw ib_lim {outs['ib_div2']} {outs['ib_out']} "
@@ -163,14 +256,24 @@ def deck(header, netlist, band, vds, temp, prefix, tstop=None, full_loads=False,
     else:
         notes.append("bias: ideal 20 uA sources")
         lines += ["ibv vdd ib_vco dc 20u", "ibc vdd ib_ctl dc 20u", "ibd vdd ib_div2 dc 20u", "ibo vdd ib_out dc 20u"]
-    vp = [VCM + vd / 2 for vd in vds]
-    vn = [VCM - vd / 2 for vd in vds]
-    lines += [f"vpsrc vp_s 0 {_pwl(vp, ends)}", f"vnsrc vn_s 0 {_pwl(vn, ends)}",
-              f"rps vp_s vp {R_SRC}", f"rns vn_s vn {R_SRC}",
-              f"cps vp 0 {C_NODE}", f"cns vn 0 {C_NODE}"]
+    if fallback:
+        vp, vn = list(vds), [0.0] * len(vds)
+    else:
+        vp = [vcm + vd / 2 for vd in vds]
+        vn = [vcm - vd / 2 for vd in vds]
+    if "filter" in have:
+        flt, c1p, c1n = filter_lines(netlist)
+        if "bias" not in have and bias is None:
+            raise BenchError("no bias cell: the filter's switches have no ladder taps")
+        lines += flt + [f"vpsrc {c1p} 0 {_pwl(vp, ends)}", f"vnsrc {c1n} 0 {_pwl(vn, ends)}",
+                        "vpre preset 0 dc 0", f"vfbk fallback 0 dc {'{vdd}' if fallback else 0}"]
+        if T_AID > 0:
+            lines += aid_lines(vp, vn, ends)
+    else:
+        raise BenchError("the netlist has no filter cell: the sweep drives the control pair through it")
     for k, bit in enumerate(bits):
         lines += [f"vb{k} bl{k} 0 dc {{{bit}*vdd}}", f"rbb{k} bl{k} b{k} 1k"]
-    lines += ["ven enl 0 dc {vdd}", "ren enl en 1k",
+    lines += [f"ven enl 0 dc {'0' if fallback else '{vdd}'}", "ren enl en 1k",
               "xctl vn ct en ib_ctl vddo 0 ctlbuf",
               "xvco tank_p tank_n ct ib_vco vddo 0 vco",
               "xcoil tank_p tank_n ct 0 coil",
@@ -199,7 +302,8 @@ def deck(header, netlist, band, vds, temp, prefix, tstop=None, full_loads=False,
     if op:
         if "bias" not in have or bias is not None:
             raise BenchError("the bias currents' operating point needs the bias cell")
-        lines += ["op"] + [f"print i(vm{k})" for k in range(len(BIAS_OUT))] + [".endc", ".end", ""]
+        lines += ["op"] + [f"print i(vm{k})" for k in range(len(BIAS_OUT))]
+        lines += [f"print v({node})" for node in LADDER] + [".endc", ".end", ""]
         return "\n".join(lines), notes
     lines += ["set wr_singlescale", "set wr_vecnames",
               "save v(tank_p) v(tank_n) v(ct) i(vddo)",
@@ -235,8 +339,9 @@ _BIAS_LOCK = threading.Lock()
 
 
 def bias_currents(header, netlist, workdir, temp):
-    """{output: A}: the bias cell's output currents into the group (operating point, this
-    corner and temperature), for the sweeps' DC sources; one .op run, kept for the process."""
+    """{output: A, tap: V}: the bias cell's output currents into the group and the ladder's taps
+    on the filter's switches (operating point, this corner and temperature), for the sweeps' DC
+    sources; one .op run, kept for the process."""
     key = (str(header), str(netlist), int(round(temp)))
     with _BIAS_LOCK:
         if key in _BIAS:
@@ -246,27 +351,35 @@ def bias_currents(header, netlist, workdir, temp):
         log = _run(pathlib.Path(workdir), tag, text)
         got = {}
         for k, node in enumerate(BIAS_OUT):
-            mt = re.search(rf"(?mi)^i\(vm{k}\)\s*=\s*(\S+)\s*$", log)
-            if not mt:
-                raise BenchError(f"{tag}: no current printed for the bias output {node}")
-            try:
-                got[node] = float(mt[1])
-            except ValueError:
-                raise BenchError(f"{tag}: bias output {node}: not a number: {mt[1]!r}") from None
+            got[node] = _printed(log, f"i(vm{k})", tag, node)
             if not 1e-6 < got[node] < 1e-4:
                 raise BenchError(f"{tag}: bias output {node} carries {got[node]:.3e} A, not a bias current")
+        for node in LADDER:
+            got[node] = _printed(log, f"v({node})", tag, node)
+            if not 0.0 < got[node] < 2.0:
+                raise BenchError(f"{tag}: the ladder's tap {node} reads {got[node]:.4g} V")
         _BIAS[key] = got
         return got
 
 
-def sweep_full(header, netlist, workdir, band, vds, temp):
+def _printed(log, what, tag, node):
+    mt = re.search(rf"(?mi)^{re.escape(what)}\s*=\s*(\S+)\s*$", log)
+    if not mt:
+        raise BenchError(f"{tag}: no value printed for {node}")
+    try:
+        return float(mt[1])
+    except ValueError:
+        raise BenchError(f"{tag}: {node}: not a number: {mt[1]!r}") from None
+
+
+def sweep_full(header, netlist, workdir, band, vds, temp, vcm=None):
     """[(vd, f_hz, amp_diff_v, ct_v, i_osc_a)] for one band at one temperature."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     tag = f"osc_b{band}_t{int(round(temp))}".replace("-", "m")
     order = sorted(vds, reverse=True)      # from the lowest vn up: the core's headroom shrinks step by step
     bias = bias_currents(header, netlist, workdir, temp) if "bias" in _subckts(netlist) else None
-    text, _ = deck(header, netlist, band, order, temp, tag, bias=bias)
+    text, _ = deck(header, netlist, band, order, temp, tag, bias=bias, vcm=vcm)
     (workdir / f"{tag}_all.txt").unlink(missing_ok=True)
     _run(workdir, tag, text)
     data = m.read_wrdata(workdir / f"{tag}_all.txt", ["dif", "vct", "iosc"])
@@ -274,16 +387,16 @@ def sweep_full(header, netlist, workdir, band, vds, temp):
     return [(vd,) + got[vd] for vd in vds]
 
 
-def sweep(header, netlist, workdir, band, vds, temp):
+def sweep(header, netlist, workdir, band, vds, temp, vcm=None):
     """[(vd, f_hz)] for one band at one temperature (for the loop bench and the model)."""
-    return [(r[0], r[1]) for r in sweep_full(header, netlist, workdir, band, vds, temp)]
+    return [(r[0], r[1]) for r in sweep_full(header, netlist, workdir, band, vds, temp, vcm)]
 
 
-def settle_check(header, netlist, workdir, temp):
+def settle_check(header, netlist, workdir, temp, vcm=None):
     """Frequency of a T_REF run of the whole group (div15 included) at the CHECK point."""
     band, vd = CHECK
     tag = f"osc_ref_b{band}_t{int(round(temp))}".replace("-", "m")
-    text, _ = deck(header, netlist, band, [vd], temp, tag, tstop=T_REF, full_loads=True)
+    text, _ = deck(header, netlist, band, [vd], temp, tag, tstop=T_REF, full_loads=True, vcm=vcm)
     (pathlib.Path(workdir) / f"{tag}_all.txt").unlink(missing_ok=True)
     _run(workdir, tag, text)
     return _measure(pathlib.Path(workdir) / f"{tag}_all.txt")[0]
@@ -302,15 +415,23 @@ def local_gains(rows, lo, hi):
     return [-(f1 - f0) / (v1 - v0) for (v0, f0), (v1, f1) in zip(pts, pts[1:])]
 
 
-def figures(table, temp_corner):
-    """table[(temp, band)] = rows of sweep_full. Returns a dict of figures."""
+def figures(table, temp_corner, thresholds=None):
+    """table[(temp, band)] = rows of sweep_full; thresholds {temp: (lo, hi)}, the span between
+    the thresholds at each temperature (default THR_LO, THR_HI at every one), each a point of
+    that temperature's rows. Returns a dict of figures."""
     fig = {}
     spans, overlaps, kv = {}, {}, {}
     sign, sign_full = -1, -1
     ratios, local = [], []
     for temp in sorted({t for t, _ in table}):
-        hi = [_f_at(table[(temp, b)], THR_LO) for b in range(8)]     # band top: vd at the low threshold
-        lo = [_f_at(table[(temp, b)], THR_HI) for b in range(8)]
+        if thresholds is None:
+            t_lo, t_hi = THR_LO, THR_HI
+        elif temp in thresholds:
+            t_lo, t_hi = thresholds[temp]
+        else:
+            raise BenchError(f"no thresholds at {temp} C")
+        hi = [_f_at(table[(temp, b)], t_lo) for b in range(8)]     # band top: vd at the low threshold
+        lo = [_f_at(table[(temp, b)], t_hi) for b in range(8)]
         centre = [(h + l) / 2 for h, l in zip(hi, lo)]
         steps = [centre[b] - centre[b + 1] for b in range(7)]
         if min(steps) <= 0:
@@ -321,11 +442,11 @@ def figures(table, temp_corner):
             near = [steps[k] for k in (b - 1, b) if 0 <= k < 7]
             sp.append((hi[b] - lo[b]) / np.mean(near))
         spans[temp] = min(sp)
-        kv[temp] = [(hi[b] - lo[b]) / (THR_HI - THR_LO) for b in range(8)]
+        kv[temp] = [(hi[b] - lo[b]) / (t_hi - t_lo) for b in range(8)]
         for b in range(8):
             rows = table[(temp, b)]
-            inner = local_gains(rows, THR_LO, THR_HI)
-            full = local_gains(rows, min(VDS), max(VDS))
+            inner = local_gains(rows, t_lo, t_hi)
+            full = local_gains(rows, FULL_LO, FULL_HI)
             if min(inner) <= 0:
                 sign = 1
             if min(full) <= 0:
@@ -333,7 +454,7 @@ def figures(table, temp_corner):
             ratios.append(min(full) / kv[temp][b])
             local += inner
         if temp == temp_corner:
-            inrange = [r[1] for b in range(8) for r in table[(temp, b)] if THR_LO - 1e-9 <= r[0] <= THR_HI + 1e-9]
+            inrange = [r[1] for b in range(8) for r in table[(temp, b)] if t_lo - 1e-9 <= r[0] <= t_hi + 1e-9]
             fig["f_low_ghz"] = min(inrange) / 1e9
             fig["f_high_ghz"] = max(inrange) / 1e9
             fig["overlap_min"] = overlaps[temp]
@@ -373,24 +494,26 @@ def sweep_temps(temp_corner):
     return sorted(set(TEMPS) | {int(round(temp_corner))})
 
 
-def sweep_all(header, netlist, workdir, temps, temp_check, jobs=JOBS):
-    """Every band at each of temps (sweep_full on VDS) and the settling check at temp_check,
-    on `jobs` ngspice runs at once. Returns (table[(temp, band)] = rows, f_ref_hz)."""
+def sweep_all(header, netlist, workdir, temps, temp_check, jobs=JOBS, grids=None, vcm=None):
+    """Every band at each of temps (sweep_full on grids[temp], default VDS) and the settling
+    check at temp_check, on `jobs` ngspice runs at once, at common mode vcm (default VCM).
+    Returns (table[(temp, band)] = rows, f_ref_hz)."""
+    grids = grids or {}
     table = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(jobs, 2))) as pool:
-        ref = pool.submit(settle_check, header, netlist, workdir, temp_check)
-        fut = {pool.submit(sweep_full, header, netlist, workdir, b, VDS, temp): (temp, b)
+        ref = pool.submit(settle_check, header, netlist, workdir, temp_check, vcm)
+        fut = {pool.submit(sweep_full, header, netlist, workdir, b, grids.get(temp, VDS), temp, vcm): (temp, b)
                for temp in temps for b in range(8)}
         for f in concurrent.futures.as_completed(fut):
             table[fut[f]] = f.result()
         return table, ref.result()
 
 
-def bench_figures(table, temp_corner, f_ref, vdd):
+def bench_figures(table, temp_corner, f_ref, vdd, thresholds=None):
     """figures() and the settling check's and the centre point's figures (CHECK: band 3,
     vd 0.40 V, corner temperature): settle_err_mhz, f_ref_ghz, osc_power_mw (the group and
     its 40 uA of bias), amp_diff_v, ct_v, i_osc_ma."""
-    fig = figures(table, temp_corner)
+    fig = figures(table, temp_corner, thresholds)
     mid = [r for r in table[(temp_corner, CHECK[0])] if abs(r[0] - CHECK[1]) < 1e-9]
     if len(mid) != 1:
         raise BenchError(f"the table has no point at band {CHECK[0]}, vd {CHECK[1]} V, {temp_corner} C")
@@ -418,7 +541,7 @@ def write_table(table, path):
         w.writerow(TABLE_COLUMNS)
         for (temp, b) in sorted(table):
             for vd, f, amp, ct, i in table[(temp, b)]:
-                w.writerow([temp, b, f"{vd:.3f}", f"{f / 1e9:.5f}", f"{amp:.4f}", f"{ct:.4f}", f"{i * 1e3:.4f}"])
+                w.writerow([temp, b, f"{vd:.4f}", f"{f / 1e9:.5f}", f"{amp:.4f}", f"{ct:.4f}", f"{i * 1e3:.4f}"])
 
 
 def read_table(path):
@@ -441,7 +564,7 @@ def read_table(path):
     return table
 
 
-def plot(table, temp_corner, path, corner):
+def plot(table, temp_corner, path, corner, thresholds=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -453,7 +576,7 @@ def plot(table, temp_corner, path, corner):
             ax.plot([r[0] for r in rows], [r[1] / 1e9 for r in rows], styles.get(temp, "-"),
                     color=f"C{b}", lw=1.5 if temp == temp_corner else 0.8,
                     label=f"b={b}" if temp == temp_corner else None)
-    for v in (THR_LO, THR_HI):
+    for v in (thresholds or {}).get(temp_corner, (THR_LO, THR_HI)):
         ax.axvline(v, color="k", lw=0.6)
     for f in (5.85, 6.15):
         ax.axhline(f, color="grey", lw=0.6)
@@ -497,19 +620,23 @@ def main():
         return 2
     temp_corner = int(round(temp_corner))
     temps = [int(t) for t in a.temps.split(",")] if a.temps else sweep_temps(temp_corner)
-    _, notes = deck(header, netlist, 0, VDS, temp_corner, "probe")
-    for n in notes:
-        print(f"note: stand-in, {n}")
+    from model import characterise as ch          # the comparators' run (imported late: it imports this file)
     try:
-        table, f_ref = sweep_all(header, netlist, work, temps, temp_corner)
+        by_temp, _ = ch.measure_thresholds(header, netlist, work, vdd, sorted(set(temps) | {temp_corner}), JOBS)
+        grids, vcm = ch.sweep_plan(by_temp, temp_corner)
+        thr = {t: (lv["vd_lo_v"], lv["vd_hi_v"]) for t, lv in by_temp.items()}
+        _, notes = deck(header, netlist, 0, grids[temp_corner], temp_corner, "probe", vcm=vcm)
+        for n in notes:
+            print(f"note: stand-in, {n}")
+        table, f_ref = sweep_all(header, netlist, work, temps, temp_corner, JOBS, grids, vcm)
         write_table(table, work / "osc_table.csv")
-        fig = bench_figures(table, temp_corner, f_ref, vdd)
-    except (BenchError, m.MeasureError) as e:
+        fig = bench_figures(table, temp_corner, f_ref, vdd, thr)
+    except (BenchError, ch.BenchError, m.MeasureError) as e:
         print(f"note: bench failed: {e}", file=sys.stderr)
         return 1
     print_figures(fig)
     if a.plot:
-        plot(table, temp_corner, a.plot, os.environ.get("SIGNOFF_CORNER", ""))
+        plot(table, temp_corner, a.plot, os.environ.get("SIGNOFF_CORNER", ""), thr)
     cpu.report()
     return 0
 

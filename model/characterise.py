@@ -10,18 +10,22 @@ gives (or tools/devsim's, for the command line). The blocks are wired by the lev
 lines (levels/tias_analog.spice, inlined at the top of each deck, so its internal nodes can
 be driven and probed); no value of a circuit is typed here. Runs:
 
-  tuning      benches/osc.py's sweep_all(): each band's f(vd) at -40, 27, 125 C, vcm 0.50 V,
-              on the osc grid VD_GRID (the oscillator group with its real loads), and the
-              settling check (a 60 ns run of the whole group, band 3, vd 0.40 V): the model
-              bench's one oscillator sweep a corner, from which it also prints the osc figures
-  fallback    the same deck with ctlbuf off and vn at vss: f against vp in the lock bands
-              at the corner's temperature (the fallback tuning)
-  cm          the same deck at vcm 0.50 -/+ CM_STEP in the 6 GHz band: the common-mode gain
+  tuning      benches/osc.py's sweep_all(): each band's f(vd) at -40, 27, 125 C (the
+              oscillator group with its real loads, the control pair through the filter cell),
+              each temperature on its own grid around tunelim's trip points measured there
+              (sweep_plan), at vcm the centre of cmwin's trip points at the corner's
+              temperature, and the settling check (a 60 ns run of the whole group, band 3,
+              vd 0.40 V): the model bench's one oscillator sweep a corner, from which it also
+              prints the osc figures
+  fallback    the same deck with ctlbuf off and the filter's fallback switch on (vn at vss):
+              f against vp in the lock bands at the corner's temperature (the fallback tuning)
+  cm          the same deck at that vcm -/+ CM_STEP in the 6 GHz band: the common-mode gain
   dc          bias and pump (its en, trim and fallback pins driven), vp and vn held by
               sources: each side's up and dn current over vd (vcm 0.50), in fallback (vn at
               vss) over vp, the window's I_off, the trim step; the filter's fallback switch
               (its conductance); the ladder's thresholds, window levels and presets
-  comp        tunelim and cmwin with vd and vcm ramped up and down: trip points, hysteresis
+  comp        tunelim and cmwin with vd and vcm ramped up and down, at -40, 27 and 125 C
+              (the corner's supply): trip points, hysteresis, and the ladder's taps (.op)
   pfd         the level's refbuf, PFD and div15 with their loads (the real pump on the PFD's
               outputs), the phase swept over the whole reference period (50 ps a cycle within
               +-0.6 ns, 250 ps outside): the reset overlap (t_overlap), the lock sampler's ph_ok
@@ -36,7 +40,8 @@ be driven and probed); no value of a circuit is typed here. Runs:
 
 Keys of the parameter set:
   corner, vdd, temp_c, n_div, about, runs (what made each key, and CPU seconds)
-  tuning: temps_c, vd_v, vcm_v, f_hz{temp: [8 bands][points]} (a band not measured: null);
+  tuning: temps_c, vd_v (a list, or {temp: list} where each temperature has its grid), vcm_v,
+          f_hz{temp: [8 bands][points]} (a band not measured: null);
           from measure() also amp_diff_v, ct_v, i_osc_a (same shape: each point's swing,
           centre tap, group current) and settle_check{band, vd_v, temp_c, f_hz, run}
   tuning_fallback: temp_c, vp_v, f_hz{band: [points]}
@@ -49,7 +54,9 @@ Keys of the parameter set:
   network: r_p, c1_p, c2_p, r_ct, c_f, r_n, c1_n, c2_n (ohm, F), f_ctl_hz, q_ctl, g_fallback (S),
            fit_err_db, fit_err_deg, ac{f_hz, zpp, hwp, znn, hcn: [re, im] lists}
   levels: vd_hi_v, vd_lo_v, hyst_v, vcm_hi_v, vcm_lo_v, vps_v, vns_v, vpf_v (the fallback
-          preset's level, where the filter has that port), ladder (the taps at DC)
+          preset's level, where the filter has that port), ladder (the taps at DC), at the
+          corner's temperature; by_temp{temp: vd_hi_v, vd_lo_v, hyst_v, vcm_hi_v, vcm_lo_v,
+          ladder} at -40, 27 and 125 C
 """
 
 import argparse
@@ -70,7 +77,7 @@ if str(ROOT) not in sys.path:
 sys.path.append(str(ROOT / "benches"))
 import osc  # noqa: E402  (benches/osc.py: the oscillator bench's sweep)
 from tias import measure as m  # noqa: E402
-from model.params import N_DIV, save, _tkey  # noqa: E402
+from model.params import N_DIV, ParamError, save, vd_grid, _tkey  # noqa: E402
 
 VD_GRID = list(osc.VDS)                             # the oscillator sweep's grid (benches/osc.py)
 VD_GRID_SHORT = [0.12, 0.19, 0.30, 0.45, 0.61, 0.66]    # the short benches': thresholds and the span's ends
@@ -244,33 +251,14 @@ def _vdd():
 
 def _osc_run(header, netlist, workdir, band, vds, temp, tag, vcm, fallback=False):
     """Frequencies from benches/osc.py's deck (its stepped run) at vcm; with fallback the
-    control buffer is off (centre tap at vss) and vn is held at vss, vp = vd."""
+    control buffer is off and the filter's fallback switch holds vn at vss, vp = vd."""
     bias = osc.bias_currents(header, netlist, workdir, temp) if "bias" in osc._subckts(netlist) else None
-    steps = [2 * v for v in vds] if fallback else list(vds)
-    with _VCM_LOCK:
-        saved = osc.VCM
-        osc.VCM = 0.0 if fallback else vcm
-        try:
-            text, _ = osc.deck(header, netlist, band, steps, temp, tag, bias=bias)
-        finally:
-            osc.VCM = saved
-    if fallback:
-        swaps = (("ven enl 0 dc {vdd}", "ven enl 0 dc 0"),)
-        lines = text.split("\n")
-        vn = [k for k, ln in enumerate(lines) if ln.startswith("vnsrc vn_s 0 ")]
-        if len(vn) != 1:
-            raise BenchError("benches/osc.py's deck no longer drives vn as 'vnsrc vn_s 0 ...'")
-        lines[vn[0]] = "vnsrc vn_s 0 dc 0"
-        text = "\n".join(lines)
-        for a, b in swaps:
-            if a not in text:
-                raise BenchError(f"benches/osc.py's deck no longer holds {a!r}")
-            text = text.replace(a, b)
+    text, _ = osc.deck(header, netlist, band, list(vds), temp, tag, bias=bias, vcm=vcm, fallback=fallback)
     workdir = pathlib.Path(workdir)
     (workdir / f"{tag}_all.txt").unlink(missing_ok=True)
     osc._run(workdir, tag, text)
     data = m.read_wrdata(workdir / f"{tag}_all.txt", ["dif", "vct", "iosc"])
-    return [float(osc._window(data, t_end)[0]) for t_end in osc.point_ends(steps)]
+    return [float(osc._window(data, t_end)[0]) for t_end in osc.point_ends(list(vds))]
 
 
 def measure_fallback_tuning(header, netlist, workdir, band, temp):
@@ -279,12 +267,12 @@ def measure_fallback_tuning(header, netlist, workdir, band, temp):
     return _osc_run(header, netlist, workdir, band, VP_FALLBACK, temp, tag, 0.0, fallback=True)
 
 
-def measure_cm_gain(header, netlist, workdir, band, temp, vd=0.40):
-    """df/dvcm at vd: two runs at vcm 0.50 -/+ CM_STEP."""
+def measure_cm_gain(header, netlist, workdir, band, temp, vd=0.40, vcm=0.50):
+    """df/dvcm at vd: two runs at vcm -/+ CM_STEP."""
     f = []
-    for k, vcm in enumerate((0.50 - CM_STEP, 0.50 + CM_STEP)):
+    for k, v in enumerate((vcm - CM_STEP, vcm + CM_STEP)):
         tag = f"mcm_b{band}_{k}_t{int(round(temp))}".replace("-", "m")
-        f += _osc_run(header, netlist, workdir, band, [vd], temp, tag, vcm)
+        f += _osc_run(header, netlist, workdir, band, [vd], temp, tag, v)
     return (f[1] - f[0]) / (2 * CM_STEP)
 
 
@@ -300,32 +288,38 @@ def measure_tuning(header, netlist, workdir, jobs, temps=TEMPS, bands=range(8), 
     return {"temps_c": [float(t) for t in temps], "vd_v": vds, "vcm_v": osc.VCM, "f_hz": f_hz}
 
 
-def measure_tuning_full(header, netlist, workdir, temp_corner, jobs):
+def measure_tuning_full(header, netlist, workdir, temp_corner, jobs, grids=None, vcm=None):
     """The oscillator sweep of the model bench: benches/osc.py's sweep_all, every band at
-    -40, 27, 125 C (and the corner's temperature) on VD_GRID, and its settling check at the
-    corner's temperature. The table keeps each point's swing, centre tap and supply current
-    beside f, so that the osc figures come from it (osc_table)."""
+    -40, 27, 125 C (and the corner's temperature) on grids[temp] (default VD_GRID), at common
+    mode vcm, and its settling check at the corner's temperature. The table keeps each point's
+    swing, centre tap and supply current beside f, so that the osc figures come from it
+    (osc_table). vd_v: one list, or {temp: list} where the grids differ."""
     temps = osc.sweep_temps(temp_corner)
-    table, f_ref = osc.sweep_all(header, netlist, workdir, temps, int(round(temp_corner)), jobs)
-    out = {"temps_c": [float(t) for t in temps], "vd_v": list(VD_GRID), "vcm_v": osc.VCM}
+    grids = {t: list((grids or {}).get(t, VD_GRID)) for t in temps}
+    vcm = osc.VCM if vcm is None else vcm
+    table, f_ref = osc.sweep_all(header, netlist, workdir, temps, int(round(temp_corner)), jobs, grids, vcm)
+    same = all(g == grids[temps[0]] for g in grids.values())
+    out = {"temps_c": [float(t) for t in temps],
+           "vd_v": grids[temps[0]] if same else {_tkey(t): grids[t] for t in temps}, "vcm_v": vcm}
     for key, col in (("f_hz", 1), ("amp_diff_v", 2), ("ct_v", 3), ("i_osc_a", 4)):
         out[key] = {_tkey(t): [[float(r[col]) for r in table[(t, b)]] for b in range(8)] for t in temps}
     band, vd = osc.CHECK
     out["settle_check"] = {"band": band, "vd_v": vd, "temp_c": float(int(round(temp_corner))), "f_hz": float(f_ref),
                            "run": f"{osc.T_REF * 1e9:.0f} ns of the whole group (div15 and the bias cell in it)"}
     return out
-
-
 def osc_table(tuning):
     """table[(temp, band)] = [(vd, f_hz, amp_diff_v, ct_v, i_osc_a)] from a full tuning set
     (measure_tuning_full), the form benches/osc.py's figures read. BenchError when a column
     is missing or its lengths disagree."""
-    vd = tuning.get("vd_v")
     need = ("f_hz", "amp_diff_v", "ct_v", "i_osc_a")
-    if not vd or any(k not in tuning for k in need):
+    if not tuning.get("vd_v") or any(k not in tuning for k in need):
         raise BenchError(f"the tuning set lacks {[k for k in need if k not in tuning] or 'vd_v'}: not a full sweep")
     table = {}
     for temp in tuning["temps_c"]:
+        try:
+            vd = vd_grid(tuning, temp)
+        except ParamError as e:
+            raise BenchError(str(e)) from None
         cols = [tuning[k].get(_tkey(temp)) for k in need]
         if any(c is None or len(c) != 8 for c in cols):
             raise BenchError(f"the tuning set has no 8 bands at {temp} C")
@@ -337,11 +331,13 @@ def osc_table(tuning):
     return table
 
 
-def lock_bands(tuning, temp):
-    """Bands a search lands in for 196, 200, 204 MHz at temp (the nearest centre)."""
+def lock_bands(tuning, temp, lo, hi):
+    """Bands a search lands in for 196, 200, 204 MHz at temp (the nearest centre between the
+    thresholds lo and hi, points of the grid at temp)."""
     rows = tuning["f_hz"][f"{float(temp):g}"]
-    vd = tuning["vd_v"]
-    i_lo, i_hi = vd.index(0.19), vd.index(0.61)
+    vd = vd_grid(tuning, temp)
+    i_lo = min(range(len(vd)), key=lambda k: abs(vd[k] - lo))
+    i_hi = min(range(len(vd)), key=lambda k: abs(vd[k] - hi))
     out = set()
     for f_ref in (196e6, 200e6, 204e6):
         target = N_DIV * f_ref
@@ -459,10 +455,17 @@ def measure_dc(header, netlist, workdir, vdd):
 
 # ---------------------------------------------------------------- comparators: trips and hysteresis
 
-def comp_deck(header, netlist, vdd):
+LADDER_TAPS = ("thh_p", "thh_n", "thl_p", "thl_n", "vwl", "vwh", "vps", "vns")
+
+
+def comp_deck(header, netlist, vdd, temp=None, out="m_comp.txt"):
+    """tunelim and cmwin as the level wires them, vd and vcm ramped; at temp (default: the
+    header's). The operating point first echoes the ladder's taps."""
     t_ramp = 5e-6
-    lines = [head(header, netlist, "model characterisation: tunelim and cmwin trip points"),
-             "vdd vdd 0 dc {vdd}", "vvss vss 0 dc 0"]
+    lines = [head(header, netlist, "model characterisation: tunelim and cmwin trip points")]
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    lines += ["vdd vdd 0 dc {vdd}", "vvss vss 0 dc 0"]
     lines += level_lines(netlist, keep={"xbias", "xlim", "xcmw", "xmode"})
     # vd ramps 0.05 -> 0.75 -> 0.05 V at vcm 0.50, then vcm 0.40 -> 0.60 -> 0.40 at vd 0.40
     t = [0, t_ramp, 2 * t_ramp, 3 * t_ramp, 4 * t_ramp]
@@ -479,18 +482,27 @@ def comp_deck(header, netlist, vdd):
               "vup up 0 dc 0", "vdn dn 0 dc 0"]
     for n in ("lim_hi", "lim_lo", "cm_hi", "cm_lo", "cm_up", "cm_dn"):
         lines.append(f"c_{n} {n} 0 2f")
-    lines += [".options method=trap rshunt=1e10", ".control", "set noaskquit",
-              f"tran 2n {6 * t_ramp:.4g} 0 2n", "set wr_singlescale", "set wr_vecnames",
-              "wrdata m_comp.txt v(vp)-v(vn) (v(vp)+v(vn))/2 v(lim_hi) v(lim_lo) v(cm_hi) v(cm_lo)",
+    lines += [".options method=trap rshunt=1e10", ".control", "set noaskquit", "op"]
+    for n in LADDER_TAPS:
+        lines += [f"let q = v({n})", f"echo \"LAD {n} = $&q\""]
+    lines += [f"tran 2n {6 * t_ramp:.4g} 0 2n", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {out} v(vp)-v(vn) (v(vp)+v(vn))/2 v(lim_hi) v(lim_lo) v(cm_hi) v(cm_lo)",
               ".endc", ".end", ""]
     return "\n".join(lines), t_ramp
 
 
-def measure_comp(header, netlist, workdir, vdd):
-    text, t_ramp = comp_deck(header, netlist, vdd)
-    _, cpu = run(workdir, "m_comp", text)
+def measure_comp(header, netlist, workdir, vdd, temp=None):
+    """Trip points of tunelim (vd_hi_v rising, vd_lo_v falling, hyst_v) and cmwin (vcm_hi_v,
+    vcm_lo_v), and the ladder's taps at DC (ladder: {tap: V}), at temp (default: the
+    header's); (dict, CPU s)."""
+    tag = "m_comp" if temp is None else f"m_comp_t{temp:g}".replace("-", "m")
+    text, t_ramp = comp_deck(header, netlist, vdd, temp, f"{tag}.txt")
+    log, cpu = run(workdir, tag, text)
+    taps = tagged(log, "LAD")
+    if sorted(taps) != sorted(LADDER_TAPS):
+        raise BenchError(f"{tag}: the ladder's taps {sorted(taps)}, not {sorted(LADDER_TAPS)}")
     names = ["v(vp)-v(vn)", "(v(vp)+v(vn))/2", "v(lim_hi)", "v(lim_lo)", "v(cm_hi)", "v(cm_lo)"]
-    d = m.read_wrdata(pathlib.Path(workdir) / "m_comp.txt", names)
+    d = m.read_wrdata(pathlib.Path(workdir) / f"{tag}.txt", names)
     t = d["time"]
 
     def trip(sig, x, t0, t1, rising):
@@ -507,8 +519,28 @@ def measure_comp(header, netlist, workdir, vdd):
     lo_up = trip("v(lim_lo)", vd_, 0, t_ramp, False)
     cmh = trip("v(cm_hi)", vc_, 4 * t_ramp, 5 * t_ramp, True)
     cml = trip("v(cm_lo)", vc_, 5 * t_ramp, 6 * t_ramp, True)
+    if not lo_dn < hi_up or not cml < cmh:
+        raise BenchError(f"{tag}: thresholds {lo_dn:.4f} / {hi_up:.4f} V, window {cml:.4f} / {cmh:.4f} V out of order")
     return {"vd_hi_v": hi_up, "vd_lo_v": lo_dn, "hyst_v": ((hi_up - hi_dn) + (lo_up - lo_dn)) / 2,
-            "vcm_hi_v": cmh, "vcm_lo_v": cml}, cpu
+            "vcm_hi_v": cmh, "vcm_lo_v": cml, "ladder": taps}, cpu
+
+
+def measure_thresholds(header, netlist, workdir, vdd, temps=TEMPS, jobs=1):
+    """measure_comp at each of temps (the corner's supply): ({temp: levels}, CPU s)."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        fut = {t: pool.submit(measure_comp, header, netlist, workdir, vdd, float(t)) for t in temps}
+        got = {t: f.result() for t, f in fut.items()}
+    return {t: g[0] for t, g in got.items()}, sum(g[1] for g in got.values())
+
+
+def sweep_plan(by_temp, temp_corner):
+    """The sweep's grid at each temperature (benches/osc.py's grid around tunelim's trip points
+    there) and its common mode (the centre of cmwin's trip points at the corner's temperature)."""
+    grids = {int(round(t)): osc.grid(lv["vd_lo_v"], lv["vd_hi_v"]) for t, lv in by_temp.items()}
+    lv = by_temp[min(by_temp, key=lambda t: abs(t - temp_corner))]
+    if abs(min(by_temp, key=lambda t: abs(t - temp_corner)) - temp_corner) > 0.5:
+        raise BenchError(f"no comparator run at the corner's temperature {temp_corner} C")
+    return grids, round(0.5 * (lv["vcm_hi_v"] + lv["vcm_lo_v"]), 4)
 
 
 # ---------------------------------------------------------------- pfd: overlap and lock sampler
@@ -805,18 +837,22 @@ def measure(header, netlist, workdir, corner_name, jobs=1):
         raise BenchError("SIGNOFF_VDD and SIGNOFF_TEMP must be set (sign-off sets them; tools/devsim --prepare prints them)")
     cpu = {}
     # the short runs first, so that a failure shows before the long sweep
+    # (the comparators at each temperature before the sweep: its grid and common mode come from them)
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         f_dc = pool.submit(measure_dc, header, netlist, workdir, vdd)
-        f_comp = pool.submit(measure_comp, header, netlist, workdir, vdd)
+        f_comp = {t: pool.submit(measure_comp, header, netlist, workdir, vdd, float(t)) for t in osc.sweep_temps(temp)}
         f_pfd = pool.submit(measure_pfd, header, netlist, workdir, vdd)
         pump, g_fb, ladder, cpu["dc"] = f_dc.result()
-        comp, cpu["comp"] = f_comp.result()
+        by_temp = {t: f.result()[0] for t, f in f_comp.items()}
+        cpu["comp"] = sum(f.result()[1] for f in f_comp.values())
         pfd, cpu["pfd"] = f_pfd.result()
+    grids, vcm = sweep_plan(by_temp, temp)
+    comp = by_temp[int(round(temp))]
     t0 = os.times()
-    tuning = measure_tuning_full(header, netlist, workdir, temp, jobs)
+    tuning = measure_tuning_full(header, netlist, workdir, temp, jobs, grids, vcm)
     t1 = os.times()
     cpu["tuning"] = (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
-    bands = lock_bands(tuning, temp)
+    bands = lock_bands(tuning, temp, comp["vd_lo_v"], comp["vd_hi_v"])
     mid = bands[len(bands) // 2]
     p = {"about": f"Tias model parameters at corner {corner_name}, measured by model.characterise.measure "
                   "from transistor block simulations (schematic)",
@@ -827,7 +863,7 @@ def measure(header, netlist, workdir, corner_name, jobs=1):
         # fallback runs higher in frequency at a given vd: its lock bands reach one code higher
         fb_bands = sorted(set(bands) | {min(7, max(bands) + 1)})
         fb_fut = {b: pool.submit(measure_fallback_tuning, header, netlist, workdir, b, temp) for b in fb_bands}
-        cm_fut = pool.submit(measure_cm_gain, header, netlist, workdir, mid, temp)
+        cm_fut = pool.submit(measure_cm_gain, header, netlist, workdir, mid, temp, 0.40, vcm)
         net, cpu["network"] = f_ac.result()
         fb_rows = {str(b): fu.result() for b, fu in fb_fut.items()}
         cm_gain = cm_fut.result()
@@ -840,19 +876,23 @@ def measure(header, netlist, workdir, corner_name, jobs=1):
     p["pump"] = pump
     p["pfd"] = pfd
     p["network"] = net
-    levels = dict(comp)
+    levels = {k: v for k, v in comp.items() if k != "ladder"}
     levels["vps_v"], levels["vns_v"] = ladder["vps_v"], ladder["vns_v"]
     if "vpf_v" in ladder:
         levels["vpf_v"] = ladder["vpf_v"]
     levels["ladder"] = ladder
+    levels["by_temp"] = {_tkey(t): lv for t, lv in sorted(by_temp.items())}
     p["levels"] = levels
-    p["runs"] = {"tuning": "benches/osc.py sweep_all(): every band at -40, 27, 125 C on the osc grid, "
-                           "and the settling check (band 3, vd 0.40 V, corner temperature)",
-                 "tuning_fallback": "osc deck, ctlbuf off, vn at vss, lock bands, corner temperature",
-                 "cm_gain_hz_per_v": f"osc deck, band {mid}, vd 0.40 V, vcm 0.48 and 0.52 V",
+    p["runs"] = {"tuning": "benches/osc.py sweep_all(): every band at -40, 27, 125 C, each temperature's grid "
+                           "around tunelim's trip points there (m_comp_t*), vcm the centre of cmwin's trip points "
+                           f"at the corner's temperature ({vcm:.4f} V), and the settling check (band 3, vd 0.40 V, "
+                           "corner temperature)",
+                 "tuning_fallback": "osc deck, ctlbuf off, the filter's fallback switch on, lock bands, corner temperature",
+                 "cm_gain_hz_per_v": f"osc deck, band {mid}, vd 0.40 V, vcm {vcm - CM_STEP:.3f} and {vcm + CM_STEP:.3f} V",
                  "pump": "m_dc: bias + pump, .op with vp, vn held", "pfd": "m_pfd_probe, m_pfd: refbuf, PFD, div15 + pump, phase swept over the period",
                  "network": "m_ac: the level's control network, .ac, fitted",
-                 "levels": "m_comp: tunelim and cmwin, vd and vcm ramped (trip points); m_dc: ladder",
+                 "levels": "m_comp_t*: tunelim and cmwin, vd and vcm ramped (trip points), the ladder's taps "
+                           "(.op), at -40, 27, 125 C (by_temp; the corner's temperature's at the top); m_dc: ladder",
                  "cpu_s": cpu}
     return p
 

@@ -25,7 +25,7 @@ import math
 
 import numpy as np
 
-from model.params import Tuning, interp, lock_point
+from model.params import Tuning, interp, lock_point, span_at
 from model.plant import CT, N_STATES, W, network_matrices
 
 F_GRID = np.logspace(3, math.log10(5e8), 3000)        # 1 kHz to 500 MHz
@@ -155,11 +155,12 @@ class Loop:
         return out
 
     def span(self, mode, temps=None, points=22):
-        lv = self.p["levels"]
+        """Every band at each temperature, `points` vd from the lower threshold to the upper one
+        that tunelim trips at there (model.params.span_at)."""
         temps = temps or self.tuning.temps
-        vds = np.linspace(lv["vd_lo_v"], lv["vd_hi_v"], points)
         out = []
         for temp in temps:
+            vds = np.linspace(*span_at(self.p["levels"], temp), points)
             for band in range(8):
                 if not self.tuning.has(band):
                     continue

@@ -50,10 +50,10 @@ def check(p):
         if key not in t:
             raise ParamError(f"tuning: missing {key!r}")
     temps = _finite(t["temps_c"], "tuning.temps_c")
-    vd = _finite(t["vd_v"], "tuning.vd_v")
-    if np.any(np.diff(vd) <= 0):
-        raise ParamError("tuning.vd_v does not rise strictly")
     for temp in temps:
+        vd = _finite(vd_grid(t, temp), f"tuning.vd_v at {temp} C")
+        if np.any(np.diff(vd) <= 0):
+            raise ParamError(f"tuning.vd_v at {temp} C does not rise strictly")
         rows = t["f_hz"].get(_tkey(temp))
         if rows is None:
             raise ParamError(f"tuning.f_hz has no table at {temp} C")
@@ -81,12 +81,45 @@ def check(p):
             raise ParamError(f"network.{key} must be positive")
     for key in LEVEL_KEYS:
         _finite(p["levels"].get(key, []), f"levels.{key}")
+    by = p["levels"].get("by_temp")
+    if by is not None:
+        if not isinstance(by, dict) or not by:
+            raise ParamError("levels.by_temp is not a table of temperatures")
+        for key, lv in by.items():
+            _finite(float(key), f"levels.by_temp key {key!r}")
+            for k in ("vd_lo_v", "vd_hi_v", "vcm_lo_v", "vcm_hi_v"):
+                _finite(lv.get(k, []) if isinstance(lv, dict) else [], f"levels.by_temp[{key}].{k}")
     _finite(p.get("cm_gain_hz_per_v", []), "cm_gain_hz_per_v")
     return p
 
 
 def _tkey(temp):
     return f"{float(temp):g}"
+
+
+def vd_grid(tuning, temp):
+    """The tuning table's vd points at temp: tuning["vd_v"], one list for every temperature or
+    {temp: list} (a grid a temperature, around the thresholds measured there)."""
+    vd = tuning.get("vd_v")
+    if isinstance(vd, dict):
+        if _tkey(temp) not in vd:
+            raise ParamError(f"tuning.vd_v has no grid at {temp} C")
+        vd = vd[_tkey(temp)]
+    if not isinstance(vd, list) or not vd:
+        raise ParamError(f"tuning.vd_v: not a list of points ({vd!r})")
+    return vd
+
+
+def span_at(levels, temp):
+    """(vd_lo, vd_hi): the thresholds that tunelim trips at, at temp: levels["by_temp"] where
+    measured at that temperature (nearest within 0.5 C), else the corner temperature's."""
+    by = levels.get("by_temp") or {}
+    for key, lv in by.items():
+        if abs(float(key) - float(temp)) <= 0.5:
+            return float(lv["vd_lo_v"]), float(lv["vd_hi_v"])
+    if by:
+        raise ParamError(f"levels.by_temp has no thresholds at {temp} C")
+    return float(levels["vd_lo_v"]), float(levels["vd_hi_v"])
 
 
 def load(path):
@@ -119,12 +152,14 @@ class Tuning:
     def __init__(self, p):
         t = p["tuning"]
         self.temps = [float(x) for x in t["temps_c"]]
-        vd = np.asarray(t["vd_v"], float)
-        self.vd_min, self.vd_max = float(vd[0]), float(vd[-1])
+        grids = {temp: np.asarray(vd_grid(t, temp), float) for temp in self.temps}
+        self.vd_min = max(float(g[0]) for g in grids.values())
+        self.vd_max = min(float(g[-1]) for g in grids.values())
         self.grid = np.arange(-0.3, 1.3 + 1e-9, self.STEP)
         self.table = {}                     # temp -> array [band, grid]
         for temp in self.temps:
             rows = t["f_hz"][_tkey(temp)]
+            vd = grids[temp]
             self.table[temp] = [None if r is None else _resample(vd, np.asarray(r, float), self.grid) for r in rows]
         self.fallback = {}
         fbt = p.get("tuning_fallback")

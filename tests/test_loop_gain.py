@@ -72,3 +72,28 @@ def test_garbled_osc_table_fails(tmp_path):
     short.write_text("temp_c,band,vd_v,f_ghz\n" + "".join(f"27,{b},0.12,6.0\n" for b in range(8)))
     with pytest.raises(lg.GainError):
         lg.with_osc_table(BASE, short)
+
+
+@pytest.mark.parametrize("temp", [-40.0, 125.0])
+def test_spread_takes_each_temperatures_thresholds(temp):
+    """model.loop_gain.spread (the model bench's loop_gain_spread) between the thresholds measured
+    at each temperature (levels.by_temp): one band at one temperature whose gain rises with vd
+    (500 MHz/V x (1 + 2 vd)) against 500 MHz/V elsewhere sets the spread at that temperature's
+    upper threshold."""
+    from model import loop_gain
+    p = straight([500e6] * 8)
+    p["tuning"]["vd_v"] = [round(0.10 + 0.02 * k, 2) for k in range(30)]
+    vd = p["tuning"]["vd_v"]
+    for t in p["tuning"]["temps_c"]:
+        p["tuning"]["f_hz"][f"{t:g}"] = [[6.4e9 - b * 110e6 - 500e6 * (v - 0.4) for v in vd] for b in range(8)]
+    p["tuning"]["f_hz"][f"{temp:g}"][5] = [6.4e9 - 5 * 110e6 - 500e6 * (v + v * v - 0.5225) for v in vd]
+    by = {f"{t:g}": {"vd_lo_v": 0.20, "vd_hi_v": 0.50, "vcm_lo_v": 0.48, "vcm_hi_v": 0.52} for t in (-40.0, 27.0, 125.0)}
+    p["levels"]["by_temp"] = by
+    assert loop_gain.spread(p)["spread"] == pytest.approx(2.0, rel=2e-3)
+    by[f"{temp:g}"]["vd_hi_v"] = 0.60
+    r = loop_gain.spread(p)
+    assert r["spread"] == pytest.approx(2.2, rel=2e-3)
+    assert r["at_max"][0] == 5 and r["at_max"][2] == temp and r["at_max"][1] == pytest.approx(0.60, abs=0.002)
+    del by["27"]                                     # a temperature without thresholds fails
+    with pytest.raises(ValueError):
+        loop_gain.spread(p)

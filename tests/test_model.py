@@ -365,22 +365,58 @@ def test_flat_noise_over_a_known_band():
 
 # ---------------------------------------------------------------- the model bench's oscillator sweep
 
-def _full_sweep(monkeypatch, tmp_path, temp_corner=27):
+def _full_sweep(monkeypatch, tmp_path, temp_corner=27, grids=None, vcm=None):
     """measure_tuning_full on a stand-in for benches/osc.py's sweep_all: straight lines."""
     osc = characterise.osc
 
-    def fake_sweep_all(header, netlist, workdir, temps, temp_check, jobs):
+    def fake_sweep_all(header, netlist, workdir, temps, temp_check, jobs, grids, vcm):
         table = {(t, b): [(vd, 6.0e9 + 100e6 * (3.5 - b) - 500e6 * (vd - 0.40) + 1e6 * t, 0.6, 0.3, 3e-3)
-                          for vd in osc.VDS] for t in temps for b in range(8)}
+                          for vd in grids[t]] for t in temps for b in range(8)}
         return table, 6.0e9 + 50e6 + 1e6 * temp_check + 0.3e6
 
     monkeypatch.setattr(osc, "sweep_all", fake_sweep_all)
-    return characterise.measure_tuning_full("h", "n", tmp_path, temp_corner, 1)
+    return characterise.measure_tuning_full("h", "n", tmp_path, temp_corner, 1, grids, vcm)
+
+
+def test_sweep_grid_a_temperature_from_the_trip_points(monkeypatch, tmp_path):
+    """Each temperature's grid holds its own trip points; the figures, the span and the loop
+    gain take the thresholds of each temperature."""
+    osc = characterise.osc
+    assert osc.grid(0.19, 0.61) == osc.VDS == [0.12, 0.15, 0.19, 0.25, 0.32, 0.40, 0.48, 0.55, 0.61, 0.66]
+    assert osc.grid(0.27, 0.5712) == [0.12, 0.15, 0.27, 0.32, 0.40, 0.48, 0.5712, 0.66]
+    with pytest.raises(osc.BenchError):
+        osc.grid(0.61, 0.19)
+    by = {-40: {"vd_lo_v": 0.201, "vd_hi_v": 0.628, "vcm_lo_v": 0.47, "vcm_hi_v": 0.51},
+          27: {"vd_lo_v": 0.186, "vd_hi_v": 0.614, "vcm_lo_v": 0.48, "vcm_hi_v": 0.521},
+          125: {"vd_lo_v": 0.17, "vd_hi_v": 0.60, "vcm_lo_v": 0.49, "vcm_hi_v": 0.53}}
+    grids, vcm = characterise.sweep_plan(by, 27.0)
+    assert vcm == pytest.approx(0.5005) and grids[-40][2] == 0.201 and grids[125][-2] == 0.60
+    tuning = _full_sweep(monkeypatch, tmp_path, grids=grids, vcm=vcm)
+    assert tuning["vd_v"]["125"] == grids[125] and tuning["vcm_v"] == vcm
+    thr = {t: (lv["vd_lo_v"], lv["vd_hi_v"]) for t, lv in by.items()}
+    fig = osc.bench_figures(characterise.osc_table(tuning), 27, tuning["settle_check"]["f_hz"], 1.2, thr)
+    assert fig["kvco_spread"] == pytest.approx(1.0)
+    assert fig["f_high_ghz"] == pytest.approx((6.0e9 + 350e6 + 500e6 * (0.40 - 0.186) + 27e6) / 1e9)
+    assert fig["span_steps_min_125"] == pytest.approx(500e6 * 0.43 / 100e6)
+    assert fig["span_steps_min_m40"] == pytest.approx(500e6 * 0.427 / 100e6)
+    with pytest.raises(osc.BenchError):
+        osc.bench_figures(characterise.osc_table(tuning), 27, 6.05e9, 1.2, {27: thr[27]})
+    p = synthetic()
+    p["tuning"] = tuning
+    p["levels"]["by_temp"] = {f"{t:g}": lv for t, lv in by.items()}
+    mparams.check(p)
+    assert characterise.lock_bands(tuning, 27.0, 0.186, 0.614) == [3, 4, 5]
+    rows = linear.Loop(p).span(0)
+    assert min(r["vd"] for r in rows if r["temp_c"] == 125) == pytest.approx(0.17)
+    assert max(r["vd"] for r in rows if r["temp_c"] == -40) == pytest.approx(0.628)
+    with pytest.raises(mparams.ParamError):
+        mparams.span_at(p["levels"], 85.0)
 
 
 def test_full_sweep_keeps_the_osc_grid_and_table(monkeypatch, tmp_path):
     tuning = _full_sweep(monkeypatch, tmp_path)
     assert tuning["vd_v"] == characterise.osc.VDS and tuning["temps_c"] == [-40.0, 27.0, 125.0]
+    assert tuning["vcm_v"] == characterise.osc.VCM
     table = characterise.osc_table(tuning)
     fig = characterise.osc.bench_figures(table, 27, tuning["settle_check"]["f_hz"], 1.2)
     assert fig["settle_err_mhz"] == pytest.approx(0.3)

@@ -19,38 +19,83 @@ def test_point_ends_by_step_size():
     assert osc.point_ends(3) == pytest.approx([osc.T_FIRST + k * osc.T_STEP for k in range(3)])
 
 
-def _netlist(tmp_path):
+FILTER = """.subckt filter vp vn preset fallback vps vns vpf vdd vss
+xrp vp c1p vss rppd w=2u l=34.57u
+xc1p c1p vss cap_cmim w=68.93u l=68.93u
+xc2p vp vss cap_cmim w=18.24u l=18.24u
+xrn vn c1n vss rppd w=2u l=34.57u
+xc1n c1n vss cap_cmim w=68.93u l=68.93u
+xswf vp pf vpf vss sg13_lv_nmos w=10u l=0.5u ng=2
+cwc1p c1p vss 10f $ wire estimate
+.ends filter
+"""
+
+
+def _netlist(tmp_path, filt=FILTER):
     p = tmp_path / "cells.spice"
     p.write_text("".join(f".subckt {c} a b\n.ends {c}\n" for c in
-                         ("bias", "vco", "ctlbuf", "coil", "varactor", "bank", "div2", "div15", "outbuf", "adcload")))
+                         ("bias", "vco", "ctlbuf", "coil", "varactor", "bank", "div2", "div15", "outbuf", "adcload"))
+                 + filt)
     return p
+
+
+def test_deck_drives_the_pair_through_the_filter_cell(tmp_path):
+    """The filter's devices on the level's nodes, the sources on its C1 nodes, the aid's
+    conductance off before each point's reading; a filter the sweep can't read fails."""
+    net = _netlist(tmp_path)
+    bias = {n: 2e-5 for n in osc.BIAS_OUT} | {"vps": 0.7, "vns": 0.3, "thl_n": 0.405}
+    text, _ = osc.deck("h.spice", net, 3, [0.48, 0.40], 27, "t", bias=bias, vcm=0.47)
+    assert "xflt_rp vp flt_c1p 0 rppd w=2u l=34.57u" in text and "xflt_c2p vp 0 cap_cmim" in text
+    assert "xflt_swf vp flt_pf thl_n 0 sg13_lv_nmos" in text and "cflt_wc1p flt_c1p 0 10f" in text
+    assert "vpsrc flt_c1p 0 pwl(0 0.7100 " in text and "vnsrc flt_c1n 0 pwl(0 0.2300 " in text
+    assert "vlad2 thl_n 0 dc 0.40500" in text and "vfbk fallback 0 dc 0" in text
+    aid = [ln for ln in text.split("\n") if ln.startswith("vaid ")][0]
+    pts = [float(x) for x in aid[aid.index("(") + 1:-1].split()]
+    t, v = pts[0::2], pts[1::2]
+    ends = osc.point_ends([0.48, 0.40])
+    for t_end in ends:              # zero over each reading window
+        assert all(vv == 0 for tt, vv in zip(t, v) if t_end - osc.WINDOW - osc.T_EDGE <= tt <= t_end)
+    assert max(tt for tt, vv in zip(t, v) if vv > 0 and tt < ends[0]) <= osc.T_AID + 1e-15
+    text, _ = osc.deck("h.spice", net, 3, [0.30, 0.15], 27, "t", bias=bias, fallback=True)
+    assert "vpsrc flt_c1p 0 pwl(0 0.3000 " in text and "vnsrc flt_c1n 0 pwl(0 0.0000 " in text
+    assert "vfbk fallback 0 dc {vdd}" in text and "ven enl 0 dc 0" in text
+    bad = _netlist(tmp_path, FILTER.replace("xrp vp c1p", "xrp vq c1p"))
+    with pytest.raises(osc.BenchError):
+        osc.deck("h.spice", bad, 3, [0.40], 27, "t", bias=bias)
+    with pytest.raises(osc.BenchError):
+        osc.deck("h.spice", _netlist(tmp_path, ""), 3, [0.40], 27, "t", bias=bias)
 
 
 def test_deck_bias_sources_and_op(tmp_path):
     net = _netlist(tmp_path)
-    bias = {n: 2e-5 for n in osc.BIAS_OUT}
+    bias = {n: 2e-5 for n in osc.BIAS_OUT} | {"vps": 0.7, "vns": 0.3, "thl_n": 0.405}
     text, _ = osc.deck("h.spice", net, 3, [0.48, 0.40], 27, "t", bias=bias)
     assert "xbias" not in text and "ib0 vdd ib_vco dc 2.000000e-05" in text
     text, _ = osc.deck("h.spice", net, 3, [0.40], 27, "t")
     assert "xbias ib_vco ib_ctl" in text
     text, _ = osc.deck("h.spice", net, 0, [0.66], 27, "t", tstop=1e-9, op=True)
     assert "xbias ib_vco_m ib_ctl_m" in text and "vm0 ib_vco_m ib_vco dc 0" in text
-    assert "\nop\n" in text and "print i(vm3)" in text and "tran" not in text
+    assert "\nop\n" in text and "print i(vm3)" in text and "print v(thl_n)" in text and "tran" not in text
 
 
 def test_bias_currents_refuse_a_missing_or_odd_value(tmp_path, monkeypatch):
     net = _netlist(tmp_path)
-    logs = iter(["i(vm0) = 2.0e-05\ni(vm1) = 2.0e-05\ni(vm2) = 2.0e-05\n",
-                 "i(vm0) = 2.0e-05\ni(vm1) = 2.0e-05\ni(vm2) = 2.0e-05\ni(vm3) = 3.0e-01\n",
-                 "i(vm0) = 2.0e-05\ni(vm1) = 2.1e-05\ni(vm2) = 1.9e-05\ni(vm3) = 2.0e-05\n"])
+    taps = "v(vps) = 7.0e-01\nv(vns) = 3.0e-01\nv(thl_n) = 4.05e-01\n"
+    logs = iter(["i(vm0) = 2.0e-05\ni(vm1) = 2.0e-05\ni(vm2) = 2.0e-05\n" + taps,
+                 "i(vm0) = 2.0e-05\ni(vm1) = 2.0e-05\ni(vm2) = 2.0e-05\ni(vm3) = 3.0e-01\n" + taps,
+                 "i(vm0) = 2.0e-05\ni(vm1) = 2.0e-05\ni(vm2) = 2.0e-05\ni(vm3) = 2.0e-05\nv(vps) = 7.0e-01\n",
+                 "i(vm0) = 2.0e-05\ni(vm1) = 2.1e-05\ni(vm2) = 1.9e-05\ni(vm3) = 2.0e-05\n" + taps])
     monkeypatch.setattr(osc, "_run", lambda workdir, name, text: next(logs))
     osc._BIAS.clear()
     with pytest.raises(osc.BenchError):
         osc.bias_currents("h.spice", net, tmp_path, 27)
     with pytest.raises(osc.BenchError):
         osc.bias_currents("h.spice", net, tmp_path, 27)
+    with pytest.raises(osc.BenchError):
+        osc.bias_currents("h.spice", net, tmp_path, 27)        # a tap not printed
     got = osc.bias_currents("h.spice", net, tmp_path, 27)
-    assert got == {"ib_vco": 2.0e-05, "ib_ctl": 2.1e-05, "ib_div2": 1.9e-05, "ib_out": 2.0e-05}
+    assert got == {"ib_vco": 2.0e-05, "ib_ctl": 2.1e-05, "ib_div2": 1.9e-05, "ib_out": 2.0e-05,
+                   "vps": 0.7, "vns": 0.3, "thl_n": 0.405}
     assert osc.bias_currents("h.spice", net, tmp_path, 27) is got
     osc._BIAS.clear()
 

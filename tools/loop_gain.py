@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop gain Icp x |K| wherever the loop can sit, from a model parameter set's tuning tables.
+"""Loop gain Icp x |K| wherever the loop can sit, by hand (the computation is model.loop_gain's).
 
 Every band, at -40, 27 and 125 C (the tables' temperatures), vd on a 2 mV grid between the
 thresholds that hold at that temperature. The gain is the pump's mean current at vd (the
@@ -20,132 +20,14 @@ in mV/K) and Icp exponent on a grid, under span_steps >= 1.6. Exits non-zero on 
 missing input, or when a gain is zero or reversed inside a span.
 """
 import argparse
-import copy
-import csv
-import math
 import pathlib
 import sys
 
-import numpy as np
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import linear  # noqa: E402
-from model.params import ParamError, Tuning, check, interp, load  # noqa: E402
-
-TEMPS = (-40.0, 27.0, 125.0)
-F0 = 6.0e9                      # the pump scale's reference frequency: Icp x (F0 / f_band)^e
-I_NOM = 80e-6                   # figures in MHz/V are the gain over this current
-SPAN_MIN = 1.6
-
-
-class GainError(ValueError):
-    pass
-
-
-def with_osc_table(params, path):
-    """A copy of params whose tuning tables are an osc bench table's (every band at each temp)."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise GainError(f"no osc table {path}")
-    rows = {}
-    with open(path) as fh:
-        reader = csv.DictReader(fh)
-        need = {"temp_c", "band", "vd_v", "f_ghz"}
-        if not reader.fieldnames or not need <= set(reader.fieldnames):
-            raise GainError(f"{path}: columns {reader.fieldnames}, need {sorted(need)}")
-        for r in reader:
-            try:
-                t, b, vd, f = float(r["temp_c"]), int(r["band"]), float(r["vd_v"]), float(r["f_ghz"]) * 1e9
-            except (TypeError, ValueError):
-                raise GainError(f"{path}: unparsed row {r}") from None
-            if not all(map(math.isfinite, (t, vd, f))):
-                raise GainError(f"{path}: not finite: {r}")
-            rows.setdefault(t, {}).setdefault(b, {})[vd] = f
-    temps = sorted(t for t in rows if t in TEMPS)
-    if temps != list(TEMPS):
-        raise GainError(f"{path}: temperatures {sorted(rows)}, need {TEMPS}")
-    grid = sorted(rows[temps[0]][0])
-    out = copy.deepcopy(params)
-    out["tuning"] = {"temps_c": temps, "vd_v": grid, "vcm_v": 0.5, "f_hz": {}}
-    for t in temps:
-        if sorted(rows[t]) != list(range(8)):
-            raise GainError(f"{path}: bands {sorted(rows[t])} at {t} C, need 0..7")
-        table = []
-        for b in range(8):
-            if sorted(rows[t][b]) != grid:
-                raise GainError(f"{path}: band {b} at {t} C has vd {sorted(rows[t][b])}, need {grid}")
-            table.append([rows[t][b][v] for v in grid])
-        out["tuning"]["f_hz"][f"{t:g}"] = table
-    return check(out)
-
-
-def thresholds(measure, params, temp):
-    """(lo, hi) at temp: fixed, or moving with temperature from their 27 C values."""
-    lo, hi = measure["lo"], measure["hi"]
-    if lo is None:                          # the circuit's own thresholds (the set's levels)
-        lo, hi = params["levels"]["vd_lo_v"], params["levels"]["vd_hi_v"]
-    d = measure.get("slope_mv_per_k", 0.0) * 1e-3 * (temp - 27.0)
-    return lo + d, hi + d
-
-
-def band_scales(tuning, params, measure):
-    """Icp factor a band: (F0 / f_b)^e, f_b the band's centre between the thresholds at 27 C."""
-    e = measure.get("e", 0.0)
-    lo, hi = thresholds(measure, params, 27.0)
-    out = []
-    for b in range(8):
-        row = tuning.row(b, 27.0)
-        f_c = 0.5 * (tuning.f_and_slope(row, lo)[0] + tuning.f_and_slope(row, hi)[0])
-        out.append((F0 / f_c) ** e)
-    return out
-
-
-def evaluate(params, measure, tuning=None, bw=False):
-    """Loop gain over the span for one measure: a dict of figures (see the module's text)."""
-    tuning = tuning or Tuning(params)
-    scales = band_scales(tuning, params, measure)
-    pump = params["pump"]
-    gains = []                               # (G in A Hz / V, band, vd, temp)
-    spans = []
-    for temp in TEMPS:
-        lo, hi = thresholds(measure, params, temp)
-        if not 0.0 < lo < hi:
-            raise GainError(f"thresholds {lo:.3f} / {hi:.3f} V at {temp} C")
-        vds = np.arange(lo, hi + 1e-9, Tuning.STEP)
-        f_top, f_bot = [], []
-        for b in range(8):
-            row = tuning.row(b, temp)
-            f_top.append(tuning.f_and_slope(row, lo)[0])
-            f_bot.append(tuning.f_and_slope(row, hi)[0])
-            for vd in vds:
-                _, k = tuning.f_and_slope(row, float(vd))
-                if not k < 0:
-                    raise GainError(f"band {b}, {temp} C, vd {vd:.3f} V: df/dvd {k:.3g} Hz/V, not negative")
-                i_cp = 0.25 * sum(interp(pump["vd_v"], pump[key], float(vd))
-                                  for key in ("i_up_vp_a", "i_dn_vp_a", "i_up_vn_a", "i_dn_vn_a"))
-                gains.append((scales[b] * i_cp * -k, b, float(vd), temp))
-        centre = [(a + c) / 2 for a, c in zip(f_top, f_bot)]
-        steps = [centre[b] - centre[b + 1] for b in range(7)]
-        if min(steps) <= 0:
-            raise GainError(f"band centres not ordered at {temp} C")
-        for b in range(8):
-            near = [steps[k] for k in (b - 1, b) if 0 <= k < 7]
-            spans.append((f_top[b] - f_bot[b]) / float(np.mean(near)))
-    g_min = min(gains)
-    g_max = max(gains)
-    out = {"spread": g_max[0] / g_min[0], "g_min_mhz_per_v": g_min[0] / I_NOM / 1e6,
-           "g_max_mhz_per_v": g_max[0] / I_NOM / 1e6, "at_min": g_min[1:], "at_max": g_max[1:],
-           "span_steps_min": min(spans)}
-    if bw:
-        for tag, (_, b, vd, temp) in (("min", g_min), ("max", g_max)):
-            p2 = copy.deepcopy(params)
-            for key in ("i_up_vn_a", "i_up_vp_a", "i_dn_vp_a", "i_dn_vn_a"):
-                p2["pump"][key] = [x * scales[b] for x in p2["pump"][key]]
-            pt = linear.Loop(p2).point(b, vd, temp, 0)
-            out[f"bw_{tag}_mhz"] = None if pt["bw_hz"] is None else pt["bw_hz"] / 1e6
-            out[f"pm_{tag}_deg"] = pt["pm_deg"]
-    return out
+from model.loop_gain import (GainError, evaluate, search, thresholds, with_osc_table,  # noqa: E402,F401
+                             band_scales, SPAN_MIN)
+from model.params import ParamError, Tuning, load  # noqa: E402
 
 
 MEASURES = {
@@ -163,23 +45,6 @@ SEARCHES = {"one Icp, fixed thresholds": ((0.0,), (0.0,)),
             "one Icp, moving thresholds": ((0.0, -0.3, -0.6, -0.8), (0.0,)),
             "scaled Icp, fixed thresholds": ((0.0,), (0.0, 1.0, 1.5, 2.0)),
             "both": ((0.0, -0.3, -0.6, -0.8), (0.0, 1.0, 1.5, 2.0))}
-
-
-def search(params, tuning, slopes=(0.0, -0.3, -0.6, -0.8), exps=(0.0, 1.0, 1.5, 2.0)):
-    """Least spread on a grid of (lo, hi at 27 C, slope, e) with span_steps >= SPAN_MIN."""
-    best = None
-    for lo in np.arange(0.14, 0.381, 0.02):
-        for hi in np.arange(0.40, 0.641, 0.02):
-            for slope in slopes:
-                for e in exps:
-                    m = {"lo": float(lo), "hi": float(hi), "slope_mv_per_k": slope, "e": e}
-                    try:
-                        r = evaluate(params, m, tuning)
-                    except GainError:
-                        continue
-                    if r["span_steps_min"] >= SPAN_MIN and (best is None or r["spread"] < best[0]["spread"]):
-                        best = (r, m)
-    return best
 
 
 def main():
