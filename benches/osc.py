@@ -157,6 +157,12 @@ def point_ends(vds, t_first=None, t_step=None):
     return ends
 
 
+def run_ends(vds, fallback=False):
+    """Each point's reading time in a deck's run: point_ends of vd, or in fallback of twice vp
+    (a vp step of D/2 there settles like a vd step of D)."""
+    return point_ends([2 * v for v in vds] if fallback else list(vds))
+
+
 def aid_lines(vp, vn, ends):
     """The settling aid: a bench conductance (1/50 ohm while on, ramped on and off in T_EDGE)
     from each control node to a copy of its C1 source, on for T_AID from the start and from each
@@ -236,7 +242,7 @@ def deck(header, netlist, band, vds, temp, prefix, tstop=None, full_loads=False,
     bits = [(band >> k) & 1 for k in range(3)]
     vcm = VCM if vcm is None else vcm
     notes = []
-    ends = point_ends(list(vds))
+    ends = run_ends(vds, fallback)
     if tstop is not None:
         ends = [tstop]
     lines = [f"* osc bench: oscillator group, band {band}, temp {temp}",

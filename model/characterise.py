@@ -258,7 +258,7 @@ def _osc_run(header, netlist, workdir, band, vds, temp, tag, vcm, fallback=False
     (workdir / f"{tag}_all.txt").unlink(missing_ok=True)
     osc._run(workdir, tag, text)
     data = m.read_wrdata(workdir / f"{tag}_all.txt", ["dif", "vct", "iosc"])
-    return [float(osc._window(data, t_end)[0]) for t_end in osc.point_ends(list(vds))]
+    return [float(osc._window(data, t_end)[0]) for t_end in osc.run_ends(vds, fallback)]
 
 
 def measure_fallback_tuning(header, netlist, workdir, band, temp):
@@ -370,7 +370,8 @@ def dc_deck(header, netlist, vdd):
     for n in ("up", "upb", "dn", "dnb", "t0", "t1", "t2", "t3", "pen", "fbm", "cmu", "cmd"):
         lines.append(f"v{n} {n} 0 dc 0")
     lines += ["vap vpp vp dc 0", "van vnp vn dc 0", "vvp vp 0 dc 0.7", "vvn vn 0 dc 0.3",
-              ".options rshunt=1e10", ".control", "set noaskquit"]
+              # each op in gmin stepping costs more; source stepping finds the same points
+              ".options rshunt=1e10 gminsteps=0", ".control", "set noaskquit"]
     hi = f"{vdd:.4f}"
 
     def state(up, dn, cmu=0, cmd=0, trim=8, fb=0):
@@ -456,6 +457,8 @@ def measure_dc(header, netlist, workdir, vdd):
 # ---------------------------------------------------------------- comparators: trips and hysteresis
 
 LADDER_TAPS = ("thh_p", "thh_n", "thl_p", "thl_n", "vwl", "vwh", "vps", "vns")
+COMP_STEP = 5e-9        # the ramps' largest step: 0.7 mV of vd (the trips within 0.5 mV of 2 ns steps)
+COMP_MOVE = 1e-6        # from the vd ramps to the vcm ramps
 
 
 def comp_deck(header, netlist, vdd, temp=None, out="m_comp.txt"):
@@ -467,15 +470,11 @@ def comp_deck(header, netlist, vdd, temp=None, out="m_comp.txt"):
         lines.append(f".temp {temp:g}")
     lines += ["vdd vdd 0 dc {vdd}", "vvss vss 0 dc 0"]
     lines += level_lines(netlist, keep={"xbias", "xlim", "xcmw", "xmode"})
-    # vd ramps 0.05 -> 0.75 -> 0.05 V at vcm 0.50, then vcm 0.40 -> 0.60 -> 0.40 at vd 0.40
-    t = [0, t_ramp, 2 * t_ramp, 3 * t_ramp, 4 * t_ramp]
-    vd = [0.05, 0.75, 0.05, 0.40, 0.40]
-    vc = [0.50, 0.50, 0.50, 0.50, 0.50]
-    t += [5 * t_ramp, 6 * t_ramp]
-    vd += [0.40, 0.40]
-    vc += [0.60, 0.40]
-    vc[3] = 0.40
-    vc[4] = 0.40
+    # vd ramps 0.05 -> 0.75 -> 0.05 V at vcm 0.50, moves to 0.40 V with vcm to 0.40 V in COMP_MOVE,
+    # then vcm 0.40 -> 0.60 -> 0.40 at vd 0.40
+    t = [0, t_ramp, 2 * t_ramp, 2 * t_ramp + COMP_MOVE, 3 * t_ramp + COMP_MOVE, 4 * t_ramp + COMP_MOVE]
+    vd = [0.05, 0.75, 0.05, 0.40, 0.40, 0.40]
+    vc = [0.50, 0.50, 0.50, 0.40, 0.60, 0.40]
     pw_p = " ".join(f"{a:.4g} {c + d / 2:.4f}" for a, c, d in zip(t, vc, vd))
     pw_n = " ".join(f"{a:.4g} {c - d / 2:.4f}" for a, c, d in zip(t, vc, vd))
     lines += [f"vvp vp 0 pwl({pw_p})", f"vvn vn 0 pwl({pw_n})", "vfbk fallback 0 dc 0",
@@ -485,7 +484,7 @@ def comp_deck(header, netlist, vdd, temp=None, out="m_comp.txt"):
     lines += [".options method=trap rshunt=1e10", ".control", "set noaskquit", "op"]
     for n in LADDER_TAPS:
         lines += [f"let q = v({n})", f"echo \"LAD {n} = $&q\""]
-    lines += [f"tran 2n {6 * t_ramp:.4g} 0 2n", "set wr_singlescale", "set wr_vecnames",
+    lines += [f"tran {COMP_STEP:.3g} {t[-1]:.4g} 0 {COMP_STEP:.3g}", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {out} v(vp)-v(vn) (v(vp)+v(vn))/2 v(lim_hi) v(lim_lo) v(cm_hi) v(cm_lo)",
               ".endc", ".end", ""]
     return "\n".join(lines), t_ramp
@@ -517,8 +516,9 @@ def measure_comp(header, netlist, workdir, vdd, temp=None):
     hi_dn = trip("v(lim_hi)", vd_, t_ramp, 2 * t_ramp, False)
     lo_dn = trip("v(lim_lo)", vd_, t_ramp, 2 * t_ramp, True)
     lo_up = trip("v(lim_lo)", vd_, 0, t_ramp, False)
-    cmh = trip("v(cm_hi)", vc_, 4 * t_ramp, 5 * t_ramp, True)
-    cml = trip("v(cm_lo)", vc_, 5 * t_ramp, 6 * t_ramp, True)
+    t_cm = 2 * t_ramp + COMP_MOVE
+    cmh = trip("v(cm_hi)", vc_, t_cm, t_cm + t_ramp, True)
+    cml = trip("v(cm_lo)", vc_, t_cm + t_ramp, t_cm + 2 * t_ramp, True)
     if not lo_dn < hi_up or not cml < cmh:
         raise BenchError(f"{tag}: thresholds {lo_dn:.4f} / {hi_up:.4f} V, window {cml:.4f} / {cmh:.4f} V out of order")
     return {"vd_hi_v": hi_up, "vd_lo_v": lo_dn, "hyst_v": ((hi_up - hi_dn) + (lo_up - lo_dn)) / 2,
