@@ -119,11 +119,16 @@ class BenchError(RuntimeError):
     pass
 
 
+def thr_point(v):
+    """A threshold as a point of the grid: to 0.1 mV."""
+    return round(float(v), 4)
+
+
 def grid(lo, hi):
     """The sweep's vd points at one temperature: VDS_BASE with the thresholds lo and hi (the
     trip points measured at that temperature, to 0.1 mV) in place of the base points within
     MERGE of them (the ends and 0.40 V stay)."""
-    lo, hi = round(float(lo), 4), round(float(hi), 4)
+    lo, hi = thr_point(lo), thr_point(hi)
     if not lo < hi:
         raise BenchError(f"thresholds {lo} / {hi} V: the lower is not below the upper")
     keep = [v for v in VDS_BASE if v in KEEP or min(abs(v - lo), abs(v - hi)) >= MERGE]
@@ -433,7 +438,7 @@ def figures(table, temp_corner, thresholds=None):
         if thresholds is None:
             t_lo, t_hi = THR_LO, THR_HI
         elif temp in thresholds:
-            t_lo, t_hi = thresholds[temp]
+            t_lo, t_hi = (thr_point(v) for v in thresholds[temp])    # the grid's points
         else:
             raise BenchError(f"no thresholds at {temp} C")
         hi = [_f_at(table[(temp, b)], t_lo) for b in range(8)]     # band top: vd at the low threshold

@@ -386,7 +386,7 @@ def test_sweep_grid_a_temperature_from_the_trip_points(monkeypatch, tmp_path):
     assert osc.grid(0.27, 0.5712) == [0.12, 0.15, 0.27, 0.32, 0.40, 0.48, 0.5712, 0.66]
     with pytest.raises(osc.BenchError):
         osc.grid(0.61, 0.19)
-    by = {-40: {"vd_lo_v": 0.201, "vd_hi_v": 0.628, "vcm_lo_v": 0.47, "vcm_hi_v": 0.51},
+    by = {-40: {"vd_lo_v": 0.20101234, "vd_hi_v": 0.62798765, "vcm_lo_v": 0.47, "vcm_hi_v": 0.51},
           27: {"vd_lo_v": 0.186, "vd_hi_v": 0.614, "vcm_lo_v": 0.48, "vcm_hi_v": 0.521},
           125: {"vd_lo_v": 0.17, "vd_hi_v": 0.60, "vcm_lo_v": 0.49, "vcm_hi_v": 0.53}}
     grids, vcm = characterise.sweep_plan(by, 27.0)
@@ -398,7 +398,7 @@ def test_sweep_grid_a_temperature_from_the_trip_points(monkeypatch, tmp_path):
     assert fig["kvco_spread"] == pytest.approx(1.0)
     assert fig["f_high_ghz"] == pytest.approx((6.0e9 + 350e6 + 500e6 * (0.40 - 0.186) + 27e6) / 1e9)
     assert fig["span_steps_min_125"] == pytest.approx(500e6 * 0.43 / 100e6)
-    assert fig["span_steps_min_m40"] == pytest.approx(500e6 * 0.427 / 100e6)
+    assert fig["span_steps_min_m40"] == pytest.approx(500e6 * (0.628 - 0.201) / 100e6)
     with pytest.raises(osc.BenchError):
         osc.bench_figures(characterise.osc_table(tuning), 27, 6.05e9, 1.2, {27: thr[27]})
     p = synthetic()
@@ -408,7 +408,7 @@ def test_sweep_grid_a_temperature_from_the_trip_points(monkeypatch, tmp_path):
     assert characterise.lock_bands(tuning, 27.0, 0.186, 0.614) == [3, 4, 5]
     rows = linear.Loop(p).span(0)
     assert min(r["vd"] for r in rows if r["temp_c"] == 125) == pytest.approx(0.17)
-    assert max(r["vd"] for r in rows if r["temp_c"] == -40) == pytest.approx(0.628)
+    assert max(r["vd"] for r in rows if r["temp_c"] == -40) == pytest.approx(0.62798765)
     with pytest.raises(mparams.ParamError):
         mparams.span_at(p["levels"], 85.0)
 
