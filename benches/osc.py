@@ -12,7 +12,7 @@ $SIGNOFF_NETLIST. The control pair is driven through the real filter cell as the
 it (its devices inlined, so the kit gives its R, C2 and switches at the corner): the bench's
 sources hold each side's C1 node (C1, 50 pF, is the filter's memory at these time scales),
 the switches' taps at the ladder's levels and preset low. A bench aid, a conductance of
-1/50 ohm from each control node to a copy of its source, is on for T_AID (5 ns) from each
+1/50 ohm from each control node to a copy of its source, is on for T_AID (10 ns) from each
 step's edge and exactly off before each point's reading, so that the nodes reach each level
 without the filter's R (C2 + the varactors) time constant (about 10 ns). The band code and
 ctlbuf's enable are bench sources behind 1 kohm (static CMOS levels).
@@ -107,7 +107,8 @@ D_REF = 0.08
 T_LOG = 4e-9
 WINDOW = 1.5e-9                      # frequency from the zero crossings in the last 1.5 ns (9 cycles)
 T_EDGE = 0.2e-9                      # vd steps with 200 ps edges
-T_AID = float(os.environ.get("TIAS_OSC_TAID", "5e-9"))   # the settling aid's closed time a step
+T_AID = float(os.environ.get("TIAS_OSC_TAID", "10e-9"))  # the settling aid's on time a step
+R_AID = float(os.environ.get("TIAS_OSC_RAID", "50"))     # the settling aid's resistance while on
 T_REF = 60e-9                        # the settling check's run
 STEP = 6e-12                         # max step: 1/28 of a 6 GHz period (trap reads about 0.3 % low)
 CHECK = (3, 0.40)                    # settling check: band, vd
@@ -173,13 +174,16 @@ def aid_lines(vp, vn, ends):
     from each control node to a copy of its C1 source, on for T_AID from the start and from each
     step's edge and off (exactly zero) long before each point's reading, so that the nodes reach
     each level without waiting out the filter's R C2 time constant."""
+    starts = [0.0] + list(ends[:-1])
+    if min(b - a for a, b in zip(starts, ends)) < T_AID + T_EDGE + WINDOW + 1e-9:
+        raise BenchError(f"a point shorter than the aid's {T_AID * 1e9:.0f} ns, its reading window and 1 ns")
     pts = ["0 1", f"{T_AID:.6g} 1", f"{T_AID + T_EDGE:.6g} 0"]
     for t0 in ends[:-1]:                    # on with each step's edge (the same breakpoints)
         pts += [f"{t0:.6g} 0", f"{t0 + T_EDGE:.6g} 1", f"{t0 + T_AID:.6g} 1", f"{t0 + T_AID + T_EDGE:.6g} 0"]
     return [f"vpaid vpa 0 {_pwl(vp, ends)}", f"vnaid vna 0 {_pwl(vn, ends)}",
             "vaid aidc 0 pwl(" + " ".join(pts) + ")",
-            "baidp vp vpa i = v(aidc) * (v(vp) - v(vpa)) / 50",
-            "baidn vn vna i = v(aidc) * (v(vn) - v(vna)) / 50"]
+            f"baidp vp vpa i = v(aidc) * (v(vp) - v(vpa)) / {R_AID:g}",
+            f"baidn vn vna i = v(aidc) * (v(vn) - v(vna)) / {R_AID:g}"]
 
 
 def _pwl(values, ends):
@@ -278,7 +282,7 @@ def deck(header, netlist, band, vds, temp, prefix, tstop=None, full_loads=False,
             raise BenchError("no bias cell: the filter's switches have no ladder taps")
         lines += flt + [f"vpsrc {c1p} 0 {_pwl(vp, ends)}", f"vnsrc {c1n} 0 {_pwl(vn, ends)}",
                         "vpre preset 0 dc 0", f"vfbk fallback 0 dc {'{vdd}' if fallback else 0}"]
-        if T_AID > 0:
+        if T_AID > 0 and not op:
             lines += aid_lines(vp, vn, ends)
     else:
         raise BenchError("the netlist has no filter cell: the sweep drives the control pair through it")
