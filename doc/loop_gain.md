@@ -2,13 +2,18 @@
 
 Tias architecture, section 11 (design review K1): the loop gain Icp x |K| is to stay within 1.9
 (largest over least) wherever the loop can sit: every band, -40 to 125 C, vd between the
-thresholds that hold at that temperature, at each corner. `tools/loop_gain.py` works it out from
-a model parameter set: |df/dvd| from the set's tuning tables (monotone cubic through the measured
+thresholds that hold at that temperature, at each corner. The computation is
+`model/loop_gain.py`; the model bench prints it as loop_gain_spread (row loop_gain_spread, at most
+1.9 at tt, slow and fast: doc/model.md, "The loop gain's spread"), and `tools/loop_gain.py` runs
+it by hand with other thresholds and pump scalings. It works from a model parameter set: |df/dvd| from the set's tuning tables (monotone cubic through the measured
 points, 2 mV grid), the pump's mean current at vd from its pump tables, the band's Icp factor
 (f0/fb)^e (f0 = 6.0 GHz, fb the band's centre at 27 C); span_steps is the least band span between
 the thresholds over the step to its neighbours (at least 1.6 asked). Bandwidth and phase margin at
 the least and the largest gain come from model/linear.py's `Loop` with the pump's currents scaled
-by that band's factor. Gains below are |K| at 80 uA (MHz/V). Model figures, schematic.
+by that band's factor. "The circuit's thresholds" are tunelim's trip points at each temperature
+where the set holds them (levels.by_temp, model bench runs since 23 Dec 2026 06:30 UTC), else the
+corner temperature's at every temperature (the sets below). Gains below are |K| at 80 uA (MHz/V).
+Model figures, schematic.
 
 Runs. Today's design: the model bench's parameter sets of this session (`signoff sim
 signoff/tias.toml model`, schematic, saved 2026-12-23 01:33 tt, 01:39 slow, 01:57 fast UTC;
@@ -21,6 +26,17 @@ design runs (`benches/dev/varactor_sweep.py --bench osc` in a copy with the cand
 python3 tools/loop_gain.py --params P.json [--osc-table osc_table.csv] --bw --search \
     --custom 0.22,0.50,-0.6,1.5
 ```
+
+## The model bench's figure (row loop_gain_spread)
+
+Since 23 Dec 2026 the model bench prints loop_gain_spread (one Icp, tunelim's trip points
+measured at each temperature: model.loop_gain.spread) at every corner; model bench runs by
+hand, schematic, 23 Dec (doc/model.md, "Runs of 23 Dec 2026"): tt 4.17 (07:15-08:01 UTC; least
+183 MHz/V, band 7 at 125 C at the upper threshold), slow 8.72 (07:15-07:50 UTC, the sweep's
+settling aid on for 5 ns; least 85 MHz/V, band 7 at -40 C at the lower threshold). On the same
+cells the bench before this change gives 4.23 at tt (the corner temperature's thresholds at
+every temperature, the sweep through 100 ohm and 2.4 pF). The row asks 1.9; it is in
+signoff/pending until the varactor and thresholds of section 11 are built.
 
 ## Largest over least gain, and span_steps
 

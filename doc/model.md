@@ -14,12 +14,12 @@ its inner nodes can be driven and probed); no circuit value is typed in the mode
 
 | key | run | what |
 |---|---|---|
-| tuning | benches/osc.py `sweep_all()` (the oscillator group with its real loads; since 23 Dec 2026 the corner's one oscillator sweep, review K7), every band at -40, 27 and 125 C on the osc grid, vd 0.12, 0.15, 0.19, 0.25, 0.32, 0.40, 0.48, 0.55, 0.61, 0.66 V at vcm 0.50 V, and the 60 ns check of the whole group at band 3, vd 0.40 V | f(vd, T) of each band, with each point's swing, centre tap and group current; the osc figures |
-| tuning_fallback | the osc deck with ctlbuf off and vn at vss, vp 0.15 to 0.70 V, the lock bands at the corner's temperature | f(vp) in fallback |
-| cm_gain_hz_per_v | the osc deck at vd 0.40 V, vcm 0.48 and 0.52 V, the 6 GHz band | df/dvcm |
+| tuning | benches/osc.py `sweep_all()` (the oscillator group with its real loads, the control pair through the filter cell; the corner's one oscillator sweep, review K7), every band at -40, 27 and 125 C, each temperature on its own grid: 0.12, 0.15, 0.25, 0.32, 0.40, 0.48, 0.55, 0.66 V with tunelim's trip points measured at that temperature in place of the base points within 25 mV of them (at tt 0.1858 / 0.6144 V at -40 C), at vcm the centre of cmwin's trip points at the corner's temperature; and the 60 ns check of the whole group at band 3, vd 0.40 V | f(vd, T) of each band, with each point's swing, centre tap and group current; the osc figures |
+| tuning_fallback | the osc deck with ctlbuf off and the filter's fallback switch on (vn at vss), vp 0.15 to 0.70 V, the lock bands at the corner's temperature | f(vp) in fallback |
+| cm_gain_hz_per_v | the osc deck at vd 0.40 V, vcm 20 mV either side of the sweep's, the 6 GHz band | df/dvcm |
 | pump | m_dc: bias and pump, .op with vp and vn held, up or dn held high, over vd -0.1 to 1.0 V at vcm 0.50 V, and in fallback over vp 0 to 0.85 V with vn at vss; cm_up / cm_dn for I_off; trim codes 0, 8, 15 | each side's up and dn current, I_off, the trim step |
 | network.g_fallback | m_dc: the filter's fallback switch carrying 100 uA | its conductance |
-| levels | m_dc: the ladder's taps; m_comp: tunelim and cmwin with vd ramped 0.05-0.75-0.05 V and vcm 0.40-0.60-0.40 V (5 us ramps) | thresholds and hysteresis as the comparators trip, the window's levels, the presets |
+| levels | m_dc: the ladder's taps; m_comp_tm40, m_comp_t27, m_comp_t125: tunelim and cmwin as the level wires them at -40, 27 and 125 C (the corner's supply), an operating point for the ladder's taps, then vd ramped 0.05-0.75-0.05 V (5 us ramps) and vcm 0.40-0.60-0.40 V (21 us, 5 ns steps) | thresholds and hysteresis as the comparators trip, the window's levels, the taps and presets, at each temperature (levels.by_temp; the corner temperature's also at the top) |
 | pfd | m_pfd_probe, m_pfd: the level's refbuf, PFD and div15 with their loads (route estimates, the logic's pins), the real pump on the PFD's outputs; a probe run (13 ns) for fb's edges and refbuf's delay, then each reference edge placed for its error: the whole reference period, 50 ps a cycle within +-0.6 ns and 500 ps outside (two lead cycles, a closing edge; largest step 20 ps); the loop bench's short form (measure_pfd(..., whole=False), in measure_loop_inputs) sweeps +-0.6 ns at 150 ps only and has no sampler table (its "form" says so) | the reset overlap t_overlap (up's width less the phase error); the lock sampler's ph_ok and okf at each error (pfd.sampler) and its window; fb's and fbs's high time over the period (their levels when the oscillator stops) |
 | network | m_ac: .ac of the control network as the level wires it (pump with up and dn low, filter, varactor, ctlbuf with the oscillator core, cmwin, tunelim; the pair's DC through 10 Mohm), 1 A into vp, then into vn | v(vp), v(w), v(vn), v(ct), fitted 5 kHz to 50 MHz |
 
@@ -30,9 +30,40 @@ dfdvd_sign_full, gain_min_ratio, kvco_spread, span_steps_min and its per-tempera
 kvco_*, step_*, swing_min_*, settle_err_mhz, osc_power_mw) and writes osc_table.csv into
 its run folder, from which `benches/osc.py --table` draws the tuning plot. The rows
 osc_range_low, osc_range_high, band_overlap and the own rows osc_* read them (`model.*`);
-their figures are in doc/vco.md. The tuning table (p["tuning"]) is on that grid; the short
-benches (model_lock's measure_lock_inputs, the loop bench's measure_loop_inputs) keep the
-six-point grid 0.12, 0.19, 0.30, 0.45, 0.61, 0.66 V (VD_GRID_SHORT).
+their figures are in doc/vco.md. The tuning table (p["tuning"]) is on those grids (its vd_v
+a table by temperature); the short benches (model_lock's measure_lock_inputs, the loop
+bench's measure_loop_inputs) keep the six-point grid 0.12, 0.19, 0.30, 0.45, 0.61, 0.66 V
+(VD_GRID_SHORT) at vcm 0.50 V.
+
+### Thresholds, window and the sweep's control pair (design review K5)
+
+Since 23 Dec 2026 the sweep's figures take the span between the thresholds that tunelim trips
+at, measured at each temperature at the corner's supply, not 0.19 / 0.61 V at every supply
+and temperature: f_low_ghz, f_high_ghz, overlap_min and kvco_* at the corner's temperature,
+kvco_spread, dfdvd_sign, span_steps_min (and its per-temperature forms) and the model's span
+(bw and pm over the span, model.linear's Loop.span) at each of -40, 27 and 125 C between that
+temperature's trip points (vd_lo_v falling, vd_hi_v rising: the span where neither flag is
+set). gain_min_ratio and dfdvd_sign_full keep their fixed span 0.12 to 0.66 V (the grid's
+ends). The grid is chosen per corner and temperature from the measured trip points
+(benches/osc.py's grid(): the trip points, to 0.1 mV, are points of the grid), so every
+figure reads the tuning at the thresholds themselves, not interpolated. The sweep runs at
+the centre of cmwin's measured trip points at the corner's temperature (the loop's common
+mode is free inside the window); the window moves by less than 4 mV from -40 to 125 C at
+tt, and one common mode a corner keeps one vcm_v for the plant's K_cm term. The bench prints
+each temperature's trips, hysteresis, window and ladder taps as notes and the trips as
+vd_lo_*_v and vd_hi_*_v.
+
+The control pair is driven through the real filter cell as the level wires it: its devices
+inlined into the deck (so the kit gives its R, C2, switches and their parasitics at the
+corner), the bench's sources on the two C1 nodes (C1, 50 pF, is the filter's memory at these
+time scales), preset low, the switches' taps at the ladder's levels from the same operating
+point that gives the bias currents, and in fallback the filter's own fallback switch holds vn
+at vss. Before, each node was a source behind 100 ohm with 2.4 pF (version 2's filter). The
+filter's R with C2 and the varactors on the node settles in about 10 ns, so a bench aid (a
+conductance of 1/50 ohm from each node to a copy of its source, on for 5 ns from each step's
+edge, exactly zero from there on and in every reading window) brings each node to its level;
+with it the stepped readings at the bench's schedule lie within 0.5 MHz of a run with 35 ns
+points (band 3, 27 C, tt, design runs of 23 Dec 06:20-06:30 UTC), against up to 10 MHz without it.
 
 The fit is the circuit that the plant uses: per node R in series with C1, C2 at the node
 (the loads of every block on it included), R_ct from vp to the varactors' node w with C_f
@@ -80,7 +111,8 @@ G's phase where |G| = 1.
 
 The bench takes the worst over the lock points of 196, 200 and 204 MHz (the band whose
 centre is nearest, at the corner's temperature) and over 22 points across the span between
-the measured thresholds in every band at -40, 27 and 125 C (design review S3): pm_deg the
+the thresholds measured at each temperature in every band at -40, 27 and 125 C (design
+review S3, K5): pm_deg the
 least, bw_mhz the one nearest its limits (the smaller of bw_min/2.5 MHz and 6 MHz/bw_max),
 with bw_min_mhz and bw_max_mhz beside it. At other temperatures than the corner's the
 pump's currents and the network are the corner temperature's (they are measured there
@@ -89,7 +121,62 @@ only). Fallback is printed under its own names and binds nothing.
 fallback_locked: the plant in fallback mode at each reference, from the fallback preset,
 closed at the worst phase (half a period), must hold ph_ok for the last 64 of 8000 cycles.
 
+## The loop gain's spread (row loop_gain_spread, model/loop_gain.py)
+
+loop_gain_spread is the largest over the least loop gain Icp x |K| wherever the loop can sit
+(Tias architecture, section 11; design review K1): every band at -40, 27 and 125 C, vd on a
+2 mV grid between the thresholds that tunelim trips at, measured at that temperature
+(levels.by_temp),
+|K| from the tuning tables (model.params.Tuning, monotone cubic through the measured
+points), Icp the mean of the pump's four measured currents at that vd, one Icp for every
+band. It is `model.loop_gain.spread`, the same computation that tools/loop_gain.py runs by
+hand (doc/loop_gain.md: the tool imports model.loop_gain). The bench prints where the least
+and the largest gain sit. The row asks at most 1.9 at tt, slow and fast.
+
 ## Figures
+
+### Runs of 23 Dec 2026: thresholds at each temperature, the filter cell, loop_gain_spread
+
+`signoff sim signoff/tias.toml model --corner C` by hand, schematic, the cells of this branch
+(the oscillator and threshold cells as merged before 06:00 UTC): tt 07:15-08:01 UTC (the
+settling aid on for 5 ns; commit 7c8e1f0), slow SLOWRUN, fast FASTRUN (the aid on for 10 ns,
+commit efa59fe). Before: the same cells at tt with the bench of commit a8eea8f (06:13-06:37
+UTC; its characterisation, the run stopped before its noise estimate and ramp; the model's
+figures below computed from its parameter set with this commit's model.linear and
+model.loop_gain, which give the old definitions on a set without levels.by_temp).
+
+| figure | tt before | tt | slow | fast |
+|---|---|---|---|---|
+| tunelim's trips, falling / rising, at -40 / 27 / 125 C (V) | 0.1860 / 0.6133 at 27 C only | 0.1858 / 0.6147, 0.1865 / 0.6133, 0.1865 / 0.6119 | SLOWTRIPS | FASTTRIPS |
+| hysteresis at -40 / 27 / 125 C (mV) | 19.0 (27 C) | 19.8 / 18.4 / 18.7 | SLOWHYST | FASTHYST |
+| cmwin's trips at the corner's temperature; the sweep's vcm (V) | 0.4796 / 0.5210; 0.50 | 0.4797 / 0.5211; 0.5004 | SLOWCM | FASTCM |
+| f_low_ghz / f_high_ghz | 5.4560 / 6.5366 | 5.4546 / 6.5376 | SLOWF | FASTF |
+| overlap_min | 1.210 | 1.239 | SLOWOV | FASTOV |
+| kvco_spread (row at most 1.9) | 3.12 | 3.18 | SLOWKS | FASTKS |
+| gain_min_ratio (row at least 0.33) | 0.3205 | 0.3256 | SLOWGM | FASTGM |
+| span_steps_min | 2.14 | 2.16 | SLOWSS | FASTSS |
+| settle_err_mhz (row at most 1) | 0.82 | 0.24 | SLOWSE | FASTSE |
+| loop_gain_spread (row at most 1.9) | 4.23 | 4.17 (least 183 MHz/V: band 7, 125 C, vd 0.610 V; most 763: band 0, -40 C, vd 0.446 V) | SLOWLG | FASTLG |
+| bw over lock points and span, least / most (MHz); pm least (deg) | 1.293 / 4.375; 46.69 | 1.307 / 4.371; 46.96 (band 7, 125 C, vd 0.612 V) | SLOWBW | FASTBW |
+| lock points 196 / 200 / 204 MHz: vd (V), bw (MHz), pm (deg) | 0.436 / 0.441 / 0.440 | 0.435 / 0.440 / 0.439; 3.98-4.09; 63.4-63.6 | SLOWLK | FASTLK |
+| fallback at the lock points: bw (MHz) / pm (deg); fallback_locked, diff_locked | - | 2.10-2.16 / 57.0-57.6; 1, 1 | SLOWFB | FASTFB |
+| jitter_fs / jitter_fallback_fs (estimates) | - | 341.9 / 329.5 | - | - |
+| ramp_steps_min / ramp_searches / ramp_relock_us | - | 1 / 0 / 0.571 | SLOWRA | FASTRA |
+| cpu_s (whole bench) | - (characterisation 1737) | 2468 (characterisation 1862, noise 453, ramp 133) | SLOWCPU | FASTCPU |
+
+Rows met before at each corner are met in these runs, and the rows missed before are missed
+(loop_bandwidth, phase_margin, osc_gain_min at tt and slow, osc_kvco_spread, ramp_steps at
+slow and fast), with loop_gain_spread added and missed at every corner (signoff/pending).
+A first slow run with the aid on for 5 ns (07:15-07:50 UTC) read settle_err_mhz 1.33 (row
+osc_settle at most 1; 0.68 in the last runs through 100 ohm): its stepped readings sat 0.5 to
+2.6 MHz below those with the aid on for 10 ns (design run, band 3, 125 C, slow, 07:53 UTC;
+0.40 V: 5.93316 against 5.93429 GHz, the 60 ns check 5.93449 GHz), so the aid is on for 10 ns
+since; the tt run above had the 5 ns aid (at tt the 5 ns aid read within 0.5 MHz of 35 ns
+points, band 3, 27 C). The other figures of that first slow run: loop_gain_spread 8.72,
+kvco_spread 3.23, gain_min_ratio 0.024, bw 0.791 MHz and pm 39.5 deg least (band 7, -40 C,
+vd 0.178 V, 101 MHz/V), trips 0.1781 / 0.5846, 0.1788 / 0.5832, 0.1782 / 0.5818 V.
+
+### Runs of 22 Dec 2026
 
 <!-- figures:begin -->
 Model figures, fed by schematic runs of this bench at each corner (`signoff sim
@@ -241,6 +328,52 @@ circuit; the agreement against itself and a run 25 % larger (20 %); missing or g
 parameter files, .ac output, tagged values and runner output, which must fail.
 
 ## Cost and what was not run
+
+### The thresholds at each temperature and the filter cell (23 Dec 2026, design review K5, K7)
+
+CPU in seconds of one core of each run of the characterisation (the bench's cpu_*_s; tias.cpu),
+schematic, tt, `signoff sim signoff/tias.toml model --corner tt` by hand on the same cells,
+with other helpers' runs on the machine (this morning's CPU-s run 1.6 to 2 times the figures of
+the runs below, made on a quieter machine, and scatter by about 20 % between runs):
+
+| run | before (commit a8eea8f, 06:13-06:37 UTC) | first (commit 3a325b5, 06:33-07:12 UTC) | now (commit 1e62183, 07:15-08:01 UTC) |
+|---|---|---|---|
+| m_dc: pump, ladder, fallback switch (about 70 operating points) | 37.7 | 38.1 | 30.3 (source stepping at once: every value within 2e-8 A or V of gmin stepping's; the same deck by hand 40.1 s against 33.0 s, 06:45 UTC) |
+| m_comp: tunelim and cmwin | 31.8 (one run, 27 C, 30 us at 2 ns) | 91.2 (-40, 27, 125 C, each 30 us at 2 ns) | 34.7 (the three, each 21 us at 5 ns: the 27 C deck 36.0 s against 12.9 s by hand; trips within 0.5 mV, below) |
+| m_pfd_probe, m_pfd | 226.8 | 214.7 | 228.9 |
+| tuning: 24 sweeps and the 60 ns check | 1270.5 | 1545.4 | 1417.0 |
+| m_ac | 6.3 | 5.5 | 7.3 |
+| fallback (4 bands) and common mode (2 runs) | 163.7 | 129.7 (fallback read 10 % sooner) | 144.2 (the schedule of a8eea8f) |
+| characterisation | 1737 | 2025 | 1862 |
+| noise (tt only), ramp runner, plant, linear | not run (stopped) | - (the run failed after the characterisation) | 453, 133, 13, 3 |
+
+The sweep with the filter cell costs what the sweep without it did: band 3 at 27 C, tt, one after
+the other (06:15-06:25 UTC): 61.8 s with 100 ohm and 2.4 pF, 62.5 s through the filter cell with
+the aid; the 22 % between the two whole runs above is the machine's load (the tuning's share of
+each run scattered the same way before). What was tried for the cost, and what was taken:
+
+- The comparators' run: at 5 ns steps instead of 2 ns the trips move by 0.05 mV (tunelim's
+  upper), 0.46 mV (its lower), 0.05 and 0.09 mV (the window), the hysteresis by 0.6 mV; at 10 ns
+  by up to 0.7 mV (design runs of the 27 C deck, tt, 06:43-06:47 UTC); the 10 us between the vd
+  ramps and the vcm ramps shortened to 1 us changes none of them (the same run at 5 ns, 06:52).
+  Taken: 21 us at 5 ns, 12.9 s against 36.0 s a run.
+- m_dc: gminsteps=0, as the PFD run (above). Taken.
+- Batching bands into one deck: a deck's own cost (parsing, models, the operating point) is
+  0.6 s of the 60 to 70 s of a sweep (the sweep's deck stopped after two steps, 06:43 UTC); the
+  rest is the transient's 30,000 steps of at most 6 ps, which a deck of several bands does not
+  share (one step for all of them). Not taken.
+- A looser Newton tolerance in the sweep (reltol 3e-3 instead of 1e-3): 55.8 s against 69.5 s
+  (band 3, -40 C, tt, 06:47-06:50 UTC), but the readings move by up to 0.56 MHz, not
+  consistently in one direction. Not taken; nor a coarser step in the sweep (the trapezoidal
+  rule reads an LC oscillator (w h)^2/12 low: 0.43 % at 6 ps, 0.76 % at 8 ps, 20 MHz more).
+- Not changed: the sweep's schedule (its settling sets it; the aid only brings the control nodes
+  to their level), the settling check, the noise estimate (tt only) and the logic's ramp runner.
+
+So the model bench does not reach the 12 CPU-minutes a corner asked: the tuning alone (24
+sweeps of about 180 ns at 6 ps steps) costs about 750 s on a quiet machine (the runs below) and
+1270 to 1550 s this morning. Its cost is set by the oscillator's step and the group's
+settling; the measures left are the grid (points only where a figure needs them) and the
+three temperatures, which the rows define.
 
 The model bench at tt, `signoff sim signoff/tias.toml model --corner tt` (by hand, 22 Dec,
 19:08 UTC, schematic), with the cheaper oscillator sweep of the osc bench (6 ps steps, the
