@@ -109,6 +109,7 @@ WINDOW = 1.5e-9                      # frequency from the zero crossings in the 
 T_EDGE = 0.2e-9                      # vd steps with 200 ps edges
 T_AID = float(os.environ.get("TIAS_OSC_TAID", "10e-9"))  # the settling aid's on time a step
 R_AID = float(os.environ.get("TIAS_OSC_RAID", "50"))     # the settling aid's resistance while on
+T_MIN = T_AID + T_EDGE + WINDOW + 3e-9   # a point's least time: the aid, its edge, the window and 3 ns
 T_REF = 60e-9                        # the settling check's run
 STEP = 6e-12                         # max step: 1/28 of a 6 GHz period (trap reads about 0.3 % low)
 CHECK = (3, 0.40)                    # settling check: band, vd
@@ -151,7 +152,8 @@ def _subckts(netlist):
 def point_ends(vds, t_first=None, t_step=None):
     """End time of each point's window in a stepped run through vds (a list of vd, or a
     count for equal steps of D_REF): the first point T_FIRST, each next one T_STEP after a step
-    of D_REF, T_LOG less (more) per e-fold of a smaller (larger) step."""
+    of D_REF, T_LOG less (more) per e-fold of a smaller (larger) step, and never less than T_MIN
+    (a threshold within 16 mV of the grid's end: 14.7 ns; every step of 28 mV or more is above it)."""
     t_first = T_FIRST if t_first is None else t_first
     t_step = T_STEP if t_step is None else t_step
     if isinstance(vds, int):
@@ -159,7 +161,7 @@ def point_ends(vds, t_first=None, t_step=None):
     ends = [t_first]
     for a, b in zip(vds, vds[1:]):
         d = max(abs(b - a), 1e-3)
-        ends.append(ends[-1] + t_step + T_LOG * float(np.log(d / D_REF)))
+        ends.append(ends[-1] + max(t_step + T_LOG * float(np.log(d / D_REF)), T_MIN))
     return ends
 
 

@@ -170,3 +170,16 @@ def test_table_round_trip_and_garbled(tmp_path):
         osc.read_table(bad)
     with pytest.raises(FileNotFoundError):
         osc.read_table(tmp_path / "none.csv")
+
+
+def test_point_ends_keep_the_aid_off_before_each_reading():
+    """A threshold near the grid's end (0.645 against 0.66 V) gets T_MIN, not a shorter point;
+    the grids of every step of 28 mV or more keep their schedule."""
+    ends = osc.point_ends([0.66, 0.645])
+    assert ends[1] - ends[0] == pytest.approx(osc.T_MIN)
+    assert osc.T_MIN >= osc.T_AID + osc.T_EDGE + osc.WINDOW + 3e-9 - 1e-18
+    assert osc.T_STEP + osc.T_LOG * __import__("math").log(0.028 / osc.D_REF) > osc.T_MIN
+    assert osc.grid(0.196, 0.645)[-2:] == [0.645, 0.66]
+    net = _netlist(__import__("pathlib").Path(__import__("tempfile").mkdtemp()))
+    bias = {n: 2e-5 for n in osc.BIAS_OUT} | {"vps": 0.7, "vns": 0.3, "thl_n": 0.405}
+    osc.deck("h.spice", net, 3, [0.66, 0.645, 0.55], 27, "t", bias=bias)      # no short point
