@@ -32,8 +32,8 @@ python3 tools/loop_gain.py --params P.json [--osc-table osc_table.csv] --bw --se
 Since 23 Dec 2026 the model bench prints loop_gain_spread (one Icp, tunelim's trip points
 measured at each temperature: model.loop_gain.spread) at every corner; model bench runs by
 hand, schematic, 23 Dec (doc/model.md, "Runs of 23 Dec 2026"): tt 4.17 (07:15-08:01 UTC; least
-183 MHz/V, band 7 at 125 C at the upper threshold), slow 8.72 (07:15-07:50 UTC, the sweep's
-settling aid on for 5 ns; least 85 MHz/V, band 7 at -40 C at the lower threshold). On the same
+183 MHz/V, band 7 at 125 C at the upper threshold), slow 9.05 (07:57-08:33 UTC; least 82 MHz/V,
+band 7 at -40 C at the lower threshold); fast not yet run whole. On the same
 cells the bench before this change gives 4.23 at tt (the corner temperature's thresholds at
 every temperature, the sweep through 100 ohm and 2.4 pF). The row asks 1.9; it is in
 signoff/pending until the varactor and thresholds of section 11 are built.

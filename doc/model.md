@@ -139,34 +139,40 @@ and the largest gain sit. The row asks at most 1.9 at tt, slow and fast.
 
 `signoff sim signoff/tias.toml model --corner C` by hand, schematic, the cells of this branch
 (the oscillator and threshold cells as merged before 06:00 UTC): tt 07:15-08:01 UTC (the
-settling aid on for 5 ns; commit 7c8e1f0), slow SLOWRUN, fast FASTRUN (the aid on for 10 ns,
-commit efa59fe). Before: the same cells at tt with the bench of commit a8eea8f (06:13-06:37
+settling aid on for 5 ns; commit 1e62183), slow 07:57-08:33 UTC (the aid on for 10 ns,
+commit efa59fe); fast not run whole (below). Before: the same cells at tt with the bench of commit a8eea8f (06:13-06:37
 UTC; its characterisation, the run stopped before its noise estimate and ramp; the model's
 figures below computed from its parameter set with this commit's model.linear and
 model.loop_gain, which give the old definitions on a set without levels.by_temp).
 
 | figure | tt before | tt | slow | fast |
 |---|---|---|---|---|
-| tunelim's trips, falling / rising, at -40 / 27 / 125 C (V) | 0.1860 / 0.6133 at 27 C only | 0.1858 / 0.6147, 0.1865 / 0.6133, 0.1865 / 0.6119 | SLOWTRIPS | FASTTRIPS |
-| hysteresis at -40 / 27 / 125 C (mV) | 19.0 (27 C) | 19.8 / 18.4 / 18.7 | SLOWHYST | FASTHYST |
-| cmwin's trips at the corner's temperature; the sweep's vcm (V) | 0.4796 / 0.5210; 0.50 | 0.4797 / 0.5211; 0.5004 | SLOWCM | FASTCM |
-| f_low_ghz / f_high_ghz | 5.4560 / 6.5366 | 5.4546 / 6.5376 | SLOWF | FASTF |
-| overlap_min | 1.210 | 1.239 | SLOWOV | FASTOV |
-| kvco_spread (row at most 1.9) | 3.12 | 3.18 | SLOWKS | FASTKS |
-| gain_min_ratio (row at least 0.33) | 0.3205 | 0.3256 | SLOWGM | FASTGM |
-| span_steps_min | 2.14 | 2.16 | SLOWSS | FASTSS |
-| settle_err_mhz (row at most 1) | 0.82 | 0.24 | SLOWSE | FASTSE |
-| loop_gain_spread (row at most 1.9) | 4.23 | 4.17 (least 183 MHz/V: band 7, 125 C, vd 0.610 V; most 763: band 0, -40 C, vd 0.446 V) | SLOWLG | FASTLG |
-| bw over lock points and span, least / most (MHz); pm least (deg) | 1.293 / 4.375; 46.69 | 1.307 / 4.371; 46.96 (band 7, 125 C, vd 0.612 V) | SLOWBW | FASTBW |
-| lock points 196 / 200 / 204 MHz: vd (V), bw (MHz), pm (deg) | 0.436 / 0.441 / 0.440 | 0.435 / 0.440 / 0.439; 3.98-4.09; 63.4-63.6 | SLOWLK | FASTLK |
-| fallback at the lock points: bw (MHz) / pm (deg); fallback_locked, diff_locked | - | 2.10-2.16 / 57.0-57.6; 1, 1 | SLOWFB | FASTFB |
+| tunelim's trips, falling / rising, at -40 / 27 / 125 C (V) | 0.1860 / 0.6133 at 27 C only | 0.1858 / 0.6147, 0.1865 / 0.6133, 0.1865 / 0.6119 | 0.1781 / 0.5846, 0.1788 / 0.5832, 0.1782 / 0.5818 | - |
+| hysteresis at -40 / 27 / 125 C (mV) | 19.0 (27 C) | 19.8 / 18.4 / 18.7 | 22.2 / 20.8 / 20.1 | - |
+| cmwin's trips at the corner's temperature; the sweep's vcm (V) | 0.4796 / 0.5210; 0.50 | 0.4797 / 0.5211; 0.5004 | 0.4551 / 0.4939; 0.4745 | - |
+| f_low_ghz / f_high_ghz | 5.4560 / 6.5366 | 5.4546 / 6.5376 | 5.3271 / 6.5143 | - |
+| overlap_min | 1.210 | 1.239 | 0.860 | - |
+| kvco_spread (row at most 1.9) | 3.12 | 3.18 | 3.25 | - |
+| gain_min_ratio (row at least 0.33) | 0.3205 | 0.3256 | 0.0268 | - |
+| span_steps_min | 2.14 | 2.16 | 1.81 | - |
+| settle_err_mhz (row at most 1) | 0.82 | 0.24 | 0.12 | - |
+| loop_gain_spread (row at most 1.9) | 4.23 | 4.17 (least 183 MHz/V: band 7, 125 C, vd 0.610 V; most 763: band 0, -40 C, vd 0.446 V) | 9.05 (least 82 MHz/V: band 7, -40 C, vd 0.178 V; most 739: band 6, -40 C, vd 0.428 V) | - |
+| bw over lock points and span, least / most (MHz); pm least (deg) | 1.293 / 4.375; 46.69 | 1.307 / 4.371; 46.96 (band 7, 125 C, vd 0.612 V) | 0.773 / 4.827; 38.89 (band 7, -40 C, vd 0.178 V, 98 MHz/V) | - |
+| lock points 196 / 200 / 204 MHz: vd (V), bw (MHz), pm (deg) | 0.436 / 0.441 / 0.440 | 0.435 / 0.440 / 0.439; 3.98-4.09; 63.4-63.6 | 0.474 / 0.312 / 0.338; 3.45-3.86; 64.1-64.3 | - |
+| fallback at the lock points: bw (MHz) / pm (deg); fallback_locked, diff_locked | - | 2.10-2.16 / 57.0-57.6; 1, 1 | 1.86-1.99 / 58.9-59.9; 1, 1 | - |
 | jitter_fs / jitter_fallback_fs (estimates) | - | 341.9 / 329.5 | - | - |
-| ramp_steps_min / ramp_searches / ramp_relock_us | - | 1 / 0 / 0.571 | SLOWRA | FASTRA |
-| cpu_s (whole bench) | - (characterisation 1737) | 2468 (characterisation 1862, noise 453, ramp 133) | SLOWCPU | FASTCPU |
+| ramp_steps_min / ramp_searches / ramp_relock_us | - | 1 / 0 / 0.571 | 0 / 0 / 0.621 | - |
+| cpu_s (whole bench) | - (characterisation 1737) | 2468 (characterisation 1862, noise 453, ramp 133) | 1994 (characterisation 1904: tuning 1576; ramp 77) | - |
 
-Rows met before at each corner are met in these runs, and the rows missed before are missed
-(loop_bandwidth, phase_margin, osc_gain_min at tt and slow, osc_kvco_spread, ramp_steps at
-slow and fast), with loop_gain_spread added and missed at every corner (signoff/pending).
+At tt and slow the rows met before are met in these runs, and the rows missed before are
+missed (loop_bandwidth, phase_margin, osc_gain_min, osc_kvco_spread, ramp_steps at slow), with
+loop_gain_spread added and missed (signoff/pending). Fast was not run whole with this bench: a
+run with the aid on for 10 ns (08:01-08:26 UTC) stopped at its -40 C sweeps, where tunelim's
+upper trip (0.6448 V; 0.6441 at 27 C, 0.6420 at 125 C; the lower 0.1962 to 0.1963 V, cmwin
+0.5047 / 0.5481 V at -40 C) lies 15 mV below the grid's end and the point was shorter than the
+aid and its reading window; since commit 28590da no point is shorter than 14.7 ns (no point of
+the tt and slow grids changes), and the -40 C sweep of band 7 at fast runs (design run, 08:30
+UTC, 5.5143 GHz at 0.6448 V, 5.5104 at 0.66 V); the whole fast run is still to be made.
 A first slow run with the aid on for 5 ns (07:15-07:50 UTC) read settle_err_mhz 1.33 (row
 osc_settle at most 1; 0.68 in the last runs through 100 ohm): its stepped readings sat 0.5 to
 2.6 MHz below those with the aid on for 10 ns (design run, band 3, 125 C, slow, 07:53 UTC;
