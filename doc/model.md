@@ -173,6 +173,9 @@ upper trip (0.6448 V; 0.6441 at 27 C, 0.6420 at 125 C; the lower 0.1962 to 0.196
 aid and its reading window; since commit 28590da no point is shorter than 14.7 ns (no point of
 the tt and slow grids changes), and the -40 C sweep of band 7 at fast runs (design run, 08:30
 UTC, 5.5143 GHz at 0.6448 V, 5.5104 at 0.66 V); the whole fast run is still to be made.
+The short bench on the same code: `signoff sim signoff/tias.toml model_lock --corner tt`
+(08:28-08:32 UTC, schematic): pm_deg 63.28, bw 3.786 to 3.868 MHz (row model_lock_pm met),
+162 CPU-s.
 A first slow run with the aid on for 5 ns (07:15-07:50 UTC) read settle_err_mhz 1.33 (row
 osc_settle at most 1; 0.68 in the last runs through 100 ohm): its stepped readings sat 0.5 to
 2.6 MHz below those with the aid on for 10 ns (design run, band 3, 125 C, slow, 07:53 UTC;
