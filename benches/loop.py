@@ -19,7 +19,8 @@ Runs:
    itself, with the PFD's instance replaced by what it drives while its enable is
    low (up and dn low, upb and dnb high, through kit buffers): the real filter,
    pump, window, limits, buffer and wires on the control pair (design review L1).
-3. closed: the whole loop from that vd (filter preset by .ic), the PFD held in
+3. closed: the whole loop from that vd (filter preset by .ic; the first guess of its
+   operating point from the oscillator group's and the front's: start_state()), the PFD held in
    reset by its enable, in one ngspice driven through its pipe. At T_OPEN the run
    stops; the bench reads where the feedback and reference edges fall, moves the
    reference source's delay so that its edge at the PFD leads a feedback edge by
@@ -198,6 +199,38 @@ FLAGS = ("ph_ok", "lim_hi", "lim_lo", "cm_hi", "cm_lo")      # the left-out bloc
 FRONT_NETS = set()          # the whole loop's nets on the blocks that the group leaves out (group_level)
 
 
+def level_without(drops):
+    """levels/tias_analog.spice's lines without its instances of the cells in drops, and those
+    instances (their nets, their cell); the .ends line is left for close_level()."""
+    lines, dropped = [], []
+    for line in statements((ROOT / "levels/tias_analog.spice").read_text()):
+        words = [w for w in line.split() if "=" not in w]
+        if words and words[0].lower().startswith("x") and words[-1].lower() in drops:
+            dropped.append(([w.lower() for w in words[1:-1]], words[-1].lower()))
+            continue
+        if words and re.match(r"(?i)\.ends", words[0]):
+            continue
+        lines.append(line)
+    missing = drops - {cell for _, cell in dropped}
+    if missing:
+        raise BenchError(f"levels/tias_analog.spice lacks {sorted(missing)}")
+    return lines, dropped
+
+
+def close_level(lines, name, vd, sources="", kept=()):
+    """The part of the level as subcircuit name: wire estimates left on nets that no block reaches
+    any more (but the control pair and the nets in kept) go, then sources, then the pump's DC
+    output as a source on each control node through 6.8 kohm."""
+    used = {w.lower() for line in lines if line[:1].lower() == "x" for w in line.split()[1:-1] if "=" not in w}
+    used |= {"vp", "vn"} | set(kept)
+    lines = [line for line in lines if not (line[:1].lower() == "c" and line.split()[1].lower() not in used)]
+    lines = [re.sub(r"(?i)^(\.subckt\s+)tias_analog\b", rf"\g<1>{name}", line) for line in lines]
+    return ("\n".join(lines) + "\n" + sources
+            + "* the pump's DC output: a source on each control node through 6.8 kohm\n"
+            f"vgrp_p grp_p vss dc {VCM + vd / 2:.5f}\nrgrp_p grp_p vp 6.8k\n"
+            f"vgrp_n grp_n vss dc {VCM - vd / 2:.5f}\nrgrp_n grp_n vn 6.8k\n.ends {name}\n")
+
+
 def group_level(vd):
     """The oscillator group for the first guesses: the level without the blocks ahead of the filter.
 
@@ -205,41 +238,60 @@ def group_level(vd):
     and the level are: the PFD, pump, window, limits and reference buffer are left
     out, and the pump's DC output is a source on each control node through 6.8 kohm;
     the filter cell, the control buffer, varactors, bank, dividers, output buffer,
-    bias and wires stay.
+    bias and wires stay (wire estimates on the nets that no block reaches, the PFD's
+    outputs, go too).
     """
-    lines, dropped = [], set()
+    lines, dropped = level_without(GROUP_DROPS)
     FRONT_NETS.clear()
-    for line in statements((ROOT / "levels/tias_analog.spice").read_text()):
-        words = [w for w in line.split() if "=" not in w]
-        if words and re.match(r"(?i)\.subckt$", words[0]) and words[1].lower() == "tias_analog":
-            line = line.replace(words[1], "tias_group", 1)
-        elif words and words[0].lower().startswith("x") and words[-1].lower() in GROUP_DROPS:
-            dropped.add(words[-1].lower())
-            FRONT_NETS.update(f"xip.{w.lower()}" for w in words[1:-1])
-            continue
-        elif words and re.match(r"(?i)\.ends", words[0]):
-            line = (f"* the pump's DC output: a source on each control node through 6.8 kohm\n"
-                    f"vgrp_p grp_p vss dc {VCM + vd / 2:.5f}\nrgrp_p grp_p vp 6.8k\n"
-                    f"vgrp_n grp_n vss dc {VCM - vd / 2:.5f}\nrgrp_n grp_n vn 6.8k\n.ends tias_group")
-        lines.append(line)
-    if dropped != GROUP_DROPS:
-        raise BenchError(f"levels/tias_analog.spice lacks {sorted(GROUP_DROPS - dropped)}")
-    # wire estimates left on nets that no block reaches any more (the PFD's outputs, ref) go too
-    used = {w.lower() for line in lines if line[:1].lower() == "x" for w in line.split()[1:-1] if "=" not in w}
-    used |= {"vp", "vn"}
-    lines = [line for line in lines if not (line[:1].lower() == "c" and line.split()[1].lower() not in used)]
-    return "\n".join(lines) + "\n"
+    FRONT_NETS.update(f"xip.{net}" for nets, _ in dropped for net in nets)
+    return close_level(lines, "tias_group", vd)
 
 
-def deck(level, band, vd, title, start=None, shunt=False, preset=0, klu=True):
+FRONT_DROPS = {"vco", "coil", "varactor", "bank", "ctlbuf", "div2", "outbuf"}     # the oscillator group's own
+
+
+def front_level(vd, held):
+    """The blocks ahead of the oscillator group, for the whole loop's first guess on their nets.
+
+    The level without the oscillator's own blocks (core, coil, varactors, bank, control buffer,
+    div2, output buffer): each net on one of their output pins (a cell port named out...: div2's
+    outputs into div15, the output buffer's into the ADC's load) is a source at its value in the
+    group's operating point (held: {node: volts}), and the control pair is held as in
+    group_level(). The reference path, PFD, pump, window, limits, filter, div15, bias and the
+    logic's pin loads stay.
+    """
+    ports = {}
+    for line in statements(NETLIST.read_text()):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            ports[words[1].lower()] = [w.lower() for w in words[2:] if "=" not in w]
+    lines, dropped = level_without(FRONT_DROPS)
+    ties = set()
+    for nets, cell in dropped:
+        if cell not in ports:
+            raise BenchError(f"$SIGNOFF_NETLIST holds no {cell} subcircuit")
+        ties.update(net for net, port in zip(nets, ports[cell]) if port.startswith("out"))
+    # an inner net is xip.NET in the operating point, a port of the level the deck's net
+    level = {n: held.get(f"xip.{n}", held.get(n)) for n in sorted(ties)}
+    missing = [n for n, v in level.items() if v is None]
+    if missing:
+        raise BenchError(f"the group's operating point lacks {missing}")
+    sources = ("* the oscillator group's outputs at the group's operating point\n"
+               + "".join(f"vfr_{n} {n} vss dc {v:.6g}\n" for n, v in level.items()))
+    return close_level(lines, "tias_front", vd, sources, ties)
+
+
+def deck(level, band, vd, title, start=None, shunt=False, preset=0, klu=True, held=None):
     """The whole loop (level tias_analog) or the oscillator group (tias_group) from the lock point's preset.
 
-    start: node voltages (start_state(): the group's operating point), the whole loop's first
-    guess of its operating point (.nodeset); the preset's .ic holds the filter. shunt adds 1 Tohm
+    start: node voltages (start_state(): the group's and the front's operating points), the whole
+    loop's first guess of its operating point (.nodeset); the preset's .ic holds the filter. shunt adds 1 Tohm
     from every node to ground (1 pA at 1 V against the pump's 65 to 80 uA) for the operating
     point, with gmin stepping alone (no source stepping: with the shunt it stalled at tt). preset:
     the logic's preset level (1: the filter's preset switches hold the control pair). klu: KLU as
-    the linear solver (False: ngspice's own sparse solver, the last way to an operating point)."""
+    the linear solver (False: ngspice's own sparse solver, the last way to an operating point).
+    Level tias_front (front_level(), held: the group's operating point) is for an op alone: no
+    first guess and no .ic."""
     bits = [(band >> k) & 1 for k in range(3)]
     levels = {"b0": bits[0], "b1": bits[1], "b2": bits[2], "preset": preset,
               "trim0": 0, "trim1": 0, "trim2": 0, "trim3": 1,          # trim code 8: nominal
@@ -253,6 +305,10 @@ def deck(level, band, vd, title, start=None, shunt=False, preset=0, klu=True):
     vp, vn = VCM + vd / 2, VCM - vd / 2
     if level == "tias_group":
         inner, flags, solver = group_level(vd), "", "method=trap"
+    elif level == "tias_front":
+        inner, solver = front_level(vd, held), "method=trap klu"
+        flags = "* the logic's input pins on the flags: a kit flip-flop input each\n" + "".join(
+            f"c{k} {k} 0 2f\n" for k in FLAGS)
     else:
         inner = f'.include "{ROOT / "levels/tias_analog.spice"}"\n'
         flags = "* the logic's input pins on the flags: a kit flip-flop input each\n" + "".join(
@@ -261,10 +317,13 @@ def deck(level, band, vd, title, start=None, shunt=False, preset=0, klu=True):
     preset = {"xip.vp", "xip.vn", "xip.xflt.c1p", "xip.xflt.c1n", "xip.tank_p", "xip.tank_n"}
     state = "".join(f".nodeset v({name})={value:.6g}\n" for name, value in (start or {}).items() if name not in preset)
     load = "xld out_p out_n 0 adcload"
-    presets = (("* first guess of the operating point: the group's\n" + state if state else "")
-               + "* preset voltages: the filter at the lock point; a kick starts the tank\n"
-               + f".ic v(xip.vp)={vp:.5f} v(xip.vn)={vn:.5f} v(xip.xflt.c1p)={vp:.5f} v(xip.xflt.c1n)={vn:.5f}\n"
-               + f".ic v(xip.tank_p)={vn + 0.1:.4f} v(xip.tank_n)={vn - 0.1:.4f}\n")
+    if level == "tias_front":           # an op alone: no tank to kick, the control pair held by sources
+        state = presets = ""
+    else:
+        presets = (("* first guess of the operating point: the group's and the front's\n" + state if state else "")
+                   + "* preset voltages: the filter at the lock point; a kick starts the tank\n"
+                   + f".ic v(xip.vp)={vp:.5f} v(xip.vn)={vn:.5f} v(xip.xflt.c1p)={vp:.5f} v(xip.xflt.c1n)={vn:.5f}\n"
+                   + f".ic v(xip.tank_p)={vn + 0.1:.4f} v(xip.tank_n)={vn - 0.1:.4f}\n")
     return f"""* loop bench: {title}, band {band}, vd {vd:.4f}
 {includes()}
 {inner}
@@ -437,15 +496,40 @@ def read_op(path):
     return out
 
 
-def start_state(group):
+def start_state(group, front=None):
     """The whole loop's first guess of its operating point: the group's (group_op.txt), every node
     it shares with the whole loop less the nets of the blocks it leaves out (it leaves their bias
     lines and pins unloaded or open), nets held by sources, and those that only kit resistors
-    touch (KLU holds no diagonal entry for them)."""
+    touch (KLU holds no diagonal entry for them); with front (front_op.txt: front_op()), the
+    blocks ahead of the group on the nets that the group's leaves out, the same kinds left out."""
     skip = resistor_nodes()
-    return {n: v for n, v in read_op(group).items()
-            if not (n in FRONT_NETS or n in FLAGS or n in skip or n in ("vdd", "rs", "ref_in")
-                    or n.startswith(("l_", "xip.grp_")))}
+
+    def kept(n):
+        return not (n in skip or n in ("vdd", "rs", "ref_in") or n.startswith(("l_", "xip.grp_", "xip.vfr_")))
+
+    state = {n: v for n, v in read_op(group).items() if kept(n) and not (n in FRONT_NETS or n in FLAGS)}
+    if front is not None:
+        state |= {n: v for n, v in read_op(front).items() if kept(n) and n not in state}
+    return state
+
+
+def front_op(band, vd, group):
+    """The operating point of the blocks ahead of the oscillator group (front_level(): the group's
+    outputs held at the group's operating point), printed to front_op.txt for start_state(); returns
+    (its path, CPU seconds), or (None, CPU seconds) where ngspice finds none: the whole loop then
+    starts from the group's alone."""
+    text = deck("tias_front", band, vd, "the blocks ahead of the oscillator group", held=read_op(group))
+    out = WORK / "front_op.txt"
+    out.unlink(missing_ok=True)
+    before = os.times()
+    try:
+        ngspice("front_op", text.replace("\n.end\n", f"\n.control\nop\nprint all > {out.name}\n.endc\n.end\n"))
+    except BenchError as error:
+        print(f"front_op: no operating point ({error}); the whole loop starts from the group's alone",
+              file=sys.stderr, flush=True)
+        out = None
+    after = os.times()
+    return out, (after.children_user - before.children_user) + (after.children_system - before.children_system)
 
 
 # ---------------------------------------------------------------- 3. the whole loop
@@ -472,12 +556,13 @@ def open_frequency(fb, t_end):
 def start_whole(name, band, vd, tstop, state):
     """The whole loop started from its operating point and run to T_OPEN.
 
-    The operating point is sought from the group's node voltages (state) by Newton, gmin and
-    source stepping; where that fails (an ngspice error before the first time step: the slow
-    corner at -40 C), once more with the shunt and gmin stepping alone; where that fails too (the
-    fast corner with the logic's clock-root buffers in the level), once more without the shunt
-    on ngspice's own sparse solver in place of KLU. A start away from the preset is an error,
-    never a retry."""
+    The operating point is sought from the group's and the front's node voltages (state:
+    start_state()) by Newton, gmin and source stepping; where that fails (an ngspice error before
+    the first time step: the slow corner at -40 C from the group's alone), once more with the
+    shunt and gmin stepping alone; where that fails too, once more without the shunt on ngspice's
+    own sparse solver in place of KLU (whose transient operating point may miss the .ic values:
+    the fast corner from the group's alone, doc/failures/loop-op-fast-klu.md). A start away from
+    the preset is an error, never a retry."""
     tries = ((False, True, ""), (True, True, "s"), (False, False, "n"))
     for k, (shunt, klu, tag) in enumerate(tries):
         pipe = Pipe(name + tag, deck("tias_analog", band, vd, "whole loop on transistors", state, shunt, klu=klu))
@@ -506,7 +591,7 @@ def start_whole(name, band, vd, tstop, state):
     return pipe
 
 
-def open_phase(band, vd, slope):
+def open_phase(band, vd, slope, state):
     """Start the whole loop and run its open phase until it runs within OPEN_TOL of N x f_ref at T_OPEN.
 
     Each start is the whole deck with the PFD held in reset; when its frequency over the
@@ -515,7 +600,6 @@ def open_phase(band, vd, slope):
     """
     target, points, cpu = N * F_REF, [], 0.0
     tstop = T_OPEN + (CYCLES_MAX + 4) * T_REF
-    state = start_state(WORK / "group_op.txt")
     for index in range(STARTS):
         pipe = start_whole(f"closed{index}", band, vd, tstop, state)
         try:
@@ -539,9 +623,10 @@ def open_phase(band, vd, slope):
     raise BenchError("no start")      # not reached: the last start returns
 
 
-def closed(band, vd, slope):
-    """The whole loop: open phase, closing at T_OPEN, then until settled or the cap."""
-    pipe, (ref, fb, now), open_f, vd, starts, cpu = open_phase(band, vd, slope)
+def closed(band, vd, slope, state):
+    """The whole loop from the first guess state: open phase, closing at T_OPEN, then until settled
+    or the cap."""
+    pipe, (ref, fb, now), open_f, vd, starts, cpu = open_phase(band, vd, slope, state)
     try:
         # aim: the feedback edge two periods after the last one, less the initial phase error
         period = np.mean(np.diff(fb[-4:]))
@@ -585,34 +670,29 @@ def fallback_power(band, vd, state):
     with the preset high in differential mode (the filter's switches hold vp and vn at the
     ladder's vps and vns) and again with the mode level high (the control buffer and window off,
     vn held at vss by the filter's fallback switch, vp at the fallback preset level); the PFD in
-    reset, the pump enabled. Returns (fallback less differential in W, CPU seconds). Where the run
-    fails, once more with the shunt and then on the sparse solver (start_whole()); a third failure
-    is the bench's."""
-    control = f"""
-.control
-set numdgt=8
-op
-echo @fallback-op differential
-print i(vdd)
-alter @vl_fallback[pwl] = [ 0 {VDD} 1 {VDD} ]
-op
-echo @fallback-op fallback
-print i(vdd)
-.endc
-.end
-"""
+    reset, the pump enabled. Returns (fallback less differential in W, CPU seconds). Each mode's
+    operating point is a run of its own: where one fails, once more with the shunt and then on the
+    sparse solver (start_whole()); a third failure is the bench's. (At fast, from the group's and
+    the front's first guess, differential mode needs the shunt and fallback does not.)"""
     tries = ((False, True, ""), (True, True, "s"), (False, False, "n"))
-    for k, (shunt, klu, tag) in enumerate(tries):
-        text = deck("tias_analog", band, vd, "whole loop at its preset, both modes", state, shunt, preset=1, klu=klu)
-        try:
-            cpu = ngspice("fallback_op" + tag, text.replace("\n.end\n", control))
-        except BenchError:
-            if k == len(tries) - 1:
-                raise
-            continue
-        log = (WORK / ("fallback_op" + tag + ".log")).read_text(errors="replace")
-        return fallback_delta(log), cpu
-    raise BenchError("no operating point")      # not reached
+    logs, before = "", os.times()
+    for mode, level in (("differential", 0), ("fallback", VDD)):
+        control = ("\n.control\nset numdgt=8\n" + (f"alter @vl_fallback[pwl] = [ 0 {level} 1 {level} ]\n" if level else "")
+                   + f"op\necho @fallback-op {mode}\nprint i(vdd)\n.endc\n.end\n")
+        for k, (shunt, klu, tag) in enumerate(tries):
+            text = deck("tias_analog", band, vd, f"whole loop at its preset, {mode} mode", state, shunt, preset=1, klu=klu)
+            name = f"fallback_{mode}{tag}"
+            try:
+                ngspice(name, text.replace("\n.end\n", control))
+            except BenchError as error:
+                if k == len(tries) - 1:
+                    raise
+                print(f"{name}: no operating point ({error}); once more", file=sys.stderr, flush=True)
+                continue
+            logs += (WORK / f"{name}.log").read_text(errors="replace")
+            break
+    after = os.times()
+    return fallback_delta(logs), (after.children_user - before.children_user) + (after.children_system - before.children_system)
 
 
 def fallback_delta(log):
@@ -768,7 +848,9 @@ def main():
     target = N * F_REF
     vd0 = VD_PRESET + (target - table[band]) / slope
     vd, slope, cpu["guess"] = first_guess(band, vd0, slope)
-    open_f, vd, starts, t_en, ref_t, offsets, drift, cpu["loop"] = closed(band, vd, slope)
+    front, cpu["front"] = front_op(band, vd, WORK / "group_op.txt")
+    state = start_state(WORK / "group_op.txt", front)
+    open_f, vd, starts, t_en, ref_t, offsets, drift, cpu["loop"] = closed(band, vd, slope, state)
     data = m.read_wrdata(WORK / "closed.txt", NAMES)
     t = data["time"]
     preset_taken(t, data["v(xip.vp)-v(xip.vn)"], vd)
@@ -788,7 +870,7 @@ def main():
     closing = t >= t_en
     vn_peak = float(np.max(data["v(xip.vn)"][closing]))
     vd_end = float(np.mean(np.interp(np.linspace(start, stop, 2000), t, data["v(xip.vp)-v(xip.vn)"])))
-    delta, cpu["fallback"] = fallback_power(band, vd, start_state(WORK / "group_op.txt"))
+    delta, cpu["fallback"] = fallback_power(band, vd, state)
     cpu["total"] = sum(cpu.values())
     figures = {"phase_err_ps": f"{abs(mean) * 1e12:.3f}", "phase_err_signed_ps": f"{mean * 1e12:.3f}",
                "phase_pp_ps": f"{pp * 1e12:.3f}", "count_err": f"{count - 10 * N}", "correction_ok": f"{ok}",

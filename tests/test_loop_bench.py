@@ -140,3 +140,82 @@ def test_fallback_delta(monkeypatch):
                 log.replace("-1.4000000e-02", "nan-ish"), log.replace("-1.4500000e-02", "1.0e-03")):
         with pytest.raises(loop.BenchError):
             loop.fallback_delta(bad)
+
+
+FRONT_LEVEL = """.subckt tias_analog ref_in out_p fb vdd vss
+xbias ib ibv vps vns vdd vss bias
+xref ref_in ref vdd vss refbuf
+xpfd ref fb fbs en up upb dn dnb ph_ok vdd vss pfd
+xpump up upb dn dnb vp vn
++ ib vdd vss pump
+xcmw vp vn up dn vdd vss cmwin
+xlim vp vn vdd vss tunelim
+xflt vp vn vps vns vss filter
+xctl vn ct ibv vdd vss ctlbuf
+xvco tank_p tank_n ct ibv vdd vss vco
+xcoil tank_p tank_n ct vss coil
+xvar tank_p tank_n vp vss varactor
+xbank tank_p tank_n vdd vss bank
+xd2 tank_p tank_n d2p d2n ibv vdd vss div2
+xd15 d2p d2n fb fbs vdd vss div15
+xob tank_p tank_n out_p ibv vdd vss outbuf
+cwvp vp vss 20f $ wire estimate
+cwtk tank_p vss 5f $ wire estimate
+cwfb fb vss 5f $ wire estimate
+.ends tias_analog
+"""
+FRONT_CELLS = "".join(f".subckt {name} {ports}\n.ends {name}\n" for name, ports in (
+    ("div2", "in_p in_n out_p out_n ibias vdd vss"), ("outbuf", "in_p in_n out ibias vdd vss"),
+    ("vco", "tank_p tank_n ct ibias vdd vss"), ("coil", "a b ct vss"), ("varactor", "g_p g_n vp vss"),
+    ("bank", "tank_p tank_n vdd vss"), ("ctlbuf", "vn ct ibias vdd vss")))
+
+
+@pytest.fixture
+def front(tmp_path, monkeypatch):
+    (tmp_path / "levels").mkdir()
+    (tmp_path / "levels" / "tias_analog.spice").write_text(FRONT_LEVEL)
+    (tmp_path / "cells.spice").write_text(FRONT_CELLS)
+    monkeypatch.setattr(loop, "ROOT", tmp_path)
+    monkeypatch.setattr(loop, "NETLIST", tmp_path / "cells.spice")
+    return tmp_path
+
+
+def test_front_level_holds_the_groups_outputs_and_drops_its_blocks(front):
+    held = {"xip.d2p": 1.0026, "xip.d2n": 0.9981, "out_p": 0.9683, "xip.vp": 0.7, "xip.vn": 0.3}
+    text = loop.front_level(0.40, held)
+    names = [line.split()[0] for line in text.split("\n") if line and not line.startswith("*")]
+    for kept in ("xbias", "xref", "xpfd", "xpump", "xcmw", "xlim", "xflt", "xd15", "cwvp", "cwfb"):
+        assert kept in names
+    for gone in ("xctl", "xvco", "xcoil", "xvar", "xbank", "xd2", "xob", "cwtk"):
+        assert gone not in names
+    # div2's outputs (inner nets) and the output buffer's (a port of the level) at the group's values
+    assert "vfr_d2p d2p vss dc 1.0026" in text and "vfr_d2n d2n vss dc 0.9981" in text
+    assert "vfr_out_p out_p vss dc 0.9683" in text
+    assert "vgrp_p grp_p vss dc 0.70000" in text and "vgrp_n grp_n vss dc 0.30000" in text
+    assert text.rstrip().endswith(".ends tias_front") and ".subckt tias_front" in text
+    del held["xip.d2n"]                                        # a missing value is an error, not a guess
+    with pytest.raises(loop.BenchError):
+        loop.front_level(0.40, held)
+
+
+def test_front_level_refuses_a_level_without_a_group_block(front):
+    (front / "levels" / "tias_analog.spice").write_text(FRONT_LEVEL.replace("xbank tank_p tank_n vdd vss bank\n", ""))
+    with pytest.raises(loop.BenchError):
+        loop.front_level(0.40, {"xip.d2p": 1.0, "xip.d2n": 1.0, "out_p": 1.0})
+
+
+def test_start_state_takes_the_front_where_the_group_has_none(front, tmp_path):
+    loop.group_level(0.40)                                   # names the front's nets
+    group = tmp_path / "group_op.txt"
+    group.write_text("xip.vp = 0.7\nxip.vn = 0.3\nxip.ref = 0.61\nxip.lgr = 1.2\nxip.xd15.a = 0.12\nph_ok = 0.6\n")
+    op = tmp_path / "front_op.txt"
+    op.write_text("xip.vp = 0.71\nxip.vn = 0.29\nxip.ref = 1.2\nxip.lgr = 0\nxip.xd15.a = 0.5\nph_ok = 0\n"
+                  "xip.vfr_d2p = 1.0\nxip.grp_p = 0.7\nvdd = 1.2\nxip.xpfd.qu = 0\n")
+    # ref is a front net: the group's floating value is left out either way; lgr (the logic's
+    # pin buffer on ref) is the group's, a block that the group keeps
+    assert loop.start_state(group) == {"xip.lgr": 1.2, "xip.xd15.a": 0.12}
+    state = loop.start_state(group, op)
+    assert state == {"xip.lgr": 1.2, "xip.xd15.a": 0.12, "xip.ref": 1.2, "ph_ok": 0.0, "xip.xpfd.qu": 0.0,
+                     "xip.vp": 0.71, "xip.vn": 0.29}
+    with pytest.raises(loop.BenchError):
+        loop.start_state(group, tmp_path / "missing.txt")
