@@ -459,24 +459,63 @@ def measure_dc(header, netlist, workdir, vdd):
 LADDER_TAPS = ("thh_p", "thh_n", "thl_p", "thl_n", "vwl", "vwh", "vps", "vns")
 COMP_STEP = 5e-9        # the ramps' largest step: 0.7 mV of vd (the trips within 0.5 mV of 2 ns steps)
 COMP_MOVE = 1e-6        # from the vd ramps to the vcm ramps
+COMP_RAMP = 5e-6        # the first pass's ramps: 0.14 mV/ns, the comparators' delay in its trips
+COMP_NEAR = 15e-3       # the second pass ramps slowly over +-15 mV about each first-pass trip
+COMP_SLOW = 3e-6        # over 3 us (0.01 mV/ns: a 30 ns delay moves a trip by 0.3 mV)
+COMP_HOP = 0.3e-6       # between the second pass's slow ramps
+COMP_VD_CM = 0.40       # vd for the window's ramps
 
 
-def comp_deck(header, netlist, vdd, temp=None, out="m_comp.txt"):
-    """tunelim and cmwin as the level wires them, vd and vcm ramped; at temp (default: the
-    header's). The operating point first echoes the ladder's taps."""
-    t_ramp = 5e-6
+def comp_first_pass():
+    """(knots, reads) of the first pass: vd 0.05 -> 0.75 -> 0.05 V at vcm 0.50, to vd 0.40 with
+    vcm 0.40 in COMP_MOVE, then vcm 0.40 -> 0.60 -> 0.40. knots: (t, vd, vcm); reads: (trip,
+    signal, t0, t1, rising output)."""
+    r, mv = COMP_RAMP, COMP_MOVE
+    knots = [(0, 0.05, 0.50), (r, 0.75, 0.50), (2 * r, 0.05, 0.50), (2 * r + mv, COMP_VD_CM, 0.40),
+             (3 * r + mv, COMP_VD_CM, 0.60), (4 * r + mv, COMP_VD_CM, 0.40)]
+    reads = [("hi_up", "v(lim_hi)", 0, r, True), ("lo_up", "v(lim_lo)", 0, r, False),
+             ("hi_dn", "v(lim_hi)", r, 2 * r, False), ("lo_dn", "v(lim_lo)", r, 2 * r, True),
+             ("cmh", "v(cm_hi)", 2 * r + mv, 3 * r + mv, True), ("cml", "v(cm_lo)", 3 * r + mv, 4 * r + mv, True)]
+    return knots, reads
+
+
+def comp_second_pass(first):
+    """(knots, reads) of the second pass: from vd 0.05 V a slow ramp over +-COMP_NEAR about each
+    first-pass trip, in an order that leaves each comparator in the state its trip starts from
+    (lim_lo's release, lim_hi's rise, lim_hi's release, lim_lo's rise), then the window's."""
+    w = COMP_NEAR
+    plan = [("lo_up", "v(lim_lo)", False, +1), ("hi_up", "v(lim_hi)", True, +1),
+            ("hi_dn", "v(lim_hi)", False, -1), ("lo_dn", "v(lim_lo)", True, -1)]
+    knots, reads, t = [(0, 0.05, 0.50)], [], 0.0
+    for name, sig, rising, way in plan:
+        a, b = first[name] - way * w, first[name] + way * w
+        t += COMP_HOP
+        knots.append((t, a, 0.50))
+        reads.append((name, sig, t, t + COMP_SLOW, rising))
+        t += COMP_SLOW
+        knots.append((t, b, 0.50))
+    for name, sig, way in (("cmh", "v(cm_hi)", +1), ("cml", "v(cm_lo)", -1)):
+        a, b = first[name] - way * w, first[name] + way * w
+        t += COMP_HOP
+        knots.append((t, COMP_VD_CM, a))
+        reads.append((name, sig, t, t + COMP_SLOW, True))
+        t += COMP_SLOW
+        knots.append((t, COMP_VD_CM, b))
+    return knots, reads
+
+
+def comp_deck(header, netlist, vdd, temp=None, out="m_comp.txt", knots=None):
+    """tunelim and cmwin as the level wires them, vp and vn driven along knots (t, vd, vcm; the
+    first pass's by default); at temp (default: the header's). The operating point first echoes
+    the ladder's taps."""
+    knots = knots or comp_first_pass()[0]
     lines = [head(header, netlist, "model characterisation: tunelim and cmwin trip points")]
     if temp is not None:
         lines.append(f".temp {temp:g}")
     lines += ["vdd vdd 0 dc {vdd}", "vvss vss 0 dc 0"]
     lines += level_lines(netlist, keep={"xbias", "xlim", "xcmw", "xmode"})
-    # vd ramps 0.05 -> 0.75 -> 0.05 V at vcm 0.50, moves to 0.40 V with vcm to 0.40 V in COMP_MOVE,
-    # then vcm 0.40 -> 0.60 -> 0.40 at vd 0.40
-    t = [0, t_ramp, 2 * t_ramp, 2 * t_ramp + COMP_MOVE, 3 * t_ramp + COMP_MOVE, 4 * t_ramp + COMP_MOVE]
-    vd = [0.05, 0.75, 0.05, 0.40, 0.40, 0.40]
-    vc = [0.50, 0.50, 0.50, 0.40, 0.60, 0.40]
-    pw_p = " ".join(f"{a:.4g} {c + d / 2:.4f}" for a, c, d in zip(t, vc, vd))
-    pw_n = " ".join(f"{a:.4g} {c - d / 2:.4f}" for a, c, d in zip(t, vc, vd))
+    pw_p = " ".join(f"{a:.6g} {c + d / 2:.5f}" for a, d, c in knots)
+    pw_n = " ".join(f"{a:.6g} {c - d / 2:.5f}" for a, d, c in knots)
     lines += [f"vvp vp 0 pwl({pw_p})", f"vvn vn 0 pwl({pw_n})", "vfbk fallback 0 dc 0",
               "vup up 0 dc 0", "vdn dn 0 dc 0"]
     for n in ("lim_hi", "lim_lo", "cm_hi", "cm_lo", "cm_up", "cm_dn"):
@@ -484,45 +523,47 @@ def comp_deck(header, netlist, vdd, temp=None, out="m_comp.txt"):
     lines += [".options method=trap rshunt=1e10", ".control", "set noaskquit", "op"]
     for n in LADDER_TAPS:
         lines += [f"let q = v({n})", f"echo \"LAD {n} = $&q\""]
-    lines += [f"tran {COMP_STEP:.3g} {t[-1]:.4g} 0 {COMP_STEP:.3g}", "set wr_singlescale", "set wr_vecnames",
+    lines += [f"tran {COMP_STEP:.3g} {knots[-1][0]:.6g} 0 {COMP_STEP:.3g}", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {out} v(vp)-v(vn) (v(vp)+v(vn))/2 v(lim_hi) v(lim_lo) v(cm_hi) v(cm_lo)",
               ".endc", ".end", ""]
-    return "\n".join(lines), t_ramp
+    return "\n".join(lines)
 
 
 def measure_comp(header, netlist, workdir, vdd, temp=None):
     """Trip points of tunelim (vd_hi_v rising, vd_lo_v falling, hyst_v) and cmwin (vcm_hi_v,
     vcm_lo_v), and the ladder's taps at DC (ladder: {tap: V}), at temp (default: the
-    header's); (dict, CPU s)."""
+    header's); (dict, CPU s). Two runs: fast ramps find each trip, slow ramps about it read
+    it without the comparators' delay (the static trips, as a temperature drift meets them)."""
     tag = "m_comp" if temp is None else f"m_comp_t{temp:g}".replace("-", "m")
-    text, t_ramp = comp_deck(header, netlist, vdd, temp, f"{tag}.txt")
-    log, cpu = run(workdir, tag, text)
-    taps = tagged(log, "LAD")
-    if sorted(taps) != sorted(LADDER_TAPS):
-        raise BenchError(f"{tag}: the ladder's taps {sorted(taps)}, not {sorted(LADDER_TAPS)}")
     names = ["v(vp)-v(vn)", "(v(vp)+v(vn))/2", "v(lim_hi)", "v(lim_lo)", "v(cm_hi)", "v(cm_lo)"]
-    d = m.read_wrdata(pathlib.Path(workdir) / f"{tag}.txt", names)
-    t = d["time"]
+    cpu, taps = 0.0, None
 
-    def trip(sig, x, t0, t1, rising):
-        sel = (t >= t0) & (t <= t1)
-        e = m.crossings(t[sel], d[sig][sel], vdd / 2, rising=rising)
-        if len(e) != 1:
-            raise BenchError(f"comparator {sig}: {len(e)} trips between {t0} and {t1} s")
-        return float(np.interp(e[0], t, d[x]))
+    def trips(name, knots, reads):
+        nonlocal cpu, taps
+        log, c = run(workdir, name, comp_deck(header, netlist, vdd, temp, f"{name}.txt", knots))
+        cpu += c
+        taps = tagged(log, "LAD")
+        if sorted(taps) != sorted(LADDER_TAPS):
+            raise BenchError(f"{name}: the ladder's taps {sorted(taps)}, not {sorted(LADDER_TAPS)}")
+        d = m.read_wrdata(pathlib.Path(workdir) / f"{name}.txt", names)
+        t = d["time"]
+        got = {}
+        for trip, sig, t0, t1, rising in reads:
+            sel = (t >= t0) & (t <= t1)
+            e = m.crossings(t[sel], d[sig][sel], vdd / 2, rising=rising)
+            if len(e) != 1:
+                raise BenchError(f"{name}: comparator {sig}: {len(e)} trips between {t0:.4g} and {t1:.4g} s")
+            got[trip] = float(np.interp(e[0], t, d[names[1] if sig.startswith("v(cm") else names[0]]))
+        return got
 
-    vd_, vc_ = names[0], names[1]
-    hi_up = trip("v(lim_hi)", vd_, 0, t_ramp, True)
-    hi_dn = trip("v(lim_hi)", vd_, t_ramp, 2 * t_ramp, False)
-    lo_dn = trip("v(lim_lo)", vd_, t_ramp, 2 * t_ramp, True)
-    lo_up = trip("v(lim_lo)", vd_, 0, t_ramp, False)
-    t_cm = 2 * t_ramp + COMP_MOVE
-    cmh = trip("v(cm_hi)", vc_, t_cm, t_cm + t_ramp, True)
-    cml = trip("v(cm_lo)", vc_, t_cm + t_ramp, t_cm + 2 * t_ramp, True)
-    if not lo_dn < hi_up or not cml < cmh:
-        raise BenchError(f"{tag}: thresholds {lo_dn:.4f} / {hi_up:.4f} V, window {cml:.4f} / {cmh:.4f} V out of order")
-    return {"vd_hi_v": hi_up, "vd_lo_v": lo_dn, "hyst_v": ((hi_up - hi_dn) + (lo_up - lo_dn)) / 2,
-            "vcm_hi_v": cmh, "vcm_lo_v": cml, "ladder": taps}, cpu
+    first = trips(f"{tag}_fast", *comp_first_pass())
+    g = trips(tag, *comp_second_pass(first))
+    if not g["lo_dn"] < g["hi_up"] or not g["cml"] < g["cmh"]:
+        raise BenchError(f"{tag}: thresholds {g['lo_dn']:.4f} / {g['hi_up']:.4f} V, window "
+                         f"{g['cml']:.4f} / {g['cmh']:.4f} V out of order")
+    return {"vd_hi_v": g["hi_up"], "vd_lo_v": g["lo_dn"],
+            "hyst_v": ((g["hi_up"] - g["hi_dn"]) + (g["lo_up"] - g["lo_dn"])) / 2,
+            "vcm_hi_v": g["cmh"], "vcm_lo_v": g["cml"], "ladder": taps}, cpu
 
 
 def measure_thresholds(header, netlist, workdir, vdd, temps=TEMPS, jobs=1):

@@ -4,6 +4,7 @@ import json
 import math
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -493,36 +494,54 @@ def test_fallback_jitter_on_the_synthetic_loop():
     assert total == pytest.approx(by["filter_r"]) and total > 0
 
 
+def _fake_comparators(workdir, delay=30e-9):
+    """A stand-in for ngspice on the comparators' deck: vp and vn from its pwl lines, tunelim's
+    trips 0.612 / 0.186 V with 10 mV of hysteresis, the window's 0.521 / 0.479 V, each output
+    late by delay."""
+    log = "".join(f"LAD {n} = {0.1 * k + 0.2:.4f}\n" for k, n in enumerate(characterise.LADDER_TAPS))
+
+    def run(w, name, text):
+        def pwl(node):
+            xs = [float(x) for x in re.search(rf"^vv{node} v{node} 0 pwl\((.*)\)$", text, re.M)[1].split()]
+            return xs[0::2], xs[1::2]
+        (tp, vp), (_, vn) = pwl("p"), pwl("n")
+        t = np.linspace(0, tp[-1], 200001)
+        vd = np.interp(t - delay, tp, np.array(vp) - np.array(vn))
+        vc = np.interp(t - delay, tp, (np.array(vp) + np.array(vn)) / 2)
+        hi, lo = np.zeros_like(t), np.zeros_like(t)
+        s_hi, s_lo = False, True
+        for i, x in enumerate(vd):
+            s_hi = x > 0.602 if s_hi else x > 0.612
+            s_lo = x < 0.196 if s_lo else x < 0.186
+            hi[i], lo[i] = s_hi, s_lo
+        rows = np.column_stack([t, np.interp(t, tp, np.array(vp) - np.array(vn)),
+                                np.interp(t, tp, (np.array(vp) + np.array(vn)) / 2),
+                                hi * 1.2, lo * 1.2, (vc > 0.521) * 1.2, (vc < 0.479) * 1.2])
+        names = ["v(vp)-v(vn)", "(v(vp)+v(vn))/2", "v(lim_hi)", "v(lim_lo)", "v(cm_hi)", "v(cm_lo)"]
+        (pathlib.Path(w) / f"{name}.txt").write_text("time " + " ".join(names) + "\n" + "\n".join(
+            " ".join(f"{x:.9e}" for x in r) for r in rows) + "\n")
+        return log, 1.5
+    return run, log
+
+
 def test_comp_trips_and_ladder_from_the_run(monkeypatch, tmp_path):
-    """measure_comp reads the trip points off the ramps (known thresholds with hysteresis, the
-    window) and the ladder's taps at DC; a missing tap or a trip out of order fails."""
+    """measure_comp reads the static trip points (known thresholds with hysteresis and a late
+    output: the first pass's fast ramps read them a few mV off, the slow second pass within
+    0.5 mV), the window and the ladder's taps at DC; a missing tap or a trip out of order fails."""
     net = tmp_path / "cells.spice"
     net.write_text(open(characterise.ROOT / "cells" / "bias.spice").read() + open(characterise.ROOT / "cells" / "tunelim.spice").read()
                    + open(characterise.ROOT / "cells" / "cmwin.spice").read())
-    text, t_ramp = characterise.comp_deck("h", net, 1.2, 125.0, "m_comp_t125.txt")
+    text = characterise.comp_deck("h", net, 1.2, 125.0, "m_comp_t125.txt")
     assert ".temp 125" in text and "echo \"LAD thl_n = $&q\"" in text
-    t = np.linspace(0, 4 * t_ramp + characterise.COMP_MOVE, 40001)
-    tp = [0, t_ramp, 2 * t_ramp, 2 * t_ramp + characterise.COMP_MOVE, 3 * t_ramp + characterise.COMP_MOVE,
-          4 * t_ramp + characterise.COMP_MOVE]
-    vd = np.interp(t, tp, [0.05, 0.75, 0.05, 0.40, 0.40, 0.40])
-    vc = np.interp(t, tp, [0.50, 0.50, 0.50, 0.40, 0.60, 0.40])
-    up = np.gradient(vd) > 0
-    hi = np.where(up, vd > 0.612, vd > 0.592) * 1.2
-    lo = np.where(up, vd < 0.205, vd < 0.186) * 1.2
-    cup = np.gradient(vc) > 0
-    ch = np.where(cup, vc > 0.521, vc > 0.515) * 1.2
-    cl = np.where(cup, vc < 0.485, vc < 0.479) * 1.2
-    rows = np.column_stack([t, vd, vc, hi, lo, ch, cl])
-    names = ["v(vp)-v(vn)", "(v(vp)+v(vn))/2", "v(lim_hi)", "v(lim_lo)", "v(cm_hi)", "v(cm_lo)"]
-    (tmp_path / "m_comp_t125.txt").write_text("time " + " ".join(names) + "\n"
-                                            + "\n".join(" ".join(f"{x:.9e}" for x in r) for r in rows) + "\n")
-    log = "".join(f"LAD {n} = {0.1 * k + 0.2:.4f}\n" for k, n in enumerate(characterise.LADDER_TAPS))
-    monkeypatch.setattr(characterise, "run", lambda w, name, text: (log, 1.5))
+    run, log = _fake_comparators(tmp_path)
+    monkeypatch.setattr(characterise, "run", run)
     got, cpu = characterise.measure_comp("h", net, tmp_path, 1.2, 125.0)
-    assert got["vd_hi_v"] == pytest.approx(0.612, abs=1e-4) and got["vd_lo_v"] == pytest.approx(0.186, abs=1e-4)
-    assert got["hyst_v"] == pytest.approx(0.0195, abs=2e-4)
-    assert got["vcm_hi_v"] == pytest.approx(0.521, abs=1e-4) and got["vcm_lo_v"] == pytest.approx(0.479, abs=1e-4)
-    assert got["ladder"]["thl_n"] == pytest.approx(0.5) and cpu == 1.5
+    assert got["vd_hi_v"] == pytest.approx(0.612, abs=5e-4) and got["vd_lo_v"] == pytest.approx(0.186, abs=5e-4)
+    assert got["hyst_v"] == pytest.approx(0.010, abs=1e-3)         # 0.3 mV a trip at 0.01 mV/ns
+    assert got["vcm_hi_v"] == pytest.approx(0.521, abs=5e-4) and got["vcm_lo_v"] == pytest.approx(0.479, abs=5e-4)
+    assert got["ladder"]["thl_n"] == pytest.approx(0.5) and cpu == 3.0
+    first, _ = characterise.comp_first_pass()
+    assert (tmp_path / "m_comp_t125_fast.txt").is_file() and len(first) == 6
     monkeypatch.setattr(characterise, "run", lambda w, name, text: (log.replace("LAD vns", "LAD vnx"), 1.5))
     with pytest.raises(characterise.BenchError):
         characterise.measure_comp("h", net, tmp_path, 1.2, 125.0)

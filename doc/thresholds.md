@@ -71,6 +71,12 @@ at tt where the cell's comment said 10, and 12.5 to 17.5 mV at slow with the new
 model bench's 19 to 21 mV came from its 5 us ramps (the comparators' delay adds to the static
 figure).
 
+The model bench's comparators' run (model/characterise.py, measure_comp) now reads the static
+trips: its first pass's 5 us ramps find each trip, and a second pass ramps over +-15 mV about it
+in 3 us (0.01 mV/ns). Design run at tt (tools/devsim --prepare, schematic, 23 Dec 08:55 UTC): vd_hi
+/ vd_lo 0.5006 / 0.2196, 0.5001 / 0.2197, 0.4993 / 0.2202 V and hysteresis 12.2, 12.4, 13.5 mV at
+-40, 27 and 125 C (the tunelim deck's 11.2 to 12.2 mV at tt above), 15 to 17 CPU-s a temperature.
+
 ## Figures
 
 tunelim deck (`tools/devsim benches/tunelim.sp --corner C`, schematic, 23 Dec 07:26-07:33 UTC;
