@@ -411,9 +411,12 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
        crossing had a target.
      - the oscillator may not start at a slow part
      - gm margin at least 2 at every corner.
-     - vco bench prints gm_margin at every corner; the own row vco.gm_margin
-       >= 2 is not built yet (it comes with the core change of version 4):
-       open.
+     - The core's cross-coupled pair at 336 um / 0.13 um a side in the fixed
+       MIM's place (gm/Id 12 to 14 at the same current; doc/vco.md, "The core's
+       start-up margin", doc/failures/vco-start-margin.md): own row
+       vco_gm_margin (vco.gm_margin >= 2 at tt, slow, fast; vco bench 2.92 /
+       2.33 / 3.43, schematic, 2026-12-23 07:15-07:21 UTC) and the four
+       crossings rerun (2.59 to 3.12, doc/crossings.md): covered.
    * - K5
      - Benches that model what the product does not have: version 2's filter on
        the control nodes in the osc, cmrr and ctlbuf benches; thresholds fixed at
@@ -425,10 +428,17 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
        and the flow's extracted input route, 20.0 fF on ref and 4.2 fF on fb);
        refbuf's output resized; pfd bench row pfd_width_diff and the lock rows
        rerun with them (doc/loop.md, run 16; doc/failures/pfd-input-edges.md):
-       covered. The osc sweep, cmrr and ctlbuf benches still drive the control
-       nodes through version 2's values, and the model's oscillator sweep still
-       takes the thresholds at 0.19 / 0.61 V and vcm 0.50 V at every supply:
-       open (signoff/pending, review-K5).
+       covered. The cmrr and ctlbuf benches carry the filter cell's resistors
+       and capacitors on the control pair (read from its subcircuit), the
+       model's oscillator sweep drives the pair through the filter cell's
+       devices; the model bench measures tunelim's and the window's trip points
+       and the ladder's taps at the corner's supply at -40, 27 and 125 C, its
+       sweep grid holds each temperature's trips and its figures take the span
+       between them; its comparators' run reads the static trips (a slow pass
+       about each), so the model's hysteresis is tunelim's (12 to 13.5 mV at tt,
+       design run 2026-12-23 08:55 UTC; 10 to 16 mV in tunelim's comment and
+       doc/thresholds.md): covered (cmrr, ctlbuf and model benches rerun in the
+       clean-clone CI run named in README).
    * - K6
      - The results tables showed sign-off's worst figure only, so a row with a
        floor of 0 showed its best corner.

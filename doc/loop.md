@@ -29,25 +29,28 @@ logic's register levels ahead of the kit buffers.
    feedback edge by 100 ps, sets the PFD's enable 1 ns before it and resumes.
    The operating point: the oscillator group's last first-guess run prints its own (`op`,
    `print all`), and the whole loop starts from it (.nodeset on every node the two share, less
-   the nets of the blocks the group leaves out and those only the kit's resistors touch). Where
-   ngspice still finds none (an error before the first time step: slow at -40 C), the bench
-   starts once more with 1 Tohm on every node and gmin stepping alone (srcsteps=0: no stall);
-   a missed preset is an error, never a retry (doc/failures/loop-op-slowcold.md).
+   the nets only the kit's resistors touch). The blocks ahead of the group (refbuf with the
+   logic's clock-root buffers, the PFD and its sampler, div15, the pump, window and limits)
+   get theirs from a front run: those blocks solved once with div2's and the output buffer's
+   outputs held at the group's values, so the .nodeset covers every net of the whole loop
+   (doc/failures/loop-op-fast-klu.md). Where ngspice still finds none, the bench starts once
+   more with 1 Tohm on every node, then on ngspice's own sparse solver; a missed preset is an
+   error, never a retry (doc/failures/loop-op-slowcold.md).
 4. Settling rule (design review L2): from 30 reference cycles after the enable, the run
    stops every 5 cycles; it ends when the mean phase error of the last ten cycles is
    within 5 ps of the mean of the ten before (settle_drift_ps), or at 100 cycles, the
    cap. Step: 32 a 6 GHz cycle (5.21 ps), trapezoidal; KLU in the closed deck
    (the step study below).
-5. Fallback's power: after the figures, one ngspice run of the whole deck (the same
-   .nodeset from the group's operating point) with the logic's preset level high, two
-   operating points: differential mode (the filter's preset switches hold vp and vn at the
+5. Fallback's power: after the figures, two ngspice runs of the whole deck (the same
+   .nodeset, each with the start's three tries) with the logic's preset level high, one
+   operating point each: differential mode (the filter's preset switches hold vp and vn at the
    ladder's vps and vns), then the mode level high (the control buffer and the window off,
    vn held at vss by the filter's fallback switch, vp at the fallback preset level); the PFD
    in reset and the pump enabled in both. Their supply power's difference (fallback_delta_mw)
    added to power_mw is power_fallback_mw, printed for the datasheet's fallback column and
    bound by no row. An estimate: the static difference between the modes (the buffer's and
    the window's bias, the pump's fallback state) at the preset, with the oscillator and the
-   dividers as in differential lock; where the run fails it is made once more with the shunt.
+   dividers as in differential lock.
 
 Figures (the locked rows' definitions): phase_err_ps is the magnitude of the mean
 t_fb - t_ref over the last ten reference cycles; phase_pp_ps its peak-to-peak;
