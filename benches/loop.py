@@ -10,7 +10,7 @@ analog blocks of the closed loop: sources appear only as the supply, the referen
 generator and the logic's register levels ahead of the kit buffers.
 
 Runs:
-1. band: the open loop (below) at vd = 0.36 V, the search preset, 8 ns a band,
+1. band: the open loop (below) at vd = 0.40 V, the search preset, 8 ns a band,
    from band 4 towards N x f_ref until the frequency crosses it: the nearest band,
    and its gain df/dvd from a second point 50 mV higher.
 2. predict: the open loop for T_OPEN from the same preset state as the closed run,
@@ -61,7 +61,7 @@ F_REF = 200e6
 T_REF = 1 / F_REF
 PHASE0 = 100e-12        # initial phase error: the reference leads the feedback by 100 ps
 VCM = 0.50              # control common mode (Tias architecture, section 4)
-VD_PRESET = 0.36        # search preset: the filter's preset taps, vd 0.36 V
+VD_PRESET = 0.40        # search preset
 T_OPEN = 60e-9          # open-loop time before the loop closes: the tank and control pair settle
 OPEN_WINDOW = 25e-9     # the open phase's frequency is read over its last 25 ns
 STARTS = 3              # at most this many starts of the whole loop to meet OPEN_TOL at closing
@@ -394,7 +394,7 @@ def group_run(name, band, vd, tstop, start, op=None):
 def choose_band():
     """From band 4, step towards N x f_ref (frequency falls as the code rises) until it is crossed.
 
-    8 ns a band at vd = 0.36 V (the frequency after 4 ns, unsettled: a choice of band
+    8 ns a band at vd = 0.40 V (the frequency after 4 ns, unsettled: a choice of band
     only), and df/dvd from a second point 50 mV higher in the chosen band.
     """
     target, found, cpu = N * F_REF, {}, 0.0

@@ -435,10 +435,12 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
        and the ladder's taps at the corner's supply at -40, 27 and 125 C, its
        sweep grid holds each temperature's trips and its figures take the span
        between them; its comparators' run reads the static trips (a slow pass
-       about each), so the model's hysteresis is tunelim's (12 to 13.5 mV at tt,
-       design run 2026-12-23 08:55 UTC; 10 to 16 mV in tunelim's comment and
-       doc/thresholds.md): covered (cmrr, ctlbuf and model benches rerun in the
-       clean-clone CI run named in README).
+       about each trip of its fast ramps), so the model no longer adds the
+       comparators' delay to the hysteresis: covered (cmrr, ctlbuf and model
+       benches rerun in the clean-clone CI run named in README). Open
+       (signoff/pending, review-K5): tunelim's comment in cells/ says 10 mV
+       where its deck reads 10.5 to 14.7 mV at tt; version 4's tunelim (10 to
+       16 mV, its comment saying so) is built but not yet in cells/.
    * - K6
      - The results tables showed sign-off's worst figure only, so a row with a
        floor of 0 showed its best corner.

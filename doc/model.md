@@ -521,3 +521,13 @@ The circuit fault (tests/faults/filter_c1_one_plate.patch: all but one of vp's C
 a mistyped node) was run by hand at tt on a patched copy: model_lock.pm_deg 37.2 deg
 against 55 (the clean cells give 63.3 to 63.6 deg at the same lock points in the model
 bench at tt), so the row model_lock_pm catches it.
+
+## The comparators' trips
+
+The comparators' run (model/characterise.py, measure_comp) reads tunelim's and the window's trip
+points in two runs a temperature: fast ramps (vd 0.05 to 0.75 V and back in 5 us each, then vcm)
+find each trip, and a second run ramps over +-15 mV about each in 3 us (0.01 mV/ns), so a
+comparator's delay of 30 ns moves a trip by 0.3 mV where the fast ramps moved it by about 4 mV
+(the model's hysteresis read 19 to 21 mV on tunelim's 10 to 15). Design run with version 4's
+tunelim at tt (tools/devsim --prepare, schematic, 2026-12-23 08:55 UTC): hysteresis 12.2, 12.4,
+13.5 mV at -40, 27, 125 C against the tunelim deck's 11.2 to 12.2 mV; 15 to 17 CPU-s a temperature.
