@@ -93,3 +93,44 @@ the upper end of the span (the candidate). The search over thresholds (0.14 to 0
 4. These tables come from design runs of a candidate that is not in cells/ (doc/vco.md, attempt 7:
    its cmrr misses 40 dB at slow and fast on 10 samples and its settling misses at slow); the
    analysis is to be run again on the model bench's sets once a varactor is taken.
+
+## Version 4's cells together (branch v4-int, not in cells/)
+
+Built on 2026-12-23 and run together before this session's CI: the eighth varactor attempt
+(staggered segments with floating offsets, the 44 fF bank unit; doc/vco.md, attempt 8 on that
+branch), the thresholds at vd 0.22 / 0.50 V from the ladder's taps with the presets at 0.36 V
+and tunelim's hysteresis 10 to 16 mV (doc/thresholds.md on that branch), and this session's
+core (gm margin), model bench and loop bench. One Icp, thresholds fixed (no temperature
+tracking), no band scaling. `signoff sim signoff/tias.toml model --corner tt,slow,fast -j 3`
+(schematic, model, 2026-12-23 08:33-09:11 UTC):
+
+| figure | tt | fast | limit |
+|---|---|---|---|
+| kvco_spread | 1.44 | 1.56 | at most 1.9 |
+| loop_gain_spread | 1.65 | 2.07 | at most 1.9 |
+| gain_min_ratio | 0.510 | 0.530 | at least 0.33 |
+| span_steps_min | 2.03 | 2.14 | at least 1.6 |
+| f_low / f_high (GHz) | 5.669 / 6.333 | 5.681 / 6.245 | at most 5.85 / at least 6.15 |
+| overlap_min | 1.03 | 1.25 | at least 0.333 |
+| bw over the span, least (MHz) | 2.24 | 1.85 | 2.5 to 6 |
+| pm over the span, least (deg) | 57.8 | 49.4 | at least 55 |
+| bw / pm at the lock points | 2.96-3.20 MHz / 61.3 deg | 2.87-3.23 MHz / 57.7 deg | |
+| settle_err_mhz | 1.55 | 1.29 | at most 1 (met before: 0.24 tt) |
+| ramp_steps_min | 0 | 0 | at least 1 |
+
+At slow the bench stopped (ngspice: time step too small in band 0's sweep at 125 C). The cmrr
+bench on 10 samples (same cells, 08:33-09:01 UTC): 44.8-50.7 dB tt, 52.4-98.5 slow, 41.2-48.6
+fast (at least 40); vco bench gm_margin 2.86 / 2.32 / 3.35. The loop bench (08:43-09:11 UTC,
+preset vd 0.36 V): tt phase error 20.2 ps, pp 0.97 ps, drift 4.0 ps, open_ferr 0.11 MHz, power
+18.1 mW; slow 20.6 ps, 1.51 ps, 1.9 ps, 0.09 MHz, 16.7 mW; fast not finished (stopped for the CI
+run at 55 cycles, mean -20.6 ps, drift -2.6 ps).
+
+Reading: the flatter varactor and the re-centred span bring the gain's spread under 1.9 at tt and
+fast (3.2 / 3.7 before), but the gain at the lock points fell (the core's wider pair takes about
+10 to 18 % of the tuning gain, the candidate's C(vd) is flatter), so the least bandwidth over
+the span is 1.85 to 2.24 MHz. The next step is the loop's centre: Icp raised by about 1.35
+(bandwidth over the span about 2.5 to 5.2 MHz at tt and fast if it scales with the gain), with
+the band-scaled current for fast's spread (2.07), before the margin at the least gain is read
+again. Two faults keep the branch out of cells/: the slow corner's sweep stops, and osc_settle
+(met before) misses, the varactor's offset loop leaving about 1.3 % of a step for 20 to 40 ns
+(doc/failures/varactor-floating-offsets.md on that branch).
