@@ -38,24 +38,6 @@ slow-cold against the 2 that the review asks (doc/vco.md lists the attempts). At
 the spread: doc/failures/vco-crossing-tail-var.md. The slow corner's own osc run holds the
 slow-cold tuning (ss, 1.14 V, wcs, -40 C is one of its three temperatures).
 
-The same four cases again on 2026-12-23, 07:27 to 07:32 UTC, with the pair at 336 um / 0.13 um a
-side and no fixed MIM on the tank (doc/failures/vco-start-margin.md; the other cells as on 22 Dec),
-same bench, commands and header edits, schematic:
-
-| case | core mA at vn 0.15 / 0.30 / 0.46 | tail_var_pct | gm_margin | tank_q | vp / vn load pF | cpu_s |
-|---|---|---|---|---|---|---|
-| slow-cold | 2.717 / 2.697 / 2.623 | 3.55 | 3.12 | 7.11 | 1.36 / 0.59 | 68.6 |
-| fast-hot, low supply | 3.463 / 3.446 / 3.470 | 0.69 | 2.59 | 7.22 | 1.43 / 0.51 | 67.7 |
-| wcs passives, ff devices | 3.033 / 3.036 / 3.039 | 0.21 | 3.01 | 7.09 | 1.58 / 0.59 | 81.0 |
-| bcs passives, ss devices | 3.317 / 3.330 / 3.351 | 1.04 | 2.72 | 7.26 | 1.33 / 0.53 | 66.4 |
-
-The gm margin is 2 or more at every crossing (2.59 the least, fast-hot at 1.14 V), and the core
-current's spread over vn is under 5 % at all four: the shorter pair's |V_GS| is about 0.1 V lower,
-so the tail keeps about 0.1 V more at vn 0.46 V. The tank's Q is 7.1 to 7.3 against 8.1 to 8.2
-before: the shorter pair's output conductance. (With 360 um a side, the first pick, 06:34 to
-06:38 UTC: gm_margin 3.11 / 2.56 / 2.99 / 2.70 and tail_var_pct 0.45 / 0.84 / 2.10 / 0.53 in the
-same order; the slow-cold spread of 3.55 % here is at vn 0.46 V, where the tail has least V_DS.)
-
 ## Control buffer, dividers, output buffer, reference buffer
 
 Benches: `benches/ctlbuf.sp` (ctlbuf with the oscillator group as its load), `benches/div.py`

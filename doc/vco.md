@@ -25,8 +25,7 @@ Connection in every deck: `xvco tank_p tank_n ct ib_vco vdd 0 vco`,
 
 ## The core (vco)
 
-- Pair: PMOS 336 um / 0.13 um a side (56 fingers), bulk on the common source (own n-well);
-  192 um / 0.26 um until 23 Dec 2026 ("The core's start-up margin" below).
+- Pair: PMOS 192 um / 0.26 um a side, bulk on the common source (own n-well).
 - Regulated tail: the tail (1056 um / 0.5 um) and a replica (16 um / 0.5 um, ratio 66) share
   the gate pg. A folded-cascode amplifier (A2, NMOS inputs so that it works up to 0.05 V
   below vdd) holds the replica's drain at the tail's drain (through a 1 kohm, 1.8 pF
@@ -48,12 +47,11 @@ Connection in every deck: `xvco tank_p tank_n ct ib_vco vdd 0 vco`,
 - A2's mirror output device is 15.2 um against the diode's 16 um: its drain sits about 0.3 V
   above the diode's, and the narrower device evens the currents, so A2's systematic offset
   (the replica's V_DS against the tail's) falls from 6 to 7 mV to 2.4 to 5 mV.
-- No fixed MIM on the tank: the pair's own capacitance took the place of the 84 fF a side
-  that centred the bands on 6.0 GHz at vd 0.40 V (bands 3 and 4).
+- 84 fF of MIM a side centre the bands on 6.0 GHz at vd 0.40 V (bands 3 and 4).
 - The cell draws about 0.45 mA besides the core's current (divider 92 uA, A1 and its bias,
   A2 80 uA plus 2 x 80 uA of folding current).
 
-Failure notes: vco-tail-headroom, vco-core-spread, vco-regulation-loop, vco-start-headroom, vco-start-margin,
+Failure notes: vco-tail-headroom, vco-core-spread, vco-regulation-loop, vco-start-headroom,
 cmrr-centre-tap-level.
 
 ## Varactor and bank
@@ -274,101 +272,6 @@ osc_dfdvd_full, osc_span_steps and osc_settle met at every corner; osc_gain_min 
 (0.320) and slow (0.014), met at fast (0.332); osc_kvco_spread missed at every corner (3.04
 to 3.72 against 1.9). The causes and attempts are below.
 
-## The core's start-up margin (design review K4)
-
-Own row vco_gm_margin: vco.gm_margin (the pair's gm / 2 over the tank's loss at resonance, least
-over vn 0.15, 0.30, 0.46 V; the bench prints it at every corner) at least 2 at tt, slow and fast.
-As built until 23 Dec 2026 it was 1.92 / 1.49 / 2.33 (table above). The change: the pair at
-336 um / 0.13 um a side (56 fingers of 6 um) in place of 192 um / 0.26 um, and the 84 fF fixed
-MIM a side removed, its place in the tank taken by the pair's capacitance. Why, the sizes tried
-and why 336 um (the oscillating band, not the operating point's f0): doc/failures/vco-start-margin.md.
-The pair's current is the tail's as before (no change to the tail, the reference or the
-regulation loop); the centre-tap buffer's 4.0 mA is untouched.
-
-vco bench, `signoff sim signoff/tias.toml vco --corner C -j 1` (by hand, 2026-12-23, schematic;
-slow 07:15, fast 07:16, tt 07:17 to 07:21 UTC; core current in mA while oscillating, band 3,
-vd 0.40 V):
-
-| figure | tt | slow | fast | before (22 Dec 19:36 to 19:42 UTC, table above) |
-|---|---|---|---|---|
-| core_ma at vn 0.15 / 0.30 / 0.46 | 3.143 / 3.178 / 3.166 | 2.699 / 2.696 / 2.693 | 3.717 / 3.714 / 3.713 | |
-| tail_var_pct (row osc_tail_var, at most 5) | 1.13 | 0.23 | 0.10 | 2.03 / 2.10 / 0.55 |
-| core_ma_ratio (row osc_core_ratio, at most 1.5, tt run) | 1.380 | | | 1.408 |
-| core_ma_max (row osc_core_max, at most 4.0) | 3.18 | 2.70 | 3.72 | 3.21 / 2.72 / 3.74 |
-| gm_margin (row vco_gm_margin, at least 2) | 2.92 | 2.33 | 3.43 | 1.92 / 1.49 / 2.33 |
-| tank_q | 7.21 | 7.22 | 7.03 | 8.19 / 7.95 / 8.25 |
-| vp_load_pf / vn_load_pf at 1 MHz | 1.43 / 0.545 | 1.53 / 0.605 | 1.38 / 0.496 | 1.43 / 0.54, 1.53 / 0.60, 1.38 / 0.50 |
-| cpu_s | 193.9 | 52.7 | 56.3 | |
-
-Every vco row is met at each corner. The tank's Q falls by about a tenth: the short pair's
-output conductance (1.22 mS a device at tt against 0.30) is part of the tank's loss at the
-operating point. CPU: the tt run's core-current transient (its core_own.sp, with the first pick
-of 360 um a side) took 77.4 s of one core, and 73.0 s with the cells before, the same deck run
-one after the other (06:25 to 06:28 UTC): about 6 % more a transient. The machine was shared,
-so the bench's cpu_s moves by more than that from run to run (slow: 76.4 s at 06:19, 52.7 s
-at 07:15).
-
-At the crossings (doc/crossings.md, same bench by hand, 07:27 to 07:32 UTC): gm_margin 3.12
-(slow-cold), 2.59 (fast-hot at 1.14 V), 3.01 (wcs passives, ff devices), 2.72 (bcs passives, ss
-devices); tail_var_pct 0.21 to 3.55 %, against up to 11.1 % before: the pair's |V_GS| is about
-0.1 V lower (0.51 against 0.61 V at slow, benches/dev/vco_gm.py by hand, 07:11 UTC), and the tail
-keeps that much more V_DS at vn 0.46 V.
-
-The div bench, which runs the oscillator group at the points of smallest swing,
-`signoff sim signoff/tias.toml div --corner slow -j 1` (07:21 to 07:27 UTC, schematic): div_ok 1
-(fb_ratio 30 at 5.5 to 6.9 GHz, 30.003 at 7.3 GHz), swing_mv 390.9 (row outbuf_swing, at least
-300), tank_swing_min_mv 473.7, div_drive_mv 331.6, cpu_s 391.7. The same oscillator run with the
-cells before (benches/outbuf.py by hand under tools/devsim at slow, 06:15 UTC): swing_mv 329.5,
-tank 554.2 mV at band 7, vd 0.12 V and 372.0 mV at band 7, vd 0.66 V; the smallest tank swing
-rose by a quarter.
-
-The oscillator's range with these cells, from the model bench's sweep, `TIAS_MODEL_JOBS=1 signoff
-sim signoff/tias.toml model --corner slow -j 1` (by hand, 2026-12-23 07:32 to 08:00 UTC,
-schematic), against the same bench at slow before (table "Since the sweep moved" above) and the
-rows' limits (signoff/tias.limits.toml, and the own row osc_span_steps):
-
-| figure (model bench, slow) | now | before | row |
-|---|---|---|---|
-| f_low_ghz | 5.406 | 5.319 | osc_range_low, at most 5.85 |
-| f_high_ghz | 6.573 | 6.510 | osc_range_high, at least 6.15 |
-| overlap_min / overlap_min_all | 0.801 / 0.801 | 0.920 / 0.920 | band_overlap, at least 0.3333 |
-| span_steps_min (-40 / 27 / 125 C) | 1.999 / 1.960 / 1.843 | 1.92 / 1.94 / 1.96 | osc_span_steps, at least 1.6 |
-| step_min_mhz / step_max_mhz | 117.0 / 140.4 | 112.5 / 145.1 | |
-| band mean gain, least / largest (MHz/V) | 519 / 646 | 570 / 689 | |
-| local gain, least / largest (MHz/V) | 274 / 836 | 290 / 882 | |
-| kvco_spread / gain_min_ratio (rows, missed before and now) | 3.05 / 0.042 | 3.04 / 0.014 | at most 1.9 / at least 0.33 |
-| settle_err_mhz | 0.55 | 0.34 | osc_settle, at most 1 |
-| f_ref_ghz (60 ns run, band 3, vd 0.40 V) | 6.0108 | 5.9345 | |
-| swing_min_b6_v / b7 | 0.500 / 0.481 | 0.421 / 0.382 | |
-| osc_power_mw | 3.82 | 3.82 | |
-| lock points: bw 3.39 to 3.53 MHz, pm 64.2 deg; least over the span 0.955 MHz, 44.5 deg | | 0.63 MHz, 33.3 deg (least over the span) | loop_bandwidth, phase_margin |
-| cpu_tuning_s | 1084 | 782 | (a shared machine: see the vco bench's cpu_s above) |
-
-The range, overlap and span rows are met; the bands sit 1 to 1.6 % higher at slow (f_ref
-+1.3 %). The first pick of 360 um a side (same bench, 06:38 to 07:09 UTC) had them lower: f_low
-5.315, f_high 6.426, overlap 0.797, span_steps_min 1.841. The tank swings more and the varactor's
-C(V) is averaged over a wider swing: the band's mean gain is about 9 % lower at slow (band 3 at tt,
-vd 0.32 to 0.48 V: 640 against 718 MHz/V, osc.sweep_full by hand, 07:13 UTC), which lowers the
-loop's bandwidth at the lock points in proportion (now 3.39 to 3.53 MHz at slow, inside 2.5 to 6). Not run with
-these cells: the model bench at tt and fast (the range at fast was checked by one sweep, band 0
-at -40 C, the corner's temperature: 6.415 GHz at vd 0.19 V against 6.474 before, row 6.15), the
-jitter estimate (tt), the loop bench, and the cmrr bench on 10 samples.
-
-cmrr bench on its first three fixed-seed samples, `signoff sim signoff/tias.toml cmrr --corner C
---samples 3 -j 1` (by hand, 2026-12-23, schematic; tt 08:01 to 08:08, fast 08:08 to 08:15 UTC):
-
-| figure (samples 1 / 2 / 3) | tt now | tt before (00:56 UTC, "CPU of the cmrr bench" above) | fast now | fast before (10 samples, 22 Dec) |
-|---|---|---|---|---|
-| cmrr_db (row cmrr, at least 40) | 44.78 / 44.28 / 43.03 | 47.72 / 47.05 / 44.85 | 51.31 / 50.90 / 48.36 | 44.9 to 50.2 |
-| kdm_mhz_per_v | -687.9 to -673.7 | -763.3 to -753.2 | -594.9 to -586.6 | -725 to -707 |
-| kcm_mhz_per_v | -4.85 to -3.89 | -4.35 to -3.10 | -2.27 to -1.61 | -4.02 to -2.23 |
-| cmrr_1mhz_db | 37.35 to 37.76 | 37.46 to 37.98 | 39.61 to 40.01 | 39.1 to 40.1 |
-| vp_ripple_mv (2f) | 0.073 to 0.077 | | 0.244 to 0.249 | 0.167 to 0.183 |
-
-The row holds on these samples, with 1.8 to 2.8 dB less at tt: the differential gain kdm is 10 %
-lower at tt and 18 % lower at fast (the larger swing, above), and at tt the common-mode gain is a
-little larger. The slow corner and the other seven samples were not run.
-
 ## Rows not met, and the attempts
 
 Every attempt below is a design run (tools/devsim or the same bench with its cells edited
@@ -504,9 +407,7 @@ slow; a wider pair adds capacitance that the band plan cannot spare (attempt 4 a
 the bands down 4 %). A further attempt (design run of the vco bench at slow-cold, ss, 1.14 V,
 wcs, -40 C, TIAS_VCO_OWN_ONLY=1): I_ref 6 % higher (R_ref 36.2 um long against 38.4) gave
 gm_margin 1.938 against 1.915 and 2.83 to 2.90 mA: the margin grows by a fifth of the
-current's step, so 2 would need about 25 % more current, past the 4.0 mA at fast. Met since
-23 Dec 2026 by a shorter, wider pair in the fixed MIM's place ("The core's start-up margin"; own
-row vco_gm_margin).
+current's step, so 2 would need about 25 % more current, past the 4.0 mA at fast. Not met.
 
 CPU (cpu_min, one core, the 22 Dec sign-off runs above): 14.9 at tt, 14.1 at slow, 13.9 at fast,
 against 30 to 34 before and the 10 minutes asked. Where it goes: 24 transients of 179 ns
