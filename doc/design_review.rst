@@ -411,12 +411,13 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
        crossing had a target.
      - the oscillator may not start at a slow part
      - gm margin at least 2 at every corner.
-     - The core's cross-coupled pair at 336 um / 0.13 um a side in the fixed
-       MIM's place (gm/Id 12 to 14 at the same current; doc/vco.md, "The core's
-       start-up margin", doc/failures/vco-start-margin.md): own row
-       vco_gm_margin (vco.gm_margin >= 2 at tt, slow, fast; vco bench 2.92 /
-       2.33 / 3.43, schematic, 2026-12-23 07:15-07:21 UTC) and the four
-       crossings rerun (2.59 to 3.12, doc/crossings.md): covered.
+     - vco bench prints gm_margin at every corner. A core with its pair at
+       336 um / 0.13 um a side (gm margin 2.92 / 2.33 / 3.43, vco bench,
+       2026-12-23) was built and taken out again before the clean-clone CI
+       run's end: with it ctlbuf_pm read 44.8 deg at fast (at least 45) and the
+       loop bench's group operating point at fast needed the shunt
+       (doc/failures/vco-wide-pair.md); the own row vco.gm_margin >= 2 is not
+       in the configuration: open (signoff/pending, review-K4).
    * - K5
      - Benches that model what the product does not have: version 2's filter on
        the control nodes in the osc, cmrr and ctlbuf benches; thresholds fixed at
