@@ -350,21 +350,6 @@ def vectors(names):
 OPTRAN_SHORT = "optran 1 1 1 1n 1n 0"      # ngspice's transient op cut to 1 ns: it ends at once, unsettled
 
 
-def ngspice(name, text):
-    """Run one deck in batch in WORK; return (its log's text, CPU seconds); BenchError on a failure."""
-    deck, log = WORK / f"{name}.sp", WORK / f"{name}.log"
-    deck.write_text(text)
-    before = os.times()
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=WORK, stdout=stream, stderr=subprocess.STDOUT)
-    after = os.times()
-    text_log = log.read_text(errors="replace")
-    bad = [line for line in text_log.split("\n") if BAD.match(line)]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
-    return text_log, (after.children_user - before.children_user) + (after.children_system - before.children_system)
-
-
 def batch(name, text, tstop, saves, out, op=None):
     """Run a deck in batch: tran to tstop, write the vectors saves; return CPU seconds. With op, the
     operating point's node voltages are printed to that file first. Where Newton, gmin and source
@@ -374,14 +359,14 @@ def batch(name, text, tstop, saves, out, op=None):
     cpu = 0.0
     if op:
         probe = text.replace("\n.end\n", f"\n.control\n{OPTRAN_SHORT}\nop\n.endc\n.end\n")
-        log, cpu = ngspice(f"{name}_op", probe)
-        if "Transient op started" in log:
+        cpu = ngspice(f"{name}_op", probe)
+        if "Transient op started" in (WORK / f"{name}_op.log").read_text(errors="replace"):
             if ".options method=trap\n" not in text:
                 raise BenchError(f"{name}: no '.options method=trap' line to add the shunt to")
             text = text.replace(".options method=trap\n", ".options method=trap rshunt=1e12\n")
             print(f"note: {name}: the operating point needs the shunt (gmin and source stepping missed it)")
     first = f"op\nprint all > {op}\n" if op else ""
-    _, seconds = ngspice(name, text.replace("\n.end\n", f"""
+    seconds = ngspice(name, text.replace("\n.end\n", f"""
 .control
 {first}save {vectors(saves)}
 tran {STEP:.4g} {tstop:.6g} 0 {STEP:.4g}

@@ -222,7 +222,7 @@ def test_start_state_takes_the_front_where_the_group_has_none(front, tmp_path):
 
 
 @pytest.mark.parametrize("needs", [False, True])
-def test_batch_adds_the_shunt_only_where_the_op_needs_the_transient_op(monkeypatch, needs):
+def test_batch_adds_the_shunt_only_where_the_op_needs_the_transient_op(monkeypatch, tmp_path, needs):
     """An op that gmin and source stepping miss (ngspice's transient op started in the probe)
     reruns the deck with the shunt; one they find keeps the deck as it is."""
     seen = []
@@ -231,9 +231,12 @@ def test_batch_adds_the_shunt_only_where_the_op_needs_the_transient_op(monkeypat
         seen.append((name, text))
         if name.endswith("_op"):
             assert loop.OPTRAN_SHORT in text and "\nop\n" in text
-            return ("Note: Transient op started\n" if needs else "Note: Dynamic gmin stepping completed\n"), 1.0
-        return "", 2.0
+            (tmp_path / f"{name}.log").write_text("Note: Transient op started\n" if needs else
+                                                  "Note: Dynamic gmin stepping completed\n")
+            return 1.0
+        return 2.0
 
+    monkeypatch.setattr(loop, "WORK", tmp_path, raising=False)
     monkeypatch.setattr(loop, "ngspice", fake)
     deck = "* t\n.options method=trap\nv1 a 0 dc 1\n.end\n"
     assert loop.batch("group0", deck, 1e-9, ["v(a)"], "g.txt", "op.txt") == 3.0
@@ -242,7 +245,8 @@ def test_batch_adds_the_shunt_only_where_the_op_needs_the_transient_op(monkeypat
     assert ("rshunt=1e12" in seen[1][1]) == needs and "print all > op.txt" in seen[1][1]
     seen.clear()
     assert loop.batch("band3", deck, 1e-9, ["v(a)"], "b.txt") == 2.0 and [n for n, _ in seen] == ["band3"]
-    monkeypatch.setattr(loop, "ngspice", lambda name, text: ("Note: Transient op started\n", 1.0))
+    (tmp_path / "group0_op.log").write_text("Note: Transient op started\n")
+    monkeypatch.setattr(loop, "ngspice", lambda name, text: 1.0)
     if needs:
         with pytest.raises(loop.BenchError):
             loop.batch("group0", "* t\nv1 a 0 dc 1\n.end\n", 1e-9, ["v(a)"], "g.txt", "op.txt")
