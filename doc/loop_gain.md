@@ -134,3 +134,11 @@ the band-scaled current for fast's spread (2.07), before the margin at the least
 again. Two faults keep the branch out of cells/: the slow corner's sweep stops, and osc_settle
 (met before) misses, the varactor's offset loop leaving about 1.3 % of a step for 20 to 40 ns
 (doc/failures/varactor-floating-offsets.md on that branch).
+
+Later the same day (branch s6-v4fix, on top of v4-int): the slow corner's stop was the sweep's
+ladder-tap sources with the filter's switches off, not the cell (the taps now sit behind 10 kohm
+in benches/osc.py there); the model bench at slow then ran whole (schematic, 09:40-10:08 UTC):
+kvco_spread 1.49, gain_min_ratio 0.506, span_steps_min 1.82, bw 2.51 MHz and pm 62.2 deg over
+the span, osc_settle 3.20 MHz (unmet), ramp_steps 0. osc_settle's cause there: ten ns after a
+step the varactor's vp port still returns about 2 uA as its gates settle, which the filter's
+4.5 kohm turns into a frequency tail once the sweep's aid lets go.
