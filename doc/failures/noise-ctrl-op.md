@@ -1,0 +1,16 @@
+# The control-pair noise deck's second operating point at tt
+
+Seen: clean-clone CI run of 2026-12-23 10:04 UTC, model bench at tt (schematic): the noise
+estimate's control-pair deck (model/noise.py, ctrl_noise: the idle op and .noise, then the pump's
+up and dn held on with the pair's holding sources at 1 mohm, a second op and .noise) missed its
+second operating point by gmin and source stepping; ngspice's transient op ran until the run's
+900 s limit and the bench stopped with NoiseError, so the tt model rows had no figure (the same
+stage was reached and not passed in the run of 09:13). The deck's point is the 200 MHz lock
+point from the model's tuning tables: vd 0.4406 V (vp 0.7203, vn 0.2797) since this session's
+model bench sweeps through the filter cell at the window's measured centre; the same deck at vd
+0.40 V converges by source stepping and finishes in under a minute (design run, 10:48 UTC), as
+it did in earlier CI runs.
+
+Open: the second op needs a way that does not depend on where the lock point falls (a first
+guess from the idle op, .nodeset, or the loop bench's probe-and-shunt), and the 900 s limit is a
+limit by seconds, which the house rules do not allow: a count of steps or a failed op instead.
