@@ -18,3 +18,9 @@ schematic). Not yet run in a whole model bench or CI run.
 
 Open: the 900 s limit on each noise run is a limit by seconds, which the house rules do not
 allow: a count of steps or a failed op instead.
+
+Tried after that run (design runs 10:50-10:58 UTC, schematic): an op with the pump held while the
+pair is still held through R_HOLD before the 1 mohm holding finds every op, but its gmin stepping
+prints "singular matrix" warnings, which the noise runs' check takes as a failure (noise.measure at
+tt on the CI run's parameter set, 10:57); an intermediate 1 kohm holding still needed the transient
+op. Not taken: open.
