@@ -419,7 +419,6 @@ def control_noise_deck(header, netlist, inst, wells, vdd, vd=VD, band=BAND, pref
               "op", f"print v(vp) v(vn) v(ct) {' '.join('v(' + w + ')' for w in wells)}",
               f"noise v(cv) vin {NOISE_SWEEP} 1", "setplot previous", f"write {prefix}_idle.raw", "destroy all",
               f"alter vl_up dc = {vdd:.4f}", f"alter vl_dn dc = {vdd:.4f}", "alter vl_upb dc = 0", "alter vl_dnb dc = 0",
-              "op",                 # the pump held on, the pair still held through R_HOLD: the way to the op below
               "alter rsp = 1m", "alter rsn = 1m",
               "op", "print i(vsp) i(vsn)",
               f"noise v(isd) vin {NOISE_SWEEP} 1", "setplot previous", f"write {prefix}_pump.raw", "destroy all",

@@ -11,11 +11,6 @@ model bench sweeps through the filter cell at the window's measured centre; the 
 0.40 V converges by source stepping and finishes in under a minute (design run, 10:48 UTC), as
 it did in earlier CI runs.
 
-Fix: an op with the pump held on while the pair is still held through R_HOLD, before the
-holding sources close in to 1 mohm: the CI run's deck at vd 0.4406 V with that one line then finds
-every op by gmin or source stepping and finishes in under a minute (design run, 10:50 UTC,
-schematic). Not yet run in a whole model bench or CI run.
-
 Open: the 900 s limit on each noise run is a limit by seconds, which the house rules do not
 allow: a count of steps or a failed op instead.
 
