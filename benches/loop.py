@@ -347,6 +347,8 @@ def vectors(names):
     return " ".join(dict.fromkeys(re.findall(r"[vi]\([^)]*\)", " ".join(names))))
 
 
+# the whole loop's ways to an operating point, in order: (shunt, KLU, the run's name tag)
+OP_TRIES = ((False, True, ""), (True, True, "s"), (False, False, "n"))
 OPTRAN_SHORT = "optran 1 1 1 1n 1n 0"      # ngspice's transient op cut to 1 ns: it ends at once, unsettled
 
 
@@ -568,18 +570,17 @@ def start_whole(name, band, vd, tstop, state):
     own sparse solver in place of KLU (whose transient operating point may miss the .ic values:
     the fast corner from the group's alone, doc/failures/loop-op-fast-klu.md). A start away from
     the preset is an error, never a retry."""
-    tries = ((False, True, ""), (True, True, "s"), (False, False, "n"))
-    for k, (shunt, klu, tag) in enumerate(tries):
+    for k, (shunt, klu, tag) in enumerate(OP_TRIES):
         pipe = Pipe(name + tag, deck("tias_analog", band, vd, "whole loop on transistors", state, shunt, klu=klu))
         try:
             pipe.do("set wr_singlescale", "set wr_vecnames", f"save {vectors(NAMES)}",
                     f"stop when time > {T_OPEN:.6g}", f"tran {STEP:.4g} {tstop:.6g} 0 {STEP:.4g}")
         except BenchError as error:
             pipe.kill()
-            last = k == len(tries) - 1
+            last = k == len(OP_TRIES) - 1
             if last or "operating point could not be simulated" not in str(error) and "op failed" not in str(error):
                 raise
-            nxt = "with the shunt" if tries[k + 1][0] else "on the sparse solver"
+            nxt = "with the shunt" if OP_TRIES[k + 1][0] else "on the sparse solver"
             print(f"{name}{tag}: no operating point ({error}); {nxt}", file=sys.stderr, flush=True)
             continue
         except BaseException:
@@ -679,18 +680,17 @@ def fallback_power(band, vd, state):
     operating point is a run of its own: where one fails, once more with the shunt and then on the
     sparse solver (start_whole()); a third failure is the bench's. (At fast, from the group's and
     the front's first guess, differential mode needs the shunt and fallback does not.)"""
-    tries = ((False, True, ""), (True, True, "s"), (False, False, "n"))
     logs, before = "", os.times()
     for mode, level in (("differential", 0), ("fallback", VDD)):
         control = ("\n.control\nset numdgt=8\n" + (f"alter @vl_fallback[pwl] = [ 0 {level} 1 {level} ]\n" if level else "")
                    + f"op\necho @fallback-op {mode}\nprint i(vdd)\n.endc\n.end\n")
-        for k, (shunt, klu, tag) in enumerate(tries):
+        for k, (shunt, klu, tag) in enumerate(OP_TRIES):
             text = deck("tias_analog", band, vd, f"whole loop at its preset, {mode} mode", state, shunt, preset=1, klu=klu)
             name = f"fallback_{mode}{tag}"
             try:
                 ngspice(name, text.replace("\n.end\n", control))
             except BenchError as error:
-                if k == len(tries) - 1:
+                if k == len(OP_TRIES) - 1:
                     raise
                 print(f"{name}: no operating point ({error}); once more", file=sys.stderr, flush=True)
                 continue

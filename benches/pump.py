@@ -144,8 +144,8 @@ def pump_loads(netlist_text, nodes=LOAD_NODES):
 
 DUMMY_VD = [0.12, 0.19, 0.30, 0.40, 0.50, 0.61, 0.66]   # differential mode, the window's centre
 DUMMY_VP_FB = [0.15, 0.19, 0.30, 0.45, 0.61, 0.70]      # fallback, vn at vss
-# source stepping at once: gmin stepping took about 9 of a run's first 10 ps of CPU on these decks
-# (tt, 07:50), source stepping about 3, to the same operating point
+# source stepping at once: gmin stepping took about 9 of the 10 CPU-s a run spent on its operating
+# point on these decks (tt, 07:50), source stepping about 3, to the same operating point
 OPTIONS = ".options method=trap gminsteps=0"
 BAD = re.compile(r"\s*(Error|ERROR|Fatal)\b|.*[Tt]imestep too small|.*simulation\(s\) aborted")
 
