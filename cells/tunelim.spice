@@ -1,9 +1,9 @@
-* tunelim: tuning-limit comparators on vd = vp - vn, about 10 mV of hysteresis each.
+* tunelim: tuning-limit comparators on vd = vp - vn, 10 to 18 mV of hysteresis each over the corners.
 .subckt tunelim vp vn lim_hi lim_lo ibias thh_p thh_n thl_p thl_n vdd vss
 * lim_hi when vd > thh_p - thh_n (0.61 V), lim_lo when vd < thl_p - thl_n (0.19 V). Each input goes
 * through a follower of its threshold's follower's type: X = (F(vp) + F(th_n))/2, Y = (F(vn) + F(th_p))/2,
 * so X - Y = (vd - th_p + th_n)/2. Hysteresis: a 0.2 uA sink on the mirror's diode side while the
-* output is high (5 mV in X - Y, 10 mV in vd).
+* output is high (5 to 7 mV in X - Y: 10.5 to 14.7 mV in vd at tt).
 * ---- bias: 20 uA diode (W = 8 um, L = 1 um); 5 uA legs W = 2 um; PMOS diode at 5 uA
 xnb ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=2
 xnb1 pb ibias vss vss sg13_lv_nmos w=2u l=1u ng=1

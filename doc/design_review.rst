@@ -438,10 +438,10 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
        between them; its comparators' run reads the static trips (a slow pass
        about each trip of its fast ramps), so the model no longer adds the
        comparators' delay to the hysteresis: covered (cmrr, ctlbuf and model
-       benches rerun in the clean-clone CI run named in README). Open
-       (signoff/pending, review-K5): tunelim's comment in cells/ says 10 mV
-       where its deck reads 10.5 to 14.7 mV at tt; version 4's tunelim (10 to
-       16 mV, its comment saying so) is built but not yet in cells/.
+       benches rerun in the clean-clone CI run named in README); tunelim's
+       comment says the hysteresis its deck reads (10.5 to 14.7 mV at tt,
+       10.8 to 17.5 mV extracted over the corners: doc/pump.md), where it said
+       10 mV: covered.
    * - K6
      - The results tables showed sign-off's worst figure only, so a row with a
        floor of 0 showed its best corner.

@@ -97,6 +97,7 @@ N_DIV = 30
 # CML latch (a stage at ten times a gate's current counts as about two)
 GATES = {"refbuf": 4, "pfd": 10, "div15": 13, "div2": 2}
 NOISE_SWEEP = "dec 5 1e3 1e9"
+OPTRAN_SHORT = "optran 1 1 1 1n 1n 0"  # ngspice's transient op cut to 1 ns: a missed DC op fails the run
 
 
 class NoiseError(RuntimeError):
@@ -176,8 +177,17 @@ def varactor_well_nodes(netlist, inst):
     return [f"{k}.{well}" for k in names]
 
 
-def _run(workdir, name, text, timeout=900):
-    """ngspice -b on one deck; the log's text. NoiseError on any failure."""
+def log_failures(text):
+    """The lines of an ngspice log that fail a noise run: errors, a time step too small, a singular
+    matrix, and a DC op reached only by ngspice's transient op (not a DC point)."""
+    return [ln for ln in text.split("\n")
+            if re.match(r"\s*(Error|ERROR|Fatal)\b|.*[Tt]imestep too small|.*simulation\(s\) aborted"
+                        r"|.*[Uu]nable to find definition|.*singular matrix|.*Transient op started", ln)]
+
+
+def _run(workdir, name, text):
+    """ngspice -b on one deck; the log's text. NoiseError on any failure, a DC op that gmin and
+    source stepping miss among them (OPTRAN_SHORT ends ngspice's transient op at once)."""
     workdir = pathlib.Path(workdir)
     deck = workdir / f"{name}.sp"
     deck.write_text(text)
@@ -187,15 +197,11 @@ def _run(workdir, name, text, timeout=900):
     try:
         with open(log, "w") as out:
             done = subprocess.run(["nice", "-n", "5", "ngspice", "-b", deck.name], cwd=workdir, stdout=out,
-                                  stderr=subprocess.STDOUT, env=env, timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise NoiseError(f"ngspice timed out in {name}; see {log}") from e
+                                  stderr=subprocess.STDOUT, env=env)
     except FileNotFoundError as e:
         raise NoiseError("ngspice is not installed") from e
     text = log.read_text(errors="replace")
-    bad = [ln for ln in text.split("\n")
-           if re.match(r"\s*(Error|ERROR|Fatal)\b|.*[Tt]imestep too small|.*simulation\(s\) aborted"
-                       r"|.*[Uu]nable to find definition|.*singular matrix", ln)]
+    bad = log_failures(text)
     if done.returncode != 0 or bad:
         raise NoiseError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
     if "noise" in name and "KLU" in text:
@@ -366,7 +372,7 @@ def isf_deck(header, netlist, inst, kicks, tstop, vd=VD, band=BAND, prefix="isf"
                     f"{t + 1e-12 + KICK_W:.6e} 0"]
         lines.append("ikick tank_n tank_p dc 0 pwl(" + " ".join(pts) + ")")
     step = 1 / F_GUESS / STEPS
-    lines += [".options method=trap rshunt=1e10", ".control", "set wr_singlescale", "save v(tank_p) v(tank_n) v(ct)",
+    lines += [".options method=trap rshunt=1e10", ".control", OPTRAN_SHORT, "set wr_singlescale", "save v(tank_p) v(tank_n) v(ct)",
               f"tran {step:.4e} {tstop:.4e} 0 {step:.4e}", f"wrdata {prefix}.txt v(tank_p) v(tank_n) v(ct)", "destroy all"]
     for k, v in enumerate(extra_vd):
         lines += [f"alter vsp dc = {VCM + v / 2:.4f}", f"alter vsn dc = {VCM - v / 2:.4f}",
@@ -386,7 +392,7 @@ def tank_noise_deck(header, netlist, inst, points, f0, vd=VD, band=BAND, prefix=
     # the sources that hold the tank (and the centre tap, so that the coil's DC current does not load ctlbuf)
     lines += [f"vhp tank_p 0 dc {vp0:.5f}", f"vhn tank_n 0 dc {vn0:.5f}", f"vhc ct 0 dc {vc0:.5f}",
               "hsp sd smid vhp 0.5", "hsn smid 0 vhn -0.5", "rsd sd 0 1g noisy=0",
-              "vin din 0 dc 0 ac 1", "rin din 0 1k noisy=0", ".options sparse", ".control", "set filetype=ascii"]
+              "vin din 0 dc 0 ac 1", "rin din 0 1k noisy=0", ".options sparse", ".control", OPTRAN_SHORT, "set filetype=ascii"]
     for k, (vp, vn, vc) in enumerate(points):
         lines += [f"alter vhp dc = {vp:.5f}", f"alter vhn dc = {vn:.5f}", f"alter vhc dc = {vc:.5f}",
                   f"noise v(sd) vin dec 5 1e3 1e9 1", "setplot previous", f"write {prefix}_lf{k}.raw", "destroy all",
@@ -395,31 +401,49 @@ def tank_noise_deck(header, netlist, inst, points, f0, vd=VD, band=BAND, prefix=
     return "\n".join(lines)
 
 
-def control_noise_deck(header, netlist, inst, wells, vdd, vd=VD, band=BAND, prefix="ctrl"):
-    """.noise of the control pair with every load the level puts on it.
-
-    run 0: up/dn low (idle), output mean(v(wells)) - v(ct) (V/sqrt(Hz));
-    run 1: up/dn high, vp/vn held by sources: output i(vsp) - i(vsn), the current out of the pair
-           into the holding sources (A/sqrt(Hz));
-    run 2: .op with up alone high, for the pump's gain."""
+def _control_pair_lines(header, netlist, inst, vdd, band, pump_on):
+    """The control pair with every load the level puts on it; up and dn both high when pump_on."""
     lines = _head("control pair noise", header, netlist) + _group_lines(inst, netlist)
     lines += ["xld out_p out_n vss adcload", "xfbl fbl fb vdd vss sg13g2_inv_1"] + _inputs(band)
     lines += _pick(inst, ["xpump", "xcmw", "xlim", "cwup", "cwdn", "cwupb", "cwdnb"], need=("xpump",))
-    levels = {"trim0": 0, "trim1": 0, "trim2": 0, "trim3": 1, "pump_en": 1, "up": 0, "dn": 0, "upb": 1, "dnb": 1}
+    on = 1 if pump_on else 0
+    levels = {"trim0": 0, "trim1": 0, "trim2": 0, "trim3": 1, "pump_en": 1, "up": on, "dn": on,
+              "upb": 1 - on, "dnb": 1 - on}
     for n, v in levels.items():
         lines += [f"vl_{n} l_{n} 0 dc {v * vdd:.4f}", f"xlb_{n} {n} l_{n} vdd vss sg13g2_buf_1"]
+    return lines
+
+
+def control_noise_deck(header, netlist, inst, wells, vdd, vd=VD, band=BAND, prefix="ctrl"):
+    """.noise of the idle control pair (up/dn low), vp/vn held through R_HOLD: output
+    mean(v(wells)) - v(ct) (V/sqrt(Hz))."""
+    lines = _control_pair_lines(header, netlist, inst, vdd, band, pump_on=False)
     vp, vn = VCM + vd / 2, VCM - vd / 2
     wsum = " + ".join(f"v({w})" for w in wells)
     lines += [f"vsp vp_s 0 dc {vp:.4f}", f"rsp vp_s vp {R_HOLD} noisy=0",
               f"vsn vn_s 0 dc {vn:.4f}", f"rsn vn_s vn {R_HOLD} noisy=0",
-              "* outputs: the varactors' control voltage; the current into the pair's holding sources",
+              "* output: the varactors' control voltage",
               f"bctl cv 0 v = ({wsum})/{len(wells)} - v(ct)", "rcv cv 0 1g noisy=0",
-              "hip isd imid vsp 1", "hin imid 0 vsn -1", "risd isd 0 1g noisy=0",
-              "vin din 0 dc 0 ac 1", "rin din 0 1k noisy=0", ".options sparse", ".control", "set filetype=ascii",
+              "vin din 0 dc 0 ac 1", "rin din 0 1k noisy=0", ".options sparse", ".control", OPTRAN_SHORT,
+              "set filetype=ascii",
               "op", f"print v(vp) v(vn) v(ct) {' '.join('v(' + w + ')' for w in wells)}",
-              f"noise v(cv) vin {NOISE_SWEEP} 1", "setplot previous", f"write {prefix}_idle.raw", "destroy all",
-              f"alter vl_up dc = {vdd:.4f}", f"alter vl_dn dc = {vdd:.4f}", "alter vl_upb dc = 0", "alter vl_dnb dc = 0",
-              "alter rsp = 1m", "alter rsn = 1m",
+              f"noise v(cv) vin {NOISE_SWEEP} 1", "setplot previous", f"write {prefix}_idle.raw",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pump_noise_deck(header, netlist, inst, vdd, vd=VD, band=BAND, prefix="ctrl"):
+    """.noise of the pump with up and dn held high, vp and vn on ideal sources: output
+    i(vsp) - i(vsn), the current out of the pair into the sources (A/sqrt(Hz)); then an .op with
+    up alone high, for the pump's gain. (Holding the pair through 1 mohm in place of the sources
+    missed the op at vd 0.44 V: doc/failures/noise-ctrl-op.md.)"""
+    lines = _control_pair_lines(header, netlist, inst, vdd, band, pump_on=True)
+    vp, vn = VCM + vd / 2, VCM - vd / 2
+    lines += [f"vsp vp 0 dc {vp:.4f}", f"vsn vn 0 dc {vn:.4f}",
+              "* output: the current into the pair's sources",
+              "hip isd imid vsp 1", "hin imid 0 vsn -1", "risd isd 0 1g noisy=0",
+              "vin din 0 dc 0 ac 1", "rin din 0 1k noisy=0", ".options sparse", ".control", OPTRAN_SHORT,
+              "set filetype=ascii",
               "op", "print i(vsp) i(vsn)",
               f"noise v(isd) vin {NOISE_SWEEP} 1", "setplot previous", f"write {prefix}_pump.raw", "destroy all",
               "alter vl_dn dc = 0", f"alter vl_dnb dc = {vdd:.4f}", "op",
@@ -440,7 +464,7 @@ def gate_decks(header, netlist, vdd, prefix="gate"):
     noise = _head("unit gate noise", header, netlist) + ["xg go gi vdd vss sg13g2_inv_1"] + load
     noise += [f"vgi gi 0 dc {h:.4f}", "vho go ho dc 0", f"vhold ho 0 dc {h:.4f}", "hs gs 0 vho 1",
               "rgs gs 0 1g noisy=0", "vin din 0 dc 0 ac 1", "rin din 0 1k noisy=0",
-              ".options sparse", ".control", "set filetype=ascii",
+              ".options sparse", ".control", OPTRAN_SHORT, "set filetype=ascii",
               f"alter vgi dc = {vdd:.4f}", "op", "print i(vho)",
               "noise v(gs) vin dec 10 1e8 1e11 1", "setplot previous", f"write {prefix}_noise_n.raw", "destroy all",
               "alter vgi dc = 0", "op", "print i(vho)",
@@ -448,7 +472,7 @@ def gate_decks(header, netlist, vdd, prefix="gate"):
               ".endc", ".end", ""]
     tran = _head("unit gate edges", header, netlist) + ["xdrv gi gin vdd vss sg13g2_inv_1",
                                                       "xg go gi vdd vss sg13g2_inv_1"] + load
-    tran += [f"vin gin 0 pulse(0 {vdd:.4f} 100p 30p 30p 470p 1n)", ".options method=trap", ".control",
+    tran += [f"vin gin 0 pulse(0 {vdd:.4f} 100p 30p 30p 470p 1n)", ".options method=trap", ".control", OPTRAN_SHORT,
              "set wr_singlescale", "tran 0.5p 1.2n 0 0.5p", f"wrdata {prefix}_tran.txt v(go)", ".endc", ".end", ""]
     return "\n".join(noise), "\n".join(tran)
 
@@ -727,7 +751,8 @@ def measure(header, netlist, workdir, params=None, jobs=1):
     s_vco = (white + flick) / (2 * math.pi * f_lf) ** 2
 
     # 3. and 4. control pair: idle noise at the varactor; the pump's current noise in the overlap
-    log = _run(work, "ctrl_noise", control_noise_deck(header, netlist, inst, wells, vdd, vd=vd, band=band))
+    _run(work, "ctrl_noise", control_noise_deck(header, netlist, inst, wells, vdd, vd=vd, band=band))
+    log = _run(work, "pump_noise", pump_noise_deck(header, netlist, inst, vdd, vd=vd, band=band))
     varg = sorted({w.split(".")[0] for w in wells})
     groups = {"filter_r": ["xflt"], "varactor_r": varg, "ctlbuf": ["xctl"], "vco_tail_ct": ["xvco", "xbias"],
               "pump_idle": ["xpump", "xcmw", "xlim"]}

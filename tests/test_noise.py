@@ -184,6 +184,15 @@ def test_failed_ngspice_run_fails(tmp_path):
         nz._run(tmp_path, "broken_noise", "broken\nr1 a 0 1k\nx1 a b nosuchcell\n.end\n")
 
 
+def test_log_failures():
+    ok = "Note: Starting dynamic gmin stepping\nNo. of Data Rows : 1\n"
+    assert nz.log_failures(ok) == []
+    missed = ok + "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    assert nz.log_failures(missed) == ["Note: Transient op started"]
+    assert nz.log_failures("Warning: singular matrix:  check node b1#branch\n")
+    assert nz.log_failures("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+
+
 def test_bad_sources_fail():
     with pytest.raises(nz.NoiseError):
         nz.jitter_fs(src("vco", [1e3, 1e9], [1e-14, -1e-14]), G_open)

@@ -51,11 +51,14 @@ runs, so its decks follow the cells' and the level's ports as they change. Five 
    ctlbuf (its output noise on the centre tap), the core's tail and bias reaching the
    centre tap, the idle pump and comparators. Shaped by `Kvco / (j f)` and `1/(1+G)`.
 4. **Pump.** .noise with up and dn high (the in-lock overlap), vp and vn held at the lock
-   point: the noise current `i_vp - i_vn` into the filter. The overlap chops it: its
+   point by ideal sources (a deck of its own): the noise current `i_vp - i_vn` into the filter. The overlap chops it: its
    white part scales with the duty d = t_overlap f_ref, its flicker part with d^2. It is
    referred to the PFD input as timing through the pump's gain 2 Icp (an .op with up
    alone high): `S_t = S_i / (2 Icp f_ref)^2`. t_overlap comes from the parameters
    (`pfd.t_overlap_s`, measured by the model's characterisation), or 0.5 ns when absent.
+   Every noise deck's DC operating point must come by Newton, gmin or source stepping:
+   ngspice's transient op is cut to 1 ns (`optran 1 1 1 1n 1n 0`) and a log that shows it
+   fails the run, as a time step too small or a singular matrix does.
 5. **Edges (reference buffer, PFD, dividers).** One kit inv_1 with a fan-out of three is
    the unit gate: the switching device's noise current S_i (output held at vdd/2, input
    at vdd, then 0), its current I there, and its full edge time t_tr (20-80 % time / 0.6,

@@ -11,11 +11,17 @@ model bench sweeps through the filter cell at the window's measured centre; the 
 0.40 V converges by source stepping and finishes in under a minute (design run, 10:48 UTC), as
 it did in earlier CI runs.
 
-Open: the 900 s limit on each noise run is a limit by seconds, which the house rules do not
-allow: a count of steps or a failed op instead.
-
 Tried after that run (design runs 10:50-10:58 UTC, schematic): an op with the pump held while the
 pair is still held through R_HOLD before the 1 mohm holding finds every op, but its gmin stepping
 prints "singular matrix" warnings, which the noise runs' check takes as a failure (noise.measure at
 tt on the CI run's parameter set, 10:57); an intermediate 1 kohm holding still needed the transient
-op. Not taken: open.
+op. Not taken.
+
+Fixed (model/noise.py): the pump-held runs are a deck of their own with vp and vn on ideal
+sources in place of the idle deck's 10 Mohm holding altered to 1 mohm. Run at tt on the same CI
+run's header, cells and parameter set (`python3 -m model.noise`, schematic, 2026-12-23 12:26-12:30
+UTC): every op by gmin stepping, 2 Icp 153.7 uA, jitter 341.5 fs (estimate), 377 CPU-s for the whole
+noise estimate. A fresh op of the old deck with the 1 mohm holding from the start (no alter) ran into
+the transient op again. The 900 s limit by seconds is gone: every noise deck cuts ngspice's
+transient op to 1 ns and fails when its log shows it (a DC op missed by gmin and source stepping
+is a failure, bounded by their step counts).
