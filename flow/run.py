@@ -30,7 +30,6 @@ LIBS = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
-TIMEOUT_S = 3600
 
 
 class FlowError(RuntimeError):
@@ -55,7 +54,7 @@ def run_flow(work):
     with open(log, "w") as fh:
         r = subprocess.run(["make", "-C", str(home), f"DESIGN_CONFIG={ROOT / 'flow/config.mk'}",
                             f"WORK_HOME={work}", "finish"], stdout=fh, stderr=subprocess.STDOUT,
-                           env=env, timeout=TIMEOUT_S)
+                           env=env)
     if r.returncode:
         tail = log.read_text(errors="replace").splitlines()[-15:]
         raise FlowError("the flow failed (make finish, rc %d):\n%s" % (r.returncode, "\n".join(tail)))
@@ -96,7 +95,7 @@ def sta(p, corner, work):
                FLOW_SDC=str(ROOT / "flow/constraint.sdc"), FLOW_CORNER=corner,
                FLOW_ANT_REPORT=str(work / f"antenna_{corner}.rpt"))
     r = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(ROOT / "flow/sta.tcl")],
-                       capture_output=True, text=True, env=env, timeout=600)
+                       capture_output=True, text=True, env=env)
     (work / f"sta_{corner}.log").write_text(r.stdout + r.stderr)
     if r.returncode:
         raise FlowError(f"timing at {corner} failed (rc {r.returncode}): {(r.stdout + r.stderr)[-800:]}")

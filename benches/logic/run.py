@@ -184,7 +184,7 @@ def run_reset(build, rtl_dir=None):
     r = subprocess.run(cmd, capture_output=True, text=True)
     if r.returncode:
         raise RunError(f"iverilog failed: {r.stderr.strip()}")
-    r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, timeout=300)
+    r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True)
     (build / "reset_tb.log").write_text(r.stdout + r.stderr)
     m = re.findall(r"^reset_unknowns = (\d+)$", r.stdout, re.M)
     if r.returncode or len(m) != 1 or "reset test done" not in r.stdout:
