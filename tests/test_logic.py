@@ -105,10 +105,11 @@ def test_ramp_without_step_has_no_relock():
     assert r.steps == [] and r.worst() is None
     from benches.logic.ramp import summary, Start
     res = {"start": Start("a", 200e6, -40.0, None), "searched": 3, "band0": 3, "vd0": 0.4,
-           "searches": 0, "steps": [], "pre_steps": 0, "lol": 0}
+           "vd_min": 0.38, "vd_max": 0.52, "vd_lo": 0.19, "vd_hi": 0.61, "searches": 0, "steps": [], "pre_steps": 0, "lol": 0}
     lines, figs = summary([res, dict(res, start=Start("b", 200e6, 125.0, None))])
     assert figs == {"ramp_steps_min": 0, "ramp_searches": 0}
     assert "ramp_relock_us" not in figs
+    assert "vd 0.380 to 0.520 V over the ramp (thresholds 0.190 / 0.610 V)" in lines[0]
 
 
 def test_ramp_relock_counted_from_the_step():
@@ -144,7 +145,7 @@ def test_ramp_summary_worst_and_least_over_starts():
         steps = [{"cycle": 0, "frm": 3, "to": 4, "relock": 0, "relocked": True, "t_us": 1.0, "relock_us": x}
                  for x in relocks]
         return {"start": Start(name, 200e6, -40.0, None), "searched": 3, "band0": 3, "vd0": 0.4,
-                "searches": 0, "steps": steps, "pre_steps": 0, "lol": 0}
+                "vd_min": 0.3, "vd_max": 0.62, "vd_lo": 0.19, "vd_hi": 0.61, "searches": 0, "steps": steps, "pre_steps": 0, "lol": 0}
     for order in ([res("a", [0.5]), res("b", [0.7, 0.6])], [res("b", [0.7, 0.6]), res("a", [0.5])]):
         lines, figs = summary(order)
         assert figs == {"ramp_steps_min": 1, "ramp_searches": 0, "ramp_relock_us": 0.7}

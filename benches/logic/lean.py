@@ -205,6 +205,7 @@ class FastPlant:
         self.tuning = ref.tuning
         self.f_ref_hz, self.temp_c, self.n = f_ref_hz, temp_c, ref.n
         self.window_lo, self.window_hi = ref.window_lo, ref.window_hi
+        self.vd_lo, self.vd_hi = ref.vd_lo, ref.vd_hi
         m = ref.modal[0]
         d.pl_set_modal(self.h, _cx(m.lam_safe), _re(m.nz), _cx(m.v), _cx(m.vinv), _cx(m.bm), _cx(m.out))
         tu = ref.tuning

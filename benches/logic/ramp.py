@@ -146,6 +146,7 @@ async def run_start(loop, start, ramp_s=RAMP_S):
     half = n // 2
     rel = Relock()
     lo_w, hi_w = pl.window_lo, pl.window_hi
+    vd_min = vd_max = vd0
     for i in range(n):
         x = i / half if i < half else (n - i) / (n - half)
         pl.temp_c = start.t0 + (t1 - start.t0) * x
@@ -153,11 +154,14 @@ async def run_start(loop, start, ramp_s=RAMP_S):
         await loop.run(1)
         inside = len(loop.flags.fb_edges) == 1 and lo_w < pl.phase_err_s < hi_w
         rel.cycle(loop.cycle, loop.bank_steps[k:], inside)
+        vd = pl.vd
+        vd_min, vd_max = min(vd_min, vd), max(vd_max, vd)
     rel.finish(loop.cycle)
     for s in rel.steps:
         s["t_us"] = (s["cycle"] - c0) / pl.f_ref_hz * 1e6
         s["relock_us"] = s["relock"] / pl.f_ref_hz * 1e6
     return {"start": start, "searched": searched, "band0": band0, "vd0": vd0,
+            "vd_min": vd_min, "vd_max": vd_max, "vd_lo": pl.vd_lo, "vd_hi": pl.vd_hi,
             "searches": loop.searches - searches0, "steps": rel.steps,
             "pre_steps": steps0, "lol": loop.now()["lol"]}
 
@@ -170,7 +174,8 @@ def summary(results):
         head = (f"note: ramp {st.name}: {st.f_ref_hz / 1e6:g} MHz, reset at {st.t0:g} C, searched band "
                 f"{r['searched']}" + (f", band register {st.band}" if st.band is not None else "")
                 + f", ramp from band {r['band0']} at vd {r['vd0']:.3f} V; {len(r['steps'])} drift steps, "
-                f"{r['searches']} searches")
+                f"{r['searches']} searches; vd {r['vd_min']:.3f} to {r['vd_max']:.3f} V over the ramp "
+                f"(thresholds {r['vd_lo']:.3f} / {r['vd_hi']:.3f} V)")
         lines.append(head)
         for s in r["steps"]:
             tail = (f"relock {s['relock_us']:.3f} us" if s["relocked"]
