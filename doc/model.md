@@ -269,16 +269,16 @@ starts step at every corner.
 
 How far the lock points' drift carries vd: the runner prints each ramp's vd range against the
 thresholds (the lean runner by hand on the parameter sets of the clean-clone CI run of 23 Dec
-10:04 UTC, slow and fast, 12:36-12:41 UTC). Over the 165 C of the ramp a lock point's vd moves
-0.20 to 0.22 V at fast and 0.22 to 0.35 V at slow, and the search leaves it 0.17 to 0.29 V from
-the threshold it drifts towards:
+10:04 UTC, slow and fast, 12:36-12:41 UTC). Over the 165 C of the ramp the vd of a lock point
+without a step moves 0.20 to 0.22 V, and the search left it 0.23 to 0.29 V from the threshold
+it drifts towards:
 
 | corner | thresholds (V) | lock-point starts without a step: vd over the ramp (V) |
 |---|---|---|
 | slow | 0.181 / 0.579 | 200 MHz from 125 C: 0.311 to 0.534; 204 MHz from 125 C: 0.338 to 0.563 |
 | fast | 0.199 / 0.642 | 196 MHz: 0.251 to 0.450 (from -40 C), 0.415 to 0.633 (from 125 C); 200 MHz: 0.218 to 0.428, 0.377 to 0.585; 204 MHz from 125 C: 0.353 to 0.558 |
 
-So these starts end 9 to 57 mV inside a threshold: the band's drift is smaller than the half
+So these starts end 9 to 84 mV inside a threshold: the band's drift is smaller than the half
 span that the search leaves on the side it drifts to, which is what keeps the loop from
 re-banding in use. A lock-point start steps at slow and fast only where the preset's lock
 point lies off the span's centre; ramp_steps stays unmet there (signoff/pending).
