@@ -459,7 +459,8 @@ def measure_dc(header, netlist, workdir, vdd):
 LADDER_TAPS = ("thh_p", "thh_n", "thl_p", "thl_n", "vwl", "vwh", "vps", "vns")
 COMP_STEP = 5e-9        # the ramps' largest step: 0.7 mV of vd (the trips within 0.5 mV of 2 ns steps)
 COMP_MOVE = 1e-6        # from the vd ramps to the vcm ramps
-COMP_RAMP = 5e-6        # the first pass's ramps: 0.14 mV/ns, the comparators' delay in its trips
+COMP_RAMP = 3e-6        # the first pass's ramps: 0.23 mV/ns; the comparators' delay puts its trips up to
+                        # 8 mV past the static ones (4.9 mV at 0.14 mV/ns), inside COMP_NEAR
 COMP_NEAR = 15e-3       # the second pass ramps slowly over +-15 mV about each first-pass trip
 COMP_SLOW = 3e-6        # over 3 us (0.01 mV/ns: a 30 ns delay moves a trip by 0.3 mV)
 COMP_HOP = 0.3e-6       # between the second pass's slow ramps
@@ -589,7 +590,8 @@ def sweep_plan(by_temp, temp_corner):
 F_FIT_MAX = 5e7                     # the network fit: up to ten times the loop's crossover
 PFD_TPER = 5e-9
 PFD_FINE = 50e-12                   # phase step where the window's edges lie
-PFD_FINE_SPAN = 0.6e-9
+PFD_FINE_FROM, PFD_FINE_TO = 0.1e-9, 0.55e-9    # the fine step's span of |error| (and zero error)
+PFD_FINE_SPAN = 0.6e-9              # the overlap's cycles lie within it, the coarse step outside
 PFD_COARSE = 500e-12                # phase step over the rest of the period
 PFD_SHORT = 150e-12                 # the short form's phase step (overlap only)
 PFD_SHORT_SPAN = 0.6e-9
@@ -604,12 +606,14 @@ PFD_SIGNALS = ["v(ref)", "v(fb)", "v(fbs)", "v(up)", "v(dn)", "v(ph_ok)", "v(xpf
 
 def pfd_errors(whole=True):
     """The phase errors (t_fb - t_ref) of the sweep, in order: the whole period, coarse outside
-    +-PFD_FINE_SPAN and fine inside; with whole=False only +-PFD_SHORT_SPAN at PFD_SHORT."""
+    +-PFD_FINE_SPAN; inside it zero and the fine step over PFD_FINE_FROM to PFD_FINE_TO of
+    |error|, where the window's edges lie (ph_ok holds nearer zero; pfd_table fails an edge
+    between points further apart); with whole=False only +-PFD_SHORT_SPAN at PFD_SHORT."""
     if not whole:
         return [float(x) for x in np.arange(-PFD_SHORT_SPAN, PFD_SHORT_SPAN + 1e-15, PFD_SHORT)]
     coarse = np.arange(PFD_FINE_SPAN + PFD_COARSE / 2 + 1e-15, PFD_TPER / 2 - 0.1e-9, PFD_COARSE)
-    fine = np.arange(-PFD_FINE_SPAN, PFD_FINE_SPAN + 1e-15, PFD_FINE)
-    return [float(x) for x in np.concatenate([-coarse[::-1], fine, coarse])]
+    fine = np.arange(PFD_FINE_FROM, PFD_FINE_TO + 1e-15, PFD_FINE)
+    return [float(x) for x in np.concatenate([-coarse[::-1], -fine[::-1], [0.0], fine, coarse])]
 
 
 def pfd_deck(header, netlist, vdd, ref_edges=None, t_stop=None):
@@ -652,11 +656,12 @@ def pfd_deck(header, netlist, vdd, ref_edges=None, t_stop=None):
     return "\n".join(lines)
 
 
-def pfd_table(t, sig, vdd):
+def pfd_table(t, sig, vdd, step=None):
     """The PFD's figures from a sweep's waveforms (sig: PFD_SIGNALS by name): for each reference
     edge the nearest feedback edge (error off = t_fb - t_ref within half a period), ph_ok and the
     sampler's okf just before the next reference edge; the in-lock overlap from the fine part;
-    fb's and fbs's high time over the period, from fb's rising edge."""
+    fb's and fbs's high time over the period, from fb's rising edge. step: the sweep's step
+    where the window's edges must lie (BenchError when an edge's two errors lie further apart)."""
     half = vdd / 2
     ref = m.crossings(t, sig["v(ref)"], half)
     fb = m.crossings(t, sig["v(fb)"], half)
@@ -708,6 +713,11 @@ def pfd_table(t, sig, vdd):
         raise BenchError("pfd run: the ph_ok window around zero reaches the sweep's end")
     w_lo = 0.5 * (off_s[i0] + off_s[i0 - 1])
     w_hi = 0.5 * (off_s[i1] + off_s[i1 + 1])
+    if step is not None:
+        for a, b in ((off_s[i0 - 1], off_s[i0]), (off_s[i1], off_s[i1 + 1])):
+            if b - a > 1.5 * step:
+                raise BenchError(f"pfd run: a window edge lies between errors {a * 1e12:.0f} and {b * 1e12:.0f} ps, "
+                                 f"not the sweep's {step * 1e12:.0f} ps step")
 
     def high_frac(name):
         rise = m.crossings(t, sig[name], half)
@@ -750,7 +760,7 @@ def measure_pfd(header, netlist, workdir, vdd, whole=True):
     t_stop = edges[-1] + d_ref + 0.5e-9
     _, cpu2 = run(wd, "m_pfd", pfd_deck(header, netlist, vdd, ref_edges=edges, t_stop=t_stop))
     d = m.read_wrdata(wd / "m_pfd.txt", PFD_SIGNALS)
-    table = pfd_table(d["time"], d, vdd)
+    table = pfd_table(d["time"], d, vdd, PFD_FINE if whole else PFD_SHORT)
     if not whole:
         del table["sampler"]
         table["form"] = (f"short: errors +-{PFD_SHORT_SPAN * 1e12:.0f} ps at {PFD_SHORT * 1e12:.0f} ps, "
