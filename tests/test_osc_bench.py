@@ -183,3 +183,20 @@ def test_point_ends_keep_the_aid_off_before_each_reading():
     net = _netlist(__import__("pathlib").Path(__import__("tempfile").mkdtemp()))
     bias = {n: 2e-5 for n in osc.BIAS_OUT} | {"vps": 0.7, "vns": 0.3, "thl_n": 0.405}
     osc.deck("h.spice", net, 3, [0.66, 0.645, 0.55], 27, "t", bias=bias)      # no short point
+
+
+def test_fallback_points_read_after_the_aid_and_window():
+    """In fallback each stepped point lasts T_MIN whatever the vp step; the first T_FIRST; the
+    aid is off over every reading window; the differential schedule is point_ends'."""
+    vps = [0.15, 0.25, 0.40, 0.55, 0.70]
+    ends = osc.run_ends(vps, fallback=True)
+    assert ends == pytest.approx([osc.T_FIRST + k * osc.T_MIN for k in range(5)])
+    assert osc.run_ends([0.66, 0.55, 0.40]) == pytest.approx(osc.point_ends([0.66, 0.55, 0.40]))
+    net = _netlist(__import__("pathlib").Path(__import__("tempfile").mkdtemp()))
+    bias = {n: 2e-5 for n in osc.BIAS_OUT} | {"vps": 0.7, "vns": 0.3, "thl_n": 0.405}
+    text, _ = osc.deck("h.spice", net, 3, vps, 27, "t", bias=bias, fallback=True)
+    assert f"tran {osc.STEP:.4g} {ends[-1]:.6g} " in text
+    aid = [ln for ln in text.split("\n") if ln.startswith("vaid ")][0]
+    pts = [float(x) for x in aid[aid.index("(") + 1:-1].split()]
+    for t_end in ends:
+        assert all(v == 0 for t, v in zip(pts[0::2], pts[1::2]) if t_end - osc.WINDOW - osc.T_EDGE <= t <= t_end)

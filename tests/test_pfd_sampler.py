@@ -149,3 +149,30 @@ def test_pfd_short_form_errors():
     t, sig = waveforms(errs, win=(-0.8e-9, 0.8e-9))           # window beyond the short sweep
     with pytest.raises(characterise.BenchError):
         characterise.pfd_table(t, sig, VDD)
+
+
+def test_pfd_errors_fine_where_the_edges_lie():
+    """The whole sweep: zero, the fine step over PFD_FINE_FROM to PFD_FINE_TO of |error| on
+    both sides, the coarse step outside PFD_FINE_SPAN to half the period."""
+    errs = np.array(characterise.pfd_errors())
+    assert np.all(np.diff(errs) > 0) and 0.0 in errs
+    fine = errs[(np.abs(errs) > 0) & (np.abs(errs) <= characterise.PFD_FINE_SPAN)]
+    assert np.allclose(np.diff(fine[fine > 0]), characterise.PFD_FINE)
+    assert fine[fine > 0].min() == pytest.approx(characterise.PFD_FINE_FROM)
+    assert fine.max() == pytest.approx(characterise.PFD_FINE_TO) and fine.min() == pytest.approx(-characterise.PFD_FINE_TO)
+    coarse = errs[np.abs(errs) > characterise.PFD_FINE_SPAN]
+    assert np.allclose(np.diff(coarse[coarse > 0]), characterise.PFD_COARSE) and coarse.max() < T / 2
+
+
+@pytest.mark.parametrize("win", [(-60e-12, 240e-12), (-260e-12, 700e-12), (-700e-12, 240e-12)])
+def test_pfd_table_edge_between_wide_points_fails(win):
+    """A window edge nearer zero than the fine span (between 0 and 100 ps) or beyond it (between
+    550 and 850 ps) is not read to the fine step: with the sweep's step given, it fails; both sides."""
+    errs = characterise.pfd_errors()
+    t, sig = waveforms(errs, win=win)
+    characterise.pfd_table(t, sig, VDD)                       # without the step: read as it lies
+    with pytest.raises(characterise.BenchError):
+        characterise.pfd_table(t, sig, VDD, characterise.PFD_FINE)
+    t, sig = waveforms(errs)
+    p = characterise.pfd_table(t, sig, VDD, characterise.PFD_FINE)
+    assert p["window_hi_s"] == pytest.approx(225e-12, abs=6e-12)
