@@ -18,7 +18,8 @@ be driven and probed); no value of a circuit is typed here. Runs:
               vd 0.40 V): the model bench's one oscillator sweep a corner, from which it also
               prints the osc figures
   fallback    the same deck with ctlbuf off and the filter's fallback switch on (vn at vss):
-              f against vp in the lock bands at the corner's temperature (the fallback tuning)
+              f against vp in the lock bands at the corner's temperature (the fallback tuning;
+              benches/osc.py's run_ends: each stepped point read after the aid and its window)
   cm          the same deck at that vcm -/+ CM_STEP in the 6 GHz band: the common-mode gain
   dc          bias and pump (its en, trim and fallback pins driven), vp and vn held by
               sources: each side's up and dn current over vd (vcm 0.50), in fallback (vn at
@@ -27,8 +28,9 @@ be driven and probed); no value of a circuit is typed here. Runs:
   comp        tunelim and cmwin with vd and vcm ramped up and down, at -40, 27 and 125 C
               (the corner's supply): trip points, hysteresis, and the ladder's taps (.op)
   pfd         the level's refbuf, PFD and div15 with their loads (the real pump on the PFD's
-              outputs), the phase swept over the whole reference period (50 ps a cycle within
-              +-0.6 ns, 250 ps outside): the reset overlap (t_overlap), the lock sampler's ph_ok
+              outputs), the phase swept over the whole reference period (zero, 50 ps a cycle
+              over 0.10 to 0.55 ns of error either side, 500 ps outside +-0.6 ns): the reset
+              overlap (t_overlap), the lock sampler's ph_ok
               and okf at each error, fb's and fbs's high time (their levels when the oscillator
               stops)
   network     .ac of the control network (every block on vp and vn as the level wires it:

@@ -15,12 +15,12 @@ its inner nodes can be driven and probed); no circuit value is typed in the mode
 | key | run | what |
 |---|---|---|
 | tuning | benches/osc.py `sweep_all()` (the oscillator group with its real loads, the control pair through the filter cell; the corner's one oscillator sweep, review K7), every band at -40, 27 and 125 C, each temperature on its own grid: 0.12, 0.15, 0.25, 0.32, 0.40, 0.48, 0.55, 0.66 V with tunelim's trip points measured at that temperature in place of the base points within 25 mV of them (at tt 0.1858 / 0.6144 V at -40 C), at vcm the centre of cmwin's trip points at the corner's temperature; and the 60 ns check of the whole group at band 3, vd 0.40 V | f(vd, T) of each band, with each point's swing, centre tap and group current; the osc figures |
-| tuning_fallback | the osc deck with ctlbuf off and the filter's fallback switch on (vn at vss), vp 0.15 to 0.70 V, the lock bands at the corner's temperature | f(vp) in fallback |
+| tuning_fallback | the osc deck with ctlbuf off and the filter's fallback switch on (vn at vss), vp 0.15 to 0.70 V, the lock bands and the next band up at the corner's temperature; the first point 20 ns from the operating point, each next one 14.7 ns after its step (the aid, its edge, the window and 3 ns: vn and ct do not move) | f(vp) in fallback |
 | cm_gain_hz_per_v | the osc deck at vd 0.40 V, vcm 20 mV either side of the sweep's, the 6 GHz band | df/dvcm |
 | pump | m_dc: bias and pump, .op with vp and vn held, up or dn held high, over vd -0.1 to 1.0 V at vcm 0.50 V, and in fallback over vp 0 to 0.85 V with vn at vss; cm_up / cm_dn for I_off; trim codes 0, 8, 15 | each side's up and dn current, I_off, the trim step |
 | network.g_fallback | m_dc: the filter's fallback switch carrying 100 uA | its conductance |
-| levels | m_dc: the ladder's taps; m_comp_tm40, m_comp_t27, m_comp_t125: tunelim and cmwin as the level wires them at -40, 27 and 125 C (the corner's supply), an operating point for the ladder's taps, then vd ramped 0.05-0.75-0.05 V (5 us ramps) and vcm 0.40-0.60-0.40 V (21 us, 5 ns steps) | thresholds and hysteresis as the comparators trip, the window's levels, the taps and presets, at each temperature (levels.by_temp; the corner temperature's also at the top) |
-| pfd | m_pfd_probe, m_pfd: the level's refbuf, PFD and div15 with their loads (route estimates, the logic's pins), the real pump on the PFD's outputs; a probe run (13 ns) for fb's edges and refbuf's delay, then each reference edge placed for its error: the whole reference period, 50 ps a cycle within +-0.6 ns and 500 ps outside (two lead cycles, a closing edge; largest step 20 ps); the loop bench's short form (measure_pfd(..., whole=False), in measure_loop_inputs) sweeps +-0.6 ns at 150 ps only and has no sampler table (its "form" says so) | the reset overlap t_overlap (up's width less the phase error); the lock sampler's ph_ok and okf at each error (pfd.sampler) and its window; fb's and fbs's high time over the period (their levels when the oscillator stops) |
+| levels | m_dc: the ladder's taps; m_comp_tm40, m_comp_t27, m_comp_t125: tunelim and cmwin as the level wires them at -40, 27 and 125 C (the corner's supply), an operating point for the ladder's taps, then vd ramped 0.05-0.75-0.05 V (3 us ramps) and vcm 0.40-0.60-0.40 V (13 us, 5 ns steps) to find each trip, and a second run over +-15 mV about each (3 us a trip) | thresholds and hysteresis as the comparators trip, the window's levels, the taps and presets, at each temperature (levels.by_temp; the corner temperature's also at the top) |
+| pfd | m_pfd_probe, m_pfd: the level's refbuf, PFD and div15 with their loads (route estimates, the logic's pins), the real pump on the PFD's outputs; a probe run (13 ns) for fb's edges and refbuf's delay, then each reference edge placed for its error: the whole reference period: zero error, 50 ps a cycle over 0.10 to 0.55 ns of error on either side (where the window's edges lie; an edge between errors further apart fails the run) and 500 ps outside +-0.6 ns (two lead cycles, a closing edge; largest step 20 ps); the loop bench's short form (measure_pfd(..., whole=False), in measure_loop_inputs) sweeps +-0.6 ns at 150 ps only and has no sampler table (its "form" says so) | the reset overlap t_overlap (up's width less the phase error); the lock sampler's ph_ok and okf at each error (pfd.sampler) and its window; fb's and fbs's high time over the period (their levels when the oscillator stops) |
 | network | m_ac: .ac of the control network as the level wires it (pump with up and dn low, filter, varactor, ctlbuf with the oscillator core, cmwin, tunelim; the pair's DC through 10 Mohm), 1 A into vp, then into vn | v(vp), v(w), v(vn), v(ct), fitted 5 kHz to 50 MHz |
 
 The oscillator's figures come from the same sweep (23 Dec 2026, design review K7: before,
@@ -338,6 +338,18 @@ parameter files, .ac output, tagged values and runner output, which must fail.
 
 ## Cost and what was not run
 
+### Fallback, PFD and comparator runs shortened (23 Dec 2026, design review K7)
+
+Three stages simulate less (doc/ci.md, "Model bench", with the runs and figures): each stepped
+fallback point 14.7 ns in place of 22.7 to 24.3 (115.5 -> 78.8 ns a band); the PFD sweep's fine
+step only over 0.10 to 0.55 ns of error either side and zero (36 -> 32 reference cycles); the
+comparators' first pass at 3 us ramps (21 -> 13 us a temperature). Side by side at tt: 120.1 ->
+83.1, 149.7 -> 140.4 and 17.2 -> 14.2 CPU-s. Every figure of the osc rows and the model's loop
+rows stays within its reading's own scatter at tt and slow (fallback readings within 0.21 MHz,
+t_overlap within 0.45 ps, trips within 0.054 mV). The tuning sweep, about 70 % of the bench, is
+not shortened: its readings still move 0.3 to 0.5 MHz a ns at their reading time, and each of
+its points feeds a row.
+
 ### The thresholds at each temperature and the filter cell (23 Dec 2026, design review K5, K7)
 
 CPU in seconds of one core of each run of the characterisation (the bench's cpu_*_s; tias.cpu),
@@ -516,6 +528,12 @@ the bench's within 0.03 MHz; the first point (20 ns from the operating point) 0.
 below the long run in both. With ctlbuf off and vn held, a vp step does not move the centre
 tap, so fallback settles sooner than the differential sweep; the half schedule would save
 about 7 s of CPU a band (28 s a corner).
+Taken since (design review K7, 23 Dec 2026, doc/ci.md "Model bench"): each stepped fallback point
+lasts T_MIN (14.7 ns: the aid, its edge, the reading window and 3 ns), the first still 20 ns.
+In the clean-clone CI run of 10:04 UTC the fallback readings at 14.7 ns after each step lie
+within 0.21 MHz of the 22.7 to 24.3 ns readings at tt, slow and fast (vp steps of 0.10 and
+0.15 V, four bands each); the model bench's runs after the change read each fallback point
+within 0.21 MHz of that run's.
 
 The circuit fault (tests/faults/filter_c1_one_plate.patch: all but one of vp's C1 plates on
 a mistyped node) was run by hand at tt on a patched copy: model_lock.pm_deg 37.2 deg
@@ -525,9 +543,10 @@ bench at tt), so the row model_lock_pm catches it.
 ## The comparators' trips
 
 The comparators' run (model/characterise.py, measure_comp) reads tunelim's and the window's trip
-points in two runs a temperature: fast ramps (vd 0.05 to 0.75 V and back in 5 us each, then vcm)
+points in two runs a temperature: fast ramps (vd 0.05 to 0.75 V and back in 3 us each, then vcm)
 find each trip, and a second run ramps over +-15 mV about each in 3 us (0.01 mV/ns), so a
-comparator's delay of 30 ns moves a trip by 0.3 mV where the fast ramps moved it by about 4 mV
+comparator's delay of 30 ns moves a trip by 0.3 mV where the fast ramps move it by up to 8 mV (4.9 mV
+at the former 5 us ramps)
 (the model's hysteresis read 19 to 21 mV on tunelim's 10 to 15). Design run with version 4's
 tunelim at tt (tools/devsim --prepare, schematic, 2026-12-23 08:55 UTC): hysteresis 12.2, 12.4,
 13.5 mV at -40, 27, 125 C against the tunelim deck's 11.2 to 12.2 mV; 15 to 17 CPU-s a temperature.
