@@ -217,3 +217,125 @@ all folders: cpu_s 12623 s (210.4 min) of command benches, fault reruns included
 About 235 CPU-minutes with the loop at fast whole: over the budget of 200 (signoff/pending,
 review-K7). The largest are the model bench (66 CPU-min over three corners: its oscillator sweep
 13 to 14 a corner), the loop bench (about 60) and cmrr's thirty samples (33).
+
+## Model bench
+
+The model bench (`signoff sim signoff/tias.toml model --corner C`: benches/model.py, through
+model/characterise.py and benches/osc.py's sweep) was the largest bench of the clean-clone CI
+run of 2026-12-23 10:04 UTC: 1,384 to 1,462 CPU-s a corner without the noise estimate (design
+review K7; that run's tt stopped in the noise estimate, signoff/pending noise-ctrl-op). The aim
+given for it was about 700 CPU-s a corner without the noise estimate. It is not reached: the
+cuts below take about 55 to 70 CPU-s a corner off (4 to 5 %: the side-by-side runs and the
+simulated time below), and the oscillator's tuning sweep, about 70 % of the bench, has no waste
+that the rows allow to cut (below).
+
+Runs (schematic; `cpu_*_s` are each stage's CPU of ngspice and the bench, tias.cpu):
+- before: the clean-clone CI run of 10:04 UTC (commit c673592; the model bench's files as on this
+  branch's base), all benches at once on the 8 cores;
+- after: `TIAS_MODEL_NOISE=0 signoff sim signoff/tias.toml model --corner C -j 1 --out
+  build/signoff/mc_C` on branch s7-mcost (commit 1aabe1c), tt and slow side by side 12:42 to
+  13:12 UTC, fast 13:12 to 13:39 UTC, with the other helpers' runs on the machine (load
+  average 6 to 9 on 8 cores). TIAS_MODEL_NOISE=0 leaves out the noise estimate (the bench runs it
+  at tt only, and there it stops on its control-pair operating point, the lead's part);
+- side by side: each changed stage in its old form (commit cf280fa) and its new one, one after
+  the other on one core at tt (a driver calling model.characterise's measure_comp at 27 C,
+  measure_pfd, measure_fallback_tuning for bands 2 to 5 on `tools/devsim --prepare` files,
+  13:12 to 13:23 UTC), so that the machine's load is nearly the same for both.
+
+CPU-s by stage (before: CI run 10:04; after: the runs above):
+
+| stage | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| dc (m_dc) | 17.9 | 22.8 | 10.8 | 14.1 | 23.8 | 30.2 |
+| comp (m_comp_*: three temperatures) | 40.8 | 50.0 | 41.1 | 47.4 | 42.2 | 37.1 |
+| pfd (m_pfd_probe, m_pfd) | 137.8 | 192.4 | 128.6 | 183.6 | 143.9 | 142.8 |
+| tuning (24 sweeps, the 60 ns check) | 995.5 | 994.3 | 976.1 | 999.4 | 966.9 | 1,115.6 |
+| network (m_ac) | 4.6 | 5.0 | 4.7 | 5.3 | 5.6 | 6.7 |
+| fallback_and_cm (4 fallback bands, 2 cm runs) | 133.8 | 87.1 | 100.6 | 64.3 | 155.2 | 90.5 |
+| ramp (the logic's runner) | - (stopped before it) | 83.4 | 107.1 | 79.8 | 104.7 | 77.4 |
+| plant, linear | - | 10.0, 1.6 | 9.2, 3.4 | 8.7, 1.6 | 14.2, 3.6 | 9.0, 1.6 |
+| cpu_s (whole bench, no noise estimate) | - | 1,448.7 | 1,383.8 | 1,406.5 | 1,462.2 | 1,514.0 |
+| user + sys of the whole `signoff sim` (/usr/bin/time) | - | 1,451.4 | - | 1,409.2 | - | 1,517.5 |
+
+The load moves these figures by more than the cuts do: the totals after read 1,406 to 1,514
+CPU-s, above the CI run's, because the unchanged tuning sweep cost up to 15 % more (fast 1,115.6
+against 966.9), and the PFD run cost 184 to 192 CPU-s at tt and slow after the cut against 129
+to 138 in the CI run, though it simulates 11 % less (it ran at 12:44 to 12:48 beside both runs'
+comparator stages and the other helpers' runs; at fast 142.8 against 143.9). What each cut
+leaves out, and the side-by-side runs at tt:
+
+| cut | simulated before -> after | side by side at tt, CPU-s old -> new |
+|---|---|---|
+| fallback: each stepped point read T_MIN (14.7 ns) after its step in place of point_ends of twice vp (22.7 to 24.3 ns); the first point 20 ns as before | 115.5 -> 78.8 ns a band (four bands a corner) | 120.1 -> 83.1 (four bands) |
+| pfd: the fine step (50 ps) only over 0.10 to 0.55 ns of error either side and zero, in place of -0.60 to +0.60 ns; the coarse points (500 ps, to +-2.35 ns), the lead cycles and the closing edge as before; a window edge between errors more than 75 ps apart fails the run | 36 -> 32 reference cycles, 180.5 -> 160.5 ns | 149.7 -> 140.4 |
+| comp: the first pass's ramps 3 us in place of 5 us (its trips only place the second pass's slow ramps, +-15 mV about each) | 40.8 -> 32.8 us a temperature | 17.2 -> 14.2 (27 C) |
+
+Figures, before (CI run 10:04) -> after (the runs above); every osc figure the same to its
+last printed digit at tt, slow and fast (the sweep is unchanged and the comparators' trips moved by
+at most 0.066 mV, inside the grid's 0.1 mV: every grid point the same):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| f_low_ghz, f_high_ghz | 5.45595, 6.53718 (same) | 5.32792, 6.51312 (same) | 5.51519, 6.46981 (same) |
+| overlap_min | 1.21372 (same) | 0.840339 (same) | 1.62643 (same) |
+| kvco_spread | 3.14101 (same) | 3.1596 (same) | 4.02731 (same) |
+| gain_min_ratio | 0.321331 (same) | 0.0229303 (same) | 0.279208 (same) |
+| dfdvd_sign, dfdvd_sign_full | -1, -1 (same) | -1, -1 (same) | -1, -1 (same) |
+| settle_err_mhz | 0.584694 (same) | 0.150548 (same) | 0.100518 (same) |
+| loop_gain_spread | 4.06608 -> 4.06611 | 8.83242 -> 8.83239 | 5.82916 -> 5.8292 |
+| bw_mhz, pm_deg | 1.33299, 47.4543 (same) | 0.784918 -> 0.784917, 39.2984 (same) | 1.1437, 37.4983 (same) |
+| bw at the lock points (MHz), pm there (deg) | 3.98187-4.08469, 63.4169 (same) | 3.44656-3.87448, 64.1071 (same) | 3.97933-4.21254, 61.554 (same) |
+| fallback at the lock points: bw (MHz), pm (deg) | 2.09562-2.15900 -> 2.09235-2.15530, 57.0069 -> 56.9807 | 1.85933-1.98919 -> 1.85652-1.98482, 58.8669 -> 58.844 | 2.11699-2.25891 -> 2.11647-2.25828, 52.4299 -> 52.4249 |
+| bw_fallback_mhz, pm_fallback_deg (span) | 0.890858, 36.851 (same) | 0.498529 -> 0.498542, 27.7652 -> 27.7658 | 0.799727, 28.4474 (same) |
+| fallback_locked, diff_locked | 1, 1 (same) | 1, 1 (same) | 1, 1 (same) |
+| ramp_steps_min, ramp_searches, ramp_relock_us | -, -, - -> 1, 0, 0.5653 | 0, 0, 0.6164 (same) | 0, 0, 0.5655 (same) |
+
+At tt the CI run has no model figures (it stopped in the noise estimate); its "before" figures
+are the model's computed from that run's model_params.json with this branch's model code (the
+bench's own computation after its characterisation), and its ramp was not run.
+The parts behind them (before -> after): the fallback readings move by at most 0.16 MHz (tt),
+0.21 MHz (slow), 0.17 MHz (fast) on steps of 40 to 100 MHz; the PFD's t_overlap 186.61 -> 186.16
+ps (tt), 263.09 -> 263.33 ps (slow), 139.27 -> 139.64 ps (fast); the window's edges by at most 1.6 ps (each
+is read to half the 50 ps step); fb_high_frac and fbs_high_frac by at most 0.0001; the
+common-mode gain and the pump's currents are the same; the comparators' trips within 0.066
+mV, hysteresis within 0.049 mV.
+
+Steps a cycle: unchanged. The sweep keeps its largest step of 6 ps, 27.8 steps a 6 GHz
+cycle, the step that the design runs in the Tias oscillator group's design note (section "The
+benches": 1.5 to 10 ps at band 3, tt) show to read every band 0.30 % low by the same fraction within 0.02 %,
+and the cheapest one (at 10 ps the truncation error sets the step near 9.5 ps with more
+iterations, at the same CPU). The PFD run keeps its 20 ps (div15's 3 GHz input at 16.7 steps a
+cycle, as before).
+
+### What was not cut, and why
+
+- The sweep's schedule (T_FIRST 20 ns, 19 ns after a 0.08 V step, 4 ns less per e-fold of a
+  smaller one, T_MIN 14.7 ns). The CI run's 240 sweep points at fast, read again from its
+  waveforms with the window ending sooner: 1 ns sooner moves the readings by up to 0.65 MHz
+  (median 0.27), 2 ns by up to 1.26 MHz (median 0.61), 3 ns by up to 2.05 MHz; the traces
+  (band 3, -40 C and band 5, 125 C) show the centre-tap buffer's ring (ct 16 mV past its level
+  5 ns after the step) and a tail still moving 0.3 to 0.5 MHz a ns at the reading. A shorter
+  point would move kvco_spread and gain_min_ratio (local gains of 15 to 60 MHz between
+  neighbouring points). Fallback differs: with ctlbuf off and vn held, a vp step moves neither
+  vn nor ct, and its readings are settled within 0.21 MHz at 14.7 ns (taken, above).
+- The grid's points. Each feeds a row: from the CI run's tables (benches/osc.py's figures on
+  the same table less the point), leaving out 0.15 V raises gain_min_ratio at tt from 0.3213 to
+  0.3385 (over the row's 0.33) and at slow from 0.023 to 0.062; leaving out 0.48 V lowers
+  kvco_spread (tt 3.141 -> 3.116, slow 3.160 -> 3.042, fast 4.027 -> 3.926); 0.32 V moves
+  neither at these corners but is one of the points between the trips that loop_gain_spread's
+  interpolation and kvco_spread read.
+- The step: see above. Coarser steps read the oscillator lower by (w h)^2/12 and cost no less.
+- Decks: one transient a band and temperature, each with one operating point (0.25 s of a 40 to
+  60 s run); the 60 ns check is the row osc_settle's own run. Batching bands shares nothing
+  (the loop model's note, "Cost and what was not run").
+- The filter cell's two static gates in the sweep (their inputs held): 30 ns of the CI run's
+  fast deck of band 3 at 27 C (design runs by hand, 12:41 UTC, two at a time) took 8.0
+  and 9.2 CPU-s with the gates and 10.2 and 10.3 with their outputs as sources in their place, so
+  they are not the cost (3.1 Newton iterations a step either way).
+- The noise estimate (the lead's) and the logic's ramp runner (benches/logic, 80 to 107 CPU-s).
+
+Where the bench's CPU goes now: the tuning sweep 69 to 74 % (tt 994.3 of 1,448.7 CPU-s, slow
+999.4 of 1,406.5, fast 1,115.6 of 1,514.0 in the runs above), set by 24 transients of 178 ns at 6 ps (about 29,800 steps each, 3.1 Newton iterations a step) and the
+60 ns check. Reaching about 700 CPU-s a corner would take decisions on the rows, not waste:
+fewer temperatures at the non-tt corners, a coarser grid (which moves kvco_spread and
+gain_min_ratio, above), or a coarser step (which moves the frequencies). None is taken here.
