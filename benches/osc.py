@@ -168,7 +168,7 @@ def point_ends(vds, t_first=None, t_step=None):
 def run_ends(vds, fallback=False):
     """Each point's reading time in a deck's run: point_ends of vd; in fallback the first point
     T_FIRST and each next one T_MIN after its step (ctlbuf is off and vn held, so a vp step
-    moves neither vn nor ct: once the aid lets go the reading is within 0.2 MHz of one 8 to
+    moves neither vn nor ct: once the aid lets go the reading is within 0.22 MHz of one 8 to
     10 ns later, vp steps of 0.10 and 0.15 V at tt, slow and fast)."""
     if not fallback:
         return point_ends(list(vds))

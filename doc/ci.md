@@ -293,7 +293,7 @@ at most 0.066 mV, inside the grid's 0.1 mV: every grid point the same):
 At tt the CI run has no model figures (it stopped in the noise estimate); its "before" figures
 are the model's computed from that run's model_params.json with this branch's model code (the
 bench's own computation after its characterisation), and its ramp was not run.
-The parts behind them (before -> after): the fallback readings move by at most 0.16 MHz (tt),
+The parts behind them (before -> after): the fallback readings move by at most 0.15 MHz (tt),
 0.21 MHz (slow), 0.17 MHz (fast) on steps of 40 to 100 MHz; the PFD's t_overlap 186.61 -> 186.16
 ps (tt), 263.09 -> 263.33 ps (slow), 139.27 -> 139.64 ps (fast); the window's edges by at most 1.6 ps (each
 is read to half the 50 ps step); fb_high_frac and fbs_high_frac by at most 0.0001; the
@@ -317,7 +317,8 @@ cycle, as before).
   5 ns after the step) and a tail still moving 0.3 to 0.5 MHz a ns at the reading. A shorter
   point would move kvco_spread and gain_min_ratio (local gains of 15 to 60 MHz between
   neighbouring points). Fallback differs: with ctlbuf off and vn held, a vp step moves neither
-  vn nor ct, and its readings are settled within 0.21 MHz at 14.7 ns (taken, above).
+  vn nor ct, and its readings at 14.7 ns lie within 0.16 MHz (tt), 0.22 (slow) and 0.15 (fast)
+  of the CI run's 22.7 to 24.3 ns readings (taken, above).
 - The grid's points. Each feeds a row: from the CI run's tables (benches/osc.py's figures on
   the same table less the point), leaving out 0.15 V raises gain_min_ratio at tt from 0.3213 to
   0.3385 (over the row's 0.33) and at slow from 0.023 to 0.062; leaving out 0.48 V lowers

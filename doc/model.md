@@ -345,8 +345,8 @@ fallback point 14.7 ns in place of 22.7 to 24.3 (115.5 -> 78.8 ns a band); the P
 step only over 0.10 to 0.55 ns of error either side and zero (36 -> 32 reference cycles); the
 comparators' first pass at 3 us ramps (21 -> 13 us a temperature). Side by side at tt: 120.1 ->
 83.1, 149.7 -> 140.4 and 17.2 -> 14.2 CPU-s. Every figure of the osc rows and the model's loop
-rows stays within its reading's own scatter at tt and slow (fallback readings within 0.21 MHz,
-t_overlap within 0.45 ps, trips within 0.054 mV). The tuning sweep, about 70 % of the bench, is
+rows stays within its reading's own scatter at tt, slow and fast (fallback readings within
+0.21 MHz, t_overlap within 0.45 ps, trips within 0.066 mV). The tuning sweep, about 70 % of the bench, is
 not shortened: its readings still move 0.3 to 0.5 MHz a ns at their reading time, and each of
 its points feeds a row.
 
@@ -531,7 +531,7 @@ about 7 s of CPU a band (28 s a corner).
 Taken since (design review K7, 23 Dec 2026, doc/ci.md "Model bench"): each stepped fallback point
 lasts T_MIN (14.7 ns: the aid, its edge, the reading window and 3 ns), the first still 20 ns.
 In the clean-clone CI run of 10:04 UTC the fallback readings at 14.7 ns after each step lie
-within 0.21 MHz of the 22.7 to 24.3 ns readings at tt, slow and fast (vp steps of 0.10 and
+within 0.22 MHz of the 22.7 to 24.3 ns readings at tt, slow and fast (vp steps of 0.10 and
 0.15 V, four bands each); the model bench's runs after the change read each fallback point
 within 0.21 MHz of that run's.
 
