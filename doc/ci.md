@@ -338,5 +338,8 @@ cycle, as before).
 Where the bench's CPU goes now: the tuning sweep 69 to 74 % (tt 994.3 of 1,448.7 CPU-s, slow
 999.4 of 1,406.5, fast 1,115.6 of 1,514.0 in the runs above), set by 24 transients of 178 ns at 6 ps (about 29,800 steps each, 3.1 Newton iterations a step) and the
 60 ns check. Reaching about 700 CPU-s a corner would take decisions on the rows, not waste:
-fewer temperatures at the non-tt corners, a coarser grid (which moves kvco_spread and
-gain_min_ratio, above), or a coarser step (which moves the frequencies). None is taken here.
+sweeping only the corner's own temperature at slow and fast (8 of the 24 transients: about 650
+CPU-s less at each of those corners, but the osc rows, kvco_spread and loop_gain_spread ask -40,
+27 and 125 C at every corner), a coarser grid (which moves kvco_spread and gain_min_ratio,
+above; each point left out saves about 4 % of the sweep), or a coarser step (which moves the
+frequencies and, at 10 ps, costs no less). None is taken here.
