@@ -341,5 +341,5 @@ Where the bench's CPU goes now: the tuning sweep 69 to 74 % (tt 994.3 of 1,448.7
 sweeping only the corner's own temperature at slow and fast (8 of the 24 transients: about 650
 CPU-s less at each of those corners, but the osc rows, kvco_spread and loop_gain_spread ask -40,
 27 and 125 C at every corner), a coarser grid (which moves kvco_spread and gain_min_ratio,
-above; each point left out saves about 4 % of the sweep), or a coarser step (which moves the
+above; each point left out saves about 9 % of the sweep: 15 to 19 ns of 178), or a coarser step (which moves the
 frequencies and, at 10 ps, costs no less). None is taken here.
