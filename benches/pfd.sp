@@ -8,9 +8,11 @@ pfd bench: the PFD driven by the real refbuf and div15, into the real pump
 * One transient a case. A first run (probe) gives the phase phi0 at the PFD's pins; each case
 * then moves ref by phi0 - e (refbuf's delay does not depend on its start), so that the pins
 * see the phase error e: 0, +-25, +-150, +-600, +1500 ps (fb lagging = positive; at +1500 ps
-* fb is high at ref + W, the window that a level-reading sampler opens). Two more runs at
-* zero error freeze div15's input after the measured cycle, inside fb's high time where fbs
-* is high too (stop_hi) and inside fb's low time (stop_lo). Figures:
+* fb is high at ref + W, the window that a level-reading sampler opens). The measured cycle is
+* the PFD's second after en rises (ref's edge near 12 ns). At zero error div15's input is frozen
+* after the measured cycle, inside fb's high time where fbs is high too (stop_hi: the case-0
+* run itself, frozen after its last reading) and, in one more run, inside fb's low time
+* (stop_lo). Figures:
 *   width_diff_zero_ps: up width - dn width - phase at the pins, case 0 (and _abs_: magnitude);
 *   offset_ps_<case>: up width - dn width - phase at each case (the PFD's static offset);
 *   overlap_ps: in-lock overlap of up and dn (later rise to earlier fall), case 0;
@@ -86,8 +88,8 @@ cok ph_ok 0 2f
 
 * gmin stepping is slow on this deck (at tt it fails); source stepping finds the same operating point
 .options method=trap gminsteps=0
-* the probe: ref's and fb's first edges after 15 ns
-.tran 5p 20n 0 10p
+* the probe: ref's and fb's first edges after 10 ns
+.tran 5p 15n 0 10p
 
 .control
 set noaskquit
@@ -118,35 +120,56 @@ let tf0 = 0
 let tr0 = 0
 let tn = 0
 let tz = 0
+let tst = 0
 let tin = 5e-9 / 15
 let soff = vector(2)
 let soff[0] = 0.5e-9
 let soff[1] = -1.1e-9
-let js = 0
 let k = 0
-* probe: the phase at the pins with ref's start at 1.848 ns
+* probe: the phase at the pins with ref's start at 1.848 ns; fb's edge (which ref's start does
+* not move) also sets the freezes' times
 run
 let half = 0.5 * v(vdd)[0]
-meas tran t_r when v(ref)=$&half rise=1 td=15n
+meas tran t_r when v(ref)=$&half rise=1 td=10n
 let tfs = t_r - 2.5n
 meas tran t_f when v(fb)=$&half rise=1 td=$&tfs
 let phi0 = t_f - t_r
+let tf0 = t_f
 let x = phi0 * 1e12
 echo "phase_probe_ps = $&x"
+* stopped oscillator after lock: zero error, div15's input frozen at the peak of its sine
+* (one every 1/6 GHz) nearest 0.5 ns after the next fb edge (states 100 and 010, 2 ns: fb and
+* fbs high) or 1.1 ns before it (state 001, 1 ns: fb low), for a latency from div15's input
+* to fb of 0.2 to 1.0 ns; ph_ok, fb and fbs read three reference cycles later. The later
+* freeze (hi) comes after every reading of case 0, so case 0's run carries it.
+let tn = tf0 + 5e-9
+let tst = tf0 + 3 * 5e-9 + 5.3e-9
 set names = ( 0 p25 m25 p150 m150 p600 m600 p1500 )
 foreach nm $names
   let rs = 1.848e-9 + phi0 - errs[k]*1e-12
   alterparam refsh = $&rs
+  if k = 0
+    let tz = tn + soff[0]
+    let tz = (floor(2 * tz / tin) + 0.5) * tin / 2
+    alterparam tfz = $&tz
+  end
+  if k = 1
+    alterparam tfz = 1
+  end
   reset
-  if fine[k] = 1
-    tran 2p 24n 0 5p
+  if k = 0
+    tran 5p $&tst 0 10p
   else
-    tran 5p 24n 0 10p
+    if fine[k] = 1
+      tran 2p 19n 0 5p
+    else
+      tran 5p 19n 0 10p
+    end
   end
   let half = 0.5 * v(vdd)[0]
   let lo = 0.2 * v(vdd)[0]
   let hi = 0.8 * v(vdd)[0]
-  meas tran t_r when v(ref)=$&half rise=1 td=15n
+  meas tran t_r when v(ref)=$&half rise=1 td=10n
   let tfs = t_r - 2.5n
   meas tran t_f when v(fb)=$&half rise=1 td=$&tfs
   let phase = t_f - t_r
@@ -176,7 +199,6 @@ foreach nm $names
   meas tran qvn integ i(vvn) from=$&tq1 to=$&tq2
   let qs[k] = qvn
   if k = 0
-    let tf0 = t_f
     let tr0 = t_r
     * the sampler's short copy: its high time at div15's pin, its edge inside the PFD
     meas tran fbsw trig v(fbs) val=$&half rise=1 td=$&tfs targ v(fbs) val=$&half fall=1 td=$&tfs
@@ -212,7 +234,7 @@ foreach nm $names
     echo "ref_to_up_ps = $&d1"
     echo "fb_to_dn_ps = $&d2"
     * input edges at the pins, 20 to 80 %
-    meas tran rr trig v(ref) val=$&lo rise=1 td=15n targ v(ref) val=$&hi rise=1 td=15n
+    meas tran rr trig v(ref) val=$&lo rise=1 td=10n targ v(ref) val=$&hi rise=1 td=10n
     meas tran rf trig v(fb) val=$&lo rise=1 td=$&tfs targ v(fb) val=$&hi rise=1 td=$&tfs
     let a = rr * 1e12
     let b = rf * 1e12
@@ -258,38 +280,40 @@ foreach nm $names
     meas tran okmax_off max v(ph_ok) from=0.1n to=2.9n
     let offok = (upmax_off lt half) * (dnmax_off lt half) * (okmax_off lt half)
     echo "en_low_quiet = $&offok"
+    * the stopped oscillator, fb high (frozen after the readings above)
+    let tok = tr0 + 3 * 5e-9 + 4.9e-9
+    meas tran okv find v(ph_ok) at=$&tok
+    meas tran fbv find v(fb) at=$&tok
+    meas tran fbsv find v(fbs) at=$&tok
+    let okbit = okv gt half
+    let fbbit = fbv gt half
+    let fbsbit = fbsv gt half
+    echo "ph_ok_stop_hi = $&okbit"
+    echo "stop_fb_hi = $&fbbit"
+    echo "stop_fbs_hi = $&fbsbit"
   end
   let k = k + 1
 end
-* gain: charge into vn a cycle over phase error (the pump's up sources into vn)
-* stopped oscillator after lock: zero error, div15's input frozen at the peak of its sine
-* (one every 1/6 GHz) nearest 0.5 ns after the next fb edge (states 100 and 010, 2 ns: fb and
-* fbs high) or 1.1 ns before it (state 001, 1 ns: fb low), for a latency from div15's input
-* to fb of 0.2 to 1.0 ns; ph_ok, fb and fbs read three reference cycles later
+* the stopped oscillator, fb low
 let rs = 1.848e-9 + phi0
 alterparam refsh = $&rs
-let tn = tf0 + 5e-9
-set snames = ( hi lo )
-foreach nm $snames
-  let tz = tn + soff[js]
-  let tz = (floor(2 * tz / tin) + 0.5) * tin / 2
-  alterparam tfz = $&tz
-  reset
-  let tst = tr0 + 3 * 5e-9 + 5.3e-9
-  tran 5p $&tst 0 10p
-  let half = 0.5 * v(vdd)[0]
-  let tok = tr0 + 3 * 5e-9 + 4.9e-9
-  meas tran okv find v(ph_ok) at=$&tok
-  meas tran fbv find v(fb) at=$&tok
-  meas tran fbsv find v(fbs) at=$&tok
-  let okbit = okv gt half
-  let fbbit = fbv gt half
-  let fbsbit = fbsv gt half
-  echo "ph_ok_stop_$nm = $&okbit"
-  echo "stop_fb_$nm = $&fbbit"
-  echo "stop_fbs_$nm = $&fbsbit"
-  let js = js + 1
-end
+let tz = tn + soff[1]
+let tz = (floor(2 * tz / tin) + 0.5) * tin / 2
+alterparam tfz = $&tz
+reset
+tran 5p $&tst 0 10p
+let half = 0.5 * v(vdd)[0]
+let tok = tr0 + 3 * 5e-9 + 4.9e-9
+meas tran okv find v(ph_ok) at=$&tok
+meas tran fbv find v(fb) at=$&tok
+meas tran fbsv find v(fbs) at=$&tok
+let okbit = okv gt half
+let fbbit = fbv gt half
+let fbsbit = fbsv gt half
+echo "ph_ok_stop_lo = $&okbit"
+echo "stop_fb_lo = $&fbbit"
+echo "stop_fbs_lo = $&fbsbit"
+* gain: charge into vn a cycle over phase error (the pump's up sources into vn)
 let gs = (qs[1] - qs[2]) / 50e-12 * 1e6
 let gl = (qs[3] - qs[4]) / 300e-12 * 1e6
 let gr = gs / gl
