@@ -17,7 +17,8 @@ $SIGNOFF_NETLIST. Two ngspice runs:
    each input frequency a transient from the operating point: 15 ns of start-up (any state
    of the counters, and the dividers' delay settling from the operating point) and the first
    fb edge after it, then five fb periods; every one must be 30 input periods within 0.1 %.
-   Each at 50 steps an input cycle.
+   Each at 50 steps an input cycle, ending a quarter of an fb period after the latest time the
+   last of those edges can come (seven periods after the start-up).
 
 Prints (name = number):
   tank_swing_min_mv  smallest differential peak of the tank (run 1)
@@ -26,7 +27,7 @@ Prints (name = number):
   div_drive_mv       differential peak that drives div2 (0.7 of it)
   fb_ratio_5p5 .. fb_ratio_7p3   input frequency over fb frequency (0 when fb has too few edges)
   div_ok             1 when every period at every frequency, 7.3 GHz included, is 30 within 0.1 %
-  div2_power_mw, div15_power_mw  at 6.0 GHz;  div_cin_ff  div2's input capacitance a side at 6 GHz
+  div2_power_mw, div15_power_mw  at 6.0 GHz, over the seven fb periods after the start-up;  div_cin_ff  div2's input capacitance a side at 6 GHz
   cpu_s              CPU seconds of the bench and its ngspice runs (tias.cpu), printed on a failure too
 Exits non-zero when a simulation fails or a figure can't be measured.
 """
@@ -52,6 +53,9 @@ FREQS = [("5p5", 5.5e9), ("6p0", 6.0e9), ("6p5", 6.5e9), ("6p9", 6.9e9), ("7p3",
 STEPS_A_CYCLE = 50          # of the input, the project's count for a frequency (2.74 ps at 7.3 GHz)
 WARMUP = 15e-9
 PERIODS = 5
+# the first fb edge after the start-up comes within one period, the last one read six periods
+# later: seven periods and a quarter hold them
+RUN_PERIODS = PERIODS + 2.25
 
 
 def divider(header, netlist, work, amp_side, vdd):
@@ -72,7 +76,7 @@ def divider(header, netlist, work, amp_side, vdd):
              "let cin = imag(-i(vsp)/v(tp))/(2*pi*6e9)*1e15",
              'echo "div_cin_ff = $&cin"', "destroy all"]
     for tag, f in FREQS:
-        tstop = WARMUP + (PERIODS + 3) * 30 / f
+        tstop = WARMUP + RUN_PERIODS * 30 / f
         step = 1 / (STEPS_A_CYCLE * f)
         lines += [f"alterparam fin = {f:.6g}", "reset",
                   f"tran {step:.4g} {tstop:.4g} 0 {step:.4g}",
@@ -100,8 +104,9 @@ def divider(header, netlist, work, amp_side, vdd):
         ok = ok if good else 0
         figs[f"fb_ratio_{tag}"] = ratio
         if tag == "6p0":
-            figs["div2_power_mw"] = float(np.mean(data["i2"][sel])) * vdd * 1e3
-            figs["div15_power_mw"] = float(np.mean(data["i15"][sel])) * vdd * 1e3
+            whole = sel & (t <= WARMUP + (PERIODS + 2) * 30 / f)
+            figs["div2_power_mw"] = float(np.mean(data["i2"][whole])) * vdd * 1e3
+            figs["div15_power_mw"] = float(np.mean(data["i15"][whole])) * vdd * 1e3
     figs["div_ok"] = ok
     return figs
 
