@@ -58,6 +58,24 @@ PERIODS = 5
 RUN_PERIODS = PERIODS + 2.25
 
 
+def fb_periods(t, fb, f, vdd):
+    """(ratio, good) of one divider run: fb's periods in input periods, from the second rising edge
+    after the start-up (the first still ends a start-up count), PERIODS of them; ratio is their
+    mean (0 when fb has too few edges), good when every one is 30 within 0.1 %."""
+    sel = t >= WARMUP
+    edges = m.crossings(t[sel], fb[sel], vdd / 2)
+    if len(edges) < PERIODS + 2:
+        return 0.0, False
+    per = np.diff(edges[1:PERIODS + 2]) * f
+    return float(np.mean(per)), bool(np.all(np.abs(per - 30) <= 0.03))
+
+
+def run_power_mw(t, current, f, vdd):
+    """Mean power of a supply current over the PERIODS + 2 whole fb periods after the start-up, mW."""
+    whole = (t >= WARMUP) & (t <= WARMUP + (PERIODS + 2) * 30 / f)
+    return float(np.mean(current[whole])) * vdd * 1e3
+
+
 def divider(header, netlist, work, amp_side, vdd):
     lines = ["* div bench: div2 + div15 from a tank-like source", f'.include "{header}"', f'.include "{netlist}"',
              ".param fin=6.0g",
@@ -92,21 +110,12 @@ def divider(header, netlist, work, amp_side, vdd):
     for tag, f in FREQS:
         data = m.read_wrdata(work / f"dv_{tag}.txt", ["v(fb)", "i2", "i15"])
         t = data["time"]
-        sel = t >= WARMUP
-        edges = m.crossings(t[sel], data["v(fb)"][sel], vdd / 2)
-        # the first edge after the warm-up still ends a start-up count: periods from the second
-        if len(edges) < PERIODS + 2:
-            ratio, good = 0.0, False
-        else:
-            per = np.diff(edges[1:PERIODS + 2]) * f
-            ratio = float(np.mean(per))
-            good = bool(np.all(np.abs(per - 30) <= 0.03))
+        ratio, good = fb_periods(t, data["v(fb)"], f, vdd)
         ok = ok if good else 0
         figs[f"fb_ratio_{tag}"] = ratio
         if tag == "6p0":
-            whole = sel & (t <= WARMUP + (PERIODS + 2) * 30 / f)
-            figs["div2_power_mw"] = float(np.mean(data["i2"][whole])) * vdd * 1e3
-            figs["div15_power_mw"] = float(np.mean(data["i15"][whole])) * vdd * 1e3
+            figs["div2_power_mw"] = run_power_mw(t, data["i2"], f, vdd)
+            figs["div15_power_mw"] = run_power_mw(t, data["i15"], f, vdd)
     figs["div_ok"] = ok
     return figs
 
