@@ -217,3 +217,182 @@ all folders: cpu_s 12623 s (210.4 min) of command benches, fault reruns included
 About 235 CPU-minutes with the loop at fast whole: over the budget of 200 (signoff/pending,
 review-K7). The largest are the model bench (66 CPU-min over three corners: its oscillator sweep
 13 to 14 a corner), the loop bench (about 60) and cmrr's thirty samples (33).
+
+## Third pass: the pfd deck and the div bench (2026-12-23, 12:30 to 14:05 UTC)
+
+Runs on the branch s7-ccost, schematic, one at a time on one core (`signoff sim
+signoff/tias.toml BENCH --corner C -j 1`, or ngspice by hand on a run folder's own run.sp with
+`rusage` after each analysis), while the other helpers' simulations kept the machine busy
+(load 2 to 7 of 8). "Before" is the clean-clone CI run of 10:04 UTC (its run folders, the same
+cells and the same benches as this branch before its changes) and the old deck run again by hand;
+CPU across the day scatters with the load, so each cut is also shown by what it leaves out
+(time points, Newton iterations), which does not depend on the load.
+
+### pfd: where its time went
+
+The old deck at tt, the CI run's run.sp run by hand with `rusage` after every analysis (12:33
+to 12:42 UTC, 548.8 CPU-s; its figures the CI run's to the last digit): 11 transients, 38,487
+time points, 135,394 Newton iterations. Each run sits at its largest step throughout (time
+points = length over step), so the cost is the runs' lengths at their steps:
+
+| run | length, largest step | time points | iterations | share |
+|---|---|---|---|---|
+| probe | 20 ns, 10 ps | 2,015 | 7,883 | 6 % |
+| cases 0, +-600, +1500 (each) | 24 ns, 10 ps | 2,415 | 9,490 | 7 % |
+| cases +-25, +-150 (each) | 24 ns, 5 ps | 4,815 | 15,640 | 12 % |
+| stop_hi, stop_lo (each) | 37.6 ns, 10 ps | 3,776 | 13,480 | 10 % |
+
+Each run's operating point (source stepping) took about 1.7 s and each `reset` (the deck parsed
+again) 1.0 to 1.8 s: about 7 % together.
+
+Waste, taken out:
+- Every case ran three reference cycles after en rises (3 ns) and read the PFD's third cycle
+  (ref's edge near 17 ns). The probe places ref so that the pins see the case's error at the
+  cycle that is read, so the PFD's second cycle (near 12 ns) serves as well: every run is one
+  reference cycle (5 ns) shorter (the probe 15 ns, the cases 19 ns, the stopped-oscillator runs
+  32.6 ns). The PFD's current is read over 10 to 15 ns as before (the second cycle then and now).
+- The stop_hi run was case 0 again up to its freeze (the same ref, the same sources), and the
+  freeze (0.5 ns after fb's next edge, rounded to a peak of div15's input) comes after every
+  reading of case 0 (ph_ok at ref + 4.9 ns, the charge to t0 + 4 ns). Case 0's run now carries
+  the freeze and the stop_hi readings: one run less. The freeze times come from the probe's fb
+  edge (fb does not depend on ref's start: in the CI run the probe's and case 0's fb edges are
+  the same to 0.01 ps at every corner).
+
+Kept: the 5 ps step of the +-25 and +-150 ps cases (10 ps moved dz_gain_ratio from 1.047 to
+0.93: Crossings, "PFD, filter, bias"), the three reference cycles after each freeze (the
+check itself), and a `reset` before each run: without it each operating point starts from the
+end of the previous run, and div15's counter (not reset) could settle in another state and move
+fb's phase away from the probe's.
+
+Why the earlier cycle reads the same: the phase at the pins is not settled at either cycle, and
+need not be. Run at tt with ref placed for the third cycle (the old deck's placement, 5 ps steps,
+12:50 to 12:53 UTC, a development copy), the phase at the pins in the PFD's first to fourth
+cycles reads -15.06, -7.65, -1.04, +4.83 ps at zero error (refbuf's delay still moves by 6 to 7
+ps a cycle); the probe now measures it at the second cycle (phase_probe_ps 92.57 -> 86.02), and
+each case's phase there is the case's error (phase_in_ps 0.00 at zero, where the old deck read
+0.05). The same run gives the charge figures' own scatter from cycle to cycle: gain_small 81.46,
+80.92, 81.50, 81.52 uA in the first to fourth cycles, the charge at zero error less the gain
+times the phase +0.002, -0.045, -0.061, +0.026 fC. At fast (13:26 to 13:31 UTC, the same way,
+ref placed for the third cycle): gain_small 97.9, 100.3, 101.6, 95.4 uA, gain_large 91.46, 91.05,
+91.46, 91.87 uA, dz_gain_ratio 1.070, 1.101, 1.111, 1.038 (each pair of cases spans a range of
+phase that moves with the cycle).
+
+Every figure at tt, before (the CI run of 10:04 UTC; the old deck by hand at 12:33 gave the same
+to the last digit) and after (`signoff sim signoff/tias.toml pfd --corner tt`, 12:55 to 13:00
+UTC); every row met before and after:
+
+| case (ps) | phase_in_ps | up_width_ps | dn_width_ps | offset_ps | ph_ok |
+|---|---|---|---|---|---|
+| 0 | 0.05 -> 0 | 190.174 -> 190.143 | 188.457 -> 188.474 | 1.6671 -> 1.6686 | 1 (same) |
+| +25 | 23.96 -> 23.91 | 211.299 -> 211.249 | 184.429 -> 184.431 | 2.9097 -> 2.9076 | 1 (same) |
+| -25 | -26.04 -> -26.09 | 182.139 -> 182.136 | 207.875 -> 207.922 | 0.3045 -> 0.3037 | 1 (same) |
+| +150 | 148.96 -> 148.91 | 338.768 -> 338.714 | 186.9 (same) | 2.9074 -> 2.9032 | 1 (same) |
+| -150 | -151.04 -> -151.09 | 181.561 (same) | 332.485 -> 332.536 | 0.1155 -> 0.1151 | 1 (same) |
+| +600 | 600.05 -> 600 | 791.028 -> 790.981 | 188.201 -> 188.2 | 2.7773 -> 2.7808 | 0 (same) |
+| -600 | -599.95 -> -600 | 181.593 -> 181.595 | 781.25 -> 781.298 | 0.2922 -> 0.2972 | 0 (same) |
+| +1500 | 1500.05 -> 1500 | 1691.28 -> 1691.23 | 188.446 -> 188.448 | 2.7798 -> 2.7838 | 0 (same) |
+
+| figure | before | after |
+|---|---|---|
+| phase_probe_ps | 92.57 | 86.02 (read a cycle earlier, see above) |
+| width_diff_zero_ps, width_diff_zero_abs_ps | 1.6671 | 1.6686 |
+| up_width_lock_ps, dn_width_lock_ps | 190.174, 188.457 | 190.143, 188.474 |
+| overlap_ps | 188.46 | 188.48 |
+| ref_to_up_ps, fb_to_dn_ps | 487.16, 488.76 | the same |
+| fbs_high_ps, sampler_skew_ps | 1959.26, -92.72 | the same |
+| ref_rise_ps, fb_rise_ps | 35.6601, 34.2527 | 35.663, 34.2528 |
+| up_rise_ps, up_fall_ps | 24.3462, 22.9394 | 24.3475, 22.9399 |
+| pfd_current_ua | 183.482 | 183.441 |
+| skew_up_upb_rise_ps, skew_dn_dnb_rise_ps | -0.272612, -0.340687 | -0.272927, -0.341001 |
+| skew_up_upb_fall_ps, skew_dn_dnb_fall_ps | 1.90524, 2.06924 | 1.90568, 2.06896 |
+| cin_ref_ff, cin_fb_ff | 2.82809, 2.82424 | 2.82803, 2.82416 |
+| en_low_quiet | 1 | 1 |
+| ph_ok_stop_hi, stop_fb_hi, stop_fbs_hi | 1, 1, 1 | 1, 1, 1 |
+| ph_ok_stop_lo, stop_fb_lo, stop_fbs_lo | 0, 0, 0 | 0, 0, 0 |
+| charge_zero_fc | 0.1732 | 0.2470 |
+| gain_small_ua | 81.5012 | 81.1638 |
+| gain_large_ua | 77.6481 | 77.3346 |
+| dz_gain_ratio | 1.04962 | 1.04951 |
+
+The flags are the same; the times move by 0.054 ps at most (the old deck's cases sat 0.05 ps off
+their errors, and each pulse's width moves with its phase); the gains by 0.4 %, inside their scatter from cycle to cycle above (80.92 to 81.52
+uA), dz_gain_ratio by 0.0001; the charge at zero error by 0.074 fC, inside the 0.087 fC over
+which the same reading scatters from cycle to cycle (0.074 fC is 0.9 ps of phase at the gain).
+
+At slow and fast (`signoff sim signoff/tias.toml pfd --corner slow,fast -j 1`, 13:00 to 13:10
+UTC, against the CI run of 10:04): every flag the same (ph_ok 1 at 0, +-25, +-150; 0 at +-600,
++1500; stop_hi 1, stop_lo 0; en_low_quiet 1), every row met; width_diff_zero_ps 2.3616 -> 2.3694
+(slow) and 1.3066 -> 1.3000 (fast), every other time within 0.06 ps (slow) and 0.03 ps (fast),
+the input capacitances within 0.0012 fF and the PFD's current within 0.01 uA;
+charge_zero_fc 0.135 -> 0.159 (slow), -0.004 -> 0.098 fC (fast); gain_small_ua 69.46 -> 69.37,
+101.65 -> 102.24; gain_large_ua 65.82 -> 65.61, 91.46 -> 90.78; dz_gain_ratio 1.0554 -> 1.0573,
+1.1114 -> 1.1262. At fast the gains and dz_gain_ratio lie 0.6 uA, 0.3 uA and 0.015 outside the
+cycle-to-cycle scatter above (the pairs there span other ranges of phase); none of the four
+feeds a row.
+
+CPU of the pfd deck (each run by hand gave the figures of its CI or `signoff sim` counterpart to
+the last digit; every CPU figure from /usr/bin/time, user + sys):
+
+| corner | CI run of 10:04 (deck's wall time, 8 cores busy) | old deck by hand | new deck by hand | new deck, `signoff sim` | time points, old -> new |
+|---|---|---|---|---|---|
+| tt | 395 s | 548.8 CPU-s (12:33 to 12:42) | 404.5 CPU-s (12:43 to 12:49; with the diagnostic measures above) | 266.3 CPU-s (12:55 to 13:00) | 38,487 -> 29,072 (-24.5 %); Newton iterations 135,394 -> 101,032 (-25.4 %) |
+| slow | 375 s | 450.6 CPU-s (13:32 to 13:39) | 376.7 CPU-s (13:48 to 13:54) | 272 s of wall time (13:00 to 13:05) | 38,533 -> 29,118 (-24.4 %) |
+| fast | 508 s | 489.5 CPU-s (13:39 to 13:47) | 394.8 CPU-s (13:54 to 14:01) | 336 s of wall time (13:05 to 13:10) | 38,455 -> 29,040 (-24.5 %) |
+
+The runs by hand came one after the other on a machine whose load moved between 2 and 7, so
+their CPU scatters (16 to 26 % less); the time points and iterations, which do not depend on the
+load, fall by a quarter at every corner.
+
+### div: the divider runs' spare period
+
+Each divider run went 15 ns of start-up and eight fb periods; the bench reads the first fb edge
+after the start-up and the six after it, so the last edge it reads comes at most seven periods
+after the start-up (its first edge comes within one). The runs now end at seven periods and a
+quarter, and the power (div2_power_mw, div15_power_mw at 6 GHz) is the mean over the seven whole
+periods after the start-up (it was the eight). The start-up stays: at slow, 7.3 GHz, the first
+period after the operating point is 18.8 input periods and the next ones settle from 30.05 to
+30.0015 (the CI run's waveforms).
+
+The transient up to the new end is the old one (the same step and sources): every fb edge at tt
+the same to 0.01 ps, every fb_ratio, div_ok and the swing run's figures (tank_swing_min_mv,
+swing_mv, rise_ps, tail_vds_mv, outbuf_power_mw, div_drive_mv, div_cin_ff) the same to the last
+digit at tt, slow and fast (`signoff sim signoff/tias.toml div`, tt 13:12 to 13:16, fast 13:17 to
+13:21, slow 13:21 to 13:25 UTC, against the CI run of 10:04); the powers move in their fifth
+digit: div2_power_mw 1.78579 -> 1.78586 (tt), 1.52688 -> 1.52700 (slow), 2.08577 -> 2.08581
+(fast); div15_power_mw 0.724173 -> 0.724192, 0.592876 -> 0.592865, 0.866898 -> 0.866921 (the CI
+run's own waveforms, read over seven periods, gave the same changes before any new run).
+Time points of the five divider runs 84,191 -> 78,563 (-6.7 %) at every corner; the swing run
+(about a third of the bench) is unchanged.
+
+| corner | before: CI run 10:04 (cpu_s) | after (cpu_s, `signoff sim`) |
+|---|---|---|
+| tt | 268.9 | 208.6 |
+| slow | 261.2 | 217.0 |
+| fast | 258.5 | 229.0 |
+
+Most of that difference is the machine's load (the CI run had eight cores busy); the cut itself
+is the 6.7 % of the divider runs' time points, about 4.5 % of the bench. The bench's readings are
+functions now (fb_periods, run_power_mw) with known-answer tests in tests/; run again at tt
+through them (14:00 to 14:04 UTC, 209.8 CPU-s) it printed every figure of the 13:12 run to the
+last digit.
+
+### Looked at, not taken
+
+- cmrr: the operating points cost about 0.3 s each (dynamic gmin stepping; tt sample 1 of the
+  CI run by hand with `rusage`, 12:53 to 12:54 UTC: 48.1 s of analysis, 46.0 of it transient),
+  so source stepping has little to gain; the run lengths and step were settled in the
+  passes above. The band pick (two 6 ns runs a sample, about 13 % of a sample) sits near a band
+  boundary at slow (one sample of ten in the CI run took band 2: band 3 at 5.926 GHz, the guess
+  for band 2 6.067 GHz), so a shorter or coarser pick could change a sample's band: not touched.
+- pump: the fallback spur run (spur_fb, 42 s of wall time at tt in the CI run, whose pump bench
+  took 318.6 CPU-s there) feeds no
+  row (spur_fallback_dbc, spur_fb_k1..k5_dbc, fb_offset_lock_ps and vp_fb_drift_mv are printed
+  only); leaving it out drops those figures, which is not a cut of waste: left for the lead.
+- model_lock: its bench is benches/model.py --lock, owned by the model's work: not touched.
+
+### What this pass saves in CI
+
+From the CI run of 10:04 (cpu_report: 11,892 CPU-s of command benches, fault reruns included,
+and 1,432 s of deck wall time): the pfd deck's 1,278 s less about a quarter (the iterations'
+-25.4 % at tt), about 320 s; the div bench's 789 CPU-s less about 4.5 %, about 35 s. About 6
+CPU-minutes in all.
