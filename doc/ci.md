@@ -217,3 +217,24 @@ all folders: cpu_s 12623 s (210.4 min) of command benches, fault reruns included
 About 235 CPU-minutes with the loop at fast whole: over the budget of 200 (signoff/pending,
 review-K7). The largest are the model bench (66 CPU-min over three corners: its oscillator sweep
 13 to 14 a corner), the loop bench (about 60) and cmrr's thirty samples (33).
+
+## Loop bench
+
+The loop bench (benches/loop.py; its runs and figures in the Tias transistor loop note, section
+"CPU, second pass") at tt and slow, schematic, `signoff sim signoff/tias.toml loop --corner C`,
+cpu_s of each run (the bench's own and every ngspice run's CPU, the model's block runs included):
+
+| corner | before: clean-clone CI run, 10:04 | before: tt-before, 12:32 (the same bench) | after: tt-b / slow-b, 13:03 |
+|---|---|---|---|
+| tt | 1232 s | 1433 s | 1150 s |
+| slow | 1162 s | - | 1128 s |
+| fast | 1328 s | - | not in this section (run fast-b started 14:37) |
+
+The machine was loaded (8 to 9 runs on 8 cores): the same deck took 1433 s at 12:32 against 1232 s
+in CI. Load-independent: the closed run's Newton iterations 199,805 before and 182,666 after at
+tt (-8.6 %), 189,839 and 183,208 at slow (-3.5 %). Cuts: the open phase 60 to 50 ns (its
+frequency still read over its last 25 ns), settling checks after every cycle (the run ends at 42
+cycles at tt instead of 45), the group runs' operating point found once instead of twice.
+Estimated at CI's rate about 1130 s at tt and 1110 s at slow: the aim of about 800 s a corner is
+not reached; the closed run's 260 ns of the whole deck (over 850 s) and the model's block runs
+(100 to 116 s) remain.

@@ -148,7 +148,7 @@ about 36 min, inside CI's 120. What was looked at for the 15-minute aim and not 
 sampler is in the pfd cell (not this bench's to change; leaving it out of the deck would change
 the PFD's input loads and so the static offset the rows read); a shorter open phase (the
 open-phase frequency still moves 0.8 to 1.5 MHz between its 10-35 ns and 35-60 ns windows, so
-60 ns stays); fewer cycles (the settling rule decides); the model's PFD and tuning runs are
+60 ns stayed; since changed to 50 ns from 5 ns windows: CPU, second pass, below); fewer cycles (the settling rule decides); the model's PFD and tuning runs are
 model/characterise.py's. The start from the group's operating point costs one `op` of the
 group (about 1 s) and, at slow -40 C only, a failed first operating point (about 10 s).
 
@@ -203,8 +203,9 @@ Other waste looked at (K7), from these runs:
   took 194,017 Newton iterations for 42 cycles against 204,147 for 45 with checks every 5 (5 %
   fewer), but 760 s of CPU against 727 s: within the spread of CPU a run shows with the machine's
   load (the same 32-step tt run, 204,147 iterations both times, took 727 s and 811 s). Not
-  shown to save, so the checks stay every 5 cycles from 30 (runs 17 at tt and slow in the CPU table); a
-  first check earlier than 30 ends no run sooner (none settled before 41).
+  shown to save, so the checks stayed every 5 cycles from 30 (runs 17 at tt and slow in the CPU table); a
+  first check earlier than 30 ends no run sooner (none settled before 41). Since changed: checks
+  after every cycle (CPU, second pass, below).
 - Prediction runs. Every run here took one start of the whole loop; the first guess two group
   runs (the first 17 to 30 MHz off at 60 ns, from the 8 ns band runs' frequency, the second 1.2
   to 3.2 MHz off; its secant step brings the whole loop's open phase within 0.08 to 0.24 MHz).
@@ -225,6 +226,81 @@ fallback 13.931 mA at tt (fallback_delta_mw 0.395), 16 to 36 s of CPU a corner. 
 (the mode level set high in lock for 30 ns, PFD and pump on) read 18.205 mW against power_mw
 17.702 mW over its last 10 ns, 17.985 mW over the 10 ns before, still rising, for 67 to 96 s of
 CPU; dropped.
+
+## CPU, second pass (design review K7), 23 Dec 2026
+
+Runs, schematic: the clean-clone CI run of 10:04 UTC (its run folders; the bench as it was), and
+`signoff sim signoff/tias.toml loop --corner C --out build/signoff/tias.sim.loop.NAME` in the work
+tree of branch s7-lcost: tt-before (12:32, the bench as on main with the CPU notes added: 60 ns open
+phase, checks every 5 cycles), tt-after1 (12:42, a trial: 45 ns open phase read over its last
+15 ns), tt-b and slow-b (13:03, the bench as committed). Two runs at once on the 8-core machine
+shared with other runs (load 8 to 9): CPU seconds spread by 10 to 30 % with the load (tt-before
+took 1433 s against CI's 1232 s for the same deck and the same 199,805 Newton iterations), so the
+closed run's Newton iterations, which do not depend on the load, are given too.
+
+Where the CPU goes (tt-before, bench notes `cpu:` in its command.log): band search 56 s (three
+8 ns group runs); first guess 170 s (group0 probe op 5.5 s, group0 96 s, group1 probe op 1.7 s,
+group1 67 s: two 60 ns group runs, each finding its operating point twice, in the probe and
+again before its tran); front op 18 s; the closed run 1060 s (reading the deck 2.0 s; its
+operating point and 60 ns open phase 259 s; the closing to the check after 30 cycles 594 s; to 35,
+40 and 45 cycles 80, 58 and 67 s; each check's edges under 0.1 s); fallback's two operating points
+15 and 14 s; the model's block runs 100 s (model/characterise.py's). The whole deck costs 3.3
+(CI) to 4.3 s of CPU a simulated ns; no start was repeated, no rerun made, at any corner in CI.
+
+Cuts:
+- Open phase 60 ns to 50 ns, its frequency still read over its last 25 ns (now 25 to 50 ns), the
+  group runs to the same length. The whole loop's frequency over 5 ns windows of the CI run's
+  closed.txt (tt / slow / fast, MHz from 6 GHz): 0.41 / 1.58 / -0.28 at 15-20 ns, 0.43 / 0.31 /
+  0.41 at 25-30, 0.16 / 0.15 / 0.26 at 35-40, 0.08 / 0.11 / 0.23 at 45-50, 0.06 / 0.10 / 0.21 at
+  55-60: settled to within 0.1 MHz after about 35 ns. Read over 25-50 ns in place of 35-60 ns the
+  same run gives 0.197 / 0.163 / 0.284 against 0.096 / 0.117 / 0.225 MHz, and the group runs
+  within 0.03 MHz of their 35-60 ns readings. In the runs themselves open_ferr_mhz reads 0.197
+  against 0.096 at tt and 0.131 against 0.114 at slow: within 0.11 MHz, against the 0.5 MHz
+  accepted at closing and the row's +-1 MHz. The trial tt-after1 (45 ns, 30-45 ns window) read
+  0.192 MHz; not taken, since the row loop_open_ferr names a 25 ns window.
+- Settling checks after every cycle from 30 (were every 5): the run ends at the first cycle the
+  rule holds, 42 at tt (45 before), 45 at slow (45).
+- The group runs' operating point: the probe (ngspice's transient op cut to 1 ns) prints it,
+  and the run finds its own only where the probe needed the shunt. Gmin and source stepping are
+  as in a plain `op` (optran's first three entries on), so it is the same point.
+
+| corner, run | phase_err_ps | phase_pp_ps | count_err | correction_ok | settle_drift_ps | open_ferr_mhz | cycles | vd | step_err_pct | power_mw | vn_peak_v | pfd_skew_ps | power_fallback_mw |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, CI 10:04 and tt-before (the same figures) | 17.037 | 0.622 | 0 | 1 | 2.529 | 0.096 | 45 | 0.4490 V | 6.03 | 17.783 | 0.2899 | -0.19 | 18.174 |
+| tt, tt-after1 (trial, 45 ns) | 17.045 | 0.545 | 0 | 1 | 4.292 | 0.192 | 42 | 0.4489 V | 6.22 | 17.782 | 0.2899 | -0.19 | 18.173 |
+| tt, tt-b (as committed) | 17.159 | 0.994 | 0 | 1 | 4.706 | 0.197 | 42 | 0.4490 V | 5.72 | 17.782 | 0.2899 | -0.20 | 18.173 |
+| slow, CI 10:04 | 21.133 | 1.412 | 0 | 1 | 4.401 | 0.114 | 45 | 0.5110 V | 12.64 | 16.433 | 0.2544 | -0.33 | 16.558 |
+| slow, slow-b (as committed) | 21.328 | 1.420 | 0 | 1 | 4.443 | 0.131 | 45 | 0.5110 V | 12.81 | 16.433 | 0.2544 | -0.33 | 16.558 |
+
+Phase error within 0.2 ps, count and sign the same, power and fallback's power within 0.001 mW,
+step_err_pct within 0.3 points. phase_pp_ps at tt reads 0.99 against 0.62 ps: at 42 cycles the
+ten-cycle window still holds more of the closing's slow tail than at 45 (the same run before,
+cycles 33 to 42: 1.20 ps), well inside the 10 ps row; settle_drift_ps is nearer 5 ps because the
+run now ends at the first cycle under it. Cycle by cycle, tt-after1 against tt-before: within
+0.99 ps at every cycle (the largest at cycle 12, in the pull-in), the last ten within 0.64 ps.
+
+CPU (cpu_*_s of each run, seconds):
+
+| corner, run | band | first guess | front | closed run (of it open phase) | fallback | model | cpu_s | closed run's Newton iterations / time points |
+|---|---|---|---|---|---|---|---|---|
+| tt, CI 10:04 | 29 | 107 | 11 | 941 | 30 | 112 | 1232 | 199,805 / 56,860 |
+| tt, tt-before 12:32 | 56 | 170 | 18 | 1060 (261) | 29 | 100 | 1433 | 199,805 / 56,860 |
+| tt, tt-after1 12:42 (trial) | 48 | 129 | 11 | 774 | 30 | 95 | 1089 | 179,255 / 51,030 |
+| tt, tt-b 13:03 | 34 | 101 | 14 | 851 (158) | 31 | 116 | 1150 | 182,666 / 51,994 |
+| slow, CI 10:04 | 35 | 102 | 6 | 893 | 25 | 100 | 1162 | 189,839 / 56,968 |
+| slow, slow-b 13:03 | 41 | 95 | 16 | 846 (151) | 22 | 107 | 1128 | 183,208 / 55,083 |
+
+The closed run's iterations fall 8.6 % at tt and 3.5 % at slow (where the run still takes 45
+cycles); the group runs simulate 17 % less and find one operating point fewer each. At CI's
+rate (3.3 s a simulated ns for the whole deck) that is about 80 s at tt and 30 s at slow of the
+closed run and 20 s of the first guess: about 1130 s at tt and 1110 s at slow, not the 800 s
+aimed at. What remains is the closed run's 260 ns of the whole deck (the 50 ns open phase, the
+closing and 42 to 45 cycles that the settling rule needs) at 3.3 s a ns, over 850 s alone; less
+would need a cheaper deck (the PFD's lock sampler, half its time, is the pfd cell's) or the
+model's block runs (100 to 116 s) taken from the model bench's; neither is this bench's to change.
+Not changed: the band search (three 8 ns runs, their band choice sensitive to the step and
+length), fallback's two operating points (each its own deck: reading it costs 1.3 to 2.0 s), the
+closing two feedback periods after the open phase's end.
 
 ## Recorded attempts at the lock rows (schematic)
 
