@@ -13,11 +13,12 @@ Runs:
 1. band: the open loop (below) at vd = 0.40 V, the search preset, 8 ns a band,
    from band 4 towards N x f_ref until the frequency crosses it: the nearest band,
    and its gain df/dvd from a second point 50 mV higher.
-2. first guess: the oscillator group (group_level()) for T_OPEN from the same preset
-   state as the closed run, its frequency over the last OPEN_WINDOW; one secant step
-   of vd (at most two runs, the second skipped within 0.3 MHz of N x f_ref). The
-   last run's operating point is the whole loop's first guess of its own, with the
-   front's (front_op()).
+2. predict: the open loop for T_OPEN from the same preset state as the closed run,
+   its frequency over the last OPEN_WINDOW; secant steps of vd until it is within
+   0.3 MHz of N x f_ref (at most PREDICT_RUNS runs). The open loop is the level
+   itself, with the PFD's instance replaced by what it drives while its enable is
+   low (up and dn low, upb and dnb high, through kit buffers): the real filter,
+   pump, window, limits, buffer and wires on the control pair (design review L1).
 3. closed: the whole loop from that vd (filter preset by .ic; the first guess of its
    operating point from the oscillator group's and the front's: start_state()), the PFD held in
    reset by its enable, in one ngspice driven through its pipe. At T_OPEN the run
@@ -61,12 +62,12 @@ T_REF = 1 / F_REF
 PHASE0 = 100e-12        # initial phase error: the reference leads the feedback by 100 ps
 VCM = 0.50              # control common mode (Tias architecture, section 4)
 VD_PRESET = 0.40        # search preset
-T_OPEN = 50e-9          # open-loop time before the loop closes: the tank and control pair settle
+T_OPEN = 60e-9          # open-loop time before the loop closes: the tank and control pair settle
 OPEN_WINDOW = 25e-9     # the open phase's frequency is read over its last 25 ns
 STARTS = 3              # at most this many starts of the whole loop to meet OPEN_TOL at closing
 OPEN_TOL = 0.5e6        # the whole loop's open-phase frequency error accepted at closing
 CYCLES_MIN = 30         # reference cycles after the enable before the first settling check
-CHECK_EVERY = 1         # cycles between settling checks: the run ends at the first settled cycle
+CHECK_EVERY = 5         # cycles between settling checks (every cycle: 3 cycles sooner, no CPU saving shown)
 CYCLES_MAX = 100        # cap: the run ends here, settled or not
 SETTLE_PS = 5.0         # settled: mean of the last ten cycles within 5 ps of the ten before
 # design runs by hand only: TIAS_LOOP_CYCLES=n runs exactly n cycles; TIAS_LOOP_STEPS sets the
@@ -114,13 +115,11 @@ def ngspice(name, text):
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=WORK, stdout=out, stderr=subprocess.STDOUT)
     after = os.times()
-    seconds = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    print(f"cpu: {name} {seconds:.1f} s", file=sys.stderr, flush=True)
     text = log.read_text(errors="replace")
     bad = [line for line in text.split("\n") if BAD.match(line)]
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
-    return seconds
+    return (after.children_user - before.children_user) + (after.children_system - before.children_system)
 
 
 def includes():
@@ -162,14 +161,6 @@ class Pipe:
         if bad:
             raise BenchError(f"ngspice failed in {self.name}: {bad[:2]}; see {self.log.name}")
         return "".join(lines)
-
-    def cpu_now(self):
-        """The running ngspice's CPU seconds so far (Linux's /proc), for the notes of where the time goes."""
-        try:
-            fields = pathlib.Path(f"/proc/{self.proc.pid}/stat").read_text().rsplit(")", 1)[1].split()
-            return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
-        except (OSError, ValueError, IndexError):
-            return float("nan")
 
     def close(self):
         """Quit; return the CPU seconds of the run."""
@@ -367,17 +358,16 @@ def batch(name, text, tstop, saves, out, op=None):
     stepping all miss that operating point (an op alone, ngspice's transient op cut short, tells),
     the deck runs with 1 Tohm from every node to ground (1 pA at 1 V): ngspice's own transient op,
     the tank free to oscillate, ran over 25 CPU-minutes at fast and ends away from DC."""
-    cpu, first = 0.0, ""
+    cpu = 0.0
     if op:
-        # the probe's operating point is the run's own where gmin or source stepping finds it
-        probe = text.replace("\n.end\n", f"\n.control\n{OPTRAN_SHORT}\nop\nprint all > {op}\n.endc\n.end\n")
+        probe = text.replace("\n.end\n", f"\n.control\n{OPTRAN_SHORT}\nop\n.endc\n.end\n")
         cpu = ngspice(f"{name}_op", probe)
         if "Transient op started" in (WORK / f"{name}_op.log").read_text(errors="replace"):
             if ".options method=trap\n" not in text:
                 raise BenchError(f"{name}: no '.options method=trap' line to add the shunt to")
             text = text.replace(".options method=trap\n", ".options method=trap rshunt=1e12\n")
-            first = f"op\nprint all > {op}\n"
             print(f"note: {name}: the operating point needs the shunt (gmin and source stepping missed it)")
+    first = f"op\nprint all > {op}\n" if op else ""
     seconds = ngspice(name, text.replace("\n.end\n", f"""
 .control
 {first}save {vectors(saves)}
@@ -584,11 +574,7 @@ def start_whole(name, band, vd, tstop, state):
         pipe = Pipe(name + tag, deck("tias_analog", band, vd, "whole loop on transistors", state, shunt, klu=klu))
         try:
             pipe.do("set wr_singlescale", "set wr_vecnames", f"save {vectors(NAMES)}",
-                    f"stop when time > {T_OPEN:.6g}")
-            loaded = pipe.cpu_now()
-            pipe.do(f"tran {STEP:.4g} {tstop:.6g} 0 {STEP:.4g}")
-            print(f"cpu: {name}{tag} deck read {loaded:.1f} s, operating point and open phase "
-                  f"{pipe.cpu_now() - loaded:.1f} s", file=sys.stderr, flush=True)
+                    f"stop when time > {T_OPEN:.6g}", f"tran {STEP:.4g} {tstop:.6g} 0 {STEP:.4g}")
         except BenchError as error:
             pipe.kill()
             last = k == len(OP_TRIES) - 1
@@ -648,7 +634,6 @@ def closed(band, vd, slope, state):
     or the cap."""
     pipe, (ref, fb, now), open_f, vd, starts, cpu = open_phase(band, vd, slope, state)
     try:
-        open_cpu = cpu + pipe.cpu_now()        # the starts to the end of the last one's open phase
         # aim: the feedback edge two periods after the last one, less the initial phase error
         period = np.mean(np.diff(fb[-4:]))
         aim = fb[-1] + 2 * period - PHASE0
@@ -666,12 +651,8 @@ def closed(band, vd, slope, state):
         # settling checks: stop just after the n-th reference edge's feedback edge
         n = CYCLES_FIXED or CYCLES_MIN
         while True:
-            before = pipe.cpu_now()
             pipe.do("delete all", f"stop when time > {aim + (n - 0.25) * T_REF:.6e}", "resume")
-            ran = pipe.cpu_now()
             ref, fb, now = edges_so_far(pipe)
-            print(f"cpu: to the check after {n} cycles {ran - before:.1f} s, the check's edges "
-                  f"{pipe.cpu_now() - ran:.1f} s", file=sys.stderr, flush=True)
             ref = ref[(ref > aim - T_REF / 4) & (ref < now - T_REF / 2)]
             ref_t, offsets = m.pair_offsets(ref, fb, T_REF)
             offsets = unwrap(offsets)
@@ -687,7 +668,7 @@ def closed(band, vd, slope, state):
         cpu += pipe.close()
     finally:
         pipe.kill()
-    return open_f, vd, starts, t_en, ref_t, offsets, drift, cpu, open_cpu
+    return open_f, vd, starts, t_en, ref_t, offsets, drift, cpu
 
 
 def fallback_power(band, vd, state):
@@ -874,7 +855,7 @@ def main():
     vd, slope, cpu["guess"] = first_guess(band, vd0, slope)
     front, cpu["front"] = front_op(band, vd, WORK / "group_op.txt")
     state = start_state(WORK / "group_op.txt", front)
-    open_f, vd, starts, t_en, ref_t, offsets, drift, cpu["loop"], open_cpu = closed(band, vd, slope, state)
+    open_f, vd, starts, t_en, ref_t, offsets, drift, cpu["loop"] = closed(band, vd, slope, state)
     data = m.read_wrdata(WORK / "closed.txt", NAMES)
     t = data["time"]
     preset_taken(t, data["v(xip.vp)-v(xip.vn)"], vd)
@@ -907,8 +888,6 @@ def main():
                "power_fallback_mw": f"{(power + delta) * 1e3:.3f}", "fallback_delta_mw": f"{delta * 1e3:.3f}",
                "steps_per_cycle": f"{STEPS}"}
     figures |= {f"cpu_{name}_s": f"{seconds:.1f}" for name, seconds in cpu.items()}
-    if np.isfinite(open_cpu):       # part of cpu_loop_s: the starts' operating points and open phases
-        figures["cpu_open_s"] = f"{open_cpu:.1f}"
     text = "".join(f"{name} = {value}\n" for name, value in figures.items())
     print(text, end="", flush=True)
     np.savetxt(WORK / "phase.csv", np.column_stack([ref_t, offsets]), delimiter=",", header="t_ref_s,offset_s")

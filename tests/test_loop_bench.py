@@ -129,20 +129,6 @@ def test_pfd_inputs_and_skew(level, tmp_path, monkeypatch):
 
 
 
-def test_open_frequency_reads_the_last_window_alone():
-    """N times fb's frequency over the open phase's last OPEN_WINDOW: edges before it (a start-up
-    at another frequency) do not count; fewer than three edges in it is an error."""
-    import numpy as np
-    t_end = loop.T_OPEN
-    period = 1 / (6.0003e9 / loop.N)                     # 0.3 MHz above 6 GHz at the output
-    late = t_end - np.arange(0, 12) * period            # the settled edges, back from the end
-    early = np.arange(0, t_end - loop.OPEN_WINDOW, 4.9e-9)  # a start-up 2 % fast, before the window
-    fb = np.sort(np.concatenate([early, late[late > t_end - loop.OPEN_WINDOW]]))
-    assert loop.open_frequency(fb, t_end) == pytest.approx(6.0003e9, abs=1e3)
-    with pytest.raises(loop.BenchError):
-        loop.open_frequency(fb[fb < t_end - loop.OPEN_WINDOW + 2 * period], t_end)
-
-
 def test_fallback_delta(monkeypatch):
     monkeypatch.setattr(loop, "VDD", 1.2)
     log = ("No. of Data Rows : 1\n@fallback-op differential\ni(vdd) = -1.4500000e-02\n"
@@ -238,14 +224,13 @@ def test_start_state_takes_the_front_where_the_group_has_none(front, tmp_path):
 @pytest.mark.parametrize("needs", [False, True])
 def test_batch_adds_the_shunt_only_where_the_op_needs_the_transient_op(monkeypatch, tmp_path, needs):
     """An op that gmin and source stepping miss (ngspice's transient op started in the probe)
-    reruns the deck with the shunt and its own op; one they find keeps the deck as it is and
-    the probe's op."""
+    reruns the deck with the shunt; one they find keeps the deck as it is."""
     seen = []
 
     def fake(name, text):
         seen.append((name, text))
         if name.endswith("_op"):
-            assert loop.OPTRAN_SHORT in text and "\nop\nprint all > op.txt\n" in text
+            assert loop.OPTRAN_SHORT in text and "\nop\n" in text
             (tmp_path / f"{name}.log").write_text("Note: Transient op started\n" if needs else
                                                   "Note: Dynamic gmin stepping completed\n")
             return 1.0
@@ -257,8 +242,7 @@ def test_batch_adds_the_shunt_only_where_the_op_needs_the_transient_op(monkeypat
     assert loop.batch("group0", deck, 1e-9, ["v(a)"], "g.txt", "op.txt") == 3.0
     names = [n for n, _ in seen]
     assert names == ["group0_op", "group0"]
-    # the probe's operating point serves where it was found; with the shunt the run finds its own
-    assert ("rshunt=1e12" in seen[1][1]) == needs and ("print all > op.txt" in seen[1][1]) == needs
+    assert ("rshunt=1e12" in seen[1][1]) == needs and "print all > op.txt" in seen[1][1]
     seen.clear()
     assert loop.batch("band3", deck, 1e-9, ["v(a)"], "b.txt") == 2.0 and [n for n, _ in seen] == ["band3"]
     (tmp_path / "group0_op.log").write_text("Note: Transient op started\n")

@@ -17,10 +17,10 @@ logic's register levels ahead of the kit buffers.
    every block after it stay, and the pump's DC output is a source through 6.8 kohm
    on each control node. It is read from the level at each run, so it follows the
    cells' ports.
-2. First guess: the group deck for 50 ns (the closed run's open phase) at the vd that
+2. First guess: the group deck for 60 ns (the closed run's open phase) at the vd that
    the gain predicts, frequency over its last 25 ns, one secant step.
 3. Closed: the whole loop from that vd (the filter's C1 and C2 preset by .ic), the PFD
-   held in reset, in one ngspice driven through its pipe (`ngspice -p`). At 50 ns it
+   held in reset, in one ngspice driven through its pipe (`ngspice -p`). At 60 ns it
    stops; the bench reads the whole deck's own frequency over the last 25 ns of this
    open phase (open_ferr_mhz). Off by more than 0.5 MHz, that start ends and the whole
    loop starts again at a secant step of vd (at most three starts; design review L1).
@@ -28,8 +28,7 @@ logic's register levels ahead of the kit buffers.
    (doc/failures/loop-op-preset.md). Otherwise the bench moves the reference's delay so that its edge at the PFD leads a
    feedback edge by 100 ps, sets the PFD's enable 1 ns before it and resumes.
    The operating point: the oscillator group's last first-guess run prints its own (`op`,
-   `print all`, in the run that tells whether it needs the shunt: its operating point is the
-   one the run's own `op` would find), and the whole loop starts from it (.nodeset on every node the two share, less
+   `print all`), and the whole loop starts from it (.nodeset on every node the two share, less
    the nets only the kit's resistors touch). The blocks ahead of the group (refbuf with the
    logic's clock-root buffers, the PFD and its sampler, div15, the pump, window and limits)
    get theirs from a front run: those blocks solved once with div2's and the output buffer's
@@ -38,7 +37,7 @@ logic's register levels ahead of the kit buffers.
    more with 1 Tohm on every node, then on ngspice's own sparse solver; a missed preset is an
    error, never a retry (doc/failures/loop-op-slowcold.md).
 4. Settling rule (design review L2): from 30 reference cycles after the enable, the run
-   stops after every cycle; it ends when the mean phase error of the last ten cycles is
+   stops every 5 cycles; it ends when the mean phase error of the last ten cycles is
    within 5 ps of the mean of the ten before (settle_drift_ps), or at 100 cycles, the
    cap. Step: 32 a 6 GHz cycle (5.21 ps), trapezoidal; KLU in the closed deck
    (the step study below).
