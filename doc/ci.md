@@ -220,15 +220,16 @@ review-K7). The largest are the model bench (66 CPU-min over three corners: its 
 
 ## Loop bench
 
-The loop bench (benches/loop.py; its runs and figures in the Tias transistor loop note, section
-"CPU, second pass") at tt and slow, schematic, `signoff sim signoff/tias.toml loop --corner C`,
+Tried, not in the bench (reverted: at fast the run with these cuts stalled in a group run's
+operating point, ngspice's own transient op, run fast-b of 14:37; the Tias transistor loop note,
+section "CPU, second pass"). The loop bench (benches/loop.py) at tt and slow, schematic, `signoff sim signoff/tias.toml loop --corner C`,
 cpu_s of each run (the bench's own and every ngspice run's CPU, the model's block runs included):
 
-| corner | before: clean-clone CI run, 10:04 | before: tt-before, 12:32 (the same bench) | after: tt-b / slow-b, 13:03 |
+| corner | before: clean-clone CI run, 10:04 | before: tt-before, 12:32 (the same bench) | with the cuts (c75d15f): tt-b / slow-b, 13:03 |
 |---|---|---|---|
 | tt | 1232 s | 1433 s | 1150 s |
 | slow | 1162 s | - | 1128 s |
-| fast | 1328 s | - | not in this section (run fast-b started 14:37) |
+| fast | 1328 s | - | no figure: fast-b stalled in group1's operating point |
 
 The machine was loaded (8 to 9 runs on 8 cores): the same deck took 1433 s at 12:32 against 1232 s
 in CI. Load-independent: the closed run's Newton iterations 199,805 before and 182,666 after at

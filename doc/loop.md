@@ -147,7 +147,7 @@ about 36 min, inside CI's 120. What was looked at for the 15-minute aim and not 
 sampler is in the pfd cell (not this bench's to change; leaving it out of the deck would change
 the PFD's input loads and so the static offset the rows read); a shorter open phase (the
 open-phase frequency still moves 0.8 to 1.5 MHz between its 10-35 ns and 35-60 ns windows, so
-60 ns stayed; since changed to 50 ns from 5 ns windows: CPU, second pass, below); fewer cycles (the settling rule decides); the model's PFD and tuning runs are
+60 ns stays; 50 ns tried from 5 ns windows in the second pass below, not taken); fewer cycles (the settling rule decides); the model's PFD and tuning runs are
 model/characterise.py's. The start from the group's operating point costs one `op` of the
 group (about 1 s) and, at slow -40 C only, a failed first operating point (about 10 s).
 
@@ -204,7 +204,7 @@ Other waste looked at (K7), from these runs:
   load (the same 32-step tt run, 204,147 iterations both times, took 727 s and 811 s). Not
   shown to save, so the checks stayed every 5 cycles from 30 (runs 17 at tt and slow in the CPU table); a
   first check earlier than 30 ends no run sooner (none settled before 41). Since changed: checks
-  after every cycle (CPU, second pass, below).
+  after every cycle, tried in the second pass below and not taken.
 - Prediction runs. Every run here took one start of the whole loop; the first guess two group
   runs (the first 17 to 30 MHz off at 60 ns, from the 8 ns band runs' frequency, the second 1.2
   to 3.2 MHz off; its secant step brings the whole loop's open phase within 0.08 to 0.24 MHz).
@@ -228,11 +228,19 @@ CPU; dropped.
 
 ## CPU, second pass (design review K7), 23 Dec 2026
 
+Not in the bench: the cuts below were run at tt and slow (commit c75d15f of branch s7-lcost,
+reverted in the next commit) but at fast (run fast-b, 14:37) the second first-guess group run's
+probe missed its operating point (gmin and source stepping failed at the new vd), and the run
+with the shunt went into ngspice's own transient op, still running after 20 minutes when the
+session ended. Before these cuts can go in, that path needs a bound (or the group's operating
+point from the first group run as a .nodeset) and a passing fast run. The bench stays as it was
+(60 ns open phase, checks every 5 cycles).
+
 Runs, schematic: the clean-clone CI run of 10:04 UTC (its run folders; the bench as it was), and
 `signoff sim signoff/tias.toml loop --corner C --out build/signoff/tias.sim.loop.NAME` in the work
 tree of branch s7-lcost: tt-before (12:32, the bench as on main with the CPU notes added: 60 ns open
 phase, checks every 5 cycles), tt-after1 (12:42, a trial: 45 ns open phase read over its last
-15 ns), tt-b and slow-b (13:03, the bench as committed). Two runs at once on the 8-core machine
+15 ns), tt-b and slow-b (13:03, commit c75d15f). Two runs at once on the 8-core machine
 shared with other runs (load 8 to 9): CPU seconds spread by 10 to 30 % with the load (tt-before
 took 1433 s against CI's 1232 s for the same deck and the same 199,805 Newton iterations), so the
 closed run's Newton iterations, which do not depend on the load, are given too.
@@ -267,9 +275,9 @@ Cuts:
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt, CI 10:04 and tt-before (the same figures) | 17.037 | 0.622 | 0 | 1 | 2.529 | 0.096 | 45 | 0.4490 V | 6.03 | 17.783 | 0.2899 | -0.19 | 18.174 |
 | tt, tt-after1 (trial, 45 ns) | 17.045 | 0.545 | 0 | 1 | 4.292 | 0.192 | 42 | 0.4489 V | 6.22 | 17.782 | 0.2899 | -0.19 | 18.173 |
-| tt, tt-b (as committed) | 17.159 | 0.994 | 0 | 1 | 4.706 | 0.197 | 42 | 0.4490 V | 5.72 | 17.782 | 0.2899 | -0.20 | 18.173 |
+| tt, tt-b (c75d15f) | 17.159 | 0.994 | 0 | 1 | 4.706 | 0.197 | 42 | 0.4490 V | 5.72 | 17.782 | 0.2899 | -0.20 | 18.173 |
 | slow, CI 10:04 | 21.133 | 1.412 | 0 | 1 | 4.401 | 0.114 | 45 | 0.5110 V | 12.64 | 16.433 | 0.2544 | -0.33 | 16.558 |
-| slow, slow-b (as committed) | 21.328 | 1.420 | 0 | 1 | 4.443 | 0.131 | 45 | 0.5110 V | 12.81 | 16.433 | 0.2544 | -0.33 | 16.558 |
+| slow, slow-b (c75d15f) | 21.328 | 1.420 | 0 | 1 | 4.443 | 0.131 | 45 | 0.5110 V | 12.81 | 16.433 | 0.2544 | -0.33 | 16.558 |
 
 Phase error within 0.2 ps, count and sign the same, power and fallback's power within 0.001 mW,
 step_err_pct within 0.3 points. phase_pp_ps at tt reads 0.99 against 0.62 ps: at 42 cycles the
