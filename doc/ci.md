@@ -522,3 +522,25 @@ From the CI run of 10:04 (cpu_report: 11,892 CPU-s of command benches, fault rer
 and 1,432 s of deck wall time): the pfd deck's 1,278 s less about a quarter (the iterations'
 -25.4 % at tt), about 320 s; the div bench's 789 CPU-s less about 4.5 %, about 35 s. About 6
 CPU-minutes in all.
+
+## Loop bench
+
+Tried, not in the bench (reverted: at fast the run with these cuts stalled in a group run's
+operating point, ngspice's own transient op, run fast-b of 14:37; the Tias transistor loop note,
+section "CPU, second pass"). The loop bench (benches/loop.py) at tt and slow, schematic, `signoff sim signoff/tias.toml loop --corner C`,
+cpu_s of each run (the bench's own and every ngspice run's CPU, the model's block runs included):
+
+| corner | before: clean-clone CI run, 10:04 | before: tt-before, 12:32 (the same bench) | with the cuts (c75d15f): tt-b / slow-b, 13:03 |
+|---|---|---|---|
+| tt | 1232 s | 1433 s | 1150 s |
+| slow | 1162 s | - | 1128 s |
+| fast | 1328 s | - | no figure: fast-b stalled in group1's operating point |
+
+The machine was loaded (8 to 9 runs on 8 cores): the same deck took 1433 s at 12:32 against 1232 s
+in CI. Load-independent: the closed run's Newton iterations 199,805 before and 182,666 after at
+tt (-8.6 %), 189,839 and 183,208 at slow (-3.5 %). Cuts: the open phase 60 to 50 ns (its
+frequency still read over its last 25 ns), settling checks after every cycle (the run ends at 42
+cycles at tt instead of 45), the group runs' operating point found once instead of twice.
+Estimated at CI's rate about 1130 s at tt and 1110 s at slow: the aim of about 800 s a corner is
+not reached; the closed run's 260 ns of the whole deck (over 850 s) and the model's block runs
+(100 to 116 s) remain.
