@@ -678,17 +678,21 @@ def fallback_power(band, vd, state):
     vn held at vss by the filter's fallback switch, vp at the fallback preset level); the PFD in
     reset, the pump enabled. Returns (fallback less differential in W, CPU seconds). Each mode's
     operating point is a run of its own: where one fails, once more with the shunt and then on the
-    sparse solver (start_whole()); a third failure is the bench's. (At fast, from the group's and
+    sparse solver (start_whole()); a third failure is the bench's. A try whose op only ngspice's
+    transient op finds (cut to 1 ns, so it ends at once) has failed: at fast that transient op,
+    the tank free to oscillate, ran over 9 CPU-minutes without ending. (At fast, from the group's and
     the front's first guess, differential mode needs the shunt and fallback does not.)"""
     logs, before = "", os.times()
     for mode, level in (("differential", 0), ("fallback", VDD)):
-        control = ("\n.control\nset numdgt=8\n" + (f"alter @vl_fallback[pwl] = [ 0 {level} 1 {level} ]\n" if level else "")
+        control = (f"\n.control\n{OPTRAN_SHORT}\nset numdgt=8\n" + (f"alter @vl_fallback[pwl] = [ 0 {level} 1 {level} ]\n" if level else "")
                    + f"op\necho @fallback-op {mode}\nprint i(vdd)\n.endc\n.end\n")
         for k, (shunt, klu, tag) in enumerate(OP_TRIES):
             text = deck("tias_analog", band, vd, f"whole loop at its preset, {mode} mode", state, shunt, preset=1, klu=klu)
             name = f"fallback_{mode}{tag}"
             try:
                 ngspice(name, text.replace("\n.end\n", control))
+                if "Transient op started" in (WORK / f"{name}.log").read_text(errors="replace"):
+                    raise BenchError("Newton, gmin and source stepping missed it (ngspice's transient op, cut short)")
             except BenchError as error:
                 if k == len(OP_TRIES) - 1:
                     raise
