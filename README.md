@@ -29,70 +29,73 @@ every figure is from that run's benches on the schematic netlists (the drawn pum
 alone in signoff/pump.toml and is not yet in these benches); model rows are the loop model's,
 fed by that run's block simulations; jitter is an estimate.
 
-| row | limit | worst figure | where | from | status |
-|---|---|---|---|---|---|
-| osc_range_low | <= 5.85 GHz | 5.525 GHz | fast | bench osc, schematic | met |
-| osc_range_high | >= 6.15 GHz | 6.474 GHz | fast | bench osc, schematic | met |
-| band_overlap | >= 0.3333 step | 0.9199 step | slow | bench osc, schematic | met |
-| loop_bandwidth | >= 2.5 and <= 6 MHz | 0.6258 MHz | slow | bench model, schematic | unmet (pending: unmet (model bench, clean-clone CI run 2026-12-22 21:12): 3.35-4.35 MHz at the lock points of 196-204 MHz at every corner, but over the span between the thresholds (S3) down to 1.34 MHz (tt), 0.63 MHz (slow: band 7, -40 C, vd 0.18 V, 69 MHz/V), 1.12 MHz (fast: band 7, 125 C, vd 0.645 V, 130 MHz/V): the oscillator's gain spread at the band ends (osc_kvco_spread; doc/model.md)) |
-| phase_margin | >= 55 deg | 33.34 deg | slow | bench model, schematic | unmet (pending: unmet (model bench, clean-clone CI run 2026-12-22 21:12): 60.9-64.1 deg at the lock points at every corner, both control paths' lags in it; least over the span between the thresholds 47.6 deg (tt), 33.3 deg (slow), 37.0 deg (fast) at the same low-gain band ends (doc/model.md)) |
-| jitter | <= 1500 fs | 333.3 fs | tt | bench model, schematic | met |
-| ramp_no_search | >= 0 and <= 0 searches | 0 searches | tt | bench model, schematic | met |
-| ramp_relock | >= 0 and <= 2 us | 0 us | fast | bench model, schematic | met |
-| fallback_lock | >= 1 flag | 1 flag | tt | bench model, schematic | met |
-| ref_spur | <= -42 dBc | -51.79 dBc | slow | bench pump, schematic | met |
-| cmrr | >= 40 dB | 44.78 dB | tt sample 3 | bench cmrr, schematic | met |
-| power | <= 36 mW | 17.7 mW | tt | bench loop, schematic | met |
-| lock_tt_phase | <= 50 ps | 14.42 ps | tt | bench loop, schematic | met |
-| lock_tt_settled | <= 10 ps | 1.155 ps | tt | bench loop, schematic | met |
-| lock_tt_count | >= 0 and <= 0 cycles | 0 cycles | tt | bench loop, schematic | met |
-| lock_tt_sign | >= 1 flag | 1 flag | tt | bench loop, schematic | met |
-| lock_phase | <= 50 ps | 18.45 ps | fast | bench loop, schematic | met |
-| lock_settled | <= 10 ps | 1.595 ps | slow | bench loop, schematic | met |
-| lock_count | >= 0 and <= 0 cycles | 0 cycles | tt | bench loop, schematic | met |
-| lock_sign | >= 1 flag | 1 flag | tt | bench loop, schematic | met |
-| model_agreement | >= 0 and <= 20 % | 4.05 % | fast | bench loop, schematic | met |
-| logic_bench | >= 0 and <= 0 failures | 0 failures | tt | bench logic, configured | met |
-| logic_cases | >= 8 cases | 12 cases | tt | bench logic, configured | met |
-| logic_reset | >= 0 and <= 0 outputs | 0 outputs | tt | bench logic, configured | met |
-| flow_route | >= 0 and <= 0 violations | 0 violations | tt | bench flow, configured | met |
-| flow_derate | >= 5 % | 5 % | tt | bench flow, configured | met |
-| slack_setup_slow | >= 0 ns | 0.2687 ns | tt | bench flow, configured | met |
-| slack_hold_slow | >= 0 ns | 0.2624 ns | tt | bench flow, configured | met |
-| slack_setup_fast | >= 0 ns | 2.152 ns | tt | bench flow, configured | met |
-| slack_hold_fast | >= 0 ns | 0.109 ns | tt | bench flow, configured | met |
-| static_phase_stretch | <= 15 ps | 5.83 ps | slow | bench pump, schematic | stretch, met |
-| cmrr_stretch | >= 50 dB | 44.78 dB | tt sample 3 | bench cmrr, schematic | stretch, unmet |
-| loop_open_ferr | >= -1 and <= 1 MHz | -0.227 MHz | tt | bench loop, schematic | met |
-| loop_settle_drift | <= 5 ps | 2.055 ps | fast | bench loop, schematic | met |
-| osc_dfdvd_negative | <= -1 sign | -1 sign | tt | bench osc, schematic | met |
-| osc_span_steps | >= 1.6 steps | 1.921 steps | slow | bench osc, schematic | met |
-| osc_dfdvd_full | <= -1 sign | -1 sign | tt | bench osc, schematic | met |
-| osc_gain_min | >= 0.33 ratio | 0.01445 ratio | slow | bench osc, schematic | unmet (pending: unmet at slow (0.014, band 7 at -40 C flat over vd 0.12 to 0.15 V, the varactor's C(V) bottom as |VT| rises) and just at tt (0.320); met at fast (0.332): clean-clone CI run 2026-12-22 21:12; six attempts in doc/vco.md, the sixth (staggered gate offsets, candidate cells in benches/dev) reaching 0.38 / 0.30 / 0.53 but breaking cmrr (13.6 dB at tt) through its low segment's sinks) |
-| osc_kvco_spread | <= 1.9 ratio | 3.718 ratio | fast | bench osc, schematic | unmet (pending: unmet: 3.12 at tt, 3.04 at slow, 3.72 at fast (clean-clone CI run 2026-12-22 21:12) against 1.9: the MOS varactor's S-shaped C(vd) moves about 0.15 V from -40 to 125 C; six attempts in doc/vco.md, the sixth (staggered gate offsets) reaching 1.74 / 2.06 / 1.82 but breaking cmrr at tt) |
-| osc_settle | <= 1 MHz | 0.8205 MHz | tt | bench osc, schematic | met |
-| osc_tail_var | <= 5 % | 2.104 % | slow | bench vco, schematic | met |
-| osc_core_ratio | <= 1.5 ratio | 1.408 ratio | tt | bench vco, schematic | met |
-| osc_core_max | <= 4 mA | 3.745 mA | fast | bench vco, schematic | met |
-| pfd_ok_zero | >= 1 flag | 1 flag | tt | bench pfd, schematic | met |
-| pfd_ok_p150 | >= 1 flag | 1 flag | tt | bench pfd, schematic | met |
-| pfd_ok_m150 | >= 1 flag | 1 flag | tt | bench pfd, schematic | met |
-| pfd_off_p600 | <= 0 flag | 0 flag | tt | bench pfd, schematic | met |
-| pfd_off_m600 | <= 0 flag | 0 flag | tt | bench pfd, schematic | met |
-| pfd_width_diff | <= 5 ps | 1.698 ps | slow | bench pfd, schematic | met |
-| filter_fb_vns | <= 5 mV | 0.2478 mV | slow | bench filter, schematic | met |
-| filter_fb_preset | <= 10 mV | 0.0029 mV | slow | bench filter, schematic | met |
-| ctlbuf_tracking | <= 5 mV | 2.5 mV | fast | bench ctlbuf, schematic | met |
-| ctlbuf_ugbw | >= 40 MHz | 64.31 MHz | slow | bench ctlbuf, schematic | met |
-| ctlbuf_pm | >= 45 deg | 46.67 deg | fast | bench ctlbuf, schematic | met |
-| div_ratio | >= 1 flag | 1 flag | tt | bench div, schematic | met |
-| outbuf_swing | >= 300 mV | 329.5 mV | slow | bench outbuf, schematic | met |
-| pump_window_pull | >= 2 fC | 6.78 fC | fast | bench pump_window, schematic | met |
-| pump_dummy_tracking | <= 5 mV | 2.937 mV | slow | bench pump, schematic | met |
-| pump_fallback_phase | <= 100 ps | 46.54 ps | slow | bench pump, schematic | met |
-| pump_vn_ceiling | <= 0.4035 ratio | 0.3959 ratio | slow | bench pump, schematic | met |
-| cmwin_trip | <= 5 mV | 1.262 mV | fast | bench cmwin, schematic | met |
-| model_lock_pm | >= 55 deg | 60.93 deg | fast | bench model_lock, schematic | met |
+| row | limit | worst figure | where | range over the corners | from | status |
+|---|---|---|---|---|---|---|
+| osc_range_low | <= 5.85 GHz | 5.515 GHz | fast | 5.328 to 5.515 GHz (3 runs) | bench model, schematic | met |
+| osc_range_high | >= 6.15 GHz | 6.47 GHz | fast | 6.47 to 6.537 GHz (3 runs) | bench model, schematic | met |
+| band_overlap | >= 0.3333 step | 0.8403 step | slow | 0.8403 to 1.626 step (3 runs) | bench model, schematic | met |
+| loop_bandwidth | >= 2.5 and <= 6 MHz | 0.7849 MHz | slow | 0.7849 to 1.333 MHz (3 runs) | bench model, schematic | unmet (pending: unmet (model bench, clean-clone CI run 2026-12-22 21:12): 3.35-4.35 MHz at the lock points of 196-204 MHz at every corner, but over the span between the thresholds (S3) down to 1.34 MHz (tt), 0.63 MHz (slow: band 7, -40 C, vd 0.18 V, 69 MHz/V), 1.12 MHz (fast: band 7, 125 C, vd 0.645 V, 130 MHz/V): the oscillator's gain spread at the band ends (osc_kvco_spread; doc/model.md)) |
+| phase_margin | >= 55 deg | 37.5 deg | fast | 37.5 to 47.45 deg (3 runs) | bench model, schematic | unmet (pending: unmet (model bench, clean-clone CI run 2026-12-22 21:12): 60.9-64.1 deg at the lock points at every corner, both control paths' lags in it; least over the span between the thresholds 47.6 deg (tt), 33.3 deg (slow), 37.0 deg (fast) at the same low-gain band ends (doc/model.md)) |
+| jitter | <= 1500 fs | 341.4 fs | tt | 341.4 fs (1 runs) | bench model, schematic | met |
+| ramp_no_search | >= 0 and <= 0 searches | 0 searches | tt | 0 searches (3 runs) | bench model, schematic | met |
+| ramp_relock | >= 0 and <= 2 us | 0.5653 us | tt | 0.5653 to 0.6164 us (3 runs) | bench model, schematic | met |
+| fallback_lock | >= 1 flag | 1 flag | tt | 1 flag (3 runs) | bench model, schematic | met |
+| ref_spur | <= -42 dBc | -52.03 dBc | slow | -53.22 to -52.03 dBc (3 runs) | bench pump, schematic | met |
+| cmrr | >= 40 dB | 43.27 dB | tt sample 10 | 43.27 to 52.73 dB (30 runs) | bench cmrr, schematic | met |
+| power | <= 36 mW | 17.78 mW | tt | 17.78 mW (1 runs) | bench loop, schematic | met |
+| lock_tt_phase | <= 50 ps | 17.04 ps | tt | 17.04 ps (1 runs) | bench loop, schematic | met |
+| lock_tt_settled | <= 10 ps | 0.622 ps | tt | 0.622 ps (1 runs) | bench loop, schematic | met |
+| lock_tt_count | >= 0 and <= 0 cycles | 0 cycles | tt | 0 cycles (1 runs) | bench loop, schematic | met |
+| lock_tt_sign | >= 1 flag | 1 flag | tt | 1 flag (1 runs) | bench loop, schematic | met |
+| lock_phase | <= 50 ps | 21.13 ps | slow | 17.04 to 21.13 ps (3 runs) | bench loop, schematic | met |
+| lock_settled | <= 10 ps | 1.805 ps | fast | 0.622 to 1.805 ps (3 runs) | bench loop, schematic | met |
+| lock_count | >= 0 and <= 0 cycles | 0 cycles | tt | 0 cycles (3 runs) | bench loop, schematic | met |
+| lock_sign | >= 1 flag | 1 flag | tt | 1 flag (3 runs) | bench loop, schematic | met |
+| model_agreement | >= 0 and <= 20 % | 3.73 % | fast | 3.73 to 12.64 % (3 runs) | bench loop, schematic | met |
+| logic_bench | >= 0 and <= 0 failures | 0 failures | tt | 0 failures (1 runs) | bench logic, configured | met |
+| logic_cases | >= 8 cases | 13 cases | tt | 13 cases (1 runs) | bench logic, configured | met |
+| logic_reset | >= 0 and <= 0 outputs | 0 outputs | tt | 0 outputs (1 runs) | bench logic, configured | met |
+| flow_route | >= 0 and <= 0 violations | 0 violations | tt | 0 violations (1 runs) | bench flow, configured | met |
+| flow_derate | >= 5 % | 5 % | tt | 5 % (1 runs) | bench flow, configured | met |
+| slack_setup_slow | >= 0 ns | 0.4258 ns | tt | 0.4258 ns (1 runs) | bench flow, configured | met |
+| slack_hold_slow | >= 0 ns | 0.2671 ns | tt | 0.2671 ns (1 runs) | bench flow, configured | met |
+| slack_setup_fast | >= 0 ns | 2.183 ns | tt | 2.183 ns (1 runs) | bench flow, configured | met |
+| slack_hold_fast | >= 0 ns | 0.1089 ns | tt | 0.1089 ns (1 runs) | bench flow, configured | met |
+| static_phase_stretch | <= 15 ps | 6.961 ps | slow | 6.961 ps (1 runs) | bench pump, schematic | stretch, met |
+| cmrr_stretch | >= 50 dB | 43.27 dB | tt sample 10 | 43.27 to 52.73 dB (30 runs) | bench cmrr, schematic | stretch, unmet |
+| loop_open_ferr | >= -1 and <= 1 MHz | 0.223 MHz | fast | 0.096 to 0.223 MHz (3 runs) | bench loop, schematic | met |
+| loop_settle_drift | <= 5 ps | 4.401 ps | slow | 1.562 to 4.401 ps (3 runs) | bench loop, schematic | met |
+| osc_dfdvd_negative | <= -1 sign | -1 sign | tt | -1 sign (3 runs) | bench model, schematic | met |
+| osc_span_steps | >= 1.6 steps | 1.776 steps | slow | 1.776 to 2.172 steps (3 runs) | bench model, schematic | met |
+| osc_dfdvd_full | <= -1 sign | -1 sign | tt | -1 sign (3 runs) | bench model, schematic | met |
+| osc_gain_min | >= 0.33 ratio | 0.02293 ratio | slow | 0.02293 to 0.3213 ratio (3 runs) | bench model, schematic | unmet (pending: unmet at slow (0.014, band 7 at -40 C flat over vd 0.12 to 0.15 V, the varactor's C(V) bottom as |VT| rises) and just at tt (0.320); met at fast (0.332): clean-clone CI run 2026-12-22 21:12; six attempts in doc/vco.md, the sixth (staggered gate offsets, candidate cells in benches/dev) reaching 0.38 / 0.30 / 0.53 but breaking cmrr (13.6 dB at tt) through its low segment's sinks) |
+| osc_kvco_spread | <= 1.9 ratio | 4.027 ratio | fast | 3.141 to 4.027 ratio (3 runs) | bench model, schematic | unmet (pending: unmet: 3.12 at tt, 3.04 at slow, 3.72 at fast (clean-clone CI run 2026-12-22 21:12) against 1.9: the MOS varactor's S-shaped C(vd) moves about 0.15 V from -40 to 125 C; six attempts in doc/vco.md, the sixth (staggered gate offsets) reaching 1.74 / 2.06 / 1.82 but breaking cmrr at tt) |
+| loop_gain_spread | <= 1.9 ratio | 8.832 ratio | slow | 4.066 to 8.832 ratio (3 runs) | bench model, schematic | unmet (pending: unmet: 4.17 at tt (least 183 MHz/V at 80 uA: band 7, 125 C, vd 0.610 V; most 763 MHz/V: band 0, -40 C), 9.05 at slow (least 82 MHz/V at 80 uA: band 7, -40 C, vd 0.178 V; most 739 MHz/V: band 6, -40 C) against 1.9, fast not yet run whole with this bench (model bench runs by hand 2026-12-23, schematic: tt 07:15-08:01 UTC, the aid on for 5 ns; slow 07:57-08:33 UTC, the aid on for 10 ns): today's varactor's C(vd) is flat at the band ends between the thresholds that tunelim trips at (design review K1; doc/loop_gain.md, doc/model.md)) |
+| osc_settle | <= 1 MHz | 0.5847 MHz | tt | 0.1005 to 0.5847 MHz (3 runs) | bench model, schematic | met |
+| osc_tail_var | <= 5 % | 2.104 % | slow | 0.5485 to 2.104 % (3 runs) | bench vco, schematic | met |
+| osc_core_ratio | <= 1.5 ratio | 1.408 ratio | tt | 1.408 ratio (1 runs) | bench vco, schematic | met |
+| osc_core_max | <= 4 mA | 3.745 mA | fast | 2.716 to 3.745 mA (3 runs) | bench vco, schematic | met |
+| pfd_ok_zero | >= 1 flag | 1 flag | tt | 1 flag (3 runs) | bench pfd, schematic | met |
+| pfd_ok_p150 | >= 1 flag | 1 flag | tt | 1 flag (3 runs) | bench pfd, schematic | met |
+| pfd_ok_m150 | >= 1 flag | 1 flag | tt | 1 flag (3 runs) | bench pfd, schematic | met |
+| pfd_off_p600 | <= 0 flag | 0 flag | tt | 0 flag (3 runs) | bench pfd, schematic | met |
+| pfd_off_m600 | <= 0 flag | 0 flag | tt | 0 flag (3 runs) | bench pfd, schematic | met |
+| pfd_off_p1500 | <= 0 flag | 0 flag | tt | 0 flag (3 runs) | bench pfd, schematic | met |
+| pfd_width_diff | <= 5 ps | 2.369 ps | slow | 1.3 to 2.369 ps (3 runs) | bench pfd, schematic | met |
+| filter_fb_vns | <= 5 mV | 0.2478 mV | slow | 0.0048 to 0.2478 mV (3 runs) | bench filter, schematic | met |
+| filter_fb_preset | <= 10 mV | 0.0029 mV | slow | 0.0005 to 0.0029 mV (3 runs) | bench filter, schematic | met |
+| ctlbuf_tracking | <= 5 mV | 2.499 mV | fast | 0.357 to 2.499 mV (3 runs) | bench ctlbuf, schematic | met |
+| ctlbuf_ugbw | >= 40 MHz | 64.54 MHz | slow | 64.54 to 120.4 MHz (3 runs) | bench ctlbuf, schematic | met |
+| ctlbuf_pm | >= 45 deg | 46.64 deg | fast | 46.64 to 50.44 deg (3 runs) | bench ctlbuf, schematic | met |
+| div_ratio | >= 1 flag | 1 flag | tt | 1 flag (3 runs) | bench div, schematic | met |
+| outbuf_swing | >= 300 mV | 329.5 mV | slow | 329.5 to 440.5 mV (3 runs) | bench div, schematic | met |
+| pump_window_pull | >= 2 fC | 6.749 fC | fast | 6.749 to 8.296 fC (3 runs) | bench pump_window, schematic | met |
+| pump_dummy_tracking | <= 5 mV | 2.937 mV | slow | 1.411 to 2.937 mV (3 runs) | bench pump, schematic | met |
+| pump_fallback_phase | <= 100 ps | 49.42 ps | slow | 15.26 to 49.42 ps (3 runs) | bench pump, schematic | met |
+| pump_vn_ceiling | <= 0.4035 ratio | 0.3958 ratio | slow | 0.3954 to 0.3958 ratio (3 runs) | bench pump, schematic | met |
+| cmwin_trip | <= 5 mV | 1.262 mV | fast | 0.75 to 1.262 mV (3 runs) | bench cmwin, schematic | met |
+| model_lock_pm | >= 55 deg | 60.94 deg | fast | 60.94 to 64.04 deg (3 runs) | bench model_lock, schematic | met |
+| ramp_steps | >= 1 steps | 0 steps | slow | 0 to 1 steps (3 runs) | bench model, schematic | unmet (pending: unmet at slow and fast: lock-point starts whose drift over the ramp keeps vd inside the thresholds make no step (slow: 200 and 204 MHz searched at 125 C, vd 0.311 to 0.534 and 0.338 to 0.563 V against 0.181 / 0.579 V; fast: five of six, vd ending 9 to 84 mV inside 0.199 / 0.642 V); the band's drift over 165 C (0.20 to 0.22 V) is smaller than the distance the search leaves to the threshold it drifts to (0.23 to 0.29 V); both threshold starts step at every corner and every lock-point start at tt (lean ramp runner on the parameter sets of the clean-clone CI run of 2026-12-23 10:04 UTC, 12:36-12:41 UTC; doc/model.md, "The temperature ramp")) |
 <!-- results:end -->
 
 That run (the CI script on a clean clone, 2026-12-22, 21:12 to 21:55) ended SIGNOFF OPEN:
@@ -162,12 +165,13 @@ and CPU time. `make layout` draws the pump block into build/gds/.
 `python3 tools/results.py` rewrites the table above, and `python3 tools/datasheet.py`
 the datasheet, from the last `signoff run signoff/tias.toml`.
 
-Time: the clean-clone CI run of 2026-12-23 (03:44 UTC, 8 cores, about 42 minutes of wall time)
-spent about 235 CPU-minutes (tools/cpu_report.py, doc/ci.md): the model bench 20 to 26 a corner
-(its oscillator sweep 13 to 14), the transistor loop about 20, the cmrr bench 11 (ten samples),
-the pump bench 7. That is over the budget of 200 CPU-minutes that lets a CI machine of 2 cores
-land within CI's 120 minutes (signoff/pending, review-K7). `.ci/run` prints each bench's CPU
-after `make test`.
+Time: the clean-clone CI run of 2026-12-23 (16:21 UTC, 8 cores, 41 minutes of wall time: 2,453 s)
+spent 280 CPU-minutes (16,798 CPU-s by .ci/run; tools/cpu_report.py on its run folders: 15,607 CPU-s of command
+benches with the fault reruns, 1,113 s of deck wall time): the model bench 27 to 32 a corner
+(its oscillator sweep about 17), the transistor loop about 20 a corner, the cmrr bench 47 in
+all (ten samples a corner), the pump bench 20, the pfd deck 16. That is over the budget of 200
+CPU-minutes that lets a CI machine of 2 cores land within CI's 120 minutes (signoff/pending,
+review-K7; doc/ci.md). `.ci/run` prints each bench's CPU after `make test`.
 
 ## Layout
 

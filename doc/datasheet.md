@@ -69,74 +69,79 @@ ref_in --50R-- REFBUF --ref--> PFD --up/dn--> PUMP (differential, CM window) --v
 
 ## Results
 
-Worst figure over the corners where the row binds (tt: tt, 1.2 V, 27 C; slow: ss, 1.14 V,
-125 C; fast: ff, 1.26 V, -40 C). Fallback: the same figure in fallback mode, worst over
-the same corners, where the bench prints one.
+Differential: sign-off's worst figure (least margin to either limit) over the corners
+where the row binds (tt: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C; fast: ff, 1.26 V,
+-40 C) and the range over those corners and samples, least to greatest. Fallback: the
+range of the same figure in fallback mode over the same corners, where a bench prints
+one (it gates nothing).
 
-| row | limit | differential | fallback | where | from | status |
-|---|---|---|---|---|---|---|
-| osc_range_low | <= 5.85 GHz | 5.525 GHz | - | fast | bench osc, schematic | met |
-| osc_range_high | >= 6.15 GHz | 6.474 GHz | - | fast | bench osc, schematic | met |
-| band_overlap | >= 0.3333 step | 0.9199 step | - | slow | bench osc, schematic | met |
-| loop_bandwidth | >= 2.5 and <= 6 MHz | 0.6258 MHz | 0.4043 | slow | bench model, model | unmet: unmet (model bench, clean-clone CI run 2026-12-22 21:12): 3.35-4.35 MHz at the lock points of 196-204 MHz at every corner, but over the span between the thresholds (S3) down to 1.34 MHz (tt), 0.63 MHz (slow: band 7, -40 C, vd 0.18 V, 69 MHz/V), 1.12 MHz (fast: band 7, 125 C, vd 0.645 V, 130 MHz/V): the oscillator's gain spread at the band ends (osc_kvco_spread; doc/model.md) |
-| phase_margin | >= 55 deg | 33.34 deg | 23.18 | slow | bench model, model | unmet: unmet (model bench, clean-clone CI run 2026-12-22 21:12): 60.9-64.1 deg at the lock points at every corner, both control paths' lags in it; least over the span between the thresholds 47.6 deg (tt), 33.3 deg (slow), 37.0 deg (fast) at the same low-gain band ends (doc/model.md) |
-| jitter | <= 1500 fs | 333.3 fs (estimate) | - | tt | bench model, model | met |
-| ramp_no_search | >= 0 and <= 0 searches | 0 searches | - | tt | bench model, model | met |
-| ramp_relock | >= 0 and <= 2 us | 0 us | - | fast | bench model, model | met |
-| fallback_lock | >= 1 flag | 1 flag | 1 | tt | bench model, model | met |
-| ref_spur | <= -42 dBc | -51.79 dBc | - | slow | bench pump, schematic | met |
-| cmrr | >= 40 dB | 44.78 dB | - | tt sample 3 | bench cmrr, schematic | met |
-| power | <= 36 mW | 17.7 mW | - | tt | bench loop, schematic | met |
-| lock_tt_phase | <= 50 ps | 14.42 ps | - | tt | bench loop, schematic | met |
-| lock_tt_settled | <= 10 ps | 1.155 ps | - | tt | bench loop, schematic | met |
-| lock_tt_count | >= 0 and <= 0 cycles | 0 cycles | - | tt | bench loop, schematic | met |
-| lock_tt_sign | >= 1 flag | 1 flag | - | tt | bench loop, schematic | met |
-| lock_phase | <= 50 ps | 18.45 ps | - | fast | bench loop, schematic | met |
-| lock_settled | <= 10 ps | 1.595 ps | - | slow | bench loop, schematic | met |
-| lock_count | >= 0 and <= 0 cycles | 0 cycles | - | tt | bench loop, schematic | met |
-| lock_sign | >= 1 flag | 1 flag | - | tt | bench loop, schematic | met |
-| model_agreement | >= 0 and <= 20 % | 4.05 % | - | fast | bench loop, schematic | met |
-| logic_bench | >= 0 and <= 0 failures | 0 failures | - | tt | bench logic, model | met |
-| logic_cases | >= 8 cases | 12 cases | - | tt | bench logic, model | met |
-| logic_reset | >= 0 and <= 0 outputs | 0 outputs | - | tt | bench logic, model | met |
-| flow_route | >= 0 and <= 0 violations | 0 violations | - | tt | bench flow, flow | met |
-| flow_derate | >= 5 % | 5 % | - | tt | bench flow, flow | met |
-| slack_setup_slow | >= 0 ns | 0.2687 ns | - | tt | bench flow, flow | met |
-| slack_hold_slow | >= 0 ns | 0.2624 ns | - | tt | bench flow, flow | met |
-| slack_setup_fast | >= 0 ns | 2.152 ns | - | tt | bench flow, flow | met |
-| slack_hold_fast | >= 0 ns | 0.109 ns | - | tt | bench flow, flow | met |
-| static_phase_stretch | <= 15 ps | 5.83 ps | - | slow | bench pump, schematic | stretch, met |
-| cmrr_stretch | >= 50 dB | 44.78 dB | - | tt sample 3 | bench cmrr, schematic | stretch, unmet |
-| loop_open_ferr | >= -1 and <= 1 MHz | -0.227 MHz | - | tt | bench loop, schematic | met |
-| loop_settle_drift | <= 5 ps | 2.055 ps | - | fast | bench loop, schematic | met |
-| osc_dfdvd_negative | <= -1 sign | -1 sign | - | tt | bench osc, schematic | met |
-| osc_span_steps | >= 1.6 steps | 1.921 steps | - | slow | bench osc, schematic | met |
-| osc_dfdvd_full | <= -1 sign | -1 sign | - | tt | bench osc, schematic | met |
-| osc_gain_min | >= 0.33 ratio | 0.01445 ratio | - | slow | bench osc, schematic | unmet: unmet at slow (0.014, band 7 at -40 C flat over vd 0.12 to 0.15 V, the varactor's C(V) bottom as |VT| rises) and just at tt (0.320); met at fast (0.332): clean-clone CI run 2026-12-22 21:12; six attempts in doc/vco.md, the sixth (staggered gate offsets, candidate cells in benches/dev) reaching 0.38 / 0.30 / 0.53 but breaking cmrr (13.6 dB at tt) through its low segment's sinks |
-| osc_kvco_spread | <= 1.9 ratio | 3.718 ratio | - | fast | bench osc, schematic | unmet: unmet: 3.12 at tt, 3.04 at slow, 3.72 at fast (clean-clone CI run 2026-12-22 21:12) against 1.9: the MOS varactor's S-shaped C(vd) moves about 0.15 V from -40 to 125 C; six attempts in doc/vco.md, the sixth (staggered gate offsets) reaching 1.74 / 2.06 / 1.82 but breaking cmrr at tt |
-| osc_settle | <= 1 MHz | 0.8205 MHz | - | tt | bench osc, schematic | met |
-| osc_tail_var | <= 5 % | 2.104 % | - | slow | bench vco, schematic | met |
-| osc_core_ratio | <= 1.5 ratio | 1.408 ratio | - | tt | bench vco, schematic | met |
-| osc_core_max | <= 4 mA | 3.745 mA | - | fast | bench vco, schematic | met |
-| pfd_ok_zero | >= 1 flag | 1 flag | - | tt | bench pfd, schematic | met |
-| pfd_ok_p150 | >= 1 flag | 1 flag | - | tt | bench pfd, schematic | met |
-| pfd_ok_m150 | >= 1 flag | 1 flag | - | tt | bench pfd, schematic | met |
-| pfd_off_p600 | <= 0 flag | 0 flag | - | tt | bench pfd, schematic | met |
-| pfd_off_m600 | <= 0 flag | 0 flag | - | tt | bench pfd, schematic | met |
-| pfd_width_diff | <= 5 ps | 1.698 ps | - | slow | bench pfd, schematic | met |
-| filter_fb_vns | <= 5 mV | 0.2478 mV | - | slow | bench filter, schematic | met |
-| filter_fb_preset | <= 10 mV | 0.0029 mV | - | slow | bench filter, schematic | met |
-| ctlbuf_tracking | <= 5 mV | 2.5 mV | - | fast | bench ctlbuf, schematic | met |
-| ctlbuf_ugbw | >= 40 MHz | 64.31 MHz | - | slow | bench ctlbuf, schematic | met |
-| ctlbuf_pm | >= 45 deg | 46.67 deg | - | fast | bench ctlbuf, schematic | met |
-| div_ratio | >= 1 flag | 1 flag | - | tt | bench div, schematic | met |
-| outbuf_swing | >= 300 mV | 329.5 mV | - | slow | bench outbuf, schematic | met |
-| pump_window_pull | >= 2 fC | 6.78 fC | - | fast | bench pump_window, schematic | met |
-| pump_dummy_tracking | <= 5 mV | 2.937 mV | - | slow | bench pump, schematic | met |
-| pump_fallback_phase | <= 100 ps | 46.54 ps | - | slow | bench pump, schematic | met |
-| pump_vn_ceiling | <= 0.4035 ratio | 0.3959 ratio | - | slow | bench pump, schematic | met |
-| cmwin_trip | <= 5 mV | 1.262 mV | - | fast | bench cmwin, schematic | met |
-| model_lock_pm | >= 55 deg | 60.93 deg | - | fast | bench model_lock, schematic | met |
+| row | limit | differential, worst | differential, range | fallback, range | where | from | status |
+|---|---|---|---|---|---|---|---|
+| osc_range_low | <= 5.85 GHz | 5.515 GHz | 5.328 to 5.515 GHz | - | fast | bench model, schematic (the model bench's oscillator sweep) | met |
+| osc_range_high | >= 6.15 GHz | 6.47 GHz | 6.47 to 6.537 GHz | - | fast | bench model, schematic (the model bench's oscillator sweep) | met |
+| band_overlap | >= 0.3333 step | 0.8403 step | 0.8403 to 1.626 step | - | slow | bench model, schematic (the model bench's oscillator sweep) | met |
+| loop_bandwidth | >= 2.5 and <= 6 MHz | 0.7849 MHz | 0.7849 to 1.333 MHz | 0.4985 to 0.8909 MHz (bench model, 3 corners) | slow | bench model, model | unmet: unmet (model bench, clean-clone CI run 2026-12-22 21:12): 3.35-4.35 MHz at the lock points of 196-204 MHz at every corner, but over the span between the thresholds (S3) down to 1.34 MHz (tt), 0.63 MHz (slow: band 7, -40 C, vd 0.18 V, 69 MHz/V), 1.12 MHz (fast: band 7, 125 C, vd 0.645 V, 130 MHz/V): the oscillator's gain spread at the band ends (osc_kvco_spread; doc/model.md) |
+| phase_margin | >= 55 deg | 37.5 deg | 37.5 to 47.45 deg | 27.77 to 36.85 deg (bench model, 3 corners) | fast | bench model, model | unmet: unmet (model bench, clean-clone CI run 2026-12-22 21:12): 60.9-64.1 deg at the lock points at every corner, both control paths' lags in it; least over the span between the thresholds 47.6 deg (tt), 33.3 deg (slow), 37.0 deg (fast) at the same low-gain band ends (doc/model.md) |
+| jitter | <= 1500 fs | 341.4 fs (estimate) | 341.4 fs (estimate) | 329.4 fs (estimate) (bench model, 1 corner) | tt | bench model, model | met |
+| ramp_no_search | >= 0 and <= 0 searches | 0 searches | 0 searches | - | tt | bench model, model | met |
+| ramp_relock | >= 0 and <= 2 us | 0.5653 us | 0.5653 to 0.6164 us | - | tt | bench model, model | met |
+| fallback_lock | >= 1 flag | 1 flag | 1 flag | 1 flag (bench model, 3 corners) | tt | bench model, model | met |
+| ref_spur | <= -42 dBc | -52.03 dBc | -53.22 to -52.03 dBc | -66.69 to -57.56 dBc (bench pump, 3 corners) | slow | bench pump, schematic | met |
+| cmrr | >= 40 dB | 43.27 dB | 43.27 to 52.73 dB | - | tt sample 10 | bench cmrr, schematic | met |
+| power | <= 36 mW | 17.78 mW | 17.78 mW | 18.17 mW (bench loop, 1 corner) | tt | bench loop, schematic | met |
+| lock_tt_phase | <= 50 ps | 17.04 ps | 17.04 ps | - | tt | bench loop, schematic | met |
+| lock_tt_settled | <= 10 ps | 0.622 ps | 0.622 ps | - | tt | bench loop, schematic | met |
+| lock_tt_count | >= 0 and <= 0 cycles | 0 cycles | 0 cycles | - | tt | bench loop, schematic | met |
+| lock_tt_sign | >= 1 flag | 1 flag | 1 flag | - | tt | bench loop, schematic | met |
+| lock_phase | <= 50 ps | 21.13 ps | 17.04 to 21.13 ps | - | slow | bench loop, schematic | met |
+| lock_settled | <= 10 ps | 1.805 ps | 0.622 to 1.805 ps | - | fast | bench loop, schematic | met |
+| lock_count | >= 0 and <= 0 cycles | 0 cycles | 0 cycles | - | tt | bench loop, schematic | met |
+| lock_sign | >= 1 flag | 1 flag | 1 flag | - | tt | bench loop, schematic | met |
+| model_agreement | >= 0 and <= 20 % | 3.73 % | 3.73 to 12.64 % | - | fast | bench loop, schematic | met |
+| logic_bench | >= 0 and <= 0 failures | 0 failures | 0 failures | - | tt | bench logic, model | met |
+| logic_cases | >= 8 cases | 13 cases | 13 cases | - | tt | bench logic, model | met |
+| logic_reset | >= 0 and <= 0 outputs | 0 outputs | 0 outputs | - | tt | bench logic, model | met |
+| flow_route | >= 0 and <= 0 violations | 0 violations | 0 violations | - | tt | bench flow, flow | met |
+| flow_derate | >= 5 % | 5 % | 5 % | - | tt | bench flow, flow | met |
+| slack_setup_slow | >= 0 ns | 0.4258 ns | 0.4258 ns | - | tt | bench flow, flow | met |
+| slack_hold_slow | >= 0 ns | 0.2671 ns | 0.2671 ns | - | tt | bench flow, flow | met |
+| slack_setup_fast | >= 0 ns | 2.183 ns | 2.183 ns | - | tt | bench flow, flow | met |
+| slack_hold_fast | >= 0 ns | 0.1089 ns | 0.1089 ns | - | tt | bench flow, flow | met |
+| static_phase_stretch | <= 15 ps | 6.961 ps | 6.961 ps | - | slow | bench pump, schematic | stretch, met |
+| cmrr_stretch | >= 50 dB | 43.27 dB | 43.27 to 52.73 dB | - | tt sample 10 | bench cmrr, schematic | stretch, unmet |
+| loop_open_ferr | >= -1 and <= 1 MHz | 0.223 MHz | 0.096 to 0.223 MHz | - | fast | bench loop, schematic | met |
+| loop_settle_drift | <= 5 ps | 4.401 ps | 1.562 to 4.401 ps | - | slow | bench loop, schematic | met |
+| osc_dfdvd_negative | <= -1 sign | -1 sign | -1 sign | - | tt | bench model, schematic (the model bench's oscillator sweep) | met |
+| osc_span_steps | >= 1.6 steps | 1.776 steps | 1.776 to 2.172 steps | - | slow | bench model, schematic (the model bench's oscillator sweep) | met |
+| osc_dfdvd_full | <= -1 sign | -1 sign | -1 sign | - | tt | bench model, schematic (the model bench's oscillator sweep) | met |
+| osc_gain_min | >= 0.33 ratio | 0.02293 ratio | 0.02293 to 0.3213 ratio | - | slow | bench model, schematic (the model bench's oscillator sweep) | unmet: unmet at slow (0.014, band 7 at -40 C flat over vd 0.12 to 0.15 V, the varactor's C(V) bottom as |VT| rises) and just at tt (0.320); met at fast (0.332): clean-clone CI run 2026-12-22 21:12; six attempts in doc/vco.md, the sixth (staggered gate offsets, candidate cells in benches/dev) reaching 0.38 / 0.30 / 0.53 but breaking cmrr (13.6 dB at tt) through its low segment's sinks |
+| osc_kvco_spread | <= 1.9 ratio | 4.027 ratio | 3.141 to 4.027 ratio | - | fast | bench model, schematic (the model bench's oscillator sweep) | unmet: unmet: 3.12 at tt, 3.04 at slow, 3.72 at fast (clean-clone CI run 2026-12-22 21:12) against 1.9: the MOS varactor's S-shaped C(vd) moves about 0.15 V from -40 to 125 C; six attempts in doc/vco.md, the sixth (staggered gate offsets) reaching 1.74 / 2.06 / 1.82 but breaking cmrr at tt |
+| loop_gain_spread | <= 1.9 ratio | 8.832 ratio | 4.066 to 8.832 ratio | - | slow | bench model, model | unmet: unmet: 4.17 at tt (least 183 MHz/V at 80 uA: band 7, 125 C, vd 0.610 V; most 763 MHz/V: band 0, -40 C), 9.05 at slow (least 82 MHz/V at 80 uA: band 7, -40 C, vd 0.178 V; most 739 MHz/V: band 6, -40 C) against 1.9, fast not yet run whole with this bench (model bench runs by hand 2026-12-23, schematic: tt 07:15-08:01 UTC, the aid on for 5 ns; slow 07:57-08:33 UTC, the aid on for 10 ns): today's varactor's C(vd) is flat at the band ends between the thresholds that tunelim trips at (design review K1; doc/loop_gain.md, doc/model.md) |
+| osc_settle | <= 1 MHz | 0.5847 MHz | 0.1005 to 0.5847 MHz | - | tt | bench model, schematic (the model bench's oscillator sweep) | met |
+| osc_tail_var | <= 5 % | 2.104 % | 0.5485 to 2.104 % | - | slow | bench vco, schematic | met |
+| osc_core_ratio | <= 1.5 ratio | 1.408 ratio | 1.408 ratio | - | tt | bench vco, schematic | met |
+| osc_core_max | <= 4 mA | 3.745 mA | 2.716 to 3.745 mA | - | fast | bench vco, schematic | met |
+| pfd_ok_zero | >= 1 flag | 1 flag | 1 flag | - | tt | bench pfd, schematic | met |
+| pfd_ok_p150 | >= 1 flag | 1 flag | 1 flag | - | tt | bench pfd, schematic | met |
+| pfd_ok_m150 | >= 1 flag | 1 flag | 1 flag | - | tt | bench pfd, schematic | met |
+| pfd_off_p600 | <= 0 flag | 0 flag | 0 flag | - | tt | bench pfd, schematic | met |
+| pfd_off_m600 | <= 0 flag | 0 flag | 0 flag | - | tt | bench pfd, schematic | met |
+| pfd_off_p1500 | <= 0 flag | 0 flag | 0 flag | - | tt | bench pfd, schematic | met |
+| pfd_width_diff | <= 5 ps | 2.369 ps | 1.3 to 2.369 ps | - | slow | bench pfd, schematic | met |
+| filter_fb_vns | <= 5 mV | 0.2478 mV | 0.0048 to 0.2478 mV | - | slow | bench filter, schematic | met |
+| filter_fb_preset | <= 10 mV | 0.0029 mV | 0.0005 to 0.0029 mV | - | slow | bench filter, schematic | met |
+| ctlbuf_tracking | <= 5 mV | 2.499 mV | 0.357 to 2.499 mV | - | fast | bench ctlbuf, schematic | met |
+| ctlbuf_ugbw | >= 40 MHz | 64.54 MHz | 64.54 to 120.4 MHz | - | slow | bench ctlbuf, schematic | met |
+| ctlbuf_pm | >= 45 deg | 46.64 deg | 46.64 to 50.44 deg | - | fast | bench ctlbuf, schematic | met |
+| div_ratio | >= 1 flag | 1 flag | 1 flag | - | tt | bench div, schematic | met |
+| outbuf_swing | >= 300 mV | 329.5 mV | 329.5 to 440.5 mV | - | slow | bench div, schematic | met |
+| pump_window_pull | >= 2 fC | 6.749 fC | 6.749 to 8.296 fC | - | fast | bench pump_window, schematic | met |
+| pump_dummy_tracking | <= 5 mV | 2.937 mV | 1.411 to 2.937 mV | - | slow | bench pump, schematic | met |
+| pump_fallback_phase | <= 100 ps | 49.42 ps | 15.26 to 49.42 ps | - | slow | bench pump, schematic | met |
+| pump_vn_ceiling | <= 0.4035 ratio | 0.3958 ratio | 0.3954 to 0.3958 ratio | - | slow | bench pump, schematic | met |
+| cmwin_trip | <= 5 mV | 1.262 mV | 0.75 to 1.262 mV | - | fast | bench cmwin, schematic | met |
+| model_lock_pm | >= 55 deg | 60.94 deg | 60.94 to 64.04 deg | - | fast | bench model_lock, schematic | met |
+| ramp_steps | >= 1 steps | 0 steps | 0 to 1 steps | - | slow | bench model, model | unmet: unmet at slow and fast: lock-point starts whose drift over the ramp keeps vd inside the thresholds make no step (slow: 200 and 204 MHz searched at 125 C, vd 0.311 to 0.534 and 0.338 to 0.563 V against 0.181 / 0.579 V; fast: five of six, vd ending 9 to 84 mV inside 0.199 / 0.642 V); the band's drift over 165 C (0.20 to 0.22 V) is smaller than the distance the search leaves to the threshold it drifts to (0.23 to 0.29 V); both threshold starts step at every corner and every lock-point start at tt (lean ramp runner on the parameter sets of the clean-clone CI run of 2026-12-23 10:04 UTC, 12:36-12:41 UTC; doc/model.md, "The temperature ramp") |
 
 ## Not built or not met
 
@@ -144,21 +149,27 @@ signoff/pending at the time of this run lists these parts and rows:
 
 - `tias:spec:loop_bandwidth`: unmet (model bench, clean-clone CI run 2026-12-22 21:12): 3.35-4.35 MHz at the lock points of 196-204 MHz at every corner, but over the span between the thresholds (S3) down to 1.34 MHz (tt), 0.63 MHz (slow: band 7, -40 C, vd 0.18 V, 69 MHz/V), 1.12 MHz (fast: band 7, 125 C, vd 0.645 V, 130 MHz/V): the oscillator's gain spread at the band ends (osc_kvco_spread; doc/model.md)
 - `tias:spec:phase_margin`: unmet (model bench, clean-clone CI run 2026-12-22 21:12): 60.9-64.1 deg at the lock points at every corner, both control paths' lags in it; least over the span between the thresholds 47.6 deg (tt), 33.3 deg (slow), 37.0 deg (fast) at the same low-gain band ends (doc/model.md)
-- `layout-pump`: drawn (tools/layout_pump.py): DRC, LVS and extraction pass in signoff/pump.toml, pump_match met on the extracted block; with the layout keys in this configuration the pump and pump_window benches met every row at tt on the extracted block (window pull 10.45 fC, spur -53.2 dBc, static phase 8.2 ps: design run 2026-12-22 20:40, doc/pump.md), but the whole loop's operating point at fast hit a singular matrix at an extracted resistor's internal node (n.xip.xpump.x546.nr1#i1) and came up at vd 0.25 V instead of the preset 0.44 V (with or without rshunt), so the loop bench could not start: the Tias benches still simulate the schematic pump, cmwin and tunelim, without wire loads
+- `layout-pump`: drawn (tools/layout_pump.py): DRC, LVS and extraction pass in signoff/pump.toml, pump_match met on the extracted block. With the layout keys in the Tias configuration (branch s7-layout, design runs 2026-12-23 12:43-15:10 UTC, doc/pump.md on that branch) the whole loop's operating point at fast now starts at the preset (the front's first guess) and the loop locks on the extraction at tt and fast (lock phase 10.48 / 9.37 ps against 17.04 / 19.98 on the schematic), but fallback's first operating point there ran into ngspice's transient op (the loop bench now cuts it short and takes its next try: not yet rerun on the extraction), the slow loop was not run to its end, the model bench not at all, and the extraction makes the benches 1.6 to 2.8 times dearer (about 80 CPU-minutes more in CI, over a budget already missed: review-K7); static_phase_stretch at slow reads 23.1 ps on the extraction (6.96 on the schematic, trim code 11 against 9, about 2 ps of it the drain nodes' unequal loads): the Tias benches still simulate the schematic pump, cmwin and tunelim
 - `review-R11`: the 2f ripple on vp is printed by the loop bench (vp_2f_mv) and the cmrr bench; the ratio at 1 MHz is under 40 dB at tt and slow (37.4 to 38.1 dB tt, 36.0 to 36.5 slow, 39.1 to 40.1 fast over 10 samples: cmrr bench, sign-off runs by hand 2026-12-22), so the control paths still part above DC
 - `review-S1`: the ceiling is built (a comparator in the pump stops every source into vn above 0.395 vdd; row pump_vn_ceiling): with up held high vn holds at 0.451 V at the slow-cold crossing (schematic), but peaks at up to 0.504 V for a few ns while C1 charges (doc/failures/pump-vn-ceiling.md); the 0.9-cycle closing at the slow-cold crossing was run twice by hand (doc/crossings.md): the PFD took the feedback edge first both times and the loop closed from 0.1 cycle with dn first (locked at +60.1 ps, vn peak 0.244 V); a closing that starts with up held is not yet shown
 - `review-S2`: the control buffer's bandwidth is 63 MHz at the slow corner, not the 100 MHz the second review asks; the model takes both control paths' measured lags (.ac fit: ctlbuf closed loop 87.5 MHz tt, 67.7 MHz slow; R_ct 1.0 kohm with C_f 1.4 pF) and holds 63-64 deg at the lock points with them
-- `crossings-outbuf`: at the slow-cold crossing outbuf gives 243 mV against 300 (its tails follow the constant-gm bias: 5.3 mW there, 13.9 at fast-hot); a supply-independent tail reference is not built
+- `crossings-outbuf`: at the slow-cold crossing outbuf gives 243 mV against 300 (its tails follow the constant-gm bias: 5.3 mW there, 13.9 at fast-hot); ib_out of 10 uA constant-gm plus 14 uA V/R (branch s7-outbuf) gives 333 to 579 mV at the corners and 348 to 499 mV at the four crossings (div and outbuf benches, 2026-12-23 14:25-14:43 UTC, schematic; doc/crossings.md on that branch), not in cells/ until the loop bench at fast runs with it (doc/failures/loop-group-shunt-hang.md)
 - `tias:spec:osc_gain_min`: unmet at slow (0.014, band 7 at -40 C flat over vd 0.12 to 0.15 V, the varactor's C(V) bottom as |VT| rises) and just at tt (0.320); met at fast (0.332): clean-clone CI run 2026-12-22 21:12; six attempts in doc/vco.md, the sixth (staggered gate offsets, candidate cells in benches/dev) reaching 0.38 / 0.30 / 0.53 but breaking cmrr (13.6 dB at tt) through its low segment's sinks
 - `tias:spec:osc_kvco_spread`: unmet: 3.12 at tt, 3.04 at slow, 3.72 at fast (clean-clone CI run 2026-12-22 21:12) against 1.9: the MOS varactor's S-shaped C(vd) moves about 0.15 V from -40 to 125 C; six attempts in doc/vco.md, the sixth (staggered gate offsets) reaching 1.74 / 2.06 / 1.82 but breaking cmrr at tt
 - `crossings-vco`: at the crossings the core current moves 0.45 to 11.1 % over vn (11.1 at fast-hot, low supply, 8.0 with bcs passives and ss devices, at vn 0.46 V) and the gm margin is 1.91 at slow-cold against 2 (doc/crossings.md, doc/failures/vco-crossing-tail-var.md, doc/vco.md)
 - `crossings-div2`: with ss devices and bcs passives (125 C, 1.14 V) div2 stays balanced from 0.7 of the smallest tank swing (433 mV) at 5.5 to 6.9 GHz, no fb; it divides at the other three crossings (doc/crossings.md)
+- `tias:spec:ramp_steps`: unmet at slow and fast: lock-point starts whose drift over the ramp keeps vd inside the thresholds make no step (slow: 200 and 204 MHz searched at 125 C, vd 0.311 to 0.534 and 0.338 to 0.563 V against 0.181 / 0.579 V; fast: five of six, vd ending 9 to 84 mV inside 0.199 / 0.642 V); the band's drift over 165 C (0.20 to 0.22 V) is smaller than the distance the search leaves to the threshold it drifts to (0.23 to 0.29 V); both threshold starts step at every corner and every lock-point start at tt (lean ramp runner on the parameter sets of the clean-clone CI run of 2026-12-23 10:04 UTC, 12:36-12:41 UTC; doc/model.md, "The temperature ramp")
+- `pump-sides`: the drawn pump's two sides are not mirror images (design review K8): the circuit's sides differ (transmission gates and a two-amplifier dummy on the vp side), and the drain nodes' extracted loads (ydp 79.9 against ydn 26.3 fF, yun 61.5 against yup 48.8 fF) move the static phase by 0.4 to 1.0 ps at the lock point and by up to 2.2 ps at vd 0.12 V at slow (1.8 ps at most at tt and fast) (the pump bench's trim and balance runs with the loads balanced, extracted, 2026-12-23; doc/pump_layout.md); balancing would move the two ends of the span in opposite directions
+- `review-K1`: version 4's measures are not in cells/: its varactor (staggered segments with floating offsets, cmrr 41.2 dB least over 10 samples at every corner) and thresholds (vd 0.22 / 0.50 V, presets at 0.36 V) are built on branch s7-v4, where the model bench gave kvco_spread 1.44 / 1.44 / 1.56 and loop_gain_spread 1.65 / 1.56 / 2.07 (tt / slow / fast; schematic, 2026-12-23: tt and fast 08:33-09:11 UTC, slow 13:33-14:02 UTC with the varactor's tenth attempt), least bw over the span 2.24 / 2.50 / 1.85 MHz and pm 57.8 / 62.2 / 49.4 deg; osc_settle (met with today's cells) reads 0.617 / 1.437 / 0.938 MHz with the tenth attempt (the offset loop's Miller capacitor taken out, its feed-forward capacitor doubled; the settling check's design runs 13:28-13:33 UTC), so slow still misses 1 MHz (doc/failures/varactor-floating-offsets.md and doc/vco.md on that branch); a band-scaled pump current is worked on the model's linear loop (tools/loop_gain.py --span-scaled on that branch's parameter sets: Icp x 1.6 x (6 GHz / f_b)^1.5 gives 2.82 to 5.99 MHz and at least 57.4 deg over the span at every corner, doc/loop_gain.md on that branch) but not built; thresholds that follow the varactor are not built; the model's row loop_gain_spread is built (unmet, its own pending row)
+- `review-K4`: the core's start-up margin (vco bench gm_margin, gm/2 over the tank's loss) is 1.92 at tt and 1.49 at slow against 2 with the cells in cells/; the core's pair at 336 um / 0.13 um with ctlbuf's Ca 0.73 pF and Ra 3.4 kohm (branch s7-ctlbuf, own row vco_gm_margin) gives 2.92 / 2.33 / 3.43 with every bench run at every corner by hand and no specification row lost (2026-12-23 12:28-14:46 UTC, schematic; doc/vco.md on that branch), but with outbuf's new bias beside it the loop bench's group run at fast waited on ngspice's transient op in the clean-clone CI run of 15:16 UTC (doc/failures/loop-group-shunt-hang.md), so the change is not in cells/
+- `review-K7`: CI's CPU is over its budget of 200 CPU-minutes: about 235 CPU-minutes in the clean-clone CI run of 2026-12-23 03:44 UTC (tools/cpu_report.py; doc/ci.md); the cuts since (pump spur runs and ops by source stepping, pump_window's short forms, div's step) take about 11.5 CPU-minutes off the benches other than model and loop (doc/ci.md, "Second pass": about 232 estimated in all), and the model (about 22-35 CPU-minutes a corner, its tuning sweep 750 s on a quiet machine) and loop benches (about 19-22 a corner) are not yet cheaper
+- `tias:spec:loop_gain_spread`: unmet: 4.17 at tt (least 183 MHz/V at 80 uA: band 7, 125 C, vd 0.610 V; most 763 MHz/V: band 0, -40 C), 9.05 at slow (least 82 MHz/V at 80 uA: band 7, -40 C, vd 0.178 V; most 739 MHz/V: band 6, -40 C) against 1.9, fast not yet run whole with this bench (model bench runs by hand 2026-12-23, schematic: tt 07:15-08:01 UTC, the aid on for 5 ns; slow 07:57-08:33 UTC, the aid on for 10 ns): today's varactor's C(vd) is flat at the band ends between the thresholds that tunelim trips at (design review K1; doc/loop_gain.md, doc/model.md)
 
 ## Plots
 
-![Tuning curves at tt (osc bench, schematic)](plots/tuning_tt.png)
+![Tuning curves at tt (the model bench's oscillator sweep, schematic)](plots/tuning_tt.png)
 
-Tuning curves at tt (osc bench, schematic).
+Tuning curves at tt (the model bench's oscillator sweep, schematic).
 
 Lock transient at tt: transistor loop (schematic) and model: not made yet (doc/plots/lock_transient_tt.png is missing).
 
