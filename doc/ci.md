@@ -234,9 +234,9 @@ Runs (schematic; `cpu_*_s` are each stage's CPU of ngspice and the bench, tias.c
   branch's base), all benches at once on the 8 cores;
 - after: `TIAS_MODEL_NOISE=0 signoff sim signoff/tias.toml model --corner C -j 1 --out
   build/signoff/mc_C` on branch s7-mcost (commit 1aabe1c), tt and slow side by side 12:42 to
-  13:12 UTC, fast 13:12 to 13:39 UTC, with the other helpers' runs on the machine (load
+  13:12 UTC, fast 13:12 to 13:39 UTC, with other design runs on the machine (load
   average 6 to 9 on 8 cores). TIAS_MODEL_NOISE=0 leaves out the noise estimate (the bench runs it
-  at tt only, and there it stops on its control-pair operating point, the lead's part);
+  at tt only, and there it stopped then on its control-pair operating point: doc/failures/noise-ctrl-op.md, since fixed);
 - side by side: each changed stage in its old form (commit cf280fa) and its new one, one after
   the other on one core at tt (a driver calling model.characterise's measure_comp at 27 C,
   measure_pfd, measure_fallback_tuning for bands 2 to 5 on `tools/devsim --prepare` files,
@@ -333,7 +333,7 @@ cycle, as before).
   fast deck of band 3 at 27 C (design runs by hand, 12:41 UTC, two at a time) took 8.0
   and 9.2 CPU-s with the gates and 10.2 and 10.3 with their outputs as sources in their place, so
   they are not the cost (3.1 Newton iterations a step either way).
-- The noise estimate (the lead's) and the logic's ramp runner (benches/logic, 80 to 107 CPU-s).
+- The noise estimate (model/noise.py, changed apart: doc/failures/noise-ctrl-op.md) and the logic's ramp runner (benches/logic, 80 to 107 CPU-s).
 
 Where the bench's CPU goes now: the tuning sweep 69 to 74 % (tt 994.3 of 1,448.7 CPU-s, slow
 999.4 of 1,406.5, fast 1,115.6 of 1,514.0 in the runs above), set by 24 transients of 178 ns at 6 ps (about 29,800 steps each, 3.1 Newton iterations a step) and the
