@@ -81,7 +81,7 @@ CPU-min under the 200 (60 under the aim of 150).
 ## Second pass: the benches other than the model's and the loop's (2026-12-23, 06:13 to 07:50 UTC)
 
 Runs on the branch s6-cost, schematic, one at a time on one core (`/usr/bin/time -v signoff sim
-signoff/tias.toml BENCH --corner C -j 1 --out build/signoff/s_...`), while the other helpers'
+signoff/tias.toml BENCH --corner C -j 1 --out build/signoff/s_...`), while other design runs'
 simulations kept the machine's eight cores busy: the same work cost 1.3 to 1.7 times the CPU it
 cost at 00:40 to 01:30 (pump_window's old form at tt: 49.5 CPU-s at 01:12, 81.3 at 07:38; a cmrr
 sample 59.3 at 00:56, 72 to 124 at 06:31 to 06:48). So each cut below is shown by
@@ -261,7 +261,7 @@ The load moves these figures by more than the cuts do: the totals after read 1,4
 CPU-s, above the CI run's, because the unchanged tuning sweep cost up to 15 % more (fast 1,115.6
 against 966.9), and the PFD run cost 184 to 192 CPU-s at tt and slow after the cut against 129
 to 138 in the CI run, though it simulates 11 % less (it ran at 12:44 to 12:48 beside both runs'
-comparator stages and the other helpers' runs; at fast 142.8 against 143.9). What each cut
+comparator stages and other design runs; at fast 142.8 against 143.9). What each cut
 leaves out, and the side-by-side runs at tt:
 
 | cut | simulated before -> after | side by side at tt, CPU-s old -> new |
@@ -348,7 +348,7 @@ frequencies and, at 10 ps, costs no less). None is taken here.
 
 Runs on the branch s7-ccost, schematic, one at a time on one core (`signoff sim
 signoff/tias.toml BENCH --corner C -j 1`, or ngspice by hand on a run folder's own run.sp with
-`rusage` after each analysis), while the other helpers' simulations kept the machine busy
+`rusage` after each analysis), while other design runs' simulations kept the machine busy
 (load 2 to 7 of 8). "Before" is the clean-clone CI run of 10:04 UTC (its run folders, the same
 cells and the same benches as this branch before its changes) and the old deck run again by hand;
 CPU across the day scatters with the load, so each cut is also shown by what it leaves out
@@ -513,7 +513,7 @@ last digit.
 - pump: the fallback spur run (spur_fb, 42 s of wall time at tt in the CI run, whose pump bench
   took 318.6 CPU-s there) feeds no
   row (spur_fallback_dbc, spur_fb_k1..k5_dbc, fb_offset_lock_ps and vp_fb_drift_mv are printed
-  only); leaving it out drops those figures, which is not a cut of waste: left for the lead.
+  only); leaving it out drops those figures, which is not a cut of waste: not taken (the datasheet's fallback column reads them).
 - model_lock: its bench is benches/model.py --lock, owned by the model's work: not touched.
 
 ### What this pass saves in CI

@@ -127,7 +127,7 @@ core each, on the 8-core machine shared with other runs:
 Run 16 and 17 (the step study below): the closed run's Newton iterations at tt, which do not
 depend on the machine's load, are 284,511 at 50 steps, 238,513 at 40, 204,147 at 32 and 173,564
 at 25: 32 steps is 14 % less than 40. The CPU seconds spread by about 10 % with the load of the
-other helpers' runs (the same 32-step tt run: 727 s at 00:55 and 811 s at 02:29), so the bench's
+other design runs (the same 32-step tt run: 727 s at 00:55 and 811 s at 02:29), so the bench's
 total at tt reads 1089 s before and 1061 to 1112 s after with fallback's operating points (16 to
 36 s) added; at slow 956 to 1043 s after against 1074 s in run 15 at 40 steps.
 

@@ -370,7 +370,7 @@ its points feeds a row.
 
 CPU in seconds of one core of each run of the characterisation (the bench's cpu_*_s; tias.cpu),
 schematic, tt, `signoff sim signoff/tias.toml model --corner tt` by hand on the same cells,
-with other helpers' runs on the machine (this morning's CPU-s run 1.6 to 2 times the figures of
+with other design runs on the machine (this morning's CPU-s run 1.6 to 2 times the figures of
 the runs below, made on a quieter machine, and scatter by about 20 % between runs):
 
 | run | before (commit a8eea8f, 06:13-06:37 UTC) | first (commit 3a325b5, 06:33-07:12 UTC) | now (commit 1e62183, 07:15-08:01 UTC) |
