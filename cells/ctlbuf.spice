@@ -29,10 +29,11 @@ xmpd o1 en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 * to saturation at V_DS = 0.15 V (the vn floor) at every corner; L = 0.36 um halves the gate
 * capacitance of 0.5 um (second pole) and still gives 35 dB or more of loop gain there
 xmo ct o1 vss vss sg13_lv_nmos w=720u l=0.36u ng=72
-* Miller compensation: Ca = 0.43 pF sets the unity-gain bandwidth (gm1 / Ca); Ra = 600 ohm
-* puts the zero near 500 MHz in the left half plane, for phase margin
-xca1 o1 ma cap_cmim w=17u l=17u
-xra ma ct vss rppd w=4u l=8.7u
+* Miller compensation: Ca = 0.73 pF sets the unity-gain bandwidth (gm1 / Ca); Ra = 3.4 kohm
+* puts the zero near 64 MHz in the left half plane, near the unity gain: its lead holds the
+* phase margin with the core's pair (336 um / 0.13 um a side) loading ct
+xca1 o1 ma cap_cmim w=22u l=22u
+xra ma ct vss rppd w=4u l=52.2u
 * wire estimate: o1 to the output NMOS's 72 fingers, and the input and feedback runs
 cw1 o1 vss 10f
 cw2 g1 vss 3f

@@ -68,15 +68,15 @@ xrp r tf vss rppd w=1u l=19u
 * conductance move with its V_DS and so with the centre tap's level
 xct1 tail vss cap_cmim w=36.5u l=36.5u
 xct2 tail vss cap_cmim w=36.5u l=36.5u
-* ---- cross-coupled pair: L = 0.26 um; bulk on the tail (own n-well), no body effect
-xm1 tank_p tank_n tail tail sg13_lv_pmos w=192u l=0.26u ng=32
-xm2 tank_n tank_p tail tail sg13_lv_pmos w=192u l=0.26u ng=32
+* ---- cross-coupled pair: bulk on the tail (own n-well), no body effect
+* L = 0.13 um: at 1.6 mA a side, 4.7 uA/um puts it nearer weak inversion, gm/Id 13.3 against 7.8 at
+* 192 / 0.26 um, for less gate capacitance a um; 336 um takes the fixed MIM's place in the tank while
+* oscillating, so the bands stay put; gate area near 192 / 0.26 um's (matching, flicker); 6 um fingers
+xm1 tank_p tank_n tail tail sg13_lv_pmos w=336u l=0.13u ng=56
+xm2 tank_n tank_p tail tail sg13_lv_pmos w=336u l=0.13u ng=56
 * decoupling at ct, 2 pF: shorts the tank's 2f common mode; the centre-tap buffer's load
 xcd1 ct vss cap_cmim w=25.8u l=25.8u
 xcd2 ct vss cap_cmim w=25.8u l=25.8u
-* fixed tank capacitance, 84 fF a side: centres the bands on 6.0 GHz (vd 0.40 V, bands 3 and 4)
-xcfp tank_p vss cap_cmim w=7.5u l=7.5u
-xcfn tank_n vss cap_cmim w=7.5u l=7.5u
 cwp tank_p vss 5f $ wire estimate
 cwn tank_n vss 5f $ wire estimate
 cwt tail vss 10f $ wire estimate
