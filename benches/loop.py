@@ -352,21 +352,83 @@ OP_TRIES = ((False, True, ""), (True, True, "s"), (False, False, "n"))
 OPTRAN_SHORT = "optran 1 1 1 1n 1n 0"      # ngspice's transient op cut to 1 ns: it ends at once, unsettled
 
 
-def batch(name, text, tstop, saves, out, op=None):
-    """Run a deck in batch: tran to tstop, write the vectors saves; return CPU seconds. With op, the
-    operating point's node voltages are printed to that file first. Where Newton, gmin and source
-    stepping all miss that operating point (an op alone, ngspice's transient op cut short, tells),
-    the deck runs with 1 Tohm from every node to ground (1 pA at 1 V): ngspice's own transient op,
-    the tank free to oscillate, ran over 25 CPU-minutes at fast and ends away from DC."""
+# the oscillator group's ways to its operating point, in order: (the run's name tag, shunt, .nodeset
+# from a first guess: an earlier group run's operating point where there is one, else the deck's
+# transient's first point, initial_point())
+GROUP_OP_WAYS = (("", False, False), ("s", True, False), ("i", False, True), ("j", True, True))
+TRANSIENT_OP = "Transient op started"       # ngspice's note: Newton, gmin and source stepping missed the op
+OPTRAN_HELD = "optran 1 1 1 10n 1u 0"       # ngspice's transient op cut to 1 us, a tenth of its default
+
+
+def initial_point(name, text, vd):
+    """The node voltages of the group deck's transient's first point ({node: volts}): its operating
+    point with the preset's .ic held, the filter at the lock point and the tank's both sides at vn
+    (not kicked), which ngspice finds where the op alone is missed; the tank held, its transient op
+    (cut to 1 us) cannot oscillate. A run of two time steps; nodes inside devices, branch currents
+    and the tank's are left out."""
+    vn = VCM - vd / 2
+    text, n = re.subn(r"(?m)^\.ic v\(xip\.tank_p\)=\S+ v\(xip\.tank_n\)=\S+$",
+                      f".ic v(xip.tank_p)={vn:.5f} v(xip.tank_n)={vn:.5f}", text)
+    if n != 1:
+        raise BenchError(f"{name}: no .ic line of the tank to set")
+    cpu = ngspice(name, text.replace("\n.end\n", f"\n.control\n{OPTRAN_HELD}\nsave all\n"
+                                     f"tran {STEP:.4g} {2 * STEP:.4g} 0 {STEP:.4g}\n"
+                                     f"set wr_vecnames\nwrdata {name}.txt all\n.endc\n.end\n"))
+    rows = (WORK / f"{name}.txt").read_text().split("\n")
+    names, first = rows[0].split(), rows[1].split()
+    if len(names) != len(first):
+        raise BenchError(f"{name}.txt: {len(names)} names against {len(first)} values")
+    point = {}
+    for node, value in zip(names, first):
+        node = node.lower()
+        node = node[2:-1] if node.startswith("v(") else node
+        if node == "time" or "#" in node or node.startswith(("xip.tank_", "xip.xcoil.")):
+            continue
+        point[node] = float(value)
+    return point, cpu
+
+
+def group_op_deck(text, shunt, guess):
+    """The group's deck for one of GROUP_OP_WAYS: shunt adds 1 Tohm from every node to ground (1 pA
+    at 1 V); guess ({node: volts}) a .nodeset of each node."""
+    if shunt:
+        if ".options method=trap\n" not in text:
+            raise BenchError("no '.options method=trap' line to add the shunt to")
+        text = text.replace(".options method=trap\n", ".options method=trap rshunt=1e12\n")
+    if guess:
+        text = text.replace("\n.options ", "\n* first guess of the operating point\n" + "".join(
+            f".nodeset v({node})={value:.6g}\n" for node, value in guess.items()) + ".options ", 1)
+    return text
+
+
+def batch(name, text, tstop, saves, out, op=None, vd=None, start=None):
+    """Run a deck in batch: tran to tstop, write the vectors saves; return CPU seconds. With op (the
+    oscillator group's runs, at vd), the operating point's node voltages are printed to that file
+    first, and the deck is taken in the first of GROUP_OP_WAYS whose op alone, ngspice's transient op
+    cut to 1 ns, Newton, gmin or source stepping finds: as it is; with 1 Tohm from every node to
+    ground; then each again from a first guess (start: an earlier group run's node voltages, else
+    initial_point()'s). ngspice's own transient op on the op alone, the tank free to oscillate, ran
+    over 25 CPU-minutes at fast without the shunt and 47 with it (doc/failures/loop-group-op-fast.md,
+    loop-group-shunt-hang.md): where every way misses, the bench fails."""
     cpu = 0.0
     if op:
-        probe = text.replace("\n.end\n", f"\n.control\n{OPTRAN_SHORT}\nop\n.endc\n.end\n")
-        cpu = ngspice(f"{name}_op", probe)
-        if "Transient op started" in (WORK / f"{name}_op.log").read_text(errors="replace"):
-            if ".options method=trap\n" not in text:
-                raise BenchError(f"{name}: no '.options method=trap' line to add the shunt to")
-            text = text.replace(".options method=trap\n", ".options method=trap rshunt=1e12\n")
-            print(f"note: {name}: the operating point needs the shunt (gmin and source stepping missed it)")
+        guess = start
+        for k, (tag, shunt, guessed) in enumerate(GROUP_OP_WAYS):
+            if guessed and guess is None:
+                guess, seconds = initial_point(f"{name}_first", text, vd)
+                cpu += seconds
+            deck = group_op_deck(text, shunt, guess if guessed else None)
+            probe = f"{name}_op{tag}"
+            cpu += ngspice(probe, deck.replace("\n.end\n", f"\n.control\n{OPTRAN_SHORT}\nop\n.endc\n.end\n"))
+            if TRANSIENT_OP not in (WORK / f"{probe}.log").read_text(errors="replace"):
+                break
+            if k == len(GROUP_OP_WAYS) - 1:
+                raise BenchError(f"{name}: no operating point: Newton, gmin and source stepping missed it as the "
+                                 f"deck is, with the shunt, and from a first guess with and without it; see {probe}.log")
+            nxt = GROUP_OP_WAYS[k + 1]
+            print(f"note: {name}: the operating point needs " + " and ".join(
+                ["the shunt"] * nxt[1] + ["a first guess"] * nxt[2]) + " (gmin and source stepping missed it)")
+        text = deck
     first = f"op\nprint all > {op}\n" if op else ""
     seconds = ngspice(name, text.replace("\n.end\n", f"""
 .control
@@ -386,10 +448,11 @@ wrdata {out} {' '.join(saves)}
 TANK = "v(xip.tank_p)-v(xip.tank_n)"
 
 
-def group_run(name, band, vd, tstop, start, op=None):
-    """The oscillator group's tank frequency after start (and its operating point printed to op)."""
+def group_run(name, band, vd, tstop, start, op=None, guess=None):
+    """The oscillator group's tank frequency after start (and its operating point printed to op;
+    guess: an earlier run's node voltages, a first guess where the op needs one: batch())."""
     out = WORK / f"{name}.txt"
-    cpu = batch(name, deck("tias_group", band, vd, "oscillator group"), tstop, [TANK], out.name, op)
+    cpu = batch(name, deck("tias_group", band, vd, "oscillator group"), tstop, [TANK], out.name, op, vd, guess)
     data = m.read_wrdata(out, [TANK])
     edges = m.crossings(data["time"], data[TANK], 0.0)
     edges = edges[edges > start]
@@ -429,7 +492,8 @@ def first_guess(band, vd, slope):
     the last OPEN_WINDOW, one secant step (at most two runs)."""
     target, cpu, points = N * F_REF, 0.0, []
     for index in range(2):
-        f, seconds = group_run(f"group{index}", band, vd, T_OPEN, T_OPEN - OPEN_WINDOW, "group_op.txt")
+        guess = read_op(WORK / "group_op.txt") if index else None
+        f, seconds = group_run(f"group{index}", band, vd, T_OPEN, T_OPEN - OPEN_WINDOW, "group_op.txt", guess)
         cpu += seconds
         points.append((vd, f))
         if abs(f - target) < 0.3e6:

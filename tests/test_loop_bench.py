@@ -221,32 +221,64 @@ def test_start_state_takes_the_front_where_the_group_has_none(front, tmp_path):
         loop.start_state(group, tmp_path / "missing.txt")
 
 
-@pytest.mark.parametrize("needs", [False, True])
-def test_batch_adds_the_shunt_only_where_the_op_needs_the_transient_op(monkeypatch, tmp_path, needs):
-    """An op that gmin and source stepping miss (ngspice's transient op started in the probe)
-    reruns the deck with the shunt; one they find keeps the deck as it is."""
+GROUP_DECK = ("* t\n.ic v(xip.vp)=0.7 v(xip.vn)=0.3\n.ic v(xip.tank_p)=0.4000 v(xip.tank_n)=0.2000\n"
+              ".options method=trap\nv1 a 0 dc 1\n.end\n")
+FIRST_POINT = " time v(xip.ct) xip.xvco.tail vdd#branch v(xip.tank_p)\n 0 3.1e-01 7.0e-01 -1e-3 3.0e-01\n 1e-12 0 0 0 0\n"
+
+
+@pytest.mark.parametrize("misses", [0, 1, 2, 3, 4])
+def test_batch_takes_the_first_way_whose_op_ends_without_the_transient_op(monkeypatch, tmp_path, misses):
+    """The group's op is probed alone (ngspice's transient op cut short) as the deck is, with the shunt,
+    and from a first guess (the transient's first point, the tank held at vn) without and with it; the
+    run takes the first way that Newton, gmin or source stepping ends, and where every way misses the
+    bench fails (never a wait on the transient op)."""
     seen = []
+    tags = [tag for tag, _, _ in loop.GROUP_OP_WAYS]
 
     def fake(name, text):
         seen.append((name, text))
-        if name.endswith("_op"):
+        if name.endswith("_first"):
+            assert ".ic v(xip.tank_p)=0.30000 v(xip.tank_n)=0.30000" in text and loop.OPTRAN_HELD in text
+            (tmp_path / f"{name}.txt").write_text(FIRST_POINT)
+            return 0.5
+        if "_op" in name:
             assert loop.OPTRAN_SHORT in text and "\nop\n" in text
-            (tmp_path / f"{name}.log").write_text("Note: Transient op started\n" if needs else
+            k = tags.index(name.split("_op")[1])
+            (tmp_path / f"{name}.log").write_text("Note: Transient op started\n" if k < misses else
                                                   "Note: Dynamic gmin stepping completed\n")
             return 1.0
         return 2.0
 
     monkeypatch.setattr(loop, "WORK", tmp_path, raising=False)
     monkeypatch.setattr(loop, "ngspice", fake)
-    deck = "* t\n.options method=trap\nv1 a 0 dc 1\n.end\n"
-    assert loop.batch("group0", deck, 1e-9, ["v(a)"], "g.txt", "op.txt") == 3.0
-    names = [n for n, _ in seen]
-    assert names == ["group0_op", "group0"]
-    assert ("rshunt=1e12" in seen[1][1]) == needs and "print all > op.txt" in seen[1][1]
+    monkeypatch.setattr(loop, "STEP", 5e-12, raising=False)
+    names = ["group0_op", "group0_ops", "group0_first", "group0_opi", "group0_opj"]
+    if misses == len(loop.GROUP_OP_WAYS):
+        with pytest.raises(loop.BenchError, match="no operating point"):
+            loop.batch("group0", GROUP_DECK, 1e-9, ["v(a)"], "g.txt", "op.txt", 0.4)
+        assert [n for n, _ in seen] == names
+        return
+    cpu = loop.batch("group0", GROUP_DECK, 1e-9, ["v(a)"], "g.txt", "op.txt", 0.4)
+    assert cpu == misses + 1.0 + 2.0 + (0.5 if misses >= 2 else 0)
+    assert [n for n, _ in seen] == names[:misses + (2 if misses >= 2 else 1)] + ["group0"]
+    run = seen[-1][1]
+    assert ("rshunt=1e12" in run) == (misses in (1, 3)) and "print all > op.txt" in run
+    # the first guess: the first point's node voltages, not the tank's, no branch currents
+    assert (".nodeset v(xip.ct)=0.31\n.nodeset v(xip.xvco.tail)=0.7\n" in run) == (misses >= 2)
+    assert "nodeset v(xip.tank_p)" not in run and "branch" not in run
+    # an earlier run's node voltages take the first point's place
+    if misses == 2:
+        seen.clear()
+        loop.batch("group1", GROUP_DECK, 1e-9, ["v(a)"], "g.txt", "op.txt", 0.4, {"xip.ct": 0.32})
+        assert [n for n, _ in seen] == ["group1_op", "group1_ops", "group1_opi", "group1"]
+        assert ".nodeset v(xip.ct)=0.32\n" in seen[-1][1]
     seen.clear()
-    assert loop.batch("band3", deck, 1e-9, ["v(a)"], "b.txt") == 2.0 and [n for n, _ in seen] == ["band3"]
-    (tmp_path / "group0_op.log").write_text("Note: Transient op started\n")
-    monkeypatch.setattr(loop, "ngspice", lambda name, text: 1.0)
-    if needs:
-        with pytest.raises(loop.BenchError):
-            loop.batch("group0", "* t\nv1 a 0 dc 1\n.end\n", 1e-9, ["v(a)"], "g.txt", "op.txt")
+    assert loop.batch("band3", GROUP_DECK, 1e-9, ["v(a)"], "b.txt") == 2.0 and [n for n, _ in seen] == ["band3"]
+
+
+def test_batch_needs_the_trap_line_for_the_shunt(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop, "WORK", tmp_path, raising=False)
+    monkeypatch.setattr(loop, "ngspice", lambda name, text: (tmp_path / f"{name}.log").write_text(
+        "Note: Transient op started\n") and 1.0)
+    with pytest.raises(loop.BenchError, match="method=trap"):
+        loop.batch("group0", "* t\nv1 a 0 dc 1\n.end\n", 1e-9, ["v(a)"], "g.txt", "op.txt", 0.4)
