@@ -1,6 +1,6 @@
 * outbuf: two-stage CML buffer from the tank (AC-coupled) into the ADC's clock input.
 .subckt outbuf in_p in_n out_p out_n ibias vdd vss
-* bias diode for the 20 uA of ibias: two 2.5 um fingers, 4 uA/um, so the tails that repeat its
+* bias diode for the 24 uA of ibias: two 2.5 um fingers, 4.8 uA/um, so the tails that repeat its
 * finger run near weak inversion and stay saturated at about 0.15 V of V_DS
 xmb ibias ibias vss vss sg13_lv_nmos w=5u l=0.26u ng=2
 * input common mode: rhigh divider, 0.79 x vdd, about 8 uA: keeps the first tail's drain
@@ -15,20 +15,20 @@ xcin in_n g1n cap_cmim w=8u l=8u
 * gate bias, about 24 kohm: corner near 60 MHz
 xrbp g1p vcm vss rhigh w=0.5u l=8u
 xrbn g1n vcm vss rhigh w=0.5u l=8u
-* stage 1 pair: steers its 2 mA from 0.2 V a side (the slow corner's smallest tank swing)
+* stage 1 pair: steers its 2.4 mA from 0.2 V a side (the slow corner's smallest tank swing)
 xm1 o1n g1p t1 vss sg13_lv_nmos w=24u l=0.13u ng=12
 xm2 o1p g1n t1 vss sg13_lv_nmos w=24u l=0.13u ng=12
-* stage 1 tail: 200 fingers of the diode's, 2 mA
+* stage 1 tail: 200 fingers of the diode's, 2.4 mA
 xmt1 t1 ibias vss vss sg13_lv_nmos w=500u l=0.26u ng=200
-* stage 1 loads, about 210 ohm: 0.4 V of differential swing steers stage 2 fully, and the
-* common-mode drop stays at 0.2 V, so stage 2's tail keeps its headroom; 210 ohm with stage
+* stage 1 loads, about 210 ohm: 0.5 V of differential swing steers stage 2 fully, and the
+* common-mode drop stays at 0.25 V, so stage 2's tail keeps its headroom; 210 ohm with stage
 * 2's gates (about 150 fF) is a pole near 5 GHz
 xrl1 vdd o1p vss rppd w=2u l=1.5u
 xrl2 vdd o1n vss rppd w=2u l=1.5u
 * stage 2 pair: 80 um for a V_GS low enough to leave its tail 0.2 V at the slow corner
 xm3 out_n o1p t2 vss sg13_lv_nmos w=80u l=0.13u ng=40
 xm4 out_p o1n t2 vss sg13_lv_nmos w=80u l=0.13u ng=40
-* stage 2 tail: 650 fingers of the diode's, 6.5 mA: 300 mV of differential peak at 6 GHz into
+* stage 2 tail: 650 fingers of the diode's, 7.8 mA: 300 mV of differential peak at 6 GHz into
 * adcload after the output pole (100 ohm with the ADC's 1 kohm a side, about 280 fF)
 xmt2 t2 ibias vss vss sg13_lv_nmos w=1625u l=0.26u ng=650
 * loads: rppd, about 100 ohm

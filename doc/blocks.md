@@ -17,7 +17,10 @@ decks and never listed as cells.
 - Supplies: `vdd` (1.2 V +- 5 %) and `vss` on every block. NMOS bulks on vss,
   PMOS bulks on vdd unless the comment says otherwise (the varactor's well).
 - Bias currents: every `ibias` port *receives* 20 uA that the bias block sources
-  from vdd through a PMOS mirror. The block sinks it into its own diode-connected
+  from vdd through a PMOS mirror, but outbuf's, which receives 24 uA: 10 uA from the
+  constant-gm core and 14 uA V/R (the ladder's vicp over a 17.1 kohm rppd, through an
+  amplifier and a PMOS mirror), so that its tails do not fall with the constant-gm
+  current at ss devices, -40 C and low supply. The block sinks it into its own diode-connected
   NMOS to vss and mirrors it. Block benches may feed that 20 uA from a source
   while designing; the oscillator, loop and sign-off benches use the bias block.
 - Logic levels: CMOS 0 / vdd. Signals from the logic (band code, mode, preset,
@@ -53,7 +56,7 @@ decks and never listed as cells.
 | div15 | in_p in_n fb fbs vdd vss | CML-to-CMOS converter, then TSPC divide-by-15 (/3 then /5), retimed; fb through refbuf's last two inverters, so its edge matches ref's at the PFD; fbs (to the PFD's lock sampler only): a sixth TSPC flop, high in the two /5 states after fb's rising edge (2/5 of the period, rising about 90 ps ahead of fb at the sampler) |
 | outbuf | in_p in_n out_p out_n ibias vdd vss | two-stage CML buffer, AC-coupled from the tank inside the cell, 100 ohm rppd loads |
 | refbuf | ref_in ref vdd vss | CMOS receiver of the 50-ohm-driven reference; its output inverter (5.2/7.8 um) drives about 36 fF: the PFD's ref pin, the level's route and the logic's clock root (a buf_8 and 20 fF of the logic's input route) |
-| bias | ib_vco ib_ctl ib_pump ib_cmw ib_lim ib_div2 ib_out vicp vwl vwh thh_p thh_n thl_p thl_n vps vns vdd vss | constant-gm core with start-up, 20 uA out of each ib_*; rppd ladder on vdd for the rest |
+| bias | ib_vco ib_ctl ib_pump ib_cmw ib_lim ib_div2 ib_out vicp vwl vwh thh_p thh_n thl_p thl_n vps vns vdd vss | constant-gm core with start-up, 20 uA out of each ib_* (ib_out 24 uA: 10 uA constant-gm plus 14 uA V/R from vicp); rppd ladder on vdd for the rest |
 | adcload | a b vss | the ADC clock input: 150 fF a side + 50 fF wire, 2 kohm differential |
 
 Ladder taps at vdd = 1.2 V (all proportional to vdd): vps 0.70, vns 0.30,

@@ -38,6 +38,14 @@ slow-cold against the 2 that the review asks (doc/vco.md lists the attempts). At
 the spread: doc/failures/vco-crossing-tail-var.md. The slow corner's own osc run holds the
 slow-cold tuning (ss, 1.14 V, wcs, -40 C is one of its three temperatures).
 
+The slow-cold case again on 2026-12-23, 19:19 to 19:23 UTC, with the cells of branch s8-int (the
+pair at 336 um / 0.13 um a side and no fixed MIM on the tank, doc/failures/vco-start-margin.md;
+ctlbuf's Miller compensation at 0.73 pF and 3.4 kohm; ib_out of 10 uA constant-gm plus 14 uA
+V/R), same bench, command and ARGS, schematic: core mA 2.749 / 2.630 / 2.694 at vn 0.15 / 0.30 /
+0.46 V, tail_var_pct 4.54, gm_margin 3.11, tank_q 7.09, vp / vn load 1.36 / 0.59 pF, cpu_s 74.4.
+The gm margin passes 2 at slow-cold (3.11 against 1.91 with the cells above). The other three
+crossings were not run with these cells.
+
 ## Control buffer, dividers, output buffer, reference buffer
 
 Benches: `benches/ctlbuf.sp` (ctlbuf with the oscillator group as its load), `benches/div.py`
@@ -84,7 +92,18 @@ at every frequency in the first three, and in the fourth as before only 7.3 GHz 
 crossings-div2); div15 power_mw 0.581 / 0.670 / 0.816 / 0.205 against 0.57 / 0.66 / 0.81 / 0.21
 above.
 
-Misses: outbuf at slow-cold, 243 mV against the 300 mV row: its tails mirror the
+The slow-cold case again on 2026-12-23, 19:25 to 19:31 UTC, with the cells of branch s8-int
+(outbuf's ib_out of 10 uA constant-gm plus 14 uA V/R: 18.4 uA at slow-cold against 12.8 uA of
+constant-gm alone, benches/dev/bias_vr.sp by hand at 19:06 UTC; the core's pair at 336 um /
+0.13 um and ctlbuf's compensation at 0.73 pF / 3.4 kohm), `python3 benches/div.py` under
+`tools/devsim --prepare DIR --corner slow --temp -40 --cells 'coil vco varactor bank ctlbuf bias
+div2 div15 outbuf adcload filter'`, schematic, no rshunt added: outbuf swing_mv **363.4** (row
+outbuf_swing, at least 300), tank_swing_mv there 768.7, tail_vds_mv 183.5, outbuf_power_mw 7.29;
+div tank_swing_min_mv 524.0, div_drive_mv 366.8, fb_ratio 30 from 5.5 to 6.9 GHz and 29.997 at
+7.3 GHz, div_ok 1, div2 / div15 power 1.18 / 0.60 mW; cpu_s 342.7. The other three crossings
+were not run with these cells.
+
+Misses (the cells of 22 Dec): outbuf at slow-cold, 243 mV against the 300 mV row: its tails mirror the
 constant-gm bias, which gives 2.6 times less at slow-cold than at fast-hot (outbuf's power
 5.3 against 13.9 mW); listed in signoff/pending (crossings-outbuf). div2 with ss devices and
 bcs passives (125 C, 1.14 V): from 0.7 of that case's smallest tank swing its latches stay

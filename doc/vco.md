@@ -25,7 +25,8 @@ Connection in every deck: `xvco tank_p tank_n ct ib_vco vdd 0 vco`,
 
 ## The core (vco)
 
-- Pair: PMOS 192 um / 0.26 um a side, bulk on the common source (own n-well).
+- Pair: PMOS 336 um / 0.13 um a side (56 fingers of 6 um), bulk on the common source (own
+  n-well); 192 um / 0.26 um until 23 Dec 2026 ("The core's start-up margin" below).
 - Regulated tail: the tail (1056 um / 0.5 um) and a replica (16 um / 0.5 um, ratio 66) share
   the gate pg. A folded-cascode amplifier (A2, NMOS inputs so that it works up to 0.05 V
   below vdd) holds the replica's drain at the tail's drain (through a 1 kohm, 1.8 pF
@@ -47,12 +48,13 @@ Connection in every deck: `xvco tank_p tank_n ct ib_vco vdd 0 vco`,
 - A2's mirror output device is 15.2 um against the diode's 16 um: its drain sits about 0.3 V
   above the diode's, and the narrower device evens the currents, so A2's systematic offset
   (the replica's V_DS against the tail's) falls from 6 to 7 mV to 2.4 to 5 mV.
-- 84 fF of MIM a side centre the bands on 6.0 GHz at vd 0.40 V (bands 3 and 4).
+- No fixed MIM on the tank: the pair's own capacitance took the place of the 84 fF a side
+  that centred the bands on 6.0 GHz at vd 0.40 V (bands 3 and 4).
 - The cell draws about 0.45 mA besides the core's current (divider 92 uA, A1 and its bias,
   A2 80 uA plus 2 x 80 uA of folding current).
 
 Failure notes: vco-tail-headroom, vco-core-spread, vco-regulation-loop, vco-start-headroom,
-cmrr-centre-tap-level.
+vco-start-margin, vco-wide-pair, cmrr-centre-tap-level.
 
 ## Varactor and bank
 
@@ -272,6 +274,45 @@ osc_dfdvd_full, osc_span_steps and osc_settle met at every corner; osc_gain_min 
 (0.320) and slow (0.014), met at fast (0.332); osc_kvco_spread missed at every corner (3.04
 to 3.72 against 1.9). The causes and attempts are below.
 
+## The core's start-up margin (design review K4)
+
+Own row vco_gm_margin: vco.gm_margin (the pair's gm / 2 over the tank's loss at resonance, least
+over vn 0.15, 0.30, 0.46 V; the bench prints it at every corner) at least 2 at tt, slow and fast.
+As built until 23 Dec 2026 it was 1.92 / 1.49 / 2.33 (table above). The change: the pair at
+336 um / 0.13 um a side (56 fingers of 6 um) in place of 192 um / 0.26 um, and the 84 fF fixed
+MIM a side removed, its place in the tank taken by the pair's capacitance. Why, the sizes tried
+and why 336 um (the oscillating band, not the operating point's f0):
+doc/failures/vco-start-margin.md. The pair's current is the tail's as before (no change to the
+tail, the reference or the regulation loop). The larger pair on the centre tap took ctlbuf's
+phase margin to 44.8 deg at fast (doc/failures/vco-wide-pair.md), so ctlbuf's Miller
+compensation came with it: Ca 0.73 pF (0.43 before) and Ra 3.4 kohm (600 ohm), whose zero
+(about 64 MHz) sits near the loop's unity gain.
+
+Runs with these cells (branch s8-int, schematic, 2026-12-23), `signoff sim signoff/tias.toml
+BENCH --corner C -j 1`; the figures from main's cells are those of the clean-clone CI run of
+2026-12-23 16:21 UTC (the README's table: worst corner and range over the three) and, for
+gm_margin, the vco bench runs of 22 Dec (table above):
+
+| figure (row) | tt | slow | fast | main's cells |
+|---|---|---|---|---|
+| vco: core_ma at vn 0.15 / 0.30 / 0.46 | 3.141 / 3.150 / 3.175 | 2.699 / 2.703 / 2.699 | 3.716 / 3.717 / 3.710 | |
+| vco: tail_var_pct (osc_tail_var, at most 5) | 1.08 | 0.15 | 0.18 | 0.55 to 2.10 % (slow) |
+| vco: core_ma_ratio (osc_core_ratio, at most 1.5, tt run) | 1.377 | | | 1.408 |
+| vco: core_ma_max (osc_core_max, at most 4.0) | 3.175 | 2.703 | 3.717 | 2.72 to 3.745 mA (fast) |
+| vco: gm_margin (vco_gm_margin, at least 2) | 2.917 | 2.332 | 3.420 | 1.92 / 1.49 / 2.33 |
+| vco: tank_q | 7.20 | 7.22 | 7.02 | 8.19 / 7.95 / 8.25 |
+| vco: vp_load_pf / vn_load_pf at 1 MHz | 1.430 / 0.545 | 1.529 / 0.605 | 1.377 / 0.496 | 1.43 / 0.54, 1.53 / 0.60, 1.38 / 0.50 |
+| ctlbuf: ct_err_max_mv (ctlbuf_tracking, at most 5) | 1.82 | 0.37 | 2.50 | 0.36 to 2.50 mV (fast) |
+| ctlbuf: ugbw_mhz (ctlbuf_ugbw, at least 40) | 118.0 | 84.4 | 145.8 | 64.5 (slow) to 120.4 MHz |
+| ctlbuf: pm_deg (ctlbuf_pm, at least 45) | 53.1 | 53.2 | 52.1 | 46.6 (fast) to 50.4 deg |
+| ctlbuf: loop_gain_db (lowest of the three vn) | 41.8 | 41.5 | 41.5 | |
+
+Runs: vco tt 19:03-19:08, slow 19:09-19:10, fast 19:10-19:12 UTC; ctlbuf (deck) fast 19:06, tt
+19:07, slow 19:08 UTC. Every vco and ctlbuf row is met at each corner; ctlbuf's phase margin
+rises by 3 to 6 deg on main's with the larger pair on ct, its bandwidth with it. The tank's Q
+falls by about a tenth: the short pair's output conductance is part of the tank's loss at the
+operating point.
+
 ## Rows not met, and the attempts
 
 Every attempt below is a design run (tools/devsim or the same bench with its cells edited
@@ -407,7 +448,9 @@ slow; a wider pair adds capacitance that the band plan cannot spare (attempt 4 a
 the bands down 4 %). A further attempt (design run of the vco bench at slow-cold, ss, 1.14 V,
 wcs, -40 C, TIAS_VCO_OWN_ONLY=1): I_ref 6 % higher (R_ref 36.2 um long against 38.4) gave
 gm_margin 1.938 against 1.915 and 2.83 to 2.90 mA: the margin grows by a fifth of the
-current's step, so 2 would need about 25 % more current, past the 4.0 mA at fast. Not met.
+current's step, so 2 would need about 25 % more current, past the 4.0 mA at fast. Met since
+23 Dec 2026 by a shorter, wider pair in the fixed MIM's place, with ctlbuf's compensation
+redone for its load ("The core's start-up margin"; own row vco_gm_margin).
 
 CPU (cpu_min, one core, the 22 Dec sign-off runs above): 14.9 at tt, 14.1 at slow, 13.9 at fast,
 against 30 to 34 before and the 10 minutes asked. Where it goes: 24 transients of 179 ns

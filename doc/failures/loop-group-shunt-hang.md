@@ -12,12 +12,45 @@ ended met its rows (model at tt, slow and fast; loop at tt and slow).
 
 Each change alone had run the loop bench at fast to its end: the core and ctlbuf pair on
 branch s7-ctlbuf (12:35-13:12 UTC; its fallback op needed stopping by hand, since mended: the
-fallback ops cut the transient op short), outbuf's bias not at fast (tt only). Which of them
-moves the group's op at fast was not run apart.
+fallback ops cut the transient op short), outbuf's bias not at fast (tt only).
 
-Cause, as far as run: the group run with the shunt has no bound on ngspice's transient op
-(batch() cuts it short only in the probe). Open: the group run needs a way to its op that
-ends (the first run's node voltages as .nodeset, or the shunted run's op probed too and a
-short transient from the preset's .ic taken when both miss), shown at fast on the integrated
-cells before those cells go into main. Until then main keeps its cells (the three changes stay
-on their branches; signoff/pending, review-K4).
+**Which change moves the op.** The group0 deck at fast (band 3, vd from the band run as the
+bench takes it), its op alone with ngspice's transient op cut to 1 ns, each way probed
+(benches/dev/loop_group_op.py under tools/devsim --prepare at fast, design runs 2026-12-23
+18:59-19:05 UTC, schematic; these branches' cells rebuilt on branch s8-int, main's cells
+for the rest):
+
+| cells | vd V | as the deck is | with the shunt | first guess (below) | first guess and shunt |
+|---|---|---|---|---|---|
+| main's | 0.3944 | found (2239 Newton iterations) | found (2358) | missed | found (34) |
+| core pair and ctlbuf only | 0.3848 | found (2345) | missed | found (8) | found (7) |
+| outbuf's bias only | 0.4118 | missed | missed | found (8) | found (7) |
+| both | 0.3841 | missed | missed | found (2506) | missed |
+
+outbuf's new bias moves the op: with it the op as the deck is is missed, with or without the
+core change; the shunt does not help at these cells (with main's it is not needed). Each
+probe ended in 0.7 to 11.5 CPU-s. Which way finds the op moves from one set of cells to the
+next: the group holds latches (div2, div15) and the regulation loops of the core, ctlbuf and
+now outbuf's V/R bias, whose op gmin stepping misses or finds by small changes.
+
+**Cause.** The bench had one way past the probe, the shunt, and ran it without a probe: where
+the shunted op is missed too, ngspice's transient op runs on the op alone, where no .ic holds
+the tank (the .ic values hold only in the transient's own op), so the tank oscillates at
+6 GHz through the transient op's 10 us.
+
+**Fix** (benches/loop.py, batch() and initial_point()). The group's op is probed in each of
+four ways, each probe with ngspice's transient op cut to 1 ns, and the run takes the first
+way whose op Newton, gmin or source stepping ends: as the deck is; with the shunt; from a
+first guess (a .nodeset of every node) without the shunt; from it with the shunt. The first
+guess is group0's own transient's first point with the tank's both sides held at vn by .ic
+(the filter at the lock point, as the runs hold it; ngspice's transient op, where that op
+needs it, cut to 1 us, a tenth of its default: the tank held, it cannot oscillate); group1
+takes group0's operating point. Where all four are missed the bench fails with the message
+`group0: no operating point: ...`, never waiting on the transient op. A run whose probe has
+found the op repeats the same op (same deck, same options). The band runs are as before.
+tests/test_loop_bench.py checks the order of the ways, the first guess and the failure.
+
+Runs with the final cells (branch s8-int): the loop bench at fast, `signoff sim
+signoff/tias.toml loop --corner fast -j 1` (2026-12-23 19:03 UTC on): group0 and group1 each
+missed the op as the deck is and with the shunt and took the first guess without the shunt
+(group0: the first point's op by 1 us of transient op; the probes together 45 CPU-s).
