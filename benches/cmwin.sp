@@ -1,7 +1,9 @@
-cmwin: sensed against true vcm and window trip points
+cmwin: sensed against true vcm, window trip points and the outputs' polarity
 * cells: cmwin
 * vp = vcm + vd/2, vn = vcm - vd/2 (vcm 0.46, 0.50, 0.54 V x vdd/1.2); vwh/vwl ladder stand-ins 0.52/0.48 x vdd/1.2 through 10 kohm
 * (ladder tap impedance); up held high so cm_up/cm_dn show the decisions; 10 fF loads.
+* cmwin_polarity_ok = 1 when, at every vd, cm_dn alone fires at vcm 0.54, cm_up alone at 0.46 and
+* neither at 0.50 (x vdd/1.2); fires: above 0.8 vdd, quiet: under 0.2 vdd; any other level is 0.
 vdd vdd 0 dc {vdd}
 iib vdd ibias dc 20u
 * output capacitance of the bias block's PMOS mirror and its wire
@@ -48,6 +50,9 @@ let e = 0
 let f = 0
 let g = 0
 let ok = 1
+let pol = 1
+let fhi = 0
+let flo = 0
 * sensed against true vcm (sensed minus the mean of the two sensed references, which
 * should equal vcm less the window's centre, 0.50 V x vdd/1.2)
 op
@@ -66,6 +71,27 @@ while k < 5
     let f = v(cm_dn)
     let g = v(cm_up)
     echo "vd $&a vcm $&b sense_err_mv $&c cm_hi $&d cm_lo $&e cm_dn $&f cm_up $&g"
+* polarity: above the window only cm_dn, below it only cm_up, inside it neither
+    let fhi = 0.8*v(vdd)
+    let flo = 0.2*v(vdd)
+    if j = 0
+      if f > flo or g < fhi
+        let pol = 0
+        echo "cmwin: vd $&a vcm $&b (below the window): cm_dn $&f cm_up $&g, want cm_up alone"
+      end
+    end
+    if j = 1
+      if f > flo or g > flo
+        let pol = 0
+        echo "cmwin: vd $&a vcm $&b (inside the window): cm_dn $&f cm_up $&g, want neither"
+      end
+    end
+    if j = 2
+      if f < fhi or g > flo
+        let pol = 0
+        echo "cmwin: vd $&a vcm $&b (above the window): cm_dn $&f cm_up $&g, want cm_dn alone"
+      end
+    end
     if abs(c) > serrmax
       let serrmax = abs(c)
     end
@@ -102,6 +128,7 @@ while k < 5
   let k = k + 1
 end
 echo "sense_err_max_mv = $&serrmax"
+echo "cmwin_polarity_ok = $&pol"
 if ok > 0
   echo "trip_err_max_mv = $&errmax"
 end

@@ -1,8 +1,9 @@
-filter bench: preset in both modes and the fallback hold, from the real bias ladder
+filter bench: preset in both modes and the fallback hold from the real bias ladder; C1 of each node
 * cells: filter bias
 * The filter's taps come from the bias cell as the level wires them (vps, vns, and thl_n as
 * vpf, the vd = 0.40 V level); the bias outputs go into NMOS diodes. preset and fallback
-* come from the logic through kit buffers. Start: vp and C1p at 1.0 V, vn and C1n at 0.
+* come from the logic through kit buffers. Start: vp and C1p at 1.0 V, vn and C1n at 0 (x2's C1
+* at its sources' levels).
 *   0.1 to 8 us   preset, differential: vp to vps (0.70 V), vn to vns (0.30 V)
 *   10 us         fallback on (vn to vss)
 *   12 to 20 us   preset again, now in fallback: vp to the 0.40 V level, vn's preset switch off
@@ -12,6 +13,10 @@ filter bench: preset in both modes and the fallback hold, from the real bias lad
 * fb_preset_vn_mv (vn at 20 us); fb_vns_drag_mv and fb_vicp_drag_mv (vns and the pump's
 * reference tap vicp at 19.9 us against 9.9 us: what preset in fallback pulls from the
 * ladder); fallback_hold_vn_mv (vn at 26 us with 96 uA into it); _abs_ figures are magnitudes.
+* C1 of each node, from a second, idle instance (x2) whose vp and vn sit at the lock point (0.70
+* and 0.30 V) on AC sources: the capacitance at 1 kHz (C1 + C2 + wires) less that at 1 GHz (C2
+* and wires; R's 4.5 kohm hides C1 there): c1p_pf, c1n_pf, and c1_err_max_pct, the larger
+* distance of the two from the design's 50 pF (the kit's MIM corners move it by 10 %).
 * Run: tools/devsim benches/filter.sp --corner tt|slow|fast --dir /tmp/NAME/filter_tt
 vdd vdd 0 dc {vdd}
 xbias ib1 ib2 ib3 ib4 ib5 ib6 ib7 vicp vwl vwh thh_p thh_n thl_p thl_n vps vns vdd 0 bias
@@ -33,7 +38,14 @@ x1 vp vn preset fallback vps vns thl_n vdd 0 filter
 * the loads on the pair: the level's wire estimates
 cwvp vp 0 20f
 cwvn vn 0 20f
-.ic v(vp)=1.0 v(vn)=0 v(x1.c1p)=1.0 v(x1.c1n)=0
+* C1 probe: x2 idle (preset and fallback low), its taps on sources at their levels
+vcp2 vp2 0 dc 0.70 ac 1
+vcn2 vn2 0 dc 0.30 ac 1
+vps2 vps2 0 dc 0.70
+vns2 vns2 0 dc 0.30
+vpf2 vpf2 0 dc 0.40
+x2 vp2 vn2 0 0 vps2 vns2 vpf2 vdd 0 filter
+.ic v(vp)=1.0 v(vn)=0 v(x1.c1p)=1.0 v(x1.c1n)=0 v(x2.c1p)=0.70 v(x2.c1n)=0.30
 .option method=trap
 .control
 set noaskquit
@@ -69,5 +81,22 @@ let x = (vicp199 - vicp99)*1e3
 echo "fb_vicp_drag_mv = $&x"
 let x = vn26*1e3
 echo "fallback_hold_vn_mv = $&x"
+* C1 probe: node capacitance -imag(i)/w at 1 kHz less that at 1 GHz
+ac dec 1 1k 1g
+let np = length(frequency) - 1
+let w = 2*pi*frequency
+let cp = -imag(i(vcp2))/w
+let cn = -imag(i(vcn2))/w
+let c1p = (cp[0] - cp[np])*1e12
+let c1n = (cn[0] - cn[np])*1e12
+echo "c1p_pf = $&c1p"
+echo "c1n_pf = $&c1n"
+let ep = abs(c1p/50 - 1)*100
+let en = abs(c1n/50 - 1)*100
+let x = ep
+if en > ep
+  let x = en
+end
+echo "c1_err_max_pct = $&x"
 .endc
 .end
