@@ -80,9 +80,10 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
      - NMOS follower on vp, PMOS on vn; references through an equal follower
        pair; vcm 0.50 +- 0.02 V.
      - cmwin bench at every corner (row cmwin_trip: trip points against the
-       ladder's window over vd 0.12 to 0.66 V) and the window's pull in the
-       pump_window bench (row pump_window_pull); crossings recorded in
-       doc/crossings.md: covered.
+       ladder's window over vd 0.12 to 0.66 V; row cmwin_polarity: cm_dn alone
+       fires above the window and cm_up alone below it, the window fault's
+       row) and the window's pull in the pump_window bench (row
+       pump_window_pull); crossings recorded in doc/crossings.md: covered.
    * - R7
      - Fallback: vn an open integrator, lim flags persist, wrong bank steps;
        switching back crushes the tail.
@@ -248,9 +249,10 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
        vn so both nodes carry about 1.6 pF; filter re-derived (R 4.5 kohm,
        C1 50 pF) for PM >= 60 deg with both lags.
      - vco bench prints the nodes' loads; benches/dev/ctlnet.py (.ac of the control
-       network on transistors, doc/filter.md); model rows loop_bandwidth and
-       phase_margin: covered (met at the lock points, unmet over the span:
-       V2).
+       network on transistors, doc/filter.md); filter bench row filter_c1 (C1
+       of each node within the MIM corners of 50 pF, the C1 fault's row);
+       model rows loop_bandwidth and phase_margin: covered (met at the lock
+       points, unmet over the span: V2).
    * - L8
      - Fallback starved the up sink (vn at vss left its cascode no V_DS): 290 to
        550 ps of static offset.

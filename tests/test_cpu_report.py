@@ -33,9 +33,10 @@ def tree(tmp_path):
     command_run(out / "spec/cmrr/tt_sample_2", "cpu_s = 61.5\n")
     command_run(out / "spec/cmrr/fast_sample_1", "cpu_s = 59\n")
     deck_run(out / "spec/pfd/tt", 42.0)
-    command_run(out / "faults/filter_c1/run/spec/model_lock/tt", "cpu_s = 80\n")
-    command_run(out / "faults/filter_c1/run/spec/model_lock/slow", "cpu_s = 81\n")
-    (out / "faults/filter_c1/run.log").write_text("signoff's own log\n")
+    command_run(out / "faults/logic_sticky_lol_search/run/spec/logic/tt", "cpu_s = 161\n")
+    (out / "faults/logic_sticky_lol_search/run.log").write_text("signoff's own log\n")
+    deck_run(out / "faults/cmwin_injection_swapped/run/spec/cmwin/tt", 2.0)
+    deck_run(out / "faults/cmwin_injection_swapped/run/spec/cmwin/slow", 3.0)
     return out
 
 
@@ -48,13 +49,18 @@ def test_sums_by_bench_corner_and_fault(tree, capsys):
     assert sum(benches["cmrr"]["clean"]["tt"]) == pytest.approx(121.5)
     assert benches["pfd"]["kind"] == "wall"
     assert benches["pfd"]["clean"]["tt"] == [pytest.approx(42.0)]
-    assert not benches["model_lock"]["clean"]
-    assert sum(benches["model_lock"]["faults"]["filter_c1"]) == pytest.approx(161.0)
+    assert not benches["logic"]["clean"]
+    assert sum(benches["logic"]["faults"]["logic_sticky_lol_search"]) == pytest.approx(161.0)
+    assert benches["cmwin"]["kind"] == "wall"
+    assert not benches["cmwin"]["clean"]
+    assert sorted(benches["cmwin"]["faults"]["cmwin_injection_swapped"]) == [pytest.approx(2.0), pytest.approx(3.0)]
     assert cpu_report.main([str(tree)]) == 0
     out = capsys.readouterr().out
-    assert "fault filter_c1: 161 s in 2 runs" in out
+    assert "fault logic_sticky_lol_search: 161 s in 1 runs" in out
+    assert "fault cmwin_injection_swapped: 5 s in 2 runs" in out
+    assert "fault reruns: cpu_s 161 s, wall 5 s" in out
     assert "cpu_s 632 s" in out          # 290.5 + 180.5 + 161 (fault reruns included)
-    assert "deck benches 42 s of wall time" in out
+    assert "deck benches 47 s of wall time" in out   # 42 + the fault's 2 + 3
 
 
 def test_command_bench_without_cpu_s_fails(tree, capsys):

@@ -180,7 +180,7 @@ about 44).
   prints cm_dn and cm_up at vcm 0.46, 0.50 and 0.54 V (x vdd/1.2) already: a row that reads
   which of them fires above and below the window would catch the swapped polarity at about
   1 % of the cost; it needs a figure in benches/cmwin.sp and a row of its own in
-  signoff/tias.toml, neither in this pass's files.
+  signoff/tias.toml, neither in this pass's files (made since: "Fault rows" below).
 - logic: 148 s, run twice (the logic fault reruns it whole); its cases are in benches/logic/.
 - flow: 457 s, of which the detailed router 367 s (5_2_route.log): 565 violations after its first
   pass, nearly all on Metal2 (wire: Metal2 22.6 mm, Metal3 20.1 mm, Metal4 0.6 mm, Metal5 0.01
@@ -544,3 +544,58 @@ cycles at tt instead of 45), the group runs' operating point found once instead 
 Estimated at CI's rate about 1130 s at tt and 1110 s at slow: the aim of about 800 s a corner is
 not reached; the closed run's 260 ns of the whole deck (over 850 s) and the model's block runs
 (100 to 116 s) remain.
+
+## Fault rows
+
+Design review K7 asks for each [[fault]] on the shortest bench that shows it. Two of the three
+circuit faults reran a command bench at every corner in the planted copy; each now aims at a row
+of a plain deck that shows the same fault (branch s8-faults, 2026-12-23 18:40 to 18:59 UTC,
+schematic, one run at a time on one core with other design runs on the machine, load 6 to 8):
+
+| fault | row before (bench) | row now (bench) | CI CPU of its reruns before (clean-clone CI run of 16:21 UTC) | after |
+|---|---|---|---|---|
+| cmwin_injection_swapped | pump_window_pull (pump_window: 7 cycles of the pump deck's transient a corner) | cmwin_polarity (cmwin deck: 18 operating points and five .dc sweeps of 401 points a corner, no transient) | 104 CPU-s | about 12 s of deck wall time (cpu_report's count; 8.5 CPU-s for signoff's whole command, three corners) |
+| filter_c1_one_plate | model_lock_pm (model_lock: the block runs and the coarse and band sweeps of the short characterisation) | filter_c1 (filter deck: its 26 us transient, one operating point and an .ac of 7 points a corner) | 395 CPU-s | about 12 s of deck wall time (8.5 CPU-s) |
+
+About 480 CPU-s (8 CPU-minutes) less in CI; the filter deck itself costs about 0.7 CPU-s more a
+corner for its .ac (`signoff sim ... filter --corner tt`, old and new deck alternating, 18:50
+to 18:51 UTC: 2.27 and 2.64 CPU-s old, 3.04 and 3.25 new; the cmwin deck 3.01 and 2.99 old,
+2.95 and 3.02 new). Side by side in the planted copies at tt (`signoff sim`, 18:54 to 18:59
+UTC): pump_window 41.0 cpu_s (window_pull_fc -7.154 fC, the row still misses) against the cmwin
+deck's 4.3 CPU-s; model_lock 237.4 cpu_s (pm_deg 37.12 deg, the row still misses) against the
+filter deck's 4.5 CPU-s. pump_window_pull and model_lock_pm stay rows; their benches still run
+once a corner.
+
+The rows:
+- cmwin_polarity (cmwin.cmwin_polarity_ok, at least 1): at vd 0.12, 0.19, 0.40, 0.61 and
+  0.66 V, with up held high, cm_dn alone fires at vcm 0.54 V (x vdd/1.2), cm_up alone at 0.46 V
+  and neither at 0.50 V; fires means above 0.8 vdd, quiet under 0.2 vdd, and a level between
+  makes the flag 0. The swapped patch edits cells/cmwin.spice, which the deck instantiates.
+- filter_c1 (filter.c1_err_max_pct, at most 11 %): C1 of vp and of vn, from an .ac of a second,
+  idle instance of the cell in the filter deck, its nodes at the lock point (0.70 and 0.30 V):
+  the capacitance at 1 kHz less that at 1 GHz, where R hides C1. Against 50 pF, with the 10 % of
+  the kit's MIM corners (cap_wcs and cap_bcs scale the plates' area capacitance by 1.1 and 0.9)
+  and a point for the plates' edges, the wire estimates and the temperature coefficient
+  (doc/filter.md, "C1's row").
+
+Each row's fault check, as signoff's faults check runs it (`signoff run signoff/tias.toml
+--only =spec --items=ROW -j 1`), in the worktree and in a copy with the patch applied by
+`patch -p1` (18:49 to 18:50 UTC):
+
+| row | clean: tt / slow / fast | planted: tt / slow / fast |
+|---|---|---|
+| cmwin_polarity | 1 / 1 / 1 (met) | 0 / 0 / 0 (missed at each corner: cm_up alone fires above the window, cm_dn alone below it, at every vd) |
+| filter_c1 | 0.039 / 9.980 / 10.038 % (met; c1p_pf 49.98 / 54.99 / 44.98, c1n_pf the same) | 85.70 / 84.26 / 87.12 % (missed; c1p_pf 7.15 / 7.87 / 6.44, c1n_pf as clean) |
+
+The decks' other figures, old and new deck at each corner (`signoff sim`, 18:50 UTC): the cmwin
+deck's the same to the last digit; the filter deck's rows' figures (fb_vns_drag_abs_mv,
+fb_preset_err_abs_mv) and every reading after 8 us the same, the readings at 8 us (no row) moved
+by the second instance's share of the transient's step control: preset_err_vp_mv -0.0248 ->
+-0.0251 and preset_err_vn_mv -0.0038 -> -0.0042 at tt, -0.1396 -> -0.1392 and -0.0232 -> -0.0234
+at slow, the same at fast. The cmwin deck on the extracted window (`signoff sim signoff/pump.toml
+cmwin`, after `make layout`, 18:53 to 18:54 UTC) prints cmwin_polarity_ok = 1 at every corner
+(no row in that configuration) and its trip figures as before (3.25, 4.24, 2.76 mV).
+
+Not run: `signoff run --only faults` (without the spec check in the same run, signoff's faults
+check reruns the spec check whole, every bench, for its clean side: CI's work) and the
+logic fault (unchanged).

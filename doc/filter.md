@@ -72,3 +72,27 @@ fallback (vn held at vss by its switch) preset ties vp to vpf, the bias ladder's
 vns is never tied to vss. The switches' gates are decoded from preset and fallback by two
 kit gates (nor2b, and2), hence the cell's vdd port. benches/filter.sp checks both modes
 from the real bias ladder (doc/failures/filter-fallback-preset.md).
+
+## C1's row
+
+Row filter_c1 (benches/filter.sp, figure c1_err_max_pct): a second instance of the cell in the
+deck, preset and fallback low, its vp and vn on AC sources at the lock point (0.70 and 0.30 V),
+gives each node's capacitance at 1 kHz (C1, C2 and the wire estimates; R's part is 1.4e-6 of a
+radian there) and at 1 GHz (C2 and the wires: behind 4.5 kohm C1 adds 0.03 fF); their difference
+is C1 (with its 10 fF wire estimate). The row holds both nodes within 11 % of the design's 50 pF:
+the kit's MIM corners scale the plates' area capacitance by 1.1 (cap_wcs, the slow corner) and 0.9
+(cap_bcs, fast); the plates' edge term (40 aF/um, 77 fF for seven plates, not scaled by the
+corner), the wire estimate and the temperature coefficient (3.6 ppm/K) move C1 by under 0.2 %.
+Schematic, `signoff sim signoff/tias.toml filter`, 2026-12-23 18:50 UTC:
+
+| corner | c1p_pf | c1n_pf | c1_err_max_pct |
+|---|---|---|---|
+| tt | 49.98 | 49.98 | 0.039 |
+| slow | 54.99 | 54.99 | 9.980 |
+| fast | 44.98 | 44.98 | 10.038 |
+
+It is the row of the circuit fault filter_c1_one_plate (six of vp's seven plates on a mistyped
+node): c1p_pf 7.15 / 7.87 / 6.44 pF, c1_err_max_pct 85.7 / 84.3 / 87.1 % at tt / slow / fast
+(the planted copy, 18:49 UTC; doc/ci.md, "Fault rows"). One plate of seven missing (43 pF at
+tt) is outside the row at tt and fast, not at slow (47.1 pF). The model's row model_lock_pm reads
+the same fault as a phase margin (pm_deg 37.1 deg at tt in the planted copy, 18:58 UTC).

@@ -554,7 +554,9 @@ within 0.21 MHz of that run's.
 The circuit fault (tests/faults/filter_c1_one_plate.patch: all but one of vp's C1 plates on
 a mistyped node) was run by hand at tt on a patched copy: model_lock.pm_deg 37.2 deg
 against 55 (the clean cells give 63.3 to 63.6 deg at the same lock points in the model
-bench at tt), so the row model_lock_pm catches it.
+bench at tt), so the row model_lock_pm catches it (37.12 deg in the planted copy at tt,
+2026-12-23 18:58 UTC). The fault's entry now aims at the filter deck's row filter_c1, which reads
+C1 itself for a few CPU-seconds (doc/ci.md, "Fault rows"); model_lock_pm stays a row.
 
 ## The comparators' trips
 

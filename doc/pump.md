@@ -255,6 +255,15 @@ The schematic gives 0.75 mV at tt (`tools/devsim benches/cmwin.sp`, 23 Dec 00:43
 is the lower one at vd 0.61 to 0.66 V; on the extraction 0.8 mV of the row's 5 mV is left at
 slow.
 
+Row cmwin_polarity (figure cmwin_polarity_ok, Tias configuration): with up held high, at each vd
+of the span cm_dn alone fires at vcm 0.54 V (x vdd/1.2), cm_up alone at 0.46 V and neither at
+0.50 V (fires: above 0.8 vdd; quiet: under 0.2 vdd). It is the row of the circuit fault
+cmwin_injection_swapped (the NOR gates of cm_dn and cm_up on each other's comparator), which
+turns it to 0 at tt, slow and fast (doc/ci.md, "Fault rows"); row pump_window_pull reads the
+same fault as the window's pull (-7.15 fC at tt in the planted copy, 2026-12-23 18:54 UTC). The
+extracted window prints cmwin_polarity_ok = 1 at every corner (`signoff sim signoff/pump.toml
+cmwin`, 18:53 to 18:54 UTC; no row in the pump configuration).
+
 ## Tuning limits (`benches/tunelim.sp`, bench `tunelim` of the pump configuration)
 
 Two comparators on vd through follower pairs, with hysteresis; the cell's comment says about 10 mV.
