@@ -307,11 +307,12 @@ gm_margin, the vco bench runs of 22 Dec (table above):
 | ctlbuf: pm_deg (ctlbuf_pm, at least 45) | 53.1 | 53.2 | 52.1 | 46.6 (fast) to 50.4 deg |
 | ctlbuf: loop_gain_db (lowest of the three vn) | 41.8 | 41.5 | 41.5 | |
 
-Runs: vco tt 19:03-19:08, slow 19:09-19:10, fast 19:10-19:12 UTC; ctlbuf (deck) fast 19:06, tt
-19:07, slow 19:08 UTC. Every vco and ctlbuf row is met at each corner; ctlbuf's phase margin
-rises by 3 to 6 deg on main's with the larger pair on ct, its bandwidth with it. The tank's Q
-falls by about a tenth: the short pair's output conductance is part of the tank's loss at the
-operating point.
+Runs: vco tt 20:20-20:23, slow 20:23-20:24, fast 20:24-20:25 UTC; ctlbuf (deck) tt, slow and
+fast 20:24-20:25 UTC (`--out build/signoff/int-BENCH-C`; the same figures as design runs of the
+same command at 19:03-19:12 UTC). Every vco and ctlbuf row is met at each corner; ctlbuf's phase
+margin rises by 3 to 6 deg on main's with the larger pair on ct, its bandwidth with it. The
+tank's Q falls by about a tenth: the short pair's output conductance is part of the tank's loss
+at the operating point.
 
 ## Rows not met, and the attempts
 

@@ -1,8 +1,8 @@
 # The loop bench's group run at fast waits on ngspice's transient op (core pair, ctlbuf and outbuf together)
 
 Seen: clean-clone CI run of 2026-12-23 15:16 UTC on an integration of three cell changes
-(the core's pair at 336 um / 0.13 um with ctlbuf's Ca 0.73 pF and Ra 3.4 kohm, branch
-s7-ctlbuf, and outbuf's ib_out of 10 uA constant-gm plus 14 uA V/R, branch s7-outbuf), loop
+(the core's pair at 336 um / 0.13 um with ctlbuf's Ca 0.73 pF and Ra 3.4 kohm, on a
+branch not kept, and outbuf's ib_out of 10 uA constant-gm plus 14 uA V/R, on another branch not kept), loop
 bench at fast (schematic): the group's op probe (an op alone, ngspice's transient op cut to
 1 ns) missed by gmin and source stepping, so the bench ran group0 with the 1 Tohm shunt
 (`note: group0: the operating point needs the shunt`); that run's op missed again by Newton,
@@ -11,7 +11,7 @@ after 47 CPU-minutes, when the CI run was stopped. Every other bench of that run
 ended met its rows (model at tt, slow and fast; loop at tt and slow).
 
 Each change alone had run the loop bench at fast to its end: the core and ctlbuf pair on
-branch s7-ctlbuf (12:35-13:12 UTC; its fallback op needed stopping by hand, since mended: the
+a branch not kept (12:35-13:12 UTC; its fallback op needed stopping by hand, since mended: the
 fallback ops cut the transient op short), outbuf's bias not at fast (tt only).
 
 **Which change moves the op.** The group0 deck at fast (band 3, vd from the band run as the
@@ -50,7 +50,11 @@ takes group0's operating point. Where all four are missed the bench fails with t
 found the op repeats the same op (same deck, same options). The band runs are as before.
 tests/test_loop_bench.py checks the order of the ways, the first guess and the failure.
 
-Runs with the final cells (branch s8-int): the loop bench at fast, `signoff sim
-signoff/tias.toml loop --corner fast -j 1` (2026-12-23 19:03 UTC on): group0 and group1 each
-missed the op as the deck is and with the shunt and took the first guess without the shunt
-(group0: the first point's op by 1 us of transient op; the probes together 45 CPU-s).
+Runs with the final cells (branch s8-int, schematic): the loop bench at fast, `signoff sim
+signoff/tias.toml loop --corner fast -j 1 --out build/signoff/int-loop-fast` (2026-12-23
+20:20-20:42 UTC), ran whole: group0 and group1 each missed the op as the deck is and with the
+shunt and took the first guess without the shunt; fallback's differential op missed once and
+took the bench's next try. Every loop row met: lock_phase 22.16 ps, lock_settled 1.09 ps,
+lock_count 0, lock_sign 1, model_agreement 2.58 %, loop_open_ferr 0.265 MHz, loop_settle_drift
+4.956 ps (at most 5: 45 cycles run, the drift 28.5, 17.9, 10.2 and 5.0 ps at the checks of 30 to
+45 cycles), power 23.48 mW (fallback 24.30 mW), cpu_total_s 1140.

@@ -53,7 +53,7 @@ pair's common source: the amplifier's output device went into triode and the off
 take 2.4 and 7.8 mA at tt (2 and 6.5 mA before).
 
 div bench (`signoff sim signoff/tias.toml div --corner C -j 1`, branch s8-int, 2026-12-23,
-schematic): swing_mv 389.7 at slow (19:09-19:16 UTC), 597.3 at fast (19:17-19:25), 512.0 at tt
-(19:25-19:31), outbuf_power_mw 9.38 / 13.53 / 11.12, div_ok 1 at each (main's cells: 329.5 to 440.5 mV in
-the clean-clone CI run of 16:21 UTC, least at slow); at the slow-cold crossing 363.4 mV
-(doc/crossings.md), against 242.7.
+schematic): swing_mv 512.0 at tt (20:25-20:29 UTC), 389.7 at slow (20:29-20:32), 597.3 at fast
+(20:32-20:36), outbuf_power_mw 11.12 / 9.38 / 13.53, div_ok 1 at each (main's cells: 329.5 to
+440.5 mV in the clean-clone CI run of 16:21 UTC, least at slow); at the crossings in
+doc/crossings.md (slow-cold 242.7 mV with the cells of 22 Dec).
