@@ -238,10 +238,10 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
      - Core current regulated by a replica at the tail's own V_DS against a V/R
        reference built in the cell.
      - vco bench rows osc_tail_var (<= 5 %), osc_core_ratio (<= 1.5), osc_core_max
-       at every corner: covered; crossings in doc/crossings.md (1.35 % at
-       slow-cold, 11.1 % at fast-hot low supply, 8.0 % with ss devices and bcs
-       passives; gm margin 1.91 at slow-cold: pending crossings-vco; three
-       attempts in doc/failures/vco-crossing-tail-var.md).
+       at every corner: covered; crossings in doc/crossings.md (with the pair
+       at 336 um / 0.13 um: 0.73 to 4.54 % over the four, most at slow-cold;
+       gm margin 2.59 to 3.11; runs of 2026-12-23 20:38-20:54 UTC; the
+       attempts before it in doc/failures/vco-crossing-tail-var.md).
    * - L7
      - Two varactor cells put 2 x 3 pF of C_f on vp; PM 46.5 to 49 deg.
      - misses phase_margin
@@ -272,22 +272,26 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
      - ctlbuf's output device was in triode at fast-hot; ct - vn -11 to -13 mV.
      - misses tracking at the crossing
      - Output NMOS 720/0.36 um, saturated at the vn floor with the largest core
-       current; Miller 0.43 pF with 600 ohm.
-     - ctlbuf bench rows at every corner and the crossings (tracking 0.3 to 3.8
-       mV): covered.
+       current; Miller 0.43 pF with 600 ohm, now 0.73 pF with 3.4 kohm for the
+       core's wider pair (K4).
+     - ctlbuf bench rows at every corner and the crossings (tracking 0.4 to 3.8
+       mV, runs of 2026-12-23 20:24-20:57 UTC): covered.
    * - L11
      - The output buffer's tails were in triode at slow; 0.2 V differential into
        the ADC.
      - degrades the output
-     - Tails with headroom (stage 2 at 6.5 mA).
-     - outbuf bench row outbuf_swing (>= 300 mV) at every corner: covered; 243 mV
-       at the slow-cold crossing (pending crossings-outbuf).
+     - Tails with headroom (stage 2 at 6.5 mA, now 7.8 mA at tt from ib_out of
+       10 uA constant-gm plus 14 uA V/R).
+     - div bench row outbuf_swing (>= 300 mV) at every corner (390 to 597 mV)
+       and the four crossings (363 to 516 mV; doc/crossings.md, runs of
+       2026-12-23 20:24-20:57 UTC; 243 mV at slow-cold before the V/R part):
+       covered.
    * - L12
      - Off bank switches conducted at fast-hot.
      - degrades tank Q and jitter
      - Off switches' nodes pulled to vdd from the inverted bit.
-     - vco bench prints tank_q at every corner (7.9 to 8.2) and at the crossings:
-       covered.
+     - vco bench prints tank_q at every corner (7.0 to 7.2 with the pair at
+       336 um / 0.13 um) and at the crossings: covered.
    * - L13
      - correction_ok could read 1 from C1's drift alone.
      - a pass by chance
@@ -337,7 +341,7 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
      - blocks the L6 rows
      - Core current regulated (replica at the tail's V_DS, amplifier).
      - vco bench rows osc_tail_var and osc_core_ratio; gm margin at slow-cold
-       recorded (1.94 against 2; pending crossings-vco): covered in part.
+       3.11 with the pair at 336 um / 0.13 um (1.94 before; K4): covered.
    * - V2
      - The loop was centred on 450 MHz/V against 532 to 777 measured.
      - misses loop_bandwidth
@@ -413,13 +417,14 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
        crossing had a target.
      - the oscillator may not start at a slow part
      - gm margin at least 2 at every corner.
-     - vco bench prints gm_margin at every corner. A core with its pair at
-       336 um / 0.13 um a side (gm margin 2.92 / 2.33 / 3.43, vco bench,
-       2026-12-23) was built and taken out again before the clean-clone CI
-       run's end: with it ctlbuf_pm read 44.8 deg at fast (at least 45) and the
-       loop bench's group operating point at fast needed the shunt
-       (doc/failures/vco-wide-pair.md); the own row vco.gm_margin >= 2 is not
-       in the configuration: open (signoff/pending, review-K4).
+     - The core's pair at 336 um / 0.13 um a side with no fixed MIM on the
+       tank, ctlbuf's Miller compensation at 0.73 pF and 3.4 kohm for its load
+       (doc/failures/vco-start-margin.md, vco-wide-pair.md). vco bench row
+       vco_gm_margin (gm_margin at least 2): 2.92 / 2.33 / 3.42 at tt / slow /
+       fast (`signoff sim` of the vco bench, 2026-12-23 20:20-20:25 UTC,
+       schematic); the crossings by hand 2.59 to 3.11, 3.11 at slow-cold
+       (doc/crossings.md); the loop bench at fast, tt and slow with these
+       cells in doc/failures/loop-group-shunt-hang.md: covered.
    * - K5
      - Benches that model what the product does not have: version 2's filter on
        the control nodes in the osc, cmrr and ctlbuf benches; thresholds fixed at

@@ -38,13 +38,23 @@ slow-cold against the 2 that the review asks (doc/vco.md lists the attempts). At
 the spread: doc/failures/vco-crossing-tail-var.md. The slow corner's own osc run holds the
 slow-cold tuning (ss, 1.14 V, wcs, -40 C is one of its three temperatures).
 
-The slow-cold case again on 2026-12-23, 19:19 to 19:23 UTC, with the cells of branch s8-int (the
+The four cases again on 2026-12-23, 20:38 to 20:54 UTC, with the cells of branch s8-int (the
 pair at 336 um / 0.13 um a side and no fixed MIM on the tank, doc/failures/vco-start-margin.md;
 ctlbuf's Miller compensation at 0.73 pF and 3.4 kohm; ib_out of 10 uA constant-gm plus 14 uA
-V/R), same bench, command and ARGS, schematic: core mA 2.749 / 2.630 / 2.694 at vn 0.15 / 0.30 /
-0.46 V, tail_var_pct 4.54, gm_margin 3.11, tank_q 7.09, vp / vn load 1.36 / 0.59 pF, cpu_s 74.4.
-The gm margin passes 2 at slow-cold (3.11 against 1.91 with the cells above). The other three
-crossings were not run with these cells.
+V/R), same bench, command, ARGS and header edits, schematic:
+
+| case | core mA at vn 0.15 / 0.30 / 0.46 | tail_var_pct | gm_margin | tank_q | vp / vn load pF |
+|---|---|---|---|---|---|
+| slow-cold | 2.749 / 2.630 / 2.694 | 4.54 | 3.11 | 7.09 | 1.36 / 0.59 |
+| fast-hot, low supply | 3.465 / 3.445 / 3.471 | 0.77 | 2.59 | 7.22 | 1.43 / 0.51 |
+| wcs passives, ff devices | 3.038 / 3.051 / 3.029 | 0.73 | 3.00 | 7.07 | 1.58 / 0.59 |
+| bcs passives, ss devices | 3.323 / 3.326 / 3.357 | 1.00 | 2.72 | 7.26 | 1.33 / 0.53 |
+
+With these cells the gm margin is at least 2.59 and the core current's spread over vn at most
+4.54 % (slow-cold, against 5) at the four crossings; the largest core current is 3.47 mA. The
+slow-cold case's margin, 3.11, is the one the review asks (1.91 with the cells above). The
+spread at fast-hot and with bcs passives falls from 11.1 and 8.0 % to 0.77 and 1.00 %: the
+pair's common source sits about 0.1 V lower, so the tail keeps its V_DS at vn 0.46 V.
 
 ## Control buffer, dividers, output buffer, reference buffer
 
@@ -92,20 +102,38 @@ at every frequency in the first three, and in the fourth as before only 7.3 GHz 
 crossings-div2); div15 power_mw 0.581 / 0.670 / 0.816 / 0.205 against 0.57 / 0.66 / 0.81 / 0.21
 above.
 
-The slow-cold case again on 2026-12-23, 19:25 to 19:31 UTC, with the cells of branch s8-int
+The four cases again on 2026-12-23, 20:39 to 20:57 UTC, with the cells of branch s8-int
 (outbuf's ib_out of 10 uA constant-gm plus 14 uA V/R: 18.4 uA at slow-cold against 12.8 uA of
 constant-gm alone, benches/dev/bias_vr.sp by hand at 19:06 UTC; the core's pair at 336 um /
-0.13 um and ctlbuf's compensation at 0.73 pF / 3.4 kohm), `python3 benches/div.py` under
-`tools/devsim --prepare DIR --corner slow --temp -40 --cells 'coil vco varactor bank ctlbuf bias
-div2 div15 outbuf adcload filter'`, schematic, no rshunt added: outbuf swing_mv **363.4** (row
-outbuf_swing, at least 300), tank_swing_mv there 768.7, tail_vds_mv 183.5, outbuf_power_mw 7.29;
-div tank_swing_min_mv 524.0, div_drive_mv 366.8, fb_ratio 30 from 5.5 to 6.9 GHz and 29.997 at
-7.3 GHz, div_ok 1, div2 / div15 power 1.18 / 0.60 mW; cpu_s 342.7. The other three crossings
-were not run with these cells.
+0.13 um and ctlbuf's compensation at 0.73 pF / 3.4 kohm), the same commands, schematic, no
+rshunt added; `python3 benches/div.py` under `tools/devsim --prepare DIR ARGS --cells 'coil vco
+varactor bank ctlbuf bias div2 div15 outbuf adcload filter'` (outbuf's swing from the div bench,
+which drives outbuf into adcload), `tools/devsim benches/ctlbuf.sp ARGS --dir DIR` (passives
+cases: the deck's header edited and run again):
+
+| bench, figure | slow-cold | fast-hot, 1.14 V | ff, wcs passives | ss, bcs passives |
+|---|---|---|---|---|
+| ctlbuf ct_err_max_mv (row <= 5) | 3.75 | 3.18 | 2.53 | 0.73 |
+| ctlbuf loop_gain_db | 40.9 | 47.3 | 42.3 | 40.9 |
+| ctlbuf ugbw_mhz (row >= 40) | 69.9 | 70.7 | 138.1 | 87.1 |
+| ctlbuf pm_deg (row >= 45) | 57.7 | 49.7 | 49.1 | 54.0 |
+| ctlbuf off_ct_mv (en low) | 5.3 | 12.0 | 5.0 | 13.2 |
+| outbuf swing_mv (row >= 300) | 363.4 | 513.5 | 516.1 | 479.7 |
+| outbuf tank_swing_mv there | 769 | 590 | 778 | 640 |
+| outbuf tail_vds_mv | 184 | 185 | 314 | 160 |
+| outbuf_power_mw | 7.29 | 13.47 | 11.33 | 11.32 |
+| div tank_swing_min_mv / drive_mv | 524 / 367 | 590 / 413 | 565 / 396 | 640 / 448 |
+| div fb_ratio 5.5 / 6.0 / 6.5 / 6.9 / 7.3 GHz | 30 to 6.9, 29.997 | 30 at each | 30 at each | **none / none / none** / 30.0009 / **none** |
+| div div_ok (row >= 1) | 1 | 1 | 1 | **0** |
+| div2 / div15 power_mw | 1.18 / 0.60 | 2.21 / 0.69 | 1.70 / 0.84 | 1.73 / 0.21 |
+
+outbuf's swing is at least 363 mV at the four crossings (242.7 mV at slow-cold with the cells of
+22 Dec). div2 with ss devices and bcs passives still stays balanced at most frequencies (now
+6.9 GHz divides and 7.3 GHz does not; crossings-div2).
 
 Misses (the cells of 22 Dec): outbuf at slow-cold, 243 mV against the 300 mV row: its tails mirror the
 constant-gm bias, which gives 2.6 times less at slow-cold than at fast-hot (outbuf's power
-5.3 against 13.9 mW); listed in signoff/pending (crossings-outbuf). div2 with ss devices and
+5.3 against 13.9 mW); mended by ib_out's V/R part (the runs of 23 Dec above). div2 with ss devices and
 bcs passives (125 C, 1.14 V): from 0.7 of that case's smallest tank swing its latches stay
 balanced from 5.5 to 6.9 GHz (no fb edge; 7.3 GHz divides): listed (crossings-div2). Mended on the way here
 (doc/failures): ctlbuf's tracking at fast-hot was 9.7 mV with the 30 um mirror (now 44 um,

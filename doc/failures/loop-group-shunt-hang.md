@@ -58,3 +58,10 @@ took the bench's next try. Every loop row met: lock_phase 22.16 ps, lock_settled
 lock_count 0, lock_sign 1, model_agreement 2.58 %, loop_open_ferr 0.265 MHz, loop_settle_drift
 4.956 ps (at most 5: 45 cycles run, the drift 28.5, 17.9, 10.2 and 5.0 ps at the checks of 30 to
 45 cycles), power 23.48 mW (fallback 24.30 mW), cpu_total_s 1140.
+
+The loop bench at tt, `signoff sim signoff/tias.toml loop --corner tt -j 1 --out
+build/signoff/int-loop-tt` (2026-12-23 20:44-21:04 UTC, schematic), ran whole: group0's and
+group1's ops found as the deck is. Every loop row met: lock_phase 19.89 ps, lock_settled 0.97 ps,
+lock_count 0, lock_sign 1, model_agreement 5.33 %, loop_open_ferr 0.188 MHz, loop_settle_drift
+1.525 ps, power 19.28 mW (17.78 in the clean-clone CI run of 16:21 UTC with main's cells: outbuf's
+tails take a fifth more), cpu_total_s 1057.

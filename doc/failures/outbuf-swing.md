@@ -16,7 +16,7 @@ stage 1's common-mode drop (half its swing) left stage 2's tail 0.15 V at 1.14 V
 diode two fingers), input common mode 0.79 x vdd. benches/outbuf.py (real tank where its
 swing is smallest, into adcload, schematic): 434 mV tt, 351 mV slow, 436 mV fast; tails
 at 0.18 V or more. Cost: about 9.4 to 10.6 mW at the corners (was 5.3 mW at tt).
-Still open: the tails follow the constant-gm bias (5.3 mW at the slow-cold crossing, 243 mV
+Open until 23 Dec (below): the tails followed the constant-gm bias (5.3 mW at the slow-cold crossing, 243 mV
 there; 13.9 mW at fast-hot), see doc/crossings.md.
 
 ## At the slow-cold crossing: 243 mV
@@ -56,4 +56,6 @@ div bench (`signoff sim signoff/tias.toml div --corner C -j 1`, branch s8-int, 2
 schematic): swing_mv 512.0 at tt (20:25-20:29 UTC), 389.7 at slow (20:29-20:32), 597.3 at fast
 (20:32-20:36), outbuf_power_mw 11.12 / 9.38 / 13.53, div_ok 1 at each (main's cells: 329.5 to
 440.5 mV in the clean-clone CI run of 16:21 UTC, least at slow); at the crossings in
-doc/crossings.md (slow-cold 242.7 mV with the cells of 22 Dec).
+doc/crossings.md (20:39-20:57 UTC) 363.4 mV at slow-cold (242.7 with the cells of 22 Dec), 513.5 at
+fast-hot with 1.14 V, 516.1 with ff devices and wcs passives, 479.7 with ss devices and bcs passives;
+outbuf's power 7.29 to 13.47 mW there.
