@@ -65,3 +65,10 @@ group1's ops found as the deck is. Every loop row met: lock_phase 19.89 ps, lock
 lock_count 0, lock_sign 1, model_agreement 5.33 %, loop_open_ferr 0.188 MHz, loop_settle_drift
 1.525 ps, power 19.28 mW (17.78 in the clean-clone CI run of 16:21 UTC with main's cells: outbuf's
 tails take a fifth more), cpu_total_s 1057.
+
+The loop bench at slow, `signoff sim signoff/tias.toml loop --corner slow -j 1 --out
+build/signoff/int-loop-slow` (2026-12-23 21:04-21:20 UTC, schematic), ran whole: the groups' ops
+found as the deck is. Every loop row met: lock_phase 18.58 ps, lock_settled 1.32 ps, lock_count 0,
+lock_sign 1, model_agreement 12.14 %, loop_open_ferr -0.015 MHz, loop_settle_drift 4.459 ps,
+power 16.42 mW, cpu_total_s 874. So the loop bench ran to its end at fast, tt and slow with the
+integrated cells; the clean-clone CI run on them has not been made.

@@ -1,4 +1,4 @@
-# The core's wider pair for start-up margin, taken out again
+# The core's wider pair for start-up margin, taken out again and put back
 
 Built 2026-12-23 (design runs, schematic): the cross-coupled pair at 336 um / 0.13 um a side in
 the place of the 84 fF fixed MIM a side (gm/Id 12 to 14 at the same current, in place of 7.2
@@ -18,3 +18,10 @@ Seen in the clean-clone CI run of 2026-12-23 09:13 UTC with it:
 Taken out of cells/ (its commits are on branch s6-core): the buffer's phase margin needs its
 compensation redone for the new load (Ra or Ca, with ctlbuf_ugbw >= 40 MHz and the second review's
 S2 in view) before the pair goes back, and the loop bench then rerun at every corner.
+
+Back in cells/ on 23 Dec with ctlbuf's compensation redone (Ca 0.73 pF, Ra 3.4 kohm: its zero
+near the loop's unity gain) and the loop bench's group op probed in four ways
+(loop-group-shunt-hang.md). `signoff sim` runs of 2026-12-23, schematic: ctlbuf_pm 53.1 / 53.2 /
+52.1 deg and ctlbuf_ugbw 118.0 / 84.4 / 145.8 MHz (tt / slow / fast, 20:24-20:25 UTC);
+vco_gm_margin 2.92 / 2.33 / 3.42 (20:20-20:25 UTC); the loop bench ran whole at fast (20:20-20:42
+UTC), tt (20:44-21:04) and slow (21:04-21:20), every loop row met.
