@@ -314,6 +314,12 @@ margin rises by 3 to 6 deg on main's with the larger pair on ct, its bandwidth w
 tank's Q falls by about a tenth: the short pair's output conductance is part of the tank's loss
 at the operating point.
 
+At the four crossings (doc/crossings.md, the vco bench by hand, 2026-12-23 20:38-20:54 UTC,
+schematic) gm_margin is 3.11 at slow-cold, 2.59 at fast-hot with 1.14 V, 3.00 with ff devices
+and wcs passives, 2.72 with ss devices and bcs passives; tail_var_pct 0.73 to 4.54. The loop
+bench with these cells ran whole at fast, tt and slow, every loop row met
+(doc/failures/loop-group-shunt-hang.md).
+
 ## Rows not met, and the attempts
 
 Every attempt below is a design run (tools/devsim or the same bench with its cells edited
