@@ -320,6 +320,20 @@ and wcs passives, 2.72 with ss devices and bcs passives; tail_var_pct 0.73 to 4.
 bench with these cells ran whole at fast, tt and slow, every loop row met
 (doc/failures/loop-group-shunt-hang.md).
 
+The other benches that hold these cells, the same command (`--out build/signoff/int-BENCH-C`),
+schematic, 2026-12-23: filter at tt, slow and fast (20:57 UTC), filter_fb_vns, filter_fb_preset
+and filter_c1 met; pump at tt, slow and fast (20:57-21:13 UTC), ref_spur -53.97 / -53.11 / -54.54
+dBc, static_phase_stretch 2.96 / 6.96 / 1.30 ps, pump_dummy_tracking at most 2.94 mV,
+pump_fallback_phase at most 49.4 ps, pump_vn_ceiling at most 0.3958, each met; pump_window
+pull 7.21 / 8.30 / 6.75 fC (20:36-20:38 UTC); cmrr, 10 samples a corner (21:13-21:49 UTC):
+cmrr least 42.82 / 44.81 / 46.78 dB (row at least 40, met; against 43.27 dB least at tt in the
+clean-clone CI run of 16:21 UTC), cmrr_stretch missed as before, the ratio at 1 MHz 38.8 to 40.2
+/ 38.2 to 39.1 / 41.6 to 42.9 dB; model at fast (21:20-21:47 UTC): osc_range_low 5.519 GHz,
+osc_range_high 6.407 GHz (6.47 before), band_overlap 1.32, osc_span_steps 1.88, osc_settle 0.050
+MHz, the ramp and fallback rows met; the rows pending before stay unmet (osc_gain_min 0.321,
+osc_kvco_spread 4.09, loop_gain_spread 5.45, loop_bandwidth 1.12 MHz, phase_margin 36.9 deg,
+ramp_steps 0).
+
 ## Rows not met, and the attempts
 
 Every attempt below is a design run (tools/devsim or the same bench with its cells edited
