@@ -50,8 +50,8 @@ falls (the tank's f0 rises): 2.338 at slow with 336 um against 2.324 with 360 um
 MIM a side removed: gate area 43.7 against 49.9 um^2, the bands where they were (above). The pair's
 common source sits lower, |V_GS| about 0.51 V against 0.61 V, so the tail gains about 0.1 V of
 V_DS at vn 0.46 V.
-gm_margin 2.92 / 2.33 / 3.43 (tt / slow / fast) and 2.59 to 3.12 at the four crossings; the
-crossings' core-current spread over vn is 0.21 to 3.6 % (it was 11.1 % at fast-hot, 8.0 % with
+gm_margin 2.92 / 2.33 / 3.42 (tt / slow / fast, `signoff sim` of the vco bench, 2026-12-23 20:20-20:25 UTC) and 2.59 to 3.11 at the four crossings (20:38-20:54 UTC); the
+crossings' core-current spread over vn is 0.73 to 4.54 % (it was 11.1 % at fast-hot, 8.0 % with
 bcs passives and ss devices, doc/failures/vco-crossing-tail-var.md). The tank swings more while
 oscillating (band 0, fast, -40 C: 0.85 against 0.79 V) and each band's tuning gain is about a
 tenth lower (band 3 at tt, vd 0.32 to 0.48 V: 640 against 718 MHz/V). The model bench at
