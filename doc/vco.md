@@ -333,6 +333,15 @@ osc_range_high 6.407 GHz (6.47 before), band_overlap 1.32, osc_span_steps 1.88, 
 MHz, the ramp and fallback rows met; the rows pending before stay unmet (osc_gain_min 0.321,
 osc_kvco_spread 4.09, loop_gain_spread 5.45, loop_bandwidth 1.12 MHz, phase_margin 36.9 deg,
 ramp_steps 0).
+Model at tt (21:47-22:18 UTC): osc_range_low 5.475 GHz, osc_range_high 6.516 GHz,
+band_overlap 1.09, osc_span_steps 1.91, osc_settle 0.386 MHz, jitter 332 fs (an estimate), the
+ramp's relock and no-search rows and fallback_lock met; osc_gain_min 0.317, osc_kvco_spread
+3.20, loop_gain_spread 4.32, loop_bandwidth 1.20 MHz, phase_margin 44.7 deg unmet as before.
+**ramp_steps reads 0 at tt** (met at tt with the cells before: every lock-point start stepped):
+the six lock-point starts make no step, vd moving only 0.11 to 0.15 V over the ramp (0.313 to
+0.472 V against thresholds 0.189 / 0.610 V); the two threshold starts step. The tank's drift
+over temperature is smaller without the fixed MIM; not yet worked on (the row's pending line
+names slow and fast only).
 
 ## Rows not met, and the attempts
 
