@@ -342,6 +342,11 @@ the six lock-point starts make no step, vd moving only 0.11 to 0.15 V over the r
 0.472 V against thresholds 0.189 / 0.610 V); the two threshold starts step. The tank's drift
 over temperature is smaller without the fixed MIM; not yet worked on (the row's pending line
 names slow and fast only).
+Model at slow (21:54-22:20 UTC): osc_range_low 5.415 GHz, osc_range_high 6.579 GHz,
+band_overlap 0.75 (0.84 before), osc_span_steps 1.80, osc_settle 0.904 MHz (at most 1; 0.10 to
+0.58 MHz in the clean-clone CI run of 16:21 UTC), the ramp's relock and no-search rows and
+fallback_lock met; osc_gain_min 0.045, osc_kvco_spread 2.80, loop_gain_spread 6.22,
+loop_bandwidth 0.95 MHz, phase_margin 44.3 deg and ramp_steps 0 unmet as before.
 
 ## Rows not met, and the attempts
 
