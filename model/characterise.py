@@ -981,9 +981,41 @@ def measure_loop_inputs(header, netlist, workdir, band, jobs=1):
             "levels": levels, "runs": {"cpu_s": cpu}}
 
 
+PICK_VD = 0.40                      # the lock band pick's point
+PICK_BANDS = (2, 4)                 # its first two runs; the other bands' frequencies lie on their line
+PICK_GUARD = 20e6                   # a target nearer than this to the midpoint of its two nearest
+                                    # guesses is decided on runs of both bands
+
+
+def pick_lock_bands(f_at, refs=(196e6, 200e6, 204e6)):
+    """The bands that N f_ref lands in at vd PICK_VD (the band whose frequency there is nearest,
+    as a run of every band would find), from runs of fewer bands: f_at(bands) -> {band: Hz} runs
+    them. PICK_BANDS first; every other band's frequency is guessed on the line through them
+    (one band code a step); a target within PICK_GUARD of the midpoint of its two nearest bands'
+    frequencies (guessed or run) has both run and is decided on the runs. Returns (sorted bands,
+    {band: Hz} of the bands run)."""
+    got = dict(f_at(list(PICK_BANDS)))
+    lo, hi = PICK_BANDS
+    step = (got[lo] - got[hi]) / (hi - lo)
+    if step <= 0:
+        raise BenchError(f"band {hi} is not below band {lo} at vd {PICK_VD} V: {got}")
+    bands = []
+    for f_ref in refs:
+        target = N_DIV * f_ref
+        while True:
+            f = {b: got.get(b, got[lo] - (b - lo) * step) for b in range(8)}
+            near = sorted(range(8), key=lambda b: abs(f[b] - target))[:2]
+            if abs(target - (f[near[0]] + f[near[1]]) / 2) >= PICK_GUARD or all(b in got for b in near):
+                break
+            got.update(f_at([b for b in near if b not in got]))
+        bands.append(near[0])
+    return sorted(set(bands)), got
+
+
 def measure_lock_inputs(header, netlist, workdir, jobs=1):
-    """The lock points' loop at the corner's temperature, for the short bench: every band at
-    vd 0.40 V, the bands that 196, 200 and 204 MHz land in swept over VD_GRID_SHORT, the pump's
+    """The lock points' loop at the corner's temperature, for the short bench: the bands that
+    196, 200 and 204 MHz land in (pick_lock_bands: bands 2 and 4 at vd 0.40 V, more only near a
+    band's edge), swept over VD_GRID_SHORT, the pump's
     currents and the ladder (m_dc), the control network (m_ac). No PFD, comparator,
     fallback or common-mode run: the linear loop needs none of them."""
     workdir = pathlib.Path(workdir)
@@ -993,11 +1025,13 @@ def measure_lock_inputs(header, netlist, workdir, jobs=1):
     if not (math.isfinite(vdd) and math.isfinite(temp)):
         raise BenchError("SIGNOFF_VDD and SIGNOFF_TEMP must be set")
     cpu = {}
+
+    def at_40(bands):
+        runs = {b: pool.submit(osc.sweep, header, netlist, workdir / "coarse", b, [PICK_VD], temp) for b in bands}
+        return {b: fu.result()[0][1] for b, fu in runs.items()}
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         f_dc = pool.submit(measure_dc, header, netlist, workdir, vdd)
-        coarse = {b: pool.submit(osc.sweep, header, netlist, workdir / "coarse", b, [0.40], temp) for b in range(8)}
-        f40 = {b: fu.result()[0][1] for b, fu in coarse.items()}
-        bands = sorted({min(f40, key=lambda b: abs(f40[b] - N_DIV * f_ref)) for f_ref in (196e6, 200e6, 204e6)})
+        bands, f40 = pick_lock_bands(at_40)
         f_ac = pool.submit(measure_network, header, netlist, workdir, vdd, bands[len(bands) // 2])
         sweeps = {b: pool.submit(osc.sweep, header, netlist, workdir, b, VD_GRID_SHORT, temp) for b in bands}
         rows = {b: [r[1] for r in fu.result()] for b, fu in sweeps.items()}
@@ -1012,7 +1046,7 @@ def measure_lock_inputs(header, netlist, workdir, jobs=1):
     return {"about": "Tias lock-point loop inputs, measured by model.characterise.measure_lock_inputs",
             "corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd, "temp_c": temp, "n_div": N_DIV,
             "tuning": tuning, "cm_gain_hz_per_v": 0.0, "pump": pump, "network": net, "levels": levels,
-            "runs": {"cpu_s": cpu, "bands": bands}}
+            "runs": {"cpu_s": cpu, "bands": bands, "f_pick_hz": {str(b): f for b, f in sorted(f40.items())}}}
 
 
 def main():

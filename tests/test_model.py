@@ -545,3 +545,45 @@ def test_comp_trips_and_ladder_from_the_run(monkeypatch, tmp_path):
     monkeypatch.setattr(characterise, "run", lambda w, name, text: (log.replace("LAD vns", "LAD vnx"), 1.5))
     with pytest.raises(characterise.BenchError):
         characterise.measure_comp("h", net, tmp_path, 1.2, 125.0)
+
+
+def _pick(freqs):
+    """pick_lock_bands on known frequencies at vd 0.40 V; (bands, the runs it asked for)."""
+    calls = []
+
+    def f_at(bands):
+        calls.append(sorted(bands))
+        return {b: freqs[b] for b in bands}
+    bands, got = characterise.pick_lock_bands(f_at)
+    assert got == {b: freqs[b] for b in got}
+    return bands, calls
+
+
+def _nearest(freqs):
+    return sorted({min(range(8), key=lambda b: abs(freqs[b] - 30 * r)) for r in (196e6, 200e6, 204e6)})
+
+
+def test_lock_band_pick_from_two_runs():
+    """The model_lock band pick: the bands a run of all eight would pick, from bands 2 and 4
+    where every target lies clear of a band's edge (the tt model_lock run of 18:38 UTC)."""
+    tt = [6.402632e9, 6.274838e9, 6.148263e9, 6.028778e9, 5.904823e9, 5.790318e9, 5.674452e9, 5.566885e9]
+    bands, calls = _pick(tt)
+    assert bands == _nearest(tt) == [2, 3, 4]
+    assert calls == [[2, 4]]
+
+
+def test_lock_band_pick_runs_both_bands_near_an_edge():
+    """5.88 GHz 18 MHz from the midpoint of bands 3 and 4 (the slow run of 18:45 UTC): band 3
+    is run, not guessed. Band 3 54 MHz above its guess, 6.0 GHz 2 MHz from the guessed edge
+    between bands 2 and 3: band 3 is run, and the bands are those that runs of all eight pick."""
+    slow = [6.368486e9, 6.220941e9, 6.073157e9, 5.934297e9, 5.789406e9, 5.660501e9, 5.533346e9, 5.418970e9]
+    bands, calls = _pick(slow)
+    assert bands == _nearest(slow) == [2, 3]
+    assert calls == [[2, 4], [3]]
+    bent = list(slow)
+    bent[3] = 5.985e9                  # the line through bands 2 and 4 guesses 5.931 GHz
+    bands, calls = _pick(bent)
+    assert bands == _nearest(bent) == [2, 3, 4]
+    assert calls == [[2, 4], [3]]
+    with pytest.raises(characterise.BenchError):
+        _pick([6.0e9] * 8)
