@@ -7,12 +7,15 @@ noise (schematic, ngspice .noise and transient), never a noise transient.
 measure(header, netlist, workdir, params, jobs=1) -> sources
   Runs, through $SIGNOFF_HEADER / $SIGNOFF_NETLIST, the instances read from the Tias level
   (levels/tias_analog.spice) at the time of the run:
-  1. isf: the oscillator group with its real loads (bias, vco, coil, varactors, bank,
-     ctlbuf, filter, div2 + div15 with the PFD's fb input, outbuf + adcload), the control
-     pair from bench sources through 100 kohm into the filter, at the lock point of N f_ref
-     from the parameters' tuning (or the centre of tuning, band BAND, vd 0.40 V), vcm 0.50 V.
-     Two transients (trap, 200 steps a cycle): a reference run and a run with N_KICKS
-     differential charge kicks of Q_KICK at quasi-uniformly spread phases, one every
+  1. isf: the oscillator group with the tank's real loads (vco, coil, varactors, bank,
+     ctlbuf, filter, div2, outbuf + adcload) and, as in the tuning sweep (benches/osc.py),
+     the bias cell's outputs and ladder taps as DC sources of its own values at the
+     temperature (an operating point of the group with the cell) and div15 as its input
+     capacitance (ISF_STANDINS; False puts the cell and div15 with the PFD's fb input back),
+     the control pair from bench sources through 100 kohm into the filter, at the lock point
+     of N f_ref from the parameters' tuning (or the centre of tuning, band BAND, vd 0.40 V),
+     vcm 0.50 V. Two transients (trap, 200 steps a cycle): a reference run and a run with
+     N_KICKS differential charge kicks of Q_KICK at quasi-uniformly spread phases, one every
      KICK_CYCLES + 0.618 cycles after T_SETTLE. Each kick's
      phase step is the change, over the kick, of the difference of zero-crossing times
      between the two runs; h(phi) = dphi/dq (rad/C), fitted by a Fourier series of
@@ -80,12 +83,16 @@ F_GUESS = 6.0e9             # only for the kick schedule and the step; f0 is mea
 STEPS = 200                 # trap steps a cycle (jitter runs)
 T_SETTLE = 6e-9             # before the first kick
 N_KICKS = 20
-KICK_CYCLES = 6             # cycles between kicks; the rest of the settling is extrapolated
+KICK_CYCLES = 5             # cycles between kicks; the rest of the settling is extrapolated
 Q_KICK = 5e-15              # charge a kick (about 1 % of q_max)
 KICK_W = 1.5e-12            # kick flat top; 0.5 ps edges
 ISF_ORDER = 4
 N_BIAS = 8                  # bias points through the cycle for the tank's .noise (4 run, 4 mirrored)
 R_SRC = "100k"              # control pair bench sources' resistance (transients)
+ISF_STANDINS = True         # the ISF runs with the tuning sweep's stand-ins for the bias cell and div15
+ISF_STANDIN = ("xbias", "xd15", "cwfb")
+ISF_BIAS_OUT = ("ib_vco", "ib_ctl", "ib_div2", "ib_out")
+ISF_LADDER = ("vps", "vns", "thl_n")
 R_HOLD = "10meg"            # control pair DC hold for .noise (noiseless)
 T_ON = 0.5e-9               # in-lock up/dn overlap (PFD bench, Tias architecture section 6)
 F_REF = 200e6
@@ -355,10 +362,21 @@ def _head(title, header, netlist):
             f'.include "{netlist}"', "vdd vdd 0 dc {vdd}", "vvss vss 0 dc 0"]
 
 
-def isf_deck(header, netlist, inst, kicks, tstop, vd=VD, band=BAND, prefix="isf", extra_vd=()):
-    """The oscillator group's transient; kicks: [(t_start, charge)] differential kicks."""
-    lines = _head("isf transient", header, netlist) + _group_lines(inst, netlist)
-    lines += ["xld out_p out_n vss adcload", "* the PFD's fb input: a kit inverter", "xfbl fbl fb vdd vss sg13g2_inv_1"]
+def isf_deck(header, netlist, inst, kicks, tstop, vd=VD, band=BAND, prefix="isf", extra_vd=(), bias=None):
+    """The oscillator group's transient; kicks: [(t_start, charge)] differential kicks. bias: None,
+    the bias cell and div15 as the level has them; or {node: A or V} (benches/osc.py's
+    bias_currents), the bias cell's outputs into the group as DC sources of those currents, its
+    ladder taps as DC sources, and div15 as its input capacitance, as the tuning sweep has them."""
+    group = _group_lines(inst, netlist)
+    if bias is None:
+        lines = _head("isf transient", header, netlist) + group
+        lines += ["xld out_p out_n vss adcload", "* the PFD's fb input: a kit inverter", "xfbl fbl fb vdd vss sg13g2_inv_1"]
+    else:
+        lines = _head("isf transient", header, netlist) + [ln for ln in group if ln.split()[0].lower() not in ISF_STANDIN]
+        lines += ["xld out_p out_n vss adcload"]
+        lines += [f"ib_{node} vdd {node} dc {bias[node]:.6e}" for node in ISF_BIAS_OUT]
+        lines += [f"vlad_{node} {node} 0 dc {bias[node]:.5f}" for node in ISF_LADDER]
+        lines += ["* div15: its input capacitance, 10 fF a side", "cd15p d2p vss 10f", "cd15n d2n vss 10f"]
     lines += _inputs(band)
     lines += [f"vsp vp_s 0 dc {VCM + vd / 2:.4f}", f"rsp vp_s vp {R_SRC}",
               f"vsn vn_s 0 dc {VCM - vd / 2:.4f}", f"rsn vn_s vn {R_SRC}",
@@ -652,6 +670,16 @@ def lock_band_vd(params, f_target):
     return int(band), float(vd)
 
 
+def isf_bias(header, netlist, workdir, temp):
+    """The bias cell's output currents and ladder taps at temp (benches/osc.py's bias_currents:
+    an operating point of the oscillator group with the cell), for the ISF runs' stand-ins."""
+    from model import characterise as ch          # imported late: it imports benches/osc.py
+    try:
+        return ch.osc.bias_currents(header, netlist, workdir, temp)
+    except ch.osc.BenchError as e:
+        raise NoiseError(f"the bias cell's currents for the ISF runs: {e}") from None
+
+
 def lock_kvco(params, band, vd):
     """|df/dvd| (Hz/V) of the parameters' tuning at (band, vd), the gain model.linear uses; None
     when the parameters hold no tuning."""
@@ -689,9 +717,10 @@ def measure(header, netlist, workdir, params=None, jobs=1):
     kvco = lock_kvco(params, band, vd)
     kicks = kick_schedule()
     tstop = kicks[-1][0] + (KICK_CYCLES + 1) / F_GUESS
+    bias = isf_bias(header, netlist, work, float(params.get("temp_c", 27.0))) if ISF_STANDINS else None
     decks = {"isf_ref": isf_deck(header, netlist, inst, [], tstop, vd=vd, band=band, prefix="isf_ref",
-                                 extra_vd=() if kvco else (vd - 0.04, vd + 0.04)),
-             "isf_kick": isf_deck(header, netlist, inst, kicks, tstop, vd=vd, band=band, prefix="isf_kick")}
+                                 extra_vd=() if kvco else (vd - 0.04, vd + 0.04), bias=bias),
+             "isf_kick": isf_deck(header, netlist, inst, kicks, tstop, vd=vd, band=band, prefix="isf_kick", bias=bias)}
     for n in ("isf_ref.txt", "isf_kick.txt", "isf_ref_kv0.txt", "isf_ref_kv1.txt"):
         (work / n).unlink(missing_ok=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(int(jobs), 2))) as pool:

@@ -599,3 +599,117 @@ cmwin`, after `make layout`, 18:53 to 18:54 UTC) prints cmwin_polarity_ok = 1 at
 Not run: `signoff run --only faults` (without the spec check in the same run, signoff's faults
 check reruns the spec check whole, every bench, for its clean side: CI's work) and the
 logic fault (unchanged).
+
+## Fifth pass: the model bench (2026-12-23, 20:22 to 22:30 UTC)
+
+Runs on the branch s8-mcost, schematic, while other design runs kept the machine busy (load
+average 3 to 7 of 8), at most two runs of this pass at a time. CPU figures are user + sys of
+each ngspice child; where two forms were compared they ran side by side at the same moment, and
+the time points and Newton iterations (ngspice's `rusage`), which do not depend on the load, are
+given beside them.
+
+### KLU and the tolerances in the tuning sweep's deck
+
+benches/dev/osc_solver.py runs benches/osc.py's sweep_full (the model bench's deck, band 3, the
+ten-point grid 0.12 to 0.66 V, 178 ns at 6 ps, trap) with the options line as it is
+(`method=trap rshunt=1e10`) and with `klu` added, the two side by side on two cores, on
+`tools/devsim --prepare` files of each corner (20:22 to 20:39 UTC; the table from
+benches/dev/osc_solver_cmp.py):
+
+| corner | temp (C) | CPU-s, sparse -> KLU | Newton iterations | time points | largest change of a reading (MHz) | transient's operating point, largest change (V) |
+|---|---|---|---|---|---|---|
+| tt | -40 | 43.87 -> 43.89 | 104,425 -> 104,420 | 29,970 both | 0.0058 | 4.2e-8 |
+| tt | 27 | 40.45 -> 41.98 | 101,128 -> 101,125 | 29,970 both | 0.0016 | 3.4e-8 |
+| tt | 125 | 45.07 -> 44.96 | 95,819 -> 95,853 | 29,970 both | 0.0037 | 1.5e-7 |
+| slow | -40 | 48.03 -> 46.46 | 104,871 -> 104,878 | 29,970 both | 0.0036 | 5e-9 |
+| slow | 27 | 43.66 -> 43.54 | 101,908 -> 101,905 | 29,970 both | 0.0022 | 1e-9 |
+| slow | 125 | 37.83 -> 37.85 | 96,584 -> 96,572 | 29,970 both | 0.0010 | 3e-14 |
+| fast | -40 | 40.59 -> 40.53 | 102,159 -> 102,153 | 29,970 both | 0.0003 | 1.5e-7 |
+| fast | 27 | 43.42 -> 42.78 | 98,808 -> 98,808 | 29,970 both | 0.0160 | 1.5e-7 |
+| fast | 125 | 45.26 -> 47.07 | 95,020 -> 95,072 | 29,970 both | 0.0116 | 4.6e-7 |
+| sum | | 388.2 -> 389.1 | | | | |
+
+Every frequency agrees within 0.016 MHz and the operating point (the tank's difference and the
+centre tap at t = 0) within 0.5 uV, but KLU saves nothing: the same time points and iterations,
+and the CPU within the scatter of the load (the same iterations cost the same with either
+solver, so the matrix solve is not where a step's time goes). Dropped: the deck's options line
+is unchanged.
+
+The tolerances: no deck of the model bench sets `reltol` or `chgtol` (ngspice's defaults,
+1e-3 and 1e-14, everywhere), so there is nothing set to take back to the defaults. Looser
+ones, tt, band 3, 27 C, beside the runs above: `reltol=2e-3` 43.82 CPU-s, 97,384 iterations
+(-3.7 %), readings moved by up to 0.21 MHz; `reltol=5e-3` 39.89 CPU-s, 94,404 iterations
+(-6.6 %), readings moved by up to 0.82 MHz. Both move the readings past 0.05 MHz for a few
+percent: not taken. The time points stay 29,970 in every form: the run sits at its largest
+step (6 ps) throughout, so neither the solver nor the tolerances change how many steps it takes.
+
+### model_lock: the band pick from two bands
+
+The lock bench (benches/model.py --lock, model.characterise.measure_lock_inputs) ran all eight
+bands at vd 0.40 V (20 ns each, 3,360 time points) only to find the bands that 196, 200 and 204
+MHz land in. It now runs bands 2 and 4 (pick_lock_bands): every other band's frequency is
+guessed on the line through them, and a target within 20 MHz of the midpoint of its two
+nearest bands (guessed or run) has both run and is decided on the runs. Runs:
+`signoff sim signoff/tias.toml model_lock --corner C --out build/signoff/mcl-C` (tt and slow
+side by side 20:39 to 20:45 UTC, fast 20:45 to 20:48), and benches/dev/lock_bands.py on each of
+those runs' own header and cells (all eight bands at 0.40 V, as the old coarse sweep, 20:45 to
+20:48 UTC):
+
+| corner (temp) | all eight at 0.40 V (GHz, bands 0 to 7) | nearest of the eight | bands run now | picked now | model_lock figures now |
+|---|---|---|---|---|---|
+| tt (27 C) | 6.4026, 6.2748, 6.1483, 6.0288, 5.9048, 5.7903, 5.6745, 5.5669 | 2, 3, 4 | 2, 4 | 2, 3, 4 | pm_deg 63.2846, bw 3.7858 to 3.8683 MHz, 137.4 CPU-s |
+| slow (125 C) | 6.3685, 6.2209, 6.0732, 5.9343, 5.7894, 5.6605, 5.5333, 5.4190 | 2, 3 | 2, 4, then 3 (5.88 GHz 18 MHz from the guessed midpoint of bands 3 and 4) | 2, 3 | pm_deg 64.043, bw 3.3351 to 3.9422 MHz, 95.8 CPU-s |
+| fast (-40 C) | 6.3400, 6.2307, 6.1225, 6.0198, 5.9152, 5.8183, 5.7215, 5.6316 | 2, 3, 4 | 2, 4, then 5 (5.88 GHz 17 MHz from the guessed midpoint of bands 4 and 5) | 2, 3, 4 | pm_deg 60.9413, bw 3.6709 to 4.3469 MHz, 137.6 CPU-s |
+
+The bands run read the same frequencies as the eight-band runs to the last digit (the same
+deck), and the bands picked are those of all eight at every corner, so the band sweeps and
+every figure after them are the old bench's: pm_deg 63.28, 64.04, 60.94 (the README's table,
+the clean-clone CI run of 16:21 UTC: 60.94 to 64.04 deg). The coarse runs fall from 8 to 2, 3
+and 3 (26,880 to 6,720, 10,080 and 10,080 time points), about 24, 20 and 20 CPU-s a run at the
+coarse sweep's 32 CPU-s for eight bands (tt, 00:54 UTC, "What the configuration could cut");
+CI runs model_lock six times (three corners and the fault filter_c1_one_plate's three
+reruns): about 130 CPU-s. The whole runs' CPU (above) is no guide on this load (the CI run of
+16:21: 373 CPU-s for the three corners). tests/test_model.py holds the pick's known-answer tests
+(the tt and slow frequencies above, and a band that lies off the guessed line).
+
+### The noise estimate's ISF runs: the tuning sweep's stand-ins
+
+The model bench's noise estimate (tt only) ran its two ISF transients (the reference and the
+kicked run, 200 steps a cycle) on the oscillator group with the bias cell and div15 (with a kit
+inverter as the PFD's fb input). They now run with the tuning sweep's stand-ins (the bias
+cell's outputs and ladder taps as DC sources of the cell's own values at 27 C, from the same
+operating point as benches/osc.py's bias_currents; div15 as 10 fF a side) and a kick every
+5.618 cycles in place of 6.618 (the settling between kicks is extrapolated from one ratio
+fitted to all kicks, as before). Side by side at tt, the two forms at once on two cores
+(benches/dev/isf_standins.py, one ngspice run at a time each, on the model_params.json and the
+header and cells of the model bench's run mc-tt below, 21:15 to 21:21 UTC, schematic):
+
+| | cell, div15, 6.618 cycles (before) | stand-ins, 5.618 cycles (now) |
+|---|---|---|
+| jitter_fs (10 kHz to 100 MHz, an estimate) | 341.4401 | 341.4414 (+0.0004 %) |
+| vco's share (fs) | 100.6225 | 100.6139 |
+| every other share (fs) | ctlbuf 187.2295, filter_r 185.6419, pump 121.8135, div15 87.1519 | 187.2328, 185.6451, 121.8135, 87.1519 |
+| f0 (ISF run), Gamma_rms, Gamma_dc, settling ratio | 6.013596 GHz, 0.78951, -0.00401, 0.605 | 6.013491 GHz, 0.78932, -0.00410, 0.589 |
+| ISF transients: length, time points (reference + kicked) | 28.12 ns, 67,845 | 24.79 ns, 59,844 (-11.8 %) |
+| ISF transients' CPU-s (reference + kicked) | 102.2 + 107.3 = 209.6 | 44.1 + 44.1 = 88.1 |
+| the other noise runs' CPU-s (tank, control, pump, gate) | 58.5 | 53.7 |
+
+The model bench's own run (mc-tt) read 341.441 fs, the dev run of the new form's figure to its
+last printed digit; the clean-clone CI run of 16:21 UTC (the old form) 341.4 in the README's
+table. The stand-ins halve each time point's cost (3.1 to 1.5 ms of CPU a point); the shorter
+schedule takes 12 % of the points. About 120 CPU-s less in CI (the estimate runs at tt only).
+
+### KLU in the model's other transient decks
+
+Each deck of the model bench's run mc-tt (or the ISF run above) run again as it was and with
+`klu` on its options line, the two side by side (benches/dev/deck_klu.sh, tt, 21:22 to 21:30
+UTC):
+
+| deck | CPU-s, sparse -> KLU | Newton iterations | time points | readings |
+|---|---|---|---|---|
+| isf_ref (noise estimate's reference transient; its .noise runs never get KLU) | 44.58 -> 46.13 | 86,797 -> 86,795 | 29,768 both | the tank's waveform within 0.9 mV, f0 within 0.3 kHz |
+| m_pfd (the PFD sweep) | 155.97 -> 142.68 | 38,138 -> 38,137 | 8,463 both | every figure of pfd_table (t_overlap, the window's edges, the sampler's 29 offsets, fb_high_frac, fbs_high_frac) within 1e-18 s and 1e-10 |
+| m_comp_t27 (the comparators' first pass at 27 C) | 9.35 -> 7.14 | 10,508 -> 10,213 | 4,018 -> 4,010 | not compared (a different step sequence; about 2 CPU-s a temperature) |
+
+The osc group's decks (tuning sweep, settling check, fallback and common-mode runs) are the
+same deck as the table of the tuning sweep above: no gain.

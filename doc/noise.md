@@ -16,13 +16,20 @@ point. Plan: Tias architecture, section 7; the model issue's jitter item.
 `measure()` reads the instances from the Tias level (`levels/tias_analog.spice`) when it
 runs, so its decks follow the cells' and the level's ports as they change. Five runs:
 
-1. **Impulse sensitivity function (ISF).** The oscillator group with its real loads
-   (bias, vco, coil, varactors, bank, ctlbuf, filter, div2 + div15 with a kit inverter as
-   the PFD's fb input, outbuf + adcload), the control pair from bench sources through
+1. **Impulse sensitivity function (ISF).** The oscillator group with the tank's real
+   loads (vco, coil, varactors, bank, ctlbuf, filter, div2, outbuf + adcload), with the
+   tuning sweep's stand-ins: the bias cell's outputs and ladder taps as DC sources of the
+   cell's own values at the temperature (an operating point of the group with the cell),
+   div15 as its input capacitance, 10 fF a side (model/noise.py, ISF_STANDINS; side by
+   side at tt, 21:15 to 21:21 UTC, on the model bench's tt parameters of its run of 21:15,
+   schematic: 341.440 fs with the cell, div15 and a kick every 6.618 cycles, 341.441 fs with
+   the stand-ins and 5.618, the oscillator's own share 100.62 and 100.61 fs, the two ISF
+   transients 209.6 and 88.1 CPU-s: CI cost, "Fifth pass: the model bench"); the control
+   pair from bench sources through
    100 kohm into the filter, at the 6.0 GHz lock point of the parameters' tuning tables
    (band 3, vd 0.40 V when they hold none), vcm 0.50 V. Two transients, trap, 200 steps a
    cycle: a reference run, and a run with 20 differential charge kicks of 5 fC (about 1 %
-   of q_max), 1.5 ps wide, from 6 ns on, one every 6.618 cycles, so their phases spread
+   of q_max), 1.5 ps wide, from 6 ns on, one every 5.618 cycles, so their phases spread
    over the cycle (the reference run takes out the start-up's slow drift).
    Each kick's phase step is the change of the zero-crossing time difference between the
    two runs. After a kick the phase overshoots and then settles geometrically (about
