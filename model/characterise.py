@@ -651,8 +651,9 @@ def pfd_deck(header, netlist, vdd, ref_edges=None, t_stop=None):
               "ven ens 0 pwl(0 0 3n 0 3.05n {vdd})", "xben pfd_en ens vdd 0 sg13g2_buf_1",
               "vicps vicp 0 dc {0.2*vdd}",
               "vvp vp 0 dc 0.7", "vvn vn 0 dc 0.3", "cup up 0 4f", "cdn dn 0 4f", "cok ph_ok 0 2f",
-              # gmin stepping is slow here (at tt it fails); source stepping finds the same operating point
-              ".options method=trap gminsteps=0", ".control", "set noaskquit",
+              # gmin stepping is slow here (at tt it fails); source stepping finds the same operating point;
+              # klu: the same readings as the sparse solver for about a tenth less CPU
+              ".options method=trap gminsteps=0 klu", ".control", "set noaskquit",
               f"tran {PFD_STEP / 2:.3g} {t_stop or 25e-9:.6g} 0 {PFD_STEP:.3g}", "set wr_singlescale", "set wr_vecnames",
               "wrdata m_pfd.txt " + " ".join(PFD_SIGNALS), ".endc", ".end", ""]
     return "\n".join(lines)

@@ -2,7 +2,8 @@
 """The model's PFD runs (model.characterise.measure_pfd) with KLU on or off (design runs).
 
 Usage (the environment from `tools/devsim --prepare DIR --corner C`, or a run folder's header):
-  benches/dev/pfd_klu.py base|klu OUTDIR        measure_pfd, and its table as JSON
+  benches/dev/pfd_klu.py base|klu OUTDIR [short] measure_pfd (short: whole=False, the loop
+                                                bench's form), and its table as JSON
   benches/dev/pfd_klu.py --read FILE            pfd_table of an m_pfd.txt already run
 """
 import json
@@ -16,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from model import characterise as ch  # noqa: E402
 from tias import measure as m  # noqa: E402
 
-OPTS = ".options method=trap gminsteps=0"
+OPTS = ".options method=trap gminsteps=0"      # the deck's line, less its klu
 
 
 def main():
@@ -32,9 +33,11 @@ def main():
     def run(workdir, name, text):
         if OPTS not in text:
             raise SystemExit(f"{name}: no options line")
+        text = text.replace(OPTS + " klu", OPTS)
         return real(workdir, name, text.replace(OPTS, OPTS + " klu") if variant == "klu" else text)
     ch.run = run
-    table, cpu = ch.measure_pfd(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], out, vdd)
+    whole = not (len(sys.argv) > 3 and sys.argv[3] == "short")
+    table, cpu = ch.measure_pfd(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], out, vdd, whole)
     print(json.dumps({"variant": variant, "corner": os.environ.get("SIGNOFF_CORNER"), "cpu_s": cpu, "table": table}, default=float))
 
 

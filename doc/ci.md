@@ -713,3 +713,19 @@ UTC):
 
 The osc group's decks (tuning sweep, settling check, fallback and common-mode runs) are the
 same deck as the table of the tuning sweep above: no gain.
+
+The PFD deck alone gains, so its two runs (the probe and the sweep, model.characterise's
+measure_pfd) were run whole with and without KLU at slow and fast as well, side by side
+(benches/dev/pfd_klu.py on `tools/devsim --prepare` files, 21:33 to 21:42 UTC), and in the
+loop bench's short form (measure_pfd with whole=False, tt, 21:43 to 21:45):
+
+| corner, form | CPU-s, sparse -> KLU (probe + sweep) | readings |
+|---|---|---|
+| slow, whole | 121.95 -> 108.61 (-11 %) | t_overlap 263.326 ps, the window's edges -386.01 / +404.70 ps and every sampler offset the same to 1e-16 s; fb_high_frac, fbs_high_frac within 5e-12 |
+| fast, whole | 143.63 -> 126.75 (-12 %) | t_overlap 139.637 ps, the window -191.15 / +204.43 ps the same to 1e-16 s; one sampler offset (-2.35 ns) 0.1 fs apart; the fractions within 3e-9 |
+| tt, short (the loop bench's) | 51.80 -> 51.11 | t_overlap 188.339 ps, the window -230.35 / +215.51 ps the same to 1e-16 s; the fractions within 1e-10 |
+
+Taken: the PFD deck's options line carries `klu` (model/characterise.py, pfd_deck). About 13
+to 17 CPU-s a corner of the model bench, 40 to 50 CPU-s in CI; the loop bench's short form
+gains about 1 %. The loop bench itself was not run with it in this pass (its PFD readings are
+the same to 1e-16 s above).
