@@ -174,7 +174,8 @@ about 44).
   coarse sweep 32 s, the three band sweeps 64 s (tt, 00:54 UTC). The model's owner's to weigh:
   the coarse sweep runs all eight bands at vd 0.40 V only to find the three that 196, 200 and
   204 MHz land in (bands 2 to 4 at tt and fast, 2 and 3 at slow, in the CI run); two bands and the step
-  between them, as the cmrr bench picks its band, would find them for a quarter of it.
+  between them, as the cmrr bench picks its band, would find them for a quarter of it (taken:
+  "Fifth pass: the model bench").
 - the window fault (cmwin_injection_swapped) reruns pump_window at three corners (7 cycles of
   the pump deck each, after this pass). The cmwin deck (2 CPU-s a corner) holds up high and
   prints cm_dn and cm_up at vcm 0.46, 0.50 and 0.54 V (x vdd/1.2) already: a row that reads
@@ -600,7 +601,7 @@ Not run: `signoff run --only faults` (without the spec check in the same run, si
 check reruns the spec check whole, every bench, for its clean side: CI's work) and the
 logic fault (unchanged).
 
-## Fifth pass: the model bench (2026-12-23, 20:22 to 22:30 UTC)
+## Fifth pass: the model bench (2026-12-23, 20:22 to 22:14 UTC)
 
 Runs on the branch s8-mcost, schematic, while other design runs kept the machine busy (load
 average 3 to 7 of 8), at most two runs of this pass at a time. CPU figures are user + sys of
@@ -729,3 +730,46 @@ Taken: the PFD deck's options line carries `klu` (model/characterise.py, pfd_dec
 to 17 CPU-s a corner of the model bench, 40 to 50 CPU-s in CI; the loop bench's short form
 gains about 1 %. The loop bench itself was not run with it in this pass (its PFD readings are
 the same to 1e-16 s above).
+
+### The whole model bench at tt
+
+`signoff sim signoff/tias.toml model --corner tt -j 2 --out build/signoff/mc-tt` (20:47 to
+21:15 UTC: the lock bench's pick is not in this bench; the ISF stand-ins in) and, with the PFD
+deck on KLU as well, `--out build/signoff/mc-tt2` (21:45 to 22:14 UTC), schematic, load average
+6 to 7 of 8. Two cores were all this pass had, so no run of the bench without the changes
+went beside them; the changed stages were compared side by side above (the ISF runs, the PFD
+deck), and the bench's other stages are the same decks as before.
+
+| stage (cpu_*_s) | mc-tt | mc-tt2 |
+|---|---|---|
+| dc, comp, network | 19.6, 34.3, 4.2 | 20.5, 42.3, 6.2 |
+| pfd (KLU in mc-tt2) | 129.5 | 102.2 |
+| tuning (24 sweeps, the 60 ns check; unchanged) | 1,085.4 | 1,152.0 |
+| fallback_and_cm | 90.2 | 103.1 |
+| linear, plant | 1.6, 10.2 | 2.1, 10.7 |
+| noise (the ISF runs on the stand-ins in both) | 156.3 | 161.7 |
+| ramp | 83.9 | 88.9 |
+| cpu_s | 1,617.6 | 1,692.1 |
+
+The unchanged stages cost 5 to 48 % more in the second run (the tuning sweep 1,085 -> 1,152
+CPU-s, the same 24 decks): the load, not the changes. The PFD stage fell by 21 % against that
+trend. Every one of the bench's 61 printed figures is the same in both runs to its last digit
+(f_low_ghz 5.4559, f_high_ghz 6.5372, overlap_min 1.2137, kvco_spread 3.141, gain_min_ratio
+0.32133, settle_err_mhz 0.584694, loop_gain_spread 4.06611, bw_mhz 1.33299, pm_deg 47.4543, the
+lock points 3.98187 to 4.08469 MHz and 63.4169 deg, fallback 2.09235 to 2.1553 MHz and 56.9807
+deg, bw_fallback_mhz 0.890858, pm_fallback_deg 36.851, fallback_locked 1, diff_locked 1,
+jitter_fs 341.441, jitter_fallback_fs 329.388, ramp 1 step, 0 searches, 0.5653 us), and the
+same as the tt run on s7-mcost in "Model bench" above (the jitter excepted, which that run left
+out); t_overlap 186.164 ps in both parameter sets.
+
+What this pass takes off CI, at the CPU of the runs above (the clean-clone CI run of 16:21 UTC
+spent 280 CPU-minutes): the lock bench's coarse runs about 20 to 24 CPU-s a run, six runs,
+about 130 CPU-s; the ISF runs about 120 CPU-s (tt only); the PFD deck about 15 CPU-s a corner,
+about 45 CPU-s (and about 0.5 a corner in the loop bench's short form). About 300 CPU-s (5
+CPU-minutes) in all: the budget of 200 CPU-minutes is still missed (signoff/pending,
+review-K7). No CPU key of the benches changed, so tools/cpu_report.py and its test are as they
+were.
+
+Not run in this pass: the model bench at slow and fast (its changed stage there, the PFD deck,
+was run side by side at both, above), the loop bench with the PFD deck on KLU, a clean-clone CI
+run.
