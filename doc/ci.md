@@ -668,8 +668,8 @@ every figure after them are the old bench's: pm_deg 63.28, 64.04, 60.94 (the REA
 the clean-clone CI run of 16:21 UTC: 60.94 to 64.04 deg). The coarse runs fall from 8 to 2, 3
 and 3 (26,880 to 6,720, 10,080 and 10,080 time points), about 24, 20 and 20 CPU-s a run at the
 coarse sweep's 32 CPU-s for eight bands (tt, 00:54 UTC, "What the configuration could cut");
-CI runs model_lock six times (three corners and the fault filter_c1_one_plate's three
-reruns): about 130 CPU-s. The whole runs' CPU (above) is no guide on this load (the CI run of
+CI runs model_lock at three corners (the fault filter_c1_one_plate now reruns the filter
+deck, its row filter_c1, not this bench): about 65 CPU-s. The whole runs' CPU (above) is no guide on this load (the CI run of
 16:21: 373 CPU-s for the three corners). tests/test_model.py holds the pick's known-answer tests
 (the tt and slow frequencies above, and a band that lies off the guessed line).
 
@@ -763,9 +763,9 @@ same as the tt run on s7-mcost in "Model bench" above (the jitter excepted, whic
 out); t_overlap 186.164 ps in both parameter sets.
 
 What this pass takes off CI, at the CPU of the runs above (the clean-clone CI run of 16:21 UTC
-spent 280 CPU-minutes): the lock bench's coarse runs about 20 to 24 CPU-s a run, six runs,
-about 130 CPU-s; the ISF runs about 120 CPU-s (tt only); the PFD deck about 15 CPU-s a corner,
-about 45 CPU-s (and about 0.5 a corner in the loop bench's short form). About 300 CPU-s (5
+spent 280 CPU-minutes): the lock bench's coarse runs about 20 to 24 CPU-s a run, three runs,
+about 65 CPU-s; the ISF runs about 120 CPU-s (tt only); the PFD deck about 15 CPU-s a corner,
+about 45 CPU-s (and about 0.5 a corner in the loop bench's short form). About 230 CPU-s (4
 CPU-minutes) in all: the budget of 200 CPU-minutes is still missed (signoff/pending,
 review-K7). No CPU key of the benches changed, so tools/cpu_report.py and its test are as they
 were.
