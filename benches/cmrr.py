@@ -16,10 +16,16 @@ and limits' own capacitance on the pair is not in this deck. Band code and ctlbu
 reach the cells through kit buffers.
 
 Centre of tuning: vd = 0.40 V, vcm = 0.50 V (the architecture's centre), in the band
-nearest 6.0 GHz there. A first run finds that band from bands 3 and 4; the second, one
-ngspice run (one mismatch sample), holds four settled points, each a transient from its
-own operating point:
+nearest 6.0 GHz there. Short runs of bands 3 and 4 find that band; then four settled points,
+each a transient from its own operating point:
   vd 0.40 -+ 0.02 V at vcm 0.50 V (differential), vcm 0.50 -+ 0.03 V at vd 0.40 V (common mode).
+The common-mode points and the AC run on the whole group (one ngspice run). The band pick and
+the differential points (another run) have div15's front end in its place: its converter and
+the two inverters after it, so div2 sees the cell's load; the rest of div15 is what it drives.
+With it, the frequencies move by under 0.1 MHz and df/dvd by under 0.2 %; the common-mode
+pair's difference, about 1/200 of the differential one, keeps the whole cell. Each device left
+out is replaced by dummy draws, so every device after div15 keeps the sample's mismatch; the
+bench checks it (outbuf's operating point the same in both runs, else a failure).
 Each frequency is the mean of the zero crossings of tank_p - tank_n over the last window of
 its run: 8 ns of 28 for the common-mode points, 4 ns of 12 for the differential ones (their
 difference is about 160 times larger, and df/dvd read over 8 to 12 ns is within 0.4 % of its
@@ -171,9 +177,66 @@ def filter_passives(netlist):
     return out
 
 
-def group(header, netlist, band, ob_supply="vdd"):
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+DRAWS_A_MOS = 24            # agauss draws of one kit MOS instance (every branch of its model's .if)
+FRONT_LEVELS = 2            # div15's stages kept in the front-end deck, after its converter
+
+
+def div15_front(netlist, levels=FRONT_LEVELS):
+    """div15's front end as the subcircuit div15_front (in_p in_n vdd vss): the devices gated by
+    its inputs and what shares their channels (the converter), then `levels` stages of the devices
+    gated by those nodes, with what shares their channels; its input load on div2 is the cell's.
+    Each MOS left out is replaced, in its place, by as many dummy draws (1 Gohm resistors from one
+    node to ground whose value draws agauss and drops it) as the kit's MOS draws, so every device
+    after div15 in the deck (outbuf, adcload) gets the mismatch it has with the whole cell."""
+    ports, body = subckt_body(netlist, "div15")
+    rails = {"vdd", "vss"}
+    devs = []
+    for line in re.sub(r"\n\+", " ", body).split("\n"):
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        nodes = [w.lower() for w in words[1:] if "=" not in w]
+        if words[0].lower().startswith("x"):
+            model, nodes = nodes[-1], nodes[:-1]
+        else:
+            model, nodes = words[0][0].lower(), nodes[:2]
+        if model in MOS:
+            gates, chans = {nodes[1]}, {nodes[0], nodes[2]}
+        elif model in ("rppd", "rhigh", "rsil"):
+            gates, chans = set(), set(nodes[:2])
+        elif model in ("c", "cap_cmim", "r"):
+            gates, chans = set(nodes), set()
+        else:
+            raise BenchError(f"div15: {words[0]} is a {model}, which the front-end deck does not know")
+        devs.append((" ".join(words), model, gates, chans))
+    keep, front = [], {"in_p", "in_n"}
+    for _ in range(levels + 1):
+        new = [d for d in devs if d not in keep and d[2] & front]
+        nodes = set().union(set(), *(d[3] for d in new)) - rails
+        grew = True
+        while grew:
+            grew = False
+            for d in devs:
+                if d not in keep and d not in new and d[3] & nodes:
+                    new.append(d)
+                    nodes |= d[3] - rails
+                    grew = True
+        keep += new
+        front = nodes
+    out = [".subckt div15_front in_p in_n vdd vss"]
+    for k, d in enumerate(devs):
+        if d in keep:
+            out.append(d[0])
+        elif d[1] in MOS:
+            out += [f"rdraw{k}_{j} draws 0 r={{1e9+0*agauss(0,1,1)}}" for j in range(DRAWS_A_MOS)]
+    return out + [".ends div15_front"]
+
+
+def group(header, netlist, band, ob_supply="vdd", div15="cell"):
     """The oscillator group with its loads and the control-pair sources (one band); outbuf on
-    the supply node ob_supply (a bench may give it its own source, for its power)."""
+    the supply node ob_supply (a bench may give it its own source, for its power). div15 "cell"
+    is the whole cell; "front" its front end (div15_front), for the readings it does not move."""
     bits = [(band >> k) & 1 for k in range(3)]
     lines = [f"* cmrr bench: oscillator group, band {band}",
              f'.include "{header}"', f'.include "{netlist}"',
@@ -188,6 +251,8 @@ def group(header, netlist, band, ob_supply="vdd"):
              f"vnsrc vn_s 0 dc {VCM0 - VD0 / 2:.4f} ac 0",
              f"rdp vp_s vp {RDRIVE:g}", f"rdn vn_s vn {RDRIVE:g}"] + filter_passives(netlist) + [
              "cwvp vp 0 20f", "cwvn vn 0 20f"]
+    if div15 == "front":
+        lines += div15_front(netlist)
     for k, bit in enumerate(bits):
         lines += [f"vb{k} bl{k} 0 dc {{{bit}*vdd}}", f"xbb{k} b{k} bl{k} vdd 0 sg13g2_buf_1"]
     lines += ["ven enl 0 dc {vdd}", "xben en enl vdd 0 sg13g2_buf_1",
@@ -197,8 +262,8 @@ def group(header, netlist, band, ob_supply="vdd"):
               "xvar tank_p tank_n vp 0 varactor",
               "xbank tank_p tank_n b0 b1 b2 vdd 0 bank",
               "xd2 tank_p tank_n d2p d2n ib_div2 vdd 0 div2",
-              "xd15 d2p d2n fb fbs vdd 0 div15",
-              "cfb fb 0 12f",
+              "xd15 d2p d2n fb fbs vdd 0 div15" if div15 == "cell" else "xd15 d2p d2n vdd 0 div15_front",
+              "cfb fb 0 12f" if div15 == "cell" else "* div15's front end: fb not built",
               f"xob tank_p tank_n out_p out_n ib_out {ob_supply} 0 outbuf",
               "xld out_p out_n 0 adcload",
               # start-up kick across the tank, as in the osc bench
@@ -216,7 +281,7 @@ def tran_lines(points, tag, tstop, window):
         out += [f"alter vpsrc dc = {vcm + vd / 2:.5f}", f"alter vnsrc dc = {vcm - vd / 2:.5f}",
                 f"tran {STEP:.4g} {tstop_k:.4g} {tstop_k - window_k:.4g} {STEP:.4g}",
                 "let dif = v(tank_p)-v(tank_n)", "let vpn = v(vp)", "let vnn = v(vn)",
-                f"wrdata {tag}_{k}.txt dif vpn vnn", "destroy all"]
+                f"wrdata {tag}_{k}.txt dif vpn vnn", "rusage traniter", "destroy all"]
     return out
 
 
@@ -240,8 +305,8 @@ def pick_band(header, netlist, work):
     freqs = {}
     for band in (3, 4):
         tag = f"pick_b{band}"
-        lines = group(header, netlist, band) + [".control", "set wr_singlescale", "set wr_vecnames",
-                                                "save v(tank_p) v(tank_n) v(vp) v(vn)"]
+        lines = group(header, netlist, band, div15="front") + [".control", "set wr_singlescale", "set wr_vecnames",
+                                                               "save v(tank_p) v(tank_n) v(vp) v(vn)"]
         lines += tran_lines([(VCM0, VD0)], tag, PICK_TSTOP, PICK_WINDOW) + [".endc", ".end", ""]
         run(work, tag, "\n".join(lines))
         freqs[band] = measure_point(work / f"{tag}_0.txt", PICK_WINDOW, least=10)[0]
@@ -312,6 +377,34 @@ def ac_ratio(ac, kdm, kcm):
     return kv, kc, 20 * math.log10(abs(hdm) / abs(hcm))
 
 
+DRAW_NODES = ("v(xob.o1p)", "v(xob.o1n)", "v(xob.t1)", "v(xob.t2)")   # outbuf's, after div15 in the deck
+
+
+def draw_lines(name):
+    """An operating point after the deck's other analyses, outbuf's inner nodes to draws_NAME.txt."""
+    return ["op", f'echo "{" ".join("$&" + n for n in DRAW_NODES)}" > draws_{name}.txt', "destroy all"]
+
+
+def same_draws(work, tol=1e-5):
+    """BenchError unless outbuf's inner nodes (set by its mismatch) agree in the two decks: the
+    front-end deck's dummy draws keep every later device's mismatch only if they match the kit's."""
+    vals = {}
+    for name in ("dm", "cmrr"):
+        path = work / f"draws_{name}.txt"
+        if not path.is_file():
+            raise BenchError(f"no {path.name}: outbuf's operating point was not written")
+        try:
+            vals[name] = [float(x) for x in path.read_text().split()]
+        except ValueError:
+            raise BenchError(f"{path.name} can't be read: {path.read_text()!r}") from None
+        if len(vals[name]) != len(DRAW_NODES):
+            raise BenchError(f"{path.name} holds {len(vals[name])} values, not {len(DRAW_NODES)}")
+    worst = max(abs(a - b) for a, b in zip(vals["dm"], vals["cmrr"]))
+    if worst > tol:
+        raise BenchError(f"outbuf's operating point differs by {worst * 1e3:.3f} mV between the decks: "
+                         f"the front-end deck's dummy draws do not keep the sample's mismatch")
+
+
 def main():
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     work = pathlib.Path(env("SIGNOFF_DIR"))
@@ -319,17 +412,25 @@ def main():
     wnode = varactor_node(netlist)
     band = pick_band(header, netlist, work)
     points = [(VCM0, VD0 - DVD), (VCM0, VD0 + DVD), (VCM0 - DVCM, VD0), (VCM0 + DVCM, VD0)]
-    lines = group(header, netlist, band) + [".control", "set wr_singlescale", "set wr_vecnames",
-                                            f"save v(tank_p) v(tank_n) v(vp) v(vn) v(ct) v(xvar.{wnode})"]
     tstops, windows = [TSTOP_DM, TSTOP_DM, TSTOP, TSTOP], [WINDOW_DM, WINDOW_DM, WINDOW, WINDOW]
-    lines += tran_lines(points, "pt", tstops, windows)
-    lines += ac_lines(wnode) + [".endc", ".end", ""]
-    (work / AC_FILE).unlink(missing_ok=True)
-    run(work, "cmrr", "\n".join(lines))
+    # the differential points on the group with div15's front end (their reading moves by under
+    # 0.2 %), the common-mode points and the AC on the whole group
+    save = f"save v(tank_p) v(tank_n) v(vp) v(vn) v(ct) v(xvar.{wnode}) " + " ".join(DRAW_NODES)
+    for name, div15, pts in (("dm", "front", [0, 1]), ("cmrr", "cell", [2, 3])):
+        lines = group(header, netlist, band, div15=div15) + [".control", "set wr_singlescale", "set wr_vecnames", save]
+        for k in pts:
+            lines += tran_lines([points[k]], f"pt{k}", tstops[k], windows[k])
+        if name == "cmrr":
+            lines += ac_lines(wnode)
+        lines += draw_lines(name) + [".endc", ".end", ""]
+        for stale in [AC_FILE, f"draws_{name}.txt"] + [f"pt{k}_0.txt" for k in pts]:
+            (work / stale).unlink(missing_ok=True)
+        run(work, name, "\n".join(lines))
     if not (work / AC_FILE).is_file():
         raise BenchError(f"no {AC_FILE}: the AC transfers were not written")
     ac_text = (work / AC_FILE).read_text()
-    res = [measure_point(work / f"pt_{k}.txt", windows[k]) for k in range(len(points))]
+    same_draws(work)
+    res = [measure_point(work / f"pt{k}_0.txt", windows[k]) for k in range(len(points))]
     f = [r[0] for r in res]
     kdm = (f[1] - f[0]) / (2 * DVD)
     kcm = (f[3] - f[2]) / (2 * DVCM)

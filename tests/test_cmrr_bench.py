@@ -1,4 +1,4 @@
-"""Known-answer tests of the cmrr bench's small-signal ratio (benches/cmrr.py): parse_ac, ac_ratio."""
+"""Known-answer tests of the cmrr bench (benches/cmrr.py): parse_ac, ac_ratio, filter_passives, div15_front, same_draws."""
 
 import math
 import pathlib
@@ -125,3 +125,48 @@ def test_filter_passives_refuse_a_port_and_a_missing_part(tmp_path):
     path.write_text(FILTER.replace(".subckt filter", ".subckt filtre"))
     with pytest.raises(cmrr.BenchError):
         cmrr.filter_passives(str(path))
+
+
+DIV15 = """.subckt div15 in_p in_n fb fbs vdd vss
+xcn1 dm in_n cs vss sg13_lv_nmos w=4u l=0.13u ng=1
+xcn2 y1 in_p cs vss sg13_lv_nmos w=4u l=0.13u ng=1
+xcp1 dm dm vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xcp2 y1 dm vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xrt cs vss vss rppd w=0.5u l=2.5u
+xi2p y2 y1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xi2n y2 y1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xi2bp y3 y2 vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=1
+xi2bn y3 y2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xi3p ck y3 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
+xi3n ck y3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xfb fb ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+cw2 y1 vss 1f
+cw1 ck vss 2f
+.ends div15
+"""
+
+
+def test_div15_front_keeps_the_converter_and_two_stages_in_order(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(DIV15)
+    out = cmrr.div15_front(str(path))
+    assert out[0] == ".subckt div15_front in_p in_n vdd vss" and out[-1] == ".ends div15_front"
+    names = [w.split()[0] for w in out[1:-1]]
+    kept = [n for n in names if not n.startswith("rdraw")]
+    assert kept == ["xcn1", "xcn2", "xcp1", "xcp2", "xrt", "xi2p", "xi2n", "xi2bp", "xi2bn", "cw2"]
+    # three MOS left out (xi3p, xi3n, xfb), each replaced in its place by the kit's draws
+    assert len(names) - len(kept) == 3 * cmrr.DRAWS_A_MOS
+    assert names.index("cw2") > names.index("xi2bn") + 2 * cmrr.DRAWS_A_MOS
+    assert all("agauss" in w for w in out if w.startswith("rdraw"))
+
+
+def test_same_draws_fails_on_a_different_outbuf(tmp_path):
+    (tmp_path / "draws_dm.txt").write_text("0.99 0.98 0.26 0.30\n")
+    (tmp_path / "draws_cmrr.txt").write_text("0.99 0.98 0.26 0.30\n")
+    cmrr.same_draws(tmp_path)
+    (tmp_path / "draws_cmrr.txt").write_text("0.99 0.985 0.26 0.30\n")
+    with pytest.raises(cmrr.BenchError):
+        cmrr.same_draws(tmp_path)
+    (tmp_path / "draws_cmrr.txt").unlink()
+    with pytest.raises(cmrr.BenchError):
+        cmrr.same_draws(tmp_path)
