@@ -281,7 +281,7 @@ def tran_lines(points, tag, tstop, window):
         out += [f"alter vpsrc dc = {vcm + vd / 2:.5f}", f"alter vnsrc dc = {vcm - vd / 2:.5f}",
                 f"tran {STEP:.4g} {tstop_k:.4g} {tstop_k - window_k:.4g} {STEP:.4g}",
                 "let dif = v(tank_p)-v(tank_n)", "let vpn = v(vp)", "let vnn = v(vn)",
-                f"wrdata {tag}_{k}.txt dif vpn vnn", "rusage traniter", "destroy all"]
+                f"wrdata {tag}_{k}.txt dif vpn vnn", "rusage traniter tranpoints", "destroy all"]
     return out
 
 
