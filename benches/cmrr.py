@@ -77,6 +77,8 @@ WINDOW_DM = float(os.environ.get("TIAS_CMRR_WINDOW_DM", "4e-9"))
 STEP = float(os.environ.get("TIAS_CMRR_STEP", "5e-12"))     # 1/33 of a 6.0 GHz period
 PICK_TSTOP, PICK_WINDOW = 6e-9, 2.5e-9
 RDRIVE = 1e6                # the bench drive into each control node (the pump's place)
+# extra .options of the bench's own decks (design runs: "klu" for ngspice's KLU solver)
+OPTIONS = os.environ.get("TIAS_CMRR_OPTIONS", "").strip()
 
 
 class BenchError(RuntimeError):
@@ -272,6 +274,11 @@ def group(header, netlist, band, ob_supply="vdd", div15="cell"):
     return lines
 
 
+def own_options():
+    """The bench's own .options line, after group()'s (group() is shared with the div bench)."""
+    return [f".options {OPTIONS}"] if OPTIONS else []
+
+
 def tran_lines(points, tag, tstop, window):
     """One transient a point; tstop and window a number or a list (one a point)."""
     out = []
@@ -305,8 +312,8 @@ def pick_band(header, netlist, work):
     freqs = {}
     for band in (3, 4):
         tag = f"pick_b{band}"
-        lines = group(header, netlist, band, div15="front") + [".control", "set wr_singlescale", "set wr_vecnames",
-                                                               "save v(tank_p) v(tank_n) v(vp) v(vn)"]
+        lines = group(header, netlist, band, div15="front") + own_options() + [
+            ".control", "set wr_singlescale", "set wr_vecnames", "save v(tank_p) v(tank_n) v(vp) v(vn)"]
         lines += tran_lines([(VCM0, VD0)], tag, PICK_TSTOP, PICK_WINDOW) + [".endc", ".end", ""]
         run(work, tag, "\n".join(lines))
         freqs[band] = measure_point(work / f"{tag}_0.txt", PICK_WINDOW, least=10)[0]
@@ -417,7 +424,8 @@ def main():
     # 0.2 %), the common-mode points and the AC on the whole group
     save = f"save v(tank_p) v(tank_n) v(vp) v(vn) v(ct) v(xvar.{wnode}) " + " ".join(DRAW_NODES)
     for name, div15, pts in (("dm", "front", [0, 1]), ("cmrr", "cell", [2, 3])):
-        lines = group(header, netlist, band, div15=div15) + [".control", "set wr_singlescale", "set wr_vecnames", save]
+        lines = group(header, netlist, band, div15=div15) + own_options() + [
+            ".control", "set wr_singlescale", "set wr_vecnames", save]
         for k in pts:
             lines += tran_lines([points[k]], f"pt{k}", tstops[k], windows[k])
         if name == "cmrr":
