@@ -22,10 +22,11 @@ each a transient from its own operating point:
 The common-mode points and the AC run on the whole group (one ngspice run). The band pick and
 the differential points (another run) have div15's front end in its place: its converter and
 the two inverters after it, so div2 sees the cell's load; the rest of div15 is what it drives.
-With it, the frequencies move by under 0.1 MHz and df/dvd by under 0.2 %; the common-mode
-pair's difference, about 1/200 of the differential one, keeps the whole cell. Each device left
-out is replaced by dummy draws, so every device after div15 keeps the sample's mismatch; the
-bench checks it (outbuf's operating point the same in both runs, else a failure).
+With it, the frequencies move by under 0.1 MHz and df/dvd by 0.22 % at most (ten samples at
+each corner; cmrr_db by 0.02 dB at most); the common-mode pair's difference, about 1/200 of
+the differential one, keeps the whole cell. Each device left out is replaced by dummy draws, so
+every device after div15 keeps the sample's mismatch; the bench checks it (outbuf's operating
+point the same in both runs, else a failure).
 Each frequency is the mean of the zero crossings of tank_p - tank_n over the last window of
 its run: 8 ns of 28 for the common-mode points, 4 ns of 12 for the differential ones (their
 difference is about 160 times larger, and df/dvd read over 8 to 12 ns is within 0.4 % of its
@@ -421,7 +422,7 @@ def main():
     points = [(VCM0, VD0 - DVD), (VCM0, VD0 + DVD), (VCM0 - DVCM, VD0), (VCM0 + DVCM, VD0)]
     tstops, windows = [TSTOP_DM, TSTOP_DM, TSTOP, TSTOP], [WINDOW_DM, WINDOW_DM, WINDOW, WINDOW]
     # the differential points on the group with div15's front end (their reading moves by under
-    # 0.2 %), the common-mode points and the AC on the whole group
+    # 0.25 %), the common-mode points and the AC on the whole group
     save = f"save v(tank_p) v(tank_n) v(vp) v(vn) v(ct) v(xvar.{wnode}) " + " ".join(DRAW_NODES)
     for name, div15, pts in (("dm", "front", [0, 1]), ("cmrr", "cell", [2, 3])):
         lines = group(header, netlist, band, div15=div15) + own_options() + [

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Design runs on one sample of a `signoff sim ... cmrr` run folder, by hand (not sign-off).
 
-  cmrr_sample.py bench SAMPLE OUT [OPTIONS]   benches/cmrr.py on SAMPLE's header and cells in
-                                              OUT (TIAS_CMRR_OPTIONS=OPTIONS, e.g. klu); prints
-                                              the bench's figures and the log's rusage lines
+  cmrr_sample.py bench SAMPLE OUT [OPTIONS [SCRIPT]]
+                                              benches/cmrr.py (or SCRIPT, another form of it) on
+                                              SAMPLE's header and cells in OUT
+                                              (TIAS_CMRR_OPTIONS=OPTIONS, e.g. klu); prints the
+                                              bench's figures and the logs' rusage lines
   cmrr_sample.py op SAMPLE RUN_A RUN_B        the operating point of each deck (dm.sp, cmrr.sp)
                                               of two such runs, every node, and their largest
                                               difference
@@ -37,13 +39,14 @@ def ngspice(work, deck, init):
                        env=os.environ | {"SPICE_USERINIT_DIR": init})
 
 
-def bench(sample, out, options=""):
+def bench(sample, out, options="", script="benches/cmrr.py"):
     sample, out = pathlib.Path(sample), pathlib.Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     env = os.environ | {"SIGNOFF_HEADER": str(sample.resolve() / "header.spice"),
                         "SIGNOFF_NETLIST": str(sample.resolve() / "cells.spice"), "SIGNOFF_DIR": str(out),
-                        "SPICE_USERINIT_DIR": spiceinit(sample), "TIAS_CMRR_OPTIONS": options}
-    done = subprocess.run([sys.executable, str(ROOT / "benches/cmrr.py")], cwd=ROOT, env=env,
+                        "SPICE_USERINIT_DIR": spiceinit(sample), "TIAS_CMRR_OPTIONS": options,
+                        "PYTHONPATH": str(ROOT)}
+    done = subprocess.run([sys.executable, str(ROOT / script)], cwd=ROOT, env=env,
                           capture_output=True, text=True)
     (out / "command.log").write_text(done.stdout + done.stderr)
     print(done.stdout + done.stderr, end="")
