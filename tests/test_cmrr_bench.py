@@ -1,4 +1,4 @@
-"""Known-answer tests of the cmrr bench (benches/cmrr.py): parse_ac, ac_ratio, filter_passives, div15_front, same_draws."""
+"""Known-answer tests of the cmrr bench (benches/cmrr.py): parse_ac, ac_ratio, filter_passives, div15_front, same_draws, own_options."""
 
 import math
 import pathlib
@@ -170,3 +170,10 @@ def test_same_draws_fails_on_a_different_outbuf(tmp_path):
     (tmp_path / "draws_cmrr.txt").unlink()
     with pytest.raises(cmrr.BenchError):
         cmrr.same_draws(tmp_path)
+
+
+def test_own_options_only_when_asked(monkeypatch):
+    monkeypatch.setattr(cmrr, "OPTIONS", "")
+    assert cmrr.own_options() == []
+    monkeypatch.setattr(cmrr, "OPTIONS", "klu")
+    assert cmrr.own_options() == [".options klu"]

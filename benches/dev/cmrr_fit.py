@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
-"""Design run: the cmrr bench's common-mode pair read from its settling tail (after a run of
-benches/cmrr.py with the common-mode points' whole run written: TIAS_CMRR_WINDOW close to
-TIAS_CMRR_TSTOP). The phase difference of the pair, d(t) = phase_3(t) - phase_2(t) in cycles,
+"""Design run: the cmrr bench's common-mode pair read from its settling tail. Shown on 30 samples
+(2026-12-23; CI cost, section "cmrr bench"): no fit window up to 24 ns comes within 0.2 dB of
+the bench's 28 ns reading (most give the other sign): the pair's difference does not settle as
+one exponential, so the bench keeps its run lengths. It reads a run folder of benches/cmrr.py
+with the common-mode points' whole run written (TIAS_CMRR_WINDOW close to TIAS_CMRR_TSTOP, or
+benches/dev/cmrr_sample.py whole). The phase difference of the pair, d(t) = phase_3(t) - phase_2(t) in cycles,
 is fitted over [t1, t2] by c + a t - b tau exp(-t / tau) (a frequency difference a + b exp(-t / tau));
 a is the settled difference. Prints kcm and cmrr_db from the fit for several windows beside the
 mean over the last 8 ns of the run. With --table RUN_FOLDER...: for each sample folder, cmrr_db as
@@ -25,31 +28,42 @@ def point_file(work, k):
     raise SystemExit(f"no file of point {k} in {work}")
 
 
-def bench_kcm(e2, e3, window=8e-9):
-    """kcm as the bench reads it: the mean frequency over the last window of each run."""
-    end = min(e2[-1], e3[-1])
-    f = [m.frequency(e[e >= end - window * 0.98]) for e in (e2, e3)]
-    return (f[1] - f[0]) / (2 * DVCM)
+def bench_kcm(paths, window=8e-9, dv=DVCM):
+    """k of a pair as the bench reads it: the mean frequency of each run over its last window."""
+    f = []
+    for path in paths:
+        d = m.read_wrdata(path, ["dif", "vpn", "vnn"])
+        sel = d["time"] >= d["time"][-1] - window * 0.98
+        f.append(m.frequency(m.crossings(d["time"][sel], d["dif"][sel], 0.0)))
+    return (f[1] - f[0]) / (2 * dv)
 
 
 def table(folders, t1s=(2, 4, 6), t2s=(12, 14, 16, 18, 20, 24)):
-    print("sample cmrr_db(bench) " + " ".join(f"fit{a}-{b}" for b in t2s for a in t1s))
+    plain = (20, 24)     # runs of T ns read as the bench reads, over their last 8 ns
+    print("sample cmrr_db(bench) " + " ".join(f"mean{b - 8}-{b}" for b in plain) + " "
+          + " ".join(f"fit{a}-{b}" for b in t2s for a in t1s))
     worst = {}
     for work in folders:
         work = pathlib.Path(work)
         e = [phase(point_file(work, k))[0] for k in range(4)]
-        kdm = bench_kcm(e[0], e[1], 4e-9) * DVCM / DVD
-        kref = bench_kcm(e[2], e[3])
+        kdm = bench_kcm([point_file(work, 0), point_file(work, 1)], 4e-9, DVD)
+        kref = bench_kcm([point_file(work, 2), point_file(work, 3)])
         ref = 20 * math.log10(abs(kdm / kref))
         row = []
+        for b in plain:
+            km = (mean_f(e[3], (b - 8) * 1e-9, b * 1e-9) - mean_f(e[2], (b - 8) * 1e-9, b * 1e-9)) / (2 * DVCM)
+            d = 20 * math.log10(abs(kref / km)) if km * kref > 0 else float("nan")
+            row.append(d)
+            worst[("mean", b)] = max(worst.get(("mean", b), 0.0), abs(d)) if d == d else float("inf")
         for b in t2s:
             for a in t1s:
                 kf = fit_tail(e[2], e[3], a * 1e-9, b * 1e-9)[0] / (2 * DVCM)
-                d = 20 * math.log10(abs(kref / kf)) if kf * kref > 0 else float("nan")
+                d = 20 * math.log10(abs(kref / kf)) if kf * kref > 0 else float("nan")   # nan: the sign
                 row.append(d)
                 worst[(a, b)] = max(worst.get((a, b), 0.0), abs(d)) if d == d else float("inf")
         print(f"{work.name} {ref:.3f} " + " ".join(f"{d:+.3f}" for d in row))
-    print("worst |fit - bench| dB: " + " ".join(f"{a}-{b}:{worst[(a, b)]:.3f}" for b in t2s for a in t1s))
+    print("worst |reading - bench| dB (nan: the other sign): "
+          + " ".join(f"{'mean' if a == 'mean' else 'fit'}{b - 8 if a == 'mean' else a}-{b}:{worst[(a, b)]:.3f}" for a, b in worst))
 
 
 def phase(path):

@@ -599,3 +599,99 @@ cmwin`, after `make layout`, 18:53 to 18:54 UTC) prints cmwin_polarity_ok = 1 at
 Not run: `signoff run --only faults` (without the spec check in the same run, signoff's faults
 check reruns the spec check whole, every bench, for its clean side: CI's work) and the
 logic fault (unchanged).
+
+## cmrr bench
+
+Design review K7: the cmrr bench took 2,836 CPU-s in the clean-clone CI run of 2026-12-23 16:21
+UTC (30 samples, about 95 CPU-s a sample with eight cores busy). The bench now runs its band
+pick and differential points on the group with div15's front end (its converter and the two
+inverters after it, dummy draws in the place of every MOS left out) and its common-mode points
+and AC on the whole group (benches/cmrr.py's notes). Branch s8-cmrr, schematic, 2026-12-23,
+`signoff sim signoff/tias.toml cmrr --corner C -j 2 --out build/signoff/cm-RUN-C`, ten samples
+(seeds 1 to 10) at each corner, the machine loaded by other design runs (load 6 to 7 of 8):
+
+- before, runs cm-base-tt (20:32 to 20:38 UTC), cm-base-slow (20:38 to 20:44), cm-base-fast
+  (20:44 to 20:50): main's bench (the one of the 16:21 CI run), with one line more after each
+  transient (`rusage traniter tranpoints`, a log line). Every corner's range of cmrr_db is the
+  README's, from the 16:21 CI run (43.265 to 47.446 tt, 44.885 to 52.733 slow, 44.734 to 47.680
+  fast).
+- after, runs cm-after-tt (20:51 to 20:55 UTC), cm-after-slow (20:55 to 21:01), cm-after-fast
+  (21:01 to 21:06): the bench with the front end (commit 48cef2d).
+
+Same samples, after less before (ranges over the ten samples):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| cmrr_db, least (sample) | 43.265 -> 43.275 (10) | 44.885 -> 44.884 (10) | 44.734 -> 44.721 (8) |
+| cmrr_db, most | 47.446 -> 47.455 | 52.733 -> 52.735 | 47.680 -> 47.678 |
+| cmrr_db, each sample | +0.005 to +0.019 dB | -0.001 to +0.002 | -0.015 to -0.002 |
+| cmrr_1mhz_db, each sample | +0.002 to +0.009 dB | +0.000 (to the third decimal) | -0.007 to +0.000 |
+| kdm_mhz_per_v (df/dvd), each sample | 0.07 to 0.22 % larger | -0.008 to +0.021 % | 0.02 to 0.18 % smaller |
+| the differential points' frequencies | 0.084 MHz at most | 0.009 | 0.096 |
+| f_centre_ghz | -0.018 to -0.029 MHz | -0.004 to 0.000 | -0.020 to -0.036 |
+| kcm_mhz_per_v, the common-mode points' frequencies, vp_ripple_mv, vn_ripple_mv, band | the same to the last digit | the same | the same |
+| row cmrr (>= 40 dB) | met before and after | met | met |
+| row cmrr_stretch (>= 50 dB) | unmet before and after | unmet | unmet |
+
+The common-mode reading is the same to the last digit (the same deck); df/dvd moves by 0.22 % at
+most, under the 0.4 % by which its own reading moves between the windows 8 to 12 and 12 to 16
+ns (the bench's notes), and cmrr_db by 0.019 dB at most, under the settling of its common-mode
+reading (below: 0.2 to 3.8 dB between the last two 4 ns windows). Each sample's band is the same
+(slow sample 5 in band 2 in both). The bench's check that the dummy draws keep the sample's
+mismatch (outbuf's operating point the same in both decks) passed in all 30 samples, the four
+nodes the same to the last digit printed.
+
+CPU and its load-independent measures (cpu_s of each sample, the bench's own and its ngspice
+runs'; time points and Newton iterations from the logs' rusage lines, summed over a sample's
+four ngspice runs):
+
+| | tt | slow | fast | all |
+|---|---|---|---|---|
+| CPU-s, ten samples, before -> after | 704.7 -> 511.6 | 700.5 -> 617.2 | 698.5 -> 580.7 | 2,103.7 -> 1,709.5 (-19 %) |
+| the same sample, both forms at once (by hand, `benches/dev/cmrr_sample.py bench`, 21:06 to 21:12 UTC) | sample 10: 61.9 -> 53.2 | sample 10: 64.2 -> 53.9 | sample 8: 65.3 -> 54.6 | -14 to -16 % |
+| time points a sample | 18,520 -> 18,520 | the same | the same | |
+| Newton iterations, ten samples | 639,021 -> 633,613 | 608,815 -> 608,547 | 660,196 -> 651,481 | 1,908,032 -> 1,893,641 (-0.75 %) |
+
+Every transient sits at its 5 ps step, so the time points stay (band pick 2 x 1,220, the
+differential points 4,840, the common-mode points 11,240); the cut is the cost of each
+iteration in the front-end decks, 39 % of the time points: 717 circuit equations and 3,312
+non-zeroes in place of 1,033 and 4,942 (ngspice's `rusage` after an operating point of each
+deck, tt sample 10). The runs by hand gave the `signoff sim` runs' figures to the last digit.
+At the 16:21 CI run's rate, about 2,400 CPU-s in place of 2,836 (an estimate: 15 % less, from
+the runs side by side).
+
+KLU (`.options klu` in the bench's own decks, `TIAS_CMRR_OPTIONS=klu`: the band pick, the
+differential deck and the common-mode deck with its AC), side by side with ngspice's sparse
+solver on the same sample at the same moment, the bench after the change (by hand,
+`benches/dev/cmrr_sample.py bench`, 21:07 to 21:12 UTC):
+
+| corner, sample | cmrr_db sparse / KLU | cmrr_1mhz_db | kcm_mhz_per_v | CPU-s | Newton iterations | largest difference of the operating points (every node, both decks) |
+|---|---|---|---|---|---|---|
+| tt, 10 | 43.275 / 43.275 | 40.494 / 40.493 | -5.13100 / -5.13113 | 52.9 / 52.9 | 63,144 / 63,144 | 0.11 uV |
+| slow, 10 | 44.884 / 44.884 | 40.204 / 40.203 | -4.18984 / -4.18975 | 60.0 / 64.6 | 60,651 / 60,647 | 0.17 uV |
+| fast, 8 | 44.721 / 44.721 | 41.936 / 41.938 | -4.37092 / -4.37145 | 56.7 / 60.0 | 65,150 / 65,148 | 4.8 uV (ctlbuf's output, differential deck) |
+
+The readings agree within 0.002 dB and the operating points are the same (`cmrr_sample.py op`,
+21:24 UTC), but KLU costs no less (the same iterations; its fill-in is larger: 686 to 695
+non-zeroes against 514 to 520 in the differential deck, 808 to 870 against 775 to 801 in the
+common-mode deck): not taken. The bench keeps the sparse solver;
+`TIAS_CMRR_OPTIONS` stays for design runs (empty, the decks are unchanged).
+
+The common-mode pair read from a fit of its settling tail (benches/dev/cmrr_fit.py, `--table`),
+on the common-mode deck of each of the 30 samples run again by hand with each transient written
+from t = 0 (`benches/dev/cmrr_sample.py whole`, 21:12 to 21:22 UTC; the crossings of the last 8
+ns the same as the bench's to the last digit): the fit of c + a t - b tau exp(-t / tau) over
+windows from 2, 4 or 6 ns to 12, 14, 16, 18, 20 or 24 ns gives, for each window, a settled
+difference of the other sign from the bench's in 10 to 30 of the 30 samples and one 1.7 to 54 dB
+off it in the rest; no fit in any sample comes within 0.2 dB (nor within 1.6). The difference of the pair does not settle as one exponential: df/dvcm over 4 ns windows
+(tt sample 4, MHz/V) reads -17.38 (8 to 12 ns), +0.60, -2.01, -4.53, -4.37 (24 to 28 ns), so it
+passes through zero and turns back. Runs of 20 or 24 ns read as the bench reads (their last 8
+ns) are 0.09 to 57 dB and 0.02 to 3.6 dB off the 28 ns reading. The run lengths stay; the fit is not in the bench.
+
+Not settled either at 28 ns: the last two 4 ns windows (20 to 24 and 24 to 28 ns) of the
+common-mode pair differ by 0.2 to 1.5 dB at tt, 0.2 to 3.6 dB at slow and 0.4 to 3.8 dB at fast
+in these samples, so cmrr_db (the mean over 20 to 28 ns) carries about that much of the
+settling; this is the figure's accuracy, not the cut's, and neither pass changed it.
+
+Not run: `signoff run` whole (CI's), extracted netlists (the rows are judged on the schematic),
+the bench's decks with KLU through `signoff sim` (by hand only, three samples).
