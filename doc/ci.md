@@ -643,7 +643,7 @@ nodes the same to the last digit printed.
 
 CPU and its load-independent measures (cpu_s of each sample, the bench's own and its ngspice
 runs'; time points and Newton iterations from the logs' rusage lines, summed over a sample's
-four ngspice runs):
+ngspice runs, three before and four after):
 
 | | tt | slow | fast | all |
 |---|---|---|---|---|
