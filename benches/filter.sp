@@ -1,14 +1,14 @@
 filter bench: preset in both modes and the fallback hold, from the real bias ladder
 * cells: filter bias
 * The filter's taps come from the bias cell as the level wires them (vps, vns, and thl_n as
-* vpf, the vd = 0.40 V level); the bias outputs go into NMOS diodes. preset and fallback
+* vpf, the vd = 0.36 V level); the bias outputs go into NMOS diodes. preset and fallback
 * come from the logic through kit buffers. Start: vp and C1p at 1.0 V, vn and C1n at 0.
-*   0.1 to 8 us   preset, differential: vp to vps (0.70 V), vn to vns (0.30 V)
+*   0.1 to 8 us   preset, differential: vp to vps (0.68 V), vn to vns (0.32 V)
 *   10 us         fallback on (vn to vss)
-*   12 to 20 us   preset again, now in fallback: vp to the 0.40 V level, vn's preset switch off
+*   12 to 20 us   preset again, now in fallback: vp to the 0.36 V level, vn's preset switch off
 *   22 to 26 us   preset off, the pump's worst source into vn (80 + 16 uA) against the hold
 * Figures (mV unless named): preset_err_vp_mv, preset_err_vn_mv (at 8 us, against the taps);
-* fb_preset_vp_v and fb_preset_err_mv (vp at 20 us, against the 0.40 V level, thl_n);
+* fb_preset_vp_v and fb_preset_err_mv (vp at 20 us, against the 0.36 V level, thl_n);
 * fb_preset_vn_mv (vn at 20 us); fb_vns_drag_mv and fb_vicp_drag_mv (vns and the pump's
 * reference tap vicp at 19.9 us against 9.9 us: what preset in fallback pulls from the
 * ladder); fallback_hold_vn_mv (vn at 26 us with 96 uA into it); _abs_ figures are magnitudes.

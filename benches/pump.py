@@ -36,7 +36,7 @@ source, so one run holds several phase offsets (and trim codes), each cycle meas
    modes).
 
 6. Ceiling on vn (review S1): up held high and dn low (as when fb has stopped), from the search
-   preset (vp 0.70, vn 0.30 V x vdd/1.2) for 1.2 us, at the corner's temperature and at -40 C
+   preset (vp 0.68, vn 0.32 V x vdd/1.2) for 1.2 us, at the corner's temperature and at -40 C
    (at the slow corner, the slow-cold crossing): vn's held level (its mean over the last 200 ns)
    and its highest value on the way (the ceiling's comparator toggles while C1 charges).
 
@@ -373,9 +373,9 @@ def stuck_deck(header, netlist, vdd, temp, out):
         "vap vpp vp dc 0", "van vnp vn dc 0",
         "xdv1 ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u", "xdv2 ib_ctl ib_ctl 0 0 sg13_lv_nmos w=2u l=1u",
         "xdv3 ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u", "xdv4 ib_out ib_out 0 0 sg13_lv_nmos w=2u l=1u",
-        f"vtk tk 0 dc {0.30 * vdd / 1.2:.4f}", "cctl vn 0 60f",
+        f"vtk tk 0 dc {0.32 * vdd / 1.2:.4f}", "cctl vn 0 60f",
         "c1 lim_hi 0 2f", "c2 lim_lo 0 2f", "c3 cm_hi 0 2f", "c4 cm_lo 0 2f",
-        f".ic v(vp)={0.70 * vdd / 1.2:.5f} v(vn)={0.30 * vdd / 1.2:.5f}",
+        f".ic v(vp)={0.68 * vdd / 1.2:.5f} v(vn)={0.32 * vdd / 1.2:.5f}",
         OPTIONS,
         ".control", "set wr_singlescale", "set wr_vecnames", "save v(vn)",
         f"tran 10p {STUCK_T + 3.3e-12:.6g} 0 1n",

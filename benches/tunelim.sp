@@ -4,7 +4,7 @@ tunelim: trip points of lim_hi and lim_lo in vd against the ladder's taps, with 
 * span); fallback: vn = 0, vp = vd. vd ramps 0 to 0.8 V and back (1.6 mV/us) and the trip points are
 * found. Taps at the bias ladder's ratios of vdd through 10 kohm (a tap's impedance). trip_*_err: the
 * asserting edge (lim_hi rising with vd, lim_lo rising as vd falls) against the taps' difference
-* (122/240 and 38/240 of vdd); hyst_*: the releasing edge's distance from it.
+* (100/240 and 44/240 of vdd); hyst_*: the releasing edge's distance from it.
 vdd vdd 0 dc {vdd}
 iib vdd ibias dc 20u
 * output capacitance of the bias block's PMOS mirror and its wire
@@ -14,10 +14,10 @@ vfb fb 0 dc 0
 vvd dd 0 dc 0 pwl(0 0 500u 0.8 1000u 0)
 ep vp 0 vol = 'v(fb) > 0.5 ? v(dd) : v(cm) + v(dd)/2'
 en vn 0 vol = 'v(fb) > 0.5 ? 0 : v(cm) - v(dd)/2'
-vhp hps 0 dc {161/240*vdd}
-vhn hns 0 dc {39/240*vdd}
-vlp lps 0 dc {119/240*vdd}
-vln lns 0 dc {81/240*vdd}
+vhp hps 0 dc {150/240*vdd}
+vhn hns 0 dc {50/240*vdd}
+vlp lps 0 dc {116/240*vdd}
+vln lns 0 dc {72/240*vdd}
 r1 hps thh_p 10k
 r2 hns thh_n 10k
 r3 lps thl_p 10k
@@ -26,7 +26,7 @@ x1 vp vn lim_hi lim_lo ibias thh_p thh_n thl_p thl_n vdd 0 tunelim
 * the logic's input on each flag
 c1 lim_hi 0 10f
 c2 lim_lo 0 10f
-.option method=trap
+.option method=trap reltol=1e-4
 .control
 set noaskquit
 * every vector is made before the first analysis, in the constants' plot, so the loop sees it
@@ -47,10 +47,11 @@ let c = 0
 let d = 0
 let e = 0
 let m = 0
+let tend = 0
 op
 let vs = v(vdd)
-let thh = 122/240*vs
-let thl = 38/240*vs
+let thh = 100/240*vs
+let thl = 44/240*vs
 * modes 0, 1, 2: vcm 0.48, 0.50, 0.52 V x vdd/1.2; mode 3: fallback
 while m < 4
   if m < 3
@@ -68,6 +69,18 @@ while m < 4
     set mode = fallback
   end
   tran 0.2u 1000u
+* a run that stops short (the comparators' trips have stopped the kit's models at "timestep too
+* small") is run again with a shorter longest step; still short, its edges are missing
+  let tend = time[length(time) - 1]
+  if tend < 999u
+    echo "tunelim: $mode: the run stopped at $&tend s; again with 20 ns steps at most"
+    tran 0.2u 1000u 0 20n
+    let tend = time[length(time) - 1]
+  end
+  if tend < 999u
+    echo "tunelim: $mode: the run stopped at $&tend s; again with 5 ns steps at most"
+    tran 0.2u 1000u 0 5n
+  end
   let hu = 0
   let hd = 0
   let lu = 0

@@ -29,12 +29,13 @@ xc2n vn vss cap_cmim w=25.79u l=25.79u
 xpd pd fallback preset vdd vss sg13g2_nor2b_1
 xpf pf preset fallback vdd vss sg13g2_and2_1
 * ---- switches
-* vp to vps (0.70 V) in differential preset: W = 10 um, L = 0.5 um, the lower VT of the
-* longer device for VGS down to 0.44 V at 1.14 V; a few kohm, below the tap's own impedance
+* vp to vps (0.68 V, vd 0.36 V at the span's centre) in differential preset: W = 10 um, L = 0.5 um,
+* the lower VT of the longer device for VGS down to 0.49 V at 1.14 V; a few kohm, below the tap's
+* own impedance
 xswp vp pd vps vss sg13_lv_nmos w=10u l=0.5u ng=2
-* vn to vns (0.30 V) in differential preset only: off in fallback, so vns is never tied to vss
+* vn to vns (0.32 V) in differential preset only: off in fallback, so vns is never tied to vss
 xswn vn pd vns vss sg13_lv_nmos w=10u l=0.5u ng=2
-* vp to vpf (the vd = 0.40 V level) in fallback preset: VGS 0.74 V or more
+* vp to vpf (the vd = 0.36 V level) in fallback preset: VGS 0.78 V or more
 xswf vp pf vpf vss sg13_lv_nmos w=10u l=0.5u ng=2
 * vn to vss in fallback: about 100 ohm, holds vn within 10 mV against the pump's 96 uA
 xsfb vn fallback vss vss sg13_lv_nmos w=10u l=0.13u ng=2

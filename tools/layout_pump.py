@@ -31,7 +31,7 @@ PLACE = {
         ("p", "tap dp xa3b/2 xa4b/2 xa3/2 xa4/2 xa4/2 xa3/2 xa4b/2 xa3b/2 dp tap dp xac3 xac4 xac5 dp tap xai1 xao1 xao3 "
               "dp xbc3 xbc4 xbc5 dp tap xbi1 xbo1 xbo3 xpb tap xb1b xb2b xb3b xb4b tap"),
         ("p", "xb1 tap | xb2 tap | xb3 tap | xb4 tap"),
-        ("r", "xra1 xra4 xra3 xra2 xrb1 xrb4 xrb3 xrb2"),
+        ("r", "xra1 xra1s xra4 xra4s xra3 xra3s xra2 xra2s xrb1 xrb1s xrb4 xrb4s xrb3 xrb3s xrb2 xrb2s"),
     ],
     "cmwin": [
         ("n", "tap xu3 xu4 xd3 xd4 xp3 xp4 tap xih1n xil1n xnh3 xnh4 xoh2 xnl3 xnl4 xol2 tap xie2 xen1 tap"),

@@ -32,8 +32,9 @@ decks and never listed as cells.
   up (ref leads) sources into vn and sinks from vp, so vd falls and frequency
   rises. Bank code b counts switched-in LSBs: frequency falls as b rises.
 - Voltage plan at tt (architecture section 4): vcm = (vp + vn)/2 = 0.50 V,
-  usable vd 0.12 to 0.66 V, thresholds vd = 0.19 and 0.61 V, search preset
-  vd = 0.40 V (vp 0.70, vn 0.30). The coil's centre tap follows vn.
+  usable vd 0.12 to 0.66 V, thresholds vd = 0.22 and 0.50 V, search preset
+  vd = 0.36 V (vp 0.68, vn 0.32; architecture section 11, doc/thresholds.md).
+  The coil's centre tap follows vn.
 
 ## Ports
 
@@ -48,7 +49,7 @@ decks and never listed as cells.
 | pump | up upb dn dnb vp vn trim0 trim1 trim2 trim3 en fallback cm_up cm_dn ibias vicp vdd vss | Icp = 80 uA = vicp / R; current steering into dummies held by two-stage followers; en low: no current; fallback bypasses the up sink's cascode and switches dmp's follower to a PMOS pair |
 | cmwin | vp vn up dn cm_up cm_dn cm_hi cm_lo en ibias vwl vwh vdd vss | common-mode window, offset current only while up or dn |
 | tunelim | vp vn lim_hi lim_lo ibias thh_p thh_n thl_p thl_n vdd vss | lim_hi when vd > thh_p - thh_n, lim_lo when vd < thl_p - thl_n |
-| filter | vp vn preset fallback vps vns vpf vdd vss | per node R 4.5 kohm + C1 50 pF to vss, C2 to vss (0.5 pF on vp, 1.0 pF on vn, so both nodes carry equal loads); preset ties vp to vps and vn to vns in differential mode; in fallback vn is held at vss, preset takes vp to vpf (the 0.40 V tap) and vn's preset switch stays off; vdd feeds the two kit gates that decode it |
+| filter | vp vn preset fallback vps vns vpf vdd vss | per node R 4.5 kohm + C1 50 pF to vss, C2 to vss (0.5 pF on vp, 1.0 pF on vn, so both nodes carry equal loads); preset ties vp to vps and vn to vns in differential mode; in fallback vn is held at vss, preset takes vp to vpf (the 0.36 V tap) and vn's preset switch stays off; vdd feeds the two kit gates that decode it |
 | div2 | in_p in_n out_p out_n ibias vdd vss | CML master-slave divide-by-2, AC-coupled from the tank inside the cell |
 | div15 | in_p in_n fb fbs vdd vss | CML-to-CMOS converter, then TSPC divide-by-15 (/3 then /5), retimed; fb through refbuf's last two inverters, so its edge matches ref's at the PFD; fbs (to the PFD's lock sampler only): a sixth TSPC flop, high in the two /5 states after fb's rising edge (2/5 of the period, rising about 90 ps ahead of fb at the sampler) |
 | outbuf | in_p in_n out_p out_n ibias vdd vss | two-stage CML buffer, AC-coupled from the tank inside the cell, 100 ohm rppd loads |
@@ -56,6 +57,6 @@ decks and never listed as cells.
 | bias | ib_vco ib_ctl ib_pump ib_cmw ib_lim ib_div2 ib_out vicp vwl vwh thh_p thh_n thl_p thl_n vps vns vdd vss | constant-gm core with start-up, 20 uA out of each ib_*; rppd ladder on vdd for the rest |
 | adcload | a b vss | the ADC clock input: 150 fF a side + 50 fF wire, 2 kohm differential |
 
-Ladder taps at vdd = 1.2 V (all proportional to vdd): vps 0.70, vns 0.30,
-vwh 0.52, vwl 0.48, thh_p 0.805, thh_n 0.195 (threshold 0.61 V), thl_p 0.595,
-thl_n 0.405 (threshold 0.19 V; also the filter's fallback preset vpf), vicp 0.24 (Icp = vicp / 3.0 kohm of rppd).
+Ladder taps at vdd = 1.2 V (all proportional to vdd): vps 0.68, vns 0.32,
+vwh 0.52, vwl 0.48, thh_p 0.75, thh_n 0.25 (threshold 0.50 V), thl_p 0.58,
+thl_n 0.36 (threshold 0.22 V; also the filter's fallback preset vpf), vicp 0.24 (Icp = vicp / 3.0 kohm of rppd).

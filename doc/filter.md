@@ -66,9 +66,10 @@ measured Icp at each corner.
 
 ## Preset and fallback
 
-preset high in differential mode ties vp to vps (0.70 V) and vn to vns (0.30 V); in
+preset high in differential mode ties vp to vps (0.68 V) and vn to vns (0.32 V), vd 0.36 V at
+the centre of the span between the thresholds (doc/thresholds.md); in
 fallback (vn held at vss by its switch) preset ties vp to vpf, the bias ladder's thl_n tap
-(0.3375 vdd, 0.405 V at 1.2 V: the vd = 0.40 V level) and leaves vn's preset switch off, so
+(0.3 vdd, 0.36 V at 1.2 V: the vd = 0.36 V level) and leaves vn's preset switch off, so
 vns is never tied to vss. The switches' gates are decoded from preset and fallback by two
 kit gates (nor2b, and2), hence the cell's vdd port. benches/filter.sp checks both modes
 from the real bias ladder (doc/failures/filter-fallback-preset.md).

@@ -55,7 +55,7 @@ other output 0.
 - Mode change (CTRL bit 0 written with a new value): mode follows, lol is cleared, the lock
   detector starts over (disarmed), and no search starts. The analog blocks do the rest of
   fallback (ctlbuf off with the centre tap at vss, vn held at vss, cmwin off; in a search
-  the filter's preset takes vp to the vd = 0.40 V level).
+  the filter's preset takes vp to the vd = 0.36 V level).
 
 Register map (8-bit, written on the ref edge with we; rdata follows addr):
 

@@ -257,12 +257,14 @@ slow.
 
 ## Tuning limits (`benches/tunelim.sp`, bench `tunelim` of the pump configuration)
 
-Two comparators on vd through follower pairs, with hysteresis; the cell's comment says about 10 mV.
+Two comparators on vd through follower pairs, with 10 to 16 mV of hysteresis (doc/thresholds.md).
 The deck ramps vd from 0 to 0.8 V and back at 1.6 mV/us, in differential mode at vcm 0.48, 0.50
 and 0.52 V x vdd/1.2 and in fallback (vn at vss, vp = vd), with the thresholds' taps at the bias
-ladder's ratios of vdd (thh_p 161/240, thh_n 39/240, thl_p 119/240, thl_n 81/240) through 10 kohm.
+ladder's ratios of vdd (thh_p 150/240, thh_n 50/240, thl_p 116/240, thl_n 72/240; until 23 Dec 07:00
+UTC 161, 39, 119 and 81/240) through 10 kohm. A mode whose run stops short at a trip (the kit's
+models, "timestep too small") is rerun with 20 ns, then 5 ns steps at most.
 It prints, for each mode, the asserting edges' error against the taps' difference (lim_hi rising
-with vd against 122/240 vdd, lim_lo rising as vd falls against 38/240 vdd) and the hysteresis (the
+with vd against 100/240 vdd, lim_lo rising as vd falls against 44/240 vdd) and the hysteresis (the
 releasing edge's distance), then trip_err_max_mv (the largest |error|), hyst_min_mv and
 hyst_max_mv. A missing edge voids trip_err_max_mv.
 
@@ -274,6 +276,10 @@ margin of 0.32 steps (about 35 MHz of the
 doc/model.md) is 9.6 MHz, 0.09 steps, so both thresholds at once take at most 0.17 steps, about
 half that margin. The hysteresis is printed, with no row.
 
+With the version-4 taps, sinks and 280 kohm averaging arms (doc/thresholds.md,
+doc/failures/tunelim-fallback-averaging.md; `signoff run signoff/pump.toml -j 1`, 23 Dec 07:27 to
+07:31, extracted tunelim): trip_err_max_mv 3.11 / 5.14 / 1.76 (tt / slow / fast, fallback's lim_lo),
+hysteresis 11.8 to 13.8 / 13.8 to 15.6 / 10.5 to 12.3 mV. With the version-3 taps,
 `signoff run signoff/pump.toml`, 23 Dec 00:43 to 00:45, extracted tunelim:
 
 | corner | trip_err_max_mv (worst: fallback's lim_lo) | differential modes, worst | hysteresis (mV), least to greatest |
@@ -284,8 +290,8 @@ half that margin. The hysteresis is printed, with no row.
 
 The schematic at tt (`tools/devsim benches/tunelim.sp`, 23 Dec 00:42): 6.39 mV (fallback's lim_lo),
 hysteresis 10.5 to 14.7 mV. The largest error is always lim_lo in fallback, asserting early (vd
-below the threshold): its four PMOS followers sit at very different drain voltages when vn is at
-vss. The row is met at slow with 0.3 mV to spare. The model bench measures 19 to 21 mV of
+below the threshold): with vn at vss the two averaging pairs carry unequal currents (the
+version-4 arms are twice as long for that, doc/failures/tunelim-fallback-averaging.md). The row is met at slow with 0.3 mV to spare. The model bench measures 19 to 21 mV of
 hysteresis with its 5 us ramps (doc/model.md); this deck's slow ramp gives the static figure.
 
 ## Not done

@@ -22,7 +22,8 @@ placement is written by hand in the script.
   a Metal4 jumper near its terminals, or by a spine at the left. Every port has a spine at the left
   with its label on Metal4 in the top cell.
 
-Sizes (from the script; areas are signoff's figures, 22 Dec 19:27): tunelim 128.1 x 170.8 um (21,885 um2),
+Sizes (from the script; areas are signoff's figures, 22 Dec 19:27; tunelim 23 Dec 07:27 with its version-4
+sinks and 280 kohm arms, doc/thresholds.md): tunelim 129.5 x 180.4 um (23,367 um2),
 cmwin 111.2 x 186.5 um (20,737 um2), pump 294.8 x 266.5 um (78,573 um2; the ceiling's comparator in the
 rows, its divider as ten 20 um rhigh segments in the resistor row, so the row keeps its height). The window's logic and the pump's
 window switches sit at the left, next to the port spines, with their own rows in cmwin. The plot doc/plots/pump_layout.png is the pump, made
@@ -43,9 +44,9 @@ cells that no bench measured. The same run at 02:07, with every change of this r
 | item | tunelim | cmwin | pump |
 |---|---|---|---|
 | drc (kit KLayout deck) | pass | pass | pass |
-| lvs (netgen's counts, after merges) | 57 devices, 11 ports | 68 devices, 14 ports | 135 devices, 18 ports |
-| pex (capacitance only), wiring | 752.3 fF | 769.7 fF | 2845 fF |
-| row on the extraction, worst corner (tt / slow / fast) | tunelim_trip 9.69 mV at slow (7.02 / 9.69 / 6.24; at most 10) | cmwin_trip 4.24 mV at slow (3.25 / 4.24 / 2.76; at most 5) | pump_match 0.893 % at fast (0.773 / 0.726 / 0.893; at most 5) |
+| lvs (netgen's counts, after merges) | 68 devices, 11 ports (23 Dec 07:27) | 68 devices, 14 ports | 135 devices, 18 ports |
+| pex (capacitance only), wiring | 954.9 fF (23 Dec 07:27) | 769.7 fF | 2845 fF |
+| row on the extraction, worst corner (tt / slow / fast) | tunelim_trip 5.14 mV at slow (3.11 / 5.14 / 1.76; at most 10; 23 Dec 07:27-07:31, the version-4 taps) | cmwin_trip 4.24 mV at slow (3.25 / 4.24 / 2.76; at most 5) | pump_match 0.893 % at fast (0.773 / 0.726 / 0.893; at most 5) |
 
 Extracted capacitance
 on the nets that had wire estimates (each net's capacitors summed in the pex netlists of the 05:38 run,
