@@ -194,7 +194,7 @@ def group(header, netlist, band, ob_supply="vdd"):
               "xctl vn ct en ib_ctl vdd 0 ctlbuf",
               "xvco tank_p tank_n ct ib_vco vdd 0 vco",
               "xcoil tank_p tank_n ct 0 coil",
-              "xvar tank_p tank_n vp 0 varactor",
+              "xvar tank_p tank_n vp vdd 0 varactor",
               "xbank tank_p tank_n b0 b1 b2 vdd 0 bank",
               "xd2 tank_p tank_n d2p d2n ib_div2 vdd 0 div2",
               "xd15 d2p d2n fb fbs vdd 0 div15",

@@ -31,7 +31,7 @@ vb2 b2 0 dc 0
 xctl vn ct en ib_ctl vdd 0 ctlbuf
 xvco tank_p tank_n ct ib_vco vdd 0 vco
 xcoil tank_p tank_n ct 0 coil
-xvar tank_p tank_n vp 0 varactor
+xvar tank_p tank_n vp vdd 0 varactor
 xbank tank_p tank_n b0 b1 b2 vdd 0 bank
 .control
 dc vnsrc 0.15 0.46 0.005

@@ -298,7 +298,7 @@ def deck(header, netlist, band, vds, temp, prefix, tstop=None, full_loads=False,
               "xctl vn ct en ib_ctl vddo 0 ctlbuf",
               "xvco tank_p tank_n ct ib_vco vddo 0 vco",
               "xcoil tank_p tank_n ct 0 coil",
-              "xvar tank_p tank_n vp 0 varactor",
+              "xvar tank_p tank_n vp vdd 0 varactor",
               "xbank tank_p tank_n b0 b1 b2 vdd 0 bank"]
     if "div2" in have:
         lines.append("xd2 tank_p tank_n d2p d2n ib_div2 vdd 0 div2")

@@ -85,7 +85,7 @@ def group(header, netlist, vp, vn, title):
               "xvco tank_p tank_n ct ib_vco vdd 0 vco",
               "* ammeter: the core's current into the coil's centre tap",
               "xcoil tank_p tank_n ctc 0 coil", "vict ctc ct dc 0",
-              "xvar tank_p tank_n vp 0 varactor",
+              "xvar tank_p tank_n vp vdd 0 varactor",
               "xbank tank_p tank_n b0 b1 b2 vdd 0 bank",
               "xd2 tank_p tank_n d2p d2n ib_div2 vdd 0 div2", "cd15p d2p 0 10f", "cd15n d2n 0 10f",
               "xob tank_p tank_n out_p out_n ib_out vdd 0 outbuf", "xld out_p out_n 0 adcload"]

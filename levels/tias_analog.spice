@@ -24,7 +24,7 @@ xmode diffmode fallback vdd vss sg13g2_inv_1
 xctl vn ct diffmode ib_ctl vdd vss ctlbuf
 xvco tank_p tank_n ct ib_vco vdd vss vco
 xcoil tank_p tank_n ct vss coil
-xvar tank_p tank_n vp vss varactor
+xvar tank_p tank_n vp vdd vss varactor
 xbank tank_p tank_n b0 b1 b2 vdd vss bank
 * feedback divider and output buffer, both AC-coupled from the tank inside their cells
 xd2 tank_p tank_n d2p d2n ib_div2 vdd vss div2

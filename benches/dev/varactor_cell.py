@@ -8,7 +8,7 @@ into g_p over the last WINDOW is projected on the drive: C = its quadrature part
 (w A), G = its in-phase part over A (the cell's loss a side, as a parallel conductance).
 
   python3 benches/dev/varactor_cell.py CELL.spice --corner tt --temps -40,27,125
-      [--vd 0.12,0.19,...] [--vcm 0.50] [--amp 0.28] [--cm]   (--cm: dC/dvcm and dC/dvd at vd 0.40)
+      [--vd 0.12,0.19,...] [--vcm 0.50] [--amp 0.28] [--cm] [--seed N]   (--cm: dC/dvcm and dC/dvd at vd 0.40)
 
 Prints C(vd) (fF a side), the local dC/dvd, and with --cm the ratio in dB (the cell's
 share of cmrr: 20 log10 |dC/dvd| / |dC/dvcm|). Design runs only (tools/devsim's header).
@@ -25,13 +25,18 @@ WINDOW = 2e-9
 STEP = 2e-12
 
 
-def header(corner, temp):
+def header(corner, temp, seed=None):
     import importlib.util, importlib.machinery
     loader = importlib.machinery.SourceFileLoader("devsim", str(ROOT / "tools/devsim"))
     spec = importlib.util.spec_from_loader("devsim", loader)
     devsim = importlib.util.module_from_spec(spec)
     loader.exec_module(devsim)
-    return devsim.header(devsim.corner(corner), temp=temp, cells=[])
+    head = devsim.header(devsim.corner(corner), temp=temp, cells=[])
+    if seed is None:
+        return head
+    # a mismatch sample as sign-off draws it: the kit's *_mismatch sections and a fixed seed
+    head = re.sub(r"^(\.lib \S+/corner(?:MOSlv|RES|CAP)\.lib \w+)$", r"\1_mismatch", head, flags=re.M)
+    return head + f".option seed={seed}\n"
 
 
 def ports(cell_text):
@@ -65,7 +70,7 @@ def point(work, head, cell, vd, vcm, amp, tag, settle=SETTLE):
     sel = t >= settle
     t, ip, inn = t[sel], ip[sel], inn[sel]
     if NODES:
-        print(f"   vd {vd:.3f} vcm {vcm:.3f}: " + " ".join(f"{n} {np.mean(d[sel, 3 + k]):.4f}" for k, n in enumerate(NODES)))
+        print(f"   vd {vd:.3f} vcm {vcm:.3f}: " + " ".join(f"{n} {np.mean(d[sel, 3 + k]):.5f}" for k, n in enumerate(NODES)))
     span = t[-1] - t[0]
     cos, sin = np.cos(w * t), np.sin(w * t)
     # the drive is amp sin(w t) on g_p: a capacitor's current is C w amp cos(w t)
@@ -86,6 +91,7 @@ def main():
     ap.add_argument("--cm", action="store_true")
     ap.add_argument("--settle", type=float, default=SETTLE)
     ap.add_argument("--nodes", default="", help="internal nodes of the cell to print (window mean)")
+    ap.add_argument("--seed", type=int, help="a mismatch sample (the kit's mismatch sections, .option seed)")
     a = ap.parse_args()
     NODES.extend(a.nodes.split())
     cell = str(pathlib.Path(a.cell).resolve())
@@ -93,7 +99,7 @@ def main():
     (work / ".spiceinit").write_text((pathlib.Path(os.environ["PDK_ROOT"]) /
                                       "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text() + "\nset num_threads=1\n")
     for temp in [float(x) for x in a.temps.split(",")]:
-        head = header(a.corner, temp)
+        head = header(a.corner, temp, a.seed)
         if a.cm:
             pts = {}
             for vd, vcm in ((0.38, 0.50), (0.42, 0.50), (0.40, 0.47), (0.40, 0.53)):

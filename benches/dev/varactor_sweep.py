@@ -4,7 +4,8 @@ supply port (`xvar tank_p tank_n vp vdd 0 varactor`).
 
 Run it in a copy of the project whose cells/varactor.spice and cells/bank.spice are a candidate
 (benches/dev/varactor_staggered.spice or benches/dev/varactor_floating.spice) and
-benches/dev/bank_staggered.spice.
+benches/dev/bank_staggered.spice. Since the eighth attempt the cells/ varactor has the supply port
+and every deck places it so; the instance rewrite below then changes nothing.
 
 Usage:
   python3 benches/dev/varactor_sweep.py --corner C --runs "b:T b:T ..." [--dir DIR] [--jobs 2]

@@ -42,8 +42,8 @@ decks and never listed as cells.
 |---|---|---|
 | coil | a b ct vss | pi model, L = 1.0 nH x coil_l differential, Q = 10 at 6 GHz; outside any drawn block |
 | vco | tank_p tank_n ct ibias vdd vss | PMOS cross-coupled core; its PMOS tail regulated by a replica at the tail's own V_DS against a V/R reference built in the cell (vdd/5 over rppd); decoupling at ct; ibias biases the amplifiers only |
-| varactor | g_p g_n vp vss | both sides: PMOS in their own n-well, gates on the tank, source/drain/well on one shared node w that vp reaches through R_ct (about 1 kohm), one C_f of 1 pF to vss there |
-| bank | tank_p tank_n b0 b1 b2 vdd vss | 3-bit binary cap_cmim with NMOS switches, b0 the LSB; an off switch's nodes pulled to vdd from the inverted bit |
+| varactor | g_p g_n vp vdd vss | both sides: three segments of PMOS in their own n-well on one shared source/drain/well node w that vp reaches through R_ct (about 1 kohm), one C_f of 1 pF to vss there; segment A's gates on the tank, L's and H's AC-coupled with their DC about 0.20 V below and 0.25 V above the tank's level, from a 100 uA string that a level loop holds on the sensed tank level (vdd feeds the string, the loop and its reference) |
+| bank | tank_p tank_n b0 b1 b2 vdd vss | 3-bit binary cap_cmim (44 fF units a side) with NMOS switches, b0 the LSB; an off switch's nodes pulled to vdd from the inverted bit |
 | ctlbuf | vn ct en ibias vdd vss | two-stage Miller buffer; second stage is the NMOS whose drain is ct; en low holds ct at vss |
 | pfd | ref fb fbs en up upb dn dnb ph_ok vdd vss | both inputs through equal buffers; kit flip-flops, a21oi reset, about 189 ps overlap at tt; each output through a buf_8, full swing in lock into 45 fF (the drawn pump's 35 fF and its switch gates); en low holds both flops reset; lock sampler comparing the two input edges against W (ph_ok): its fb side reads fb AND fbs (div15's short copy), high two of the five /5 clocks from fb's rising edge, so no second window opens where fb alone is high |
 | pump | up upb dn dnb vp vn trim0 trim1 trim2 trim3 en fallback cm_up cm_dn ibias vicp vdd vss | Icp = 80 uA = vicp / R; current steering into dummies held by two-stage followers; en low: no current; fallback bypasses the up sink's cascode and switches dmp's follower to a PMOS pair |

@@ -16,11 +16,11 @@ V1, V2.
 |---|---|
 | coil | a b ct vss |
 | vco | tank_p tank_n ct ibias vdd vss |
-| varactor | g_p g_n vp vss |
+| varactor | g_p g_n vp vdd vss |
 | bank | tank_p tank_n b0 b1 b2 vdd vss |
 
 Connection in every deck: `xvco tank_p tank_n ct ib_vco vdd 0 vco`,
-`xcoil tank_p tank_n ct 0 coil`, `xvar tank_p tank_n vp 0 varactor`,
+`xcoil tank_p tank_n ct 0 coil`, `xvar tank_p tank_n vp vdd 0 varactor`,
 `xbank tank_p tank_n b0 b1 b2 vdd 0 bank`, `xctl vn ct en ib_ctl vdd 0 ctlbuf`.
 
 ## The core (vco)
@@ -56,13 +56,21 @@ cmrr-centre-tap-level.
 
 ## Varactor and bank
 
-- Varactor: both sides' PMOS (66 um / 0.26 um and 14 um / 0.5 um a side) share one
-  source/drain/well node w; vp reaches w through R_ct (rppd, about 1 kohm); C_f = 1 pF MIM
-  at w. w is a virtual ground at f0, so C_f filters only the tank's 2f common mode
-  (varactor-shared-node).
-- Bank: as before (65 fF MIM units, 20 um / 0.13 um NMOS switch per unit), but the switch
-  nodes' 21 kohm rhigh go to the inverted bit (an inverter per bit inside the cell): off
-  switches sit with their nodes at vdd and V_GS = -vdd (bank-off-switch).
+- Varactor (since attempt 8 below): three segments of lv PMOS at L = 0.26 um on one shared
+  source/drain/well node w (A 26 um, L 70 um, H 55 um a side); vp reaches w through R_ct
+  (rppd, about 1 kohm); C_f = 1 pF MIM at w, a virtual ground at f0, so C_f filters only the
+  tank's 2f common mode (varactor-shared-node). A's gates are on the tank; L's and H's are
+  AC-coupled through MIM of 3 x their largest C and take their DC through R_q from the quiet
+  nodes vq and vh, about 0.20 V below and 0.25 V above the tank's level at 27 C, so the three
+  C(vd) steps are staggered and the sum is flatter. vq and vh come from one 100 uA string
+  (cascoded source from vdd, R_h, the tap vqs, R_s, a pull-down) whose tap a PMOS pair holds
+  on the tank's level sensed through 40 kohm from each side; R_x from vdd into the tap cancels
+  in the segments' C what the loop's finite gain leaves behind. The cell draws about 0.2 mA
+  from vdd (varactor-floating-offsets, varactor-staggered-offsets).
+- Bank: 44 fF MIM units (cut from 65 fF with the staggered varactor, so bands 3 and 4 stay on
+  6.0 GHz), 20 um / 0.13 um NMOS switch per unit; the switch nodes' 21 kohm rhigh go to the
+  inverted bit (an inverter per bit inside the cell): off switches sit with their nodes at vdd
+  and V_GS = -vdd (bank-off-switch).
 
 ## The benches
 
@@ -387,6 +395,61 @@ samples under 40) and keeps 0.8 dB of margin at tt, osc_settle fails at slow (2.
 tt and fast between the circuit's thresholds (the candidate's flat region lies at about 0.20 to
 0.50 V; with thresholds there the loop-gain analysis gives 1.41 to 1.61, doc/loop_gain.md), and the
 cell needs a vdd port and the 44 fF bank unit, which change every deck that places them.
+
+Attempt 8, cmrr and the settling of attempt 7 (the cell now in cells/varactor.spice, the 44 fF bank
+unit in cells/bank.spice, every deck's instance `xvar tank_p tank_n vp vdd 0 varactor`; attempt 7's
+cell stays in benches/dev/varactor_floating.spice; the steps in doc/failures/varactor-floating-offsets.md,
+items 10 to 15). Why: the cell alone showed that all of its own dC/dvcm comes from the levels vq and vh
+(with ideal levels it reads 0.00 fF/V, with mismatch too), and that their offsets spread by about
++-8 % under mismatch through the small rhigh of the string, so kdm and the cell's share of kcm moved
+from sample to sample. Changes: R_h and R_s 6 um wide (their ratio within about 1 %); a cascode on the
+string's source; R_x 70 kohm from vdd into the string's tap, which cancels in the segments' C what the
+loop's finite gain (about 17) leaves behind; the string at 100 uA and the pair's tail at 80 uA (a rising
+tank level was slew-limited by 25 uA on about 3.5 pF). The segments, their C_c and R_q, and the offsets
+at fast are attempt 7's (vq - cts -0.216 V, vh - cts +0.282 V at fast, -0.194 / +0.251 V at tt,
+-0.174 / +0.219 V at slow, cell alone).
+
+Cell alone (benches/dev/varactor_cell.py --cm, design runs 2026-12-23 06:55-07:08 UTC, schematic,
+gates driven by 6 GHz, 0.28 V a side, vd 0.40 V): dC/dvcm -0.01 / -0.87 / -1.51 fF/V against dC/dvd
+211.9 / 259.6 / 283.6 fF/V (fast -40 C / tt 27 C / slow 125 C), where attempt 7's cell gave +0.59 (fast)
+and +1.28 (slow); loss 279 / 262 / 277 uS a side, as attempt 7's. Its C after a 0.48 to 0.40 V step
+(benches/dev/varactor_step.py, slow, 125 C, 07:40): -0.4 % at 18 ns, +0.2 % at 20 ns, +1.3 % from 30
+to 40 ns (attempt 7: -2.7 % at 18 ns, +3.1 % at 28 ns).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| cmrr_db, 10 fixed-seed samples (row at least 40) | 52.08 to 71.99 | 46.73 to 55.67 | 45.94 to 69.93 |
+| kdm_mhz_per_v | -595.5 to -560.0 | -632.1 to -599.1 | -518.4 to -477.3 |
+| kcm_mhz_per_v | -0.32 to +1.48 | +0.99 to +2.91 | -2.41 to +0.16 |
+| cmrr_1mhz_db | 37.43 to 37.83 | 35.37 to 35.78 | 39.27 to 40.29 |
+| cmrr bench CPU, 10 samples | 1112 s | 1193 s | 793 s |
+| attempt 7's cell (10 samples, above) | 40.80 to 44.02 | 39.93 to 42.87 | 36.54 to 44.61 |
+
+cmrr bench: `signoff sim signoff/tias.toml cmrr --corner C -j 2` in the work tree with the cells as
+committed (schematic, not a sign-off; fast 07:09-07:16, slow 07:16-07:28, tt 07:29-07:40 UTC). The
+sign of kcm now differs by corner: the cell's cancellation is larger at slow than at fast (the loop's
+shortfall moves with the corner), and the rest of kcm (the core and ctlbuf's ct, which rises about
+0.3 % less than vn, -1.4 MHz/V at fast) is negative at every corner.
+
+Model bench at slow (benches/model.py run by hand through tools/devsim --prepare at slow with
+TIAS_MODEL_JOBS=2 and TIAS_MODEL_RAMP=0, the work tree's cells, 2026-12-23 07:40-08:00 UTC,
+schematic; the ramp runner not run; cpu_s 1852, cpu_tuning_s 1433): f_low_ghz 5.473, f_high_ghz 6.308,
+overlap_min 1.744, span_steps_min 2.876, step 75.0 to 90.0 MHz, gain_min_ratio 0.509 (today's cells
+0.014 at slow), kvco_spread 1.942 between today's thresholds (411 to 799 MHz/V; 1.82 for attempt 7's
+cell in its osc design run), settle_err_mhz 1.372 (row at most 1; attempt 7 2.93, today's cells 0.68),
+swing_min_v 0.454, bw_mhz 2.115 (least over the span: band 7, vd 0.582 V, 125 C, 418 MHz/V; today's
+0.63 MHz) and pm_deg 60.39 at that point; at the lock points 3.14 to 3.63 MHz and 63.5 deg.
+The same at fast (08:03-08:28 UTC, cpu_s 2162, cpu_tuning_s 1595): f_low_ghz 5.665, f_high_ghz 6.294,
+overlap_min 2.009, span_steps_min 2.823, gain_min_ratio 0.504, kvco_spread 2.680 (214 to 574 MHz/V: the
+gain falls above vd 0.50 V), settle_err_mhz 0.392, swing_min_v 0.619, bw_mhz 1.380 and pm_deg 42.19 over
+the span. vco bench at slow (`signoff sim signoff/tias.toml vco --corner slow`, 08:00 UTC, schematic): gm_margin 1.479
+(today's cells 1.49, attempt 7 1.478), tank_q 7.91, vp_load_pf 1.756, tail_var_pct 1.40, cpu_s 98.
+
+Left open: osc_settle at slow (1.37 MHz: the C's slow part after 20 ns, +1.3 % of a step against
++0.9 % for today's varactor, adds over the sweep's descending steps); kvco_spread over 1.9 until the
+thresholds move onto the cell's flat region (about 0.22 / 0.50 V, doc/loop_gain.md); the loss of
+about 270 uS a side (item 6 of the failure note, unchanged); the model bench at tt was not run with
+this cell (attempt 7's design runs above give the range rows there with the same segments).
 
 osc_settle (L4). The stepped reading of band 3, vd 0.40 V against a 60 ns run of the whole
 group: first bench settings (first point 14 ns, 5 ns a step): 3.7 MHz off (tt, design run);

@@ -49,3 +49,56 @@ then the osc, cmrr and vco bench scripts with the candidate (doc/vco.md, attempt
    the cell's own dC/dvcm brought below 60 dB of dC/dvd (its paths not yet separated: the level
    loop's tracking, the sensing), or the core's common-mode gain lowered (not this cell's).
 9. Open, outside the cell: a vdd port (every deck that places the varactor) and the 44 fF bank unit.
+
+## Attempt 8: the levels' tracking, their matching and their speed
+
+Design runs, 2026-12-23 06:15-07:10 UTC, schematic: the cell alone (benches/dev/varactor_cell.py
+--cm, now with --seed N for a mismatch sample drawn from the kit's mismatch sections, and the nodes'
+means printed to 0.01 mV), benches/dev/varactor_step.py at slow, 125 C; then the cmrr bench (sign-off
+form, by hand) with the cell in cells/ (doc/vco.md, attempt 8).
+
+10. Seen: the cell's own dC/dvcm is all in the levels. With vq and vh taken from ideal sources that
+    follow cts (a diagnosis only), dC/dvcm reads 0.00 fF/V at fast, -40 C, nominal and with a
+    mismatch sample (seed 3); the segments themselves, their R_q, C_c and the 2f filters on vq and
+    vh (a 2 pF xcq and xcqh changed nothing) add none. With the loop: over 60 mV of the tank's level
+    vqs moves 59.60 to 59.66 mV (the pair and its mirror have a gain of about 17: x moves 7 mV, the
+    pull-down near the edge of triode) and vh 1.2 mV less than vqs (the string's PMOS source, 2 uS
+    of output conductance, gives less current as vh rises).
+11. Seen: under mismatch (six seeds, fast, -40 C) the offsets spread: vq - cts -0.198 to -0.231 V,
+    vh - cts 0.265 to 0.309 V, R_h / R_s from the drops 1.20 to 1.58. Cause: rhigh's local sheet
+    variation is 5 % um / sqrt(area): at 0.5 um x 2.3 to 3.1 um each resistor varies by 4 to 5 %.
+    Since the offsets set where L's and H's steps sit, the spread moved dC/dvd (192 to 251 fF/V
+    across these seeds and the ideal offsets) and with it the loop's tracking share (dC/dvcm 0.13 to
+    1.11 fF/V). Fix: R_h and R_s 6 um wide (the ratio within about 1 %); the cmrr bench's kdm at
+    fast then spans -477 to -518 MHz/V over 10 samples where it spanned -439 to -535.
+12. Tried for the loop's gain: the pair at L 1 um with the mirror at 2 um moved vqs's shortfall from
+    0.34 to 0.25 mV per 60 mV but slowed the step at slow (-6.2 % at 18 ns, +4.8 % at 32 ns); a
+    cascode under the tail and the pair's wells on their source left it at 0.23 mV. Not taken.
+13. Fix taken for the tracking: a cascode on the string's source (vh then follows as vqs does) and
+    R_x from vdd into vqs, whose current falls as the level rises, so that vq rises a little more
+    than vqs and cancels, in the segments' C, what the loop leaves behind (L carries about twice
+    H's share of dC/dvd at vd 0.40 V). Cell alone, dC/dvcm against dC/dvd at vd 0.40 V:
+    without R_x +0.66 / +0.91 fF/V (fast / tt) at 25 uA; with the string at 100 uA and the pair
+    at 80 uA (item 14) and R_x 70 kohm: -0.01 / -0.87 / -1.51 fF/V (fast / tt / slow) against
+    211.9 / 259.6 / 283.6 fF/V (84 / 50 / 45 dB). R_x 450 kohm at 25 uA gave -0.18 / -0.49 / -0.21.
+    The cancellation is larger at slow than at fast: the loop's shortfall moves with the corner.
+14. Seen (item 5): a rising tank level (a descending vd step) is slew-limited: vq and vh with their
+    gate networks (about 3.5 pF, xcff included) rise only on the string's 25 uA, and vh's charge
+    from the H gates relaxes through xcff and the string (3.75 pF x 18 kohm, about 65 ns). Fix: the
+    string at 100 uA (R_h 2.65 kohm, R_s 1.9 kohm) and the pair's tail at 80 uA. C after a 0.48 to
+    0.40 V step at slow, 125 C (the cell as taken, 07:40 UTC): -0.4 % at 18 ns, +0.2 % at 20 ns,
+    +1.2 to +1.3 % from 28 to 40 ns; vq within 1 mV of its final value from 12 ns. The seventh
+    attempt's cell: -2.7 % at 18 ns, +3.1 % at 28 ns; the 100 uA string with the 40 uA tail: -1.5 %
+    at 18 ns, +1.4 % at 32 ns; the same with xcff at 1 pF: +1.7 % at 32 ns. Today's varactor (two
+    devices, gates on the tank) shows +0.9 % from 12 to 40 ns against its value at 100 ns, a slow
+    part of the MOS device itself, not of the levels.
+15. Headroom (slow, 1.14 V, 125 C, vd 0.12 V, vcm 0.53 V, the highest vh): vh 0.690 V, the
+    cascode's source 0.814 V, its gate 0.308 V: 0.33 V across the string's source, 0.12 V across
+    the cascode, at the edge of its saturation at this one point.
+
+Status after attempt 8 (the cell in cells/, doc/vco.md): item 8 closed (cmrr bench, 10 samples:
+52.1 to 72.0 dB at tt, 46.7 to 55.7 at slow, 45.9 to 69.9 at fast); item 9 closed (the vdd port in
+every deck that places the cell, the 44 fF unit in the bank); item 5 narrowed, not closed (the model
+bench's settle_err_mhz at slow 1.37 against 2.93: the slow part of item 14 remains); item 6 unchanged
+(loss 262 to 279 uS a side; the vco bench's gm margin at slow 1.479 against 1.49 with today's cell);
+item 7 unchanged (kvco_spread 1.94 at slow between today's thresholds).
