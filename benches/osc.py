@@ -267,7 +267,10 @@ def deck(header, netlist, band, vds, temp, prefix, tstop=None, full_loads=False,
              "vddo vddo 0 dc {vdd}"]
     if bias is not None:
         lines += [f"ib{k} vdd {node} dc {bias[node]:.6e}" for k, node in enumerate(BIAS_OUT)]
-        lines += [f"vlad{k} {node} 0 dc {bias[node]:.5f}" for k, node in enumerate(LADDER)]
+        # the taps behind 10 kohm, about the ladder's own impedance: as ideal sources they stopped
+        # the slow corner's sweep (time step too small) with the filter's switches off
+        lines += [f"vlad{k} {node}_s 0 dc {bias[node]:.5f}" for k, node in enumerate(LADDER)]
+        lines += [f"rlad{k} {node}_s {node} 10k" for k, node in enumerate(LADDER)]
     elif "bias" in have:
         outs = {node: (f"{node}_m" if op else node) for node in BIAS_OUT}
         lines.append(f"xbias {outs['ib_vco']} {outs['ib_ctl']} ib_pump ib_cmw ib_lim {outs['ib_div2']} {outs['ib_out']} "

@@ -54,9 +54,10 @@ xrs vqs vq vss rhigh w=6u l=7.73u
 * than vqs; this cancels in the segments' C the part of the level that the loop's finite gain leaves
 * behind (the cell's dC/dvcm 0 to -1.5 fF/V against dC/dvd 210 to 285 fF/V over the corners)
 xrx vdd vqs vss rhigh w=0.5u l=23.6u
-* 3.75 pF from vq to vh: the string's top is fed by a current, so without it vh would follow a step
-* of the tank's level through R_h and the H gates; with it vh follows vq
-xcff vq vh cap_cmim w=50u l=50u
+* 7.3 pF from vq to vh: the string's top is fed by a current, so without it vh would follow a step
+* of the tank's level through R_h and the H gates; with it vh follows vq, and it is also the load
+* that sets the level loop's dominant pole at vq
+xcff vq vh cap_cmim w=70u l=70u
 * W/L 190: in triode its gate moves little as vq moves, so the loop's finite gain leaves little error
 xmpd vq x vss vss sg13_lv_nmos w=50u l=0.26u ng=10
 * pair: 80 uA tail (16 x 5 uA, the loop's unity gain: vq within 1 mV of a 40 mV step of the tank's
@@ -66,10 +67,6 @@ xm1 x cts tl vdd sg13_lv_pmos w=8u l=0.5u ng=2
 xm2 d2 vqs tl vdd sg13_lv_pmos w=8u l=0.5u ng=2
 xmd d2 d2 vss vss sg13_lv_nmos w=8u l=1u ng=2
 xmo x d2 vss vss sg13_lv_nmos w=8u l=1u ng=2
-* Miller capacitor across mpd, 0.32 pF: the loop's dominant pole, at x
-xcm xz vq cap_cmim w=14.6u l=14.6u
-* with 1 kohm in series (rppd), about 1 / gm of mpd: the right-half-plane zero moved out
-xrz x xz vss rppd w=1u l=3.6u
 * reference: rhigh R_ref about 152 kohm into an NMOS diode, 5 uA (1 uA a 0.5 um / 4 um finger,
 * the NMOS's zero-temperature-coefficient density); the offsets scale as R_h / R_ref and R_s / R_ref
 xrref vdd nr vss rhigh w=0.5u l=51.4u

@@ -48,7 +48,7 @@ def test_deck_drives_the_pair_through_the_filter_cell(tmp_path):
     assert "xflt_rp vp flt_c1p 0 rppd w=2u l=34.57u" in text and "xflt_c2p vp 0 cap_cmim" in text
     assert "xflt_swf vp flt_pf thl_n 0 sg13_lv_nmos" in text and "cflt_wc1p flt_c1p 0 10f" in text
     assert "vpsrc flt_c1p 0 pwl(0 0.7100 " in text and "vnsrc flt_c1n 0 pwl(0 0.2300 " in text
-    assert "vlad2 thl_n 0 dc 0.40500" in text and "vfbk fallback 0 dc 0" in text
+    assert "vlad2 thl_n_s 0 dc 0.40500" in text and "rlad2 thl_n_s thl_n 10k" in text and "vfbk fallback 0 dc 0" in text
     aid = [ln for ln in text.split("\n") if ln.startswith("vaid ")][0]
     pts = [float(x) for x in aid[aid.index("(") + 1:-1].split()]
     t, v = pts[0::2], pts[1::2]
