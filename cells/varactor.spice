@@ -15,9 +15,11 @@ xvhn w gh_n w w sg13_lv_pmos w=55u l=0.26u ng=11
 * need a smaller R_q for the same time constant, and R_q's loss grows with C_c
 xchp g_p gh_p cap_cmim w=19u l=19u
 xchn g_n gh_n cap_cmim w=19u l=19u
-* R_q 6.9 kohm: a 5 ns time constant with C_c and the gate
-xrhp gh_p vh vss rhigh w=0.5u l=2u
-xrhn gh_n vh vss rhigh w=0.5u l=2u
+* R_q 3.9 kohm: a 2.9 ns time constant with C_c and the gate; the quarter of a level step that C_c
+* does not carry reaches the gate through it, so a slower R_q leaves the sweep's stepped reading
+* off (1.0 MHz at 20 ns at slow with 6.9 kohm); a smaller one costs loss (about 1 / R_q)
+xrhp gh_p vh vss rhigh w=0.5u l=0.9u
+xrhn gh_n vh vss rhigh w=0.5u l=0.9u
 * 30 fF: vh's own 2f filter (vh is held by xcff below)
 xcqh vh vss cap_cmim w=4.5u l=4.5u
 * segment L: gates AC-coupled, DC from the quiet node vq (about centre tap - 0.20 V) through R_q
@@ -27,9 +29,9 @@ xvln w gl_n w w sg13_lv_pmos w=70u l=0.26u ng=14
 * C_c 0.70 pF, 3 x
 xclp g_p gl_p cap_cmim w=21.6u l=21.6u
 xcln g_n gl_n cap_cmim w=21.6u l=21.6u
-* R_q 5.4 kohm: a 5 ns time constant with C_c and the gate
-xrqp gl_p vq vss rhigh w=0.5u l=1.45u
-xrqn gl_n vq vss rhigh w=0.5u l=1.45u
+* R_q 3.1 kohm: a 2.9 ns time constant with C_c and the gate, as segment H's
+xrqp gl_p vq vss rhigh w=0.5u l=0.62u
+xrqn gl_n vq vss rhigh w=0.5u l=0.62u
 * 2f common mode off vq
 xcq vq vss cap_cmim w=11.5u l=11.5u
 * the tank's DC level (the centre tap) sensed through 40 kohm from each side: cts is a virtual
