@@ -372,11 +372,16 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
      - doc/loop_gain.md (tools/loop_gain.py on the model bench's parameter sets
        of 2026-12-23, with tests/test_loop_gain.py) works every measure at each
        corner; model rows loop_bandwidth and phase_margin over the span and
-       own row osc_kvco_spread, at every corner: open (signoff/pending). The
-       seventh varactor attempt (floating offsets, benches/dev) reaches a
-       spread of 1.82 at slow but misses cmrr at slow and fast (36.5 dB least)
-       and the settling at slow (doc/vco.md, doc/failures/varactor-floating-offsets.md);
-       the own loop-gain spread row is not built yet.
+       own rows osc_kvco_spread and loop_gain_spread, at every corner. The
+       section's measures 1 and 2 are in cells/: the staggered varactor with
+       floating offsets (doc/vco.md, attempts 8 and 10) and the thresholds at
+       vd 0.22 / 0.50 V with the presets at 0.36 V (doc/thresholds.md). Model
+       bench, schematic, 2026-12-23 evening (tt / slow / fast): loop_gain_spread
+       1.60 / 1.59 / 1.734 (394: band 7, 125 C, vd 0.523 V / 682: band 0, -40 C, vd 0.345 V), kvco_spread 1.46 / 1.52 / 1.561 (373 / 582), least bw over
+       the span 2.44 / 2.62 / 2.24 MHz, pm 59.0 / 62.4 / 53.4 deg; cmrr
+       bench on 10 samples @CMRR@ dB least (doc/loop_gain.md). loop_bandwidth is missed at tt and fast (2.44 / 2.24 MHz at band 7, 125 C, the upper threshold) and phase_margin at fast (53.4 deg): open.
+       Measures 3 and 4 (thresholds that follow the varactor, a band-scaled pump
+       current) are not built: open (signoff/pending, review-K1).
    * - K2
      - The lock sampler reads levels and fb is high four fifths of each period:
        ph_ok is 1 at e = +1.3 to +2.2 ns, and lock stays 1 when fb stops high.

@@ -94,51 +94,43 @@ the upper end of the span (the candidate). The search over thresholds (0.14 to 0
    its cmrr misses 40 dB at slow and fast on 10 samples and its settling misses at slow); the
    analysis is to be run again on the model bench's sets once a varactor is taken.
 
-## Version 4's cells together (branch v4-int, not in cells/)
+## Version 4 in cells/
 
-Built on 2026-12-23 and run together before this session's CI: the eighth varactor attempt
-(staggered segments with floating offsets, the 44 fF bank unit; doc/vco.md, attempt 8 on that
-branch), the thresholds at vd 0.22 / 0.50 V from the ladder's taps with the presets at 0.36 V
-and tunelim's hysteresis 10 to 16 mV (doc/thresholds.md on that branch), and this session's
-core (gm margin), model bench and loop bench. One Icp, thresholds fixed (no temperature
-tracking), no band scaling. `signoff sim signoff/tias.toml model --corner tt,slow,fast -j 3`
-(schematic, model, 2026-12-23 08:33-09:11 UTC):
+Version 4's measures 1 and 2 (Tias architecture, section 11) in cells/: the staggered varactor
+with floating offsets referred to the centre tap (doc/vco.md, attempts 8 and 10), the thresholds
+at vd 0.22 / 0.50 V from the ladder's taps and the presets at vd 0.36 V (doc/thresholds.md).
+One Icp, thresholds fixed ratios of vdd (no temperature tracking), no band scaling.
+`signoff sim signoff/tias.toml model --corner C -j 2` (fast with `-j 1`), schematic, model,
+2026-12-23: slow 20:27-20:54, tt 20:54-21:27, fast 21:27-21:55 UTC. The parameter sets:
+build/signoff/v4-model-tt/spec/model/tt/model_params.json,
+build/signoff/v4-model-slow/spec/model/slow/model_params.json,
+build/signoff/v4-model-fast/spec/model/fast/model_params.json (build/ is not kept in the
+repository; the runs' command.log beside each holds every figure below).
 
-| figure | tt | fast | limit |
-|---|---|---|---|
-| kvco_spread | 1.44 | 1.56 | at most 1.9 |
-| loop_gain_spread | 1.65 | 2.07 | at most 1.9 |
-| gain_min_ratio | 0.510 | 0.530 | at least 0.33 |
-| span_steps_min | 2.03 | 2.14 | at least 1.6 |
-| f_low / f_high (GHz) | 5.669 / 6.333 | 5.681 / 6.245 | at most 5.85 / at least 6.15 |
-| overlap_min | 1.03 | 1.25 | at least 0.333 |
-| bw over the span, least (MHz) | 2.24 | 1.85 | 2.5 to 6 |
-| pm over the span, least (deg) | 57.8 | 49.4 | at least 55 |
-| bw / pm at the lock points | 2.96-3.20 MHz / 61.3 deg | 2.87-3.23 MHz / 57.7 deg | |
-| settle_err_mhz | 1.55 | 1.29 | at most 1 (met before: 0.24 tt) |
-| ramp_steps_min | 0 | 0 | at least 1 |
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| loop_gain_spread (least / most Icp x \|K\| at 80 uA, MHz/V) | 1.596 (412: band 7, 125 C, vd 0.498 V / 658: band 0, -40 C, vd 0.434 V) | 1.594 (410: band 7, 125 C, vd 0.474 V / 653: band 0, -40 C, vd 0.451 V) | 1.734 (394: band 7, 125 C, vd 0.523 V / 682: band 0, -40 C, vd 0.345 V) | at most 1.9 |
+| kvco_spread | 1.465 | 1.516 | 1.561 (373 / 582) | at most 1.9 |
+| gain_min_ratio | 0.604 | 0.558 | 0.582 | at least 0.33 |
+| span_steps_min | 2.002 | 1.825 | 2.151 | at least 1.6 |
+| f_low / f_high (GHz) | 5.657 / 6.338 | 5.532 / 6.297 | 5.697 / 6.287 | at most 5.85 / at least 6.15 |
+| overlap_min | 1.031 | 0.740 | 1.254 (1.073) | at least 0.333 |
+| bw over the span, least / most (MHz) | 2.441 (band 7, 125 C, vd 0.499 V, 434 MHz/V) / 3.764 | 2.622 (band 7, 125 C, vd 0.474 V, 510 MHz/V) / 4.200 | 2.235 (band 7, 125 C, vd 0.524 V, 349 MHz/V) / 3.565 | 2.5 to 6 |
+| pm over the span, least (deg) | 59.04 (same point) | 62.38 (same point) | 53.39 (same point) | at least 55 |
+| lock points 196 / 200 / 204 MHz: band, vd (V) | 5, 0.337; 3, 0.389; 2, 0.314 | 4, 0.284; 2, 0.377; 1, 0.337 | 5, 0.378; 3, 0.390; 1, 0.406 | |
+| bw / pm at the lock points | 3.13-3.41 MHz / 61.7-62.3 deg | 3.32-3.66 MHz / 63.6-63.8 deg | 2.91-3.19 MHz / 57.9-59.1 deg | |
+| fallback: bw over the span least (MHz) / pm least (deg); at the lock points | 1.159 / 43.35; 1.74-1.76 MHz, 52.8 deg | 0.925 / 43.31; 1.70-1.74 MHz, 56.8 deg | 1.281 / 39.89; 1.84-1.90 MHz, 48.7 deg | |
+| settle_err_mhz | 0.442 | 0.311 | 0.203 | at most 1 |
+| ramp_steps_min / ramp_searches / ramp_relock_us | 1 / 0 / 0.531 | 2 / 0 / 0.543 | 1 / 0 / 0.541 | at least 1 / 0 / at most 2 |
+| jitter_fs (estimate) | 311.0 | not run at slow | not run at fast | at most 1500 |
+| cpu_s | 1826 | 1578 | 1612 | |
 
-At slow the bench stopped (ngspice: time step too small in band 0's sweep at 125 C). The cmrr
-bench on 10 samples (same cells, 08:33-09:01 UTC): 44.8-50.7 dB tt, 52.4-98.5 slow, 41.2-48.6
-fast (at least 40); vco bench gm_margin 2.86 / 2.32 / 3.35. The loop bench (08:43-09:11 UTC,
-preset vd 0.36 V): tt phase error 20.2 ps, pp 0.97 ps, drift 4.0 ps, open_ferr 0.11 MHz, power
-18.1 mW; slow 20.6 ps, 1.51 ps, 1.9 ps, 0.09 MHz, 16.7 mW; fast not finished (stopped for the CI
-run at 55 cycles, mean -20.6 ps, drift -2.6 ps).
+Reading: with the varactor and thresholds of version 4 the loop gain's spread is 1.6 at tt and
+slow (4.17 / 9.05 with the varactor before it) and the least gain over the span sits at band 7,
+125 C, at the upper threshold at both corners. At fast the same point (394 MHz/V) gives 2.235 MHz and 53.4 deg: loop_bandwidth is missed at tt (2.441 MHz) and fast, phase_margin at fast, every other model row is met at every corner. The gain at the lock points is 473 to 697 MHz/V over the corners, and the filter is centred on 600 MHz/V, so the low end of the span (band 7 hot, 349 to 510 MHz/V) sits under the bandwidth's floor at tt and fast; measures 3 and 4 of section 11 (thresholds that follow the varactor, a band-scaled Icp) are not built, and no pump current change was tried in these runs.
 
-Reading: the flatter varactor and the re-centred span bring the gain's spread under 1.9 at tt and
-fast (3.2 / 3.7 before), but the gain at the lock points fell (the core's wider pair takes about
-10 to 18 % of the tuning gain, the candidate's C(vd) is flatter), so the least bandwidth over
-the span is 1.85 to 2.24 MHz. The next step is the loop's centre: Icp raised by about 1.35
-(bandwidth over the span about 2.5 to 5.2 MHz at tt and fast if it scales with the gain), with
-the band-scaled current for fast's spread (2.07), before the margin at the least gain is read
-again. Two faults keep the branch out of cells/: the slow corner's sweep stops, and osc_settle
-(met before) misses, the varactor's offset loop leaving about 1.3 % of a step for 20 to 40 ns
-(doc/failures/varactor-floating-offsets.md on that branch).
-
-Later the same day (branch s6-v4fix, on top of v4-int): the slow corner's stop was the sweep's
-ladder-tap sources with the filter's switches off, not the cell (the taps now sit behind 10 kohm
-in benches/osc.py there); the model bench at slow then ran whole (schematic, 09:40-10:08 UTC):
-kvco_spread 1.49, gain_min_ratio 0.506, span_steps_min 1.82, bw 2.51 MHz and pm 62.2 deg over
-the span, osc_settle 3.20 MHz (unmet), ramp_steps 0. osc_settle's cause there: ten ns after a
-step the varactor's vp port still returns about 2 uA as its gates settle, which the filter's
-4.5 kohm turns into a frequency tail once the sweep's aid lets go.
+Earlier runs of the same measures (design runs of 2026-12-23 on a branch not kept, 08:33-14:02
+UTC, with the eighth varactor attempt and the core's wider pair): kvco_spread 1.44 / 1.44 / 1.56,
+loop_gain_spread 1.65 / 1.56 / 2.07 (tt / slow / fast), least bw over the span 2.24 / 2.50 / 1.85
+MHz and pm 57.8 / 62.2 / 49.4 deg; osc_settle was missed there (1.29 to 3.20 MHz) and is met in the
+runs above.

@@ -135,6 +135,17 @@ and the largest gain sit. The row asks at most 1.9 at tt, slow and fast.
 
 ## Figures
 
+### Runs of 23 Dec 2026 evening: version 4 in cells/
+
+`signoff sim signoff/tias.toml model --corner C -j 2` (fast `-j 1`), schematic, the cells of
+commit 1cead18 with main merged (varactor attempt 10, thresholds at vd 0.22 / 0.50 V, presets at
+0.36 V): slow 20:27-20:54, tt 20:54-21:27, fast 21:27-21:55 UTC. Every figure is in doc/loop_gain.md
+(version 4's table) and doc/vco.md (attempt 10). Rows: at tt every model row is met but
+loop_bandwidth (2.441 MHz least over the span, band 7, 125 C, vd 0.499 V, at least 2.5); at slow
+every row is met (bw 2.622 MHz, pm 62.38 deg least over the span, loop_gain_spread 1.594,
+osc_settle 0.311 MHz, ramp_steps 2); at fast loop_bandwidth (2.235 MHz) and phase_margin (53.39 deg; band 7, 125 C, vd 0.524 V, at least 55) are missed and every other row is met (loop_gain_spread 1.734, osc_settle 0.203 MHz, ramp_steps 1); jitter_fs is printed at tt only (311.0 fs,
+estimate), so the slow and fast runs report the row jitter as not measured.
+
 ### Runs of 23 Dec 2026: thresholds at each temperature, the filter cell, loop_gain_spread
 
 `signoff sim signoff/tias.toml model --corner C` by hand, schematic, the cells of this branch
@@ -282,6 +293,35 @@ So these starts end 9 to 84 mV inside a threshold: the band's drift is smaller t
 span that the search leaves on the side it drifts to, which is what keeps the loop from
 re-banding in use. A lock-point start steps at slow and fast only where the preset's lock
 point lies off the span's centre; ramp_steps stays unmet there (signoff/pending).
+
+With version 4's thresholds (vd 0.22 / 0.50 V at 1.2 V, 0.214 / 0.474 V at slow; the model
+bench runs of 2026-12-23 evening named in "Figures") every start steps at tt and slow and fast.
+For each start: the band and vd where the search (or the band write) leaves it, the distance to
+the threshold it drifts to (the lower one when the ramp starts at -40 C: vd falls as the part
+warms; the upper one from 125 C), and the drift steps. The drift of one band's lock vd over the
+ramp's 165 C, from the parameter sets' tuning tables (benches/dev/ramp_drift.py, linear between
+the tuning points), is 0.239 to 0.255 V at tt, 0.247 to 0.271 V at slow, 0.235 to 0.239 V at fast, and every
+distance below is under it but one, equal to it: fast's 204 MHz start from 125 C, 0.235 V from
+the upper threshold, whose first step comes at 965 us, 35 us before the ramp reaches -40 C. The
+span between the thresholds (0.28 V at tt, 0.26 V at slow, 0.30 V at fast) is now near the band's
+drift, where version 3's was 0.43 V against 0.20 to 0.22 V; a start's margin to make its step is
+the drift less its distance: about 0 for that start, 64 mV for the next (fast, 204 MHz from -40 C).
+
+| start | tt: band, vd (V), distance (V); steps | slow | fast |
+|---|---|---|---|
+| 196 MHz from -40 C | 5, 0.451, 0.231; 2 | 6, 0.274, 0.060; 3 | 5, 0.373, 0.142; 1 |
+| 196 MHz from 125 C | 4, 0.295, 0.205; 2 | 4, 0.282, 0.192; 2 | 3, 0.404, 0.122; 1 |
+| 200 MHz from -40 C | 4, 0.348, 0.128; 1 | 4, 0.363, 0.149; 2 | 3, 0.385, 0.154; 1 |
+| 200 MHz from 125 C | 2, 0.347, 0.153; 1 | 2, 0.382, 0.092; 3 | 1, 0.407, 0.119; 1 |
+| 204 MHz from -40 C | 2, 0.399, 0.179; 2 | 3, 0.336, 0.122; 3 | 1, 0.402, 0.171; 2 |
+| 204 MHz from 125 C | 0, 0.435, 0.065; 3 | 1, 0.336, 0.138; 2 | 0, 0.291, 0.235; 2 |
+| near the upper threshold, from 125 C | 1, 0.460, 0.040; 3 | 2, 0.434, 0.040; 3 | 0, 0.486, 0.040; 3 |
+| near the lower threshold, from -40 C | 5, 0.260, 0.040; 3 | 5, 0.254, 0.040; 3 | 4, 0.271, 0.040; 2 |
+| ramp_steps_min / ramp_relock_us | 1 / 0.531 | 2 / 0.543 | 1 / 0.541 |
+
+Every step relocked in 0.48 to 0.54 us and no ramp started a search. The tt
+starts at 200 MHz make one step each (4>3 at 536 us, 2>3 at 522 us), the fewest: 0.128 and 0.153 V
+from their thresholds.
 
 Cost of the ramp (CPU of one core): before, the cocotb runner (RTL in Icarus, Python a
 reference cycle, model.plant.Plant) took 255 s at tt for its two starts (200 MHz from each

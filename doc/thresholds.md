@@ -149,14 +149,12 @@ device), so the drawn W = 0.5 um stays.
 - Thresholds that follow the varactor (-0.6 mV/K, a replica of its device in tunelim) and the
   band-scaled pump current (Icp x (f0/fb)^1.5 from the band bits in the bias): not built; the
   thresholds here are fixed ratios of vdd at every temperature.
-- The loop-gain spread with these thresholds and the candidate varactor: tools/loop_gain.py needs
-  the model bench's parameter sets made from cells/ with that varactor; not run here. With today's
-  varactor (this session's model sets, doc/loop_gain.md; `tools/loop_gain.py --params P.json
-  --custom 0.22,0.50,0,0`, 23 Dec 07:20 UTC) fixed thresholds at 0.22 / 0.50 V and one Icp give a
-  spread of 1.99 / 2.74 / 2.38 (tt / slow / fast) but span_steps 1.49 / 1.25 / 1.62: with today's
-  varactor the row osc_span_steps (at least 1.6) would miss at tt and slow. These levels are for
-  the candidate, whose span_steps with thresholds near these are 1.65 to 2.11 (doc/loop_gain.md).
-- Not rerun: the loop bench, the model bench whole, cmrr. Still at the version-3 levels, outside
-  the files changed here: benches/osc.py's THR_LO / THR_HI (0.19 / 0.61 V, the osc rows' span),
-  model/characterise.py's lock_bands() and short grid (the band centre read at 0.19 / 0.61 V),
-  benches/loop.py's VD_PRESET (0.40 V) and the level's comment on vpf (0.3375 vdd).
+- The loop-gain spread with these thresholds and the varactor of cells/ (attempt 10, doc/vco.md):
+  the model bench's runs of 2026-12-23 evening (doc/loop_gain.md, "Version 4 in cells/") give
+  loop_gain_spread 1.60 / 1.59 / 1.734 (394: band 7, 125 C, vd 0.523 V / 682: band 0, -40 C, vd 0.345 V) and span_steps_min 2.00 / 1.83 / 2.151 (tt / slow / fast).
+- Run with these thresholds in cells/ (2026-12-23 evening, schematic): the model bench at the three
+  corners, cmrr on 10 samples and the cheaper benches as listed in doc/loop_gain.md and doc/vco.md;
+  not run: @NOTRUN@. Still at the version-3 levels, outside the files changed here:
+  benches/osc.py's THR_LO / THR_HI (0.19 / 0.61 V, the grid used by hand when no trips are
+  measured; the model bench measures them) and model/characterise.py's VD_GRID_SHORT (the short
+  benches' grid, 0.19 / 0.61 V).

@@ -56,7 +56,7 @@ cmrr-centre-tap-level.
 
 ## Varactor and bank
 
-- Varactor (since attempt 8 below): three segments of lv PMOS at L = 0.26 um on one shared
+- Varactor (since attempt 8 below, its settling from attempt 10): three segments of lv PMOS at L = 0.26 um on one shared
   source/drain/well node w (A 26 um, L 70 um, H 55 um a side); vp reaches w through R_ct
   (rppd, about 1 kohm); C_f = 1 pF MIM at w, a virtual ground at f0, so C_f filters only the
   tank's 2f common mode (varactor-shared-node). A's gates are on the tank; L's and H's are
@@ -450,6 +450,41 @@ Left open: osc_settle at slow (1.37 MHz: the C's slow part after 20 ns, +1.3 % o
 thresholds move onto the cell's flat region (about 0.22 / 0.50 V, doc/loop_gain.md); the loss of
 about 270 uS a side (item 6 of the failure note, unchanged); the model bench at tt was not run with
 this cell (attempt 7's design runs above give the range rows there with the same segments).
+
+Attempt 10, osc_settle (the cell now in cells/varactor.spice; the sweep's ladder taps in
+benches/osc.py). Why: with attempt 8's cell the model bench at slow read settle_err_mhz 1.37,
+and 3.20 MHz once the slow sweep ran whole (design runs of 2026-12-23 on a branch not kept):
+ten ns after a step the varactor's vp port still returned about 2 uA as its gates settled,
+which the filter's 4.5 kohm turns into a frequency tail once the sweep's aid lets go. Changes:
+the level loop's Miller capacitor (0.32 pF with 1 kohm across the pull-down) out; the
+feed-forward capacitor from vq to vh 3.75 to 7.3 pF, now also the load that sets the level
+loop's dominant pole at vq; then R_q 5.4 / 6.9 to 3.1 / 3.9 kohm (L / H), a 2.9 ns time constant
+with C_c and the gate where it was 5 ns (the quarter of a level step that C_c does not carry
+reaches the gates through R_q). In the sweep the ladder's taps on the filter's switches sit
+behind 10 kohm (ideal sources there stopped the slow sweep, time step too small, with the
+filter's switches off). Before the R_q cut the settling check read 0.617 / 1.437 / 0.938 MHz
+(tt / slow / fast; design runs 13:28-13:33 UTC on a branch not kept); after it the stepped
+reading at slow came within 0.4 MHz at 19 ns (benches/dev/osc_nodes.py, design run).
+
+Model bench with the cells of commit 1cead18 and the thresholds at vd 0.22 / 0.50 V
+(`signoff sim signoff/tias.toml model --corner C -j 2`, fast with `-j 1`, schematic, 2026-12-23:
+slow 20:27-20:54, tt 20:54-21:27, fast 21:27-21:55 UTC; parameter sets and logs in
+build/signoff/v4-model-C/spec/model/C/):
+
+| figure | tt | slow | fast | row |
+|---|---|---|---|---|
+| tunelim's trips at -40 / 27 / 125 C (V) | 0.2196 / 0.5006, 0.2197 / 0.5001, 0.2202 / 0.4993 | 0.2130 / 0.4753, 0.2141 / 0.4749, 0.2138 / 0.4744 | 0.2307 / 0.5261, 0.2307 / 0.5254, 0.2312 / 0.5241 | |
+| settle_err_mhz | 0.442 | 0.311 | 0.203 | osc_settle, at most 1 |
+| kvco_spread (local gain least / largest, MHz/V) | 1.465 (462 / 676) | 1.516 (524 / 795) | 1.561 (373 / 582) | osc_kvco_spread, at most 1.9 |
+| gain_min_ratio | 0.604 | 0.558 | 0.582 | osc_gain_min, at least 0.33 |
+| f_low_ghz / f_high_ghz | 5.657 / 6.338 | 5.532 / 6.297 | 5.697 / 6.287 | at most 5.85 / at least 6.15 |
+| overlap_min (all temperatures) | 1.031 (0.920) | 0.740 (0.740) | 1.254 (1.073) | at least 0.333 |
+| span_steps_min | 2.002 | 1.825 | 2.151 | at least 1.6 |
+| step_min / step_max (MHz) | 68.0 / 78.9 | 76.0 / 92.9 | 57.8 / 66.5 | |
+| swing_min_v | 0.511 | 0.423 | 0.590 | |
+
+The model's own figures from the same runs are in doc/loop_gain.md (version 4's table) and
+doc/model.md.
 
 osc_settle (L4). The stepped reading of band 3, vd 0.40 V against a 60 ns run of the whole
 group: first bench settings (first point 14 ns, 5 ns a step): 3.7 MHz off (tt, design run);
