@@ -379,7 +379,7 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
        bench, schematic, 2026-12-23 evening (tt / slow / fast): loop_gain_spread
        1.60 / 1.59 / 1.734 (394: band 7, 125 C, vd 0.523 V / 682: band 0, -40 C, vd 0.345 V), kvco_spread 1.46 / 1.52 / 1.561 (373 / 582), least bw over
        the span 2.44 / 2.62 / 2.24 MHz, pm 59.0 / 62.4 / 53.4 deg; cmrr
-       bench on 10 samples @CMRR@ dB least (doc/loop_gain.md). loop_bandwidth is missed at tt and fast (2.44 / 2.24 MHz at band 7, 125 C, the upper threshold) and phase_margin at fast (53.4 deg): open.
+       bench on 10 samples 55.9 / 50.5 / 44.8 dB least (doc/vco.md, attempt 10; doc/loop_gain.md). loop_bandwidth is missed at tt and fast (2.44 / 2.24 MHz at band 7, 125 C, the upper threshold) and phase_margin at fast (53.4 deg): open.
        Measures 3 and 4 (thresholds that follow the varactor, a band-scaled pump
        current) are not built: open (signoff/pending, review-K1).
    * - K2

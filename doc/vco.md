@@ -486,6 +486,26 @@ build/signoff/v4-model-C/spec/model/C/):
 The model's own figures from the same runs are in doc/loop_gain.md (version 4's table) and
 doc/model.md.
 
+The other benches with the same cells (`signoff sim signoff/tias.toml B --corner C -j 1`,
+schematic, 2026-12-23, UTC):
+
+| bench, figure | tt | slow | fast | row |
+|---|---|---|---|---|
+| cmrr, cmrr_db on 10 fixed-seed samples (21:27-22:11) | 55.87 to 77.68 | 50.46 to 68.34 | 44.83 to 53.42 | cmrr, at least 40 (cmrr_stretch, at least 50: 5 fast samples under) |
+| cmrr, kdm / kcm (MHz/V) | -598.2 to -570.6 / -0.93 to +0.10 | -636.1 to -609.8 / -0.24 to +1.87 | -519.1 to -484.1 / -2.90 to -1.10 | |
+| cmrr, cmrr_1mhz_db | 43.14 to 43.87 | 40.97 to 41.83 | 42.12 to 44.99 | |
+| vco (21:58-22:05): gm_margin, tank_q, vp_load_pf | 1.809, 7.73, 1.68 | 1.416, 7.58, 1.76 | 2.181, 7.73, 1.63 | no row (design review K4 asks 2) |
+| vco: tail_var_pct, core_ma_max; core_ma_ratio (tt only) | 0.50, 3.158; 1.384 | 0.71, 2.713 | 0.31, 3.727 | at most 5, 4.0; 1.5 |
+| filter (21:55): fb_vns_drag_abs_mv, fb_preset_err_abs_mv, c1_err_max_pct | 0.0097, 0.0007, 0.04 | 0.278, 0.0018, 9.98 | 0.0074, 0.0007, 10.04 | at most 5, 10, 11 |
+| cmwin (21:56): trip_err_max_mv, cmwin_polarity_ok | 0.75, 1 | 1.24, 1 | 1.26, 1 | at most 5; 1 |
+| ctlbuf (21:57): ct_err_max_mv, ugbw_mhz, pm_deg | 1.82, 90.1, 47.3 | 0.36, 65.0, 49.2 | 2.50, 118.0, 45.6 | at most 5; at least 40; at least 45 |
+| pump_window (22:05): window_pull_fc | 7.21 | 8.31 | 6.74 | at least 2 |
+| div: @DIV@ | | | | |
+
+The R_q cut costs start-up margin: gm_margin 1.809 / 1.416 / 2.181 against 1.92 / 1.49 / 2.33 with
+version 3's varactor and 1.479 at slow with attempt 8's cell (doc/failures/varactor-floating-offsets.md,
+item 18); no row reads it.
+
 osc_settle (L4). The stepped reading of band 3, vd 0.40 V against a 60 ns run of the whole
 group: first bench settings (first point 14 ns, 5 ns a step): 3.7 MHz off (tt, design run);
 after the regulation loop's fix (vco-regulation-loop) a step settles within 0.5 MHz in

@@ -102,3 +102,21 @@ every deck that places the cell, the 44 fF unit in the bank); item 5 narrowed, n
 bench's settle_err_mhz at slow 1.37 against 2.93: the slow part of item 14 remains); item 6 unchanged
 (loss 262 to 279 uS a side; the vco bench's gm margin at slow 1.479 against 1.49 with today's cell);
 item 7 unchanged (kvco_spread 1.94 at slow between today's thresholds).
+
+## Attempt 10: the settling at slow
+
+16. Seen: with attempt 8's cell the slow sweep, once it ran whole, read settle_err_mhz 3.20 (design
+    runs of 2026-12-23 on a branch not kept): ten ns after a step the varactor's vp port still
+    returned about 2 uA as its gates settled, and the filter's 4.5 kohm turned it into a frequency
+    tail once the sweep's aid let go. Fix: the level loop's Miller capacitor (0.32 pF with 1 kohm)
+    out and the feed-forward capacitor vq to vh 3.75 to 7.3 pF (it now sets the loop's dominant
+    pole at vq); with it 0.617 / 1.437 / 0.938 MHz (tt / slow / fast, design runs 13:28-13:33 UTC
+    on that branch).
+17. Seen: the quarter of a level step that C_c does not carry reaches the gates through R_q, whose
+    5 ns time constant left the slow reading 1.0 MHz off at 20 ns. Fix: R_q 5.4 / 6.9 to 3.1 / 3.9
+    kohm (L / H), 2.9 ns; the model bench then reads settle_err_mhz 0.44 / 0.31 / 0.20 (tt / slow
+    / fast, runs of 2026-12-23 20:27-21:55 UTC, schematic; doc/vco.md, attempt 10).
+18. Seen (open): the cost is loss. R_q's loss grows as 1 / R_q, and the vco bench's gm_margin reads
+    1.809 / 1.416 / 2.181 (`signoff sim signoff/tias.toml vco --corner tt,slow,fast -j 1`,
+    schematic, 2026-12-23 21:58-22:05 UTC) against 1.92 / 1.49 / 2.33 with version 3's varactor
+    and 1.479 at slow with attempt 8's cell (no row; design review K4 asks 2).
