@@ -500,7 +500,7 @@ schematic, 2026-12-23, UTC):
 | cmwin (21:56): trip_err_max_mv, cmwin_polarity_ok | 0.75, 1 | 1.24, 1 | 1.26, 1 | at most 5; 1 |
 | ctlbuf (21:57): ct_err_max_mv, ugbw_mhz, pm_deg | 1.82, 90.1, 47.3 | 0.36, 65.0, 49.2 | 2.50, 118.0, 45.6 | at most 5; at least 40; at least 45 |
 | pump_window (22:05): window_pull_fc | 7.21 | 8.31 | 6.74 | at least 2 |
-| div: @DIV@ | | | | |
+| div (22:05-22:17): div_ok, swing_mv (outbuf), tank_swing_min_mv | 1, 424.8, 574.2 | 1, 347.8, 411.6 | 1, 437.6, 674.5 | div_ratio 1; outbuf_swing at least 300 |
 
 The R_q cut costs start-up margin: gm_margin 1.809 / 1.416 / 2.181 against 1.92 / 1.49 / 2.33 with
 version 3's varactor and 1.479 at slow with attempt 8's cell (doc/failures/varactor-floating-offsets.md,
