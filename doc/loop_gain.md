@@ -110,7 +110,7 @@ repository; the runs' command.log beside each holds every figure below).
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | loop_gain_spread (least / most Icp x \|K\| at 80 uA, MHz/V) | 1.596 (412: band 7, 125 C, vd 0.498 V / 658: band 0, -40 C, vd 0.434 V) | 1.594 (410: band 7, 125 C, vd 0.474 V / 653: band 0, -40 C, vd 0.451 V) | 1.734 (394: band 7, 125 C, vd 0.523 V / 682: band 0, -40 C, vd 0.345 V) | at most 1.9 |
-| kvco_spread | 1.465 | 1.516 | 1.561 (373 / 582) | at most 1.9 |
+| kvco_spread (local gain least / largest, MHz/V) | 1.465 (462 / 676) | 1.516 (524 / 795) | 1.561 (373 / 582) | at most 1.9 |
 | gain_min_ratio | 0.604 | 0.558 | 0.582 | at least 0.33 |
 | span_steps_min | 2.002 | 1.825 | 2.151 | at least 1.6 |
 | f_low / f_high (GHz) | 5.657 / 6.338 | 5.532 / 6.297 | 5.697 / 6.287 | at most 5.85 / at least 6.15 |

@@ -295,14 +295,15 @@ re-banding in use. A lock-point start steps at slow and fast only where the pres
 point lies off the span's centre; ramp_steps stays unmet there (signoff/pending).
 
 With version 4's thresholds (vd 0.22 / 0.50 V at 1.2 V, 0.214 / 0.474 V at slow; the model
-bench runs of 2026-12-23 evening named in "Figures") every start steps at tt and slow and fast.
+bench runs of 2026-12-23 evening named in "Figures") every start steps at tt, slow and fast.
 For each start: the band and vd where the search (or the band write) leaves it, the distance to
 the threshold it drifts to (the lower one when the ramp starts at -40 C: vd falls as the part
 warms; the upper one from 125 C), and the drift steps. The drift of one band's lock vd over the
 ramp's 165 C, from the parameter sets' tuning tables (benches/dev/ramp_drift.py, linear between
 the tuning points), is 0.239 to 0.255 V at tt, 0.247 to 0.271 V at slow, 0.235 to 0.239 V at fast, and every
-distance below is under it but one, equal to it: fast's 204 MHz start from 125 C, 0.235 V from
-the upper threshold, whose first step comes at 965 us, 35 us before the ramp reaches -40 C. The
+distance below is under it but one, about equal to it: fast's 204 MHz start from 125 C, band 0,
+0.235 V from the upper threshold (band 1's drift 0.235 V; band 0's lock vd at -40 C lies outside
+the table), whose first step comes at 965 us, 35 us before the ramp reaches -40 C. The
 span between the thresholds (0.28 V at tt, 0.26 V at slow, 0.30 V at fast) is now near the band's
 drift, where version 3's was 0.43 V against 0.20 to 0.22 V; a start's margin to make its step is
 the drift less its distance: about 0 for that start, 64 mV for the next (fast, 204 MHz from -40 C).
@@ -320,8 +321,8 @@ the drift less its distance: about 0 for that start, 64 mV for the next (fast, 2
 | ramp_steps_min / ramp_relock_us | 1 / 0.531 | 2 / 0.543 | 1 / 0.541 |
 
 Every step relocked in 0.48 to 0.54 us and no ramp started a search. The tt
-starts at 200 MHz make one step each (4>3 at 536 us, 2>3 at 522 us), the fewest: 0.128 and 0.153 V
-from their thresholds.
+starts at 200 MHz make one step each (4>3 at 536 us, 2>3 at 522 us), 0.128 and 0.153 V from their
+thresholds; at fast four lock-point starts make one step each.
 
 Cost of the ramp (CPU of one core): before, the cocotb runner (RTL in Icarus, Python a
 reference cycle, model.plant.Plant) took 255 s at tt for its two starts (200 MHz from each
