@@ -89,7 +89,9 @@ and fallback), the cell as built (averaging arms of 280 kohm, doc/failures/tunel
 | slow | 4.51 | 2.78 | -3.47 / -4.51 | 12.9 to 14.1 | 67.3 |
 | fast | 1.49 | 0.98 | +0.76 / -1.49 | 10.0 to 11.0 | 71.6 |
 
-tt at -40 C and 125 C (`--temp`, 07:22-07:27): trip_err_max_mv 2.22 and 3.14. The largest error is
+tt at -40 C and 125 C (`--temp`, 07:22-07:27): trip_err_max_mv 2.22 and 3.14. The same deck with the cells of 2026-12-23
+evening (version 4's varactor of attempt 10, main merged; 22:18-22:19 UTC, schematic): trip_err_max_mv
+2.26 / 4.51 / 1.49 and hysteresis 11.2 to 12.2 / 12.9 to 14.1 / 10.0 to 11.0 mV (tt / slow / fast), as above. The largest error is
 fallback's lim_lo asserting early; with the version-3 arms of 140 kohm it was 6.1 / 8.6 / 5.6 mV
 (tt / slow / fast) and 9.1 mV at tt, 125 C (the failure note has the cause).
 
