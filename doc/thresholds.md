@@ -156,7 +156,8 @@ device), so the drawn W = 0.5 um stays.
   loop_gain_spread 1.60 / 1.59 / 1.734 (394: band 7, 125 C, vd 0.523 V / 682: band 0, -40 C, vd 0.345 V) and span_steps_min 2.00 / 1.83 / 2.151 (tt / slow / fast).
 - Run with these thresholds in cells/ (2026-12-23 evening, schematic): the model bench at the three
   corners, cmrr on 10 samples and the cheaper benches as listed in doc/loop_gain.md and doc/vco.md;
-  not run: the loop bench at slow and fast, the pump, pfd and logic benches, and the drawn cells' checks (signoff/pump.toml). Still at the version-3 levels, outside the files changed here:
+  not run: the loop bench (at tt started 22:11 UTC, 45 cycles closed by 22:29 with the mean phase error
+  -17.8 ps and the drift -6.1 ps, not finished when this was written; slow and fast not run), the pump, pfd and logic benches, and the drawn cells' checks (signoff/pump.toml). Still at the version-3 levels, outside the files changed here:
   benches/osc.py's THR_LO / THR_HI (0.19 / 0.61 V, the grid used by hand when no trips are
   measured; the model bench measures them) and model/characterise.py's VD_GRID_SHORT (the short
   benches' grid, 0.19 / 0.61 V).
