@@ -156,8 +156,11 @@ device), so the drawn W = 0.5 um stays.
   loop_gain_spread 1.60 / 1.59 / 1.734 (394: band 7, 125 C, vd 0.523 V / 682: band 0, -40 C, vd 0.345 V) and span_steps_min 2.00 / 1.83 / 2.151 (tt / slow / fast).
 - Run with these thresholds in cells/ (2026-12-23 evening, schematic): the model bench at the three
   corners, cmrr on 10 samples and the cheaper benches as listed in doc/loop_gain.md and doc/vco.md;
-  not run: the loop bench (at tt started 22:11 UTC, 45 cycles closed by 22:29 with the mean phase error
-  -17.8 ps and the drift -6.1 ps, not finished when this was written; slow and fast not run), the pump, pfd and logic benches, and the drawn cells' checks (signoff/pump.toml). Still at the version-3 levels, outside the files changed here:
+  the loop bench at tt (`signoff sim signoff/tias.toml loop --corner tt -j 1`, 22:11-22:33 UTC,
+  1256 CPU-s): every row met, phase_err 18.0 ps, lock_settled 0.842 ps, settle_drift 2.06 ps,
+  open_ferr 0.008 MHz, model_agreement 3.67 %, power 18.04 mW, lock band 3 at vd 0.401 V (the bench
+  prints vd_preset_v 0.4004 with VD_PRESET 0.36 in benches/loop.py, not traced); not run: the loop
+  bench at slow and fast, the pump, pfd and logic benches, and the drawn cells' checks (signoff/pump.toml). Still at the version-3 levels, outside the files changed here:
   benches/osc.py's THR_LO / THR_HI (0.19 / 0.61 V, the grid used by hand when no trips are
   measured; the model bench measures them) and model/characterise.py's VD_GRID_SHORT (the short
   benches' grid, 0.19 / 0.61 V).
