@@ -35,8 +35,9 @@ decks and never listed as cells.
   up (ref leads) sources into vn and sinks from vp, so vd falls and frequency
   rises. Bank code b counts switched-in LSBs: frequency falls as b rises.
 - Voltage plan at tt (architecture section 4): vcm = (vp + vn)/2 = 0.50 V,
-  usable vd 0.12 to 0.66 V, thresholds vd = 0.19 and 0.61 V, search preset
-  vd = 0.40 V (vp 0.70, vn 0.30). The coil's centre tap follows vn.
+  usable vd 0.12 to 0.66 V, thresholds vd = 0.22 and 0.50 V, search preset
+  vd = 0.36 V (vp 0.68, vn 0.32; architecture section 11, doc/thresholds.md).
+  The coil's centre tap follows vn.
 
 ## Ports
 
@@ -44,14 +45,14 @@ decks and never listed as cells.
 |---|---|---|
 | coil | a b ct vss | pi model, L = 1.0 nH x coil_l differential, Q = 10 at 6 GHz; outside any drawn block |
 | vco | tank_p tank_n ct ibias vdd vss | PMOS cross-coupled core; its PMOS tail regulated by a replica at the tail's own V_DS against a V/R reference built in the cell (vdd/5 over rppd); decoupling at ct; ibias biases the amplifiers only |
-| varactor | g_p g_n vp vss | both sides: PMOS in their own n-well, gates on the tank, source/drain/well on one shared node w that vp reaches through R_ct (about 1 kohm), one C_f of 1 pF to vss there |
-| bank | tank_p tank_n b0 b1 b2 vdd vss | 3-bit binary cap_cmim with NMOS switches, b0 the LSB; an off switch's nodes pulled to vdd from the inverted bit |
+| varactor | g_p g_n vp vdd vss | both sides: three segments of PMOS in their own n-well on one shared source/drain/well node w that vp reaches through R_ct (about 1 kohm), one C_f of 1 pF to vss there; segment A's gates on the tank, L's and H's AC-coupled with their DC about 0.20 V below and 0.25 V above the tank's level, from a 100 uA string that a level loop holds on the sensed tank level (vdd feeds the string, the loop and its reference) |
+| bank | tank_p tank_n b0 b1 b2 vdd vss | 3-bit binary cap_cmim (44 fF units a side) with NMOS switches, b0 the LSB; an off switch's nodes pulled to vdd from the inverted bit |
 | ctlbuf | vn ct en ibias vdd vss | two-stage Miller buffer; second stage is the NMOS whose drain is ct; en low holds ct at vss |
 | pfd | ref fb fbs en up upb dn dnb ph_ok vdd vss | both inputs through equal buffers; kit flip-flops, a21oi reset, about 189 ps overlap at tt; each output through a buf_8, full swing in lock into 45 fF (the drawn pump's 35 fF and its switch gates); en low holds both flops reset; lock sampler comparing the two input edges against W (ph_ok): its fb side reads fb AND fbs (div15's short copy), high two of the five /5 clocks from fb's rising edge, so no second window opens where fb alone is high |
 | pump | up upb dn dnb vp vn trim0 trim1 trim2 trim3 en fallback cm_up cm_dn ibias vicp vdd vss | Icp = 80 uA = vicp / R; current steering into dummies held by two-stage followers; en low: no current; fallback bypasses the up sink's cascode and switches dmp's follower to a PMOS pair |
 | cmwin | vp vn up dn cm_up cm_dn cm_hi cm_lo en ibias vwl vwh vdd vss | common-mode window, offset current only while up or dn |
 | tunelim | vp vn lim_hi lim_lo ibias thh_p thh_n thl_p thl_n vdd vss | lim_hi when vd > thh_p - thh_n, lim_lo when vd < thl_p - thl_n |
-| filter | vp vn preset fallback vps vns vpf vdd vss | per node R 4.5 kohm + C1 50 pF to vss, C2 to vss (0.5 pF on vp, 1.0 pF on vn, so both nodes carry equal loads); preset ties vp to vps and vn to vns in differential mode; in fallback vn is held at vss, preset takes vp to vpf (the 0.40 V tap) and vn's preset switch stays off; vdd feeds the two kit gates that decode it |
+| filter | vp vn preset fallback vps vns vpf vdd vss | per node R 4.5 kohm + C1 50 pF to vss, C2 to vss (0.5 pF on vp, 1.0 pF on vn, so both nodes carry equal loads); preset ties vp to vps and vn to vns in differential mode; in fallback vn is held at vss, preset takes vp to vpf (the 0.36 V tap) and vn's preset switch stays off; vdd feeds the two kit gates that decode it |
 | div2 | in_p in_n out_p out_n ibias vdd vss | CML master-slave divide-by-2, AC-coupled from the tank inside the cell |
 | div15 | in_p in_n fb fbs vdd vss | CML-to-CMOS converter, then TSPC divide-by-15 (/3 then /5), retimed; fb through refbuf's last two inverters, so its edge matches ref's at the PFD; fbs (to the PFD's lock sampler only): a sixth TSPC flop, high in the two /5 states after fb's rising edge (2/5 of the period, rising about 90 ps ahead of fb at the sampler) |
 | outbuf | in_p in_n out_p out_n ibias vdd vss | two-stage CML buffer, AC-coupled from the tank inside the cell, 100 ohm rppd loads |
@@ -59,6 +60,6 @@ decks and never listed as cells.
 | bias | ib_vco ib_ctl ib_pump ib_cmw ib_lim ib_div2 ib_out vicp vwl vwh thh_p thh_n thl_p thl_n vps vns vdd vss | constant-gm core with start-up, 20 uA out of each ib_* (ib_out 24 uA: 10 uA constant-gm plus 14 uA V/R from vicp); rppd ladder on vdd for the rest |
 | adcload | a b vss | the ADC clock input: 150 fF a side + 50 fF wire, 2 kohm differential |
 
-Ladder taps at vdd = 1.2 V (all proportional to vdd): vps 0.70, vns 0.30,
-vwh 0.52, vwl 0.48, thh_p 0.805, thh_n 0.195 (threshold 0.61 V), thl_p 0.595,
-thl_n 0.405 (threshold 0.19 V; also the filter's fallback preset vpf), vicp 0.24 (Icp = vicp / 3.0 kohm of rppd).
+Ladder taps at vdd = 1.2 V (all proportional to vdd): vps 0.68, vns 0.32,
+vwh 0.52, vwl 0.48, thh_p 0.75, thh_n 0.25 (threshold 0.50 V), thl_p 0.58,
+thl_n 0.36 (threshold 0.22 V; also the filter's fallback preset vpf), vicp 0.24 (Icp = vicp / 3.0 kohm of rppd).

@@ -16,11 +16,11 @@ V1, V2.
 |---|---|
 | coil | a b ct vss |
 | vco | tank_p tank_n ct ibias vdd vss |
-| varactor | g_p g_n vp vss |
+| varactor | g_p g_n vp vdd vss |
 | bank | tank_p tank_n b0 b1 b2 vdd vss |
 
 Connection in every deck: `xvco tank_p tank_n ct ib_vco vdd 0 vco`,
-`xcoil tank_p tank_n ct 0 coil`, `xvar tank_p tank_n vp 0 varactor`,
+`xcoil tank_p tank_n ct 0 coil`, `xvar tank_p tank_n vp vdd 0 varactor`,
 `xbank tank_p tank_n b0 b1 b2 vdd 0 bank`, `xctl vn ct en ib_ctl vdd 0 ctlbuf`.
 
 ## The core (vco)
@@ -58,13 +58,21 @@ vco-start-margin, vco-wide-pair, cmrr-centre-tap-level.
 
 ## Varactor and bank
 
-- Varactor: both sides' PMOS (66 um / 0.26 um and 14 um / 0.5 um a side) share one
-  source/drain/well node w; vp reaches w through R_ct (rppd, about 1 kohm); C_f = 1 pF MIM
-  at w. w is a virtual ground at f0, so C_f filters only the tank's 2f common mode
-  (varactor-shared-node).
-- Bank: as before (65 fF MIM units, 20 um / 0.13 um NMOS switch per unit), but the switch
-  nodes' 21 kohm rhigh go to the inverted bit (an inverter per bit inside the cell): off
-  switches sit with their nodes at vdd and V_GS = -vdd (bank-off-switch).
+- Varactor (since attempt 8 below, its settling from attempt 10): three segments of lv PMOS at L = 0.26 um on one shared
+  source/drain/well node w (A 26 um, L 70 um, H 55 um a side); vp reaches w through R_ct
+  (rppd, about 1 kohm); C_f = 1 pF MIM at w, a virtual ground at f0, so C_f filters only the
+  tank's 2f common mode (varactor-shared-node). A's gates are on the tank; L's and H's are
+  AC-coupled through MIM of 3 x their largest C and take their DC through R_q from the quiet
+  nodes vq and vh, about 0.20 V below and 0.25 V above the tank's level at 27 C, so the three
+  C(vd) steps are staggered and the sum is flatter. vq and vh come from one 100 uA string
+  (cascoded source from vdd, R_h, the tap vqs, R_s, a pull-down) whose tap a PMOS pair holds
+  on the tank's level sensed through 40 kohm from each side; R_x from vdd into the tap cancels
+  in the segments' C what the loop's finite gain leaves behind. The cell draws about 0.2 mA
+  from vdd (varactor-floating-offsets, varactor-staggered-offsets).
+- Bank: 44 fF MIM units (cut from 65 fF with the staggered varactor, so bands 3 and 4 stay on
+  6.0 GHz), 20 um / 0.13 um NMOS switch per unit; the switch nodes' 21 kohm rhigh go to the
+  inverted bit (an inverter per bit inside the cell): off switches sit with their nodes at vdd
+  and V_GS = -vdd (bank-off-switch).
 
 ## The benches
 
@@ -463,6 +471,116 @@ samples under 40) and keeps 0.8 dB of margin at tt, osc_settle fails at slow (2.
 tt and fast between the circuit's thresholds (the candidate's flat region lies at about 0.20 to
 0.50 V; with thresholds there the loop-gain analysis gives 1.41 to 1.61, doc/loop_gain.md), and the
 cell needs a vdd port and the 44 fF bank unit, which change every deck that places them.
+
+Attempt 8, cmrr and the settling of attempt 7 (the cell now in cells/varactor.spice, the 44 fF bank
+unit in cells/bank.spice, every deck's instance `xvar tank_p tank_n vp vdd 0 varactor`; attempt 7's
+cell stays in benches/dev/varactor_floating.spice; the steps in doc/failures/varactor-floating-offsets.md,
+items 10 to 15). Why: the cell alone showed that all of its own dC/dvcm comes from the levels vq and vh
+(with ideal levels it reads 0.00 fF/V, with mismatch too), and that their offsets spread by about
++-8 % under mismatch through the small rhigh of the string, so kdm and the cell's share of kcm moved
+from sample to sample. Changes: R_h and R_s 6 um wide (their ratio within about 1 %); a cascode on the
+string's source; R_x 70 kohm from vdd into the string's tap, which cancels in the segments' C what the
+loop's finite gain (about 17) leaves behind; the string at 100 uA and the pair's tail at 80 uA (a rising
+tank level was slew-limited by 25 uA on about 3.5 pF). The segments, their C_c and R_q, and the offsets
+at fast are attempt 7's (vq - cts -0.216 V, vh - cts +0.282 V at fast, -0.194 / +0.251 V at tt,
+-0.174 / +0.219 V at slow, cell alone).
+
+Cell alone (benches/dev/varactor_cell.py --cm, design runs 2026-12-23 06:55-07:08 UTC, schematic,
+gates driven by 6 GHz, 0.28 V a side, vd 0.40 V): dC/dvcm -0.01 / -0.87 / -1.51 fF/V against dC/dvd
+211.9 / 259.6 / 283.6 fF/V (fast -40 C / tt 27 C / slow 125 C), where attempt 7's cell gave +0.59 (fast)
+and +1.28 (slow); loss 279 / 262 / 277 uS a side, as attempt 7's. Its C after a 0.48 to 0.40 V step
+(benches/dev/varactor_step.py, slow, 125 C, 07:40): -0.4 % at 18 ns, +0.2 % at 20 ns, +1.3 % from 30
+to 40 ns (attempt 7: -2.7 % at 18 ns, +3.1 % at 28 ns).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| cmrr_db, 10 fixed-seed samples (row at least 40) | 52.08 to 71.99 | 46.73 to 55.67 | 45.94 to 69.93 |
+| kdm_mhz_per_v | -595.5 to -560.0 | -632.1 to -599.1 | -518.4 to -477.3 |
+| kcm_mhz_per_v | -0.32 to +1.48 | +0.99 to +2.91 | -2.41 to +0.16 |
+| cmrr_1mhz_db | 37.43 to 37.83 | 35.37 to 35.78 | 39.27 to 40.29 |
+| cmrr bench CPU, 10 samples | 1112 s | 1193 s | 793 s |
+| attempt 7's cell (10 samples, above) | 40.80 to 44.02 | 39.93 to 42.87 | 36.54 to 44.61 |
+
+cmrr bench: `signoff sim signoff/tias.toml cmrr --corner C -j 2` in the work tree with the cells as
+committed (schematic, not a sign-off; fast 07:09-07:16, slow 07:16-07:28, tt 07:29-07:40 UTC). The
+sign of kcm now differs by corner: the cell's cancellation is larger at slow than at fast (the loop's
+shortfall moves with the corner), and the rest of kcm (the core and ctlbuf's ct, which rises about
+0.3 % less than vn, -1.4 MHz/V at fast) is negative at every corner.
+
+Model bench at slow (benches/model.py run by hand through tools/devsim --prepare at slow with
+TIAS_MODEL_JOBS=2 and TIAS_MODEL_RAMP=0, the work tree's cells, 2026-12-23 07:40-08:00 UTC,
+schematic; the ramp runner not run; cpu_s 1852, cpu_tuning_s 1433): f_low_ghz 5.473, f_high_ghz 6.308,
+overlap_min 1.744, span_steps_min 2.876, step 75.0 to 90.0 MHz, gain_min_ratio 0.509 (today's cells
+0.014 at slow), kvco_spread 1.942 between today's thresholds (411 to 799 MHz/V; 1.82 for attempt 7's
+cell in its osc design run), settle_err_mhz 1.372 (row at most 1; attempt 7 2.93, today's cells 0.68),
+swing_min_v 0.454, bw_mhz 2.115 (least over the span: band 7, vd 0.582 V, 125 C, 418 MHz/V; today's
+0.63 MHz) and pm_deg 60.39 at that point; at the lock points 3.14 to 3.63 MHz and 63.5 deg.
+The same at fast (08:03-08:28 UTC, cpu_s 2162, cpu_tuning_s 1595): f_low_ghz 5.665, f_high_ghz 6.294,
+overlap_min 2.009, span_steps_min 2.823, gain_min_ratio 0.504, kvco_spread 2.680 (214 to 574 MHz/V: the
+gain falls above vd 0.50 V), settle_err_mhz 0.392, swing_min_v 0.619, bw_mhz 1.380 and pm_deg 42.19 over
+the span. vco bench at slow (`signoff sim signoff/tias.toml vco --corner slow`, 08:00 UTC, schematic): gm_margin 1.479
+(today's cells 1.49, attempt 7 1.478), tank_q 7.91, vp_load_pf 1.756, tail_var_pct 1.40, cpu_s 98.
+
+Left open: osc_settle at slow (1.37 MHz: the C's slow part after 20 ns, +1.3 % of a step against
++0.9 % for today's varactor, adds over the sweep's descending steps); kvco_spread over 1.9 until the
+thresholds move onto the cell's flat region (about 0.22 / 0.50 V, doc/loop_gain.md); the loss of
+about 270 uS a side (item 6 of the failure note, unchanged); the model bench at tt was not run with
+this cell (attempt 7's design runs above give the range rows there with the same segments).
+
+Attempt 10, osc_settle (the cell now in cells/varactor.spice; the sweep's ladder taps in
+benches/osc.py). Why: with attempt 8's cell the model bench at slow read settle_err_mhz 1.37,
+and 3.20 MHz once the slow sweep ran whole (design runs of 2026-12-23 on a branch not kept):
+ten ns after a step the varactor's vp port still returned about 2 uA as its gates settled,
+which the filter's 4.5 kohm turns into a frequency tail once the sweep's aid lets go. Changes:
+the level loop's Miller capacitor (0.32 pF with 1 kohm across the pull-down) out; the
+feed-forward capacitor from vq to vh 3.75 to 7.3 pF, now also the load that sets the level
+loop's dominant pole at vq; then R_q 5.4 / 6.9 to 3.1 / 3.9 kohm (L / H), a 2.9 ns time constant
+with C_c and the gate where it was 5 ns (the quarter of a level step that C_c does not carry
+reaches the gates through R_q). In the sweep the ladder's taps on the filter's switches sit
+behind 10 kohm (ideal sources there stopped the slow sweep, time step too small, with the
+filter's switches off). Before the R_q cut the settling check read 0.617 / 1.437 / 0.938 MHz
+(tt / slow / fast; design runs 13:28-13:33 UTC on a branch not kept); after it the stepped
+reading at slow came within 0.4 MHz at 19 ns (benches/dev/osc_nodes.py, design run).
+
+Model bench with the cells of commit 1cead18 and the thresholds at vd 0.22 / 0.50 V
+(`signoff sim signoff/tias.toml model --corner C -j 2`, fast with `-j 1`, schematic, 2026-12-23:
+slow 20:27-20:54, tt 20:54-21:27, fast 21:27-21:55 UTC; parameter sets and logs in
+build/signoff/v4-model-C/spec/model/C/):
+
+| figure | tt | slow | fast | row |
+|---|---|---|---|---|
+| tunelim's trips at -40 / 27 / 125 C (V) | 0.2196 / 0.5006, 0.2197 / 0.5001, 0.2202 / 0.4993 | 0.2130 / 0.4753, 0.2141 / 0.4749, 0.2138 / 0.4744 | 0.2307 / 0.5261, 0.2307 / 0.5254, 0.2312 / 0.5241 | |
+| settle_err_mhz | 0.442 | 0.311 | 0.203 | osc_settle, at most 1 |
+| kvco_spread (local gain least / largest, MHz/V) | 1.465 (462 / 676) | 1.516 (524 / 795) | 1.561 (373 / 582) | osc_kvco_spread, at most 1.9 |
+| gain_min_ratio | 0.604 | 0.558 | 0.582 | osc_gain_min, at least 0.33 |
+| f_low_ghz / f_high_ghz | 5.657 / 6.338 | 5.532 / 6.297 | 5.697 / 6.287 | at most 5.85 / at least 6.15 |
+| overlap_min (all temperatures) | 1.031 (0.920) | 0.740 (0.740) | 1.254 (1.073) | at least 0.333 |
+| span_steps_min | 2.002 | 1.825 | 2.151 | at least 1.6 |
+| step_min / step_max (MHz) | 68.0 / 78.9 | 76.0 / 92.9 | 57.8 / 66.5 | |
+| swing_min_v | 0.511 | 0.423 | 0.590 | |
+
+The model's own figures from the same runs are in doc/loop_gain.md (version 4's table) and
+doc/model.md.
+
+The other benches with the same cells (`signoff sim signoff/tias.toml B --corner C -j 1`,
+schematic, 2026-12-23, UTC):
+
+| bench, figure | tt | slow | fast | row |
+|---|---|---|---|---|
+| cmrr, cmrr_db on 10 fixed-seed samples (21:27-22:11) | 55.87 to 77.68 | 50.46 to 68.34 | 44.83 to 53.42 | cmrr, at least 40 (cmrr_stretch, at least 50: 5 fast samples under) |
+| cmrr, kdm / kcm (MHz/V) | -598.2 to -570.6 / -0.93 to +0.10 | -636.1 to -609.8 / -0.24 to +1.87 | -519.1 to -484.1 / -2.90 to -1.10 | |
+| cmrr, cmrr_1mhz_db | 43.14 to 43.87 | 40.97 to 41.83 | 42.12 to 44.99 | |
+| vco (21:58-22:05): gm_margin, tank_q, vp_load_pf | 1.809, 7.73, 1.68 | 1.416, 7.58, 1.76 | 2.181, 7.73, 1.63 | no row (design review K4 asks 2) |
+| vco: tail_var_pct, core_ma_max; core_ma_ratio (tt only) | 0.50, 3.158; 1.384 | 0.71, 2.713 | 0.31, 3.727 | at most 5, 4.0; 1.5 |
+| filter (21:55): fb_vns_drag_abs_mv, fb_preset_err_abs_mv, c1_err_max_pct | 0.0097, 0.0007, 0.04 | 0.278, 0.0018, 9.98 | 0.0074, 0.0007, 10.04 | at most 5, 10, 11 |
+| cmwin (21:56): trip_err_max_mv, cmwin_polarity_ok | 0.75, 1 | 1.24, 1 | 1.26, 1 | at most 5; 1 |
+| ctlbuf (21:57): ct_err_max_mv, ugbw_mhz, pm_deg | 1.82, 90.1, 47.3 | 0.36, 65.0, 49.2 | 2.50, 118.0, 45.6 | at most 5; at least 40; at least 45 |
+| pump_window (22:05): window_pull_fc | 7.21 | 8.31 | 6.74 | at least 2 |
+| div (22:05-22:17): div_ok, swing_mv (outbuf), tank_swing_min_mv | 1, 424.8, 574.2 | 1, 347.8, 411.6 | 1, 437.6, 674.5 | div_ratio 1; outbuf_swing at least 300 |
+
+The R_q cut costs start-up margin: gm_margin 1.809 / 1.416 / 2.181 against 1.92 / 1.49 / 2.33 with
+version 3's varactor and 1.479 at slow with attempt 8's cell (doc/failures/varactor-floating-offsets.md,
+item 18); no row reads it.
 
 osc_settle (L4). The stepped reading of band 3, vd 0.40 V against a 60 ns run of the whole
 group: first bench settings (first point 14 ns, 5 ns a step): 3.7 MHz off (tt, design run);
