@@ -186,6 +186,7 @@ def dummy_deck(header, netlist, vcm):
              "vt0 trim0 0 dc 0", "vt1 trim1 0 dc 0", "vt2 trim2 0 dc 0", "vt3 trim3 0 dc {vdd}",
              "ven pump_en 0 dc {vdd}", "vfb fallback 0 dc 0", "vcu cm_up 0 dc 0", "vcd cm_dn 0 dc 0",
              [ln for ln in level_lines(netlist) if ln.lower().startswith("xpump ")][0],
+             *[ln for ln in level_lines(netlist) if ln.lower().startswith(("xicp ", "vbc"))],
              "vap vpp vp dc 0", "van vnp vn dc 0",
              "vvp vp 0 dc 0.7", "vvn vn 0 dc 0.3",
              OPTIONS, ".control"]
@@ -225,6 +226,17 @@ def env(name):
 LEVEL = ROOT / "levels/tias_analog.spice"
 # the instances that this bench takes from the Tias level, as the level wires them
 FROM_LEVEL = ("xbias", "xpfd", "xpump", "xcmw", "xlim", "xflt", "xmode", "xvar")
+# the pump's reference from icpsel where the level has it (the band code held by sources)
+FROM_LEVEL_IF = ("xicp",)
+# the band code on icpsel: the lock point's band (main sets it), 3 in the window's short form;
+# TIAS_PUMP_CODE (0..7) sets it for design runs at another band's current
+PUMP_CODE = {"code": 3}
+
+
+def code_sources():
+    """DC sources on b0..b2 at PUMP_CODE's code."""
+    c = PUMP_CODE["code"]
+    return [f"vbc{k} b{k} 0 dc {{vdd}}" if (c >> k) & 1 else f"vbc{k} b{k} 0 dc 0" for k in range(3)]
 
 
 def subckt_ports(text, name):
@@ -249,6 +261,10 @@ def level_lines(netlist):
         if not w or w[0].startswith("*"):
             continue
         name = w[0].lower()
+        if name in FROM_LEVEL_IF:
+            out.append(" ".join([w[0]] + ["0" if n == "vss" else n for n in w[1:-1]] + [w[-1]]))
+            out += code_sources()
+            continue
         if name in FROM_LEVEL:
             nodes = ["0" if n == "vss" else n for n in w[1:-1]]
             if name == "xpump":
@@ -570,6 +586,14 @@ def main():
                 fig[f"load_{node}_ff"] = c * 1e15
         # ---- 1. oscillator gain at the lock point
         vd_lock, kvco, band = oscillator_gain(header, netlist, work, int(round(temp)))
+        PUMP_CODE["code"] = band
+        if os.environ.get("TIAS_PUMP_CODE"):
+            PUMP_CODE["code"] = int(os.environ["TIAS_PUMP_CODE"])
+            if not 0 <= PUMP_CODE["code"] <= 7:
+                raise BenchError(f"TIAS_PUMP_CODE {PUMP_CODE['code']}: not a band code 0..7")
+            print(f"note: the pump's reference at band code {PUMP_CODE['code']} (TIAS_PUMP_CODE), the lock point's "
+                  f"oscillator gain from band {band}")
+        fig["pump_code"] = PUMP_CODE["code"]
         r = Runner(header, netlist, work, vdd)
         log, _ = ngspice(work, "dummies", dummy_deck(header, netlist, VCM * vdd / 1.2))
         err_diff, err_fb = dummy_errors(log)

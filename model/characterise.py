@@ -21,9 +21,10 @@ be driven and probed); no value of a circuit is typed here. Runs:
               f against vp in the lock bands at the corner's temperature (the fallback tuning;
               benches/osc.py's run_ends: each stepped point read after the aid and its window)
   cm          the same deck at that vcm -/+ CM_STEP in the 6 GHz band: the common-mode gain
-  dc          bias and pump (its en, trim and fallback pins driven), vp and vn held by
-              sources: each side's up and dn current over vd (vcm 0.50), in fallback (vn at
-              vss) over vp, the window's I_off, the trim step; the filter's fallback switch
+  dc          bias, icpsel and pump (its en, trim and fallback pins, the band code driven), vp
+              and vn held by sources: each side's up and dn current over vd (vcm 0.50), in
+              fallback (vn at vss) over vp, the window's I_off, at band codes 0, 3 and 7, and
+              the reference vicp at every code; the trim step at code 3; the filter's fallback switch
               (its conductance); the ladder's thresholds, window levels and presets
   comp        tunelim and cmwin with vd and vcm ramped up and down, at -40, 27 and 125 C
               (the corner's supply): trip points, hysteresis, and the ladder's taps (.op)
@@ -50,7 +51,10 @@ Keys of the parameter set:
   cm_gain_hz_per_v
   pump: vd_v, i_up_vn_a, i_up_vp_a, i_dn_vp_a, i_dn_vn_a (magnitudes, A), i_off_a,
         trim_step (fraction of the up current a trim code), fallback{vp_v, i_up_vp_a, i_dn_vp_a,
-        i_up_vn_a, i_dn_vn_a}
+        i_up_vn_a, i_dn_vn_a}; where the level takes the pump's reference from icpsel (by band
+        code): the top level at base_code (3), and by_band{"0".."7": the same four currents,
+        i_off_a and fallback, vicp_v (the reference measured at that code) and from: codes 0, 3
+        and 7 measured whole, the others interpolated in their measured vicp between them}
   pfd: t_overlap_s, window_s, window_lo_s, window_hi_s, sampler{off_s, ph_ok, okf} (over the
        period), fb_high_frac, fbs_high_frac (of the period, from fb's rising edge)
   network: r_p, c1_p, c2_p, r_ct, c_f, r_n, c1_n, c2_n (ohm, F), f_ctl_hz, q_ctl, g_fallback (S),
@@ -88,6 +92,8 @@ VP_FALLBACK = [0.15, 0.25, 0.40, 0.55, 0.70]        # vp in fallback (vd = vp)
 CM_STEP = 0.02
 PUMP_VD = [-0.1, 0.0, 0.12, 0.19, 0.30, 0.40, 0.50, 0.61, 0.66, 0.80, 1.0]
 PUMP_VP_FALLBACK = [0.0, 0.10, 0.19, 0.30, 0.45, 0.61, 0.70, 0.85]
+PUMP_BASE_CODE = 3                                  # the band code of the pump's top-level tables (6.0 GHz's band)
+PUMP_CODES = (3, 0, 7)                              # codes whose pump tables are measured whole (the ends, the base)
 LEVEL = ROOT / "levels" / "tias_analog.spice"
 _VCM_LOCK = threading.Lock()
 
@@ -362,7 +368,9 @@ def dc_deck(header, netlist, vdd):
     ports = subckt_ports(netlist, "pump")
     lines = [head(header, netlist, "model characterisation: pump currents and ladder levels at DC"),
              "vdd vdd 0 dc {vdd}", "vvss vss 0 dc 0"]
-    lines += level_lines(netlist, keep={"xbias"})
+    icp = icpsel_in_level()
+    lines += level_lines(netlist, keep={"xbias"} | icp)
+    lines += [f"vb{k} b{k} 0 dc 0" for k in range(3)] if icp else []
     lines.append(instance(netlist, "xpump", "pump", {p: pump_nodes.get(p, "__missing__") for p in ports}))
     # the filter's fallback switch: the level's filter, its pair on nodes of its own, fallback
     # high, preset low, only vn driven
@@ -389,18 +397,31 @@ def dc_deck(header, netlist, vdd):
                 f"echo \"DC {tag}_p = $&ipp\"", f"echo \"DC {tag}_n = $&inn\""]
 
     ctl = []
-    for k, vd in enumerate(PUMP_VD):
-        ctl += [f"alter vvp dc = {0.5 + vd / 2:.4f}", f"alter vvn dc = {0.5 - vd / 2:.4f}"]
-        for name, st in (("off", state(0, 0)), ("up", state(1, 0)), ("dn", state(0, 1))):
-            ctl += st + meas(f"d{k}_{name}")
-    ctl += ["alter vvp dc = 0.7", "alter vvn dc = 0.3"]
-    for name, st in (("cmu", state(1, 0, cmu=1)), ("cmd", state(1, 0, cmd=1)), ("t15", state(1, 0, trim=15)),
-                     ("t0", state(1, 0, trim=0)), ("t8", state(1, 0, trim=8))):
-        ctl += st + meas(f"x_{name}")
-    for k, vp in enumerate(PUMP_VP_FALLBACK):
-        ctl += [f"alter vvp dc = {vp:.4f}", "alter vvn dc = 0"]
-        for name, st in (("off", state(0, 0, fb=1)), ("up", state(1, 0, fb=1)), ("dn", state(0, 1, fb=1))):
-            ctl += st + meas(f"f{k}_{name}")
+    # the pump's tables at each band's code (the reference icpsel gives it), the base tables
+    # (and the trim step) at PUMP_BASE_CODE; one code, untagged, where the level has no icpsel
+    for code in PUMP_CODES if icp else (None,):
+        pre = "" if code in (None, PUMP_BASE_CODE) else f"c{code}"
+        if code is not None:
+            ctl += [f"alter vb{k} dc = {hi if (code >> k) & 1 else 0}" for k in range(3)]
+        for k, vd in enumerate(PUMP_VD):
+            ctl += [f"alter vvp dc = {0.5 + vd / 2:.4f}", f"alter vvn dc = {0.5 - vd / 2:.4f}"]
+            for name, st in (("off", state(0, 0)), ("up", state(1, 0)), ("dn", state(0, 1))):
+                ctl += st + meas(f"{pre}d{k}_{name}")
+        ctl += ["alter vvp dc = 0.7", "alter vvn dc = 0.3"]
+        extra = (("cmu", state(1, 0, cmu=1)), ("cmd", state(1, 0, cmd=1)), ("t15", state(1, 0, trim=15)),
+                 ("t0", state(1, 0, trim=0)), ("t8", state(1, 0, trim=8)))
+        for name, st in (extra if not pre else extra[:2] + extra[4:]):
+            ctl += st + meas(f"{pre}x_{name}")
+        for k, vp in enumerate(PUMP_VP_FALLBACK):
+            ctl += [f"alter vvp dc = {vp:.4f}", "alter vvn dc = 0"]
+            for name, st in (("off", state(0, 0, fb=1)), ("up", state(1, 0, fb=1)), ("dn", state(0, 1, fb=1))):
+                ctl += st + meas(f"{pre}f{k}_{name}")
+    if icp:
+        # the reference at every code (one op each): the tables of the codes between are interpolated on it
+        ctl += state(0, 0)
+        for code in range(8):
+            ctl += [f"alter vb{k} dc = {hi if (code >> k) & 1 else 0}" for k in range(3)]
+            ctl += ["op", "let q = v(vicp)", f"echo \"DC vicp_c{code} = $&q\""]
     ctl += ["let vl = v(fsn)", "echo \"DC vfs = $&vl\""]
     for n in ("thh_p", "thh_n", "thl_p", "thl_n", "vwl", "vwh", "vps", "vns"):
         ctl += [f"let q = v({n})", f"echo \"DC lv_{n} = $&q\""]
@@ -409,6 +430,69 @@ def dc_deck(header, netlist, vdd):
         ctl += [f"let q = v({vpf})", "echo \"DC lv_vpf = $&q\""]
     lines += ctl + [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def icpsel_in_level():
+    """{"xicp"} when the level gives the pump its reference from icpsel (by band code), else set()."""
+    names = {ln.split()[0].lower() for ln in subckt_body(LEVEL, "tias_analog") if ln.split()}
+    return {"xicp"} & names
+
+
+def pump_tables(get, pre=""):
+    """One code's pump tables from the dc run's values (tag prefix pre): the four currents over
+    PUMP_VD, the window's I_off, and the fallback tables."""
+    pump = {"i_up_vn_a": [], "i_up_vp_a": [], "i_dn_vp_a": [], "i_dn_vn_a": []}
+    for k in range(len(PUMP_VD)):
+        off_p, off_n = get(f"{pre}d{k}_off_p"), get(f"{pre}d{k}_off_n")
+        pump["i_up_vn_a"].append(get(f"{pre}d{k}_up_n") - off_n)          # up sources into vn
+        pump["i_up_vp_a"].append(-(get(f"{pre}d{k}_up_p") - off_p))       # and sinks from vp
+        pump["i_dn_vp_a"].append(get(f"{pre}d{k}_dn_p") - off_p)          # dn sources into vp
+        pump["i_dn_vn_a"].append(-(get(f"{pre}d{k}_dn_n") - off_n))       # and sinks from vn
+    # the window: cm_up adds I_off into both nodes, cm_dn takes it out of both
+    i_off_up = ((get(f"{pre}x_cmu_p") - get(f"{pre}x_t8_p")) + (get(f"{pre}x_cmu_n") - get(f"{pre}x_t8_n"))) / 2
+    i_off_dn = -((get(f"{pre}x_cmd_p") - get(f"{pre}x_t8_p")) + (get(f"{pre}x_cmd_n") - get(f"{pre}x_t8_n"))) / 2
+    pump["i_off_a"] = (i_off_up + i_off_dn) / 2
+    fb = {"vp_v": PUMP_VP_FALLBACK, "i_up_vp_a": [], "i_dn_vp_a": [], "i_up_vn_a": [], "i_dn_vn_a": []}
+    for k in range(len(PUMP_VP_FALLBACK)):
+        off_p, off_n = get(f"{pre}f{k}_off_p"), get(f"{pre}f{k}_off_n")
+        fb["i_up_vp_a"].append(-(get(f"{pre}f{k}_up_p") - off_p))
+        fb["i_dn_vp_a"].append(get(f"{pre}f{k}_dn_p") - off_p)
+        fb["i_up_vn_a"].append(get(f"{pre}f{k}_up_n") - off_n)
+        fb["i_dn_vn_a"].append(-(get(f"{pre}f{k}_dn_n") - off_n))
+    pump["fallback"] = fb
+    return pump
+
+
+def _lerp_tables(a, b, w):
+    """Tables a + w (b - a), key by key (lists element by element)."""
+    out = {}
+    for k, va in a.items():
+        if isinstance(va, dict):
+            out[k] = _lerp_tables(va, b[k], w)
+        elif isinstance(va, list):
+            out[k] = [x + w * (y - x) for x, y in zip(va, b[k])] if k != "vp_v" else list(va)
+        else:
+            out[k] = va + w * (b[k] - va)
+    return out
+
+
+def band_tables(get):
+    """{"0".."7": pump tables} from the dc run: the codes of PUMP_CODES measured whole, each code
+    between them interpolated linearly in its own measured reference vicp between its two
+    measured neighbours ("from" says which)."""
+    vicp = [get(f"vicp_c{c}") for c in range(8)]
+    meas = {c: pump_tables(get, "" if c == PUMP_BASE_CODE else f"c{c}") for c in PUMP_CODES}
+    out = {}
+    for c in range(8):
+        if c in meas:
+            out[str(c)] = dict(meas[c], vicp_v=vicp[c], **{"from": "measured"})
+            continue
+        lo = max(k for k in meas if k < c)
+        hi = min(k for k in meas if k > c)
+        w = (vicp[c] - vicp[lo]) / (vicp[hi] - vicp[lo])
+        out[str(c)] = dict(_lerp_tables(meas[lo], meas[hi], w), vicp_v=vicp[c],
+                           **{"from": f"interpolated in vicp between codes {lo} and {hi}"})
+    return out
 
 
 def measure_dc(header, netlist, workdir, vdd):
@@ -420,27 +504,13 @@ def measure_dc(header, netlist, workdir, vdd):
             raise BenchError(f"dc run: no value {key}")
         return v[key]
 
-    pump = {"vd_v": PUMP_VD, "i_up_vn_a": [], "i_up_vp_a": [], "i_dn_vp_a": [], "i_dn_vn_a": []}
-    for k in range(len(PUMP_VD)):
-        off_p, off_n = get(f"d{k}_off_p"), get(f"d{k}_off_n")
-        pump["i_up_vn_a"].append(get(f"d{k}_up_n") - off_n)          # up sources into vn
-        pump["i_up_vp_a"].append(-(get(f"d{k}_up_p") - off_p))       # and sinks from vp
-        pump["i_dn_vp_a"].append(get(f"d{k}_dn_p") - off_p)          # dn sources into vp
-        pump["i_dn_vn_a"].append(-(get(f"d{k}_dn_n") - off_n))       # and sinks from vn
+    pump = {"vd_v": PUMP_VD}
+    pump.update(pump_tables(get))
     t8 = get("x_t8_n") - get("x_t8_p")
     pump["trim_step"] = ((get("x_t15_n") - get("x_t15_p")) - (get("x_t0_n") - get("x_t0_p"))) / 15 / t8
-    # the window: cm_up adds I_off into both nodes, cm_dn takes it out of both
-    i_off_up = ((get("x_cmu_p") - get("x_t8_p")) + (get("x_cmu_n") - get("x_t8_n"))) / 2
-    i_off_dn = -((get("x_cmd_p") - get("x_t8_p")) + (get("x_cmd_n") - get("x_t8_n"))) / 2
-    pump["i_off_a"] = (i_off_up + i_off_dn) / 2
-    fb = {"vp_v": PUMP_VP_FALLBACK, "i_up_vp_a": [], "i_dn_vp_a": [], "i_up_vn_a": [], "i_dn_vn_a": []}
-    for k in range(len(PUMP_VP_FALLBACK)):
-        off_p, off_n = get(f"f{k}_off_p"), get(f"f{k}_off_n")
-        fb["i_up_vp_a"].append(-(get(f"f{k}_up_p") - off_p))
-        fb["i_dn_vp_a"].append(get(f"f{k}_dn_p") - off_p)
-        fb["i_up_vn_a"].append(get(f"f{k}_up_n") - off_n)
-        fb["i_dn_vn_a"].append(-(get(f"f{k}_dn_n") - off_n))
-    pump["fallback"] = fb
+    if icpsel_in_level():
+        pump["base_code"] = PUMP_BASE_CODE
+        pump["by_band"] = band_tables(get)
     vfs = get("vfs")
     if vfs <= 0:
         raise BenchError(f"the filter's fallback switch reads {vfs} V at 100 uA")
@@ -450,9 +520,10 @@ def measure_dc(header, netlist, workdir, vdd):
               "vcm_hi_v": lv["vwh"], "vcm_lo_v": lv["vwl"], "vps_v": lv["vps"], "vns_v": lv["vns"]}
     if "vpf" in lv:
         levels["vpf_v"] = lv["vpf"]                 # the fallback preset's level for vp
-    for key in ("i_up_vn_a", "i_up_vp_a", "i_dn_vp_a", "i_dn_vn_a"):
-        if min(pump[key][2:9]) <= 0:
-            raise BenchError(f"pump {key} is not positive over the usable span: {pump[key]}")
+    for tb in [pump] + list(pump.get("by_band", {}).values()):
+        for key in ("i_up_vn_a", "i_up_vp_a", "i_dn_vp_a", "i_dn_vn_a"):
+            if min(tb[key][2:9]) <= 0:
+                raise BenchError(f"pump {key} is not positive over the usable span: {tb[key]}")
     return pump, g_fb, levels, cpu
 
 
@@ -649,7 +720,9 @@ def pfd_deck(header, netlist, vdd, ref_edges=None, t_stop=None):
               f"vdp dp 0 sin({{vdd-0.25}} 0.25 {fin:.6g} 0 0 0)", f"vdn dm 0 sin({{vdd-0.25}} 0.25 {fin:.6g} 0 0 180)",
               "rdp dp d2p 660", "rdn dm d2n 660",
               "ven ens 0 pwl(0 0 3n 0 3.05n {vdd})", "xben pfd_en ens vdd 0 sg13g2_buf_1",
-              "vicps vicp 0 dc {0.2*vdd}",
+              *(["xicp vicp b0 b1 b2 vdd 0 icpsel", *(f"vb{k} b{k} 0 dc {vdd if (PUMP_BASE_CODE >> k) & 1 else 0:.4f}"
+                                                        for k in range(3))]
+                if icpsel_in_level() else ["vicps vicp 0 dc {0.2*vdd}"]),
               "vvp vp 0 dc 0.7", "vvn vn 0 dc 0.3", "cup up 0 4f", "cdn dn 0 4f", "cok ph_ok 0 2f",
               # gmin stepping is slow here (at tt it fails); source stepping finds the same operating point
               ".options method=trap gminsteps=0", ".control", "set noaskquit",
@@ -775,6 +848,7 @@ def measure_pfd(header, netlist, workdir, vdd, whole=True):
 def ac_deck(header, netlist, vdd, band=3, vd=0.40, vcm=0.50):
     bits = [(band >> k) & 1 for k in range(3)]
     keep = {"xbias", "xpump", "xcmw", "xlim", "xflt", "xmode", "xctl", "xvco", "xcoil", "xbank"} | set(varactor_instances())
+    keep |= icpsel_in_level()
     keep |= {ln.split()[0].lower() for ln in subckt_body(LEVEL, "tias_analog") if ln.split() and ln.split()[0].lower().startswith("cw")}
     rebuild = {"xpump": {"en": "pump_en", "ibias": "ib_pump", "fallback": "fallback", "mode": "fallback"}}
     lines = [head(header, netlist, "model characterisation: control network .ac"),

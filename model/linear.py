@@ -5,7 +5,8 @@ The plant (model/plant.py) linearised about a lock point (band, vd, T):
   G(s) = |K| (I_p H_wp(s) + I_n H_ctn(s)) / (N s) * (1 - e^{-s T_ref}) / (s T_ref)
 
   K       df/dvd of the band at vd and T (the measured tuning tables; fallback table in fallback)
-  I_p     the pump's current on the vp side, the mean of up's and dn's at vd; I_n on the vn side
+  I_p     the pump's current on the vp side, the mean of up's and dn's at vd (the band's code's
+          tables where the set has them); I_n on the vn side
   H_wp    vp-side current to the varactors' node w: the filter with its measured loads, R_ct, C_f
   H_ctn   vn-side current to the centre tap ct: the filter with its loads, then ctlbuf's
           second-order response
@@ -25,7 +26,7 @@ import math
 
 import numpy as np
 
-from model.params import Tuning, interp, lock_point, span_at
+from model.params import Tuning, interp, lock_point, pump_at, span_at
 from model.plant import CT, N_STATES, W, network_matrices
 
 F_GRID = np.logspace(3, math.log10(5e8), 3000)        # 1 kHz to 500 MHz
@@ -46,9 +47,10 @@ def network_response(net, mode, f_hz):
     return out_w, out_ct
 
 
-def currents(params, vd, mode):
-    """(I_p, I_n): mean of up's and dn's current on each side at vd (vp in fallback)."""
-    p = params["pump"]
+def currents(params, vd, mode, band=None):
+    """(I_p, I_n): mean of up's and dn's current on each side at vd (vp in fallback), from the
+    pump's tables at the band's code where the set holds each code's (model.params.pump_at)."""
+    p = pump_at(params["pump"], band)
     if mode == 1 and p.get("fallback"):
         fb = p["fallback"]
         i_p = 0.5 * (interp(fb["vp_v"], fb["i_up_vp_a"], vd) + interp(fb["vp_v"], fb["i_dn_vp_a"], vd))
@@ -67,7 +69,7 @@ def slope(params, band, vd, temp_c, mode, tuning=None):
 def open_loop(params, band, vd, f_ref_hz, temp_c, mode):
     """G(f_hz) -> complex, the loop gain at the lock point (band, vd, temp_c, mode)."""
     _, k = slope(params, band, vd, temp_c, mode)
-    i_p, i_n = currents(params, vd, mode)
+    i_p, i_n = currents(params, vd, mode, band)
     n = int(params["n_div"])
     net = params["network"]
     t_ref = 1.0 / f_ref_hz
@@ -135,7 +137,7 @@ class Loop:
         row = self.tuning.row(band, temp_c, mode == 1)
         f_vco, k = self.tuning.f_and_slope(row, vd)
         f_ref = f_ref_hz or f_vco / self.n
-        i_p, i_n = currents(self.p, vd, mode)
+        i_p, i_n = currents(self.p, vd, mode, band)
         hw, hc = self.h[mode]
         g = _gain(self.f, hw, hc, k, i_p, i_n, self.n, 1.0 / f_ref)
         bw, pm = bw_pm(self.f, g)

@@ -4,7 +4,9 @@ Every band, at -40, 27 and 125 C (the tables' temperatures), vd on a 2 mV grid b
 thresholds that hold at that temperature (the circuit's: tunelim's trip points measured there,
 levels.by_temp, or a measure's own). The gain is the pump's mean current at vd (the parameter
 set's pump tables, both sides) times |df/dvd| (model.params.Tuning: monotone cubic through the
-measured points), times the band's pump scale where the measure scales Icp. The spread is the
+measured points), times the band's pump scale where the measure scales Icp (a uniform factor
+and (F0 / f_b)^e). Where the set holds the pump's tables at each band's code (pump.by_band, the
+band-scaled reference), each band's own tables are taken, and a measure's scale multiplies them. The spread is the
 largest over the least. span_steps: each band's span between the thresholds over the mean step
 to its neighbours' centres, least over bands and temperatures. Bandwidth and phase margin at the
 least and the largest gain come from model.linear's Loop with the pump's currents scaled by the
@@ -21,7 +23,7 @@ import pathlib
 import numpy as np
 
 from model import linear
-from model.params import Tuning, check, interp, span_at
+from model.params import Tuning, check, interp, pump_at, span_at
 
 TEMPS = (-40.0, 27.0, 125.0)
 F0 = 6.0e9                      # the pump scale's reference frequency: Icp x (F0 / f_band)^e
@@ -83,14 +85,17 @@ def thresholds(measure, params, temp):
 
 
 def band_scales(tuning, params, measure):
-    """Icp factor a band: (F0 / f_b)^e, f_b the band's centre between the thresholds at 27 C."""
+    """Icp factor a band: factor x (F0 / f_b)^e, f_b the band's centre between the thresholds at
+    27 C, over the pump's measured current at the band's code (one Icp, or each code's own where
+    the set holds them: model.params.pump_at)."""
     e = measure.get("e", 0.0)
+    factor = measure.get("factor", 1.0)
     lo, hi = thresholds(measure, params, 27.0)
     out = []
     for b in range(8):
         row = tuning.row(b, 27.0)
         f_c = 0.5 * (tuning.f_and_slope(row, lo)[0] + tuning.f_and_slope(row, hi)[0])
-        out.append((F0 / f_c) ** e)
+        out.append(factor * (F0 / f_c) ** e)
     return out
 
 
@@ -115,7 +120,8 @@ def evaluate(params, measure, tuning=None, bw=False):
                 _, k = tuning.f_and_slope(row, float(vd))
                 if not k < 0:
                     raise GainError(f"band {b}, {temp} C, vd {vd:.3f} V: df/dvd {k:.3g} Hz/V, not negative")
-                i_cp = 0.25 * sum(interp(pump["vd_v"], pump[key], float(vd))
+                pb = pump_at(pump, b)
+                i_cp = 0.25 * sum(interp(pb["vd_v"], pb[key], float(vd))
                                   for key in ("i_up_vp_a", "i_dn_vp_a", "i_up_vn_a", "i_dn_vn_a"))
                 gains.append((scales[b] * i_cp * -k, b, float(vd), temp))
         centre = [(a + c) / 2 for a, c in zip(f_top, f_bot)]
@@ -133,6 +139,7 @@ def evaluate(params, measure, tuning=None, bw=False):
     if bw:
         for tag, (_, b, vd, temp) in (("min", g_min), ("max", g_max)):
             p2 = copy.deepcopy(params)
+            p2["pump"] = copy.deepcopy(pump_at(params["pump"], b))
             for key in ("i_up_vn_a", "i_up_vp_a", "i_dn_vp_a", "i_dn_vn_a"):
                 p2["pump"][key] = [x * scales[b] for x in p2["pump"][key]]
             pt = linear.Loop(p2).point(b, vd, temp, 0)

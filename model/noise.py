@@ -405,7 +405,7 @@ def _control_pair_lines(header, netlist, inst, vdd, band, pump_on):
     """The control pair with every load the level puts on it; up and dn both high when pump_on."""
     lines = _head("control pair noise", header, netlist) + _group_lines(inst, netlist)
     lines += ["xld out_p out_n vss adcload", "xfbl fbl fb vdd vss sg13g2_inv_1"] + _inputs(band)
-    lines += _pick(inst, ["xpump", "xcmw", "xlim", "cwup", "cwdn", "cwupb", "cwdnb"], need=("xpump",))
+    lines += _pick(inst, ["xpump", "xicp", "xcmw", "xlim", "cwup", "cwdn", "cwupb", "cwdnb"], need=("xpump",))
     on = 1 if pump_on else 0
     levels = {"trim0": 0, "trim1": 0, "trim2": 0, "trim3": 1, "pump_en": 1, "up": on, "dn": on,
               "upb": 1 - on, "dnb": 1 - on}

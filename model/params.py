@@ -74,6 +74,18 @@ def check(p):
     if fb is not None:
         for key in ("vp_v", "i_up_vp_a", "i_dn_vp_a"):
             _finite(fb.get(key, []), f"pump.fallback.{key}")
+    by = p["pump"].get("by_band")
+    if by is not None:
+        if not isinstance(by, dict) or sorted(by) != [str(b) for b in range(8)]:
+            raise ParamError("pump.by_band does not hold bands 0..7")
+        for b, tb in by.items():
+            for key in ("i_up_vn_a", "i_up_vp_a", "i_dn_vp_a", "i_dn_vn_a"):
+                if _finite(tb.get(key, []), f"pump.by_band[{b}].{key}").shape != (n,):
+                    raise ParamError(f"pump.by_band[{b}].{key} has not pump.vd_v's {n} points")
+            _finite(tb.get("i_off_a", []), f"pump.by_band[{b}].i_off_a")
+            if tb.get("fallback") is not None:
+                for key in ("i_up_vp_a", "i_dn_vp_a"):
+                    _finite(tb["fallback"].get(key, []), f"pump.by_band[{b}].fallback.{key}")
     for key in ("t_overlap_s", "window_s"):
         _finite(p["pfd"].get(key, []), f"pfd.{key}")
     for key in NETWORK_KEYS:
@@ -91,6 +103,20 @@ def check(p):
                 _finite(lv.get(k, []) if isinstance(lv, dict) else [], f"levels.by_temp[{key}].{k}")
     _finite(p.get("cm_gain_hz_per_v", []), "cm_gain_hz_per_v")
     return p
+
+
+def pump_at(pump, band):
+    """The pump's tables at a band's code: pump["by_band"][band] over the top-level tables where
+    the set holds each code's (the band-scaled reference), else the top-level tables."""
+    by = pump.get("by_band")
+    if not by or band is None:
+        return pump
+    tb = by[str(int(band))]
+    out = {k: v for k, v in pump.items() if k != "by_band"}
+    out.update({k: v for k, v in tb.items() if k != "fallback"})
+    if tb.get("fallback") is not None and pump.get("fallback") is not None:
+        out["fallback"] = dict(pump["fallback"], **tb["fallback"])
+    return out
 
 
 def _tkey(temp):

@@ -54,7 +54,7 @@ from collections import namedtuple
 
 import numpy as np
 
-from model.params import Tuning, check, interp
+from model.params import Tuning, check, interp, pump_at
 
 Flags = namedtuple("Flags", "ph_ok lim_hi lim_lo cm_hi cm_lo fb_edges")
 
@@ -245,11 +245,14 @@ class Plant:
     def _currents(self, trim):
         """(up into vn, up out of vp, dn into vp, dn out of vn, window) at the pair's vd."""
         out = self._outputs()
-        p = self.pump
+        if getattr(self, "_pump_band", None) != self.band:
+            self._pump_band = self.band
+            self._pump_tab = pump_at(self.pump, self.band)      # the band's code's tables, where measured
+        p = self._pump_tab
         scale = 1 + float(p["trim_step"]) * (trim - 8)
         if self.mode == 1 and self.pump_fb:
             vp = float(self.x()[VP])
-            fb = self.pump_fb
+            fb = p.get("fallback") or self.pump_fb
             i_up_vp = interp(fb["vp_v"], fb["i_up_vp_a"], vp)
             i_dn_vp = interp(fb["vp_v"], fb["i_dn_vp_a"], vp)
             i_up_vn = interp(fb["vp_v"], fb.get("i_up_vn_a", [0.0] * len(fb["vp_v"])), vp)

@@ -11,7 +11,11 @@ band's factor. span_steps: each band's span between the thresholds over the mean
 neighbours' centres, least over bands and temperatures (the plan asks at least 1.6).
 
   python3 tools/loop_gain.py --params P.json [--osc-table osc_table.csv] [--label NAME]
-         [--search] [--bw]
+         [--search] [--bw] [--custom LO,HI,SLOPE,E[,FACTOR]] [--scaled E,FACTOR]
+
+--scaled E,FACTOR: the circuit's thresholds (tunelim's trip points at each temperature) with Icp x
+FACTOR x (f0/fb)^E over the set's pump current at each band (each code's own tables where the set
+holds them).
 
 --osc-table replaces the set's tuning tables by an osc bench table (benches/osc.py's
 osc_table.csv: temp_c, band, vd_v, f_ghz, ...), for a candidate's design runs; the pump,
@@ -56,17 +60,35 @@ def main():
     ap.add_argument("--search", action="store_true")
     ap.add_argument("--bw", action="store_true", help="bandwidth and margin at the least and largest gain")
     ap.add_argument("--custom", action="append", default=[],
-                    help="LO,HI,SLOPE_MV_PER_K,E: a further measure (thresholds at 27 C, their slope, Icp exponent)")
+                    help="LO,HI,SLOPE_MV_PER_K,E[,FACTOR]: a further measure (thresholds at 27 C, their slope, Icp "
+                         "exponent, a uniform Icp factor); LO or HI 'none' is not taken: use --scaled")
+    ap.add_argument("--scaled", action="append", default=[],
+                    help="E,FACTOR: the circuit's thresholds at each temperature, Icp x FACTOR x (f0/fb)^E")
     a = ap.parse_args()
     for text in a.custom:
         try:
-            lo, hi, slope, e = (float(x) for x in text.split(","))
+            vals = [float(x) for x in text.split(",")]
+            if len(vals) not in (4, 5):
+                raise ValueError
         except ValueError:
-            print(f"loop_gain: --custom {text!r}: need LO,HI,SLOPE,E", file=sys.stderr)
+            print(f"loop_gain: --custom {text!r}: need LO,HI,SLOPE,E[,FACTOR]", file=sys.stderr)
             return 1
-        name = f"c{lo:g}/{hi:g}/{slope:g}/{e:g}"
-        MEASURES[name] = {"lo": lo, "hi": hi, "slope_mv_per_k": slope, "e": e,
-                          "about": f"thresholds {lo:g} / {hi:g} V at 27 C, {slope:g} mV/K, Icp x (f0/fb)^{e:g}"}
+        lo, hi, slope, e = vals[:4]
+        factor = vals[4] if len(vals) == 5 else 1.0
+        name = f"c{lo:g}/{hi:g}/{slope:g}/{e:g}" + (f"/x{factor:g}" if len(vals) == 5 else "")
+        MEASURES[name] = {"lo": lo, "hi": hi, "slope_mv_per_k": slope, "e": e, "factor": factor,
+                          "about": f"thresholds {lo:g} / {hi:g} V at 27 C, {slope:g} mV/K, "
+                                   f"Icp x {factor:g} x (f0/fb)^{e:g}"}
+        a.measures += "," + name
+    for text in a.scaled:
+        try:
+            e, factor = (float(x) for x in text.split(","))
+        except ValueError:
+            print(f"loop_gain: --scaled {text!r}: need E,FACTOR", file=sys.stderr)
+            return 1
+        name = f"s{e:g}/x{factor:g}"
+        MEASURES[name] = {"lo": None, "hi": None, "e": e, "factor": factor,
+                          "about": f"the circuit's thresholds, Icp x {factor:g} x (f0/fb)^{e:g}"}
         a.measures += "," + name
     try:
         params = load(a.params)
