@@ -17,7 +17,7 @@ its inner nodes can be driven and probed); no circuit value is typed in the mode
 | tuning | benches/osc.py `sweep_all()` (the oscillator group with its real loads, the control pair through the filter cell; the corner's one oscillator sweep, review K7), every band at -40, 27 and 125 C, each temperature on its own grid: 0.12, 0.15, 0.25, 0.32, 0.40, 0.48, 0.55, 0.66 V with tunelim's trip points measured at that temperature in place of the base points within 25 mV of them (at tt 0.1858 / 0.6144 V at -40 C), at vcm the centre of cmwin's trip points at the corner's temperature; and the 60 ns check of the whole group at band 3, vd 0.40 V | f(vd, T) of each band, with each point's swing, centre tap and group current; the osc figures |
 | tuning_fallback | the osc deck with ctlbuf off and the filter's fallback switch on (vn at vss), vp 0.15 to 0.70 V, the lock bands and the next band up at the corner's temperature; the first point 20 ns from the operating point, each next one 14.7 ns after its step (the aid, its edge, the window and 3 ns: vn and ct do not move) | f(vp) in fallback |
 | cm_gain_hz_per_v | the osc deck at vd 0.40 V, vcm 20 mV either side of the sweep's, the 6 GHz band | df/dvcm |
-| pump | m_dc: bias and pump, .op with vp and vn held, up or dn held high, over vd -0.1 to 1.0 V at vcm 0.50 V, and in fallback over vp 0 to 0.85 V with vn at vss; cm_up / cm_dn for I_off; trim codes 0, 8, 15 | each side's up and dn current, I_off, the trim step |
+| pump | m_dc: bias, icpsel and pump, .op with vp and vn held, up or dn held high, over vd -0.1 to 1.0 V at vcm 0.50 V, and in fallback over vp 0 to 0.85 V with vn at vss; cm_up / cm_dn for I_off; at band codes 3, 0 and 7 (icpsel's b0..b2 driven); trim codes 0, 8, 15 at code 3; the reference vicp at every code (one .op each) | each side's up and dn current, I_off and the fallback tables at codes 0, 3 and 7 (pump.by_band; code 3's also at the top level), each other code's interpolated linearly in its own measured vicp between its two measured neighbours (by_band[b].from says which); the trim step |
 | network.g_fallback | m_dc: the filter's fallback switch carrying 100 uA | its conductance |
 | levels | m_dc: the ladder's taps; m_comp_tm40, m_comp_t27, m_comp_t125: tunelim and cmwin as the level wires them at -40, 27 and 125 C (the corner's supply), an operating point for the ladder's taps, then vd ramped 0.05-0.75-0.05 V (3 us ramps) and vcm 0.40-0.60-0.40 V (13 us, 5 ns steps) to find each trip, and a second run over +-15 mV about each (3 us a trip) | thresholds and hysteresis as the comparators trip, the window's levels, the taps and presets, at each temperature (levels.by_temp; the corner temperature's also at the top) |
 | pfd | m_pfd_probe, m_pfd: the level's refbuf, PFD and div15 with their loads (route estimates, the logic's pins), the real pump on the PFD's outputs; a probe run (13 ns) for fb's edges and refbuf's delay, then each reference edge placed for its error: the whole reference period: zero error, 50 ps a cycle over 0.10 to 0.55 ns of error on either side (where the window's edges lie; an edge between errors further apart fails the run) and 500 ps outside +-0.6 ns (two lead cycles, a closing edge; largest step 20 ps); the loop bench's short form (measure_pfd(..., whole=False), in measure_loop_inputs) sweeps +-0.6 ns at 150 ps only and has no sampler table (its "form" says so) | the reset overlap t_overlap (up's width less the phase error); the lock sampler's ph_ok and okf at each error (pfd.sampler) and its window; fb's and fbs's high time over the period (their levels when the oscillator stops) |
@@ -103,7 +103,8 @@ prints the fit's worst error over 0.1 to 30 MHz.
 
     G(s) = |K| (I_p H_wp(s) + I_n H_ctn(s)) / (N s) * (1 - e^{-s T_ref}) / (s T_ref)
 
-K is df/dvd at the point, I_p and I_n the mean of up's and dn's current on each side, H_wp
+K is df/dvd at the point, I_p and I_n the mean of up's and dn's current on each side (the
+pump's tables at the point's band code, model.params.pump_at, where the set holds them), H_wp
 the current into vp to w, H_ctn the current into vn to ct (both from the plant's fitted
 network, so both control paths' lags are in it; in fallback H_ctn = 0); the last factor is
 the PFD's sampling. bw is the closed-loop -3 dB frequency of G/(1+G); pm is 180 deg plus
@@ -128,10 +129,25 @@ loop_gain_spread is the largest over the least loop gain Icp x |K| wherever the 
 2 mV grid between the thresholds that tunelim trips at, measured at that temperature
 (levels.by_temp),
 |K| from the tuning tables (model.params.Tuning, monotone cubic through the measured
-points), Icp the mean of the pump's four measured currents at that vd, one Icp for every
-band. It is `model.loop_gain.spread`, the same computation that tools/loop_gain.py runs by
+points), Icp the mean of the pump's four measured currents at that vd, from the band's own
+tables where the set holds each code's (pump.by_band: the band-scaled reference, icpsel), else
+one Icp for every band. It is `model.loop_gain.spread`, the same computation that tools/loop_gain.py runs by
 hand (doc/loop_gain.md: the tool imports model.loop_gain). The bench prints where the least
 and the largest gain sit. The row asks at most 1.9 at tt, slow and fast.
+
+### The pump's current by band (icpsel)
+
+Since 23 Dec 2026 evening the level gives the pump its reference from icpsel, a ratio of vdd
+chosen by the band code (doc/pump.md, "Band-scaled pump current"). The pump's current is then
+measured, not assumed, at three codes whole (0 and 7, the ends, and 3, the base of the top-level
+tables): every table the model reads (the four currents over vd, I_off, the fallback tables).
+The reference vicp is measured at every code, and the five codes between take tables
+interpolated linearly in their own measured vicp between the two measured codes either side.
+In two design runs of m_dc by hand (tt, schematic, 23 Dec 2026 between 20:40 and 20:50 UTC) the
+interpolated tables of codes 1, 2, 4, 5 and 6 lay within 0.1 uA of the same codes measured whole;
+the whole form (eight codes) cost 222 CPU-s against 61 for three codes. The plant (the band it sits in),
+the linear loop (each point's band) and model.loop_gain (each band) take the band's tables
+(model.params.pump_at); a set without by_band (before icpsel) reads as before.
 
 ## Figures
 
