@@ -219,9 +219,9 @@ class FastPlant:
                 table.extend([0.0] * len(grid) if row is None else [float(x) for x in row])
         d.pl_set_tuning(self.h, len(tu.temps), len(grid), float(grid[0]), float(tu.STEP), _re(table),
                         (ctypes.c_uint8 * 8)(*has))
-        pu = ref.pump
-        d.pl_set_pump(self.h, len(pu["vd_v"]), _re(pu["vd_v"]), _re(pu["i_up_vn_a"]), _re(pu["i_up_vp_a"]),
-                      _re(pu["i_dn_vp_a"]), _re(pu["i_dn_vn_a"]), float(pu["i_off_a"]), float(pu["trim_step"]))
+        self.pump = ref.pump
+        self._pump_band = None
+        self._set_pump(ref.band)
         d.pl_set_scalars(self.h, _re([ref.n, 1.0 / f_ref_hz, ref.t_overlap, ref.window_lo, ref.window_hi,
                                       ref.vdd, ref.vd_hi, ref.vd_lo, ref.hyst, ref.vcm_hi, ref.vcm_lo,
                                       ref.vps, ref.vns, ref.k_cm, ref.vcm_ref, ref.f_trim_hz, ref.cycles_left]))
@@ -232,9 +232,18 @@ class FastPlant:
         self._w_temp = None
         self._w = None
 
+    def _set_pump(self, band):
+        """The pump's tables at the band's code (model.params.pump_at, as Plant takes them)."""
+        pu = pump_at(self.pump, band)
+        self.dll.pl_set_pump(self.h, len(pu["vd_v"]), _re(pu["vd_v"]), _re(pu["i_up_vn_a"]), _re(pu["i_up_vp_a"]),
+                             _re(pu["i_dn_vp_a"]), _re(pu["i_dn_vn_a"]), float(pu["i_off_a"]), float(pu["trim_step"]))
+        self._pump_band = band
+
     def step(self, band, mode, preset, pump_en, trim):
         if mode != 0:
             raise LogicError("the compiled plant has no fallback mode")
+        if int(band) != self._pump_band and self.pump.get("by_band"):
+            self._set_pump(int(band))
         if self.temp_c != self._w_temp:
             self._w = _re(self.tuning._weights(self.temp_c))
             self._w_temp = self.temp_c
