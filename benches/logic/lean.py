@@ -18,6 +18,7 @@ import subprocess
 import numpy as np
 
 from benches.logic.closed import FIELDS, LogicError, plant_cycle
+from model.params import pump_at
 from model.plant import Flags, Plant
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
