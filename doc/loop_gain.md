@@ -142,3 +142,57 @@ kvco_spread 1.49, gain_min_ratio 0.506, span_steps_min 1.82, bw 2.51 MHz and pm 
 the span, osc_settle 3.20 MHz (unmet), ramp_steps 0. osc_settle's cause there: ten ns after a
 step the varactor's vp port still returns about 2 uA as its gates settle, which the filter's
 4.5 kohm turns into a frequency tail once the sweep's aid lets go.
+
+## Band-scaled pump current (icpsel), 23 Dec 2026 evening
+
+Built as `cells/icpsel.spice` (doc/pump.md, "Band-scaled pump current"): the pump's reference
+vicp at a tap of vdd chosen by the band code, the same for up and dn. The measure is now in the
+parameter set itself (pump.by_band: the pump's tables at codes 0, 3 and 7, measured; the codes
+between interpolated in their measured vicp: doc/model.md), so the model bench's rows and
+`tools/loop_gain.py` with the circuit's thresholds read each band's own current. tools/loop_gain.py
+has a uniform factor: `--custom LO,HI,SLOPE,E,FACTOR`, and `--scaled E,FACTOR` (the circuit's
+thresholds, Icp x FACTOR x (f0/fb)^E over the set's current at each band). `benches/dev/icp_taps.py`
+gives the model bench's span figures (model.linear's Loop over 22 points a band between the
+thresholds at -40, 27, 125 C) for other taps, each band's measured tables scaled by the new tap
+over the set's measured vicp.
+
+Runs (model figures, schematic):
+- v4-model-slow: the version 4 cells with one Icp, the model bench by another session's run
+  (`signoff sim signoff/tias.toml model --corner slow`, branch s8-v4, finished 20:54 UTC).
+- bs-model-slow: this branch with icpsel's first taps, 0.29 + b x 0.04/7 of vdd
+  (`signoff sim signoff/tias.toml model --corner slow -j 1 --out build/signoff/bs-model-slow`,
+  20:51-21:22 UTC); its loop figures are the bench's notes: the run stopped at its temperature ramp
+  (the lean ramp plant did not yet take each band's pump tables; fixed since).
+
+v4-model-slow, one Icp, tools/loop_gain.py --bw (the least and the largest gain's points):
+
+| measure | spread | least / largest gain at 80 uA (MHz/V) | bw (MHz) | pm (deg) |
+|---|---|---|---|---|
+| the circuit's thresholds, one Icp | 1.59 | 410 / 653 | 2.62 / 4.20 | 62.4 / 63.7 |
+| Icp x 1.4 x (f0/fb)^1.5 | 1.50 | 563 / 846 | 3.58 / 5.61 | 63.9 / 62.4 |
+| Icp x 1.5 x (f0/fb)^1.5 | 1.50 | 603 / 906 | 3.85 / 6.06 | 63.9 / 61.9 |
+| Icp x 1.6 x (f0/fb)^1.5 | 1.50 | 643 / 967 | 4.12 / 6.53 | 63.8 / 61.2 |
+| Icp x 1.5 x (f0/fb)^1 | 1.50 | 619 / 930 | 3.96 / 6.25 | 63.9 / 61.6 |
+| Icp x 1.5 x (f0/fb)^2 | 1.53 | 588 / 900 | 3.74 / 6.05 | 63.9 / 61.6 |
+
+At slow both the least and the largest gain sit in band 0 at -40 C (0.213 and 0.45 V): the band
+scaling does not narrow the spread there, and band 0's factor is bounded by the 6 MHz edge (about
+1.4 at most). The earlier analysis's 1.6 x (6 GHz / f_b)^1.5 (on earlier sets) would put slow's
+band 0 at 6.5 MHz.
+
+bs-model-slow (taps 0.29 to 0.33 vdd, measured currents 1.38 to 1.54 of one Icp at vd 0.36 V):
+the bench's span figures bw 3.85 MHz (band 0, 0.213 V, -40 C) to 6.02 MHz (band 0, 0.450 V,
+-40 C), pm 61.9 deg at least, loop gain 604 to 900 MHz/V at 80 uA (spread 1.49); lock points
+5.07 to 5.33 MHz, 62.7 to 62.9 deg. The top misses 6 MHz, so the taps were changed to
+0.27 + b x 0.06/7 of vdd (band 0 lower, band 7 kept): on the same set (benches/dev/icp_taps.py)
+
+| taps (vdd) | bw over the span (MHz) | pm least (deg) | spread |
+|---|---|---|---|
+| 0.29 .. 0.33 (the run) | 3.85 (band 0) .. 6.02 (band 0) | 61.9 | 1.49 |
+| 0.27 .. 0.33 (taken) | 3.57 (band 0) .. 5.55 (band 7, 0.300 V, -40 C) | 62.3 | 1.49 |
+| 0.26 .. 0.33 | 3.43 .. 5.54 (band 7) | 62.3 | 1.54 |
+| 0.26 .. 0.32 | 3.43 .. 5.35 (band 7) | 62.5 | 1.49 |
+| 0.25 .. 0.33 | 3.30 .. 5.54 (band 7) | 62.3 | 1.60 |
+
+Band 7 is kept at 0.33 vdd for the fast corner, whose least gain (band 7 with one Icp: 1.85 MHz on
+version 4's earlier runs) asks about 1.5 times one Icp there.
