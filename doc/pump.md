@@ -39,24 +39,26 @@ VDS mismatch, common-mode tail, fallback up sink, dummy offset, window leak).
 
 The pump cell is unchanged; its reference vicp now comes from `cells/icpsel.spice`, not from the
 bias ladder's 0.2 vdd tap (which the level leaves unused as vicp_lad). icpsel is an 84 kohm rppd
-string on vdd (14 uA at 1.2 V) with eight taps at (0.29 + b x 0.04/7) vdd and a tree of NMOS pass
-devices (b0, then b1, then b2) that puts tap b on vicp, 0.3 pF there. The taps sit at 0.29 to 0.33
+string on vdd (14 uA at 1.2 V) with eight taps at (0.27 + b x 0.06/7) vdd and a tree of NMOS pass
+devices (b0, then b1, then b2) that puts tap b on vicp, 0.3 pF there. The taps sit at 0.27 to 0.33
 vdd, so a pass device has about 0.75 V of overdrive when on; vicp is a MOS gate (the reference
 op-amp's xo1), so no DC current flows through the tree. Every tap is a ratio of vdd, so Icp x R
 follows vdd as before. The same reference sets up and dn (and the window's I_off, a fifth of Icp),
 so balance, trim and static phase keep their form; the filter's zero does not move.
 
-The scaling: Icp about 1.5 x (6 GHz / f_b)^1.5 of one Icp, band 0 (the highest frequency, least
-current) to band 7: taps 1.45 to 1.65 times the 0.2 vdd of one Icp, of which the reference
-op-amp's offset and the lower gain of its output stage near the top of its range take about 3 %
-(doc/loop_gain.md, "Band-scaled pump current").
+The scaling: band 0 (the highest frequency, least current) to band 7, taps 1.35 to 1.65 times the
+0.2 vdd of one Icp, of which the reference op-amp's offset and the lower gain of its output stage
+near the top of its range take about 3 %. Band 0's tap is bounded by slow's bandwidth at band 0,
+-40 C (6 MHz), band 7's by fast's least bandwidth (doc/loop_gain.md, "Band-scaled pump current";
+the first taps, 0.29 + b x 0.04/7, gave 6.02 MHz there).
 
-Design runs (benches/dev/icpsel_dc.py, DC, schematic, vd 0.36 V at vcm 0.50 V x vdd/1.2, 23 Dec
-2026 20:35-21:01 UTC; one Icp: the same deck with vicp from a source at 0.2 vdd):
+Design runs of the first taps (benches/dev/icpsel_dc.py, DC, schematic, vd 0.36 V at vcm 0.50 V x
+vdd/1.2, 23 Dec 2026 20:35-21:01 UTC; one Icp: the same deck with vicp from a source at 0.2 vdd;
+code 7's tap, 0.33 vdd, is the one taken, code 0's is now 0.27 vdd):
 
 | corner | one Icp (mean of up's two sides) | code 0 | code 7 | pump's supply, one Icp / code 7 |
 |---|---|---|---|---|
-| tt (taps 0.28 to 0.32 vdd, an earlier set) | 77.7 uA | 106.2 uA (1.37) | 120.1 uA (1.55) | 454 / 698 uA |
+| tt (taps 0.28 to 0.32 vdd, the set before) | 77.7 uA | 106.2 uA (1.37) | 120.1 uA (1.55) | 454 / 698 uA |
 | slow | 65.4 uA | 90.6 uA (1.39) | 100.6 uA (1.54) | 391 / 602 uA |
 | fast | 92.8 uA | 131.2 uA (1.41) | 148.5 uA (1.60) | 534 / 851 uA |
 
