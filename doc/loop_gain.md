@@ -196,3 +196,14 @@ the bench's span figures bw 3.85 MHz (band 0, 0.213 V, -40 C) to 6.02 MHz (band 
 
 Band 7 is kept at 0.33 vdd for the fast corner, whose least gain (band 7 with one Icp: 1.85 MHz on
 version 4's earlier runs) asks about 1.5 times one Icp there.
+
+bs-model-tt, the taps taken (0.27 + b x 0.06/7 of vdd): `signoff sim signoff/tias.toml model
+--corner tt -j 1 --out build/signoff/bs-model-tt` (schematic, 21:30-22:06 UTC). The pump's mean
+current at vd 0.40 V: 101.7 (code 0) to 122.1 uA (code 7), 110.5 at code 3 (codes 0, 3, 7
+measured, the others interpolated). Every row of the bench met at tt: loop_bandwidth over the span
+3.68 MHz (band 0, 0.499 V, 125 C) to 5.27 MHz (band 7, 0.286 V, -40 C), phase_margin 62.5 deg
+at least (band 7, 0.499 V, 125 C), loop_gain_spread 1.40 (643 to 902 MHz/V at 80 uA: band 0 at
+125 C, band 7 at -40 C), lock points 4.70 to 4.81 MHz and 62.9 to 63.0 deg, jitter estimate
+283 fs, ramp_steps 1, osc_settle 0.44 MHz. On v4-model-tt (one Icp, another session's run on
+branch s8-v4) the same span reads 2.44 to 3.76 MHz, pm 59.0 deg, spread 1.60; scaled by the taps
+over 0.2 vdd (benches/dev/icp_taps.py, no allowance for the op-amp's 3 %) 3.76 to 5.52 MHz.
