@@ -54,6 +54,9 @@ def main():
                          capture_output=True, text=True, check=True).stdout
     ev = dict(re.findall(r"export (\w+)=([^;]*);", env))
     vdd = float(ev["SIGNOFF_VDD"])
+    cells = work / "cells.spice"
+    if ".subckt icpsel" not in cells.read_text():          # the candidate cell, beside this script
+        cells.write_text(cells.read_text() + "\n" + (ROOT / "benches/dev/icpsel.spice").read_text())
     (work / "d.sp").write_text(deck(vdd, a.vd, a.ratio))
     out = subprocess.run(["ngspice", "-b", "d.sp"], cwd=work, capture_output=True, text=True,
                          env=os.environ | ev).stdout

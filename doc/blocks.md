@@ -46,7 +46,7 @@ decks and never listed as cells.
 | bank | tank_p tank_n b0 b1 b2 vdd vss | 3-bit binary cap_cmim (44 fF units a side) with NMOS switches, b0 the LSB; an off switch's nodes pulled to vdd from the inverted bit |
 | ctlbuf | vn ct en ibias vdd vss | two-stage Miller buffer; second stage is the NMOS whose drain is ct; en low holds ct at vss |
 | pfd | ref fb fbs en up upb dn dnb ph_ok vdd vss | both inputs through equal buffers; kit flip-flops, a21oi reset, about 189 ps overlap at tt; each output through a buf_8, full swing in lock into 45 fF (the drawn pump's 35 fF and its switch gates); en low holds both flops reset; lock sampler comparing the two input edges against W (ph_ok): its fb side reads fb AND fbs (div15's short copy), high two of the five /5 clocks from fb's rising edge, so no second window opens where fb alone is high |
-| pump | up upb dn dnb vp vn trim0 trim1 trim2 trim3 en fallback cm_up cm_dn ibias vicp vdd vss | Icp = vicp / R (3.0 kohm): 80 uA at vicp 0.2 vdd, 108 to 132 uA nominal at icpsel's 0.27 to 0.33 vdd; current steering into dummies held by two-stage followers; en low: no current; fallback bypasses the up sink's cascode and switches dmp's follower to a PMOS pair |
+| pump | up upb dn dnb vp vn trim0 trim1 trim2 trim3 en fallback cm_up cm_dn ibias vicp vdd vss | Icp = 80 uA = vicp / R; current steering into dummies held by two-stage followers; en low: no current; fallback bypasses the up sink's cascode and switches dmp's follower to a PMOS pair |
 | cmwin | vp vn up dn cm_up cm_dn cm_hi cm_lo en ibias vwl vwh vdd vss | common-mode window, offset current only while up or dn |
 | tunelim | vp vn lim_hi lim_lo ibias thh_p thh_n thl_p thl_n vdd vss | lim_hi when vd > thh_p - thh_n, lim_lo when vd < thl_p - thl_n |
 | filter | vp vn preset fallback vps vns vpf vdd vss | per node R 4.5 kohm + C1 50 pF to vss, C2 to vss (0.5 pF on vp, 1.0 pF on vn, so both nodes carry equal loads); preset ties vp to vps and vn to vns in differential mode; in fallback vn is held at vss, preset takes vp to vpf (the 0.36 V tap) and vn's preset switch stays off; vdd feeds the two kit gates that decode it |
@@ -55,10 +55,8 @@ decks and never listed as cells.
 | outbuf | in_p in_n out_p out_n ibias vdd vss | two-stage CML buffer, AC-coupled from the tank inside the cell, 100 ohm rppd loads |
 | refbuf | ref_in ref vdd vss | CMOS receiver of the 50-ohm-driven reference; its output inverter (5.2/7.8 um) drives about 36 fF: the PFD's ref pin, the level's route and the logic's clock root (a buf_8 and 20 fF of the logic's input route) |
 | bias | ib_vco ib_ctl ib_pump ib_cmw ib_lim ib_div2 ib_out vicp vwl vwh thh_p thh_n thl_p thl_n vps vns vdd vss | constant-gm core with start-up, 20 uA out of each ib_*; rppd ladder on vdd for the rest |
-| icpsel | vicp b0 b1 b2 vdd vss | the pump's reference by band code: an 84 kohm rppd string on vdd with taps at (0.27 + b x 0.06/7) vdd, one chosen by a tree of NMOS pass devices (b0, b1, b2), 0.3 pF on vicp; band 0 (highest frequency) gets the lowest current |
 | adcload | a b vss | the ADC clock input: 150 fF a side + 50 fF wire, 2 kohm differential |
 
 Ladder taps at vdd = 1.2 V (all proportional to vdd): vps 0.68, vns 0.32,
 vwh 0.52, vwl 0.48, thh_p 0.75, thh_n 0.25 (threshold 0.50 V), thl_p 0.58,
-thl_n 0.36 (threshold 0.22 V; also the filter's fallback preset vpf), vicp 0.24 (the level leaves this tap
-unused, vicp_lad: the pump's vicp comes from icpsel, 0.324 to 0.396 V at 1.2 V by band code).
+thl_n 0.36 (threshold 0.22 V; also the filter's fallback preset vpf), vicp 0.24 (Icp = vicp / 3.0 kohm of rppd).

@@ -137,8 +137,9 @@ runs above.
 
 ## Band-scaled pump current (icpsel), 23 Dec 2026 evening
 
-Built as `cells/icpsel.spice` (doc/pump.md, "Band-scaled pump current"): the pump's reference
-vicp at a tap of vdd chosen by the band code, the same for up and dn. The measure is now in the
+A candidate, `benches/dev/icpsel.spice` with its wiring `benches/dev/icpsel_wiring.patch` (doc/pump.md,
+"Band-scaled pump current"; the runs below are of branch s9-bscale with the patch applied): the
+pump's reference vicp at a tap of vdd chosen by the band code, the same for up and dn. The measure is now in the
 parameter set itself (pump.by_band: the pump's tables at codes 0, 3 and 7, measured; the codes
 between interpolated in their measured vicp: doc/model.md), so the model bench's rows and
 `tools/loop_gain.py` with the circuit's thresholds read each band's own current. tools/loop_gain.py

@@ -137,8 +137,10 @@ and the largest gain sit. The row asks at most 1.9 at tt, slow and fast.
 
 ### The pump's current by band (icpsel)
 
-Since 23 Dec 2026 evening the level gives the pump its reference from icpsel, a ratio of vdd
-chosen by the band code (doc/pump.md, "Band-scaled pump current"). The pump's current is then
+Where the level gives the pump its reference from icpsel, a ratio of vdd chosen by the band code
+(the candidate of doc/pump.md, "Band-scaled pump current": benches/dev/icpsel_wiring.patch, not in
+the level today), the model measures it (model/characterise.py's measure_dc finds xicp in the
+level; without it the set is as before, one Icp). The pump's current is then
 measured, not assumed, at three codes whole (0 and 7, the ends, and 3, the base of the top-level
 tables): every table the model reads (the four currents over vd, I_off, the fallback tables).
 The reference vicp is measured at every code, and the five codes between take tables
