@@ -134,3 +134,69 @@ UTC, with the eighth varactor attempt and the core's wider pair): kvco_spread 1.
 loop_gain_spread 1.65 / 1.56 / 2.07 (tt / slow / fast), least bw over the span 2.24 / 2.50 / 1.85
 MHz and pm 57.8 / 62.2 / 49.4 deg; osc_settle was missed there (1.29 to 3.20 MHz) and is met in the
 runs above.
+
+## Band-scaled pump current (icpsel), 23 Dec 2026 evening
+
+A candidate, `benches/dev/icpsel.spice` with its wiring `benches/dev/icpsel_wiring.patch` (doc/pump.md,
+"Band-scaled pump current"; the runs below are of branch s9-bscale with the patch applied): the
+pump's reference vicp at a tap of vdd chosen by the band code, the same for up and dn. The measure is now in the
+parameter set itself (pump.by_band: the pump's tables at codes 0, 3 and 7, measured; the codes
+between interpolated in their measured vicp: doc/model.md), so the model bench's rows and
+`tools/loop_gain.py` with the circuit's thresholds read each band's own current. tools/loop_gain.py
+has a uniform factor: `--custom LO,HI,SLOPE,E,FACTOR`, and `--scaled E,FACTOR` (the circuit's
+thresholds, Icp x FACTOR x (f0/fb)^E over the set's current at each band). `benches/dev/icp_taps.py`
+gives the model bench's span figures (model.linear's Loop over 22 points a band between the
+thresholds at -40, 27, 125 C) for other taps, each band's measured tables scaled by the new tap
+over the set's measured vicp.
+
+Runs (model figures, schematic):
+- v4-model-slow: the version 4 cells with one Icp, the model bench by another session's run
+  (`signoff sim signoff/tias.toml model --corner slow`, branch s8-v4, finished 20:54 UTC).
+- bs-model-slow: this branch with icpsel's first taps, 0.29 + b x 0.04/7 of vdd
+  (`signoff sim signoff/tias.toml model --corner slow -j 1 --out build/signoff/bs-model-slow`,
+  20:51-21:22 UTC); its loop figures are the bench's notes: the run stopped at its temperature ramp
+  (the lean ramp plant did not yet take each band's pump tables; fixed since).
+
+v4-model-slow, one Icp, tools/loop_gain.py --bw (the least and the largest gain's points):
+
+| measure | spread | least / largest gain at 80 uA (MHz/V) | bw (MHz) | pm (deg) |
+|---|---|---|---|---|
+| the circuit's thresholds, one Icp | 1.59 | 410 / 653 | 2.62 / 4.20 | 62.4 / 63.7 |
+| Icp x 1.4 x (f0/fb)^1.5 | 1.50 | 563 / 846 | 3.58 / 5.61 | 63.9 / 62.4 |
+| Icp x 1.5 x (f0/fb)^1.5 | 1.50 | 603 / 906 | 3.85 / 6.06 | 63.9 / 61.9 |
+| Icp x 1.6 x (f0/fb)^1.5 | 1.50 | 643 / 967 | 4.12 / 6.53 | 63.8 / 61.2 |
+| Icp x 1.5 x (f0/fb)^1 | 1.50 | 619 / 930 | 3.96 / 6.25 | 63.9 / 61.6 |
+| Icp x 1.5 x (f0/fb)^2 | 1.53 | 588 / 900 | 3.74 / 6.05 | 63.9 / 61.6 |
+
+At slow both the least and the largest gain sit in band 0 at -40 C (0.213 and 0.45 V): the band
+scaling does not narrow the spread there, and band 0's factor is bounded by the 6 MHz edge (about
+1.4 at most). The earlier analysis's 1.6 x (6 GHz / f_b)^1.5 (on earlier sets) would put slow's
+band 0 at 6.5 MHz.
+
+bs-model-slow (taps 0.29 to 0.33 vdd, measured currents 1.38 to 1.54 of one Icp at vd 0.36 V):
+the bench's span figures bw 3.85 MHz (band 0, 0.213 V, -40 C) to 6.02 MHz (band 0, 0.450 V,
+-40 C), pm 61.9 deg at least, loop gain 604 to 900 MHz/V at 80 uA (spread 1.49); lock points
+5.07 to 5.33 MHz, 62.7 to 62.9 deg. The top misses 6 MHz, so the taps were changed to
+0.27 + b x 0.06/7 of vdd (band 0 lower, band 7 kept): on the same set (benches/dev/icp_taps.py)
+
+| taps (vdd) | bw over the span (MHz) | pm least (deg) | spread |
+|---|---|---|---|
+| 0.29 .. 0.33 (the run) | 3.85 (band 0) .. 6.02 (band 0) | 61.9 | 1.49 |
+| 0.27 .. 0.33 (taken) | 3.57 (band 0) .. 5.55 (band 7, 0.300 V, -40 C) | 62.3 | 1.49 |
+| 0.26 .. 0.33 | 3.43 .. 5.54 (band 7) | 62.3 | 1.54 |
+| 0.26 .. 0.32 | 3.43 .. 5.35 (band 7) | 62.5 | 1.49 |
+| 0.25 .. 0.33 | 3.30 .. 5.54 (band 7) | 62.3 | 1.60 |
+
+Band 7 is kept at 0.33 vdd for the fast corner, whose least gain (band 7 with one Icp: 1.85 MHz on
+version 4's earlier runs) asks about 1.5 times one Icp there.
+
+bs-model-tt, the taps taken (0.27 + b x 0.06/7 of vdd): `signoff sim signoff/tias.toml model
+--corner tt -j 1 --out build/signoff/bs-model-tt` (schematic, 21:30-22:06 UTC). The pump's mean
+current at vd 0.40 V: 101.7 (code 0) to 122.1 uA (code 7), 110.5 at code 3 (codes 0, 3, 7
+measured, the others interpolated). Every row of the bench met at tt: loop_bandwidth over the span
+3.68 MHz (band 0, 0.499 V, 125 C) to 5.27 MHz (band 7, 0.286 V, -40 C), phase_margin 62.5 deg
+at least (band 7, 0.499 V, 125 C), loop_gain_spread 1.40 (643 to 902 MHz/V at 80 uA: band 0 at
+125 C, band 7 at -40 C), lock points 4.70 to 4.81 MHz and 62.9 to 63.0 deg, jitter estimate
+283 fs, ramp_steps 1, osc_settle 0.44 MHz. On v4-model-tt (one Icp, another session's run on
+branch s8-v4) the same span reads 2.44 to 3.76 MHz, pm 59.0 deg, spread 1.60; scaled by the taps
+over 0.2 vdd (benches/dev/icp_taps.py, no allowance for the op-amp's 3 %) 3.76 to 5.52 MHz.
