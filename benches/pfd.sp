@@ -1,5 +1,5 @@
 pfd bench: the PFD driven by the real refbuf and div15, into the real pump
-* cells: pfd pump refbuf div15
+* cells: pfd pump icpsel refbuf div15
 * ref: refbuf from a 50 ohm source (0.6 V pp sine, 200 MHz, delayed by refsh); fb and fbs:
 * div15 fed as div2 drives it (3 GHz, vdd - 0.25 V +- 0.25 V a side, 660 ohm a side; the
 * pair can be frozen at a peak from time tfz on, a stopped oscillator). ref and fb carry the
@@ -68,10 +68,12 @@ xben en ens vdd vss sg13g2_buf_1
 
 xpfd ref fb fbs en up upb dn dnb ph_ok vddp vss pfd
 
-* next stage: the real pump, biased as in the loop (20 uA into ibias, vicp = 0.2 vdd),
-* trim code 8, enabled, differential mode; the window's gates on up and dn
+* next stage: the real pump, biased as in the loop (20 uA into ibias, vicp from icpsel at band
+* code 3, the 6.0 GHz band's), trim code 8, enabled, differential mode; the window's gates on up and dn
 iib vdd ibias dc 20u
-vicps vicp 0 dc {0.2*vdd}
+xicp vicp icb0 icb1 0 vdd vss icpsel
+vicb0 icb0 0 dc {vdd}
+vicb1 icb1 0 dc {vdd}
 vpen pen 0 dc {vdd}
 vt0 trim0 0 dc 0
 vt1 trim1 0 dc 0

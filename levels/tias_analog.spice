@@ -7,8 +7,11 @@
 * ph_ok, lim_hi, lim_lo, cm_hi, cm_lo and fb (the divided clock).
 .subckt tias_analog ref_in out_p out_n b0 b1 b2 fallback preset pump_en pfd_en
 + trim0 trim1 trim2 trim3 ph_ok lim_hi lim_lo cm_hi cm_lo fb vdd vss
-* bias: 20 uA into each block's ibias, the rppd ladder's taps
-xbias ib_vco ib_ctl ib_pump ib_cmw ib_lim ib_div2 ib_out vicp vwl vwh thh_p thh_n thl_p thl_n vps vns vdd vss bias
+* bias: 20 uA into each block's ibias, the rppd ladder's taps (its vicp tap, vicp_lad, no longer
+* feeds the pump)
+xbias ib_vco ib_ctl ib_pump ib_cmw ib_lim ib_div2 ib_out vicp_lad vwl vwh thh_p thh_n thl_p thl_n vps vns vdd vss bias
+* the pump's reference: a ratio of vdd set by the band code (Icp scaled by band)
+xicp vicp b0 b1 b2 vdd vss icpsel
 * reference path
 xref ref_in ref vdd vss refbuf
 xpfd ref fb fbs pfd_en up upb dn dnb ph_ok vdd vss pfd
