@@ -578,6 +578,9 @@ def comp_second_pass(first):
     return knots, reads
 
 
+BIAS_UNLOADED_COMP = ("ib_vco", "ib_ctl", "ib_pump", "ib_div2", "ib_out")
+
+
 def comp_deck(header, netlist, vdd, temp=None, out="m_comp.txt", knots=None):
     """tunelim and cmwin as the level wires them, vp and vn driven along knots (t, vd, vcm; the
     first pass's by default); at temp (default: the header's). The operating point first echoes
@@ -588,6 +591,10 @@ def comp_deck(header, netlist, vdd, temp=None, out="m_comp.txt", knots=None):
         lines.append(f".temp {temp:g}")
     lines += ["vdd vdd 0 dc {vdd}", "vvss vss 0 dc 0"]
     lines += level_lines(netlist, keep={"xbias", "xlim", "xcmw", "xmode"})
+    # the bias cell's current outputs that no kept block loads, held at vdd/2 as their blocks'
+    # inputs would hold them: ib_out's V/R mirror left open stalled the run (time step too small
+    # at tt with the ib_out change; doc/failures/model-comp-open-bias.md)
+    lines += [f"vt_{n} {n} 0 dc {{vdd/2}}" for n in BIAS_UNLOADED_COMP]
     pw_p = " ".join(f"{a:.6g} {c + d / 2:.5f}" for a, d, c in knots)
     pw_n = " ".join(f"{a:.6g} {c - d / 2:.5f}" for a, d, c in knots)
     lines += [f"vvp vp 0 pwl({pw_p})", f"vvn vn 0 pwl({pw_n})", "vfbk fallback 0 dc 0",
