@@ -735,6 +735,35 @@ def closed(band, vd, slope, state):
     return open_f, vd, starts, t_en, ref_t, offsets, drift, cpu
 
 
+def preset_state(band, vd, mode, level, fallback):
+    """The whole loop's first guess for fallback_power()'s operating point in one mode: the
+    oscillator group's and then the front's operating points at the preset high in that mode
+    (level: the mode pin's level), as start_state() takes them ({node: volts}), with the CPU
+    seconds. start_state()'s group and front ops are at the preset low: the preset's logic, the
+    filter's switches and their drivers sit there at the other rail, and at fast from that guess
+    Newton, gmin and source stepping all missed the whole deck's op with the preset high
+    (doc/failures/loop-fallback-op-fast.md). Where either op here is missed (ngspice's transient
+    op, cut to 1 ns), the guess is fallback (start_state()'s) and the note says so."""
+    before = os.times()
+    alter = f"alter @vl_fallback[pwl] = [ 0 {level} 1 {level} ]\n" if level else ""
+    found = None
+    group, front = WORK / f"group_op_preset_{mode}.txt", WORK / f"front_op_preset_{mode}.txt"
+    runs = ((f"group_op_preset_{mode}", group, lambda: deck("tias_group", band, vd, f"oscillator group at the preset, {mode} mode", preset=1)),
+            (f"front_op_preset_{mode}", front, lambda: deck("tias_front", band, vd, f"the blocks ahead of the oscillator group at the preset, {mode} mode",
+                                                             held=read_op(group), preset=1)))
+    for name, out, text in runs:
+        out.unlink(missing_ok=True)
+        ngspice(name, text().replace("\n.end\n", f"\n.control\n{OPTRAN_SHORT}\n{alter}op\nprint all > {out.name}\n.endc\n.end\n"))
+        if TRANSIENT_OP in (WORK / f"{name}.log").read_text(errors="replace"):
+            print(f"{name}: no operating point (Newton, gmin and source stepping missed it); the whole loop's "
+                  f"{mode} op starts from the group's and the front's at the preset low", file=sys.stderr, flush=True)
+            break
+    else:
+        found = start_state(group, front)
+    after = os.times()
+    return (found if found is not None else fallback), (after.children_user - before.children_user) + (after.children_system - before.children_system)
+
+
 def fallback_power(band, vd, state):
     """The supply power that fallback adds to differential mode: the whole deck's operating point
     with the preset high in differential mode (the filter's switches hold vp and vn at the
@@ -744,14 +773,16 @@ def fallback_power(band, vd, state):
     operating point is a run of its own: where one fails, once more with the shunt and then on the
     sparse solver (start_whole()); a third failure is the bench's. A try whose op only ngspice's
     transient op finds (cut to 1 ns, so it ends at once) has failed: at fast that transient op,
-    the tank free to oscillate, ran over 9 CPU-minutes without ending. (At fast, from the group's and
-    the front's first guess, differential mode needs the shunt and fallback does not.)"""
+    the tank free to oscillate, ran over 9 CPU-minutes without ending. The first guess of each
+    mode's op is the group's and the front's at the preset high in that mode (preset_state());
+    state (start_state()'s, the preset low) where those are missed."""
     logs, before = "", os.times()
     for mode, level in (("differential", 0), ("fallback", VDD)):
+        guess, _ = preset_state(band, vd, mode, level, state)     # its CPU is in this call's
         control = (f"\n.control\n{OPTRAN_SHORT}\nset numdgt=8\n" + (f"alter @vl_fallback[pwl] = [ 0 {level} 1 {level} ]\n" if level else "")
                    + f"op\necho @fallback-op {mode}\nprint i(vdd)\n.endc\n.end\n")
         for k, (shunt, klu, tag) in enumerate(OP_TRIES):
-            text = deck("tias_analog", band, vd, f"whole loop at its preset, {mode} mode", state, shunt, preset=1, klu=klu)
+            text = deck("tias_analog", band, vd, f"whole loop at its preset, {mode} mode", guess, shunt, preset=1, klu=klu)
             name = f"fallback_{mode}{tag}"
             try:
                 ngspice(name, text.replace("\n.end\n", control))
