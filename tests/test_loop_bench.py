@@ -282,3 +282,42 @@ def test_batch_needs_the_trap_line_for_the_shunt(monkeypatch, tmp_path):
         "Note: Transient op started\n") and 1.0)
     with pytest.raises(loop.BenchError, match="method=trap"):
         loop.batch("group0", "* t\nv1 a 0 dc 1\n.end\n", 1e-9, ["v(a)"], "g.txt", "op.txt", 0.4)
+
+
+@pytest.mark.parametrize("missed", [None, "group", "front"])
+def test_preset_state_takes_the_group_and_front_ops_at_the_preset(monkeypatch, tmp_path, missed):
+    """fallback_power()'s first guess: the group's op and then the front's (held by it) at the preset
+    high in the mode asked, each an op alone with the transient op cut short; where one is missed,
+    start_state()'s guess (the preset low) as it was given."""
+    decks, runs = [], []
+
+    def fake_deck(level, band, vd, title, start=None, shunt=False, preset=0, klu=True, held=None):
+        decks.append((level, preset, held))
+        return f"* {level}\n.end\n"
+
+    def fake(name, text):
+        runs.append((name, text))
+        assert loop.OPTRAN_SHORT in text and "\nop\n" in text
+        assert ("alter @vl_fallback[pwl] = [ 0 1.2 1 1.2 ]\nop\n" in text) == name.endswith("_fallback")
+        kind = name.split("_")[0]
+        (tmp_path / f"{name}.log").write_text("Note: Transient op started\n" if kind == missed else "")
+        (tmp_path / f"{name}.txt").write_text(f"xip.vp = 0.7\nxip.vn = 0.3\nxip.a = {0.1 if kind == 'group' else 0.2}\n")
+        return 1.0
+
+    monkeypatch.setattr(loop, "WORK", tmp_path, raising=False)
+    monkeypatch.setattr(loop, "deck", fake_deck)
+    monkeypatch.setattr(loop, "ngspice", fake)
+    monkeypatch.setattr(loop, "start_state", lambda group, front=None: {"group": group.name, "front": front.name})
+    low = {"xip.a": 0.5}
+    for mode, level in (("differential", 0), ("fallback", 1.2)):
+        decks.clear()
+        runs.clear()
+        guess, _ = loop.preset_state(3, 0.4, mode, level, low)
+        names = [f"group_op_preset_{mode}", f"front_op_preset_{mode}"]
+        assert [n for n, _ in runs] == (names[:1] if missed == "group" else names)
+        assert all(preset == 1 for _, preset, _ in decks)
+        if missed:
+            assert guess is low
+        else:
+            assert guess == {"group": f"group_op_preset_{mode}.txt", "front": f"front_op_preset_{mode}.txt"}
+            assert decks[1][0] == "tias_front" and decks[1][2] == {"xip.vp": 0.7, "xip.vn": 0.3, "xip.a": 0.1}
