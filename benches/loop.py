@@ -753,7 +753,12 @@ def preset_state(band, vd, mode, level, fallback):
                                                              held=read_op(group), preset=1)))
     for name, out, text in runs:
         out.unlink(missing_ok=True)
-        ngspice(name, text().replace("\n.end\n", f"\n.control\n{OPTRAN_SHORT}\n{alter}op\nprint all > {out.name}\n.endc\n.end\n"))
+        control = f"\n.control\n{OPTRAN_SHORT}\n{alter}op\nprint all > {out.name}\n.endc\n.end\n"
+        ngspice(name, text().replace("\n.end\n", control))
+        if name.startswith("group") and TRANSIENT_OP in (WORK / f"{name}.log").read_text(errors="replace"):
+            # once more from the group's op at the preset low (at fast, vd 0.37502 V, missed without)
+            name += "i"
+            ngspice(name, group_op_deck(text(), False, read_op(WORK / "group_op.txt")).replace("\n.end\n", control))
         if TRANSIENT_OP in (WORK / f"{name}.log").read_text(errors="replace"):
             print(f"{name}: no operating point (Newton, gmin and source stepping missed it); the whole loop's "
                   f"{mode} op starts from the group's and the front's at the preset low", file=sys.stderr, flush=True)

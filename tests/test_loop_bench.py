@@ -293,13 +293,15 @@ def test_preset_state_takes_the_group_and_front_ops_at_the_preset(monkeypatch, t
 
     def fake_deck(level, band, vd, title, start=None, shunt=False, preset=0, klu=True, held=None):
         decks.append((level, preset, held))
-        return f"* {level}\n.end\n"
+        return f"* {level}\n.options method=trap\n.end\n"
 
     def fake(name, text):
         runs.append((name, text))
         assert loop.OPTRAN_SHORT in text and "\nop\n" in text
-        assert ("alter @vl_fallback[pwl] = [ 0 1.2 1 1.2 ]\nop\n" in text) == name.endswith("_fallback")
+        assert ("alter @vl_fallback[pwl] = [ 0 1.2 1 1.2 ]\nop\n" in text) == ("_fallback" in name)
         kind = name.split("_")[0]
+        if name.endswith("i"):
+            assert ".nodeset v(xip.b)=0.4" in text                  # the group's op at the preset low
         (tmp_path / f"{name}.log").write_text("Note: Transient op started\n" if kind == missed else "")
         (tmp_path / f"{name}.txt").write_text(f"xip.vp = 0.7\nxip.vn = 0.3\nxip.a = {0.1 if kind == 'group' else 0.2}\n")
         return 1.0
@@ -308,13 +310,14 @@ def test_preset_state_takes_the_group_and_front_ops_at_the_preset(monkeypatch, t
     monkeypatch.setattr(loop, "deck", fake_deck)
     monkeypatch.setattr(loop, "ngspice", fake)
     monkeypatch.setattr(loop, "start_state", lambda group, front=None: {"group": group.name, "front": front.name})
+    (tmp_path / "group_op.txt").write_text("xip.vp = 0.7\nxip.vn = 0.3\nxip.b = 0.4\n")
     low = {"xip.a": 0.5}
     for mode, level in (("differential", 0), ("fallback", 1.2)):
         decks.clear()
         runs.clear()
         guess, _ = loop.preset_state(3, 0.4, mode, level, low)
         names = [f"group_op_preset_{mode}", f"front_op_preset_{mode}"]
-        assert [n for n, _ in runs] == (names[:1] if missed == "group" else names)
+        assert [n for n, _ in runs] == ([names[0], names[0] + "i"] if missed == "group" else names)
         assert all(preset == 1 for _, preset, _ in decks)
         if missed:
             assert guess is low

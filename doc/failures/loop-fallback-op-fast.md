@@ -40,8 +40,26 @@ converged from the same kind of guess was not run.
 
 fallback_power() takes each mode's first guess from the group's op and then the front's (held by
 it), both with the preset high in that mode (preset_state(); each an op alone with the transient
-op cut to 1 ns); where either is missed, the preset-low guess as before. No check eased: a try
-that only the transient op ends still fails. benches/dev/fallback_op_guess.py runs
-fallback_power() alone on a finished run's folder: on the run above (22:22 UTC) both modes' ops
-were found at the first try, differential -17.555 mA and fallback -18.210 mA, fallback less
-differential 0.825 mW, 45 CPU-s.
+op cut to 1 ns); the group's op there is tried once more from the group's op at the preset low;
+where either is missed, the preset-low guess as before. No check eased: a try that only the
+transient op ends still fails. benches/dev/fallback_op_guess.py runs fallback_power() alone on a
+finished run's folder.
+
+- By hand at vd 0.3750 V (22:22 UTC, the group's op at the preset high found at once): both modes'
+  ops found at the first try, differential -17.555 mA, fallback -18.210 mA, fallback less
+  differential 0.825 mW, 45 CPU-s.
+- `signoff sim signoff/tias.toml loop --corner fast` with the first form (no second group op),
+  22:23-22:46 UTC: locked (45 cycles, mean of the last ten -20.99 ps, drift -1.23 ps), but at the
+  bench's vd 0.37502 V the group's op at the preset high was missed, so differential mode started
+  from the preset-low guess and failed as before.
+- By hand on that run's folder at vd 0.37502 V with the second group op (22:47-22:49 UTC):
+  differential's group op found from the preset-low group op, its whole op at the first try
+  (-17.555 mA); fallback mode's group op missed both ways, its whole op from the preset-low guess
+  missed on KLU with and without the shunt and found on the sparse solver (-18.210 mA); 0.825 mW,
+  115 CPU-s. The same command at tt (22:24-22:46 UTC, the first form) ran whole: every row met,
+  19.761 mW, fallback 20.161 mW (delta 0.40 mW), lock phase 18.683 ps, drift 4.89 ps.
+- The whole run at fast with the second form was started at 22:49 UTC
+  (build/signoff/lop-loop-fast2) and had not ended at this note's commit.
+
+The guess is still fragile (a 20 uV change of vd moved the group's op at the preset high from
+found to missed): fallback mode's op is found only by its third try.
