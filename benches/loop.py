@@ -742,8 +742,9 @@ def preset_state(band, vd, mode, level, fallback):
     seconds. start_state()'s group and front ops are at the preset low: the preset's logic, the
     filter's switches and their drivers sit there at the other rail, and at fast from that guess
     Newton, gmin and source stepping all missed the whole deck's op with the preset high
-    (doc/failures/loop-fallback-op-fast.md). Where either op here is missed (ngspice's transient
-    op, cut to 1 ns), the guess is fallback (start_state()'s) and the note says so."""
+    (doc/failures/loop-fallback-op-fast.md). The group's op is tried once more from the group's op
+    at the preset low (group_op.txt); where either op here is missed (ngspice's transient op, cut
+    to 1 ns), the guess is fallback (start_state()'s) and the note says so."""
     before = os.times()
     alter = f"alter @vl_fallback[pwl] = [ 0 {level} 1 {level} ]\n" if level else ""
     found = None

@@ -58,7 +58,7 @@ finished run's folder.
   missed on KLU with and without the shunt and found on the sparse solver (-18.210 mA); 0.825 mW,
   115 CPU-s. The same command at tt (22:24-22:46 UTC, the first form) ran whole: every row met,
   19.761 mW, fallback 20.161 mW (delta 0.40 mW), lock phase 18.683 ps, drift 4.89 ps.
-- The whole run at fast with the second form was started at 22:49 UTC
+- The whole run at fast with the second form was started at 22:48 UTC
   (build/signoff/lop-loop-fast2) and had not ended at this note's commit.
 
 The guess is still fragile (a 20 uV change of vd moved the group's op at the preset high from
