@@ -384,8 +384,14 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
        1.60 / 1.59 / 1.734 (394: band 7, 125 C, vd 0.523 V / 682: band 0, -40 C, vd 0.345 V), kvco_spread 1.46 / 1.52 / 1.561 (373 / 582), least bw over
        the span 2.44 / 2.62 / 2.24 MHz, pm 59.0 / 62.4 / 53.4 deg; cmrr
        bench on 10 samples 55.9 / 50.5 / 44.8 dB least (doc/vco.md, attempt 10; doc/loop_gain.md). loop_bandwidth is missed at tt and fast (2.44 / 2.24 MHz at band 7, 125 C, the upper threshold) and phase_margin at fast (53.4 deg): open.
-       Measures 3 and 4 (thresholds that follow the varactor, a band-scaled pump
-       current) are not built: open (signoff/pending, review-K1).
+       The band-scaled pump current is in cells/ (icpsel: the pump's reference
+       at (0.27 + b x 0.06/7) vdd by band code; doc/pump.md). With it and the
+       core's wider pair together (model bench, schematic, 2026-12-23: slow
+       22:37-23:05, fast 21:40-22:20 UTC): least bw over the span 2.69 MHz at
+       fast, greatest 5.53 at slow, pm 62.1 / 56.6 deg (slow / fast),
+       loop_gain_spread 1.35 / 1.71; at the pump's highest code the dummy
+       tracking misses (signoff/pending, pump-code7). Thresholds that follow the
+       varactor are not built: open (signoff/pending, review-K1).
    * - K2
      - The lock sampler reads levels and fb is high four fifths of each period:
        ph_ok is 1 at e = +1.3 to +2.2 ns, and lock stays 1 when fb stops high.
@@ -416,7 +422,8 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
        ramp_steps (at least one step for each start) with each step's relock
        printed; tests in tests/test_logic.py (no step gives no relock figure,
        a step never relocked counts to the ramp's end): covered. Unmet at slow
-       and fast, where some lock-point starts make no step (signoff/pending).
+       and fast with the core's wider pair, where lock-point starts make no
+       step (signoff/pending, ramp_steps).
    * - K4
      - Start-up margin of the core 1.49 at slow, 1.92 at tt; only the slow-cold
        crossing had a target.

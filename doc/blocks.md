@@ -58,8 +58,9 @@ decks and never listed as cells.
 | outbuf | in_p in_n out_p out_n ibias vdd vss | two-stage CML buffer, AC-coupled from the tank inside the cell, 100 ohm rppd loads |
 | refbuf | ref_in ref vdd vss | CMOS receiver of the 50-ohm-driven reference; its output inverter (5.2/7.8 um) drives about 36 fF: the PFD's ref pin, the level's route and the logic's clock root (a buf_8 and 20 fF of the logic's input route) |
 | bias | ib_vco ib_ctl ib_pump ib_cmw ib_lim ib_div2 ib_out vicp vwl vwh thh_p thh_n thl_p thl_n vps vns vdd vss | constant-gm core with start-up, 20 uA out of each ib_* (ib_out 24 uA: 10 uA constant-gm plus 14 uA V/R from vicp); rppd ladder on vdd for the rest |
+| icpsel | vicp b0 b1 b2 vdd vss | the pump's reference by band code: an 84 kohm rppd string on vdd with taps at (0.27 + b x 0.06/7) vdd, one chosen by a tree of NMOS pass devices (b0, b1, b2), 0.3 pF on vicp; band 0 (highest frequency) gets the lowest current |
 | adcload | a b vss | the ADC clock input: 150 fF a side + 50 fF wire, 2 kohm differential |
 
 Ladder taps at vdd = 1.2 V (all proportional to vdd): vps 0.68, vns 0.32,
 vwh 0.52, vwl 0.48, thh_p 0.75, thh_n 0.25 (threshold 0.50 V), thl_p 0.58,
-thl_n 0.36 (threshold 0.22 V; also the filter's fallback preset vpf), vicp 0.24 (Icp = vicp / 3.0 kohm of rppd).
+thl_n 0.36 (threshold 0.22 V; also the filter's fallback preset vpf), vicp 0.24 (the level leaves this tap unused, vicp_lad: the pump's vicp comes from icpsel, 0.324 to 0.396 V at 1.2 V by band code; Icp = vicp / 3.0 kohm of rppd).

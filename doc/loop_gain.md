@@ -137,8 +137,8 @@ runs above.
 
 ## Band-scaled pump current (icpsel), 23 Dec 2026 evening
 
-A candidate, `benches/dev/icpsel.spice` with its wiring `benches/dev/icpsel_wiring.patch` (doc/pump.md,
-"Band-scaled pump current"; the runs below are of branch s9-bscale with the patch applied): the
+cells/icpsel.spice (doc/pump.md, "Band-scaled pump current"; the runs below are of a branch not
+kept with the cell wired as it now is in the level): the
 pump's reference vicp at a tap of vdd chosen by the band code, the same for up and dn. The measure is now in the
 parameter set itself (pump.by_band: the pump's tables at codes 0, 3 and 7, measured; the codes
 between interpolated in their measured vicp: doc/model.md), so the model bench's rows and

@@ -138,8 +138,7 @@ and the largest gain sit. The row asks at most 1.9 at tt, slow and fast.
 ### The pump's current by band (icpsel)
 
 Where the level gives the pump its reference from icpsel, a ratio of vdd chosen by the band code
-(the candidate of doc/pump.md, "Band-scaled pump current": benches/dev/icpsel_wiring.patch, not in
-the level today), the model measures it (model/characterise.py's measure_dc finds xicp in the
+(cells/icpsel.spice; doc/pump.md, "Band-scaled pump current"), the model measures it (model/characterise.py's measure_dc finds xicp in the
 level; without it the set is as before, one Icp). The pump's current is then
 measured, not assumed, at three codes whole (0 and 7, the ends, and 3, the base of the top-level
 tables): every table the model reads (the four currents over vd, I_off, the fallback tables).

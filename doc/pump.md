@@ -37,13 +37,11 @@ VDS mismatch, common-mode tail, fallback up sink, dummy offset, window leak).
 
 ## Band-scaled pump current (icpsel)
 
-A candidate, not in cells/ or the level: `benches/dev/icpsel.spice`, with its wiring in
-`benches/dev/icpsel_wiring.patch` (the cell as cells/icpsel.spice, the level's xicp, the sign-off
-cell lists, the pfd deck; `git apply` it). The pump cell is unchanged; with the patch its reference
-vicp comes from icpsel, not from the bias ladder's 0.2 vdd tap (which the level then leaves unused
-as vicp_lad). The model bench ran with it at tt and fast (and at slow with the first taps) but not
-at slow with the taps taken, nor were the pump and loop benches run with it, so it stays a
-candidate (doc/loop_gain.md, "Band-scaled pump current"). icpsel is an 84 kohm rppd
+cells/icpsel.spice, wired in the level (xicp): the pump cell is unchanged; its reference vicp
+comes from icpsel, not from the bias ladder's 0.2 vdd tap (which the level leaves unused as
+vicp_lad). It was a benches/dev candidate until the integrated cells' model bench at slow and
+tt and the loop bench at tt and slow ran with it (runs of 22:37-23:10 UTC on the integration
+branch, schematic; doc/loop_gain.md, "Band-scaled pump current"). icpsel is an 84 kohm rppd
 string on vdd (14 uA at 1.2 V) with eight taps at (0.27 + b x 0.06/7) vdd and a tree of NMOS pass
 devices (b0, then b1, then b2) that puts tap b on vicp, 0.3 pF there. The taps sit at 0.27 to 0.33
 vdd, so a pass device has about 0.75 V of overdrive when on; vicp is a MOS gate (the reference
@@ -73,8 +71,7 @@ saturation at code 7 (their |VDS| - |VDSAT| 5 / -29 mV at code 0, -30 / -52 mV a
 by the model (doc/model.md), not taken from the taps. The supply: about 0.32 mW more at code 7, tt
 (pump 0.24 mA more, icpsel 14 uA), against the power row's 36 mW (the loop bench's 18.1 mW before).
 
-The model and the pump bench read icpsel where the level has it (with the patch; without it they
-run as before). The pump bench then drives icpsel's code with the lock point's band (band_lock,
+The model and the pump bench read icpsel where the level has it. The pump bench then drives icpsel's code with the lock point's band (band_lock,
 printed pump_code);
 TIAS_PUMP_CODE=0..7 sets another code for design runs (the oscillator gain stays band_lock's).
 The pfd deck and the model's PFD run use code 3.
