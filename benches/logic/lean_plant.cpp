@@ -246,7 +246,7 @@ int pl_step(void* h, int band, int preset, int pump_en, int trim, const double* 
         for (int k = 0; k < NS; k++) acc += grad[k] * (z_int[k] - hh * p->z[k]);
         double cycles = std::max(0.0, f0 * hh + acc.real());
         if (cycles >= p->cycles_left) {
-            double tc = std::min(hh, p->cycles_left / std::max(f0, 1.0));
+            double tc = std::min(hh, std::max(0.0, p->cycles_left) / std::max(f0, 1.0));
             cx z_c[NS], zi_c[NS];
             for (int it = 0; it < 8; it++) {
                 advance(p, p->z, u, tc, z_c, zi_c);
