@@ -390,7 +390,7 @@ Status words: *covered* means the named test or run exists and ran in sign-off;
        22:37-23:05, fast 21:40-22:20 UTC): least bw over the span 2.69 MHz at
        fast, greatest 5.53 at slow, pm 62.1 / 56.6 deg (slow / fast),
        loop_gain_spread 1.35 / 1.71; at the pump's highest code the dummy
-       tracking misses (signoff/pending, pump-code7). Thresholds that follow the
+       tracking misses (signoff/pending, pump_dummy_tracking). Thresholds that follow the
        varactor are not built: open (signoff/pending, review-K1).
    * - K2
      - The lock sampler reads levels and fb is high four fifths of each period:
